@@ -1,0 +1,51 @@
+# etchsizer: build, sign off and test the sky130A cell library.
+# `make all` installs what is needed and runs the main job; `make test` runs the tests.
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+NPROC := $(shell nproc)
+export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
+
+.PHONY: all venv tools cells check array bench test clean
+
+all: venv tools cells check array
+
+$(VENV)/.done:
+	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "need Python 3.11+"' \
+	  || { echo "etchsizer: python3 is older than 3.11: install Python 3.11 or set PYTHON=" >&2; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet $(PYPKGS)
+	touch $@
+
+venv: $(VENV)/.done
+
+# The EDA tools and the kit are used where they lie; say clearly which one is missing.
+tools:
+	@for t in magic netgen klayout ngspice iverilog vvp; do \
+	  command -v $$t >/dev/null || { echo "etchsizer: tool '$$t' not found on PATH: install it or add its folder to PATH" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech" || { echo "etchsizer: kit $(PDK_ROOT)/$(PDK) not found: set PDK_ROOT" >&2; exit 1; }
+	@test -e /usr/local/lib/libngspice.so || ldconfig -p | grep -q libngspice || { echo "etchsizer: libngspice not found: install ngspice's shared library" >&2; exit 1; }
+	@echo "tools: magic netgen klayout ngspice(+libngspice) iverilog and $(PDK_ROOT)/$(PDK) found"
+
+cells: venv
+	$(PY) -m etchsizer build
+
+check: venv tools
+	$(PY) -m etchsizer check -j $(NPROC)
+
+array: venv tools
+	$(PY) -m etchsizer array
+
+bench: venv tools
+	$(PY) -m etchsizer bench -j $(NPROC)
+
+test: venv tools
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* es_fill_4: rails and nwell only, no devices.
+.subckt es_fill_4 VPWR VGND VPB VNB
+.ends

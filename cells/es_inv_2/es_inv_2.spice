@@ -1,0 +1,7 @@
+* es_inv_2: Y = !A, two fingers each side.
+.subckt es_inv_2 A Y VPWR VGND VPB VNB
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+.ends

@@ -1,0 +1,6 @@
+// es_tie_1: constant outputs HI = 1 and LO = 0.
+`timescale 1ns/1ps
+module es_tie_1 (output HI, output LO);
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule

@@ -1,0 +1,1 @@
+# Makes the etchsizer package importable from the checkout when pytest runs.

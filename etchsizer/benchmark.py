@@ -1,0 +1,35 @@
+"""`make bench`: per-cell stage seconds and whole-library wall time at nproc and at 2 processes.
+
+Figures are measured in this run and printed; nothing is asserted about them.
+"""
+from __future__ import annotations
+
+import os
+import time
+
+from . import check
+
+STAGES = ["build", "magic_drc", "klayout_drc", "relaxed", "extract", "lvs", "sim_tt", "sim_ss"]
+
+
+def run(names: list[str], jobs: int | None = None) -> dict:
+    jobs = jobs or os.cpu_count() or 1
+    walls = {}
+    results = None
+    for j in sorted({jobs, 2}, reverse=True):
+        t0 = time.perf_counter()
+        rs = check.check_all(names, jobs=j, out=open(os.devnull, "w"))
+        walls[j] = time.perf_counter() - t0
+        if results is None:
+            results = rs
+    print("| cell | " + " | ".join(STAGES) + " | total |")
+    print("|---" * (len(STAGES) + 2) + "|")
+    for r in results:
+        cells = [f"{r['stages'].get(s, {}).get('seconds', float('nan')):.2f}" for s in STAGES]
+        print(f"| {r['cell']} | " + " | ".join(cells) + f" | {r['seconds']:.2f} |")
+    print("(seconds per stage; build = draw both GDS files; extract = LVS + C + RC netlists; "
+          "sim_* = one ngspice session per corner including its model load)")
+    for j, w in walls.items():
+        print(f"library of {len(names)} cells at {j} processes: {w:.1f} s wall, "
+              f"{len(names) / w * 60:.1f} cells per minute")
+    return {"walls": walls}

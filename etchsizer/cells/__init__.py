@@ -1,0 +1,1 @@
+"""Cell generators, one per family, and the library registry (cells/<name>/params.yaml)."""

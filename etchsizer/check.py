@@ -1,0 +1,226 @@
+"""Sign-off of every cell: build, DRC (Magic full, kit KLayout deck, our relaxed check) between taps,
+extraction (LVS, C, RC), netgen LVS against the hand-written schematic, ngspice on the extracted
+netlist at tt and ss against the Verilog model (iverilog), DC tests for tie, tap and fill cells.
+
+``check_cell`` returns a dict and writes build/reports/<cell>.json; ``check_all`` runs cells in
+parallel (up to nproc) with progress lines.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import arrays, library, rulecheck, schematic
+from .errors import EtchError
+from .signoff import klayout_drc, magic, netgen
+from .sim import bench
+from .template import HEIGHT, SITE
+from .tools import BUILD
+
+CORNERS = ("tt", "ss")
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+LEAK_LIMIT_NA = 1.0          # tap and fill: VPWR + VPB current with everything at rest
+TIE_TOL = bench.TIE_TOL      # tie output within 5 % of its rail at the stated current
+
+
+def verilog_ports(v: Path, module: str) -> tuple[list[str], list[str]]:
+    text = Path(v).read_text()
+    m = re.search(rf"module\s+{re.escape(module)}\s*\((.*?)\)\s*;", text, re.S)
+    if not m:
+        raise EtchError(f"{v} has no module {module}: write the cell's Verilog model")
+    ins, outs = [], []
+    for d, names in re.findall(r"\b(input|output)\s+(?:wire\s+|reg\s+)?([\w\s,]+?)(?=,\s*(?:input|output)|$)", m.group(1).strip(), re.S):
+        for n in names.replace("\n", " ").split(","):
+            n = n.strip()
+            if n:
+                (ins if d == "input" else outs).append(n)
+    return ins, outs
+
+
+def cell_dir(name: str) -> Path:
+    return BUILD / "cells" / name
+
+
+def build(name: str) -> dict:
+    """Write build/cells/<name>/<name>.gds (the cell) and ctx.gds (tap | cell | tap)."""
+    t0 = time.perf_counter()
+    wd = cell_dir(name)
+    ly, c = library.build_cell(name)
+    gds = library.write_gds(ly, c, wd / f"{name}.gds")
+    width = arrays.width(c)
+    cly, ctop = arrays.between_taps(name)
+    ctx = library.write_gds(cly, ctop, wd / "ctx.gds")
+    return {"gds": str(gds), "ctx": str(ctx), "ctx_top": ctop.name, "width_um": width / 1000,
+            "sites": width // SITE, "area_um2": round(width * HEIGHT / 1e6, 4),
+            "seconds": round(time.perf_counter() - t0, 3)}
+
+
+def lvs_no_devices(name: str, sch: Path, ext: dict) -> dict:
+    """A cell without devices: the ports that the layout shorts must be exactly the ones the schematic
+    ties (``* connect: A B`` lines), and the extraction must have no device."""
+    want = set()
+    for line in sch.read_text().splitlines():
+        m = re.match(r"\*\s*connect:\s*(.+)", line)
+        if m:
+            want.add(tuple(sorted(m.group(1).split())))
+    got = set(tuple(s) for s in ext["shorts"])
+    ok = got == want and ext["devices"] == 0
+    verdict = "Port connections match." if ok else f"Port connections differ: layout {sorted(got)}, schematic {sorted(want)}"
+    return {"match": ok, "verdict": verdict, "problems": [] if ok else [verdict], "passed": ok}
+
+
+def _sim(name: str, netlist: Path, ports: list[str], ins: list[str], outs: list[str], params: dict,
+         corner: str, wd: Path) -> dict:
+    ties = []
+    if params["family"] == "tie":
+        ties = [("HI", 1, params["tie_current_ua"]), ("LO", 0, params["tie_current_ua"])]
+    leak = LEAK_LIMIT_NA if params["family"] in ("tap", "fill") else None
+    logic = bool(outs)
+    r = bench.cell_benches(netlist, name, ports, corner, wd / f"sim_{corner}", inputs=ins, outputs=outs,
+                           logic=logic, ties=ties, leakage_limit_na=leak, isolate=True)
+    out = {"model_loads": r.get("model_loads"), "seconds": round(sum(v for k, v in r["seconds"].items()
+                                                                        if k == "isolated_total"), 3)}
+    fails = []
+    if logic:
+        rows = bench.verilog_eval(library.info(name).verilog, name, ins, outs, r["logic"]["vectors"], wd / f"vl_{corner}")
+        mism = bench.compare(r["logic"], rows, outs)
+        out["vectors"] = len(rows)
+        out["mismatches"] = mism[:8]
+        if mism:
+            fails.append(f"{len(mism)} mismatch(es) with the Verilog model")
+    for t in r.get("ties") or []:
+        out.setdefault("ties", []).append(t)
+        if not t["passed"]:
+            fails.append(f"tie {t.get('output')} at {t.get('v_out')} V outside {TIE_TOL:.0%} of its rail")
+    if r.get("leakage"):
+        out["leakage"] = r["leakage"]
+        if not r["leakage"]["passed"]:
+            fails.append(f"leakage {r['leakage'].get('i_leak')} above {leak} nA")
+    out["passed"] = not fails
+    out["verdict"] = "matches the model" if not fails else "; ".join(fails)
+    return out
+
+
+def check_cell(name: str, sims: bool = True, progress=None) -> dict:
+    """Every check of one cell; writes build/reports/<name>.json and returns the report."""
+    t_all = time.perf_counter()
+    ci = library.info(name)
+    wd = cell_dir(name)
+    rep: dict = {"cell": name, "family": ci.family, "params": ci.params, "stages": {}}
+
+    def stage(key, fn):
+        if progress:
+            progress(name, key)
+        t0 = time.perf_counter()
+        try:
+            res = fn()
+        except EtchError as e:
+            res = {"error": str(e), "passed": False}
+        res.setdefault("seconds", round(time.perf_counter() - t0, 3))
+        rep["stages"][key] = res
+        return res
+
+    b = stage("build", lambda: build(name))
+    if "error" in b:
+        return _finish(rep, t_all)
+    rep["area_um2"], rep["sites"] = b["area_um2"], b["sites"]
+    ctx, ctop = Path(b["ctx"]), b["ctx_top"]
+    stage("magic_drc", lambda: _drc(magic.drc(ctx, ctop, wd / "magic_drc")))
+    stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
+    stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
+    sch = schematic.render(name, wd / f"{name}.sch.spice")
+    ports = schematic.ports(sch, name)
+    has_dev = ci.family not in ("tap", "fill")
+    ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, sch, wd / "extract", rc=has_dev)))
+    if "error" not in ext:
+        if has_dev:
+            stage("lvs", lambda: _lvs(netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "lvs")))
+        else:
+            stage("lvs", lambda: lvs_no_devices(name, sch, ext))
+        if sims:
+            ins, outs = verilog_ports(ci.verilog, name)
+            netlist = Path(ext["rc"] or ext["pex"])
+            if not has_dev:
+                # the layout merges tied ports (VPWR=VPB in a tap): simulate the netlist's own ports
+                ports = schematic.ports(netlist, name)
+            for corner in CORNERS:
+                stage(f"sim_{corner}", lambda c=corner: _sim(name, netlist, ports, ins, outs, ci.params, c, wd))
+    return _finish(rep, t_all)
+
+
+def _drc(r: dict) -> dict:
+    r = dict(r)
+    r.pop("items", None)
+    r["passed"] = r["count"] == 0
+    r.pop("report", None)
+    return r
+
+
+def _ext(r: dict) -> dict:
+    return {k: (str(v) if isinstance(v, Path) else v) for k, v in r.items()} | {"passed": True}
+
+
+def _lvs(r: dict) -> dict:
+    return {"match": r["match"], "verdict": r["verdict"], "problems": r["problems"][:8],
+            "seconds": r["seconds"], "passed": r["match"]}
+
+
+def _finish(rep: dict, t0: float) -> dict:
+    rep["passed"] = all(s.get("passed", True) and "error" not in s for s in rep["stages"].values())
+    rep["seconds"] = round(time.perf_counter() - t0, 3)
+    out = BUILD / "reports" / f"{rep['cell']}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(rep, indent=1, default=str))
+    os.replace(tmp, out)
+    return rep
+
+
+def _worker(name: str, sims: bool) -> dict:
+    return check_cell(name, sims)
+
+
+def check_all(names: list[str] | None = None, jobs: int | None = None, sims: bool = True, out=sys.stdout) -> list[dict]:
+    names = names or library.names()
+    for n in names:
+        library.info(n)  # unknown cell: clear error before any work
+    jobs = jobs or os.cpu_count() or 1
+    t0 = time.perf_counter()
+    results = []
+    with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+        futs = {ex.submit(_worker, n, sims): n for n in names}
+        for i, f in enumerate(as_completed(futs), 1):
+            r = f.result()
+            results.append(r)
+            print(f"[{i}/{len(names)}] {r['cell']}: {'PASS' if r['passed'] else 'FAIL'} "
+                  f"({r['seconds']:.1f} s, elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
+    results.sort(key=lambda r: r["cell"])
+    return results
+
+
+def _col(r: dict, key: str) -> str:
+    s = r["stages"].get(key)
+    if s is None:
+        return "-"
+    if "error" in s:
+        return "ERROR"
+    if "count" in s:
+        return str(s["count"])
+    if key == "lvs":
+        return "match" if s["passed"] else "MISMATCH"
+    return "pass" if s.get("passed") else "FAIL"
+
+
+def table(results: list[dict]) -> str:
+    head = "| cell | area um2 (sites) | Magic DRC | KLayout DRC | relaxed | LVS | sim tt | sim ss |"
+    lines = [head, "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        lines.append(f"| {r['cell']} | {r.get('area_um2', '-')} ({r.get('sites', '-')}) | {_col(r, 'magic_drc')} | "
+                     f"{_col(r, 'klayout_drc')} | {_col(r, 'relaxed')} | {_col(r, 'lvs')} | {_col(r, 'sim_tt')} | "
+                     f"{_col(r, 'sim_ss')} |")
+    return "\n".join(lines)

@@ -1,0 +1,202 @@
+"""Our own rule check (klayout.db): the relaxed table, and two cuts on every connection.
+
+Flags (a) every width, spacing and enclosure below its relaxed value (a violation at or above the
+kit minimum is legal for Magic and the kit's deck, not for our table; below the kit minimum it is
+flagged too), and (b) every connection made through a single licon, mcon or via.
+
+Returns a dict {"count": n, "by_rule": {rule: n}, "items": [...first 50...], "verdict": "..."}.
+"""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from .errors import EtchError
+from .layers import gds
+from .rules import RULES as R
+
+
+def _region(top: db.Cell, name: str) -> db.Region:
+    ly = top.layout()
+    li = ly.find_layer(*gds(name))
+    if li is None:
+        return db.Region()
+    r = db.Region(top.begin_shapes_rec(li))
+    r.merge()
+    return r
+
+
+def _dbu(ly: db.Layout, rule: str) -> int:
+    return int(round(R[rule] / ly.dbu))
+
+
+class _Report:
+    def __init__(self):
+        self.by_rule: dict[str, int] = {}
+        self.items: list[dict] = []
+
+    def add(self, rule: str, n: int, where: list | None = None, what: str = "") -> None:
+        if n <= 0:
+            return
+        self.by_rule[rule] = self.by_rule.get(rule, 0) + n
+        for w in (where or [])[: max(0, 50 - len(self.items))]:
+            self.items.append({"rule": rule, "at": str(w), "what": what})
+
+
+def _pairs(ep: db.EdgePairs) -> list:
+    return [e.bbox() for e in ep.each()]
+
+
+def check_layout(top: db.Cell) -> dict:
+    """Run every check on the flat view of ``top``."""
+    t0 = time.perf_counter()
+    ly = top.layout()
+    L = {n: _region(top, n) for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell", "npc")}
+    rep = _Report()
+    euc = db.Metrics.Euclidian
+
+    def width(layer, rule, region=None):
+        ep = (region if region is not None else L[layer]).width_check(_dbu(ly, rule), False, euc)
+        rep.add(rule, ep.count(), _pairs(ep), f"{layer} width < {R[rule]}")
+
+    def space(layer, rule, region=None):
+        ep = (region if region is not None else L[layer]).space_check(_dbu(ly, rule), False, euc)
+        rep.add(rule, ep.count(), _pairs(ep), f"{layer} spacing < {R[rule]}")
+
+    def sep(a: db.Region, b: db.Region, rule, what):
+        ep = a.separation_check(b, _dbu(ly, rule), False, euc)
+        rep.add(rule, ep.count(), _pairs(ep), what)
+
+    def encl(outer: db.Region, inner: db.Region, rule, what):
+        ep = outer.enclosing_check(inner, _dbu(ly, rule), False, euc)
+        rep.add(rule, ep.count(), _pairs(ep), what)
+        # an inner shape not inside the outer layer at all
+        outside = inner - outer
+        rep.add(rule, outside.count(), [p.bbox() for p in outside.each()], what + " (not enclosed)")
+
+    active = L["diff"] + L["tap"]
+    gate = L["poly"] & L["diff"]
+    licon_poly = L["licon1"] & L["poly"]
+    licon_diff = L["licon1"] & active
+    # widths
+    width("diff", "difftap.1", active)
+    width("li1", "li.1")
+    width("met1", "m1.1")
+    width("met2", "m2.1")
+    width("nwell", "nwell.1")
+    width("npc", "npc.1")
+    # routing poly: poly off the diffusion that is not a gate's own continuation (a strip as wide as
+    # the gate it extends); gate length is the device's l, checked by the PCell against the kit
+    routing_poly = L["poly"] - L["poly"].interacting(gate).sized(0)
+    width("poly", "poly.1a", routing_poly)
+    # spacings
+    space("diff", "difftap.3", active)
+    space("poly", "poly.2")
+    space("licon1", "licon.2")
+    space("li1", "li.3")
+    space("mcon", "ct.2")
+    space("met1", "m1.2")
+    space("via", "via.2")
+    space("met2", "m2.2")
+    space("npc", "npc.2")
+    # poly.4: no poly within the relaxed distance of diffusion but a gate's own straight endcap
+    d4 = _dbu(ly, "poly.4")
+    endcaps = db.Region([db.Box(b.left, b.bottom - d4, b.right, b.top + d4) for b in (g.bbox() for g in gate.each())])
+    near = (L["poly"] & (active.sized(d4) - active)) - endcaps
+    rep.add("poly.4", near.count(), [p.bbox() for p in near.each()], "poly to diffusion spacing")
+    sep(licon_diff, gate, "licon.11", "diff licon to gate spacing")
+    sep(licon_poly, active, "licon.14", "poly licon to diffusion spacing")
+    sep(licon_diff, L["npc"], "licon.4", "diff licon to npc spacing")
+    # enclosures (all sides)
+    encl(active, licon_diff, "licon.5a", "diff/tap enclosure of licon")
+    encl(L["poly"], licon_poly, "licon.8", "poly enclosure of licon")
+    encl(L["li1"], L["licon1"], "li.5o", "li1 enclosure of licon")
+    encl(L["li1"], L["mcon"], "ct.4", "li1 enclosure of mcon")
+    encl(L["met1"], L["mcon"], "m1.4", "met1 enclosure of mcon")
+    encl(L["met1"], L["via"], "via.4a", "met1 enclosure of via")
+    encl(L["met2"], L["via"], "m2.4", "met2 enclosure of via")
+    encl(L["npc"], licon_poly, "licon.15", "npc enclosure of poly licon")
+    # directional enclosures: on at least one pair of opposite sides
+    _directional(rep, L["diff"], L["licon1"] & L["diff"], "licon.5c", ly)
+    _directional(rep, L["tap"], L["licon1"] & L["tap"], "licon.7", ly)
+    _directional(rep, L["poly"], licon_poly, "licon.8a", ly)
+    _directional(rep, L["li1"], L["licon1"], "li.5", ly)
+    _directional(rep, L["met1"], L["mcon"], "m1.5", ly)
+    _directional(rep, L["met1"], L["via"], "via.5a", ly)
+    _directional(rep, L["met2"], L["via"], "m2.5", ly)
+    # two cuts on every connection
+    sd = L["diff"] - L["poly"]            # each S/D terminal is its own polygon
+    _two_cuts(rep, "licon1", L["licon1"], [sd, L["tap"], L["poly"]], L["li1"])
+    _two_cuts(rep, "mcon", L["mcon"], [L["li1"]], L["met1"])
+    _two_cuts(rep, "via", L["via"], [L["met1"]], L["met2"])
+    n = sum(rep.by_rule.values())
+    verdict = "relaxed-rule check: clean" if n == 0 else f"relaxed-rule check: {n} violation(s) in {len(rep.by_rule)} rule(s)"
+    return {"count": n, "by_rule": dict(sorted(rep.by_rule.items())), "items": rep.items, "verdict": verdict,
+            "seconds": round(time.perf_counter() - t0, 3)}
+
+
+def _directional(rep: _Report, outer: db.Region, cuts: db.Region, rule: str, ly: db.Layout) -> None:
+    need = _dbu(ly, rule)
+    bad = []
+    polys = list(outer.each())
+    for c in cuts.each():
+        cb = c.bbox()
+        ok = False
+        for p in polys:
+            if not p.bbox().contains(cb.p1) or not p.inside(cb.center()):
+                continue
+            # distance to the outer polygon's boundary on each side of the cut
+            left = _free(p, cb, -1, 0, need)
+            right = _free(p, cb, 1, 0, need)
+            down = _free(p, cb, 0, -1, need)
+            up = _free(p, cb, 0, 1, need)
+            ok = (left and right) or (down and up)
+            break
+        if not ok:
+            bad.append(cb)
+    rep.add(rule, len(bad), bad, f"enclosure < {R[rule]} on both opposite sides")
+
+
+def _free(p: db.Polygon, cb: db.Box, dx: int, dy: int, need: int) -> bool:
+    """Is the band of width ``need`` beside side (dx, dy) of the cut inside polygon p?"""
+    if dx < 0:
+        band = db.Box(cb.left - need, cb.bottom, cb.left, cb.top)
+    elif dx > 0:
+        band = db.Box(cb.right, cb.bottom, cb.right + need, cb.top)
+    elif dy < 0:
+        band = db.Box(cb.left, cb.bottom - need, cb.right, cb.bottom)
+    else:
+        band = db.Box(cb.left, cb.top, cb.right, cb.top + need)
+    r = db.Region(band) - db.Region(p)
+    return r.is_empty()
+
+
+def _two_cuts(rep: _Report, name: str, cuts: db.Region, lowers: list[db.Region], upper: db.Region) -> None:
+    """Group cuts by (lower polygon, upper polygon); a group of one is a single-cut connection."""
+    cut_list = list(cuts.each())
+    groups: dict[tuple, list] = {}
+    uppers = list(upper.each())
+    for li_idx, lower in enumerate(lowers):
+        lows = list(lower.each())
+        for c in cut_list:
+            cb = c.bbox()
+            lo = next((i for i, p in enumerate(lows) if p.bbox().contains(cb.center()) and p.inside(cb.center())), None)
+            if lo is None:
+                continue
+            up = next((i for i, p in enumerate(uppers) if p.bbox().contains(cb.center()) and p.inside(cb.center())), None)
+            if up is None:
+                continue
+            groups.setdefault((li_idx, lo, up), []).append(cb)
+    single = [g[0] for g in groups.values() if len(g) < 2]
+    rep.add(f"two-cuts.{name}", len(single), single, f"connection through a single {name}")
+
+
+def check_gds(gds_path: Path, top: str) -> dict:
+    ly = db.Layout()
+    ly.read(str(gds_path))
+    c = ly.cell(top)
+    if c is None:
+        raise EtchError(f"{gds_path} has no cell '{top}': check the cell name")
+    return check_layout(c)

@@ -1,0 +1,224 @@
+"""Magic sign-off: full-style DRC and LVS / parasitic extraction of one top cell of a GDS file.
+
+Every call runs ``magic -dnull -noconsole -rcfile <kit magicrc> script.tcl`` with cwd=workdir and keeps
+Magic's output in workdir/<stage>.log. The Tcl scripts write their results to small files that we parse.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ..errors import EtchError
+from ..tools import magicrc, which
+from ._run import run_stage, tail
+
+DRC_TIMEOUT = 300.0
+EXTRACT_TIMEOUT = 600.0
+NO_TOP = "ETCHSIZER_NO_TOP"
+
+
+def _tcl_path(p: Path) -> str:
+    s = str(Path(p).resolve())
+    if any(c in s for c in "{}\\"):
+        raise EtchError(f"path {s} holds braces or backslashes that Magic's Tcl cannot take: move it to a plain path")
+    return "{" + s + "}"
+
+
+def _check_name(top: str) -> None:
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$.\-]*", top):
+        raise EtchError(f"cell name '{top}' is not a plain identifier: rename the cell (letters, digits, _ $ . -)")
+
+
+def _read_gds_tcl(gds: Path, top: str, marker: Path) -> str:
+    """Tcl: read the GDS, stop with a marker file if the top cell is not in it, then load it."""
+    return f"""
+gds read {_tcl_path(gds)}
+if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
+    set f [open {_tcl_path(marker)} w]
+    puts $f "{NO_TOP} [join [cellname list allcells] {{ }}]"
+    close $f
+    quit -noprompt
+}}
+load {{{top}}}
+select top cell
+"""
+
+
+def _magic(script: str, workdir: Path, stage: str, timeout: float) -> tuple[str, float]:
+    exe = which("magic")
+    rc = magicrc()
+    tcl = workdir / f"{stage}.tcl"
+    tcl.write_text(script + "\nquit -noprompt\n")
+    return run_stage([exe, "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], workdir, stage, timeout)
+
+
+def _check_top(marker: Path, gds: Path, top: str) -> None:
+    if marker.exists():
+        text = marker.read_text().strip()
+        if text.startswith(NO_TOP):
+            cells = text[len(NO_TOP):].split()
+            cells = [c for c in cells if c != "(UNNAMED)"]
+            if not cells:
+                raise EtchError(f"Magic read no cells from {gds} (not a GDS file, or empty): "
+                                f"check the file and {marker.parent}/*.log")
+            raise EtchError(f"top cell '{top}' is not in {gds} (cells: {' '.join(cells[:8]) or 'none'}): "
+                            "pass the name of a cell the GDS holds")
+
+
+def _check_gds(gds: Path) -> Path:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise EtchError(f"GDS file {gds} does not exist: write the layout first or fix the path")
+    return gds.resolve()
+
+
+def drc(gds: Path, top: str, workdir: Path) -> dict:
+    """Magic DRC in style drc(full), euclidean distances, on cell ``top`` of ``gds``.
+
+    Returns {"count": total error boxes, "by_rule": {message: boxes}, "verdict": one line, "seconds": float}.
+    """
+    gds = _check_gds(gds)
+    _check_name(top)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    marker = workdir / "drc.notop"
+    result = workdir / "drc.result"
+    for p in (marker, result):
+        p.unlink(missing_ok=True)
+    script = _read_gds_tcl(gds, top, marker) + f"""
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set why [drc listall why]
+set f [open {_tcl_path(result)} w]
+puts $f "DONE"
+foreach {{msg boxes}} $why {{
+    regsub -all {{[\\t\\n\\r]}} $msg {{ }} msg
+    puts $f "[llength $boxes]\\t$msg"
+}}
+close $f
+"""
+    out, secs = _magic(script, workdir, "magic_drc", DRC_TIMEOUT)
+    _check_top(marker, gds, top)
+    if not result.exists() or not result.read_text().startswith("DONE"):
+        raise EtchError(f"Magic DRC of {top} wrote no result ({tail(out)}): see {workdir / 'magic_drc.log'}")
+    by_rule: dict[str, int] = {}
+    for line in result.read_text().splitlines()[1:]:
+        if "\t" not in line:
+            continue
+        n, msg = line.split("\t", 1)
+        by_rule[msg.strip()] = by_rule.get(msg.strip(), 0) + int(n)
+    count = sum(by_rule.values())
+    if count == 0:
+        verdict = f"Magic DRC drc(full) of {top}: clean (0 errors)"
+    else:
+        worst = max(by_rule, key=by_rule.get)
+        verdict = (f"Magic DRC drc(full) of {top}: {count} errors in {len(by_rule)} rules, "
+                   f"most: {by_rule[worst]} x {worst}")
+    return {"count": count, "by_rule": by_rule, "verdict": verdict, "seconds": round(secs, 3)}
+
+
+_DEV_MODEL = re.compile(r"^\s*[XxMm]\S*\s.*?\b(sky130_fd_pr__\w+)")
+
+
+def _netlist_stats(path: Path) -> dict:
+    devices = r = c = 0
+    for line in path.read_text().splitlines():
+        s = line.lstrip()
+        if not s or s[0] in "*+.":
+            continue
+        k = s[0].upper()
+        if k in "XM" and _DEV_MODEL.match(s):
+            devices += 1
+        elif k == "R":
+            r += 1
+        elif k == "C":
+            c += 1
+    return {"devices": devices, "R": r, "C": c}
+
+
+def _verify_netlist(path: Path, top: str, log_text: str, log: Path) -> None:
+    if not path.exists():
+        raise EtchError(f"Magic wrote no {path.name} ({tail(log_text)}): see {log}")
+    if not re.search(rf"^\.subckt\s+{re.escape(top)}(\s|$)", path.read_text(), re.M | re.I):
+        raise EtchError(f"{path.name} has no '.subckt {top}' ({tail(log_text)}): see {log}")
+
+
+def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool = True) -> dict:
+    """Extract cell ``top`` of ``gds`` into three SPICE netlists in workdir.
+
+    * ``<top>.lvs.spice``: devices only, for netgen (``ext2spice lvs``);
+    * ``<top>.pex.spice``: devices + parasitic capacitances (cthresh 0.01 fF), ngspice format;
+    * ``<top>.rc.spice``: devices + R and C from ``extresist``.
+
+    If ``schematic`` is given, Magic's ``readspice`` reads it first so the subcircuit ports come out in
+    the schematic's order. Returns {"lvs", "pex", "rc": Path, "devices": int, "pex_C": int, "rc_R": int,
+    "rc_C": int, "seconds": float}.
+    """
+    gds = _check_gds(gds)
+    _check_name(top)
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if schematic is not None:
+        schematic = Path(schematic).resolve()
+        if not schematic.is_file():
+            raise EtchError(f"schematic {schematic} does not exist: write it first or pass schematic=None")
+    want_rc = rc
+    lvs, pex, rc = (workdir / f"{top}.{k}.spice" for k in ("lvs", "pex", "rc"))
+    marker = workdir / "extract.notop"
+    for p in (lvs, pex, rc, marker):
+        p.unlink(missing_ok=True)
+    head = _read_gds_tcl(gds, top, marker)
+    if schematic is not None:
+        head += f"readspice {_tcl_path(schematic)}\n"
+
+    # Stage 1: LVS netlist, then C-only parasitics from the same extraction.
+    script = head + f"""
+extract do local
+extract all
+ext2spice lvs
+ext2spice subcircuit top on
+ext2spice -o {_tcl_path(lvs)}
+ext2spice cthresh 0.01
+ext2spice rthresh 1
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice -o {_tcl_path(pex)}
+"""
+    out1, s1 = _magic(script, workdir, "magic_extract", EXTRACT_TIMEOUT)
+    _check_top(marker, gds, top)
+    log1 = workdir / "magic_extract.log"
+    _verify_netlist(lvs, top, out1, log1)
+    _verify_netlist(pex, top, out1, log1)
+
+    shorts = sorted({tuple(sorted(m)) for m in re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', out1)})
+    if not want_rc:
+        st_lvs, st_pex = _netlist_stats(lvs), _netlist_stats(pex)
+        return {"lvs": lvs, "pex": pex, "rc": None, "devices": st_lvs["devices"], "pex_C": st_pex["C"],
+                "rc_R": 0, "rc_C": 0, "shorts": shorts, "seconds": round(s1, 3)}
+
+    # Stage 2: full RC with extresist.
+    script = head + f"""
+extract do local
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0.01
+ext2spice rthresh 1
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice extresist on
+ext2spice -o {_tcl_path(rc)}
+"""
+    out2, s2 = _magic(script, workdir, "magic_rc", EXTRACT_TIMEOUT)
+    _verify_netlist(rc, top, out2, workdir / "magic_rc.log")
+
+    st_lvs, st_pex, st_rc = (_netlist_stats(p) for p in (lvs, pex, rc))
+    return {"lvs": lvs, "pex": pex, "rc": rc,
+            "devices": st_lvs["devices"], "pex_C": st_pex["C"], "rc_R": st_rc["R"], "rc_C": st_rc["C"],
+            "shorts": shorts, "seconds": round(s1 + s2, 3)}

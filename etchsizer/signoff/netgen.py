@@ -1,0 +1,107 @@
+"""netgen LVS of a layout netlist (Magic ``ext2spice lvs``) against a schematic, with the kit setup file."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from ..errors import EtchError
+from ..tools import netgen_setup, which
+from ._run import run_stage, tail
+
+TIMEOUT = 300.0
+UNIQUE = "Circuits match uniquely."
+_BAD = ("failed pin matching", "Netlists do not match", "**Mismatch**", "(no matching pin)", "property errors")
+
+
+def subckt_ports(spice: Path, cell: str) -> list[str] | None:
+    """Port names of ``.subckt cell`` in a SPICE file (continuation lines joined), or None if absent."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text(errors="replace"))
+    for line in text.splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            return [t for t in tok[2:] if "=" not in t]
+    return None
+
+
+def _final_verdict(report_text: str) -> str:
+    """netgen's final verdict: the text after the last "Final result:" up to the next blank line, on one line."""
+    lines = report_text.splitlines()
+    for i in range(len(lines) - 1, -1, -1):
+        if lines[i].strip().startswith("Final result:"):
+            parts = [lines[i].split("Final result:", 1)[1].strip()]
+            for nxt in lines[i + 1:]:
+                if not nxt.strip():
+                    if any(parts):
+                        break
+                    continue
+                if nxt.strip() == ".":
+                    break
+                parts.append(nxt.strip())
+            return " ".join(p for p in parts if p)
+    return ""
+
+
+def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str, workdir: Path) -> dict:
+    """Compare ``layout_cell`` of ``layout_spice`` with ``schematic_cell`` of ``schematic_spice``.
+
+    match is True only when netgen's final verdict is exactly "Circuits match uniquely." (netgen prints
+    that even with w/l property errors, then adds "Property errors were found."), no pin, net or property
+    mismatch appears anywhere in its report or JSON, and both subcircuits list the same ports in the same
+    order (a port-order difference would silently mis-wire the cell in a SPICE deck).
+    Returns {"match": bool, "verdict": netgen's final line, "problems": [str], "report": Path,
+    "json": Path, "seconds": float}.
+    """
+    exe = which("netgen")
+    setup = netgen_setup()
+    layout_spice, schematic_spice = Path(layout_spice).resolve(), Path(schematic_spice).resolve()
+    for f, c, what in ((layout_spice, layout_cell, "layout"), (schematic_spice, schematic_cell, "schematic")):
+        if not f.is_file():
+            raise EtchError(f"{what} netlist {f} does not exist: extract or write it first")
+        if subckt_ports(f, c) is None:
+            raise EtchError(f"{what} netlist {f} has no '.subckt {c}': pass the right cell name or netlist")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = workdir / f"{layout_cell}.lvs.txt"
+    jreport = report.with_suffix(".json")
+    for p in (report, jreport):
+        p.unlink(missing_ok=True)
+    sch_arg = schematic_spice
+    if sch_arg == layout_spice:  # netgen refuses to compare two cells of one netlist: read a copy
+        sch_arg = workdir / f"{schematic_cell}.sch_copy.spice"
+        sch_arg.write_text(schematic_spice.read_text(errors="replace"))
+    cmd = [exe, "-batch", "lvs", f"{layout_spice} {layout_cell}", f"{sch_arg} {schematic_cell}",
+           str(setup), str(report), "-json"]
+    out, secs = run_stage(cmd, workdir, "netgen_lvs", TIMEOUT)
+    if not report.exists():
+        raise EtchError(f"netgen wrote no report ({tail(out)}): see {workdir / 'netgen_lvs.log'}")
+    text = report.read_text(errors="replace")
+    verdict = _final_verdict(text) or _final_verdict(out)
+    problems: list[str] = []
+    if verdict != UNIQUE:
+        problems.append(f"netgen verdict: {verdict or 'none'}")
+    for bad in _BAD:
+        if bad.lower() in text.lower():
+            problems.append(f"report says '{bad}'")
+    if jreport.exists():
+        try:
+            data = json.loads(jreport.read_text())
+        except json.JSONDecodeError:
+            problems.append(f"{jreport.name} is not valid JSON")
+        else:
+            for circ in data if isinstance(data, list) else [data]:
+                name = circ.get("name", ["?"])[0]
+                if circ.get("badnets") or circ.get("badelements"):
+                    problems.append(f"{name}: unmatched nets or devices")
+                if circ.get("properties"):
+                    problems.append(f"{name}: device property (w/l) mismatches")
+                pins = circ.get("pins") or []
+                if any("(no matching pin)" in str(p) for p in pins):
+                    problems.append(f"{name}: unmatched pins")
+    else:
+        problems.append("netgen wrote no JSON report")
+    lp, sp = subckt_ports(layout_spice, layout_cell), subckt_ports(schematic_spice, schematic_cell)
+    if [p.lower() for p in lp] != [p.lower() for p in sp]:
+        problems.append(f"port order differs: layout {' '.join(lp)} vs schematic {' '.join(sp)}")
+    return {"match": not problems, "verdict": verdict, "problems": problems, "report": report,
+            "json": jreport, "seconds": round(secs, 3)}

@@ -1,0 +1,195 @@
+"""The library's cells: every sign-off stage at zero, the abutment array, determinism, and planted
+faults (each made by code on a copy) that every checker must catch."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from etchsizer import arrays, check, library, rulecheck, schematic
+from etchsizer.errors import EtchError
+from etchsizer.layers import gds
+from etchsizer.rules import RULES as R
+from etchsizer.signoff import klayout_drc, magic, netgen
+from etchsizer.template import H, SITE
+
+
+@pytest.fixture(scope="module")
+def results():
+    return {r["cell"]: r for r in check.check_all(library.names())}
+
+
+def test_every_cell_signs_off(results):
+    assert set(results) == set(library.names())
+    for name, r in results.items():
+        st = r["stages"]
+        assert st["magic_drc"]["count"] == 0, (name, st["magic_drc"])
+        assert st["klayout_drc"]["count"] == 0, (name, st["klayout_drc"])
+        assert st["relaxed"]["count"] == 0, (name, st["relaxed"])
+        assert st["lvs"]["passed"], (name, st["lvs"])
+        for c in ("tt", "ss"):
+            assert st[f"sim_{c}"]["passed"], (name, c, st[f"sim_{c}"])
+            assert st[f"sim_{c}"]["model_loads"] == 1
+        assert r["passed"]
+
+
+def test_logic_cells_simulate_every_vector(results):
+    for name in ("es_inv_1", "es_inv_2", "es_buf_1", "es_buf_2"):
+        assert results[name]["stages"]["sim_tt"]["vectors"] == 2
+    for name in ("es_tie_1", "es_tie_2"):
+        ties = results[name]["stages"]["sim_ss"]["ties"]
+        assert {t["output"] for t in ties} == {"HI", "LO"} and all(t["passed"] for t in ties)
+
+
+def test_widths_are_whole_sites(results):
+    for name, r in results.items():
+        ly, c = library.build_cell(name)
+        assert arrays.width(c) % SITE == 0
+        assert c.bbox().height() == 3330 + 2 * H.rail_m1
+
+
+def test_abutment_array_is_clean(tmp_path):
+    from etchsizer import signoff_array
+    r = signoff_array.check_abutment(workdir=tmp_path)
+    assert r["instances"] > len(library.names()) ** 2
+    assert (r["magic_drc"], r["klayout_drc"], r["relaxed"]) == (0, 0, 0), r["by_rule"]
+
+
+def test_build_is_deterministic(tmp_path):
+    for name in ("es_buf_2", "es_tap"):
+        a = library.write_gds(*library.build_cell(name), tmp_path / "a.gds").read_bytes()
+        b = library.write_gds(*library.build_cell(name), tmp_path / "b.gds").read_bytes()
+        assert a == b
+
+
+def test_unknown_cell_and_narrow_device_are_refused():
+    with pytest.raises(EtchError, match="unknown cell 'es_nope'"):
+        library.info("es_nope")
+    with pytest.raises(EtchError, match="too narrow for two licons"):
+        library.build_cell("es_inv_1", {"wn": 0.60})
+    with pytest.raises(EtchError, match="below the kit minimum"):
+        library.build_cell("es_inv_1", {"wn": 0.40})
+    with pytest.raises(EtchError, match="does not fit the template"):
+        library.build_cell("es_inv_1", {"wp": 1.4})
+
+
+# --------------------------------------------------------------------------------------------
+# planted faults
+# --------------------------------------------------------------------------------------------
+
+def _ctx(name: str):
+    ly, top = arrays.between_taps(name)
+    top.flatten(True)
+    return ly, top
+
+
+def _write(ly, top, path: Path) -> Path:
+    return library.write_gds(ly, top, path)
+
+
+def _li_box_near_rail(ly, top, gap_nm: int):
+    """A floating li1 box ``gap_nm`` above the VGND li1 rail, left of the inverter's first strap."""
+    x0 = R.t("tap_sites") * SITE            # the logic cell starts after the left tap
+    y1 = H.rail_li + gap_nm
+    top.shapes(ly.layer(*gds("li1"))).insert(kdb.Box(x0 + 100, y1, x0 + 400, y1 + 400))
+
+
+def test_spacing_at_exactly_the_kit_minimum_is_caught_by_our_check_only(tmp_path):
+    ly, top = _ctx("es_inv_1")
+    _li_box_near_rail(ly, top, int(round(R.minimum("li.3") * 1000)))
+    g = _write(ly, top, tmp_path / "f.gds")
+    assert magic.drc(g, top.name, tmp_path / "m")["count"] == 0
+    assert klayout_drc.drc(g, top.name, tmp_path / "k")["count"] == 0
+    r = rulecheck.check_gds(g, top.name)
+    assert r["by_rule"].get("li.3", 0) >= 1, r
+
+
+def test_spacing_below_the_kit_minimum_is_caught_by_magic_and_klayout(tmp_path):
+    ly, top = _ctx("es_inv_1")
+    _li_box_near_rail(ly, top, int(round(R.minimum("li.3") * 1000)) - 20)
+    g = _write(ly, top, tmp_path / "f.gds")
+    m = magic.drc(g, top.name, tmp_path / "m")
+    k = klayout_drc.drc(g, top.name, tmp_path / "k")
+    assert any("li.3" in msg for msg in m["by_rule"]), m["by_rule"]
+    assert k["by_rule"].get("li.3", 0) >= 1, k["by_rule"]
+    assert rulecheck.check_gds(g, top.name)["by_rule"].get("li.3", 0) >= 1
+
+
+def _cuts_in(top, layer: str, box: kdb.Box) -> list:
+    li = top.layout().layer(*gds(layer))
+    return [s for s in top.shapes(li).each() if box.contains(s.bbox().center())]
+
+
+def test_one_of_two_contacts_removed_is_caught_by_our_check(tmp_path):
+    ly, top = library.build_cell("es_inv_1")
+    # the Y drain column (S/D column 3) on the N side
+    x = 3 * SITE
+    cuts = _cuts_in(top, "licon1", kdb.Box(x - 100, 0, x + 100, H.ndiff_top))
+    assert len(cuts) == 2
+    top.shapes(ly.layer(*gds("licon1"))).erase(cuts[0])
+    assert rulecheck.check_layout(top)["by_rule"].get("two-cuts.licon1", 0) == 1
+    # and the intact cell has none
+    ly2, intact = library.build_cell("es_inv_1")
+    assert rulecheck.check_layout(intact)["count"] == 0
+
+
+def _lvs(ly, top, name: str, tmp: Path) -> dict:
+    g = _write(ly, top, tmp / f"{name}.gds")
+    sch = schematic.render(name, tmp / "sch.spice")
+    ext = magic.extract(g, name, sch, tmp / "x", rc=False)
+    return netgen.lvs(Path(ext["lvs"]), name, sch, name, tmp / "l")
+
+
+def test_only_contacts_of_a_node_removed_fails_lvs(tmp_path):
+    ly, top = library.build_cell("es_inv_1")
+    x = 3 * SITE
+    li = ly.layer(*gds("licon1"))
+    for s in _cuts_in(top, "licon1", kdb.Box(x - 100, 0, x + 100, H.ndiff_top)):
+        top.shapes(li).erase(s)
+    assert not _lvs(ly, top, "es_inv_1", tmp_path)["match"]
+
+
+def test_inner_net_cut_fails_lvs(tmp_path):
+    ly, top = library.build_cell("es_buf_1")
+    # the li1 bar that carries X from stage 1's drain to stage 2's gate contact
+    li = ly.layer(*gds("li1"))
+    x_between = 3 * SITE + SITE // 2
+    probe = kdb.Box(x_between - 5, H.band_bottom + 50, x_between + 5, H.band_bottom + 60)
+    hit = [s for s in top.shapes(li).each() if s.bbox().overlaps(probe)]
+    assert hit
+    for s in hit:
+        top.shapes(li).erase(s)
+    assert _lvs(*library.build_cell("es_buf_1"), "es_buf_1", tmp_path / "ok")["match"]
+    assert not _lvs(ly, top, "es_buf_1", tmp_path / "cut")["match"]
+
+
+def test_swapped_pins_on_an_asymmetric_cell_fail_lvs(tmp_path):
+    ly, top = library.build_cell("es_buf_1")
+    lab = ly.layer(*gds("li1_label"))
+    for s in top.shapes(lab).each():
+        t = s.text
+        s.text = kdb.Text({"A": "Y", "Y": "A"}.get(t.string, t.string), t.trans)
+    assert not _lvs(ly, top, "es_buf_1", tmp_path)["match"]
+
+
+def test_magic_sees_faults_inside_the_abutment_array(tmp_path):
+    ly, top = arrays.abutment_array(["es_inv_1", "es_fill_1"])
+    # a li1 box inside one placed cell's definition, 0.10 um from its VGND rail
+    inv = ly.cell("es_inv_1")
+    inv.shapes(ly.layer(*gds("li1"))).insert(kdb.Box(100, H.rail_li + 100, 400, H.rail_li + 500))
+    g = _write(ly, top, tmp_path / "a.gds")
+    assert magic.drc(g, top.name, tmp_path / "m")["count"] > 0
+    assert klayout_drc.drc(g, top.name, tmp_path / "k")["count"] > 0
+
+
+def test_tap_without_contacts_fails_its_connection_check(tmp_path):
+    ly, top = library.build_cell("es_tap")
+    li = ly.layer(*gds("licon1"))
+    for s in list(top.shapes(li).each()):
+        if s.bbox().center().y < H.well:
+            top.shapes(li).erase(s)
+    g = _write(ly, top, tmp_path / "t.gds")
+    sch = schematic.render("es_tap", tmp_path / "sch.spice")
+    ext = magic.extract(g, "es_tap", sch, tmp_path / "x", rc=False)
+    assert not check.lvs_no_devices("es_tap", sch, ext)["match"]

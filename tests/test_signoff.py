@@ -1,0 +1,244 @@
+"""Sign-off wrappers on tiny hand-drawn layouts and hand-written netlists (Magic, KLayout, netgen).
+
+The tools and the kit are required on this machine: nothing here is skipped when they are missing.
+"""
+from __future__ import annotations
+
+import re
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from etchsizer.errors import EtchError
+from etchsizer.signoff import klayout_drc, magic, netgen
+from etchsizer.tools import kit_file
+
+
+@lru_cache(maxsize=None)
+def layers() -> dict[str, tuple[int, int]]:
+    """{'met1.drawing': (68, 20), ...} read from the kit's KLayout layer properties."""
+    text = kit_file("libs.tech/klayout/tech/sky130A.lyp").read_text()
+    return {m[1]: (int(m[2]), int(m[3]))
+            for m in re.finditer(r"<name>\s*([\w.]+)\s+-\s+(\d+)/(\d+)\s*</name>", text)}
+
+
+def test_lyp_layer_numbers():
+    L = layers()
+    assert L["met1.drawing"] == (68, 20) and L["li1.drawing"] == (67, 20) and L["li1.pin"] == (67, 16)
+    assert L["mcon.drawing"] == (67, 44) and L["licon1.drawing"] == (66, 44)
+    assert L["diff.drawing"] == (65, 20) and L["poly.drawing"] == (66, 20) and L["npc.drawing"] == (95, 20)
+    assert L["nsdm.drawing"] == (93, 44) and L["psdm.drawing"] == (94, 20) and L["nwell.drawing"] == (64, 20)
+
+
+class Drawing:
+    def __init__(self, top: str):
+        self.ly = kdb.Layout()
+        self.ly.dbu = 0.001
+        self.cell = self.ly.create_cell(top)
+
+    def _layer(self, name: str | tuple[int, int]) -> int:
+        ld = layers()[name] if isinstance(name, str) else name
+        return self.ly.layer(*ld)
+
+    def box(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self._layer(name)).insert(kdb.DBox(x1, y1, x2, y2))
+
+    def text(self, name, s, x, y):
+        self.cell.shapes(self._layer(name)).insert(kdb.DText(s, x, y))
+
+    def write(self, path: Path) -> Path:
+        self.ly.write(str(path))
+        return path
+
+
+def two_met1(path: Path, gap: float) -> Path:
+    d = Drawing("TWO_M1")
+    d.box("met1.drawing", 0, 0, 0.5, 1.0)
+    d.box("met1.drawing", 0.5 + gap, 0, 1.0 + gap, 1.0)
+    return d.write(path)
+
+
+@pytest.fixture(scope="module")
+def met1_pair(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("met1")
+    return two_met1(tmp / "ok.gds", 0.14), two_met1(tmp / "bad.gds", 0.10), tmp
+
+
+def test_magic_drc_met1_spacing(met1_pair):
+    ok, bad, tmp = met1_pair
+    r = magic.drc(ok, "TWO_M1", tmp / "magic_ok")
+    assert r["count"] == 0, r
+    assert "clean" in r["verdict"]
+    r = magic.drc(bad, "TWO_M1", tmp / "magic_bad")
+    assert r["count"] > 0, r
+    assert any("met1.2" in m for m in r["by_rule"]), r["by_rule"]
+    assert r["count"] == sum(r["by_rule"].values())
+    assert (tmp / "magic_bad" / "magic_drc.log").exists()
+
+
+def test_klayout_drc_met1_spacing(met1_pair):
+    ok, bad, tmp = met1_pair
+    r = klayout_drc.drc(ok, "TWO_M1", tmp / "kl_ok", threads=2)
+    assert r["count"] == 0, r
+    r = klayout_drc.drc(bad, "TWO_M1", tmp / "kl_bad", threads=2)
+    assert r["count"] > 0, r
+    assert "m1.2" in r["by_rule"], r["by_rule"]
+
+
+def test_magic_drc_wrong_top_cell(met1_pair):
+    ok, _, tmp = met1_pair
+    with pytest.raises(EtchError, match="NOT_THERE"):
+        magic.drc(ok, "NOT_THERE", tmp / "magic_wrong")
+
+
+def test_klayout_drc_wrong_top_cell(met1_pair):
+    ok, _, tmp = met1_pair
+    with pytest.raises(EtchError, match="NOT_THERE"):
+        klayout_drc.drc(ok, "NOT_THERE", tmp / "kl_wrong")
+
+
+# ---------------------------------------------------------------- netgen
+
+INV = """\
+.subckt inv A Y VPWR VGND VNB VPB
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+# Series stack: A drives the top nfet (at Y), B the bottom one (at VGND).
+NAND2 = """\
+.subckt nand2 A B Y VPWR VGND VNB VPB
+X0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def _write(tmp: Path, name: str, text: str) -> Path:
+    p = tmp / name
+    p.write_text(text)
+    return p
+
+
+def test_netgen_identical_match(tmp_path):
+    lay = _write(tmp_path, "lay.spice", INV)
+    sch = _write(tmp_path, "sch.spice", INV)
+    r = netgen.lvs(lay, "inv", sch, "inv", tmp_path / "lvs")
+    assert r["match"], r
+    assert r["verdict"] == "Circuits match uniquely."
+    assert r["report"].exists()
+
+
+def test_netgen_same_file_twice(tmp_path):
+    net = _write(tmp_path, "inv.spice", INV)
+    assert netgen.lvs(net, "inv", net, "inv", tmp_path / "lvs")["match"]
+
+
+def test_netgen_gate_drain_swap(tmp_path):
+    lay = _write(tmp_path, "lay.spice", INV.replace("X0 Y A VGND", "X0 A Y VGND"))
+    sch = _write(tmp_path, "sch.spice", INV)
+    r = netgen.lvs(lay, "inv", sch, "inv", tmp_path / "lvs")
+    assert not r["match"], r
+    assert r["verdict"] != "Circuits match uniquely."
+
+
+def test_netgen_property_error(tmp_path):
+    # netgen's last line still reads "Circuits match uniquely." here; the wrapper must not accept it.
+    lay = _write(tmp_path, "lay.spice", INV.replace("w=0.65", "w=0.42"))
+    sch = _write(tmp_path, "sch.spice", INV)
+    r = netgen.lvs(lay, "inv", sch, "inv", tmp_path / "lvs")
+    assert not r["match"], r
+
+
+def test_netgen_asymmetric_pin_swap(tmp_path):
+    # Layout with A and B exchanged on the stack: same graph, so only pin matching can tell.
+    swapped = NAND2.replace("X0 Y A n1", "X0 Y B n1").replace("X1 n1 B VGND", "X1 n1 A VGND")
+    lay = _write(tmp_path, "lay.spice", swapped)
+    sch = _write(tmp_path, "sch.spice", NAND2)
+    r = netgen.lvs(lay, "nand2", sch, "nand2", tmp_path / "lvs")
+    assert not r["match"], r
+    assert "pin" in r["verdict"].lower()
+
+
+def test_netgen_port_order_swap(tmp_path):
+    # Same circuit, ports listed B A instead of A B: netgen matches by name, the wrapper checks order.
+    lay = _write(tmp_path, "lay.spice", NAND2.replace(".subckt nand2 A B", ".subckt nand2 B A"))
+    sch = _write(tmp_path, "sch.spice", NAND2)
+    r = netgen.lvs(lay, "nand2", sch, "nand2", tmp_path / "lvs")
+    assert not r["match"], r
+    assert any("port order" in p for p in r["problems"])
+
+
+def test_netgen_missing_cell(tmp_path):
+    lay = _write(tmp_path, "lay.spice", INV)
+    with pytest.raises(EtchError, match="nosuch"):
+        netgen.lvs(lay, "nosuch", lay, "inv", tmp_path / "lvs")
+
+
+# ---------------------------------------------------------------- extraction
+
+W, L = 0.65, 0.15
+NFET_SCH = f"""\
+.subckt nfet1 G D S VNB
+X0 D G S VNB sky130_fd_pr__nfet_01v8 w={W} l={L}
+.ends
+"""
+
+
+def draw_nfet(path: Path) -> Path:
+    """One nfet W=0.65 L=0.15: diff in nsdm, poly gate with a licon/npc/li1 pad, li1 on source and drain.
+
+    Ports are text on the pin layers Magic reads as ports: li1.pin 67/16 and the pwell pin 122/16 (VNB).
+    """
+    d = Drawing("nfet1")
+    d.box("diff.drawing", 0, 0, 1.08, W)
+    d.box("nsdm.drawing", -0.125, -0.125, 1.205, W + 0.125)
+    x0 = 0.465
+    d.box("poly.drawing", x0, -0.13, x0 + L, 1.0)          # gate, 0.13 end cap
+    d.box("poly.drawing", 0.405, 0.95, 0.675, 1.27)        # contact pad
+    d.box("licon1.drawing", 0.455, 1.0, 0.625, 1.17)
+    d.box("npc.drawing", 0.355, 0.9, 0.725, 1.37)
+    d.box("li1.drawing", 0.455, 0.92, 0.625, 1.25)
+    for x in (0.12, 0.79):                                  # source, drain contacts
+        d.box("licon1.drawing", x, 0.24, x + 0.17, 0.41)
+        d.box("li1.drawing", x, 0.16, x + 0.17, 0.49)
+    for name, x, y in (("S", 0.205, 0.325), ("D", 0.875, 0.325), ("G", 0.54, 1.085)):
+        d.text("li1.pin", name, x, y)
+        d.box("li1.pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+    d.text((122, 16), "VNB", 0.54, 0.325)
+    d.box((122, 16), 0.49, 0.275, 0.59, 0.375)
+    return d.write(path)
+
+
+def _params(line: str) -> dict[str, float]:
+    return {k: float(v) for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+
+
+def test_extract_nfet(tmp_path):
+    gds = draw_nfet(tmp_path / "nfet1.gds")
+    sch = _write(tmp_path, "nfet1.sch.spice", NFET_SCH)
+    r = magic.extract(gds, "nfet1", sch, tmp_path / "ext")
+    assert r["devices"] == 1
+    text = r["lvs"].read_text()
+    devs = [ln for ln in text.splitlines() if "sky130_fd_pr__nfet_01v8" in ln and ln[:1] in "XxMm"]
+    assert len(devs) == 1, text
+    p = _params(devs[0])
+    assert p["w"] == pytest.approx(W, abs=0.01) and p["l"] == pytest.approx(L, abs=0.01), devs[0]
+    assert "pfet" not in text
+    # ports in the schematic's order (readspice), not Magic's geometric order
+    assert netgen.subckt_ports(r["lvs"], "nfet1") == ["G", "D", "S", "VNB"]
+    for k in ("pex", "rc"):
+        assert r[k].exists() and re.search(r"^\.subckt nfet1 G D S VNB$", r[k].read_text(), re.M)
+    assert r["pex_C"] > 0 and r["rc_R"] > 0 and r["rc_C"] > 0
+    lvs = netgen.lvs(r["lvs"], "nfet1", sch, "nfet1", tmp_path / "lvs")
+    assert lvs["match"], lvs
+
+
+def test_extract_wrong_top_cell(tmp_path):
+    gds = draw_nfet(tmp_path / "nfet1.gds")
+    with pytest.raises(EtchError, match="not in"):
+        magic.extract(gds, "nfet2", None, tmp_path / "ext")
