@@ -181,11 +181,16 @@ def _finish(rep: dict, t0: float) -> dict:
     return rep
 
 
-def _worker(name: str, sims: bool) -> dict:
-    return check_cell(name, sims)
+def _progress(name: str, stage: str) -> None:
+    print(f"    {name}: {stage} ...", flush=True)
 
 
-def check_all(names: list[str] | None = None, jobs: int | None = None, sims: bool = True, out=sys.stdout) -> list[dict]:
+def _worker(name: str, sims: bool, verbose: bool = True) -> dict:
+    return check_cell(name, sims, progress=_progress if verbose else None)
+
+
+def check_all(names: list[str] | None = None, jobs: int | None = None, sims: bool = True, out=sys.stdout,
+              verbose: bool = False) -> list[dict]:
     names = names or library.names()
     for n in names:
         library.info(n)  # unknown cell: clear error before any work
@@ -193,12 +198,13 @@ def check_all(names: list[str] | None = None, jobs: int | None = None, sims: boo
     t0 = time.perf_counter()
     results = []
     with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
-        futs = {ex.submit(_worker, n, sims): n for n in names}
+        futs = {ex.submit(_worker, n, sims, verbose): n for n in names}
         for i, f in enumerate(as_completed(futs), 1):
             r = f.result()
             results.append(r)
+            stages = " ".join(f"{k} {v.get('seconds', 0):.1f}s" for k, v in r["stages"].items())
             print(f"[{i}/{len(names)}] {r['cell']}: {'PASS' if r['passed'] else 'FAIL'} "
-                  f"({r['seconds']:.1f} s, elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
+                  f"({r['seconds']:.1f} s: {stages}; elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
     results.sort(key=lambda r: r["cell"])
     return results
 

@@ -32,7 +32,7 @@ def cmd_build(args) -> int:
 def cmd_check(args) -> int:
     from . import check
     names = _names(args)
-    rs = check.check_all(names, jobs=args.jobs, sims=not args.no_sim)
+    rs = check.check_all(names, jobs=args.jobs, sims=not args.no_sim, verbose=True)
     print(check.table(rs))
     bad = [r["cell"] for r in rs if not r["passed"]]
     if bad:

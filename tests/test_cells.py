@@ -193,3 +193,28 @@ def test_tap_without_contacts_fails_its_connection_check(tmp_path):
     sch = schematic.render("es_tap", tmp_path / "sch.spice")
     ext = magic.extract(g, "es_tap", sch, tmp_path / "x", rc=False)
     assert not check.lvs_no_devices("es_tap", sch, ext)["match"]
+
+
+def test_pcells_register_in_the_klayout_application(tmp_path):
+    import subprocess
+    from etchsizer.tools import PROJECT
+    probe = tmp_path / "probe.py"
+    probe.write_text(
+        "import pya\n"
+        "lib = pya.Library.library_by_name('etchsizer')\n"
+        "ly = pya.Layout()\n"
+        "c = ly.create_cell('mos', 'etchsizer', {'model': 'sky130_fd_pr__nfet_01v8', 'w': 0.74, 'nf': 2})\n"
+        "print('PCELLS', sorted(lib.layout().pcell_names()), sum(c.shapes(l).size() for l in ly.layer_indexes()))\n")
+    out = subprocess.run(["klayout", "-b", "-rm", str(PROJECT / "klayout" / "etchsizer_pcells.py"), "-r", str(probe)],
+                         capture_output=True, text=True, timeout=120).stdout
+    line = next(l for l in out.splitlines() if l.startswith("PCELLS"))
+    assert "'mos'" in line and "'tap'" in line and "'via_stack'" in line
+    assert int(line.split()[-1]) > 10
+
+
+def test_cli_refuses_an_unknown_cell_in_one_line():
+    import subprocess
+    import sys
+    r = subprocess.run([sys.executable, "-m", "etchsizer", "check", "es_nope"], capture_output=True, text=True)
+    assert r.returncode == 2
+    assert r.stderr.strip().count("\n") == 0 and "unknown cell 'es_nope'" in r.stderr
