@@ -38,15 +38,21 @@ class CellInfo:
         return self.dir / f"{self.name}.v"
 
 
-def names() -> list[str]:
-    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "params.yaml").is_file())
+def names(drafts: bool = False) -> list[str]:
+    """Cells of the library; ``draft: true`` in params.yaml keeps a cell out until its layout signs off."""
+    out = []
+    for p in sorted(CELLS_DIR.iterdir()):
+        f = p / "params.yaml"
+        if f.is_file() and (drafts or not (yaml.safe_load(f.read_text()) or {}).get("draft")):
+            out.append(p.name)
+    return out
 
 
 def info(name: str) -> CellInfo:
     d = CELLS_DIR / name
     f = d / "params.yaml"
     if not f.is_file():
-        raise EtchError(f"unknown cell '{name}': use one of {', '.join(names())}")
+        raise EtchError(f"unknown cell '{name}': use one of {', '.join(names(drafts=True))}")
     try:
         params = yaml.safe_load(f.read_text()) or {}
     except yaml.YAMLError as e:
@@ -58,7 +64,7 @@ def info(name: str) -> CellInfo:
 
 def build_cell(name: str, params: dict | None = None) -> tuple[db.Layout, db.Cell]:
     """Draw cell ``name`` (with its committed params, or ``params`` overriding them)."""
-    from .cells import cmos, special, static
+    from .cells import cmos, dynamic, special, static
 
     ci = info(name)
     p = dict(ci.params)
@@ -69,8 +75,11 @@ def build_cell(name: str, params: dict | None = None) -> tuple[db.Layout, db.Cel
         return special.tap_cell(name, p.get("sites"))
     if fam == "fill":
         return special.fill_cell(name, p["sites"])
+    if fam in dynamic.FAMILIES:
+        return dynamic.FAMILIES[fam](name, p)
     if fam not in static.FAMILIES:
-        raise EtchError(f"{name}: unknown family '{fam}': use one of inv, buf, tie, tap, fill")
+        known = sorted(set(static.FAMILIES) | set(dynamic.FAMILIES) | {"tap", "fill"})
+        raise EtchError(f"{name}: unknown family '{fam}': use one of {', '.join(known)}")
     spec = static.FAMILIES[fam](name, p)
     return cmos.build(spec)
 

@@ -27,6 +27,7 @@ from etchsizer.layers import LAYERS_FILE
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "sky130A" / "libs.tech"
 KLAYOUT_DECK = TECH / "klayout" / "drc" / "sky130A_mr.drc"
+KLAYOUT_DECK_FULL = TECH / "klayout" / "drc" / "sky130A.lydrc"   # the kit's other deck (has hvtp.3)
 MAGIC_TECH = TECH / "magic" / "sky130A.tech"
 LYP = TECH / "klayout" / "tech" / "sky130A.lyp"
 
@@ -85,7 +86,8 @@ def klayout_numbers() -> dict[str, frozenset[int]]:
     Zero is never taken as evidence (it appears in ranges such as with_area(0..0.083)).
     """
     out: dict[str, set[int]] = {}
-    for line in kit_file(KLAYOUT_DECK).read_text().splitlines():
+    lines = kit_file(KLAYOUT_DECK).read_text().splitlines() + kit_file(KLAYOUT_DECK_FULL).read_text().splitlines()
+    for line in lines:
         code = line.split("#", 1)[0] if not line.lstrip().startswith("#") else ""
         m = re.search(r"\.output\(\s*[\"']([^\"']+)[\"']", code)
         if not m:
@@ -181,12 +183,6 @@ def _magic_tech_text() -> str:
     return kit_file(MAGIC_TECH).read_text()
 
 
-def _npc_grow_100() -> bool:
-    # cifoutput: "layer NPC pc" then its first grow is 100 (nm): NPC = poly contact + 0.1 um
-    m = re.search(r"^\s*layer\s+NPC\s+pc\s*$(.*?)^\s*calma", _magic_tech_text(), re.M | re.S)
-    return bool(m) and re.search(r"^\s*grow\s+100\s*$", m.group(1), re.M) is not None
-
-
 def _li5_directional_only() -> bool:
     # li.5 exists only as "surround <contact>/li *li... 80 directional": 0.08 on two
     # opposite sides, no minimum (0) on the other two; no absence_illegal surround for li.5
@@ -203,9 +199,6 @@ def _ct4_covered_only() -> bool:
 
 
 ALLOWED = {
-    "licon.15": (0.10, "no licon.15 in either deck; Magic's GDS output makes NPC as the poly "
-                       "contact grown by 100 nm ('layer NPC pc ... grow 100'), i.e. 0.1 um enclosure",
-                 _npc_grow_100),
     "li.5o": (0.0, "li.5 is only a 'directional' surround of 80 nm in Magic (two opposite sides); "
                    "the other sides have no minimum: 0",
               _li5_directional_only),

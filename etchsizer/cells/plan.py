@@ -1,0 +1,271 @@
+"""A placement-and-wiring plan for one cell: the primitives every cell family draws with.
+
+A family function (widths in) creates a ``Plan``, places device strips (our ``mos`` PCell) on the N
+and P sides, gate contacts (our ``poly_contact`` PCell) in free columns, and wires nets in poly,
+li1 and met1 (two mcons per li1-met1 connection).  Every shape is recorded with its net, so that
+``finish()`` can check spacing between different nets on each layer against the relaxed rule table
+before any tool runs, and give an error naming the nets and the place.
+
+Geometry (nm):
+* S/D column k is at x = k * site, gate column k at x = k * site + site / 2 (for l = 0.15 um);
+* N diffusions hang from the template's ndiff_top, P diffusions stand on pdiff_bottom;
+* gate contacts are two licons stacked vertically in the middle band (template ``pad_*``);
+* nets crossing between N and P, and horizontal li1 links, run in the middle band.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..errors import EtchError
+from ..pcells import Drawer, GeomOnly, MosGeom, draw_mos, draw_poly_contact, place
+from ..rules import RULES as R, nm
+from ..template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
+
+RAILS = ("VGND", "VPWR")
+SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
+
+
+def sd_x(k: float) -> int:
+    return int(round(k * SITE))
+
+
+def gate_x(k: float) -> int:
+    return int(round(k * SITE)) + SITE // 2
+
+
+@dataclass
+class Strip:
+    side: str
+    geom: MosGeom
+    gates: list[str]
+    sd: list[str]
+    model: str
+    w: float
+
+
+class Plan:
+    def __init__(self, name: str, sites: int):
+        from .cmos import new_layout
+        self.name = name
+        self.layout = new_layout()
+        self.cell = self.layout.create_cell(name)
+        self.d = Drawer(self.layout, self.cell)
+        self.width = draw_frame(self.d, sites, "logic")
+        self.shapes: dict[str, list[tuple[str, db.Box]]] = {"li1": [], "met1": [], "poly": []}
+        self.shapes["li1"] += [("VGND", db.Box(0, -H.rail_li, self.width, H.rail_li)),
+                               ("VPWR", db.Box(0, HEIGHT - H.rail_li, self.width, HEIGHT + H.rail_li))]
+        self.shapes["met1"] += [("VGND", db.Box(0, -H.rail_m1, self.width, H.rail_m1)),
+                                ("VPWR", db.Box(0, HEIGHT - H.rail_m1, self.width, HEIGHT + H.rail_m1))]
+        self.strips: list[Strip] = []
+        self.diffs: list[db.Box] = []
+        self.pins: list[str] = []
+        self.hvtp: list[db.Box] = []
+        self.npc = False
+
+    # -- devices ------------------------------------------------------------
+    def strip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float,
+              model: str | None = None, l: float = 0.15, ext_top: int | None = None,
+              ext_bottom: int | None = None) -> Strip:
+        """A fingered device strip.  x0: first S/D centre (nm).  N strips hang from ndiff_top and their
+        gates extend up by ``ext_top`` (default: poly.8); P strips stand on pdiff_bottom and their gates
+        extend down by ``ext_bottom``."""
+        if len(sd) != len(gates) + 1:
+            raise EtchError(f"{self.name}: a strip with {len(gates)} gates needs {len(gates) + 1} S/D nets")
+        model = model or ("sky130_fd_pr__nfet_01v8" if side == "n" else "sky130_fd_pr__pfet_01v8")
+        dev = R.device(model)
+        if dev["type"] != side:
+            raise EtchError(f"{self.name}: {model} is not an {side}-device")
+        if dev["implant"] == "lvtn":
+            raise EtchError(f"{self.name}: lvt pull-down devices are not supported by the template yet: set pd_lvt: false")
+        W = nm(w)
+        endcap = R.nm("poly.8")
+        if side == "n":
+            y0, align = H.ndiff_top - W, "top"
+            if y0 < H.ndiff_min_bottom:
+                raise EtchError(f"{self.name}: N width {w} um does not fit the template: use w <= "
+                                f"{(H.ndiff_top - H.ndiff_min_bottom) / 1000:.3f} um (or more fingers)")
+            eb, et = endcap, ext_top if ext_top is not None else endcap
+        else:
+            y0, align = H.pdiff_bottom, "bottom"
+            top_max = H.pdiff_max_top if dev["implant"] != "hvtp" else hvtp_band()[1] - R.nm("hvtp.3")
+            if y0 + W > top_max:
+                raise EtchError(f"{self.name}: P width {w} um ({model}) does not fit the template: use w <= "
+                                f"{(top_max - H.pdiff_bottom) / 1000:.3f} um (or more fingers)")
+            eb, et = ext_bottom if ext_bottom is not None else endcap, endcap
+        nf = len(gates)
+        params = {"model": model, "w": w, "l": l, "nf": nf, "ext_bottom": eb / 1000, "ext_top": et / 1000,
+                  "align": align, "wells": False}
+        place(self.layout, self.cell, "mos", params, x0, y0)
+        g = draw_mos(GeomOnly(), model, w, l, nf, x0, y0, eb, et, align, wells=False)
+        for k, net in enumerate(sd):
+            self.shapes["li1"].append((net, g.straps[k]))
+        for k, net in enumerate(gates):
+            gx = g.gate_x[k]
+            self.shapes["poly"].append((net, db.Box(gx - g.l // 2, g.gate_y[0], gx + g.l // 2, g.gate_y[1])))
+        self.diffs.append(g.diff)
+        if dev["implant"] == "hvtp":
+            e = R.nm("hvtp.3")
+            lo, hi = hvtp_band()
+            for gx in g.gate_x:
+                self.hvtp.append(db.Box(gx - g.l // 2 - e, lo, gx + g.l // 2 + e, hi))
+        s = Strip(side, g, list(gates), list(sd), model, w)
+        self.strips.append(s)
+        # rail S/D terminals go straight to their rail
+        for k, net in enumerate(sd):
+            b = g.straps[k]
+            if net == "VGND":
+                if side != "n":
+                    raise EtchError(f"{self.name}: VGND on a P S/D terminal")
+                self.li(net, b.left, 0, b.right, b.top)
+            elif net == "VPWR":
+                if side != "p":
+                    raise EtchError(f"{self.name}: VPWR on an N S/D terminal")
+                self.li(net, b.left, b.bottom, b.right, HEIGHT)
+        return s
+
+    def pad(self, net: str, xc: int) -> dict:
+        """A two-licon gate contact at x = xc in the middle band."""
+        place(self.layout, self.cell, "poly_contact", {"cuts": 2}, xc, H.pad_licon)
+        p = draw_poly_contact(GeomOnly(), xc, H.pad_licon, 2)
+        self.shapes["poly"].append((net, p["poly"]))
+        self.shapes["li1"].append((net, p["li"]))
+        self.npc = True
+        return p
+
+    # -- wiring ---------------------------------------------------------------
+    def poly(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
+        b = self.d.box("poly", x1, y1, x2, y2)
+        self.shapes["poly"].append((net, b))
+        return b
+
+    def gate_bar(self, net: str, xs: list[int]) -> db.Box:
+        """Poly across the pad band joining gate columns and pads of ``net`` at the x positions given."""
+        half = nm(0.15) // 2
+        y1, y2 = H.pad_bottom, H.pad_top
+        return self.poly(net, min(xs) - half, y1, max(xs) + half, y2)
+
+    def gate_link(self, net: str, x: int, l: float = 0.15) -> db.Box:
+        """Poly from the N gate top to the P gate bottom at column x (one gate net through the middle)."""
+        half = nm(l) // 2
+        return self.poly(net, x - half, H.ndiff_top, x + half, H.pdiff_bottom)
+
+    def li(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
+        b = self.d.box("li1", x1, y1, x2, y2)
+        self.shapes["li1"].append((net, b))
+        return b
+
+    def m1(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
+        b = self.d.box("met1", x1, y1, x2, y2)
+        self.shapes["met1"].append((net, b))
+        return b
+
+    def li_m1(self, net: str, xc: int, yc: int) -> dict:
+        """Two mcons stacked vertically at (xc, yc) with their li1 and met1 landings."""
+        s, sp = R.nm("ct.1"), R.nm("ct.2")
+        h = 2 * s + sp
+        y0 = yc - h // 2
+        y0 -= y0 % 5
+        for k in range(2):
+            y = y0 + k * (s + sp)
+            self.d.box("mcon", xc - s // 2, y, xc - s // 2 + s, y + s)
+        e_li = R.nm("ct.4")
+        li = self.li(net, xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + h + e_li)
+        a, b = R.nm("m1.4"), R.nm("m1.5")
+        m1 = self.m1(net, xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + h + b)
+        return {"li": li, "met1": m1}
+
+    def strap(self, s: Strip, k: int) -> db.Box:
+        return s.geom.straps[k]
+
+    def to_band(self, net: str, s: Strip, k: int, y: int | None = None) -> db.Box:
+        """Extend S/D strap k of strip s into the middle band (to y, default the band's far edge)."""
+        b = s.geom.straps[k]
+        if s.side == "n":
+            return self.li(net, b.left, b.top - 5, b.right, y if y is not None else H.band_top)
+        return self.li(net, b.left, y if y is not None else H.band_bottom, b.right, b.bottom + 5)
+
+    def pin(self, net: str) -> None:
+        self.pins.append(net)
+
+    # -- checks and output ------------------------------------------------------
+    def conflicts(self, layer: str, net: str, b: db.Box, exclude: int | None = None) -> list[str]:
+        sp = R.nm(SPACING[layer])
+        grown = b.enlarged(sp - 1, sp - 1)
+        out = []
+        for i, (n, o) in enumerate(self.shapes[layer]):
+            if i != exclude and n != net and grown.overlaps(o):
+                # corners: Euclidean distance
+                dx = max(o.left - b.right, b.left - o.right, 0)
+                dy = max(o.bottom - b.top, b.bottom - o.top, 0)
+                if dx * dx + dy * dy < sp * sp:
+                    out.append(f"{n} at {o}")
+        if layer != "poly" and net not in RAILS:
+            half = -(-sp // 2)
+            if b.left < half or b.right > self.width - half:
+                out.append("the cell edge")
+        return out
+
+    def check(self) -> None:
+        for layer in self.shapes:
+            for i, (net, b) in enumerate(self.shapes[layer]):
+                c = self.conflicts(layer, net, b, exclude=i)
+                if c:
+                    raise EtchError(f"{self.name}: {layer} of {net} at {b} is within {SPACING[layer]} of "
+                                    f"{c[0]}: change the plan")
+        # off-gate poly keeps poly.4 from every diffusion
+        d4 = R.nm("poly.4")
+        for net, b in self.shapes["poly"]:
+            for dfb in self.diffs:
+                if b.overlaps(dfb) or b.touches(dfb):
+                    continue
+                dx = max(dfb.left - b.right, b.left - dfb.right, 0)
+                dy = max(dfb.bottom - b.top, b.bottom - dfb.top, 0)
+                if dx * dx + dy * dy < d4 * d4:
+                    raise EtchError(f"{self.name}: poly of {net} at {b} within poly.4 of diffusion {dfb}")
+
+    def finish(self) -> tuple[db.Layout, db.Cell]:
+        from .cmos import add_pin, Router
+        self.check()
+        if self.npc:
+            self.d.box("npc", 0, H.pad_licon - R.nm("licon.15"), self.width,
+                       H.pad_licon + 2 * R.nm("licon.1") + R.nm("licon.2") + R.nm("licon.15"))
+        if self.hvtp:
+            _hvtp_band(self.d, self.hvtp, self.width, self.strips, self.name)
+        rt = Router(self.width)
+        rt.shapes = list(self.shapes["li1"])
+        for net in self.pins:
+            add_pin(self.name, net, rt, self.d)
+        self.cell.flatten(True)
+        return self.layout, self.cell
+
+
+def hvtp_band() -> tuple[int, int]:
+    """Fixed heights of the hvtp band: from hvtp.3 below the P diffusions to half hvtp.2 below the
+    cell top, so that flipped rows' bands keep hvtp.2 between them."""
+    lo = H.pdiff_bottom - R.nm("hvtp.3")
+    hi = HEIGHT - (-(-R.nm("hvtp.2") // 2 // 5) * 5)
+    if lo < H.well:
+        raise EtchError("template: hvtp band would cross the well edge: raise pdiff_bottom")
+    return lo, hi
+
+
+def _hvtp_band(d: Drawer, boxes: list[db.Box], width: int, strips: list[Strip], name: str) -> None:
+    half = -(-R.nm("hvtp.2") // 2 // 5) * 5
+    reg = db.Region()
+    for b in boxes:
+        reg.insert(db.Box(max(b.left, half), b.bottom, min(b.right, width - half), b.top))
+    reg.merge()
+    # no standard-Vt P gate within hvtp.4 of the band
+    e = R.nm("hvtp.4")
+    for s in strips:
+        if s.side == "p" and R.device(s.model)["implant"] != "hvtp":
+            gates = db.Region([db.Box(gx - s.geom.l // 2, s.geom.diff.bottom, gx + s.geom.l // 2, s.geom.diff.top)
+                               for gx in s.geom.gate_x])
+            if not (reg & gates.sized(e - 1)).is_empty():
+                raise EtchError(f"{name}: the hvtp band comes within hvtp.4 of a standard-Vt pfet at {s.geom.diff}: "
+                                f"move the keeper")
+    for p in reg.each():
+        b = p.bbox()
+        d.box("hvtp", b.left, b.bottom, b.right, b.top)
