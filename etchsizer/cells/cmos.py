@@ -207,9 +207,11 @@ def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, d
         if c:
             raise EtchError(f"{spec.name}: li1 of {net} at {b} comes within li.3 of {', '.join(sorted(set(c)))}: "
                             f"change the column plan")
-    # pins on the li1 grid
+    # pins on the li1 grid; inner nets get a plain label so extraction uses their names
     for net in spec.pins:
         add_pin(spec.name, net, rt, d)
+    from .plan import label_inner_nets
+    label_inner_nets(d, rt.shapes, set(spec.pins) | RAILS)
     cell.flatten(True)
     return layout, cell
 

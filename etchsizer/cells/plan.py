@@ -237,8 +237,21 @@ class Plan:
         rt.shapes = list(self.shapes["li1"])
         for net in self.pins:
             add_pin(self.name, net, rt, self.d)
+        label_inner_nets(self.d, self.shapes["li1"], set(self.pins) | set(RAILS))
         self.cell.flatten(True)
         return self.layout, self.cell
+
+
+def label_inner_nets(d: Drawer, li_shapes: list, skip: set) -> None:
+    """A li1 text label (not a pin) on every inner net, so that the extracted netlists use the
+    schematic's names (X, n1, ...) for them."""
+    done = set()
+    for net, b in li_shapes:
+        if net in skip or net in done:
+            continue
+        done.add(net)
+        c = b.center()
+        d.text("li1_label", net, c.x, c.y)
 
 
 def hvtp_band() -> tuple[int, int]:
