@@ -12,7 +12,9 @@ PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
 
 .PHONY: all venv tools cells check array bench test clean
 
-all: venv tools cells check array
+# the main job: build and sign off every cell, the abutment array, the sizing loop's Pareto sets,
+# the views (LEF, CDL) and the Liberty files
+all: venv tools cells check array size views char
 
 $(VENV)/.done:
 	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "need Python 3.11+"' \
@@ -49,3 +51,29 @@ test: venv tools
 
 clean:
 	rm -rf build
+
+# Characterization (issue 5): NLDM tables of every cell at tt and ss -> views/etchsizer__<corner>.lib
+.PHONY: char bench-char
+char: venv tools
+	$(PY) -m etchsizer char -j $(NPROC)
+
+bench-char: venv tools
+	$(PY) -m etchsizer char -j $(NPROC) --views build/char/views --bench
+
+# views/: the cell LEF, the SITE tech LEF addendum and the CDL, regenerated from the cells (committed).
+.PHONY: views
+views: venv
+	$(PY) -m etchsizer views
+
+# Sizing loop (issue 4): every dynamic cell against its extracted layout; Pareto sets in reports/pareto.
+# `make size-apply` also writes each cell's chosen point into cells/<cell>/params.yaml.
+.PHONY: size size-apply bench-size
+SIZE_BUDGET ?= 40
+size: venv tools
+	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) -j $(NPROC)
+
+size-apply: venv tools
+	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) --apply -j $(NPROC)
+
+bench-size: venv tools
+	$(PY) -m etchsizer bench-size --candidates 10 --all-budget 10 -j $(NPROC)

@@ -143,14 +143,57 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
         else:
             stage("lvs", lambda: lvs_no_devices(name, sch, ext))
         if sims:
-            ins, outs = verilog_ports(ci.verilog, name)
             netlist = Path(ext["rc"] or ext["pex"])
+            from .sim import dynamic
+            if dynamic.is_dynamic(ci.family):
+                _dynamic_stages(name, netlist, ports, wd, stage)
+                return _finish(rep, t_all)
+            ins, outs = verilog_ports(ci.verilog, name)
             if not has_dev:
                 # the layout merges tied ports (VPWR=VPB in a tap): simulate the netlist's own ports
                 ports = schematic.ports(netlist, name)
             for corner in CORNERS:
                 stage(f"sim_{corner}", lambda c=corner: _sim(name, netlist, ports, ins, outs, ci.params, c, wd))
     return _finish(rep, t_all)
+
+
+DYN_STAGES = {"tt": "sim_tt", "ss": "sim_ss", "ff": "margins_ff", "ff100": "hold_ff100"}
+
+
+def _dynamic_stages(name: str, netlist: Path, ports: list[str], wd: Path, stage) -> None:
+    """A dynamic cell on its extracted RC netlist: the protocol-aware logic bench, measurements and
+    margins at tt and ss, glitch / charge sharing / weakest keeper at ff, the 10 us hold at ff100, and
+    the keeper-strength range; one ngspice session per corner, the corners in parallel."""
+    from .sim import dynamic
+    holder = {}
+
+    def run_all():
+        holder["r"] = dynamic.dynamic_signoff(netlist, name, ports, wd / "dyn", corners=tuple(DYN_STAGES))
+        r = holder["r"]
+        return {"passed": r["passed"], "failures": r["failures"], "keeper_range": r.get("keeper_range"),
+                "verdict": "all dynamic tests pass" if r["passed"] else "; ".join(r["failures"])}
+
+    stage("dynamic", run_all)
+    r = holder.get("r")
+    if not r:
+        return
+    for corner, key in DYN_STAGES.items():
+        cr = r["corners"].get(corner, {})
+        tests = {k: v for k, v in cr.items() if isinstance(v, dict) and "passed" in v}
+        fails = [f for f in r["failures"] if f.endswith(corner) or f" at {corner}:" in f]
+        summary = {k: {kk: v.get(kk) for kk in ("figure", "limit", "passed", "z_move", "z_limit", "applicable")
+                       if kk in v} for k, v in tests.items()}
+        if "measure" in cr:
+            m = cr["measure"]
+            summary["measure"] = {"eval_delay_ps": m["eval_delay"]["worst_ps"],
+                                  "precharge_z_ps": m["precharge"]["z_ps"],
+                                  "energy_fj": {k: v.get("fj") for k, v in m["energy"].items() if isinstance(v, dict)},
+                                  "cin_ff": m["cin_ff"], "load_ff": m["load_ff"]}
+        if "logic" in cr:
+            summary["vectors"] = len(cr["logic"].get("rows", cr["logic"].get("vectors", [])) or [])
+        stage(key, lambda s=summary, f=fails, c=cr: dict(s, passed=not f, model_loads=c.get("model_loads"),
+                                                         verdict="pass" if not f else "; ".join(f),
+                                                         seconds=c.get("seconds", {}).get("total", 0)))
 
 
 def _drc(r: dict) -> dict:
@@ -217,16 +260,18 @@ def _col(r: dict, key: str) -> str:
         return "ERROR"
     if "count" in s:
         return str(s["count"])
+    if key not in s and key.startswith("sim") and "passed" not in s:
+        return "-"
     if key == "lvs":
         return "match" if s["passed"] else "MISMATCH"
     return "pass" if s.get("passed") else "FAIL"
 
 
 def table(results: list[dict]) -> str:
-    head = "| cell | area um2 (sites) | Magic DRC | KLayout DRC | relaxed | LVS | sim tt | sim ss |"
-    lines = [head, "|---|---|---|---|---|---|---|---|"]
+    head = "| cell | area um2 (sites) | Magic DRC | KLayout DRC | relaxed | LVS | sim tt | sim ss | margins ff | hold ff100 |"
+    lines = [head, "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         lines.append(f"| {r['cell']} | {r.get('area_um2', '-')} ({r.get('sites', '-')}) | {_col(r, 'magic_drc')} | "
                      f"{_col(r, 'klayout_drc')} | {_col(r, 'relaxed')} | {_col(r, 'lvs')} | {_col(r, 'sim_tt')} | "
-                     f"{_col(r, 'sim_ss')} |")
+                     f"{_col(r, 'sim_ss')} | {_col(r, 'margins_ff')} | {_col(r, 'hold_ff100')} |")
     return "\n".join(lines)

@@ -53,6 +53,80 @@ def cmd_bench(args) -> int:
     return 0
 
 
+def cmd_char(args) -> int:
+    """Characterize cells at the corners and write views/etchsizer__<corner>.lib (or --views DIR)."""
+    from pathlib import Path
+    from .char import run
+    names = _names(args)
+    views = Path(args.views) if args.views else None
+    t0 = time.perf_counter()
+    r = run.characterize_library(names, corners=tuple(args.corners.split(",")), jobs=args.jobs, views=views)
+    wall = time.perf_counter() - t0
+    for c, f in r["files"].items():
+        print(f"{c}: {f}")
+    if args.bench:
+        print(f"bench-char: {len(names)} cells x {len(r['files'])} corners = {r['tasks']} (cell, corner) sessions "
+              f"on {r['jobs']} processes: {r['sims']} simulations in {r['wall_s']:.1f} s sweep wall "
+              f"= {r['sims_per_s']:.1f} sims/s; {wall:.1f} s wall in all")
+    return 0
+
+
+def cmd_views(args) -> int:
+    from . import views
+    out = views.write_all()
+    for k, p in out.items():
+        print(f"{k}: {p}")
+    if not args.check:
+        return 0
+    from .views import verify
+    r = verify.verify(jobs=args.jobs)
+    lv = r["lef_vs_layout"]
+    print(f"LEF vs layout: {'pass' if lv['passed'] else 'FAIL'} ({lv['seconds']} s)")
+    for p in lv["problems"]:
+        print(f"    {p}")
+    kl = r["klayout_lvs"]
+    print(f"KLayout LVS (kit deck): {'pass' if kl['passed'] else 'FAIL'} ({kl['seconds']} s)")
+    for row in kl["cells"]:
+        print(f"    {row['cell']}: {row['verdict']} ({row['seconds']} s)")
+    x = r["kit_xor"]
+    print(f"kit XOR: {'pass' if x['passed'] else 'FAIL'} ({x['kit_cells']} kit cells, {x['xors']} XORs, {x['seconds']} s)")
+    for row in x["cells"]:
+        if row["equal_to"]:
+            print(f"    {row['cell']} equals {row['equal_to']}")
+    return 0 if r["passed"] else 1
+
+
+def cmd_size(args) -> int:
+    """Size dynamic cells against their extracted layout; write reports/pareto/<cell>_<corner>.json."""
+    from . import library, size
+    from .sim import dynamic
+    names = args.cells or [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
+    for n in names:
+        library.info(n)
+    t0 = time.perf_counter()
+    res = size.size_many(names, args.corner, args.budget, args.seed, jobs=args.jobs)
+    for r in res:
+        rep = size.write_report(r)
+        ch = next((p for p in r["points"] if p["index"] == r["chosen"]), None)
+        line = (f"{r['cell']} {r['corner']}: {len(r['points'])} candidates, {len(r['pareto'])} on the Pareto set, "
+                f"model loads {r['model_loads']}, {r['wall_s']:.0f} s -> {rep}")
+        if ch:
+            line += (f"; chosen #{ch['index']}: delay {ch['delay_ps']} ps, precharge {ch['precharge_ps']} ps, "
+                     f"energy {ch['energy_fj']} fJ, area {ch['area_um2']} um2")
+        print(line)
+        if args.apply and ch:
+            print(f"    sizes written to {size.apply_chosen(r)}")
+    print(f"sized {len(names)} cells in {time.perf_counter() - t0:.0f} s")
+    return 0
+
+
+def cmd_bench_size(args) -> int:
+    from . import size
+    size.bench(args.cells[0] if args.cells else "es_qmux_d3lin_1", candidates=args.candidates,
+               jobs=args.jobs, all_budget=args.all_budget)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="etchsizer", description="sky130A dynamic-gate cell library: build, sign off, size")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -65,6 +139,31 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel cells (default nproc)")
         p.add_argument("--no-sim", action="store_true", help="skip the ngspice stages (check only)")
         p.set_defaults(fn=fn)
+    p = sub.add_parser("size", help="size dynamic cells against their extracted layout (Pareto set)")
+    p.add_argument("cells", nargs="*", help="cell names (default: every dynamic cell)")
+    p.add_argument("--corner", default="tt", choices=["tt", "ss"], help="corner of the loop (default tt)")
+    p.add_argument("--budget", type=int, default=40, help="candidates per cell (default 40)")
+    p.add_argument("--seed", type=int, default=1, help="optimizer seed (default 1)")
+    p.add_argument("--apply", action="store_true", help="write the chosen sizes into cells/<cell>/params.yaml")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="cells in parallel (default nproc)")
+    p.set_defaults(fn=cmd_size)
+    p = sub.add_parser("bench-size", help="print the sizing loop's timing figures")
+    p.add_argument("cells", nargs="*", help="the cell to time (default es_qmux_d3lin_1)")
+    p.add_argument("--candidates", type=int, default=10)
+    p.add_argument("--all-budget", type=int, default=0, help="also time a full sizing of every dynamic cell")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    p.set_defaults(fn=cmd_bench_size)
+    p = sub.add_parser("char", help="characterize cells (NLDM) and write the Liberty views")
+    p.add_argument("cells", nargs="*", help="cell names (default: all)")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel (cell, corner) sessions")
+    p.add_argument("--corners", default="tt,ss", help="comma-separated corners (default tt,ss)")
+    p.add_argument("--views", default=None, help="output folder (default views/)")
+    p.add_argument("--bench", action="store_true", help="print simulations per second and wall time")
+    p.set_defaults(fn=cmd_char)
+    p = sub.add_parser("views", help="write views/ (cell LEF, SITE tech LEF, CDL); --check: verify them")
+    p.add_argument("--check", action="store_true", help="also LEF vs layout, kit KLayout LVS, kit XOR")
+    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel cells (default nproc)")
+    p.set_defaults(fn=cmd_views)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

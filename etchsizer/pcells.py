@@ -123,6 +123,8 @@ def check_device(model: str, w: float, l: float, nf: int) -> dict:
     for v, what in ((w, "w"), (l, "l")):
         if nm(v) % 5:
             raise EtchError(f"{model}: {what}={v} um is off the 5 nm grid: round it to 0.005 um")
+    if (mos_pitch(l) // 2) % 5:
+        raise EtchError(f"{model}: l={l} um puts the gate centre off the 5 nm grid: use l in steps of 0.01 um")
     return dev
 
 
@@ -311,7 +313,7 @@ class MosPCell(db.PCellDeclarationHelper):
         self.param("model", self.TypeString, "Device", default=MODELS[0],
                    choices=[(m, m) for m in MODELS])
         self.param("w", self.TypeDouble, "Width per finger (um)", default=0.74)
-        self.param("l", self.TypeDouble, "Length (um)", default=0.15)
+        self.param("l", self.TypeDouble, "Length (um)", default=R.device(MODELS[0])["l_min"])
         self.param("nf", self.TypeInt, "Fingers", default=1)
         self._extra()
 

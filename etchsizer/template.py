@@ -63,8 +63,9 @@ def check_template() -> None:
         raise EtchError("template: li1 over two N contacts comes within li.3 of the VGND rail: raise ndiff_top")
     if H.pad_top > H.pdiff_bottom - R.nm("licon.9") + R.nm("licon.8a"):
         raise EtchError("template: gate contact too close to P diffusion (licon.9): raise pdiff_bottom")
-    if H.ndiff_top - H.ndiff_min_bottom < nm(0.42):
-        raise EtchError("template: no room for a 0.42 um N device")
+    w_min = R.device("sky130_fd_pr__nfet_01v8")["w_min"]
+    if H.ndiff_top - H.ndiff_min_bottom < nm(w_min):
+        raise EtchError(f"template: no room for a {w_min} um N device")
 
 
 check_template()

@@ -218,3 +218,24 @@ def test_cli_refuses_an_unknown_cell_in_one_line():
     r = subprocess.run([sys.executable, "-m", "etchsizer", "check", "es_nope"], capture_output=True, text=True)
     assert r.returncode == 2
     assert r.stderr.strip().count("\n") == 0 and "unknown cell 'es_nope'" in r.stderr
+
+
+DYNAMIC_DRAFTS = [n for n in library.names(drafts=True) if n not in library.names()]
+
+
+def test_dynamic_cells_sign_off_in_layout():
+    """The dynamic cells not yet in the views (draft): DRC, relaxed check and LVS at zero."""
+    assert len(DYNAMIC_DRAFTS) >= 7
+    rs = check.check_all(DYNAMIC_DRAFTS, sims=False)
+    for r in rs:
+        st = r["stages"]
+        assert st["magic_drc"]["count"] == 0, (r["cell"], st["magic_drc"])
+        assert st["klayout_drc"]["count"] == 0, (r["cell"], st["klayout_drc"])
+        assert st["relaxed"]["count"] == 0, (r["cell"], st["relaxed"])
+        assert st["lvs"]["passed"], (r["cell"], st["lvs"])
+
+
+def test_dynamic_cells_abut_with_the_library(tmp_path):
+    from etchsizer import signoff_array
+    r = signoff_array.check_abutment(library.names() + DYNAMIC_DRAFTS[:4], workdir=tmp_path)
+    assert (r["magic_drc"], r["klayout_drc"], r["relaxed"]) == (0, 0, 0), r["by_rule"]

@@ -24,6 +24,7 @@ from ..rules import RULES as R, nm
 from ..template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 
 RAILS = {"VGND", "VPWR"}
+L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices
 
 
 @dataclass
@@ -37,7 +38,7 @@ class Strip:
     wp: float
     nmodel: str = "sky130_fd_pr__nfet_01v8"
     pmodel: str = "sky130_fd_pr__pfet_01v8"
-    l: float = 0.15
+    l: float = L_MIN
 
 
 @dataclass
@@ -93,8 +94,8 @@ class Router:
 
 def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
     """Draw ``spec`` with our PCells into a new (flat) cell; returns (layout, cell)."""
-    if mos_pitch(0.15) != SITE:
-        raise EtchError("rule table: a 0.15 um gate's pitch (l + 2 licon.11 + licon.1) must equal the site width")
+    if mos_pitch(L_MIN) != SITE:
+        raise EtchError("rule table: a minimum-length gate's pitch (l + 2 licon.11 + licon.1) must equal the site width")
     layout = layout or new_layout()
     cell = layout.create_cell(spec.name)
     d = Drawer(layout, cell)
@@ -151,7 +152,7 @@ def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, d
         mine = [gx for gx, net in gates if net == p.net]
         if not mine:
             raise EtchError(f"{spec.name}: gate contact for {p.net} but no gate of that net")
-        half_l = nm(0.15) // 2
+        half_l = nm(L_MIN) // 2
         x1, x2 = min(mine + [xc]) - half_l, max(mine + [xc]) + half_l
         for gx, net in gates:
             if net != p.net and x1 - R.nm("poly.2") < gx < x2 + R.nm("poly.2"):

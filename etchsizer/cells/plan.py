@@ -25,6 +25,7 @@ from ..template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 
 RAILS = ("VGND", "VPWR")
 SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
+L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices
 
 
 def sd_x(k: float) -> int:
@@ -66,7 +67,7 @@ class Plan:
 
     # -- devices ------------------------------------------------------------
     def strip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float,
-              model: str | None = None, l: float = 0.15, ext_top: int | None = None,
+              model: str | None = None, l: float | None = None, ext_top: int | None = None,
               ext_bottom: int | None = None) -> Strip:
         """A fingered device strip.  x0: first S/D centre (nm).  N strips hang from ndiff_top and their
         gates extend up by ``ext_top`` (default: poly.8); P strips stand on pdiff_bottom and their gates
@@ -75,6 +76,7 @@ class Plan:
             raise EtchError(f"{self.name}: a strip with {len(gates)} gates needs {len(gates) + 1} S/D nets")
         model = model or ("sky130_fd_pr__nfet_01v8" if side == "n" else "sky130_fd_pr__pfet_01v8")
         dev = R.device(model)
+        l = dev["l_min"] if l is None else l
         if dev["type"] != side:
             raise EtchError(f"{self.name}: {model} is not an {side}-device")
         if dev["implant"] == "lvtn":
@@ -142,13 +144,13 @@ class Plan:
 
     def gate_bar(self, net: str, xs: list[int]) -> db.Box:
         """Poly across the pad band joining gate columns and pads of ``net`` at the x positions given."""
-        half = nm(0.15) // 2
+        half = nm(L_MIN) // 2
         y1, y2 = H.pad_bottom, H.pad_top
         return self.poly(net, min(xs) - half, y1, max(xs) + half, y2)
 
-    def gate_link(self, net: str, x: int, l: float = 0.15) -> db.Box:
+    def gate_link(self, net: str, x: int, l: float | None = None) -> db.Box:
         """Poly from the N gate top to the P gate bottom at column x (one gate net through the middle)."""
-        half = nm(l) // 2
+        half = nm(L_MIN if l is None else l) // 2
         return self.poly(net, x - half, H.ndiff_top, x + half, H.pdiff_bottom)
 
     def li(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
@@ -161,8 +163,9 @@ class Plan:
         self.shapes["met1"].append((net, b))
         return b
 
-    def li_m1(self, net: str, xc: int, yc: int) -> dict:
-        """Two mcons stacked vertically at (xc, yc) with their li1 and met1 landings."""
+    def li_m1(self, net: str, xc: int, yc: int, wide_sides: bool = False) -> dict:
+        """Two mcons stacked vertically at (xc, yc) with their li1 and met1 landings; met1's larger
+        enclosure (m1.5) goes above and below, or at the sides with ``wide_sides``."""
         s, sp = R.nm("ct.1"), R.nm("ct.2")
         h = 2 * s + sp
         y0 = yc - h // 2
@@ -173,6 +176,8 @@ class Plan:
         e_li = R.nm("ct.4")
         li = self.li(net, xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + h + e_li)
         a, b = R.nm("m1.4"), R.nm("m1.5")
+        if wide_sides:
+            a, b = b, a
         m1 = self.m1(net, xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + h + b)
         return {"li": li, "met1": m1}
 

@@ -324,10 +324,14 @@ def dc_leakage_test(subckt_file: Path, cell: str, ports: list[str], corner: str,
 # --- Verilog reference ---------------------------------------------------------------
 
 def verilog_eval(model_v: Path, module: str, inputs: list[str], outputs: list[str],
-                 vectors: list[dict[str, int]], workdir: Path | None = None) -> list[dict]:
+                 vectors: list[dict[str, int]], workdir: Path | None = None,
+                 messages: list[str] | None = None) -> list[dict]:
     """Simulate the behavioural model with iverilog/vvp on `vectors`; outputs per vector (0, 1 or 'x').
 
-    Only the listed inputs/outputs are connected (by name); other module ports stay open.
+    Vectors are applied in order, 1 ns apart, in one simulation: a stateful model (a dynamic cell)
+    sees the sequence.  Only the listed inputs/outputs are connected (by name); other module ports
+    stay open.  `messages`, if given, receives every other line the model printed (e.g. a protocol
+    check's "PROTOCOL VIOLATION ...").
     """
     model_v = Path(model_v).resolve()
     if not model_v.is_file():
@@ -360,6 +364,8 @@ def verilog_eval(model_v: Path, module: str, inputs: list[str], outputs: list[st
         if line.startswith("VEC"):
             vals = line.split()[1:]
             rows.append({o: (int(v) if v in ("0", "1") else "x") for o, v in zip(outputs, vals)})
+        elif messages is not None and line.strip() and "$finish" not in line:
+            messages.append(line.strip())
     if len(rows) != len(vectors):
         raise ToolError(f"vvp printed {len(rows)} result rows for {len(vectors)} vectors: check the model {model_v.name}")
     return rows

@@ -50,6 +50,7 @@ CORNERS: dict[str, tuple[str, float, float]] = {
     "tt": ("tt", 25.0, 1.8),
     "ss": ("ss", 100.0, 1.6),
     "ff": ("ff", 25.0, 1.95),
+    "ff100": ("ff", 100.0, 1.95),  # hot fast corner: leakage hold of the dynamic cells (sim/dynamic.py)
 }
 
 

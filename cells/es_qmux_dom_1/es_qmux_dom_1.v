@@ -1,0 +1,28 @@
+// es_qmux_dom_1: domino 2:1 AND-OR, Z = CK & (CI1&IN1 | CI2&IN2).
+// Dynamic N-block cell with a keeper: X is the dynamic node, Z = !X through the output inverter.
+// Precharge protocol:
+//   precharge while CK = 0 (the data inputs may take their next values then; the foot is off).
+//   Evaluate while CK = 1.
+//   While precharging X is high and Z = 0.  Evaluate: the pull-down discharges X when the function is
+//   true (Z rises); otherwise the keeper holds X high (Z stays 0) until the next precharge.
+//   During evaluate the inputs may only rise (monotonic): an input that falls during evaluate leaves
+//   Z depending on history, and the model prints "PROTOCOL VIOLATION".
+`timescale 1ns/1ps
+module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, output Z);
+  reg x = 1'bx;                       // the dynamic node X (held by the keeper)
+  reg [4:0] last = 5'bx;
+  wire [4:0] now = {CK, CI1, IN1, CI2, IN2};
+  always @(now) begin : step
+    reg pre, pull;
+    pre = ~CK;        // precharge device(s) on
+    pull = CK & ((CI1 & IN1) | (CI2 & IN2));   // pull-down path on
+    if (pre !== 1'b1 && |(last & ~now) === 1'b1)
+      $display("PROTOCOL VIOLATION es_qmux_dom_1 at %0.3f ns: an input fell during evaluate ({CK, CI1, IN1, CI2, IN2}: %b -> %b)",
+               $realtime, last, now);
+    last = now;
+    if (pre === 1'b1) x = 1'b1;
+    else if (pull === 1'b1) x = 1'b0;
+    else if (pull !== 1'b0) x = 1'bx;
+  end
+  assign Z = ~x;
+endmodule

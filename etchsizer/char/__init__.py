@@ -1,0 +1,17 @@
+"""Characterization: NLDM timing, power, pin capacitance and leakage of the cells, and the Liberty views.
+
+* model.py     the arc model (Arc), the CellSpec, function tables from the Verilog model (iverilog),
+               sensitised arcs, the Liberty function string; `register(family, provider)` for cells
+               whose arcs are given by hand (dynamic cells, see providers.py)
+* specs.py     CellSpecs of the library's cells (extracted RC netlist) and of kit cells
+* engine.py    one (cell, corner) in ONE ngspice session: models loaded once, alterparam + reset sweeps
+* measure.py   crossings, transitions and charge integrals on the ngspice vectors
+* run.py       many (cell, corner) in parallel processes; characterize_library() writes views/*.lib
+* liberty.py   the Liberty writer (merging arcs into timing groups, worst case)
+* libparse.py  a small Liberty reader
+* resim.py     independent re-simulation of one seeded table point per cell (ngspice executable, .meas)
+* sta.py       OpenSTA smoke run
+* kit.py       accuracy against the kit (python -m etchsizer.char.kit -> reports/char_accuracy.md)
+
+Command line: python -m etchsizer char [cells] [-j N] [--corners tt,ss] [--views DIR] [--bench]
+"""

@@ -1,0 +1,339 @@
+"""The characterization engine: one cell at one corner in ONE ngspice session, models loaded once.
+
+Deck (written once, loaded once):
+
+* the kit's models for the corner, `.temp`, `.param vdd`;
+* the cell's `.subckt` block (only that block, read from the netlist file where it lies);
+* VPWR and VPB from their own sources (`vvpwr`, `vvpb`, both at vdd), VGND and VNB at 0;
+* every input driven by `PWL(0 {lo_p} {t0} {lo_p} {t0+tr} {hi_p} {t1} {hi_p} {t1+tr} {lo_p})`:
+  a side input has lo_p = hi_p = its value, the switching pin goes lo -> hi -> lo (two edges);
+* every output loaded by `C {cl_o}`.
+
+Sweeps change only `.param`s: `alterparam` + `reset` (no model reload), then `op` (leakage) or
+`tran` (timing).  Conventions (the kit's hd Liberty header): a table's input transition is the
+20-80 % time of a linear ramp, so the ramp lasts slew / 0.6 from rail to rail; delay is 50 % in
+to 50 % out; output transition is the 20-80 % time (slew_derate 1).  All measurements are made
+in Python from the ngspice vectors (measure.py).
+
+Per arc and table point: cell delay, output transition, internal energy and input pin charge.
+* internal energy = vdd * (charge from VPWR and VPB over the edge's window, less the settled
+  current x window) - 1/2 C_load vdd^2: the Liberty "split" model (switching power 1/2 C V^2
+  per output edge is added by the analysis tool), the same convention as the kit's tables;
+* input pin capacitance = |charge into the pin over the edge's window| / vdd.
+Leakage: `op` per input state, vdd x (current from VPWR + VPB).
+
+Time windows: the gap between the two edges (and after the second) is calibrated per arc
+group from two long transients (fastest slew, smallest and largest load): settling time after
+the input ramp ends, a + b * C_load; each point then uses tr + 1.5 (a + b C) + 20 ps, and a point
+whose outputs have not settled within 1 % of the rail before the next edge is re-run with a
+doubled gap.  Maximum time step: 1/40 of the shorter of ramp and settling time, within
+0.25-10 ps.
+"""
+from __future__ import annotations
+
+import os
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import EtchError, ToolError
+from ..sim import session as _session
+from ..sim.session import corner_header, corner_info
+from . import measure as M
+from .model import Arc, CellSpec, all_states, when_string
+
+SLEW_LO, SLEW_HI, DELAY_PCT = 20.0, 80.0, 50.0
+RAMP_FULL = 100.0 / (SLEW_HI - SLEW_LO)   # rail-to-rail ramp time per unit of 20-80 % slew
+SETTLE_TOL = 0.01                         # output within 1 % of its rail = settled
+T0 = 5e-12                                # first edge starts here (after the DC operating point)
+CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
+POWER_HIGH = ("VPWR", "VPB")
+POWER_LOW = ("VGND", "VNB")
+
+
+# --- netlist ---------------------------------------------------------------------------
+
+def subckt_block(netlist: Path, name: str) -> tuple[list[str], list[str]]:
+    """The lines of `.subckt name ... .ends` (continuations joined) and its port list."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise EtchError(f"netlist {netlist} not found: extract the cell (python -m etchsizer check {name})")
+    lines: list[str] = []
+    for raw in netlist.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    out, ports, inside = [], None, False
+    for line in lines:
+        toks = line.split()
+        low = [t.lower() for t in toks]
+        if not inside and low[:1] == [".subckt"] and len(toks) > 1 and low[1] == name.lower():
+            inside = True
+            ports = [t for t in toks[2:] if "=" not in t]
+        if inside:
+            if low[:1] and low[0].startswith(".option") and "scale" in line.lower():
+                raise EtchError(f"{netlist}: .option scale inside {name}: remove it (the kit models set scale)")
+            out.append(line)
+            if low[:1] == [".ends"]:
+                break
+    if ports is None or not out or not out[-1].lower().startswith(".ends"):
+        raise EtchError(f"no complete '.subckt {name}' in {netlist}: check the cell name or re-extract")
+    for line in out[1:-1]:
+        toks = line.split()
+        if toks and toks[0][0] in "xX":
+            model = next((t for t in reversed(toks[1:]) if "=" not in t), "")
+            if not model.lower().startswith("sky130_fd_pr__"):
+                raise EtchError(f"{name}: instance {toks[0]} of {model}: only flat cells of sky130_fd_pr__ devices are "
+                                "supported (flatten the netlist)")
+    return out, ports
+
+
+def has_devices(block: list[str]) -> bool:
+    return any(l.split() and l.split()[0][0] in "xXmM" for l in block[1:-1])
+
+
+def _node(kind: str, pin: str) -> str:
+    return f"n_{kind}_{pin}".lower()
+
+
+def _pname(kind: str, pin: str) -> str:
+    return f"{kind}_{pin}".lower()
+
+
+def build_deck(spec: CellSpec, corner: str, block: list[str], ports: list[str], devices: bool) -> list[str]:
+    _, temp, vdd = corner_info(corner)
+    up = [p.upper() for p in ports]
+    for p in spec.inputs + spec.outputs:
+        if p.upper() not in up:
+            raise EtchError(f"{spec.name}: pin {p} is not a port of the netlist {ports}: re-extract the cell")
+    deck = [f"* etchsizer char {spec.name} {corner}"]
+    deck += corner_header(corner) if devices else [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    deck += block
+    params = [f"tr={1e-10:.6g}", f"t0={T0:.6g}", f"t1={1e-9:.6g}"]
+    params += [f"{_pname('lo', p)}=0 {_pname('hi', p)}=0" for p in spec.inputs]
+    params += [f"{_pname('cl', o)}={spec.load_index[0] * 1e-12:.6g}" for o in spec.outputs]
+    deck.append(".param " + " ".join(params))
+    deck += ["vvpwr n_vpwr 0 {vdd}", "vvpb n_vpb 0 {vdd}"]
+    for p in spec.inputs:
+        lo, hi = "{" + _pname("lo", p) + "}", "{" + _pname("hi", p) + "}"
+        deck.append(f"vin_{p.lower()} {_node('in', p)} 0 PWL(0 {lo} {{t0}} {lo} {{t0+tr}} {hi} {{t1}} {hi} "
+                    f"{{t1+tr}} {lo})")
+    nodes = []
+    by_upper = {p.upper(): p for p in spec.inputs + spec.outputs}
+    for p in ports:
+        u = p.upper()
+        if u == "VPWR":
+            nodes.append("n_vpwr")
+        elif u == "VPB":
+            nodes.append("n_vpb")
+        elif u in POWER_LOW:
+            nodes.append("0")
+        elif u in by_upper and by_upper[u] in spec.inputs:
+            nodes.append(_node("in", by_upper[u]))
+        elif u in by_upper:
+            nodes.append(_node("out", by_upper[u]))
+        else:
+            raise EtchError(f"{spec.name}: port {p} is neither power, input nor output: name it in the Verilog model")
+    deck.append(f"xdut {' '.join(nodes)} {spec.name}")
+    for o in spec.outputs:
+        deck.append(f"cl_{o.lower()} {_node('out', o)} 0 {{{_pname('cl', o)}}}")
+    deck.append(".end")
+    return deck
+
+
+# --- groups -----------------------------------------------------------------------------
+
+def arc_groups(arcs: list[Arc]) -> list[dict]:
+    """Arcs sharing (pin, side) are measured in one transient: first edge rise if any arc rises."""
+    groups: dict[tuple, list[Arc]] = {}
+    for a in arcs:
+        groups.setdefault((a.pin, a.side), []).append(a)
+    out = []
+    for (pin, side), arcs_ in groups.items():
+        first = "rise" if any(a.in_edge == "rise" for a in arcs_) else "fall"
+        out.append({"pin": pin, "side": dict(side), "first": first, "arcs": arcs_,
+                    "outputs": sorted({a.output for a in arcs_})})
+    return out
+
+
+class _Runner:
+    def __init__(self, ng, spec: CellSpec, vdd: float, temp: float):
+        self.ng, self.spec, self.vdd, self.temp = ng, spec, vdd, temp
+        self.sims = 0
+        self.sim_seconds = 0.0
+        self.retries = 0
+
+    def set(self, values: dict[str, float]):
+        for k, v in values.items():
+            self.ng.alterparam(k, f"{v:.9g}")
+        self.ng.reset()
+
+    def levels(self, state: dict[str, int], switching: str | None = None, first: str = "rise") -> dict:
+        vals = {}
+        for p in self.spec.inputs:
+            if p == switching:
+                lo, hi = (0.0, self.vdd) if first == "rise" else (self.vdd, 0.0)
+            else:
+                lo = hi = self.vdd * state.get(p, 0)
+            vals[_pname("lo", p)] = lo
+            vals[_pname("hi", p)] = hi
+        return vals
+
+    def op_leakage(self, state: dict) -> float:
+        self.set(self.levels(state))
+        t0 = time.perf_counter()
+        self.ng.run("op")
+        self.sim_seconds += time.perf_counter() - t0
+        self.sims += 1
+        plot = self.ng.cur_plot()
+        i = -(float(self.ng.vec("vvpwr#branch", plot)[0]) + float(self.ng.vec("vvpb#branch", plot)[0]))
+        self.ng.cmd("destroy all", check=False)
+        return self.vdd * i * 1e9  # nW
+
+    def tran(self, group: dict, slew: float, load_pf: float, gap: float, tmax: float) -> dict:
+        """One two-edge transient; returns the vectors needed (s, A)."""
+        spec = self.spec
+        tr = slew * 1e-9 * RAMP_FULL
+        t1 = T0 + tr + gap
+        tstop = t1 + tr + gap
+        vals = self.levels(group["side"], group["pin"], group["first"])
+        vals.update(tr=tr, t0=T0, t1=t1)
+        for o in spec.outputs:
+            vals[_pname("cl", o)] = (load_pf if o in group["outputs"] else spec.load_index[0]) * 1e-12
+        self.set(vals)
+        step = min(tmax, tr / 4)
+        t_start = time.perf_counter()
+        self.ng.run(f"tran {step:.4g} {tstop:.6g} 0 {tmax:.4g}")
+        self.sim_seconds += time.perf_counter() - t_start
+        self.sims += 1
+        plot = self.ng.cur_plot()
+        w = {"time": self.ng.vec("time", plot),
+             "ivdd": -(self.ng.vec("vvpwr#branch", plot) + self.ng.vec("vvpb#branch", plot)),
+             "iin": -self.ng.vec(f"vin_{group['pin'].lower()}#branch", plot)}
+        for o in group["outputs"]:
+            w[o] = self.ng.vec(f"v({_node('out', o)})", plot)
+        self.ng.cmd("destroy all", check=False)
+        w.update(tr=tr, t1=t1, tstop=tstop)
+        return w
+
+    def settle_after(self, w: dict, group: dict) -> float:
+        """Longest time from a ramp's end to the outputs settling (within 1 % of the rail)."""
+        worst = 0.0
+        t = w["time"]
+        for k, (start, stop) in enumerate(((T0, w["t1"]), (w["t1"], w["tstop"]))):
+            ramp_end = start + w["tr"]
+            for o in group["outputs"]:
+                v = w[o]
+                final = v[np.searchsorted(t, stop) - 1]
+                tw, vw = M.window(t, v, start=start, stop=stop)
+                bad = np.nonzero(np.abs(vw - final) > SETTLE_TOL * self.vdd)[0]
+                ts = tw[bad[-1] + 1] if len(bad) and bad[-1] + 1 < len(tw) else (tw[-1] if len(bad) else start)
+                worst = max(worst, ts - ramp_end)
+        return worst
+
+    def settled(self, w: dict, group: dict) -> bool:
+        t = w["time"]
+        for arc in group["arcs"]:
+            on_first = arc.in_edge == group["first"]
+            stop = w["t1"] if on_first else w["tstop"]
+            rail = self.vdd if arc.out_edge == "rise" else 0.0
+            v_end = float(np.interp(stop, t, w[arc.output]))
+            if abs(v_end - rail) > SETTLE_TOL * self.vdd:
+                return False
+        return True
+
+    def measure(self, w: dict, group: dict, load_pf: float) -> dict[Arc, tuple]:
+        t, vdd = w["time"], self.vdd
+        out = {}
+        for arc in group["arcs"]:
+            on_first = arc.in_edge == group["first"]
+            start, stop = (T0, w["t1"]) if on_first else (w["t1"], w["tstop"])
+            t_in = start + w["tr"] * DELAY_PCT / 100.0
+            t_mid, trans = M.edge(t, w[arc.output], vdd, arc.out_edge, start, stop, SLEW_LO, SLEW_HI, DELAY_PCT)
+            i_end = float(np.interp(stop, t, w["ivdd"]))
+            e_supply = vdd * M.charge(t, w["ivdd"], start, stop, baseline=i_end)
+            e_int = e_supply - 0.5 * load_pf * 1e-12 * vdd * vdd
+            q_in = M.charge(t, w["iin"], start, stop, baseline=float(np.interp(stop, t, w["iin"])))
+            out[arc] = ((t_mid - t_in) * 1e9, trans * 1e9, e_int * 1e12, abs(q_in) / vdd * 1e12)
+        return out
+
+
+def _tmax(tr: float, settle: float) -> float:
+    return float(np.clip(min(tr, max(settle, 1e-12)) / 40.0, 0.25e-12, 10e-12))
+
+
+def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dict:
+    """Characterize `spec` at `corner` in this process's (fresh) ngspice session.
+
+    Returns a JSON-able dict: leakage per state (nW), and per arc the 2-D tables (slew x load)
+    of delay and transition (ns), internal energy (pJ) and pin capacitance (pF).
+    """
+    spec.check()
+    t_all = time.perf_counter()
+    _, temp, vdd = corner_info(corner)
+    block, ports = subckt_block(spec.netlist, spec.name)
+    devices = has_devices(block)
+    deck = build_deck(spec, corner, block, ports, devices)
+    if rundir is None:
+        import tempfile
+        rundir = Path(tempfile.mkdtemp(prefix=f"etchsizer-char-{spec.name}-{corner}-"))
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / f"{spec.name}_{corner}.spice").write_text("\n".join(deck) + "\n")
+    ng = _session.get_session(rundir)
+    if ng.model_loads:
+        raise EtchError("this process's ngspice session already loaded the models: characterize each "
+                        "(cell, corner) in its own process (etchsizer.char.run)")
+    ng.cmd("set num_threads=1", check=False)
+    t_load = ng.load(deck)
+    R = _Runner(ng, spec, vdd, temp)
+
+    states = spec.leakage_states if spec.leakage_states is not None else all_states(spec.inputs)
+    leakage = [{"state": s, "when": when_string(s, spec.inputs) if spec.inputs else None,
+                "nW": R.op_leakage(s)} for s in states]
+
+    ns, nl = len(spec.slew_index), len(spec.load_index)
+    arcs_out = []
+    for group in arc_groups(spec.arcs):
+        # calibrate the settling time at the fastest slew, smallest and largest load
+        cal = []
+        for c in (spec.load_index[0], spec.load_index[-1]):
+            w = R.tran(group, spec.slew_index[0], c, CAL_GAP.get(corner, 40e-9), 10e-12)
+            if not R.settled(w, group):
+                raise ToolError(f"{spec.name} {corner}: arc group {group['pin']} {group['side']} does not settle "
+                                f"within {CAL_GAP.get(corner, 40e-9) * 1e9:g} ns at {c} pF: check the arcs' side condition")
+            cal.append(R.settle_after(w, group))
+        c0, c1 = spec.load_index[0], spec.load_index[-1]
+        b = max(cal[1] - cal[0], 0.0) / (c1 - c0)
+        a = max(cal[0], 0.0)
+        tables = {arc: [np.zeros((ns, nl)) for _ in range(4)] for arc in group["arcs"]}
+        for i, s in enumerate(spec.slew_index):
+            tr = s * 1e-9 * RAMP_FULL
+            for j, c in enumerate(spec.load_index):
+                settle = a + b * (c - c0)
+                gap = tr + 1.5 * settle + 20e-12
+                for attempt in range(6):
+                    w = R.tran(group, s, c, gap, _tmax(tr, settle))
+                    if R.settled(w, group):
+                        break
+                    R.retries += 1
+                    gap *= 2
+                else:
+                    raise ToolError(f"{spec.name} {corner}: outputs of {group['pin']} {group['side']} not settled at "
+                                    f"slew {s} ns, load {c} pF after 6 tries")
+                for arc, vals in R.measure(w, group, c).items():
+                    for k in range(4):
+                        tables[arc][k][i, j] = vals[k]
+        for arc, (d, tt, e, pc) in tables.items():
+            arcs_out.append({"arc": arc.to_json(), "key": arc.key(), "delay": d.tolist(), "transition": tt.tolist(),
+                             "energy": e.tolist(), "pin_cap": pc.tolist()})
+    return {"cell": spec.name, "corner": corner, "vdd": vdd, "temp": temp, "inputs": spec.inputs,
+            "outputs": spec.outputs, "functions": spec.functions, "area": spec.area, "pg_pins": spec.pg_pins,
+            "attributes": spec.attributes, "slew_index": list(spec.slew_index), "load_index": list(spec.load_index),
+            "leakage": leakage, "arcs": arcs_out, "netlist": str(spec.netlist), "source": spec.source,
+            "ports": ports, "devices": devices,
+            "stats": {"sims": R.sims, "retries": R.retries, "model_loads": ng.model_loads,
+                      "load_s": t_load, "sim_s": R.sim_seconds, "total_s": time.perf_counter() - t_all}}

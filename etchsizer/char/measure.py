@@ -1,0 +1,48 @@
+"""Measurements on simulated waveforms (numpy arrays from ngspice vectors)."""
+from __future__ import annotations
+
+import numpy as np
+
+from ..errors import EtchError
+
+
+def crossings(t: np.ndarray, v: np.ndarray, level: float, direction: str) -> np.ndarray:
+    """Times where v crosses `level` going up ('rise') or down ('fall'), linearly interpolated."""
+    a, b = v[:-1] - level, v[1:] - level
+    if direction == "rise":
+        idx = np.nonzero((a < 0) & (b >= 0))[0]
+    else:
+        idx = np.nonzero((a > 0) & (b <= 0))[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(t: np.ndarray, *arrays: np.ndarray, start: float, stop: float):
+    """Slice of (t, arrays...) with start <= t <= stop."""
+    m = (t >= start) & (t <= stop)
+    return (t[m],) + tuple(a[m] for a in arrays)
+
+
+def last_crossing(t, v, level, direction, start, stop) -> float:
+    tw, vw = window(t, v, start=start, stop=stop)
+    c = crossings(tw, vw, level, direction)
+    if not len(c):
+        raise EtchError(f"no {direction} crossing of {level:.3g} V between {start:.4g} and {stop:.4g} s: "
+                        "the output did not switch (check the arc's side condition)")
+    return float(c[-1])
+
+
+def edge(t, v, vdd: float, direction: str, start: float, stop: float, lo_pct=20.0, hi_pct=80.0, mid_pct=50.0):
+    """(t at mid, transition time lo..hi) of the last `direction` edge of v inside [start, stop]."""
+    t_mid = last_crossing(t, v, vdd * mid_pct / 100, direction, start, stop)
+    t_lo = last_crossing(t, v, vdd * lo_pct / 100, direction, start, stop)
+    t_hi = last_crossing(t, v, vdd * hi_pct / 100, direction, start, stop)
+    return t_mid, abs(t_hi - t_lo)
+
+
+def charge(t, i, start: float, stop: float, baseline: float = 0.0) -> float:
+    """Integral of (i - baseline) dt over [start, stop] (trapezoid on the simulator's time points)."""
+    tw, iw = window(t, i, start=start, stop=stop)
+    if len(tw) < 2:
+        raise EtchError(f"fewer than two time points in [{start:.4g}, {stop:.4g}]: lengthen the transient")
+    return float(np.trapezoid(iw - baseline, tw))

@@ -1,0 +1,199 @@
+"""Independent re-simulation check of a Liberty file.
+
+For every cell with timing tables one delay value is picked by a seeded rule (sha256 of
+seed|cell|library name: the same pick on every run and machine), and re-simulated with code
+that shares nothing with the characterizer's engine or table code:
+
+* the Liberty is read back (libparse), the arc's side conditions are derived here from the
+  pin's `function` (evaluated with Python's own boolean operators) and the timing_sense;
+* a fresh deck per side condition (`.include` of the netlist, a DC source per side input, a
+  single-edge PWL on the related pin, the load capacitor) runs in the ngspice *executable*
+  (`ngspice -b`, its own model load), with a 0.5 ps maximum step;
+* the delay comes from ngspice's own `.meas` (50 % of the input to the last 50 % crossing of
+  the output), the slew convention from the Liberty header (ramp = slew / (upper - lower) %).
+
+The worst (largest) delay over the side conditions must lie within `tol` (10 %) of the
+table value.
+"""
+from __future__ import annotations
+
+import hashlib
+import itertools
+import re
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..errors import EtchError, ToolError
+from ..tools import BUILD, spice_models, which
+from . import libparse
+
+TOL = 0.10
+SEED = "etchsizer-resim-1"
+_CACHE: dict[str, float] = {}
+
+
+def _pick(seed: str, cell: str, lib: str, n: int) -> int:
+    h = hashlib.sha256(f"{seed}|{cell}|{lib}".encode()).digest()
+    return int.from_bytes(h[:8], "big") % n
+
+
+def _py_function(expr: str) -> str:
+    e = expr.replace("!", " not ").replace("&", " and ").replace("*", " and ").replace("|", " or ").replace("+", " or ")
+    if "^" in e or "'" in e:
+        raise EtchError(f"resim: function {expr!r} uses ^ or ': not supported by this checker")
+    return e
+
+
+def pick_arcs(lib: libparse.Group, seed: str = SEED) -> list[dict]:
+    """One (cell, output, related pin, table, i, j) per cell that has timing tables."""
+    picks = []
+    for cell in sorted(lib.find("cell"), key=lambda c: c.name):
+        cands = []
+        for pin in sorted(cell.find("pin"), key=lambda p: p.name):
+            for t in pin.find("timing"):
+                for kind in ("cell_rise", "cell_fall"):
+                    if t.find(kind):
+                        cands.append((pin, t, kind))
+        if not cands:
+            continue
+        k = _pick(seed, cell.name, lib.name, len(cands))
+        pin, t, kind = cands[k]
+        tab = t.table(kind)
+        ni, nj = len(tab["index_1"]), len(tab["index_2"])
+        p = _pick(seed + "/point", cell.name, lib.name, ni * nj)
+        i, j = divmod(p, nj)
+        picks.append({"cell": cell.name, "output": pin.name, "related_pin": t.attr("related_pin"),
+                      "timing_sense": t.attr("timing_sense"), "table": kind, "i": i, "j": j,
+                      "slew": tab["index_1"][i], "load": tab["index_2"][j], "value": tab["values"][i][j],
+                      "function": pin.attr("function"),
+                      "inputs": sorted(p.name for p in cell.find("pin") if p.attr("direction") == "input")})
+    return picks
+
+
+def _conditions(pick: dict) -> list[tuple[dict, str]]:
+    """(side values, input edge) that make the output do the table's edge."""
+    out_edge = "rise" if pick["table"] == "cell_rise" else "fall"
+    rel, others = pick["related_pin"], [p for p in pick["inputs"] if p != pick["related_pin"]]
+    f = _py_function(pick["function"])
+    conds = []
+    for vals in itertools.product((False, True), repeat=len(others)):
+        side = dict(zip(others, vals))
+        lo = bool(eval(f, {"__builtins__": {}}, dict(side, **{rel: False})))
+        hi = bool(eval(f, {"__builtins__": {}}, dict(side, **{rel: True})))
+        if lo == hi:
+            continue
+        # output follows the input (positive) when hi is True
+        in_edge = out_edge if hi else ("fall" if out_edge == "rise" else "rise")
+        if pick["timing_sense"] == "positive_unate" and not hi or pick["timing_sense"] == "negative_unate" and hi:
+            continue
+        conds.append(({k: int(v) for k, v in side.items()}, in_edge))
+    return conds
+
+
+def _subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = Path(netlist).read_text()
+    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
+    if not m:
+        raise EtchError(f"resim: no .subckt {cell} in {netlist}")
+    return [t for t in m.group(1).replace("\n+", " ").split() if "=" not in t]
+
+
+def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: float, slew_frac: float,
+             workdir: Path) -> dict:
+    ports = _subckt_ports(netlist, pick["cell"])
+    conds = _conditions(pick)
+    if not conds:
+        raise EtchError(f"resim: no side condition of {pick['cell']} makes {pick['output']} {pick['table']}")
+    ramp = pick["slew"] * 1e-9 / slew_frac
+    t0 = 20e-12
+    tstop = t0 + 4 * (ramp + abs(pick["value"]) * 1e-9) + 1e-9
+    delays = []
+    for n, (side, in_edge) in enumerate(conds):
+        v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+        out_dir = "RISE" if pick["table"] == "cell_rise" else "FALL"
+        conn = []
+        for p in ports:
+            u = p.upper()
+            conn.append({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}.get(u) or
+                        ("in" if p == pick["related_pin"] else "out" if p == pick["output"] else f"s_{p}"))
+        deck = [f"* resim {pick['cell']} {pick['related_pin']}->{pick['output']} {side}",
+                f".lib {spice_models()} {model_corner}", f".temp {temp:g}", f".include {Path(netlist).resolve()}",
+                f"vpwr vpwr 0 {vdd:g}",
+                f"vin in 0 PWL(0 {v0:g} {t0:g} {v0:g} {t0 + ramp:.6g} {v1:g})"]
+        for p in ports:
+            if p in side:
+                deck.append(f"vs_{p} s_{p} 0 {vdd * side[p]:g}")
+            elif p.upper() not in ("VPWR", "VPB", "VGND", "VNB") and p not in (pick["related_pin"], pick["output"]):
+                deck.append(f"cs_{p} s_{p} 0 {pick['load']:g}p")   # another output: lightly loaded
+        deck += [f"xdut {' '.join(conn)} {pick['cell']}", f"cload out 0 {pick['load']:g}p",
+                 f".tran 0.1p {tstop:.6g} 0 0.5p",
+                 f".meas tran tin WHEN v(in)={vdd / 2:g} {'RISE' if in_edge == 'rise' else 'FALL'}=1",
+                 f".meas tran tout WHEN v(out)={vdd / 2:g} {out_dir}=LAST",
+                 ".meas tran dly PARAM='tout-tin'", ".end"]
+        text = "\n".join(deck) + "\n"
+        key = hashlib.sha256(text.encode()).hexdigest()
+        if key not in _CACHE:
+            wd = Path(workdir) / f"{pick['cell']}_{n}"
+            wd.mkdir(parents=True, exist_ok=True)
+            (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+            (wd / "deck.spice").write_text(text)
+            r = subprocess.run([which("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True, text=True,
+                               timeout=600)
+            m = re.search(r"^\s*dly\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
+            if not m:
+                raise ToolError(f"resim: ngspice gave no delay for {pick['cell']} (see {wd}/deck.spice): "
+                                f"{(r.stderr.strip().splitlines() or ['?'])[-1]}")
+            _CACHE[key] = float(m.group(1)) * 1e9
+        delays.append({"side": side, "in_edge": in_edge, "delay_ns": _CACHE[key]})
+    worst = max(d["delay_ns"] for d in delays)
+    return {"conditions": delays, "sim_ns": worst}
+
+
+def model_corner_of(lib: libparse.Group) -> str:
+    m = re.search(r"_(tt|ss|ff|sf|fs)_", lib.name + "_")
+    if not m:
+        raise EtchError(f"resim: cannot tell the model corner from library name {lib.name}")
+    return m.group(1)
+
+
+def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, jobs: int = 8,
+          workdir: Path | None = None) -> dict:
+    """Re-simulate one seeded table point per cell of `lib_path`; passed if all are within tol."""
+    lib = libparse.read(lib_path)
+    netlist_for = netlist_for or (lambda c: BUILD / "cells" / c / "extract" / f"{c}.rc.spice")
+    temp = float(lib.attr("nom_temperature"))
+    vdd = float(lib.attr("nom_voltage"))
+    lo = float(lib.attr("slew_lower_threshold_pct_rise"))
+    hi = float(lib.attr("slew_upper_threshold_pct_rise"))
+    derate = float(lib.attr("slew_derate_from_library", 1.0))
+    slew_frac = (hi - lo) / 100.0 / derate
+    corner = model_corner_of(lib)
+    picks = pick_arcs(lib, seed)
+    wd = Path(workdir or tempfile.mkdtemp(prefix="etchsizer-resim-"))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        sims = list(ex.map(lambda p: simulate(p, netlist_for(p["cell"]), corner, temp, vdd, slew_frac,
+                                              wd / lib.name), picks))
+    rows = []
+    for p, s in zip(picks, sims):
+        rel = abs(s["sim_ns"] - p["value"]) / abs(p["value"])
+        rows.append(dict(p, sim_ns=s["sim_ns"], conditions=s["conditions"], rel=rel, passed=rel <= tol))
+    all_cells = sorted(c.name for c in lib.find("cell"))
+    return {"library": lib.name, "rows": rows, "skipped": [c for c in all_cells if c not in {p['cell'] for p in picks}],
+            "passed": bool(rows) and all(r["passed"] for r in rows)}
+
+
+def halve(lib_path: Path, out_path: Path, cell: str, output: str, related_pin: str, table: str, i: int, j: int) -> Path:
+    """Copy of the Liberty with one table value halved (a planted fault)."""
+    text = Path(lib_path).read_text()
+    lib = libparse.parse(text)
+    t = next(t for t in lib.one("cell", cell).one("pin", output).find("timing") if t.attr("related_pin") == related_pin)
+    g = t.one(table)
+    va = next(a for a in g.attrs if a.name == "values")
+    rows = [[float(x) for x in r.split(",")] for r in va.values]
+    rows[i][j] /= 2.0
+    new = "values(" + ", \\\n".join('"' + ", ".join(repr(x) for x in r) + '"' for r in rows) + ");"
+    s, e = va.span
+    Path(out_path).write_text(text[:s] + new + text[e:])
+    return Path(out_path)

@@ -1,0 +1,108 @@
+"""Characterize many (cell, corner) pairs in parallel, one process (one ngspice session) each,
+and write the library's Liberty files.
+
+Every task runs in a fresh "spawn" process (max_tasks_per_child=1): the process builds the
+CellSpec, loads the models once, sweeps with alterparam + reset and returns a dict.  Up to
+`jobs` (default nproc) tasks run at once; the longest (most arcs) start first.
+"""
+from __future__ import annotations
+
+import json
+import multiprocessing as mp
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from ..errors import EtchError
+from ..tools import BUILD, PROJECT
+from . import liberty
+
+CORNERS = ("tt", "ss")
+VIEWS = PROJECT / "views"
+
+
+def _init_worker():
+    # libngspice is linked with OpenMP: one thread per session, the parallelism is across processes
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def _task(kind: str, name: str, corner: str, workdir: str) -> dict:
+    from . import engine, specs
+    t0 = time.perf_counter()
+    wd = Path(workdir)
+    if kind == "lib":
+        spec = specs.library_spec(name, corner, wd / "vl")
+    elif kind == "kit":
+        spec = specs.kit_spec(name, corner, wd / "kit")
+    elif kind.startswith("kit:"):   # kit cell from another netlist (kind = "kit:<path>")
+        spec = specs.kit_spec(name, corner, wd / "kit", netlist=Path(kind[4:]))
+    else:  # a pickled CellSpec path
+        import pickle
+        spec = pickle.loads(Path(kind).read_bytes())
+    t_spec = time.perf_counter() - t0
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix=f"etchsizer-char-{name}-{corner}-") as rd:
+        r = engine.characterize(spec, corner, Path(rd))
+    r["stats"]["spec_s"] = t_spec
+    r["stats"]["process_s"] = time.perf_counter() - t0
+    return r
+
+
+def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sys.stdout,
+              workdir: Path | None = None) -> list[dict]:
+    """tasks: (kind 'lib' | 'kit' | 'kit:<netlist>', cell, corner).  Returns the result dicts in task order."""
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    workdir = Path(workdir or BUILD / "char")
+    ctx = mp.get_context("spawn")
+    results: dict[int, dict] = {}
+    t0 = time.perf_counter()
+    # the arc count is known only in the worker: cells with more inputs first is a fair guess
+    order = sorted(range(len(tasks)), key=lambda k: (not tasks[k][0].startswith("kit"), tasks[k][1]))
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_init_worker,
+                             max_tasks_per_child=1) as ex:
+        futs = {ex.submit(_task, *tasks[k], str(workdir / tasks[k][1] / tasks[k][2] / str(k))): k for k in order}
+        for n, f in enumerate(as_completed(futs), 1):
+            k = futs[f]
+            try:
+                r = f.result()
+            except EtchError:
+                raise
+            results[k] = r
+            if out is not None:
+                s = r["stats"]
+                print(f"[{n}/{len(tasks)}] {r['cell']} {r['corner']}: {len(r['arcs'])} arcs, {s['sims']} sims "
+                      f"(load {s['load_s']:.1f} s, sims {s['sim_s']:.1f} s, process {s['process_s']:.1f} s; "
+                      f"elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
+    return [results[k] for k in range(len(tasks))]
+
+
+def characterize_library(names: list[str] | None = None, corners=CORNERS, jobs: int | None = None,
+                         views: Path | None = None, out=sys.stdout) -> dict:
+    """Characterize the library's cells at `corners` and write views/etchsizer__<corner>.lib."""
+    from .. import library
+    names = names or library.names()
+    for n in names:
+        library.info(n)
+    from . import specs
+    for n in names:          # extract missing netlists before the parallel sweep (Magic, once per cell)
+        specs.extracted_netlist(n)
+    t0 = time.perf_counter()
+    tasks = [("lib", n, c) for c in corners for n in names]
+    res = run_tasks(tasks, jobs, out)
+    wall = time.perf_counter() - t0
+    views = Path(views or VIEWS)
+    files = {}
+    for c in corners:
+        rc = [r for r in res if r["corner"] == c]
+        comment = ("characterized by etchsizer.char from the extracted netlists build/cells/<cell>/extract/"
+                   "<cell>.rc.spice (.pex.spice without devices); no date line: the file is a function of the "
+                   "netlists, the kit models and the engine")
+        files[c] = liberty.write(rc, c, views / liberty.lib_filename(c), comment=comment)
+        dump = BUILD / "char" / f"results_{c}.json"
+        dump.parent.mkdir(parents=True, exist_ok=True)
+        dump.write_text(json.dumps(rc, indent=0, default=str))
+    sims = sum(r["stats"]["sims"] for r in res)
+    return {"files": files, "results": res, "wall_s": wall, "sims": sims, "sims_per_s": sims / wall,
+            "tasks": len(tasks), "jobs": min(jobs or os.cpu_count() or 1, len(tasks))}

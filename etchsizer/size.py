@@ -1,0 +1,325 @@
+"""The sizing loop: widths -> our layout -> Magic extraction -> ngspice -> widths, with a Pareto set.
+
+One ``Sizer`` per (cell, corner) holds ONE ngspice session: it loads the models and the cell's
+canonical netlist (canonical.py: the schematic's topology with every size, diffusion area and
+net-to-net parasitic as a ``.param``) once, with the dynamic-cell benches of sim/dynamic.py around it
+(evaluation delay, precharge time, energy per cycle; the keeper's glitch and charge-sharing margins).
+Each candidate is drawn by our generators, extracted by Magic (C parasitics), checked by netgen LVS,
+and applied with ``alterparam`` + ``reset``: the models are never re-read.
+
+scipy's differential_evolution (seeded, with integrality for finger counts) moves the sizes; every
+evaluated point is kept.  The Pareto set is taken over (evaluation delay, energy per cycle, area) of
+the feasible points (both margins pass, every figure measured); the stated rule ``pareto.knee`` (the
+smallest energy-delay-area product, each normalised by the set's minimum) picks the point that may
+become the cell's committed size file.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import canonical, library, pareto, schematic
+from .errors import EtchError
+from .pcells import min_width_two_contacts
+from .rules import RULES as R
+from .template import H, HEIGHT, SITE
+from .tools import BUILD, PROJECT
+
+NF_RANGE = (1, 3)
+L_KEEP_RANGE = (0.5, 2.0)
+SIZE_TESTS = ("measure", "glitch", "charge_share")
+PENALTY = 1e3
+
+
+@dataclass
+class Var:
+    name: str
+    lo: float
+    hi: float
+    integer: bool
+
+
+def _w_max(model: str) -> float:
+    dev = R.device(model)
+    if dev["type"] == "n":
+        return (H.ndiff_top - H.ndiff_min_bottom) / 1000
+    if dev["implant"] == "hvtp":
+        from .cells.plan import hvtp_band
+        return (hvtp_band()[1] - R.nm("hvtp.3") - H.pdiff_bottom) / 1000
+    return (H.pdiff_max_top - H.pdiff_bottom) / 1000
+
+
+def variables(cell: str) -> list[Var]:
+    """The sizes the loop moves, read from the schematic's {placeholders}, with bounds from the rule
+    table and the template (a device must fit the cell height and hold two licons per terminal)."""
+    can = canonical.build(cell)
+    params = library.info(cell).params
+    out: dict[str, Var] = {}
+    wmin = round(min_width_two_contacts(), 3)
+    for g in can.groups:
+        for key in re.findall(r"\{(\w+)\}", g.params):
+            if key in out or key not in params:
+                continue
+            if key.startswith("nf"):
+                out[key] = Var(key, NF_RANGE[0], NF_RANGE[1], True)
+            elif key.startswith("l_"):
+                out[key] = Var(key, L_KEEP_RANGE[0], L_KEEP_RANGE[1], False)
+            elif key.startswith("w"):
+                hi = _w_max(g.model)
+                prev = out.get(key)
+                out[key] = Var(key, wmin, min(hi, prev.hi) if prev else hi, False)
+    if not out:
+        raise EtchError(f"{cell}: no sizes to move (the schematic has no {{w_...}} placeholders)")
+    return [out[k] for k in sorted(out)]
+
+
+def to_params(cell: str, vs: list[Var], x) -> dict:
+    p = dict(library.info(cell).params)
+    for v, xv in zip(vs, x):
+        if v.integer:
+            p[v.name] = int(round(float(xv)))
+        elif v.name.startswith("l_"):
+            p[v.name] = round(float(xv), 2)          # a gate centre must stay on the 5 nm grid
+        else:
+            p[v.name] = round(round(float(xv) / R.grid) * R.grid, 3)
+    return p
+
+
+class Sizer:
+    """One cell at one corner, one ngspice session (one process)."""
+
+    def __init__(self, cell: str, corner: str = "tt", workdir: Path | None = None):
+        from .sim import dynamic, session
+        from .signoff import magic
+        self.cell, self.corner = cell, corner
+        self.info = library.info(cell)
+        if not dynamic.is_dynamic(self.info.family):
+            raise EtchError(f"{cell} is not a dynamic cell (family {self.info.family}): size the dynamic cells")
+        self.wd = Path(workdir or BUILD / "size" / f"{cell}_{corner}")
+        self.wd.mkdir(parents=True, exist_ok=True)
+        self.can = canonical.build(cell)
+        self.vars = variables(cell)
+        self.points: list[dict] = []
+        self.cache: dict[tuple, dict] = {}
+        # the first layout: its extraction gives the default values of every parameter
+        base = dict(self.info.params)
+        t = self._draw_extract(base)
+        vals = t["vals"]
+        canon = self.wd / f"{cell}.canonical.spice"
+        canon.write_text(self.can.text)
+        os.environ.setdefault("OMP_NUM_THREADS", "1")
+        self.suite = dynamic._Suite(canon, cell, self.can.ports, corner, self.wd / "bench", tests=SIZE_TESTS,
+                                    model_v=self.info.verilog, spec=None, node=None, load_ff=dynamic.LOAD_FF,
+                                    glitch_frac=dynamic.GLITCH_FRAC, glitch_ps=dynamic.GLITCH_PS,
+                                    wave_phase_ns=dynamic.WAVE_PHASE_NS, hold_us=dynamic.HOLD_US,
+                                    eval_limit_ps=None)
+        s = self.suite
+        s.build()
+        from .sim.session import corner_header
+        deck = [f"* etchsizer sizing {cell} {corner}"] + corner_header(corner)
+        deck += [f".param {k}={v:.6g}" for k, v in sorted(vals.items())]
+        deck += [".param wkeep=0 lkeep=0"] + s.body + s.deck.cards + [".end"]
+        (self.wd / f"{cell}_{corner}_size.spice").write_text("\n".join(deck) + "\n")
+        self.ng = session.get_session(self.wd)
+        if self.ng.model_loads:
+            raise EtchError("this process already loaded the models: run one Sizer per process")
+        s.ng = self.ng
+        self.t_load = self.ng.load(deck)
+        self.param_names = set(vals)
+
+    # -- one candidate -------------------------------------------------------------------------
+    def _draw_extract(self, params: dict) -> dict:
+        from .signoff import magic, netgen
+        t0 = time.perf_counter()
+        ly, c = library.build_cell(self.cell, params)
+        from .arrays import width
+        area = width(c) * HEIGHT / 1e6
+        gds = library.write_gds(ly, c, self.wd / "cand.gds")
+        t1 = time.perf_counter()
+        sch = schematic.render(self.cell, self.wd / "cand.sch.spice", params)
+        ex = magic.extract(gds, self.cell, sch, self.wd / "extract", rc=False)
+        lv = netgen.lvs(Path(ex["lvs"]), self.cell, sch, self.cell, self.wd / "lvs")
+        if not lv["match"]:
+            raise EtchError(f"{self.cell}: candidate {params} fails LVS ({lv['verdict']}): a generator bug")
+        vals = canonical.parameters(self.can, params, Path(ex["pex"]))
+        t2 = time.perf_counter()
+        return {"vals": vals, "area": area, "draw_s": t1 - t0, "extract_s": t2 - t1}
+
+    def evaluate(self, params: dict) -> dict:
+        key = tuple(params[v.name] for v in self.vars)
+        if key in self.cache:
+            return self.cache[key]
+        pt = {"index": len(self.points), "params": {v.name: params[v.name] for v in self.vars}}
+        try:
+            de = self._draw_extract(params)
+        except EtchError as e:
+            pt.update(feasible=False, reason=f"layout: {e}")
+            self.points.append(pt)
+            self.cache[key] = pt
+            return pt
+        t0 = time.perf_counter()
+        for k, v in de["vals"].items():
+            if k in self.param_names:
+                self.ng.alterparam(k, v)
+        self.ng.reset()
+        s = self.suite
+        s.res = {}
+        s.res["vm"] = s._vm()
+        stop = max(e for p, e in s.deck.ends.items())
+        s._tran(stop)
+        m, g, cs = s._measure(), s._glitch(), s._charge_share()
+        sim_s = time.perf_counter() - t0
+        delay = m["eval_delay"]["worst_ps"]
+        pre = m["precharge"]["z_ps"]
+        en = m["energy"].get("evaluating", {}).get("fj")
+        pt.update({"area_um2": round(de["area"], 4), "delay_ps": delay, "precharge_ps": pre, "energy_fj": en,
+                   "energy_idle_fj": m["energy"].get("idle", {}).get("fj"),
+                   "glitch": {"figure": g.get("figure"), "limit": g.get("limit"), "z_move": g.get("z_move"),
+                              "passed": g["passed"]},
+                   "charge_share": {"figure": cs.get("figure"), "limit": cs.get("limit"), "passed": cs["passed"],
+                                    "applicable": cs.get("applicable", True)},
+                   "seconds": {"draw": round(de["draw_s"], 3), "extract": round(de["extract_s"], 3),
+                               "simulate": round(sim_s, 3)}})
+        reasons = []
+        if None in (delay, pre, en):
+            reasons.append("a figure was not measured (the cell did not switch)")
+        if not g["passed"]:
+            reasons.append("glitch margin fails")
+        if not cs["passed"]:
+            reasons.append("charge-sharing margin fails")
+        pt["feasible"] = not reasons
+        if reasons:
+            pt["reason"] = "; ".join(reasons)
+        self.points.append(pt)
+        self.cache[key] = pt
+        return pt
+
+    # -- the loop --------------------------------------------------------------------------------
+    def run(self, budget: int = 40, seed: int = 1, out=sys.stdout) -> dict:
+        from scipy.optimize import differential_evolution
+        t_start = time.perf_counter()
+        start = self.evaluate(dict(self.info.params))
+        ref = start if start.get("feasible") else None
+        bounds = [(v.lo, v.hi) for v in self.vars]
+        integ = [v.integer for v in self.vars]
+
+        class Budget(Exception):
+            pass
+
+        def objective(x):
+            if len(self.points) >= budget:
+                raise Budget()
+            p = to_params(self.cell, self.vars, x)
+            pt = self.evaluate(p)
+            n = len(self.points)
+            tag = "ok" if pt.get("feasible") else f"infeasible ({pt.get('reason')})"
+            print(f"  {self.cell} {self.corner}: candidate {n}/{budget} delay {pt.get('delay_ps')} ps, "
+                  f"energy {pt.get('energy_fj')} fJ, area {pt.get('area_um2')} um2, {tag}, "
+                  f"elapsed {time.perf_counter() - t_start:.0f} s", file=out, flush=True)
+            if not pt.get("feasible"):
+                return PENALTY
+            r = ref or pt
+            return float(np.prod([pt[k] / r[k] for k in pareto.OBJECTIVES]))
+
+        try:
+            differential_evolution(objective, bounds, integrality=integ, seed=seed, maxiter=1000,
+                                   popsize=max(2, -(-budget // (4 * len(self.vars)))), polish=False,
+                                   init="sobol" if len(self.vars) > 1 else "latinhypercube", tol=0)
+        except Budget:
+            pass
+        front = pareto.front(self.points)
+        chosen = pareto.knee(front) if front else None
+        return {"cell": self.cell, "corner": self.corner, "seed": seed, "budget": budget,
+                "variables": [v.__dict__ for v in self.vars], "start": start, "points": self.points,
+                "pareto": [p["index"] for p in front], "chosen": chosen["index"] if chosen else None,
+                "rule": "knee: smallest product of delay, energy and area, each normalised by the set's minimum",
+                "model_loads": self.ng.model_loads, "model_load_s": round(self.t_load, 3),
+                "wall_s": round(time.perf_counter() - t_start, 3)}
+
+
+def size_cell(cell: str, corner: str = "tt", budget: int = 40, seed: int = 1, workdir: Path | None = None,
+              quiet: bool = False) -> dict:
+    """Run the loop in THIS process (one session); use ``size_many`` to run cells in parallel."""
+    out = open(os.devnull, "w") if quiet else sys.stdout
+    return Sizer(cell, corner, workdir).run(budget, seed, out=out)
+
+
+def _job(args):
+    cell, corner, budget, seed = args
+    return size_cell(cell, corner, budget, seed)
+
+
+def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int | None = None) -> list[dict]:
+    import multiprocessing as mp
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = min(jobs or os.cpu_count() or 1, len(cells))
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as ex:
+        return list(ex.map(_job, [(c, corner, budget, seed) for c in cells]))
+
+
+def write_report(res: dict) -> Path:
+    """reports/pareto/<cell>_<corner>.json: small, the Pareto points in full, the rest summarised."""
+    pts = {p["index"]: p for p in res["points"]}
+    keep = {k: res[k] for k in ("cell", "corner", "seed", "budget", "variables", "rule", "chosen",
+                                "model_loads", "wall_s")}
+    keep["evaluated"] = len(res["points"])
+    keep["feasible"] = sum(1 for p in res["points"] if p.get("feasible"))
+    keep["start"] = res["start"]
+    keep["pareto"] = [pts[i] for i in res["pareto"]]
+    out = PROJECT / "reports" / "pareto" / f"{res['cell']}_{res['corner']}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(keep, indent=1, default=str) + "\n")
+    return out
+
+
+def apply_chosen(res: dict) -> Path | None:
+    """Write the chosen point's sizes into cells/<cell>/params.yaml (keeping its other keys)."""
+    if res["chosen"] is None:
+        return None
+    ch = next(p for p in res["points"] if p["index"] == res["chosen"])
+    ci = library.info(res["cell"])
+    p = dict(ci.params)
+    p.update(ch["params"])
+    f = ci.dir / "params.yaml"
+    tmp = f.with_suffix(".yaml.tmp")
+    tmp.write_text(yaml.safe_dump(p, sort_keys=False))
+    os.replace(tmp, f)
+    return f
+
+
+def bench(cell: str = "es_qmux_d3lin_1", candidates: int = 10, seed: int = 1, jobs: int | None = None,
+          all_budget: int = 0) -> dict:
+    """`make bench-size`: per-candidate seconds (draw, extract, simulate) of one cell in one session,
+    candidates per minute per core, model loads; with all_budget > 0 also the wall time of a full
+    sizing of every dynamic cell at nproc.  Prints its figures; asserts nothing."""
+    import statistics
+    t0 = time.perf_counter()
+    r = size_many([cell], "tt", candidates, seed, jobs=1)[0]
+    wall = time.perf_counter() - t0
+    secs = [p["seconds"] for p in r["points"] if "seconds" in p]
+    med = {k: statistics.median(s[k] for s in secs) for k in ("draw", "extract", "simulate")}
+    per = sum(med.values())
+    print(f"{cell}: {len(r['points'])} candidates in one ngspice session, model loads {r['model_loads']} "
+          f"(model load {r['model_load_s']:.1f} s)")
+    print(f"seconds per candidate (median): draw {med['draw']:.3f}, extract {med['extract']:.3f}, "
+          f"simulate {med['simulate']:.3f}, total {per:.3f}")
+    print(f"candidates per minute per core: {60 / per:.1f}; loop wall {r['wall_s']:.1f} s, process wall {wall:.1f} s")
+    out = {"cell": cell, "median": med, "per_candidate_s": per, "model_loads": r["model_loads"]}
+    if all_budget:
+        from .sim import dynamic
+        cells = [n for n in library.names() if dynamic.is_dynamic(library.info(n).family)]
+        t1 = time.perf_counter()
+        size_many(cells, "tt", all_budget, seed, jobs=jobs)
+        w = time.perf_counter() - t1
+        print(f"full sizing of {len(cells)} dynamic cells, {all_budget} candidates each, at "
+              f"{jobs or os.cpu_count()} processes: {w:.0f} s wall")
+        out["all_wall_s"] = w
+    return out

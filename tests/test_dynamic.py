@@ -1,0 +1,357 @@
+"""The dynamic cells (issue 3) on their rendered schematics: protocol-aware logic against the Verilog
+models, measurements, the margin tests, and a planted fault for every pass/fail test.
+
+Every (cell, corner) runs as one isolated process with one ngspice session (one model load); all
+jobs start from a thread pool of 8 so the model loads overlap.  ngspice, libngspice, iverilog and
+the sky130A kit are required: nothing here skips.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from etchsizer import library, schematic  # noqa: E402
+from etchsizer.sim import bench as B  # noqa: E402
+from etchsizer.sim import dynamic as D  # noqa: E402
+from etchsizer.sim import session as S  # noqa: E402
+
+DYN = ["es_qmux_dom_1", "es_qmux_d3lin_1", "es_qmux_d3lci_1", "es_and2_d3l_1", "es_aog_dom_1", "es_aog_d3l_1",
+       "es_or2p_d3l_1"]
+STATIC = ["es_ctlif_1", "es_ctlif_2", "es_hsinv_1"]
+CORNERS = ("ss", "ff", "tt", "ff100")   # longest first
+CTL_LOADS = 16                          # ctlif load: this many es_qmux_d3lci_1 CI inputs
+CTL_RATIO = 1.2                         # rise/fall within 20 % of each other
+N_W, P_W = (0.70, 0.74), (0.70, 0.985)  # template width limits (um per finger)
+
+
+# --- planted faults (netlist edits of a rendered schematic) -------------------------------------
+
+def _edit(src: Path, dst: Path, fn) -> Path:
+    dst.write_text("\n".join(fn(src.read_text().splitlines())) + "\n")
+    return dst
+
+
+def no_keeper(lines):
+    return [l for l in lines if not l.startswith("XMK ")]
+
+
+def inner_caps(lines, c="10f"):
+    """+c on n1 and n2 (keeper kept): more charge to share."""
+    i = next(k for k, l in enumerate(lines) if l.startswith(".ends"))
+    return lines[:i] + [f"CF1 n1 VGND {c}", f"CF2 n2 VGND {c}"] + lines[i:]
+
+
+def weak_precharge(lines):
+    return [l.replace("l=0.15", "l=0.5") if l.startswith(("XMP1 ", "XMP2 ")) else l for l in lines]
+
+
+def miswired(lines):
+    return [l.replace("XMA2 X IN2", "XMA2 X IN1") for l in lines]
+
+
+def strong_keeper(lines):
+    return [re.sub(r"\bl=[0-9.]+", "l=0.25", l) if l.startswith("XMK ") else l for l in lines]
+
+
+@pytest.fixture(scope="module")
+def sch(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("sch")
+    out = {c: schematic.render(c, wd / f"{c}.spice") for c in DYN + STATIC}
+    out["d3lin_nokeep"] = _edit(out["es_qmux_d3lin_1"], wd / "d3lin_nokeep.spice", no_keeper)
+    out["or2p_nokeep"] = _edit(out["es_or2p_d3l_1"], wd / "or2p_nokeep.spice", no_keeper)
+    out["d3lin_caps"] = _edit(out["es_qmux_d3lin_1"], wd / "d3lin_caps.spice", inner_caps)
+    out["d3lin_weakpre"] = _edit(out["es_qmux_d3lin_1"], wd / "d3lin_weakpre.spice", weak_precharge)
+    out["d3lin_miswired"] = _edit(out["es_qmux_d3lin_1"], wd / "d3lin_miswired.spice", miswired)
+    out["or2p_strongkeep"] = _edit(out["es_or2p_d3l_1"], wd / "or2p_strongkeep.spice", strong_keeper)
+    # ctlif candidates in one file: the two cells, and a planted unbalanced one (weak P in the inverter)
+    txt = []
+    for name, cell, prm in (("ctl1", "es_ctlif_1", None), ("ctl2", "es_ctlif_2", None),
+                            ("ctlbad", "es_ctlif_1", {"nf_invp": 2})):
+        f = schematic.render(cell, wd / f"{name}.spice", params=prm)
+        txt.append(f.read_text().replace(f".subckt {cell} ", f".subckt {name} "))
+    (wd / "ctl_all.spice").write_text("\n".join(txt))
+    out["ctl_all"] = wd / "ctl_all.spice"
+    return out
+
+
+FAULTS = {  # name: (netlist key, cell, corner, tests)
+    "d3lin_nokeep_ff": ("d3lin_nokeep", "es_qmux_d3lin_1", "ff", ("glitch", "charge_share", "keeper_weak")),
+    "or2p_nokeep_ff": ("or2p_nokeep", "es_or2p_d3l_1", "ff", ("glitch",)),
+    "or2p_nokeep_ff100": ("or2p_nokeep", "es_or2p_d3l_1", "ff100", ("hold",)),
+    "d3lin_caps_tt": ("d3lin_caps", "es_qmux_d3lin_1", "tt", ("charge_share",)),
+    "d3lin_weakpre_ss": ("d3lin_weakpre", "es_qmux_d3lin_1", "ss", ("wave",)),
+    "d3lin_miswired_tt": ("d3lin_miswired", "es_qmux_d3lin_1", "tt", ("logic",)),
+    "or2p_strongkeep_ss": ("or2p_strongkeep", "es_or2p_d3l_1", "ss", ("measure", "keeper_strong")),
+}
+
+
+@pytest.fixture(scope="module")
+def runs(sch, tmp_path_factory):
+    wd = tmp_path_factory.mktemp("dyn")
+    ports = {c: schematic.ports(sch[c], c) for c in DYN}
+    jobs = {}
+    SIGNOFF = "es_and2_d3l_1"   # this cell goes through dynamic_signoff (its own pool of 4 processes)
+    jobs["signoff"] = lambda: D.dynamic_signoff(sch[SIGNOFF], SIGNOFF, ports[SIGNOFF], wd / "signoff", corners=CORNERS)
+    for corner in CORNERS:
+        for c in DYN:
+            if c != SIGNOFF:
+                jobs[(c, corner)] = (lambda c=c, corner=corner:
+                                     D.corner_suite(sch[c], c, ports[c], corner, wd / f"{c}_{corner}"))
+    for name, (key, c, corner, tests) in FAULTS.items():
+        jobs[name] = (lambda key=key, c=c, corner=corner, tests=tests, name=name:
+                      D.corner_suite(sch[key], c, ports[c], corner, wd / name, tests=tests))
+    t0 = time.perf_counter()
+    with ThreadPoolExecutor(max_workers=8) as ex:
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
+
+        def ctl(toggle, hold):
+            cin = futs[("es_qmux_d3lci_1", "tt")].result()["measure"]["cin_ff"]["CI1"]
+            cp = schematic.ports(sch["ctl_all"], "ctl1")
+            cands = [(sch["ctl_all"], n, cp) for n in ("ctl1", "ctl2", "ctlbad")]
+            return {"cin_ci": cin, "rows": D.static_transitions(cands, "tt", wd / f"ctl_{toggle}", toggle=toggle,
+                                                                hold=hold, load_ff=CTL_LOADS * cin)}
+
+        futs["ctl_A"] = ex.submit(ctl, "A", {"CK": 1})
+        futs["ctl_CK"] = ex.submit(ctl, "CK", {"A": 1})
+        out = {k: f.result() for k, f in futs.items()}
+    for corner in CORNERS:
+        out[(SIGNOFF, corner)] = out["signoff"]["corners"][corner]
+    print(f"\n{len(out)} dynamic jobs in {time.perf_counter() - t0:.1f} s wall; results in {wd / 'results.json'}")
+    (wd / "results.json").write_text(json.dumps({str(k): v for k, v in out.items()}, indent=1, default=str))
+    for k, r in out.items():
+        if isinstance(r, dict) and "seconds" in r:
+            print(k, r["seconds"])
+    return out
+
+
+def _cases(corners):
+    return [(c, k) for c in DYN for k in corners]
+
+
+# --- cell sources -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", DYN + STATIC)
+def test_cell_sources(cell, sch):
+    ci = library.info(cell)
+    assert ci.family and cell in library.names(drafts=True)   # draft: true until the lead's layout signs off
+    ins, outs = D.model_ports(ci.verilog, cell)
+    assert schematic.ports(sch[cell], cell) == ins + outs + ["VPWR", "VGND", "VPB", "VNB"]
+    text = sch[cell].read_text()
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        model = line.split()[5]
+        w = float(re.search(r"\bw=([0-9.]+)", line).group(1))
+        l = float(re.search(r"\bl=([0-9.]+)", line).group(1))
+        lo, hi = N_W if "nfet" in model else P_W
+        keeper = line.startswith("XMK ")
+        assert lo <= w <= hi, line
+        assert (0.5 <= l <= 1.5) if keeper else l == 0.15, line
+        if keeper:
+            assert "m=" not in line   # one finger
+    if ci.family in D.FAMILIES:
+        assert ci.params["pd_lvt"] is False if "pd_lvt" in ci.params else ci.family == "or2p_d3l"
+        assert "pfet_01v8_hvt" in text or ci.family == "or2p_d3l"
+
+
+def test_hsinv_has_the_nblock_inverter_skew():
+    hs = library.info("es_hsinv_1").params
+    keys = ("w_invp", "nf_invp", "w_invn", "nf_invn")
+    for c in DYN:
+        p = library.info(c).params
+        if D.FAMILIES[p["family"]].kind == "N":
+            assert {k: p[k] for k in keys} == {k: hs[k] for k in keys}, c
+
+
+def test_param_keeper_rewrites_only_the_keeper(sch):
+    lines, found = D.param_keeper(sch["es_qmux_dom_1"].read_text().splitlines())
+    assert found == [(0.7, 1.0)]
+    changed = [l for l in lines if "{wkeep}" in l]
+    assert len(changed) == 1 and changed[0].startswith("XMK ") and "l={lkeep}" in changed[0]
+    assert D.param_keeper(sch["d3lin_nokeep"].read_text().splitlines())[1] == []
+
+
+# --- Verilog models: the protocol check -----------------------------------------------------------
+
+@pytest.mark.parametrize("cell", DYN)
+def test_model_protocol_check_fires(cell, tmp_path):
+    """A legal sequence prints nothing; an input leaving its active level during evaluate is reported."""
+    ci = library.info(cell)
+    spec = D.FAMILIES[ci.family]
+    ins, outs = D.model_ports(ci.verilog, cell)
+    act = {i: spec.active for i in ins}
+    legal = [D._rested(spec, act), act, D._rested(spec, act), act]
+    msgs: list[str] = []
+    rows = B.verilog_eval(ci.verilog, cell, ins, outs, legal, tmp_path / "ok", messages=msgs)
+    assert msgs == []
+    assert [r["Z"] for r in rows] == [spec.z_pre, 1 - spec.z_pre] * 2
+    j = next(i for i in ins if i not in spec.precharge)
+    bad = legal[:2] + [dict(act, **{j: spec.inactive})]
+    msgs = []
+    rows = B.verilog_eval(ci.verilog, cell, ins, outs, bad, tmp_path / "bad", messages=msgs)
+    assert len(msgs) == 1 and msgs[0].startswith(f"PROTOCOL VIOLATION {cell}"), msgs
+    assert rows[-1]["Z"] == 1 - spec.z_pre   # the evaluated output is kept (history), as in the circuit
+
+
+# --- the SPICE benches ----------------------------------------------------------------------------
+
+def test_one_session_and_model_load_per_job(runs):
+    for k, r in runs.items():
+        if isinstance(r, dict) and "model_loads" in r:
+            assert r["model_loads"] == 1, k
+    assert len([k for k in runs if isinstance(k, tuple)]) == len(DYN) * len(CORNERS)
+
+
+@pytest.mark.parametrize("cell,corner", _cases(("tt", "ss", "ff")))
+def test_logic_matches_model(runs, cell, corner):
+    r = runs[(cell, corner)]["logic"]
+    n = len(r["inputs"])
+    assert r["samples"] == 2 ** (n + 1) and r["steps"] == 3 * 2 ** n
+    assert r["model_messages"] == []
+    assert r["mismatches"] == [] and r["passed"]
+
+
+def test_logic_fault_is_caught(runs):
+    r = runs["d3lin_miswired_tt"]["logic"]
+    assert not r["passed"] and r["mismatches"]
+    # IN2's pull-down gated by IN1: CI2&IN2 alone no longer evaluates
+    assert any(m["vector"]["IN2"] == 1 and m["vector"]["CI2"] == 1 and m["vector"]["IN1"] == 0
+               and m["phase"] == "evaluate" for m in r["mismatches"])
+
+
+@pytest.mark.parametrize("cell", DYN)
+def test_measure(runs, cell):
+    tt, ss = runs[(cell, "tt")]["measure"], runs[(cell, "ss")]["measure"]
+    print(cell, {c: {"pre": m["precharge"]["node_ps"], "pre_z": m["precharge"]["z_ps"],
+                     "eval": m["eval_delay"]["worst_ps"], "worst": m["eval_delay"]["worst_input"],
+                     "E": (m["energy"]["evaluating"]["fj"], m["energy"]["idle"]["fj"]), "cin": m["cin_ff"]}
+                 for c, m in (("tt", tt), ("ss", ss))})
+    for m in (tt, ss):
+        assert m["load_ff"] == D.LOAD_FF
+        assert 10 < m["precharge"]["node_ps"] < 1000 and 10 < m["precharge"]["z_ps"] < 1000
+        assert all(0 < d < 1000 for d in m["eval_delay"]["per_input"].values())
+        assert m["energy"]["evaluating"]["fj"] > 10 * max(m["energy"]["idle"]["fj"], 0.1)
+        assert all(0.3 < c < 20 for c in m["cin_ff"].values())
+    assert ss["eval_delay"]["worst_ps"] > tt["eval_delay"]["worst_ps"]
+    # the precharge input of a D3L cell also gates a pfet: more capacitance than a pull-down-only input
+    fam = library.info(cell).family
+    if fam in ("qmux_d3lin", "qmux_d3lci"):
+        pre, other = (("IN1", "CI1") if fam == "qmux_d3lin" else ("CI1", "IN1"))
+        assert tt["cin_ff"][pre] > tt["cin_ff"][other]
+
+
+@pytest.mark.parametrize("cell,corner", _cases(("tt", "ss", "ff")))
+def test_glitch_margin(runs, cell, corner):
+    r = runs[(cell, corner)]
+    g = r["glitch"]
+    assert g["cases"] and g["passed"], g
+    assert g["limit"] == pytest.approx(r["vm"]["v"], abs=1e-3)
+    assert 0.3 * r["vdd"] < g["limit"] < 0.7 * r["vdd"]
+
+
+def test_glitch_fails_without_keeper(runs):
+    for k in ("d3lin_nokeep_ff", "or2p_nokeep_ff"):
+        g = runs[k]["glitch"]
+        assert not g["passed"], k
+        assert g["z_move"] > g["z_limit"]
+
+
+@pytest.mark.parametrize("cell,corner", _cases(("tt", "ss", "ff")))
+def test_charge_share_margin(runs, cell, corner):
+    c = runs[(cell, corner)]["charge_share"]
+    assert c["passed"], c
+    fam = library.info(cell).family
+    if fam in ("aog_d3l", "or2p_d3l"):
+        assert c["applicable"] is False and c["reason"]
+    else:
+        assert c["figure"] > c["limit"]
+
+
+def test_charge_share_fault_is_caught(runs):
+    c = runs["d3lin_caps_tt"]["charge_share"]
+    assert not c["passed"] and c["figure"] < c["limit"]
+
+
+def test_five_row_precharge_wave(runs):
+    w = runs[("es_qmux_d3lin_1", "ss")]["wave"]
+    print("wave", w["rows"], w["figure"], w["limit"])
+    assert w["passed"] and w["figure"] <= w["limit"] == D.WAVE_PHASE_NS * 1e3
+    z = [r["z_10_ps"] for r in w["rows"]]
+    assert len(z) == 5 and all(b > a for a, b in zip(z, z[1:]))
+    for c in DYN:
+        if c != "es_qmux_d3lin_1":
+            assert runs[(c, "ss")]["wave"]["applicable"] is False
+
+
+def test_wave_fault_is_caught(runs):
+    w = runs["d3lin_weakpre_ss"]["wave"]
+    assert not w["passed"]
+
+
+@pytest.mark.parametrize("cell", DYN)
+def test_keeper_range(runs, cell):
+    weak, strong = runs[(cell, "ff")]["keeper_weak"], runs[(cell, "ss")]["keeper_strong"]
+    rng = D.keeper_range(weak, strong)
+    print(cell, rng["figure"], rng["limit"])
+    assert weak["passed"] and strong["passed"] and rng["passed"]
+    l0 = library.info(cell).params["l_keep"]
+    assert rng["limit"]["l_keep"] == l0
+    assert rng["figure"]["l_keep"][0] <= l0 <= rng["figure"]["l_keep"][1]
+    assert all("worst_ps" in p for p in strong["points"] if "error" not in p)
+
+
+def test_keeper_range_faults_are_caught(runs):
+    assert not runs["d3lin_nokeep_ff"]["keeper_weak"]["passed"]
+    s = runs["or2p_strongkeep_ss"]["keeper_strong"]
+    assert not s["passed"] and s["points"][0]["l"] == 0.25
+    assert s["points"][0]["worst_ps"] is None or s["points"][0]["worst_ps"] > s["limit"]["delay_ps"]
+    # within the nominal sweeps, points on both sides of the limit exist (the P-block at ss)
+    pts = runs[("es_or2p_d3l_1", "ss")]["keeper_strong"]["points"]
+    assert any(p["passed"] for p in pts) and any(not p["passed"] for p in pts)
+
+
+@pytest.mark.parametrize("cell", DYN)
+def test_leakage_hold(runs, cell):
+    h = runs[(cell, "ff100")]["hold"]
+    assert h["cases"] and h["passed"], h
+    assert runs[(cell, "ff100")]["temp"] == 100.0 and S.CORNERS["ff100"] == ("ff", 100.0, 1.95)
+
+
+def test_hold_fails_without_keeper(runs):
+    h = runs["or2p_nokeep_ff100"]["hold"]
+    assert not h["passed"] and h["figure"] > h["limit"]
+
+
+def test_signoff_and_summarize(runs):
+    ok = runs["signoff"]
+    assert set(ok["corners"]) == set(CORNERS)
+    assert ok["passed"] and ok["failures"] == [] and ok["keeper_range"]["passed"]
+    assert {k for k, v in ok["corners"]["ss"].items() if isinstance(v, dict) and "passed" in v} == \
+        {"logic", "glitch", "charge_share", "wave", "keeper_strong"}
+    bad = D.summarize({"ff": runs["d3lin_nokeep_ff"]})
+    assert not bad["passed"] and any(f.startswith("glitch at ff") for f in bad["failures"])
+
+
+# --- the static driver ------------------------------------------------------------------------------
+
+def test_ctlif_rise_fall_balanced(runs):
+    for key in ("ctl_A", "ctl_CK"):
+        r = runs[key]
+        rows = {x["cell"]: x for x in r["rows"]}
+        print(key, "load", round(CTL_LOADS * r["cin_ci"], 2), "fF", {k: (v["rise_ps"], v["fall_ps"], v["ratio"])
+                                                                    for k, v in rows.items()})
+        assert rows["ctl1"]["ratio"] <= CTL_RATIO and rows["ctl2"]["ratio"] <= CTL_RATIO
+        assert rows["ctlbad"]["ratio"] > CTL_RATIO          # the planted unbalanced sizing fails
+        assert rows["ctl2"]["tpd_rise_ps"] < rows["ctl1"]["tpd_rise_ps"]   # _2 is the stronger drive
+        assert rows["ctl2"]["tpd_fall_ps"] < rows["ctl1"]["tpd_fall_ps"]

@@ -105,3 +105,16 @@ The foundation issue is done: `make test` passes on this machine.
 
 The CI stages (issue 7), the dynamic cells (issue 3), the sizing loop (issue 4), the views (issue 5)
 and the shifter array (issue 6) come next.
+
+## Characterization and Liberty (issue 5)
+
+`make char` (`python -m etchsizer char`) characterizes every cell at tt_025C_1v80 and ss_100C_1v60 from its
+extracted RC netlist and writes `views/etchsizer__tt_025C_1v80.lib` and `views/etchsizer__ss_100C_1v60.lib`
+(7x7 NLDM tables at the kit hd indices, 20/80 % slews, 50 % delays, internal power, rise/fall pin
+capacitance, leakage per input state, area, pg_pins). Each (cell, corner) runs in its own process with one
+ngspice session (models loaded once, sweeps by alterparam + reset). `make bench-char` prints simulations per
+second and wall time. The arc model and the hook for dynamic cells are described in `etchsizer/char/model.py`
+and `etchsizer/char/providers.py`; the accuracy against the kit is in `reports/char_accuracy.md`
+(`python -m etchsizer.char.kit`). `tests/test_char.py` checks that a fresh run reproduces the committed views,
+re-simulates one seeded table point per cell independently, and reads both files with OpenSTA. The views
+depend on the extracted netlists in build/: after a layout change, run `make check char`.
