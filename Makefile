@@ -8,6 +8,9 @@ NPROC := $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
+# libngspice is linked with OpenMP: one thread per ngspice session (parallelism is across processes);
+# more threads also make results differ in the 7th digit from run to run
+export OMP_NUM_THREADS := 1
 PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
 
 .PHONY: all venv tools cells check array bench test clean
@@ -28,7 +31,7 @@ venv: $(VENV)/.done
 
 # The EDA tools and the kit are used where they lie; say clearly which one is missing.
 tools:
-	@for t in magic netgen klayout ngspice iverilog vvp; do \
+	@for t in magic netgen klayout ngspice iverilog vvp openroad sta; do \
 	  command -v $$t >/dev/null || { echo "etchsizer: tool '$$t' not found on PATH: install it or add its folder to PATH" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/$(PDK)/libs.tech" || { echo "etchsizer: kit $(PDK_ROOT)/$(PDK) not found: set PDK_ROOT" >&2; exit 1; }
 	@test -e /usr/local/lib/libngspice.so || ldconfig -p | grep -q libngspice || { echo "etchsizer: libngspice not found: install ngspice's shared library" >&2; exit 1; }

@@ -253,8 +253,9 @@ def size_cell(cell: str, corner: str = "tt", budget: int = 40, seed: int = 1, wo
 
 
 def _job(args):
-    cell, corner, budget, seed = args
-    return size_cell(cell, corner, budget, seed)
+    cell, corner, budget, seed, k = args
+    # a folder per job: two runs of the same cell (e.g. the reproducibility test) never share files
+    return size_cell(cell, corner, budget, seed, workdir=BUILD / "size" / f"{cell}_{corner}_s{seed}_{k}")
 
 
 def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int | None = None) -> list[dict]:
@@ -262,7 +263,7 @@ def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int |
     from concurrent.futures import ProcessPoolExecutor
     jobs = min(jobs or os.cpu_count() or 1, len(cells))
     with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as ex:
-        return list(ex.map(_job, [(c, corner, budget, seed) for c in cells]))
+        return list(ex.map(_job, [(c, corner, budget, seed, k) for k, c in enumerate(cells)]))
 
 
 def write_report(res: dict) -> Path:
@@ -315,7 +316,7 @@ def bench(cell: str = "es_qmux_d3lin_1", candidates: int = 10, seed: int = 1, jo
     out = {"cell": cell, "median": med, "per_candidate_s": per, "model_loads": r["model_loads"]}
     if all_budget:
         from .sim import dynamic
-        cells = [n for n in library.names() if dynamic.is_dynamic(library.info(n).family)]
+        cells = [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
         t1 = time.perf_counter()
         size_many(cells, "tt", all_budget, seed, jobs=jobs)
         w = time.perf_counter() - t1

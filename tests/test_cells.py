@@ -239,3 +239,39 @@ def test_dynamic_cells_abut_with_the_library(tmp_path):
     from etchsizer import signoff_array
     r = signoff_array.check_abutment(library.names() + DYNAMIC_DRAFTS[:4], workdir=tmp_path)
     assert (r["magic_drc"], r["klayout_drc"], r["relaxed"]) == (0, 0, 0), r["by_rule"]
+
+
+def _keeper_gate_contacts(ly, top):
+    """Licons on the keeper's gate poly: the poly polygon that crosses diffusion under hvtp."""
+    reg = {n: kdb.Region(top.begin_shapes_rec(ly.layer(*gds(n)))) for n in ("poly", "diff", "hvtp", "licon1")}
+    for r in reg.values():
+        r.merge()
+    keeper_gate = reg["poly"] & reg["diff"] & reg["hvtp"]
+    poly = reg["poly"].interacting(keeper_gate)
+    lic = ly.layer(*gds("licon1"))
+    return [s for s in top.shapes(lic).each() if poly.interacting(kdb.Region(s.box)).count()
+            and kdb.Region(s.box).inside(poly).count()]
+
+
+@pytest.mark.parametrize("name", ["es_qmux_d3lin_1", "es_aog_dom_1"])
+def test_keeper_gate_contacts_removed(name, tmp_path):
+    ly, top = library.build_cell(name)
+    cuts = _keeper_gate_contacts(ly, top)
+    assert len(cuts) == 2
+    lic = ly.layer(*gds("licon1"))
+    top.shapes(lic).erase(cuts[0])                  # one of two: our check flags it
+    assert rulecheck.check_layout(top)["by_rule"].get("two-cuts.licon1", 0) >= 1
+    for s in _keeper_gate_contacts(ly, top):        # both: LVS fails
+        top.shapes(lic).erase(s)
+    assert not _lvs(ly, top, name, tmp_path)["match"]
+
+
+@pytest.mark.parametrize("name,a,b", [("es_qmux_d3lci_1", "CI1", "IN2"), ("es_aog_d3l_1", "A", "G")])
+def test_swapped_inputs_of_dynamic_cells_fail_lvs(name, a, b, tmp_path):
+    assert _lvs(*library.build_cell(name), name, tmp_path / "ok")["match"]
+    ly, top = library.build_cell(name)
+    lab = ly.layer(*gds("li1_label"))
+    for s in top.shapes(lab).each():
+        t = s.text
+        s.text = kdb.Text({a: b, b: a}.get(t.string, t.string), t.trans)
+    assert not _lvs(ly, top, name, tmp_path / "swap")["match"]

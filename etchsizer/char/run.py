@@ -60,6 +60,7 @@ def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sy
     t0 = time.perf_counter()
     # the arc count is known only in the worker: cells with more inputs first is a fair guess
     order = sorted(range(len(tasks)), key=lambda k: (not tasks[k][0].startswith("kit"), tasks[k][1]))
+    os.environ["OMP_NUM_THREADS"] = "1"   # before the workers start: OpenMP reads it when libngspice loads
     with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_init_worker,
                              max_tasks_per_child=1) as ex:
         futs = {ex.submit(_task, *tasks[k], str(workdir / tasks[k][1] / tasks[k][2] / str(k))): k for k in order}

@@ -138,6 +138,40 @@ def _netlist_stats(path: Path) -> dict:
     return {"devices": devices, "R": r, "C": c}
 
 
+def canonical_order(path: Path) -> None:
+    """Sort a netlist's element cards (devices, R, C) by their content and renumber them.
+
+    Magic writes the same elements in a different order from run to run, and ngspice's results move
+    in the 7th digit with the element order; sorted cards make every downstream number reproducible.
+    Continuation lines ('+') stay with their card."""
+    lines = Path(path).read_text().splitlines()
+    out, block = [], []
+
+    def flush():
+        groups: dict[str, list[list[str]]] = {}
+        for card in block:
+            groups.setdefault(card[0][0].upper(), []).append(card)
+        for kind in sorted(groups):
+            cards = sorted(groups[kind], key=lambda c: (" ".join(c[0].split()[1:]), c[1:]))
+            for k, c in enumerate(cards):
+                first = c[0].split(None, 1)
+                out.append(f"{kind}{k} {first[1] if len(first) > 1 else ''}".rstrip())
+                out.extend(c[1:])
+        block.clear()
+
+    for ln in lines:
+        t = ln.strip()
+        if t[:1].upper() in ("X", "R", "C", "M") and not t.startswith("*"):
+            block.append([ln])
+        elif t.startswith("+") and block:
+            block[-1].append(ln)
+        else:
+            flush()
+            out.append(ln)
+    flush()
+    Path(path).write_text("\n".join(out) + "\n")
+
+
 def _verify_netlist(path: Path, top: str, log_text: str, log: Path) -> None:
     if not path.exists():
         raise EtchError(f"Magic wrote no {path.name} ({tail(log_text)}): see {log}")
@@ -191,6 +225,8 @@ ext2spice -o {_tcl_path(pex)}
     log1 = workdir / "magic_extract.log"
     _verify_netlist(lvs, top, out1, log1)
     _verify_netlist(pex, top, out1, log1)
+    canonical_order(lvs)
+    canonical_order(pex)
 
     shorts = sorted({tuple(sorted(m)) for m in re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', out1)})
     if not want_rc:
@@ -217,6 +253,7 @@ ext2spice -o {_tcl_path(rc)}
 """
     out2, s2 = _magic(script, workdir, "magic_rc", EXTRACT_TIMEOUT)
     _verify_netlist(rc, top, out2, workdir / "magic_rc.log")
+    canonical_order(rc)
 
     st_lvs, st_pex, st_rc = (_netlist_stats(p) for p in (lvs, pex, rc))
     return {"lvs": lvs, "pex": pex, "rc": rc,

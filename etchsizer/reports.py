@@ -1,0 +1,51 @@
+"""Short committed reports written from the measured JSON reports under build/reports."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import library
+from .sim import dynamic
+from .tools import BUILD, PROJECT
+
+
+def dynamic_md(out: Path | None = None) -> Path:
+    """reports/dynamic_cells.md: every dynamic cell's extracted (RC) figures at tt and ss and its
+    margin results, from build/reports/<cell>.json written by `python -m etchsizer check`."""
+    cells = [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
+    lines = ["# Dynamic cells after extraction (RC), from `python -m etchsizer check`", "",
+             "Load 5 fF, input ramps 50 ps (0-100 %). Delay: worst input 50 %-50 % to Z. Precharge: the last",
+             "precharge input's 50 % to Z at 10 % (90 % for the P-block). Energy: one cycle (1 ns precharge +",
+             "1 ns evaluate) with every input evaluating, VPWR+VPB charge incl. the load.", "",
+             "| cell | area um2 (sites) | delay tt / ss ps | precharge tt / ss ps | energy tt / ss fJ | "
+             "margins tt, ss, ff, hold ff100 | failures |",
+             "|---|---|---|---|---|---|---|"]
+    for n in cells:
+        f = BUILD / "reports" / f"{n}.json"
+        if not f.is_file():
+            lines.append(f"| {n} | not checked | | | | | |")
+            continue
+        r = json.loads(f.read_text())
+        st = r["stages"]
+
+        def m(c, k):
+            return (st.get(f"sim_{c}", {}).get("measure") or {}).get(k)
+
+        def e(c):
+            v = m(c, "energy_fj") or {}
+            return v.get("evaluating")
+
+        marg = ", ".join("pass" if st.get(k, {}).get("passed") else "FAIL"
+                         for k in ("sim_tt", "sim_ss", "margins_ff", "hold_ff100"))
+        fails = "; ".join(st.get("dynamic", {}).get("failures", [])) or "none"
+        lines.append(f"| {n} | {r.get('area_um2')} ({r.get('sites')}) | {m('tt', 'eval_delay_ps')} / "
+                     f"{m('ss', 'eval_delay_ps')} | {m('tt', 'precharge_z_ps')} / {m('ss', 'precharge_z_ps')} | "
+                     f"{e('tt')} / {e('ss')} | {marg} | {fails} |")
+    out = out or PROJECT / "reports" / "dynamic_cells.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+if __name__ == "__main__":
+    print(dynamic_md())

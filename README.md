@@ -18,7 +18,7 @@ library is not used.
 ## Set-up and the two commands
 
 ```
-make all     # installs the Python venv, then builds, signs off and checks the abutment array of every cell
+make all     # installs the venv, builds and signs off every cell, the abutment array, the sizing loop's Pareto sets, the views and the Liberty files
 make test    # the tests (CI runs this through .ci/run)
 ```
 
@@ -28,7 +28,7 @@ make test    # the tests (CI runs this through .ci/run)
 |---|---|
 | Python 3.11 (`python3`) | the machine |
 | klayout (the `klayout.db` module, 0.30.12), numpy, scipy, PyYAML, pytest | PyPI, installed by the Makefile into `.venv/` |
-| Magic 8.3, netgen, KLayout (the `klayout` batch binary), ngspice 45 with libngspice, iverilog/vvp | the machine's EDA install, used where they lie |
+| Magic 8.3, netgen, KLayout (the `klayout` batch binary), ngspice 45 with libngspice, iverilog/vvp, OpenROAD and OpenSTA (`sta`) | the machine's EDA install, used where they lie |
 | sky130A kit | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
 
 Nothing here needs a Debian package. `make tools` stops with a one-line message naming any tool or
@@ -44,7 +44,11 @@ kit that is missing.
 | `check` | signs off every cell in parallel (up to nproc). Writes `build/reports/<cell>.json` and prints the table |
 | `array` | builds the abutment array and runs Magic DRC, KLayout DRC and our check on it (`build/reports/abut_array.json`) |
 | `bench` | prints the seconds per cell and stage, and the whole library's wall time at nproc and at 2 processes |
-| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, and planted faults are caught |
+| `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
+| `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
+| `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL) |
+| `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
+| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible |
 | `clean` | removes `build/` |
 
 The command line is thin: `python -m etchsizer build|check|array|bench [cells...] [-j N]`.
@@ -90,21 +94,66 @@ All outputs go to `build/`, which git ignores: GDS, extraction netlists, reports
 - Logic cells have no taps. The tap cell (3 sites) carries the N-tap and P-tap. At both rails it
   carries the logic cells' implant, so that any two cells meet there with the same implant.
 
+## Dynamic cells (issue 3)
+
+Ten cells besides the foundation's: `es_qmux_dom_1`, `es_qmux_d3lin_1`, `es_qmux_d3lci_1`, `es_and2_d3l_1`,
+`es_aog_dom_1`, `es_aog_d3l_1` (N-block domino/D3L gates with a pfet_01v8_hvt keeper and a high-skew output
+inverter), `es_or2p_d3l_1` (the P-block OR), `es_ctlif_1/2` (the static-to-dynamic interface Z = A & CK)
+and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model that prints
+`PROTOCOL VIOLATION` when its precharge protocol is broken, and a layout generator in
+`etchsizer/cells/fam_*.py` built on the plan primitives of `etchsizer/cells/plan.py`.
+
+- All ten are clean in Magic DRC (full), the kit's KLayout deck and our relaxed check, between taps and in
+  the abutment array with the library, and match their schematics in netgen LVS (`tests/test_cells.py`).
+- The benches (`etchsizer/sim/dynamic.py`) run on the extracted RC netlist, one ngspice session per corner:
+  protocol-aware logic against the model, precharge time, evaluation delay, energy per cycle, input
+  capacitance, the keeper's glitch and charge-sharing margins (tt, ss, ff), the weakest/strongest keeper,
+  the five-row precharge wave (ss) and a 10 us leakage hold (ff 100C). `reports/dynamic_cells.md` holds the
+  extracted figures of the last `make check`.
+- The seven dynamic-family cells still carry `draft: true`: they are signed off in layout but kept out of
+  the views and the Liberty files until their extracted-netlist margin tests all pass (see the report's
+  failures column).
+
+## The sizing loop (issue 4)
+
+`python -m etchsizer size CELL [--corner tt|ss] [--budget N] [--seed S] [--apply]` and `make size`:
+widths and finger counts (bounds from the rule table and the template) -> our layout -> Magic C extraction
+-> netgen LVS -> ngspice, in ONE session per cell. The session loads the models and the cell's canonical
+netlist once (`etchsizer/canonical.py`: the schematic's topology with every width, finger count, diffusion
+area and net-to-net capacitance as a `.param`); each candidate is applied with `alterparam` + `reset`.
+Fingers are BSIM4 `nf` with the total width (ngspice does not re-evaluate an instance's `m` after
+`alterparam`; `nf` reproduces n parallel fingers exactly). scipy's differential_evolution (seeded, with
+integrality) moves the sizes; every point is kept; the Pareto set over (delay, energy, area) of the points
+that pass the glitch and charge-sharing margins goes to `reports/pareto/<cell>_<corner>.json`, and the
+knee (smallest normalised energy-delay-area product) is the chosen point (`--apply` or `make size-apply`
+writes it into `cells/<cell>/params.yaml`). `make bench-size` prints the timing figures.
+
+Measured by `python -m etchsizer bench-size --candidates 10` on this 8-core machine with nothing else
+running: es_qmux_d3lin_1, 10 candidates in one session, 1 model load (6.5 s); per candidate (median)
+draw 0.060 s, extract 0.423 s, simulate 4.662 s, total 5.146 s, i.e. 11.7 candidates per minute per core.
+The simulation (all of the cell's bench instances in one `.tran`, plus the output inverter's switching
+point by bisection) dominates; the issue's target of 2 s per candidate is not met yet.
+`python -m etchsizer bench-size --candidates 10 --all-budget 10 -j 8`, run while another `make check` was
+loading the machine, sized all 7 dynamic cells with 10 candidates each in 125 s wall at 8 processes.
+
 ## Test time
 
-`make test` runs 59 tests. Time measured on this machine with the venv already installed:
-
-| machine | wall time |
-|---|---|
-| 8 cores | 1 min 33 s |
-| 2 cores (`taskset -c 0,1 make test`) | 4 min 04 s |
+`make test` ran 224 tests in 13 min 26 s wall on this 8-core machine with nothing else running (its last
+full run, before the fix that made the Liberty regeneration reproducible). The foundation's 59-test
+suite took 1 min 33 s on 8 cores and 4 min 04 s on 2 cores (`taskset -c 0,1 make test`). The current suite
+has not been timed on 2 cores yet; the dynamic benches and the characterization are its longest stages.
 
 ## Status
 
-The foundation issue is done: `make test` passes on this machine.
-
-The CI stages (issue 7), the dynamic cells (issue 3), the sizing loop (issue 4), the views (issue 5)
-and the shifter array (issue 6) come next.
+- Issue 2 (foundation): done.
+- Issue 3 (dynamic cells): all ten cells are drawn, DRC/LVS clean and simulated after extraction. Four
+  fail a stated limit at ss on their extracted netlists (see `reports/dynamic_cells.md`), so the seven
+  dynamic-family cells stay `draft: true`.
+- Issue 4 (sizing loop): the loop runs in one session per cell and has its tests. The 2 s per candidate
+  target is not met, and no chosen sizes have been applied yet.
+- Issue 5 (views): LEF, CDL, the second LVS, the kit XOR and the Liberty files are done for the library
+  cells. Dynamic arcs, Verilog with specify blocks and datasheets are still to do.
+- Issue 6 (shifter array) and issue 7 (CI stages, damage campaign, library report): not started.
 
 ## Characterization and Liberty (issue 5)
 
