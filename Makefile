@@ -16,8 +16,8 @@ PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
 .PHONY: all venv tools cells check array bench test clean
 
 # the main job: build and sign off every cell, the abutment array, the sizing loop's Pareto sets,
-# the views (LEF, CDL) and the Liberty files
-all: venv tools cells check array size views char
+# the views (LEF, CDL) and the Liberty files, then the Verilog views from that Liberty
+all: venv tools cells check array size views char verilog
 
 $(VENV)/.done:
 	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "need Python 3.11+"' \
@@ -64,9 +64,18 @@ bench-char: venv tools
 	$(PY) -m etchsizer char -j $(NPROC) --views build/char/views --bench
 
 # views/: the cell LEF, the SITE tech LEF addendum and the CDL, regenerated from the cells (committed).
-.PHONY: views
+.PHONY: views verilog datasheets
 views: venv
 	$(PY) -m etchsizer views
+	$(PY) -m etchsizer verilog
+
+# views/etchsizer.v (models + specify delays from the committed Liberty) and views/etchsizer_stub.v
+verilog: venv
+	$(PY) -m etchsizer verilog
+
+# build/datasheets/<cell>.md with the layout and delay-versus-load PNGs (uses build/reports when present)
+datasheets: venv
+	$(PY) -m etchsizer datasheets
 
 # Sizing loop (issue 4): every dynamic cell against its extracted layout; Pareto sets in reports/pareto.
 # `make size-apply` also writes each cell's chosen point into cells/<cell>/params.yaml.
@@ -80,3 +89,17 @@ size-apply: venv tools
 
 bench-size: venv tools
 	$(PY) -m etchsizer bench-size --candidates 10 --all-budget 10 -j $(NPROC)
+
+# Damage campaign (issue 7): every planted fault must be caught, every undamaged copy must pass;
+# writes build/reports/damage.md and damage.json.
+.PHONY: damage
+DAMAGE_JOBS ?= 3
+damage: venv tools
+	$(PY) -m etchsizer damage -j $(DAMAGE_JOBS)
+
+# Blocks (issue 6): `allcells` through ORFS ($FLOW_HOME) on our platform generated under build/block/,
+# then Magic DRC (full), netgen LVS and OpenSTA; prints each stage's time.
+.PHONY: block
+BLOCK ?= allcells
+block: venv tools
+	$(PY) -m etchsizer block $(BLOCK)

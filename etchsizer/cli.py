@@ -57,7 +57,8 @@ def cmd_char(args) -> int:
     """Characterize cells at the corners and write views/etchsizer__<corner>.lib (or --views DIR)."""
     from pathlib import Path
     from .char import run
-    names = _names(args)
+    from . import library
+    names = args.cells or library.liberty_names()
     views = Path(args.views) if args.views else None
     t0 = time.perf_counter()
     r = run.characterize_library(names, corners=tuple(args.corners.split(",")), jobs=args.jobs, views=views)
@@ -104,7 +105,7 @@ def cmd_size(args) -> int:
     for n in names:
         library.info(n)
     t0 = time.perf_counter()
-    res = size.size_many(names, args.corner, args.budget, args.seed, jobs=args.jobs)
+    res = size.size_many(names, args.corner, args.budget, args.seed, jobs=args.jobs, fixed=tuple(args.fixed))
     for r in res:
         rep = size.write_report(r)
         ch = next((p for p in r["points"] if p["index"] == r["chosen"]), None)
@@ -127,6 +128,48 @@ def cmd_bench_size(args) -> int:
     return 0
 
 
+def cmd_verilog(args) -> int:
+    """Write views/etchsizer.v (models + specify from the Liberty) and views/etchsizer_stub.v."""
+    from pathlib import Path
+    from .views import verilog
+    out = verilog.write_all(Path(args.out) if args.out else None, args.cells or None)
+    for k, p in out.items():
+        print(f"{k}: {p}")
+    return 0
+
+
+def cmd_datasheets(args) -> int:
+    """Write build/datasheets/<cell>.md, <cell>.png (layout) and <cell>_delay.png per cell."""
+    from pathlib import Path
+    from .views import datasheet
+    names = _names(args)
+    for n in names:
+        r = datasheet.write(n, Path(args.out) if args.out else None)
+        print(f"{n}: {r['md']}")
+    return 0
+
+
+def cmd_damage(args) -> int:
+    """Issue 7's damage campaign: build/reports/damage.md and damage.json; 1 if a damage escapes."""
+    from . import damage
+    r = damage.run(jobs=args.jobs, only=args.damages or None)
+    print(damage.table(r))
+    print(f"damage campaign: {len(r['rows'])} damages, {len(r['rows']) - len(r['not_caught'])} caught, "
+          f"{r['wall_s']} s wall on {r['jobs']} processes -> build/reports/damage.md, damage.json")
+    for what, ids in (("NOT CAUGHT", r["not_caught"]), ("UNDAMAGED COPY FAILS", r["undamaged_failing"]),
+                      ("ERROR", list(r["errors"]))):
+        if ids:
+            print(f"{what}: {', '.join(ids)}")
+    return 0 if r["passed"] else 1
+
+
+def cmd_block(args) -> int:
+    """Issue 6: a block through ORFS on our platform, then Magic DRC, netgen LVS and OpenSTA."""
+    from .block import flow
+    r = flow.run(args.design, threads=args.threads, trial=args.trial)
+    return 0 if r["drc_count"] == 0 and r["lvs_match"] else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="etchsizer", description="sky130A dynamic-gate cell library: build, sign off, size")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -145,6 +188,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--budget", type=int, default=40, help="candidates per cell (default 40)")
     p.add_argument("--seed", type=int, default=1, help="optimizer seed (default 1)")
     p.add_argument("--apply", action="store_true", help="write the chosen sizes into cells/<cell>/params.yaml")
+    p.add_argument("--fixed", nargs="*", default=[], metavar="SIZE",
+                   help="sizes kept at the cell's size file (e.g. w_keep l_keep)")
     p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="cells in parallel (default nproc)")
     p.set_defaults(fn=cmd_size)
     p = sub.add_parser("bench-size", help="print the sizing loop's timing figures")
@@ -164,6 +209,25 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--check", action="store_true", help="also LEF vs layout, kit KLayout LVS, kit XOR")
     p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel cells (default nproc)")
     p.set_defaults(fn=cmd_views)
+    p = sub.add_parser("verilog", help="write views/etchsizer.v (specify from the Liberty) and views/etchsizer_stub.v")
+    p.add_argument("cells", nargs="*", help="cell names (default: all)")
+    p.add_argument("--out", default=None, help="output folder (default views/)")
+    p.set_defaults(fn=cmd_verilog)
+    p = sub.add_parser("datasheets", help="write build/datasheets/<cell>.md and its PNGs")
+    p.add_argument("cells", nargs="*", help="cell names (default: all)")
+    p.add_argument("--out", default=None, help="output folder (default build/datasheets)")
+    p.set_defaults(fn=cmd_datasheets)
+    p = sub.add_parser("damage", help="the damage campaign: plant each fault on a copy, check it is caught")
+    p.add_argument("damages", nargs="*", help="damage ids (default: all), e.g. drc_below keeper:es_aog_d3l_1")
+    p.add_argument("-j", "--jobs", type=int, default=min(3, os.cpu_count() or 1), help="parallel jobs (default 3)")
+    p.set_defaults(fn=cmd_damage)
+    p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
+    p.add_argument("design", choices=["allcells"], help="the block")
+    p.add_argument("--threads", type=int, default=2, help="OpenROAD threads (default 2)")
+    p.add_argument("--trial", action="store_true",
+                   help="layout trial: also place cells missing from the Liberty (no timing through them), "
+                        "leave out cells with pins unreachable from met1")
+    p.set_defaults(fn=cmd_block)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

@@ -41,6 +41,15 @@ def dynamic_md(out: Path | None = None) -> Path:
         lines.append(f"| {n} | {r.get('area_um2')} ({r.get('sites')}) | {m('tt', 'eval_delay_ps')} / "
                      f"{m('ss', 'eval_delay_ps')} | {m('tt', 'precharge_z_ps')} / {m('ss', 'precharge_z_ps')} | "
                      f"{e('tt')} / {e('ss')} | {marg} | {fails} |")
+    lines += ["", "Margin figures at ss (figure / limit): glitch = the node's worst level (lowest for an N-block, highest for the P-block) / the inverter's switching point "
+              "(V); five-row wave = row 5 precharged after row 1's inputs fall / the stated precharge phase (ps).", ""]
+    for n in cells:
+        f = BUILD / "reports" / f"{n}.json"
+        if f.is_file():
+            ss = json.loads(f.read_text())["stages"].get("sim_ss", {})
+            g, w = ss.get("glitch") or {}, ss.get("wave") or {}
+            extra = f", wave {w.get('figure')} / {w.get('limit')} ps" if w.get("figure") is not None else ""
+            lines.append(f"- {n}: glitch {g.get('figure')} / {g.get('limit')} V{extra}")
     out = out or PROJECT / "reports" / "dynamic_cells.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

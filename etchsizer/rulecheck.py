@@ -137,16 +137,38 @@ def check_layout(top: db.Cell) -> dict:
             "seconds": round(time.perf_counter() - t0, 3)}
 
 
+class _Locator:
+    """Which polygon of a list holds a point: polygons binned by their boxes on a coarse grid, so a
+    large layout (the abutment array) is checked in linear time, not cuts x polygons."""
+    BIN = 2000  # dbu
+
+    def __init__(self, polys: list):
+        self.polys = polys
+        self.bins: dict[tuple[int, int], list[int]] = {}
+        for i, p in enumerate(polys):
+            b = p.bbox()
+            for bx in range(b.left // self.BIN, b.right // self.BIN + 1):
+                for by in range(b.bottom // self.BIN, b.top // self.BIN + 1):
+                    self.bins.setdefault((bx, by), []).append(i)
+
+    def find(self, pt: db.Point, need_p1: db.Point | None = None) -> int | None:
+        for i in self.bins.get((pt.x // self.BIN, pt.y // self.BIN), ()):
+            p = self.polys[i]
+            if p.bbox().contains(need_p1 if need_p1 is not None else pt) and p.inside(pt):
+                return i
+        return None
+
+
 def _directional(rep: _Report, outer: db.Region, cuts: db.Region, rule: str, ly: db.Layout) -> None:
     need = _dbu(ly, rule)
     bad = []
     polys = list(outer.each())
+    loc = _Locator(polys)
     for c in cuts.each():
         cb = c.bbox()
         ok = False
-        for p in polys:
-            if not p.bbox().contains(cb.p1) or not p.inside(cb.center()):
-                continue
+        i = loc.find(cb.center(), cb.p1)
+        for p in ([polys[i]] if i is not None else []):
             # distance to the outer polygon's boundary on each side of the cut
             left = _free(p, cb, -1, 0, need)
             right = _free(p, cb, 1, 0, need)
@@ -177,15 +199,15 @@ def _two_cuts(rep: _Report, name: str, cuts: db.Region, lowers: list[db.Region],
     """Group cuts by (lower polygon, upper polygon); a group of one is a single-cut connection."""
     cut_list = list(cuts.each())
     groups: dict[tuple, list] = {}
-    uppers = list(upper.each())
+    up_loc = _Locator(list(upper.each()))
     for li_idx, lower in enumerate(lowers):
-        lows = list(lower.each())
+        lo_loc = _Locator(list(lower.each()))
         for c in cut_list:
             cb = c.bbox()
-            lo = next((i for i, p in enumerate(lows) if p.bbox().contains(cb.center()) and p.inside(cb.center())), None)
+            lo = lo_loc.find(cb.center())
             if lo is None:
                 continue
-            up = next((i for i, p in enumerate(uppers) if p.bbox().contains(cb.center()) and p.inside(cb.center())), None)
+            up = up_loc.find(cb.center())
             if up is None:
                 continue
             groups.setdefault((li_idx, lo, up), []).append(cb)

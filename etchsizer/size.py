@@ -96,7 +96,7 @@ def to_params(cell: str, vs: list[Var], x) -> dict:
 class Sizer:
     """One cell at one corner, one ngspice session (one process)."""
 
-    def __init__(self, cell: str, corner: str = "tt", workdir: Path | None = None):
+    def __init__(self, cell: str, corner: str = "tt", workdir: Path | None = None, fixed: tuple = ()):
         from .sim import dynamic, session
         from .signoff import magic
         self.cell, self.corner = cell, corner
@@ -106,7 +106,22 @@ class Sizer:
         self.wd = Path(workdir or BUILD / "size" / f"{cell}_{corner}")
         self.wd.mkdir(parents=True, exist_ok=True)
         self.can = canonical.build(cell)
-        self.vars = variables(cell)
+        allv = variables(cell)
+        bad = sorted(set(fixed) - {v.name for v in allv})
+        if bad:
+            raise EtchError(f"{cell}: --fixed {' '.join(bad)}: not a size of this cell (its sizes: "
+                            f"{' '.join(v.name for v in allv)})")
+        self.vars = [v for v in allv if v.name not in fixed]
+        spec = dynamic.spec_of(cell)
+        # the stated limits of the sign-off (sim/dynamic.py) are constraints of the loop at their corner:
+        # the evaluation-delay limit at ss (so the nominal keeper lies inside the keeper range) and, for
+        # qmux_d3lin, the five-row precharge wave at ss
+        self.delay_limit = dynamic.EVAL_LIMIT_SS_PS if corner == "ss" else None
+        self.wave_limit = dynamic.WAVE_PHASE_NS * 1e3 if corner == "ss" and spec.wave else None
+        # the loop's netlist is lumped (C only, see canonical.py); sign-off runs on the RC extraction.
+        # calibrate() scales the limits by the ratio lumped/RC measured on the start layout.
+        self.calibration: dict | None = None
+        tests = SIZE_TESTS + (("wave",) if self.wave_limit else ())
         self.points: list[dict] = []
         self.cache: dict[tuple, dict] = {}
         # the first layout: its extraction gives the default values of every parameter
@@ -116,7 +131,7 @@ class Sizer:
         canon = self.wd / f"{cell}.canonical.spice"
         canon.write_text(self.can.text)
         os.environ.setdefault("OMP_NUM_THREADS", "1")
-        self.suite = dynamic._Suite(canon, cell, self.can.ports, corner, self.wd / "bench", tests=SIZE_TESTS,
+        self.suite = dynamic._Suite(canon, cell, self.can.ports, corner, self.wd / "bench", tests=tests,
                                     model_v=self.info.verilog, spec=None, node=None, load_ff=dynamic.LOAD_FF,
                                     glitch_frac=dynamic.GLITCH_FRAC, glitch_ps=dynamic.GLITCH_PS,
                                     wave_phase_ns=dynamic.WAVE_PHASE_NS, hold_us=dynamic.HOLD_US,
@@ -176,6 +191,7 @@ class Sizer:
         stop = max(e for p, e in s.deck.ends.items())
         s._tran(stop)
         m, g, cs = s._measure(), s._glitch(), s._charge_share()
+        wv = s._wave() if "wave" in s.tests else None
         sim_s = time.perf_counter() - t0
         delay = m["eval_delay"]["worst_ps"]
         pre = m["precharge"]["z_ps"]
@@ -188,6 +204,26 @@ class Sizer:
                                     "applicable": cs.get("applicable", True)},
                    "seconds": {"draw": round(de["draw_s"], 3), "extract": round(de["extract_s"], 3),
                                "simulate": round(sim_s, 3)}})
+        if wv is not None:
+            pt["wave"] = {"figure": wv.get("figure"), "limit": wv.get("limit"), "passed": wv["passed"]}
+        self._judge(pt)
+        self.points.append(pt)
+        self.cache[key] = pt
+        return pt
+
+    def _limits(self) -> tuple[float | None, float | None]:
+        """The loop's limits on the lumped netlist: sign-off's limits times the calibration ratios."""
+        c = self.calibration or {}
+        d = None if self.delay_limit is None else self.delay_limit * c.get("delay_ratio", 1.0)
+        w = None if self.wave_limit is None else self.wave_limit * c.get("wave_ratio", 1.0)
+        return d, w
+
+    def _judge(self, pt: dict) -> None:
+        if "delay_ps" not in pt:
+            return
+        delay, pre, en = pt["delay_ps"], pt["precharge_ps"], pt["energy_fj"]
+        g, cs = pt["glitch"], pt["charge_share"]
+        d_lim, w_lim = self._limits()
         reasons = []
         if None in (delay, pre, en):
             reasons.append("a figure was not measured (the cell did not switch)")
@@ -195,18 +231,76 @@ class Sizer:
             reasons.append("glitch margin fails")
         if not cs["passed"]:
             reasons.append("charge-sharing margin fails")
+        if d_lim is not None and delay is not None and delay > d_lim:
+            reasons.append(f"evaluation delay {delay} ps above the {self.corner} limit {d_lim:.1f} ps (lumped)")
+        wv = pt.get("wave")
+        if wv is not None:
+            f = wv.get("figure")
+            if f is None or (w_lim is not None and f > w_lim):
+                reasons.append(f"five-row precharge wave {f} ps above {w_lim:.1f} ps (lumped)")
+        # how far outside the limits (relative), so the optimizer is led back from an infeasible region
+        viol = 0.0
+        if d_lim is not None and delay is not None:
+            viol += max(0.0, delay / d_lim - 1)
+        if wv is not None and w_lim is not None and wv.get("figure") is not None:
+            viol += max(0.0, wv["figure"] / w_lim - 1)
+        pt["violation"] = round(viol, 4) if reasons else 0.0
         pt["feasible"] = not reasons
+        pt.pop("reason", None)
         if reasons:
             pt["reason"] = "; ".join(reasons)
-        self.points.append(pt)
-        self.cache[key] = pt
-        return pt
+
+    def calibrate(self, start: dict) -> dict | None:
+        """At ss: run sign-off's own measure (and wave) benches on the RC extraction of the start
+        layout, in a child process, and keep the ratios lumped/RC of the evaluation delay and wave."""
+        if self.delay_limit is None and self.wave_limit is None:
+            return None
+        from .signoff import magic
+        from .sim import dynamic
+        t0 = time.perf_counter()
+        wd = self.wd / "calibrate"
+        ly, c = library.build_cell(self.cell, dict(self.info.params))
+        gds = library.write_gds(ly, c, wd / f"{self.cell}.gds")
+        sch = schematic.render(self.cell, wd / f"{self.cell}.sch.spice")
+        ex = magic.extract(gds, self.cell, sch, wd / "extract", rc=True)
+        tests = ("measure",) + (("wave",) if self.wave_limit else ())
+        r = dynamic.corner_suite(Path(ex["rc"]), self.cell, schematic.ports(sch, self.cell), self.corner,
+                                 wd / "bench", tests=tests)
+        cal = {"rc_delay_ps": r["measure"]["eval_delay"]["worst_ps"], "lumped_delay_ps": start.get("delay_ps")}
+        if None in cal.values():
+            raise EtchError(f"{self.cell}: calibration failed (the start layout did not evaluate at {self.corner})")
+        cal["delay_ratio"] = round(cal["lumped_delay_ps"] / cal["rc_delay_ps"], 4)
+        if self.wave_limit:
+            cal["rc_wave_ps"] = r["wave"]["figure"]
+            cal["lumped_wave_ps"] = (start.get("wave") or {}).get("figure")
+            if None in (cal["rc_wave_ps"], cal["lumped_wave_ps"]):
+                raise EtchError(f"{self.cell}: calibration failed (the start layout's wave did not finish)")
+            cal["wave_ratio"] = round(cal["lumped_wave_ps"] / cal["rc_wave_ps"], 4)
+        d, w = None, None
+        self.calibration = cal
+        d, w = self._limits()
+        cal["delay_limit_lumped_ps"] = None if d is None else round(d, 1)
+        cal["wave_limit_lumped_ps"] = None if w is None else round(w, 1)
+        cal["seconds"] = round(time.perf_counter() - t0, 1)
+        cal["method"] = ("the loop simulates a lumped-C netlist; sign-off simulates the RC extraction. The start "
+                         "layout is run both ways at this corner and the sign-off limits are scaled by lumped/RC; "
+                         "the chosen point is then signed off on its own RC extraction (make check)")
+        for p in self.points:
+            self._judge(p)
+        return cal
 
     # -- the loop --------------------------------------------------------------------------------
     def run(self, budget: int = 40, seed: int = 1, out=sys.stdout) -> dict:
         from scipy.optimize import differential_evolution
         t_start = time.perf_counter()
         start = self.evaluate(dict(self.info.params))
+        cal = self.calibrate(start)
+        if cal:
+            print(f"  {self.cell} {self.corner}: calibration lumped/RC delay {cal['delay_ratio']}"
+                  + (f", wave {cal['wave_ratio']}" if "wave_ratio" in cal else "")
+                  + f": loop limits {cal['delay_limit_lumped_ps']} ps"
+                  + (f", wave {cal['wave_limit_lumped_ps']} ps" if cal.get("wave_limit_lumped_ps") else ""),
+                  file=out, flush=True)
         ref = start if start.get("feasible") else None
         bounds = [(v.lo, v.hi) for v in self.vars]
         integ = [v.integer for v in self.vars]
@@ -225,12 +319,14 @@ class Sizer:
                   f"energy {pt.get('energy_fj')} fJ, area {pt.get('area_um2')} um2, {tag}, "
                   f"elapsed {time.perf_counter() - t_start:.0f} s", file=out, flush=True)
             if not pt.get("feasible"):
-                return PENALTY
+                return PENALTY * (1 + pt.get("violation", 1.0))
             r = ref or pt
             return float(np.prod([pt[k] / r[k] for k in pareto.OBJECTIVES]))
 
+        # the size file is in the first population (x0), so a feasible start is never lost
+        x0 = [min(max(float(self.info.params[v.name]), v.lo), v.hi) for v in self.vars]
         try:
-            differential_evolution(objective, bounds, integrality=integ, seed=seed, maxiter=1000,
+            differential_evolution(objective, bounds, integrality=integ, seed=seed, maxiter=1000, x0=x0,
                                    popsize=max(2, -(-budget // (4 * len(self.vars)))), polish=False,
                                    init="sobol" if len(self.vars) > 1 else "latinhypercube", tol=0)
         except Budget:
@@ -241,36 +337,38 @@ class Sizer:
                 "variables": [v.__dict__ for v in self.vars], "start": start, "points": self.points,
                 "pareto": [p["index"] for p in front], "chosen": chosen["index"] if chosen else None,
                 "rule": "knee: smallest product of delay, energy and area, each normalised by the set's minimum",
-                "model_loads": self.ng.model_loads, "model_load_s": round(self.t_load, 3),
+                "calibration": self.calibration, "model_loads": self.ng.model_loads, "model_load_s": round(self.t_load, 3),
                 "wall_s": round(time.perf_counter() - t_start, 3)}
 
 
 def size_cell(cell: str, corner: str = "tt", budget: int = 40, seed: int = 1, workdir: Path | None = None,
-              quiet: bool = False) -> dict:
+              quiet: bool = False, fixed: tuple = ()) -> dict:
     """Run the loop in THIS process (one session); use ``size_many`` to run cells in parallel."""
     out = open(os.devnull, "w") if quiet else sys.stdout
-    return Sizer(cell, corner, workdir).run(budget, seed, out=out)
+    return Sizer(cell, corner, workdir, fixed=fixed).run(budget, seed, out=out)
 
 
 def _job(args):
-    cell, corner, budget, seed, k = args
+    cell, corner, budget, seed, k, fixed = args
     # a folder per job: two runs of the same cell (e.g. the reproducibility test) never share files
-    return size_cell(cell, corner, budget, seed, workdir=BUILD / "size" / f"{cell}_{corner}_s{seed}_{k}")
+    return size_cell(cell, corner, budget, seed, workdir=BUILD / "size" / f"{cell}_{corner}_s{seed}_{k}",
+                     fixed=fixed)
 
 
-def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int | None = None) -> list[dict]:
+def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int | None = None,
+              fixed: tuple = ()) -> list[dict]:
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
     jobs = min(jobs or os.cpu_count() or 1, len(cells))
     with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as ex:
-        return list(ex.map(_job, [(c, corner, budget, seed, k) for k, c in enumerate(cells)]))
+        return list(ex.map(_job, [(c, corner, budget, seed, k, tuple(fixed)) for k, c in enumerate(cells)]))
 
 
 def write_report(res: dict) -> Path:
     """reports/pareto/<cell>_<corner>.json: small, the Pareto points in full, the rest summarised."""
     pts = {p["index"]: p for p in res["points"]}
-    keep = {k: res[k] for k in ("cell", "corner", "seed", "budget", "variables", "rule", "chosen",
-                                "model_loads", "wall_s")}
+    keep = {k: res.get(k) for k in ("cell", "corner", "seed", "budget", "variables", "rule", "chosen",
+                                    "calibration", "model_loads", "wall_s")}
     keep["evaluated"] = len(res["points"])
     keep["feasible"] = sum(1 for p in res["points"] if p.get("feasible"))
     keep["start"] = res["start"]

@@ -37,6 +37,9 @@ def test_every_cell_signs_off(results):
 def test_logic_cells_simulate_every_vector(results):
     for name in ("es_inv_1", "es_inv_2", "es_buf_1", "es_buf_2"):
         assert results[name]["stages"]["sim_tt"]["vectors"] == 2
+    for name in ("es_nand2_1", "es_nor2_1", "es_and2_1", "es_or2_1"):
+        assert results[name]["stages"]["sim_tt"]["vectors"] == 4
+    assert results["es_mux2_1"]["stages"]["sim_tt"]["vectors"] == 8
     for name in ("es_tie_1", "es_tie_2"):
         ties = results[name]["stages"]["sim_ss"]["ties"]
         assert {t["output"] for t in ties} == {"HI", "LO"} and all(t["passed"] for t in ties)
@@ -57,7 +60,7 @@ def test_abutment_array_is_clean(tmp_path):
 
 
 def test_build_is_deterministic(tmp_path):
-    for name in ("es_buf_2", "es_tap"):
+    for name in ("es_buf_2", "es_tap", "es_mux2_1"):
         a = library.write_gds(*library.build_cell(name), tmp_path / "a.gds").read_bytes()
         b = library.write_gds(*library.build_cell(name), tmp_path / "b.gds").read_bytes()
         assert a == b
@@ -164,6 +167,18 @@ def test_inner_net_cut_fails_lvs(tmp_path):
     assert not _lvs(ly, top, "es_buf_1", tmp_path / "cut")["match"]
 
 
+def test_met1_hop_cut_fails_lvs(tmp_path):
+    """es_and2_1: the met1 wire that carries X along the band, over the B contact, removed."""
+    from etchsizer.cells.fam_qmux import YC_BAND
+    ly, top = library.build_cell("es_and2_1")
+    m1 = ly.layer(*gds("met1"))
+    wire = [s for s in top.shapes(m1).each() if s.bbox().bottom < YC_BAND < s.bbox().top]
+    assert len(wire) == 3                     # two landings and the wire
+    top.shapes(m1).erase(max(wire, key=lambda s: s.bbox().width()))
+    assert rulecheck.check_layout(top)["count"] == 0
+    assert not _lvs(ly, top, "es_and2_1", tmp_path)["match"]
+
+
 def test_swapped_pins_on_an_asymmetric_cell_fail_lvs(tmp_path):
     ly, top = library.build_cell("es_buf_1")
     lab = ly.layer(*gds("li1_label"))
@@ -220,25 +235,19 @@ def test_cli_refuses_an_unknown_cell_in_one_line():
     assert r.stderr.strip().count("\n") == 0 and "unknown cell 'es_nope'" in r.stderr
 
 
-DYNAMIC_DRAFTS = [n for n in library.names(drafts=True) if n not in library.names()]
+DYNAMIC = ["es_qmux_dom_1", "es_qmux_d3lin_1", "es_qmux_d3lci_1", "es_and2_d3l_1", "es_aog_dom_1",
+           "es_aog_d3l_1", "es_or2p_d3l_1"]
 
 
-def test_dynamic_cells_sign_off_in_layout():
-    """The dynamic cells not yet in the views (draft): DRC, relaxed check and LVS at zero."""
-    assert len(DYNAMIC_DRAFTS) >= 7
-    rs = check.check_all(DYNAMIC_DRAFTS, sims=False)
-    for r in rs:
-        st = r["stages"]
-        assert st["magic_drc"]["count"] == 0, (r["cell"], st["magic_drc"])
-        assert st["klayout_drc"]["count"] == 0, (r["cell"], st["klayout_drc"])
-        assert st["relaxed"]["count"] == 0, (r["cell"], st["relaxed"])
-        assert st["lvs"]["passed"], (r["cell"], st["lvs"])
-
-
-def test_dynamic_cells_abut_with_the_library(tmp_path):
-    from etchsizer import signoff_array
-    r = signoff_array.check_abutment(library.names() + DYNAMIC_DRAFTS[:4], workdir=tmp_path)
-    assert (r["magic_drc"], r["klayout_drc"], r["relaxed"]) == (0, 0, 0), r["by_rule"]
+def test_dynamic_cells_are_in_the_library_and_pass_their_margin_tests(results):
+    """The dynamic cells sign off like the static ones (above) and pass every margin test at every corner."""
+    for name in DYNAMIC:
+        st = results[name]["stages"]
+        for key in ("sim_tt", "sim_ss", "margins_ff", "hold_ff100"):
+            assert st[key]["passed"], (name, key, st[key].get("verdict"))
+            assert st[key]["model_loads"] == 1
+        assert st["sim_ss"]["measure"]["eval_delay_ps"] <= 250.0
+        assert st["sim_ss"]["glitch"]["passed"] and st["margins_ff"]["glitch"]["passed"]
 
 
 def _keeper_gate_contacts(ly, top):
@@ -266,8 +275,10 @@ def test_keeper_gate_contacts_removed(name, tmp_path):
     assert not _lvs(ly, top, name, tmp_path)["match"]
 
 
-@pytest.mark.parametrize("name,a,b", [("es_qmux_d3lci_1", "CI1", "IN2"), ("es_aog_d3l_1", "A", "G")])
-def test_swapped_inputs_of_dynamic_cells_fail_lvs(name, a, b, tmp_path):
+@pytest.mark.parametrize("name,a,b", [("es_qmux_d3lci_1", "CI1", "IN2"), ("es_aog_d3l_1", "A", "G"),
+                                      ("es_nand2_1", "A", "B"), ("es_nor2_1", "A", "B"),
+                                      ("es_mux2_1", "A0", "A1")])
+def test_swapped_inputs_fail_lvs(name, a, b, tmp_path):
     assert _lvs(*library.build_cell(name), name, tmp_path / "ok")["match"]
     ly, top = library.build_cell(name)
     lab = ly.layer(*gds("li1_label"))

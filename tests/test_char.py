@@ -43,7 +43,7 @@ def diff_lines(a: str, b: str) -> list[str]:
 @pytest.fixture(scope="module")
 def regen(tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
-    r = run.characterize_library(library.names(), corners=CORNERS, views=out, out=None)
+    r = run.characterize_library(library.liberty_names(), corners=CORNERS, views=out, out=None)
     return out, r
 
 
@@ -83,7 +83,7 @@ def test_regenerated_equals_committed(regen):
     # one model load per (cell, corner) session with devices; none without
     for res in r["results"]:
         assert res["stats"]["model_loads"] == (1 if res["devices"] else 0), res["cell"]
-    assert r["tasks"] == len(library.names()) * len(CORNERS)
+    assert r["tasks"] == len(library.liberty_names()) * len(CORNERS)
 
 
 def test_resim_check_and_planted_halving(regen, tmp_path):

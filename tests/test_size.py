@@ -54,3 +54,45 @@ def test_variables_respect_the_template():
     assert vs["nf_pd"].integer and (vs["nf_pd"].lo, vs["nf_pd"].hi) == (1, 3)
     assert vs["w_pd"].lo >= 0.70 and vs["w_pd"].hi <= 0.745
     assert vs["w_keep"].hi <= 0.865
+
+
+def _judge_only(delay_limit, wave_limit, cal):
+    from etchsizer import size
+    s = object.__new__(size.Sizer)
+    s.corner, s.delay_limit, s.wave_limit, s.calibration = "ss", delay_limit, wave_limit, cal
+    return s
+
+
+def _pt(delay, wave=None):
+    pt = {"delay_ps": delay, "precharge_ps": 300.0, "energy_fj": 70.0,
+          "glitch": {"passed": True}, "charge_share": {"passed": True}}
+    if wave is not None:
+        pt["wave"] = {"figure": wave}
+    return pt
+
+
+def test_calibrated_limits_judge_the_lumped_figures():
+    s = _judge_only(250.0, 1500.0, {"delay_ratio": 0.75, "wave_ratio": 0.8})
+    assert s._limits() == (187.5, 1200.0)
+    ok, slow, slow_wave = _pt(180.0, 1100.0), _pt(200.0, 1100.0), _pt(180.0, 1300.0)
+    for p in (ok, slow, slow_wave):
+        s._judge(p)
+    assert ok["feasible"] and ok["violation"] == 0
+    # 200 ps passes the sign-off limit unscaled, but not the lumped one: the calibration must bite
+    assert not slow["feasible"] and "187.5" in slow["reason"] and slow["violation"] > 0
+    assert not slow_wave["feasible"] and "wave" in slow_wave["reason"]
+    # without a calibration the same point would pass: the scaling is what catches it
+    s.calibration = None
+    s._judge(slow)
+    assert slow["feasible"]
+
+
+def test_ss_run_calibrates_against_the_rc_extraction(tmp_path):
+    from etchsizer import size
+    r = size.size_cell("es_and2_d3l_1", "ss", budget=3, seed=1, workdir=tmp_path, quiet=True,
+                       fixed=("w_keep", "l_keep"))
+    cal = r["calibration"]
+    assert cal["rc_delay_ps"] > 0 and cal["lumped_delay_ps"] == r["start"]["delay_ps"]
+    assert 0.3 < cal["delay_ratio"] < 1.2
+    assert abs(cal["delay_limit_lumped_ps"] - 250.0 * cal["delay_ratio"]) < 0.1
+    assert len(r["points"]) == 3

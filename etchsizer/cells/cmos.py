@@ -15,6 +15,7 @@ Columns: S/D columns lie at x = k * site, gates at x = k * site + site / 2 (the 
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from typing import Callable
 
 import klayout.db as db
 
@@ -55,6 +56,9 @@ class CellSpec:
     pads: list[Pad]
     pins: list[str]               # signal pins, in schematic order
     extra: dict = field(default_factory=dict)
+    # cells whose nets must hop over gate contacts (in met1) are drawn on ``plan.Plan`` instead of
+    # the column model: draw() returns (layout, cell) and strips/pads are left empty
+    draw: Callable[[], tuple[db.Layout, db.Cell]] | None = None
 
 
 class Router:
@@ -94,6 +98,10 @@ class Router:
 
 def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
     """Draw ``spec`` with our PCells into a new (flat) cell; returns (layout, cell)."""
+    if spec.draw is not None:
+        if layout is not None:
+            raise EtchError(f"{spec.name}: a plan-drawn cell makes its own layout")
+        return spec.draw()
     if mos_pitch(L_MIN) != SITE:
         raise EtchError("rule table: a minimum-length gate's pitch (l + 2 licon.11 + licon.1) must equal the site width")
     layout = layout or new_layout()
@@ -217,18 +225,28 @@ def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, d
     return layout, cell
 
 
-def add_pin(cell: str, net: str, rt: Router, d: Drawer) -> None:
-    """Put a pin shape and label on ``net``'s li1 over a li1 grid point (adding a li1 tab if needed)."""
+def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db.Box]] | None = None) -> None:
+    """Put a pin shape and label on ``net``'s li1 over a li1 grid point (adding a li1 tab if needed).
+
+    ``met1``: the cell's met1 shapes (all nets, rails included).  When given, the pin goes only where a
+    router's L1M1 via (``via_clear``) fits on it without coming within met1 spacing of any of them, so
+    that the router can reach the pin from met1.  If no grid point of the net's li1 (or a horizontal
+    tab to one) is free, the pin goes on the net's own li1 at a S/D or pad column (a half track of the
+    li1 grid, on a met1 track), extending that column's li1 up or down to it if needed."""
     land = R.nm("ct.1") // 2 + R.nm("ct.4")          # a pin must hold an mcon landing around the point
     boxes = rt.net_boxes(net)
     if not boxes:
         raise EtchError(f"{cell}: pin {net} has no li1")
     gx, gy = li_grid_x(rt.width), li_grid_y()
+
+    def free(x: int, y: int) -> bool:
+        return met1 is None or via_clear(met1, x, y, land)
     # 1) a grid point already inside the net's li1
     for b in boxes:
         for y in gy:
             for x in gx:
-                if b.left <= x - land and x + land <= b.right and b.bottom <= y - land and y + land <= b.top:
+                if b.left <= x - land and x + land <= b.right and b.bottom <= y - land and y + land <= b.top \
+                        and free(x, y):
                     return _pin(d, net, x, y, land)
     # 2) a horizontal tab from a box to the nearest grid column
     best = None
@@ -238,16 +256,51 @@ def add_pin(cell: str, net: str, rt: Router, d: Drawer) -> None:
                 continue
             for x in gx:
                 tab = db.Box(min(b.left, x - land), y - land, max(b.right, x + land), y + land)
-                if not rt.conflicts(net, tab):
+                if not rt.conflicts(net, tab) and free(x, y):
                     cost = abs(x - b.center().x)
                     if best is None or cost < best[0]:
                         best = (cost, tab, x, y)
+    # 3) only with met1: a column of the net's li1 (one pin wide) at a grid row, inside it or extended to it
+    if best is None and met1 is not None:
+        for b in boxes:
+            if b.width() != 2 * land:
+                continue
+            x = b.center().x
+            for y in gy:
+                ext = db.Box(b.left, min(b.bottom, y - land), b.right, max(b.top, y + land))
+                if free(x, y) and not rt.conflicts(net, ext):
+                    cost = ext.height() - b.height()
+                    if best is None or cost < best[0]:
+                        best = (cost, ext, x, y)
     if best is None:
-        raise EtchError(f"{cell}: no li1 grid point reachable for pin {net}: widen the cell or move the net")
+        why = " where a via from met1 clears the cell's met1" if met1 is not None else ""
+        raise EtchError(f"{cell}: no li1 grid point reachable for pin {net}{why}: widen the cell or move the net")
     _, tab, x, y = best
     # a tab must also meet the li1 minimum width and area: it is 2*land tall
-    rt.add(net, tab, d)
+    if tab not in boxes:
+        rt.add(net, tab, d)
     _pin(d, net, x, y, land)
+
+
+def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
+    """True if the router's li1-met1 via (an mcon with the kit's minimum met1 enclosures, either way
+    round) fits somewhere on the pin square of half-size ``land`` around (x, y) with the minimum met1
+    spacing to every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router,
+    whatever its net)."""
+    h = R.nm("ct.1") // 2
+    e4, e5 = nm(R.minimum("m1.4")), nm(R.minimum("m1.5"))
+    sp = nm(R.minimum("m1.2"))
+    step = nm(R.grid)
+    play = land - h
+    for ax, ay in ((h + e5, h + e4), (h + e4, h + e5)):
+        for dx in range(-play, play + 1, step):
+            for dy in range(-play, play + 1, step):
+                cx, cy = x + dx, y + dy
+                a = db.Box(cx - ax - sp, cy - ay - sp, cx + ax + sp, cy + ay + sp)
+                if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top
+                           for _, o in met1):
+                    return True
+    return False
 
 
 def _pin(d: Drawer, net: str, x: int, y: int, land: int) -> None:

@@ -241,7 +241,7 @@ class Plan:
         rt = Router(self.width)
         rt.shapes = list(self.shapes["li1"])
         for net in self.pins:
-            add_pin(self.name, net, rt, self.d)
+            add_pin(self.name, net, rt, self.d, self.shapes["met1"])
         label_inner_nets(self.d, self.shapes["li1"], set(self.pins) | set(RAILS))
         self.cell.flatten(True)
         return self.layout, self.cell

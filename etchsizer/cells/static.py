@@ -1,8 +1,19 @@
-"""Static cell families: widths in, CellSpec out (see cmos.py for the column model)."""
+"""Static cell families: widths in, CellSpec out (see cmos.py for the column model).
+
+inv, buf, tie, nand2 and nor2 use the column model (li1 only).  and2, or2 and mux2 have a net that
+must pass a gate contact, which li1 in the middle band cannot: they are drawn on ``plan.Plan`` (the
+CellSpec carries a ``draw`` function) with that net in met1 along the band (landings on band li1 and
+on the gate contact), and mux2's P-stack node in met1 through the P region.
+"""
 from __future__ import annotations
 
 from ..errors import EtchError
+from ..rules import RULES as R
+from ..template import H
 from .cmos import CellSpec, Pad, Strip
+from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
+from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P
+from .plan import sd_x
 
 
 def _nf(p: dict, key: str = "nf") -> int:
@@ -52,4 +63,107 @@ def tie(name: str, p: dict) -> CellSpec:
     raise EtchError(f"{name}: tie cells come with nf 1 or 2 (asked {nf})")
 
 
-FAMILIES = {"inv": inv, "buf": buf, "tie": tie}
+def nand2(name: str, p: dict) -> CellSpec:
+    """Y = !(A & B).  N: VGND -A- n1 -B- Y in series; P: VPWR -A- Y -B- VPWR in parallel.
+    Columns: A contact 1 | strip 2..4 | B contact 5."""
+    strip = Strip(col=2, gates=["A", "B"], nsd=["VGND", "n1", "Y"], psd=["VPWR", "Y", "VPWR"], wn=p["wn"], wp=p["wp"])
+    return CellSpec(name, p.get("sites") or 6, [strip], [Pad(1, "A"), Pad(5, "B")], ["A", "B", "Y"])
+
+
+def nor2(name: str, p: dict) -> CellSpec:
+    """Y = !(A | B).  N: VGND -A- Y -B- VGND in parallel; P: VPWR -A- p1 -B- Y in series.
+    Columns: A contact 1 | strip 2..4 | B contact 5."""
+    strip = Strip(col=2, gates=["A", "B"], nsd=["VGND", "Y", "VGND"], psd=["VPWR", "p1", "Y"], wn=p["wn"], wp=p["wp"])
+    return CellSpec(name, p.get("sites") or 6, [strip], [Pad(1, "A"), Pad(5, "B")], ["A", "B", "Y"])
+
+
+# -- plan-drawn cells ------------------------------------------------------------------------------
+
+def _m1_wire(pl, net: str, xs: list[int], yc: int, wire: tuple[int, int]) -> None:
+    """``net`` in met1: a landing (li1 or gate contact below) at (x, yc) for every x in xs, and the
+    wire at heights ``wire`` between the outermost ones."""
+    for x in xs:
+        pl.li_m1(net, x, yc)
+    hw = (2 * R.nm("m1.4") + R.nm("ct.1")) // 2
+    pl.m1(net, min(xs) - hw, wire[0], max(xs) + hw, wire[1])
+
+
+def _gate2(pl, col: int, g1: str, g2: str, nsd: list[str], psd: list[str], wn: float, wp: float) -> tuple:
+    """A two-gate N strip and P strip from S/D column col (gates g1, g2), g1's contact at col - 1 and
+    g2's at col + 3; returns (n strip, p strip)."""
+    ns = pl.strip("n", sd_x(col), [g1, g2], nsd, wn, ext_top=_n_ext())
+    ps = pl.strip("p", sd_x(col), [g1, g2], psd, wp, ext_bottom=_p_ext())
+    for net, xp, k in ((g1, sd_x(col - 1), 0), (g2, sd_x(col + 3), 1)):
+        pl.pad(net, xp)
+        pl.gate_bar(net, [xp, ns.geom.gate_x[k]])
+    return ns, ps
+
+
+def _to_band(pl, net: str, strips) -> list[int]:
+    """Every S/D strap of ``net`` in strips into the band, and a full-band li1 bar joining them."""
+    xs = []
+    for s in strips:
+        for k, n in enumerate(s.sd):
+            if n == net:
+                pl.to_band(net, s, k, H.band_top if s.side == "n" else H.band_bottom)
+                xs.append(s.geom.sd_x[k])
+    _band_bar(pl, net, xs)
+    return sorted(set(xs))
+
+
+def _gate2_inv(name: str, p: dict, nsd: list[str], psd: list[str]) -> CellSpec:
+    """Y = !X with X a two-input gate of A, B (S/D nets nsd, psd of X's strips).
+    Columns: A contact 1 | gate 2..4 | B contact 5 | inverter 6..7 | X contact 8; X joins its
+    contact in met1 along the band, over the B contact."""
+    def plan(pl):
+        ns, ps = _gate2(pl, 2, "A", "B", nsd, psd, p["wn1"], p["wp1"])
+        xs = _to_band(pl, "X", [ns, ps])
+        inv = inverter(pl, 6, "X", "Y", 1, 1, p["wp2"], p["wn2"], pad="right")
+        _m1_wire(pl, "X", [max(xs), inv["pad_x"]], YC_BAND, X_WIRE)
+        for pin in ("A", "B", "Y"):
+            pl.pin(pin)
+    return CellSpec(name, 0, [], [], ["A", "B", "Y"], draw=lambda: _two_pass(name, plan))
+
+
+def and2(name: str, p: dict) -> CellSpec:
+    """Y = A & B: nand2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y."""
+    return _gate2_inv(name, p, ["VGND", "n1", "X"], ["VPWR", "X", "VPWR"])
+
+
+def or2(name: str, p: dict) -> CellSpec:
+    """Y = A | B: nor2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y."""
+    return _gate2_inv(name, p, ["VGND", "X", "VGND"], ["VPWR", "p1", "X"])
+
+
+def mux2(name: str, p: dict) -> CellSpec:
+    """Y = S ? A1 : A0.  SB = !S (wn_s, wp_s); an AOI22 Yb = !(A0 & SB | A1 & S) (wn_aoi, wp_aoi) in two
+    strips; the output inverter Yb -> Y (wn_out, wp_out).
+
+    AOI22: N stacks VGND -A0- n0 -SB- Yb and Yb -S- n1 -A1- VGND; P: (A0 | SB) VPWR -> pm in parallel,
+    then (S | A1) pm -> Yb in parallel.
+    Columns: A0 | aoi-left 2..4 | SB | inv S 6..7 (SB on its left, beside its contact) | S |
+    aoi-right 9..11 | A1 | output inverter 13..14 | Yb.
+    Yb joins in met1 along the band (over the SB, S and A1 contacts); pm in met1 through the P region.
+    """
+    def plan(pl):
+        wn, wp = p["wn_aoi"], p["wp_aoi"]
+        nl, pl_ = _gate2(pl, 2, "A0", "SB", ["VGND", "n0", "Yb"], ["VPWR", "pm", "VPWR"], wn, wp)
+        nr, pr = _gate2(pl, 9, "S", "A1", ["Yb", "n1", "VGND"], ["Yb", "pm", "Yb"], wn, wp)
+        # S -> SB, output on the left next to the SB contact (col 5); S's contact (col 8) also takes its gate
+        ni = pl.strip("n", sd_x(6), ["S"], ["SB", "VGND"], p["wn_s"], ext_top=_n_ext())
+        pi = pl.strip("p", sd_x(6), ["S"], ["SB", "VPWR"], p["wp_s"], ext_bottom=_p_ext())
+        pl.gate_bar("S", [ni.geom.gate_x[0], sd_x(8)])
+        _to_band(pl, "SB", [ni, pi])
+        _band_bar(pl, "SB", [sd_x(5), sd_x(6)])
+        _to_band(pl, "Yb", [nl, pl_])
+        _to_band(pl, "Yb", [nr, pr])
+        inv = inverter(pl, 13, "Yb", "Y", 1, 1, p["wp_out"], p["wn_out"], pad="right")
+        _m1_wire(pl, "Yb", [sd_x(4), sd_x(9), inv["pad_x"]], YC_BAND, X_WIRE)
+        _m1_wire(pl, "pm", [pl_.geom.sd_x[1], pr.geom.sd_x[1]], YC_P, P_WIRE)
+        for pin in ("A0", "A1", "S", "Y"):
+            pl.pin(pin)
+    return CellSpec(name, 0, [], [], ["A0", "A1", "S", "Y"], draw=lambda: _two_pass(name, plan))
+
+
+FAMILIES = {"inv": inv, "buf": buf, "tie": tie, "nand2": nand2, "nor2": nor2, "and2": and2, "or2": or2,
+            "mux2": mux2}

@@ -11,6 +11,8 @@
 * libparse.py  a small Liberty reader
 * resim.py     independent re-simulation of one seeded table point per cell (ngspice executable, .meas)
 * sta.py       OpenSTA smoke run
+* providers.py the dynamic families' arcs (evaluate / precharge under the precharge protocol), dont_use
+* dyncheck.py  dynamic cells: Liberty cell vs its spec; evaluate arc vs sim.dynamic's bench on the same netlist
 * kit.py       accuracy against the kit (python -m etchsizer.char.kit -> reports/char_accuracy.md)
 
 Command line: python -m etchsizer char [cells] [-j N] [--corners tt,ss] [--views DIR] [--bench]

@@ -7,7 +7,14 @@ Deck (written once, loaded once):
 * VPWR and VPB from their own sources (`vvpwr`, `vvpb`, both at vdd), VGND and VNB at 0;
 * every input driven by `PWL(0 {lo_p} {t0} {lo_p} {t0+tr} {hi_p} {t1} {hi_p} {t1+tr} {lo_p})`:
   a side input has lo_p = hi_p = its value, the switching pin goes lo -> hi -> lo (two edges);
-* every output loaded by `C {cl_o}`.
+* every output loaded by `C {cl_o}`;
+* a dynamic cell (spec.protocol set) gets a precharge phase in front of every input's PWL:
+  `PWL(0 {pre_p} {tev} {pre_p} {tev+trp} {lo_p} {t0} ...)`: the DC point is the protocol's
+  set-up state (rest inputs at rest, so the cell precharges; the free inputs already at their
+  pre-edge levels, i.e. set up for as long as the operating point takes to settle, the worst
+  case for the inner stack nodes); at tev the rest inputs move to their pre-edge levels, and the
+  edge at t0 follows once the outputs have settled (calibrated like the edge gaps), and not
+  before PRE_HOLD.  A static cell's deck is unchanged.
 
 Sweeps change only `.param`s: `alterparam` + `reset` (no model reload), then `op` (leakage) or
 `tran` (timing).  Conventions (the kit's hd Liberty header): a table's input transition is the
@@ -22,6 +29,11 @@ Per arc and table point: cell delay, output transition, internal energy and inpu
 * input pin capacitance = |charge into the pin over the edge's window| / vdd.
 Leakage: `op` per input state, vdd x (current from VPWR + VPB).
 
+Every arc's output must start its edge within 1 % of the opposite rail and end it within 1 % of
+its own (a dynamic cell: precharged before an evaluate arc, evaluated before a precharge arc);
+otherwise the point is re-run with doubled gaps, and a calibration run that fails is refused.
+A group with no arc on the return edge ends at t1 (an evaluated input is not pulled back).
+
 Time windows: the gap between the two edges (and after the second) is calibrated per arc
 group from two long transients (fastest slew, smallest and largest load): settling time after
 the input ramp ends, a + b * C_load; each point then uses tr + 1.5 (a + b C) + 20 ps, and a point
@@ -31,6 +43,7 @@ doubled gap.  Maximum time step: 1/40 of the shorter of ramp and settling time, 
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import time
@@ -49,6 +62,10 @@ RAMP_FULL = 100.0 / (SLEW_HI - SLEW_LO)   # rail-to-rail ramp time per unit of 2
 SETTLE_TOL = 0.01                         # output within 1 % of its rail = settled
 T0 = 5e-12                                # first edge starts here (after the DC operating point)
 CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
+PRE_RAMP = 50e-12                         # dynamic cells: rail-to-rail ramp of the rest inputs' precharge-phase move
+PRE_HOLD = 1.5e-9                         # dynamic cells: the pre-edge state is held at least this long: inner stack
+                                          # nodes keep taking charge from the held node (es_and2_d3l_1 B at tt: 0.5 /
+                                          # 1.5 / 4 ns -> +1.3 / +0.4 ps); sim.dynamic's bench also holds 1.5 ns
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
 
@@ -114,11 +131,23 @@ def build_deck(spec: CellSpec, corner: str, block: list[str], ports: list[str], 
     deck += block
     params = [f"tr={1e-10:.6g}", f"t0={T0:.6g}", f"t1={1e-9:.6g}"]
     params += [f"{_pname('lo', p)}=0 {_pname('hi', p)}=0" for p in spec.inputs]
+    if spec.protocol is not None:
+        params += [f"trp={PRE_RAMP:.6g}", f"tev={T0:.6g}"]
+        params += [f"{_pname('pre', p)}=0" for p in spec.inputs]
     params += [f"{_pname('cl', o)}={spec.load_index[0] * 1e-12:.6g}" for o in spec.outputs]
     deck.append(".param " + " ".join(params))
     deck += ["vvpwr n_vpwr 0 {vdd}", "vvpb n_vpb 0 {vdd}"]
     for p in spec.inputs:
         lo, hi = "{" + _pname("lo", p) + "}", "{" + _pname("hi", p) + "}"
+        head = ""
+        if spec.protocol is not None:
+            # precharge phase: the set-up state at the DC operating point, then (a rest pin) to the
+            # pre-edge level at tev; a free pin's pre level is its pre-edge level already
+            pre = "{" + _pname("pre", p) + "}"
+            head = f" {{tev}} {pre} {{tev+trp}} {lo}"
+            deck.append(f"vin_{p.lower()} {_node('in', p)} 0 PWL(0 {pre}{head} {{t0}} {lo} {{t0+tr}} {hi} "
+                        f"{{t1}} {hi} {{t1+tr}} {lo})")
+            continue
         deck.append(f"vin_{p.lower()} {_node('in', p)} 0 PWL(0 {lo} {{t0}} {lo} {{t0+tr}} {hi} {{t1}} {hi} "
                     f"{{t1+tr}} {lo})")
     nodes = []
@@ -147,14 +176,18 @@ def build_deck(spec: CellSpec, corner: str, block: list[str], ports: list[str], 
 # --- groups -----------------------------------------------------------------------------
 
 def arc_groups(arcs: list[Arc]) -> list[dict]:
-    """Arcs sharing (pin, side) are measured in one transient: first edge rise if any arc rises."""
+    """Arcs sharing (pin, side) are measured in one transient: first edge rise if any arc rises; one edge
+    only if no arc is measured on the return edge (never for a static cell: its arcs come in pairs)."""
     groups: dict[tuple, list[Arc]] = {}
     for a in arcs:
         groups.setdefault((a.pin, a.side), []).append(a)
     out = []
     for (pin, side), arcs_ in groups.items():
         first = "rise" if any(a.in_edge == "rise" for a in arcs_) else "fall"
-        out.append({"pin": pin, "side": dict(side), "first": first, "arcs": arcs_,
+        # the second (return) edge is simulated only if an arc is measured on it: a dynamic cell's input
+        # that evaluated is not pulled back during evaluate (that would break its protocol)
+        edges = 2 if any(a.in_edge != first for a in arcs_) else 1
+        out.append({"pin": pin, "side": dict(side), "first": first, "arcs": arcs_, "edges": edges,
                     "outputs": sorted({a.output for a in arcs_})})
     return out
 
@@ -171,7 +204,10 @@ class _Runner:
             self.ng.alterparam(k, f"{v:.9g}")
         self.ng.reset()
 
-    def levels(self, state: dict[str, int], switching: str | None = None, first: str = "rise") -> dict:
+    def levels(self, state: dict[str, int], switching: str | None = None, first: str = "rise",
+               pre: dict[str, int] | None = None) -> dict:
+        """Input levels: side pins at `state`, the switching pin lo -> hi -> lo; with a precharge protocol
+        also the pre-edge phase's start levels `pre` (default: `state`, i.e. no precharge phase)."""
         vals = {}
         for p in self.spec.inputs:
             if p == switching:
@@ -180,6 +216,8 @@ class _Runner:
                 lo = hi = self.vdd * state.get(p, 0)
             vals[_pname("lo", p)] = lo
             vals[_pname("hi", p)] = hi
+            if self.spec.protocol is not None:
+                vals[_pname("pre", p)] = lo if pre is None else self.vdd * pre[p]
         return vals
 
     def op_leakage(self, state: dict) -> float:
@@ -193,14 +231,25 @@ class _Runner:
         self.ng.cmd("destroy all", check=False)
         return self.vdd * i * 1e9  # nW
 
-    def tran(self, group: dict, slew: float, load_pf: float, gap: float, tmax: float) -> dict:
-        """One two-edge transient; returns the vectors needed (s, A)."""
+    def tran(self, group: dict, slew: float, load_pf: float, gap: float, tmax: float,
+             pre_gap: float | None = None) -> dict:
+        """One transient (the group's one or two edges, after the precharge phase of a dynamic cell);
+        returns the vectors needed (s, A)."""
         spec = self.spec
         tr = slew * 1e-9 * RAMP_FULL
-        t1 = T0 + tr + gap
-        tstop = t1 + tr + gap
-        vals = self.levels(group["side"], group["pin"], group["first"])
-        vals.update(tr=tr, t0=T0, t1=t1)
+        t0, pre, tev = T0, None, None
+        if spec.protocol is not None:
+            # set-up state at the DC point (rest pins at rest, free pins at their pre-edge levels); the rest
+            # pins move at tev; the edge at t0
+            tev = T0
+            t0 = tev + PRE_RAMP + max(gap if pre_gap is None else pre_gap, PRE_HOLD)
+            edge = self.levels(group["side"], group["pin"], group["first"])
+            rest = spec.protocol["rest"]
+            pre = {p: int(rest[p]) if p in rest else round(edge[_pname("lo", p)] / self.vdd) for p in spec.inputs}
+        t1 = t0 + tr + gap
+        tstop = t1 + tr + gap if group.get("edges", 2) == 2 else t1
+        vals = self.levels(group["side"], group["pin"], group["first"], pre)
+        vals.update(tr=tr, t0=t0, t1=t1)
         for o in spec.outputs:
             vals[_pname("cl", o)] = (load_pf if o in group["outputs"] else spec.load_index[0]) * 1e-12
         self.set(vals)
@@ -216,15 +265,23 @@ class _Runner:
         for o in group["outputs"]:
             w[o] = self.ng.vec(f"v({_node('out', o)})", plot)
         self.ng.cmd("destroy all", check=False)
-        w.update(tr=tr, t1=t1, tstop=tstop)
+        w.update(tr=tr, t0=t0, t1=t1, tstop=tstop, tev=tev)
         return w
+
+    def windows(self, w: dict, group: dict) -> list[tuple[float, float, float]]:
+        """(start, stop, ramp) of every input move: the precharge phase's, the first edge's, the return edge's."""
+        out = [(w["tev"], w["t0"], PRE_RAMP)] if w.get("tev") is not None else []
+        out.append((w["t0"], w["t1"], w["tr"]))
+        if group.get("edges", 2) == 2:
+            out.append((w["t1"], w["tstop"], w["tr"]))
+        return out
 
     def settle_after(self, w: dict, group: dict) -> float:
         """Longest time from a ramp's end to the outputs settling (within 1 % of the rail)."""
         worst = 0.0
         t = w["time"]
-        for k, (start, stop) in enumerate(((T0, w["t1"]), (w["t1"], w["tstop"]))):
-            ramp_end = start + w["tr"]
+        for start, stop, ramp in self.windows(w, group):
+            ramp_end = start + ramp
             for o in group["outputs"]:
                 v = w[o]
                 final = v[np.searchsorted(t, stop) - 1]
@@ -235,13 +292,16 @@ class _Runner:
         return worst
 
     def settled(self, w: dict, group: dict) -> bool:
+        """Every arc's output starts its edge at the opposite rail (for a dynamic cell: precharged before an
+        evaluate arc, evaluated before a precharge arc) and ends it at its rail, within 1 % of vdd."""
         t = w["time"]
         for arc in group["arcs"]:
             on_first = arc.in_edge == group["first"]
-            stop = w["t1"] if on_first else w["tstop"]
+            start, stop = (w["t0"], w["t1"]) if on_first else (w["t1"], w["tstop"])
             rail = self.vdd if arc.out_edge == "rise" else 0.0
+            v_start = float(np.interp(start, t, w[arc.output]))
             v_end = float(np.interp(stop, t, w[arc.output]))
-            if abs(v_end - rail) > SETTLE_TOL * self.vdd:
+            if abs(v_end - rail) > SETTLE_TOL * self.vdd or abs(v_start - (self.vdd - rail)) > SETTLE_TOL * self.vdd:
                 return False
         return True
 
@@ -250,7 +310,7 @@ class _Runner:
         out = {}
         for arc in group["arcs"]:
             on_first = arc.in_edge == group["first"]
-            start, stop = (T0, w["t1"]) if on_first else (w["t1"], w["tstop"])
+            start, stop = (w["t0"], w["t1"]) if on_first else (w["t1"], w["tstop"])
             t_in = start + w["tr"] * DELAY_PCT / 100.0
             t_mid, trans = M.edge(t, w[arc.output], vdd, arc.out_edge, start, stop, SLEW_LO, SLEW_HI, DELAY_PCT)
             i_end = float(np.interp(stop, t, w["ivdd"]))
@@ -274,6 +334,8 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
     spec.check()
     t_all = time.perf_counter()
     _, temp, vdd = corner_info(corner)
+    # the netlist's hash as read now (the file may be re-extracted while this session sweeps)
+    netlist_sha = hashlib.sha256(Path(spec.netlist).read_bytes()).hexdigest() if Path(spec.netlist).is_file() else None
     block, ports = subckt_block(spec.netlist, spec.name)
     devices = has_devices(block)
     deck = build_deck(spec, corner, block, ports, devices)
@@ -303,8 +365,9 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
         for c in (spec.load_index[0], spec.load_index[-1]):
             w = R.tran(group, spec.slew_index[0], c, CAL_GAP.get(corner, 40e-9), 10e-12)
             if not R.settled(w, group):
-                raise ToolError(f"{spec.name} {corner}: arc group {group['pin']} {group['side']} does not settle "
-                                f"within {CAL_GAP.get(corner, 40e-9) * 1e9:g} ns at {c} pF: check the arcs' side condition")
+                raise ToolError(f"{spec.name} {corner}: arc group {group['pin']} {group['side']} does not start from its "
+                                f"pre-edge level or does not settle within {CAL_GAP.get(corner, 40e-9) * 1e9:g} ns at "
+                                f"{c} pF: check the arcs' side condition (and a dynamic cell's precharge)")
             cal.append(R.settle_after(w, group))
         c0, c1 = spec.load_index[0], spec.load_index[-1]
         b = max(cal[1] - cal[0], 0.0) / (c1 - c0)
@@ -315,12 +378,14 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
             for j, c in enumerate(spec.load_index):
                 settle = a + b * (c - c0)
                 gap = tr + 1.5 * settle + 20e-12
+                pre_gap = 1.5 * settle + 20e-12     # after the precharge phase's last move (dynamic cells)
                 for attempt in range(6):
-                    w = R.tran(group, s, c, gap, _tmax(tr, settle))
+                    w = R.tran(group, s, c, gap, _tmax(tr, settle), pre_gap)
                     if R.settled(w, group):
                         break
                     R.retries += 1
                     gap *= 2
+                    pre_gap *= 2
                 else:
                     raise ToolError(f"{spec.name} {corner}: outputs of {group['pin']} {group['side']} not settled at "
                                     f"slew {s} ns, load {c} pF after 6 tries")
@@ -334,6 +399,7 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
             "outputs": spec.outputs, "functions": spec.functions, "area": spec.area, "pg_pins": spec.pg_pins,
             "attributes": spec.attributes, "slew_index": list(spec.slew_index), "load_index": list(spec.load_index),
             "leakage": leakage, "arcs": arcs_out, "netlist": str(spec.netlist), "source": spec.source,
-            "ports": ports, "devices": devices,
+            "ports": ports, "devices": devices, "protocol": spec.protocol,
+            "netlist_sha256": netlist_sha,
             "stats": {"sims": R.sims, "retries": R.retries, "model_loads": ng.model_loads,
                       "load_s": t_load, "sim_s": R.sim_seconds, "total_s": time.perf_counter() - t_all}}

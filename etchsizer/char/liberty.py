@@ -212,11 +212,43 @@ def cell_lines(r: dict) -> list[str]:
     return out
 
 
+def dynamic_note(results: list[dict]) -> str:
+    """The modelling of the dynamic cells among `results`, for the library header ('' if there are none)."""
+    dyn = sorted((r for r in results if r.get("protocol")), key=lambda r: r["cell"])
+    if not dyn:
+        return ""
+    lines = [
+        "Dynamic cells (domino / D3L; dont_use): each timing arc is measured on the extracted netlist under the cell's "
+        "precharge protocol. Every arc's transient starts from the DC operating point of the set-up state (the "
+        "inputs that return to rest in every precharge at rest, so the cell precharges; the other inputs already at "
+        "their pre-edge values), then the rest inputs move to the pre-edge state, which is held for at least 1.5 ns "
+        "and until Z has settled (precharged before an evaluate arc, evaluated before a precharge arc; checked); an "
+        "input that evaluated is not pulled back during evaluate. Evaluate arcs (timing_type combinational_rise, or combinational_fall for the P-block): an input "
+        "moving in its active direction (rise; fall for the P-block) with the function false before and true after; "
+        "every side condition that sensitises it is simulated and the table holds the worst. Precharge arcs "
+        "(combinational_fall; combinational_rise for the P-block): the input whose move makes the cell precharge, from "
+        "every evaluated state, worst case. timing_sense follows the edges (positive_unate). 'function' is the output "
+        "at the end of evaluate when the protocol is kept (it does not describe a return of an input during "
+        "evaluate); outside the protocol the cell holds state and an analysis tool that treats it as combinational is "
+        "wrong. Leakage: only states whose dynamic node is driven (precharging or evaluated). Pin capacitance: from "
+        "the measured edges only (evaluating edges; precharging edges where they are arcs).",
+    ]
+    for r in dyn:
+        p = r["protocol"]
+        fn = "; ".join(f"{o} = {f}" for o, f in sorted(p["function"].items()))
+        lines.append(f"{r['cell']}: {p.get('statement', '')}; {fn}.")
+    import textwrap
+    return "\n       ".join(w for l in lines for w in textwrap.wrap(l, 104))
+
+
 def write(results: list[dict], corner: str, path: Path, prefix: str = "etchsizer", comment: str = "") -> Path:
     """Write the Liberty of `results` (engine dicts of one corner) to `path`; returns the path."""
     for r in results:
         if r["corner"] != corner:
             raise ValueError(f"{r['cell']} was characterized at {r['corner']}, not {corner}")
+    note = dynamic_note(results)
+    if note:
+        comment = (comment + "\n       " if comment else "") + note
     lines = header(corner, prefix, comment)
     for r in sorted(results, key=lambda r: r["cell"]):
         lines.append("")

@@ -50,6 +50,21 @@ def _task(kind: str, name: str, corner: str, workdir: str) -> dict:
     return r
 
 
+def _work_guess(task: tuple[str, str, str]) -> tuple:
+    kind, name, corner = task
+    dynamic, n_in = False, 0
+    if kind == "lib":
+        try:
+            from .. import check, library
+            from ..sim import dynamic as _dyn
+            ci = library.info(name)
+            dynamic = _dyn.is_dynamic(ci.family)
+            n_in = len(check.verilog_ports(ci.verilog, name)[0])
+        except Exception:       # a guess only: the worker reports the real problem
+            pass
+    return (not kind.startswith("kit"), not dynamic, -n_in, corner != "ss", name, corner)
+
+
 def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sys.stdout,
               workdir: Path | None = None) -> list[dict]:
     """tasks: (kind 'lib' | 'kit' | 'kit:<netlist>', cell, corner).  Returns the result dicts in task order."""
@@ -58,8 +73,9 @@ def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sy
     ctx = mp.get_context("spawn")
     results: dict[int, dict] = {}
     t0 = time.perf_counter()
-    # the arc count is known only in the worker: cells with more inputs first is a fair guess
-    order = sorted(range(len(tasks)), key=lambda k: (not tasks[k][0].startswith("kit"), tasks[k][1]))
+    # the arc count is known only in the worker: longest first by a guess (kit cells, then dynamic cells,
+    # then more inputs, then the slow corner), so that the longest task does not start last
+    order = sorted(range(len(tasks)), key=lambda k: _work_guess(tasks[k]))
     os.environ["OMP_NUM_THREADS"] = "1"   # before the workers start: OpenMP reads it when libngspice loads
     with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_init_worker,
                              max_tasks_per_child=1) as ex:
@@ -83,7 +99,7 @@ def characterize_library(names: list[str] | None = None, corners=CORNERS, jobs: 
                          views: Path | None = None, out=sys.stdout) -> dict:
     """Characterize the library's cells at `corners` and write views/etchsizer__<corner>.lib."""
     from .. import library
-    names = names or library.names()
+    names = names or library.liberty_names()
     for n in names:
         library.info(n)
     from . import specs

@@ -21,8 +21,12 @@ PROBLEM = re.compile(r"\b(error|warning)\b", re.I)
 
 
 def report_path(lib: Path, verilog: str = CHAIN, top: str = "chain", load_pf: float = 0.005,
-                slew_ns: float = 0.05) -> dict:
-    """Run `sta` on one Liberty; returns {rc, output, problems (error/warning lines), arrival_ns, path}."""
+                slew_ns: float = 0.05, from_port: str | None = None) -> dict:
+    """Run `sta` on one Liberty; returns {rc, output, problems (error/warning lines), arrival_ns, path}.
+
+    path: (instance, cell) of every cell output (Y or Z) on the reported path; `from_port` picks the
+    path's start (default: the worst path)."""
+    frm = f" -from [get_ports {from_port}]" if from_port else ""
     with tempfile.TemporaryDirectory(prefix="etchsizer-sta-") as wd:
         Path(wd, "top.v").write_text(verilog)
         Path(wd, "run.tcl").write_text(f"""read_liberty {Path(lib).resolve()}
@@ -33,13 +37,13 @@ set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
 set_input_transition {slew_ns} [all_inputs]
 set_load {load_pf} [all_outputs]
-report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4
+report_checks{frm} -path_delay max -fields {{slew cap input_pins}} -digits 4
 exit
 """)
         r = subprocess.run([which("sta"), "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=wd,
                            capture_output=True, text=True, timeout=120)
     out = r.stdout + r.stderr
     m = re.search(r"^\s*([-0-9.]+)\s+data arrival time", out, re.M)
-    path = re.findall(r"\s(u\d+)/Y \((\w+)\)", out)
+    path = re.findall(r"\s(u\d+)/[YZ] \((\w+)\)", out)
     return {"rc": r.returncode, "output": out, "problems": [l for l in out.splitlines() if PROBLEM.search(l)],
             "arrival_ns": float(m.group(1)) if m else None, "path": path}

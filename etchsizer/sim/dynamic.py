@@ -799,16 +799,16 @@ class _Suite:
             c = self._charge_share()
             return bool(g["passed"] and c["passed"]), g.get("figure"), c.get("figure")
 
-        pts = []
-        sweep = [(w0, l) for l in [l0] + [x for x in KEEPER_WEAK_L if x > l0]]
-        sweep += [(w, l0) for w in KEEPER_WEAK_W if w < w0]
-        for w, l in sweep:
+        def point(w, l):
             try:
                 self._set_keeper(w, l)
                 p, g, c = ok()
-                pts.append({"w": w, "l": l, "passed": p, "glitch_node_v": g, "cs_node_v": c})
+                return {"w": w, "l": l, "passed": p, "glitch_node_v": g, "cs_node_v": c}
             except ToolError as e:
-                pts.append({"w": w, "l": l, "error": str(e)[:200], "passed": False})
+                return {"w": w, "l": l, "error": str(e)[:200], "passed": False}
+
+        pts = _walk(point, w0, l0, sorted(x for x in KEEPER_WEAK_L if x > l0),
+                    sorted((x for x in KEEPER_WEAK_W if x < w0), reverse=True))
         self._set_keeper(w0, l0)
         l_ok = _run_edge([p for p in pts if p["w"] == w0], "l", up=True)
         w_ok = _run_edge([p for p in pts if p["l"] == l0], "w", up=False)
@@ -835,16 +835,16 @@ class _Suite:
             return self._measure_eval_only()
 
         limit = self.eval_limit
-        pts = []
-        sweep = [(w0, l) for l in [l0] + [x for x in KEEPER_STRONG_L if x < l0]]
-        sweep += [(w, l0) for w in KEEPER_STRONG_W if w > w0]
-        for w, l in sweep:
+        def point(w, l):
             try:
                 self._set_keeper(w, l)
                 d = worst()
-                pts.append({"w": w, "l": l, "worst_ps": d, "passed": d is not None and d <= limit})
+                return {"w": w, "l": l, "worst_ps": d, "passed": d is not None and d <= limit}
             except ToolError as e:
-                pts.append({"w": w, "l": l, "error": str(e)[:200], "passed": False})
+                return {"w": w, "l": l, "error": str(e)[:200], "passed": False}
+
+        pts = _walk(point, w0, l0, sorted((x for x in KEEPER_STRONG_L if x < l0), reverse=True),
+                    sorted(x for x in KEEPER_STRONG_W if x > w0))
         self._set_keeper(w0, l0)
         l_ok = _run_edge([p for p in pts if p["w"] == w0], "l", up=False)
         w_ok = _run_edge([p for p in pts if p["l"] == l0], "w", up=True)
@@ -869,6 +869,22 @@ class _Suite:
                     return None
                 worst = max(worst, (tz - tin) * 1e12)
         return round(worst, 1)
+
+
+def _walk(point, w0, l0, ls, ws) -> list[dict]:
+    """The nominal keeper, then outward along l (at w0) and along w (at l0) in walking order; each walk
+    stops at its first failing point (the points beyond it cannot change the edge).  No walk when the
+    nominal keeper fails."""
+    pts = [point(w0, l0)]
+    if not pts[0]["passed"]:
+        return pts
+    for axis in (("l", ls), ("w", ws)):
+        for x in axis[1]:
+            p = point(w0, x) if axis[0] == "l" else point(x, l0)
+            pts.append(p)
+            if not p["passed"]:
+                break
+    return pts
 
 
 def _run_edge(pts: list[dict], key: str, up: bool):

@@ -1,0 +1,5 @@
+// es_and2_1: Y = A & B (static CMOS: nand2 + inverter).
+`timescale 1ns/1ps
+module es_and2_1 (input A, input B, output Y);
+  assign Y = A & B;
+endmodule

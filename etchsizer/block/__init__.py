@@ -1,0 +1,1 @@
+"""Blocks placed and routed with OpenROAD-flow-scripts on our own platform, then signed off (issue 6)."""

@@ -1,0 +1,64 @@
+"""CI summary: one line per stage (a test module is a stage of the sign-off) with its test counts and
+its wall time (set-up, call and tear-down of its tests, fixtures included), then `N passed, N failed`.
+The same lines go to build/reports/ci_stages.json for the library report."""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+STAGES = {  # module -> what it signs off (issue 7's CI stages)
+    "test_rules": "rule table and PCells",
+    "test_signoff": "sign-off wrappers (Magic, KLayout, netgen) on planted cases",
+    "test_cells": "cells: DRC, relaxed rules, LVS, extracted sim, abutment array",
+    "test_sim": "ngspice session and benches",
+    "test_dynamic": "dynamic benches and margin tests",
+    "test_size": "sizing loop",
+    "test_char": "Liberty characterization, re-simulation, OpenSTA",
+    "test_char_dynamic": "dynamic-cell Liberty arcs",
+    "test_views": "views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare",
+    "test_verilog": "Verilog models and specify",
+    "test_datasheet": "datasheets",
+    "test_damage": "damage campaign",
+    "test_ci_summary": "CI summary (planted failure)",
+    "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
+}
+
+_stats: dict[str, dict] = {}
+_t0 = time.perf_counter()
+
+
+def _stage(nodeid: str) -> str:
+    return Path(nodeid.split("::")[0]).stem
+
+
+def pytest_runtest_logreport(report):
+    s = _stats.setdefault(_stage(report.nodeid), {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0})
+    s["seconds"] += report.duration
+    # a test counts once: by its call, or by a set-up / tear-down that failed or skipped it
+    if report.when == "call" or report.outcome != "passed":
+        s[report.outcome] += 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _stats:
+        return
+    tr = terminalreporter
+    tr.section("etchsizer CI stages")
+    rows = []
+    for mod, s in _stats.items():
+        label = STAGES.get(mod, mod)
+        tr.write_line(f"{mod:20s} {label:62s} {s['passed']:4d} passed {s['failed']:3d} failed "
+                      f"{s['skipped']:3d} skipped {s['seconds']:8.1f} s")
+        rows.append(dict(stage=mod, what=label, **{k: round(v, 1) if isinstance(v, float) else v for k, v in s.items()}))
+    n_pass = sum(s["passed"] for s in _stats.values())
+    n_fail = sum(s["failed"] for s in _stats.values())
+    wall = time.perf_counter() - _t0
+    tr.write_line(f"{n_pass} passed, {n_fail} failed")
+    out = Path(__file__).resolve().parents[1] / "build" / "reports" / "ci_stages.json"
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps({"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1)},
+                                  indent=1) + "\n")
+    except OSError:
+        pass

@@ -1,0 +1,162 @@
+"""Issue 6, first increment: the `allcells` block through ORFS on our own platform, signed off.
+
+One flow run (module fixture, timed) feeds every test: Magic DRC drc(full) of the merged GDS is 0,
+netgen LVS of the extraction against OpenROAD's powered netlist matches uniquely, OpenSTA reports a
+path with our Liberty (tt and ss, routed SPEF), tap and fill cells are placed by the flow, and no kit
+cell is in the block. Planted faults on copies of the merged GDS: a routed net cut must fail LVS, a
+0.10 um met2 strip must fail DRC.
+"""
+from __future__ import annotations
+
+import io
+import re
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from etchsizer import library
+from etchsizer.block import allcells, flow, platform
+from etchsizer.errors import EtchError
+from etchsizer.signoff import magic
+
+FLOW_BUDGET_S = 600  # the whole flow + sign-off of allcells, on 2 cores
+
+
+@pytest.fixture(scope="module")
+def block():
+    out = io.StringIO()
+    t0 = time.perf_counter()
+    rep = flow.run("allcells", threads=2, out=out)
+    rep["wall_s"] = time.perf_counter() - t0
+    rep["log"] = out.getvalue()
+    print(rep["log"])
+    print(f"allcells flow + sign-off: {rep['wall_s']:.1f} s wall")
+    return rep
+
+
+def test_flow_time_and_stages(block):
+    assert block["wall_s"] < FLOW_BUDGET_S, f"allcells took {block['wall_s']:.0f} s"
+    for st in flow.ORFS_STAGES + ("magic_drc", "magic_extract", "netgen_lvs", "sta_tt", "sta_ss"):
+        assert st in block["seconds"], st
+        assert re.search(rf"block allcells: (orfs )?{st}\s+[\d.]+ s", block["log"]), st
+
+
+def test_drc_zero(block):
+    assert block["drc_count"] == 0, block["drc_by_rule"]
+
+
+def test_lvs_match(block):
+    assert block["lvs_match"], block["lvs_problems"]
+    assert block["lvs_verdict"] == "Circuits match uniquely."
+
+
+def test_sta_path(block):
+    for corner in ("tt", "ss"):
+        s = block["sta"][corner]
+        assert s["spef"], "no routed SPEF read"
+        assert s["startpoint"] and s["endpoint"]
+        assert s["arrival_ns"] > 0
+        assert "es_" in Path(s["report"]).read_text()  # the path goes through one of our cells
+    assert block["sta"]["ss"]["arrival_ns"] >= block["sta"]["tt"]["arrival_ns"]
+
+
+def test_every_planned_cell_placed_with_taps_and_fill(block):
+    inst = block["instances"]
+    for c in block["cells"]:
+        assert inst.get(c, 0) >= 1, c
+    assert inst.get("es_tap", 0) >= 1
+    assert any(inst.get(f, 0) for f in ("es_fill_1", "es_fill_2", "es_fill_4", "es_fill_8"))
+    assert not [m for m in inst if not m.startswith(library.PREFIX)], "a master that is not ours"
+    # cells left out are exactly those the Liberty lacks, each named
+    libc = set(platform.liberty_cells(platform.LIBS["tt"]))
+    for c, why in block["skipped"].items():
+        assert c not in libc and "make char" in why
+        assert f"{c} left out" in block["log"]
+
+
+def test_gds_has_no_kit_cell(block):
+    ly = db.Layout()
+    ly.read(block["gds"])
+    names = [c.name for c in ly.each_cell()]
+    assert not [n for n in names if n.startswith("sky130_fd_sc")]
+    # routing landed on sky130 layers (met1..met5 drawing), not on 1/0..11/0
+    top = ly.cell("allcells")
+    routed = {f"{ly.get_info(li).layer}/{ly.get_info(li).datatype}" for li in ly.layer_indexes()
+              if not top.shapes(li).is_empty()}
+    assert {"68/20", "69/20"} <= routed, routed
+
+
+def test_cut_net_fails_lvs(block, tmp_path):
+    cut = flow.cut_net(Path(block["gds"]), "allcells", tmp_path / "cut.gds")
+    ext = flow.extract(Path(cut["gds"]), "allcells", tmp_path)
+    r = flow.lvs(ext, Path(block["cells_spice"]), Path(block["powered_netlist"]), "allcells", tmp_path)
+    assert not r["match"], r
+
+
+def test_thin_metal_fails_drc(block, tmp_path):
+    ly = db.Layout()
+    ly.read(block["gds"])
+    top = ly.cell("allcells")
+    b = top.bbox()
+    c = b.center()
+    top.shapes(ly.layer(69, 20)).insert(db.Box(c.x - 2000, c.y, c.x + 2000, c.y + 100))
+    bad = tmp_path / "thin.gds"
+    ly.write(str(bad))
+    r = magic.drc(bad, "allcells", tmp_path / "drc")
+    assert r["count"] > 0, r
+
+
+def test_missing_liberty_cell_is_named(tmp_path):
+    lib = tmp_path / "partial.lib"
+    lib.write_text('library (x) {\n  cell ("es_inv_1") {\n  }\n}\n')
+    nl = allcells.plan([lib])
+    assert nl.cells == ["es_inv_1"]
+    assert "es_buf_1" in nl.skipped and "partial.lib" in nl.skipped["es_buf_1"]
+    assert "module allcells" in nl.verilog and "es_inv_1 u_inv_1" in nl.verilog
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) {\n}\n")
+    with pytest.raises(EtchError, match="no cell is in both"):
+        allcells.plan([empty])
+
+
+def test_netlist_and_sdc_shape():
+    nl = allcells.plan([platform.LIBS["tt"]], trial=True)
+    logic = {c for c in library.names() if library.info(c).family not in ("tap", "fill")}
+    assert set(nl.cells) | set(nl.skipped) == logic
+    assert allcells.CLOCK_PORT in nl.clocks  # the dynamic cells' CK pins share the clock port
+    assert "create_clock -name ck" in nl.sdc
+    for c in nl.cells:
+        assert f" {c} u_{c[3:]} (" in nl.verilog
+
+
+def test_unreachable_pin_is_found():
+    pin = ("li1", (1.0, 1.0, 1.21, 1.21))
+    free = {"pins": {"A": "INPUT"}, "ports": {"A": [pin]}, "obs": []}
+    assert platform.unreachable_pins(free) == []
+    over = dict(free, obs=[("met1", (0.0, 1.05, 3.0, 1.15))])  # internal met1 across the pin
+    assert platform.unreachable_pins(over) == ["A"]
+    near = dict(free, obs=[("met1", (0.0, 1.30, 3.0, 1.47))])  # 0.10 um above the lowest via pad: met1 spacing
+    assert platform.unreachable_pins(near) == ["A"]
+    clear = dict(free, obs=[("met1", (0.0, 1.60, 3.0, 1.77))])
+    assert platform.unreachable_pins(clear) == []
+
+
+def test_every_library_pin_is_reachable():
+    """No li1 signal pin of the cell LEF lies under (or within met1 spacing of) the cell's own met1."""
+    bad = {n: b for n, m in platform.lef_macros().items() if (b := platform.unreachable_pins(m))}
+    assert bad == {}
+
+
+def test_pin_placement_clears_met1():
+    """cmos.via_clear (the generators' pin placement) agrees with the block's reachability check."""
+    from etchsizer.cells.cmos import via_clear
+    from etchsizer.rules import RULES as R
+    land = R.nm("ct.1") // 2 + R.nm("ct.4")   # the pin square's half size (1.0 .. 1.21 um below)
+    for obs, reachable in (([], True), ([(0, 1050, 3000, 1150)], False), ([(0, 1300, 3000, 1470)], False),
+                           ([(0, 1600, 3000, 1770)], True)):
+        assert via_clear([("X", db.Box(*o)) for o in obs], 1105, 1105, land) is reachable
+        macro = {"pins": {"A": "INPUT"}, "ports": {"A": [("li1", (1.0, 1.0, 1.21, 1.21))]},
+                 "obs": [("met1", tuple(v / 1000 for v in o)) for o in obs]}
+        assert (platform.unreachable_pins(macro) == []) is reachable

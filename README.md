@@ -46,7 +46,9 @@ kit that is missing.
 | `bench` | prints the seconds per cell and stage, and the whole library's wall time at nproc and at 2 processes |
 | `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
-| `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL) |
+| `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL) and the Verilog views |
+| `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). Cells not in the Liberty yet are left out with a notice |
+| `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
 | `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible |
 | `clean` | removes `build/` |
@@ -110,9 +112,12 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
   capacitance, the keeper's glitch and charge-sharing margins (tt, ss, ff), the weakest/strongest keeper,
   the five-row precharge wave (ss) and a 10 us leakage hold (ff 100C). `reports/dynamic_cells.md` holds the
   extracted figures of the last `make check`.
-- The seven dynamic-family cells still carry `draft: true`: they are signed off in layout but kept out of
-  the views and the Liberty files until their extracted-netlist margin tests all pass (see the report's
-  failures column).
+- All seven dynamic-family cells pass every stated limit on their extracted RC netlists at tt, ss, ff and
+  ff 100C (`make check`; figures in `reports/dynamic_cells.md`) and are in the library and its views.
+  Their sizes: es_aog_dom_1, es_or2p_d3l_1 from the sizing loop at ss (es_aog_dom_1's knee then raised by hand
+  to the top of its width box, same area, after it missed 250 ps by 3 ps on its RC extraction), es_qmux_dom_1
+  and es_qmux_d3lin_1 set by hand at the drive corner of the box after the loop (60 candidates) found no
+  feasible point; each cell's params.yaml says which.
 
 ## The sizing loop (issue 4)
 
@@ -128,6 +133,13 @@ that pass the glitch and charge-sharing margins goes to `reports/pareto/<cell>_<
 knee (smallest normalised energy-delay-area product) is the chosen point (`--apply` or `make size-apply`
 writes it into `cells/<cell>/params.yaml`). `make bench-size` prints the timing figures.
 
+At ss the loop's constraints are sign-off's own limits (evaluation delay 250 ps, and for qmux_d3lin the
+five-row precharge wave within the 1500 ps phase). The loop simulates a lumped-C netlist while sign-off
+simulates the RC extraction, so `Sizer.calibrate` runs sign-off's benches on the start layout's RC extraction
+once and scales the limits by the measured ratio lumped/RC (0.73-0.77 for the four cells sized at ss); the
+ratio moves a little with the sizes, so the chosen point is always signed off again with `make check`.
+`--fixed w_keep l_keep` keeps the keeper at its size file (the keeper range test sweeps around it).
+
 Measured by `python -m etchsizer bench-size --candidates 10` on this 8-core machine with nothing else
 running: es_qmux_d3lin_1, 10 candidates in one session, 1 model load (6.5 s); per candidate (median)
 draw 0.060 s, extract 0.423 s, simulate 4.662 s, total 5.146 s, i.e. 11.7 candidates per minute per core.
@@ -135,6 +147,23 @@ The simulation (all of the cell's bench instances in one `.tran`, plus the outpu
 point by bisection) dominates; the issue's target of 2 s per candidate is not met yet.
 `python -m etchsizer bench-size --candidates 10 --all-budget 10 -j 8`, run while another `make check` was
 loading the machine, sized all 7 dynamic cells with 10 candidates each in 125 s wall at 8 processes.
+
+## Blocks (issue 6, first increment)
+
+`python -m etchsizer block allcells` (`make block`) runs the `allcells` block through ORFS (`$FLOW_HOME`)
+on a platform of our own, written at run time into `build/block/allcells/platform/` by
+`etchsizer/block/platform.py` from the templates in `etchsizer/block/templates/`: the sky130hs tech LEF with
+our SITE appended (`etchsizer_tech.tlef`), sky130hs's tracks, pdn, setRC, fastroute and rcx rules, tapcell
+with `es_tap`, fill cells `es_fill_*`, our LEF and Liberty from `views/`, and our cells' GDS drawn by
+`library.build_cell`. The netlist (`etchsizer/block/allcells.py`) instantiates every logic cell once, inputs
+and outputs on ports, CK pins on the clock port `ck` (declared in the SDC); it goes to ORFS without
+synthesis (`SYNTH_NETLIST_FILES`) under dont_touch. Tap and fill cells are placed by the flow. Sign-off
+of the merged GDS: Magic DRC drc(full), netgen LVS of the Magic extraction against OpenROAD's powered
+netlist with our cells' schematics, OpenSTA (tt, ss) with the routed SPEF. Each stage's time is printed;
+`build/block/allcells/report.json` has the results. A cell missing from the Liberty is left out with a
+notice naming it; a cell with an li1 pin that no via from met1 can reach stops the run with an error
+naming the pins (`--trial` leaves such cells out instead, and places cells missing from the Liberty
+without timing).
 
 ## Test time
 
@@ -145,15 +174,18 @@ has not been timed on 2 cores yet; the dynamic benches and the characterization 
 
 ## Status
 
-- Issue 2 (foundation): done.
-- Issue 3 (dynamic cells): all ten cells are drawn, DRC/LVS clean and simulated after extraction. Four
-  fail a stated limit at ss on their extracted netlists (see `reports/dynamic_cells.md`), so the seven
-  dynamic-family cells stay `draft: true`.
-- Issue 4 (sizing loop): the loop runs in one session per cell and has its tests. The 2 s per candidate
-  target is not met, and no chosen sizes have been applied yet.
-- Issue 5 (views): LEF, CDL, the second LVS, the kit XOR and the Liberty files are done for the library
-  cells. Dynamic arcs, Verilog with specify blocks and datasheets are still to do.
-- Issue 6 (shifter array) and issue 7 (CI stages, damage campaign, library report): not started.
+- Issue 2 (foundation): done. Five more static cells (nand2, nor2, and2, or2, mux2) for the control unit.
+- Issue 3 (dynamic cells): all ten cells sign off on their extracted RC netlists at tt, ss, ff and ff 100C
+  and are in the library (`reports/dynamic_cells.md`).
+- Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches. Two of four cells sized at ss
+  needed sizes set by hand (the loop found no feasible point in 60 candidates); the 2 s per candidate
+  target is not met.
+- Issue 5 (views): LEF, CDL, KLayout LVS, kit XOR, Liberty (static cells), Verilog with specify, datasheets.
+  Dynamic Liberty arcs exist (`etchsizer/char/providers.py`, within 0.3 % of the dynamic benches) but the
+  dynamic cells are not in the committed Liberty: their characterization is too slow for CI yet.
+- Issue 6: the `allcells` block through ORFS with our own platform (`make block`), static cells only in the
+  timed block; the shifter arrays are not started.
+- Issue 7: damage campaign (`make damage`, 16 damages, all caught), CI stage summary; library report not yet.
 
 ## Characterization and Liberty (issue 5)
 
@@ -167,3 +199,31 @@ and `etchsizer/char/providers.py`; the accuracy against the kit is in `reports/c
 (`python -m etchsizer.char.kit`). `tests/test_char.py` checks that a fresh run reproduces the committed views,
 re-simulates one seeded table point per cell independently, and reads both files with OpenSTA. The views
 depend on the extracted netlists in build/: after a layout change, run `make check char`.
+
+### Dynamic cells in the characterizer
+
+`etchsizer/char/providers.py` registers one provider for the seven dynamic families (the cells are still
+`draft: true`, so `make char` leaves them out; characterize them by name, e.g.
+`python -m etchsizer char es_and2_d3l_1 --corners tt --views build/char/views`). Nothing is written per
+cell or depends on the sizes: the protocol (N/P block, precharge condition, rest inputs) is
+`sim.dynamic.FAMILIES`; the function under the protocol is read from the cell's Verilog model run on the
+protocol's rest / set-up / evaluate sequence; the arcs follow from both (`model.protocol_arcs`): evaluate arcs
+(input rising -> Z rising, falling -> falling for the P-block `or2p_d3l`; every sensitising side condition,
+the worst recorded) as `combinational_rise` (`_fall`), precharge arcs (the precharging input or CK falling ->
+Z falling; rising -> rising for the P-block) as `combinational_fall` (`_rise`), all `positive_unate`;
+`dont_use : true`; leakage only in states with a driven dynamic node. `CellSpec.check` refuses a timing_sense
+or timing_type that contradicts the edges, and any arc that breaks the protocol (unsensitised side input,
+precharge arc from a state that never evaluated, ...); each group's stimulus is also replayed on the
+Verilog model (no PROTOCOL VIOLATION, the expected Z at each step). The engine gives a dynamic cell a
+precharge phase in each transient: DC point in the set-up state (the cell precharges), rest inputs to the
+pre-edge state, held >= 1.5 ns and until Z settles, then the edge; it checks that every arc starts from the
+opposite rail (precharged / evaluated). A group with no arc on the return edge stops after the first edge.
+Static cells' decks and results are unchanged (bit-identical tables for es_mux2_1 and es_inv_1 against the
+previous engine). The modelling is stated in the Liberty header.
+
+Measured (7 cells, tt and ss, `-j 3`, 7x7 tables): 6258 simulations, 1427 s wall (the machine shared with
+other jobs; es_qmux_dom_1 at ss alone takes 1012 s: 19 arc groups). `python -m etchsizer.char.dyncheck`
+compares one evaluate arc per cell with `sim.dynamic`'s `measure` bench on the same netlist (SHA-256
+checked): within 0.3 % at tt and ss at the bench's 30 ps / 5 fF (`build/reports/char_dynamic_check_*.md`).
+`tests/test_char_dynamic.py` (about 30 s) covers the providers, the planted faults, a 2x2 run of
+es_and2_d3l_1 at tt, its Liberty with OpenSTA, and the bench comparison.
