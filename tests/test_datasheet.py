@@ -169,8 +169,9 @@ def test_uncharacterized_cell(tmp_path, capsys):
     assert "sky130_fd_sc_hd__inv_2" in md
 
 
-def test_draft_cell_with_margin_report(tmp_path, capsys):
-    """A draft qmux form: a22o_1 beside it, transistors and layout size, the report's margin tests."""
+def test_uncharacterized_cell_with_margin_report(tmp_path, capsys):
+    """A qmux form not in the committed Liberty: a22o_1 beside it, transistors and layout size, the report's
+    margin tests."""
     reports = tmp_path / "reports"
     reports.mkdir()
     rep = {"cell": "es_qmux_dom_1", "passed": False, "stages": {
@@ -185,16 +186,16 @@ def test_draft_cell_with_margin_report(tmp_path, capsys):
                    "passed": False}}}
     (reports / "es_qmux_dom_1.json").write_text(json.dumps(rep))
     r = ds.write("es_qmux_dom_1", tmp_path / "out", reports=reports)
-    assert "a draft cell" in capsys.readouterr().err
+    assert "es_qmux_dom_1 is not in views/etchsizer__tt_025C_1v80.lib" in capsys.readouterr().err
     md = r["md"].read_text()
-    assert "(draft: not yet in the library)" in md and "**Not characterized**" in md
+    assert "(draft: not yet in the library)" not in md and "**Not characterized**" in md
     assert "**sky130_fd_sc_hd__a22o_1**, area 8.7584 um2" in md
     assert _row(md, "CI1 -> Z")[1].startswith("A1 -> X")
     from etchsizer.views import lef
     b = lef.geometry("es_qmux_dom_1").size
     w, h = b.width() / 1000, b.height() / 1000
     assert h == pytest.approx(3.33) and w > 3
-    assert f"layout prBoundary {w:.3f} x {h:.3f} um = {w * h:.4f} um2" in md
+    assert f"LEF SIZE {w:.3f} x {h:.3f} um = {w * h:.4f} um2" in md   # in the LEF now
     assert _row(md, "XMK")[1] == "sky130_fd_pr__pfet_01v8_hvt"
     assert _row(md, "tt")[1:3] == ["176.3", "374.4"]
     g = next(ln for ln in md.splitlines() if ln.startswith("| sim_tt | glitch"))

@@ -89,8 +89,8 @@ def test_calibrated_limits_judge_the_lumped_figures():
 
 def test_ss_run_calibrates_against_the_rc_extraction(tmp_path):
     from etchsizer import size
-    r = size.size_cell("es_and2_d3l_1", "ss", budget=3, seed=1, workdir=tmp_path, quiet=True,
-                       fixed=("w_keep", "l_keep"))
+    # in its own process (one Sizer, one model load per process), as `size` runs it
+    (r,) = size.size_many(["es_and2_d3l_1"], "ss", budget=3, seed=1, jobs=1, fixed=("w_keep", "l_keep"))
     cal = r["calibration"]
     assert cal["rc_delay_ps"] > 0 and cal["lumped_delay_ps"] == r["start"]["delay_ps"]
     assert 0.3 < cal["delay_ratio"] < 1.2

@@ -109,11 +109,11 @@ module es_mux2_1 (input A0, input A1, input S, output Y);
   assign Y = S ? A1 : A0;
   specify
     // A0 -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A0 => Y) = (0.169:0.169:0.276, 0.274:0.274:0.405);
+    (A0 => Y) = (0.169:0.169:0.277, 0.274:0.274:0.406);
     // A1 -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A1 => Y) = (0.145:0.145:0.237, 0.245:0.245:0.367);
+    (A1 => Y) = (0.146:0.146:0.238, 0.246:0.246:0.368);
     // S -> Y non_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (S => Y) = (0.232:0.232:0.359, 0.302:0.302:0.451);
+    (S => Y) = (0.232:0.232:0.359, 0.302:0.302:0.452);
   endspecify
 endmodule
 

@@ -167,10 +167,13 @@ without timing).
 
 ## Test time
 
-`make test` ran 224 tests in 13 min 26 s wall on this 8-core machine with nothing else running (its last
-full run, before the fix that made the Liberty regeneration reproducible). The foundation's 59-test
-suite took 1 min 33 s on 8 cores and 4 min 04 s on 2 cores (`taskset -c 0,1 make test`). The current suite
-has not been timed on 2 cores yet; the dynamic benches and the characterization are its longest stages.
+Last full run: `taskset -c 2-7 make test` (6 cores, while a second CI run and characterization shared the
+machine) took 1542 s wall: test_cells 843 s (26 cells incl. the dynamic sign-off), test_char 69-343 s,
+test_dynamic 160 s, test_views 67 s; the three failures of that run (stale Liberty, two stale test
+expectations) were fixed and their test files re-run (37 passed + 13 datasheet tests). The stage summary at
+the end of `make test` prints each stage's count and time (also build/reports/ci_stages.json).
+The 2-core time (`taskset -c 0,1 .ci/run` on a clean clone) has not been measured to the end yet: it was
+still in test_cells after 27 min with other jobs on the machine.
 
 ## Status
 
