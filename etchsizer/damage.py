@@ -36,6 +36,8 @@ import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
+from .char import liberty
+
 import klayout.db as kdb
 
 from . import arrays, library, rulecheck, schematic
@@ -176,19 +178,6 @@ def move_rect(line: str, dx: float, dy: float) -> str:
     return f"RECT {v[0] + dx:.3f} {v[1] + dy:.3f} {v[2] + dx:.3f} {v[3] + dy:.3f} ;"
 
 
-def normalise_lib(text: str) -> str:
-    """Liberty text with any date line blanked (our writer emits none)."""
-    return re.sub(r'^\s*date\s*:.*$', "date : <normalised>;", text, flags=re.M)
-
-
-def lib_diff(a: str, b: str) -> list[str]:
-    la, lb = normalise_lib(a).splitlines(), normalise_lib(b).splitlines()
-    out = [f"line {i + 1}: {x.strip()!r} != {y.strip()!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y]
-    if len(la) != len(lb):
-        out.append(f"{len(la)} lines != {len(lb)} lines")
-    return out
-
-
 def cell_text(lib_text: str, cell: str) -> str:
     """The text of `cell ("<cell>") { ... }` in a Liberty."""
     from .char import libparse
@@ -228,7 +217,6 @@ def halve_point(text: str, cell: str, output: str, related_pin: str, table: str,
 
 
 def committed_lib(corner: str = LIB_CORNER) -> Path:
-    from .char import liberty
     return VIEWS_DIR / liberty.lib_filename(corner)
 
 
@@ -542,7 +530,7 @@ def _prepare_liberty(ctx: dict) -> dict:
 def _regen_compare(variant: str, ctx: dict, results: dict) -> dict:
     fresh = Path(results[("regen", INV)]["fresh_lib"]).read_text()
     copy = ctx["lib_copy"][variant].read_text()
-    d = lib_diff(cell_text(copy, INV), cell_text(fresh, INV))
+    d = liberty.diff_lines(cell_text(copy, INV), cell_text(fresh, INV))
     msg = (f"cell {INV}: {len(d)} line(s) differ from a fresh characterization, first {d[0]}" if d
            else f"cell {INV} equals a fresh characterization")
     return {"regen": {"flagged": bool(d), "message": msg}}

@@ -276,7 +276,6 @@ class Sizer:
             if None in (cal["rc_wave_ps"], cal["lumped_wave_ps"]):
                 raise EtchError(f"{self.cell}: calibration failed (the start layout's wave did not finish)")
             cal["wave_ratio"] = round(cal["lumped_wave_ps"] / cal["rc_wave_ps"], 4)
-        d, w = None, None
         self.calibration = cal
         d, w = self._limits()
         cal["delay_limit_lumped_ps"] = None if d is None else round(d, 1)

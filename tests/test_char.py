@@ -9,7 +9,6 @@
 """
 from __future__ import annotations
 
-import re
 import sys
 from pathlib import Path
 
@@ -27,17 +26,7 @@ VIEWS = ROOT / "views"
 CORNERS = ("tt", "ss")
 
 
-def normalise(text: str) -> str:
-    """Liberty text with any date line blanked (our writer emits none; a kit-style one would differ)."""
-    return re.sub(r'^\s*date\s*:.*$', "date : <normalised>;", text, flags=re.M)
-
-
-def diff_lines(a: str, b: str) -> list[str]:
-    la, lb = normalise(a).splitlines(), normalise(b).splitlines()
-    out = [f"line {i + 1}: {x!r} != {y!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y]
-    if len(la) != len(lb):
-        out.append(f"{len(la)} lines != {len(lb)} lines")
-    return out
+from etchsizer.char.liberty import diff_lines  # noqa: E402
 
 
 @pytest.fixture(scope="module")

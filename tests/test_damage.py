@@ -16,6 +16,8 @@ from pathlib import Path
 
 import pytest
 
+from etchsizer.char import liberty
+
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -102,7 +104,7 @@ def test_halve_point_changes_one_number():
     from etchsizer.char import libparse, resim
     p = next(x for x in resim.pick_arcs(libparse.parse(src)) if x["cell"] == damage.INV)
     out, old, new = damage.halve_point(src, p["cell"], p["output"], p["related_pin"], p["table"], p["i"], p["j"])
-    d = damage.lib_diff(src, out)
+    d = liberty.diff_lines(src, out)
     assert len(d) == 1, d
     assert abs(new - old / 2) <= 1e-6 * old
 

@@ -13,6 +13,7 @@ the pin's arcs and table points, of the charge drawn on that input edge / vdd.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -260,3 +261,17 @@ def write(results: list[dict], corner: str, path: Path, prefix: str = "etchsizer
     tmp.write_text("\n".join(lines) + "\n")
     tmp.replace(path)
     return path
+
+
+def normalise(text: str) -> str:
+    """Liberty text with any date line blanked (our writer emits none; a kit-style one would differ)."""
+    return re.sub(r'^\s*date\s*:.*$', "date : <normalised>;", text, flags=re.M)
+
+
+def diff_lines(a: str, b: str) -> list[str]:
+    """The lines where two Liberty texts differ after normalise(): the regeneration compare."""
+    la, lb = normalise(a).splitlines(), normalise(b).splitlines()
+    out = [f"line {i + 1}: {x.strip()!r} != {y.strip()!r}" for i, (x, y) in enumerate(zip(la, lb)) if x != y]
+    if len(la) != len(lb):
+        out.append(f"{len(la)} lines != {len(lb)} lines")
+    return out

@@ -167,6 +167,8 @@ without timing).
 
 ## Test time
 
+Latest: `make test` on this 8-core machine (nothing else running) passed 267 tests in 1394 s wall.
+
 Last full run: `taskset -c 2-7 make test` (6 cores, while a second CI run and characterization shared the
 machine) took 1542 s wall: test_cells 843 s (26 cells incl. the dynamic sign-off), test_char 69-343 s,
 test_dynamic 160 s, test_views 67 s; the three failures of that run (stale Liberty, two stale test
