@@ -15,9 +15,9 @@ PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
 
 .PHONY: all venv tools cells check array bench test clean
 
-# the main job: build and sign off every cell, the abutment array, the sizing loop's Pareto sets,
-# the views (LEF, CDL) and the Liberty files, then the Verilog views from that Liberty
-all: venv tools cells check array size views char verilog
+# the main job: build and sign off every cell, the sizing loop's Pareto sets,
+# the views (LEF, CDL), the Liberty files and the Verilog views, then the abutment array and the blocks
+all: venv tools cells check size views char verilog array
 
 $(VENV)/.done:
 	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "need Python 3.11+"' \
@@ -43,8 +43,15 @@ cells: venv
 check: venv tools
 	$(PY) -m etchsizer check -j $(NPROC)
 
+# issue 6: the abutment array, then the three blocks through ORFS with their sign-off (the two shifters
+# also simulated with parasitics in ngspice at tt and ss), then reports/shifter.md
 array: venv tools
 	$(PY) -m etchsizer array
+	$(PY) -m etchsizer block allcells --threads $(NPROC)
+	$(PY) -m etchsizer block shifter_d3l --threads 2 --spice tt,ss & p1=$$!; \
+	$(PY) -m etchsizer block shifter_dom --threads 2 --spice tt,ss & p2=$$!; \
+	wait $$p1 && wait $$p2
+	$(PY) -m etchsizer shifter-report
 
 bench: venv tools
 	$(PY) -m etchsizer bench -j $(NPROC)

@@ -132,7 +132,8 @@ def cmd_verilog(args) -> int:
     """Write views/etchsizer.v (models + specify from the Liberty) and views/etchsizer_stub.v."""
     from pathlib import Path
     from .views import verilog
-    out = verilog.write_all(Path(args.out) if args.out else None, args.cells or None)
+    out = verilog.write_all(Path(args.out) if args.out else None, args.cells or None,
+                            Path(args.views) if args.views else None)
     for k, p in out.items():
         print(f"{k}: {p}")
     return 0
@@ -166,8 +167,19 @@ def cmd_damage(args) -> int:
 def cmd_block(args) -> int:
     """Issue 6: a block through ORFS on our platform, then Magic DRC, netgen LVS and OpenSTA."""
     from .block import flow
-    r = flow.run(args.design, threads=args.threads, trial=args.trial)
-    return 0 if r["drc_count"] == 0 and r["lvs_match"] else 1
+    corners = [c for c in (args.spice or "").split(",") if c]
+    r = flow.run(args.design, threads=args.threads, trial=args.trial, spice_corners=corners)
+    ok = r["drc_count"] == 0 and r["lvs_match"] and (r["gate"] is None or r["gate"]["passed"])
+    ok = ok and all(x["passed"] for x in (r["spice"] or {}).values())
+    return 0 if ok else 1
+
+
+def cmd_shifter_report(args) -> int:
+    """Issue 6: reports/shifter.md from the two routed shifters' build/block/<design>/report.json."""
+    from .block import report
+    p = report.write()
+    print(f"wrote {p} and {p.with_suffix('.json')}")
+    return 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -212,6 +224,7 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("verilog", help="write views/etchsizer.v (specify from the Liberty) and views/etchsizer_stub.v")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
     p.add_argument("--out", default=None, help="output folder (default views/)")
+    p.add_argument("--views", default=None, help="folder of the Liberty files read (default views/)")
     p.set_defaults(fn=cmd_verilog)
     p = sub.add_parser("datasheets", help="write build/datasheets/<cell>.md and its PNGs")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
@@ -222,12 +235,16 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=min(3, os.cpu_count() or 1), help="parallel jobs (default 3)")
     p.set_defaults(fn=cmd_damage)
     p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
-    p.add_argument("design", choices=["allcells"], help="the block")
+    p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom"], help="the block")
     p.add_argument("--threads", type=int, default=2, help="OpenROAD threads (default 2)")
+    p.add_argument("--spice", default="", metavar="CORNERS",
+                   help="shifters: also simulate the routed block with parasitics in ngspice (e.g. tt,ss)")
     p.add_argument("--trial", action="store_true",
                    help="layout trial: also place cells missing from the Liberty (no timing through them), "
                         "leave out cells with pins unreachable from met1")
     p.set_defaults(fn=cmd_block)
+    p = sub.add_parser("shifter-report", help="write reports/shifter.md (the two shifters beside the paper)")
+    p.set_defaults(fn=cmd_shifter_report)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

@@ -48,15 +48,9 @@ def names(drafts: bool = False) -> list[str]:
     return out
 
 
-# Families characterized by `make char` into the committed Liberty.  The dynamic families have arc providers
-# (char/providers.py, checked against the dynamic benches by char/dyncheck.py) but their characterization
-# (1427 s at 3 processes, es_qmux_dom_1 at ss alone 1012 s) does not fit the CI budget yet, so they are
-# characterized on demand (`python -m etchsizer char <cell> --views DIR`) and kept out of the committed
-# Liberty until it does.
 def liberty_names() -> list[str]:
-    """The library's cells that the committed Liberty files hold (see the note above)."""
-    from .sim import dynamic
-    return [n for n in names() if not dynamic.is_dynamic(info(n).family)]
+    """The library's cells that the committed Liberty files hold: every cell (static and dynamic)."""
+    return names()
 
 
 def info(name: str) -> CellInfo:

@@ -22,6 +22,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_damage": "damage campaign",
     "test_ci_summary": "CI summary (planted failure)",
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
+    "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
 }
 
 _stats: dict[str, dict] = {}

@@ -154,7 +154,7 @@ def test_delay_plot_has_every_series(inv_sheet):
 def test_uncharacterized_cell(tmp_path, capsys):
     """A Liberty copy without es_inv_2 (as for a new cell before `make char`): a sheet, no crash."""
     views = tmp_path / "views"
-    views.mkdir()
+    shutil.copytree(VIEWS_DIR, views)
     for f in (vg.LIB_TT, vg.LIB_SS):
         (views / f).write_text((VIEWS_DIR / f).read_text().replace('cell ("es_inv_2")', 'cell ("es_inv_2_gone")'))
     shutil.copy(VIEWS_DIR / ds.LEF_NAME, views / ds.LEF_NAME)
@@ -185,7 +185,12 @@ def test_uncharacterized_cell_with_margin_report(tmp_path, capsys):
                                      "limit": {"delay_ps": 250.0, "l_keep": 1.0, "w_keep": 0.7}, "passed": False},
                    "passed": False}}}
     (reports / "es_qmux_dom_1.json").write_text(json.dumps(rep))
-    r = ds.write("es_qmux_dom_1", tmp_path / "out", reports=reports)
+    # every library cell is characterized: es_qmux_dom_1 is renamed away in a copy of the Liberty files
+    views = tmp_path / "views"
+    shutil.copytree(VIEWS_DIR, views)
+    for f in (vg.LIB_TT, vg.LIB_SS):
+        (views / f).write_text((VIEWS_DIR / f).read_text().replace('cell ("es_qmux_dom_1")', 'cell ("es_qmux_gone")'))
+    r = ds.write("es_qmux_dom_1", tmp_path / "out", views=views, reports=reports)
     assert "es_qmux_dom_1 is not in views/etchsizer__tt_025C_1v80.lib" in capsys.readouterr().err
     md = r["md"].read_text()
     assert "(draft: not yet in the library)" not in md and "**Not characterized**" in md
@@ -240,6 +245,7 @@ def test_cli_datasheets(tmp_path):
     p = subprocess.run([sys.executable, "-m", "etchsizer", "datasheets", "es_buf_1", "es_qmux_d3lin_1",
                         "--out", str(tmp_path)], cwd=PROJECT, capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout + p.stderr
-    assert "es_qmux_d3lin_1 is not in views/" in p.stderr and "Traceback" not in p.stderr
-    for f in ("es_buf_1.md", "es_buf_1.png", "es_buf_1_delay.png", "es_qmux_d3lin_1.md", "es_qmux_d3lin_1.png"):
+    assert "is not in views/" not in p.stderr and "Traceback" not in p.stderr    # both are characterized
+    for f in ("es_buf_1.md", "es_buf_1.png", "es_buf_1_delay.png", "es_qmux_d3lin_1.md", "es_qmux_d3lin_1.png",
+              "es_qmux_d3lin_1_delay.png"):
         assert (tmp_path / f).is_file(), f

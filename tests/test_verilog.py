@@ -173,13 +173,14 @@ def test_uncharacterized_cells_left_out(tmp_path):
 
 
 def test_uncharacterized_cell_by_name_is_a_clear_error(tmp_path):
-    tt = vg.liberty_cells(VIEWS_DIR / vg.LIB_TT)
-    drafts = [n for n in library.names(drafts=True) if n not in tt]
-    assert drafts, "no uncharacterized cell to test with"
+    # every library cell is characterized: es_inv_2 is renamed away in a Liberty copy
+    d = _views_copy(tmp_path, lambda t: t.replace('cell ("es_inv_2")', 'cell ("es_inv_2_gone")'))
+    drafts = [n for n in library.names(drafts=True) if n not in vg.liberty_cells(d / vg.LIB_TT)]
+    assert drafts == ["es_inv_2"]
     with pytest.raises(EtchError, match=rf"{drafts[0]}\b.*not in .*make char"):
-        vg.library_verilog([drafts[0]])
-    p = _run([str(Path(os.sys.executable)), "-m", "etchsizer", "verilog", drafts[0], "--out", str(tmp_path)],
-             HERE.parent)
+        vg.library_verilog([drafts[0]], views=d)
+    p = _run([str(Path(os.sys.executable)), "-m", "etchsizer", "verilog", drafts[0], "--out", str(tmp_path),
+              "--views", str(d)], HERE.parent)
     assert p.returncode == 2, p.stdout + p.stderr
     assert "etchsizer: error:" in p.stderr and drafts[0] in p.stderr and "Traceback" not in p.stderr
     assert not (tmp_path / vg.VERILOG_NAME).exists()

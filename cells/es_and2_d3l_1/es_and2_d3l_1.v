@@ -15,9 +15,11 @@ module es_and2_d3l_1 (input A, input B, output Z);
     reg pre, pull;
     pre = ~A;        // precharge device(s) on
     pull = A & B;   // pull-down path on
+`ifndef SYNTHESIS  // the protocol check is for simulation
     if (pre !== 1'b1 && |(last & ~now) === 1'b1)
       $display("PROTOCOL VIOLATION es_and2_d3l_1 at %0.3f ns: an input fell during evaluate ({A, B}: %b -> %b)",
                $realtime, last, now);
+`endif
     last = now;
     if (pre === 1'b1) x = 1'b1;
     else if (pull === 1'b1) x = 1'b0;

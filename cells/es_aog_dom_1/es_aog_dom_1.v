@@ -16,9 +16,11 @@ module es_aog_dom_1 (input CK, input A, input B, input G, output Z);
     reg pre, pull;
     pre = ~CK;        // precharge device(s) on
     pull = CK & (A | B) & G;   // pull-down path on
+`ifndef SYNTHESIS  // the protocol check is for simulation
     if (pre !== 1'b1 && |(last & ~now) === 1'b1)
       $display("PROTOCOL VIOLATION es_aog_dom_1 at %0.3f ns: an input fell during evaluate ({CK, A, B, G}: %b -> %b)",
                $realtime, last, now);
+`endif
     last = now;
     if (pre === 1'b1) x = 1'b1;
     else if (pull === 1'b1) x = 1'b0;

@@ -16,9 +16,11 @@ module es_or2p_d3l_1 (input A, input B, output Z);
     reg pre, pull;
     pre = A;                       // pre-discharge nfet on
     pull = ~A & ~B;                // pull-up path on
+`ifndef SYNTHESIS  // the protocol check is for simulation
     if (pre !== 1'b1 && |(~last & now) === 1'b1)
       $display("PROTOCOL VIOLATION es_or2p_d3l_1 at %0.3f ns: an input rose during evaluate ({A, B}: %b -> %b)",
                $realtime, last, now);
+`endif
     last = now;
     if (pre === 1'b1) y = 1'b0;
     else if (pull === 1'b1) y = 1'b1;

@@ -16,9 +16,11 @@ module es_qmux_d3lci_1 (input CI1, input IN1, input CI2, input IN2, output Z);
     reg pre, pull;
     pre = ~CI1 & ~CI2;        // precharge device(s) on
     pull = (CI1 & IN1) | (CI2 & IN2);   // pull-down path on
+`ifndef SYNTHESIS  // the protocol check is for simulation
     if (pre !== 1'b1 && |(last & ~now) === 1'b1)
       $display("PROTOCOL VIOLATION es_qmux_d3lci_1 at %0.3f ns: an input fell during evaluate ({CI1, IN1, CI2, IN2}: %b -> %b)",
                $realtime, last, now);
+`endif
     last = now;
     if (pre === 1'b1) x = 1'b1;
     else if (pull === 1'b1) x = 1'b0;

@@ -16,9 +16,11 @@ module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, outp
     reg pre, pull;
     pre = ~CK;        // precharge device(s) on
     pull = CK & ((CI1 & IN1) | (CI2 & IN2));   // pull-down path on
+`ifndef SYNTHESIS  // the protocol check is for simulation
     if (pre !== 1'b1 && |(last & ~now) === 1'b1)
       $display("PROTOCOL VIOLATION es_qmux_dom_1 at %0.3f ns: an input fell during evaluate ({CK, CI1, IN1, CI2, IN2}: %b -> %b)",
                $realtime, last, now);
+`endif
     last = now;
     if (pre === 1'b1) x = 1'b1;
     else if (pull === 1'b1) x = 1'b0;

@@ -135,10 +135,10 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Net
     return nl
 
 
-def floorplan(nl: Netlist) -> tuple[str, str]:
-    """DIE_AREA and CORE_AREA (um): a square core at UTILIZATION that also has room for every IO pin."""
+def floorplan(nl: Netlist, utilization: float = UTILIZATION) -> tuple[str, str]:
+    """DIE_AREA and CORE_AREA (um): a square core at ``utilization`` that also has room for every IO pin."""
     n_io = len(nl.inputs) + len(nl.outputs)
-    side = max(math.sqrt(nl.area_um2 / UTILIZATION), n_io * PIN_PITCH_UM / 4, 30.0)
+    side = max(math.sqrt(nl.area_um2 / utilization), n_io * PIN_PITCH_UM / 4, 30.0)
     rows = math.ceil(side / ROW_H)
     h = rows * ROW_H
     w = math.ceil(side / SITE_W) * SITE_W

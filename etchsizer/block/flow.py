@@ -27,12 +27,12 @@ from ..signoff import magic as smagic
 from ..signoff import netgen as snetgen
 from ..signoff._run import run_stage, tail
 from ..tools import BUILD, netgen_setup, which
-from . import allcells, platform
+from . import allcells, platform, shifter
 
 ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 ORFS_TIMEOUT = 1800.0
 TOOL_TIMEOUT = 900.0
-BLOCKS = ("allcells",)
+BLOCKS = ("allcells", "shifter_d3l", "shifter_dom")
 
 
 def block_dir(design: str) -> Path:
@@ -52,7 +52,10 @@ def prepare(design: str = "allcells", cells: list[str] | None = None, trial: boo
     pdir, ddir = bd / "platform", bd / "design"
     ddir.mkdir(parents=True, exist_ok=True)
     libs = [platform.LIBS["tt"]]
-    nl = allcells.plan(libs, cells, trial)
+    if design in shifter.FORMS:
+        nl = shifter.plan(design, libs, trial)
+    else:
+        nl = allcells.plan(libs, cells, trial)
     for c, why in nl.skipped.items():
         _say(out, f"block {design}: NOTICE: {c} left out: {why}")
     if trial:
@@ -64,10 +67,12 @@ def prepare(design: str = "allcells", cells: list[str] | None = None, trial: boo
     (ddir / f"{design}.sdc").write_text(nl.sdc)
     for t in ("post_synth.tcl", "pre_cts.tcl", "post_cts.tcl"):
         shutil.copyfile(platform.TEMPLATES / t, ddir / t)
-    die, core = allcells.floorplan(nl)
+    die, core = allcells.floorplan(nl, shifter.UTILIZATION if design in shifter.FORMS else allcells.UTILIZATION)
     (ddir / "config.mk").write_text(platform.fill(
         "design_config.mk", DESIGN=design, PLATFORM_DIR=pdir.resolve(), NETLIST=(ddir / f"{design}.v").resolve(),
-        SDC=(ddir / f"{design}.sdc").resolve(), DIE_AREA=die, CORE_AREA=core, PLACE_DENSITY="0.40",
+        SDC=(ddir / f"{design}.sdc").resolve(), DIE_AREA=die, CORE_AREA=core,
+        PLACE_DENSITY=shifter.PLACE_DENSITY if design in shifter.FORMS else "0.40",
+        MIN_ROUTING_LAYER=shifter.MIN_ROUTING_LAYER[design] if design in shifter.FORMS else "met1",
         DIR=ddir.resolve()))
     return {"dir": bd, "platform": pdir, "design": ddir, "netlist": nl, "die": die, "core": core}
 
@@ -208,7 +213,7 @@ quit
             "seconds": round(secs, 2)}
 
 
-def sta(res: Path, design: str, lib: Path, wd: Path, corner: str) -> dict:
+def sta(res: Path, design: str, lib: Path, wd: Path, corner: str, sdc: Path | None = None) -> dict:
     """OpenSTA on the routed netlist with our Liberty and the routed SPEF: the worst setup path from a
     data input (the first path of the report; the design's worst and hold paths follow it)."""
     wd = Path(wd).resolve()
@@ -220,7 +225,7 @@ def sta(res: Path, design: str, lib: Path, wd: Path, corner: str) -> dict:
 read_liberty {{{lib}}}
 read_verilog {{{res / '6_final.v'}}}
 link_design {design}
-read_sdc {{{res / '6_final.sdc'}}}
+read_sdc {{{sdc or res / '6_final.sdc'}}}
 set_propagated_clock [all_clocks]
 {'read_spef {' + str(spef) + '}' if spef.is_file() else '# no SPEF'}
 set data_in [all_inputs -no_clocks]
@@ -302,17 +307,52 @@ def signoff(gds: Path, res: Path, design: str, cells: list[str], wd: Path, times
     _say(out, f"block {design}: LVS {lv['verdict'] or 'no verdict'}"
          + ("" if lv["match"] else f" ({'; '.join(lv['problems'])})"))
     stas = {}
+    sdc = None
+    if design in shifter.FORMS:
+        # sign-off STA: pck as the real clock on its port (the flow's SDC has a virtual one; shifter.sdc)
+        sdc = wd / "sta" / f"{design}.signoff.sdc"
+        sdc.parent.mkdir(parents=True, exist_ok=True)
+        sdc.write_text(shifter.sdc(design, shifter.build(design)[1], ideal=True))
     for corner, lib in platform.LIBS.items():
-        r = timed(f"sta_{corner}", lambda: sta(res, design, lib, wd / "sta", corner))
+        r = timed(f"sta_{corner}", lambda: sta(res, design, lib, wd / "sta", corner, sdc))
         stas[corner] = r
         _say(out, f"block {design}: STA {corner}: {r['startpoint']} -> {r['endpoint']}: arrival "
                   f"{r['arrival_ns']:.3f} ns, slack {r['slack_ns']:.3f} ns")
+    gate = None
+    if design in shifter.FORMS:
+        from . import shifter_sim
+        gate = timed("gate_sim", lambda: shifter_sim.run(design, res / "6_final.v", wd / "gate"))
+        _say(out, f"block {design}: gate-level (routed netlist, our Verilog models): {gate['vectors']} vectors, "
+                  f"{gate['mismatches']} mismatches, {gate['violations']} protocol violations")
     return {"drc": drc, "lvs": lv, "sta": stas, "powered_netlist": str(pwr), "layout_netlist": str(ext),
-            "cells_spice": str(cs)}
+            "cells_spice": str(cs), "gate": gate}
 
 
-def run(design: str = "allcells", threads: int = 2, trial: bool = False, out=sys.stdout) -> dict:
-    """The whole flow and sign-off of a block; writes build/block/<design>/report.json."""
+def spice(gds: Path, design: str, corners: list[str], wd: Path, times: dict, out=sys.stdout) -> dict:
+    """Transistor-level simulation of a routed shifter (block/transient.py): one extraction with
+    parasitics, then one ngspice process per corner, in parallel."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import transient
+    t0 = time.perf_counter()
+    pex = transient.extract_pex(gds, design, wd)
+    times["magic_pex"] = round(time.perf_counter() - t0, 1)
+    _say(out, f"block {design}: {'magic_pex':<14} {times['magic_pex']:7.1f} s")
+    t0 = time.perf_counter()
+    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
+        rs = dict(zip(corners, ex.map(lambda c: transient.run(gds, design, c, wd, pex), corners)))
+    times["spice"] = round(time.perf_counter() - t0, 1)
+    _say(out, f"block {design}: {'spice':<14} {times['spice']:7.1f} s ({', '.join(corners)} in parallel)")
+    for c, r in rs.items():
+        _say(out, f"block {design}: ngspice {c}: {r['vectors']} vectors, {r['mismatches']} mismatches; evaluation "
+                  f"{r['eval_ps_worst']:.0f} ps, precharge {r['precharge_ps_worst']:.0f} ps (worst); "
+                  f"{r['seconds']['simulate']:.0f} s")
+    return rs
+
+
+def run(design: str = "allcells", threads: int = 2, trial: bool = False, out=sys.stdout,
+        spice_corners: list[str] | None = None) -> dict:
+    """The whole flow and sign-off of a block; writes build/block/<design>/report.json. For a shifter,
+    ``spice_corners`` also runs the transistor-level simulation of the routed block at those corners."""
     t_all = time.perf_counter()
     times: dict[str, float] = {}
     t0 = time.perf_counter()
@@ -328,13 +368,18 @@ def run(design: str = "allcells", threads: int = 2, trial: bool = False, out=sys
     if not gds.is_file():
         raise EtchError(f"ORFS wrote no {gds}: see {bd}/orfs/logs")
     so = signoff(gds, res, design, nl.cells, bd / "signoff", times, out)
+    sp = None
+    if spice_corners:
+        if design not in shifter.FORMS:
+            raise EtchError(f"--spice: only the shifters ({', '.join(shifter.FORMS)}) have a transistor-level bench")
+        sp = spice(gds, design, spice_corners, bd / "signoff" / "spice", times, out)
     counts = instance_counts(res)
     times["total"] = round(time.perf_counter() - t_all, 1)
     rep = {"design": design, "trial": trial, "cells": nl.cells, "skipped": nl.skipped, "instances": counts,
            "gds": str(gds), "results": str(res), "die": prep["die"], "threads": threads,
            "drc_count": so["drc"]["count"], "drc_by_rule": so["drc"]["by_rule"],
            "lvs_match": so["lvs"]["match"], "lvs_verdict": so["lvs"]["verdict"], "lvs_problems": so["lvs"]["problems"],
-           "sta": so["sta"], "seconds": times, "powered_netlist": so["powered_netlist"],
+           "sta": so["sta"], "gate": so["gate"], "spice": sp, "seconds": times, "powered_netlist": so["powered_netlist"],
            "layout_netlist": so["layout_netlist"], "cells_spice": so["cells_spice"]}
     (bd / "report.json").write_text(json.dumps(rep, indent=1, default=str))
     lib_cells = sorted(set(counts) & set(library.names()))

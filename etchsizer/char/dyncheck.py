@@ -76,9 +76,12 @@ def compare(result: dict, meas: dict) -> dict:
     side = {k: v for k, v in case["vector"].items() if k != pin}
     arcs = [a for a in result["arcs"] if a["arc"]["pin"] == pin and a["arc"]["label"] == "evaluate"]
     same = [a for a in arcs if a["arc"]["side"] == side]
-    if not same:
+    screened = not same and any(side == d["side"] and d["pin"] == pin for d in result.get("screened", []))
+    if not same and not screened:
         raise EtchError(f"{result['cell']}: no evaluate arc of {pin} with the bench's side condition {side}")
-    arc = same[0]
+    # the bench's side condition screened out by the characterizer (engine.screen_sides): compare with the
+    # arc it kept for that pin, the worst in its screening
+    arc = same[0] if same else max(arcs, key=lambda a: float(np.max(a["delay"])))
     si, li = result["slew_index"], result["load_index"]
     i, j = nearest(si, 0.05), nearest(li, BENCH_LOAD_FF / 1000)
     lib = float(np.max([np.asarray(a["delay"])[i, j] for a in arcs]))
@@ -88,7 +91,7 @@ def compare(result: dict, meas: dict) -> dict:
             "point": {"slew_ns": si[i], "load_pf": li[j]},
             "lib_nearest_ps": round(lib * 1000, 1), "arc_nearest_ps": round(float(np.asarray(arc["delay"])[i, j]) * 1000, 1),
             "arc_at_bench_ps": round(at_bench, 1), "bench_ps": case["ps"],
-            "rel_diff": round((at_bench - case["ps"]) / case["ps"], 4),
+            "rel_diff": round((at_bench - case["ps"]) / case["ps"], 4), "side_screened": screened,
             "bench_cases": ev["cases"], "netlist": result["netlist"]}
 
 

@@ -38,8 +38,12 @@ Time windows: the gap between the two edges (and after the second) is calibrated
 group from two long transients (fastest slew, smallest and largest load): settling time after
 the input ramp ends, a + b * C_load; each point then uses tr + 1.5 (a + b C) + 20 ps, and a point
 whose outputs have not settled within 1 % of the rail before the next edge is re-run with a
-doubled gap.  Maximum time step: 1/40 of the shorter of ramp and settling time, within
-0.25-10 ps.
+doubled gap.  Maximum time step: 1/40 of the longer of ramp and settling time, within
+0.25-10 ps (_tmax).
+
+Side conditions: every sensitising side condition of an arc is simulated in the calibration
+transients (fastest slew, smallest and largest load); only the worst (largest delay there) is swept
+over the table (screen_sides); the screened-out ones are listed in the result ("screened").
 """
 from __future__ import annotations
 
@@ -322,7 +326,28 @@ class _Runner:
 
 
 def _tmax(tr: float, settle: float) -> float:
-    return float(np.clip(min(tr, max(settle, 1e-12)) / 40.0, 0.25e-12, 10e-12))
+    """Maximum time step: 1/40 of the longer of the input ramp and the output's settling time. The ramp's
+    corners are breakpoints of its PWL source, where ngspice cuts its step anyway; the step cap only has
+    to resolve the slower of the two moves, which sets the measured edge (measured against the old rule,
+    1/40 of the shorter, on es_qmux_d3lci_1 at tt: delay within 0.3 %, 2.3 x fewer seconds)."""
+    return float(np.clip(max(tr, settle, 1e-12) / 40.0, 0.25e-12, 10e-12))
+
+
+def screen_sides(cals: list) -> tuple[list, list[dict]]:
+    """Side-condition screening: of the arc groups that measure the same arc (pin, edges, output) under
+    different side conditions, only those that are the worst (the largest delay over the two calibration
+    transients: fastest slew, smallest and largest load) for at least one of their arcs are swept over the
+    table. Returns the kept (group, cal, delays) and the screened-out side conditions."""
+    worst: dict[tuple, tuple[float, int]] = {}
+    for k, (_, _, delays) in enumerate(cals):
+        for arc, d in delays.items():
+            key = (arc.pin, arc.in_edge, arc.output, arc.out_edge)
+            if key not in worst or d > worst[key][0]:
+                worst[key] = (d, k)
+    keep = sorted({k for _, k in worst.values()})
+    dropped = [{"pin": g["pin"], "side": g["side"], "arcs": [a.key() for a in g["arcs"]]}
+               for k, (g, _, _) in enumerate(cals) if k not in keep]
+    return [cals[k] for k in keep], dropped
 
 
 def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dict:
@@ -359,17 +384,24 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
 
     ns, nl = len(spec.slew_index), len(spec.load_index)
     arcs_out = []
+    c0, c1 = spec.load_index[0], spec.load_index[-1]
+    cals = []
     for group in arc_groups(spec.arcs):
-        # calibrate the settling time at the fastest slew, smallest and largest load
-        cal = []
-        for c in (spec.load_index[0], spec.load_index[-1]):
+        # calibrate the settling time at the fastest slew, smallest and largest load; the same two
+        # transients give each arc's delay there (the side-condition screening below)
+        cal, delays = [], {}
+        for c in (c0, c1):
             w = R.tran(group, spec.slew_index[0], c, CAL_GAP.get(corner, 40e-9), 10e-12)
             if not R.settled(w, group):
                 raise ToolError(f"{spec.name} {corner}: arc group {group['pin']} {group['side']} does not start from its "
                                 f"pre-edge level or does not settle within {CAL_GAP.get(corner, 40e-9) * 1e9:g} ns at "
                                 f"{c} pF: check the arcs' side condition (and a dynamic cell's precharge)")
             cal.append(R.settle_after(w, group))
-        c0, c1 = spec.load_index[0], spec.load_index[-1]
+            for arc, vals in R.measure(w, group, c).items():
+                delays[arc] = max(delays.get(arc, 0.0), vals[0])
+        cals.append((group, cal, delays))
+    kept, screened = screen_sides(cals)
+    for group, cal, _ in kept:
         b = max(cal[1] - cal[0], 0.0) / (c1 - c0)
         a = max(cal[0], 0.0)
         tables = {arc: [np.zeros((ns, nl)) for _ in range(4)] for arc in group["arcs"]}
@@ -400,6 +432,6 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
             "attributes": spec.attributes, "slew_index": list(spec.slew_index), "load_index": list(spec.load_index),
             "leakage": leakage, "arcs": arcs_out, "netlist": str(spec.netlist), "source": spec.source,
             "ports": ports, "devices": devices, "protocol": spec.protocol,
-            "netlist_sha256": netlist_sha,
+            "netlist_sha256": netlist_sha, "screened": screened,
             "stats": {"sims": R.sims, "retries": R.retries, "model_loads": ng.model_loads,
                       "load_s": t_load, "sim_s": R.sim_seconds, "total_s": time.perf_counter() - t_all}}

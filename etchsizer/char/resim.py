@@ -14,6 +14,12 @@ that shares nothing with the characterizer's engine or table code:
 
 The worst (largest) delay over the side conditions must lie within `tol` (10 %) of the
 table value.
+
+A dynamic cell (``dont_use : true``) gets a precharge phase, derived here from the arc alone: the DC
+point has every input at the output's level before the edge (all 0 before a rising output: an N-block
+cell precharges, a P-block cell evaluates; all 1 before a falling one: an N-block cell evaluates, a
+P-block cell pre-discharges), then the side inputs move to their values and are held PRE_HOLD_S before
+the edge on the related pin (which, positive unate, already sits at its pre-edge level).
 """
 from __future__ import annotations
 
@@ -30,6 +36,8 @@ from ..tools import BUILD, spice_models, which
 from . import libparse
 
 TOL = 0.10
+PRE_HOLD_S = 1.5e-9
+PRE_RAMP_S = 50e-12
 SEED = "etchsizer-resim-1"
 _CACHE: dict[str, float] = {}
 
@@ -68,6 +76,7 @@ def pick_arcs(lib: libparse.Group, seed: str = SEED) -> list[dict]:
                       "timing_sense": t.attr("timing_sense"), "table": kind, "i": i, "j": j,
                       "slew": tab["index_1"][i], "load": tab["index_2"][j], "value": tab["values"][i][j],
                       "function": pin.attr("function"),
+                      "dynamic": str(cell.attr("dont_use", "false")).strip('"').lower() == "true",
                       "inputs": sorted(p.name for p in cell.find("pin") if p.attr("direction") == "input")})
     return picks
 
@@ -108,6 +117,9 @@ def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: flo
         raise EtchError(f"resim: no side condition of {pick['cell']} makes {pick['output']} {pick['table']}")
     ramp = pick["slew"] * 1e-9 / slew_frac
     t0 = 20e-12
+    level0 = 0.0 if pick["table"] == "cell_rise" else vdd    # the output's level before the edge
+    if pick.get("dynamic"):
+        t0 += PRE_RAMP_S + PRE_HOLD_S
     tstop = t0 + 4 * (ramp + abs(pick["value"]) * 1e-9) + 1e-9
     delays = []
     for n, (side, in_edge) in enumerate(conds):
@@ -123,7 +135,9 @@ def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: flo
                 f"vpwr vpwr 0 {vdd:g}",
                 f"vin in 0 PWL(0 {v0:g} {t0:g} {v0:g} {t0 + ramp:.6g} {v1:g})"]
         for p in ports:
-            if p in side:
+            if p in side and pick.get("dynamic"):
+                deck.append(f"vs_{p} s_{p} 0 PWL(0 {level0:g} 20p {level0:g} {20e-12 + PRE_RAMP_S:.6g} {vdd * side[p]:g})")
+            elif p in side:
                 deck.append(f"vs_{p} s_{p} 0 {vdd * side[p]:g}")
             elif p.upper() not in ("VPWR", "VPB", "VGND", "VNB") and p not in (pick["related_pin"], pick["output"]):
                 deck.append(f"cs_{p} s_{p} 0 {pick['load']:g}p")   # another output: lightly loaded
@@ -142,12 +156,24 @@ def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: flo
             r = subprocess.run([which("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True, text=True,
                                timeout=600)
             m = re.search(r"^\s*dly\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
-            if not m:
+            both = r.stdout + r.stderr
+            if not m and pick.get("dynamic") and re.search(r"^\s*tin\s*=\s*[-+0-9.eE]+", both, re.M) \
+                    and re.search(r"measure\s+tout\s.*out of interval", both):
+                # the input moved but the output never crossed 50 %: the protocol holds the dynamic node
+                # under this side condition (e.g. CI2 = 1 keeps a D3L cell from precharging), so it does
+                # not sensitise the arc
+                _CACHE[key] = None
+            elif not m:
                 raise ToolError(f"resim: ngspice gave no delay for {pick['cell']} (see {wd}/deck.spice): "
                                 f"{(r.stderr.strip().splitlines() or ['?'])[-1]}")
-            _CACHE[key] = float(m.group(1)) * 1e9
+            else:
+                _CACHE[key] = float(m.group(1)) * 1e9
         delays.append({"side": side, "in_edge": in_edge, "delay_ns": _CACHE[key]})
-    worst = max(d["delay_ns"] for d in delays)
+    measured = [d["delay_ns"] for d in delays if d["delay_ns"] is not None]
+    if not measured:
+        raise ToolError(f"resim: {pick['cell']} {pick['related_pin']} -> {pick['output']} {pick['table']}: the output "
+                        "never crossed 50 % under any side condition: the Liberty has an arc the circuit does not")
+    worst = max(measured)
     return {"conditions": delays, "sim_ns": worst}
 
 
@@ -188,7 +214,8 @@ def halve(lib_path: Path, out_path: Path, cell: str, output: str, related_pin: s
     """Copy of the Liberty with one table value halved (a planted fault)."""
     text = Path(lib_path).read_text()
     lib = libparse.parse(text)
-    t = next(t for t in lib.one("cell", cell).one("pin", output).find("timing") if t.attr("related_pin") == related_pin)
+    t = next(t for t in lib.one("cell", cell).one("pin", output).find("timing")
+             if t.attr("related_pin") == related_pin and t.find(table))
     g = t.one(table)
     va = next(a for a in g.attrs if a.name == "values")
     rows = [[float(x) for x in r.split(",")] for r in va.values]

@@ -296,9 +296,12 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
             for a in _arcs_full(cells[c]):
                 e = pw.get((a["out"], a["in"]), {})
                 arcrows.setdefault((a["in"], a["out"]), {})[c] = a
+                # a dynamic cell's input that only evaluates (or only precharges) has one edge: "-" for the other
+                has = {"rise": a.get("one_edge") != "cell_fall", "fall": a.get("one_edge") != "cell_rise"}
                 rows.append([c, f"{a['in']} -> {a['out']}", a["sense"], point(a["cell_rise"]),
-                             ps(a["cell_rise"]["value"]), ps(a["cell_fall"]["value"]),
-                             ps(a["rise_transition"]["value"]), ps(a["fall_transition"]["value"]),
+                             *(ps(a[f"cell_{e}"]["value"]) if has[e] else "-" for e in ("rise", "fall")),
+                             *(ps(a[f"{e}_transition"]["value"]) if has[e] and f"{e}_transition" in a else "-"
+                               for e in ("rise", "fall")),
                              fj(e["rise_power"]["value"]) if "rise_power" in e else "-",
                              fj(e["fall_power"]["value"]) if "fall_power" in e else "-"])
         L += _table(["corner", "arc", "sense", "entry (transition, load)", "rise delay (ps)", "fall delay (ps)",

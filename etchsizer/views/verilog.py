@@ -57,17 +57,27 @@ def liberty_cells(path: Path) -> dict:
 
 
 def arcs(cell) -> list[dict]:
-    """Timing arcs of a parsed Liberty cell: output, related pin, sense and the nearest-entry delays."""
-    out = []
+    """Timing arcs of a parsed Liberty cell: output, related pin, sense and the nearest-entry delays.
+
+    A dynamic cell has its evaluate and precharge arcs of one pin in two timing groups
+    (combinational_rise, combinational_fall): they are merged into one path. A pin with one edge only
+    (an input that only evaluates: the output never takes the other edge from it under the protocol)
+    gets that edge's delay for both (``one_edge`` names it)."""
+    out: dict[tuple, dict] = {}
     for p in cell.find("pin"):
         for t in p.find("timing"):
-            a = {"out": p.name, "in": t.attr("related_pin"), "sense": t.attr("timing_sense"),
-                 "when": t.attr("when")}
+            key = (p.name, t.attr("related_pin"), t.attr("when"))
+            a = out.setdefault(key, {"out": p.name, "in": t.attr("related_pin"), "sense": t.attr("timing_sense"),
+                                     "when": t.attr("when")})
             for k in ("cell_rise", "cell_fall"):
                 if t.find(k):
                     a[k] = nearest_entry(t.table(k))
-            out.append(a)
-    return out
+    for a in out.values():
+        for k, other in (("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")):
+            if k not in a and other in a:
+                a[k] = a[other]
+                a["one_edge"] = other
+    return list(out.values())
 
 
 def select(names: list[str] | None, tt: dict, notify=None) -> list[str]:
@@ -135,7 +145,8 @@ def specify_block(name: str, tt: dict, ss: dict) -> str:
         r, f, sr, sf = a["cell_rise"], a["cell_fall"], b["cell_rise"], b["cell_fall"]
         lines.append(f"    // {a['in']} -> {a['out']} {a['sense']}: tt entry [{r['i']}][{r['j']}] "
                      f"({r['slew'] * 1e3:.1f} ps, {r['load'] * 1e3:.3f} fF), ss entry [{sr['i']}][{sr['j']}] "
-                     f"({sr['slew'] * 1e3:.1f} ps, {sr['load'] * 1e3:.3f} fF)")
+                     f"({sr['slew'] * 1e3:.1f} ps, {sr['load'] * 1e3:.3f} fF)"
+                     + (f"; only {a['one_edge']} is an arc (both edges take it)" if a.get("one_edge") else ""))
         cond = f"if ({_cond(a['when'])}) " if a["when"] else ""
         lines.append(f"    {cond}({a['in']} => {a['out']}) = ({ns(r['value'])}:{ns(r['value'])}:{ns(sr['value'])}, "
                      f"{ns(f['value'])}:{ns(f['value'])}:{ns(sf['value'])});")

@@ -12,6 +12,8 @@ export SDC_FILE = @SDC@
 export DIE_AREA = @DIE_AREA@
 export CORE_AREA = @CORE_AREA@
 export PLACE_DENSITY = @PLACE_DENSITY@
+# lowest signal routing layer (met1 stays the pins' access layer either way)
+export MIN_ROUTING_LAYER = @MIN_ROUTING_LAYER@
 
 # keep the netlist as written: no port buffers, no tie repair, no timing repair, no antenna diodes
 export DONT_BUFFER_PORTS = 1

@@ -31,7 +31,7 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export MACRO_PLACE_HALO ?= 40 40
 export PLACE_DENSITY ?= 0.50
 
-export MIN_ROUTING_LAYER = met1
+export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER = met3
 export MAX_ROUTING_LAYER = met5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl

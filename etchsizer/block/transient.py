@@ -1,0 +1,300 @@
+"""Transistor-level simulation of a routed shifter block: ngspice on Magic's extraction of the merged
+GDS with parasitic capacitance (every cell extracted once as a subcircuit with its own parasitics;
+the routing's capacitance to substrate and between nets at the top), at tt and ss.
+
+The sequence: cycles of period 2 x HALF_NS[corner]; pck = 0 for the first half (precharge: the inputs
+take the cycle's vector 0.1 ns after pck falls), pck = 1 for the second (evaluate). A warm-up cycle of
+zeros, then the paper's two cases, each twice (d = 0000 and d = FFFF; amount 0, left, shift; the
+second cycle of each is the steady one its energy is taken from), then RANDOM seeded random vectors.
+Each cycle's y is sampled 50 ps before pck falls (1 above vdd/2) and compared with shifter.golden.
+
+Measured (per vector, then the worst / the steady cycles):
+* evaluation time: pck rising (50 %) to the last output rising through 50 % in that cycle;
+* precharge time: pck falling (50 %) to the last output falling through 50 % (the last row has
+  precharged);
+* idle power: the supply current averaged over the last 0.5 ns of the evaluate half, x vdd;
+* energy per cycle from VPWR, split into the pck buffer tree (its es_buf_2 cells are given their own
+  supply, vclk, found by connectivity from the pck port) and the rest (the logic);
+* power at 10 MHz (the paper's table 1) = energy per cycle x 10 MHz + the idle power for the rest of
+  the 100 ns period.
+"""
+from __future__ import annotations
+
+import random
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import EtchError, ToolError
+from ..sim.session import corner_info, models
+from ..signoff import magic as smagic
+from ..signoff._run import run_stage, tail
+from ..tools import which
+from . import shifter
+
+HALF_NS = {"tt": 3.0, "ss": 5.0}
+RANDOM = 16
+SEED = 6
+RAMP_PS = 50.0
+TMAX_PS = 20          # maximum step; the edges are resolved by ngspice's truncation-error control
+F_PAPER_HZ = 10e6
+EXTRACT_TIMEOUT = 1200.0
+SIM_TIMEOUT = 1800.0
+
+
+def extract_pex(gds: Path, design: str, wd: Path) -> Path:
+    """Magic: the block with its cells as subcircuits and parasitic C (ext2spice cthresh 0.01 fF)."""
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    out = wd / f"{design}.pex.spice"
+    out.unlink(missing_ok=True)
+    script = f"""
+gds read {smagic._tcl_path(gds)}
+load {design} -dereference
+select top cell
+extract do local
+extract do capacitance
+extract do coupling
+extract unique
+extract all
+ext2spice hierarchy on
+ext2spice scale off
+ext2spice cthresh 0.01
+ext2spice rthresh 0
+ext2spice format ngspice
+ext2spice subcircuit top on
+ext2spice -o {smagic._tcl_path(out)}
+quit -noprompt
+"""
+    tcl = wd / "extract_pex.tcl"
+    tcl.write_text(script)
+    log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
+                            wd, "magic_pex", EXTRACT_TIMEOUT)
+    if not out.is_file():
+        raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_pex.log")
+    return out
+
+
+def _joined(text: str) -> list[str]:
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def subckts(lines: list[str]) -> dict[str, list[str]]:
+    """name -> port list of every .subckt in the netlist."""
+    out = {}
+    for ln in lines:
+        t = ln.split()
+        if t and t[0].lower() == ".subckt":
+            out[t[1]] = [x for x in t[2:] if "=" not in x]
+    return out
+
+
+def split_clock_supply(text: str, design: str, clock_port: str = shifter.CLOCK_PORT) -> tuple[str, list[str]]:
+    """Give the pck buffer tree (es_buf_2 instances of the top cell whose A is pck or another tree
+    buffer's Y) its own VPWR node ``vclk``. Returns the new netlist and the tree's instance names."""
+    lines = _joined(text)
+    ports = subckts(lines)
+    if design not in ports:
+        raise EtchError(f"no .subckt {design} in the extracted netlist")
+    buf_ports = ports.get("es_buf_2")
+    top_ports = ports[design]
+    start = next(i for i, ln in enumerate(lines) if ln.split()[:2] == [".subckt", design])
+    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == [".ends"])
+    insts = {}
+    for i in range(start + 1, end):
+        t = lines[i].split()
+        if t and t[0][0] in "xX" and t[-1] == "es_buf_2" and buf_ports:
+            insts[i] = dict(zip(buf_ports, t[1:-1]))
+    tree, frontier = [], {clock_port}
+    while True:
+        new = [i for i, c in insts.items() if i not in tree and c["A"] in frontier]
+        if not new:
+            break
+        tree += new
+        frontier |= {insts[i]["Y"] for i in new}
+    if not tree:
+        raise EtchError(f"{design}: no es_buf_2 on the {clock_port} net in the extraction (is the buffer tree there?)")
+    names = []
+    for i in tree:
+        t = lines[i].split()
+        conn = dict(insts[i], VPWR="vclk")
+        lines[i] = " ".join([t[0]] + [conn[p] for p in buf_ports] + [t[-1]])
+        names.append(t[0])
+    lines[start] = " ".join(lines[start].split() + ["vclk"])
+    del top_ports
+    return "\n".join(lines) + "\n", names
+
+
+def vector_list(seed: int = SEED, n_random: int = RANDOM) -> list[tuple[int, int, int, int, str]]:
+    """(d, amount, right, rot, tag): warm-up, the paper's two cases twice each, then seeded random."""
+    rng = random.Random(seed)
+    v = [(0, 0, 0, 0, "warmup"), (0, 0, 0, 0, "zeros"), (0, 0, 0, 0, "zeros_steady"),
+         (0xFFFF, 0, 0, 0, "ones"), (0xFFFF, 0, 0, 0, "ones_steady")]
+    for k in range(n_random):
+        v.append((rng.getrandbits(16), rng.randrange(16), rng.randrange(2), rng.randrange(2), f"random{k}"))
+    return v
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], out_file: Path) -> str:
+    _, temp, vdd = corner_info(corner)
+    half = HALF_NS[corner] * 1e-9
+    ramp = RAMP_PS * 1e-12
+    period = 2 * half
+    n = len(vecs)
+    tstop = n * period
+    # pck: 0 in the first half of each cycle
+    pck = [(0.0, 0.0)]
+    for k in range(n):
+        t = k * period + half
+        pck += [(t, 0.0), (t + ramp, vdd), (t + half, vdd), (t + half + ramp, 0.0)]
+    bits = {}
+    for k, (d, a, r, t, _) in enumerate(vecs):
+        vals = {f"d{i}": (d >> i) & 1 for i in range(16)}
+        vals.update({f"amt{i}": (a >> i) & 1 for i in range(4)}, dir=r, rot=t)
+        for p, b in vals.items():
+            bits.setdefault(p, []).append(b)
+    lines = [f"* {design} at {corner}: {n} cycles of {period * 1e9:g} ns (etchsizer/block/transient.py)",
+             models(corner), f".temp {temp:g}", f".include {Path(pex).resolve()}",
+             f"vvdd vdd 0 {vdd:g}", f"vvclk vclk 0 {vdd:g}", f"vpck pck 0 {_pwl(pck)}"]
+    for p, bl in bits.items():
+        pts = [(0.0, vdd * bl[0])]
+        for k in range(1, n):
+            if bl[k] != bl[k - 1]:
+                t = k * period + 0.1e-9
+                pts += [(t, vdd * bl[k - 1]), (t + ramp, vdd * bl[k])]
+        lines.append(f"v{p} {p} 0 {_pwl(pts)}")
+    conn = []
+    for p in top_ports:
+        u = p.upper()
+        conn.append("vdd" if u in ("VDD", "VPWR") else "0" if u in ("VSS", "VGND") else p)
+    lines.append(f"xtop {' '.join(conn)} {design}")
+    for i in range(16):
+        lines.append(f"cy{i} y{i} 0 5f")
+    saves = ["time", "v(pck)"] + [f"v(y{i})" for i in range(16)] + ["i(vvdd)", "i(vvclk)"]
+    # KLU: the block's matrix (about 1,500 devices and 6,000 coupling capacitors) solves 2-3 x faster
+    lines += [".option klu", ".control", "set num_threads=1",
+              # keep only these vectors (every node of the block in memory would take gigabytes)
+              "save " + " ".join(x for x in saves if x != "time"),
+              f"tran 2p {tstop:.6g} 0 {TMAX_PS}p",
+              f"wrdata {out_file.name} {' '.join(saves[1:])}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves
+
+
+def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    """wrdata writes (x, y) column pairs, one per vector."""
+    a = np.loadtxt(path)
+    return {n: a[:, 2 * k + 1] for k, n in enumerate(names)} | {"t": a[:, 0]}
+
+
+def _cross(t, v, level, rising: bool, t0: float, t1: float) -> float | None:
+    """Time of the last crossing of ``level`` in [t0, t1] in the given direction, interpolated."""
+    m = (t >= t0) & (t <= t1)
+    tt, vv = t[m], v[m]
+    if len(tt) < 2:
+        return None
+    s = vv > level
+    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
+    if not len(idx):
+        return None
+    k = idx[-1]
+    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+
+
+def analyse(w: dict, vecs: list, corner: str) -> dict:
+    _, _, vdd = corner_info(corner)
+    half = HALF_NS[corner] * 1e-9
+    period = 2 * half
+    ramp = RAMP_PS * 1e-12
+    t = w["t"]
+    rows = []
+    for k, (d, a, r, ro, tag) in enumerate(vecs):
+        c0 = k * period
+        t_rise = c0 + half + ramp / 2
+        t_fall = c0 + period + ramp / 2
+        sample = c0 + period - 50e-12
+        y = 0
+        for i in range(16):
+            if float(np.interp(sample, t, w[f"v(y{i})"])) > vdd / 2:
+                y |= 1 << i
+        exp = shifter.golden(d, a, r, ro)
+        ev = [_cross(t, w[f"v(y{i})"], vdd / 2, True, t_rise, sample) for i in range(16) if (exp >> i) & 1]
+        ev = [x for x in ev if x is not None]
+        pre = None
+        if k + 1 < len(vecs) and exp:
+            ends = [_cross(t, w[f"v(y{i})"], vdd / 2, False, t_fall - ramp / 2, t_fall + half)
+                    for i in range(16) if (exp >> i) & 1]
+            ends = [x for x in ends if x is not None]
+            pre = (max(ends) - t_fall) * 1e12 if len(ends) == bin(exp).count("1") else None
+        m = (t >= c0) & (t <= c0 + period)
+        e = {}
+        for src, key in (("i(vvdd)", "logic"), ("i(vvclk)", "clock_buffers")):
+            e[key] = float(-np.trapezoid(w[src][m], t[m]) * vdd) * 1e12   # pJ
+        # idle: the supply current averaged over the last 0.5 ns of evaluate (settled)
+        mi = (t >= sample - 0.5e-9) & (t <= sample)
+        idle = -float(np.trapezoid(w["i(vvdd)"][mi] + w["i(vvclk)"][mi], t[mi])) / (t[mi][-1] - t[mi][0]) * vdd
+        rows.append({"tag": tag, "d": f"{d:04x}", "amount": a, "right": r, "rot": ro, "y": f"{y:04x}",
+                     "expected": f"{exp:04x}", "match": y == exp,
+                     "eval_ps": (max(ev) - t_rise) * 1e12 if ev and len(ev) == bin(exp).count("1") else None,
+                     "precharge_ps": pre, "energy_pj": e, "idle_w": idle})
+    return rows
+
+
+def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) -> dict:
+    """Extract (unless ``pex`` is given), simulate, analyse. Returns the rows and the summary."""
+    wd = Path(wd).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    t0 = time.perf_counter()
+    pex = pex or extract_pex(gds, design, wd)
+    t_ext = time.perf_counter() - t0
+    text, tree = split_clock_supply(pex.read_text(), design)
+    split = wd / f"{design}.pex.split.spice"
+    split.write_text(text)
+    top_ports = subckts(_joined(text))[design]
+    vecs = vector_list()
+    out = wd / f"{design}_{corner}.data"
+    out.unlink(missing_ok=True)
+    d, saves = deck(split, design, corner, vecs, top_ports, out)
+    (wd / f"{design}_{corner}.spice").write_text(d)
+    (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    t1 = time.perf_counter()
+    r = subprocess.run([which("ngspice"), "-b", f"{design}_{corner}.spice"], cwd=wd, capture_output=True,
+                       text=True, timeout=SIM_TIMEOUT)
+    t_sim = time.perf_counter() - t1
+    (wd / f"ngspice_{corner}.log").write_text(r.stdout + r.stderr)
+    if not out.is_file():
+        raise ToolError(f"ngspice wrote no {out.name} ({tail(r.stdout + r.stderr)}): see {wd}/ngspice_{corner}.log")
+    w = read_wrdata(out, saves[1:])
+    rows = analyse(w, vecs, corner)
+    checked = [x for x in rows if x["tag"] != "warmup"]
+    steady = {x["tag"]: x for x in rows}
+    evals = [x["eval_ps"] for x in checked if x["eval_ps"] is not None]
+    pres = [x["precharge_ps"] for x in checked if x["precharge_ps"] is not None]
+
+    def power(row):
+        e = row["energy_pj"]["logic"] + row["energy_pj"]["clock_buffers"]
+        rest = 1 / F_PAPER_HZ - 2 * HALF_NS[corner] * 1e-9
+        return {"logic_mw": (row["energy_pj"]["logic"] * 1e-12 * F_PAPER_HZ) * 1e3,
+                "clock_buffers_mw": (row["energy_pj"]["clock_buffers"] * 1e-12 * F_PAPER_HZ) * 1e3,
+                "idle_mw": row["idle_w"] * rest * F_PAPER_HZ * 1e3,
+                "total_mw": (e * 1e-12 * F_PAPER_HZ + row["idle_w"] * rest * F_PAPER_HZ) * 1e3}
+
+    return {"design": design, "corner": corner, "rows": rows, "clock_tree": tree,
+            "vectors": len(checked), "mismatches": sum(not x["match"] for x in checked),
+            "eval_ps_worst": max(evals) if evals else None, "precharge_ps_worst": max(pres) if pres else None,
+            "energy_zeros_pj": steady["zeros_steady"]["energy_pj"], "energy_ones_pj": steady["ones_steady"]["energy_pj"],
+            "power_10mhz_zeros": power(steady["zeros_steady"]), "power_10mhz_ones": power(steady["ones_steady"]),
+            "half_period_ns": HALF_NS[corner], "seconds": {"extract": round(t_ext, 1), "simulate": round(t_sim, 1)},
+            "passed": all(x["match"] for x in checked)}
