@@ -8,12 +8,13 @@ import os
 import time
 
 from . import check
+from .tools import nproc
 
 STAGES = ["build", "magic_drc", "klayout_drc", "relaxed", "extract", "lvs", "sim_tt", "sim_ss"]
 
 
 def run(names: list[str], jobs: int | None = None) -> dict:
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or nproc() or 1
     walls = {}
     results = None
     for j in sorted({jobs, 2}, reverse=True):

@@ -20,7 +20,7 @@ from .errors import EtchError
 from .signoff import klayout_drc, magic, netgen
 from .sim import bench
 from .template import HEIGHT, SITE
-from .tools import BUILD
+from .tools import BUILD, nproc
 
 CORNERS = ("tt", "ss")
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -237,7 +237,7 @@ def check_all(names: list[str] | None = None, jobs: int | None = None, sims: boo
     names = names or library.names()
     for n in names:
         library.info(n)  # unknown cell: clear error before any work
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or nproc() or 1
     t0 = time.perf_counter()
     results = []
     with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:

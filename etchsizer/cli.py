@@ -8,6 +8,7 @@ import sys
 import time
 
 from .errors import EtchError
+from .tools import nproc
 
 
 def _names(args) -> list[str]:
@@ -191,7 +192,7 @@ def main(argv: list[str] | None = None) -> int:
                           ("bench", cmd_bench, "print per-stage timing figures")):
         p = sub.add_parser(name, help=hlp)
         p.add_argument("cells", nargs="*", help="cell names (default: all)")
-        p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel cells (default nproc)")
+        p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel cells (default nproc)")
         p.add_argument("--no-sim", action="store_true", help="skip the ngspice stages (check only)")
         p.set_defaults(fn=fn)
     p = sub.add_parser("size", help="size dynamic cells against their extracted layout (Pareto set)")
@@ -202,24 +203,24 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--apply", action="store_true", help="write the chosen sizes into cells/<cell>/params.yaml")
     p.add_argument("--fixed", nargs="*", default=[], metavar="SIZE",
                    help="sizes kept at the cell's size file (e.g. w_keep l_keep)")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="cells in parallel (default nproc)")
+    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="cells in parallel (default nproc)")
     p.set_defaults(fn=cmd_size)
     p = sub.add_parser("bench-size", help="print the sizing loop's timing figures")
     p.add_argument("cells", nargs="*", help="the cell to time (default es_qmux_d3lin_1)")
     p.add_argument("--candidates", type=int, default=10)
     p.add_argument("--all-budget", type=int, default=0, help="also time a full sizing of every dynamic cell")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    p.add_argument("-j", "--jobs", type=int, default=nproc())
     p.set_defaults(fn=cmd_bench_size)
     p = sub.add_parser("char", help="characterize cells (NLDM) and write the Liberty views")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel (cell, corner) sessions")
+    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel (cell, corner) sessions")
     p.add_argument("--corners", default="tt,ss", help="comma-separated corners (default tt,ss)")
     p.add_argument("--views", default=None, help="output folder (default views/)")
     p.add_argument("--bench", action="store_true", help="print simulations per second and wall time")
     p.set_defaults(fn=cmd_char)
     p = sub.add_parser("views", help="write views/ (cell LEF, SITE tech LEF, CDL); --check: verify them")
     p.add_argument("--check", action="store_true", help="also LEF vs layout, kit KLayout LVS, kit XOR")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="parallel cells (default nproc)")
+    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel cells (default nproc)")
     p.set_defaults(fn=cmd_views)
     p = sub.add_parser("verilog", help="write views/etchsizer.v (specify from the Liberty) and views/etchsizer_stub.v")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
@@ -232,7 +233,7 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_datasheets)
     p = sub.add_parser("damage", help="the damage campaign: plant each fault on a copy, check it is caught")
     p.add_argument("damages", nargs="*", help="damage ids (default: all), e.g. drc_below keeper:es_aog_d3l_1")
-    p.add_argument("-j", "--jobs", type=int, default=min(3, os.cpu_count() or 1), help="parallel jobs (default 3)")
+    p.add_argument("-j", "--jobs", type=int, default=min(3, nproc() or 1), help="parallel jobs (default 3)")
     p.set_defaults(fn=cmd_damage)
     p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
     p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom"], help="the block")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import arrays, library, rulecheck
 from .signoff import klayout_drc, magic
-from .tools import BUILD
+from .tools import BUILD, nproc
 
 
 def check_abutment(names: list[str] | None = None, workdir: Path | None = None) -> dict:
@@ -19,7 +19,7 @@ def check_abutment(names: list[str] | None = None, workdir: Path | None = None) 
     ly, top = arrays.abutment_array(names)
     gds = arrays.write(ly, top, wd / "abut_array.gds")
     m = magic.drc(gds, top.name, wd / "magic")
-    k = klayout_drc.drc(gds, top.name, wd / "klayout", threads=os.cpu_count() or 1)
+    k = klayout_drc.drc(gds, top.name, wd / "klayout", threads=nproc() or 1)
     r = rulecheck.check_gds(gds, top.name)
     rep = {"cells": names, "instances": top.child_instances(),
            "magic_drc": m["count"], "klayout_drc": k["count"], "relaxed": r["count"],

@@ -31,7 +31,7 @@ from .errors import EtchError
 from .pcells import min_width_two_contacts
 from .rules import RULES as R
 from .template import H, HEIGHT, SITE
-from .tools import BUILD, PROJECT
+from .tools import BUILD, PROJECT, nproc
 
 NF_RANGE = (1, 3)
 L_KEEP_RANGE = (0.5, 2.0)
@@ -358,7 +358,7 @@ def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int |
               fixed: tuple = ()) -> list[dict]:
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
-    jobs = min(jobs or os.cpu_count() or 1, len(cells))
+    jobs = min(jobs or nproc() or 1, len(cells))
     with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as ex:
         return list(ex.map(_job, [(c, corner, budget, seed, k, tuple(fixed)) for k, c in enumerate(cells)]))
 
@@ -418,6 +418,6 @@ def bench(cell: str = "es_qmux_d3lin_1", candidates: int = 10, seed: int = 1, jo
         size_many(cells, "tt", all_budget, seed, jobs=jobs)
         w = time.perf_counter() - t1
         print(f"full sizing of {len(cells)} dynamic cells, {all_budget} candidates each, at "
-              f"{jobs or os.cpu_count()} processes: {w:.0f} s wall")
+              f"{jobs or nproc()} processes: {w:.0f} s wall")
         out["all_wall_s"] = w
     return out

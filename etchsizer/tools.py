@@ -27,6 +27,15 @@ def kit_file(rel: str) -> Path:
     return p
 
 
+def nproc() -> int:
+    """The processors this process may run on (like `nproc`: a taskset or cgroup limit counts; os.cpu_count()
+    would give the machine's)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def which(tool: str) -> str:
     path = shutil.which(tool)
     if not path:

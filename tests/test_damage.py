@@ -24,6 +24,7 @@ if str(ROOT) not in sys.path:
 
 from etchsizer import damage  # noqa: E402
 from etchsizer.errors import EtchError  # noqa: E402
+from etchsizer.tools import nproc  # noqa: E402
 
 # every check kind of the issue's list, and the damages that must each be planted
 CHECK_KINDS = {"magic_drc", "klayout_drc", "relaxed", "lvs", "two_cuts", "logic_sim", "lef_vs_layout",
@@ -34,7 +35,7 @@ FIXED_DAMAGES = {"drc_below", "relaxed_at_min", "only_contact", "one_of_two", "i
 
 @pytest.fixture(scope="module")
 def campaign():
-    return damage.run(jobs=min(3, os.cpu_count() or 1))
+    return damage.run(jobs=min(3, nproc() or 1))
 
 
 def test_plan_covers_the_issue():

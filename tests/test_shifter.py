@@ -153,3 +153,57 @@ def test_block_cut_net_fails_lvs(block, tmp_path):
 def test_unknown_shifter_is_refused():
     with pytest.raises(EtchError, match="unknown shifter"):
         shifter.build("shifter_xyz")
+
+
+# -- the transistor-level bench's own logic (block/transient.py), on hand-made inputs -----------------
+
+def test_split_clock_supply_finds_the_pck_tree():
+    from etchsizer.block import transient as T
+    net = "\n".join([
+        ".subckt es_buf_2 VGND VPWR VPB VNB A Y", "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15", ".ends",
+        ".subckt top VDD VSS pck a y",
+        "Xb0 VSS VDD VDD VSS pck n1 es_buf_2",      # pck -> n1
+        "Xb1 VSS VDD VDD VSS n1 n2 es_buf_2",       # n1 -> n2 (second level)
+        "Xb2 VSS VDD VDD VSS a y es_buf_2",         # not on the tree
+        ".ends"])
+    text, tree = T.split_clock_supply(net, "top")
+    assert sorted(tree) == ["Xb0", "Xb1"]
+    lines = text.splitlines()
+    assert "Xb0 VSS vclk VDD VSS pck n1 es_buf_2" in lines and "Xb1 VSS vclk VDD VSS n1 n2 es_buf_2" in lines
+    assert "Xb2 VSS VDD VDD VSS a y es_buf_2" in lines
+    assert ".subckt top VDD VSS pck a y vclk" in lines
+    # planted fault: without a buffer on pck the split refuses (no tree to measure)
+    with pytest.raises(EtchError, match="no es_buf_2 on the pck net"):
+        T.split_clock_supply(net.replace("pck n1", "a n1"), "top")
+
+
+def test_analyse_synthetic_waves():
+    """Ideal waveforms of two cycles: the analysis reads the right words, the evaluation and precharge
+    times, and the energy; a wrong output bit is a mismatch."""
+    import numpy as np
+    from etchsizer.block import transient as T
+    corner, vdd = "tt", 1.8
+    half = T.HALF_NS[corner] * 1e-9
+    vecs = [(0x1234, 3, 0, 0, "a"), (0x00F0, 4, 1, 1, "b"), (0, 0, 0, 0, "tail")]
+    t = np.linspace(0, len(vecs) * 2 * half, 20001)
+    w = {"t": t, "v(pck)": np.zeros_like(t), "i(vvdd)": np.full_like(t, -1e-3), "i(vvclk)": np.zeros_like(t)}
+    ramp = T.RAMP_PS * 1e-12
+    for i in range(16):
+        w[f"v(y{i})"] = np.zeros_like(t)
+    delay, pre = 400e-12, 150e-12
+    for k, (d, a, r, ro, _) in enumerate(vecs):
+        y = shifter.golden(d, a, r, ro)
+        up = k * 2 * half + half + ramp / 2 + delay
+        down = (k + 1) * 2 * half + ramp / 2 + pre
+        for i in range(16):
+            if (y >> i) & 1:
+                w[f"v(y{i})"] += vdd * ((t >= up) & (t < down))
+    rows = T.analyse(w, vecs, corner)
+    assert [x["match"] for x in rows[:2]] == [True, True]
+    assert rows[0]["eval_ps"] == pytest.approx(400, abs=2) and rows[0]["precharge_ps"] == pytest.approx(150, abs=2)
+    assert rows[0]["energy_pj"]["logic"] == pytest.approx(1e-3 * 2 * half * vdd * 1e12, rel=1e-3)
+    # planted fault: one output bit stuck at 0 in the second cycle
+    assert shifter.golden(0x00F0, 4, 1, 1) & 1
+    w["v(y0)"][(t > 2 * half) & (t < 4 * half)] = 0.0
+    bad = T.analyse(w, vecs, corner)
+    assert not bad[1]["match"] and bad[1]["y"] != bad[1]["expected"]

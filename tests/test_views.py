@@ -26,6 +26,7 @@ from etchsizer.errors import EtchError
 from etchsizer.rules import RULES as R
 from etchsizer.signoff import klayout_lvs
 from etchsizer.views import VIEWS_DIR, cdl, lef, lefcheck, write_all
+from etchsizer.tools import nproc
 
 FLOW = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 HS_TLEF = FLOW / "platforms/sky130hs/lef/sky130_fd_sc_hs.tlef"
@@ -206,7 +207,7 @@ def lvs_results(tmp_path_factory):
         p.write_text(t)
         jobs.append((("fault", k), gds[c], c, str(p), str(wd / k)))
     t0 = time.perf_counter()
-    with ProcessPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as ex:
+    with ProcessPoolExecutor(max_workers=min(len(jobs), nproc() or 1)) as ex:
         res = dict(ex.map(_lvs_job, jobs))
     res["wall"] = time.perf_counter() - t0
     return res

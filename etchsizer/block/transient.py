@@ -3,9 +3,11 @@ GDS with parasitic capacitance (every cell extracted once as a subcircuit with i
 the routing's capacitance to substrate and between nets at the top), at tt and ss.
 
 The sequence: cycles of period 2 x HALF_NS[corner]; pck = 0 for the first half (precharge: the inputs
-take the cycle's vector 0.1 ns after pck falls), pck = 1 for the second (evaluate). A warm-up cycle of
-zeros, then the paper's two cases, each twice (d = 0000 and d = FFFF; amount 0, left, shift; the
-second cycle of each is the steady one its energy is taken from), then RANDOM seeded random vectors.
+take the cycle's vector 0.1 ns after pck falls), pck = 1 for the second (evaluate). The vectors: the
+paper's two cases, each twice (d = 0000 and d = FFFF; amount 0, left, shift; the second cycle of each is
+the steady one its energy is taken from), then RANDOM seeded random vectors, in ngspice runs of at most
+CHUNK vectors, each run after a warm-up cycle of zeros and before a tail cycle (whose precharge edge
+ends the last vector's precharge measurement).
 Each cycle's y is sampled 50 ps before pck falls (1 above vdd/2) and compared with shifter.golden.
 
 Measured (per vector, then the worst / the steady cycles):
@@ -40,6 +42,11 @@ RANDOM = 16
 SEED = 6
 RAMP_PS = 50.0
 TMAX_PS = 20          # maximum step; the edges are resolved by ngspice's truncation-error control
+CHUNK = 4             # vectors per ngspice run (each run: a warm-up cycle, the vectors, a tail cycle)
+TAIL = (0, 0, 0, 0, "tail")      # the cycle after a run's last vector, whose precharge it measures
+# solver settings tried in turn when a run stops with "Timestep too small" (seen at ss, 1 of 21 cycles, in
+# one long run of every vector; the same cycles pass in a short run)
+SOLVERS = (("", TMAX_PS), ("method=gear", TMAX_PS), ("method=gear", 10))
 F_PAPER_HZ = 10e6
 EXTRACT_TIMEOUT = 1200.0
 SIM_TIMEOUT = 1800.0
@@ -148,7 +155,8 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], out_file: Path) -> str:
+def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], out_file: Path,
+         options: str = "", tmax_ps: float = TMAX_PS) -> tuple[str, list[str]]:
     _, temp, vdd = corner_info(corner)
     half = HALF_NS[corner] * 1e-9
     ramp = RAMP_PS * 1e-12
@@ -185,10 +193,10 @@ def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], 
         lines.append(f"cy{i} y{i} 0 5f")
     saves = ["time", "v(pck)"] + [f"v(y{i})" for i in range(16)] + ["i(vvdd)", "i(vvclk)"]
     # KLU: the block's matrix (about 1,500 devices and 6,000 coupling capacitors) solves 2-3 x faster
-    lines += [".option klu", ".control", "set num_threads=1",
+    lines += [f".option klu {options}".rstrip(), ".control", "set num_threads=1",
               # keep only these vectors (every node of the block in memory would take gigabytes)
               "save " + " ".join(x for x in saves if x != "time"),
-              f"tran 2p {tstop:.6g} 0 {TMAX_PS}p",
+              f"tran 2p {tstop:.6g} 0 {tmax_ps:g}p",
               f"wrdata {out_file.name} {' '.join(saves[1:])}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", saves
 
@@ -252,6 +260,30 @@ def analyse(w: dict, vecs: list, corner: str) -> dict:
     return rows
 
 
+def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[str], wd: Path, name: str):
+    """One ngspice run of ``vecs`` (a warm-up cycle first, a tail cycle last, neither reported). A run that
+    stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same circuit
+    and stimulus); the setting used is reported."""
+    out = wd / f"{name}.data"
+    for k, (opts, tmax) in enumerate(SOLVERS):
+        out.unlink(missing_ok=True)
+        d, saves = deck(split, design, corner, vecs, top_ports, out, opts, tmax)
+        (wd / f"{name}.spice").write_text(d)
+        t0 = time.perf_counter()
+        r = subprocess.run([which("ngspice"), "-b", f"{name}.spice"], cwd=wd, capture_output=True, text=True,
+                           timeout=SIM_TIMEOUT)
+        log = r.stdout + r.stderr
+        (wd / f"{name}.log").write_text(log)
+        if out.is_file() and "Timestep too small" not in log:
+            w = read_wrdata(out, saves[1:])
+            rows = [x for x in analyse(w, vecs, corner) if x["tag"] not in (vecs[0][4], TAIL[4])]
+            return rows, {"run": name, "solver": f"{opts} tmax={tmax}p".strip(), "tries": k + 1,
+                          "seconds": round(time.perf_counter() - t0, 1)}
+        if "Timestep too small" not in log:
+            raise ToolError(f"ngspice wrote no {out.name} ({tail(log)}): see {wd}/{name}.log")
+    raise ToolError(f"ngspice: timestep too small in {name} with every solver setting ({SOLVERS}): see {wd}/{name}.log")
+
+
 def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) -> dict:
     """Extract (unless ``pex`` is given), simulate, analyse. Returns the rows and the summary."""
     wd = Path(wd).resolve()
@@ -260,25 +292,22 @@ def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) 
     pex = pex or extract_pex(gds, design, wd)
     t_ext = time.perf_counter() - t0
     text, tree = split_clock_supply(pex.read_text(), design)
+    wd = wd / corner        # each corner's decks, logs and data apart (corners run in parallel)
+    wd.mkdir(exist_ok=True)
     split = wd / f"{design}.pex.split.spice"
     split.write_text(text)
     top_ports = subckts(_joined(text))[design]
-    vecs = vector_list()
-    out = wd / f"{design}_{corner}.data"
-    out.unlink(missing_ok=True)
-    d, saves = deck(split, design, corner, vecs, top_ports, out)
-    (wd / f"{design}_{corner}.spice").write_text(d)
     (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    vecs = vector_list()
+    groups = [vecs[1:5]] + [vecs[i:i + CHUNK] for i in range(5, len(vecs), CHUNK)]
     t1 = time.perf_counter()
-    r = subprocess.run([which("ngspice"), "-b", f"{design}_{corner}.spice"], cwd=wd, capture_output=True,
-                       text=True, timeout=SIM_TIMEOUT)
+    rows, runs = [], []
+    for n, g in enumerate(groups):
+        r, info = _chunk(split, design, corner, [vecs[0]] + g + [TAIL], top_ports, wd, f"{design}_{corner}_{n}")
+        rows += r
+        runs.append(info)
     t_sim = time.perf_counter() - t1
-    (wd / f"ngspice_{corner}.log").write_text(r.stdout + r.stderr)
-    if not out.is_file():
-        raise ToolError(f"ngspice wrote no {out.name} ({tail(r.stdout + r.stderr)}): see {wd}/ngspice_{corner}.log")
-    w = read_wrdata(out, saves[1:])
-    rows = analyse(w, vecs, corner)
-    checked = [x for x in rows if x["tag"] != "warmup"]
+    checked = rows
     steady = {x["tag"]: x for x in rows}
     evals = [x["eval_ps"] for x in checked if x["eval_ps"] is not None]
     pres = [x["precharge_ps"] for x in checked if x["precharge_ps"] is not None]
@@ -296,5 +325,5 @@ def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) 
             "eval_ps_worst": max(evals) if evals else None, "precharge_ps_worst": max(pres) if pres else None,
             "energy_zeros_pj": steady["zeros_steady"]["energy_pj"], "energy_ones_pj": steady["ones_steady"]["energy_pj"],
             "power_10mhz_zeros": power(steady["zeros_steady"]), "power_10mhz_ones": power(steady["ones_steady"]),
-            "half_period_ns": HALF_NS[corner], "seconds": {"extract": round(t_ext, 1), "simulate": round(t_sim, 1)},
+            "half_period_ns": HALF_NS[corner], "seconds": {"extract": round(t_ext, 1), "simulate": round(t_sim, 1)}, "runs": runs,
             "passed": all(x["match"] for x in checked)}

@@ -18,6 +18,7 @@ from pathlib import Path
 from ..errors import EtchError
 from ..tools import BUILD, PROJECT
 from . import liberty
+from ..tools import nproc
 
 CORNERS = ("tt", "ss")
 VIEWS = PROJECT / "views"
@@ -68,7 +69,7 @@ def _work_guess(task: tuple[str, str, str]) -> tuple:
 def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sys.stdout,
               workdir: Path | None = None) -> list[dict]:
     """tasks: (kind 'lib' | 'kit' | 'kit:<netlist>', cell, corner).  Returns the result dicts in task order."""
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(tasks)))
+    jobs = max(1, min(jobs or nproc() or 1, len(tasks)))
     workdir = Path(workdir or BUILD / "char")
     ctx = mp.get_context("spawn")
     results: dict[int, dict] = {}
@@ -122,4 +123,4 @@ def characterize_library(names: list[str] | None = None, corners=CORNERS, jobs: 
         dump.write_text(json.dumps(rc, indent=0, default=str))
     sims = sum(r["stats"]["sims"] for r in res)
     return {"files": files, "results": res, "wall_s": wall, "sims": sims, "sims_per_s": sims / wall,
-            "tasks": len(tasks), "jobs": min(jobs or os.cpu_count() or 1, len(tasks))}
+            "tasks": len(tasks), "jobs": min(jobs or nproc() or 1, len(tasks))}

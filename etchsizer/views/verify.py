@@ -12,6 +12,7 @@ from .. import check, library, xor_check
 from ..signoff import klayout_lvs
 from ..tools import BUILD
 from . import VIEWS_DIR, cdl, lef, lefcheck
+from ..tools import nproc
 
 
 def _lvs_one(args: tuple[str, str, str]) -> dict:
@@ -24,7 +25,7 @@ def klayout_lvs_all(names: list[str], cdl_path: Path, jobs: int | None = None,
                     gds: dict[str, Path] | None = None) -> list[dict]:
     """The kit's KLayout LVS on every cell in parallel (building the GDS unless given)."""
     gds = gds or {n: check.build(n)["gds"] for n in names}
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(names)))
+    jobs = max(1, min(jobs or nproc() or 1, len(names)))
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(_lvs_one, [(n, gds[n], str(cdl_path)) for n in names]))
 

@@ -148,22 +148,49 @@ point by bisection) dominates; the issue's target of 2 s per candidate is not me
 `python -m etchsizer bench-size --candidates 10 --all-budget 10 -j 8`, run while another `make check` was
 loading the machine, sized all 7 dynamic cells with 10 candidates each in 125 s wall at 8 processes.
 
-## Blocks (issue 6, first increment)
+## Blocks (issue 6)
 
-`python -m etchsizer block allcells` (`make block`) runs the `allcells` block through ORFS (`$FLOW_HOME`)
-on a platform of our own, written at run time into `build/block/allcells/platform/` by
+`python -m etchsizer block allcells|shifter_d3l|shifter_dom [--spice tt,ss]` (`make array` runs all three,
+the shifters with `--spice tt,ss`, then `python -m etchsizer shifter-report`) runs a block through ORFS
+(`$FLOW_HOME`) on a platform of our own, written at run time into `build/block/<design>/platform/` by
 `etchsizer/block/platform.py` from the templates in `etchsizer/block/templates/`: the sky130hs tech LEF with
 our SITE appended (`etchsizer_tech.tlef`), sky130hs's tracks, pdn, setRC, fastroute and rcx rules, tapcell
 with `es_tap`, fill cells `es_fill_*`, our LEF and Liberty from `views/`, and our cells' GDS drawn by
-`library.build_cell`. The netlist (`etchsizer/block/allcells.py`) instantiates every logic cell once, inputs
-and outputs on ports, CK pins on the clock port `ck` (declared in the SDC); it goes to ORFS without
-synthesis (`SYNTH_NETLIST_FILES`) under dont_touch. Tap and fill cells are placed by the flow. Sign-off
-of the merged GDS: Magic DRC drc(full), netgen LVS of the Magic extraction against OpenROAD's powered
-netlist with our cells' schematics, OpenSTA (tt, ss) with the routed SPEF. Each stage's time is printed;
-`build/block/allcells/report.json` has the results. A cell missing from the Liberty is left out with a
-notice naming it; a cell with an li1 pin that no via from met1 can reach stops the run with an error
-naming the pins (`--trial` leaves such cells out instead, and places cells missing from the Liberty
-without timing).
+`library.build_cell`. The netlist goes to ORFS without synthesis (`SYNTH_NETLIST_FILES`) under dont_touch.
+Tap and fill cells are placed by the flow. Sign-off of the merged GDS: Magic DRC drc(full), netgen LVS of
+the Magic extraction against OpenROAD's powered netlist with our cells' schematics, OpenSTA (tt, ss) with
+the routed SPEF. Each stage's time is printed; `build/block/<design>/report.json` has the results.
+
+- `allcells` (`etchsizer/block/allcells.py`) instantiates every logic cell once (now all 22, the dynamic
+  cells too), inputs and outputs on ports, CK pins on the clock port `ck`.
+- `shifter_d3l` and `shifter_dom` (`etchsizer/block/shifter.py`, one generator): the paper's 16-bit
+  shift/rotate array, five rows of 16 qmux cells (`es_qmux_d3lci_1`, the paper's form 2, or `es_qmux_dom_1`
+  with the clock on its foot), a static control unit of our cells (inv, and2, or2, mux2, buf_2), and 40
+  interfaces `es_ctlif` (Z = A & pck) that hold every CI at 0 while pck = 0. Ports: `d0..d15`, `amt0..amt3`,
+  `dir` (0 left, 1 right), `rot` (0 shift with zero fill, 1 rotate), `pck`, `y0..y15`.
+  - Mapping (the module's docstring has it in full): every row's IN1 is the bit in place, IN2 a moved bit.
+    Row 0 (the right-shift row) rotates left by 1, rows 1-4 by 1, 2, 4, 8. A right rotate by k is a left
+    rotate by 1 + (~k & 15): row 0 plus rows 1-4 on the bits of ~k; a left rotate by k skips row 0 and uses
+    the bits of k, so row r selects with amt[r-1] XOR dir (one ctlif pair per row, `es_ctlif_2`, sized for
+    16 loads). Zero fill is applied at the source, cell by cell in row 0: a left shift keeps d[j] when
+    j + k <= 15, a right shift when j >= k; with t_c = (k <= c), CI1 of cell i is !dir & (rot | t_(15-i)) and
+    CI2 is dir & (rot | t_((i-1) mod 16)) (32 `es_ctlif_1`).
+  - pck reaches the interfaces (and the domino feet) through our own es_buf_2 tree (the paper's clock
+    buffers): TritonCTS takes a cell on a clock net that is not a register for a clock gate and rebuilds
+    the nets behind it, here the CI nets the sized interfaces drive (ODB-0370 on the dont_touch qmux pins).
+    So the flow's SDC times pck against a virtual clock, and sign-off STA reads an SDC with pck as the real
+    clock on its port (`shifter.sdc`).
+  - The lowest routing layer is set per form from measured route times on 2 threads (the same netlist):
+    D3L 1030 s on met1, 60 s on met2; domino 51-72 s on met1, 490 s on met2 (`shifter.MIN_ROUTING_LAYER`).
+  - Gate level (`etchsizer/block/shifter_sim.py`): iverilog runs the generated netlist and the routed
+    `6_final.v` with our cells' Verilog models against the Python golden model, every amount, direction and
+    type on 64 words (4,096 vectors) under the precharge protocol: 0 mismatches, 0 protocol violations for
+    both forms. Planted faults (a row-2 IN2 one bit off, a row's control pair swapped) fail.
+  - Transistor level (`etchsizer/block/transient.py`, `--spice`): Magic extracts the merged GDS with
+    parasitic C (cells as subcircuits), ngspice (KLU) runs a warm-up cycle, the paper's two cases twice
+    (d = 0000 and FFFF, amount 0, left, shift) and 16 seeded random vectors at tt and ss; the es_buf_2 tree
+    on pck gets its own supply so that its energy is split from the logic's. `reports/shifter.md` sets the
+    results beside the paper's tables 1-3 (ratios only; no pass mark).
 
 ## Test time
 
@@ -185,11 +212,13 @@ still in test_cells after 27 min with other jobs on the machine.
 - Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches. Two of four cells sized at ss
   needed sizes set by hand (the loop found no feasible point in 60 candidates); the 2 s per candidate
   target is not met.
-- Issue 5 (views): LEF, CDL, KLayout LVS, kit XOR, Liberty (static cells), Verilog with specify, datasheets.
-  Dynamic Liberty arcs exist (`etchsizer/char/providers.py`, within 0.3 % of the dynamic benches) but the
-  dynamic cells are not in the committed Liberty: their characterization is too slow for CI yet.
-- Issue 6: the `allcells` block through ORFS with our own platform (`make block`), static cells only in the
-  timed block; the shifter arrays are not started.
+- Issue 5 (views): LEF, CDL, KLayout LVS, kit XOR, Liberty at tt and ss with every cell (the seven dynamic
+  cells too, evaluate and precharge arcs, dont_use), Verilog with specify, datasheets, regeneration compare
+  and independent re-simulation in CI.
+- Issue 6: `allcells` (every logic cell, dynamic ones included) and the two shifter arrays through ORFS on our
+  platform, Magic DRC 0, netgen LVS unique match, OpenSTA at tt and ss; the shifters pass 4,096 gate-level
+  vectors on their routed netlists; the transistor-level bench of the routed shifters and `reports/shifter.md`
+  are in `make array` (not in CI: about 10 CPU-minutes per block and corner).
 - Issue 7: damage campaign (`make damage`, 16 damages, all caught), CI stage summary; library report not yet.
 
 ## Characterization and Liberty (issue 5)
@@ -207,9 +236,8 @@ depend on the extracted netlists in build/: after a layout change, run `make che
 
 ### Dynamic cells in the characterizer
 
-`etchsizer/char/providers.py` registers one provider for the seven dynamic families (the cells are still
-`draft: true`, so `make char` leaves them out; characterize them by name, e.g.
-`python -m etchsizer char es_and2_d3l_1 --corners tt --views build/char/views`). Nothing is written per
+`etchsizer/char/providers.py` registers one provider for the seven dynamic families; all of them are in the
+committed Liberty (`library.liberty_names()` is every cell) and so in the Verilog views and the blocks. Nothing is written per
 cell or depends on the sizes: the protocol (N/P block, precharge condition, rest inputs) is
 `sim.dynamic.FAMILIES`; the function under the protocol is read from the cell's Verilog model run on the
 protocol's rest / set-up / evaluate sequence; the arcs follow from both (`model.protocol_arcs`): evaluate arcs
@@ -226,8 +254,22 @@ opposite rail (precharged / evaluated). A group with no arc on the return edge s
 Static cells' decks and results are unchanged (bit-identical tables for es_mux2_1 and es_inv_1 against the
 previous engine). The modelling is stated in the Liberty header.
 
-Measured (7 cells, tt and ss, `-j 3`, 7x7 tables): 6258 simulations, 1427 s wall (the machine shared with
-other jobs; es_qmux_dom_1 at ss alone takes 1012 s: 19 arc groups). `python -m etchsizer.char.dyncheck`
+Two changes made the dynamic cells fit the CI (both apply to every cell, static too; `engine.py`):
+- side-condition screening (`screen_sides`): every sensitising side condition of an arc is still simulated,
+  in the two calibration transients (fastest slew, smallest and largest load); only the worst there (largest
+  delay) is swept over the 7x7 table; the result lists the screened-out ones. es_qmux_d3lci_1 at tt keeps 4 of
+  its 12 arc groups.
+- the maximum time step is 1/40 of the longer (was: shorter) of the input ramp and the output's settling time:
+  the ramp's corners are PWL breakpoints, where ngspice cuts its step anyway. Against the old rule on
+  es_qmux_d3lci_1 at tt (4 arcs): delay within 0.32 %, output transition within 1.2 %, energy within 0.44 %,
+  pin capacitance within 2.4 %, in 23 s instead of 53 s.
+Together, es_qmux_dom_1 at ss went from 1012 s to 152 s and es_qmux_d3lci_1 at tt from 355 s to 48 s.
+`python -m etchsizer char -j 8 --bench` (26 cells x 2 corners, one other simulation running on the 8-core
+machine): 5468 simulations in 194 s wall, 28.2 sims/s, 24 CPU-minutes in all. The independent re-simulation
+(`char/resim.py`) gives a dynamic cell (`dont_use`) a precharge phase of its own, derived from the arc alone,
+and drops a side condition under which the output never crosses 50 % (the protocol holds the node, e.g.
+CI2 = 1 keeps a D3L cell from precharging); all 19 picks at tt and ss are within 5 % of the tables.
+`python -m etchsizer.char.dyncheck`
 compares one evaluate arc per cell with `sim.dynamic`'s `measure` bench on the same netlist (SHA-256
 checked): within 0.3 % at tt and ss at the bench's 30 ps / 5 fF (`build/reports/char_dynamic_check_*.md`).
 `tests/test_char_dynamic.py` (about 30 s) covers the providers, the planted faults, a 2x2 run of
