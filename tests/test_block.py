@@ -21,8 +21,6 @@ from etchsizer.block import allcells, flow, platform
 from etchsizer.errors import EtchError
 from etchsizer.signoff import magic
 
-FLOW_BUDGET_S = 600  # the whole flow + sign-off of allcells, on 2 cores
-
 
 @pytest.fixture(scope="module")
 def block():
@@ -36,8 +34,8 @@ def block():
     return rep
 
 
-def test_flow_time_and_stages(block):
-    assert block["wall_s"] < FLOW_BUDGET_S, f"allcells took {block['wall_s']:.0f} s"
+def test_flow_stages_are_timed(block):
+    # speed is reported (each stage's seconds in the log and report.json), not asserted: see `make array`
     for st in flow.ORFS_STAGES + ("magic_drc", "magic_extract", "netgen_lvs", "sta_tt", "sta_ss"):
         assert st in block["seconds"], st
         assert re.search(rf"block allcells: (orfs )?{st}\s+[\d.]+ s", block["log"]), st

@@ -42,7 +42,8 @@ kit that is missing.
 | `tools` | checks that the EDA tools, libngspice and the kit are present |
 | `cells` | draws every cell's GDS (`build/cells/<cell>/<cell>.gds` and `ctx.gds` = tap \| cell \| tap) |
 | `check` | signs off every cell in parallel (up to nproc). Writes `build/reports/<cell>.json` and prints the table |
-| `array` | builds the abutment array and runs Magic DRC, KLayout DRC and our check on it (`build/reports/abut_array.json`) |
+| `array` | the abutment array with Magic DRC, KLayout DRC and our check (`build/reports/abut_array.json`), then the blocks `allcells`, `shifter_d3l`, `shifter_dom` through ORFS and sign-off (the shifters also in ngspice at tt and ss), then `reports/shifter.md` |
+| `block` | one block (`BLOCK=allcells`, `shifter_d3l` or `shifter_dom`) through ORFS and its sign-off |
 | `bench` | prints the seconds per cell and stage, and the whole library's wall time at nproc and at 2 processes |
 | `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
