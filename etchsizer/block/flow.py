@@ -176,7 +176,8 @@ quit -noprompt
     tcl = wd / "extract.tcl"
     tcl.write_text(script)
     log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_extract", TOOL_TIMEOUT)
+                            wd, "magic_extract", TOOL_TIMEOUT,
+                            reproducible=True)
     if not out.is_file():
         raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_extract.log")
     return out

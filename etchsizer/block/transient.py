@@ -79,7 +79,8 @@ quit -noprompt
     tcl = wd / "extract_pex.tcl"
     tcl.write_text(script)
     log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_pex", EXTRACT_TIMEOUT)
+                            wd, "magic_pex", EXTRACT_TIMEOUT,
+                            reproducible=True)
     if not out.is_file():
         raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_pex.log")
     return out

@@ -8,18 +8,40 @@ from pathlib import Path
 from ..errors import ToolError
 
 
-def run_stage(cmd: list[str], workdir: Path, stage: str, timeout: float, stdin: str | None = None) -> tuple[str, float]:
-    """Run cmd in workdir; write stdout+stderr to workdir/<stage>.log. Returns (output text, seconds)."""
+ADDR_NO_RANDOMIZE = 0x0040000     # linux/personality.h
+
+
+def no_aslr() -> None:
+    """preexec_fn: run the child without address-space randomisation (as `setarch -R` does).
+
+    Magic keeps nodes in tables ordered by address: with randomised addresses the order of the coupling
+    capacitances in a .ext file, and so the last digit of extresist's values, change from run to run (and
+    a Liberty characterized from them in its 7th digit). Without randomisation the same input gives the
+    same bytes, in any folder (measured on es_ctlif_1: .ext and .res.ext identical across runs and paths)."""
+    import ctypes
+    libc = ctypes.CDLL(None, use_errno=True)
+    cur = libc.personality(0xFFFFFFFF)
+    if cur == -1 or libc.personality(cur | ADDR_NO_RANDOMIZE) == -1:
+        raise OSError(ctypes.get_errno(), "personality(ADDR_NO_RANDOMIZE) refused")
+
+
+def run_stage(cmd: list[str], workdir: Path, stage: str, timeout: float, stdin: str | None = None,
+              reproducible: bool = False) -> tuple[str, float]:
+    """Run cmd in workdir; write stdout+stderr to workdir/<stage>.log. Returns (output text, seconds).
+    ``reproducible``: run the tool without address-space randomisation (no_aslr)."""
     workdir.mkdir(parents=True, exist_ok=True)
     log = workdir / f"{stage}.log"
     t0 = time.monotonic()
     try:
         proc = subprocess.run(cmd, cwd=workdir, input=stdin, capture_output=True, text=True,
-                              timeout=timeout, errors="replace")
+                              timeout=timeout, errors="replace", preexec_fn=no_aslr if reproducible else None)
     except subprocess.TimeoutExpired as e:
         out = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
         log.write_text(out)
         raise ToolError(f"{cmd[0]} stage '{stage}' timed out after {timeout:.0f} s: see {log}, or raise the timeout") from None
+    except subprocess.SubprocessError as e:
+        raise ToolError(f"cannot start {cmd[0]} without address randomisation ({e}): the sandbox forbids "
+                        "personality(ADDR_NO_RANDOMIZE); allow it (as `setarch -R` needs)") from None
     except OSError as e:
         raise ToolError(f"cannot start {cmd[0]} ({e}): install it or fix PATH") from None
     secs = time.monotonic() - t0

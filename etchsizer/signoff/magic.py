@@ -49,7 +49,9 @@ def _magic(script: str, workdir: Path, stage: str, timeout: float) -> tuple[str,
     rc = magicrc()
     tcl = workdir / f"{stage}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
-    return run_stage([exe, "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], workdir, stage, timeout)
+    # without address randomisation: Magic's output order, and extresist's last digits, follow its addresses
+    return run_stage([exe, "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], workdir, stage, timeout,
+                     reproducible=True)
 
 
 def _check_top(marker: Path, gds: Path, top: str) -> None:
