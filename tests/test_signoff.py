@@ -242,3 +242,32 @@ def test_extract_wrong_top_cell(tmp_path):
     gds = draw_nfet(tmp_path / "nfet1.gds")
     with pytest.raises(EtchError, match="not in"):
         magic.extract(gds, "nfet2", None, tmp_path / "ext")
+
+
+def test_extraction_is_reproducible_across_runs_and_folders(tmp_path):
+    """Magic runs without address randomisation (signoff._run.no_aslr): the same cell extracted twice, in
+    folders of different path lengths, gives the same RC netlist byte for byte (with randomisation the
+    coupling-capacitance order in the .ext, and extresist's last digits, changed from run to run)."""
+    import filecmp
+    from etchsizer import library, schematic
+    name = "es_ctlif_1"
+    ly, c = library.build_cell(name)
+    gds = library.write_gds(ly, c, tmp_path / f"{name}.gds")
+    sch = schematic.render(name, tmp_path / f"{name}.sch.spice")
+    a = magic.extract(gds, name, sch, tmp_path / "a")
+    b = magic.extract(gds, name, sch, tmp_path / "a_much_longer_folder" / "b")
+    assert a["rc_R"] > 0 and a["rc_C"] > 0
+    assert filecmp.cmp(a["rc"], b["rc"], shallow=False)
+    assert filecmp.cmp(tmp_path / "a" / f"{name}.res.ext", tmp_path / "a_much_longer_folder" / "b" / f"{name}.res.ext",
+                       shallow=False)
+
+
+def test_no_aslr_is_applied_to_the_child():
+    """The child really runs with ADDR_NO_RANDOMIZE in its personality (read back from /proc), and a plain
+    run does not: the check can fail."""
+    import subprocess
+    from etchsizer.signoff._run import ADDR_NO_RANDOMIZE, no_aslr
+    read = ["python3", "-c", "import ctypes; print(ctypes.CDLL(None).personality(0xFFFFFFFF))"]
+    on = int(subprocess.run(read, capture_output=True, text=True, preexec_fn=no_aslr).stdout)
+    off = int(subprocess.run(read, capture_output=True, text=True).stdout)
+    assert on & ADDR_NO_RANDOMIZE and not off & ADDR_NO_RANDOMIZE
