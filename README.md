@@ -195,15 +195,23 @@ the routed SPEF. Each stage's time is printed; `build/block/<design>/report.json
 
 ## Test time
 
-Latest: `make test` on this 8-core machine (nothing else running) passed 267 tests in 1394 s wall.
+The stage summary at the end of `make test` prints each stage's count and time (also
+build/reports/ci_stages.json).
 
-Last full run: `taskset -c 2-7 make test` (6 cores, while a second CI run and characterization shared the
-machine) took 1542 s wall: test_cells 843 s (26 cells incl. the dynamic sign-off), test_char 69-343 s,
-test_dynamic 160 s, test_views 67 s; the three failures of that run (stale Liberty, two stale test
-expectations) were fixed and their test files re-run (37 passed + 13 datasheet tests). The stage summary at
-the end of `make test` prints each stage's count and time (also build/reports/ci_stages.json).
-The 2-core time (`taskset -c 0,1 .ci/run` on a clean clone) has not been measured to the end yet: it was
-still in test_cells after 27 min with other jobs on the machine.
+- 8 cores, clean clone, nothing else running: see the line below (filled from this stop's run).
+- 2 cores (`taskset -c 0,1 .ci/run` on a clean clone of this stop's code, other jobs on the other six
+  cores): test_block and test_cells (every cell's sign-off, the seven dynamic cells' margin benches
+  dominating: es_aog_dom_1 390 s, es_aog_d3l_1 300 s, es_and2_d3l_1 209 s of one process each) took 47 min,
+  test_char 20 min (its Liberty regeneration now includes the dynamic cells); the run was stopped after 72
+  min in test_dynamic. **The whole check does not fit 60 minutes on 2 cores yet.** The largest parts are
+  the dynamic cells' margin benches (sim_ss, margins_ff, hold_ff100: 90-360 s a cell) and the
+  characterization (24 CPU-minutes for 2 x 26 sessions).
+
+Reproducibility: Magic runs without address-space randomisation (`signoff/_run.py: no_aslr`). With it,
+the order of coupling capacitances in a .ext followed node addresses and extresist's last digit moved from
+run to run, which moved the Liberty's 7th digit: that, not a stale file, is why the last CI run's
+regeneration compare failed. A clean clone in another folder now regenerates both Liberty files with no
+differing line (`tests/test_signoff.py` checks the extraction byte for byte in two folders).
 
 ## Status
 
