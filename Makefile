@@ -13,11 +13,11 @@ export PDK ?= sky130A
 export OMP_NUM_THREADS := 1
 PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
 
-.PHONY: all venv tools cells check array bench test clean
+.PHONY: all venv tools cells check array bench test clean report
 
 # the main job: build and sign off every cell, the sizing loop's Pareto sets,
 # the views (LEF, CDL), the Liberty files and the Verilog views, then the abutment array and the blocks
-all: venv tools cells check size views char verilog array
+all: venv tools cells check size views char verilog array report
 
 $(VENV)/.done:
 	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "need Python 3.11+"' \
@@ -52,6 +52,11 @@ array: venv tools
 	$(PY) -m etchsizer block shifter_dom --threads 2 --spice tt,ss & p2=$$!; \
 	wait $$p1 && wait $$p2
 	$(PY) -m etchsizer shifter-report
+
+# issue 7: reports/library.md (every cell beside the kit's nearest cell on the same bench, the paper's
+# ratios, the CI stage times of the last `make test`: run it after `make test` to include them)
+report: venv tools
+	$(PY) -m etchsizer report -j $(NPROC)
 
 bench: venv tools
 	$(PY) -m etchsizer bench -j $(NPROC)

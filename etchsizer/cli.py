@@ -183,6 +183,16 @@ def cmd_shifter_report(args) -> int:
     return 0
 
 
+def cmd_report(args) -> int:
+    """Issue 7: reports/library.md and .json (every number from this run)."""
+    from . import libreport, reports
+    print(f"wrote {reports.dynamic_md()}")
+    d = libreport.collect(jobs=args.jobs)
+    p = libreport.write(d)
+    print(f"wrote {p} and {p.with_suffix('.json')} ({d['wall_s']} s)")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="etchsizer", description="sky130A dynamic-gate cell library: build, sign off, size")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -235,6 +245,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("damages", nargs="*", help="damage ids (default: all), e.g. drc_below keeper:es_aog_d3l_1")
     p.add_argument("-j", "--jobs", type=int, default=min(3, nproc() or 1), help="parallel jobs (default 3)")
     p.set_defaults(fn=cmd_damage)
+    p = sub.add_parser("report", help="write reports/library.md: every cell beside the kit's nearest, the paper, CI times")
+    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel sessions (default nproc)")
+    p.set_defaults(fn=cmd_report)
     p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
     p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom"], help="the block")
     p.add_argument("--threads", type=int, default=2, help="OpenROAD threads (default 2)")

@@ -37,6 +37,10 @@ NF_RANGE = (1, 3)
 L_KEEP_RANGE = (0.5, 2.0)
 SIZE_TESTS = ("measure", "glitch", "charge_share")
 PENALTY = 1e3
+# the loop's .tran uses the keeper sweeps' step (sim.dynamic SWEEP_STEP_PS / SWEEP_MAX_STEP_PS) instead of
+# sign-off's 5 ps: measured on es_qmux_d3lci_1 at tt (bench-size), see README; calibrate() folds the
+# difference into the lumped/RC ratio at ss, and the chosen point is signed off again at 5 ps
+LOOP_SWEEP_STEP = True
 
 
 @dataclass
@@ -55,6 +59,16 @@ def _w_max(model: str) -> float:
         from .cells.plan import hvtp_band
         return (hvtp_band()[1] - R.nm("hvtp.3") - H.pdiff_bottom) / 1000
     return (H.pdiff_max_top - H.pdiff_bottom) / 1000
+
+
+def start_in_bounds(x: float, v: Var) -> float:
+    """The size file's value as a start point inside [lo, hi] after scipy's scaling: scipy checks
+    (x - lo) / (hi - lo) <= 1 in floating point, which a value equal to hi can exceed by one ulp
+    (es_qmux_d3lin_1's w_invn = hi = 0.745 was refused)."""
+    if v.hi <= v.lo:
+        return v.lo
+    f = min(max((x - v.lo) / (v.hi - v.lo), 0.0), 1.0 - 1e-12)
+    return v.lo + f * (v.hi - v.lo)
 
 
 def variables(cell: str) -> list[Var]:
@@ -189,7 +203,7 @@ class Sizer:
         s.res = {}
         s.res["vm"] = s._vm()
         stop = max(e for p, e in s.deck.ends.items())
-        s._tran(stop)
+        s._tran(stop, sweep=LOOP_SWEEP_STEP)
         m, g, cs = s._measure(), s._glitch(), s._charge_share()
         wv = s._wave() if "wave" in s.tests else None
         sim_s = time.perf_counter() - t0
@@ -323,7 +337,7 @@ class Sizer:
             return float(np.prod([pt[k] / r[k] for k in pareto.OBJECTIVES]))
 
         # the size file is in the first population (x0), so a feasible start is never lost
-        x0 = [min(max(float(self.info.params[v.name]), v.lo), v.hi) for v in self.vars]
+        x0 = [start_in_bounds(float(self.info.params[v.name]), v) for v in self.vars]
         try:
             differential_evolution(objective, bounds, integrality=integ, seed=seed, maxiter=1000, x0=x0,
                                    popsize=max(2, -(-budget // (4 * len(self.vars)))), polish=False,

@@ -21,6 +21,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_datasheet": "datasheets",
     "test_damage": "damage campaign",
     "test_ci_summary": "CI summary (planted failure)",
+    "test_report": "library report and kit reference (pure parts)",
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
 }
@@ -55,11 +56,15 @@ def pytest_terminal_summary(terminalreporter):
     n_pass = sum(s["passed"] for s in _stats.values())
     n_fail = sum(s["failed"] for s in _stats.values())
     wall = time.perf_counter() - _t0
+    import os
+    cores = len(os.sched_getaffinity(0))
+    tr.write_line(f"machine: {cores} cores usable (nproc), {os.cpu_count()} on the host; {wall:.0f} s wall")
     tr.write_line(f"{n_pass} passed, {n_fail} failed")
     out = Path(__file__).resolve().parents[1] / "build" / "reports" / "ci_stages.json"
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps({"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1)},
+        out.write_text(json.dumps({"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1),
+                                   "nproc": cores},
                                   indent=1) + "\n")
     except OSError:
         pass

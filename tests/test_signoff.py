@@ -244,10 +244,12 @@ def test_extract_wrong_top_cell(tmp_path):
         magic.extract(gds, "nfet2", None, tmp_path / "ext")
 
 
-def test_extraction_is_reproducible_across_runs_and_folders(tmp_path):
-    """Magic runs without address randomisation (signoff._run.no_aslr): the same cell extracted twice, in
-    folders of different path lengths, gives the same RC netlist byte for byte (with randomisation the
-    coupling-capacitance order in the .ext, and extresist's last digits, changed from run to run)."""
+def test_extraction_is_reproducible_across_runs_and_folders(tmp_path, monkeypatch):
+    """Magic runs without address randomisation (signoff._run.no_aslr), in a sandbox folder of fixed path
+    length with a canonical environment: the same cell extracted twice, in folders of different path
+    lengths, from another working folder and with a long variable added to our environment, gives the
+    same RC netlist byte for byte (with randomisation, or with the environment passed through, the
+    coupling-capacitance order in the .ext and extresist's last digits changed from run to run)."""
     import filecmp
     from etchsizer import library, schematic
     name = "es_ctlif_1"
@@ -255,6 +257,8 @@ def test_extraction_is_reproducible_across_runs_and_folders(tmp_path):
     gds = library.write_gds(ly, c, tmp_path / f"{name}.gds")
     sch = schematic.render(name, tmp_path / f"{name}.sch.spice")
     a = magic.extract(gds, name, sch, tmp_path / "a")
+    monkeypatch.setenv("ETCHSIZER_TEST_PADDING", "x" * 777)
+    monkeypatch.chdir(tmp_path)
     b = magic.extract(gds, name, sch, tmp_path / "a_much_longer_folder" / "b")
     assert a["rc_R"] > 0 and a["rc_C"] > 0
     assert filecmp.cmp(a["rc"], b["rc"], shallow=False)
@@ -271,3 +275,15 @@ def test_no_aslr_is_applied_to_the_child():
     on = int(subprocess.run(read, capture_output=True, text=True, preexec_fn=no_aslr).stdout)
     off = int(subprocess.run(read, capture_output=True, text=True).stdout)
     assert on & ADDR_NO_RANDOMIZE and not off & ADDR_NO_RANDOMIZE
+
+
+def test_reproducible_stage_gets_the_canonical_environment(tmp_path, monkeypatch):
+    """A reproducible stage's child sees canonical_env() only (not our variables); a plain stage sees ours."""
+    from etchsizer.signoff._run import canonical_env, run_stage
+    monkeypatch.setenv("ETCHSIZER_TEST_MARK", "planted")
+    cmd = ["/usr/bin/env"]
+    on, _ = run_stage(cmd, tmp_path, "env_on", 30, reproducible=True)
+    off, _ = run_stage(cmd, tmp_path, "env_off", 30)
+    got = dict(l.split("=", 1) for l in on.splitlines() if "=" in l)
+    assert got == canonical_env(cmd[0])
+    assert "ETCHSIZER_TEST_MARK=planted" in off and "ETCHSIZER_TEST_MARK" not in on

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import subprocess
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from ..errors import ToolError
@@ -25,16 +26,49 @@ def no_aslr() -> None:
         raise OSError(ctypes.get_errno(), "personality(ADDR_NO_RANDOMIZE) refused")
 
 
+SANDBOX_PARENT = Path("/tmp")     # fixed: the sandbox's path length must not follow TMPDIR or the project
+
+
+def canonical_env(exe: str) -> dict:
+    """The environment of a reproducible run: the same strings on every machine and in every folder.
+
+    Without address randomisation the heap still follows what the tool copies at start-up (Tcl copies
+    the whole environment into its `env` array, and the working folder's path): a longer PATH or
+    PYTEST_CURRENT_TEST moved Magic's later allocations, its hash-table order and extresist's last digit
+    (measured on es_ctlif_1: C97 0.40738f in one folder, 0.40739f in another)."""
+    import os
+    dirs = [str(Path(exe).resolve().parent), str(Path(exe).parent), "/usr/local/bin", "/usr/bin", "/bin"]
+    path = ":".join(dict.fromkeys(dirs))
+    from ..tools import pdk_root
+    return {"PATH": path, "HOME": str(SANDBOX_PARENT), "LC_ALL": "C", "LANG": "C",
+            "PDK_ROOT": str(pdk_root().parent), "PDK": pdk_root().name, "OMP_NUM_THREADS": "1",
+            **({"LD_LIBRARY_PATH": os.environ["LD_LIBRARY_PATH"]} if "LD_LIBRARY_PATH" in os.environ else {})}
+
+
+@contextmanager
+def sandbox(tag: str = "mx"):
+    """A fresh folder of fixed path length (/tmp/etchsizer-<tag>-XXXXXXXX), removed afterwards."""
+    import shutil
+    import tempfile
+    d = Path(tempfile.mkdtemp(prefix=f"etchsizer-{tag}-", dir=SANDBOX_PARENT))
+    try:
+        yield d
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
+
+
 def run_stage(cmd: list[str], workdir: Path, stage: str, timeout: float, stdin: str | None = None,
               reproducible: bool = False) -> tuple[str, float]:
     """Run cmd in workdir; write stdout+stderr to workdir/<stage>.log. Returns (output text, seconds).
-    ``reproducible``: run the tool without address-space randomisation (no_aslr)."""
+    ``reproducible``: run the tool without address-space randomisation (no_aslr) and in canonical_env();
+    for byte-identical output also run it in a sandbox() folder with relative file names."""
     workdir.mkdir(parents=True, exist_ok=True)
     log = workdir / f"{stage}.log"
     t0 = time.monotonic()
     try:
         proc = subprocess.run(cmd, cwd=workdir, input=stdin, capture_output=True, text=True,
-                              timeout=timeout, errors="replace", preexec_fn=no_aslr if reproducible else None)
+                              timeout=timeout, errors="replace", preexec_fn=no_aslr if reproducible else None,
+                              env=canonical_env(cmd[0]) if reproducible else None)
     except subprocess.TimeoutExpired as e:
         out = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
         log.write_text(out)

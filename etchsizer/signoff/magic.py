@@ -6,11 +6,12 @@ Magic's output in workdir/<stage>.log. The Tcl scripts write their results to sm
 from __future__ import annotations
 
 import re
+import shutil
 from pathlib import Path
 
 from ..errors import EtchError
 from ..tools import magicrc, which
-from ._run import run_stage, tail
+from ._run import run_stage, sandbox, tail
 
 DRC_TIMEOUT = 300.0
 EXTRACT_TIMEOUT = 600.0
@@ -29,12 +30,14 @@ def _check_name(top: str) -> None:
         raise EtchError(f"cell name '{top}' is not a plain identifier: rename the cell (letters, digits, _ $ . -)")
 
 
-def _read_gds_tcl(gds: Path, top: str, marker: Path) -> str:
-    """Tcl: read the GDS, stop with a marker file if the top cell is not in it, then load it."""
+def _read_gds_tcl(gds: Path, top: str, marker: Path, relative: bool = False) -> str:
+    """Tcl: read the GDS, stop with a marker file if the top cell is not in it, then load it.
+    ``relative``: the paths are names in Magic's working folder (a sandbox), written as given."""
+    q = (lambda p: "{" + str(p) + "}") if relative else _tcl_path
     return f"""
-gds read {_tcl_path(gds)}
+gds read {q(gds)}
 if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
-    set f [open {_tcl_path(marker)} w]
+    set f [open {q(marker)} w]
     puts $f "{NO_TOP} [join [cellname list allcells] {{ }}]"
     close $f
     quit -noprompt
@@ -202,42 +205,48 @@ def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool
             raise EtchError(f"schematic {schematic} does not exist: write it first or pass schematic=None")
     want_rc = rc
     lvs, pex, rc = (workdir / f"{top}.{k}.spice" for k in ("lvs", "pex", "rc"))
-    marker = workdir / "extract.notop"
-    for p in (lvs, pex, rc, marker):
+    for p in (lvs, pex, rc, workdir / "extract.notop"):
         p.unlink(missing_ok=True)
-    head = _read_gds_tcl(gds, top, marker)
-    if schematic is not None:
-        head += f"readspice {_tcl_path(schematic)}\n"
+    # Magic runs in a sandbox folder of fixed path length with relative file names and a canonical
+    # environment (signoff._run): the same layout gives the same bytes in any folder, on any machine
+    with sandbox("mx") as sb:
+        shutil.copyfile(gds, sb / "in.gds")
+        head = _read_gds_tcl(Path("in.gds"), top, Path("extract.notop"), relative=True)
+        if schematic is not None:
+            shutil.copyfile(schematic, sb / "sch.spice")
+            head += "readspice sch.spice\n"
+        names = {k: f"{top}.{k}.spice" for k in ("lvs", "pex", "rc")}
 
-    # Stage 1: LVS netlist, then C-only parasitics from the same extraction.
-    script = head + f"""
+        # Stage 1: LVS netlist, then C-only parasitics from the same extraction.
+        script = head + f"""
 extract do local
 extract all
 ext2spice lvs
 ext2spice subcircuit top on
-ext2spice -o {_tcl_path(lvs)}
+ext2spice -o {{{names['lvs']}}}
 ext2spice cthresh 0.01
 ext2spice rthresh 1
 ext2spice format ngspice
 ext2spice subcircuit top on
-ext2spice -o {_tcl_path(pex)}
+ext2spice -o {{{names['pex']}}}
 """
-    out1, s1 = _magic(script, workdir, "magic_extract", EXTRACT_TIMEOUT)
-    _check_top(marker, gds, top)
-    log1 = workdir / "magic_extract.log"
-    _verify_netlist(lvs, top, out1, log1)
-    _verify_netlist(pex, top, out1, log1)
-    canonical_order(lvs)
-    canonical_order(pex)
+        out1, s1 = _magic(script, sb, "magic_extract", EXTRACT_TIMEOUT)
+        _collect(sb, workdir)
+        _check_top(workdir / "extract.notop", gds, top)
+        log1 = workdir / "magic_extract.log"
+        _verify_netlist(lvs, top, out1, log1)
+        _verify_netlist(pex, top, out1, log1)
+        canonical_order(lvs)
+        canonical_order(pex)
 
-    shorts = sorted({tuple(sorted(m)) for m in re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', out1)})
-    if not want_rc:
-        st_lvs, st_pex = _netlist_stats(lvs), _netlist_stats(pex)
-        return {"lvs": lvs, "pex": pex, "rc": None, "devices": st_lvs["devices"], "pex_C": st_pex["C"],
-                "rc_R": 0, "rc_C": 0, "shorts": shorts, "seconds": round(s1, 3)}
+        shorts = sorted({tuple(sorted(m)) for m in re.findall(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted', out1)})
+        if not want_rc:
+            st_lvs, st_pex = _netlist_stats(lvs), _netlist_stats(pex)
+            return {"lvs": lvs, "pex": pex, "rc": None, "devices": st_lvs["devices"], "pex_C": st_pex["C"],
+                    "rc_R": 0, "rc_C": 0, "shorts": shorts, "seconds": round(s1, 3)}
 
-    # Stage 2: full RC with extresist.
-    script = head + f"""
+        # Stage 2: full RC with extresist.
+        script = head + f"""
 extract do local
 extract do resistance
 extract all
@@ -251,9 +260,10 @@ ext2spice rthresh 1
 ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice extresist on
-ext2spice -o {_tcl_path(rc)}
+ext2spice -o {{{names['rc']}}}
 """
-    out2, s2 = _magic(script, workdir, "magic_rc", EXTRACT_TIMEOUT)
+        out2, s2 = _magic(script, sb, "magic_rc", EXTRACT_TIMEOUT)
+        _collect(sb, workdir)
     _verify_netlist(rc, top, out2, workdir / "magic_rc.log")
     canonical_order(rc)
 
@@ -261,3 +271,10 @@ ext2spice -o {_tcl_path(rc)}
     return {"lvs": lvs, "pex": pex, "rc": rc,
             "devices": st_lvs["devices"], "pex_C": st_pex["C"], "rc_R": st_rc["R"], "rc_C": st_rc["C"],
             "shorts": shorts, "seconds": round(s1 + s2, 3)}
+
+
+def _collect(sb: Path, workdir: Path) -> None:
+    """Copy what a sandboxed Magic run wrote (netlists, .ext, logs, scripts) into workdir (not the inputs)."""
+    for f in sb.iterdir():
+        if f.is_file() and f.name not in ("in.gds", "sch.spice"):
+            shutil.copyfile(f, workdir / f.name)

@@ -1,0 +1,71 @@
+"""The library report (issue 7) and the kit reference bench (issue 4): the parts that decide numbers."""
+from __future__ import annotations
+
+import copy
+
+import pytest
+
+from etchsizer import kitref, libreport
+from etchsizer.errors import EtchError
+
+
+def _arc(pin, edge, d, e):
+    t = [[0.0, 0.0], [0.0, d]]
+    return {"arc": {"pin": pin, "out_edge": edge}, "key": f"{pin}:{edge}", "delay": t,
+            "energy": [[0.0, 0.0], [0.0, e]]}
+
+
+def test_point_takes_the_worst_arc_and_one_cycle_of_energy():
+    r = {"slew_index": [0.01, 0.05], "load_index": [0.0005, 0.005],
+         "arcs": [_arc("A", "rise", 0.100, 0.010), _arc("A", "fall", 0.080, 0.020),
+                  _arc("B", "rise", 0.150, 0.500), _arc("B", "fall", 0.090, 0.030), _arc("B", "fall", 0.095, 0.040)]}
+    p = libreport.point(r, 1.8)
+    assert p["arc"] == "B:rise" and p["delay_ps"] == 150.0
+    # B's largest rise and fall energies + C V^2 (5 fF x 1.8^2 = 16.2 fJ)
+    assert p["energy_fj"] == pytest.approx(500 + 40 + 16.2)
+    # a cell with only one output edge on that pin has no cycle energy
+    r["arcs"] = [_arc("A", "rise", 0.1, 0.01)]
+    assert libreport.point(r, 1.8)["energy_fj"] is None
+
+
+def test_paper_ratios_are_recomputed_from_its_numbers(monkeypatch):
+    from etchsizer.block import report
+    p = libreport.paper()["paper"]
+    assert p["qmux_area_dom_over_d3l"] == round(251.64 / 231.14, 2)
+    assert p["power_dom_over_d3l_zeros"] == round(1.08 / 0.67, 2)
+    assert p["evaluation_dom_over_d3l"] == round(2380 / 1843, 2)
+    # planted: another number in the paper's table changes the ratio
+    planted = copy.deepcopy(report.PAPER)
+    planted["table3_ps"]["dom"]["evaluation"] = 1843
+    monkeypatch.setattr(report, "PAPER", planted)
+    assert libreport.paper()["paper"]["evaluation_dom_over_d3l"] == 1.0
+
+
+def test_inverter_input_is_the_gate_of_the_output_stage():
+    text = "\n".join(["X0 X.t0 a_27_297.t5 VPWR.t2 VPB.t1 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+                      "X1 X.t1 a_27_297.t4 VGND.t2 VNB.t3 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                      "X2 a_27_297.t1 B1.t0 a_109_47.t1 VNB.t1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15"])
+    assert kitref.inverter_input(text, "X") == "a_27_297.t4"
+    with pytest.raises(EtchError, match="no device drives"):
+        kitref.inverter_input(text, "Y")
+
+
+def test_markdown_states_every_section():
+    cell = {"area_um2": 10.0, "sites": 2, "transistors": 4, "magic_drc": "0", "klayout_drc": "0", "relaxed": "0",
+            "lvs": "match", "sim_tt": "pass", "sim_ss": "pass", "margins_ff": "-", "hold_ff100": "-",
+            "kit": "sky130_fd_sc_hd__inv_1", "kit_area_um2": 3.75}
+    pt = {"delay_ps": 20.0, "arc": "A:fall", "energy_fj": 5.0}
+    d = {"cells": {"es_inv_1": cell}, "point": {"slew_ns": 0.05, "load_pf": 0.005},
+         "bench": {"sessions": 4, "sims": 40, "wall_s": 1.0, "tt": {"es_inv_1": pt, "sky130_fd_sc_hd__inv_1": dict(pt, delay_ps=10.0)},
+                   "ss": {}},
+         "qmux": {"tt": {"es_qmux_d3lin_1": {"precharge_ps": 1.0, "eval_ps": 2.0, "energy_fj": 3.0, "energy_idle_fj": 0.5,
+                                             "load_ff": 5.0, "slew_ps": 50.0}}},
+         "paper": libreport.paper(), "ci": None, "wall_s": 2.0}
+    d["cells"]["es_qmux_d3lin_1"] = dict(cell, kit="sky130_fd_sc_hd__a22o_1")
+    md = libreport.markdown(d)
+    for head in ("## Cells", "## Delay and energy beside the kit", "## The qmux forms", "## The paper's ratios",
+                 "## CI stage times"):
+        assert head in md
+    assert "| es_inv_1 | A:fall | 20.0 | 5.00 | inv_1 | A:fall | 10.0 | 5.00 | 2.00 | 1.00 |" in md
+    assert "| es_inv_1 | 10.0 (2) | 4 |" in md and "| 2.67 |" in md    # area ratio 10 / 3.75
+    assert "run `make test` before `make report`" in md

@@ -52,6 +52,7 @@ kit that is missing.
 | `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
 | `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible |
+| `report` | writes `reports/library.md` and `.json`: every cell's area, transistors and sign-off status beside the kit's nearest cell, delay and energy of both on the same bench (ours on our extraction, the kit's on its own GDS extracted by our Magic flow), the qmux forms beside `sky130_fd_sc_hd__a22o_1` on the sizing loop's bench, the paper's ratios beside ours, and the CI stage times of the last `make test` |
 | `clean` | removes `build/` |
 
 The command line is thin: `python -m etchsizer build|check|array|bench [cells...] [-j N]`.
