@@ -62,8 +62,9 @@ def _spec_file(kind: str, name: str, corner: str, wd: Path) -> Path:
 
 
 def point(r: dict, vdd: float) -> dict:
-    """Worst delay over the arcs at the stated point, and the energy of one output cycle (rise + fall) on
-    the worst arc's pin: the largest internal energy of each edge + C_load vdd^2."""
+    """Worst delay over the arcs at the stated point, and the energy of one output cycle: the largest
+    internal energy of a rising and of a falling output edge over all arcs (for a dynamic cell: an evaluate
+    and a precharge edge, on whichever pins they are) + C_load vdd^2."""
     i, j = list(r["slew_index"]).index(POINT_SLEW_NS), list(r["load_index"]).index(POINT_LOAD_PF)
     best = None
     for a in r["arcs"]:
@@ -73,12 +74,10 @@ def point(r: dict, vdd: float) -> dict:
     if best is None:
         return {}
     d, a = best
-    pin = a["arc"]["pin"]
     e = {}
     for b in r["arcs"]:
-        if b["arc"]["pin"] == pin:
-            k = b["arc"]["out_edge"]
-            e[k] = max(e.get(k, -1e9), b["energy"][i][j])
+        k = b["arc"]["out_edge"]
+        e[k] = max(e.get(k, -1e9), b["energy"][i][j])
     energy = sum(e.values()) + POINT_LOAD_PF * vdd ** 2 if len(e) == 2 else None
     return {"delay_ps": round(d * 1e3, 1), "arc": a["key"], "energy_fj": None if energy is None else round(energy * 1e3, 2),
             "edges": sorted(e)}
@@ -243,8 +242,8 @@ def markdown(d: dict) -> str:
           f"(20-80 %), loads {', '.join(map(str, LOADS_PF))} pF), read at {P['slew_ns']} ns and {P['load_pf']} pF. "
           "Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the "
           "worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output "
-          "cycle (rise and fall) on the worst arc's input pin: the largest internal energy of each output edge plus "
-          f"C_load x VDD^2. {b['sessions']} sessions, {b['sims']} simulations, {b['wall_s']} s wall.", ""]
+          "cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: "
+          f"an evaluate and a precharge edge) plus C_load x VDD^2. {b['sessions']} sessions, {b['sims']} simulations, {b['wall_s']} s wall.", ""]
     for c in CORNERS:
         L += [f"### {c}", "", "| cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | "
               "kit energy fJ | delay ratio | energy ratio |", "|---|---|---|---|---|---|---|---|---|---|"]

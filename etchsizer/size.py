@@ -37,10 +37,6 @@ NF_RANGE = (1, 3)
 L_KEEP_RANGE = (0.5, 2.0)
 SIZE_TESTS = ("measure", "glitch", "charge_share")
 PENALTY = 1e3
-# the loop's .tran uses the keeper sweeps' step (sim.dynamic SWEEP_STEP_PS / SWEEP_MAX_STEP_PS) instead of
-# sign-off's 5 ps: measured on es_qmux_d3lci_1 at tt (bench-size), see README; calibrate() folds the
-# difference into the lumped/RC ratio at ss, and the chosen point is signed off again at 5 ps
-LOOP_SWEEP_STEP = True
 
 
 @dataclass
@@ -153,7 +149,7 @@ class Sizer:
         s = self.suite
         s.build()
         from .sim.session import corner_header
-        deck = [f"* etchsizer sizing {cell} {corner}"] + corner_header(corner)
+        deck = [f"* etchsizer sizing {cell} {corner}"] + corner_header(corner) + [dynamic.SOLVER]
         deck += [f".param {k}={v:.6g}" for k, v in sorted(vals.items())]
         deck += [".param wkeep=0 lkeep=0"] + s.body + s.deck.cards + [".end"]
         (self.wd / f"{cell}_{corner}_size.spice").write_text("\n".join(deck) + "\n")
@@ -203,7 +199,7 @@ class Sizer:
         s.res = {}
         s.res["vm"] = s._vm()
         stop = max(e for p, e in s.deck.ends.items())
-        s._tran(stop, sweep=LOOP_SWEEP_STEP)
+        s._tran(stop)
         m, g, cs = s._measure(), s._glitch(), s._charge_share()
         wv = s._wave() if "wave" in s.tests else None
         sim_s = time.perf_counter() - t0

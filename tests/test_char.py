@@ -88,13 +88,21 @@ def test_resim_check_and_planted_halving(regen, tmp_path):
         # the seeded pick is the same on a second read
         assert [(p["cell"], p["table"], p["i"], p["j"]) for p in resim.pick_arcs(libparse.read(lib))] == \
                [(r["cell"], r["table"], r["i"], r["j"]) for r in ok["rows"]]
-        for row in ok["rows"]:
+        # planted: the picked value halved in a copy is caught on that cell, for one static and one dynamic
+        # cell (the check's two code paths: DC start, precharge phase); every other cell's picked value is
+        # unchanged in the copy (so the check above, which passed, covers them)
+        from etchsizer.sim.dynamic import is_dynamic
+        picked = {(p["cell"], p["table"]): p["value"] for p in resim.pick_arcs(libparse.read(lib))}
+        dyn = [r for r in ok["rows"] if is_dynamic(library.info(r["cell"]).family)]
+        static = [r for r in ok["rows"] if not is_dynamic(library.info(r["cell"]).family)]
+        assert dyn and static
+        for row in (static[0], dyn[0]):
             bad = resim.halve(lib, tmp_path / f"half_{c}_{row['cell']}.lib", row["cell"], row["output"],
                               row["related_pin"], row["table"], row["i"], row["j"])
-            r2 = resim.check(bad, workdir=tmp_path / c)
-            assert not r2["passed"]
-            failed = [r for r in r2["rows"] if not r["passed"]]
-            assert [r["cell"] for r in failed] == [row["cell"]]
+            seen = {(p["cell"], p["table"]): p["value"] for p in resim.pick_arcs(libparse.read(bad))}
+            assert {k for k in picked if seen[k] != picked[k]} == {(row["cell"], row["table"])}
+            r2 = resim.check(bad, workdir=tmp_path / c, cells=[row["cell"]])
+            assert not r2["passed"] and [r["cell"] for r in r2["rows"]] == [row["cell"]]
 
 
 def test_opensta_reads_both(regen, tmp_path):

@@ -122,6 +122,12 @@ def runs(sch, tmp_path_factory):
     for name, (key, c, corner, tests) in FAULTS.items():
         jobs[name] = (lambda key=key, c=c, corner=corner, tests=tests, name=name:
                       D.corner_suite(sch[key], c, ports[c], corner, wd / name, tests=tests))
+    # the step study: the suites' step (SWEEP_STEP_PS / SWEEP_MAX_STEP_PS) against the fine STEP_PS, and a
+    # planted coarse step that the same bounds must catch
+    for name, step in STEP_RUNS.items():
+        jobs[name] = (lambda step=step, name=name:
+                      D.corner_suite(sch[STEP_CELL], STEP_CELL, ports[STEP_CELL], "ss", wd / name,
+                                     tests=("measure",), step_ps=step))
     t0 = time.perf_counter()
     with ThreadPoolExecutor(max_workers=8) as ex:
         futs = {k: ex.submit(f) for k, f in jobs.items()}
@@ -144,6 +150,33 @@ def runs(sch, tmp_path_factory):
         if isinstance(r, dict) and "seconds" in r:
             print(k, r["seconds"])
     return out
+
+
+STEP_CELL = "es_qmux_d3lci_1"
+STEP_RUNS = {"step_fine": (D.STEP_PS, D.STEP_PS), "step_suite": None}
+STEP_BOUNDS = {"eval_ps": 2.0, "precharge_ps": 2.0, "energy_rel": 0.005}
+
+
+def _step_dev(fine: dict, other: dict) -> dict:
+    a, b = fine["measure"], other["measure"]
+    return {"eval_ps": abs(b["eval_delay"]["worst_ps"] - a["eval_delay"]["worst_ps"]),
+            "precharge_ps": abs(b["precharge"]["z_ps"] - a["precharge"]["z_ps"]),
+            "energy_rel": abs(b["energy"]["evaluating"]["fj"] / a["energy"]["evaluating"]["fj"] - 1)}
+
+
+def test_step_study(runs):
+    """The suites' .tran step (10 ps print, 20 ps maximum) gives the fine step's (5 ps) evaluation delay and
+    precharge time within 2 ps and energy within 0.5 % (es_qmux_d3lci_1 at ss). Planted: the suite's result
+    with its evaluation delay 3 ps later breaks the bound. (A coarse step alone does not: ngspice's truncation
+    error control keeps its steps small on the edges; 50 / 150 ps moved these figures by 1.4 ps at most.)"""
+    assert runs["step_suite"]["tran_step_ps"] == [D.SWEEP_STEP_PS, D.SWEEP_MAX_STEP_PS]
+    dev = _step_dev(runs["step_fine"], runs["step_suite"])
+    print("step study (suite vs 5 ps):", dev)
+    assert all(dev[k] <= STEP_BOUNDS[k] for k in STEP_BOUNDS), dev
+    planted = json.loads(json.dumps(runs["step_suite"]))
+    planted["measure"]["eval_delay"]["worst_ps"] = runs["step_fine"]["measure"]["eval_delay"]["worst_ps"] + 3.0
+    bad = _step_dev(runs["step_fine"], planted)
+    assert bad["eval_ps"] > STEP_BOUNDS["eval_ps"], bad
 
 
 def _cases(corners):

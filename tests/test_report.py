@@ -21,9 +21,9 @@ def test_point_takes_the_worst_arc_and_one_cycle_of_energy():
                   _arc("B", "rise", 0.150, 0.500), _arc("B", "fall", 0.090, 0.030), _arc("B", "fall", 0.095, 0.040)]}
     p = libreport.point(r, 1.8)
     assert p["arc"] == "B:rise" and p["delay_ps"] == 150.0
-    # B's largest rise and fall energies + C V^2 (5 fF x 1.8^2 = 16.2 fJ)
+    # the largest rise and fall energies over all arcs + C V^2 (5 fF x 1.8^2 = 16.2 fJ)
     assert p["energy_fj"] == pytest.approx(500 + 40 + 16.2)
-    # a cell with only one output edge on that pin has no cycle energy
+    # a cell whose output has only one edge has no cycle energy
     r["arcs"] = [_arc("A", "rise", 0.1, 0.01)]
     assert libreport.point(r, 1.8)["energy_fj"] is None
 

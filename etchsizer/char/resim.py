@@ -185,8 +185,9 @@ def model_corner_of(lib: libparse.Group) -> str:
 
 
 def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, jobs: int = 8,
-          workdir: Path | None = None) -> dict:
-    """Re-simulate one seeded table point per cell of `lib_path`; passed if all are within tol."""
+          workdir: Path | None = None, cells: list[str] | None = None) -> dict:
+    """Re-simulate one seeded table point per cell of `lib_path` (or of `cells` only); passed if all are
+    within tol."""
     lib = libparse.read(lib_path)
     netlist_for = netlist_for or (lambda c: BUILD / "cells" / c / "extract" / f"{c}.rc.spice")
     temp = float(lib.attr("nom_temperature"))
@@ -197,6 +198,11 @@ def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, 
     slew_frac = (hi - lo) / 100.0 / derate
     corner = model_corner_of(lib)
     picks = pick_arcs(lib, seed)
+    if cells is not None:
+        unknown = sorted(set(cells) - {p["cell"] for p in picks})
+        if unknown:
+            raise EtchError(f"no timing arc of {', '.join(unknown)} in {lib_path}: check the cell names")
+        picks = [p for p in picks if p["cell"] in cells]
     wd = Path(workdir or tempfile.mkdtemp(prefix="etchsizer-resim-"))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         sims = list(ex.map(lambda p: simulate(p, netlist_for(p["cell"]), corner, temp, vdd, slew_frac,

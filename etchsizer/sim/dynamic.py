@@ -53,9 +53,16 @@ from . import session as _session
 from .session import corner_header, corner_info
 
 SLEW_PS = 50.0
-STEP_PS = _bench.TRAN_STEP_PS           # print and maximum step of the main .tran
-SWEEP_STEP_PS, SWEEP_MAX_STEP_PS = 10.0, 20.0   # keeper sweeps, 3.5x faster than 5 ps; at the nominal keeper the
-                                        # worst delays at ss are within 1.4 ps of the 5 ps run's (all seven cells)
+STEP_PS = _bench.TRAN_STEP_PS           # the fine step (print and maximum): the reference of the step study below
+SWEEP_STEP_PS, SWEEP_MAX_STEP_PS = 10.0, 20.0   # print and maximum step of every .tran of the suites (main run
+                                        # and keeper sweeps). Step study on the RC extractions of the seven cells at
+                                        # tt and ss against STEP_PS (5 ps): evaluation delay within 1.7 ps (0.9 %),
+                                        # precharge within 0.9 ps, energy within 0.4 %, glitch level within 1.1 mV,
+                                        # five-row wave within 0.2 ps, the logic test unchanged; the main .tran
+                                        # 2.8-4x faster. tests/test_dynamic.py::test_step_study keeps it checked.
+# the matrix solver of the suites' decks (tens of RC-extracted instances): KLU. Measured on es_qmux_dom_1's tt
+# deck: an .op 0.54 s instead of 1.4 s, 2 ns of .tran 5.6 s instead of 10.1 s (Sparse 1.3, the default)
+SOLVER = ".options klu"
 LOAD_FF = 5.0                           # output load of every bench (stated in each result)
 REST_NS, SETUP_NS, EVAL_NS = 0.3, 0.6, 1.0   # logic bench steps
 LOGIC_CHUNK = 3                         # vectors per logic instance (5.7 ns)
@@ -319,7 +326,7 @@ def corner_suite(subckt_file: Path, cell: str, ports: list[str], corner: str, wo
                  tests=None, model_v: Path | None = None, spec: Spec | None = None, node: str | None = None,
                  load_ff: float = LOAD_FF, glitch_frac: float = GLITCH_FRAC, glitch_ps: float = GLITCH_PS,
                  wave_phase_ns: float = WAVE_PHASE_NS, hold_us: float = HOLD_US, eval_limit_ps: float = EVAL_LIMIT_SS_PS,
-                 isolate: bool = True) -> dict:
+                 step_ps: tuple[float, float] | None = None, isolate: bool = True) -> dict:
     """Run `tests` (default DEFAULT_TESTS[corner]) of one dynamic cell at one corner in one session.
 
     Returns {"cell", "corner", "vdd", "temp", "vm", <test>: result..., "seconds", "model_loads"}.
@@ -334,7 +341,8 @@ def corner_suite(subckt_file: Path, cell: str, ports: list[str], corner: str, wo
         from ..library import info
         model_v = info(cell).verilog
     kw = dict(tests=tests, model_v=Path(model_v), spec=spec, node=node, load_ff=load_ff, glitch_frac=glitch_frac,
-              glitch_ps=glitch_ps, wave_phase_ns=wave_phase_ns, hold_us=hold_us, eval_limit_ps=eval_limit_ps)
+              glitch_ps=glitch_ps, wave_phase_ns=wave_phase_ns, hold_us=hold_us, eval_limit_ps=eval_limit_ps,
+              step_ps=step_ps)
     if isolate:
         return _bench.run_isolated(corner_suite, Path(subckt_file), cell, list(ports), corner, Path(workdir), **kw)
     return _Suite(Path(subckt_file), cell, list(ports), corner, Path(workdir), **kw).run()
@@ -342,8 +350,9 @@ def corner_suite(subckt_file: Path, cell: str, ports: list[str], corner: str, wo
 
 class _Suite:
     def __init__(self, subckt_file, cell, ports, corner, workdir, *, tests, model_v, spec, node, load_ff,
-                 glitch_frac, glitch_ps, wave_phase_ns, hold_us, eval_limit_ps):
+                 glitch_frac, glitch_ps, wave_phase_ns, hold_us, eval_limit_ps, step_ps=None):
         self.t_start = time.perf_counter()
+        self.step_ps = tuple(step_ps) if step_ps else None   # (print, maximum) ps of every .tran; None: the sweep step
         self.file, self.cell, self.ports, self.corner, self.wd = subckt_file, cell, ports, corner, workdir
         self.tests, self.model_v = tests, model_v
         self.spec = spec or spec_of(cell)
@@ -366,7 +375,8 @@ class _Suite:
         self.table = model_table(model_v, cell, self.spec, self.inputs, self.outputs, self.wd / f"vl_{corner}")
         self.deck = Deck(cell, ports, self.inputs, self.outputs, self.vdd)
         self.res: dict = {"cell": cell, "corner": corner, "vdd": self.vdd, "temp": self.temp, "load_ff": load_ff,
-                          "netlist": str(subckt_file)}
+                          "netlist": str(subckt_file),
+                          "tran_step_ps": list(self.step_ps or (SWEEP_STEP_PS, SWEEP_MAX_STEP_PS))}
         self.seconds: dict = {}
 
     # -- vector helpers
@@ -535,7 +545,7 @@ class _Suite:
     # -- running
     def run(self) -> dict:
         self.build()
-        deck = [f"* etchsizer dynamic benches {self.cell} {self.corner}"] + corner_header(self.corner)
+        deck = [f"* etchsizer dynamic benches {self.cell} {self.corner}"] + corner_header(self.corner) + [SOLVER]
         wk, lk = self.keepers[0] if self.keepers else (0.0, 0.0)
         deck += [f".param wkeep={wk:g} lkeep={lk:g}", f"* --- {self.file}"] + self.body + ["* ---"]
         deck += self.deck.cards + [".end"]
@@ -585,8 +595,8 @@ class _Suite:
         self.res["model_loads"] = ng.model_loads
         return self.res
 
-    def _tran(self, stop: float, sweep: bool = False) -> float:
-        step, mx = (SWEEP_STEP_PS, SWEEP_MAX_STEP_PS) if sweep else (STEP_PS, STEP_PS)
+    def _tran(self, stop: float) -> float:
+        step, mx = self.step_ps or (SWEEP_STEP_PS, SWEEP_MAX_STEP_PS)
         dt = self.ng.run(f"tran {step:g}p {stop:.6g} 0 {mx:g}p")
         self.plot = self.ng.cur_plot()
         self.t = self.ng.vec("time", self.plot)
@@ -602,24 +612,41 @@ class _Suite:
         return self.v(f"v(x{prefix}.{self.node})")
 
     def _vm(self) -> dict:
-        """Bisection with `op` on the forced node: V(Z) - V(node) falls through 0 at VM (1 mV)."""
-        lo, hi = 0.0, self.vdd
-        n = 0
-        while hi - lo > VM_RESOLUTION:
-            mid = (lo + hi) / 2
-            self.ng.cmd(f"alter vforce_vm = {mid:.6g}")
+        """V(Z) = V(node) on the forced node: a bracketing root search (Illinois regula falsi) with `op`,
+        until the bracket is narrower than VM_RESOLUTION; its midpoint. f(v) = V(Z) - v falls with v (the
+        node drives an inverter). About half the `op` runs of a bisection to the same bracket."""
+        def f(v):
+            self.ng.cmd(f"alter vforce_vm = {v:.6g}")
             self.ng.run("op")
+            return float(self.ng.vec("v(vm_z)", self.ng.cur_plot())[0]) - v
+        lo, hi = 0.0, self.vdd
+        flo, fhi = f(lo), f(hi)
+        n, side = 2, 0
+        if not (flo > 0 > fhi):
+            raise ToolError(f"{self.cell}: the output inverter does not switch between 0 and VDD on the forced node "
+                            f"(V(Z) - V(node) = {flo:.3f} at 0, {fhi:.3f} at VDD): check the netlist")
+        while hi - lo > VM_RESOLUTION:
+            mid = hi - fhi * (hi - lo) / (fhi - flo)
+            # keep the new point strictly inside and at least a resolution step from either end
+            mid = min(max(mid, lo + VM_RESOLUTION / 2), hi - VM_RESOLUTION / 2)
+            fm = f(mid)
             n += 1
-            plot = self.ng.cur_plot()
-            z = float(self.ng.vec("v(vm_z)", plot)[0])
-            if z > mid:
-                lo = mid
+            if n > 60:
+                raise ToolError(f"{self.cell}: the switching-point search did not close to {VM_RESOLUTION} V in 60 runs")
+            if fm > 0:
+                lo, flo = mid, fm
+                if side == -1:
+                    fhi /= 2
+                side = -1
             else:
-                hi = mid
+                hi, fhi = mid, fm
+                if side == 1:
+                    flo /= 2
+                side = 1
         vm = (lo + hi) / 2
         return {"v": vm, "frac": vm / self.vdd, "ops": n,
-                "method": f"the dynamic node of one instance forced by a DC source (inputs at rest), bisection with "
-                          f".op to {VM_RESOLUTION * 1e3:g} mV for V(Z) = V(node)"}
+                "method": f"the dynamic node of one instance forced by a DC source (inputs at rest), bracketing root "
+                          f"search (Illinois) with .op to a {VM_RESOLUTION * 1e3:g} mV bracket for V(Z) = V(node)"}
 
     # -- results
     def _logic(self) -> dict:
@@ -794,7 +821,7 @@ class _Suite:
         stop = max(ends)
 
         def ok():
-            self._tran(stop, sweep=True)
+            self._tran(stop)
             g = self._glitch()
             c = self._charge_share()
             return bool(g["passed"] and c["passed"]), g.get("figure"), c.get("figure")
@@ -831,7 +858,7 @@ class _Suite:
         stop = max(e for p, e in self.deck.ends.items() if p.startswith("ev_"))
 
         def worst():
-            self._tran(stop, sweep=True)
+            self._tran(stop)
             return self._measure_eval_only()
 
         limit = self.eval_limit
@@ -946,20 +973,52 @@ def _suite_job(args):
     return corner_suite(subckt_file, cell, ports, corner, workdir, isolate=False, **kw)
 
 
+SWEEP_TESTS = {"keeper_strong": ("measure", "keeper_strong"),
+               "keeper_weak": ("glitch", "charge_share", "keeper_weak")}
+
+
+def signoff_jobs(corners, tests: dict | None = None) -> list[tuple[str, tuple[str, ...]]]:
+    """The sessions of a sign-off: per corner, its tests without the keeper sweeps, and each keeper sweep in
+    a session of its own whose deck holds only the instances that sweep needs (SWEEP_TESTS): a sweep
+    point re-runs the whole deck, so the small deck makes each point several times cheaper."""
+    jobs = []
+    for c in corners:
+        ts = tuple((tests or {}).get(c, DEFAULT_TESTS.get(c, ())))
+        main = tuple(t for t in ts if t not in SWEEP_TESTS)
+        if main:
+            jobs.append((c, main))
+        jobs += [(c, SWEEP_TESTS[t]) for t in ts if t in SWEEP_TESTS]
+    return jobs
+
+
 def dynamic_signoff(subckt_file, cell, ports, workdir, corners=("tt", "ss", "ff", "ff100"), jobs: int | None = None,
                     **kw) -> dict:
-    """Every dynamic test of one cell: one spawn process (one session) per corner, in parallel.
+    """Every dynamic test of one cell: one spawn process (one session) per job of signoff_jobs(), in parallel.
 
-    Returns {"corners": {corner: corner_suite result}, "keeper_range": ..., "failures": [str], "passed": bool}.
+    Returns {"corners": {corner: corner_suite result, the keeper sweeps merged in}, "keeper_range": ...,
+    "failures": [str], "passed": bool}.
     """
     import multiprocessing as mp
     from concurrent.futures import ProcessPoolExecutor
     workdir = Path(workdir)
-    args = [(Path(subckt_file), cell, list(ports), c, workdir / f"dyn_{c}", kw) for c in corners]
+    plan = signoff_jobs(corners)
+    args = [(Path(subckt_file), cell, list(ports), c, workdir / f"dyn_{c}" / "_".join(ts), dict(kw, tests=ts))
+            for c, ts in plan]
     # one task per worker process: a process holds one ngspice session and loads the models once
-    with ProcessPoolExecutor(max_workers=jobs or len(corners), mp_context=mp.get_context("spawn"),
+    with ProcessPoolExecutor(max_workers=jobs or len(plan), mp_context=mp.get_context("spawn"),
                              max_tasks_per_child=1) as ex:
-        res = dict(zip(corners, ex.map(_suite_job, args)))
+        outs = list(ex.map(_suite_job, args))
+    res: dict = {}
+    for (c, ts), r in zip(plan, outs):
+        sweep = next((t for t in ts if t in SWEEP_TESTS), None)
+        if sweep is None:
+            res[c] = r
+            continue
+        base = res.setdefault(c, {k: r[k] for k in ("cell", "corner", "vdd", "temp", "load_ff", "netlist", "vm",
+                                                    "tran_step_ps") if k in r})
+        base[sweep] = dict(r[sweep], session={"tests": list(ts), "vm": r.get("vm"), "seconds": r["seconds"],
+                                             "model_loads": r["model_loads"]})
+        base.setdefault("seconds", {})[f"{sweep}_session"] = r["seconds"]["total"]
     return summarize(res)
 
 

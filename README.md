@@ -114,6 +114,14 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
   capacitance, the keeper's glitch and charge-sharing margins (tt, ss, ff), the weakest/strongest keeper,
   the five-row precharge wave (ss) and a 10 us leakage hold (ff 100C). `reports/dynamic_cells.md` holds the
   extracted figures of the last `make check`.
+- Time step: every `.tran` of the suites (main run, keeper sweeps, the sizing loop) uses a 10 ps print step
+  and a 20 ps maximum step (`SWEEP_STEP_PS`, `SWEEP_MAX_STEP_PS`). Step study on the RC extractions of the
+  seven cells at tt and ss against a 5 ps step (measured this session): evaluation delay within 1.7 ps (at
+  most 0.9 %), precharge time within 0.9 ps, energy per cycle within 0.4 %, glitch level within 1.1 mV, the
+  five-row wave within 0.2 ps, the logic test unchanged; the main `.tran` ran 2.8-4x faster (es_qmux_d3lci_1
+  at ss: 110 s -> 33 s). `tests/test_dynamic.py::test_step_study` repeats it on es_qmux_d3lci_1 at ss with
+  bounds of 2 ps and 0.5 % (and a planted 3 ps deviation that it must catch). A coarser maximum step alone
+  barely moves the figures (ngspice's truncation-error control keeps the steps small on the edges).
 - All seven dynamic-family cells pass every stated limit on their extracted RC netlists at tt, ss, ff and
   ff 100C (`make check`; figures in `reports/dynamic_cells.md`) and are in the library and its views.
   Their sizes: es_aog_dom_1, es_or2p_d3l_1 from the sizing loop at ss (es_aog_dom_1's knee then raised by hand
@@ -194,6 +202,20 @@ the routed SPEF. Each stage's time is printed; `build/block/<design>/report.json
     on pck gets its own supply so that its energy is split from the logic's. `reports/shifter.md` sets the
     results beside the paper's tables 1-3 (ratios only; no pass mark).
 
+## Library report (issue 7)
+
+`make report` (`python -m etchsizer report`) writes `reports/library.md` and `.json` from this run's files:
+per cell its area, transistor count and sign-off status (`build/reports/<cell>.json` of `make check`) beside
+the kit's nearest cell (`views/datasheet.py: KIT_NEAREST`); the delay and energy of both at 50 ps / 5 fF from
+the SAME bench (the characterization engine on a 2 x 2 table; our cells on their RC extraction, the kit's cell
+on its own GDS extracted by our Magic RC flow, `char/kit.py: extract_kit`); the three qmux forms beside
+`sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/kitref.py` wraps the extracted
+a22o_1 on the qmux pins and gives it qmux_d3lin's protocol); the paper's table 1-3 ratios recomputed from its
+own numbers beside ours (no pass mark); and the CI stage times of the last `make test`
+(`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md`. The committed report was
+written by one run of `make report` on this machine (339 s wall at 4-6 processes for 64 characterization
+sessions and 8 measure benches); run it after `make test` to include that run's stage times.
+
 ## Test time
 
 The stage summary at the end of `make test` prints each stage's count and time (also
@@ -208,11 +230,16 @@ build/reports/ci_stages.json).
   the dynamic cells' margin benches (sim_ss, margins_ff, hold_ff100: 90-360 s a cell) and the
   characterization (24 CPU-minutes for 2 x 26 sessions).
 
-Reproducibility: Magic runs without address-space randomisation (`signoff/_run.py: no_aslr`). With it,
-the order of coupling capacitances in a .ext followed node addresses and extresist's last digit moved from
-run to run, which moved the Liberty's 7th digit: that, not a stale file, is why the last CI run's
-regeneration compare failed. A clean clone in another folder now regenerates both Liberty files with no
-differing line (`tests/test_signoff.py` checks the extraction byte for byte in two folders).
+Reproducibility: a cell's extraction is a function of its layout only. Magic runs without address-space
+randomisation (`signoff/_run.py: no_aslr`), in a sandbox folder of fixed path length
+(`/tmp/etchsizer-mx-XXXXXXXX`) with relative file names and a canonical environment (`canonical_env`).
+Each was needed: with randomisation the order of coupling capacitances in a .ext followed node addresses;
+without it, the heap still followed the working folder's path and the environment (Tcl copies both), and
+es_ctlif_1's `C97` came out 0.40738 fF in one folder and 0.40739 fF in another. extresist's last digit moved
+the Liberty's 7th digit, which is why two CI runs failed the regeneration compare. Measured: all 26 cells
+extracted in two folders of different path length, from different working folders and with a 333-character
+variable added to the environment, give byte-identical RC netlists; `tests/test_signoff.py` checks
+es_ctlif_1 that way and that the child sees only the canonical environment.
 
 ## Status
 
