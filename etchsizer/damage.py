@@ -396,8 +396,11 @@ def _resim_row_msg(r: dict) -> str:
 
 
 def job_resim(lib_path: str, net_dir: str, wd: str) -> dict:
+    """The re-simulation check on the damage's target cell (INV), on the damaged or the intact copy of the
+    Liberty. Every cell's seeded point is re-simulated by tests/test_char.py; the campaign only has to show
+    that the halved point is caught and that the same point of the intact copy passes."""
     from .char import resim
-    r = resim.check(Path(lib_path), netlist_for=_netlists(Path(net_dir)), jobs=1, workdir=Path(wd))
+    r = resim.check(Path(lib_path), netlist_for=_netlists(Path(net_dir)), jobs=1, workdir=Path(wd), cells=[INV])
     bad = [x for x in r["rows"] if not x["passed"]]
     msg = "; ".join(_resim_row_msg(x) for x in bad) if bad else f"{len(r['rows'])} picked points within 10 %"
     if not r["rows"]:
@@ -523,7 +526,7 @@ def _prepare_liberty(ctx: dict) -> dict:
     p = dict(p, old=old, new=new)
     ctx["lib_copy"] = {"intact": intact, "halved": halved}
     ctx["lib_pick"] = p
-    ctx["timing_cells"] = sorted({x["cell"] for x in picks})
+    ctx["timing_cells"] = [INV]      # the resim check and the regeneration run on the target cell only
     return ctx
 
 
