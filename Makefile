@@ -11,7 +11,7 @@ export PDK ?= sky130A
 # libngspice is linked with OpenMP: one thread per ngspice session (parallelism is across processes);
 # more threads also make results differ in the 7th digit from run to run
 export OMP_NUM_THREADS := 1
-PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
+PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest pytest-xdist
 
 .PHONY: all venv tools cells check array bench test clean report
 
@@ -19,7 +19,8 @@ PYPKGS := klayout==0.30.12 numpy scipy PyYAML pytest
 # the views (LEF, CDL), the Liberty files and the Verilog views, then the abutment array and the blocks
 all: venv tools cells check size views char verilog array report
 
-$(VENV)/.done:
+# re-made when the Makefile (its package list) changes
+$(VENV)/.done: Makefile
 	@$(PYTHON) -c 'import sys; assert sys.version_info[:2] >= (3, 11), "need Python 3.11+"' \
 	  || { echo "etchsizer: python3 is older than 3.11: install Python 3.11 or set PYTHON=" >&2; exit 1; }
 	$(PYTHON) -m venv $(VENV)
@@ -61,8 +62,10 @@ report: venv tools
 bench: venv tools
 	$(PY) -m etchsizer bench -j $(NPROC)
 
+# two workers: the place-and-route blocks (mostly one thread: ORFS stages, Magic, netgen) beside every other
+# stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle
 test: venv tools
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n 2 --dist loadgroup tests
 
 clean:
 	rm -rf build

@@ -26,6 +26,19 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
 }
 
+# `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and
+# netgen on whole blocks, mostly one thread) in one, every other stage in the other, each in file order
+# (test_char reads the extractions of test_cells). Each module stays whole on one worker, so its module
+# fixtures run once. Without -n the groups are ignored and everything runs in file order.
+FLOW_STAGES = ("test_block", "test_shifter")
+
+
+def pytest_collection_modifyitems(config, items):
+    import pytest
+    for item in items:
+        item.add_marker(pytest.mark.xdist_group("flow" if _stage(item.nodeid) in FLOW_STAGES else "main"))
+
+
 _stats: dict[str, dict] = {}
 _t0 = time.perf_counter()
 

@@ -199,3 +199,35 @@ def test_session_in_process(tmp_path):
     ng.run()
     assert ng.vec("v1#branch")[0] == pytest.approx(-1e-3)
     assert ng.model_loads == 1
+
+
+def test_background_run_waits_for_a_late_thread():
+    """run(bg=True) returns only after the background thread has ended, also when the thread starts late
+    (a loaded machine): a fake library whose thread starts 50 ms after bg_run and ends 50 ms later.
+    (Polling for the thread to appear returned after 1 ms here, with the old plot current.)"""
+    import threading
+    import time as _time
+    ng = object.__new__(S.NgSpice)
+    ng.stdout, ng.stderr, ng.exited, ng._bg_running = [], [], False, False
+    ng._out_lock = threading.Lock()
+    done = threading.Event()
+
+    class FakeLib:
+        def ngSpice_Command(self, cmd):
+            assert cmd == b"bg_run"
+
+            def thread():
+                _time.sleep(0.05)
+                ng._bg_running = True       # BGThreadRunning(false): started
+                _time.sleep(0.05)
+                done.set()
+                ng._bg_running = False      # BGThreadRunning(true): ended
+            threading.Thread(target=thread, daemon=True).start()
+            return 0
+
+        def ngSpice_running(self):
+            return False
+
+    ng._lib = FakeLib()
+    ng.run(bg=True, timeout=5)
+    assert done.is_set()

@@ -318,7 +318,12 @@ class NgSpice:
             if analysis is not None:
                 # ngspice has no bg_<analysis>; `bg_run` runs the deck's own analyses
                 raise EtchError("run(analysis, bg=True) is not supported: put the analysis in the deck and call run(bg=True)")
-            self._lib.ngSpice_Command(b"bg_run")
+            # set before the command: the BGThreadRunning callback clears it when the thread ends. Polling for
+            # the thread to appear instead returned early on a loaded machine (the thread had not started yet)
+            self._bg_running = True
+            if self._lib.ngSpice_Command(b"bg_run") != 0:
+                self._bg_running = False
+                raise ToolError("ngspice refused bg_run: check the loaded deck")
             self._wait_bg(timeout)
         else:
             self._lib.ngSpice_Command(command.encode())
