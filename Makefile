@@ -65,7 +65,7 @@ bench: venv tools
 # two workers: the place-and-route blocks (mostly one thread: ORFS stages, Magic, netgen) beside every other
 # stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle
 test: venv tools
-	$(PY) -m pytest -q -n 2 --dist loadgroup tests
+	$(PY) -m pytest -q -n 2 --dist loadgroup --durations=20 tests
 
 clean:
 	rm -rf build

@@ -63,6 +63,9 @@ SWEEP_STEP_PS, SWEEP_MAX_STEP_PS = 10.0, 20.0   # print and maximum step of ever
 # the matrix solver of the suites' decks (tens of RC-extracted instances): KLU. Measured on es_qmux_dom_1's tt
 # deck: an .op 0.54 s instead of 1.4 s, 2 ns of .tran 5.6 s instead of 10.1 s (Sparse 1.3, the default)
 SOLVER = ".options klu"
+# the tests judged against the output inverter's switching point: a session runs the VM search (nine `op`
+# runs, 5-8 s on a 50-instance deck) only when it has one of them (not the strong-keeper session)
+VM_TESTS = ("glitch", "charge_share", "hold", "keeper_weak")
 LOAD_FF = 5.0                           # output load of every bench (stated in each result)
 REST_NS, SETUP_NS, EVAL_NS = 0.3, 0.6, 1.0   # logic bench steps
 LOGIC_CHUNK = 3                         # vectors per logic instance (5.7 ns)
@@ -561,9 +564,10 @@ class _Suite:
         self.ng = ng
         self.seconds["load"] = ng.load(deck)
         self.res["keeper"] = [{"w": w, "l": l} for w, l in self.keepers]
-        t0 = time.perf_counter()
-        self.res["vm"] = self._vm()
-        self.seconds["vm"] = time.perf_counter() - t0
+        if any(t in VM_TESTS for t in self.tests):
+            t0 = time.perf_counter()
+            self.res["vm"] = self._vm()
+            self.seconds["vm"] = time.perf_counter() - t0
         if "hold" in self.tests:
             stop = max(self.deck.ends.values())
             self.seconds["tran_hold"] = ng.run(f"tran 1n {stop:.6g} 0 5n")

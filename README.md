@@ -27,7 +27,7 @@ make test    # the tests (CI runs this through .ci/run)
 | what | from where |
 |---|---|
 | Python 3.11 (`python3`) | the machine |
-| klayout (the `klayout.db` module, 0.30.12), numpy, scipy, PyYAML, pytest | PyPI, installed by the Makefile into `.venv/` |
+| klayout (the `klayout.db` module, 0.30.12), numpy, scipy, PyYAML, pytest, pytest-xdist | PyPI, installed by the Makefile into `.venv/` (again whenever the Makefile changes) |
 | Magic 8.3, netgen, KLayout (the `klayout` batch binary), ngspice 45 with libngspice, iverilog/vvp, OpenROAD and OpenSTA (`sta`) | the machine's EDA install, used where they lie |
 | sky130A kit | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
 
@@ -51,7 +51,7 @@ kit that is missing.
 | `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). Cells not in the Liberty yet are left out with a notice |
 | `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
-| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible |
+| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible. Two pytest-xdist workers: the place-and-route blocks (`test_block`, `test_shifter`) beside every other stage in file order (`tests/conftest.py: FLOW_STAGES`); the 20 slowest tests are listed at the end |
 | `report` | writes `reports/library.md` and `.json`: every cell's area, transistors and sign-off status beside the kit's nearest cell, delay and energy of both on the same bench (ours on our extraction, the kit's on its own GDS extracted by our Magic flow), the qmux forms beside `sky130_fd_sc_hd__a22o_1` on the sizing loop's bench, the paper's ratios beside ours, and the CI stage times of the last `make test` |
 | `clean` | removes `build/` |
 
