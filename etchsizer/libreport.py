@@ -291,6 +291,9 @@ def markdown(d: dict) -> str:
     if ci:
         L += [f"From build/reports/ci_stages.json (the last `make test` on this machine): {ci['passed']} passed, "
               f"{ci['failed']} failed, {ci['wall_s']} s wall" + (f" on {ci['nproc']} cores" if ci.get("nproc") else "") + ".", "",
+              "Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the "
+              "place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups' seconds "
+              "overlap and the wall time is about the larger group's sum.", "",
               "| stage | what | passed | failed | skipped | seconds |", "|---|---|---|---|---|---|"]
         for s in ci["stages"]:
             L.append(f"| {s['stage']} | {s['what']} | {s['passed']} | {s['failed']} | {s['skipped']} | {s['seconds']} |")

@@ -16,10 +16,10 @@ precharge input's 50 % to Z at 10 % (90 % for the P-block). Energy: one cycle (1
 
 Margin figures at ss (figure / limit): glitch = the node's worst level (lowest for an N-block, highest for the P-block) / the inverter's switching point (V); five-row wave = row 5 precharged after row 1's inputs fall / the stated precharge phase (ps).
 
-- es_and2_d3l_1: glitch 1.5173 / 0.8355 V
-- es_aog_d3l_1: glitch 1.5414 / 0.8387 V
-- es_aog_dom_1: glitch 1.5539 / 0.8551 V
-- es_or2p_d3l_1: glitch 0.1185 / 0.7566 V
-- es_qmux_d3lci_1: glitch 1.5536 / 0.8387 V
-- es_qmux_d3lin_1: glitch 1.5261 / 0.7801 V, wave 1467.7 / 1500.0 ps
-- es_qmux_dom_1: glitch 1.5317 / 0.8629 V
+- es_and2_d3l_1: glitch 1.5173 / 0.8357 V
+- es_aog_d3l_1: glitch 1.5414 / 0.8389 V
+- es_aog_dom_1: glitch 1.5539 / 0.8553 V
+- es_or2p_d3l_1: glitch 0.1185 / 0.7564 V
+- es_qmux_d3lci_1: glitch 1.5536 / 0.8389 V
+- es_qmux_d3lin_1: glitch 1.5261 / 0.7799 V, wave 1467.7 / 1500.0 ps
+- es_qmux_dom_1: glitch 1.5317 / 0.8627 V

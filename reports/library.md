@@ -37,20 +37,20 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 
 ## Delay and energy beside the kit (same bench)
 
-The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle (rise and fall) on the worst arc's input pin: the largest internal energy of each output edge plus C_load x VDD^2. 64 sessions, 1518 simulations, 226.9 s wall.
+The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1518 simulations, 214.8 s wall.
 
 ### tt
 
 | cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | kit energy fJ | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | es_and2_1 | A:fall->Y:fall[B=1] | 143.5 | 48.26 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.84 | 1.31 |
-| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 161.2 | 78.63 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.94 | 2.13 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 229.9 | 99.36 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 208.7 | 45.12 | 1.10 | 2.20 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 213.5 | 122.01 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 248.5 | 50.69 | 0.86 | 2.41 |
+| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 161.2 | 81.43 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.94 | 2.21 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 229.9 | 101.66 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 208.7 | 45.24 | 1.10 | 2.25 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 213.5 | 125.88 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 248.5 | 50.81 | 0.86 | 2.48 |
 | es_buf_1 | A:fall->Y:fall[] | 105.5 | 40.95 | buf_1 | A:rise->X:rise[] | 116.0 | 32.57 | 0.91 | 1.26 |
 | es_buf_2 | A:fall->Y:fall[] | 109.5 | 53.44 | buf_2 | A:fall->X:fall[] | 138.4 | 44.13 | 0.79 | 1.21 |
 | es_ctlif_1 | CK:fall->Z:fall[A=1] | 149.1 | 103.30 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.87 | 2.80 |
-| es_ctlif_2 | CK:fall->Z:fall[A=1] | 143.4 | 157.38 | and2_2 | B:fall->X:fall[A=1] | 201.8 | 46.24 | 0.71 | 3.40 |
+| es_ctlif_2 | CK:fall->Z:fall[A=1] | 143.4 | 157.50 | and2_2 | B:fall->X:fall[A=1] | 201.8 | 46.24 | 0.71 | 3.41 |
 | es_hsinv_1 | A:rise->Z:fall[] | 47.6 | 25.08 | inv_1 | A:fall->Y:rise[] | 83.2 | 23.35 | 0.57 | 1.07 |
 | es_inv_1 | A:fall->Y:rise[] | 68.4 | 23.66 | inv_1 | A:fall->Y:rise[] | 83.2 | 23.35 | 0.82 | 1.01 |
 | es_inv_2 | A:fall->Y:rise[] | 49.5 | 26.76 | inv_2 | A:fall->Y:rise[] | 59.7 | 26.59 | 0.83 | 1.01 |
@@ -59,22 +59,22 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 | es_nor2_1 | A:fall->Y:rise[B=0] | 133.5 | 29.67 | nor2_1 | A:fall->Y:rise[B=0] | 160.0 | 28.26 | 0.83 | 1.05 |
 | es_or2_1 | A:fall->Y:fall[B=0] | 193.0 | 48.94 | or2_1 | A:fall->X:fall[B=0] | 255.1 | 36.33 | 0.76 | 1.35 |
 | es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 207.2 | 116.67 | or2_1 | A:fall->X:fall[B=0] | 255.1 | 36.33 | 0.81 | 3.21 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 291.0 | 124.93 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.77 | 1.10 | 2.46 |
-| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 170.8 | 131.20 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.77 | 0.65 | 2.58 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 488.4 | 156.54 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.77 | 1.85 | 3.08 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 291.0 | 130.20 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.85 | 1.10 | 2.56 |
+| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 170.8 | 139.58 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.85 | 0.65 | 2.74 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 488.4 | 157.89 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.85 | 1.85 | 3.11 |
 
 ### ss
 
 | cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | kit energy fJ | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | es_and2_1 | A:fall->Y:fall[B=1] | 197.1 | 38.72 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.75 | 1.31 |
-| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 220.7 | 62.85 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.83 | 2.13 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 309.8 | 79.05 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 305.3 | 36.13 | 1.01 | 2.19 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 291.5 | 96.74 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 366.4 | 40.48 | 0.80 | 2.39 |
+| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 220.7 | 64.87 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.83 | 2.20 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 309.8 | 80.82 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 305.3 | 36.26 | 1.01 | 2.23 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 291.5 | 99.65 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 366.4 | 40.59 | 0.80 | 2.46 |
 | es_buf_1 | A:fall->Y:fall[] | 143.3 | 33.15 | buf_1 | A:rise->X:rise[] | 164.1 | 26.26 | 0.87 | 1.26 |
 | es_buf_2 | A:fall->Y:fall[] | 146.2 | 42.99 | buf_2 | A:fall->X:fall[] | 198.8 | 35.26 | 0.74 | 1.22 |
 | es_ctlif_1 | CK:fall->Z:fall[A=1] | 197.6 | 82.68 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.75 | 2.80 |
-| es_ctlif_2 | CK:fall->Z:fall[A=1] | 188.7 | 125.59 | and2_2 | B:fall->X:fall[A=1] | 316.2 | 36.72 | 0.60 | 3.42 |
+| es_ctlif_2 | CK:fall->Z:fall[A=1] | 188.7 | 125.70 | and2_2 | B:fall->X:fall[A=1] | 316.2 | 36.72 | 0.60 | 3.42 |
 | es_hsinv_1 | A:rise->Z:fall[] | 64.5 | 20.42 | inv_1 | A:fall->Y:rise[] | 108.8 | 18.87 | 0.59 | 1.08 |
 | es_inv_1 | A:fall->Y:rise[] | 83.4 | 19.20 | inv_1 | A:fall->Y:rise[] | 108.8 | 18.87 | 0.77 | 1.02 |
 | es_inv_2 | A:fall->Y:rise[] | 58.7 | 21.81 | inv_2 | A:fall->Y:rise[] | 75.9 | 21.68 | 0.77 | 1.01 |
@@ -83,9 +83,9 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 | es_nor2_1 | A:fall->Y:rise[B=0] | 172.4 | 24.10 | nor2_1 | A:fall->Y:rise[B=0] | 226.2 | 22.73 | 0.76 | 1.06 |
 | es_or2_1 | A:fall->Y:fall[B=0] | 272.4 | 39.56 | or2_1 | A:fall->X:fall[B=0] | 422.7 | 29.01 | 0.64 | 1.36 |
 | es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 288.6 | 91.09 | or2_1 | A:fall->X:fall[B=0] | 422.7 | 29.01 | 0.68 | 3.14 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 398.3 | 99.63 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.88 | 1.03 | 2.44 |
-| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 242.9 | - | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.88 | 0.63 | - |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 677.0 | 123.27 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.88 | 1.75 | 3.02 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 398.3 | 103.68 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.90 | 1.03 | 2.53 |
+| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 242.9 | 111.82 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.90 | 0.63 | 2.73 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 677.0 | 124.40 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.90 | 1.75 | 3.04 |
 
 ## The qmux forms beside sky130_fd_sc_hd__a22o_1 (the sizing loop's bench)
 
@@ -116,25 +116,27 @@ The paper's numbers are its own (shared/seeds, tables 1-3, 0.18 um, its own cell
 
 ## CI stage times
 
-From build/reports/ci_stages.json (the last `make test` on this machine): 288 passed, 0 failed, 2859.5 s wall on 6 cores.
+From build/reports/ci_stages.json (the last `make test` on this machine): 290 passed, 0 failed, 4174.7 s wall on 2 cores.
+
+Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups' seconds overlap and the wall time is about the larger group's sum.
 
 | stage | what | passed | failed | skipped | seconds |
 |---|---|---|---|---|---|
-| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 13 | 0 | 0 | 76.4 |
-| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 25 | 0 | 0 | 997.0 |
-| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 894.1 |
-| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 34.2 |
-| test_ci_summary | CI summary (planted failure) | 1 | 0 | 0 | 0.4 |
-| test_damage | damage campaign | 8 | 0 | 0 | 200.2 |
-| test_datasheet | datasheets | 13 | 0 | 0 | 8.4 |
-| test_dynamic | dynamic benches and margin tests | 77 | 0 | 0 | 107.2 |
+| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 13 | 0 | 0 | 253.6 |
+| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 1 | 817.6 |
+| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 25 | 0 | 0 | 1706.3 |
+| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1680.1 |
+| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 42.6 |
+| test_ci_summary | CI summary (planted failure) | 1 | 0 | 0 | 0.6 |
+| test_damage | damage campaign | 8 | 0 | 0 | 70.7 |
+| test_datasheet | datasheets | 13 | 0 | 0 | 12.1 |
+| test_dynamic | dynamic benches and margin tests | 78 | 0 | 0 | 393.1 |
 | test_report | library report and kit reference (pure parts) | 4 | 0 | 0 | 0.0 |
-| test_rules | rule table and PCells | 19 | 0 | 0 | 0.8 |
-| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 1 | 403.8 |
-| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 12.1 |
-| test_sim | ngspice session and benches | 12 | 0 | 0 | 17.3 |
-| test_size | sizing loop | 7 | 0 | 0 | 30.6 |
-| test_verilog | Verilog models and specify | 13 | 0 | 0 | 2.7 |
-| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 72.5 |
+| test_rules | rule table and PCells | 19 | 0 | 0 | 1.1 |
+| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 16.3 |
+| test_sim | ngspice session and benches | 13 | 0 | 0 | 46.3 |
+| test_size | sizing loop | 7 | 0 | 0 | 52.0 |
+| test_verilog | Verilog models and specify | 13 | 0 | 0 | 3.3 |
+| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 147.2 |
 
-Report run: 339.7 s wall.
+Report run: 392.6 s wall.
