@@ -151,12 +151,14 @@ ratio moves a little with the sizes, so the chosen point is always signed off ag
 `--fixed w_keep l_keep` keeps the keeper at its size file (the keeper range test sweeps around it).
 
 Measured by `python -m etchsizer bench-size --candidates 10` on this 8-core machine with nothing else
-running: es_qmux_d3lin_1, 10 candidates in one session, 1 model load (6.5 s); per candidate (median)
-draw 0.060 s, extract 0.423 s, simulate 4.662 s, total 5.146 s, i.e. 11.7 candidates per minute per core.
-The simulation (all of the cell's bench instances in one `.tran`, plus the output inverter's switching
-point by bisection) dominates; the issue's target of 2 s per candidate is not met yet.
-`python -m etchsizer bench-size --candidates 10 --all-budget 10 -j 8`, run while another `make check` was
-loading the machine, sized all 7 dynamic cells with 10 candidates each in 125 s wall at 8 processes.
+running (this stop, after the KLU solver and the 10/20 ps step): es_qmux_d3lin_1, 10 candidates in one
+session, 1 model load (7.1 s); per candidate (median) draw 0.143 s, extract 0.459 s, simulate 3.271 s, total
+3.873 s, i.e. 15.5 candidates per minute per core (the previous stop's figure was 5.146 s). The simulation
+(all of the cell's bench instances in one `.tran`, plus the output inverter's switching point: nine `op`
+runs of about 0.8 s each, a fixed cost per analysis on a deck of this size) dominates; the issue's target of
+2 s per candidate is not met yet. `python -m etchsizer bench-size --candidates 10 --all-budget 10 -j 8`
+(previous stop, while another `make check` was loading the machine) sized all 7 dynamic cells with 10
+candidates each in 125 s wall at 8 processes.
 
 ## Blocks (issue 6)
 
@@ -170,6 +172,9 @@ with `es_tap`, fill cells `es_fill_*`, our LEF and Liberty from `views/`, and ou
 Tap and fill cells are placed by the flow. Sign-off of the merged GDS: Magic DRC drc(full), netgen LVS of
 the Magic extraction against OpenROAD's powered netlist with our cells' schematics, OpenSTA (tt, ss) with
 the routed SPEF. Each stage's time is printed; `build/block/<design>/report.json` has the results.
+The LVS extraction runs with `extract no all` (devices and connectivity only): measured this stop on the
+routed shifter_dom of a CI run, 5 s instead of 110 s on one core, with a byte-identical LVS netlist; the
+planted cut nets (allcells, shifter_d3l) still fail LVS.
 
 - `allcells` (`etchsizer/block/allcells.py`) instantiates every logic cell once (now all 22, the dynamic
   cells too), inputs and outputs on ports, CK pins on the clock port `ck`.
@@ -213,22 +218,50 @@ on its own GDS extracted by our Magic RC flow, `char/kit.py: extract_kit`); the 
 a22o_1 on the qmux pins and gives it qmux_d3lin's protocol); the paper's table 1-3 ratios recomputed from its
 own numbers beside ours (no pass mark); and the CI stage times of the last `make test`
 (`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md`. The committed report was
-written by one run of `make report` on this machine (339 s wall at 4-6 processes for 64 characterization
-sessions and 8 measure benches); run it after `make test` to include that run's stage times.
+written this stop by one run of `make report` on this 8-core machine (392.6 s wall for 64 characterization
+sessions and 8 measure benches), from this stop's `make check` results and with the stage times of the
+2-core CI run described under Test time; run it after `make test` to include that run's stage times.
 
 ## Test time
 
 The stage summary at the end of `make test` prints each stage's count and time (also
-build/reports/ci_stages.json).
+build/reports/ci_stages.json), then pytest lists the 20 slowest tests. `make test` runs two pytest-xdist
+workers: the place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups'
+stage seconds overlap.
 
-- 8 cores, clean clone, nothing else running: see the line below (filled from this stop's run).
-- 2 cores (`taskset -c 0,1 .ci/run` on a clean clone of this stop's code, other jobs on the other six
-  cores): test_block and test_cells (every cell's sign-off, the seven dynamic cells' margin benches
-  dominating: es_aog_dom_1 390 s, es_aog_d3l_1 300 s, es_and2_d3l_1 209 s of one process each) took 47 min,
-  test_char 20 min (its Liberty regeneration now includes the dynamic cells); the run was stopped after 72
-  min in test_dynamic. **The whole check does not fit 60 minutes on 2 cores yet.** The largest parts are
-  the dynamic cells' margin benches (sim_ss, margins_ff, hold_ff100: 90-360 s a cell) and the
-  characterization (24 CPU-minutes for 2 x 26 sessions).
+Measured this stop with `CI=true bash .ci/run` on clean clones in folders of their own (venv creation and
+pip install included), all 290 tests passing:
+
+| cores | commit | `.ci/run` | pytest | blocks worker (test_block + test_shifter) | main worker: test_cells, test_char, test_dynamic, test_views |
+|---|---|---|---|---|---|
+| 8, nothing else running | 25b308e | 1626 s (27.1 min) | 1301 s | 154 + 403 s | 461, 521, 57, 86 s |
+| 2 (`taskset -c 0,1`; single-core probes on core 7 at times) | 46357e0 | 4403 s (73.4 min) | 4175 s | 254 + 818 s | 1706, 1680, 393, 147 s |
+
+(46357e0 and 25b308e differ in the strong-keeper session's switching-point search, the durations list and
+the report.) On 6 cores (`taskset -c 0-5`, commit 24a2267, before the block LVS change, profiling on the
+other two cores) pytest took 2542 s.
+
+**The whole check does not fit 60 minutes on 2 cores yet: 73.4 minutes.** The blocks worker ends after 18
+minutes; the main worker runs for all 70 minutes, its stages in parallel up to the 2 cores. Its largest parts (8-core
+durations list): the Liberty regeneration (337 s at 8 cores; 40 CPU-minutes, of its sessions' process time 75 % on the
+seven dynamic cells), every cell's sign-off (327 s; each dynamic cell runs six ngspice sessions), the independent
+re-simulation of one point per cell at both corners (183 s) and the abutment array (96 s; on one core 114 s:
+Magic 25 s, KLayout 20 s, our relaxed check 65 s, its per-cut Python loops).
+
+Changed this stop for the time, each measured: the block LVS extraction without capacitance passes (above);
+the damage campaign's Liberty damage re-simulates and re-extracts its target cell only (every cell's
+re-simulation stays in test_char): 34 s on one core; the two workers; the switching-point search only in
+sessions judged against it. Tried and rejected, measured on es_qmux_dom_1 at tt: a coarser characterization
+step (maximum step 1/10 instead of 1/40, capped at 40 ps: 20 % less CPU, but energy tables moved by up to
+117 % and transitions by 29 %; the 10 ps cap raised to 25 ps alone: energy up to 37 %); the switching-point
+search with `alterparam` + `reset` or with one-point DC sweeps (every analysis on a 50-instance deck costs
+about 0.8 s whatever starts it, so neither is cheaper than `alter` + `op`).
+
+Next, in order of expected gain: the re-simulation of test_char in one ngspice run per corner instead of one
+per cell (52 model loads); `alter` on the sources instead of `alterparam` + `reset` in the characterizer
+(66 ms of reset per simulation, 5,468 simulations); the relaxed check's directional-enclosure and two-cut
+loops as region operations; fewer instances in the dynamic sign-off decks (every instance is simulated for
+the longest one's duration).
 
 Reproducibility: a cell's extraction is a function of its layout only. Magic runs without address-space
 randomisation (`signoff/_run.py: no_aslr`), in a sandbox folder of fixed path length
@@ -244,19 +277,22 @@ es_ctlif_1 that way and that the child sees only the canonical environment.
 ## Status
 
 - Issue 2 (foundation): done. Five more static cells (nand2, nor2, and2, or2, mux2) for the control unit.
-- Issue 3 (dynamic cells): all ten cells sign off on their extracted RC netlists at tt, ss, ff and ff 100C
-  and are in the library (`reports/dynamic_cells.md`).
-- Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches. Two of four cells sized at ss
-  needed sizes set by hand (the loop found no feasible point in 60 candidates); the 2 s per candidate
-  target is not met.
-- Issue 5 (views): LEF, CDL, KLayout LVS, kit XOR, Liberty at tt and ss with every cell (the seven dynamic
-  cells too, evaluate and precharge arcs, dont_use), Verilog with specify, datasheets, regeneration compare
-  and independent re-simulation in CI.
-- Issue 6: `allcells` (every logic cell, dynamic ones included) and the two shifter arrays through ORFS on our
-  platform, Magic DRC 0, netgen LVS unique match, OpenSTA at tt and ss; the shifters pass 4,096 gate-level
-  vectors on their routed netlists; the transistor-level bench of the routed shifters and `reports/shifter.md`
-  are in `make array` (not in CI: about 10 CPU-minutes per block and corner).
-- Issue 7: damage campaign (`make damage`, 16 damages, all caught), CI stage summary; library report not yet.
+- Issue 3 (dynamic cells): done. All ten cells sign off on their extracted RC netlists at tt, ss, ff and
+  ff 100C and are in the library (`reports/dynamic_cells.md`); the planted faults of the issue are tests.
+- Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches; not done. Pareto sets are
+  committed for five of the seven dynamic cells (not es_aog_d3l_1, es_qmux_d3lci_1); two of the four cells
+  sized at ss needed sizes set by hand (the loop found no feasible point in 60 candidates); 3.9 s per
+  candidate against the target of 2 s.
+- Issue 5 (views): done. LEF, CDL, KLayout LVS, kit XOR, Liberty at tt and ss with every cell (the seven
+  dynamic cells too, evaluate and precharge arcs, dont_use), Verilog with specify, datasheets, regeneration
+  compare and independent re-simulation in CI, the accuracy report against the kit.
+- Issue 6: done. `allcells` (every logic cell, dynamic ones included) and the two shifter arrays through ORFS
+  on our platform, Magic DRC 0, netgen LVS unique match, OpenSTA at tt and ss; the shifters pass 4,096
+  gate-level vectors on their routed netlists; the transistor-level bench of the routed shifters and
+  `reports/shifter.md` are in `make array` (not in CI: about 10 CPU-minutes per block and corner). The three
+  blocks' flow and sign-off take the times under Test time (the blocks worker).
+- Issue 7: the damage campaign (`make damage`, 16 damages, all caught), the CI stage summary and the library
+  report (`make report`) are done; the whole check does not fit 60 minutes on 2 cores yet (Test time).
 
 ## Characterization and Liberty (issue 5)
 
