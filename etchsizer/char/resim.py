@@ -101,6 +101,13 @@ def _conditions(pick: dict) -> list[tuple[dict, str]]:
     return conds
 
 
+# the re-simulation's own .tran (print step, maximum step), independent of the characterizer's (whose
+# maximum step is up to 10 ps). Measured on both committed Liberty files: a 2 ps maximum step gives every
+# re-simulated delay within 0.042 % of a 0.5 ps one (against the 10 % tolerance), in 37 s instead of 48 s (tt)
+# and 70 s instead of 80 s (ss) on 8 processes
+TRAN_PRINT_PS, TRAN_MAX_STEP_PS = 0.1, 2.0
+
+
 def _subckt_ports(netlist: Path, cell: str) -> list[str]:
     text = Path(netlist).read_text()
     m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
@@ -142,7 +149,7 @@ def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: flo
             elif p.upper() not in ("VPWR", "VPB", "VGND", "VNB") and p not in (pick["related_pin"], pick["output"]):
                 deck.append(f"cs_{p} s_{p} 0 {pick['load']:g}p")   # another output: lightly loaded
         deck += [f"xdut {' '.join(conn)} {pick['cell']}", f"cload out 0 {pick['load']:g}p",
-                 f".tran 0.1p {tstop:.6g} 0 0.5p",
+                 f".tran {TRAN_PRINT_PS:g}p {tstop:.6g} 0 {TRAN_MAX_STEP_PS:g}p",
                  f".meas tran tin WHEN v(in)={vdd / 2:g} {'RISE' if in_edge == 'rise' else 'FALL'}=1",
                  f".meas tran tout WHEN v(out)={vdd / 2:g} {out_dir}=LAST",
                  ".meas tran dly PARAM='tout-tin'", ".end"]
