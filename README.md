@@ -258,7 +258,8 @@ search with `alterparam` + `reset` or with one-point DC sweeps (every analysis o
 about 0.8 s whatever starts it, so neither is cheaper than `alter` + `op`).
 
 Next, in order of expected gain: the re-simulation of test_char in one ngspice run per corner instead of one
-per cell (52 model loads); `alter` on the sources instead of `alterparam` + `reset` in the characterizer
+per pick and side condition (its maximum step is now 2 ps instead of 0.5 ps: delays within 0.042 %, 11 s less
+per corner at 8 processes); `alter` on the sources instead of `alterparam` + `reset` in the characterizer
 (66 ms of reset per simulation, 5,468 simulations); the relaxed check's directional-enclosure and two-cut
 loops as region operations; fewer instances in the dynamic sign-off decks (every instance is simulated for
 the longest one's duration).
@@ -341,7 +342,9 @@ Together, es_qmux_dom_1 at ss went from 1012 s to 152 s and es_qmux_d3lci_1 at t
 machine): 5468 simulations in 194 s wall, 28.2 sims/s, 24 CPU-minutes in all. The independent re-simulation
 (`char/resim.py`) gives a dynamic cell (`dont_use`) a precharge phase of its own, derived from the arc alone,
 and drops a side condition under which the output never crosses 50 % (the protocol holds the node, e.g.
-CI2 = 1 keeps a D3L cell from precharging); all 19 picks at tt and ss are within 5 % of the tables.
+CI2 = 1 keeps a D3L cell from precharging); of the 19 picks per corner the worst differs from its table by
+3.0 % at tt (es_qmux_dom_1) and 5.0 % at ss (es_aog_dom_1) (this stop, at the re-simulation's 2 ps step; the
+tolerance is 10 %).
 `python -m etchsizer.char.dyncheck`
 compares one evaluate arc per cell with `sim.dynamic`'s `measure` bench on the same netlist (SHA-256
 checked): within 0.3 % at tt and ss at the bench's 30 ps / 5 fF (`build/reports/char_dynamic_check_*.md`).
