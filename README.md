@@ -116,7 +116,7 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
   extracted figures of the last `make check`.
 - Time step: every `.tran` of the suites (main run, keeper sweeps, the sizing loop) uses a 10 ps print step
   and a 20 ps maximum step (`SWEEP_STEP_PS`, `SWEEP_MAX_STEP_PS`). Step study on the RC extractions of the
-  seven cells at tt and ss against a 5 ps step (measured this session): evaluation delay within 1.7 ps (at
+  seven cells at tt and ss against a 5 ps step (measured by the try before this stop's): evaluation delay within 1.7 ps (at
   most 0.9 %), precharge time within 0.9 ps, energy per cycle within 0.4 %, glitch level within 1.1 mV, the
   five-row wave within 0.2 ps, the logic test unchanged; the main `.tran` ran 2.8-4x faster (es_qmux_d3lci_1
   at ss: 110 s -> 33 s). `tests/test_dynamic.py::test_step_study` repeats it on es_qmux_d3lci_1 at ss with
@@ -273,7 +273,8 @@ es_ctlif_1's `C97` came out 0.40738 fF in one folder and 0.40739 fF in another. 
 the Liberty's 7th digit, which is why two CI runs failed the regeneration compare. Measured: all 26 cells
 extracted in two folders of different path length, from different working folders and with a 333-character
 variable added to the environment, give byte-identical RC netlists; `tests/test_signoff.py` checks
-es_ctlif_1 that way and that the child sees only the canonical environment.
+es_ctlif_1 that way and that the child sees only the canonical environment. This stop, the regeneration
+compare passed in fresh clones in three other folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 
 ## Status
 
