@@ -234,18 +234,18 @@ pip install included), all 290 tests passing:
 
 | cores | commit | `.ci/run` | pytest | blocks worker (test_block + test_shifter) | main worker: test_cells, test_char, test_dynamic, test_views |
 |---|---|---|---|---|---|
-| 8, nothing else running | 25b308e | 1626 s (27.1 min) | 1301 s | 154 + 403 s | 461, 521, 57, 86 s |
+| 8, nothing else running | 91a42d2 | 1592 s (26.5 min) | 1298 s | 164 + 414 s | 460, 469, 61, 123 s |
 | 2 (`taskset -c 0,1`; single-core probes on core 7 at times) | 46357e0 | 4403 s (73.4 min) | 4175 s | 254 + 818 s | 1706, 1680, 393, 147 s |
 
-(46357e0 and 25b308e differ in the strong-keeper session's switching-point search, the durations list and
-the report.) On 6 cores (`taskset -c 0-5`, commit 24a2267, before the block LVS change, profiling on the
+(46357e0 and 91a42d2 differ in the strong-keeper session's switching-point search, the re-simulation's step,
+the durations list and the report; 25b308e, before the re-simulation's step, took 1301 s of pytest on 8 cores.) On 6 cores (`taskset -c 0-5`, commit 24a2267, before the block LVS change, profiling on the
 other two cores) pytest took 2542 s.
 
 **The whole check does not fit 60 minutes on 2 cores yet: 73.4 minutes.** The blocks worker ends after 18
 minutes; the main worker runs for all 70 minutes, its stages in parallel up to the 2 cores. Its largest parts (8-core
-durations list): the Liberty regeneration (337 s at 8 cores; 40 CPU-minutes, of its sessions' process time 75 % on the
-seven dynamic cells), every cell's sign-off (327 s; each dynamic cell runs six ngspice sessions), the independent
-re-simulation of one point per cell at both corners (183 s) and the abutment array (96 s; on one core 114 s:
+durations list): the Liberty regeneration (331 s at 8 cores; 40 CPU-minutes, of its sessions' process time 75 % on the
+seven dynamic cells), every cell's sign-off (321 s; each dynamic cell runs six ngspice sessions), the independent
+re-simulation of one point per cell at both corners (137 s; 183 s before its 2 ps step) and the abutment array (100 s; on one core 114 s:
 Magic 25 s, KLayout 20 s, our relaxed check 65 s, its per-cut Python loops).
 
 Changed this stop for the time, each measured: the block LVS extraction without capacitance passes (above);
