@@ -339,8 +339,10 @@ Two changes made the dynamic cells fit the CI (both apply to every cell, static 
   es_qmux_d3lci_1 at tt (4 arcs): delay within 0.32 %, output transition within 1.2 %, energy within 0.44 %,
   pin capacitance within 2.4 %, in 23 s instead of 53 s.
 Together, es_qmux_dom_1 at ss went from 1012 s to 152 s and es_qmux_d3lci_1 at tt from 355 s to 48 s.
-`python -m etchsizer char -j 8 --bench` (26 cells x 2 corners, one other simulation running on the 8-core
-machine): 5468 simulations in 194 s wall, 28.2 sims/s, 24 CPU-minutes in all. The independent re-simulation
+`python -m etchsizer char -j 8` (26 cells x 2 corners) on this 8-core machine with nothing else running,
+this stop: 5468 simulations in 376 s wall, 14.5 sims/s, 40 CPU-minutes in all (an earlier stop printed 194 s
+and 24 CPU-minutes with another simulation running; the CI runs of this stop took 331 s for the same
+regeneration). The independent re-simulation
 (`char/resim.py`) gives a dynamic cell (`dont_use`) a precharge phase of its own, derived from the arc alone,
 and drops a side condition under which the output never crosses 50 % (the protocol holds the node, e.g.
 CI2 = 1 keeps a D3L cell from precharging); of the 19 picks per corner the worst differs from its table by
