@@ -59,11 +59,12 @@ def _w_max(model: str) -> float:
 
 def start_in_bounds(x: float, v: Var) -> float:
     """The size file's value as a start point inside [lo, hi] after scipy's scaling: scipy checks
-    (x - lo) / (hi - lo) <= 1 in floating point, which a value equal to hi can exceed by one ulp
-    (es_qmux_d3lin_1's w_invn = hi = 0.745 was refused)."""
+    0 <= (x - (lo + hi) / 2) / (hi - lo) + 1/2 <= 1 in floating point, which a value equal to either bound can
+    miss by one ulp (es_qmux_d3lin_1's w_invn = hi = 0.745 and es_qmux_dom_1's w_pre = lo = 0.7 were refused),
+    so the start keeps 1e-12 of the range from both ends."""
     if v.hi <= v.lo:
         return v.lo
-    f = min(max((x - v.lo) / (v.hi - v.lo), 0.0), 1.0 - 1e-12)
+    f = min(max((x - v.lo) / (v.hi - v.lo), 1e-12), 1.0 - 1e-12)
     return v.lo + f * (v.hi - v.lo)
 
 

@@ -122,7 +122,7 @@ def runs(sch, tmp_path_factory):
     for name, (key, c, corner, tests) in FAULTS.items():
         jobs[name] = (lambda key=key, c=c, corner=corner, tests=tests, name=name:
                       D.corner_suite(sch[key], c, ports[c], corner, wd / name, tests=tests))
-    # the step study: the suites' step (SWEEP_STEP_PS / SWEEP_MAX_STEP_PS) against the fine STEP_PS, and a
+    # the step study: the suites' step (SUITE_STEP_PS / SUITE_MAX_STEP_PS) against the fine STEP_PS, and a
     # planted coarse step that the same bounds must catch
     for name, step in STEP_RUNS.items():
         jobs[name] = (lambda step=step, name=name:
@@ -169,7 +169,7 @@ def test_step_study(runs):
     precharge time within 2 ps and energy within 0.5 % (es_qmux_d3lci_1 at ss). Planted: the suite's result
     with its evaluation delay 3 ps later breaks the bound. (A coarse step alone does not: ngspice's truncation
     error control keeps its steps small on the edges; 50 / 150 ps moved these figures by 1.4 ps at most.)"""
-    assert runs["step_suite"]["tran_step_ps"] == [D.SWEEP_STEP_PS, D.SWEEP_MAX_STEP_PS]
+    assert runs["step_suite"]["tran_step_ps"] == [D.SUITE_STEP_PS, D.SUITE_MAX_STEP_PS]
     dev = _step_dev(runs["step_fine"], runs["step_suite"])
     print("step study (suite vs 5 ps):", dev)
     assert all(dev[k] <= STEP_BOUNDS[k] for k in STEP_BOUNDS), dev

@@ -96,3 +96,26 @@ def test_ss_run_calibrates_against_the_rc_extraction(tmp_path):
     assert 0.3 < cal["delay_ratio"] < 1.2
     assert abs(cal["delay_limit_lumped_ps"] - 250.0 * cal["delay_ratio"]) < 0.1
     assert len(r["points"]) == 3
+
+
+def test_every_start_point_is_accepted_by_scipy():
+    """The size file of every dynamic cell is a valid x0 for differential_evolution (scipy refuses a start a
+    ulp outside its scaled bounds); planted: es_qmux_dom_1's raw size-file values, one of them exactly on a
+    bound, are refused, so the check can fail."""
+    import pytest
+    from scipy.optimize import differential_evolution
+    from etchsizer import library, size
+    from etchsizer.sim import dynamic
+
+    def solve(vs, x0):
+        differential_evolution(lambda x: 0.0, [(v.lo, v.hi) for v in vs], integrality=[v.integer for v in vs],
+                               x0=x0, maxiter=1, popsize=1, polish=False, seed=1)
+
+    cells = [n for n in library.names() if dynamic.is_dynamic(library.info(n).family)]
+    assert len(cells) >= 7
+    for c in cells:
+        vs = size.variables(c)
+        solve(vs, [size.start_in_bounds(float(library.info(c).params[v.name]), v) for v in vs])
+    vs = size.variables("es_qmux_dom_1")
+    with pytest.raises(ValueError, match="x0"):
+        solve(vs, [float(library.info("es_qmux_dom_1").params[v.name]) for v in vs])

@@ -54,17 +54,21 @@ from .session import corner_header, corner_info
 
 SLEW_PS = 50.0
 STEP_PS = _bench.TRAN_STEP_PS           # the fine step (print and maximum): the reference of the step study below
-SWEEP_STEP_PS, SWEEP_MAX_STEP_PS = 10.0, 20.0   # print and maximum step of every .tran of the suites (main run
-                                        # and keeper sweeps). Step study on the RC extractions of the seven cells at
-                                        # tt and ss against STEP_PS (5 ps): evaluation delay within 1.7 ps (0.9 %),
-                                        # precharge within 0.9 ps, energy within 0.4 %, glitch level within 1.1 mV,
-                                        # five-row wave within 0.2 ps, the logic test unchanged; the main .tran
-                                        # 2.8-4x faster. tests/test_dynamic.py::test_step_study keeps it checked.
+SUITE_STEP_PS, SUITE_MAX_STEP_PS = 10.0, 20.0   # print and maximum step of every .tran of the suites (main run
+                                        # and keeper sweeps) and of the sizing loop. Step study on the RC extractions
+                                        # of the seven cells at tt and ss against STEP_PS (5 ps), logic, measure,
+                                        # glitch, charge sharing and wave: evaluation delay within 1.7 ps (0.91 %),
+                                        # precharge within 0.9 ps, evaluating energy within 0.38 % (idle energy, at
+                                        # most 0.47 fJ, within 0.09 fJ), glitch level within 1.1 mV, charge-sharing
+                                        # level within 6.3 mV, five-row wave within 0.2 ps, the same logic and margin
+                                        # verdicts; the main .tran 2.65-3.81x faster. test_dynamic::test_step_study
+                                        # keeps es_qmux_d3lci_1 at ss checked.
 # the matrix solver of the suites' decks (tens of RC-extracted instances): KLU. Measured on es_qmux_dom_1's tt
-# deck: an .op 0.54 s instead of 1.4 s, 2 ns of .tran 5.6 s instead of 10.1 s (Sparse 1.3, the default)
+# deck (logic, measure, glitch, charge sharing; one core): an .op 0.72 s instead of 2.06 s, 2 ns of .tran at the
+# suite step 8.2 s instead of 21.7 s (Sparse 1.3, the default)
 SOLVER = ".options klu"
 # the tests judged against the output inverter's switching point: a session runs the VM search (nine `op`
-# runs, 5-8 s on a 50-instance deck) only when it has one of them (not the strong-keeper session)
+# runs, 8.4 s on es_qmux_d3lin_1's 51-instance tt deck) only when it has one of them (not the strong-keeper session)
 VM_TESTS = ("glitch", "charge_share", "hold", "keeper_weak")
 LOAD_FF = 5.0                           # output load of every bench (stated in each result)
 REST_NS, SETUP_NS, EVAL_NS = 0.3, 0.6, 1.0   # logic bench steps
@@ -355,7 +359,8 @@ class _Suite:
     def __init__(self, subckt_file, cell, ports, corner, workdir, *, tests, model_v, spec, node, load_ff,
                  glitch_frac, glitch_ps, wave_phase_ns, hold_us, eval_limit_ps, step_ps=None):
         self.t_start = time.perf_counter()
-        self.step_ps = tuple(step_ps) if step_ps else None   # (print, maximum) ps of every .tran; None: the sweep step
+        # (print, maximum) ps of every .tran of this suite
+        self.step_ps = tuple(step_ps) if step_ps else (SUITE_STEP_PS, SUITE_MAX_STEP_PS)
         self.file, self.cell, self.ports, self.corner, self.wd = subckt_file, cell, ports, corner, workdir
         self.tests, self.model_v = tests, model_v
         self.spec = spec or spec_of(cell)
@@ -379,7 +384,7 @@ class _Suite:
         self.deck = Deck(cell, ports, self.inputs, self.outputs, self.vdd)
         self.res: dict = {"cell": cell, "corner": corner, "vdd": self.vdd, "temp": self.temp, "load_ff": load_ff,
                           "netlist": str(subckt_file),
-                          "tran_step_ps": list(self.step_ps or (SWEEP_STEP_PS, SWEEP_MAX_STEP_PS))}
+                          "tran_step_ps": list(self.step_ps)}
         self.seconds: dict = {}
 
     # -- vector helpers
@@ -600,7 +605,7 @@ class _Suite:
         return self.res
 
     def _tran(self, stop: float) -> float:
-        step, mx = self.step_ps or (SWEEP_STEP_PS, SWEEP_MAX_STEP_PS)
+        step, mx = self.step_ps
         dt = self.ng.run(f"tran {step:g}p {stop:.6g} 0 {mx:g}p")
         self.plot = self.ng.cur_plot()
         self.t = self.ng.vec("time", self.plot)

@@ -115,13 +115,16 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
   the five-row precharge wave (ss) and a 10 us leakage hold (ff 100C). `reports/dynamic_cells.md` holds the
   extracted figures of the last `make check`.
 - Time step: every `.tran` of the suites (main run, keeper sweeps, the sizing loop) uses a 10 ps print step
-  and a 20 ps maximum step (`SWEEP_STEP_PS`, `SWEEP_MAX_STEP_PS`). Step study on the RC extractions of the
-  seven cells at tt and ss against a 5 ps step (measured by the try before this stop's): evaluation delay within 1.7 ps (at
-  most 0.9 %), precharge time within 0.9 ps, energy per cycle within 0.4 %, glitch level within 1.1 mV, the
-  five-row wave within 0.2 ps, the logic test unchanged; the main `.tran` ran 2.8-4x faster (es_qmux_d3lci_1
-  at ss: 110 s -> 33 s). `tests/test_dynamic.py::test_step_study` repeats it on es_qmux_d3lci_1 at ss with
-  bounds of 2 ps and 0.5 % (and a planted 3 ps deviation that it must catch). A coarser maximum step alone
-  barely moves the figures (ngspice's truncation-error control keeps the steps small on the edges).
+  and a 20 ps maximum step (`SUITE_STEP_PS`, `SUITE_MAX_STEP_PS`). Step study on the RC extractions of the
+  seven cells at tt and ss against a 5 ps step (measured this stop; logic, measure, glitch, charge sharing and,
+  at ss, the wave): evaluation delay within 1.7 ps (at most 0.91 %), precharge time within 0.9 ps, evaluating
+  energy per cycle within 0.38 % (the idle cycle's energy, at most 0.47 fJ, within 0.09 fJ), glitch level
+  within 1.1 mV, charge-sharing level within 6.3 mV, the five-row wave within 0.2 ps, the same logic and
+  margin verdicts; the main `.tran` ran 2.65-3.81x faster (es_qmux_d3lci_1 at ss: 53.4 s -> 17.7 s, 8
+  sessions at once on 8 cores). `tests/test_dynamic.py::test_step_study` repeats it on es_qmux_d3lci_1 at
+  ss with bounds of 2 ps and 0.5 % (and a planted 3 ps deviation that it must catch). The suites' decks use
+  KLU (`.options klu`): on es_qmux_dom_1's tt deck an `.op` took 0.72 s instead of 2.06 s and 2 ns of
+  `.tran` 8.2 s instead of 21.7 s (one core, this stop).
 - All seven dynamic-family cells pass every stated limit on their extracted RC netlists at tt, ss, ff and
   ff 100C (`make check`; figures in `reports/dynamic_cells.md`) and are in the library and its views.
   Their sizes: es_aog_dom_1, es_or2p_d3l_1 from the sizing loop at ss (es_aog_dom_1's knee then raised by hand
@@ -150,15 +153,14 @@ once and scales the limits by the measured ratio lumped/RC (0.73-0.77 for the fo
 ratio moves a little with the sizes, so the chosen point is always signed off again with `make check`.
 `--fixed w_keep l_keep` keeps the keeper at its size file (the keeper range test sweeps around it).
 
-Measured by `python -m etchsizer bench-size --candidates 10` on this 8-core machine with nothing else
-running (this stop, after the KLU solver and the 10/20 ps step): es_qmux_d3lin_1, 10 candidates in one
-session, 1 model load (7.1 s); per candidate (median) draw 0.143 s, extract 0.459 s, simulate 3.271 s, total
-3.873 s, i.e. 15.5 candidates per minute per core (the previous stop's figure was 5.146 s). The simulation
-(all of the cell's bench instances in one `.tran`, plus the output inverter's switching point: nine `op`
-runs of about 0.8 s each, a fixed cost per analysis on a deck of this size) dominates; the issue's target of
-2 s per candidate is not met yet. `python -m etchsizer bench-size --candidates 10 --all-budget 10 -j 8`
-(previous stop, while another `make check` was loading the machine) sized all 7 dynamic cells with 10
-candidates each in 125 s wall at 8 processes.
+Measured this stop by `python -m etchsizer bench-size --candidates 10` on this 8-core machine with nothing else
+running: es_qmux_d3lin_1, 10 candidates in one session, 1 model load; per candidate (median) draw 0.143 s,
+extract 0.459 s, simulate 3.271 s, total 3.873 s, i.e. 15.5 candidates per minute per core. The same command
+run twice more later (also with nothing else running; this machine's speed varies from run to run) gave
+6.327 s and 5.727 s per candidate. The simulation (all of the cell's bench instances in one `.tran`, plus
+the output inverter's switching point: nine `op` runs of 0.8-1.4 s each, a fixed cost per analysis on a deck
+of this size) dominates; the issue's target of 2 s per candidate is not met yet. `make bench-size` also
+sized all 7 dynamic cells with 10 candidates each in 88 s wall at 8 processes (this stop).
 
 ## Blocks (issue 6)
 
@@ -255,7 +257,7 @@ sessions judged against it. Tried and rejected, measured on es_qmux_dom_1 at tt:
 step (maximum step 1/10 instead of 1/40, capped at 40 ps: 20 % less CPU, but energy tables moved by up to
 117 % and transitions by 29 %; the 10 ps cap raised to 25 ps alone: energy up to 37 %); the switching-point
 search with `alterparam` + `reset` or with one-point DC sweeps (every analysis on a 50-instance deck costs
-about 0.8 s whatever starts it, so neither is cheaper than `alter` + `op`).
+0.8-1.4 s whatever starts it, so neither is cheaper than `alter` + `op`).
 
 Next, in order of expected gain: the re-simulation of test_char in one ngspice run per corner instead of one
 per pick and side condition (its maximum step is now 2 ps instead of 0.5 ps: delays within 0.042 %, 11 s less
@@ -266,15 +268,13 @@ the longest one's duration).
 
 Reproducibility: a cell's extraction is a function of its layout only. Magic runs without address-space
 randomisation (`signoff/_run.py: no_aslr`), in a sandbox folder of fixed path length
-(`/tmp/etchsizer-mx-XXXXXXXX`) with relative file names and a canonical environment (`canonical_env`).
-Each was needed: with randomisation the order of coupling capacitances in a .ext followed node addresses;
-without it, the heap still followed the working folder's path and the environment (Tcl copies both), and
-es_ctlif_1's `C97` came out 0.40738 fF in one folder and 0.40739 fF in another. extresist's last digit moved
-the Liberty's 7th digit, which is why two CI runs failed the regeneration compare. Measured: all 26 cells
-extracted in two folders of different path length, from different working folders and with a 333-character
-variable added to the environment, give byte-identical RC netlists; `tests/test_signoff.py` checks
-es_ctlif_1 that way and that the child sees only the canonical environment. This stop, the regeneration
-compare passed in fresh clones in three other folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
+(`/tmp/etchsizer-mx-XXXXXXXX`) with relative file names and a canonical environment (`canonical_env`):
+otherwise the order of coupling capacitances in a .ext followed node addresses, and the heap followed the
+working folder's path and the environment (Tcl copies both), which moved extresist's last digits and with
+them the Liberty's last digits (the cause of the regeneration compare failing in earlier CI runs).
+`tests/test_signoff.py` checks es_ctlif_1's extraction byte for byte in two folders and that the child sees
+only the canonical environment. This stop, the regeneration compare passed in fresh clones in three other
+folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 
 ## Status
 
@@ -283,7 +283,7 @@ compare passed in fresh clones in three other folders (/tmp/ci6, /tmp/ci2, /tmp/
   ff 100C and are in the library (`reports/dynamic_cells.md`); the planted faults of the issue are tests.
 - Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches; not done. Pareto sets are
   committed for five of the seven dynamic cells (not es_aog_d3l_1, es_qmux_d3lci_1); two of the four cells
-  sized at ss needed sizes set by hand (the loop found no feasible point in 60 candidates); 3.9 s per
+  sized at ss have sizes set by hand (their params.yaml says why); 3.9-6.3 s per
   candidate against the target of 2 s.
 - Issue 5 (views): done. LEF, CDL, KLayout LVS, kit XOR, Liberty at tt and ss with every cell (the seven
   dynamic cells too, evaluate and precharge arcs, dont_use), Verilog with specify, datasheets, regeneration
@@ -291,7 +291,7 @@ compare passed in fresh clones in three other folders (/tmp/ci6, /tmp/ci2, /tmp/
 - Issue 6: done. `allcells` (every logic cell, dynamic ones included) and the two shifter arrays through ORFS
   on our platform, Magic DRC 0, netgen LVS unique match, OpenSTA at tt and ss; the shifters pass 4,096
   gate-level vectors on their routed netlists; the transistor-level bench of the routed shifters and
-  `reports/shifter.md` are in `make array` (not in CI: about 10 CPU-minutes per block and corner). The three
+  `reports/shifter.md` are in `make array` (not in CI). The three
   blocks' flow and sign-off take the times under Test time (the blocks worker).
 - Issue 7: the damage campaign (`make damage`, 16 damages, all caught), the CI stage summary and the library
   report (`make report`) are done; the whole check does not fit 60 minutes on 2 cores yet (Test time).
@@ -340,9 +340,8 @@ Two changes made the dynamic cells fit the CI (both apply to every cell, static 
   pin capacitance within 2.4 %, in 23 s instead of 53 s.
 Together, es_qmux_dom_1 at ss went from 1012 s to 152 s and es_qmux_d3lci_1 at tt from 355 s to 48 s.
 `python -m etchsizer char -j 8` (26 cells x 2 corners) on this 8-core machine with nothing else running,
-this stop: 5468 simulations in 376 s wall, 14.5 sims/s, 40 CPU-minutes in all (an earlier stop printed 194 s
-and 24 CPU-minutes with another simulation running; the CI runs of this stop took 331 s for the same
-regeneration). The independent re-simulation
+this stop: 5468 simulations in 376 s wall, 14.5 sims/s, 40 CPU-minutes in all (the CI runs of this stop took
+331 s for the same regeneration). The independent re-simulation
 (`char/resim.py`) gives a dynamic cell (`dont_use`) a precharge phase of its own, derived from the arc alone,
 and drops a side condition under which the output never crosses 50 % (the protocol holds the node, e.g.
 CI2 = 1 keeps a D3L cell from precharging); of the 19 picks per corner the worst differs from its table by
