@@ -64,8 +64,20 @@ bench: venv tools
 
 # two workers: the place-and-route blocks (mostly one thread: ORFS stages, Magic, netgen) beside every other
 # stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle
+# the one list of unmet figures is printed after the stage summary, whatever pytest's verdict
 test: venv tools
-	$(PY) -m pytest -q -n 2 --dist loadgroup --durations=20 tests
+	@rc=0; $(PY) -m pytest -q -n 2 --dist loadgroup --durations=20 tests || rc=$$?; \
+	echo; echo "== the unmet list (etchsizer/data/unmet.yaml) =="; \
+	$(PY) -m etchsizer unmet || rc=$$?; exit $$rc
+
+# the release gate: tags vVERSION only when the tree is clean and the unmet list is empty
+.PHONY: unmet release
+unmet: venv
+	$(PY) -m etchsizer unmet --check
+
+release: venv
+	@test -n "$(VERSION)" || { echo "etchsizer: release needs VERSION=X.Y.Z: run make release VERSION=1.2.3" >&2; exit 2; }
+	$(PY) -m etchsizer release $(VERSION)
 
 clean:
 	rm -rf build

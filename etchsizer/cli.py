@@ -193,6 +193,36 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_unmet(args) -> int:
+    """Print the one list of unmet figures (etchsizer/data/unmet.yaml); --check also compares it with the
+    committed files (exit 1 on a disagreement)."""
+    from . import unmet
+    rows = unmet.load(args.file) if args.file else unmet.load()
+    print(unmet.table(rows))
+    if args.check:
+        bad = unmet.check_consistent(rows)
+        for b in bad:
+            print(f"unmet list: {b}", file=sys.stderr)
+        return 1 if bad else 0
+    return 0
+
+
+def cmd_release(args) -> int:
+    """Tag a release only when the tree is clean and the unmet list is empty."""
+    from . import unmet
+    try:
+        print(unmet.release(args.version, unmet_file=args.unmet or unmet.UNMET_FILE, dry_run=args.dry_run))
+    except EtchError:
+        if args.unmet is None:
+            print(unmet.table(unmet.load()))
+        raise
+    return 0
+
+
+# commands that read no file of the process kit
+NO_KIT = {"build", "unmet", "release", "verilog"}
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="etchsizer", description="sky130A dynamic-gate cell library: build, sign off, size")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -259,8 +289,20 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_block)
     p = sub.add_parser("shifter-report", help="write reports/shifter.md (the two shifters beside the paper)")
     p.set_defaults(fn=cmd_shifter_report)
+    p = sub.add_parser("unmet", help="print the one list of unmet figures (etchsizer/data/unmet.yaml)")
+    p.add_argument("--file", default=None, help="another list file (default etchsizer/data/unmet.yaml)")
+    p.add_argument("--check", action="store_true", help="also compare the list with the committed files")
+    p.set_defaults(fn=cmd_unmet)
+    p = sub.add_parser("release", help="tag vVERSION when the tree is clean and the unmet list is empty")
+    p.add_argument("version", help="X.Y.Z")
+    p.add_argument("--dry-run", action="store_true", help="say what would be tagged, tag nothing")
+    p.add_argument("--unmet", default=None, help="the list to judge (default etchsizer/data/unmet.yaml)")
+    p.set_defaults(fn=cmd_release)
     args = ap.parse_args(argv)
     try:
+        if args.cmd not in NO_KIT:
+            from .tools import pdk_root
+            pdk_root()   # a missing kit: one line naming it, before any stage starts
         return args.fn(args)
     except EtchError as e:
         print(f"etchsizer: error: {e}", file=sys.stderr)

@@ -274,7 +274,8 @@ def markdown(d: dict) -> str:
                      f"{_f(r['energy_idle_fj'], 2)} |")
     p = d["paper"]
     L += ["", "## The paper's ratios beside ours (no pass mark)", "",
-          "The paper's numbers are its own (shared/seeds, tables 1-3, 0.18 um, its own cells); only the ratios are "
+          "The paper's numbers are its own (shared/seeds/000_ad0620ac4d95759a.txt, tables 1-3; its chip is 0.6 um 5 V "
+          "CMOS, line 17; its own cells); only the ratios are "
           f"recomputed. Ours: the cells above and the routed shifters ({p.get('shifter_source', 'reports/shifter.json: not present')}).", "",
           "| ratio (domino / D3L) | paper | ours |", "|---|---|---|",
           f"| qmux area (table 2: 251.64 / 231.14 um2) | {p['paper']['qmux_area_dom_over_d3l']} | "

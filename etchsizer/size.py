@@ -397,6 +397,7 @@ def apply_chosen(res: dict) -> Path | None:
     ci = library.info(res["cell"])
     p = dict(ci.params)
     p.update(ch["params"])
+    p.pop("sized", None)   # the loop's point: no longer set by hand (etchsizer/unmet.py, probe hand_sized)
     f = ci.dir / "params.yaml"
     tmp = f.with_suffix(".yaml.tmp")
     tmp.write_text(yaml.safe_dump(p, sort_keys=False))

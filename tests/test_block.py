@@ -67,11 +67,9 @@ def test_every_planned_cell_placed_with_taps_and_fill(block):
     assert inst.get("es_tap", 0) >= 1
     assert any(inst.get(f, 0) for f in ("es_fill_1", "es_fill_2", "es_fill_4", "es_fill_8"))
     assert not [m for m in inst if not m.startswith(library.PREFIX)], "a master that is not ours"
-    # cells left out are exactly those the Liberty lacks, each named
-    libc = set(platform.liberty_cells(platform.LIBS["tt"]))
-    for c, why in block["skipped"].items():
-        assert c not in libc and "make char" in why
-        assert f"{c} left out" in block["log"]
+    # no cell is left out: every logic cell of the library is in the block
+    assert block["skipped"] == {} and "left out" not in block["log"]
+    assert set(block["cells"]) == {c for c in library.names() if library.info(c).family not in ("tap", "fill")}
 
 
 def test_gds_has_no_kit_cell(block):
@@ -109,9 +107,10 @@ def test_thin_metal_fails_drc(block, tmp_path):
 def test_missing_liberty_cell_is_named(tmp_path):
     lib = tmp_path / "partial.lib"
     lib.write_text('library (x) {\n  cell ("es_inv_1") {\n  }\n}\n')
-    nl = allcells.plan([lib])
-    assert nl.cells == ["es_inv_1"]
-    assert "es_buf_1" in nl.skipped and "partial.lib" in nl.skipped["es_buf_1"]
+    with pytest.raises(EtchError, match=r"es_buf_1 not in partial\.lib.*make views char"):
+        allcells.plan([lib])
+    nl = allcells.plan([lib], cells=["es_inv_1", "es_tap"])   # the cells asked for are all there
+    assert nl.cells == ["es_inv_1"] and nl.skipped == {}
     assert "module allcells" in nl.verilog and "es_inv_1 u_inv_1" in nl.verilog
     empty = tmp_path / "empty.lib"
     empty.write_text("library (x) {\n}\n")

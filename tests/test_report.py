@@ -69,3 +69,21 @@ def test_markdown_states_every_section():
     assert "| es_inv_1 | A:fall | 20.0 | 5.00 | inv_1 | A:fall | 10.0 | 5.00 | 2.00 | 1.00 |" in md
     assert "| es_inv_1 | 10.0 (2) | 4 |" in md and "| 2.67 |" in md    # area ratio 10 / 3.75
     assert "run `make test` before `make report`" in md
+
+
+def test_paper_process_is_cited_from_the_seed():
+    # the report names the paper's process as its text states it, at the line it cites
+    import re
+    from etchsizer.tools import PROJECT
+    md = (PROJECT / "reports" / "library.md").read_text()
+    m = re.search(r"shared/seeds/(\S+?\.txt), tables 1-3; its chip is 0\.6 um 5 V CMOS, line (\d+)", md)
+    assert m, "the library report does not cite the paper's process (0.6 um 5 V CMOS) with its line"
+    seed = PROJECT.parent / "shared" / "seeds" / m.group(1)
+    line = seed.read_text(encoding="utf-8").splitlines()[int(m.group(2)) - 1]
+    assert "CMOS 5V, 0.6" in line, line
+    assert "0.18 um" not in md
+    qm = {"precharge_ps": 1.0, "eval_ps": 2.0, "energy_fj": 3.0, "energy_idle_fj": 0.5, "load_ff": 5.0, "slew_ps": 50.0}
+    d = {"cells": {}, "point": {"slew_ns": 0.05, "load_pf": 0.005},
+         "bench": {"sessions": 0, "sims": 0, "wall_s": 0.0, "tt": {}, "ss": {}},
+         "qmux": {"tt": {"es_qmux_d3lin_1": qm}}, "paper": libreport.paper(), "ci": None, "wall_s": 0.0}
+    assert m.group(0) in libreport.markdown(d)   # the generator writes the same words

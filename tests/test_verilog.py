@@ -4,7 +4,7 @@
 - iverilog compiles the library with no message, and a testbench sees each output change at the input
   edge plus the Liberty delay (tt with -Ttyp, ss with -Tmax), not at 0; the checker is proven by
   planted faults: no -gspecify (zero delay), a changed delay in a copy, the other corner's expectation;
-- cells not in the Liberty (drafts, new cells) are left out with a notice, or refused by name with a
+- cells not in the Liberty (drafts, new cells) are refused with a
   clear message; a Liberty arc naming a pin the model lacks is refused;
 - Yosys reads the stub and resolves a netlist of our cells (fault: without the stub it fails), and
   reads etchsizer.v with no message; OpenROAD reads the stub with no error (fault: a broken copy
@@ -157,19 +157,19 @@ def _views_copy(tmp_path: Path, edit=None) -> Path:
     return d
 
 
-def test_uncharacterized_cells_left_out(tmp_path):
-    # es_inv_2 renamed away in a Liberty copy: it is no longer characterized
+def test_uncharacterized_cell_is_an_error_not_left_out(tmp_path):
+    # es_inv_2 renamed away in a Liberty copy: it is no longer characterized, and the writer refuses
     d = _views_copy(tmp_path, lambda t: t.replace('cell ("es_inv_2")', 'cell ("es_inv_2_gone")'))
-    notes = []
-    text = vg.library_verilog(views=d, notify=notes.append)
-    assert "module es_inv_2 " not in text and "module es_inv_1 " in text
-    assert any(n.startswith("etchsizer verilog: es_inv_2 left out") and "make char" in n for n in notes), notes
-    # every non-draft library cell missing from the committed Liberty gets a notice too
-    notes = []
-    vg.library_verilog(notify=notes.append)
-    tt = vg.liberty_cells(VIEWS_DIR / vg.LIB_TT)
-    assert sorted(re.findall(r"verilog: (\S+) left out", "\n".join(notes))) == \
-        sorted(n for n in library.names() if n not in tt)
+    with pytest.raises(EtchError, match=r"es_inv_2 \(not characterized yet\) not in .*make char"):
+        vg.library_verilog(views=d)
+    with pytest.raises(EtchError, match=r"es_inv_2 "):
+        vg.library_stub(views=d)
+    with pytest.raises(EtchError, match=r"es_inv_2 "):
+        vg.write_all(tmp_path / "out", views=d)
+    assert not (tmp_path / "out" / vg.VERILOG_NAME).exists()   # nothing half-written
+    # the committed Liberty holds every library cell: the committed views hold every cell's module
+    text = (VIEWS_DIR / vg.VERILOG_NAME).read_text()
+    assert sorted(re.findall(r"^module (\S+) ", text, re.M)) == sorted(library.names())
 
 
 def test_uncharacterized_cell_by_name_is_a_clear_error(tmp_path):

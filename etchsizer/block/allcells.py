@@ -45,37 +45,43 @@ def _port(cell: str, pin: str) -> str:
 def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Netlist:
     """The instance list, the Verilog and the SDC of ``allcells``.
 
-    ``libs``: the Liberty files the flow reads; a cell absent from any of them is skipped (see
-    ``Netlist.skipped``). A cell with a signal pin that no via from met1 can reach stops the plan with
-    an error naming every such pin (OpenROAD would stop at routing with DRT-0073).
+    ``libs``: the Liberty files the flow reads; a library cell absent from the LEF or from any of them stops
+    the plan with an error naming each such cell (no cell is left out silently). A cell with a signal pin that
+    no via from met1 can reach stops the plan with an error naming every such pin (OpenROAD would stop at
+    routing with DRT-0073).
 
-    ``trial``: a trial of the layout only: cells missing from the Liberty are kept (OpenROAD places and
-    routes them without timing; OpenSTA cannot time through them) and cells with unreachable pins are
-    left out with a notice."""
+    ``trial``: a trial of the layout only (asked for by name, never in sign-off): cells missing from the
+    Liberty are kept (OpenROAD places and routes them without timing; OpenSTA cannot time through them) and
+    cells with unreachable pins are left out with a notice (``Netlist.skipped``)."""
     macros = platform.lef_macros()
     names = cells if cells is not None else library.names()
     in_libs = [set(platform.liberty_cells(p)) for p in libs]
     nl = Netlist(DESIGN, [])
     unreachable: dict[str, list[str]] = {}
+    absent: dict[str, str] = {}
     for name in names:
         fam = library.info(name).family
         if fam in platform.PHYSICAL_ONLY:
             continue
         if name not in macros:
-            nl.skipped[name] = "not in views/etchsizer.lef (run `make views`)"
+            absent[name] = "views/etchsizer.lef"
             continue
         missing = [p.name for p, s in zip(libs, in_libs) if name not in s]
         if missing and not trial:
-            nl.skipped[name] = f"not in {', '.join(missing)} (run `make char` to characterize it)"
+            absent[name] = ", ".join(missing)
             continue
         bad = platform.unreachable_pins(macros[name])
         if bad:
             if trial:
                 nl.skipped[name] = (f"pin(s) {' '.join(bad)} cannot be reached from met1 (a met1 obstruction of "
-                                    "the cell lies within met1 spacing of every via spot on the li1 pin)")
+                                    "the cell lies within met1 spacing of every via spot on the pin)")
                 continue
             unreachable[name] = bad
         nl.cells.append(name)
+    if absent and (nl.cells or unreachable):
+        raise EtchError("allcells: every library cell goes into the block, and these are missing from a view: "
+                        + "; ".join(f"{c} not in {v}" for c, v in absent.items())
+                        + ": run `make views char` (or give the cells to characterize)")
     if unreachable:
         raise EtchError("allcells: these cells have li1 pins that no L1M1 via can reach, because the cell's own "
                         "met1 lies within 0.14 um of every via spot on the pin (OpenROAD would stop with DRT-0073 "

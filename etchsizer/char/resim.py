@@ -219,7 +219,9 @@ def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, 
         rel = abs(s["sim_ns"] - p["value"]) / abs(p["value"])
         rows.append(dict(p, sim_ns=s["sim_ns"], conditions=s["conditions"], rel=rel, passed=rel <= tol))
     all_cells = sorted(c.name for c in lib.find("cell"))
-    return {"library": lib.name, "rows": rows, "skipped": [c for c in all_cells if c not in {p['cell'] for p in picks}],
+    return {"library": lib.name, "rows": rows,
+            # cells without a timing arc (tap, fill, tie): their leakage is in the unmet list (liberty-every-entry-type)
+            "no_arcs": [c for c in all_cells if c not in {p["cell"] for p in picks}],
             "passed": bool(rows) and all(r["passed"] for r in rows)}
 
 

@@ -13,16 +13,14 @@ OpenROAD.  OpenROAD 26Q2 reads it with no message, but a netlist linked after it
 (the stub modules win over the LEF/Liberty masters and are empty): the header says so.  Both files are functions of the committed sources: no date line.
 
 Which cells: the library's cells (library.names(), drafts excluded) that the committed tt Liberty
-holds.  A cell not characterized yet (a draft, or a new cell before `make char`) is left out of both
-files with a one-line notice on stderr naming it and the fix; asking for such a cell by name is an
-EtchError (a clear message, no traceback).  A characterized cell whose Liberty arcs name a pin its
+holds.  A library cell not characterized yet (a new cell before `make char`) stops the writer with an
+EtchError naming it and the fix (a clear message, no traceback): no cell is left out silently.  A characterized cell whose Liberty arcs name a pin its
 model lacks, or that has inputs and outputs but no arc, is refused: its specify block would be wrong.
 """
 from __future__ import annotations
 
 import math
 import re
-import sys
 from pathlib import Path
 
 from ..errors import EtchError
@@ -80,27 +78,18 @@ def arcs(cell) -> list[dict]:
     return list(out.values())
 
 
-def select(names: list[str] | None, tt: dict, notify=None) -> list[str]:
-    """The cells to write: ``names`` (default the library's) that the tt Liberty holds.
-
-    By default an uncharacterized cell is left out with a notice (``notify``, default stderr); a cell
-    asked for by name that is not characterized raises EtchError."""
+def select(names: list[str] | None, tt: dict) -> list[str]:
+    """The cells to write: ``names`` (default the library's); every one must be in the tt Liberty, or
+    EtchError names those that are not."""
     from .. import library
-    explicit = bool(names)
     names = list(names) if names else library.names()
     missing = [n for n in names if n not in tt]
-    if not missing:
-        return names
-    why = {n: ("draft: true in cells/%s/params.yaml" % n if library.info(n).params.get("draft")
-               else "not characterized yet") for n in missing}
-    if explicit:
+    if missing:
+        why = {n: ("draft: true in cells/%s/params.yaml" % n if library.info(n).params.get("draft")
+                   else "not characterized yet") for n in missing}
         raise EtchError(f"{', '.join(f'{n} ({why[n]})' for n in missing)} not in views/{LIB_TT}: "
-                        "characterize it (make char) before writing its Verilog")
-    say = notify or (lambda m: print(m, file=sys.stderr))
-    for n in missing:
-        say(f"etchsizer verilog: {n} left out of {VERILOG_NAME} and {STUB_NAME}: not in views/{LIB_TT} "
-            f"({why[n]}; run `make char` to add it)")
-    return [n for n in names if n in tt]
+                        "characterize it (make char) before writing the Verilog views")
+    return names
 
 
 def ns(v: float) -> str:
@@ -179,10 +168,10 @@ def _header(what: str, names: list[str]) -> str:
             f"// Cells ({len(names)}): {' '.join(names)}\n")
 
 
-def library_verilog(names: list[str] | None = None, views: Path | None = None, notify=None) -> str:
+def library_verilog(names: list[str] | None = None, views: Path | None = None) -> str:
     views = Path(views or VIEWS_DIR)
     tt, ss = liberty_cells(views / LIB_TT), liberty_cells(views / LIB_SS)
-    names = select(names, tt, notify)
+    names = select(names, tt)
     out = [_header("behavioural models with specify path delays", names),
            "// Behaviour: each cell's own model cells/<name>/<name>.v, logic unchanged.\n"
            f"// Path delays (ns, 1 ps precision): (min:typ:max) = (tt:tt:ss) per output edge, (rise, fall), from\n"
@@ -203,11 +192,11 @@ def library_verilog(names: list[str] | None = None, views: Path | None = None, n
     return "".join(out)
 
 
-def library_stub(names: list[str] | None = None, views: Path | None = None, notify=None) -> str:
+def library_stub(names: list[str] | None = None, views: Path | None = None) -> str:
     """Stubs of the same cells as library_verilog (the characterized ones)."""
     from .. import library
     from ..check import verilog_ports
-    names = select(names, liberty_cells(Path(views or VIEWS_DIR) / LIB_TT), notify)
+    names = select(names, liberty_cells(Path(views or VIEWS_DIR) / LIB_TT))
     out = [_header("blackbox stubs (signal ports only)", names),
            "// For Yosys (read_verilog -lib) and OpenROAD: no behaviour, no power pins.\n"
            "// OpenROAD reads this file without error, but a netlist linked after it sees every one of our\n"
@@ -228,9 +217,6 @@ def write_all(out_dir: Path | None = None, names: list[str] | None = None,
     """Write <out_dir>/etchsizer.v and <out_dir>/etchsizer_stub.v (default views/)."""
     from . import _write
     out_dir = Path(out_dir or VIEWS_DIR)
-    notes: list[str] = []
-    v = library_verilog(names, views, notes.append)
-    st = library_stub(names, views, lambda m: None)     # same selection: notify once
-    for m in notes:
-        print(m, file=sys.stderr)
+    v = library_verilog(names, views)
+    st = library_stub(names, views)
     return {"verilog": _write(out_dir / VERILOG_NAME, v), "stub": _write(out_dir / STUB_NAME, st)}

@@ -1,0 +1,2 @@
+rows:
+- {id: no-target, issue: 11, what: "a row without its target", measured: "not built"}

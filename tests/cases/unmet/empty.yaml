@@ -1,0 +1,2 @@
+# an empty unmet list (the release gate's dry run)
+rows: []

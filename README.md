@@ -31,8 +31,21 @@ make test    # the tests (CI runs this through .ci/run)
 | Magic 8.3, netgen, KLayout (the `klayout` batch binary), ngspice 45 with libngspice, iverilog/vvp, OpenROAD and OpenSTA (`sta`) | the machine's EDA install, used where they lie |
 | sky130A kit | `$PDK_ROOT/sky130A` (default `/opt/pdk`) |
 
-Nothing here needs a Debian package. `make tools` stops with a one-line message naming any tool or
-kit that is missing.
+| make, python3-venv, git (Debian packages) | `.ci/run` installs any that is missing (`apt-get update` once, then `apt-get install -y --no-install-recommends`); on a machine of your own install them the same way |
+
+`make tools` stops with a one-line message naming any tool or kit that is missing (`make tools PDK=nokit`
+shows it).
+
+## The unmet list and releases
+
+`etchsizer/data/unmet.yaml` is the one list of what the project states and does not meet yet: every figure
+missed (with the last measured value, the command that measured it and the day), and every cell or part of
+the brief not built yet. `python -m etchsizer unmet` prints it; `make test` (and so CI) prints it after the
+stage summary, ending with `unmet: N rows`. `make unmet` also re-measures every row that the committed files
+can answer (a cell's site count from the LEF, a corner's Liberty file, the Pareto sets, the cells sized by
+hand, dont_use) and fails when the list and the files disagree; `tests/test_unmet.py` does the same in CI.
+`make release VERSION=x.y.z` tags `vx.y.z` only when the tree is clean and the list is empty; otherwise it
+prints the rows and exits non-zero.
 
 ## Make targets
 
@@ -48,7 +61,7 @@ kit that is missing.
 | `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
 | `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL) and the Verilog views |
-| `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). Cells not in the Liberty yet are left out with a notice |
+| `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). A library cell not in the Liberty yet stops it with a one-line error naming the cell and `make char` |
 | `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
 | `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible. Two pytest-xdist workers: the place-and-route blocks (`test_block`, `test_shifter`) beside every other stage in file order (`tests/conftest.py: FLOW_STAGES`); the 20 slowest tests are listed at the end |

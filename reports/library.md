@@ -104,7 +104,7 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 
 ## The paper's ratios beside ours (no pass mark)
 
-The paper's numbers are its own (shared/seeds, tables 1-3, 0.18 um, its own cells); only the ratios are recomputed. Ours: the cells above and the routed shifters (reports/shifter.json).
+The paper's numbers are its own (shared/seeds/000_ad0620ac4d95759a.txt, tables 1-3; its chip is 0.6 um 5 V CMOS, line 17; its own cells); only the ratios are recomputed. Ours: the cells above and the routed shifters (reports/shifter.json).
 
 | ratio (domino / D3L) | paper | ours |
 |---|---|---|
