@@ -108,8 +108,9 @@ datasheets: venv
 # `make size-apply` also writes each cell's chosen point into cells/<cell>/params.yaml.
 .PHONY: size size-apply bench-size
 SIZE_BUDGET ?= 40
+PARETO_DIR ?= reports/pareto
 size: venv tools
-	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) -j $(NPROC)
+	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) --out $(PARETO_DIR) -j $(NPROC)
 
 size-apply: venv tools
 	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) --apply -j $(NPROC)

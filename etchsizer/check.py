@@ -12,11 +12,12 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from pathlib import Path
 
 from . import arrays, library, rulecheck, schematic
 from .errors import EtchError
+from .parallel import fresh_process_pool
 from .signoff import klayout_drc, magic, netgen
 from .sim import bench
 from .template import HEIGHT, SITE
@@ -240,7 +241,7 @@ def check_all(names: list[str] | None = None, jobs: int | None = None, sims: boo
     jobs = jobs or nproc() or 1
     t0 = time.perf_counter()
     results = []
-    with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+    with fresh_process_pool(min(jobs, len(names))) as ex:
         futs = {ex.submit(_worker, n, sims, verbose): n for n in names}
         for i, f in enumerate(as_completed(futs), 1):
             r = f.result()

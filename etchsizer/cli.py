@@ -108,7 +108,7 @@ def cmd_size(args) -> int:
     t0 = time.perf_counter()
     res = size.size_many(names, args.corner, args.budget, args.seed, jobs=args.jobs, fixed=tuple(args.fixed))
     for r in res:
-        rep = size.write_report(r)
+        rep = size.write_report(r, args.out)
         ch = next((p for p in r["points"] if p["index"] == r["chosen"]), None)
         line = (f"{r['cell']} {r['corner']}: {len(r['points'])} candidates, {len(r['pareto'])} on the Pareto set, "
                 f"model loads {r['model_loads']}, {r['wall_s']:.0f} s -> {rep}")
@@ -243,6 +243,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--apply", action="store_true", help="write the chosen sizes into cells/<cell>/params.yaml")
     p.add_argument("--fixed", nargs="*", default=[], metavar="SIZE",
                    help="sizes kept at the cell's size file (e.g. w_keep l_keep)")
+    p.add_argument("--out", default=None, help="folder of the Pareto files (default reports/pareto)")
     p.add_argument("-j", "--jobs", type=int, default=nproc(), help="cells in parallel (default nproc)")
     p.set_defaults(fn=cmd_size)
     p = sub.add_parser("bench-size", help="print the sizing loop's timing figures")

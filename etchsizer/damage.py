@@ -27,13 +27,12 @@ Damages (target cell, check(s)):
 from __future__ import annotations
 
 import json
-import multiprocessing as mp
 import os
 import re
 import shutil
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 
 from .char import liberty
@@ -42,6 +41,7 @@ import klayout.db as kdb
 
 from . import arrays, library, rulecheck, schematic
 from .errors import EtchError
+from .parallel import fresh_process_pool
 from .layers import gds
 from .rules import RULES as R
 from .template import H, SITE
@@ -588,7 +588,7 @@ def run(jobs: int = 2, only: list[str] | None = None, out=sys.stdout) -> dict:
     pending_extract = set(phase1_extra)
     print(f"damage campaign: {len(damages)} damages, {len(phase1) + len(phase2)} jobs on {jobs} processes",
           file=out, flush=True)
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn"), max_tasks_per_child=1) as ex:
+    with fresh_process_pool(jobs) as ex:
         # at most `jobs` in flight, so the long re-simulations (phase 2) start as soon as the extractions
         # they read are done instead of queueing behind every LVS job
         queue = list(phase1)

@@ -367,15 +367,16 @@ def _job(args):
 
 def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int | None = None,
               fixed: tuple = ()) -> list[dict]:
-    import multiprocessing as mp
-    from concurrent.futures import ProcessPoolExecutor
+    from .parallel import fresh_process_pool
     jobs = min(jobs or nproc() or 1, len(cells))
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=mp.get_context("spawn")) as ex:
+    # a fresh process per cell: a Sizer loads the models once and refuses a second load in its process
+    with fresh_process_pool(jobs) as ex:
         return list(ex.map(_job, [(c, corner, budget, seed, k, tuple(fixed)) for k, c in enumerate(cells)]))
 
 
-def write_report(res: dict) -> Path:
-    """reports/pareto/<cell>_<corner>.json: small, the Pareto points in full, the rest summarised."""
+def write_report(res: dict, out_dir: Path | str | None = None) -> Path:
+    """<out_dir>/<cell>_<corner>.json (default reports/pareto): small, the Pareto points in full, the rest
+    summarised; written to a temporary file and renamed, so a failed write leaves the old file."""
     pts = {p["index"]: p for p in res["points"]}
     keep = {k: res.get(k) for k in ("cell", "corner", "seed", "budget", "variables", "rule", "chosen",
                                     "calibration", "model_loads", "wall_s")}
@@ -383,9 +384,11 @@ def write_report(res: dict) -> Path:
     keep["feasible"] = sum(1 for p in res["points"] if p.get("feasible"))
     keep["start"] = res["start"]
     keep["pareto"] = [pts[i] for i in res["pareto"]]
-    out = PROJECT / "reports" / "pareto" / f"{res['cell']}_{res['corner']}.json"
+    out = Path(out_dir or PROJECT / "reports" / "pareto") / f"{res['cell']}_{res['corner']}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(keep, indent=1, default=str) + "\n")
+    tmp = out.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(keep, indent=1, default=str) + "\n")
+    os.replace(tmp, out)
     return out
 
 

@@ -22,6 +22,9 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_damage": "damage campaign",
     "test_ci_summary": "CI summary (planted failure)",
     "test_report": "library report and kit reference (pure parts)",
+    "test_unmet": "the unmet list and the release gate",
+    "test_tools": "the tools and kit check",
+    "test_parallel": "parallel drivers: a fresh process per task, make size on two processes",
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
 }

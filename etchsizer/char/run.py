@@ -8,14 +8,14 @@ CellSpec, loads the models once, sweeps with alterparam + reset and returns a di
 from __future__ import annotations
 
 import json
-import multiprocessing as mp
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from pathlib import Path
 
 from ..errors import EtchError
+from ..parallel import fresh_process_pool
 from ..tools import BUILD, PROJECT
 from . import liberty
 from ..tools import nproc
@@ -71,15 +71,13 @@ def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sy
     """tasks: (kind 'lib' | 'kit' | 'kit:<netlist>', cell, corner).  Returns the result dicts in task order."""
     jobs = max(1, min(jobs or nproc() or 1, len(tasks)))
     workdir = Path(workdir or BUILD / "char")
-    ctx = mp.get_context("spawn")
     results: dict[int, dict] = {}
     t0 = time.perf_counter()
     # the arc count is known only in the worker: longest first by a guess (kit cells, then dynamic cells,
     # then more inputs, then the slow corner), so that the longest task does not start last
     order = sorted(range(len(tasks)), key=lambda k: _work_guess(tasks[k]))
     os.environ["OMP_NUM_THREADS"] = "1"   # before the workers start: OpenMP reads it when libngspice loads
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx, initializer=_init_worker,
-                             max_tasks_per_child=1) as ex:
+    with fresh_process_pool(jobs, initializer=_init_worker) as ex:
         futs = {ex.submit(_task, *tasks[k], str(workdir / tasks[k][1] / tasks[k][2] / str(k))): k for k in order}
         for n, f in enumerate(as_completed(futs), 1):
             k = futs[f]

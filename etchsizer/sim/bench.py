@@ -37,16 +37,15 @@ one `cell_benches` call, and run cells/corners in parallel processes.
 """
 from __future__ import annotations
 
-import multiprocessing as mp
 import re
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from ..errors import EtchError, ToolError
+from ..parallel import fresh_process_pool
 from ..tools import which
 from . import session as _session
 from .session import corner_header, corner_info
@@ -268,9 +267,8 @@ def _cell_benches(subckt_file, cell, ports, corner, workdir, *, inputs, outputs,
 def run_isolated(func, *args, **kwargs):
     """Run func(*args, **kwargs) in a fresh 'spawn' subprocess (its own ngspice session) and return its result."""
     kwargs = dict(kwargs, isolate=False)
-    ctx = mp.get_context("spawn")
     t0 = time.perf_counter()
-    with ProcessPoolExecutor(max_workers=1, mp_context=ctx) as ex:
+    with fresh_process_pool(1) as ex:
         res = ex.submit(func, *args, **kwargs).result()
     if isinstance(res, dict) and "seconds" in res:
         res["seconds"]["isolated_total"] = time.perf_counter() - t0

@@ -1007,15 +1007,13 @@ def dynamic_signoff(subckt_file, cell, ports, workdir, corners=("tt", "ss", "ff"
     Returns {"corners": {corner: corner_suite result, the keeper sweeps merged in}, "keeper_range": ...,
     "failures": [str], "passed": bool}.
     """
-    import multiprocessing as mp
-    from concurrent.futures import ProcessPoolExecutor
+    from ..parallel import fresh_process_pool
     workdir = Path(workdir)
     plan = signoff_jobs(corners)
     args = [(Path(subckt_file), cell, list(ports), c, workdir / f"dyn_{c}" / "_".join(ts), dict(kw, tests=ts))
             for c, ts in plan]
     # one task per worker process: a process holds one ngspice session and loads the models once
-    with ProcessPoolExecutor(max_workers=jobs or len(plan), mp_context=mp.get_context("spawn"),
-                             max_tasks_per_child=1) as ex:
+    with fresh_process_pool(jobs or len(plan)) as ex:
         outs = list(ex.map(_suite_job, args))
     res: dict = {}
     for (c, ts), r in zip(plan, outs):

@@ -5,13 +5,13 @@ from __future__ import annotations
 
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import check, library, xor_check
 from ..signoff import klayout_lvs
 from ..tools import BUILD
 from . import VIEWS_DIR, cdl, lef, lefcheck
+from ..parallel import fresh_process_pool
 from ..tools import nproc
 
 
@@ -26,7 +26,7 @@ def klayout_lvs_all(names: list[str], cdl_path: Path, jobs: int | None = None,
     """The kit's KLayout LVS on every cell in parallel (building the GDS unless given)."""
     gds = gds or {n: check.build(n)["gds"] for n in names}
     jobs = max(1, min(jobs or nproc() or 1, len(names)))
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
+    with fresh_process_pool(jobs) as ex:
         return list(ex.map(_lvs_one, [(n, gds[n], str(cdl_path)) for n in names]))
 
 
