@@ -23,9 +23,14 @@ to 50 % out; output transition is the 20-80 % time (slew_derate 1).  All measure
 in Python from the ngspice vectors (measure.py).
 
 Per arc and table point: cell delay, output transition, internal energy and input pin charge.
-* internal energy = vdd * (charge from VPWR and VPB over the edge's window, less the settled
-  current x window) - 1/2 C_load vdd^2: the Liberty "split" model (switching power 1/2 C V^2
-  per output edge is added by the analysis tool), the same convention as the kit's tables;
+* internal energy = vdd * (charge from VPWR and VPB over the edge's window, less the DC supply
+  current of the post-edge input state x window) - 1/2 C_load vdd^2: the Liberty "split" model
+  (switching power 1/2 C V^2 per output edge is added by the analysis tool), the same convention as
+  the kit's tables (whose inv_1 fall_power goes negative at large loads). The window runs until the
+  outputs are within ENERGY_SETTLE_TOL of their rail and the supply current has settled to that DC
+  current (ENERGY_TAIL_FJ: what is left of the tail after the window is below it); a point whose
+  current has not settled is re-run with a doubled gap. Doubling every window moves no energy entry
+  by more than 1 % or 0.2 fJ (tests/test_char_energy.py);
 * input pin capacitance = |charge into the pin over the edge's window| / vdd.
 Leakage: `op` per input state, vdd x (current from VPWR + VPB).
 
@@ -35,11 +40,12 @@ otherwise the point is re-run with doubled gaps, and a calibration run that fail
 A group with no arc on the return edge ends at t1 (an evaluated input is not pulled back).
 
 Time windows: the gap between the two edges (and after the second) is calibrated per arc
-group from two long transients (fastest slew, smallest and largest load): settling time after
-the input ramp ends, a + b * C_load; each point then uses tr + 1.5 (a + b C) + 20 ps, and a point
-whose outputs have not settled within 1 % of the rail before the next edge is re-run with a
-doubled gap.  Maximum time step: 1/40 of the longer of ramp and settling time, within
-0.25-10 ps (_tmax).
+group from two long transients (fastest slew, smallest and largest load): settling times after
+the input ramp ends, to 1 % and to ENERGY_SETTLE_TOL of the rail, each a + b * C_load; each point
+then uses tr + 1.2 x (the ENERGY_SETTLE_TOL settling) + 20 ps, and a point whose outputs have not
+settled within 1 % of the rail, or whose supply current has not settled (tail_settled), before the
+next edge is re-run with a doubled gap.  Maximum time step: 1/40 of the longer of ramp and 1 %
+settling time, within 0.25-10 ps (_tmax).
 
 Side conditions: every sensitising side condition of an arc is simulated in the calibration
 transients (fastest slew, smallest and largest load); only the worst (largest delay there) is swept
@@ -64,6 +70,9 @@ from .model import Arc, CellSpec, all_states, when_string
 SLEW_LO, SLEW_HI, DELAY_PCT = 20.0, 80.0, 50.0
 RAMP_FULL = 100.0 / (SLEW_HI - SLEW_LO)   # rail-to-rail ramp time per unit of 20-80 % slew
 SETTLE_TOL = 0.01                         # output within 1 % of its rail = settled
+ENERGY_SETTLE_TOL = 0.0005                # the energy window: output within 0.05 % of its rail
+ENERGY_TAIL_FJ = 0.05                     # the supply charge x vdd of the window's last quarter (fJ): see tail_settled
+ENERGY_GAP = 3.0                          # the energy window: tr + ENERGY_GAP x its settling + 20 ps
 T0 = 5e-12                                # first edge starts here (after the DC operating point)
 CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
 PRE_RAMP = 50e-12                         # dynamic cells: rail-to-rail ramp of the rest inputs' precharge-phase move
@@ -202,6 +211,8 @@ class _Runner:
         self.sims = 0
         self.sim_seconds = 0.0
         self.retries = 0
+        self.dc_current: dict[tuple, float] = {}
+        self.baseline = "dc"      # "end": the current at the window's end (the old recipe, for the tests)
 
     def set(self, values: dict[str, float]):
         for k, v in values.items():
@@ -233,7 +244,36 @@ class _Runner:
         plot = self.ng.cur_plot()
         i = -(float(self.ng.vec("vvpwr#branch", plot)[0]) + float(self.ng.vec("vvpb#branch", plot)[0]))
         self.ng.cmd("destroy all", check=False)
+        self.dc_current[_state_key(state, self.spec.inputs)] = i
         return self.vdd * i * 1e9  # nW
+
+    def supply_dc(self, state: dict) -> float:
+        """DC supply current (A, from VPWR and VPB) with the inputs held at `state` (an `op`, cached)."""
+        key = _state_key(state, self.spec.inputs)
+        if key not in self.dc_current:
+            self.op_leakage(state)
+        return self.dc_current[key]
+
+    def post_state(self, group: dict, on_first: bool) -> dict:
+        """The input state after the group's first (or return) edge."""
+        st = {p: int(v) for p, v in group["side"].items()}
+        up = (group["first"] == "rise") == on_first
+        st[group["pin"]] = 1 if up else 0
+        return st
+
+    def tail_settled(self, w: dict, group: dict) -> bool:
+        """Every edge window's supply current has settled to its post-edge DC current: the charge drawn above
+        that current in the last quarter of the window's settling part (an integral, so the simulator's
+        step-to-step ringing of the current cancels) is below ENERGY_TAIL_FJ / vdd; an exponential tail whose
+        time constant fits that quarter leaves less than that after the window."""
+        t = w["time"]
+        edges = [(True, w["t0"], w["t1"])] + ([(False, w["t1"], w["tstop"])] if group.get("edges", 2) == 2 else [])
+        for on_first, start, stop in edges:
+            quarter = 0.25 * (stop - start - w["tr"])
+            q = M.charge(t, w["ivdd"], stop - quarter, stop, baseline=self.supply_dc(self.post_state(group, on_first)))
+            if abs(q) * self.vdd > ENERGY_TAIL_FJ * 1e-15:
+                return False
+        return True
 
     def tran(self, group: dict, slew: float, load_pf: float, gap: float, tmax: float,
              pre_gap: float | None = None) -> dict:
@@ -280,8 +320,8 @@ class _Runner:
             out.append((w["t1"], w["tstop"], w["tr"]))
         return out
 
-    def settle_after(self, w: dict, group: dict) -> float:
-        """Longest time from a ramp's end to the outputs settling (within 1 % of the rail)."""
+    def settle_after(self, w: dict, group: dict, tol: float = SETTLE_TOL) -> float:
+        """Longest time from a ramp's end to the outputs settling (within `tol` x vdd of the rail)."""
         worst = 0.0
         t = w["time"]
         for start, stop, ramp in self.windows(w, group):
@@ -290,7 +330,7 @@ class _Runner:
                 v = w[o]
                 final = v[np.searchsorted(t, stop) - 1]
                 tw, vw = M.window(t, v, start=start, stop=stop)
-                bad = np.nonzero(np.abs(vw - final) > SETTLE_TOL * self.vdd)[0]
+                bad = np.nonzero(np.abs(vw - final) > tol * self.vdd)[0]
                 ts = tw[bad[-1] + 1] if len(bad) and bad[-1] + 1 < len(tw) else (tw[-1] if len(bad) else start)
                 worst = max(worst, ts - ramp_end)
         return worst
@@ -317,12 +357,19 @@ class _Runner:
             start, stop = (w["t0"], w["t1"]) if on_first else (w["t1"], w["tstop"])
             t_in = start + w["tr"] * DELAY_PCT / 100.0
             t_mid, trans = M.edge(t, w[arc.output], vdd, arc.out_edge, start, stop, SLEW_LO, SLEW_HI, DELAY_PCT)
-            i_end = float(np.interp(stop, t, w["ivdd"]))
-            e_supply = vdd * M.charge(t, w["ivdd"], start, stop, baseline=i_end)
+            if self.baseline == "end":
+                i_base = float(np.interp(stop, t, w["ivdd"]))
+            else:
+                i_base = self.supply_dc(self.post_state(group, on_first))
+            e_supply = vdd * M.charge(t, w["ivdd"], start, stop, baseline=i_base)
             e_int = e_supply - 0.5 * load_pf * 1e-12 * vdd * vdd
             q_in = M.charge(t, w["iin"], start, stop, baseline=float(np.interp(stop, t, w["iin"])))
             out[arc] = ((t_mid - t_in) * 1e9, trans * 1e9, e_int * 1e12, abs(q_in) / vdd * 1e12)
         return out
+
+
+def _state_key(state: dict, inputs: list[str]) -> tuple:
+    return tuple(int(state.get(p, 0)) for p in inputs)
 
 
 def _tmax(tr: float, settle: float) -> float:
@@ -350,11 +397,15 @@ def screen_sides(cals: list) -> tuple[list, list[dict]]:
     return [cals[k] for k in keep], dropped
 
 
-def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dict:
+def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window_scale: float = 1.0,
+                 recipe: str = "converged") -> dict:
     """Characterize `spec` at `corner` in this process's (fresh) ngspice session.
 
     Returns a JSON-able dict: leakage per state (nW), and per arc the 2-D tables (slew x load)
     of delay and transition (ns), internal energy (pJ) and pin capacitance (pF).
+    ``window_scale`` multiplies every edge's window; ``recipe="old"`` is the energy window before issue 12
+    (1.5 x the 1 % settling, the current at the window's end as the baseline, no tail check); both exist
+    for the window-convergence test only.
     """
     spec.check()
     t_all = time.perf_counter()
@@ -377,6 +428,9 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
     ng.cmd("set num_threads=1", check=False)
     t_load = ng.load(deck)
     R = _Runner(ng, spec, vdd, temp)
+    if recipe not in ("converged", "old"):
+        raise EtchError(f"unknown energy recipe {recipe!r}: use converged (or old, for the tests)")
+    R.baseline = "dc" if recipe == "converged" else "end"
 
     states = spec.leakage_states if spec.leakage_states is not None else all_states(spec.inputs)
     leakage = [{"state": s, "when": when_string(s, spec.inputs) if spec.inputs else None,
@@ -396,31 +450,39 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
                 raise ToolError(f"{spec.name} {corner}: arc group {group['pin']} {group['side']} does not start from its "
                                 f"pre-edge level or does not settle within {CAL_GAP.get(corner, 40e-9) * 1e9:g} ns at "
                                 f"{c} pF: check the arcs' side condition (and a dynamic cell's precharge)")
-            cal.append(R.settle_after(w, group))
+            cal.append((R.settle_after(w, group), R.settle_after(w, group, ENERGY_SETTLE_TOL)))
             for arc, vals in R.measure(w, group, c).items():
                 delays[arc] = max(delays.get(arc, 0.0), vals[0])
         cals.append((group, cal, delays))
     kept, screened = screen_sides(cals)
     for group, cal, _ in kept:
-        b = max(cal[1] - cal[0], 0.0) / (c1 - c0)
-        a = max(cal[0], 0.0)
+        # settling (1 %: time step, precharge hold) and the energy window's settling (ENERGY_SETTLE_TOL),
+        # each a + b * C_load from the two calibration loads
+        b = max(cal[1][0] - cal[0][0], 0.0) / (c1 - c0)
+        a = max(cal[0][0], 0.0)
+        be = max(cal[1][1] - cal[0][1], 0.0) / (c1 - c0)
+        ae = max(cal[0][1], 0.0)
         tables = {arc: [np.zeros((ns, nl)) for _ in range(4)] for arc in group["arcs"]}
         for i, s in enumerate(spec.slew_index):
             tr = s * 1e-9 * RAMP_FULL
             for j, c in enumerate(spec.load_index):
                 settle = a + b * (c - c0)
-                gap = tr + 1.5 * settle + 20e-12
+                settle_e = max(ae + be * (c - c0), settle)
+                if recipe == "old":
+                    gap = (tr + 1.5 * settle + 20e-12) * window_scale
+                else:
+                    gap = (tr + ENERGY_GAP * settle_e + 20e-12) * window_scale
                 pre_gap = 1.5 * settle + 20e-12     # after the precharge phase's last move (dynamic cells)
                 for attempt in range(6):
                     w = R.tran(group, s, c, gap, _tmax(tr, settle), pre_gap)
-                    if R.settled(w, group):
+                    if R.settled(w, group) and (recipe == "old" or R.tail_settled(w, group)):
                         break
                     R.retries += 1
                     gap *= 2
                     pre_gap *= 2
                 else:
-                    raise ToolError(f"{spec.name} {corner}: outputs of {group['pin']} {group['side']} not settled at "
-                                    f"slew {s} ns, load {c} pF after 6 tries")
+                    raise ToolError(f"{spec.name} {corner}: outputs or supply current of {group['pin']} {group['side']} "
+                                    f"not settled at slew {s} ns, load {c} pF after 6 tries: check the cell's netlist")
                 for arc, vals in R.measure(w, group, c).items():
                     for k in range(4):
                         tables[arc][k][i, j] = vals[k]

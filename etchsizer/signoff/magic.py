@@ -184,12 +184,14 @@ def _verify_netlist(path: Path, top: str, log_text: str, log: Path) -> None:
         raise EtchError(f"{path.name} has no '.subckt {top}' ({tail(log_text)}): see {log}")
 
 
-def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool = True) -> dict:
+def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool = True,
+            count_once: bool = True) -> dict:
     """Extract cell ``top`` of ``gds`` into three SPICE netlists in workdir.
 
     * ``<top>.lvs.spice``: devices only, for netgen (``ext2spice lvs``);
     * ``<top>.pex.spice``: devices + parasitic capacitances (cthresh 0.01 fF), ngspice format;
-    * ``<top>.rc.spice``: devices + R and C from ``extresist``.
+    * ``<top>.rc.spice``: devices + R and C from ``extresist``, every capacitance counted once
+      (``count_capacitance_once``; ``count_once=False`` keeps Magic's netlist as written, for the tests).
 
     If ``schematic`` is given, Magic's ``readspice`` reads it first so the subcircuit ports come out in
     the schematic's order. Returns {"lvs", "pex", "rc": Path, "devices": int, "pex_C": int, "rc_R": int,
@@ -255,7 +257,7 @@ ext2sim
 extresist tolerance 10
 extresist all
 ext2spice lvs
-ext2spice cthresh 0.01
+ext2spice cthresh 0
 ext2spice rthresh 1
 ext2spice format ngspice
 ext2spice subcircuit top on
@@ -265,12 +267,77 @@ ext2spice -o {{{names['rc']}}}
         out2, s2 = _magic(script, sb, "magic_rc", EXTRACT_TIMEOUT)
         _collect(sb, workdir)
     _verify_netlist(rc, top, out2, workdir / "magic_rc.log")
+    if count_once:
+        count_capacitance_once(rc, workdir / f"{top}.ext")
     canonical_order(rc)
 
     st_lvs, st_pex, st_rc = (_netlist_stats(p) for p in (lvs, pex, rc))
     return {"lvs": lvs, "pex": pex, "rc": rc,
             "devices": st_lvs["devices"], "pex_C": st_pex["C"], "rc_R": st_rc["R"], "rc_C": st_rc["C"],
             "shorts": shorts, "seconds": round(s1 + s2, 3)}
+
+
+_CARD_C = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f\s*$")
+_SPLIT = re.compile(r"^(.*)\.[nt]\d+$")     # extresist's sub-nodes of a net: <net>.n<k>, <net>.t<k>
+
+
+def ext_capacitance(ext: Path) -> tuple[str, dict[str, float], dict[tuple[str, str], float]]:
+    """(substrate net, {net: capacitance to substrate fF}, {(a, b): coupling fF}) of a flat .ext file."""
+    sub, nodes, caps = "", {}, {}
+    for ln in Path(ext).read_text().splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        if t[0] == "substrate":
+            sub = t[1].strip('"')
+        elif t[0] == "node":
+            nodes[t[1].strip('"')] = float(t[3]) * 1e-3          # aF -> fF
+        elif t[0] == "cap":
+            a, b = t[1].strip('"'), t[2].strip('"')
+            caps[(a, b)] = caps.get((a, b), 0.0) + float(t[3]) * 1e-3
+    if not sub:
+        raise EtchError(f"{ext} names no substrate net: re-extract the cell (Magic wrote an incomplete .ext)")
+    return sub, nodes, caps
+
+
+def net_of(node: str) -> str:
+    m = _SPLIT.match(node)
+    return m.group(1) if m else node
+
+
+def count_capacitance_once(rc: Path, ext: Path) -> dict[str, float]:
+    """Rewrite the substrate capacitors of an extresist netlist so that each net's sum equals its .ext value.
+
+    Magic 8.3 (its issue #550) adds every coupling capacitance of a net to the net's substrate capacitance
+    when extresist reads it back, and ext2spice keeps the coupling capacitor as well: each coupling is
+    counted twice. The coupling capacitors are right; the substrate capacitors of the net's sub-nodes are
+    scaled together to the .ext's substrate capacitance (their split over the sub-nodes is kept).
+    Returns {net: factor applied}."""
+    sub, nodes, _ = ext_capacitance(ext)
+    lines = Path(rc).read_text().splitlines()
+    groups: dict[str, list[int]] = {}
+    for k, ln in enumerate(lines):
+        m = _CARD_C.match(ln.strip())
+        if not m:
+            continue
+        a, b = m.group(2), m.group(3)
+        if (a == sub) == (b == sub):
+            continue
+        net = net_of(b if a == sub else a)
+        if net in nodes:
+            groups.setdefault(net, []).append(k)
+    factors = {}
+    for net, idx in groups.items():
+        total = sum(float(_CARD_C.match(lines[k].strip()).group(4)) for k in idx)
+        if total <= 0:
+            continue
+        f = nodes[net] / total
+        factors[net] = f
+        for k in idx:
+            name, a, b, v = _CARD_C.match(lines[k].strip()).groups()
+            lines[k] = f"{name} {a} {b} {float(v) * f:.6g}f"
+    Path(rc).write_text("\n".join(lines) + "\n")
+    return factors
 
 
 def _collect(sb: Path, workdir: Path) -> None:
