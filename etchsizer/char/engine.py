@@ -71,7 +71,8 @@ SLEW_LO, SLEW_HI, DELAY_PCT = 20.0, 80.0, 50.0
 RAMP_FULL = 100.0 / (SLEW_HI - SLEW_LO)   # rail-to-rail ramp time per unit of 20-80 % slew
 SETTLE_TOL = 0.01                         # output within 1 % of its rail = settled
 ENERGY_SETTLE_TOL = 0.0005                # the energy window: output within 0.05 % of its rail
-ENERGY_TAIL_FJ = 0.05                     # the supply charge x vdd of the window's last quarter (fJ): see tail_settled
+ENERGY_TAIL_FJ = 0.05                     # the energy of the window's last quarter, at most (fJ): see tail_settled
+ENERGY_TAIL_REL = 0.003                   # ... or at most this share of the edge's supply energy
 ENERGY_GAP = 3.0                          # the energy window: tr + ENERGY_GAP x its settling + 20 ps
 T0 = 5e-12                                # first edge starts here (after the DC operating point)
 CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
@@ -262,16 +263,20 @@ class _Runner:
         return st
 
     def tail_settled(self, w: dict, group: dict) -> bool:
-        """Every edge window's supply current has settled to its post-edge DC current: the charge drawn above
+        """Every edge window's supply current has settled to its post-edge DC current: the energy drawn above
         that current in the last quarter of the window's settling part (an integral, so the simulator's
-        step-to-step ringing of the current cancels) is below ENERGY_TAIL_FJ / vdd; an exponential tail whose
-        time constant fits that quarter leaves less than that after the window."""
+        step-to-step ringing of the current cancels) is at most ENERGY_TAIL_FJ, or ENERGY_TAIL_REL of the
+        edge's supply energy. An exponential tail then leaves less than that after the window; a stack's inner
+        node, which charges through a device in subthreshold with a current falling as 1/t, draws the same
+        energy in every last quarter, and a doubled window adds about ln 2 / ln(4/3) = 2.4 times it."""
         t = w["time"]
         edges = [(True, w["t0"], w["t1"])] + ([(False, w["t1"], w["tstop"])] if group.get("edges", 2) == 2 else [])
         for on_first, start, stop in edges:
+            base = self.supply_dc(self.post_state(group, on_first))
             quarter = 0.25 * (stop - start - w["tr"])
-            q = M.charge(t, w["ivdd"], stop - quarter, stop, baseline=self.supply_dc(self.post_state(group, on_first)))
-            if abs(q) * self.vdd > ENERGY_TAIL_FJ * 1e-15:
+            e_tail = abs(M.charge(t, w["ivdd"], stop - quarter, stop, baseline=base)) * self.vdd
+            e_edge = abs(M.charge(t, w["ivdd"], start, stop, baseline=base)) * self.vdd
+            if e_tail > max(ENERGY_TAIL_FJ * 1e-15, ENERGY_TAIL_REL * e_edge):
                 return False
         return True
 

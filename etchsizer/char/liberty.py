@@ -213,6 +213,20 @@ def cell_lines(r: dict) -> list[str]:
     return out
 
 
+def _wrap(text: str) -> str:
+    import textwrap
+    return "\n       ".join(textwrap.wrap(text, 104))
+
+
+POWER_NOTE = _wrap(
+    "Internal power (pJ per output edge), the sky130 convention: the supply energy drawn from VPWR and VPB over "
+    "the edge's window, less the post-edge state's DC supply current over that window, less 1/2 C_load VDD^2 "
+    "(the analysis tool adds 1/2 C_load VDD^2 per output edge as switching power). So rise_power holds the "
+    "load's other half plus the cell's own energy, and fall_power goes negative at large loads (as the kit's "
+    "inv_1 does). The window runs until the outputs are within 0.05 % of their rail and the supply current has "
+    "settled to that DC current; doubling it moves no entry by more than 1 % or 0.2 fJ.")
+
+
 def dynamic_note(results: list[dict]) -> str:
     """The modelling of the dynamic cells among `results`, for the library header ('' if there are none)."""
     dyn = sorted((r for r in results if r.get("protocol")), key=lambda r: r["cell"])
@@ -247,9 +261,10 @@ def write(results: list[dict], corner: str, path: Path, prefix: str = "etchsizer
     for r in results:
         if r["corner"] != corner:
             raise ValueError(f"{r['cell']} was characterized at {r['corner']}, not {corner}")
+    comment = (comment + "\n       " if comment else "") + POWER_NOTE
     note = dynamic_note(results)
     if note:
-        comment = (comment + "\n       " if comment else "") + note
+        comment = comment + "\n       " + note
     lines = header(corner, prefix, comment)
     for r in sorted(results, key=lambda r: r["cell"]):
         lines.append("")
