@@ -33,4 +33,16 @@ def run(names: list[str], jobs: int | None = None) -> dict:
     for j, w in walls.items():
         print(f"library of {len(names)} cells at {j} processes: {w:.1f} s wall, "
               f"{len(names) / w * 60:.1f} cells per minute")
+    walls["kit_xor"] = kit_xor(names)
     return {"walls": walls}
+
+
+def kit_xor(names: list[str]) -> float:
+    """Print the kit XOR's wall time (tests/test_views.py checks its verdict only); return it."""
+    from . import xor_check
+    t0 = time.perf_counter()
+    x = xor_check.run(names)
+    wall = time.perf_counter() - t0
+    print(f"kit XOR of {len(names)} cells against {x['kit_cells']} kit cells ({x['xors']} XORs, "
+          f"{'pass' if x['passed'] else 'FAIL'}): {wall:.1f} s wall, of which kit load {x['seconds_kit_load']:.1f} s")
+    return wall

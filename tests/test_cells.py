@@ -221,7 +221,7 @@ def test_pcells_register_in_the_klayout_application(tmp_path):
         "c = ly.create_cell('mos', 'etchsizer', {'model': 'sky130_fd_pr__nfet_01v8', 'w': 0.74, 'nf': 2})\n"
         "print('PCELLS', sorted(lib.layout().pcell_names()), sum(c.shapes(l).size() for l in ly.layer_indexes()))\n")
     out = subprocess.run(["klayout", "-b", "-rm", str(PROJECT / "klayout" / "etchsizer_pcells.py"), "-r", str(probe)],
-                         capture_output=True, text=True, timeout=120).stdout
+                         capture_output=True, text=True).stdout
     line = next(l for l in out.splitlines() if l.startswith("PCELLS"))
     assert "'mos'" in line and "'tap'" in line and "'via_stack'" in line
     assert int(line.split()[-1]) > 10

@@ -243,7 +243,7 @@ def test_kit_nearest_unknown_family(monkeypatch):
 
 def test_cli_datasheets(tmp_path):
     p = subprocess.run([sys.executable, "-m", "etchsizer", "datasheets", "es_buf_1", "es_qmux_d3lin_1",
-                        "--out", str(tmp_path)], cwd=PROJECT, capture_output=True, text=True, timeout=300)
+                        "--out", str(tmp_path)], cwd=PROJECT, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "is not in views/" not in p.stderr and "Traceback" not in p.stderr    # both are characterized
     for f in ("es_buf_1.md", "es_buf_1.png", "es_buf_1_delay.png", "es_qmux_d3lin_1.md", "es_qmux_d3lin_1.png",

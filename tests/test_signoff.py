@@ -282,8 +282,8 @@ def test_reproducible_stage_gets_the_canonical_environment(tmp_path, monkeypatch
     from etchsizer.signoff._run import canonical_env, run_stage
     monkeypatch.setenv("ETCHSIZER_TEST_MARK", "planted")
     cmd = ["/usr/bin/env"]
-    on, _ = run_stage(cmd, tmp_path, "env_on", 30, reproducible=True)
-    off, _ = run_stage(cmd, tmp_path, "env_off", 30)
+    on, _ = run_stage(cmd, tmp_path, "env_on", reproducible=True)
+    off, _ = run_stage(cmd, tmp_path, "env_off")
     got = dict(l.split("=", 1) for l in on.splitlines() if "=" in l)
     assert got == canonical_env(cmd[0])
     assert "ETCHSIZER_TEST_MARK=planted" in off and "ETCHSIZER_TEST_MARK" not in on

@@ -175,8 +175,8 @@ def test_session_in_process(tmp_path):
         "X2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15",
         ".op",
     ]
-    t_load = ng.load(deck)
-    assert ng.model_loads == 1 and t_load > 0.5
+    ng.load(deck)
+    assert ng.model_loads == 1
     ng.run()
     assert ng.cur_plot() == "op1" and "op1" in ng.plots()
     assert ng.vec("v(y)")[0] == pytest.approx(1.8, abs=1e-3)
@@ -229,5 +229,5 @@ def test_background_run_waits_for_a_late_thread():
             return False
 
     ng._lib = FakeLib()
-    ng.run(bg=True, timeout=5)
+    ng.run(bg=True)
     assert done.is_set()

@@ -38,8 +38,8 @@ def _diff(a: str, b: str, name: str) -> str:
                                         f"regenerated/{name}", n=2))[:6000]
 
 
-def _run(cmd, cwd, timeout=300) -> subprocess.CompletedProcess:
-    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+def _run(cmd, cwd) -> subprocess.CompletedProcess:
+    return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
 
 
 # -- committed == regenerated ------------------------------------------------------------------------

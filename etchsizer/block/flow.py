@@ -30,8 +30,6 @@ from ..tools import BUILD, netgen_setup, which
 from . import allcells, platform, shifter
 
 ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-ORFS_TIMEOUT = 1800.0
-TOOL_TIMEOUT = 900.0
 BLOCKS = ("allcells", "shifter_d3l", "shifter_dom")
 
 
@@ -110,10 +108,7 @@ def run_orfs(bd: Path, design: str, threads: int, out=sys.stdout) -> dict:
     log = work / "make_finish.log"
     t0 = time.perf_counter()
     with open(log, "w") as f:
-        try:
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=ORFS_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise EtchError(f"ORFS ran over {ORFS_TIMEOUT:.0f} s: see {log}") from None
+        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env)
     wall = round(time.perf_counter() - t0, 1)
     logdir = work / "logs" / "etchsizer" / design / "base"
     times = _stage_seconds(logdir)
@@ -140,7 +135,7 @@ def powered_netlist(res: Path, design: str, wd: Path) -> Path:
     out = wd / f"{design}.pwr.v"
     tcl = wd / "write_pwr.tcl"
     tcl.write_text(f"read_db {res / '6_final.odb'}\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
-    log_text, _ = run_stage([which("openroad"), "-no_init", "-exit", str(tcl)], wd, "openroad_pwr", TOOL_TIMEOUT)
+    log_text, _ = run_stage([which("openroad"), "-no_init", "-exit", str(tcl)], wd, "openroad_pwr")
     if not out.is_file():
         raise EtchError(f"OpenROAD wrote no powered netlist ({tail(log_text)}): see {wd}/openroad_pwr.log")
     return out
@@ -181,7 +176,7 @@ quit -noprompt
     tcl = wd / "extract.tcl"
     tcl.write_text(script)
     log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_extract", TOOL_TIMEOUT,
+                            wd, "magic_extract",
                             reproducible=True)
     if not out.is_file():
         raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_extract.log")
@@ -204,7 +199,7 @@ readnet verilog {{{pwr_v}}} $c2
 lvs "$c1 {design}" "$c2 {design}" {{{netgen_setup()}}} {{{report}}} -json
 quit
 """)
-    log_text, secs = run_stage([which("netgen"), "-batch", "source", str(tcl)], wd, "netgen_lvs", TOOL_TIMEOUT)
+    log_text, secs = run_stage([which("netgen"), "-batch", "source", str(tcl)], wd, "netgen_lvs")
     if not report.is_file():
         raise EtchError(f"netgen wrote no report ({tail(log_text)}): see {wd}/netgen_lvs.log")
     text = report.read_text(errors="replace")
@@ -245,8 +240,7 @@ report_checks -path_delay max -digits 3 >> {{{rep}}}
 report_checks -path_delay min -digits 3 >> {{{rep}}}
 exit
 """)
-    log_text, secs = run_stage([which("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], wd, f"sta_{corner}",
-                               TOOL_TIMEOUT)
+    log_text, secs = run_stage([which("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], wd, f"sta_{corner}")
     text = rep.read_text(errors="replace") if rep.is_file() else ""
     m = re.search(r"^Startpoint:\s*(\S+).*?^Endpoint:\s*(\S+).*?^\s*(-?[\d.]+)\s+data arrival time.*?"
                   r"^\s*(-?[\d.]+)\s+slack", text, re.M | re.S)

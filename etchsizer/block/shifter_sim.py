@@ -91,7 +91,7 @@ def run(design: str, netlist_v: Path, wd: Path, n_words: int = 64, seed: int = 1
                         *map(str, models)], capture_output=True, text=True, cwd=wd)
     if r.returncode != 0:
         raise EtchError(f"iverilog failed on {netlist_v}: {(r.stderr or r.stdout).strip().splitlines()[0]}")
-    s = subprocess.run([which("vvp"), "-n", str(exe)], capture_output=True, text=True, cwd=wd, timeout=600)
+    s = subprocess.run([which("vvp"), "-n", str(exe)], capture_output=True, text=True, cwd=wd)
     out = s.stdout
     (wd / "vvp.log").write_text(out + s.stderr)
     m = re.search(r"VECTORS (\d+) MISMATCHES (\d+)", out)

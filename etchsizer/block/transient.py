@@ -48,8 +48,6 @@ TAIL = (0, 0, 0, 0, "tail")      # the cycle after a run's last vector, whose pr
 # one long run of every vector; the same cycles pass in a short run)
 SOLVERS = (("", TMAX_PS), ("method=gear", TMAX_PS), ("method=gear", 10))
 F_PAPER_HZ = 10e6
-EXTRACT_TIMEOUT = 1200.0
-SIM_TIMEOUT = 1800.0
 
 
 def extract_pex(gds: Path, design: str, wd: Path) -> Path:
@@ -79,7 +77,7 @@ quit -noprompt
     tcl = wd / "extract_pex.tcl"
     tcl.write_text(script)
     log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_pex", EXTRACT_TIMEOUT,
+                            wd, "magic_pex",
                             reproducible=True)
     if not out.is_file():
         raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_pex.log")
@@ -271,8 +269,7 @@ def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[st
         d, saves = deck(split, design, corner, vecs, top_ports, out, opts, tmax)
         (wd / f"{name}.spice").write_text(d)
         t0 = time.perf_counter()
-        r = subprocess.run([which("ngspice"), "-b", f"{name}.spice"], cwd=wd, capture_output=True, text=True,
-                           timeout=SIM_TIMEOUT)
+        r = subprocess.run([which("ngspice"), "-b", f"{name}.spice"], cwd=wd, capture_output=True, text=True)
         log = r.stdout + r.stderr
         (wd / f"{name}.log").write_text(log)
         if out.is_file() and "Timestep too small" not in log:

@@ -160,8 +160,7 @@ def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: flo
             wd.mkdir(parents=True, exist_ok=True)
             (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
             (wd / "deck.spice").write_text(text)
-            r = subprocess.run([which("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True, text=True,
-                               timeout=600)
+            r = subprocess.run([which("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True, text=True)
             m = re.search(r"^\s*dly\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
             both = r.stdout + r.stderr
             if not m and pick.get("dynamic") and re.search(r"^\s*tin\s*=\s*[-+0-9.eE]+", both, re.M) \

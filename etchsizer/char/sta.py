@@ -41,7 +41,7 @@ report_checks{frm} -path_delay max -fields {{slew cap input_pins}} -digits 4
 exit
 """)
         r = subprocess.run([which("sta"), "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=wd,
-                           capture_output=True, text=True, timeout=120)
+                           capture_output=True, text=True)
     out = r.stdout + r.stderr
     m = re.search(r"^\s*([-0-9.]+)\s+data arrival time", out, re.M)
     path = re.findall(r"\s(u\d+)/[YZ] \((\w+)\)", out)

@@ -1,4 +1,5 @@
-"""Run one external tool stage: cwd in the work folder, a timeout, output kept in <stage>.log."""
+"""Run one external tool stage: cwd in the work folder, output kept in <stage>.log (no time limit: a
+verdict never depends on wall-clock time; docs/decisions.md)."""
 from __future__ import annotations
 
 import subprocess
@@ -57,7 +58,7 @@ def sandbox(tag: str = "mx"):
         shutil.rmtree(d, ignore_errors=True)
 
 
-def run_stage(cmd: list[str], workdir: Path, stage: str, timeout: float, stdin: str | None = None,
+def run_stage(cmd: list[str], workdir: Path, stage: str, stdin: str | None = None,
               reproducible: bool = False) -> tuple[str, float]:
     """Run cmd in workdir; write stdout+stderr to workdir/<stage>.log. Returns (output text, seconds).
     ``reproducible``: run the tool without address-space randomisation (no_aslr) and in canonical_env();
@@ -67,12 +68,8 @@ def run_stage(cmd: list[str], workdir: Path, stage: str, timeout: float, stdin: 
     t0 = time.monotonic()
     try:
         proc = subprocess.run(cmd, cwd=workdir, input=stdin, capture_output=True, text=True,
-                              timeout=timeout, errors="replace", preexec_fn=no_aslr if reproducible else None,
+                              errors="replace", preexec_fn=no_aslr if reproducible else None,
                               env=canonical_env(cmd[0]) if reproducible else None)
-    except subprocess.TimeoutExpired as e:
-        out = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
-        log.write_text(out)
-        raise ToolError(f"{cmd[0]} stage '{stage}' timed out after {timeout:.0f} s: see {log}, or raise the timeout") from None
     except subprocess.SubprocessError as e:
         raise ToolError(f"cannot start {cmd[0]} without address randomisation ({e}): the sandbox forbids "
                         "personality(ADDR_NO_RANDOMIZE); allow it (as `setarch -R` needs)") from None

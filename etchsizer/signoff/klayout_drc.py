@@ -7,7 +7,6 @@ from ..errors import EtchError
 from ..tools import klayout_deck, which
 from ._run import run_stage, tail
 
-TIMEOUT = 600.0
 
 
 def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
@@ -39,7 +38,7 @@ def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
            "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
            "-rd", "floating_met=false", "-rd", "seal=false", "-rd", f"thr={int(threads)}"]
-    out, secs = run_stage(cmd, workdir, "klayout_drc", TIMEOUT)
+    out, secs = run_stage(cmd, workdir, "klayout_drc")
     if not report.exists():
         raise EtchError(f"KLayout DRC wrote no report {report.name} ({tail(out)}): "
                         f"see {workdir / 'klayout_drc.log'}")

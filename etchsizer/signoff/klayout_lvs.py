@@ -31,7 +31,6 @@ from ..errors import EtchError
 from ..tools import kit_file, which
 from ._run import run_stage, tail
 
-TIMEOUT = 300.0
 MATCH_LINE = "Congratulations! Netlists match."
 MISMATCH_LINE = "Netlists don't match"
 
@@ -135,7 +134,7 @@ def lvs(gds: Path, cell: str, cdl: Path, workdir: Path, threads: int = 1) -> dic
            "-rd", f"report={report}", "-rd", f"target_netlist={netlist}", "-rd", f"thr={threads}",
            "-rd", "lvs_sub=VNB", *mode]
     t0 = time.monotonic()
-    out, _ = run_stage(cmd, workdir, "klayout_lvs", TIMEOUT)
+    out, _ = run_stage(cmd, workdir, "klayout_lvs")
     secs = time.monotonic() - t0
     if MATCH_LINE in out:
         verdict = "Netlists match"

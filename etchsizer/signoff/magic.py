@@ -13,8 +13,6 @@ from ..errors import EtchError
 from ..tools import magicrc, which
 from ._run import run_stage, sandbox, tail
 
-DRC_TIMEOUT = 300.0
-EXTRACT_TIMEOUT = 600.0
 NO_TOP = "ETCHSIZER_NO_TOP"
 
 
@@ -47,13 +45,13 @@ select top cell
 """
 
 
-def _magic(script: str, workdir: Path, stage: str, timeout: float) -> tuple[str, float]:
+def _magic(script: str, workdir: Path, stage: str) -> tuple[str, float]:
     exe = which("magic")
     rc = magicrc()
     tcl = workdir / f"{stage}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
     # without address randomisation: Magic's output order, and extresist's last digits, follow its addresses
-    return run_stage([exe, "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], workdir, stage, timeout,
+    return run_stage([exe, "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name], workdir, stage,
                      reproducible=True)
 
 
@@ -104,7 +102,7 @@ foreach {{msg boxes}} $why {{
 }}
 close $f
 """
-    out, secs = _magic(script, workdir, "magic_drc", DRC_TIMEOUT)
+    out, secs = _magic(script, workdir, "magic_drc")
     _check_top(marker, gds, top)
     if not result.exists() or not result.read_text().startswith("DONE"):
         raise EtchError(f"Magic DRC of {top} wrote no result ({tail(out)}): see {workdir / 'magic_drc.log'}")
@@ -230,7 +228,7 @@ ext2spice format ngspice
 ext2spice subcircuit top on
 ext2spice -o {{{names['pex']}}}
 """
-        out1, s1 = _magic(script, sb, "magic_extract", EXTRACT_TIMEOUT)
+        out1, s1 = _magic(script, sb, "magic_extract")
         _collect(sb, workdir)
         _check_top(workdir / "extract.notop", gds, top)
         log1 = workdir / "magic_extract.log"
@@ -262,7 +260,7 @@ ext2spice subcircuit top on
 ext2spice extresist on
 ext2spice -o {{{names['rc']}}}
 """
-        out2, s2 = _magic(script, sb, "magic_rc", EXTRACT_TIMEOUT)
+        out2, s2 = _magic(script, sb, "magic_rc")
         _collect(sb, workdir)
     _verify_netlist(rc, top, out2, workdir / "magic_rc.log")
     canonical_order(rc)

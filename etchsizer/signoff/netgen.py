@@ -9,7 +9,6 @@ from ..errors import EtchError
 from ..tools import netgen_setup, which
 from ._run import run_stage, tail
 
-TIMEOUT = 300.0
 UNIQUE = "Circuits match uniquely."
 _BAD = ("failed pin matching", "Netlists do not match", "**Mismatch**", "(no matching pin)", "property errors")
 
@@ -72,7 +71,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
         sch_arg.write_text(schematic_spice.read_text(errors="replace"))
     cmd = [exe, "-batch", "lvs", f"{layout_spice} {layout_cell}", f"{sch_arg} {schematic_cell}",
            str(setup), str(report), "-json"]
-    out, secs = run_stage(cmd, workdir, "netgen_lvs", TIMEOUT)
+    out, secs = run_stage(cmd, workdir, "netgen_lvs")
     if not report.exists():
         raise EtchError(f"netgen wrote no report ({tail(out)}): see {workdir / 'netgen_lvs.log'}")
     text = report.read_text(errors="replace")

@@ -296,19 +296,17 @@ class NgSpice:
         self.last_load_seconds = dt
         return dt
 
-    def _wait_bg(self, timeout: float | None = None):
-        t0 = time.perf_counter()
+    def _wait_bg(self):
+        # no time limit: an analysis is bounded by its own step limits (tstop / maximum step, ngspice's
+        # "timestep too small"), and a verdict never depends on wall-clock time
         time.sleep(0.001)
         while self._lib.ngSpice_running() or self._bg_running:
-            if timeout is not None and time.perf_counter() - t0 > timeout:
-                self._lib.ngSpice_Command(b"bg_halt")
-                raise ToolError(f"ngspice simulation ran longer than {timeout} s: shorten the analysis or raise the timeout")
             time.sleep(0.002)
 
-    def run(self, analysis: str | None = None, *, bg: bool = False, timeout: float | None = None) -> float:
+    def run(self, analysis: str | None = None, *, bg: bool = False) -> float:
         """Run the deck's analyses (or `analysis`, e.g. 'tran 5p 10n'); blocks until done; returns seconds.
 
-        bg=True runs in ngspice's background thread and polls until it ends (allows a timeout).
+        bg=True runs in ngspice's background thread and polls until it ends.
         """
         self._check_alive()
         command = analysis or "run"
@@ -324,7 +322,7 @@ class NgSpice:
             if self._lib.ngSpice_Command(b"bg_run") != 0:
                 self._bg_running = False
                 raise ToolError("ngspice refused bg_run: check the loaded deck")
-            self._wait_bg(timeout)
+            self._wait_bg()
         else:
             self._lib.ngSpice_Command(command.encode())
         dt = time.perf_counter() - t0
