@@ -1,20 +1,134 @@
 """Issue 11, part 4: runs that repeat on any machine.
 
+* every ngspice run (a libngspice session, an `ngspice -b` deck) runs ONE OpenMP thread, measured after a
+  transient, beside a planted copy of the old behaviour (the kit's spinit as the bare `.spiceinit`,
+  which measures 2 here even with OMP_NUM_THREADS=1);
+* every ngspice run gets its `.spiceinit` from etchsizer/sim/spiceinit.py (no other writer, no other
+  `ngspice -b` call);
 * no verdict depends on wall-clock time: no time limit on a call (`timeout=`, a `timeout` parameter, a
   *TIMEOUT constant) and no assertion or comparison on a measured duration, in etchsizer/, tests/,
   scripts/ and conftest.py.
-The scanner is also run on a planted copy of the old code, which it must flag.
+Each scanner is also run on a planted copy of the old code, which it must flag.
 """
 from __future__ import annotations
 
 import ast
+import os
 import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+
+from etchsizer.sim import session as S  # noqa: E402
+from etchsizer.sim import spiceinit  # noqa: E402
+from etchsizer.tools import spinit  # noqa: E402
+
+
+# -- one OpenMP thread per ngspice run -------------------------------------------------------------------
+
+# an inverter driving 5 fF through one pulse: a transient that sets up the circuit (where ngspice 45
+# calls omp_set_num_threads) and loads the BSIM4 devices in OpenMP's parallel region
+def _inverter_tran() -> list[str]:
+    return ["* one thread"] + S.corner_header("tt") + [
+        "Vdd vdd 0 {vdd}", "Vin a 0 pulse(0 {vdd} 0 50p 50p 1n 2n)",
+        "X1 y a 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=0.15",
+        "X2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15",
+        "C1 y 0 5f"]
+
+
+# run in a fresh interpreter (libngspice is one per process): a session in argv[1], a transient, then
+# OpenMP's thread count as libgomp (the one libngspice links) reports it in that process. argv[2] ==
+# "bare" plants the old behaviour: the kit's spinit copied verbatim as the session's .spiceinit.
+_SESSION_PROBE = r"""
+import ctypes, sys
+from pathlib import Path
+from etchsizer.sim import session as S, spiceinit
+from etchsizer.tools import spinit
+if sys.argv[2] == "bare":
+    spiceinit.spiceinit_text = lambda: spinit().read_text()
+ng = S.get_session(Path(sys.argv[1]))
+ng.load(%r + [".tran 5p 2n"])
+ng.run()
+print("POINTS", len(ng.vec("v(y)")))
+print("OMP_MAX_THREADS", ctypes.CDLL("libgomp.so.1").omp_get_max_threads())
+"""
+
+
+def _session_threads(rundir: Path, mode: str) -> tuple[int, str]:
+    env = {**os.environ, "OMP_NUM_THREADS": "1", "PYTHONPATH": str(ROOT)}
+    p = subprocess.run([sys.executable, "-c", _SESSION_PROBE % (_inverter_tran(),), str(rundir), mode],
+                       capture_output=True, text=True, env=env, cwd=ROOT)
+    out = p.stdout + p.stderr
+    m = re.search(r"^OMP_MAX_THREADS (\d+)$", p.stdout, re.M)
+    assert p.returncode == 0 and m and re.search(r"^POINTS [1-9]\d*$", p.stdout, re.M), out
+    return int(m.group(1)), (rundir / ".spiceinit").read_text()
+
+
+def test_session_runs_one_openmp_thread(tmp_path):
+    """After a transient in a libngspice session, OpenMP runs 1 thread; with the kit's bare spinit as the
+    .spiceinit (the old session.py) the same probe measures 2, although OMP_NUM_THREADS=1."""
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        ours, bare = ex.map(lambda m: _session_threads(tmp_path / m, m), ("ours", "bare"))
+    assert ours[0] == 1, ours[1]
+    assert bare[0] == 2, bare[1]        # the planted old behaviour is measured, not assumed
+    assert ours[1] == spiceinit.spiceinit_text() and "set ngbehavior=hsa" in ours[1]
+
+
+# `shell` in a deck runs `sh -c`; this walks up from that shell to the ngspice process and prints its
+# thread count (the main thread plus OpenMP's workers; `ngspice -b` starts no other thread)
+_THREADS_SH = r"""p=$$
+while [ "$(cat /proc/$p/comm)" != ngspice ]; do p=$(cut -d' ' -f4 /proc/$p/stat); [ "$p" -gt 1 ] || exit 1; done
+grep Threads /proc/$p/status
+"""
+
+
+def _batch_threads(wd: Path) -> list[int]:
+    """Threads of `ngspice -b` run through spiceinit.run_batch: before the transient, then after it."""
+    wd.mkdir(parents=True)
+    (wd / "threads.sh").write_text(_THREADS_SH)
+    deck = _inverter_tran() + [".control", "shell sh threads.sh", "tran 5p 2n", "shell sh threads.sh",
+                               ".endc", ".end"]
+    (wd / "d.spice").write_text("\n".join(deck) + "\n")
+    r = spiceinit.run_batch(wd, "d.spice")
+    return [int(n) for n in re.findall(r"^Threads:\s+(\d+)", r.stdout, re.M)]
+
+
+def test_batch_deck_runs_one_openmp_thread(tmp_path, monkeypatch):
+    """`ngspice -b` through the project's deck path: 1 thread after the transient; the planted old
+    .spiceinit (the kit's spinit alone) gives 2 (OMP_NUM_THREADS=1 in both)."""
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    ours = _batch_threads(tmp_path / "ours")
+    assert (tmp_path / "ours" / ".spiceinit").read_text() == spiceinit.spiceinit_text()
+    monkeypatch.setattr(spiceinit, "spiceinit_text", lambda: spinit().read_text())
+    bare = _batch_threads(tmp_path / "bare")
+    assert ours == [1, 1]
+    assert bare == [1, 2]
+
+
+def _ngspice_bypasses(src: str) -> list[str]:
+    """Lines that write a .spiceinit, set num_threads or start the ngspice executable themselves."""
+    pat = re.compile(r"""["']\.spiceinit["']|num_threads\s*=|which\(\s*["']ngspice["']\s*\)|"""
+                     r"""\[\s*["']ngspice["']|copyfile\(\s*spinit\(""")
+    return [ln.strip() for ln in src.splitlines() if pat.search(ln)]
+
+
+def test_every_ngspice_run_takes_the_one_spiceinit():
+    """Only etchsizer/sim/spiceinit.py writes a .spiceinit or starts `ngspice -b`; the old writers are flagged."""
+    found = {str(p.relative_to(ROOT)): b for p in sorted((ROOT / "etchsizer").rglob("*.py"))
+             if p.name != "spiceinit.py" and (b := _ngspice_bypasses(p.read_text()))}
+    assert found == {}
+    old = {  # the writers before this change (session.py, char/kit.py, char/resim.py, block/transient.py)
+        "session": 'shutil.copyfile(spinit(), self.rundir / ".spiceinit")',
+        "kit": 'Path(wd, ".spiceinit").write_text("set ngbehavior=hsa\\nset ng_nomodcheck\\n")',
+        "resim": 'r = subprocess.run([which("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True)',
+        "engine": 'ng.cmd("set num_threads=1", check=False)',
+    }
+    assert {k: len(_ngspice_bypasses(v)) for k, v in old.items()} == dict.fromkeys(old, 1)
 
 
 # -- no verdict depends on wall-clock time ------------------------------------------------------------------

@@ -24,7 +24,6 @@ from __future__ import annotations
 
 import random
 import re
-import subprocess
 import time
 from pathlib import Path
 
@@ -32,6 +31,7 @@ import numpy as np
 
 from ..errors import EtchError, ToolError
 from ..sim.session import corner_info, models
+from ..sim.spiceinit import run_batch
 from ..signoff import magic as smagic
 from ..signoff._run import run_stage, tail
 from ..tools import which
@@ -192,7 +192,7 @@ def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], 
         lines.append(f"cy{i} y{i} 0 5f")
     saves = ["time", "v(pck)"] + [f"v(y{i})" for i in range(16)] + ["i(vvdd)", "i(vvclk)"]
     # KLU: the block's matrix (about 1,500 devices and 6,000 coupling capacitors) solves 2-3 x faster
-    lines += [f".option klu {options}".rstrip(), ".control", "set num_threads=1",
+    lines += [f".option klu {options}".rstrip(), ".control",
               # keep only these vectors (every node of the block in memory would take gigabytes)
               "save " + " ".join(x for x in saves if x != "time"),
               f"tran 2p {tstop:.6g} 0 {tmax_ps:g}p",
@@ -269,7 +269,7 @@ def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[st
         d, saves = deck(split, design, corner, vecs, top_ports, out, opts, tmax)
         (wd / f"{name}.spice").write_text(d)
         t0 = time.perf_counter()
-        r = subprocess.run([which("ngspice"), "-b", f"{name}.spice"], cwd=wd, capture_output=True, text=True)
+        r = run_batch(wd, f"{name}.spice")
         log = r.stdout + r.stderr
         (wd / f"{name}.log").write_text(log)
         if out.is_file() and "Timestep too small" not in log:
@@ -295,7 +295,6 @@ def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) 
     split = wd / f"{design}.pex.split.spice"
     split.write_text(text)
     top_ports = subckts(_joined(text))[design]
-    (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     vecs = vector_list()
     groups = [vecs[1:5]] + [vecs[i:i + CHUNK] for i in range(5, len(vecs), CHUNK)]
     t1 = time.perf_counter()

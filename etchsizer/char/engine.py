@@ -374,7 +374,6 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dic
     if ng.model_loads:
         raise EtchError("this process's ngspice session already loaded the models: characterize each "
                         "(cell, corner) in its own process (etchsizer.char.run)")
-    ng.cmd("set num_threads=1", check=False)
     t_load = ng.load(deck)
     R = _Runner(ng, spec, vdd, temp)
 

@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import argparse
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -18,7 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..tools import BUILD, PROJECT, spice_models, which
+from ..sim.spiceinit import run_batch
+from ..tools import BUILD, PROJECT, spice_models
 from . import libparse, liberty, run, specs
 from .engine import subckt_block
 
@@ -47,9 +47,8 @@ def device_sizes(cell: str, corner: str = "tt") -> list[dict]:
     deck = ["* sizes", f".lib {spice_models()} {corner}"] + block + \
            ["vp vp 0 1.8", f"xdut {conn} {cell}", ".control", "op", "show all", ".endc", ".end"]
     with tempfile.TemporaryDirectory(prefix="etchsizer-sizes-") as wd:
-        Path(wd, ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
         Path(wd, "d.spice").write_text("\n".join(deck) + "\n")
-        out = subprocess.run([which("ngspice"), "-b", "d.spice"], cwd=wd, capture_output=True, text=True).stdout
+        out = run_batch(wd, "d.spice").stdout
     # `show all` prints blocks: a 'device' row naming the devices, then one row per parameter
     seen: dict[str, dict] = {}
     names: list[str] = []

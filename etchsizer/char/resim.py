@@ -26,13 +26,13 @@ from __future__ import annotations
 import hashlib
 import itertools
 import re
-import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..errors import EtchError, ToolError
-from ..tools import BUILD, spice_models, which
+from ..sim.spiceinit import run_batch
+from ..tools import BUILD, spice_models
 from . import libparse
 
 TOL = 0.10
@@ -158,9 +158,8 @@ def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: flo
         if key not in _CACHE:
             wd = Path(workdir) / f"{pick['cell']}_{n}"
             wd.mkdir(parents=True, exist_ok=True)
-            (wd / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
             (wd / "deck.spice").write_text(text)
-            r = subprocess.run([which("ngspice"), "-b", "deck.spice"], cwd=wd, capture_output=True, text=True)
+            r = run_batch(wd, "deck.spice")
             m = re.search(r"^\s*dly\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
             both = r.stdout + r.stderr
             if not m and pick.get("dynamic") and re.search(r"^\s*tin\s*=\s*[-+0-9.eE]+", both, re.M) \

@@ -15,7 +15,8 @@ and it cannot be unloaded or re-initialised cleanly.  Hence:
 
 ngspice reads `.spiceinit` from the current folder inside `ngSpice_Init`
 (checked on this machine: a `.spiceinit` created after init is never read), so
-`NgSpice(rundir)` copies the kit's spinit to `rundir/.spiceinit`, chdirs into
+`NgSpice(rundir)` writes `rundir/.spiceinit` (spiceinit.py: the kit's spinit and one OpenMP
+thread), chdirs into
 `rundir` for `ngSpice_Init` and then returns to the caller's folder (the
 settings stay in force).  Decks and commands must therefore use absolute paths
 (`.include`, `.lib`, `write`, `wrdata`).
@@ -33,7 +34,6 @@ import ctypes
 import ctypes.util
 import os
 import re
-import shutil
 import threading
 import time
 from pathlib import Path
@@ -41,7 +41,8 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import EtchError, ToolError
-from ..tools import spice_models, spinit
+from ..tools import spice_models
+from .spiceinit import write_spiceinit
 
 LIB_DEFAULT = "/usr/local/lib/libngspice.so"
 
@@ -160,7 +161,7 @@ class NgSpice:
             rundir = BUILD / "sim" / f"session-{os.getpid()}"
         self.rundir = Path(rundir).resolve()
         self.rundir.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(spinit(), self.rundir / ".spiceinit")
+        write_spiceinit(self.rundir)
 
         path = lib or find_library()
         try:

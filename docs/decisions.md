@@ -2,6 +2,40 @@
 
 Short dated sections, one per topic: what was measured, and why the code is as it is.
 
+## 2026-12-16 — One OpenMP thread per ngspice run (issue 11, part 4)
+
+ngspice 45 (libngspice and the executable both link libgomp) calls `omp_set_num_threads` at circuit
+set-up with its variable `num_threads`, 2 when it is unset. The kit's spinit
+(`libs.tech/combined/spinit`: `set ngbehavior=hsa`, `set ng_nomodcheck`) does not set it, and
+`OMP_NUM_THREADS=1` does not stop it. Measured on this machine, an inverter with 5 fF, `.tran 5p 2n`:
+
+| run | `.spiceinit` | OMP_NUM_THREADS | before the tran | after the tran |
+|---|---|---|---|---|
+| libngspice session (`omp_get_max_threads()` in the process) | kit spinit alone (old `session.py`) | 1 | 1 | **2** |
+| libngspice session | kit spinit alone | unset | 8 | **2** |
+| libngspice session | kit spinit + `set num_threads=1` | 1 | 1 | 1 |
+| `ngspice -b` (`Threads:` of the ngspice process) | kit spinit alone | 1 | 1 | **2** |
+| `ngspice -b` | kit spinit alone | unset | 1 | **2** |
+| `ngspice -b` | kit spinit + `set num_threads=1` | 1 | 1 | 1 |
+
+The process's OS thread count in the session case followed the same figures (2 vs 1). The `ngspice -b`
+figure is read from the deck itself: `shell sh threads.sh`, a script that walks up from the shell to the
+ngspice process and greps `Threads:` in its `/proc/<pid>/status` (`$PPID` cannot be written in the deck:
+ngspice expands `$PPID` as its own variable, also inside quotes).
+
+Before: `sim/session.py` copied the kit spinit verbatim (every libngspice session of `sim/bench.py`,
+`sim/dynamic.py`, `size.py` ran 2 threads); `char/engine.py` set `num_threads=1` by a command;
+`char/kit.py` wrote a `.spiceinit` without it; `char/resim.py` and `block/transient.py` wrote their own
+copies with it. Now one module, `etchsizer/sim/spiceinit.py`, makes the text (the kit spinit, then
+`set num_threads=1`), writes it, and runs every `ngspice -b` deck (`run_batch`); all of the above use it.
+`tests/test_repeat.py` measures both counts above and scans the package for any other writer.
+
+Effect on results: characterization was already on one thread (engine.py's command), and a fresh
+characterization of es_inv_1 and es_aog_dom_1 at tt gives cell groups identical to the committed
+Liberty. A 40-inverter chain in a session gave bit-identical waveforms at 2 and at 1 thread here; the
+Makefile's note (7th-digit run-to-run differences with more threads) was measured by others on larger
+benches.
+
 ## 2026-12-16 — No verdict depends on wall-clock time (issue 11, part 4)
 
 Removed every time limit: `run_stage`'s `timeout` parameter and the per-tool constants
