@@ -41,6 +41,15 @@ def test_flow_stages_are_timed(block):
         assert re.search(rf"block allcells: (orfs )?{st}\s+[\d.]+ s", block["log"]), st
 
 
+def test_route_used_the_fixed_seed(block):
+    """ORFS called OpenROAD's detailed router with flow.OR_SEED and the iteration limit (its log has the command)."""
+    logs = flow.block_dir("allcells") / "orfs" / "logs" / "etchsizer" / "allcells" / "base"
+    text = (logs / "5_2_route.log").read_text(errors="replace")
+    cmd = next((ln for ln in text.splitlines() if ln.startswith("detailed_route ")), "")
+    assert f" -or_seed {flow.OR_SEED} " in f"{cmd} ", cmd or "no detailed_route command in 5_2_route.log"
+    assert f" -droute_end_iter {flow.DETAILED_ROUTE_END_ITERATION} " in f"{cmd} ", cmd
+
+
 def test_drc_zero(block):
     assert block["drc_count"] == 0, block["drc_by_rule"]
 

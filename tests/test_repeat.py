@@ -5,6 +5,7 @@
   which measures 2 here even with OMP_NUM_THREADS=1);
 * every ngspice run gets its `.spiceinit` from etchsizer/sim/spiceinit.py (no other writer, no other
   `ngspice -b` call);
+* every block run carries ORFS's one seed variable, OR_SEED, with the fixed value of flow.OR_SEED;
 * no verdict depends on wall-clock time: no time limit on a call (`timeout=`, a `timeout` parameter, a
   *TIMEOUT constant) and no assertion or comparison on a measured duration, in etchsizer/, tests/,
   scripts/ and conftest.py.
@@ -15,6 +16,7 @@ from __future__ import annotations
 import ast
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from etchsizer.block import flow, platform  # noqa: E402
 from etchsizer.sim import session as S  # noqa: E402
 from etchsizer.sim import spiceinit  # noqa: E402
 from etchsizer.tools import spinit  # noqa: E402
@@ -129,6 +132,33 @@ def test_every_ngspice_run_takes_the_one_spiceinit():
         "engine": 'ng.cmd("set num_threads=1", check=False)',
     }
     assert {k: len(_ngspice_bypasses(v)) for k, v in old.items()} == dict.fromkeys(old, 1)
+
+
+# -- a fixed OpenROAD seed ----------------------------------------------------------------------------------
+
+def _config_seed(config: str) -> int | None:
+    m = re.search(r"^export OR_SEED\s*=\s*(-?\d+)\s*$", config, re.M)
+    return int(m.group(1)) if m else None
+
+
+def test_block_config_carries_the_fixed_seed(tmp_path, monkeypatch):
+    """Every block's config.mk exports OR_SEED = flow.OR_SEED (one fixed integer), the variable ORFS's
+    detailed router reads; a config from the old template (no OR_SEED line) is caught."""
+    assert isinstance(flow.OR_SEED, int) and flow.OR_SEED >= 0
+    route = (platform.flow_home() / "scripts" / "detail_route.tcl").read_text()
+    assert re.search(r"append_env_var additional_args OR_SEED -or_seed 1", route), "ORFS no longer reads OR_SEED"
+    monkeypatch.setattr(flow, "block_dir", lambda design: tmp_path / design)
+    for design in flow.BLOCKS:
+        cfg = flow.prepare(design, out=None)["design"] / "config.mk"
+        assert _config_seed(cfg.read_text()) == flow.OR_SEED, design
+    # planted: the template as it was, without the seed line
+    old = tmp_path / "old_templates"
+    shutil.copytree(platform.TEMPLATES, old)
+    mk = old / "design_config.mk"
+    mk.write_text("".join(ln for ln in mk.read_text().splitlines(True) if "OR_SEED" not in ln))
+    monkeypatch.setattr(platform, "TEMPLATES", old)
+    cfg = flow.prepare("allcells", out=None)["design"] / "config.mk"
+    assert _config_seed(cfg.read_text()) is None
 
 
 # -- no verdict depends on wall-clock time ------------------------------------------------------------------

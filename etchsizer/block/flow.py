@@ -30,6 +30,11 @@ from ..tools import BUILD, netgen_setup, which
 from . import allcells, platform, shifter
 
 ORFS_STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+# ORFS's one seed variable (scripts/detail_route.tcl: detailed_route -or_seed): fixed, so that every block run
+# routes the same way on any machine
+OR_SEED = 42
+# the detailed router's iteration limit (ORFS's default, written out): the flow is bounded by a count, not a clock
+DETAILED_ROUTE_END_ITERATION = 64
 BLOCKS = ("allcells", "shifter_d3l", "shifter_dom")
 
 
@@ -71,7 +76,7 @@ def prepare(design: str = "allcells", cells: list[str] | None = None, trial: boo
         SDC=(ddir / f"{design}.sdc").resolve(), DIE_AREA=die, CORE_AREA=core,
         PLACE_DENSITY=shifter.PLACE_DENSITY if design in shifter.FORMS else "0.40",
         MIN_ROUTING_LAYER=shifter.MIN_ROUTING_LAYER[design] if design in shifter.FORMS else "met1",
-        DIR=ddir.resolve()))
+        OR_SEED=OR_SEED, DETAILED_ROUTE_END_ITERATION=DETAILED_ROUTE_END_ITERATION, DIR=ddir.resolve()))
     return {"dir": bd, "platform": pdir, "design": ddir, "netlist": nl, "die": die, "core": core}
 
 

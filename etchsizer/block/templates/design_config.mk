@@ -25,6 +25,9 @@ export SKIP_LAST_GASP = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
 export TNS_END_PERCENT = 0
+# the same routes on every machine: a fixed detailed-routing seed and an iteration limit (a count, not a clock)
+export OR_SEED = @OR_SEED@
+export DETAILED_ROUTE_END_ITERATION = @DETAILED_ROUTE_END_ITERATION@
 export CTS_BUF_LIST = es_buf_2
 export POST_SYNTH_TCL = @DIR@/post_synth.tcl
 export PRE_CTS_TCL = @DIR@/pre_cts.tcl

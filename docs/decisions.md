@@ -36,6 +36,17 @@ Liberty. A 40-inverter chain in a session gave bit-identical waveforms at 2 and 
 Makefile's note (7th-digit run-to-run differences with more threads) was measured by others on larger
 benches.
 
+## 2026-12-16 — A fixed OpenROAD seed (issue 11, part 4)
+
+ORFS has one seed variable, `OR_SEED`: `scripts/detail_route.tcl` passes it as
+`detailed_route -or_seed` when set (`append_env_var additional_args OR_SEED -or_seed 1`); it is not in
+`variables.yaml`, so `erase_non_stage_variables` leaves it alone. Unset, the router's own default (-1)
+applies. `block/flow.py` now holds `OR_SEED = 42` and every block's `config.mk` exports it, with
+`DETAILED_ROUTE_END_ITERATION = 64` (ORFS's default, written out: the route is bounded by a count).
+Both appear on the `detailed_route` line of `5_2_route.log` (checked in tests/test_block.py). Runs with
+the seed: allcells DRC 0, LVS unique match, 38 s for the whole test module; shifter_dom DRC 0, LVS
+unique match, gate-level 4096 vectors with 0 mismatches, 63 s.
+
 ## 2026-12-16 — No verdict depends on wall-clock time (issue 11, part 4)
 
 Removed every time limit: `run_stage`'s `timeout` parameter and the per-tool constants
