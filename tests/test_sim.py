@@ -19,6 +19,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from etchsizer.errors import EtchError  # noqa: E402
+from etchsizer.tools import nproc  # noqa: E402
 from etchsizer.sim import bench as B  # noqa: E402
 from etchsizer.sim import session as S  # noqa: E402
 
@@ -59,7 +60,7 @@ def runs(tmp_path_factory):
         "fill_leaky": lambda: B.dc_leakage_test(TIE, "tfill_leaky", FILL_PORTS, "tt", wd / "leaky", LEAK_NA),
     }
     t0 = time.perf_counter()
-    with ThreadPoolExecutor(max_workers=8) as ex:
+    with ThreadPoolExecutor(max_workers=min(8, nproc())) as ex:   # `taskset` limits it on a shared machine
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         out = {k: f.result() for k, f in futs.items()}
     out["_wall"] = time.perf_counter() - t0
