@@ -19,6 +19,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from etchsizer.errors import EtchError  # noqa: E402
+from etchsizer.tools import nproc  # noqa: E402
 from etchsizer.sim import bench as B  # noqa: E402
 from etchsizer.sim import session as S  # noqa: E402
 
@@ -59,7 +60,7 @@ def runs(tmp_path_factory):
         "fill_leaky": lambda: B.dc_leakage_test(TIE, "tfill_leaky", FILL_PORTS, "tt", wd / "leaky", LEAK_NA),
     }
     t0 = time.perf_counter()
-    with ThreadPoolExecutor(max_workers=8) as ex:
+    with ThreadPoolExecutor(max_workers=min(8, nproc())) as ex:   # `taskset` limits it on a shared machine
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         out = {k: f.result() for k, f in futs.items()}
     out["_wall"] = time.perf_counter() - t0
@@ -175,8 +176,8 @@ def test_session_in_process(tmp_path):
         "X2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15",
         ".op",
     ]
-    t_load = ng.load(deck)
-    assert ng.model_loads == 1 and t_load > 0.5
+    ng.load(deck)
+    assert ng.model_loads == 1
     ng.run()
     assert ng.cur_plot() == "op1" and "op1" in ng.plots()
     assert ng.vec("v(y)")[0] == pytest.approx(1.8, abs=1e-3)
@@ -229,5 +230,5 @@ def test_background_run_waits_for_a_late_thread():
             return False
 
     ng._lib = FakeLib()
-    ng.run(bg=True, timeout=5)
+    ng.run(bg=True)
     assert done.is_set()

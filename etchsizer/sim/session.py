@@ -15,7 +15,8 @@ and it cannot be unloaded or re-initialised cleanly.  Hence:
 
 ngspice reads `.spiceinit` from the current folder inside `ngSpice_Init`
 (checked on this machine: a `.spiceinit` created after init is never read), so
-`NgSpice(rundir)` copies the kit's spinit to `rundir/.spiceinit`, chdirs into
+`NgSpice(rundir)` writes `rundir/.spiceinit` (spiceinit.py: the kit's spinit and one OpenMP
+thread), chdirs into
 `rundir` for `ngSpice_Init` and then returns to the caller's folder (the
 settings stay in force).  Decks and commands must therefore use absolute paths
 (`.include`, `.lib`, `write`, `wrdata`).
@@ -33,7 +34,6 @@ import ctypes
 import ctypes.util
 import os
 import re
-import shutil
 import threading
 import time
 from pathlib import Path
@@ -41,7 +41,8 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import EtchError, ToolError
-from ..tools import spice_models, spinit
+from ..tools import spice_models
+from .spiceinit import write_spiceinit
 
 LIB_DEFAULT = "/usr/local/lib/libngspice.so"
 
@@ -160,7 +161,7 @@ class NgSpice:
             rundir = BUILD / "sim" / f"session-{os.getpid()}"
         self.rundir = Path(rundir).resolve()
         self.rundir.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(spinit(), self.rundir / ".spiceinit")
+        write_spiceinit(self.rundir)
 
         path = lib or find_library()
         try:
@@ -296,19 +297,17 @@ class NgSpice:
         self.last_load_seconds = dt
         return dt
 
-    def _wait_bg(self, timeout: float | None = None):
-        t0 = time.perf_counter()
+    def _wait_bg(self):
+        # no time limit: an analysis is bounded by its own step limits (tstop / maximum step, ngspice's
+        # "timestep too small"), and a verdict never depends on wall-clock time
         time.sleep(0.001)
         while self._lib.ngSpice_running() or self._bg_running:
-            if timeout is not None and time.perf_counter() - t0 > timeout:
-                self._lib.ngSpice_Command(b"bg_halt")
-                raise ToolError(f"ngspice simulation ran longer than {timeout} s: shorten the analysis or raise the timeout")
             time.sleep(0.002)
 
-    def run(self, analysis: str | None = None, *, bg: bool = False, timeout: float | None = None) -> float:
+    def run(self, analysis: str | None = None, *, bg: bool = False) -> float:
         """Run the deck's analyses (or `analysis`, e.g. 'tran 5p 10n'); blocks until done; returns seconds.
 
-        bg=True runs in ngspice's background thread and polls until it ends (allows a timeout).
+        bg=True runs in ngspice's background thread and polls until it ends.
         """
         self._check_alive()
         command = analysis or "run"
@@ -324,7 +323,7 @@ class NgSpice:
             if self._lib.ngSpice_Command(b"bg_run") != 0:
                 self._bg_running = False
                 raise ToolError("ngspice refused bg_run: check the loaded deck")
-            self._wait_bg(timeout)
+            self._wait_bg()
         else:
             self._lib.ngSpice_Command(command.encode())
         dt = time.perf_counter() - t0

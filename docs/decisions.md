@@ -1,0 +1,70 @@
+# Decisions and lab notes
+
+Short dated sections, one per topic: what was measured, and why the code is as it is.
+
+## 2026-12-16 — One OpenMP thread per ngspice run (issue 11, part 4)
+
+ngspice 45 (libngspice and the executable both link libgomp) calls `omp_set_num_threads` at circuit
+set-up with its variable `num_threads`, 2 when it is unset. The kit's spinit
+(`libs.tech/combined/spinit`: `set ngbehavior=hsa`, `set ng_nomodcheck`) does not set it, and
+`OMP_NUM_THREADS=1` does not stop it. Measured on this machine, an inverter with 5 fF, `.tran 5p 2n`:
+
+| run | `.spiceinit` | OMP_NUM_THREADS | before the tran | after the tran |
+|---|---|---|---|---|
+| libngspice session (`omp_get_max_threads()` in the process) | kit spinit alone (old `session.py`) | 1 | 1 | **2** |
+| libngspice session | kit spinit alone | unset | 8 | **2** |
+| libngspice session | kit spinit + `set num_threads=1` | 1 | 1 | 1 |
+| `ngspice -b` (`Threads:` of the ngspice process) | kit spinit alone | 1 | 1 | **2** |
+| `ngspice -b` | kit spinit alone | unset | 1 | **2** |
+| `ngspice -b` | kit spinit + `set num_threads=1` | 1 | 1 | 1 |
+
+The process's OS thread count in the session case followed the same figures (2 vs 1). The `ngspice -b`
+figure is read from the deck itself: `shell sh threads.sh`, a script that walks up from the shell to the
+ngspice process and greps `Threads:` in its `/proc/<pid>/status` (`$PPID` cannot be written in the deck:
+ngspice expands `$PPID` as its own variable, also inside quotes).
+
+Before: `sim/session.py` copied the kit spinit verbatim (every libngspice session of `sim/bench.py`,
+`sim/dynamic.py`, `size.py` ran 2 threads); `char/engine.py` set `num_threads=1` by a command;
+`char/kit.py` wrote a `.spiceinit` without it; `char/resim.py` and `block/transient.py` wrote their own
+copies with it. Now one module, `etchsizer/sim/spiceinit.py`, makes the text (the kit spinit, then
+`set num_threads=1`), writes it, and runs every `ngspice -b` deck (`run_batch`); all of the above use it.
+`tests/test_repeat.py` measures both counts above and scans the package for any other writer.
+
+Effect on results: characterization was already on one thread (engine.py's command), and a fresh
+characterization of es_inv_1 and es_aog_dom_1 at tt gives cell groups identical to the committed
+Liberty. A 40-inverter chain in a session gave bit-identical waveforms at 2 and at 1 thread here; the
+Makefile's note (7th-digit run-to-run differences with more threads) was measured by others on larger
+benches.
+
+## 2026-12-16 — A fixed OpenROAD seed (issue 11, part 4)
+
+ORFS has one seed variable, `OR_SEED`: `scripts/detail_route.tcl` passes it as
+`detailed_route -or_seed` when set (`append_env_var additional_args OR_SEED -or_seed 1`); it is not in
+`variables.yaml`, so `erase_non_stage_variables` leaves it alone. Unset, the router's own default (-1)
+applies. `block/flow.py` now holds `OR_SEED = 42` and every block's `config.mk` exports it, with
+`DETAILED_ROUTE_END_ITERATION = 64` (ORFS's default, written out: the route is bounded by a count).
+Both appear on the `detailed_route` line of `5_2_route.log` (checked in tests/test_block.py). Runs with
+the seed: allcells DRC 0, LVS unique match, 38 s for the whole test module; shifter_dom DRC 0, LVS
+unique match, gate-level 4096 vectors with 0 mismatches, 63 s.
+
+## 2026-12-16 — No verdict depends on wall-clock time (issue 11, part 4)
+
+Removed every time limit: `run_stage`'s `timeout` parameter and the per-tool constants
+(signoff/magic.py, netgen.py, klayout_drc.py, klayout_lvs.py, block/flow.py ORFS_TIMEOUT and
+TOOL_TIMEOUT, block/transient.py EXTRACT_TIMEOUT and SIM_TIMEOUT), the `timeout=` of shifter_sim.py
+(vvp), char/resim.py (ngspice), char/sta.py (sta), `NgSpice.run(timeout=)` and its polling limit, and
+the test helpers' `timeout=` (test_verilog, test_cells, test_views, test_datasheet, test_signoff,
+test_sim). What bounds each run instead is a count the tool already has: ngspice analyses by their stop
+time and maximum step (an analysis that cannot step aborts with "timestep too small"), the detailed
+router by DETAILED_ROUTE_END_ITERATION, global routing by ORFS's `-congestion_iterations 30`, the sizing
+loop by its candidate budget, the gate-level bench by its vector count; a hang is left to CI's own hard
+limit.
+
+Duration assertions moved out of the tests: `assert secs < 30` on the kit XOR (test_views.py) is now a
+printed figure of `make bench` (`benchmark.kit_xor`: 26 cells against 827 kit cells, 1.0 s wall here),
+and `t_load > 0.5` on the session's model load (test_sim.py) is gone (`model_loads == 1` and the
+operating point prove the load). `tests/test_repeat.py::test_no_verdict_depends_on_wall_clock_time`
+parses etchsizer/, tests/, scripts/ and conftest.py and fails on a `timeout=` keyword, a `timeout`
+parameter, a *TIMEOUT constant, `signal.alarm`, a pytest timeout mark, or an ordering comparison on a
+duration-named value or a `time.*` clock reading. Run on the tree before this change it flags every
+item listed above (28 findings in 16 files).
