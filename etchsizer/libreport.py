@@ -26,7 +26,7 @@ from pathlib import Path
 
 from . import library
 from .errors import EtchError
-from .tools import BUILD, PROJECT, nproc
+from .tools import BUILD, PROJECT, ci_stages_path, nproc
 
 OUT = PROJECT / "reports" / "library.md"
 CORNERS = ("tt", "ss")
@@ -203,7 +203,7 @@ def collect(names: list[str] | None = None, jobs: int | None = None, out=sys.std
     b = bench(names, CORNERS, jobs, out)
     print(f"[report] qmux forms and a22o_1 on the measure bench ({time.perf_counter() - t0:.0f} s)", file=out, flush=True)
     q = qmux_vs_a22o()
-    ci = BUILD / "reports" / "ci_stages.json"
+    ci = ci_stages_path()
     return {"cells": cells, "bench": b, "qmux": q, "paper": paper(),
             "ci": json.loads(ci.read_text()) if ci.is_file() else None,
             "point": {"slew_ns": POINT_SLEW_NS, "load_pf": POINT_LOAD_PF},

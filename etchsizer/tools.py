@@ -11,6 +11,13 @@ PROJECT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("ETCHSIZER_BUILD", PROJECT / "build"))
 
 
+def ci_stages_path() -> Path:
+    """The CI stage summary of the last test run: written by the pytest controller (tests/conftest.py), whose
+    BUILD is the run's own (each xdist worker has build/test-<worker>, see conftest.py); read by the library
+    report."""
+    return BUILD / "reports" / "ci_stages.json"
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = os.environ.get("PDK", "sky130A")

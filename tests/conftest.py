@@ -1,6 +1,7 @@
 """CI summary: one line per stage (a test module is a stage of the sign-off) with its test counts and
 its wall time (set-up, call and tear-down of its tests, fixtures included), then `N passed, N failed`.
-The same lines go to build/reports/ci_stages.json for the library report."""
+The same lines go to <build>/reports/ci_stages.json for the library report (etchsizer.tools.ci_stages_path),
+written by the controller only: with -n, every worker has a build folder of its own (../conftest.py)."""
 from __future__ import annotations
 
 import json
@@ -55,10 +56,19 @@ def pytest_runtest_logreport(report):
         s[report.outcome] += 1
 
 
+def _is_worker(config) -> bool:
+    return hasattr(config, "workerinput")    # set by pytest-xdist in its workers only
+
+
 def pytest_terminal_summary(terminalreporter):
-    if not _stats:
-        return
     tr = terminalreporter
+    if _is_worker(tr.config):
+        return      # the controller writes the summary and ci_stages.json once, from every worker's reports
+    if _stats:
+        _stage_summary(tr)
+
+
+def _stage_summary(tr) -> None:
     tr.section("etchsizer CI stages")
     rows = []
     for mod, s in _stats.items():
@@ -73,7 +83,8 @@ def pytest_terminal_summary(terminalreporter):
     cores = len(os.sched_getaffinity(0))
     tr.write_line(f"machine: {cores} cores usable (nproc), {os.cpu_count()} on the host; {wall:.0f} s wall")
     tr.write_line(f"{n_pass} passed, {n_fail} failed")
-    out = Path(__file__).resolve().parents[1] / "build" / "reports" / "ci_stages.json"
+    from etchsizer.tools import ci_stages_path
+    out = ci_stages_path()
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps({"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1),

@@ -1,18 +1,39 @@
-"""The CI summary (tests/conftest.py) counts a planted failure: a stage line and `1 passed, 1 failed`."""
+"""The CI summary (tests/conftest.py) counts a planted failure: a stage line and `1 passed, 1 failed`, and the
+controller writes build/reports/ci_stages.json where the library report reads it."""
+import json
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
+CASES = HERE / "cases" / "ci_summary"
+
+
+def _env(build: Path) -> dict:
+    """The inner run's environment: a build folder of its own, none of this worker's xdist variables."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_XDIST", "PYTEST_CURRENT_TEST"))}
+    env.pop("PYTEST_ADDOPTS", None)
+    env["ETCHSIZER_BUILD"] = str(build)
+    return env
+
+
+def _inner(case: str, build: Path, *args: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(CASES / case),
+                           "--rootdir", str(HERE.parent), "--confcutdir", str(HERE), *args],
+                          capture_output=True, text=True, cwd=HERE.parent, env=_env(build), timeout=300)
 
 
 def test_summary_counts_a_planted_failure(tmp_path):
-    case = HERE / "cases" / "ci_summary" / "planted_ci.py"
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(case),
-                        "--rootdir", str(HERE.parent), "--confcutdir", str(HERE)],
-                       capture_output=True, text=True, cwd=HERE.parent)
+    r = _inner("planted_ci.py", tmp_path / "build")
     assert r.returncode == 1, r.stdout
     lines = r.stdout.splitlines()
     assert "1 passed, 1 failed" in lines, r.stdout
     stage = [l for l in lines if l.startswith("planted_ci ")]
     assert stage and "1 passed" in stage[0] and "1 failed" in stage[0], r.stdout
+    # written into the run's own build folder, at the path the library report reads
+    ci = json.loads((tmp_path / "build" / "reports" / "ci_stages.json").read_text())
+    assert (ci["passed"], ci["failed"]) == (1, 1)
+    where = subprocess.run([sys.executable, "-c", "from etchsizer import tools; print(tools.ci_stages_path())"],
+                           capture_output=True, text=True, cwd=HERE.parent, env=_env(tmp_path / "build"), check=True)
+    assert Path(where.stdout.strip()) == tmp_path / "build" / "reports" / "ci_stages.json"
