@@ -1,7 +1,9 @@
 """CI summary: one line per stage (a test module is a stage of the sign-off) with its test counts and
 its wall time (set-up, call and tear-down of its tests, fixtures included), then `N passed, N failed`.
 The same lines go to <build>/reports/ci_stages.json for the library report (etchsizer.tools.ci_stages_path),
-written by the controller only: with -n, every worker has a build folder of its own (../conftest.py)."""
+written by the controller only: with -n, every worker has a build folder of its own (../conftest.py).
+
+No test may be skipped: a run with a skipped, xfailed or xpassed test fails (exit status 1)."""
 from __future__ import annotations
 
 import json
@@ -21,7 +23,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_verilog": "Verilog models and specify",
     "test_datasheet": "datasheets",
     "test_damage": "damage campaign",
-    "test_ci_summary": "CI summary (planted failure)",
+    "test_ci_summary": "CI summary (planted failure), no skipped test",
     "test_report": "library report and kit reference (pure parts)",
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
@@ -56,8 +58,26 @@ def pytest_runtest_logreport(report):
         s[report.outcome] += 1
 
 
+NOT_RUN = ("skipped", "xfailed", "xpassed")   # outcomes that are not a pass: the run fails on any of them
+_not_run: dict[str, int] = {}
+
+
 def _is_worker(config) -> bool:
     return hasattr(config, "workerinput")    # set by pytest-xdist in its workers only
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Fail the run (status 1) when a test was skipped, xfailed or xpassed (the controller's counts, which
+    hold every worker's reports); a run that already failed keeps its status."""
+    if _is_worker(session.config):
+        return
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is None:
+        return
+    _not_run.clear()
+    _not_run.update({k: len(tr.stats.get(k, [])) for k in NOT_RUN if tr.stats.get(k)})
+    if _not_run and session.exitstatus == 0:
+        session.exitstatus = 1
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -66,6 +86,9 @@ def pytest_terminal_summary(terminalreporter):
         return      # the controller writes the summary and ci_stages.json once, from every worker's reports
     if _stats:
         _stage_summary(tr)
+    if _not_run:
+        tr.write_line("etchsizer: run FAILED: " + ", ".join(f"{n} {k}" for k, n in _not_run.items())
+                      + ": no test may be skipped or xfailed (parametrize a test only where it applies)", red=True)
 
 
 def _stage_summary(tr) -> None:

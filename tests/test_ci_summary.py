@@ -1,5 +1,6 @@
 """The CI summary (tests/conftest.py) counts a planted failure: a stage line and `1 passed, 1 failed`, and the
-controller writes build/reports/ci_stages.json where the library report reads it."""
+controller writes build/reports/ci_stages.json where the library report reads it. A run with a skipped,
+xfailed or xpassed test fails (exit status 1) with a one-line message, with and without -n."""
 import json
 import os
 import subprocess
@@ -37,3 +38,30 @@ def test_summary_counts_a_planted_failure(tmp_path):
     where = subprocess.run([sys.executable, "-c", "from etchsizer import tools; print(tools.ci_stages_path())"],
                            capture_output=True, text=True, cwd=HERE.parent, env=_env(tmp_path / "build"), check=True)
     assert Path(where.stdout.strip()) == tmp_path / "build" / "reports" / "ci_stages.json"
+
+
+def test_a_clean_run_passes(tmp_path):
+    r = _inner("planted_ci.py", tmp_path / "build", "-k", "test_passes")
+    assert r.returncode == 0, r.stdout
+    assert "run FAILED" not in r.stdout
+
+
+def test_a_skipped_test_fails_the_run(tmp_path):
+    r = _inner("planted_skip.py", tmp_path / "build")
+    assert r.returncode == 1, r.stdout
+    msg = [l for l in r.stdout.splitlines() if l.startswith("etchsizer: run FAILED")]
+    assert msg == ["etchsizer: run FAILED: 1 skipped: no test may be skipped or xfailed (parametrize a test only "
+                   "where it applies)"], r.stdout
+
+
+def test_a_skipped_test_fails_a_two_worker_run(tmp_path):
+    # `make test` runs pytest -n 2: the controller sees the workers' skips
+    r = _inner("planted_skip.py", tmp_path / "build", "-n", "2")
+    assert r.returncode == 1, r.stdout
+    assert sum(l.startswith("etchsizer: run FAILED: 1 skipped") for l in r.stdout.splitlines()) == 1, r.stdout
+
+
+def test_xfail_and_xpass_fail_the_run(tmp_path):
+    r = _inner("planted_xfail.py", tmp_path / "build")
+    assert r.returncode == 1, r.stdout
+    assert any(l.startswith("etchsizer: run FAILED: 1 xfailed, 1 xpassed") for l in r.stdout.splitlines()), r.stdout

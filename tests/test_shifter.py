@@ -140,10 +140,12 @@ def test_block_gate_level_routed(block):
     assert g["vectors"] >= 4096 and g["passed"], g
 
 
+# one planted cut is enough (the LVS code is the same for both forms): the D3L block only, the same module
+# fixture instance as the D3L block's other tests (no second flow run)
+@pytest.mark.parametrize("block", ["shifter_d3l"], indirect=True)
 def test_block_cut_net_fails_lvs(block, tmp_path):
     d = block["design"]
-    if d != "shifter_d3l":
-        pytest.skip("one planted cut is enough (the LVS code is the same)")
+    assert d == "shifter_d3l"
     cut = flow.cut_net(Path(block["gds"]), d, tmp_path / "cut.gds")
     ext = flow.extract(Path(cut["gds"]), d, tmp_path)
     r = flow.lvs(ext, Path(block["cells_spice"]), Path(block["powered_netlist"]), d, tmp_path)
