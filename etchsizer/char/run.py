@@ -71,6 +71,12 @@ def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sy
     """tasks: (kind 'lib' | 'kit' | 'kit:<netlist>', cell, corner).  Returns the result dicts in task order."""
     jobs = max(1, min(jobs or nproc() or 1, len(tasks)))
     workdir = Path(workdir or BUILD / "char")
+    # a 'lib' task reads its cell's extraction (build/cells/<cell>/extract): extract the missing ones here,
+    # once each, before the pool; the tasks of one cell at two corners would otherwise both extract it into
+    # the same folder at once
+    from . import specs
+    for name in dict.fromkeys(n for kind, n, _ in tasks if kind == "lib"):
+        specs.extracted_netlist(name)
     ctx = mp.get_context("spawn")
     results: dict[int, dict] = {}
     t0 = time.perf_counter()
@@ -104,7 +110,7 @@ def characterize_library(names: list[str] | None = None, corners=CORNERS, jobs: 
     for n in names:
         library.info(n)
     from . import specs
-    for n in names:          # extract missing netlists before the parallel sweep (Magic, once per cell)
+    for n in names:          # extract missing netlists before the timed sweep (run_tasks would, inside it)
         specs.extracted_netlist(n)
     t0 = time.perf_counter()
     tasks = [("lib", n, c) for c in corners for n in names]
