@@ -484,26 +484,32 @@ def _jobdir(key: tuple) -> Path:
     return DAMAGE_DIR / "_".join(str(k).replace(":", "_") for k in key)
 
 
+def _in_fresh(folder: str, fn, *args) -> dict:
+    """Run a job in the worker after emptying its own folder (the job's, not the campaign's: each job writes
+    only its folder, see etchsizer.runaudit)."""
+    shutil.rmtree(folder, ignore_errors=True)
+    return fn(*args)
+
+
 def _submit(ex, key: tuple, ctx: dict):
     kind, *args = key
     wd = str(_jobdir(key))
-    fresh = ctx["net_dir"] / args[0] if kind == "extract" else Path(wd)
-    shutil.rmtree(fresh, ignore_errors=True)
+    fresh = str(ctx["net_dir"] / args[0]) if kind == "extract" else wd
     if kind == "ctx_drc":
-        return ex.submit(job_ctx_drc, args[0], wd)
+        return ex.submit(_in_fresh, fresh, job_ctx_drc, args[0], wd)
     if kind == "two_cuts":
-        return ex.submit(job_two_cuts, args[0], wd)
+        return ex.submit(_in_fresh, fresh, job_two_cuts, args[0], wd)
     if kind == "lvs":
-        return ex.submit(job_lvs, args[0], args[1], args[2], wd)
+        return ex.submit(_in_fresh, fresh, job_lvs, args[0], args[1], args[2], wd)
     if kind == "lef":
-        return ex.submit(job_lef, args[0], wd)
+        return ex.submit(_in_fresh, fresh, job_lef, args[0], wd)
     if kind == "extract":
-        return ex.submit(job_extract, args[0], str(ctx["net_dir"] / args[0]))
+        return ex.submit(_in_fresh, fresh, job_extract, args[0], fresh)
     if kind == "resim":
         lib = ctx["lib_copy"][args[0]]
-        return ex.submit(job_resim, str(lib), str(ctx["net_dir"]), wd)
+        return ex.submit(_in_fresh, fresh, job_resim, str(lib), str(ctx["net_dir"]), wd)
     if kind == "regen":
-        return ex.submit(job_regen, args[0], LIB_CORNER, str(ctx["net_dir"]), wd)
+        return ex.submit(_in_fresh, fresh, job_regen, args[0], LIB_CORNER, str(ctx["net_dir"]), wd)
     raise ValueError(key)
 
 
