@@ -27,13 +27,16 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_report": "library report and kit reference (pure parts)",
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
+    "test_runfolders": "run folders: one per xdist worker, parallel jobs write apart",
 }
 
 # `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and
 # netgen on whole blocks, mostly one thread) in one, every other stage in the other, each in file order
 # (test_char reads the extractions of test_cells). Each module stays whole on one worker, so its module
 # fixtures run once. Without -n the groups are ignored and everything runs in file order.
-FLOW_STAGES = ("test_block", "test_shifter")
+# test_runfolders (its inner pytest sessions and audited parallel drivers, two processes at a time) goes with
+# the blocks: that worker ends long before the other.
+FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders")
 
 
 def pytest_collection_modifyitems(config, items):

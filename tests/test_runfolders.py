@@ -1,0 +1,149 @@
+"""Issue 11: every pytest-xdist worker and every parallel job writes only its own run folder.
+
+* a planted `pytest -n 2 --dist loadgroup` session (tests/cases/runfolders/two_workers.py: one test in the
+  blocks' group, one in the main group, both building the same cell) under the write audit: each worker's
+  etchsizer.tools.BUILD is <build>/test-<worker>, each writes only there, no path is written by two of them,
+  and the controller alone writes <build>/reports/ci_stages.json;
+* the write audit (etchsizer.runaudit) itself: a planted driver whose two jobs write one file and run a tool
+  in one folder is flagged on both counts; the same driver with a folder per job is not;
+* real parallel drivers under the audit, each from an empty build folder, two jobs at a time:
+  check.check_all (two cells), char.run.run_tasks (one cell at two corners, whose two tasks used to sign the
+  cell off into one folder at once), views.verify.klayout_lvs_all (two cells), sim.dynamic.dynamic_signoff
+  (one dynamic cell), size.size_many (one cell twice), damage.run (the campaign, whose driver used to empty
+  the jobs' folders): no path is written by two jobs.
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+from etchsizer import runaudit
+
+HERE = Path(__file__).parent
+PROJECT = HERE.parent
+CASES = HERE / "cases" / "runfolders"
+DRIVER = "driver thread MainThread"
+
+
+def _env(build: Path) -> dict:
+    """A run of its own: its build folder, none of this worker's xdist variables."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_XDIST", "PYTEST_CURRENT_TEST"))}
+    env.pop("PYTEST_ADDOPTS", None)
+    env["ETCHSIZER_BUILD"] = str(build)
+    return env
+
+
+def _under(p: str, folder: Path) -> bool:
+    return Path(p).is_relative_to(folder)
+
+
+def test_each_worker_writes_only_its_own_build_folder(tmp_path):
+    build = tmp_path / "build"
+    a = runaudit.audit([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-n", "2", "--dist",
+                        "loadgroup", str(CASES / "two_workers.py"), "--rootdir", str(PROJECT)],
+                       roots=[tmp_path], env=_env(build), cwd=PROJECT, timeout=600)
+    assert a.returncode == 0, a.stdout + a.stderr
+    recs = {}
+    for tag in ("blocks", "main"):
+        found = sorted(build.rglob(f"{tag}.json"))
+        assert len(found) == 1, found
+        recs[tag] = json.loads(found[0].read_text())
+    workers = {r["worker"] for r in recs.values()}
+    assert len(workers) == 2 and None not in workers, recs       # the two groups ran on two workers
+    for tag, r in recs.items():
+        own = build / f"test-{r['worker']}"
+        assert Path(r["build"]) == own, (tag, r)
+        mine = a.written_by(f"process {r['pid']}")
+        assert (own / "cells" / "es_inv_1" / "es_inv_1.gds").as_posix() in mine, (tag, mine)
+        assert [p for p in mine if not _under(p, own)] == [], tag
+    assert a.shared() == []
+    # the CI summary: once, by the controller (the audited run's driver), where the library report reads it
+    ci = build / "reports" / "ci_stages.json"
+    assert {p: js for p, js in a.files.items() if p.endswith("ci_stages.json")} == {str(ci): {DRIVER}}
+    assert json.loads(ci.read_text())["passed"] == 2
+
+
+def test_audit_flags_two_jobs_writing_one_path(tmp_path):
+    runs = {}
+    for mode in ("apart", "shared"):
+        root = tmp_path / mode
+        root.mkdir()
+        a = runaudit.audit([sys.executable, str(CASES / "toy_driver.py"), str(root), mode], roots=[root],
+                           cwd=root, timeout=120)
+        assert a.returncode == 0, a.stderr
+        runs[mode] = (root, a)
+    root, a = runs["apart"]
+    assert a.shared() == []
+    jobs = {next(iter(a.files[str(root / f"job{k}" / "out.txt")])) for k in (0, 1)}
+    assert len(jobs) == 2 and DRIVER not in jobs
+    assert a.files[str(root / "summary.txt")] == {DRIVER}
+    assert str(root / "scratch0" / "x.txt") in a.files     # rmtree's unlinks, at their own path
+    assert {str(root / f"job{k}" / "tool") for k in (0, 1)} <= set(a.folders)
+    root, a = runs["shared"]
+    bad = a.shared()
+    assert len(bad) == 2, bad
+    assert bad[0].startswith(f"{root / 'shared' / 'out.txt'}: written by process ")
+    assert bad[1].startswith(f"{root / 'shared' / 'tool'}/: working folder of process ")
+
+
+DRIVERS = {
+    "check_all": """
+from etchsizer import check
+rs = check.check_all(['es_inv_1', 'es_buf_1'], jobs=2)
+assert all(r['passed'] for r in rs), [r['cell'] for r in rs if not r['passed']]
+""",
+    # one cell at two corners: both tasks read its extraction, which is not there yet
+    "char_run_tasks": """
+from etchsizer import tools
+from etchsizer.char import run
+rs = run.run_tasks([('lib', 'es_inv_1', 'tt'), ('lib', 'es_inv_1', 'ss')], jobs=2, out=None,
+                   workdir=tools.BUILD / 'char')
+assert [(r['cell'], r['corner']) for r in rs] == [('es_inv_1', 'tt'), ('es_inv_1', 'ss')]
+assert all(r['arcs'] for r in rs)
+""",
+    "klayout_lvs_all": """
+from etchsizer.views import VIEWS_DIR, cdl, verify
+rs = verify.klayout_lvs_all(['es_inv_1', 'es_buf_1'], VIEWS_DIR / cdl.CDL_NAME, jobs=2)
+assert all(r['match'] for r in rs), rs
+""",
+    # a dynamic cell's sign-off sessions (one per corner and keeper sweep), two at a time
+    "dynamic_signoff": """
+from pathlib import Path
+from etchsizer import check, library, schematic, tools
+from etchsizer.sim import dynamic
+n = 'es_and2_d3l_1'
+rep = check.check_cell(n, sims=False)
+ports = schematic.ports(library.info(n).schematic, n)
+r = dynamic.dynamic_signoff(Path(rep['stages']['extract']['rc']), n, ports, tools.BUILD / 'dyn', jobs=2)
+assert r['passed'], r['failures']
+""",
+    # two sizing runs of one cell (as tests/test_size.py's reproducibility check runs them)
+    "size_many": """
+from etchsizer import size
+rs = size.size_many(['es_and2_d3l_1', 'es_and2_d3l_1'], 'tt', budget=2, seed=3, jobs=2)
+assert [len(r['points']) for r in rs] == [2, 2], rs
+""",
+    # the whole damage campaign; its driver used to empty each job's folder itself before the job started
+    "damage": """
+from etchsizer import damage
+s = damage.run(jobs=2)
+assert s['passed'], (s['not_caught'], s['undamaged_failing'], s['errors'])
+""",
+}
+
+
+@pytest.mark.parametrize("driver", list(DRIVERS))
+def test_parallel_driver_jobs_write_apart(driver, tmp_path):
+    build = tmp_path / "build"
+    a = runaudit.audit([sys.executable, "-c", DRIVERS[driver]], roots=[build, Path(tempfile.gettempdir())],
+                       env=_env(build), cwd=PROJECT, timeout=900)
+    assert a.returncode == 0, a.stderr[-3000:]
+    # the audit saw the jobs write: at least two pool processes wrote under the build folder
+    writers = {j for p, js in a.files.items() if _under(p, build) for j in js}
+    assert len(writers - {DRIVER}) >= 2, writers
+    assert a.shared() == []
