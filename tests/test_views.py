@@ -87,10 +87,10 @@ def test_lef_content():
 
 # -- CDL ---------------------------------------------------------------------------------------------
 
-def test_cdl_from_schematic():
+def test_cdl_from_schematic(tmp_path):
     text = cdl.library_cdl()
     for n in NAMES:
-        ports = check.schematic.ports(check.schematic.render(n, Path("/tmp") / f"_v_{os.getpid()}_{n}.sp"), n)
+        ports = check.schematic.ports(check.schematic.render(n, tmp_path / f"{n}.sp"), n)
         assert f".SUBCKT {n} {' '.join(ports)}\n" in text
     assert "MMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u m=1" in cdl.cell_cdl("es_inv_1")
 
