@@ -63,7 +63,9 @@ bench: venv tools
 	$(PY) -m etchsizer bench -j $(NPROC)
 
 # two workers: the place-and-route blocks (mostly one thread: ORFS stages, Magic, netgen) beside every other
-# stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle
+# stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle;
+# each worker writes only build/test-<worker>/ (conftest.py), the controller build/reports/ci_stages.json.
+# A skipped or xfailed test fails the run.
 test: venv tools
 	$(PY) -m pytest -q -n 2 --dist loadgroup --durations=20 tests
 

@@ -292,7 +292,7 @@ def markdown(d: dict) -> str:
         L += [f"From build/reports/ci_stages.json (the last `make test` on this machine): {ci['passed']} passed, "
               f"{ci['failed']} failed, {ci['wall_s']} s wall" + (f" on {ci['nproc']} cores" if ci.get("nproc") else "") + ".", "",
               "Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the "
-              "place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups' seconds "
+              "place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds "
               "overlap and the wall time is about the larger group's sum.", "",
               "| stage | what | passed | failed | skipped | seconds |", "|---|---|---|---|---|---|"]
         for s in ci["stages"]:

@@ -51,13 +51,22 @@ kit that is missing.
 | `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). Cells not in the Liberty yet are left out with a notice |
 | `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
-| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible. Two pytest-xdist workers: the place-and-route blocks (`test_block`, `test_shifter`) beside every other stage in file order (`tests/conftest.py: FLOW_STAGES`); the 20 slowest tests are listed at the end |
+| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible, parallel jobs write apart. Two pytest-xdist workers: the place-and-route blocks (`test_block`, `test_shifter`, with `test_runfolders`) beside every other stage in file order (`tests/conftest.py: FLOW_STAGES`), each worker in a build folder of its own (`build/test-gw0/`, `build/test-gw1/`); the 20 slowest tests are listed at the end. A skipped, xfailed or xpassed test fails the run |
 | `report` | writes `reports/library.md` and `.json`: every cell's area, transistors and sign-off status beside the kit's nearest cell, delay and energy of both on the same bench (ours on our extraction, the kit's on its own GDS extracted by our Magic flow), the qmux forms beside `sky130_fd_sc_hd__a22o_1` on the sizing loop's bench, the paper's ratios beside ours, and the CI stage times of the last `make test` |
 | `clean` | removes `build/` |
 
 The command line is thin: `python -m etchsizer build|check|array|bench [cells...] [-j N]`.
 
-All outputs go to `build/`, which git ignores: GDS, extraction netlists, reports and logs.
+All outputs go to `build/`, which git ignores: GDS, extraction netlists, reports and logs
+(`$ETCHSIZER_BUILD` moves it). Parallel jobs write apart: a cell's sign-off into `build/cells/<cell>/` (and
+its `build/reports/<cell>.json`), a characterization task into `build/char/<cell>/<corner>/<n>/`, a dynamic
+cell's sign-off session into `build/cells/<cell>/dyn/dyn_<corner>/<tests>/`, a sizing run into
+`build/size/<cell>_<corner>_s<seed>_<n>/`, a damage job into `build/damage/<job>/`, a block into
+`build/block/<design>/` (`make array` runs the two shifters at once). `make test` gives each pytest-xdist
+worker its own `build/test-<worker>/` (the root `conftest.py` sets `ETCHSIZER_BUILD` there), in which the
+worker builds whatever its tests read; only the controller writes `build/reports/ci_stages.json`.
+`python -m etchsizer.runaudit -- CMD` runs a command and lists every path two of its jobs write (an audit
+hook in each of its Python processes; `tests/test_runfolders.py` runs the parallel drivers under it).
 
 ## Layout of the sources
 
@@ -80,6 +89,7 @@ All outputs go to `build/`, which git ignores: GDS, extraction netlists, reports
 - `etchsizer/signoff/` wraps Magic, the kit's KLayout deck and netgen.
 - `etchsizer/sim/` wraps libngspice: one session per process, models loaded once.
 - `etchsizer/check.py` runs every stage on a cell.
+- `etchsizer/runaudit.py` audits a parallel run: which of its jobs writes which path (two jobs on one path fail).
 - `etchsizer/arrays.py` builds the placement contexts: tap \| cell \| tap, and the abutment array. In the
   array every cell sits beside every other and itself, also mirrored, rows are flipped to share
   rails, and taps are placed at the table's pitch.
@@ -227,9 +237,10 @@ sessions and 8 measure benches), from this stop's `make check` results and with 
 ## Test time
 
 The stage summary at the end of `make test` prints each stage's count and time (also
-build/reports/ci_stages.json), then pytest lists the 20 slowest tests. `make test` runs two pytest-xdist
-workers: the place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups'
-stage seconds overlap.
+build/reports/ci_stages.json, written by the controller), then pytest lists the 20 slowest tests. `make test`
+runs two pytest-xdist workers, each in its own `build/test-<worker>/`: the place-and-route blocks (test_block,
+test_shifter, and test_runfolders, added after the measurements below) beside all other stages, so the two
+groups' stage seconds overlap.
 
 Measured this stop with `CI=true bash .ci/run` on clean clones in folders of their own (venv creation and
 pip install included), all 290 tests passing:
