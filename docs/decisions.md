@@ -23,10 +23,10 @@
   two tasks of a cell at two corners both sign the cell off into `build/cells/<cell>/` when its extraction was
   missing (now extracted once before the pool); the damage campaign's driver emptied each job's folder before
   submitting it (now the job does, in its worker). check_all, klayout_lvs_all, dynamic_signoff and size_many
-  were clean. `make array`'s two shifter processes write `build/block/<design>/` each (ORFS's WORK_HOME and
-  the platform are per design): checked by reading, not run under the audit in the tests (ORFS twice).
+  were clean, and so were `make array`'s two shifter blocks started at once (`build/block/<design>/` each:
+  ORFS's WORK_HOME and the platform are per design; in the tests without --spice, one thread each, 85 s).
 - No skipped tests: the planted LVS cut of test_shifter is parametrized indirectly on `shifter_d3l` (the D3L
   module fixture instance is reused, one flow run per design as before); tests/conftest.py fails a run with a
   skipped, xfailed or xpassed test (exit 1, one line).
-- test_runfolders (85 s on a loaded 8-core machine) runs on the blocks' worker, which ends long before the main
-  one.
+- test_runfolders (about 170 s on a shared 8-core machine, of which 85 s the two shifters) runs on the blocks'
+  worker, which ended long before the main one (164 + 414 s against about 1100 s on 8 cores).
