@@ -28,5 +28,7 @@
 - No skipped tests: the planted LVS cut of test_shifter is parametrized indirectly on `shifter_d3l` (the D3L
   module fixture instance is reused, one flow run per design as before); tests/conftest.py fails a run with a
   skipped, xfailed or xpassed test (exit 1, one line).
-- test_runfolders (about 170 s on a shared 8-core machine, of which 85 s the two shifters) runs on the blocks'
-  worker, which ended long before the main one (164 + 414 s against about 1100 s on 8 cores).
+- test_runfolders runs on the blocks' worker, which ended long before the main one. Measured in one
+  `make test` on this branch (8 cores, shared with other jobs): 304 passed, none skipped, 874 s of pytest;
+  blocks' worker test_block 157 s + test_shifter 192 s + test_runfolders 375 s (the two shifters 199 s of it)
+  = 724 s, still inside the main worker's time.
