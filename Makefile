@@ -63,8 +63,10 @@ bench: venv tools
 	$(PY) -m etchsizer bench -j $(NPROC)
 
 # two workers: the place-and-route blocks (mostly one thread: ORFS stages, Magic, netgen) beside every other
-# stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle
-# the one list of unmet figures is printed after the stage summary, whatever pytest's verdict
+# stage (tests/conftest.py: FLOW_STAGES), so that the blocks' single-thread stretches do not leave a core idle;
+# each worker writes only build/test-<worker>/ (conftest.py), the controller build/reports/ci_stages.json.
+# A skipped or xfailed test fails the run.
+# The one list of unmet figures is printed after the stage summary, whatever pytest's verdict.
 test: venv tools
 	@rc=0; $(PY) -m pytest -q -n 2 --dist loadgroup --durations=20 tests || rc=$$?; \
 	echo; echo "== the unmet list (etchsizer/data/unmet.yaml) =="; \

@@ -1,6 +1,9 @@
 """CI summary: one line per stage (a test module is a stage of the sign-off) with its test counts and
 its wall time (set-up, call and tear-down of its tests, fixtures included), then `N passed, N failed`.
-The same lines go to build/reports/ci_stages.json for the library report."""
+The same lines go to <build>/reports/ci_stages.json for the library report (etchsizer.tools.ci_stages_path),
+written by the controller only: with -n, every worker has a build folder of its own (../conftest.py).
+
+No test may be skipped: a run with a skipped, xfailed or xpassed test fails (exit status 1)."""
 from __future__ import annotations
 
 import json
@@ -20,20 +23,23 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_verilog": "Verilog models and specify",
     "test_datasheet": "datasheets",
     "test_damage": "damage campaign",
-    "test_ci_summary": "CI summary (planted failure)",
+    "test_ci_summary": "CI summary (planted failure), no skipped test",
     "test_report": "library report and kit reference (pure parts)",
     "test_unmet": "the unmet list and the release gate",
     "test_tools": "the tools and kit check",
     "test_parallel": "parallel drivers: a fresh process per task, make size on two processes",
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
+    "test_runfolders": "run folders: one per xdist worker, parallel jobs write apart",
 }
 
 # `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and
 # netgen on whole blocks, mostly one thread) in one, every other stage in the other, each in file order
 # (test_char reads the extractions of test_cells). Each module stays whole on one worker, so its module
 # fixtures run once. Without -n the groups are ignored and everything runs in file order.
-FLOW_STAGES = ("test_block", "test_shifter")
+# test_runfolders (its inner pytest sessions and audited parallel drivers, two processes at a time) goes with
+# the blocks: that worker ends long before the other.
+FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -58,10 +64,40 @@ def pytest_runtest_logreport(report):
         s[report.outcome] += 1
 
 
-def pytest_terminal_summary(terminalreporter):
-    if not _stats:
+NOT_RUN = ("skipped", "xfailed", "xpassed")   # outcomes that are not a pass: the run fails on any of them
+_not_run: dict[str, int] = {}
+
+
+def _is_worker(config) -> bool:
+    return hasattr(config, "workerinput")    # set by pytest-xdist in its workers only
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Fail the run (status 1) when a test was skipped, xfailed or xpassed (the controller's counts, which
+    hold every worker's reports); a run that already failed keeps its status."""
+    if _is_worker(session.config):
         return
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    if tr is None:
+        return
+    _not_run.clear()
+    _not_run.update({k: len(tr.stats.get(k, [])) for k in NOT_RUN if tr.stats.get(k)})
+    if _not_run and session.exitstatus == 0:
+        session.exitstatus = 1
+
+
+def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
+    if _is_worker(tr.config):
+        return      # the controller writes the summary and ci_stages.json once, from every worker's reports
+    if _stats:
+        _stage_summary(tr)
+    if _not_run:
+        tr.write_line("etchsizer: run FAILED: " + ", ".join(f"{n} {k}" for k, n in _not_run.items())
+                      + ": no test may be skipped or xfailed (parametrize a test only where it applies)", red=True)
+
+
+def _stage_summary(tr) -> None:
     tr.section("etchsizer CI stages")
     rows = []
     for mod, s in _stats.items():
@@ -76,7 +112,8 @@ def pytest_terminal_summary(terminalreporter):
     cores = len(os.sched_getaffinity(0))
     tr.write_line(f"machine: {cores} cores usable (nproc), {os.cpu_count()} on the host; {wall:.0f} s wall")
     tr.write_line(f"{n_pass} passed, {n_fail} failed")
-    out = Path(__file__).resolve().parents[1] / "build" / "reports" / "ci_stages.json"
+    from etchsizer.tools import ci_stages_path
+    out = ci_stages_path()
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps({"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1),
