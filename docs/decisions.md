@@ -69,6 +69,7 @@ parameter, a *TIMEOUT constant, `signal.alarm`, a pytest timeout mark, or an ord
 duration-named value or a `time.*` clock reading. Run on the tree before this change it flags every
 item listed above (28 findings in 16 files).
 
+## 2026-12-16: run folders (issue 11)
 
 - Each pytest-xdist worker builds under `build/test-<worker id>/` (gw0, gw1), set in the root `conftest.py`'s
   `pytest_configure` from xdist's `config.workerinput` (not from the environment at import: a pytest started
