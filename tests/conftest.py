@@ -39,7 +39,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
 # fixtures run once. Without -n the groups are ignored and everything runs in file order.
 # test_runfolders (its inner pytest sessions and audited parallel drivers, two processes at a time) goes with
 # the blocks: that worker ends long before the other.
-FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders")
+FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders", "test_parallel")
 
 
 def pytest_collection_modifyitems(config, items):
