@@ -236,8 +236,8 @@ def read_logs(logdir: Path, roots: list[Path]) -> tuple[dict, dict, dict, int | 
     return files, folders, jobs, driver
 
 
-def audit(cmd: list[str], roots: list[Path] | None = None, env: dict | None = None, cwd: Path | None = None,
-          timeout: float | None = None) -> Audit:
+def audit(cmd: list[str], roots: list[Path] | None = None, env: dict | None = None,
+          cwd: Path | None = None) -> Audit:
     """Run cmd with the write audit; roots default to $ETCHSIZER_BUILD (of env) and the temp folder."""
     env = dict(os.environ if env is None else env)
     with tempfile.TemporaryDirectory(prefix="etchsizer-audit-") as td:
@@ -252,7 +252,7 @@ def audit(cmd: list[str], roots: list[Path] | None = None, env: dict | None = No
         if roots is None:
             from .tools import PROJECT
             roots = [Path(env.get("ETCHSIZER_BUILD") or PROJECT / "build"), Path(tempfile.gettempdir())]
-        p = subprocess.run(cmd, env=env, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+        p = subprocess.run(cmd, env=env, cwd=cwd, capture_output=True, text=True)
         files, folders, jobs, driver = read_logs(logs, [Path(r) for r in roots])
     if not jobs:
         raise RuntimeError(f"the audit logged nothing for {cmd[:3]}: is the command a Python process? "

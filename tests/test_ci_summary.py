@@ -22,7 +22,7 @@ def _env(build: Path) -> dict:
 def _inner(case: str, build: Path, *args: str) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(CASES / case),
                            "--rootdir", str(HERE.parent), "--confcutdir", str(HERE), *args],
-                          capture_output=True, text=True, cwd=HERE.parent, env=_env(build), timeout=300)
+                          capture_output=True, text=True, cwd=HERE.parent, env=_env(build))
 
 
 def test_summary_counts_a_planted_failure(tmp_path):

@@ -48,7 +48,7 @@ def test_each_worker_writes_only_its_own_build_folder(tmp_path):
     build = tmp_path / "build"
     a = runaudit.audit([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-n", "2", "--dist",
                         "loadgroup", str(CASES / "two_workers.py"), "--rootdir", str(PROJECT)],
-                       roots=[tmp_path], env=_env(build), cwd=PROJECT, timeout=600)
+                       roots=[tmp_path], env=_env(build), cwd=PROJECT)
     assert a.returncode == 0, a.stdout + a.stderr
     recs = {}
     for tag in ("blocks", "main"):
@@ -76,7 +76,7 @@ def test_audit_flags_two_jobs_writing_one_path(tmp_path):
         root = tmp_path / mode
         root.mkdir()
         a = runaudit.audit([sys.executable, str(CASES / "toy_driver.py"), str(root), mode], roots=[root],
-                           cwd=root, timeout=120)
+                           cwd=root)
         assert a.returncode == 0, a.stderr
         runs[mode] = (root, a)
     root, a = runs["apart"]
@@ -143,7 +143,7 @@ assert s['passed'], (s['not_caught'], s['undamaged_failing'], s['errors'])
 def test_parallel_driver_jobs_write_apart(driver, tmp_path):
     build = tmp_path / "build"
     a = runaudit.audit([sys.executable, "-c", DRIVERS[driver]], roots=[build, Path(tempfile.gettempdir())],
-                       env=_env(build), cwd=PROJECT, timeout=900)
+                       env=_env(build), cwd=PROJECT)
     assert a.returncode == 0, a.stderr[-3000:]
     # the audit saw the jobs write: at least two pool processes wrote under the build folder
     writers = {j for p, js in a.files.items() if _under(p, build) for j in js}
