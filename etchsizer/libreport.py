@@ -26,7 +26,7 @@ from pathlib import Path
 
 from . import library
 from .errors import EtchError
-from .tools import BUILD, PROJECT, nproc
+from .tools import BUILD, PROJECT, ci_stages_path, nproc
 
 OUT = PROJECT / "reports" / "library.md"
 CORNERS = ("tt", "ss")
@@ -203,7 +203,7 @@ def collect(names: list[str] | None = None, jobs: int | None = None, out=sys.std
     b = bench(names, CORNERS, jobs, out)
     print(f"[report] qmux forms and a22o_1 on the measure bench ({time.perf_counter() - t0:.0f} s)", file=out, flush=True)
     q = qmux_vs_a22o()
-    ci = BUILD / "reports" / "ci_stages.json"
+    ci = ci_stages_path()
     return {"cells": cells, "bench": b, "qmux": q, "paper": paper(),
             "ci": json.loads(ci.read_text()) if ci.is_file() else None,
             "point": {"slew_ns": POINT_SLEW_NS, "load_pf": POINT_LOAD_PF},
@@ -293,7 +293,7 @@ def markdown(d: dict) -> str:
         L += [f"From build/reports/ci_stages.json (the last `make test` on this machine): {ci['passed']} passed, "
               f"{ci['failed']} failed, {ci['wall_s']} s wall" + (f" on {ci['nproc']} cores" if ci.get("nproc") else "") + ".", "",
               "Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the "
-              "place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups' seconds "
+              "place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds "
               "overlap and the wall time is about the larger group's sum.", "",
               "| stage | what | passed | failed | skipped | seconds |", "|---|---|---|---|---|---|"]
         for s in ci["stages"]:
