@@ -71,8 +71,10 @@ SLEW_LO, SLEW_HI, DELAY_PCT = 20.0, 80.0, 50.0
 RAMP_FULL = 100.0 / (SLEW_HI - SLEW_LO)   # rail-to-rail ramp time per unit of 20-80 % slew
 SETTLE_TOL = 0.01                         # output within 1 % of its rail = settled
 ENERGY_SETTLE_TOL = 0.0005                # the energy window: output within 0.05 % of its rail
-ENERGY_TAIL_FJ = 0.05                     # the energy of the window's last quarter, at most (fJ): see tail_settled
-ENERGY_TAIL_REL = 0.003                   # ... or at most this share of the edge's supply energy
+ENERGY_TAIL_FJ = 0.2 / 2.41               # the energy of the window's last quarter, at most (fJ): see tail_settled
+ENERGY_TAIL_REL = 0.01 / 2.41             # ... or at most this share of the edge's table entry
+TAIL_GROWTH = 2.41                        # ln 2 / ln(4/3): a doubled window's growth of a 1/t tail, per last quarter
+TAIL_TRIES = 1                            # doublings of the window for a supply current still settling
 ENERGY_GAP = 3.0                          # the energy window: tr + ENERGY_GAP x its settling + 20 ps
 T0 = 5e-12                                # first edge starts here (after the DC operating point)
 CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
@@ -262,21 +264,24 @@ class _Runner:
         st[group["pin"]] = 1 if up else 0
         return st
 
-    def tail_settled(self, w: dict, group: dict) -> bool:
-        """Every edge window's supply current has settled to its post-edge DC current: the energy drawn above
-        that current in the last quarter of the window's settling part (an integral, so the simulator's
-        step-to-step ringing of the current cancels) is at most ENERGY_TAIL_FJ, or ENERGY_TAIL_REL of the
-        edge's supply energy. An exponential tail then leaves less than that after the window; a stack's inner
-        node, which charges through a device in subthreshold with a current falling as 1/t, draws the same
-        energy in every last quarter, and a doubled window adds about ln 2 / ln(4/3) = 2.4 times it."""
-        t = w["time"]
+    def tail_settled(self, w: dict, group: dict, load_pf: float) -> bool:
+        """Every edge window's supply current has settled to its post-edge DC current.
+
+        The energy drawn above that current in the last quarter of the window's settling part (an integral, so
+        the simulator's step-to-step ringing of the current cancels) must be at most ENERGY_TAIL_FJ, or
+        ENERGY_TAIL_REL of the edge's table entry. A stack's inner node charging through a device in
+        subthreshold draws a current falling as 1/t: the same energy in every last quarter, and a doubled window
+        adds ln 2 / ln(4/3) = 2.41 times it; the two bounds are 0.2 fJ and 1 % divided by 2.41, so that such a
+        tail moves its entry by at most 0.2 fJ or 1 % when the window is doubled (an exponential tail, less)."""
+        t, vdd = w["time"], self.vdd
         edges = [(True, w["t0"], w["t1"])] + ([(False, w["t1"], w["tstop"])] if group.get("edges", 2) == 2 else [])
         for on_first, start, stop in edges:
             base = self.supply_dc(self.post_state(group, on_first))
             quarter = 0.25 * (stop - start - w["tr"])
-            e_tail = abs(M.charge(t, w["ivdd"], stop - quarter, stop, baseline=base)) * self.vdd
-            e_edge = abs(M.charge(t, w["ivdd"], start, stop, baseline=base)) * self.vdd
-            if e_tail > max(ENERGY_TAIL_FJ * 1e-15, ENERGY_TAIL_REL * e_edge):
+            e_tail = abs(M.charge(t, w["ivdd"], stop - quarter, stop, baseline=base)) * vdd
+            entry = M.charge(t, w["ivdd"], start, stop, baseline=base) * vdd - 0.5 * load_pf * 1e-12 * vdd * vdd
+            if e_tail > max(ENERGY_TAIL_FJ * 1e-15, ENERGY_TAIL_REL * abs(entry)):
+                self.tail_left = (e_tail * TAIL_GROWTH * 1e15, abs(entry) * 1e15)
                 return False
         return True
 
@@ -459,6 +464,7 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window
                 delays[arc] = max(delays.get(arc, 0.0), vals[0])
         cals.append((group, cal, delays))
     kept, screened = screen_sides(cals)
+    unconverged: list[dict] = []
     for group, cal, _ in kept:
         # settling (1 %: time step, precharge hold) and the energy window's settling (ENERGY_SETTLE_TOL),
         # each a + b * C_load from the two calibration loads
@@ -477,10 +483,19 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window
                 else:
                     gap = (tr + ENERGY_GAP * settle_e + 20e-12) * window_scale
                 pre_gap = 1.5 * settle + 20e-12     # after the precharge phase's last move (dynamic cells)
+                tail_tries = 0
                 for attempt in range(6):
                     w = R.tran(group, s, c, gap, _tmax(tr, settle), pre_gap)
-                    if R.settled(w, group) and (recipe == "old" or R.tail_settled(w, group)):
-                        break
+                    if R.settled(w, group):
+                        if recipe == "old" or R.tail_settled(w, group, c):
+                            break
+                        if tail_tries == TAIL_TRIES:
+                            # a current still falling as 1/t after a doubled window: kept, and reported (unconverged)
+                            growth, entry = R.tail_left
+                            unconverged.append({"pin": group["pin"], "side": group["side"], "slew": s, "load": c,
+                                                "growth_fj": round(growth, 3), "entry_fj": round(entry, 3)})
+                            break
+                        tail_tries += 1
                     R.retries += 1
                     gap *= 2
                     pre_gap *= 2
@@ -498,6 +513,6 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window
             "attributes": spec.attributes, "slew_index": list(spec.slew_index), "load_index": list(spec.load_index),
             "leakage": leakage, "arcs": arcs_out, "netlist": str(spec.netlist), "source": spec.source,
             "ports": ports, "devices": devices, "protocol": spec.protocol,
-            "netlist_sha256": netlist_sha, "screened": screened,
+            "netlist_sha256": netlist_sha, "screened": screened, "unconverged": unconverged,
             "stats": {"sims": R.sims, "retries": R.retries, "model_loads": ng.model_loads,
                       "load_s": t_load, "sim_s": R.sim_seconds, "total_s": time.perf_counter() - t_all}}

@@ -227,6 +227,26 @@ POWER_NOTE = _wrap(
     "settled to that DC current; doubling it moves no entry by more than 1 % or 0.2 fJ.")
 
 
+UNCONVERGED = "Internal energy not converged"
+
+
+def convergence_note(results: list[dict]) -> str:
+    """The entries whose supply current still fell as 1/t after the longest window (engine 'unconverged'),
+    per cell: how many, and how far a doubled window would move them ('' when every entry converged)."""
+    parts = []
+    for r in sorted(results, key=lambda r: r["cell"]):
+        u = r.get("unconverged") or []
+        if u:
+            worst = max(u, key=lambda x: x["growth_fj"])
+            rel = 100.0 * worst["growth_fj"] / worst["entry_fj"] if worst["entry_fj"] else float("inf")
+            parts.append(f"{r['cell']}: {len(u)} entries, up to {worst['growth_fj']:.3g} fJ ({rel:.3g} % of the "
+                         "entry)")
+    if not parts:
+        return ""
+    return _wrap(f"{UNCONVERGED} (a stack's inner node still charging as 1/t after a doubled window; doubling it again "
+                 "window would move the entry by about): " + "; ".join(parts) + ".")
+
+
 def dynamic_note(results: list[dict]) -> str:
     """The modelling of the dynamic cells among `results`, for the library header ('' if there are none)."""
     dyn = sorted((r for r in results if r.get("protocol")), key=lambda r: r["cell"])
@@ -262,6 +282,9 @@ def write(results: list[dict], corner: str, path: Path, prefix: str = "etchsizer
         if r["corner"] != corner:
             raise ValueError(f"{r['cell']} was characterized at {r['corner']}, not {corner}")
     comment = (comment + "\n       " if comment else "") + POWER_NOTE
+    conv = convergence_note(results)
+    if conv:
+        comment = comment + "\n       " + conv
     note = dynamic_note(results)
     if note:
         comment = comment + "\n       " + note

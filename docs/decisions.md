@@ -101,3 +101,51 @@ item listed above (28 findings in 16 files).
   `make test` on this branch (8 cores, shared with other jobs): 304 passed, none skipped, 874 s of pytest;
   blocks' worker test_block 157 s + test_shifter 192 s + test_runfolders 375 s (the two shifters 199 s of it)
   = 724 s, still inside the main worker's time.
+
+## 2026-12-16 — Each capacitance counted once in the RC netlist (issue 12)
+
+- Magic 8.3.629's `extresist` + `ext2spice extresist on` writes, for every net, a capacitance to the substrate
+  equal to the `.ext` node capacitance plus all the net's couplings, and keeps the coupling capacitors too
+  (Magic issue #550). It does so even for a net without a resistor network: two parallel li1 wires, 20 um
+  long, 0.17 um wide and apart (tests/test_extraction.py draws them), `.ext`: 1.018 fF to the substrate each
+  and 1.645 fF between them; the RC netlist gave 2.664 fF to the substrate each. es_mux2_1 net Yb: 0.350 fF in
+  the `.ext`, 2.338 fF over its eleven sub-nodes. The sum of all substrate capacitors of es_mux2_1's RC netlist
+  went from 14.02 fF to 4.70 fF with the fix.
+- The fix (`signoff.magic.count_capacitance_once`): the substrate capacitors of a net's sub-nodes
+  (`<net>`, `<net>.n<k>`, `<net>.t<k>`) are scaled together to the `.ext` node capacitance, so their split over
+  the sub-nodes stays Magic's. The coupling capacitors are kept. The RC stage now writes every coupling
+  (`ext2spice cthresh 0`): with 0.01 fF, es_mux2_1 lost up to 14 % of a small net's total (n0: 0.128 of
+  0.150 fF) in couplings of 6-7 aF each, so no per-net total could be checked within 1 %.
+- The block transient's extraction (`block/transient.py`) uses no `extresist`, so #550 does not apply; #557
+  (totals lost when capacitance is re-enabled after `ext2spice lvs`) does not either, since that script never
+  calls `ext2spice lvs`. Checked on two es_inv_1 placed 2 um apart: the hierarchical netlist's capacitors sum
+  to 3.996 fF (2 x 1.984 in the cell + 0.028 in the top), a flat extraction of the same layout to 3.857 fF:
+  nothing dropped or doubled (3.6 % apart, the flat run sees the neighbours' wells and shielding).
+
+## 2026-12-16 — Internal power by a converged window (issue 12)
+
+- Before: each edge's energy window ended 1.5 x the output's 1 % settling time after the ramp, and the supply
+  current at the window's end times the window was subtracted as leakage. Where current still flowed there
+  (the load's tail: at 1 % the load still draws 1 % of its peak current), the subtraction took out energy that
+  belongs to the edge. Doubling every window moved es_inv_1 at ss by up to 5.5 fJ (3 entries beyond 1 % and
+  0.2 fJ) and es_buf_2 at ss by up to 9.3 fJ (7 entries).
+- Now: the baseline is the DC supply current of the post-edge input state (an `op`, cached per state; the
+  leakage states' `op`s are reused), the window runs tr + 3 x the time to 0.05 % of the rail + 20 ps, and a
+  point whose supply current has not settled (`tail_settled`) is re-run with a doubled gap.
+- The tail criterion: the energy drawn above the DC current in the window's last quarter, at most 0.05 fJ or
+  0.3 % of the edge's supply energy. A single sample of the current at the window's end does not work: the
+  simulator's current rings from step to step (es_buf_2 at ss: -27 nA to +78 nA around a 1.7 nA DC value at
+  the end of successive windows), and an integral cancels that. A fixed bound alone does not work either: a
+  stack's inner node charging through a device in subthreshold draws a current falling as 1/t, the same
+  energy in every last quarter (es_nand2_1 at ss: 0.020-0.030 fJ; es_mux2_1 at tt: 0.040-0.057 fJ; es_ctlif_1
+  at tt: 0.058-0.091 fJ, over six doublings), so the window would grow without end. For such a tail a doubled
+  window adds ln 2 / ln(4/3) = 2.4 times the last quarter's energy.
+- ENERGY_GAP: with 1.2 and 1.6 x the 0.05 % settling, points re-ran often (es_mux2_1 at tt: 78 re-runs of
+  265 points) and es_mux2_1 at tt still moved one entry 0.206-0.244 fJ (1.1 %) when doubled; with 3.0 it moved
+  at most 0.192 fJ (tt) and 0.149 fJ (ss), with 3 and 34 re-runs.
+- Measured doubling (every entry, 1 x against 2 x the window): es_inv_1 tt 0.009 fJ; es_buf_2 ss 0.046 fJ;
+  es_nand2_1 ss 0.097 fJ; es_and2_1 tt 0.089 fJ; es_mux2_1 tt 0.192 fJ, ss 0.149 fJ; es_ctlif_1 tt 0.207 fJ
+  (within 1 %). Not met by the dynamic cells' precharge arcs at large loads, where the previous (evaluate)
+  edge's window decides the state the precharge starts from: es_qmux_d3lci_1 tt 19 entries, at most 0.577 fJ
+  (1.1-1.9 %); es_aog_dom_1 ss 4 entries, 0.486 fJ; es_ctlif_2 tt 2 entries, 0.265 fJ (1.2 %). That is a row of
+  the unmet list.
