@@ -255,40 +255,18 @@ runs two pytest-xdist workers, each in its own `build/test-<worker>/`: the place
 test_shifter, and test_runfolders, added after the measurements below) beside all other stages, so the two
 groups' stage seconds overlap.
 
-Measured this stop with `CI=true bash .ci/run` on clean clones in folders of their own (venv creation and
-pip install included), all 290 tests passing:
+Measured with `d=$(mktemp -d); git clone . $d/p && cp -r ../shared $d/ && cd $d/p && HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run` on a clean clone of ca7562f (2 cores; two other runs used four of the other six):
 
-| cores | commit | `.ci/run` | pytest | blocks worker (test_block + test_shifter) | main worker: test_cells, test_char, test_dynamic, test_views |
+| cores | commit | `.ci/run` | pytest | blocks worker: test_block, test_parallel, test_runfolders, test_shifter | main worker: test_cells, test_char, test_dynamic, test_views |
 |---|---|---|---|---|---|
-| 8, nothing else running | 91a42d2 | 1592 s (26.5 min) | 1298 s | 164 + 414 s | 460, 469, 61, 123 s |
-| 2 (`taskset -c 0,1`; single-core probes on core 7 at times) | 46357e0 | 4403 s (73.4 min) | 4175 s | 254 + 818 s | 1706, 1680, 393, 147 s |
+| 2 (`taskset -c 0,1`) | ca7562f | 1993 s (33.2 min) | 1981 s, 334 passed | 100, 69, 331, 313 s | 597, 1002, 109, 109 s |
 
-(46357e0 and 91a42d2 differ in the strong-keeper session's switching-point search, the re-simulation's step,
-the durations list and the report; 25b308e, before the re-simulation's step, took 1301 s of pytest on 8 cores.) On 6 cores (`taskset -c 0-5`, commit 24a2267, before the block LVS change, profiling on the
-other two cores) pytest took 2542 s.
-
-**The whole check does not fit 60 minutes on 2 cores yet: 73.4 minutes.** The blocks worker ends after 18
-minutes; the main worker runs for all 70 minutes, its stages in parallel up to the 2 cores. Its largest parts (8-core
-durations list): the Liberty regeneration (331 s at 8 cores; 40 CPU-minutes, of its sessions' process time 75 % on the
-seven dynamic cells), every cell's sign-off (321 s; each dynamic cell runs six ngspice sessions), the independent
-re-simulation of one point per cell at both corners (137 s; 183 s before its 2 ps step) and the abutment array (100 s; on one core 114 s:
-Magic 25 s, KLayout 20 s, our relaxed check 65 s, its per-cut Python loops).
-
-Changed this stop for the time, each measured: the block LVS extraction without capacitance passes (above);
-the damage campaign's Liberty damage re-simulates and re-extracts its target cell only (every cell's
-re-simulation stays in test_char): 34 s on one core; the two workers; the switching-point search only in
-sessions judged against it. Tried and rejected, measured on es_qmux_dom_1 at tt: a coarser characterization
-step (maximum step 1/10 instead of 1/40, capped at 40 ps: 20 % less CPU, but energy tables moved by up to
-117 % and transitions by 29 %; the 10 ps cap raised to 25 ps alone: energy up to 37 %); the switching-point
-search with `alterparam` + `reset` or with one-point DC sweeps (every analysis on a 50-instance deck costs
-0.8-1.4 s whatever starts it, so neither is cheaper than `alter` + `op`).
-
-Next, in order of expected gain: the re-simulation of test_char in one ngspice run per corner instead of one
-per pick and side condition (its maximum step is now 2 ps instead of 0.5 ps: delays within 0.042 %, 11 s less
-per corner at 8 processes); `alter` on the sources instead of `alterparam` + `reset` in the characterizer
-(66 ms of reset per simulation, 5,468 simulations); the relaxed check's directional-enclosure and two-cut
-loops as region operations; fewer instances in the dynamic sign-off decks (every instance is simulated for
-the longest one's duration).
+The largest single items (pytest's durations list of that run): the Liberty regeneration 828 s, every cell's
+sign-off 494 s, the shifter_dom flow 184 s, the re-simulation 173 s. The time fell from 73.4 min (46357e0)
+mostly because every ngspice run now has one OpenMP thread (`etchsizer/sim/spiceinit.py`,
+docs/decisions.md): before, each session ran two, and two xdist workers with up to nproc sessions each
+oversubscribed the cores.
 
 Reproducibility: a cell's extraction is a function of its layout only. Magic runs without address-space
 randomisation (`signoff/_run.py: no_aslr`), in a sandbox folder of fixed path length
@@ -318,7 +296,12 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   `reports/shifter.md` are in `make array` (not in CI). The three
   blocks' flow and sign-off take the times under Test time (the blocks worker).
 - Issue 7: the damage campaign (`make damage`, 16 damages, all caught), the CI stage summary and the library
-  report (`make report`) are done; the whole check does not fit 60 minutes on 2 cores yet (Test time).
+  report (`make report`) are done; the whole check takes 33.2 minutes on 2 cores (Test time).
+- Issue 11: the unmet list (`python -m etchsizer unmet`, printed at the end of `make test`), no skipped test,
+  the release gate (`make release VERSION=x.y.z`), one OpenMP thread per ngspice run, a build folder per
+  xdist worker, a fixed OpenROAD seed, no wall-clock verdict, `.ci/run` installs its Debian packages.
+- Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
+  `tests/test_parallel.py` runs `make size` on two processes in CI.
 
 ## Characterization and Liberty (issue 5)
 
