@@ -260,6 +260,24 @@ def _p_dont_use() -> tuple[bool, str]:
     return not bad, ("no dont_use on " + ", ".join(bad)) if bad else "complete"
 
 
+@probe("energy_converged", is_global=True)
+def _p_energy_converged() -> tuple[bool, str]:
+    """No committed Liberty file names internal-energy entries that did not converge (char/liberty.py)."""
+    from .char.liberty import UNCONVERGED
+    parts = []
+    for p in _liberty_files():
+        text = p.read_text()
+        k = text.find(UNCONVERGED)
+        if k < 0:
+            continue
+        ends = [e for e in (text.find("*/", k), text.find("Dynamic cells (domino", k)) if e > 0]
+        end = min(ends)
+        note = " ".join(l.strip() for l in text[k:end].splitlines())
+        body = note.split("): ", 1)[1].rstrip(". ") if "): " in note else note
+        parts.append(f"{p.stem.split('__')[-1]}: {body}")
+    return not parts, " | ".join(parts) or "converged"
+
+
 def check_consistent(rows: list[Row]) -> list[str]:
     """What disagrees between the list and the committed files (empty when consistent)."""
     problems = []

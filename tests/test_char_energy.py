@@ -16,6 +16,7 @@ import numpy as np
 import pytest
 
 from etchsizer.parallel import fresh_process_pool
+from etchsizer.tools import nproc
 
 REL, ABS_FJ = 0.01, 0.2
 NEW = [("es_inv_1", "tt"), ("es_inv_1", "ss"), ("es_nand2_1", "ss"), ("es_mux2_1", "tt")]
@@ -48,7 +49,7 @@ def runs(tmp_path_factory):
         specs.extracted_netlist(c)
     jobs = [(c, k, s, "converged") for c, k in NEW for s in (1.0, 2.0)] + \
            [(c, k, s, "old") for c, k in OLD for s in (1.0, 2.0)]
-    with fresh_process_pool(8) as ex:
+    with fresh_process_pool(min(8, nproc())) as ex:
         futs = {j: ex.submit(_energies, *j, str(wd / "_".join(map(str, j)))) for j in jobs}
         return {j: f.result() for j, f in futs.items()}
 

@@ -15,9 +15,9 @@ module es_and2_1 (input A, input B, output Y);
   assign Y = A & B;
   specify
     // A -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.120:0.120:0.194, 0.138:0.138:0.207);
+    (A => Y) = (0.108:0.108:0.175, 0.123:0.123:0.185);
     // B -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.116:0.116:0.186, 0.125:0.125:0.190);
+    (B => Y) = (0.105:0.105:0.168, 0.111:0.111:0.169);
   endspecify
 endmodule
 
@@ -50,9 +50,9 @@ module es_and2_d3l_1 (input A, input B, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.110:0.110:0.167, 0.156:0.156:0.230);
+    (A => Z) = (0.100:0.100:0.152, 0.137:0.137:0.203);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.115:0.115:0.176, 0.115:0.115:0.176);
+    (B => Z) = (0.103:0.103:0.159, 0.103:0.103:0.159);
   endspecify
 endmodule
 
@@ -85,11 +85,11 @@ module es_aog_d3l_1 (input A, input B, input G, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (A => Z) = (0.115:0.115:0.176, 0.115:0.115:0.176);
+    (A => Z) = (0.103:0.103:0.158, 0.103:0.103:0.158);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.114:0.114:0.176, 0.114:0.114:0.176);
+    (B => Z) = (0.102:0.102:0.157, 0.102:0.102:0.157);
     // G -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (G => Z) = (0.131:0.131:0.204, 0.224:0.224:0.319);
+    (G => Z) = (0.115:0.115:0.180, 0.192:0.192:0.276);
   endspecify
 endmodule
 
@@ -123,13 +123,13 @@ module es_aog_dom_1 (input CK, input A, input B, input G, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (A => Z) = (0.128:0.128:0.199, 0.128:0.128:0.199);
+    (A => Z) = (0.111:0.111:0.174, 0.111:0.111:0.174);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.128:0.128:0.199, 0.128:0.128:0.199);
+    (B => Z) = (0.111:0.111:0.173, 0.111:0.111:0.173);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.156:0.156:0.250, 0.209:0.209:0.301);
+    (CK => Z) = (0.132:0.132:0.213, 0.178:0.178:0.259);
     // G -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (G => Z) = (0.147:0.147:0.233, 0.147:0.147:0.233);
+    (G => Z) = (0.125:0.125:0.200, 0.125:0.125:0.200);
   endspecify
 endmodule
 
@@ -138,7 +138,7 @@ module es_buf_1 (input A, output Y);
   assign Y = A;
   specify
     // A -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.191 fF), ss entry [2][2] (79.4 ps, 4.095 fF)
-    (A => Y) = (0.086:0.086:0.133, 0.099:0.099:0.150);
+    (A => Y) = (0.081:0.081:0.126, 0.092:0.092:0.139);
   endspecify
 endmodule
 
@@ -147,7 +147,7 @@ module es_buf_2 (input A, output Y);
   assign Y = A;
   specify
     // A -> Y positive_unate: tt entry [2][2] (53.1 ps, 4.290 fF), ss entry [2][2] (79.4 ps, 5.512 fF)
-    (A => Y) = (0.087:0.087:0.134, 0.109:0.109:0.160);
+    (A => Y) = (0.081:0.081:0.126, 0.101:0.101:0.149);
   endspecify
 endmodule
 
@@ -156,9 +156,9 @@ module es_ctlif_1 (input A, input CK, output Z);
   assign Z = A & CK;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.100:0.100:0.158, 0.131:0.131:0.189);
+    (A => Z) = (0.089:0.089:0.141, 0.117:0.117:0.169);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.110:0.110:0.175, 0.146:0.146:0.208);
+    (CK => Z) = (0.096:0.096:0.154, 0.129:0.129:0.185);
   endspecify
 endmodule
 
@@ -167,9 +167,9 @@ module es_ctlif_2 (input A, input CK, output Z);
   assign Z = A & CK;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.102:0.102:0.159, 0.131:0.131:0.185);
+    (A => Z) = (0.091:0.091:0.142, 0.117:0.117:0.166);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.110:0.110:0.172, 0.142:0.142:0.200);
+    (CK => Z) = (0.096:0.096:0.152, 0.126:0.126:0.178);
   endspecify
 endmodule
 
@@ -194,7 +194,7 @@ module es_hsinv_1 (input A, output Z);
   assign Z = ~A;
   specify
     // A -> Z negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.044:0.044:0.066, 0.044:0.044:0.075);
+    (A => Z) = (0.042:0.042:0.065, 0.043:0.043:0.073);
   endspecify
 endmodule
 
@@ -203,7 +203,7 @@ module es_inv_1 (input A, output Y);
   assign Y = ~A;
   specify
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.060:0.060:0.092, 0.040:0.040:0.069);
+    (A => Y) = (0.059:0.059:0.090, 0.039:0.039:0.068);
   endspecify
 endmodule
 
@@ -212,7 +212,7 @@ module es_inv_2 (input A, output Y);
   assign Y = ~A;
   specify
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 4.360 fF), ss entry [2][2] (79.4 ps, 5.607 fF)
-    (A => Y) = (0.049:0.049:0.073, 0.033:0.033:0.057);
+    (A => Y) = (0.047:0.047:0.071, 0.032:0.032:0.056);
   endspecify
 endmodule
 
@@ -221,11 +221,11 @@ module es_mux2_1 (input A0, input A1, input S, output Y);
   assign Y = S ? A1 : A0;
   specify
     // A0 -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A0 => Y) = (0.169:0.169:0.277, 0.274:0.274:0.406);
+    (A0 => Y) = (0.145:0.145:0.239, 0.229:0.229:0.342);
     // A1 -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A1 => Y) = (0.146:0.146:0.238, 0.246:0.246:0.368);
+    (A1 => Y) = (0.126:0.126:0.206, 0.207:0.207:0.311);
     // S -> Y non_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (S => Y) = (0.232:0.232:0.359, 0.302:0.302:0.451);
+    (S => Y) = (0.198:0.198:0.307, 0.248:0.248:0.375);
   endspecify
 endmodule
 
@@ -234,9 +234,9 @@ module es_nand2_1 (input A, input B, output Y);
   assign Y = ~(A & B);
   specify
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.074:0.074:0.109, 0.058:0.058:0.105);
+    (A => Y) = (0.070:0.070:0.104, 0.055:0.055:0.100);
     // B -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.064:0.064:0.097, 0.053:0.053:0.096);
+    (B => Y) = (0.061:0.061:0.094, 0.051:0.051:0.093);
   endspecify
 endmodule
 
@@ -245,9 +245,9 @@ module es_nor2_1 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.116:0.116:0.176, 0.046:0.046:0.079);
+    (A => Y) = (0.110:0.110:0.169, 0.045:0.045:0.077);
     // B -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.101:0.101:0.157, 0.043:0.043:0.073);
+    (B => Y) = (0.096:0.096:0.150, 0.041:0.041:0.071);
   endspecify
 endmodule
 
@@ -256,9 +256,9 @@ module es_or2_1 (input A, input B, output Y);
   assign Y = A | B;
   specify
     // A -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.102:0.102:0.159, 0.186:0.186:0.279);
+    (A => Y) = (0.094:0.094:0.147, 0.163:0.163:0.247);
     // B -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.098:0.098:0.152, 0.173:0.173:0.262);
+    (B => Y) = (0.090:0.090:0.141, 0.151:0.151:0.231);
   endspecify
 endmodule
 
@@ -292,9 +292,9 @@ module es_or2p_d3l_1 (input A, input B, output Z);
   assign Z = ~y;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.196:0.196:0.297, 0.190:0.190:0.261);
+    (A => Z) = (0.175:0.175:0.267, 0.169:0.169:0.233);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_fall is an arc (both edges take it)
-    (B => Z) = (0.171:0.171:0.236, 0.171:0.171:0.236);
+    (B => Z) = (0.152:0.152:0.211, 0.152:0.152:0.211);
   endspecify
 endmodule
 
@@ -328,13 +328,13 @@ module es_qmux_d3lci_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI1 => Z) = (0.168:0.168:0.260, 0.285:0.285:0.406);
+    (CI1 => Z) = (0.143:0.143:0.223, 0.235:0.235:0.339);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI2 => Z) = (0.158:0.158:0.244, 0.262:0.262:0.376);
+    (CI2 => Z) = (0.135:0.135:0.209, 0.216:0.216:0.313);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.155:0.155:0.239, 0.155:0.155:0.239);
+    (IN1 => Z) = (0.133:0.133:0.206, 0.133:0.133:0.206);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.142:0.142:0.216, 0.142:0.142:0.216);
+    (IN2 => Z) = (0.123:0.123:0.188, 0.123:0.123:0.188);
   endspecify
 endmodule
 
@@ -368,13 +368,13 @@ module es_qmux_d3lin_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.163:0.163:0.252, 0.163:0.163:0.252);
+    (CI1 => Z) = (0.142:0.142:0.222, 0.142:0.142:0.222);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.153:0.153:0.233, 0.153:0.153:0.233);
+    (CI2 => Z) = (0.133:0.133:0.204, 0.133:0.133:0.204);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN1 => Z) = (0.161:0.161:0.249, 0.168:0.168:0.242);
+    (IN1 => Z) = (0.142:0.142:0.220, 0.147:0.147:0.212);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN2 => Z) = (0.156:0.156:0.236, 0.150:0.150:0.218);
+    (IN2 => Z) = (0.138:0.138:0.211, 0.130:0.130:0.190);
   endspecify
 endmodule
 
@@ -408,15 +408,15 @@ module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, outp
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.155:0.155:0.242, 0.155:0.155:0.242);
+    (CI1 => Z) = (0.131:0.131:0.204, 0.131:0.131:0.204);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.156:0.156:0.245, 0.156:0.156:0.245);
+    (CI2 => Z) = (0.131:0.131:0.206, 0.131:0.131:0.206);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.169:0.169:0.269, 0.481:0.481:0.685);
+    (CK => Z) = (0.140:0.140:0.224, 0.392:0.392:0.563);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.139:0.139:0.213, 0.139:0.139:0.213);
+    (IN1 => Z) = (0.118:0.118:0.182, 0.118:0.118:0.182);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.138:0.138:0.211, 0.138:0.138:0.211);
+    (IN2 => Z) = (0.118:0.118:0.181, 0.118:0.118:0.181);
   endspecify
 endmodule
 

@@ -224,7 +224,9 @@ POWER_NOTE = _wrap(
     "(the analysis tool adds 1/2 C_load VDD^2 per output edge as switching power). So rise_power holds the "
     "load's other half plus the cell's own energy, and fall_power goes negative at large loads (as the kit's "
     "inv_1 does). The window runs until the outputs are within 0.05 % of their rail and the supply current has "
-    "settled to that DC current; doubling it moves no entry by more than 1 % or 0.2 fJ.")
+    "settled to that DC current, so that a doubled window would move the entry by at most 1 % or 0.2 fJ; a point "
+    "whose current has not settled is re-run once with a doubled window, and the entries still settling then "
+    "are listed here, when there are any.")
 
 
 UNCONVERGED = "Internal energy not converged"
@@ -244,7 +246,7 @@ def convergence_note(results: list[dict]) -> str:
     if not parts:
         return ""
     return _wrap(f"{UNCONVERGED} (a stack's inner node still charging as 1/t after a doubled window; doubling it again "
-                 "window would move the entry by about): " + "; ".join(parts) + ".")
+                 "would move the entry by about): " + "; ".join(parts) + ".")
 
 
 def dynamic_note(results: list[dict]) -> str:

@@ -149,3 +149,14 @@ item listed above (28 findings in 16 files).
   edge's window decides the state the precharge starts from: es_qmux_d3lci_1 tt 19 entries, at most 0.577 fJ
   (1.1-1.9 %); es_aog_dom_1 ss 4 entries, 0.486 fJ; es_ctlif_2 tt 2 entries, 0.265 fJ (1.2 %). That is a row of
   the unmet list.
+- Cost: a characterization of the whole library at tt and ss took 1209 s on 4 cores shared with other work
+  (`python -m etchsizer char -j 4`); the dynamic cells dominate (es_qmux_dom_1 at tt: 417 simulations, 403 s;
+  es_qmux_d3lci_1 at ss: 247, 335 s). With the entries whose current still falls as 1/t after one doubled window
+  kept and listed in the Liberty header (engine `unconverged`; unmet row energy-converged) instead of doubled
+  up to six times: es_qmux_dom_1 at ss took 271 s instead of 460 s.
+- What moved (reports/char_moves.md, new / old at the tables' middle transition): pin capacitance 0.86-0.92,
+  delay at the smallest load 0.81-0.94 and at the largest 0.91-1.00, internal energy at the smallest load
+  0.83-0.92 and at the largest 0.98-1.01. The kit's a22o_1, extracted by the same flow, moved too (the qmux
+  bench: evaluation 159.6 -> 157.2 ps at tt). The sizing loop's calibration (lumped / RC delay at ss) rose, so its
+  limits loosened: es_qmux_d3lin_1 and es_qmux_dom_1 have feasible points now (reports/pareto, same seeds and
+  budgets as before).

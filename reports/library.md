@@ -37,55 +37,55 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 
 ## Delay and energy beside the kit (same bench)
 
-The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1518 simulations, 214.8 s wall.
+The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1548 simulations, 263.4 s wall.
 
 ### tt
 
 | cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | kit energy fJ | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| es_and2_1 | A:fall->Y:fall[B=1] | 143.5 | 48.26 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.84 | 1.31 |
-| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 161.2 | 81.43 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.94 | 2.21 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 229.9 | 101.66 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 208.7 | 45.24 | 1.10 | 2.25 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 213.5 | 125.88 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 248.5 | 50.81 | 0.86 | 2.48 |
-| es_buf_1 | A:fall->Y:fall[] | 105.5 | 40.95 | buf_1 | A:rise->X:rise[] | 116.0 | 32.57 | 0.91 | 1.26 |
-| es_buf_2 | A:fall->Y:fall[] | 109.5 | 53.44 | buf_2 | A:fall->X:fall[] | 138.4 | 44.13 | 0.79 | 1.21 |
-| es_ctlif_1 | CK:fall->Z:fall[A=1] | 149.1 | 103.30 | and2_1 | B:fall->X:fall[A=1] | 171.3 | 36.85 | 0.87 | 2.80 |
-| es_ctlif_2 | CK:fall->Z:fall[A=1] | 143.4 | 157.50 | and2_2 | B:fall->X:fall[A=1] | 201.8 | 46.24 | 0.71 | 3.41 |
-| es_hsinv_1 | A:rise->Z:fall[] | 47.6 | 25.08 | inv_1 | A:fall->Y:rise[] | 83.2 | 23.35 | 0.57 | 1.07 |
-| es_inv_1 | A:fall->Y:rise[] | 68.4 | 23.66 | inv_1 | A:fall->Y:rise[] | 83.2 | 23.35 | 0.82 | 1.01 |
-| es_inv_2 | A:fall->Y:rise[] | 49.5 | 26.76 | inv_2 | A:fall->Y:rise[] | 59.7 | 26.59 | 0.83 | 1.01 |
-| es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 311.0 | 86.31 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 352.0 | 59.05 | 0.88 | 1.46 |
-| es_nand2_1 | A:fall->Y:rise[B=1] | 81.7 | 28.68 | nand2_1 | B:fall->Y:rise[A=1] | 98.2 | 27.96 | 0.83 | 1.03 |
-| es_nor2_1 | A:fall->Y:rise[B=0] | 133.5 | 29.67 | nor2_1 | A:fall->Y:rise[B=0] | 160.0 | 28.26 | 0.83 | 1.05 |
-| es_or2_1 | A:fall->Y:fall[B=0] | 193.0 | 48.94 | or2_1 | A:fall->X:fall[B=0] | 255.1 | 36.33 | 0.76 | 1.35 |
-| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 207.2 | 116.67 | or2_1 | A:fall->X:fall[B=0] | 255.1 | 36.33 | 0.81 | 3.21 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 291.0 | 130.20 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.85 | 1.10 | 2.56 |
-| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 170.8 | 139.58 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.85 | 0.65 | 2.74 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 488.4 | 157.89 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.5 | 50.85 | 1.85 | 3.11 |
+| es_and2_1 | A:fall->Y:fall[B=1] | 127.9 | 43.56 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.75 | 1.21 |
+| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 141.5 | 73.05 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.83 | 2.04 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 197.9 | 90.38 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 207.6 | 44.85 | 0.95 | 2.02 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 182.7 | 110.94 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 247.3 | 50.84 | 0.74 | 2.18 |
+| es_buf_1 | A:fall->Y:fall[] | 97.8 | 38.08 | buf_1 | A:rise->X:rise[] | 113.5 | 31.73 | 0.86 | 1.20 |
+| es_buf_2 | A:fall->Y:fall[] | 101.8 | 49.57 | buf_2 | A:fall->X:fall[] | 137.0 | 42.72 | 0.74 | 1.16 |
+| es_ctlif_1 | CK:fall->Z:fall[A=1] | 131.7 | 90.56 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.78 | 2.52 |
+| es_ctlif_2 | CK:fall->Z:fall[A=1] | 127.4 | 137.80 | and2_2 | B:fall->X:fall[A=1] | 200.0 | 45.10 | 0.64 | 3.06 |
+| es_hsinv_1 | A:rise->Z:fall[] | 46.4 | 23.97 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.57 | 1.07 |
+| es_inv_1 | A:fall->Y:rise[] | 66.8 | 22.82 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.83 | 1.02 |
+| es_inv_2 | A:fall->Y:rise[] | 48.1 | 25.42 | inv_2 | A:fall->Y:rise[] | 57.8 | 25.04 | 0.83 | 1.02 |
+| es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 256.4 | 75.62 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 350.5 | 58.91 | 0.73 | 1.28 |
+| es_nand2_1 | A:fall->Y:rise[B=1] | 78.2 | 27.20 | nand2_1 | B:fall->Y:rise[A=1] | 94.3 | 26.53 | 0.83 | 1.03 |
+| es_nor2_1 | A:fall->Y:rise[B=0] | 127.3 | 28.13 | nor2_1 | A:fall->Y:rise[B=0] | 153.8 | 27.06 | 0.83 | 1.04 |
+| es_or2_1 | A:fall->Y:fall[B=0] | 170.2 | 44.54 | or2_1 | A:fall->X:fall[B=0] | 253.2 | 35.40 | 0.67 | 1.26 |
+| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 186.0 | 104.37 | or2_1 | A:fall->X:fall[B=0] | 253.2 | 35.40 | 0.73 | 2.95 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 241.2 | 112.90 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 0.91 | 2.21 |
+| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 148.9 | 123.81 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 0.56 | 2.43 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 399.3 | 138.55 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 1.51 | 2.72 |
 
 ### ss
 
 | cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | kit energy fJ | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| es_and2_1 | A:fall->Y:fall[B=1] | 197.1 | 38.72 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.75 | 1.31 |
-| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 220.7 | 64.87 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.83 | 2.20 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 309.8 | 80.82 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 305.3 | 36.26 | 1.01 | 2.23 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 291.5 | 99.65 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 366.4 | 40.59 | 0.80 | 2.46 |
-| es_buf_1 | A:fall->Y:fall[] | 143.3 | 33.15 | buf_1 | A:rise->X:rise[] | 164.1 | 26.26 | 0.87 | 1.26 |
-| es_buf_2 | A:fall->Y:fall[] | 146.2 | 42.99 | buf_2 | A:fall->X:fall[] | 198.8 | 35.26 | 0.74 | 1.22 |
-| es_ctlif_1 | CK:fall->Z:fall[A=1] | 197.6 | 82.68 | and2_1 | B:fall->X:fall[A=1] | 264.4 | 29.52 | 0.75 | 2.80 |
-| es_ctlif_2 | CK:fall->Z:fall[A=1] | 188.7 | 125.70 | and2_2 | B:fall->X:fall[A=1] | 316.2 | 36.72 | 0.60 | 3.42 |
-| es_hsinv_1 | A:rise->Z:fall[] | 64.5 | 20.42 | inv_1 | A:fall->Y:rise[] | 108.8 | 18.87 | 0.59 | 1.08 |
-| es_inv_1 | A:fall->Y:rise[] | 83.4 | 19.20 | inv_1 | A:fall->Y:rise[] | 108.8 | 18.87 | 0.77 | 1.02 |
-| es_inv_2 | A:fall->Y:rise[] | 58.7 | 21.81 | inv_2 | A:fall->Y:rise[] | 75.9 | 21.68 | 0.77 | 1.01 |
-| es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 442.6 | 69.88 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 594.2 | 46.86 | 0.74 | 1.49 |
-| es_nand2_1 | A:fall->Y:rise[B=1] | 99.8 | 23.08 | nand2_1 | B:fall->Y:rise[A=1] | 129.1 | 22.43 | 0.77 | 1.03 |
-| es_nor2_1 | A:fall->Y:rise[B=0] | 172.4 | 24.10 | nor2_1 | A:fall->Y:rise[B=0] | 226.2 | 22.73 | 0.76 | 1.06 |
-| es_or2_1 | A:fall->Y:fall[B=0] | 272.4 | 39.56 | or2_1 | A:fall->X:fall[B=0] | 422.7 | 29.01 | 0.64 | 1.36 |
-| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 288.6 | 91.09 | or2_1 | A:fall->X:fall[B=0] | 422.7 | 29.01 | 0.68 | 3.14 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 398.3 | 103.68 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.90 | 1.03 | 2.53 |
-| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 242.9 | 111.82 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.90 | 0.63 | 2.73 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 677.0 | 124.40 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 40.90 | 1.75 | 3.04 |
+| es_and2_1 | A:fall->Y:fall[B=1] | 175.2 | 35.11 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.67 | 1.22 |
+| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 193.5 | 58.23 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.74 | 2.02 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 267.1 | 72.31 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 303.9 | 36.07 | 0.88 | 2.00 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 249.1 | 88.97 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 365.6 | 41.11 | 0.68 | 2.16 |
+| es_buf_1 | A:fall->Y:fall[] | 132.5 | 30.86 | buf_1 | A:rise->X:rise[] | 160.4 | 25.61 | 0.83 | 1.20 |
+| es_buf_2 | A:fall->Y:fall[] | 135.6 | 39.97 | buf_2 | A:fall->X:fall[] | 196.8 | 34.16 | 0.69 | 1.17 |
+| es_ctlif_1 | CK:fall->Z:fall[A=1] | 174.3 | 73.01 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.67 | 2.54 |
+| es_ctlif_2 | CK:fall->Z:fall[A=1] | 167.2 | 110.68 | and2_2 | B:fall->X:fall[A=1] | 313.5 | 35.92 | 0.53 | 3.08 |
+| es_hsinv_1 | A:rise->Z:fall[] | 62.9 | 19.53 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.60 | 1.08 |
+| es_inv_1 | A:fall->Y:rise[] | 81.3 | 18.53 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.77 | 1.02 |
+| es_inv_2 | A:fall->Y:rise[] | 57.0 | 20.75 | inv_2 | A:fall->Y:rise[] | 73.3 | 20.46 | 0.78 | 1.01 |
+| es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 366.3 | 61.42 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 591.9 | 46.91 | 0.62 | 1.31 |
+| es_nand2_1 | A:fall->Y:rise[B=1] | 95.4 | 22.01 | nand2_1 | B:fall->Y:rise[A=1] | 123.8 | 21.38 | 0.77 | 1.03 |
+| es_nor2_1 | A:fall->Y:rise[B=0] | 164.7 | 22.95 | nor2_1 | A:fall->Y:rise[B=0] | 217.5 | 21.83 | 0.76 | 1.05 |
+| es_or2_1 | A:fall->Y:fall[B=0] | 240.2 | 36.11 | or2_1 | A:fall->X:fall[B=0] | 420.0 | 28.37 | 0.57 | 1.27 |
+| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 258.3 | 81.78 | or2_1 | A:fall->X:fall[B=0] | 420.0 | 28.37 | 0.61 | 2.88 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 331.5 | 90.72 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 0.86 | 2.20 |
+| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 212.7 | 99.54 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 0.55 | 2.41 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 554.6 | 110.50 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 1.43 | 2.68 |
 
 ## The qmux forms beside sky130_fd_sc_hd__a22o_1 (the sizing loop's bench)
 
@@ -93,14 +93,14 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 
 | corner | cell | area um2 | precharge ps | evaluation ps | energy fJ/cycle | idle fJ/cycle |
 |---|---|---|---|---|---|---|
-| tt | es_qmux_d3lin_1 | 41.5584 | 200.4 | 159.3 | 124.54 | 0.36 |
-| tt | es_qmux_d3lci_1 | 36.7632 | 354.0 | 165.9 | 120.49 | 0.07 |
-| tt | es_qmux_dom_1 | 52.7472 | 568.3 | 154.4 | 160.17 | 0.04 |
-| tt | sky130_fd_sc_hd__a22o_1 | 8.7584 | 296.2 | 159.6 | 47.71 | 0.04 |
-| ss | es_qmux_d3lin_1 | 41.5584 | 275.4 | 233.8 | 100.40 | 0.40 |
-| ss | es_qmux_d3lci_1 | 36.7632 | 492.0 | 242.6 | 96.15 | 0.06 |
-| ss | es_qmux_dom_1 | 52.7472 | 792.4 | 233.3 | 123.23 | 0.04 |
-| ss | sky130_fd_sc_hd__a22o_1 | 8.7584 | 433.8 | 245.4 | 38.45 | 0.03 |
+| tt | es_qmux_d3lin_1 | 41.5584 | 174.5 | 139.0 | 109.35 | 0.43 |
+| tt | es_qmux_d3lci_1 | 36.7632 | 296.2 | 141.5 | 102.59 | 0.08 |
+| tt | es_qmux_dom_1 | 52.7472 | 467.5 | 128.2 | 134.86 | 0.04 |
+| tt | sky130_fd_sc_hd__a22o_1 | 8.7584 | 293.7 | 157.2 | 46.86 | 0.04 |
+| ss | es_qmux_d3lin_1 | 41.5584 | 240.7 | 203.8 | 88.12 | 0.32 |
+| ss | es_qmux_d3lci_1 | 36.7632 | 413.7 | 206.1 | 82.35 | 0.07 |
+| ss | es_qmux_dom_1 | 52.7472 | 654.0 | 191.8 | 105.46 | 0.04 |
+| ss | sky130_fd_sc_hd__a22o_1 | 8.7584 | 430.8 | 242.1 | 37.77 | 0.04 |
 
 ## The paper's ratios beside ours (no pass mark)
 
@@ -116,27 +116,32 @@ The paper's numbers are its own (shared/seeds/000_ad0620ac4d95759a.txt, tables 1
 
 ## CI stage times
 
-From build/reports/ci_stages.json (the last `make test` on this machine): 290 passed, 0 failed, 4174.7 s wall on 2 cores.
+From build/reports/ci_stages.json (the last `make test` on this machine): 334 passed, 0 failed, 1980.7 s wall on 2 cores.
 
-Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the place-and-route blocks (test_block, test_shifter) beside all other stages, so the two groups' seconds overlap and the wall time is about the larger group's sum.
+Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds overlap and the wall time is about the larger group's sum.
 
 | stage | what | passed | failed | skipped | seconds |
 |---|---|---|---|---|---|
-| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 13 | 0 | 0 | 253.6 |
-| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 1 | 817.6 |
-| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 25 | 0 | 0 | 1706.3 |
-| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1680.1 |
-| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 42.6 |
-| test_ci_summary | CI summary (planted failure) | 1 | 0 | 0 | 0.6 |
-| test_damage | damage campaign | 8 | 0 | 0 | 70.7 |
-| test_datasheet | datasheets | 13 | 0 | 0 | 12.1 |
-| test_dynamic | dynamic benches and margin tests | 78 | 0 | 0 | 393.1 |
-| test_report | library report and kit reference (pure parts) | 4 | 0 | 0 | 0.0 |
-| test_rules | rule table and PCells | 19 | 0 | 0 | 1.1 |
-| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 16.3 |
-| test_sim | ngspice session and benches | 13 | 0 | 0 | 46.3 |
-| test_size | sizing loop | 7 | 0 | 0 | 52.0 |
-| test_verilog | Verilog models and specify | 13 | 0 | 0 | 3.3 |
-| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 147.2 |
+| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 14 | 0 | 0 | 100.1 |
+| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 68.8 |
+| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 8 | 0 | 0 | 330.8 |
+| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 25 | 0 | 0 | 597.0 |
+| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 312.5 |
+| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1001.7 |
+| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 23.7 |
+| test_ci_summary | CI summary (planted failure), no skipped test | 5 | 0 | 0 | 1.9 |
+| test_damage | damage campaign | 8 | 0 | 0 | 37.3 |
+| test_datasheet | datasheets | 13 | 0 | 0 | 7.3 |
+| test_dynamic | dynamic benches and margin tests | 78 | 0 | 0 | 109.1 |
+| test_repeat | test_repeat | 5 | 0 | 0 | 14.5 |
+| test_report | library report and kit reference (pure parts) | 5 | 0 | 0 | 0.0 |
+| test_rules | rule table and PCells | 19 | 0 | 0 | 0.7 |
+| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 11.1 |
+| test_sim | ngspice session and benches | 13 | 0 | 0 | 29.4 |
+| test_size | sizing loop | 8 | 0 | 0 | 27.7 |
+| test_tools | the tools and kit check | 2 | 0 | 0 | 0.1 |
+| test_unmet | the unmet list and the release gate | 19 | 0 | 0 | 5.9 |
+| test_verilog | Verilog models and specify | 13 | 0 | 0 | 2.5 |
+| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 109.4 |
 
-Report run: 392.6 s wall.
+Report run: 376.5 s wall.
