@@ -12,7 +12,7 @@ from .tools import nproc
 
 
 def _names(args) -> list[str]:
-    from . import library
+    from .cells import library
     names = args.cells or library.names()
     for n in names:
         library.info(n)
@@ -20,7 +20,7 @@ def _names(args) -> list[str]:
 
 
 def cmd_build(args) -> int:
-    from . import check
+    from .signoff import check
     names = _names(args)
     t0 = time.perf_counter()
     for i, n in enumerate(names, 1):
@@ -31,7 +31,7 @@ def cmd_build(args) -> int:
 
 
 def cmd_check(args) -> int:
-    from . import check
+    from .signoff import check
     names = _names(args)
     rs = check.check_all(names, jobs=args.jobs, sims=not args.no_sim, verbose=True)
     print(check.table(rs))
@@ -42,14 +42,14 @@ def cmd_check(args) -> int:
 
 
 def cmd_array(args) -> int:
-    from . import signoff_array
-    r = signoff_array.check_abutment(_names(args))
+    from .signoff import abutment
+    r = abutment.check_abutment(_names(args))
     print(json.dumps({k: v for k, v in r.items() if k != "by_rule"}, indent=1))
     return 0 if r["passed"] else 1
 
 
 def cmd_bench(args) -> int:
-    from . import benchmark
+    from .report import benchmark
     benchmark.run(_names(args), jobs=args.jobs)
     return 0
 
@@ -58,7 +58,7 @@ def cmd_char(args) -> int:
     """Characterize cells at the corners and write views/etchsizer__<corner>.lib (or --views DIR)."""
     from pathlib import Path
     from .char import run
-    from . import library
+    from .cells import library
     names = args.cells or library.liberty_names()
     views = Path(args.views) if args.views else None
     t0 = time.perf_counter()
@@ -100,7 +100,8 @@ def cmd_views(args) -> int:
 
 def cmd_size(args) -> int:
     """Size dynamic cells against their extracted layout; write reports/pareto/<cell>_<corner>.json."""
-    from . import library, size
+    from .cells import library
+    from .sizing import size
     from .sim import dynamic
     names = args.cells or [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
     for n in names:
@@ -123,7 +124,7 @@ def cmd_size(args) -> int:
 
 
 def cmd_bench_size(args) -> int:
-    from . import size
+    from .sizing import size
     size.bench(args.cells[0] if args.cells else "es_qmux_d3lin_1", candidates=args.candidates,
                jobs=args.jobs, all_budget=args.all_budget)
     return 0
@@ -153,7 +154,7 @@ def cmd_datasheets(args) -> int:
 
 def cmd_damage(args) -> int:
     """Issue 7's damage campaign: build/reports/damage.md and damage.json; 1 if a damage escapes."""
-    from . import damage
+    from .qa import damage
     r = damage.run(jobs=args.jobs, only=args.damages or None)
     print(damage.table(r))
     print(f"damage campaign: {len(r['rows'])} damages, {len(r['rows']) - len(r['not_caught'])} caught, "
@@ -185,7 +186,7 @@ def cmd_shifter_report(args) -> int:
 
 def cmd_report(args) -> int:
     """Issue 7: reports/library.md and .json (every number from this run)."""
-    from . import libreport, reports
+    from .report import library as libreport, dynamic as reports
     print(f"wrote {reports.dynamic_md()}")
     d = libreport.collect(jobs=args.jobs)
     p = libreport.write(d)
@@ -196,7 +197,7 @@ def cmd_report(args) -> int:
 def cmd_unmet(args) -> int:
     """Print the one list of unmet figures (etchsizer/data/unmet.yaml); --check also compares it with the
     committed files (exit 1 on a disagreement)."""
-    from . import unmet
+    from .qa import unmet
     rows = unmet.load(args.file) if args.file else unmet.load()
     print(unmet.table(rows))
     if args.check:
@@ -209,7 +210,7 @@ def cmd_unmet(args) -> int:
 
 def cmd_release(args) -> int:
     """Tag a release only when the tree is clean and the unmet list is empty."""
-    from . import unmet
+    from .qa import unmet
     try:
         print(unmet.release(args.version, unmet_file=args.unmet or unmet.UNMET_FILE, dry_run=args.dry_run))
     except EtchError:

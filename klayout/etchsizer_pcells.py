@@ -4,6 +4,6 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from etchsizer import pcells  # noqa: E402
+from etchsizer.tech import pcells  # noqa: E402
 
 pcells.library()

@@ -6,7 +6,8 @@ extraction and netgen LVS against the cell's schematic.  Prints one line per sta
 import sys
 from pathlib import Path
 
-from etchsizer import arrays, library, rulecheck, schematic
+from etchsizer.signoff import arrays, rulecheck
+from etchsizer.cells import library, schematic
 from etchsizer.errors import EtchError
 from etchsizer.signoff import klayout_drc, magic, netgen
 

@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from etchsizer import library
+from etchsizer.cells import library
 from etchsizer.block import allcells, flow, platform
 from etchsizer.errors import EtchError
 from etchsizer.signoff import magic
@@ -158,7 +158,7 @@ def test_every_library_pin_is_reachable():
 def test_pin_placement_clears_met1():
     """cmos.via_clear (the generators' pin placement) agrees with the block's reachability check."""
     from etchsizer.cells.cmos import via_clear
-    from etchsizer.rules import RULES as R
+    from etchsizer.tech.rules import RULES as R
     land = R.nm("ct.1") // 2 + R.nm("ct.4")   # the pin square's half size (1.0 .. 1.21 um below)
     for obs, reachable in (([], True), ([(0, 1050, 3000, 1150)], False), ([(0, 1300, 3000, 1470)], False),
                            ([(0, 1600, 3000, 1770)], True)):

@@ -7,12 +7,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etchsizer import arrays, check, library, rulecheck, schematic
+from etchsizer.signoff import arrays, check, rulecheck
+from etchsizer.cells import library, schematic
 from etchsizer.errors import EtchError
-from etchsizer.layers import gds
-from etchsizer.rules import RULES as R
+from etchsizer.tech.layers import gds
+from etchsizer.tech.rules import RULES as R
 from etchsizer.signoff import klayout_drc, magic, netgen
-from etchsizer.template import H, SITE
+from etchsizer.tech.template import H, SITE
 
 
 @pytest.fixture(scope="module")
@@ -53,8 +54,8 @@ def test_widths_are_whole_sites(results):
 
 
 def test_abutment_array_is_clean(tmp_path):
-    from etchsizer import signoff_array
-    r = signoff_array.check_abutment(workdir=tmp_path)
+    from etchsizer.signoff import abutment
+    r = abutment.check_abutment(workdir=tmp_path)
     assert r["instances"] > len(library.names()) ** 2
     assert (r["magic_drc"], r["klayout_drc"], r["relaxed"]) == (0, 0, 0), r["by_rule"]
 

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from etchsizer import library  # noqa: E402
+from etchsizer.cells import library  # noqa: E402
 from etchsizer.char import liberty, libparse, resim, run, sta  # noqa: E402
 from etchsizer.char.model import Arc, arcs_from_table, all_states, eval_function, sop  # noqa: E402
 

@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from etchsizer import library, schematic  # noqa: E402
+from etchsizer.cells import library, schematic  # noqa: E402
 from etchsizer.char import dyncheck, libparse, liberty, providers, run, specs, sta  # noqa: E402
 from etchsizer.char.engine import arc_groups  # noqa: E402
 from etchsizer.char.model import Arc, all_states, check_protocol, eval_function  # noqa: E402

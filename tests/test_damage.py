@@ -1,4 +1,4 @@
-"""Issue 7's damage campaign (etchsizer.damage): every planted fault is caught by the check named for it,
+"""Issue 7's damage campaign (etchsizer.qa.damage): every planted fault is caught by the check named for it,
 and the same check passes on the undamaged copy.
 
 The whole campaign runs once (about a minute on 3 processes): DRC below the kit rule (Magic, KLayout),
@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from etchsizer import damage  # noqa: E402
+from etchsizer.qa import damage  # noqa: E402
 from etchsizer.errors import EtchError  # noqa: E402
 from etchsizer.tools import nproc  # noqa: E402
 

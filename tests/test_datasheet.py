@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from etchsizer import library
+from etchsizer.cells import library
 from etchsizer.char import libparse
 from etchsizer.errors import EtchError
 from etchsizer.tools import pdk_root
@@ -220,7 +220,7 @@ def test_kit_nearest_every_cell():
     kit_lib = libparse.read(pdk_root() / ds.KIT_LIB)
     kit_pins = {c.name: {p.name for p in c.find("pin")} for c in kit_lib.find("cell")}
     kit_sizes = ds.lef_sizes([pdk_root() / p for p in ds.KIT_LEFS])
-    from etchsizer.check import verilog_ports
+    from etchsizer.signoff.check import verilog_ports
     for n in library.names(drafts=True):
         kc, pins = ds.kit_nearest(n)
         assert kc in kit_sizes, (n, kc)

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from etchsizer import library, schematic  # noqa: E402
+from etchsizer.cells import library, schematic  # noqa: E402
 from etchsizer.sim import bench as B  # noqa: E402
 from etchsizer.sim import dynamic as D  # noqa: E402
 from etchsizer.sim import session as S  # noqa: E402
@@ -36,8 +36,8 @@ CORNERS = ("ss", "ff", "tt", "ff100")   # longest first
 CTL_LOADS = 16                          # ctlif load: this many es_qmux_d3lci_1 CI inputs
 CTL_RATIO = 1.2                         # rise/fall within 20 % of each other
 # template width limits (um per finger): two licons per terminal at the bottom, the template at the top
-from etchsizer.pcells import min_width_two_contacts  # noqa: E402
-from etchsizer.size import _w_max  # noqa: E402
+from etchsizer.tech.pcells import min_width_two_contacts  # noqa: E402
+from etchsizer.sizing.size import _w_max  # noqa: E402
 W_MIN = round(min_width_two_contacts(), 3)
 N_W, P_W = (W_MIN, _w_max("sky130_fd_pr__nfet_01v8")), (W_MIN, _w_max("sky130_fd_pr__pfet_01v8"))
 

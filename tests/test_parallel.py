@@ -20,7 +20,8 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import library, parallel
+from etchsizer.cells import library
+from etchsizer import parallel
 from etchsizer.errors import EtchError
 from etchsizer.sim import dynamic
 
@@ -47,7 +48,7 @@ def test_every_driver_uses_the_fresh_pool():
            '        return list(ex.map(_job, args))\n')
     assert plain_pools(old) == [1]
     # and the drivers that hold a session do use it
-    for mod in ("size.py", "check.py", "damage.py", "char/run.py", "sim/dynamic.py", "sim/bench.py",
+    for mod in ("sizing/size.py", "signoff/check.py", "qa/damage.py", "char/run.py", "sim/dynamic.py", "sim/bench.py",
                 "views/verify.py"):
         assert "fresh_process_pool(" in (PROJECT / "etchsizer" / mod).read_text(), mod
 

@@ -5,7 +5,7 @@ import copy
 
 import pytest
 
-from etchsizer import kitref, libreport
+from etchsizer.report import kitref, library as libreport
 from etchsizer.errors import EtchError
 
 

@@ -21,8 +21,8 @@ import pytest
 import yaml
 
 from etchsizer.errors import EtchError
-from etchsizer.rules import KINDS_WITH_MARGIN, RULES, RULES_FILE, Rules
-from etchsizer.layers import LAYERS_FILE
+from etchsizer.tech.rules import KINDS_WITH_MARGIN, RULES, RULES_FILE, Rules
+from etchsizer.tech.layers import LAYERS_FILE
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "sky130A" / "libs.tech"

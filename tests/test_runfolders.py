@@ -4,7 +4,7 @@
   blocks' group, one in the main group, both building the same cell) under the write audit: each worker's
   etchsizer.tools.BUILD is <build>/test-<worker>, each writes only there, no path is written by two of them,
   and the controller alone writes <build>/reports/ci_stages.json;
-* the write audit (etchsizer.runaudit) itself: a planted driver whose two jobs write one file and run a tool
+* the write audit (etchsizer.qa.runaudit) itself: a planted driver whose two jobs write one file and run a tool
   in one folder is flagged on both counts; the same driver with a folder per job is not;
 * real parallel drivers under the audit, each from an empty build folder, two jobs at a time:
   check.check_all (two cells), char.run.run_tasks (one cell at two corners, whose two tasks used to sign the
@@ -24,7 +24,7 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import runaudit
+from etchsizer.qa import runaudit
 
 HERE = Path(__file__).parent
 PROJECT = HERE.parent

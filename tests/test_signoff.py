@@ -251,7 +251,7 @@ def test_extraction_is_reproducible_across_runs_and_folders(tmp_path, monkeypatc
     same RC netlist byte for byte (with randomisation, or with the environment passed through, the
     coupling-capacitance order in the .ext and extresist's last digits changed from run to run)."""
     import filecmp
-    from etchsizer import library, schematic
+    from etchsizer.cells import library, schematic
     name = "es_ctlif_1"
     ly, c = library.build_cell(name)
     gds = library.write_gds(ly, c, tmp_path / f"{name}.gds")

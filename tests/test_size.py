@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import pytest
 
-from etchsizer import pareto, size
+from etchsizer.sizing import pareto, size
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +57,7 @@ def test_variables_respect_the_template():
 
 
 def _judge_only(delay_limit, wave_limit, cal):
-    from etchsizer import size
+    from etchsizer.sizing import size
     s = object.__new__(size.Sizer)
     s.corner, s.delay_limit, s.wave_limit, s.calibration = "ss", delay_limit, wave_limit, cal
     return s
@@ -88,7 +88,7 @@ def test_calibrated_limits_judge_the_lumped_figures():
 
 
 def test_ss_run_calibrates_against_the_rc_extraction(tmp_path):
-    from etchsizer import size
+    from etchsizer.sizing import size
     # in its own process (one Sizer, one model load per process), as `size` runs it
     (r,) = size.size_many(["es_and2_d3l_1"], "ss", budget=3, seed=1, jobs=1, fixed=("w_keep", "l_keep"))
     cal = r["calibration"]
@@ -104,7 +104,8 @@ def test_every_start_point_is_accepted_by_scipy():
     bound, are refused, so the check can fail."""
     import pytest
     from scipy.optimize import differential_evolution
-    from etchsizer import library, size
+    from etchsizer.cells import library
+    from etchsizer.sizing import size
     from etchsizer.sim import dynamic
 
     def solve(vs, x0):

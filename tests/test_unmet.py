@@ -18,7 +18,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from etchsizer import unmet
+from etchsizer.qa import unmet
 from etchsizer.errors import EtchError
 
 HERE = Path(__file__).parent

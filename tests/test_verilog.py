@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import library
+from etchsizer.cells import library
 from etchsizer.errors import EtchError
 from etchsizer.views import VIEWS_DIR, lef
 from etchsizer.views import verilog as vg

@@ -21,9 +21,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etchsizer import check, library, xor_check
+from etchsizer.signoff import check, xor
+from etchsizer.cells import library
 from etchsizer.errors import EtchError
-from etchsizer.rules import RULES as R
+from etchsizer.tech.rules import RULES as R
 from etchsizer.signoff import klayout_lvs
 from etchsizer.views import VIEWS_DIR, cdl, lef, lefcheck, write_all
 from etchsizer.tools import nproc
@@ -237,13 +238,13 @@ def test_klayout_lvs_planted_deck_faults(lvs_results):
 
 def test_kit_xor_our_cells():
     # its time is printed by `make bench` (benchmark.py), not asserted here
-    r = xor_check.run()
+    r = xor.run()
     assert r["kit_cells"] > 700
     assert r["passed"], [c for c in r["cells"] if c["equal_to"]]
 
 
 def _kit_cell(name: str) -> kdb.Cell:
-    for ly in xor_check.kit().layouts:
+    for ly in xor.kit().layouts:
         c = ly.cell(name)
         if c is not None:
             return c
@@ -252,22 +253,22 @@ def _kit_cell(name: str) -> kdb.Cell:
 
 @pytest.mark.parametrize("kit_name", ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hd__nand2_1"])
 def test_kit_xor_finds_flipped_kit_cell(kit_name):
-    s = xor_check.shape_of(_kit_cell(kit_name), "probe")
+    s = xor.shape_of(_kit_cell(kit_name), "probe")
     for rot, mir in [(0, True), (2, False), (1, True)]:
-        probe = xor_check.oriented(s, rot, mir)
-        r = xor_check.check_cells([probe])
+        probe = xor.oriented(s, rot, mir)
+        r = xor.check_cells([probe])
         assert not r["passed"]
         assert kit_name in [m["kit"] for m in r["cells"][0]["equal_to"]], r
 
 
 def test_kit_xor_planted_poly_moved():
     """A kit cell with one poly shape moved by 5 nm has candidates and XORs, but equals nothing."""
-    s = xor_check.oriented(xor_check.shape_of(_kit_cell("sky130_fd_sc_hs__nand2_1"), "probe"), 0, True)
+    s = xor.oriented(xor.shape_of(_kit_cell("sky130_fd_sc_hs__nand2_1"), "probe"), 0, True)
     poly = list(s.regions["poly"].each())
     moved = kdb.Region(poly[1:])
     moved.insert(poly[0].moved(0, 5))
     s.regions["poly"] = moved.merged()
-    r = xor_check.check_cells([s])
+    r = xor.check_cells([s])
     assert r["cells"][0]["candidates"] > 0
     assert r["passed"], r
 
@@ -378,7 +379,7 @@ def test_openroad_route_planted_blocked_pin(tmp_path):
 
 def test_lef_planted_unlabelled_and_missing_pin():
     """The LEF writer refuses a pin shape without its label, and a schematic port without a pin shape."""
-    from etchsizer.layers import gds
+    from etchsizer.tech.layers import gds
     ly, c = library.build_cell("es_inv_1")
     labels = c.shapes(ly.find_layer(*gds("li1_label")))
     for s in [s for s in labels.each() if s.is_text() and s.text.string == "A"]:

@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
 from . import platform
 

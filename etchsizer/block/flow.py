@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import library, schematic
+from ..cells import library, schematic
 from ..errors import EtchError
 from ..signoff import magic as smagic
 from ..signoff import netgen as snetgen

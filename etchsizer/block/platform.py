@@ -22,9 +22,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
-from ..rules import load as load_rules
+from ..tech.rules import load as load_rules
 from ..tools import PROJECT
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"

@@ -37,7 +37,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
 from . import allcells
 

@@ -15,7 +15,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
 from ..tools import which
 from . import shifter

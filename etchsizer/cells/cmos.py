@@ -20,9 +20,9 @@ from typing import Callable
 import klayout.db as db
 
 from ..errors import EtchError
-from ..pcells import Drawer, GeomOnly, draw_mos, draw_poly_contact, mos_pitch, place
-from ..rules import RULES as R, nm
-from ..template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
+from ..tech.pcells import Drawer, GeomOnly, draw_mos, draw_poly_contact, mos_pitch, place
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 
 RAILS = {"VGND", "VPWR"}
 L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices

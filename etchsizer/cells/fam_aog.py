@@ -28,9 +28,9 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..errors import EtchError
-from ..pcells import GeomOnly, draw_mos, draw_poly_contact
-from ..rules import RULES as R, nm
-from ..template import H, HEIGHT, SITE, li_grid_x, li_grid_y
+from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
 from .plan import Plan
 
 NFET = "sky130_fd_pr__nfet_01v8"

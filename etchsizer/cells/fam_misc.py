@@ -15,9 +15,9 @@ an N and a P gate share the column.  Gate contacts sit in columns without S/D st
 from __future__ import annotations
 
 from ..errors import EtchError
-from ..pcells import mos_pitch
-from ..rules import RULES as R, nm
-from ..template import H, SITE
+from ..tech.pcells import mos_pitch
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, SITE
 from .plan import Plan, sd_x
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"

@@ -24,9 +24,9 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..errors import EtchError
-from ..pcells import mos_pitch
-from ..rules import RULES as R, nm
-from ..template import H, HEIGHT, SITE
+from ..tech.pcells import mos_pitch
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, HEIGHT, SITE
 from .plan import Plan, sd_x
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"

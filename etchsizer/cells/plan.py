@@ -19,9 +19,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..errors import EtchError
-from ..pcells import Drawer, GeomOnly, MosGeom, draw_mos, draw_poly_contact, place
-from ..rules import RULES as R, nm
-from ..template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
+from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_mos, draw_poly_contact, place
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 
 RAILS = ("VGND", "VPWR")
 SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}

@@ -4,9 +4,9 @@ from __future__ import annotations
 import klayout.db as db
 
 from ..errors import EtchError
-from ..pcells import Drawer, draw_tap, place
-from ..rules import RULES as R
-from ..template import H, HEIGHT, SITE, draw_frame
+from ..tech.pcells import Drawer, draw_tap, place
+from ..tech.rules import RULES as R
+from ..tech.template import H, HEIGHT, SITE, draw_frame
 from .cmos import new_layout
 
 
@@ -23,7 +23,7 @@ def tap_cell(name: str, sites: int | None = None, layout: db.Layout | None = Non
     # tap rows sit just clear of the rail li1, inside their implant and well bands
     lic, e7 = R.nm("licon.1"), R.nm("licon.7")
     # inside the tap's implant (which stops short of the rails) by psd.5a
-    from ..template import tap_implant_inset
+    from ..tech.template import tap_implant_inset
     yp = tap_implant_inset() + R.nm("psd.5a") + e7 + lic // 2
     # the nwell ends at the cell top: the N-tap keeps difftap.10 to it
     yn = HEIGHT - max(yp, R.nm("difftap.10") + lic // 2 + e7)

@@ -8,8 +8,8 @@ on the gate contact), and mux2's P-stack node in met1 through the P region.
 from __future__ import annotations
 
 from ..errors import EtchError
-from ..rules import RULES as R
-from ..template import H
+from ..tech.rules import RULES as R
+from ..tech.template import H
 from .cmos import CellSpec, Pad, Strip
 from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
 from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P

@@ -124,7 +124,7 @@ def check_stimulus(spec: CellSpec, model_v: Path, workdir: Path) -> dict:
 
 def dynamic_cell(spec: CellSpec, params: dict, workdir: Path | None = None) -> CellSpec:
     """The CellSpec of a domino / D3L cell: protocol, function, arcs, leakage states, dont_use."""
-    from .. import library
+    from ..cells import library
     ci = library.info(spec.name)
     if len(spec.outputs) != 1:
         raise EtchError(f"{spec.name}: a dynamic cell has one output, not {spec.outputs}")

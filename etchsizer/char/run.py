@@ -56,7 +56,8 @@ def _work_guess(task: tuple[str, str, str]) -> tuple:
     dynamic, n_in = False, 0
     if kind == "lib":
         try:
-            from .. import check, library
+            from ..signoff import check
+            from ..cells import library
             from ..sim import dynamic as _dyn
             ci = library.info(name)
             dynamic = _dyn.is_dynamic(ci.family)
@@ -103,7 +104,7 @@ def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sy
 def characterize_library(names: list[str] | None = None, corners=CORNERS, jobs: int | None = None,
                          views: Path | None = None, out=sys.stdout) -> dict:
     """Characterize the library's cells at `corners` and write views/etchsizer__<corner>.lib."""
-    from .. import library
+    from ..cells import library
     names = names or library.liberty_names()
     for n in names:
         library.info(n)

@@ -67,7 +67,7 @@ def extracted_netlist(name: str, extract: bool = True) -> Path:
             return p
     if not extract:
         raise EtchError(f"no extracted netlist for {name} in {d}: run python -m etchsizer check {name}")
-    from .. import check
+    from ..signoff import check
     rep = check.check_cell(name, sims=False)
     ext = rep["stages"].get("extract", {})
     if "error" in ext:
@@ -77,15 +77,17 @@ def extracted_netlist(name: str, extract: bool = True) -> Path:
 
 def cell_area(name: str) -> float:
     """um2 from the drawn cell's prBoundary width and the row height."""
-    from .. import arrays, library
-    from ..template import HEIGHT
+    from ..signoff import arrays
+    from ..cells import library
+    from ..tech.template import HEIGHT
     _, c = library.build_cell(name)
     return round(arrays.width(c) * HEIGHT / 1e6, 4)
 
 
 def library_spec(name: str, corner: str, workdir: Path | None = None) -> CellSpec:
     """The CellSpec of a library cell at `corner` (function and arcs from its Verilog model)."""
-    from .. import check, library
+    from ..signoff import check
+    from ..cells import library
     ci = library.info(name)
     netlist = extracted_netlist(name)
     ins, outs = check.verilog_ports(ci.verilog, name)

@@ -140,7 +140,7 @@ FAMILIES: dict[str, Spec] = {
 
 
 def spec_of(cell: str) -> Spec:
-    from ..library import info
+    from ..cells.library import info
     fam = info(cell).family
     if fam not in FAMILIES:
         raise EtchError(f"{cell}: family '{fam}' is not a dynamic family: use one of {', '.join(FAMILIES)}")
@@ -345,7 +345,7 @@ def corner_suite(subckt_file: Path, cell: str, ports: list[str], corner: str, wo
         if t not in ALL_TESTS:
             raise EtchError(f"unknown dynamic test '{t}': use some of {', '.join(ALL_TESTS)}")
     if model_v is None:
-        from ..library import info
+        from ..cells.library import info
         model_v = info(cell).verilog
     kw = dict(tests=tests, model_v=Path(model_v), spec=spec, node=node, load_ff=load_ff, glitch_frac=glitch_frac,
               glitch_ps=glitch_ps, wave_phase_ns=wave_phase_ns, hold_us=hold_us, eval_limit_ps=eval_limit_ps,

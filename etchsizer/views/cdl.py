@@ -11,7 +11,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from .. import library, schematic
+from ..cells import library, schematic
 from ..errors import EtchError
 
 CDL_NAME = "etchsizer.cdl"

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
 from ..tools import BUILD, pdk_root
 from . import VIEWS_DIR
@@ -72,8 +72,8 @@ def lef_sizes(paths) -> dict[str, tuple[float, float]]:
 
 
 def transistors(name: str) -> list[dict]:
-    """Devices of the cell's schematic rendered with its params (etchsizer.schematic.render)."""
-    from .. import schematic
+    """Devices of the cell's schematic rendered with its params (etchsizer.cells.schematic.render)."""
+    from ..cells import schematic
     with tempfile.TemporaryDirectory() as td:
         text = schematic.render(name, Path(td) / f"{name}.spice").read_text()
     text = re.sub(r"\n\+", " ", text)
@@ -240,7 +240,7 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
                          ff(float(p.attr("max_capacitance"))) if p.attr("max_capacitance") else "-"])
         L += _table(["pin", "direction", "capacitance tt (fF)", "capacitance ss (fF)", "max load tt (fF)"], rows)
     elif tt is None:
-        from ..check import verilog_ports
+        from ..signoff.check import verilog_ports
         ins, outs = verilog_ports(ci.verilog, name)
         L += _table(["pin", "direction", "capacitance tt (fF)", "capacitance ss (fF)", "max load tt (fF)"],
                     [[n, d, "not characterized", "not characterized", "-"]
@@ -395,7 +395,7 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
     L.append("")
 
     if png:
-        L += ["## Layout", "", f"Drawn by etchsizer.library.build_cell; pin names in black.", "",
+        L += ["## Layout", "", f"Drawn by etchsizer.cells.library.build_cell; pin names in black.", "",
               f"![layout]({png})", ""]
     return "\n".join(L)
 

@@ -30,10 +30,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import library, schematic
+from ..cells import library, schematic
 from ..errors import EtchError
-from ..layers import gds
-from ..rules import RULES as R
+from ..tech.layers import gds
+from ..tech.rules import RULES as R
 
 TLEF_NAME = "etchsizer_site.tlef"
 LEF_NAME = "etchsizer.lef"
@@ -172,7 +172,7 @@ def _devices(name: str) -> list[tuple[str, float, float, int]]:
 
 
 def macro(name: str, geom: CellGeom | None = None) -> str:
-    from ..check import verilog_ports
+    from ..signoff.check import verilog_ports
     ci = library.info(name)
     g = geom or geometry(name)
     with tempfile.TemporaryDirectory() as td:

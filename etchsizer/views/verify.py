@@ -7,7 +7,8 @@ import os
 import time
 from pathlib import Path
 
-from .. import check, library, xor_check
+from ..signoff import check, xor
+from ..cells import library
 from ..signoff import klayout_lvs
 from ..tools import BUILD
 from . import VIEWS_DIR, cdl, lef, lefcheck
@@ -42,6 +43,6 @@ def verify(names: list[str] | None = None, views_dir: Path | None = None, jobs: 
     rows = klayout_lvs_all(names, d / cdl.CDL_NAME, jobs, gds)
     out["klayout_lvs"] = {"passed": all(r["match"] for r in rows), "cells": rows,
                           "seconds": round(time.perf_counter() - t0, 2)}
-    out["kit_xor"] = xor_check.run(names)
+    out["kit_xor"] = xor.run(names)
     out["passed"] = all(v["passed"] for v in out.values())
     return out

@@ -81,7 +81,7 @@ def arcs(cell) -> list[dict]:
 def select(names: list[str] | None, tt: dict) -> list[str]:
     """The cells to write: ``names`` (default the library's); every one must be in the tt Liberty, or
     EtchError names those that are not."""
-    from .. import library
+    from ..cells import library
     names = list(names) if names else library.names()
     missing = [n for n in names if n not in tt]
     if missing:
@@ -98,7 +98,7 @@ def ns(v: float) -> str:
 
 
 def _model_body(name: str) -> str:
-    from .. import library
+    from ..cells import library
     v = library.info(name).verilog
     if not v.is_file():
         raise EtchError(f"{name}: Verilog model {v} missing: write the cell's model")
@@ -116,8 +116,8 @@ def specify_block(name: str, tt: dict, ss: dict) -> str:
     if name not in ss:
         raise EtchError(f"{name} is in {LIB_TT} but not in {LIB_SS}: characterize both corners (make char)")
     tarcs, sarcs = arcs(tt[name]), arcs(ss[name])
-    from .. import library
-    from ..check import verilog_ports
+    from ..cells import library
+    from ..signoff.check import verilog_ports
     ins, outs = verilog_ports(library.info(name).verilog, name)
     for a in tarcs + sarcs:
         if a["in"] not in ins or a["out"] not in outs:
@@ -194,8 +194,8 @@ def library_verilog(names: list[str] | None = None, views: Path | None = None) -
 
 def library_stub(names: list[str] | None = None, views: Path | None = None) -> str:
     """Stubs of the same cells as library_verilog (the characterized ones)."""
-    from .. import library
-    from ..check import verilog_ports
+    from ..cells import library
+    from ..signoff.check import verilog_ports
     names = select(names, liberty_cells(Path(views or VIEWS_DIR) / LIB_TT))
     out = [_header("blackbox stubs (signal ports only)", names),
            "// For Yosys (read_verilog -lib) and OpenROAD: no behaviour, no power pins.\n"

@@ -8,7 +8,8 @@ import pytest
 
 
 def _build_and_record(tag: str) -> None:
-    from etchsizer import check, tools
+    from etchsizer.signoff import check
+    from etchsizer import tools
     check.build("es_inv_1")
     (tools.BUILD / f"{tag}.json").write_text(json.dumps({"worker": os.environ.get("PYTEST_XDIST_WORKER"),
                                                           "pid": os.getpid(), "build": str(tools.BUILD)}))

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import yaml
 
-from .errors import EtchError
+from ..errors import EtchError
 
-LAYERS_FILE = Path(__file__).resolve().parent / "data" / "layers.yaml"
+LAYERS_FILE = Path(__file__).resolve().parent.parent / "data" / "layers.yaml"
 
 
 @lru_cache(maxsize=None)

@@ -6,9 +6,10 @@ import os
 import time
 from pathlib import Path
 
-from . import arrays, library, rulecheck
-from .signoff import klayout_drc, magic
-from .tools import BUILD, nproc
+from . import arrays, rulecheck
+from ..cells import library
+from . import klayout_drc, magic
+from ..tools import BUILD, nproc
 
 
 def check_abutment(names: list[str] | None = None, workdir: Path | None = None) -> dict:

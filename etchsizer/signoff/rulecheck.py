@@ -13,9 +13,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .errors import EtchError
-from .layers import gds
-from .rules import RULES as R
+from ..errors import EtchError
+from ..tech.layers import gds
+from ..tech.rules import RULES as R
 
 
 def _region(top: db.Cell, name: str) -> db.Region:

@@ -19,8 +19,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import EtchError
-from .library import info
+from ..errors import EtchError
+from ..cells.library import info
 
 CARD = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s+(.*)$")
 

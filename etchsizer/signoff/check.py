@@ -15,13 +15,14 @@ import time
 from concurrent.futures import as_completed
 from pathlib import Path
 
-from . import arrays, library, rulecheck, schematic
-from .errors import EtchError
-from .parallel import fresh_process_pool
-from .signoff import klayout_drc, magic, netgen
-from .sim import bench
-from .template import HEIGHT, SITE
-from .tools import BUILD, nproc
+from . import arrays, rulecheck
+from ..cells import library, schematic
+from ..errors import EtchError
+from ..parallel import fresh_process_pool
+from . import klayout_drc, magic, netgen
+from ..sim import bench
+from ..tech.template import HEIGHT, SITE
+from ..tools import BUILD, nproc
 
 CORNERS = ("tt", "ss")
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -145,7 +146,7 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
             stage("lvs", lambda: lvs_no_devices(name, sch, ext))
         if sims:
             netlist = Path(ext["rc"] or ext["pex"])
-            from .sim import dynamic
+            from ..sim import dynamic
             if dynamic.is_dynamic(ci.family):
                 _dynamic_stages(name, netlist, ports, wd, stage)
                 return _finish(rep, t_all)
@@ -165,7 +166,7 @@ def _dynamic_stages(name: str, netlist: Path, ports: list[str], wd: Path, stage)
     """A dynamic cell on its extracted RC netlist: the protocol-aware logic bench, measurements and
     margins at tt and ss, glitch / charge sharing / weakest keeper at ff, the 10 us hold at ff100, and
     the keeper-strength range; one ngspice session per corner, the corners in parallel."""
-    from .sim import dynamic
+    from ..sim import dynamic
     holder = {}
 
     def run_all():

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .errors import EtchError
+from ..errors import EtchError
 from .layers import gds
 from .rules import RULES as R, nm
 

@@ -11,9 +11,9 @@ from pathlib import Path
 
 import yaml
 
-from .errors import EtchError
+from ..errors import EtchError
 
-DATA = Path(__file__).resolve().parent / "data"
+DATA = Path(__file__).resolve().parent.parent / "data"
 RULES_FILE = DATA / "rules.yaml"
 KINDS_WITH_MARGIN = {"width", "spacing", "enclosure", "extension", "area"}
 KINDS = KINDS_WITH_MARGIN | {"exact", "maximum"}

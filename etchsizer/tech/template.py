@@ -7,7 +7,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .errors import EtchError
+from ..errors import EtchError
 from .pcells import Drawer, draw_cut_row, poly_contact_size, snap
 from .rules import RULES as R, nm
 

@@ -12,8 +12,8 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
-from .errors import EtchError
-from .tools import PROJECT
+from ..errors import EtchError
+from ..tools import PROJECT
 
 CELLS_DIR = PROJECT / "cells"
 PREFIX = "es_"
@@ -69,7 +69,7 @@ def info(name: str) -> CellInfo:
 
 def build_cell(name: str, params: dict | None = None) -> tuple[db.Layout, db.Cell]:
     """Draw cell ``name`` (with its committed params, or ``params`` overriding them)."""
-    from .cells import cmos, dynamic, special, static
+    from . import cmos, dynamic, special, static
 
     ci = info(name)
     p = dict(ci.params)

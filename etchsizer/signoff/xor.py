@@ -7,7 +7,7 @@ is that of those layers. Only cells of equal bounding-box size can be equal, so 
 size and a pair is XORed only when the sizes (and each layer's area, which no orientation changes)
 agree. Kit GDS files are read where they lie.
 
-    python -c "from etchsizer import xor_check; print(xor_check.run())"
+    python -c "from etchsizer.signoff import xor; print(xor.run())"
 """
 from __future__ import annotations
 
@@ -20,9 +20,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import library
-from .errors import EtchError, ToolError
-from .tools import pdk_root
+from ..cells import library
+from ..errors import EtchError, ToolError
+from ..tools import pdk_root
 
 LAYERS = {"diffusion": ((65, 20), (65, 44)), "poly": ((66, 20),), "li1": ((67, 20),), "met1": ((68, 20),)}
 ORIENTATIONS = [(rot, mir) for mir in (False, True) for rot in range(4)]

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import library
-from .errors import EtchError
-from .rules import RULES as R
-from .template import HEIGHT, SITE
+from ..cells import library
+from ..errors import EtchError
+from ..tech.rules import RULES as R
+from ..tech.template import HEIGHT, SITE
 
 
 def _lib_layout(names: list[str]) -> tuple[db.Layout, dict[str, db.Cell]]:

@@ -33,8 +33,8 @@ from typing import Callable
 
 import yaml
 
-from .errors import EtchError
-from .tools import PROJECT
+from ..errors import EtchError
+from ..tools import PROJECT
 
 UNMET_FILE = PROJECT / "etchsizer" / "data" / "unmet.yaml"
 NOT_BUILT = "not built"
@@ -155,7 +155,7 @@ def run_probe(spec: dict) -> tuple[bool, str]:
 
 
 def _lef_sites() -> dict[str, int]:
-    from . import rules
+    from ..tech import rules
     site = rules.load().t("site_width")
     lef = PROJECT / "views" / "etchsizer.lef"
     out, macro = {}, None
@@ -174,7 +174,7 @@ def _liberty_files() -> list[Path]:
 
 def _liberty_cells(path: Path) -> dict:
     """cell -> its group in one Liberty file (cells are at top level of the library group)."""
-    from .char import libparse
+    from ..char import libparse
     lib = libparse.read(path)
     return {c.name: c for c in lib.find("cell")}
 
@@ -190,7 +190,7 @@ def _p_sites(cell: str, max: int) -> tuple[bool, str]:
 @probe("cell_built", ("cell",))
 def _p_cell_built(cell: str) -> tuple[bool, str]:
     """A cell counts as built when it is in the library, the LEF and every committed Liberty file."""
-    from . import library
+    from ..cells import library
     if cell not in library.names():
         return False, NOT_BUILT
     missing = [p.name for p in _liberty_files() if cell not in _liberty_cells(p)]
@@ -207,7 +207,7 @@ def _p_liberty_corner(corner: str) -> tuple[bool, str]:
 @probe("liberty_complete", is_global=True)
 def _p_liberty_complete() -> tuple[bool, str]:
     """Every library cell is in every committed Liberty file."""
-    from . import library
+    from ..cells import library
     missing = []
     for p in _liberty_files():
         have = _liberty_cells(p)
@@ -217,8 +217,8 @@ def _p_liberty_complete() -> tuple[bool, str]:
 
 def _dynamic_cells() -> list[str]:
     """The cells the sizing loop sizes (`make size`): the dynamic families' cells."""
-    from . import library
-    from .sim import dynamic
+    from ..cells import library
+    from ..sim import dynamic
     return [c for c in library.names() if dynamic.is_dynamic(library.info(c).family)]
 
 
@@ -241,7 +241,7 @@ def _p_pareto() -> tuple[bool, str]:
 @probe("hand_sized", is_global=True)
 def _p_hand_sized() -> tuple[bool, str]:
     """No cell's committed size was set by hand (params.yaml `sized: hand`)."""
-    from . import library
+    from ..cells import library
     hand = [c for c in library.names() if library.info(c).params.get("sized") == "hand"]
     return not hand, ", ".join(hand) or "none"
 
@@ -249,7 +249,7 @@ def _p_hand_sized() -> tuple[bool, str]:
 @probe("dont_use", is_global=True)
 def _p_dont_use() -> tuple[bool, str]:
     """Every cell that is not for synthesis carries dont_use in the Liberty (params.yaml `synthesis: false`)."""
-    from . import library
+    from ..cells import library
     lib = _liberty_files()[0]
     cells = _liberty_cells(lib)
     bad = []

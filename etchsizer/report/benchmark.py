@@ -7,8 +7,8 @@ from __future__ import annotations
 import os
 import time
 
-from . import check
-from .tools import nproc
+from ..signoff import check
+from ..tools import nproc
 
 STAGES = ["build", "magic_drc", "klayout_drc", "relaxed", "extract", "lvs", "sim_tt", "sim_ss"]
 
@@ -39,9 +39,9 @@ def run(names: list[str], jobs: int | None = None) -> dict:
 
 def kit_xor(names: list[str]) -> float:
     """Print the kit XOR's wall time (tests/test_views.py checks its verdict only); return it."""
-    from . import xor_check
+    from ..signoff import xor
     t0 = time.perf_counter()
-    x = xor_check.run(names)
+    x = xor.run(names)
     wall = time.perf_counter() - t0
     print(f"kit XOR of {len(names)} cells against {x['kit_cells']} kit cells ({x['xors']} XORs, "
           f"{'pass' if x['passed'] else 'FAIL'}): {wall:.1f} s wall, of which kit load {x['seconds_kit_load']:.1f} s")

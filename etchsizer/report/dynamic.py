@@ -4,9 +4,9 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from . import library
-from .sim import dynamic
-from .tools import BUILD, PROJECT
+from ..cells import library
+from ..sim import dynamic
+from ..tools import BUILD, PROJECT
 
 
 def dynamic_md(out: Path | None = None) -> Path:

@@ -16,8 +16,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .errors import EtchError
-from .tools import BUILD
+from ..errors import EtchError
+from ..tools import BUILD
 
 KIT = "sky130_fd_sc_hd__"
 # our reference name -> (kit cell, our pin -> kit pin, protocol family, function of our pins)
@@ -32,7 +32,7 @@ def kit_dir(name: str) -> Path:
 
 def extracted(kit_cell: str) -> Path:
     """The kit cell's RC netlist from our Magic flow (extracted once into build/kit/<cell>/)."""
-    from .char.kit import extract_kit
+    from ..char.kit import extract_kit
     rc = kit_dir(kit_cell) / kit_cell / f"{kit_cell}.rc.spice"
     if not rc.is_file():
         rc = extract_kit(kit_cell, kit_dir(kit_cell))
@@ -91,7 +91,7 @@ def wrapper(ref=QMUX_REF) -> tuple[Path, Path, list[str], str]:
 
 def qmux_reference(corner: str = "tt", workdir: Path | None = None) -> dict:
     """a22o_1 through the dynamic `measure` bench at `corner` (one session, in its own process)."""
-    from .sim import dynamic
+    from ..sim import dynamic
     name, kit_cell, pins, family, _ = QMUX_REF
     net, model, ports, node = wrapper()
     wd = Path(workdir or kit_dir(name) / f"measure_{corner}")

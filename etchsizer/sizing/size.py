@@ -26,12 +26,13 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import canonical, library, pareto, schematic
-from .errors import EtchError
-from .pcells import min_width_two_contacts
-from .rules import RULES as R
-from .template import H, HEIGHT, SITE
-from .tools import BUILD, PROJECT, nproc
+from . import canonical, pareto
+from ..cells import library, schematic
+from ..errors import EtchError
+from ..tech.pcells import min_width_two_contacts
+from ..tech.rules import RULES as R
+from ..tech.template import H, HEIGHT, SITE
+from ..tools import BUILD, PROJECT, nproc
 
 NF_RANGE = (1, 3)
 L_KEEP_RANGE = (0.5, 2.0)
@@ -52,7 +53,7 @@ def _w_max(model: str) -> float:
     if dev["type"] == "n":
         return (H.ndiff_top - H.ndiff_min_bottom) / 1000
     if dev["implant"] == "hvtp":
-        from .cells.plan import hvtp_band
+        from ..cells.plan import hvtp_band
         return (hvtp_band()[1] - R.nm("hvtp.3") - H.pdiff_bottom) / 1000
     return (H.pdiff_max_top - H.pdiff_bottom) / 1000
 
@@ -108,8 +109,8 @@ class Sizer:
     """One cell at one corner, one ngspice session (one process)."""
 
     def __init__(self, cell: str, corner: str = "tt", workdir: Path | None = None, fixed: tuple = ()):
-        from .sim import dynamic, session
-        from .signoff import magic
+        from ..sim import dynamic, session
+        from ..signoff import magic
         self.cell, self.corner = cell, corner
         self.info = library.info(cell)
         if not dynamic.is_dynamic(self.info.family):
@@ -149,7 +150,7 @@ class Sizer:
                                     eval_limit_ps=None)
         s = self.suite
         s.build()
-        from .sim.session import corner_header
+        from ..sim.session import corner_header
         deck = [f"* etchsizer sizing {cell} {corner}"] + corner_header(corner) + [dynamic.SOLVER]
         deck += [f".param {k}={v:.6g}" for k, v in sorted(vals.items())]
         deck += [".param wkeep=0 lkeep=0"] + s.body + s.deck.cards + [".end"]
@@ -163,10 +164,10 @@ class Sizer:
 
     # -- one candidate -------------------------------------------------------------------------
     def _draw_extract(self, params: dict) -> dict:
-        from .signoff import magic, netgen
+        from ..signoff import magic, netgen
         t0 = time.perf_counter()
         ly, c = library.build_cell(self.cell, params)
-        from .arrays import width
+        from ..signoff.arrays import width
         area = width(c) * HEIGHT / 1e6
         gds = library.write_gds(ly, c, self.wd / "cand.gds")
         t1 = time.perf_counter()
@@ -266,8 +267,8 @@ class Sizer:
         layout, in a child process, and keep the ratios lumped/RC of the evaluation delay and wave."""
         if self.delay_limit is None and self.wave_limit is None:
             return None
-        from .signoff import magic
-        from .sim import dynamic
+        from ..signoff import magic
+        from ..sim import dynamic
         t0 = time.perf_counter()
         wd = self.wd / "calibrate"
         ly, c = library.build_cell(self.cell, dict(self.info.params))
@@ -367,7 +368,7 @@ def _job(args):
 
 def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int | None = None,
               fixed: tuple = ()) -> list[dict]:
-    from .parallel import fresh_process_pool
+    from ..parallel import fresh_process_pool
     jobs = min(jobs or nproc() or 1, len(cells))
     # a fresh process per cell: a Sizer loads the models once and refuses a second load in its process
     with fresh_process_pool(jobs) as ex:
@@ -400,7 +401,7 @@ def apply_chosen(res: dict) -> Path | None:
     ci = library.info(res["cell"])
     p = dict(ci.params)
     p.update(ch["params"])
-    p.pop("sized", None)   # the loop's point: no longer set by hand (etchsizer/unmet.py, probe hand_sized)
+    p.pop("sized", None)   # the loop's point: no longer set by hand (etchsizer/qa/unmet.py, probe hand_sized)
     f = ci.dir / "params.yaml"
     tmp = f.with_suffix(".yaml.tmp")
     tmp.write_text(yaml.safe_dump(p, sort_keys=False))
@@ -427,7 +428,7 @@ def bench(cell: str = "es_qmux_d3lin_1", candidates: int = 10, seed: int = 1, jo
     print(f"candidates per minute per core: {60 / per:.1f}; loop wall {r['wall_s']:.1f} s, process wall {wall:.1f} s")
     out = {"cell": cell, "median": med, "per_candidate_s": per, "model_loads": r["model_loads"]}
     if all_budget:
-        from .sim import dynamic
+        from ..sim import dynamic
         cells = [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
         t1 = time.perf_counter()
         size_many(cells, "tt", all_budget, seed, jobs=jobs)

@@ -22,7 +22,7 @@ given absolute output paths inside their job's folder by our code, which the aud
 writes from C inside a Python process (libngspice writes nothing but what its deck names, in the session's
 folder).
 
-``python -m etchsizer.runaudit [--root DIR]... -- CMD...`` prints the jobs' shared paths (exit 1 if any).
+``python -m etchsizer.qa.runaudit [--root DIR]... -- CMD...`` prints the jobs' shared paths (exit 1 if any).
 """
 from __future__ import annotations
 
@@ -39,10 +39,10 @@ EVENTS = ("open", "os.rename", "os.remove", "os.link", "os.symlink", "shutil.rmt
 _WRITE_FLAGS = os.O_WRONLY | os.O_RDWR | os.O_CREAT | os.O_TRUNC | os.O_APPEND
 
 SITECUSTOMIZE = '''\
-# written by etchsizer.runaudit: installs the write audit, then runs the sitecustomize this file hides
+# written by etchsizer.qa.runaudit: installs the write audit, then runs the sitecustomize this file hides
 import os, sys
 if os.environ.get("{env}"):
-    from etchsizer import runaudit
+    from etchsizer.qa import runaudit
     runaudit.install(os.environ["{env}"])
 def _next():
     import importlib.machinery, importlib.util
@@ -246,11 +246,11 @@ def audit(cmd: list[str], roots: list[Path] | None = None, env: dict | None = No
         site.mkdir()
         logs.mkdir()
         (site / "sitecustomize.py").write_text(SITECUSTOMIZE.format(env=LOG_ENV))
-        project = str(Path(__file__).resolve().parent.parent)
+        project = str(Path(__file__).resolve().parents[2])
         env["PYTHONPATH"] = os.pathsep.join([str(site), project] + [p for p in env.get("PYTHONPATH", "").split(os.pathsep) if p])
         env[LOG_ENV] = str(logs)
         if roots is None:
-            from .tools import PROJECT
+            from ..tools import PROJECT
             roots = [Path(env.get("ETCHSIZER_BUILD") or PROJECT / "build"), Path(tempfile.gettempdir())]
         p = subprocess.run(cmd, env=env, cwd=cwd, capture_output=True, text=True)
         files, folders, jobs, driver = read_logs(logs, [Path(r) for r in roots])
@@ -262,7 +262,7 @@ def audit(cmd: list[str], roots: list[Path] | None = None, env: dict | None = No
 
 def main(argv: list[str] | None = None) -> int:
     import argparse
-    ap = argparse.ArgumentParser(prog="python -m etchsizer.runaudit",
+    ap = argparse.ArgumentParser(prog="python -m etchsizer.qa.runaudit",
                                  description="run a command; list the paths that two of its jobs write")
     ap.add_argument("--root", action="append", help="count paths under this folder (default: the build folder "
                                                      "and the temp folder); repeat for more")

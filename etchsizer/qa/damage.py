@@ -35,17 +35,18 @@ import time
 from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
 
-from .char import liberty
+from ..char import liberty
 
 import klayout.db as kdb
 
-from . import arrays, library, rulecheck, schematic
-from .errors import EtchError
-from .parallel import fresh_process_pool
-from .layers import gds
-from .rules import RULES as R
-from .template import H, SITE
-from .tools import BUILD, PROJECT
+from ..signoff import arrays, rulecheck
+from ..cells import library, schematic
+from ..errors import EtchError
+from ..parallel import fresh_process_pool
+from ..tech.layers import gds
+from ..tech.rules import RULES as R
+from ..tech.template import H, SITE
+from ..tools import BUILD, PROJECT
 
 DAMAGE_DIR = BUILD / "damage"
 REPORT_DIR = BUILD / "reports"
@@ -57,7 +58,7 @@ LEF_MOVE_UM = 0.37
 
 
 def dynamic_cells() -> list[str]:
-    from .sim import dynamic
+    from ..sim import dynamic
     return [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
 
 
@@ -144,7 +145,7 @@ def swap_labels(ly: kdb.Layout, top: kdb.Cell, a: str, b: str) -> int:
 def lvs(ly: kdb.Layout, top: kdb.Cell, name: str, wd: Path, extracted: dict | None = None) -> dict:
     """GDS -> Magic extraction (no RC) -> netgen against the rendered schematic.  ``extracted`` (a
     dict) receives Magic's result, for a simulation of the same extraction."""
-    from .signoff import magic, netgen
+    from ..signoff import magic, netgen
     wd = Path(wd)
     g = write(ly, top, wd / f"{name}.gds")
     sch = schematic.render(name, wd / "sch.spice")
@@ -160,7 +161,7 @@ def lvs(ly: kdb.Layout, top: kdb.Cell, name: str, wd: Path, extracted: dict | No
 
 def lef_rect(text: str, mac: str, pin: str, layer: str = "li1") -> str:
     """The RECT line of the first PORT RECT of mac/pin on ``layer``, as the LEF writes it."""
-    from .views import lef
+    from ..views import lef
     for lay, b in lef.parse_pins(text)[mac][pin]:
         if lay == layer:
             return f"RECT {b.left/1000:.3f} {b.bottom/1000:.3f} {b.right/1000:.3f} {b.top/1000:.3f} ;"
@@ -180,7 +181,7 @@ def move_rect(line: str, dx: float, dy: float) -> str:
 
 def cell_text(lib_text: str, cell: str) -> str:
     """The text of `cell ("<cell>") { ... }` in a Liberty."""
-    from .char import libparse
+    from ..char import libparse
     g = libparse.parse(lib_text).one("cell", cell)
     s, e = g.span
     return lib_text[s:e]
@@ -190,7 +191,7 @@ def halve_point(text: str, cell: str, output: str, related_pin: str, table: str,
     """``text`` with the one value [i][j] of cell/output/related_pin/table halved; only that number's
     characters change (in the writer's own number format), so a compare sees one changed line and
     nothing else.  Returns (text, old value, new value)."""
-    from .char import libparse, liberty
+    from ..char import libparse, liberty
     lib = libparse.parse(text)
     t = [t for t in lib.one("cell", cell).one("pin", output).find("timing") if t.attr("related_pin") == related_pin]
     if len(t) != 1:
@@ -229,7 +230,7 @@ DRC_BELOW_NM = 20
 
 def job_ctx_drc(variant: str, wd: str) -> dict:
     """es_inv_1 between taps: intact, li1 box below li.3 ('below') or at exactly the kit minimum ('atmin')."""
-    from .signoff import klayout_drc, magic
+    from ..signoff import klayout_drc, magic
     wd = Path(wd)
     ly, top = ctx(INV)
     kit_min = int(round(R.minimum("li.3") * 1000))
@@ -321,7 +322,7 @@ def job_lvs(variant: str, cell: str, sim: bool, wd: str) -> dict:
     r = lvs(ly, top, cell, wd, extracted=ext)
     out = {"lvs": {"flagged": not r["match"], "message": _lvs_message(r), "damage": what}}
     if sim:
-        from .sim import dynamic
+        from ..sim import dynamic
         net = Path(ext["pex"])
         ports = schematic.ports(net, cell)
         try:
@@ -341,7 +342,7 @@ def job_lvs(variant: str, cell: str, sim: bool, wd: str) -> dict:
 
 
 def job_lef(variant: str, wd: str) -> dict:
-    from .views import lef, lefcheck
+    from ..views import lef, lefcheck
     wd = Path(wd)
     text = (VIEWS_DIR / lef.LEF_NAME).read_text()
     if variant == "moved":
@@ -370,7 +371,7 @@ def job_lef(variant: str, wd: str) -> dict:
 
 def job_extract(cell: str, wd: str) -> dict:
     """RC extraction of an intact cell, as `check` does it, into build/damage (for resim and regen)."""
-    from .signoff import magic
+    from ..signoff import magic
     wd = Path(wd)
     ly, c = library.build_cell(cell)
     g = write(ly, c, wd / f"{cell}.gds")
@@ -399,7 +400,7 @@ def job_resim(lib_path: str, net_dir: str, wd: str) -> dict:
     """The re-simulation check on the damage's target cell (INV), on the damaged or the intact copy of the
     Liberty. Every cell's seeded point is re-simulated by tests/test_char.py; the campaign only has to show
     that the halved point is caught and that the same point of the intact copy passes."""
-    from .char import resim
+    from ..char import resim
     r = resim.check(Path(lib_path), netlist_for=_netlists(Path(net_dir)), jobs=1, workdir=Path(wd), cells=[INV])
     bad = [x for x in r["rows"] if not x["passed"]]
     msg = "; ".join(_resim_row_msg(x) for x in bad) if bad else f"{len(r['rows'])} picked points within 10 %"
@@ -414,7 +415,7 @@ def job_regen(cell: str, corner: str, net_dir: str, wd: str) -> dict:
     """Characterize `cell` afresh from the build/damage extraction; write a one-cell Liberty."""
     import tempfile
     from unittest import mock
-    from .char import engine, liberty, specs
+    from ..char import engine, liberty, specs
     wd = Path(wd)
     net = _netlists(Path(net_dir))(cell)
     # the characterizer reads build/cells/<cell>/extract by default: point it at our own extraction
@@ -486,7 +487,7 @@ def _jobdir(key: tuple) -> Path:
 
 def _in_fresh(folder: str, fn, *args) -> dict:
     """Run a job in the worker after emptying its own folder (the job's, not the campaign's: each job writes
-    only its folder, see etchsizer.runaudit)."""
+    only its folder, see etchsizer.qa.runaudit)."""
     shutil.rmtree(folder, ignore_errors=True)
     return fn(*args)
 
@@ -515,7 +516,7 @@ def _submit(ex, key: tuple, ctx: dict):
 
 def _prepare_liberty(ctx: dict) -> dict:
     """Copies of the committed Liberty (intact, and with the target cell's seeded resim point halved)."""
-    from .char import libparse, resim
+    from ..char import libparse, resim
     src = committed_lib()
     d = DAMAGE_DIR / "liberty"
     d.mkdir(parents=True, exist_ok=True)
@@ -676,7 +677,7 @@ def write_reports(summary: dict) -> tuple[Path, Path]:
     tmp.write_text(json.dumps(summary, indent=1, default=str))
     os.replace(tmp, js)
     head = [f"# Damage campaign ({len(summary['rows'])} damages, {summary['wall_s']} s on {summary['jobs']} processes)",
-            "", "Each damage is planted by etchsizer/damage.py on a copy under build/damage/; the same check is run "
+            "", "Each damage is planted by etchsizer/qa/damage.py on a copy under build/damage/; the same check is run "
             "on the undamaged copy.", ""]
     tail = ["", f"Not caught: {', '.join(summary['not_caught']) or 'none'}.",
             f"Check failing on the undamaged copy: {', '.join(summary['undamaged_failing']) or 'none'}."]

@@ -78,7 +78,7 @@ cell's sign-off session into `build/cells/<cell>/dyn/dyn_<corner>/<tests>/`, a s
 `build/block/<design>/` (`make array` runs the two shifters at once). `make test` gives each pytest-xdist
 worker its own `build/test-<worker>/` (the root `conftest.py` sets `ETCHSIZER_BUILD` there), in which the
 worker builds whatever its tests read; only the controller writes `build/reports/ci_stages.json`.
-`python -m etchsizer.runaudit -- CMD` runs a command and lists every path two of its jobs write (an audit
+`python -m etchsizer.qa.runaudit -- CMD` runs a command and lists every path two of its jobs write (an audit
 hook in each of its Python processes; `tests/test_runfolders.py` runs the parallel drivers under it).
 
 ## Layout of the sources
@@ -88,22 +88,22 @@ hook in each of its Python processes; `tests/test_runfolders.py` runs the parall
   `template:` section holds the fixed heights (diffusion edges, well edge, rails) and the tap pitch.
   `tests/test_rules.py` checks every minimum against the kit's Magic tech file and KLayout deck.
 - `etchsizer/data/layers.yaml` is the layer map. It is checked against the kit's `sky130A.lyp`.
-- `etchsizer/pcells.py` holds the devices: fingered `sky130_fd_pr__nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`
+- `etchsizer/tech/pcells.py` holds the devices: fingered `sky130_fd_pr__nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`
   and `pfet_01v8_hvt`, the long-channel keeper, ntap/ptap, the two-licon gate contact, and li1-met1-met2 via
   stacks. Every connection has at least two cuts. A device too narrow for two licons is refused.
-- `etchsizer/template.py` draws the row frame: prBoundary, areaid.standardc, the met1 and li1 rails,
+- `etchsizer/tech/template.py` draws the row frame: prBoundary, areaid.standardc, the met1 and li1 rails,
   the nwell, and the implant bands at fixed heights.
 - `etchsizer/cells/` has one generator per family (widths in, layout out).
 - `cells/<name>/` holds each cell's sources: `params.yaml` (family and sizes), the hand-written
   schematic `<name>.spice` (X cards to `sky130_fd_pr__*`, with widths `{wn}` taken from params.yaml)
   and the behavioural Verilog model `<name>.v`.
-- `etchsizer/rulecheck.py` is our own check. It flags every width, spacing and enclosure below its relaxed
+- `etchsizer/signoff/rulecheck.py` is our own check. It flags every width, spacing and enclosure below its relaxed
   value, and every connection made through a single licon, mcon or via.
 - `etchsizer/signoff/` wraps Magic, the kit's KLayout deck and netgen.
 - `etchsizer/sim/` wraps libngspice: one session per process, models loaded once.
-- `etchsizer/check.py` runs every stage on a cell.
-- `etchsizer/runaudit.py` audits a parallel run: which of its jobs writes which path (two jobs on one path fail).
-- `etchsizer/arrays.py` builds the placement contexts: tap \| cell \| tap, and the abutment array. In the
+- `etchsizer/signoff/check.py` runs every stage on a cell.
+- `etchsizer/qa/runaudit.py` audits a parallel run: which of its jobs writes which path (two jobs on one path fail).
+- `etchsizer/signoff/arrays.py` builds the placement contexts: tap \| cell \| tap, and the abutment array. In the
   array every cell sits beside every other and itself, also mirrored, rows are flipped to share
   rails, and taps are placed at the table's pitch.
 
@@ -160,7 +160,7 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 `python -m etchsizer size CELL [--corner tt|ss] [--budget N] [--seed S] [--apply]` and `make size`:
 widths and finger counts (bounds from the rule table and the template) -> our layout -> Magic C extraction
 -> netgen LVS -> ngspice, in ONE session per cell. The session loads the models and the cell's canonical
-netlist once (`etchsizer/canonical.py`: the schematic's topology with every width, finger count, diffusion
+netlist once (`etchsizer/sizing/canonical.py`: the schematic's topology with every width, finger count, diffusion
 area and net-to-net capacitance as a `.param`); each candidate is applied with `alterparam` + `reset`.
 Fingers are BSIM4 `nf` with the total width (ngspice does not re-evaluate an instance's `m` after
 `alterparam`; `nf` reproduces n parallel fingers exactly). scipy's differential_evolution (seeded, with
@@ -239,7 +239,7 @@ per cell its area, transistor count and sign-off status (`build/reports/<cell>.j
 the kit's nearest cell (`views/datasheet.py: KIT_NEAREST`); the delay and energy of both at 50 ps / 5 fF from
 the SAME bench (the characterization engine on a 2 x 2 table; our cells on their RC extraction, the kit's cell
 on its own GDS extracted by our Magic RC flow, `char/kit.py: extract_kit`); the three qmux forms beside
-`sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/kitref.py` wraps the extracted
+`sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/report/kitref.py` wraps the extracted
 a22o_1 on the qmux pins and gives it qmux_d3lin's protocol); the paper's table 1-3 ratios recomputed from its
 own numbers beside ours (no pass mark); and the CI stage times of the last `make test`
 (`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md`. The committed report was
