@@ -156,8 +156,8 @@ def test_every_library_pin_is_reachable():
 
 
 def test_pin_placement_clears_met1():
-    """cmos.via_clear (the generators' pin placement) agrees with the block's reachability check."""
-    from etchsizer.cells.cmos import via_clear
+    """pins.via_clear (the generators' pin placement) agrees with the block's reachability check."""
+    from etchsizer.cells.pins import via_clear
     from etchsizer.tech.rules import RULES as R
     land = R.nm("ct.1") // 2 + R.nm("ct.4")   # the pin square's half size (1.0 .. 1.21 um below)
     for obs, reachable in (([], True), ([(0, 1050, 3000, 1150)], False), ([(0, 1300, 3000, 1470)], False),

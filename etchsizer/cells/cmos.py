@@ -23,6 +23,7 @@ from ..errors import EtchError
 from ..tech.pcells import Drawer, GeomOnly, draw_mos, draw_poly_contact, mos_pitch, place
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
+from .pins import Router, add_pin, label_inner_nets, new_layout
 
 RAILS = {"VGND", "VPWR"}
 L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices
@@ -59,41 +60,6 @@ class CellSpec:
     # cells whose nets must hop over gate contacts (in met1) are drawn on ``plan.Plan`` instead of
     # the column model: draw() returns (layout, cell) and strips/pads are left empty
     draw: Callable[[], tuple[db.Layout, db.Cell]] | None = None
-
-
-class Router:
-    """li1 shapes per net with a spacing check against other nets and the cell edges."""
-
-    def __init__(self, width: int):
-        self.width = width
-        self.shapes: list[tuple[str, db.Box]] = []
-
-    def conflicts(self, net: str, b: db.Box) -> list[str]:
-        sp = R.nm("li.3")
-        out = []
-        grown = b.enlarged(sp - 1, sp - 1)
-        for n, o in self.shapes:
-            if n != net and grown.overlaps(o):
-                out.append(n)
-        half = -(-sp // 2)
-        if b.left < half or b.right > self.width - half:
-            # shapes at the side edges would come within li.3 of a neighbour's
-            if not (net in RAILS and (b.bottom < H.rail_li or b.top > HEIGHT - H.rail_li)):
-                out.append("<cell edge>")
-        return out
-
-    def add(self, net: str, b: db.Box, d: Drawer, check: bool = True) -> db.Box:
-        if check:
-            c = self.conflicts(net, b)
-            if c:
-                raise EtchError(f"li1 for net {net} at {b} comes within li.3 of {', '.join(sorted(set(c)))}: "
-                                f"change the cell's column plan")
-        self.shapes.append((net, b))
-        d.box("li1", b.left, b.bottom, b.right, b.top)
-        return b
-
-    def net_boxes(self, net: str) -> list[db.Box]:
-        return [b for n, b in self.shapes if n == net]
 
 
 def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, db.Cell]:
@@ -219,96 +185,8 @@ def build(spec: CellSpec, layout: db.Layout | None = None) -> tuple[db.Layout, d
     # pins on the li1 grid; inner nets get a plain label so extraction uses their names
     for net in spec.pins:
         add_pin(spec.name, net, rt, d)
-    from .plan import label_inner_nets
     label_inner_nets(d, rt.shapes, set(spec.pins) | RAILS)
     cell.flatten(True)
     return layout, cell
 
 
-def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db.Box]] | None = None) -> None:
-    """Put a pin shape and label on ``net``'s li1 over a li1 grid point (adding a li1 tab if needed).
-
-    ``met1``: the cell's met1 shapes (all nets, rails included).  When given, the pin goes only where a
-    router's L1M1 via (``via_clear``) fits on it without coming within met1 spacing of any of them, so
-    that the router can reach the pin from met1.  If no grid point of the net's li1 (or a horizontal
-    tab to one) is free, the pin goes on the net's own li1 at a S/D or pad column (a half track of the
-    li1 grid, on a met1 track), extending that column's li1 up or down to it if needed."""
-    land = R.nm("ct.1") // 2 + R.nm("ct.4")          # a pin must hold an mcon landing around the point
-    boxes = rt.net_boxes(net)
-    if not boxes:
-        raise EtchError(f"{cell}: pin {net} has no li1")
-    gx, gy = li_grid_x(rt.width), li_grid_y()
-
-    def free(x: int, y: int) -> bool:
-        return met1 is None or via_clear(met1, x, y, land)
-    # 1) a grid point already inside the net's li1
-    for b in boxes:
-        for y in gy:
-            for x in gx:
-                if b.left <= x - land and x + land <= b.right and b.bottom <= y - land and y + land <= b.top \
-                        and free(x, y):
-                    return _pin(d, net, x, y, land)
-    # 2) a horizontal tab from a box to the nearest grid column
-    best = None
-    for b in boxes:
-        for y in gy:
-            if not (b.bottom <= y - land and y + land <= b.top):
-                continue
-            for x in gx:
-                tab = db.Box(min(b.left, x - land), y - land, max(b.right, x + land), y + land)
-                if not rt.conflicts(net, tab) and free(x, y):
-                    cost = abs(x - b.center().x)
-                    if best is None or cost < best[0]:
-                        best = (cost, tab, x, y)
-    # 3) only with met1: a column of the net's li1 (one pin wide) at a grid row, inside it or extended to it
-    if best is None and met1 is not None:
-        for b in boxes:
-            if b.width() != 2 * land:
-                continue
-            x = b.center().x
-            for y in gy:
-                ext = db.Box(b.left, min(b.bottom, y - land), b.right, max(b.top, y + land))
-                if free(x, y) and not rt.conflicts(net, ext):
-                    cost = ext.height() - b.height()
-                    if best is None or cost < best[0]:
-                        best = (cost, ext, x, y)
-    if best is None:
-        why = " where a via from met1 clears the cell's met1" if met1 is not None else ""
-        raise EtchError(f"{cell}: no li1 grid point reachable for pin {net}{why}: widen the cell or move the net")
-    _, tab, x, y = best
-    # a tab must also meet the li1 minimum width and area: it is 2*land tall
-    if tab not in boxes:
-        rt.add(net, tab, d)
-    _pin(d, net, x, y, land)
-
-
-def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
-    """True if the router's li1-met1 via (an mcon with the kit's minimum met1 enclosures, either way
-    round) fits somewhere on the pin square of half-size ``land`` around (x, y) with the minimum met1
-    spacing to every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router,
-    whatever its net)."""
-    h = R.nm("ct.1") // 2
-    e4, e5 = nm(R.minimum("m1.4")), nm(R.minimum("m1.5"))
-    sp = nm(R.minimum("m1.2"))
-    step = nm(R.grid)
-    play = land - h
-    for ax, ay in ((h + e5, h + e4), (h + e4, h + e5)):
-        for dx in range(-play, play + 1, step):
-            for dy in range(-play, play + 1, step):
-                cx, cy = x + dx, y + dy
-                a = db.Box(cx - ax - sp, cy - ay - sp, cx + ax + sp, cy + ay + sp)
-                if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top
-                           for _, o in met1):
-                    return True
-    return False
-
-
-def _pin(d: Drawer, net: str, x: int, y: int, land: int) -> None:
-    d.box("li1_pin", x - land, y - land, x + land, y + land)
-    d.text("li1_label", net, x, y)
-
-
-def new_layout() -> db.Layout:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    return ly

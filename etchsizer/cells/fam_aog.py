@@ -287,7 +287,7 @@ class Fit:
 
 
 def _manhattan(pl: Plan, net: str, b: db.Box) -> bool:
-    """The pin router's own test (cmos.Router): another net's li1 inside li.3 of b, corners included."""
+    """The pin router's own test (pins.Router): another net's li1 inside li.3 of b, corners included."""
     sp = R.nm("li.3")
     g = b.enlarged(sp - 1, sp - 1)
     return any(n != net and g.overlaps(o) for n, o in pl.shapes["li1"])

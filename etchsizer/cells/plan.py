@@ -22,6 +22,7 @@ from ..errors import EtchError
 from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_mos, draw_poly_contact, place
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
+from .pins import Router, add_pin, label_inner_nets, new_layout
 
 RAILS = ("VGND", "VPWR")
 SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
@@ -48,7 +49,6 @@ class Strip:
 
 class Plan:
     def __init__(self, name: str, sites: int):
-        from .cmos import new_layout
         self.name = name
         self.layout = new_layout()
         self.cell = self.layout.create_cell(name)
@@ -231,7 +231,6 @@ class Plan:
                     raise EtchError(f"{self.name}: poly of {net} at {b} within poly.4 of diffusion {dfb}")
 
     def finish(self) -> tuple[db.Layout, db.Cell]:
-        from .cmos import add_pin, Router
         self.check()
         if self.npc:
             self.d.box("npc", 0, H.pad_licon - R.nm("licon.15"), self.width,
@@ -245,18 +244,6 @@ class Plan:
         label_inner_nets(self.d, self.shapes["li1"], set(self.pins) | set(RAILS))
         self.cell.flatten(True)
         return self.layout, self.cell
-
-
-def label_inner_nets(d: Drawer, li_shapes: list, skip: set) -> None:
-    """A li1 text label (not a pin) on every inner net, so that the extracted netlists use the
-    schematic's names (X, n1, ...) for them."""
-    done = set()
-    for net, b in li_shapes:
-        if net in skip or net in done:
-            continue
-        done.add(net)
-        c = b.center()
-        d.text("li1_label", net, c.x, c.y)
 
 
 def hvtp_band() -> tuple[int, int]:

@@ -7,7 +7,7 @@ from ..errors import EtchError
 from ..tech.pcells import Drawer, draw_tap, place
 from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE, draw_frame
-from .cmos import new_layout
+from .pins import new_layout
 
 
 def tap_cell(name: str, sites: int | None = None, layout: db.Layout | None = None):
