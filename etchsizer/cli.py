@@ -102,8 +102,7 @@ def cmd_size(args) -> int:
     """Size dynamic cells against their extracted layout; write reports/pareto/<cell>_<corner>.json."""
     from .cells import library
     from .sizing import size
-    from .sim import dynamic
-    names = args.cells or [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
+    names = args.cells or library.names(drafts=True, dynamic=True)
     for n in names:
         library.info(n)
     t0 = time.perf_counter()

@@ -31,6 +31,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_block": "blocks: allcells through ORFS, DRC, LVS, STA",
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
     "test_runfolders": "run folders: one per xdist worker, parallel jobs write apart",
+    "test_registry": "family records, typed parameters, package shape",
 }
 
 # `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and

@@ -78,7 +78,7 @@ def test_every_planned_cell_placed_with_taps_and_fill(block):
     assert not [m for m in inst if not m.startswith(library.PREFIX)], "a master that is not ours"
     # no cell is left out: every logic cell of the library is in the block
     assert block["skipped"] == {} and "left out" not in block["log"]
-    assert set(block["cells"]) == {c for c in library.names() if library.info(c).family not in ("tap", "fill")}
+    assert set(block["cells"]) == {c for c in library.names() if not library.info(c).record.physical_only}
 
 
 def test_gds_has_no_kit_cell(block):
@@ -129,7 +129,7 @@ def test_missing_liberty_cell_is_named(tmp_path):
 
 def test_netlist_and_sdc_shape():
     nl = allcells.plan([platform.LIBS["tt"]], trial=True)
-    logic = {c for c in library.names() if library.info(c).family not in ("tap", "fill")}
+    logic = {c for c in library.names() if not library.info(c).record.physical_only}
     assert set(nl.cells) | set(nl.skipped) == logic
     assert allcells.CLOCK_PORT in nl.clocks  # the dynamic cells' CK pins share the clock port
     assert "create_clock -name ck" in nl.sdc

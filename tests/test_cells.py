@@ -36,14 +36,18 @@ def test_every_cell_signs_off(results):
 
 
 def test_logic_cells_simulate_every_vector(results):
-    for name in ("es_inv_1", "es_inv_2", "es_buf_1", "es_buf_2"):
-        assert results[name]["stages"]["sim_tt"]["vectors"] == 2
-    for name in ("es_nand2_1", "es_nor2_1", "es_and2_1", "es_or2_1"):
-        assert results[name]["stages"]["sim_tt"]["vectors"] == 4
-    assert results["es_mux2_1"]["stages"]["sim_tt"]["vectors"] == 8
-    for name in ("es_tie_1", "es_tie_2"):
-        ties = results[name]["stages"]["sim_ss"]["ties"]
-        assert {t["output"] for t in ties} == {"HI", "LO"} and all(t["passed"] for t in ties)
+    """Every static logic cell is simulated on all 2^n input vectors of its model; every tie cell's outputs
+    hold their level under the stated current (the role in each family's record says which applies)."""
+    static = library.names(roles=("logic",), dynamic=False)
+    ties = library.names(roles=("tie",))
+    assert static and ties
+    for name in static:
+        ins, outs = check.verilog_ports(library.info(name).verilog, name)
+        assert ins and outs
+        assert results[name]["stages"]["sim_tt"]["vectors"] == 2 ** len(ins), name
+    for name in ties:
+        t = results[name]["stages"]["sim_ss"]["ties"]
+        assert {x["output"] for x in t} == set(library.info(name).record.functions()) and all(x["passed"] for x in t)
 
 
 def test_widths_are_whole_sites(results):
@@ -61,7 +65,7 @@ def test_abutment_array_is_clean(tmp_path):
 
 
 def test_build_is_deterministic(tmp_path):
-    for name in ("es_buf_2", "es_tap", "es_mux2_1"):
+    for name in library.names():
         a = library.write_gds(*library.build_cell(name), tmp_path / "a.gds").read_bytes()
         b = library.write_gds(*library.build_cell(name), tmp_path / "b.gds").read_bytes()
         assert a == b
@@ -236,13 +240,10 @@ def test_cli_refuses_an_unknown_cell_in_one_line():
     assert r.stderr.strip().count("\n") == 0 and "unknown cell 'es_nope'" in r.stderr
 
 
-DYNAMIC = ["es_qmux_dom_1", "es_qmux_d3lin_1", "es_qmux_d3lci_1", "es_and2_d3l_1", "es_aog_dom_1",
-           "es_aog_d3l_1", "es_or2p_d3l_1"]
-
-
 def test_dynamic_cells_are_in_the_library_and_pass_their_margin_tests(results):
     """The dynamic cells sign off like the static ones (above) and pass every margin test at every corner."""
-    for name in DYNAMIC:
+    assert library.names(dynamic=True)
+    for name in library.names(dynamic=True):
         st = results[name]["stages"]
         for key in ("sim_tt", "sim_ss", "margins_ff", "hold_ff100"):
             assert st[key]["passed"], (name, key, st[key].get("verdict"))
@@ -263,7 +264,7 @@ def _keeper_gate_contacts(ly, top):
             and kdb.Region(s.box).inside(poly).count()]
 
 
-@pytest.mark.parametrize("name", ["es_qmux_d3lin_1", "es_aog_dom_1"])
+@pytest.mark.parametrize("name", [c for c in library.names(dynamic=True) if library.info(c).record.protocol.kind == "N"])
 def test_keeper_gate_contacts_removed(name, tmp_path):
     ly, top = library.build_cell(name)
     cuts = _keeper_gate_contacts(ly, top)
@@ -276,9 +277,8 @@ def test_keeper_gate_contacts_removed(name, tmp_path):
     assert not _lvs(ly, top, name, tmp_path)["match"]
 
 
-@pytest.mark.parametrize("name,a,b", [("es_qmux_d3lci_1", "CI1", "IN2"), ("es_aog_d3l_1", "A", "G"),
-                                      ("es_nand2_1", "A", "B"), ("es_nor2_1", "A", "B"),
-                                      ("es_mux2_1", "A0", "A1")])
+@pytest.mark.parametrize("name,a,b", [(c, *library.info(c).record.swap) for c in library.names()
+                                      if library.info(c).record.swap])
 def test_swapped_inputs_fail_lvs(name, a, b, tmp_path):
     assert _lvs(*library.build_cell(name), name, tmp_path / "ok")["match"]
     ly, top = library.build_cell(name)

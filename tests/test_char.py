@@ -91,10 +91,9 @@ def test_resim_check_and_planted_halving(regen, tmp_path):
         # planted: the picked value halved in a copy is caught on that cell, for one static and one dynamic
         # cell (the check's two code paths: DC start, precharge phase); every other cell's picked value is
         # unchanged in the copy (so the check above, which passed, covers them)
-        from etchsizer.sim.dynamic import is_dynamic
         picked = {(p["cell"], p["table"]): p["value"] for p in resim.pick_arcs(libparse.read(lib))}
-        dyn = [r for r in ok["rows"] if is_dynamic(library.info(r["cell"]).family)]
-        static = [r for r in ok["rows"] if not is_dynamic(library.info(r["cell"]).family)]
+        dyn = [r for r in ok["rows"] if library.info(r["cell"]).record.dynamic]
+        static = [r for r in ok["rows"] if not library.info(r["cell"]).record.dynamic]
         assert dyn and static
         for row in (static[0], dyn[0]):
             bad = resim.halve(lib, tmp_path / f"half_{c}_{row['cell']}.lib", row["cell"], row["output"],

@@ -33,16 +33,10 @@ from etchsizer.char.engine import arc_groups  # noqa: E402
 from etchsizer.char.model import Arc, all_states, check_protocol, eval_function  # noqa: E402
 from etchsizer.errors import EtchError, ToolError  # noqa: E402
 
-# the circuits of issue 3, written out here independently of the Verilog models and of sim.dynamic
-EXPECTED = {
-    "es_qmux_dom_1": ("N", "CK & (CI1&IN1 | CI2&IN2)", {"CK"}),
-    "es_qmux_d3lin_1": ("N", "CI1&IN1 | CI2&IN2", {"IN1", "IN2"}),
-    "es_qmux_d3lci_1": ("N", "CI1&IN1 | CI2&IN2", {"CI1", "CI2"}),
-    "es_and2_d3l_1": ("N", "A&B", {"A"}),
-    "es_aog_dom_1": ("N", "CK & (A|B) & G", {"CK"}),
-    "es_aog_d3l_1": ("N", "(A|B) & G", {"G"}),
-    "es_or2p_d3l_1": ("P", "A|B", {"A"}),
-}
+# every dynamic cell: its family record's protocol (kind, precharging inputs) and function, written in the
+# record independently of the Verilog model that the provider reads
+EXPECTED = {n: (r.protocol.kind, r.functions()["Z"], set(r.protocol.precharge))
+            for n, r in ((c, library.info(c).record) for c in library.names(drafts=True, dynamic=True))}
 CELL = "es_and2_d3l_1"
 
 
@@ -56,9 +50,12 @@ def dyn_specs():
 
 
 def test_every_dynamic_cell_has_a_provider():
-    from etchsizer.sim import dynamic
-    fams = {library.info(n).family for n in library.names(drafts=True)} & set(dynamic.FAMILIES)
-    assert fams == set(providers.DYNAMIC_FAMILIES) == {library.info(n).family for n in EXPECTED}
+    """A family with a precharge protocol gets the protocol provider; one without gets none (its model's
+    function gives the arcs)."""
+    assert EXPECTED
+    for n in library.names(drafts=True):
+        rec = library.info(n).record
+        assert (specs.arc_provider(rec) is providers.dynamic_cell) == rec.dynamic, n
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))

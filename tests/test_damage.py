@@ -74,7 +74,8 @@ def test_caught_for_the_right_reason(campaign):
     assert damage.INV in rows["lib_halved"]["resim"]["damaged"]["message"]
     # the halved copy differs from a fresh characterization in the one halved value only
     assert "1 line(s) differ" in rows["lib_halved"]["regen"]["damaged"]["message"]
-    for cell in damage.SWAPS:
+    assert damage.swaps()
+    for cell in damage.swaps():
         assert "mismatch" in rows[f"swap:{cell}"]["logic_sim"]["damaged"]["message"]
 
 

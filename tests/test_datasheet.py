@@ -3,7 +3,7 @@
 Every number on a sheet is checked against the file it comes from (the committed Liberty and LEF, the
 cell's params, the kit's Liberty and LEF, a report); pictures are read back (size, pin-label pixels,
 one colour per plotted series).  Checkers are proven by planted faults: pins without labels, a report
-with a failing test, a Liberty copy without the cell, a family with no kit counterpart.
+with a failing test, a Liberty copy without the cell.
 """
 from __future__ import annotations
 
@@ -19,7 +19,7 @@ import yaml
 
 from etchsizer.cells import library
 from etchsizer.char import libparse
-from etchsizer.errors import EtchError
+from etchsizer.char.model import all_states, eval_function
 from etchsizer.tools import pdk_root
 from etchsizer.views import VIEWS_DIR, datasheet as ds
 from etchsizer.views import verilog as vg
@@ -219,26 +219,30 @@ def test_uncharacterized_cell_with_margin_report(tmp_path, capsys):
 def test_kit_nearest_every_cell():
     kit_lib = libparse.read(pdk_root() / ds.KIT_LIB)
     kit_pins = {c.name: {p.name for p in c.find("pin")} for c in kit_lib.find("cell")}
+    kit_functions = {c.name: {p.name: p.attr("function").strip('"') for p in c.find("pin") if p.attr("function")}
+                     for c in kit_lib.find("cell")}
+    compared = 0
     kit_sizes = ds.lef_sizes([pdk_root() / p for p in ds.KIT_LEFS])
     from etchsizer.signoff.check import verilog_ports
     for n in library.names(drafts=True):
         kc, pins = ds.kit_nearest(n)
         assert kc in kit_sizes, (n, kc)
-        if "qmux" in library.info(n).family:
-            assert kc == "sky130_fd_sc_hd__a22o_1", n
         ins, outs = verilog_ports(library.info(n).verilog, n)
         assert set(pins) <= set(ins + outs), (n, pins)
         if kc in kit_pins:
             assert set(pins.values()) <= kit_pins[kc], (n, kc, pins)
+        # a pin without a kit counterpart is a clock the kit cell lacks (domino qmux beside a22o_1)
+        assert set(ins + outs) - set(pins) <= set(library.info(n).record.clock), (n, pins)
+        if set(pins) == set(ins + outs) and outs:       # every pin mapped: the kit cell computes our function
+            for o, ours in library.info(n).record.functions().items():
+                theirs = kit_functions[kc][pins[o]]
+                back = {k: p for p, k in pins.items()}
+                theirs = re.sub(r"[A-Za-z_]\w*", lambda m: back.get(m.group(0), m.group(0)), theirs)
+                assert all(eval_function(ours, s) == eval_function(theirs, s) for s in all_states(ins)), (n, o)
+                compared += 1
+    assert compared > 0
     assert ds.kit_nearest("es_inv_2")[0] == "sky130_fd_sc_hd__inv_2"
     assert ds.kit_nearest("es_fill_8")[0] == "sky130_fd_sc_hd__fill_8"
-
-
-def test_kit_nearest_unknown_family(monkeypatch):
-    ci = library.info("es_inv_1")
-    monkeypatch.setattr(library, "info", lambda n: type(ci)(ci.name, ci.dir, {**ci.params, "family": "nope"}))
-    with pytest.raises(EtchError, match="family nope has no kit counterpart"):
-        ds.kit_nearest("es_inv_1")
 
 
 def test_cli_datasheets(tmp_path):

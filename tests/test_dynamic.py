@@ -26,12 +26,8 @@ from etchsizer.sim import bench as B  # noqa: E402
 from etchsizer.sim import dynamic as D  # noqa: E402
 from etchsizer.sim import session as S  # noqa: E402
 
-DYN = ["es_qmux_dom_1", "es_qmux_d3lin_1", "es_qmux_d3lci_1", "es_and2_d3l_1", "es_aog_dom_1", "es_aog_d3l_1",
-       "es_or2p_d3l_1"]
-# the schematic benches run on the cells that carry the planted faults and the ctlif load (and the
-# signoff cell); every dynamic cell is signed off on its own RC extraction in test_cells.py
-RUN = ["es_qmux_d3lin_1", "es_qmux_d3lci_1", "es_and2_d3l_1", "es_or2p_d3l_1"]
-STATIC = ["es_ctlif_1", "es_ctlif_2", "es_hsinv_1"]
+DYN = library.names(dynamic=True)                      # every precharged family's cells (their records)
+DEVICES = library.names(roles=("logic", "tie", "diode"))   # every cell with transistors
 CORNERS = ("ss", "ff", "tt", "ff100")   # longest first
 CTL_LOADS = 16                          # ctlif load: this many es_qmux_d3lci_1 CI inputs
 CTL_RATIO = 1.2                         # rise/fall within 20 % of each other
@@ -74,7 +70,7 @@ def strong_keeper(lines):
 @pytest.fixture(scope="module")
 def sch(tmp_path_factory):
     wd = tmp_path_factory.mktemp("sch")
-    out = {c: schematic.render(c, wd / f"{c}.spice") for c in DYN + STATIC}
+    out = {c: schematic.render(c, wd / f"{c}.spice") for c in DEVICES}
     out["d3lci_nokeep"] = _edit(out["es_qmux_d3lci_1"], wd / "d3lci_nokeep.spice", no_keeper)
     out["d3lin_nokeep"] = _edit(out["es_qmux_d3lin_1"], wd / "d3lin_nokeep.spice", no_keeper)
     out["or2p_nokeep"] = _edit(out["es_or2p_d3l_1"], wd / "or2p_nokeep.spice", no_keeper)
@@ -105,6 +101,12 @@ FAULTS = {  # name: (netlist key, cell, corner, tests)
     "d3lin_miswired_tt": ("d3lin_miswired", "es_qmux_d3lin_1", "tt", ("logic",)),
     "or2p_strongkeep_ss": ("or2p_strongkeep", "es_or2p_d3l_1", "ss", ("measure", "keeper_strong")),
 }
+SIGNOFF = "es_and2_d3l_1"   # this cell goes through dynamic_signoff (its own pool of 4 processes)
+CTL_LOAD = "es_qmux_d3lci_1"                 # the ctlif's load: CTL_LOADS of its CI inputs
+STEP_CELL = "es_qmux_d3lci_1"
+# the schematic benches run on the cells that carry the planted faults, the step study and the ctlif load, and
+# on the signoff cell; every dynamic cell is signed off on its own RC extraction in test_cells.py
+RUN = sorted({c for _, c, _, _ in FAULTS.values()} | {SIGNOFF, CTL_LOAD, STEP_CELL})
 
 
 @pytest.fixture(scope="module")
@@ -112,7 +114,6 @@ def runs(sch, tmp_path_factory):
     wd = tmp_path_factory.mktemp("dyn")
     ports = {c: schematic.ports(sch[c], c) for c in RUN}
     jobs = {}
-    SIGNOFF = "es_and2_d3l_1"   # this cell goes through dynamic_signoff (its own pool of 4 processes)
     jobs["signoff"] = lambda: D.dynamic_signoff(sch[SIGNOFF], SIGNOFF, ports[SIGNOFF], wd / "signoff", corners=CORNERS)
     for corner in CORNERS:
         for c in RUN:
@@ -133,7 +134,7 @@ def runs(sch, tmp_path_factory):
         futs = {k: ex.submit(f) for k, f in jobs.items()}
 
         def ctl(toggle, hold):
-            cin = futs[("es_qmux_d3lci_1", "tt")].result()["measure"]["cin_ff"]["CI1"]
+            cin = futs[(CTL_LOAD, "tt")].result()["measure"]["cin_ff"]["CI1"]
             cp = schematic.ports(sch["ctl_all"], "ctl1")
             cands = [(sch["ctl_all"], n, cp) for n in ("ctl1", "ctl2", "ctlbad")]
             return {"cin_ci": cin, "rows": D.static_transitions(cands, "tt", wd / f"ctl_{toggle}", toggle=toggle,
@@ -152,7 +153,6 @@ def runs(sch, tmp_path_factory):
     return out
 
 
-STEP_CELL = "es_qmux_d3lci_1"
 STEP_RUNS = {"step_fine": (D.STEP_PS, D.STEP_PS), "step_suite": None}
 STEP_BOUNDS = {"eval_ps": 2.0, "precharge_ps": 2.0, "energy_rel": 0.005}
 
@@ -185,7 +185,7 @@ def _cases(corners):
 
 # --- cell sources -------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", DYN + STATIC)
+@pytest.mark.parametrize("cell", DEVICES)
 def test_cell_sources(cell, sch):
     ci = library.info(cell)
     assert ci.family and cell in library.names(drafts=True)   # draft: true until the lead's layout signs off
@@ -204,9 +204,8 @@ def test_cell_sources(cell, sch):
         assert (0.5 <= l <= 1.5) if keeper else l == 0.15, line
         if keeper:
             assert "m=" not in line   # one finger
-    if ci.family in D.FAMILIES:
-        assert ci.params["pd_lvt"] is False if "pd_lvt" in ci.params else ci.family == "or2p_d3l"
-        assert "pfet_01v8_hvt" in text or ci.family == "or2p_d3l"
+    if ci.record.dynamic and ci.record.protocol.kind == "N":   # the N-block: standard-Vt pull-down, hvt keeper
+        assert ci.typed.pd_lvt is False and "pfet_01v8_hvt" in text
 
 
 def test_hsinv_has_the_nblock_inverter_skew():
@@ -214,9 +213,8 @@ def test_hsinv_has_the_nblock_inverter_skew():
     # the sizing loop moves each cell's inverter: hsinv's skew (P over N drive width) is high (> 1) and
     # lies within the range the sized N-block cells use
     skew = lambda p: (p["w_invp"] * p["nf_invp"]) / (p["w_invn"] * p["nf_invn"])
-    cells = [library.info(c).params for c in DYN]
-    used = [skew(p) for p in cells if D.FAMILIES[p["family"]].kind == "N"]
-    assert len(used) == 6
+    used = [skew(library.info(c).params) for c in DYN if library.info(c).record.protocol.kind == "N"]
+    assert used
     assert skew(hs) > 1.2 and min(used) <= skew(hs) <= max(used), (skew(hs), used)
 
 
@@ -234,7 +232,7 @@ def test_param_keeper_rewrites_only_the_keeper(sch):
 def test_model_protocol_check_fires(cell, tmp_path):
     """A legal sequence prints nothing; an input leaving its active level during evaluate is reported."""
     ci = library.info(cell)
-    spec = D.FAMILIES[ci.family]
+    spec = ci.record.protocol
     ins, outs = D.model_ports(ci.verilog, cell)
     act = {i: spec.active for i in ins}
     legal = [D._rested(spec, act), act, D._rested(spec, act), act]
@@ -290,11 +288,13 @@ def test_measure(runs, cell):
         assert m["energy"]["evaluating"]["fj"] > 10 * max(m["energy"]["idle"]["fj"], 0.1)
         assert all(0.3 < c < 20 for c in m["cin_ff"].values())
     assert ss["eval_delay"]["worst_ps"] > tt["eval_delay"]["worst_ps"]
-    # the precharge input of a D3L cell also gates a pfet: more capacitance than a pull-down-only input
-    fam = library.info(cell).family
-    if fam in ("qmux_d3lin", "qmux_d3lci"):
-        pre, other = (("IN1", "CI1") if fam == "qmux_d3lin" else ("CI1", "IN1"))
-        assert tt["cin_ff"][pre] > tt["cin_ff"][other]
+    # a precharge input of a D3L N-block cell (no clock) also gates a pfet: more capacitance than an input
+    # that gates pull-down devices only
+    rec = library.info(cell).record
+    if rec.protocol.kind == "N" and not rec.clock:
+        pre = [i for i in tt["cin_ff"] if i in rec.protocol.precharge]
+        other = [i for i in tt["cin_ff"] if i not in rec.protocol.precharge]
+        assert pre and min(tt["cin_ff"][i] for i in pre) > max(tt["cin_ff"][i] for i in other), tt["cin_ff"]
 
 
 @pytest.mark.parametrize("cell,corner", _cases(("tt", "ss", "ff")))
@@ -317,8 +317,7 @@ def test_glitch_fails_without_keeper(runs):
 def test_charge_share_margin(runs, cell, corner):
     c = runs[(cell, corner)]["charge_share"]
     assert c["passed"], c
-    fam = library.info(cell).family
-    if fam in ("aog_d3l", "or2p_d3l"):
+    if library.info(cell).record.protocol.charge_share_na:
         assert c["applicable"] is False and c["reason"]
     else:
         assert c["figure"] > c["limit"]
@@ -330,13 +329,16 @@ def test_charge_share_fault_is_caught(runs):
 
 
 def test_five_row_precharge_wave(runs):
-    w = runs[("es_qmux_d3lin_1", "ss")]["wave"]
-    print("wave", w["rows"], w["figure"], w["limit"])
-    assert w["passed"] and w["figure"] <= w["limit"] == D.WAVE_PHASE_NS * 1e3
-    z = [r["z_10_ps"] for r in w["rows"]]
-    assert len(z) == 5 and all(b > a for a, b in zip(z, z[1:]))
+    waved = [c for c in RUN if library.info(c).record.protocol.wave]
+    assert waved
+    for c in waved:
+        w = runs[(c, "ss")]["wave"]
+        print("wave", c, w["rows"], w["figure"], w["limit"])
+        assert w["passed"] and w["figure"] <= w["limit"] == D.WAVE_PHASE_NS * 1e3
+        z = [r["z_10_ps"] for r in w["rows"]]
+        assert len(z) == 5 and all(b > a for a, b in zip(z, z[1:]))
     for c in RUN:
-        if c != "es_qmux_d3lin_1":
+        if c not in waved:
             assert runs[(c, "ss")]["wave"]["applicable"] is False
 
 

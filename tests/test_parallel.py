@@ -23,7 +23,6 @@ import pytest
 from etchsizer.cells import library
 from etchsizer import parallel
 from etchsizer.errors import EtchError
-from etchsizer.sim import dynamic
 
 PROJECT = Path(__file__).resolve().parent.parent
 POOL = re.compile(r"\bProcessPoolExecutor\s*\(")
@@ -79,7 +78,7 @@ def test_fresh_pool_gives_each_task_its_own_session(tmp_path):
 
 def test_make_size_on_two_processes(tmp_path):
     """The main job's sizing stage as `make all` runs it, on two processes: seven cells, a fresh process each."""
-    cells = [n for n in library.names() if dynamic.is_dynamic(library.info(n).family)]
+    cells = library.names(dynamic=True)
     assert len(cells) > 2
     r = subprocess.run(["make", "-s", "size", "NPROC=2", "SIZE_BUDGET=1", f"PARETO_DIR={tmp_path}"],
                        cwd=PROJECT, capture_output=True, text=True)

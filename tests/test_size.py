@@ -106,14 +106,13 @@ def test_every_start_point_is_accepted_by_scipy():
     from scipy.optimize import differential_evolution
     from etchsizer.cells import library
     from etchsizer.sizing import size
-    from etchsizer.sim import dynamic
 
     def solve(vs, x0):
         differential_evolution(lambda x: 0.0, [(v.lo, v.hi) for v in vs], integrality=[v.integer for v in vs],
                                x0=x0, maxiter=1, popsize=1, polish=False, seed=1)
 
-    cells = [n for n in library.names() if dynamic.is_dynamic(library.info(n).family)]
-    assert len(cells) >= 7
+    cells = library.names(dynamic=True)
+    assert cells
     for c in cells:
         vs = size.variables(c)
         solve(vs, [size.start_in_bounds(float(library.info(c).params[v.name]), v) for v in vs])

@@ -199,7 +199,7 @@ def lvs_results(tmp_path_factory):
     faults["swap_rails"] = (cell, _swap_nets(text, cell, "VPWR", "VGND"))
     faults["wrong_width"] = (cell, re.sub(rf"(\.SUBCKT {cell} .*?\nM\S+ (?:\S+ ){{5}})W=[\d.]+u", r"\g<1>W=3.33u",
                                           text, count=1, flags=re.S))
-    fill = next(n for n in NAMES if library.info(n).family == "fill")
+    fill = next(n for n in NAMES if library.info(n).record.role == "fill")
     faults["device_in_fill"] = (fill, text.replace(f".ENDS {fill}\n",
                                                    f"MX VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u m=1\n.ENDS {fill}\n"))
     for k, (c, t) in faults.items():

@@ -1,5 +1,5 @@
 """The ``allcells`` block: one instance of every logic cell of the library, every input on its own
-port (the clock inputs CK on the one clock port ``ck``), every output on a port.
+port (the clock inputs of each family's record on the one clock port ``ck``), every output on a port.
 
 Tap and fill cells are not instantiated: the flow places them (tapcell with es_tap, filler with
 es_fill_8/4/2/1), as in any block. A cell missing from the Liberty is left out with a notice that
@@ -16,7 +16,6 @@ from . import platform
 
 DESIGN = "allcells"
 CLOCK_PORT = "ck"
-CLOCK_PINS = ("CK",)
 CLOCK_PERIOD_NS = 10.0
 UTILIZATION = 0.30
 CORE_MARGIN_UM = 4.8
@@ -60,8 +59,7 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Net
     unreachable: dict[str, list[str]] = {}
     absent: dict[str, str] = {}
     for name in names:
-        fam = library.info(name).family
-        if fam in platform.PHYSICAL_ONLY:
+        if library.info(name).record.physical_only:     # tap and fill: the flow places them
             continue
         if name not in macros:
             absent[name] = "views/etchsizer.lef"
@@ -95,12 +93,13 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Net
     insts, has_clock = [], False
     for name in nl.cells:
         m = macros[name]
+        clock = library.info(name).record.clock
         nl.area_um2 += m["w"] * m["h"]
         conns = []
         for pin, d in m["pins"].items():
             if pin in ("VPWR", "VGND", "VPB", "VNB"):
                 continue
-            if d == "INPUT" and pin in CLOCK_PINS:
+            if d == "INPUT" and pin in clock:
                 net, has_clock = CLOCK_PORT, True
             else:
                 net = _port(name, pin)

@@ -35,7 +35,6 @@ LIBS = {"tt": VIEWS / "etchsizer__tt_025C_1v80.lib", "ss": VIEWS / "etchsizer__s
 # sky130hs files reused as they are (copied: ORFS sources some of them from PLATFORM_DIR by name)
 HS_FILES = ("make_tracks.tcl", "pdn.tcl", "setRC.tcl", "fastroute.tcl", "rcx_patterns.rules", "fill.json",
             "cells_latch_hs.v", "cells_clkgate_hs.v")
-PHYSICAL_ONLY = ("tap", "fill")  # families placed by the flow (tapcell, filler), not instantiated
 
 
 def flow_home() -> Path:

@@ -22,7 +22,7 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import Drawer, GeomOnly, draw_mos, draw_poly_contact, mos_pitch, place
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
+from ..tech.template import H, HEIGHT, SITE, draw_frame
 from .pins import Router, add_pin, label_inner_nets, new_layout
 
 RAILS = {"VGND", "VPWR"}

@@ -25,6 +25,8 @@ or2p_d3l Z = A|B (inputs rest at 1).  pad A | P [.. -A- p1 -B- ..] with the pre-
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from ..errors import EtchError
@@ -32,6 +34,23 @@ from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
 from .plan import Plan
+from .registry import Kit, Protocol, family
+from .params import Domino, NBlock, Params, fingers, keeper_length, width
+
+
+@dataclass(frozen=True, kw_only=True)
+class PBlock(Params):
+    """The P-block OR: pre-discharge nfet (w_pre), pull-up (w_pu, nf_pu), nfet keeper, output inverter."""
+    w_pre: float = width()
+    nf_pre: int = 1                       # the pre-discharge nfet has one finger
+    w_pu: float = width()
+    nf_pu: int = fingers()
+    w_keep: float = width()
+    l_keep: float = keeper_length()
+    w_invp: float = width()
+    nf_invp: int = fingers()
+    w_invn: float = width()
+    nf_invn: int = fingers()
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -456,7 +475,10 @@ def _met1_of(pl: Plan, net: str, ys: tuple[int, int] | None = None) -> list[db.B
     return out
 
 
-def aog_d3l(name: str, p: dict) -> tuple:
+@family("aog_d3l", params=NBlock, function="Z = (A&G) | (B&G)", kit=Kit("o21a_1", {"A": "A1", "B": "A2", "G": "B1", "Z": "X"}),
+        synthesis=False, swap=("A", "G"), protocol=Protocol("N", {"G": 0}, {"G": 0}, charge_share_na=(
+            "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")))
+def aog_d3l(name: str, p) -> tuple:
     """Z = (A|B)&G: precharge pfet (G) VPWR -> X; X -(A||B)- n1 -G- VGND; hvt keeper; inverter X -> Z."""
     _no_lvt(p)
     n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
@@ -487,7 +509,10 @@ def aog_d3l(name: str, p: dict) -> tuple:
     return _two_pass(name, draw)
 
 
-def aog_dom(name: str, p: dict) -> tuple:
+@family("aog_dom", params=Domino, function="Z = (CK&A&G) | (CK&B&G)", synthesis=False, clock=("CK",),
+        kit=Kit("o211a_1", {"A": "A1", "B": "A2", "G": "B1", "CK": "C1", "Z": "X"}), protocol=Protocol(
+            "N", {"CK": 0}, {"CK": 0}, charge_share=[{"CK": 1, "G": 1}, {}, {"CK": 1}, {"CK": 1, "A": 1, "B": 1}]))
+def aog_dom(name: str, p) -> tuple:
     """Z = CK&(A|B)&G: precharge pfet (CK) VPWR -> X; X -(A||B)- n1 -G- f -CK- VGND; hvt keeper; inverter."""
     _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
@@ -540,7 +565,10 @@ def aog_dom(name: str, p: dict) -> tuple:
     return _two_pass(name, draw)
 
 
-def or2p_d3l(name: str, p: dict) -> tuple:
+@family("or2p_d3l", params=PBlock, function="Z = (A) | (B)", kit=Kit("or2_1", {"A": "A", "B": "B", "Z": "X"}),
+        synthesis=False, protocol=Protocol("P", {"A": 1}, {"A": 1, "B": 1}, node="Y", charge_share_na=(
+            "P(B), next to Y, can conduct with P(A) off only while A = 1, when the pre-discharge nfet holds Y")))
+def or2p_d3l(name: str, p) -> tuple:
     """Z = A|B, P-block: Y pre-discharged by an nfet (A); VPWR -A- p1 -B- Y; nfet keeper (Z); inverter Y -> Z."""
     n = _nf(p, "nf_pu")
     if int(p.get("nf_pre", 1)) != 1:
@@ -575,5 +603,3 @@ def or2p_d3l(name: str, p: dict) -> tuple:
 
     return _two_pass(name, draw)
 
-
-FAMILIES = {"aog_d3l": aog_d3l, "aog_dom": aog_dom, "or2p_d3l": or2p_d3l}

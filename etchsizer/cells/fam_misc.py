@@ -14,11 +14,28 @@ an N and a P gate share the column.  Gate contacts sit in columns without S/D st
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE
 from .plan import Plan, sd_x
+from .registry import Kit, Protocol, family
+from .params import Inverter, NBlock, Params, fingers, width
+
+
+@dataclass(frozen=True, kw_only=True)
+class CtlifParams(Params):
+    """nand2 (w_nandn, nf_nandn; w_nandp, nf_nandp) and the inverter (w_invn, nf_invn; w_invp, nf_invp)."""
+    w_nandn: float = width()
+    nf_nandn: int = fingers()
+    w_nandp: float = width()
+    nf_nandp: int = fingers()
+    w_invn: float = width()
+    nf_invn: int = fingers()
+    w_invp: float = width()
+    nf_invp: int = fingers()
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"
 
@@ -232,7 +249,9 @@ def keeper_and_inverter2(pl: Plan, k0: int, w_keep: float, l_keep: float, w_invp
 
 # -- families ------------------------------------------------------------------------------------
 
-def and2_d3l(name: str, p: dict) -> tuple:
+@family("and2_d3l", params=NBlock, function="Z = (A&B)", kit=Kit("and2_1", {"A": "A", "B": "B", "Z": "X"}),
+        synthesis=False, protocol=Protocol("N", {"A": 0}, {"A": 0}, charge_share=[{"B": 1}, {}, {"A": 1}]))
+def and2_d3l(name: str, p) -> tuple:
     """Z = A & B (D3L).  Precharge pfet(s) (gate A) VPWR -> X; pull-down X -A- n1 -B- VGND with nf_pd
     fingers per device grouped in one strip (B fingers, shared n1, A fingers; n1 joined in met1);
     then the hvt keeper and the output inverter (``keeper_and_inverter2``).
@@ -273,7 +292,9 @@ def and2_d3l(name: str, p: dict) -> tuple:
     return _two_pass(name, draw)
 
 
-def ctlif(name: str, p: dict) -> tuple:
+@family("ctlif", params=CtlifParams, function="Z = (A&CK)", kit=Kit("and2_{d}", {"A": "A", "CK": "B", "Z": "X"}),
+        clock=("CK",), synthesis=False)
+def ctlif(name: str, p) -> tuple:
     """Z = A & CK, static: nand2 (A, CK -> nz) and an inverter nz -> Z.
 
     nand2: N stack nz -A- ns -CK- VGND with nf_nandn fingers per device grouped in one strip (ns joined
@@ -320,7 +341,8 @@ def ctlif(name: str, p: dict) -> tuple:
     return _two_pass(name, draw)
 
 
-def hsinv(name: str, p: dict) -> tuple:
+@family("hsinv", params=Inverter, function="Z = (!A)", kit=Kit("inv_1", {"A": "A", "Z": "Y"}), synthesis=False)
+def hsinv(name: str, p) -> tuple:
     """Z = !A with nf_invp P fingers (w_invp) and nf_invn N fingers (w_invn); A's contact left of the strips."""
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
 
@@ -331,5 +353,3 @@ def hsinv(name: str, p: dict) -> tuple:
 
     return _two_pass(name, draw)
 
-
-FAMILIES = {"and2_d3l": and2_d3l, "ctlif": ctlif, "hsinv": hsinv}

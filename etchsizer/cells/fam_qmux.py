@@ -28,6 +28,10 @@ from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
 from .plan import Plan, sd_x
+from .registry import Kit, Protocol, family
+from .params import Domino, NBlock
+
+QMUX_KIT = Kit("a22o_1", {"CI1": "A1", "IN1": "A2", "CI2": "B1", "IN2": "B2", "Z": "X"})
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"
 GATE_L = nm(R.device("sky130_fd_pr__nfet_01v8")["l_min"])   # the logic devices' gate length
@@ -347,7 +351,10 @@ def _two_pass(name: str, draw) -> tuple:
 
 # --- families --------------------------------------------------------------------------------------
 
-def qmux_d3lin(name: str, p: dict) -> tuple:
+@family("qmux_d3lin", params=NBlock, function="Z = (CI1&IN1) | (CI2&IN2)", kit=QMUX_KIT, synthesis=False,
+        protocol=Protocol("N", {"IN1": 0, "IN2": 0}, {"IN1": 0, "IN2": 0}, wave=True, charge_share=[
+            {"CI1": 1, "CI2": 1}, {}, {"IN1": 1, "IN2": 1}]))
+def qmux_d3lin(name: str, p) -> tuple:
     """CI1 | B1 | IN1 | A1A2 + PRE | IN2 | keeper | X | INV+B2 | CI2."""
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
@@ -406,7 +413,10 @@ def qmux_d3lin(name: str, p: dict) -> tuple:
     return _two_pass(name, draw)
 
 
-def qmux_d3lci(name: str, p: dict) -> tuple:
+@family("qmux_d3lci", params=NBlock, function="Z = (CI1&IN1) | (CI2&IN2)", kit=QMUX_KIT, synthesis=False,
+        swap=("CI1", "IN2"), protocol=Protocol("N", {"CI1": 0, "CI2": 0}, {"CI1": 0, "CI2": 0}, charge_share=[
+            {"CI1": 1, "CI2": 1}, {}, {"CI2": 1}, {"CI2": 1, "IN1": 1}]))
+def qmux_d3lci(name: str, p) -> tuple:
     """IN1 | A1 | CI1 | B1B2 + PRE | CI2 | A2 | IN2 | keeper | X | INV."""
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
@@ -458,7 +468,10 @@ def qmux_d3lci(name: str, p: dict) -> tuple:
     return _two_pass(name, draw)
 
 
-def qmux_dom(name: str, p: dict) -> tuple:
+@family("qmux_dom", params=Domino, function="Z = (CK&CI1&IN1) | (CK&CI2&IN2)", kit=QMUX_KIT, synthesis=False,
+        clock=("CK",), protocol=Protocol("N", {"CK": 0}, {"CK": 0}, charge_share=[
+            {"CK": 1, "CI1": 1, "CI2": 1}, {}, {"CK": 1}, {"CK": 1, "IN1": 1, "IN2": 1}]))
+def qmux_dom(name: str, p) -> tuple:
     """IN1 | A1 | CI1 | B1+foot | CK | foot+B2, PRE | CI2 | A2 | IN2 | keeper | X | INV."""
     _checks(p)
     nfd, nfp, nff = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
@@ -520,5 +533,3 @@ def qmux_dom(name: str, p: dict) -> tuple:
 
     return _two_pass(name, draw)
 
-
-FAMILIES = {"qmux_d3lin": qmux_d3lin, "qmux_d3lci": qmux_d3lci, "qmux_dom": qmux_dom}

@@ -1,4 +1,5 @@
-"""The cell library: every cell's sources live in cells/<name>/ (params.yaml, schematic, Verilog model).
+"""The cell library: every cell's sources live in cells/<name>/ (params.yaml, schematic, Verilog model),
+and in the folders of $ETCHSIZER_CELL_PATH; each cell's family record comes from registry.py.
 
 ``build_cell(name)`` is a pure function of the committed parameters: it returns a klayout.db
 layout; ``write_gds`` writes it byte-for-byte deterministically.
@@ -14,6 +15,9 @@ import yaml
 
 from ..errors import EtchError
 from ..tools import PROJECT
+from . import registry
+from .params import Params, load as load_params
+from .registry import Family
 
 CELLS_DIR = PROJECT / "cells"
 PREFIX = "es_"
@@ -23,7 +27,9 @@ PREFIX = "es_"
 class CellInfo:
     name: str
     dir: Path
-    params: dict
+    params: dict                  # params.yaml as written (the schematic's {placeholders} take it)
+    typed: Params                 # the same, checked against the family's parameter dataclass
+    record: Family                # the family's record (registry.py)
 
     @property
     def family(self) -> str:
@@ -38,13 +44,35 @@ class CellInfo:
         return self.dir / f"{self.name}.v"
 
 
-def names(drafts: bool = False) -> list[str]:
-    """Cells of the library; ``draft: true`` in params.yaml keeps a cell out until its layout signs off."""
+def _folders() -> list[Path]:
+    """Cell source folders: cells/<name>/, then those of $ETCHSIZER_CELL_PATH's folders."""
+    out = [p for p in sorted(CELLS_DIR.iterdir()) if (p / "params.yaml").is_file()]
+    for extra in registry.cell_path():
+        out += [p for p in sorted(extra.iterdir()) if (p / "params.yaml").is_file()]
+    return out
+
+
+def _raw(f: Path) -> dict:
+    try:
+        return yaml.safe_load(f.read_text()) or {}
+    except yaml.YAMLError as e:
+        raise EtchError(f"{f} is not valid YAML ({str(e).splitlines()[0]}): fix it") from None
+
+
+def names(drafts: bool = False, *, dynamic: bool | None = None, roles: tuple[str, ...] | None = None) -> list[str]:
+    """Cells of the library; ``draft: true`` in params.yaml keeps a cell out until its layout signs off.
+    ``dynamic`` / ``roles`` select by the family's record (a precharged family; its role in a block)."""
     out = []
-    for p in sorted(CELLS_DIR.iterdir()):
-        f = p / "params.yaml"
-        if f.is_file() and (drafts or not (yaml.safe_load(f.read_text()) or {}).get("draft")):
-            out.append(p.name)
+    for p in _folders():
+        if not drafts and _raw(p / "params.yaml").get("draft"):
+            continue
+        if dynamic is not None or roles is not None:
+            rec = info(p.name).record
+            if dynamic is not None and rec.dynamic != dynamic:
+                continue
+            if roles is not None and rec.role not in roles:
+                continue
+        out.append(p.name)
     return out
 
 
@@ -54,39 +82,29 @@ def liberty_names() -> list[str]:
 
 
 def info(name: str) -> CellInfo:
-    d = CELLS_DIR / name
-    f = d / "params.yaml"
-    if not f.is_file():
+    d = next((p for p in _folders() if p.name == name), None)
+    if d is None:
         raise EtchError(f"unknown cell '{name}': use one of {', '.join(names(drafts=True))}")
-    try:
-        params = yaml.safe_load(f.read_text()) or {}
-    except yaml.YAMLError as e:
-        raise EtchError(f"{f} is not valid YAML ({str(e).splitlines()[0]}): fix it") from None
+    f = d / "params.yaml"
+    params = _raw(f)
     if "family" not in params:
-        raise EtchError(f"{f} has no 'family': name the generator (inv, buf, tie, tap, fill)")
-    return CellInfo(name, d, params)
+        raise EtchError(f"{f} has no 'family': name its generator ({', '.join(sorted(registry.families()))})")
+    try:
+        rec = registry.get(params["family"])
+    except EtchError as e:
+        raise EtchError(f"{f}: {e}") from None
+    return CellInfo(name, d, params, load_params(rec.params, params, str(f)), rec)
 
 
 def build_cell(name: str, params: dict | None = None) -> tuple[db.Layout, db.Cell]:
     """Draw cell ``name`` (with its committed params, or ``params`` overriding them)."""
-    from . import cmos, dynamic, special, static
+    from .cmos import CellSpec, build
 
     ci = info(name)
-    p = dict(ci.params)
-    if params:
-        p.update(params)
-    fam = p["family"]
-    if fam == "tap":
-        return special.tap_cell(name, p.get("sites"))
-    if fam == "fill":
-        return special.fill_cell(name, p["sites"])
-    if fam in dynamic.FAMILIES:
-        return dynamic.FAMILIES[fam](name, p)
-    if fam not in static.FAMILIES:
-        known = sorted(set(static.FAMILIES) | set(dynamic.FAMILIES) | {"tap", "fill"})
-        raise EtchError(f"{name}: unknown family '{fam}': use one of {', '.join(known)}")
-    spec = static.FAMILIES[fam](name, p)
-    return cmos.build(spec)
+    p = ci.typed if not params else load_params(ci.record.params, {**ci.params, **params},
+                                                 f"{ci.dir / 'params.yaml'} with {sorted(params)}")
+    out = ci.record.draw(name, p)
+    return build(out) if isinstance(out, CellSpec) else out
 
 
 def write_gds(layout: db.Layout, cell: db.Cell, path: Path) -> Path:

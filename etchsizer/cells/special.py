@@ -1,13 +1,37 @@
 """Tap and fill cells (no devices): the tap cell carries the N-tap (VPWR) and P-tap (VGND)."""
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from ..errors import EtchError
 from ..tech.pcells import Drawer, draw_tap, place
 from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE, draw_frame
+from .params import Params
 from .pins import new_layout
+from .registry import Kit, family
+
+
+@dataclass(frozen=True, kw_only=True)
+class TapParams(Params):
+    sites: int | None = None              # default: the rule table's tap_sites
+
+
+@dataclass(frozen=True, kw_only=True)
+class FillParams(Params):
+    sites: int
+
+
+@family("tap", params=TapParams, role="tap", kit=Kit("tapvpwrvgnd_1"))
+def tap(name: str, p: TapParams):
+    return tap_cell(name, p.sites)
+
+
+@family("fill", params=FillParams, role="fill", kit=Kit("fill_{s}"))
+def fill(name: str, p: FillParams):
+    return fill_cell(name, p.sites)
 
 
 def tap_cell(name: str, sites: int | None = None, layout: db.Layout | None = None):

@@ -7,6 +7,8 @@ on the gate contact), and mux2's P-stack node in met1 through the P region.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 from ..errors import EtchError
 from ..tech.rules import RULES as R
 from ..tech.template import H
@@ -14,6 +16,58 @@ from .cmos import CellSpec, Pad, Strip
 from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
 from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P
 from .plan import sd_x
+from .registry import Kit, family
+from .params import Params, fingers, width
+
+
+@dataclass(frozen=True, kw_only=True)
+class InvParams(Params):
+    wn: float = width()
+    wp: float = width()
+    nf: int = fingers(1)
+    sites: int | None = None
+
+
+@dataclass(frozen=True, kw_only=True)
+class BufParams(Params):
+    wn1: float = width()
+    wp1: float = width()
+    nf1: int = fingers(1)
+    wn2: float = width()
+    wp2: float = width()
+    nf2: int = fingers(1)
+    sites: int | None = None
+
+
+@dataclass(frozen=True, kw_only=True)
+class TieParams(InvParams):
+    tie_current_ua: float                 # the current each output must source or sink within the stated drop
+
+
+@dataclass(frozen=True, kw_only=True)
+class Gate2Params(Params):
+    wn: float = width()
+    wp: float = width()
+    sites: int | None = None
+
+
+@dataclass(frozen=True, kw_only=True)
+class Gate2InvParams(Params):
+    """A two-input gate (wn1, wp1) and its output inverter (wn2, wp2)."""
+    wn1: float = width()
+    wp1: float = width()
+    wn2: float = width()
+    wp2: float = width()
+
+
+@dataclass(frozen=True, kw_only=True)
+class Mux2Params(Params):
+    wn_s: float = width()
+    wp_s: float = width()
+    wn_aoi: float = width()
+    wp_aoi: float = width()
+    wn_out: float = width()
+    wp_out: float = width()
 
 
 def _nf(p: dict, key: str = "nf") -> int:
@@ -28,7 +82,8 @@ def _alt(nf: int, rail: str, out: str) -> list[str]:
     return [rail if k % 2 == 0 else out for k in range(nf + 1)]
 
 
-def inv(name: str, p: dict) -> CellSpec:
+@family("inv", params=InvParams, function="Y = (!A)", kit=Kit("inv_{d}", {"A": "A", "Y": "Y"}), load_index="inv_{d}")
+def inv(name: str, p) -> CellSpec:
     """Z = !A.  nf fingers of (wn, wp); gate contact left of the strip."""
     nf = _nf(p)
     strip = Strip(col=2, gates=["A"] * nf, nsd=_alt(nf, "VGND", "Y"), psd=_alt(nf, "VPWR", "Y"), wn=p["wn"], wp=p["wp"])
@@ -36,7 +91,8 @@ def inv(name: str, p: dict) -> CellSpec:
     return CellSpec(name, sites, [strip], [Pad(1, "A")], ["A", "Y"])
 
 
-def buf(name: str, p: dict) -> CellSpec:
+@family("buf", params=BufParams, function="Y = (A)", kit=Kit("buf_{d}", {"A": "A", "Y": "X"}), load_index="buf_{d}")
+def buf(name: str, p) -> CellSpec:
     """X = !A (stage 1, nf1), Y = !X (stage 2, nf2), a diffusion break between with X's gate contact."""
     nf1, nf2 = _nf(p, "nf1"), _nf(p, "nf2")
     s1 = Strip(col=2, gates=["A"] * nf1, nsd=_alt(nf1, "VGND", "X"), psd=_alt(nf1, "VPWR", "X"), wn=p["wn1"], wp=p["wp1"])
@@ -48,7 +104,8 @@ def buf(name: str, p: dict) -> CellSpec:
     return CellSpec(name, sites, [s1, s2], [Pad(1, "A"), Pad(2 + nf1 + 1, "X")], ["A", "Y"])
 
 
-def tie(name: str, p: dict) -> CellSpec:
+@family("tie", params=TieParams, role="tie", function="HI = 1; LO = 0", kit=Kit("conb_1", {"HI": "HI", "LO": "LO"}))
+def tie(name: str, p) -> CellSpec:
     """HI and LO outputs.  A diode-connected nfet holds node a low, so the pfet (gate a) drives HI;
     a diode-connected pfet holds node b high, so the nfet (gate b) drives LO."""
     nf = _nf(p)
@@ -63,14 +120,18 @@ def tie(name: str, p: dict) -> CellSpec:
     raise EtchError(f"{name}: tie cells come with nf 1 or 2 (asked {nf})")
 
 
-def nand2(name: str, p: dict) -> CellSpec:
+@family("nand2", params=Gate2Params, function="Y = (!A) | (!B)", kit=Kit("nand2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
+        swap=("A", "B"))
+def nand2(name: str, p) -> CellSpec:
     """Y = !(A & B).  N: VGND -A- n1 -B- Y in series; P: VPWR -A- Y -B- VPWR in parallel.
     Columns: A contact 1 | strip 2..4 | B contact 5."""
     strip = Strip(col=2, gates=["A", "B"], nsd=["VGND", "n1", "Y"], psd=["VPWR", "Y", "VPWR"], wn=p["wn"], wp=p["wp"])
     return CellSpec(name, p.get("sites") or 6, [strip], [Pad(1, "A"), Pad(5, "B")], ["A", "B", "Y"])
 
 
-def nor2(name: str, p: dict) -> CellSpec:
+@family("nor2", params=Gate2Params, function="Y = (!A&!B)", kit=Kit("nor2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
+        swap=("A", "B"))
+def nor2(name: str, p) -> CellSpec:
     """Y = !(A | B).  N: VGND -A- Y -B- VGND in parallel; P: VPWR -A- p1 -B- Y in series.
     Columns: A contact 1 | strip 2..4 | B contact 5."""
     strip = Strip(col=2, gates=["A", "B"], nsd=["VGND", "Y", "VGND"], psd=["VPWR", "p1", "Y"], wn=p["wn"], wp=p["wp"])
@@ -125,17 +186,21 @@ def _gate2_inv(name: str, p: dict, nsd: list[str], psd: list[str]) -> CellSpec:
     return CellSpec(name, 0, [], [], ["A", "B", "Y"], draw=lambda: _two_pass(name, plan))
 
 
-def and2(name: str, p: dict) -> CellSpec:
+@family("and2", params=Gate2InvParams, function="Y = (A&B)", kit=Kit("and2_{d}", {"A": "A", "B": "B", "Y": "X"}))
+def and2(name: str, p) -> CellSpec:
     """Y = A & B: nand2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y."""
     return _gate2_inv(name, p, ["VGND", "n1", "X"], ["VPWR", "X", "VPWR"])
 
 
-def or2(name: str, p: dict) -> CellSpec:
+@family("or2", params=Gate2InvParams, function="Y = (A) | (B)", kit=Kit("or2_{d}", {"A": "A", "B": "B", "Y": "X"}))
+def or2(name: str, p) -> CellSpec:
     """Y = A | B: nor2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y."""
     return _gate2_inv(name, p, ["VGND", "X", "VGND"], ["VPWR", "p1", "X"])
 
 
-def mux2(name: str, p: dict) -> CellSpec:
+@family("mux2", params=Mux2Params, function="Y = (A0&!S) | (A1&S)",
+        kit=Kit("mux2_{d}", {"A0": "A0", "A1": "A1", "S": "S", "Y": "X"}), swap=("A0", "A1"))
+def mux2(name: str, p) -> CellSpec:
     """Y = S ? A1 : A0.  SB = !S (wn_s, wp_s); an AOI22 Yb = !(A0 & SB | A1 & S) (wn_aoi, wp_aoi) in two
     strips; the output inverter Yb -> Y (wn_out, wp_out).
 
@@ -164,6 +229,3 @@ def mux2(name: str, p: dict) -> CellSpec:
             pl.pin(pin)
     return CellSpec(name, 0, [], [], ["A0", "A1", "S", "Y"], draw=lambda: _two_pass(name, plan))
 
-
-FAMILIES = {"inv": inv, "buf": buf, "tie": tie, "nand2": nand2, "nor2": nor2, "and2": and2, "or2": or2,
-            "mux2": mux2}

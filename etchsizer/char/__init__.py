@@ -1,8 +1,8 @@
 """Characterization: NLDM timing, power, pin capacitance and leakage of the cells, and the Liberty views.
 
 * model.py     the arc model (Arc), the CellSpec, function tables from the Verilog model (iverilog),
-               sensitised arcs, the Liberty function string; `register(family, provider)` for cells
-               whose arcs are given by hand (dynamic cells, see providers.py)
+               sensitised arcs, the Liberty function string (a family record's `arcs=` provider gives the
+               arcs of cells whose model is not combinational; dynamic cells: providers.py)
 * specs.py     CellSpecs of the library's cells (extracted RC netlist) and of kit cells
 * engine.py    one (cell, corner) in ONE ngspice session: models loaded once, alterparam + reset sweeps
 * measure.py   crossings, transitions and charge integrals on the ngspice vectors

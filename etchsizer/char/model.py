@@ -18,8 +18,8 @@ Dynamic cells describe their arcs directly, e.g. for a D3L gate
                    timing_type="combinational_rise", label="evaluate")
     precharge: Arc("A", "Z", "fall", "fall", side={"B": 1}, timing_sense="positive_unate",
                    timing_type="combinational_fall", label="precharge")
-and register a provider for their family with ``register(family, provider)``; the providers of
-the seven dynamic families (providers.py) generate them from the cell's protocol
+and a provider gives them (the family record's ``arcs=``; for every dynamic family providers.py's
+``dynamic_cell``), generated from the cell's protocol
 (``CellSpec.protocol``, see "the precharge protocol" below) with ``protocol_arcs``.
 ``CellSpec.check`` refuses, for every cell, a timing_sense or timing_type that contradicts the
 arc's edges, and for a dynamic cell any arc that breaks its protocol (``check_protocol``).
@@ -41,7 +41,6 @@ import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
 
 from ..errors import EtchError
 
@@ -297,7 +296,7 @@ def function_table(model_v: Path, module: str, inputs: list[str], outputs: list[
         for o in outputs:
             if r[o] not in (0, 1):
                 raise EtchError(f"{module}: output {o} is {r[o]!r} for {s}: the static characterizer needs a "
-                                "combinational 0/1 function (register a provider for stateful cells)")
+                                "combinational 0/1 function (a stateful cell's family needs a provider)")
     return list(zip(states, rows))
 
 
@@ -445,19 +444,3 @@ def eval_function(expr: str, state: dict[str, int]) -> int:
     if pos != len(toks):
         raise EtchError(f"trailing tokens in Liberty function {expr!r}")
     return v
-
-
-# --- providers: how a library cell becomes a CellSpec -------------------------------------
-
-Provider = Callable[["CellSpec", dict], "CellSpec"]
-PROVIDERS: dict[str, Provider] = {}
-
-
-def register(family: str, provider: Provider) -> None:
-    """Give the cells of `family` their own arcs.
-
-    provider(spec, params) gets the default CellSpec (netlist, ports, area, indices, and for a
-    combinational model the function and its arcs) and the cell's params.yaml; it returns the
-    CellSpec to characterize (set spec.arcs, spec.functions, spec.leakage_states, ...).
-    """
-    PROVIDERS[family] = provider

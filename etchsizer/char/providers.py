@@ -1,16 +1,15 @@
 """Arc providers for cell families whose arcs do not follow from a combinational function.
 
-The characterizer's worker processes import this module (through specs.library_spec), so a
-provider registered here is seen in every (cell, corner) process.  A provider gets the
-default CellSpec (netlist, pins, area, table indices and, if the Verilog model evaluates to
-0/1 on every input state, the function and its arcs) and the cell's params.yaml, and returns
-the CellSpec to characterize.
+A provider gets the default CellSpec (netlist, pins, area, table indices and, if the Verilog model
+evaluates to 0/1 on every input state, the function and its arcs) and the cell's params.yaml, and
+returns the CellSpec to characterize.  specs.library_spec takes a family's provider from its record
+(``arcs=``), and for every family with a precharge protocol ``dynamic_cell`` below.
 
-The dynamic families (domino and D3L N-block gates, the D3L P-block OR) are registered here by
-one provider, `dynamic_cell`.  Nothing in it is written per cell or depends on the sizes:
+The dynamic families (domino and D3L N-block gates, the D3L P-block OR) all take `dynamic_cell`.
+Nothing in it is written per cell or depends on the sizes:
 
-* the protocol (kind N/P, the precharge condition, the rest inputs) is the one the dynamic benches
-  use, etchsizer.sim.dynamic.FAMILIES;
+* the protocol (kind N/P, the precharge condition, the rest inputs) is the family record's, the one
+  the dynamic benches use (cells/registry.py, ``protocol=``);
 * the function that holds under the protocol is read from the cell's own stateful Verilog model,
   simulated (iverilog) on the protocol's rest / set-up / evaluate sequence for every input vector
   (sim.dynamic.model_table); the model must print no PROTOCOL VIOLATION;
@@ -26,17 +25,17 @@ one provider, `dynamic_cell`.  Nothing in it is written per cell or depends on t
 * leakage only in states whose dynamic node is driven (precharging or evaluated);
 * the cell is dont_use: synthesis must not pick a gate that needs a precharge protocol.
 
-Example of a hand-written provider (the form any other family can use):
+Example of a hand-written provider (the form any other family can use), named in its record:
 
-    from .model import Arc, register
+    from etchsizer.char.model import Arc
 
-    def my_family(spec, params):
+    def my_family_arcs(spec, params):
         spec.functions = {"Z": "(A&B)"}
         spec.arcs = [Arc("A", "Z", "rise", "rise", {"B": 1}, "positive_unate", "combinational_rise",
                          label="evaluate"), ...]
         return spec
 
-    register("my_family", my_family)
+    @family("my_family", ..., arcs=my_family_arcs)
 """
 from __future__ import annotations
 
@@ -45,7 +44,7 @@ from pathlib import Path
 from ..errors import EtchError
 from .engine import arc_groups
 from .model import (Arc, CellSpec, all_states, check_protocol, edge_states, is_precharging,  # noqa: F401
-                    precharge_value, protocol_arcs, protocol_leakage_states, register, rest_state, sop)
+                    precharge_value, protocol_arcs, protocol_leakage_states, rest_state, sop)
 
 
 def protocol_statement(p: dict, out: str = "Z") -> str:
@@ -57,13 +56,10 @@ def protocol_statement(p: dict, out: str = "Z") -> str:
     return (f"P-block: pre-discharges while {pc} ({out}=1); inputs rest at 1 ({rest}) and only fall in evaluate")
 
 
-def protocol_of(cell: str, family: str, model_v: Path, inputs: list[str], outputs: list[str],
-                workdir: Path) -> dict:
-    """The cell's protocol (sim.dynamic.FAMILIES) with the function its Verilog model gives under it."""
+def protocol_of(cell: str, model_v: Path, inputs: list[str], outputs: list[str], workdir: Path) -> dict:
+    """The cell's protocol (its family record's) with the function its Verilog model gives under it."""
     from ..sim import dynamic
-    if family not in dynamic.FAMILIES:
-        raise EtchError(f"{cell}: family {family} has no protocol in sim.dynamic.FAMILIES")
-    ds = dynamic.FAMILIES[family]
+    ds = dynamic.spec_of(cell)
     tab = dynamic.model_table(model_v, cell, ds, inputs, outputs, Path(workdir))
     viol = [m for m in tab["messages"] if "PROTOCOL VIOLATION" in m]
     if viol:
@@ -133,20 +129,16 @@ def dynamic_cell(spec: CellSpec, params: dict, workdir: Path | None = None) -> C
         with tempfile.TemporaryDirectory(prefix=f"etchsizer-dyn-{spec.name}-") as td:
             return dynamic_cell(spec, params, Path(td))
     wd = Path(workdir)
-    pr = protocol_of(spec.name, ci.family, ci.verilog, spec.inputs, spec.outputs, wd / "protocol")
+    pr = protocol_of(spec.name, ci.verilog, spec.inputs, spec.outputs, wd / "protocol")
     spec.protocol = pr
     spec.functions = dict(pr["function"])
     out = spec.outputs[0]
     spec.arcs = protocol_arcs(spec.inputs, out, pr)
     if not any(a.label == "evaluate" for a in spec.arcs) or not any(a.label == "precharge" for a in spec.arcs):
-        raise EtchError(f"{spec.name}: the protocol gives no evaluate or no precharge arc: check sim.dynamic.FAMILIES")
+        raise EtchError(f"{spec.name}: the protocol gives no evaluate or no precharge arc: check its family's protocol")
     spec.leakage_states = protocol_leakage_states(spec.inputs, out, pr)
     spec.attributes = dict(spec.attributes, dont_use="true")
     check_protocol(spec)
     check_stimulus(spec, ci.verilog, wd / "stimulus")
     return spec
 
-
-DYNAMIC_FAMILIES = ("qmux_dom", "qmux_d3lin", "qmux_d3lci", "and2_d3l", "aog_dom", "aog_d3l", "or2p_d3l")
-for _f in DYNAMIC_FAMILIES:
-    register(_f, dynamic_cell)

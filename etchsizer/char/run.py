@@ -58,9 +58,8 @@ def _work_guess(task: tuple[str, str, str]) -> tuple:
         try:
             from ..signoff import check
             from ..cells import library
-            from ..sim import dynamic as _dyn
             ci = library.info(name)
-            dynamic = _dyn.is_dynamic(ci.family)
+            dynamic = ci.record.dynamic
             n_in = len(check.verilog_ports(ci.verilog, name)[0])
         except Exception:       # a guess only: the worker reports the real problem
             pass

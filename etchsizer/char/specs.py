@@ -13,7 +13,7 @@ from pathlib import Path
 from ..errors import EtchError
 from ..tools import BUILD, kit_file
 from . import libparse
-from .model import PROVIDERS, CellSpec, arcs_from_table, function_table, sop
+from .model import CellSpec, arcs_from_table, function_table, sop
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_LIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80", "ss": "sky130_fd_sc_hd__ss_100C_1v60"}
@@ -42,20 +42,29 @@ def kit_indices(kit_cell: str, corner: str) -> tuple[list[float], list[float]]:
     raise EtchError(f"kit cell {kit_cell} has no timing table")
 
 
-def template_for(name: str, family: str, params: dict) -> str:
+def template_for(name: str, load_index: str, params: dict) -> str:
+    """The kit cell whose load index a cell takes: params.yaml's char_template, else its family record's
+    ``load_index`` ({d}: the cell's drive)."""
     if params.get("char_template"):
         return params["char_template"]
     m = re.search(r"_(\d+)$", name)
-    drive = m.group(1) if m else "1"
-    if family in ("inv", "buf"):
-        return f"{KIT_PREFIX}{family}_{drive}"
-    return f"{KIT_PREFIX}inv_1"
+    return KIT_PREFIX + load_index.format(d=m.group(1) if m else "1")
 
 
-def indices(name: str, family: str, params: dict, corner: str) -> tuple[list[float], list[float]]:
+def indices(name: str, load_index: str, params: dict, corner: str) -> tuple[list[float], list[float]]:
     slew, _ = kit_indices(f"{KIT_PREFIX}inv_1", corner)
-    _, load = kit_indices(template_for(name, family, params), corner)
+    _, load = kit_indices(template_for(name, load_index, params), corner)
     return slew, load
+
+
+def arc_provider(rec):
+    """The family's arc provider: its record's ``arcs``, else for a precharged family providers.dynamic_cell."""
+    if rec.arcs is not None:
+        return rec.arcs
+    if rec.dynamic:
+        from .providers import dynamic_cell
+        return dynamic_cell
+    return None
 
 
 def extracted_netlist(name: str, extract: bool = True) -> Path:
@@ -91,24 +100,24 @@ def library_spec(name: str, corner: str, workdir: Path | None = None) -> CellSpe
     ci = library.info(name)
     netlist = extracted_netlist(name)
     ins, outs = check.verilog_ports(ci.verilog, name)
-    from . import providers  # noqa: F401  (registers the families' providers)
+    provider = arc_provider(ci.record)
     wd = Path(workdir) if workdir else BUILD / "char" / name / "vl"
     try:
         table = function_table(ci.verilog, name, ins, outs, wd) if outs else []
     except EtchError:
-        if ci.family not in PROVIDERS:
+        if provider is None:
             raise
         table = None          # a stateful model: the family's provider gives the arcs
     functions = {o: sop(table, ins, o) if table is not None else None for o in outs}
     arcs = arcs_from_table(table, ins, outs) if table and ins and outs else []
-    slew, load = indices(name, ci.family, ci.params, corner)
+    slew, load = indices(name, ci.record.load_index, ci.params, corner)
     sch_ports = _subckt_ports(ci.schematic, name)
     spec = CellSpec(name=name, netlist=netlist, inputs=ins, outputs=outs, functions=functions, arcs=arcs,
                     slew_index=slew, load_index=load, area=cell_area(name),
                     pg_pins=sorted(p for p in sch_ports if p.upper() in PG_PINS),
                     source=str(netlist.relative_to(BUILD.parent)) if BUILD.parent in netlist.parents else str(netlist))
-    if ci.family in PROVIDERS:
-        spec = PROVIDERS[ci.family](spec, ci.params)
+    if provider is not None:
+        spec = provider(spec, ci.params)
     spec.check()
     return spec
 

@@ -53,13 +53,17 @@ REPORT_DIR = BUILD / "reports"
 VIEWS_DIR = PROJECT / "views"
 LIB_CORNER = "tt"
 INV, BUF = "es_inv_1", "es_buf_1"
-SWAPS = {"es_qmux_d3lci_1": ("CI1", "IN2"), "es_aog_d3l_1": ("A", "G")}
 LEF_MOVE_UM = 0.37
 
 
 def dynamic_cells() -> list[str]:
-    from ..sim import dynamic
-    return [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
+    return library.names(drafts=True, dynamic=True)
+
+
+def swaps() -> dict[str, tuple[str, str]]:
+    """{dynamic cell: (pin, pin)}: the pin swaps of the campaign, from the families' records (LVS and the
+    protocol's logic bench must both catch each)."""
+    return {c: library.info(c).record.swap for c in dynamic_cells() if library.info(c).record.swap}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -294,7 +298,7 @@ def _damage_layout(variant: str, cell: str) -> tuple[kdb.Layout, kdb.Cell, str]:
             top.shapes(lic).erase(s)
         return ly, top, f"removed {len(cuts)} keeper-gate licons"
     if variant == "swap":
-        a, b = SWAPS[cell]
+        a, b = swaps()[cell]
         n = swap_labels(ly, top, a, b)
         if n < 2:
             raise RuntimeError(f"{cell}: labels {a}/{b}: only {n} found")
@@ -376,7 +380,7 @@ def job_extract(cell: str, wd: str) -> dict:
     ly, c = library.build_cell(cell)
     g = write(ly, c, wd / f"{cell}.gds")
     sch = schematic.render(cell, wd / f"{cell}.sch.spice")
-    has_dev = library.info(cell).family not in ("tap", "fill")
+    has_dev = library.info(cell).record.has_devices
     ext = magic.extract(g, cell, sch, wd / "extract", rc=has_dev)
     return {"netlist": str(ext["rc"] or ext["pex"])}
 
@@ -457,11 +461,11 @@ def plan() -> list[dict]:
                "checks": [("two_cuts", "two-cut check", "catch", _job_key("two_cuts", "one_of_two"),
                            _job_key("two_cuts", "intact"))]})
     for c in dynamic_cells():
-        sim = c in SWAPS
+        sim = c in swaps()
         ds.append({"id": f"keeper:{c}", "cell": c, "damage": "both licons of the keeper gate removed",
                    "checks": [("lvs", "netgen LVS", "catch", _job_key("lvs", "keeper", c, False),
                                _job_key("lvs", "intact", c, sim))]})
-    for c, (a, b) in SWAPS.items():
+    for c, (a, b) in swaps().items():
         ds.append({"id": f"swap:{c}", "cell": c, "damage": f"pins {a} and {b} exchanged (labels)",
                    "checks": [("lvs", "netgen LVS", "catch", _job_key("lvs", "swap", c, True),
                                _job_key("lvs", "intact", c, True)),

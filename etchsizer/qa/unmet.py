@@ -218,8 +218,7 @@ def _p_liberty_complete() -> tuple[bool, str]:
 def _dynamic_cells() -> list[str]:
     """The cells the sizing loop sizes (`make size`): the dynamic families' cells."""
     from ..cells import library
-    from ..sim import dynamic
-    return [c for c in library.names() if dynamic.is_dynamic(library.info(c).family)]
+    return library.names(dynamic=True)
 
 
 @probe("pareto_feasible", is_global=True)
@@ -242,19 +241,19 @@ def _p_pareto() -> tuple[bool, str]:
 def _p_hand_sized() -> tuple[bool, str]:
     """No cell's committed size was set by hand (params.yaml `sized: hand`)."""
     from ..cells import library
-    hand = [c for c in library.names() if library.info(c).params.get("sized") == "hand"]
+    hand = [c for c in library.names() if library.info(c).typed.sized == "hand"]
     return not hand, ", ".join(hand) or "none"
 
 
 @probe("dont_use", is_global=True)
 def _p_dont_use() -> tuple[bool, str]:
-    """Every cell that is not for synthesis carries dont_use in the Liberty (params.yaml `synthesis: false`)."""
+    """Every cell that is not for synthesis carries dont_use in the Liberty (its family record's synthesis=False)."""
     from ..cells import library
     lib = _liberty_files()[0]
     cells = _liberty_cells(lib)
     bad = []
     for c in library.names():
-        if library.info(c).params.get("synthesis", True) is False and c in cells:
+        if not library.info(c).record.synthesis and c in cells:
             if str(cells[c].attr("dont_use", "false")).strip('"').lower() != "true":
                 bad.append(c)
     return not bad, ("no dont_use on " + ", ".join(bad)) if bad else "complete"

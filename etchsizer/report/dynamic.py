@@ -5,14 +5,13 @@ import json
 from pathlib import Path
 
 from ..cells import library
-from ..sim import dynamic
 from ..tools import BUILD, PROJECT
 
 
 def dynamic_md(out: Path | None = None) -> Path:
     """reports/dynamic_cells.md: every dynamic cell's extracted (RC) figures at tt and ss and its
     margin results, from build/reports/<cell>.json written by `python -m etchsizer check`."""
-    cells = [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
+    cells = library.names(drafts=True, dynamic=True)
     lines = ["# Dynamic cells after extraction (RC), from `python -m etchsizer check`", "",
              "Load 5 fF, input ramps 50 ps (0-100 %). Delay: worst input 50 %-50 % to Z. Precharge: the last",
              "precharge input's 50 % to Z at 10 % (90 % for the P-block). Energy: one cycle (1 ns precharge +",

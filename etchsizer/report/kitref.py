@@ -20,9 +20,9 @@ from ..errors import EtchError
 from ..tools import BUILD
 
 KIT = "sky130_fd_sc_hd__"
-# our reference name -> (kit cell, our pin -> kit pin, protocol family, function of our pins)
-QMUX_REF = ("es_ref_a22o_1", f"{KIT}a22o_1", {"CI1": "A1", "IN1": "A2", "CI2": "B1", "IN2": "B2", "Z": "X"},
-            "qmux_d3lin", "(CI1 & IN1) | (CI2 & IN2)")
+# our reference name -> (kit cell, the family whose protocol and pins (its record's kit pins) it takes,
+# function of our pins)
+QMUX_REF = ("es_ref_a22o_1", f"{KIT}a22o_1", "qmux_d3lin", "(CI1 & IN1) | (CI2 & IN2)")
 PG = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -60,7 +60,9 @@ def inverter_input(text: str, out: str) -> str:
 
 def wrapper(ref=QMUX_REF) -> tuple[Path, Path, list[str], str]:
     """Write the reference's wrapper netlist and Verilog model; returns (netlist, model, ports, node)."""
-    name, kit_cell, pins, _, function = ref
+    from ..cells import registry
+    name, kit_cell, family, function = ref
+    pins = registry.get(family).kit.pins
     rc = extracted(kit_cell)
     text = rc.read_text()
     kports = _ports(text, kit_cell)
@@ -68,7 +70,7 @@ def wrapper(ref=QMUX_REF) -> tuple[Path, Path, list[str], str]:
     ours = sorted(o for o in pins) + list(PG)
     for p in kports:
         if p not in back and p not in PG:
-            raise EtchError(f"{kit_cell} port {p} has no pin in the reference map: add it to QMUX_REF")
+            raise EtchError(f"{kit_cell} port {p} has no pin in the reference map: add it to the family's kit pins")
     node = "xa." + inverter_input(text, pins["Z"]).lower()
     d = kit_dir(name)
     d.mkdir(parents=True, exist_ok=True)
@@ -92,10 +94,13 @@ def wrapper(ref=QMUX_REF) -> tuple[Path, Path, list[str], str]:
 def qmux_reference(corner: str = "tt", workdir: Path | None = None) -> dict:
     """a22o_1 through the dynamic `measure` bench at `corner` (one session, in its own process)."""
     from ..sim import dynamic
-    name, kit_cell, pins, family, _ = QMUX_REF
+    from ..cells import registry
+    name, kit_cell, family, _ = QMUX_REF
+    rec = registry.get(family)
+    pins = rec.kit.pins
     net, model, ports, node = wrapper()
     wd = Path(workdir or kit_dir(name) / f"measure_{corner}")
     r = dynamic.corner_suite(net, name, ports, corner, wd, tests=("measure",), model_v=model,
-                             spec=dynamic.FAMILIES[family], node=node)
+                             spec=rec.protocol, node=node)
     r["kit_cell"], r["pins"], r["node"] = kit_cell, pins, node
     return r

@@ -44,7 +44,7 @@ def kit_cell(name: str) -> str:
 
 
 def has_arcs(name: str) -> bool:
-    return library.info(name).family not in ("tie", "tap", "fill")
+    return library.info(name).record.role == "logic"
 
 
 def _spec_file(kind: str, name: str, corner: str, wd: Path) -> Path:

@@ -76,12 +76,12 @@ def lvs_no_devices(name: str, sch: Path, ext: dict) -> dict:
     return {"match": ok, "verdict": verdict, "problems": [] if ok else [verdict], "passed": ok}
 
 
-def _sim(name: str, netlist: Path, ports: list[str], ins: list[str], outs: list[str], params: dict,
+def _sim(name: str, netlist: Path, ports: list[str], ins: list[str], outs: list[str], ci: library.CellInfo,
          corner: str, wd: Path) -> dict:
     ties = []
-    if params["family"] == "tie":
-        ties = [("HI", 1, params["tie_current_ua"]), ("LO", 0, params["tie_current_ua"])]
-    leak = LEAK_LIMIT_NA if params["family"] in ("tap", "fill") else None
+    if ci.record.role == "tie":
+        ties = [("HI", 1, ci.typed.tie_current_ua), ("LO", 0, ci.typed.tie_current_ua)]
+    leak = LEAK_LIMIT_NA if not ci.record.has_devices else None
     logic = bool(outs)
     r = bench.cell_benches(netlist, name, ports, corner, wd / f"sim_{corner}", inputs=ins, outputs=outs,
                            logic=logic, ties=ties, leakage_limit_na=leak, isolate=True)
@@ -137,7 +137,7 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
     stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
     sch = schematic.render(name, wd / f"{name}.sch.spice")
     ports = schematic.ports(sch, name)
-    has_dev = ci.family not in ("tap", "fill")
+    has_dev = ci.record.has_devices
     ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, sch, wd / "extract", rc=has_dev)))
     if "error" not in ext:
         if has_dev:
@@ -146,8 +146,7 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
             stage("lvs", lambda: lvs_no_devices(name, sch, ext))
         if sims:
             netlist = Path(ext["rc"] or ext["pex"])
-            from ..sim import dynamic
-            if dynamic.is_dynamic(ci.family):
+            if ci.record.dynamic:
                 _dynamic_stages(name, netlist, ports, wd, stage)
                 return _finish(rep, t_all)
             ins, outs = verilog_ports(ci.verilog, name)
@@ -155,7 +154,7 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
                 # the layout merges tied ports (VPWR=VPB in a tap): simulate the netlist's own ports
                 ports = schematic.ports(netlist, name)
             for corner in CORNERS:
-                stage(f"sim_{corner}", lambda c=corner: _sim(name, netlist, ports, ins, outs, ci.params, c, wd))
+                stage(f"sim_{corner}", lambda c=corner: _sim(name, netlist, ports, ins, outs, ci, c, wd))
     return _finish(rep, t_all)
 
 

@@ -14,7 +14,7 @@ Every instance uses the same subckt, so a sweep point changes the keeper of all 
 in parallel processes (spawn), one session each.  Each public single test
 (``dynamic_logic_bench``, ``measure``, ``glitch_test`` ...) is ``corner_suite`` with one test.
 
-The protocol of a cell comes from FAMILIES (keyed by the cell's ``family`` in params.yaml):
+The protocol of a cell is its family record's ``protocol`` (cells/registry.py):
 
 * kind "N": the dynamic node X precharges high (Z = 0) while every input of ``precharge`` has
   its value there; evaluate otherwise.  Inputs are inactive at 0 and switch 0 -> 1 to evaluate.
@@ -42,11 +42,11 @@ from __future__ import annotations
 import os
 import re
 import time
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from ..cells.registry import Protocol
 from ..errors import EtchError, ToolError
 from . import bench as _bench
 from . import session as _session
@@ -99,56 +99,16 @@ ALL_TESTS = ("logic", "measure", "glitch", "charge_share", "wave", "keeper_weak"
 
 # --- protocols ----------------------------------------------------------------------------------
 
-@dataclass
-class Spec:
-    kind: str                     # "N" or "P"
-    precharge: dict               # precharging iff every input here has this value
-    rest: dict                    # inputs returned to these values in every precharge
-    node: str = "X"               # the dynamic node
-    charge_share: list = field(default_factory=list)   # phases (partial input dicts; missing = inactive)
-    charge_share_na: str = ""     # why there is no charge-sharing case
-    wave: bool = False            # the five-row precharge wave applies (qmux_d3lin)
-
-    @property
-    def inactive(self) -> int:
-        return 0 if self.kind == "N" else 1
-
-    @property
-    def active(self) -> int:
-        return 1 - self.inactive
-
-    @property
-    def z_pre(self) -> int:
-        return 0 if self.kind == "N" else 1
+Spec = Protocol     # a dynamic family's precharge protocol: its record's ``protocol`` (cells/registry.py)
 
 
-FAMILIES: dict[str, Spec] = {
-    "qmux_dom": Spec("N", {"CK": 0}, {"CK": 0}, charge_share=[
-        {"CK": 1, "CI1": 1, "CI2": 1}, {}, {"CK": 1}, {"CK": 1, "IN1": 1, "IN2": 1}]),
-    "qmux_d3lin": Spec("N", {"IN1": 0, "IN2": 0}, {"IN1": 0, "IN2": 0}, wave=True, charge_share=[
-        {"CI1": 1, "CI2": 1}, {}, {"IN1": 1, "IN2": 1}]),
-    "qmux_d3lci": Spec("N", {"CI1": 0, "CI2": 0}, {"CI1": 0, "CI2": 0}, charge_share=[
-        {"CI1": 1, "CI2": 1}, {}, {"CI2": 1}, {"CI2": 1, "IN1": 1}]),
-    "and2_d3l": Spec("N", {"A": 0}, {"A": 0}, charge_share=[{"B": 1}, {}, {"A": 1}]),
-    "aog_dom": Spec("N", {"CK": 0}, {"CK": 0}, charge_share=[
-        {"CK": 1, "G": 1}, {}, {"CK": 1}, {"CK": 1, "A": 1, "B": 1}]),
-    "aog_d3l": Spec("N", {"G": 0}, {"G": 0}, charge_share_na=(
-        "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")),
-    "or2p_d3l": Spec("P", {"A": 1}, {"A": 1, "B": 1}, node="Y", charge_share_na=(
-        "P(B), next to Y, can conduct with P(A) off only while A = 1, when the pre-discharge nfet holds Y")),
-}
-
-
-def spec_of(cell: str) -> Spec:
-    from ..cells.library import info
-    fam = info(cell).family
-    if fam not in FAMILIES:
-        raise EtchError(f"{cell}: family '{fam}' is not a dynamic family: use one of {', '.join(FAMILIES)}")
-    return FAMILIES[fam]
-
-
-def is_dynamic(family: str) -> bool:
-    return family in FAMILIES
+def spec_of(cell: str) -> Protocol:
+    from ..cells import library
+    ci = library.info(cell)
+    if not ci.record.dynamic:
+        raise EtchError(f"{cell}: family '{ci.family}' is not a dynamic family (its record has no protocol): "
+                        f"use one of {', '.join(library.names(drafts=True, dynamic=True))}")
+    return ci.record.protocol
 
 
 def model_ports(model_v: Path, module: str) -> tuple[list[str], list[str]]:

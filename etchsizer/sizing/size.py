@@ -34,8 +34,6 @@ from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE
 from ..tools import BUILD, PROJECT, nproc
 
-NF_RANGE = (1, 3)
-L_KEEP_RANGE = (0.5, 2.0)
 SIZE_TESTS = ("measure", "glitch", "charge_share")
 PENALTY = 1e3
 
@@ -70,27 +68,29 @@ def start_in_bounds(x: float, v: Var) -> float:
 
 
 def variables(cell: str) -> list[Var]:
-    """The sizes the loop moves, read from the schematic's {placeholders}, with bounds from the rule
-    table and the template (a device must fit the cell height and hold two licons per terminal)."""
+    """The sizes the loop moves: the size fields of the family's parameters (cells/params.py), each with the
+    bounds of its metadata; a width from the two-licon minimum to what the template holds for every device
+    of the schematic it sizes (rule table and template).  A size field that sizes no device of the
+    schematic is refused."""
     can = canonical.build(cell)
-    params = library.info(cell).params
-    out: dict[str, Var] = {}
-    wmin = round(min_width_two_contacts(), 3)
+    ci = library.info(cell)
+    models: dict[str, list[str]] = {}
     for g in can.groups:
         for key in re.findall(r"\{(\w+)\}", g.params):
-            if key in out or key not in params:
-                continue
-            if key.startswith("nf"):
-                out[key] = Var(key, NF_RANGE[0], NF_RANGE[1], True)
-            elif key.startswith("l_"):
-                out[key] = Var(key, L_KEEP_RANGE[0], L_KEEP_RANGE[1], False)
-            elif key.startswith("w"):
-                hi = _w_max(g.model)
-                prev = out.get(key)
-                out[key] = Var(key, wmin, min(hi, prev.hi) if prev else hi, False)
+            models.setdefault(key, []).append(g.model)
+    out: list[Var] = []
+    wmin = round(min_width_two_contacts(), 3)
+    for key, (kind, lo, hi) in sorted(ci.record.params.size_fields().items()):
+        if key not in models:
+            raise EtchError(f"{cell}: size {key} of family {ci.family} sizes no device of {ci.schematic.name}: "
+                            f"use it in the schematic or drop its size metadata")
+        if kind == "w":
+            out.append(Var(key, wmin, min(_w_max(m) for m in models[key]), False))
+        else:
+            out.append(Var(key, lo, hi, kind == "nf"))
     if not out:
-        raise EtchError(f"{cell}: no sizes to move (the schematic has no {{w_...}} placeholders)")
-    return [out[k] for k in sorted(out)]
+        raise EtchError(f"{cell}: no sizes to move (family {ci.family} has no size fields)")
+    return out
 
 
 def to_params(cell: str, vs: list[Var], x) -> dict:
@@ -113,7 +113,7 @@ class Sizer:
         from ..signoff import magic
         self.cell, self.corner = cell, corner
         self.info = library.info(cell)
-        if not dynamic.is_dynamic(self.info.family):
+        if not self.info.record.dynamic:
             raise EtchError(f"{cell} is not a dynamic cell (family {self.info.family}): size the dynamic cells")
         self.wd = Path(workdir or BUILD / "size" / f"{cell}_{corner}")
         self.wd.mkdir(parents=True, exist_ok=True)
@@ -429,7 +429,7 @@ def bench(cell: str = "es_qmux_d3lin_1", candidates: int = 10, seed: int = 1, jo
     out = {"cell": cell, "median": med, "per_candidate_s": per, "model_loads": r["model_loads"]}
     if all_budget:
         from ..sim import dynamic
-        cells = [n for n in library.names(drafts=True) if dynamic.is_dynamic(library.info(n).family)]
+        cells = library.names(drafts=True, dynamic=True)
         t1 = time.perf_counter()
         size_many(cells, "tt", all_budget, seed, jobs=jobs)
         w = time.perf_counter() - t1

@@ -34,27 +34,6 @@ KIT_LIB = f"libs.ref/{KIT}/lib/{KIT}__tt_025C_1v80.lib"
 KIT_LEFS = (f"libs.ref/{KIT}/lef/{KIT}.lef", f"libs.ref/{KIT}/lef/sky130_ef_sc_hd.lef")
 LYP = "libs.tech/klayout/tech/sky130A.lyp"
 
-# our family -> (kit cell base, our pin -> kit pin); the drive suffix follows the cell's own unless fixed
-_QMUX = ("a22o_1", {"CI1": "A1", "IN1": "A2", "CI2": "B1", "IN2": "B2", "Z": "X"})
-KIT_NEAREST = {
-    "inv": ("inv_{d}", {"A": "A", "Y": "Y"}),
-    "hsinv": ("inv_1", {"A": "A", "Z": "Y"}),
-    "buf": ("buf_{d}", {"A": "A", "Y": "X"}),
-    "ctlif": ("and2_{d}", {"A": "A", "CK": "B", "Z": "X"}),
-    "and2": ("and2_{d}", {"A": "A", "B": "B", "Y": "X"}),
-    "or2": ("or2_{d}", {"A": "A", "B": "B", "Y": "X"}),
-    "nand2": ("nand2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
-    "nor2": ("nor2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
-    "mux2": ("mux2_{d}", {"A0": "A0", "A1": "A1", "S": "S", "Y": "X"}),
-    "tie": ("conb_1", {"HI": "HI", "LO": "LO"}),
-    "tap": ("tapvpwrvgnd_1", {}),
-    "fill": ("fill_{s}", {}),
-    "qmux_d3lin": _QMUX, "qmux_d3lci": _QMUX, "qmux_dom": _QMUX,
-    "and2_d3l": ("and2_1", {"A": "A", "B": "B", "Z": "X"}),
-    "or2p_d3l": ("or2_1", {"A": "A", "B": "B", "Z": "X"}),
-    "aog_d3l": ("o21a_1", {"A": "A1", "B": "A2", "G": "B1", "Z": "X"}),
-    "aog_dom": ("o211a_1", {"A": "A1", "B": "A2", "G": "B1", "CK": "C1", "Z": "X"}),
-}
 
 
 # ---------------------------------------------------------------- sources
@@ -159,12 +138,11 @@ def _arcs_full(cell) -> list[dict]:
 
 
 def kit_nearest(name: str) -> tuple[str, dict]:
+    """The kit's nearest cell (its family record's ``kit``) and our pin -> its pin."""
     ci = library.info(name)
-    if ci.family not in KIT_NEAREST:
-        raise EtchError(f"{name}: family {ci.family} has no kit counterpart in datasheet.KIT_NEAREST: add one")
-    base, pins = KIT_NEAREST[ci.family]
     m = re.search(r"_(\d+)$", name)
-    return f"{KIT}__" + base.format(d=m.group(1) if m else "1", s=ci.params.get("sites", 1)), pins
+    return f"{KIT}__" + ci.record.kit.cell.format(d=m.group(1) if m else "1", s=ci.typed.get("sites", 1)), \
+        dict(ci.record.kit.pins)
 
 
 def kit_liberty(cell: str):

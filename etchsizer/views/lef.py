@@ -3,7 +3,7 @@
 Everything is read from the drawn layout (library.build_cell) and the cell's sources:
 
 - SIZE from the prBoundary; SITE etchsizer_site, SYMMETRY X Y, ORIGIN 0 0, FOREIGN <cell>;
-- CLASS CORE, CORE WELLTAP for the tap family, CORE SPACER for the fill family;
+- CLASS by the family record's role: CORE, CORE WELLTAP (tap), CORE SPACER (fill), CORE ANTENNACELL (diode);
 - signal PINs: one PORT RECT per li1 pin shape (67/16) named by the li1 label (67/5) inside it;
   DIRECTION from the cell's Verilog model, ANTENNAGATEAREA of inputs from the schematic (sum of W*L*m
   of the devices they gate);
@@ -41,6 +41,7 @@ POWER = {"VPWR": "POWER", "VGND": "GROUND"}
 BODY = {"VPB": "POWER", "VNB": "GROUND"}
 OBS_LAYERS = (("li1", "li1"), ("met1", "met1"), ("met2", "met2"))
 HEADER = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;"]
+LEF_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "diode": "CORE ANTENNACELL"}   # role -> CLASS
 
 
 def um(v: int) -> str:
@@ -194,8 +195,7 @@ def macro(name: str, geom: CellGeom | None = None) -> str:
     gate_area: dict[str, float] = {}
     for gnet, w, l, m in _devices(name):
         gate_area[gnet] = gate_area.get(gnet, 0.0) + w * l * m
-    fam = ci.family
-    cls = "CORE WELLTAP" if fam == "tap" else "CORE SPACER" if fam == "fill" else "CORE"
+    cls = LEF_CLASS.get(ci.record.role, "CORE")
     s = g.size
     L = [f"MACRO {name}", f"  CLASS {cls} ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
          f"  SIZE {um(s.width())} BY {um(s.height())} ;", "  SYMMETRY X Y ;", f"  SITE {R.t('site_name')} ;"]

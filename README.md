@@ -83,29 +83,60 @@ hook in each of its Python processes; `tests/test_runfolders.py` runs the parall
 
 ## Layout of the sources
 
-- `etchsizer/data/rules.yaml` is the rule table. Every rule has the kit's rule name, its sky130A minimum, a
-  margin and a kind. The loader computes relaxed = minimum + margin and refuses a bad table. The
-  `template:` section holds the fixed heights (diffusion edges, well edge, rails) and the tap pitch.
-  `tests/test_rules.py` checks every minimum against the kit's Magic tech file and KLayout deck.
-- `etchsizer/data/layers.yaml` is the layer map. It is checked against the kit's `sky130A.lyp`.
-- `etchsizer/tech/pcells.py` holds the devices: fingered `sky130_fd_pr__nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`
-  and `pfet_01v8_hvt`, the long-channel keeper, ntap/ptap, the two-licon gate contact, and li1-met1-met2 via
-  stacks. Every connection has at least two cuts. A device too narrow for two licons is refused.
-- `etchsizer/tech/template.py` draws the row frame: prBoundary, areaid.standardc, the met1 and li1 rails,
-  the nwell, and the implant bands at fixed heights.
-- `etchsizer/cells/` has one generator per family (widths in, layout out).
-- `cells/<name>/` holds each cell's sources: `params.yaml` (family and sizes), the hand-written
-  schematic `<name>.spice` (X cards to `sky130_fd_pr__*`, with widths `{wn}` taken from params.yaml)
-  and the behavioural Verilog model `<name>.v`.
-- `etchsizer/signoff/rulecheck.py` is our own check. It flags every width, spacing and enclosure below its relaxed
-  value, and every connection made through a single licon, mcon or via.
-- `etchsizer/signoff/` wraps Magic, the kit's KLayout deck and netgen.
-- `etchsizer/sim/` wraps libngspice: one session per process, models loaded once.
-- `etchsizer/signoff/check.py` runs every stage on a cell.
-- `etchsizer/qa/runaudit.py` audits a parallel run: which of its jobs writes which path (two jobs on one path fail).
-- `etchsizer/signoff/arrays.py` builds the placement contexts: tap \| cell \| tap, and the abutment array. In the
-  array every cell sits beside every other and itself, also mirrored, rows are flipped to share
-  rails, and taps are placed at the table's pitch.
+The package's folders follow the pipeline, one line each:
+
+- `etchsizer/tech/`: the process as we use it: rule table and layer map loaders (`rules.py`, `layers.py`), our device PCells (`pcells.py`), the row template (`template.py`).
+- `etchsizer/cells/`: the cell families: one decorated generator per family with its record (`registry.py`) and typed parameters (`params.py`), the drawing primitives (`plan.py`, `cmos.py`, `pins.py`), the cells' sources (`library.py`, `schematic.py`).
+- `etchsizer/signoff/`: Magic, the kit's KLayout deck, netgen, our relaxed-rule check (`rulecheck.py`), a cell's whole sign-off (`check.py`), the placement contexts and abutment array (`arrays.py`, `abutment.py`), the kit XOR (`xor.py`).
+- `etchsizer/sim/`: libngspice sessions (one per process, models loaded once), the static benches and the dynamic cells' protocol benches.
+- `etchsizer/char/`: characterization (NLDM, power, leakage) and the Liberty files, their re-simulation and the accuracy against the kit.
+- `etchsizer/sizing/`: the sizing loop (`size.py`), its canonical netlist (`canonical.py`) and Pareto sets (`pareto.py`).
+- `etchsizer/views/`: LEF, CDL, Verilog and datasheets from the cells' sources and the Liberty.
+- `etchsizer/block/`: blocks through ORFS on our platform (allcells, the shifters) and their sign-off.
+- `etchsizer/report/`: the library report (`library.py`), the kit reference (`kitref.py`), the benchmarks and reports/dynamic_cells.md.
+- `etchsizer/qa/`: the damage campaign (`damage.py`), the write audit of parallel runs (`runaudit.py`), the unmet list and release gate (`unmet.py`).
+
+At the top: `cli.py` (`python -m etchsizer ...`), `errors.py`, `tools.py` (paths, the kit, the build folder) and
+`parallel.py` (the one process pool). Data: `etchsizer/data/rules.yaml` is the rule table (every rule with the
+kit's name, its sky130A minimum, a margin and a kind; the loader computes relaxed = minimum + margin and refuses
+a bad table; `template:` holds the fixed heights and the tap pitch; `tests/test_rules.py` checks every minimum
+against the kit's Magic tech file and KLayout deck); `etchsizer/data/layers.yaml` is the layer map (checked
+against the kit's `sky130A.lyp`). Every connection our PCells draw has at least two cuts; a device too narrow
+for two licons is refused. Our relaxed check flags every width, spacing and enclosure below its relaxed value
+and every connection made through a single licon, mcon or via. In the abutment array every cell sits beside
+every other and itself, also mirrored, rows are flipped to share rails, and taps are placed at the table's pitch.
+
+`cells/<name>/` holds each cell's sources: `params.yaml` (family and sizes), the hand-written schematic
+`<name>.spice` (X cards to `sky130_fd_pr__*`, with widths `{wn}` taken from params.yaml) and the behavioural
+Verilog model `<name>.v` (the dynamic cells' models include `cells/es_protocol.vh`, the precharge protocol
+check written once).
+
+### A cell family: one record beside its generator
+
+A family is a generator decorated with its record (`etchsizer/cells/registry.py`):
+
+```python
+@dataclass(frozen=True, kw_only=True)
+class Or3Params(params.Params):          # typed: a misspelt key in params.yaml fails at load, naming key and file
+    w_pd: float = params.width()          # size fields carry the sizing loop's bounds in their metadata
+    nf_pd: int = params.fingers()
+    ...
+
+@family("or3_d3l", params=Or3Params, function="Z = (A) | (B) | (C)", kit=Kit("or3_1", {...}),
+        protocol=Protocol("N", {"A": 0, "B": 0, "C": 0}, {"A": 0, "B": 0, "C": 0}), synthesis=False)
+def or3_d3l(name, p): ...                 # widths in, (layout, cell) out
+```
+
+The record holds the role in a block (`logic`, `tap`, `fill`, `tie`, `diode`), the function, the precharge
+protocol of a dynamic family, the kit's nearest cell, the clock pins, the damage campaign's pin swap, whether
+synthesis may use the cell and the kit cell whose load index the characterization takes. Every stage reads it
+(`library.info(cell).record`): build, check (a tie's current test, the dynamic benches), char (the protocol's
+arcs, dont_use), views (LEF class), datasheets and the report (the kit's nearest cell), the damage campaign,
+the blocks (physical-only cells, the clock port) and the sizing loop; the tests are parametrized from it.
+Families are found by discovery: every module of `etchsizer/cells/`, and every `*.py` in the folders named by
+`$ETCHSIZER_CELL_PATH` (os.pathsep between them), whose sub-folders are cell sources like `cells/<name>/`. A
+new family is therefore its cells' three sources and one decorated generator, nothing else
+(`tests/test_newfamily.py` adds a D3L OR3 in a temporary folder this way).
 
 ## The template
 
