@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from etchsizer.cells.ports import model_ports
 from etchsizer.signoff import arrays, check, rulecheck
 from etchsizer.cells import library, schematic
 from etchsizer.errors import EtchError
@@ -42,7 +43,7 @@ def test_logic_cells_simulate_every_vector(results):
     ties = library.names(roles=("tie",))
     assert static and ties
     for name in static:
-        ins, outs = check.verilog_ports(library.info(name).verilog, name)
+        ins, outs = model_ports(library.info(name).verilog, name)
         assert ins and outs
         assert results[name]["stages"]["sim_tt"]["vectors"] == 2 ** len(ins), name
     for name in ties:

@@ -158,7 +158,7 @@ def test_planted_faults_refused_before_simulation(dyn_specs, tmp_path):
     model = library.info(CELL).verilog
     assert providers.check_stimulus(s, model, tmp_path / "good")["checks"] > 0
     wrong = tmp_path / "wrong.v"
-    wrong.write_text(model.read_text().replace("pull = A & B;", "pull = A | B;"))
+    wrong.write_text(model.read_text().replace("~A, A & B)", "~A, A | B)"))     # the pull-down argument
     assert wrong.read_text() != model.read_text()
     with pytest.raises(EtchError, match="Verilog model gives Z"):
         providers.check_stimulus(s, wrong, tmp_path / "bad")

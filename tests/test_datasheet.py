@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from etchsizer.cells.ports import model_ports
 from etchsizer.cells import library
 from etchsizer.char import libparse
 from etchsizer.char.model import all_states, eval_function
@@ -223,11 +224,10 @@ def test_kit_nearest_every_cell():
                      for c in kit_lib.find("cell")}
     compared = 0
     kit_sizes = ds.lef_sizes([pdk_root() / p for p in ds.KIT_LEFS])
-    from etchsizer.signoff.check import verilog_ports
     for n in library.names(drafts=True):
         kc, pins = ds.kit_nearest(n)
         assert kc in kit_sizes, (n, kc)
-        ins, outs = verilog_ports(library.info(n).verilog, n)
+        ins, outs = model_ports(library.info(n).verilog, n)
         assert set(pins) <= set(ins + outs), (n, pins)
         if kc in kit_pins:
             assert set(pins.values()) <= kit_pins[kc], (n, kc, pins)

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from etchsizer.cells.ports import model_ports, subckt_ports  # noqa: E402
 from etchsizer.cells import library, schematic  # noqa: E402
 from etchsizer.sim import bench as B  # noqa: E402
 from etchsizer.sim import dynamic as D  # noqa: E402
@@ -112,7 +113,7 @@ RUN = sorted({c for _, c, _, _ in FAULTS.values()} | {SIGNOFF, CTL_LOAD, STEP_CE
 @pytest.fixture(scope="module")
 def runs(sch, tmp_path_factory):
     wd = tmp_path_factory.mktemp("dyn")
-    ports = {c: schematic.ports(sch[c], c) for c in RUN}
+    ports = {c: subckt_ports(sch[c], c) for c in RUN}
     jobs = {}
     jobs["signoff"] = lambda: D.dynamic_signoff(sch[SIGNOFF], SIGNOFF, ports[SIGNOFF], wd / "signoff", corners=CORNERS)
     for corner in CORNERS:
@@ -135,7 +136,7 @@ def runs(sch, tmp_path_factory):
 
         def ctl(toggle, hold):
             cin = futs[(CTL_LOAD, "tt")].result()["measure"]["cin_ff"]["CI1"]
-            cp = schematic.ports(sch["ctl_all"], "ctl1")
+            cp = subckt_ports(sch["ctl_all"], "ctl1")
             cands = [(sch["ctl_all"], n, cp) for n in ("ctl1", "ctl2", "ctlbad")]
             return {"cin_ci": cin, "rows": D.static_transitions(cands, "tt", wd / f"ctl_{toggle}", toggle=toggle,
                                                                 hold=hold, load_ff=CTL_LOADS * cin)}
@@ -189,8 +190,8 @@ def _cases(corners):
 def test_cell_sources(cell, sch):
     ci = library.info(cell)
     assert ci.family and cell in library.names(drafts=True)   # draft: true until the lead's layout signs off
-    ins, outs = D.model_ports(ci.verilog, cell)
-    assert schematic.ports(sch[cell], cell) == ins + outs + ["VPWR", "VGND", "VPB", "VNB"]
+    ins, outs = model_ports(ci.verilog, cell)
+    assert subckt_ports(sch[cell], cell) == ins + outs + ["VPWR", "VGND", "VPB", "VNB"]
     text = sch[cell].read_text()
     for line in text.splitlines():
         if not line.startswith("X"):
@@ -233,7 +234,7 @@ def test_model_protocol_check_fires(cell, tmp_path):
     """A legal sequence prints nothing; an input leaving its active level during evaluate is reported."""
     ci = library.info(cell)
     spec = ci.record.protocol
-    ins, outs = D.model_ports(ci.verilog, cell)
+    ins, outs = model_ports(ci.verilog, cell)
     act = {i: spec.active for i in ins}
     legal = [D._rested(spec, act), act, D._rested(spec, act), act]
     msgs: list[str] = []

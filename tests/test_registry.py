@@ -14,7 +14,7 @@ import pytest
 
 from etchsizer.cells import library, params, registry
 from etchsizer.errors import EtchError
-from etchsizer.signoff.check import verilog_ports
+from etchsizer.cells.ports import model_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 PKG = ROOT / "etchsizer"
@@ -39,7 +39,7 @@ def test_every_cell_has_a_record_that_fits_its_sources(cell):
     rec = ci.record
     assert rec.role in registry.ROLES and isinstance(ci.typed, rec.params)
     assert rec.module.startswith("etchsizer.cells.")
-    ins, outs = verilog_ports(ci.verilog, cell)
+    ins, outs = model_ports(ci.verilog, cell)
     assert set(rec.functions()) == set(outs), (rec.function, outs)
     assert set(rec.clock) <= set(ins) and set(rec.swap or ()) <= set(ins)
     if rec.dynamic:

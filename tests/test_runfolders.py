@@ -95,7 +95,7 @@ def test_audit_flags_two_jobs_writing_one_path(tmp_path):
 
 DRIVERS = {
     "check_all": """
-from etchsizer import check
+from etchsizer.signoff import check
 rs = check.check_all(['es_inv_1', 'es_buf_1'], jobs=2)
 assert all(r['passed'] for r in rs), [r['cell'] for r in rs if not r['passed']]
 """,
@@ -116,23 +116,26 @@ assert all(r['match'] for r in rs), rs
     # a dynamic cell's sign-off sessions (one per corner and keeper sweep), two at a time
     "dynamic_signoff": """
 from pathlib import Path
-from etchsizer import check, library, schematic, tools
+from etchsizer import tools
+from etchsizer.cells import library
+from etchsizer.cells.ports import subckt_ports
+from etchsizer.signoff import check
 from etchsizer.sim import dynamic
 n = 'es_and2_d3l_1'
 rep = check.check_cell(n, sims=False)
-ports = schematic.ports(library.info(n).schematic, n)
+ports = subckt_ports(library.info(n).schematic, n)
 r = dynamic.dynamic_signoff(Path(rep['stages']['extract']['rc']), n, ports, tools.BUILD / 'dyn', jobs=2)
 assert r['passed'], r['failures']
 """,
     # two sizing runs of one cell (as tests/test_size.py's reproducibility check runs them)
     "size_many": """
-from etchsizer import size
+from etchsizer.sizing import size
 rs = size.size_many(['es_and2_d3l_1', 'es_and2_d3l_1'], 'tt', budget=2, seed=3, jobs=2)
 assert [len(r['points']) for r in rs] == [2, 2], rs
 """,
     # the whole damage campaign; its driver used to empty each job's folder itself before the job started
     "damage": """
-from etchsizer import damage
+from etchsizer.qa import damage
 s = damage.run(jobs=2)
 assert s['passed'], (s['not_caught'], s['undamaged_failing'], s['errors'])
 """,

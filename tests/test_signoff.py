@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from etchsizer.cells.ports import subckt_ports
 from etchsizer.errors import EtchError
 from etchsizer.signoff import klayout_drc, magic, netgen
 from etchsizer.tools import kit_file
@@ -230,7 +231,7 @@ def test_extract_nfet(tmp_path):
     assert p["w"] == pytest.approx(W, abs=0.01) and p["l"] == pytest.approx(L, abs=0.01), devs[0]
     assert "pfet" not in text
     # ports in the schematic's order (readspice), not Magic's geometric order
-    assert netgen.subckt_ports(r["lvs"], "nfet1") == ["G", "D", "S", "VNB"]
+    assert subckt_ports(r["lvs"], "nfet1") == ["G", "D", "S", "VNB"]
     for k in ("pex", "rc"):
         assert r[k].exists() and re.search(r"^\.subckt nfet1 G D S VNB$", r[k].read_text(), re.M)
     assert r["pex_C"] > 0 and r["rc_R"] > 0 and r["rc_C"] > 0

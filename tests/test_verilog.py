@@ -277,3 +277,34 @@ def test_openroad_links_netlist_of_our_cells(tmp_path):
     assert dict(re.findall(r"^INST (\S+) (\S+)$", out, re.M)) == {"u1": "es_inv_1", "u2": "es_ctlif_1",
                                                                   "u3": "es_buf_2"}, out
     assert re.search(r"data arrival time", out), out
+
+
+# -- the precharge protocol check, written once (cells/es_protocol.vh) -----------------------------------
+
+def test_protocol_check_is_written_once(tmp_path):
+    """No model pastes the check: the include holds it once; each dynamic model written out (as the views
+    hold it) has it once, for its own name; iverilog reads the models through the include, and with
+    SYNTHESIS defined the check is gone."""
+    from etchsizer.cells import models
+    assert models.INCLUDE.read_text().count("$display(`\"PROTOCOL VIOLATION") == 1
+    sources = {p: p.read_text() for p in library.CELLS_DIR.rglob("*.v")}
+    assert [p for p, t in sources.items() if "$display" in t] == []
+    dyn = library.names(dynamic=True)
+    assert dyn
+    for c in dyn:
+        text = models.expand(library.info(c).verilog.read_text())
+        assert "`include" not in text and "`ES_" not in text
+        assert text.count(f"PROTOCOL VIOLATION {c} at") == 1
+    iv = shutil.which("iverilog")
+    files = [str(library.info(c).verilog) for c in dyn]
+    ok = subprocess.run([iv, "-g2012", *models.include_args(), "-o", str(tmp_path / "a.vvp"), *files],
+                        capture_output=True, text=True)
+    assert ok.returncode == 0 and not ok.stderr.strip(), ok.stderr
+    pre = subprocess.run([iv, "-g2012", "-E", "-DSYNTHESIS", *models.include_args(), "-o", str(tmp_path / "s.v"),
+                          *files], capture_output=True, text=True)
+    assert pre.returncode == 0 and "$display" not in (tmp_path / "s.v").read_text()
+    # planted: a model without the include path does not compile; a call with a missing argument is refused
+    bad = subprocess.run([iv, "-g2012", "-o", str(tmp_path / "b.vvp"), files[0]], capture_output=True, text=True)
+    assert bad.returncode != 0
+    with pytest.raises(EtchError, match="takes 4 arguments"):
+        models.expand("    `ES_PROTOCOL_CHECK(es_x_1, {A, B})\n")

@@ -21,6 +21,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from etchsizer.cells.ports import model_ports, subckt_ports
 from etchsizer.signoff import check, xor
 from etchsizer.cells import library
 from etchsizer.errors import EtchError
@@ -91,7 +92,7 @@ def test_lef_content():
 def test_cdl_from_schematic(tmp_path):
     text = cdl.library_cdl()
     for n in NAMES:
-        ports = check.schematic.ports(check.schematic.render(n, tmp_path / f"{n}.sp"), n)
+        ports = subckt_ports(check.schematic.render(n, tmp_path / f"{n}.sp"), n)
         assert f".SUBCKT {n} {' '.join(ports)}\n" in text
     assert "MMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u m=1" in cdl.cell_cdl("es_inv_1")
 
@@ -191,7 +192,7 @@ def lvs_results(tmp_path_factory):
     jobs = [(("cell", n), gds[n], n, str(lib_cdl), str(wd / n)) for n in NAMES]
     faults = {}
     def io(n):
-        return check.verilog_ports(library.info(n).verilog, n)
+        return model_ports(library.info(n).verilog, n)
     # the first cell with devices, an input and an output
     cell = next(n for n in NAMES if klayout_lvs.cdl_devices(lib_cdl, n) and all(io(n)))
     ins, outs = io(cell)
@@ -311,7 +312,7 @@ def _route_design() -> tuple[str, list[tuple[str, str]]]:
     """A netlist with one instance of every cell; every input driven from a top port, every output to one."""
     ports, insts = [], []
     for i, n in enumerate(NAMES):
-        ins, outs = check.verilog_ports(library.info(n).verilog, n)
+        ins, outs = model_ports(library.info(n).verilog, n)
         conns = []
         for p in ins:
             ports.append(("input", f"i{i}_{p}"))

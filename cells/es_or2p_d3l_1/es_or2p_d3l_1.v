@@ -8,6 +8,7 @@
 //   During evaluate the inputs may only fall (monotonic): an input that rises while A stays 0 leaves
 //   Z depending on history, and the model prints "PROTOCOL VIOLATION".
 `timescale 1ns/1ps
+`include "es_protocol.vh"   // the precharge protocol and its check (iverilog -I cells)
 module es_or2p_d3l_1 (input A, input B, output Z);
   reg y = 1'bx;                       // the dynamic node Y (held low by the keeper)
   reg [1:0] last = 2'bx;
@@ -16,11 +17,7 @@ module es_or2p_d3l_1 (input A, input B, output Z);
     reg pre, pull;
     pre = A;                       // pre-discharge nfet on
     pull = ~A & ~B;                // pull-up path on
-`ifndef SYNTHESIS  // the protocol check is for simulation
-    if (pre !== 1'b1 && |(~last & now) === 1'b1)
-      $display("PROTOCOL VIOLATION es_or2p_d3l_1 at %0.3f ns: an input rose during evaluate ({A, B}: %b -> %b)",
-               $realtime, last, now);
-`endif
+    `ES_PROTOCOL_CHECK(es_or2p_d3l_1, {A, B}, ~last & now, rose)
     last = now;
     if (pre === 1'b1) y = 1'b0;
     else if (pull === 1'b1) y = 1'b1;

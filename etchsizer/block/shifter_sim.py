@@ -87,7 +87,8 @@ def run(design: str, netlist_v: Path, wd: Path, n_words: int = 64, seed: int = 1
     text = Path(netlist_v).read_text()
     models = cell_models(text)
     exe = wd / "tb.vvp"
-    r = subprocess.run([which("iverilog"), "-g2012", "-o", str(exe), str(wd / "tb.v"), str(netlist_v),
+    from ..cells.models import include_args
+    r = subprocess.run([which("iverilog"), "-g2012", *include_args(), "-o", str(exe), str(wd / "tb.v"), str(netlist_v),
                         *map(str, models)], capture_output=True, text=True, cwd=wd)
     if r.returncode != 0:
         raise EtchError(f"iverilog failed on {netlist_v}: {(r.stderr or r.stdout).strip().splitlines()[0]}")

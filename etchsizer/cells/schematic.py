@@ -29,11 +29,3 @@ def render(name: str, out: Path, params: dict | None = None) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
-
-
-def ports(spice: Path, cell: str) -> list[str]:
-    for line in Path(spice).read_text().splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            return tok[2:]
-    raise EtchError(f"{spice} has no .subckt {cell}: fix the schematic")

@@ -34,6 +34,7 @@ from ..errors import EtchError, ToolError
 from ..sim.spiceinit import run_batch
 from ..tools import BUILD, spice_models
 from . import libparse
+from ..cells.ports import subckt_ports
 
 TOL = 0.10
 PRE_HOLD_S = 1.5e-9
@@ -108,17 +109,9 @@ def _conditions(pick: dict) -> list[tuple[dict, str]]:
 TRAN_PRINT_PS, TRAN_MAX_STEP_PS = 0.1, 2.0
 
 
-def _subckt_ports(netlist: Path, cell: str) -> list[str]:
-    text = Path(netlist).read_text()
-    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
-    if not m:
-        raise EtchError(f"resim: no .subckt {cell} in {netlist}")
-    return [t for t in m.group(1).replace("\n+", " ").split() if "=" not in t]
-
-
 def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: float, slew_frac: float,
              workdir: Path) -> dict:
-    ports = _subckt_ports(netlist, pick["cell"])
+    ports = subckt_ports(netlist, pick["cell"])
     conds = _conditions(pick)
     if not conds:
         raise EtchError(f"resim: no side condition of {pick['cell']} makes {pick['output']} {pick['table']}")

@@ -56,11 +56,11 @@ def _work_guess(task: tuple[str, str, str]) -> tuple:
     dynamic, n_in = False, 0
     if kind == "lib":
         try:
-            from ..signoff import check
+            from ..cells.ports import model_ports
             from ..cells import library
             ci = library.info(name)
             dynamic = ci.record.dynamic
-            n_in = len(check.verilog_ports(ci.verilog, name)[0])
+            n_in = len(model_ports(ci.verilog, name)[0])
         except Exception:       # a guess only: the worker reports the real problem
             pass
     return (not kind.startswith("kit"), not dynamic, -n_in, corner != "ss", name, corner)

@@ -14,6 +14,7 @@ from ..errors import EtchError
 from ..tools import BUILD, kit_file
 from . import libparse
 from .model import CellSpec, arcs_from_table, function_table, sop
+from ..cells.ports import model_ports, subckt_ports
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_LIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80", "ss": "sky130_fd_sc_hd__ss_100C_1v60"}
@@ -99,7 +100,7 @@ def library_spec(name: str, corner: str, workdir: Path | None = None) -> CellSpe
     from ..cells import library
     ci = library.info(name)
     netlist = extracted_netlist(name)
-    ins, outs = check.verilog_ports(ci.verilog, name)
+    ins, outs = model_ports(ci.verilog, name)
     provider = arc_provider(ci.record)
     wd = Path(workdir) if workdir else BUILD / "char" / name / "vl"
     try:
@@ -111,7 +112,7 @@ def library_spec(name: str, corner: str, workdir: Path | None = None) -> CellSpe
     functions = {o: sop(table, ins, o) if table is not None else None for o in outs}
     arcs = arcs_from_table(table, ins, outs) if table and ins and outs else []
     slew, load = indices(name, ci.record.load_index, ci.params, corner)
-    sch_ports = _subckt_ports(ci.schematic, name)
+    sch_ports = subckt_ports(ci.schematic, name)
     spec = CellSpec(name=name, netlist=netlist, inputs=ins, outputs=outs, functions=functions, arcs=arcs,
                     slew_index=slew, load_index=load, area=cell_area(name),
                     pg_pins=sorted(p for p in sch_ports if p.upper() in PG_PINS),
@@ -144,11 +145,3 @@ def kit_spec(cell: str, corner: str, workdir: Path, netlist: Path | None = None)
                     functions={o: sop(table, ins, o) for o in outs}, arcs=arcs_from_table(table, ins, outs),
                     slew_index=slew, load_index=load, area=float(g.attr("area")),
                     pg_pins=sorted(p for p in ports if p.upper() in PG_PINS), source=str(netlist))
-
-
-def _subckt_ports(path: Path, name: str) -> list[str]:
-    for line in Path(path).read_text().splitlines():
-        toks = line.split()
-        if len(toks) > 1 and toks[0].lower() == ".subckt" and toks[1] == name:
-            return [t for t in toks[2:] if "=" not in t]
-    raise EtchError(f"no .subckt {name} in {path}")

@@ -47,6 +47,7 @@ from ..tech.layers import gds
 from ..tech.rules import RULES as R
 from ..tech.template import H, SITE
 from ..tools import BUILD, PROJECT
+from ..cells.ports import subckt_ports
 
 DAMAGE_DIR = BUILD / "damage"
 REPORT_DIR = BUILD / "reports"
@@ -328,7 +329,7 @@ def job_lvs(variant: str, cell: str, sim: bool, wd: str) -> dict:
     if sim:
         from ..sim import dynamic
         net = Path(ext["pex"])
-        ports = schematic.ports(net, cell)
+        ports = subckt_ports(net, cell)
         try:
             s = dynamic.dynamic_logic_bench(net, cell, ports, "tt", wd / "sim")
         except Exception as e:       # a bench that cannot run is not a catch: reported as an error

@@ -13,11 +13,11 @@ the same bench as the cell it is set beside.
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from ..errors import EtchError
 from ..tools import BUILD
+from ..cells.ports import subckt_ports
 
 KIT = "sky130_fd_sc_hd__"
 # our reference name -> (kit cell, the family whose protocol and pins (its record's kit pins) it takes,
@@ -39,13 +39,6 @@ def extracted(kit_cell: str) -> Path:
     return rc
 
 
-def _ports(text: str, cell: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise EtchError(f"no .subckt {cell} in the extracted netlist: re-extract it (rm -r build/kit/{cell})")
-    return m.group(1).split()
-
-
 def inverter_input(text: str, out: str) -> str:
     """The (sub-)node at the gate of the devices that drive `out`: a static cell's internal node."""
     gates = set()
@@ -65,7 +58,7 @@ def wrapper(ref=QMUX_REF) -> tuple[Path, Path, list[str], str]:
     pins = registry.get(family).kit.pins
     rc = extracted(kit_cell)
     text = rc.read_text()
-    kports = _ports(text, kit_cell)
+    kports = subckt_ports(rc, kit_cell)
     back = {k: o for o, k in pins.items()}
     ours = sorted(o for o in pins) + list(PG)
     for p in kports:

@@ -27,6 +27,7 @@ from pathlib import Path
 from ..cells import library
 from ..errors import EtchError
 from ..tools import BUILD, PROJECT, ci_stages_path, nproc
+from ..cells.ports import subckt_ports
 
 OUT = PROJECT / "reports" / "library.md"
 CORNERS = ("tt", "ss")
@@ -105,7 +106,6 @@ def bench(names: list[str], corners=CORNERS, jobs: int | None = None, out=sys.st
 def qmux_vs_a22o(corners=CORNERS) -> dict:
     """The three qmux forms (committed sizes) and a22o_1 on the dynamic `measure` bench."""
     from . import kitref
-    from ..cells import schematic
     from ..char.specs import extracted_netlist
     from ..sim import dynamic
     out: dict = {}
@@ -113,7 +113,7 @@ def qmux_vs_a22o(corners=CORNERS) -> dict:
         row = {}
         for n in QMUX:
             sch = library.info(n).schematic
-            r = dynamic.corner_suite(extracted_netlist(n), n, schematic.ports(sch, n), c,
+            r = dynamic.corner_suite(extracted_netlist(n), n, subckt_ports(sch, n), c,
                                      BUILD / "report" / "measure" / n / c, tests=("measure",))
             row[n] = _measure_row(r)
         r = kitref.qmux_reference(c, BUILD / "report" / "measure" / "a22o" / c)

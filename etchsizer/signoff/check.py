@@ -23,25 +23,12 @@ from . import klayout_drc, magic, netgen
 from ..sim import bench
 from ..tech.template import HEIGHT, SITE
 from ..tools import BUILD, nproc
+from ..cells.ports import model_ports, subckt_ports
 
 CORNERS = ("tt", "ss")
 POWER = ("VPWR", "VGND", "VPB", "VNB")
 LEAK_LIMIT_NA = 1.0          # tap and fill: VPWR + VPB current with everything at rest
 TIE_TOL = bench.TIE_TOL      # tie output within 5 % of its rail at the stated current
-
-
-def verilog_ports(v: Path, module: str) -> tuple[list[str], list[str]]:
-    text = Path(v).read_text()
-    m = re.search(rf"module\s+{re.escape(module)}\s*\((.*?)\)\s*;", text, re.S)
-    if not m:
-        raise EtchError(f"{v} has no module {module}: write the cell's Verilog model")
-    ins, outs = [], []
-    for d, names in re.findall(r"\b(input|output)\s+(?:wire\s+|reg\s+)?([\w\s,]+?)(?=,\s*(?:input|output)|$)", m.group(1).strip(), re.S):
-        for n in names.replace("\n", " ").split(","):
-            n = n.strip()
-            if n:
-                (ins if d == "input" else outs).append(n)
-    return ins, outs
 
 
 def cell_dir(name: str) -> Path:
@@ -136,7 +123,7 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
     stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
     stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
     sch = schematic.render(name, wd / f"{name}.sch.spice")
-    ports = schematic.ports(sch, name)
+    ports = subckt_ports(sch, name)
     has_dev = ci.record.has_devices
     ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, sch, wd / "extract", rc=has_dev)))
     if "error" not in ext:
@@ -149,10 +136,10 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
             if ci.record.dynamic:
                 _dynamic_stages(name, netlist, ports, wd, stage)
                 return _finish(rep, t_all)
-            ins, outs = verilog_ports(ci.verilog, name)
+            ins, outs = model_ports(ci.verilog, name)
             if not has_dev:
                 # the layout merges tied ports (VPWR=VPB in a tap): simulate the netlist's own ports
-                ports = schematic.ports(netlist, name)
+                ports = subckt_ports(netlist, name)
             for corner in CORNERS:
                 stage(f"sim_{corner}", lambda c=corner: _sim(name, netlist, ports, ins, outs, ci, c, wd))
     return _finish(rep, t_all)

@@ -2,25 +2,15 @@
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
 from ..errors import EtchError
 from ..tools import netgen_setup, which
 from ._run import run_stage, tail
+from ..cells.ports import subckt_ports
 
 UNIQUE = "Circuits match uniquely."
 _BAD = ("failed pin matching", "Netlists do not match", "**Mismatch**", "(no matching pin)", "property errors")
-
-
-def subckt_ports(spice: Path, cell: str) -> list[str] | None:
-    """Port names of ``.subckt cell`` in a SPICE file (continuation lines joined), or None if absent."""
-    text = re.sub(r"\n\+", " ", Path(spice).read_text(errors="replace"))
-    for line in text.splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            return [t for t in tok[2:] if "=" not in t]
-    return None
 
 
 def _final_verdict(report_text: str) -> str:
@@ -57,7 +47,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     for f, c, what in ((layout_spice, layout_cell, "layout"), (schematic_spice, schematic_cell, "schematic")):
         if not f.is_file():
             raise EtchError(f"{what} netlist {f} does not exist: extract or write it first")
-        if subckt_ports(f, c) is None:
+        if subckt_ports(f, c, missing_ok=True) is None:
             raise EtchError(f"{what} netlist {f} has no '.subckt {c}': pass the right cell name or netlist")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -99,7 +89,8 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
                     problems.append(f"{name}: unmatched pins")
     else:
         problems.append("netgen wrote no JSON report")
-    lp, sp = subckt_ports(layout_spice, layout_cell), subckt_ports(schematic_spice, schematic_cell)
+    lp, sp = (subckt_ports(layout_spice, layout_cell, missing_ok=True),
+              subckt_ports(schematic_spice, schematic_cell, missing_ok=True))
     if [p.lower() for p in lp] != [p.lower() for p in sp]:
         problems.append(f"port order differs: layout {' '.join(lp)} vs schematic {' '.join(sp)}")
     return {"match": not problems, "verdict": verdict, "problems": problems, "report": report,

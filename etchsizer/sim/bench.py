@@ -37,7 +37,6 @@ one `cell_benches` call, and run cells/corners in parallel processes.
 """
 from __future__ import annotations
 
-import re
 import subprocess
 import time
 from pathlib import Path
@@ -49,6 +48,7 @@ from ..parallel import fresh_process_pool
 from ..tools import which
 from . import session as _session
 from .session import corner_header, corner_info
+from ..cells.ports import subckt_ports
 
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
@@ -66,8 +66,8 @@ def read_subckt(subckt_file: Path, cell: str) -> tuple[list[str], list[str]]:
     if not subckt_file.is_file():
         raise EtchError(f"subcircuit file {subckt_file} not found: extract the cell first")
     raw = subckt_file.read_text().splitlines()
-    keep, ports, cur = [], None, None
-    for i, line in enumerate(raw):
+    keep = []
+    for line in raw:
         s = line.strip().lower()
         if s == ".end" or s.startswith(".end ") :
             continue
@@ -75,14 +75,7 @@ def read_subckt(subckt_file: Path, cell: str) -> tuple[list[str], list[str]]:
             raise EtchError(f"{subckt_file} sets '{line.strip()}': write device sizes in um without "
                             ".option scale (the kit's models set scale=1u)")
         keep.append(line)
-        toks = line.split()
-        if toks and toks[0].lower() == ".subckt" and len(toks) > 1 and toks[1].lower() == cell.lower():
-            cur = toks[2:]
-            j = i + 1
-            while j < len(raw) and raw[j].lstrip().startswith("+"):
-                cur += raw[j].lstrip()[1:].split()
-                j += 1
-            ports = [p for p in cur if "=" not in p]
+    ports = subckt_ports(subckt_file, cell, missing_ok=True)
     if ports is None:
         raise EtchError(f"no '.subckt {cell}' in {subckt_file}: check the cell name or re-extract")
     return keep, ports
@@ -350,7 +343,9 @@ def verilog_eval(model_v: Path, module: str, inputs: list[str], outputs: list[st
     tbf = tmp / f"tb_{module}.v"
     tbf.write_text("\n".join(tb) + "\n")
     exe = tmp / f"tb_{module}.vvp"
-    r = subprocess.run([iverilog, "-g2012", "-o", str(exe), str(tbf), str(model_v)], capture_output=True, text=True)
+    from ..cells.models import include_args
+    r = subprocess.run([iverilog, "-g2012", *include_args(), "-o", str(exe), str(tbf), str(model_v)],
+                       capture_output=True, text=True)
     if r.returncode:
         first = (r.stderr.strip().splitlines() or ["?"])[0]
         raise ToolError(f"iverilog failed on {model_v.name}: {first}: fix the model or the port names")

@@ -51,6 +51,7 @@ from ..errors import EtchError, ToolError
 from . import bench as _bench
 from . import session as _session
 from .session import corner_header, corner_info
+from ..cells.ports import model_ports
 
 SLEW_PS = 50.0
 STEP_PS = _bench.TRAN_STEP_PS           # the fine step (print and maximum): the reference of the step study below
@@ -109,23 +110,6 @@ def spec_of(cell: str) -> Protocol:
         raise EtchError(f"{cell}: family '{ci.family}' is not a dynamic family (its record has no protocol): "
                         f"use one of {', '.join(library.names(drafts=True, dynamic=True))}")
     return ci.record.protocol
-
-
-def model_ports(model_v: Path, module: str) -> tuple[list[str], list[str]]:
-    """Inputs and outputs of `module`, in port order (ANSI port list)."""
-    text = Path(model_v).read_text()
-    m = re.search(rf"module\s+{re.escape(module)}\s*\((.*?)\)\s*;", text, re.S)
-    if not m:
-        raise EtchError(f"{model_v} has no module {module}: write the cell's Verilog model")
-    ins, outs, cur = [], [], None
-    for tok in re.findall(r"\w+", m.group(1)):
-        if tok in ("input", "output"):
-            cur = tok
-        elif tok in ("wire", "reg", "logic"):
-            continue
-        elif cur:
-            (ins if cur == "input" else outs).append(tok)
-    return ins, outs
 
 
 def _full(spec: Spec, inputs: list[str], partial: dict) -> dict:

@@ -33,6 +33,7 @@ from ..tech.pcells import min_width_two_contacts
 from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE
 from ..tools import BUILD, PROJECT, nproc
+from ..cells.ports import subckt_ports
 
 SIZE_TESTS = ("measure", "glitch", "charge_share")
 PENALTY = 1e3
@@ -276,7 +277,7 @@ class Sizer:
         sch = schematic.render(self.cell, wd / f"{self.cell}.sch.spice")
         ex = magic.extract(gds, self.cell, sch, wd / "extract", rc=True)
         tests = ("measure",) + (("wave",) if self.wave_limit else ())
-        r = dynamic.corner_suite(Path(ex["rc"]), self.cell, schematic.ports(sch, self.cell), self.corner,
+        r = dynamic.corner_suite(Path(ex["rc"]), self.cell, subckt_ports(sch, self.cell), self.corner,
                                  wd / "bench", tests=tests)
         cal = {"rc_delay_ps": r["measure"]["eval_delay"]["worst_ps"], "lumped_delay_ps": start.get("delay_ps")}
         if None in cal.values():

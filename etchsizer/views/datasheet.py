@@ -218,8 +218,8 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
                          ff(float(p.attr("max_capacitance"))) if p.attr("max_capacitance") else "-"])
         L += _table(["pin", "direction", "capacitance tt (fF)", "capacitance ss (fF)", "max load tt (fF)"], rows)
     elif tt is None:
-        from ..signoff.check import verilog_ports
-        ins, outs = verilog_ports(ci.verilog, name)
+        from ..cells.ports import model_ports
+        ins, outs = model_ports(ci.verilog, name)
         L += _table(["pin", "direction", "capacitance tt (fF)", "capacitance ss (fF)", "max load tt (fF)"],
                     [[n, d, "not characterized", "not characterized", "-"]
                      for d, ns_ in (("input", ins), ("output", outs)) for n in ns_])

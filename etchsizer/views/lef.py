@@ -173,12 +173,12 @@ def _devices(name: str) -> list[tuple[str, float, float, int]]:
 
 
 def macro(name: str, geom: CellGeom | None = None) -> str:
-    from ..signoff.check import verilog_ports
+    from ..cells.ports import model_ports, subckt_ports
     ci = library.info(name)
     g = geom or geometry(name)
     with tempfile.TemporaryDirectory() as td:
-        ports = schematic.ports(schematic.render(name, Path(td) / "s.spice"), name)
-    ins, outs = verilog_ports(ci.verilog, name)
+        ports = subckt_ports(schematic.render(name, Path(td) / "s.spice"), name)
+    ins, outs = model_ports(ci.verilog, name)
     signal = [p for p in ports if p not in POWER and p not in BODY]
     missing = [p for p in ports if p not in BODY and p not in g.pins]
     if missing:

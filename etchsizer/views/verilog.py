@@ -102,7 +102,8 @@ def _model_body(name: str) -> str:
     v = library.info(name).verilog
     if not v.is_file():
         raise EtchError(f"{name}: Verilog model {v} missing: write the cell's model")
-    text = v.read_text()
+    from ..cells.models import expand
+    text = expand(v.read_text(), str(v))          # the shared include's macros written out: one module
     text = re.sub(r"^\s*`timescale[^\n]*\n", "", text, flags=re.M)
     if len(re.findall(r"^\s*module\b", text, re.M)) != 1 or "endmodule" not in text:
         raise EtchError(f"{v}: expected exactly one module: keep one cell per model file")
@@ -117,8 +118,8 @@ def specify_block(name: str, tt: dict, ss: dict) -> str:
         raise EtchError(f"{name} is in {LIB_TT} but not in {LIB_SS}: characterize both corners (make char)")
     tarcs, sarcs = arcs(tt[name]), arcs(ss[name])
     from ..cells import library
-    from ..signoff.check import verilog_ports
-    ins, outs = verilog_ports(library.info(name).verilog, name)
+    from ..cells.ports import model_ports
+    ins, outs = model_ports(library.info(name).verilog, name)
     for a in tarcs + sarcs:
         if a["in"] not in ins or a["out"] not in outs:
             raise EtchError(f"{name}: Liberty arc {a['in']} -> {a['out']} names a pin the model "
@@ -195,7 +196,7 @@ def library_verilog(names: list[str] | None = None, views: Path | None = None) -
 def library_stub(names: list[str] | None = None, views: Path | None = None) -> str:
     """Stubs of the same cells as library_verilog (the characterized ones)."""
     from ..cells import library
-    from ..signoff.check import verilog_ports
+    from ..cells.ports import model_ports
     names = select(names, liberty_cells(Path(views or VIEWS_DIR) / LIB_TT))
     out = [_header("blackbox stubs (signal ports only)", names),
            "// For Yosys (read_verilog -lib) and OpenROAD: no behaviour, no power pins.\n"
@@ -203,7 +204,7 @@ def library_stub(names: list[str] | None = None, views: Path | None = None) -> s
            "// cells as an empty Verilog module and loses its instances: in OpenROAD take the cells from\n"
            "// views/etchsizer.lef and the Liberty, and do not read this file before link_design.\n"]
     for n in names:
-        ins, outs = verilog_ports(library.info(n).verilog, n)
+        ins, outs = model_ports(library.info(n).verilog, n)
         ports = ins + outs
         lines = [f"\n(* blackbox *)\nmodule {n} ({', '.join(ports)});"]
         lines += [f"  input {p};" for p in ins] + [f"  output {p};" for p in outs]
