@@ -232,3 +232,28 @@ def test_background_run_waits_for_a_late_thread():
     ng._lib = FakeLib()
     ng.run(bg=True)
     assert done.is_set()
+
+
+def test_waves_crossings_and_integrals():
+    """sim/waves.py, the one set of wave measurements (benches, characterizer, blocks): crossings are
+    interpolated, the first / last one is picked by direction, and an integral with interpolated ends is the
+    exact area of the piecewise-linear wave while the samples-only rule keeps the points inside."""
+    import numpy as np
+    from etchsizer.sim import waves
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert list(waves.crossings(t, v, 0.5, "rise")) == [0.5, 2.5]
+    assert list(waves.crossings(t, v, 0.5, "fall")) == [1.5, 3.5]
+    assert waves.first_crossing(t, v, 0.5, 1.0) == 1.5
+    assert waves.first_crossing(t, v, 0.5, 1.0, rising=True) == 2.5
+    assert waves.first_crossing(t, v, 2.0, 0.0) is None
+    assert waves.last_crossing(t, v, 0.5, "rise", 0.0, 4.0) == 2.5
+    assert waves.last_crossing(t, v, 0.5, "rise", 3.0, 4.0, required=False) is None
+    with pytest.raises(EtchError, match="no rise crossing"):
+        waves.last_crossing(t, v, 0.5, "rise", 3.0, 4.0)
+    assert waves.integral(t, v, 0.5, 1.5) == pytest.approx(0.75)          # 0.5..1 and 1..1.5 under the peak
+    assert waves.integral(t, v, 0.5, 2.5, ends=False) == 0.5              # the points 1 and 2 only (exact: 1.0)
+    assert waves.integral(t, v, 0.5, 2.5) == pytest.approx(1.0)
+    assert waves.charge(t, v, 0.0, 2.0, baseline=0.5) == pytest.approx(0.0)
+    with pytest.raises(EtchError, match="fewer than two time points"):
+        waves.charge(t, v, 0.2, 0.8)

@@ -32,6 +32,7 @@ import numpy as np
 from ..errors import EtchError, ToolError
 from ..sim.session import corner_info, models
 from ..sim.spiceinit import run_batch
+from ..sim.waves import integral, last_crossing
 from ..signoff import magic as smagic
 from ..signoff._run import run_stage, tail
 from ..tools import which
@@ -206,20 +207,6 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return {n: a[:, 2 * k + 1] for k, n in enumerate(names)} | {"t": a[:, 0]}
 
 
-def _cross(t, v, level, rising: bool, t0: float, t1: float) -> float | None:
-    """Time of the last crossing of ``level`` in [t0, t1] in the given direction, interpolated."""
-    m = (t >= t0) & (t <= t1)
-    tt, vv = t[m], v[m]
-    if len(tt) < 2:
-        return None
-    s = vv > level
-    idx = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
-    if not len(idx):
-        return None
-    k = idx[-1]
-    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
-
-
 def analyse(w: dict, vecs: list, corner: str) -> dict:
     _, _, vdd = corner_info(corner)
     half = HALF_NS[corner] * 1e-9
@@ -237,21 +224,21 @@ def analyse(w: dict, vecs: list, corner: str) -> dict:
             if float(np.interp(sample, t, w[f"v(y{i})"])) > vdd / 2:
                 y |= 1 << i
         exp = shifter.golden(d, a, r, ro)
-        ev = [_cross(t, w[f"v(y{i})"], vdd / 2, True, t_rise, sample) for i in range(16) if (exp >> i) & 1]
+        ev = [last_crossing(t, w[f"v(y{i})"], vdd / 2, "rise", t_rise, sample, required=False)
+              for i in range(16) if (exp >> i) & 1]
         ev = [x for x in ev if x is not None]
         pre = None
         if k + 1 < len(vecs) and exp:
-            ends = [_cross(t, w[f"v(y{i})"], vdd / 2, False, t_fall - ramp / 2, t_fall + half)
+            ends = [last_crossing(t, w[f"v(y{i})"], vdd / 2, "fall", t_fall - ramp / 2, t_fall + half, required=False)
                     for i in range(16) if (exp >> i) & 1]
             ends = [x for x in ends if x is not None]
             pre = (max(ends) - t_fall) * 1e12 if len(ends) == bin(exp).count("1") else None
-        m = (t >= c0) & (t <= c0 + period)
         e = {}
         for src, key in (("i(vvdd)", "logic"), ("i(vvclk)", "clock_buffers")):
-            e[key] = float(-np.trapezoid(w[src][m], t[m]) * vdd) * 1e12   # pJ
+            e[key] = float(-integral(t, w[src], c0, c0 + period, ends=False) * vdd) * 1e12   # pJ
         # idle: the supply current averaged over the last 0.5 ns of evaluate (settled)
         mi = (t >= sample - 0.5e-9) & (t <= sample)
-        idle = -float(np.trapezoid(w["i(vvdd)"][mi] + w["i(vvclk)"][mi], t[mi])) / (t[mi][-1] - t[mi][0]) * vdd
+        idle = -integral(t, w["i(vvdd)"] + w["i(vvclk)"], sample - 0.5e-9, sample, ends=False) / (t[mi][-1] - t[mi][0]) * vdd
         rows.append({"tag": tag, "d": f"{d:04x}", "amount": a, "right": r, "rot": ro, "y": f"{y:04x}",
                      "expected": f"{exp:04x}", "match": y == exp,
                      "eval_ps": (max(ev) - t_rise) * 1e12 if ev and len(ev) == bin(exp).count("1") else None,

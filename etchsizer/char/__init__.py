@@ -5,7 +5,6 @@
                arcs of cells whose model is not combinational; dynamic cells: providers.py)
 * specs.py     CellSpecs of the library's cells (extracted RC netlist) and of kit cells
 * engine.py    one (cell, corner) in ONE ngspice session: models loaded once, alterparam + reset sweeps
-* measure.py   crossings, transitions and charge integrals on the ngspice vectors
 * run.py       many (cell, corner) in parallel processes; characterize_library() writes views/*.lib
 * liberty.py   the Liberty writer (merging arcs into timing groups, worst case)
 * libparse.py  a small Liberty reader

@@ -20,7 +20,7 @@ Sweeps change only `.param`s: `alterparam` + `reset` (no model reload), then `op
 `tran` (timing).  Conventions (the kit's hd Liberty header): a table's input transition is the
 20-80 % time of a linear ramp, so the ramp lasts slew / 0.6 from rail to rail; delay is 50 % in
 to 50 % out; output transition is the 20-80 % time (slew_derate 1).  All measurements are made
-in Python from the ngspice vectors (measure.py).
+in Python from the ngspice vectors (sim/waves.py).
 
 Per arc and table point: cell delay, output transition, internal energy and input pin charge.
 * internal energy = vdd * (charge from VPWR and VPB over the edge's window, less the settled
@@ -58,7 +58,7 @@ import numpy as np
 from ..errors import EtchError, ToolError
 from ..sim import session as _session
 from ..sim.session import corner_header, corner_info
-from . import measure as M
+from ..sim import waves as M
 from .model import Arc, CellSpec, all_states, when_string
 
 SLEW_LO, SLEW_HI, DELAY_PCT = 20.0, 80.0, 50.0

@@ -49,6 +49,7 @@ import numpy as np
 from ..cells.registry import Protocol
 from ..errors import EtchError, ToolError
 from . import bench as _bench
+from .waves import first_crossing, integral, window
 from . import session as _session
 from .session import corner_header, corner_info
 from ..cells.ports import model_ports
@@ -235,37 +236,7 @@ def param_keeper(lines: list[str], output: str = "Z") -> tuple[list[str], list[t
     return out, found
 
 
-# --- measurement helpers -----------------------------------------------------------------------
-
-def _cross(t: np.ndarray, y: np.ndarray, level: float, t_from: float, rising: bool | None = None) -> float | None:
-    """First time after t_from at which y crosses `level` (rising, falling or either)."""
-    k0 = int(np.searchsorted(t, t_from))
-    d = y[k0:] - level
-    if len(d) < 2:
-        return None
-    s = np.sign(d)
-    idx = np.nonzero(s[:-1] != s[1:])[0]
-    for k in idx:
-        up = d[k + 1] > d[k]
-        if rising is None or up == rising:
-            a, b = k0 + k, k0 + k + 1
-            if y[b] == y[a]:
-                return float(t[a])
-            return float(t[a] + (level - y[a]) * (t[b] - t[a]) / (y[b] - y[a]))
-    return None
-
-
-def _window(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> np.ndarray:
-    m = (t >= t0) & (t <= t1)
-    return y[m]
-
-
-def _integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
-    m = (t >= t0) & (t <= t1)
-    tt = np.concatenate([[t0], t[m], [t1]])
-    yy = np.concatenate([[np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]])
-    return float(np.sum((tt[1:] - tt[:-1]) * (yy[1:] + yy[:-1]) / 2))
-
+# --- measurement helpers (sim/waves.py) -------------------------------------------------------
 
 def _ps(x):
     return None if x is None else round(x * 1e12, 1)
@@ -631,10 +602,10 @@ class _Suite:
         out: dict = {"load_ff": self.load_ff, "slew_ps": SLEW_PS}
         pre = {}
         for r, (p, t0) in m["pre"].items():
-            tin = _cross(t, self.v(f"v({p}_{r.lower()})"), 0.5 * vdd, t0 - 1e-12)
+            tin = first_crossing(t, self.v(f"v({p}_{r.lower()})"), 0.5 * vdd, t0 - 1e-12)
             x_lvl, z_lvl = (0.9, 0.1) if s.kind == "N" else (0.1, 0.9)
-            tx = _cross(t, self.vx(p), x_lvl * vdd, tin, rising=(s.kind == "N"))
-            tz = _cross(t, self.vz(p), z_lvl * vdd, tin, rising=(s.kind == "P"))
+            tx = first_crossing(t, self.vx(p), x_lvl * vdd, tin, rising=(s.kind == "N"))
+            tz = first_crossing(t, self.vz(p), z_lvl * vdd, tin, rising=(s.kind == "P"))
             pre[r] = {"node_ps": _ps(None if tx is None else tx - tin), "z_ps": _ps(None if tz is None else tz - tin)}
         worst = lambda key: (None if any(v[key] is None for v in pre.values())
                              else max(v[key] for v in pre.values()))
@@ -646,8 +617,8 @@ class _Suite:
         for i, lst in m["eval"].items():
             ds = []
             for p, t0, v in lst:
-                tin = _cross(t, self.v(f"v({p}_{i.lower()})"), 0.5 * vdd, t0 - 1e-12)
-                tz = _cross(t, self.vz(p), 0.5 * vdd, tin, rising=(s.kind == "N"))
+                tin = first_crossing(t, self.v(f"v({p}_{i.lower()})"), 0.5 * vdd, t0 - 1e-12)
+                tz = first_crossing(t, self.vz(p), 0.5 * vdd, tin, rising=(s.kind == "N"))
                 ds.append({"vector": v, "ps": _ps(None if tz is None or tin is None else tz - tin)})
             ev[i] = ds
         allds = [(d["ps"], i) for i, ds in ev.items() for d in ds]
@@ -659,7 +630,7 @@ class _Suite:
         en = {}
         for name, (p, t0, t1, v) in m["energy"].items():
             i = self.v(f"vdd_{p}#branch")
-            e = -vdd * _integral(t, i, t0, t1)
+            e = -vdd * integral(t, i, t0, t1)
             en[name] = {"fj": round(e * 1e15, 2), "vector": v}
         out["energy"] = dict(en, cycle_ns=2.0, activity=(
             "one cycle = precharge 1 ns (precharge inputs at rest) + evaluate 1 ns; 'evaluating': all inputs "
@@ -668,7 +639,7 @@ class _Suite:
             "the input sources' energy is not counted"))
         cin = {}
         for i, (p, t0, v0) in m["cin"].items():
-            q = _integral(t, self.v(f"vin_{p}_{i.lower()}#branch"), t0 - 10e-12, t0 + 0.8e-9)
+            q = integral(t, self.v(f"vin_{p}_{i.lower()}#branch"), t0 - 10e-12, t0 + 0.8e-9)
             cin[i] = round(abs(q) / vdd * 1e15, 3)
         out["cin_ff"] = cin
         out["cin_method"] = ("charge drawn by the pin's source over a 0-100 % ramp of 50 ps from inactive to active "
@@ -677,8 +648,8 @@ class _Suite:
 
     def _margin(self, p, t0, t1):
         s, vdd = self.spec, self.vdd
-        x = _window(self.t, self.vx(p), t0, t1)
-        z = _window(self.t, self.vz(p), t0, t1)
+        x = window(self.t, self.vx(p), start=t0, stop=t1)[1]
+        z = window(self.t, self.vz(p), start=t0, stop=t1)[1]
         zref = s.z_pre * vdd
         x_worst = float(x.min()) if s.kind == "N" else float(x.max())
         return x_worst, float(np.max(np.abs(z - zref)))
@@ -727,11 +698,11 @@ class _Suite:
             return {"applicable": False, "reason": "the five-row wave is a qmux_d3lin bench", "passed": True}
         t_fall, end = self.plan["wave"]
         vdd, t = self.vdd, self.t
-        tin = _cross(t, self.v("v(w0_in)"), 0.5 * vdd, t_fall - 1e-12)
+        tin = first_crossing(t, self.v("v(w0_in)"), 0.5 * vdd, t_fall - 1e-12)
         rows = []
         for k in range(1, WAVE_ROWS + 1):
-            tx = _cross(t, self.v(f"v(xw{k}.{self.node})"), 0.9 * vdd, tin, rising=True)
-            tz = _cross(t, self.v(f"v(w{k}_z)"), 0.1 * vdd, tin, rising=False)
+            tx = first_crossing(t, self.v(f"v(xw{k}.{self.node})"), 0.9 * vdd, tin, rising=True)
+            tz = first_crossing(t, self.v(f"v(w{k}_z)"), 0.1 * vdd, tin, rising=False)
             rows.append({"row": k, "node_90_ps": _ps(None if tx is None else tx - tin),
                          "z_10_ps": _ps(None if tz is None else tz - tin)})
         last = rows[-1]
@@ -749,8 +720,8 @@ class _Suite:
         t = self.ng.vec("time", plot)
         s, vdd = self.spec, self.vdd
         for p, v, t0, t1 in self.plan["hold"]:
-            x = _window(t, self.ng.vec(f"v(x{p}.{self.node})", plot), t0, t1)
-            z = _window(t, self.ng.vec(f"v({p}_z)", plot), t0, t1)
+            x = window(t, self.ng.vec(f"v(x{p}.{self.node})", plot), start=t0, stop=t1)[1]
+            z = window(t, self.ng.vec(f"v({p}_z)", plot), start=t0, stop=t1)[1]
             xw = float(x.min()) if s.kind == "N" else float(x.max())
             cases.append({"vector": v, "node_v": round(xw, 4),
                           "node_end_v": round(float(x[-1]), 4),
@@ -843,8 +814,8 @@ class _Suite:
         worst = 0.0
         for i, lst in self.plan["measure"]["eval"].items():
             for p, t0, v in lst:
-                tin = _cross(t, self.v(f"v({p}_{i.lower()})"), 0.5 * vdd, t0 - 1e-12)
-                tz = _cross(t, self.vz(p), 0.5 * vdd, tin, rising=(s.kind == "N"))
+                tin = first_crossing(t, self.v(f"v({p}_{i.lower()})"), 0.5 * vdd, t0 - 1e-12)
+                tz = first_crossing(t, self.vz(p), 0.5 * vdd, tin, rising=(s.kind == "N"))
                 if tz is None:
                     return None
                 worst = max(worst, (tz - tin) * 1e12)
@@ -1036,11 +1007,11 @@ def static_transitions(cands: list[tuple[Path, str, list[str]]], corner: str, wo
         y = ng.vec(f"v(s{k}_out)", plot)
         r = {"cell": cell, "corner": corner, "load_ff": load_ff, "toggle": toggle, "hold": hold}
         for edge, t0 in (("a", 1e-9), ("b", 3e-9)):
-            ti = _cross(t, tin, 0.5 * vdd, t0 - 1e-12)
-            t50 = _cross(t, y, 0.5 * vdd, ti)
+            ti = first_crossing(t, tin, 0.5 * vdd, t0 - 1e-12)
+            t50 = first_crossing(t, y, 0.5 * vdd, ti)
             rising = y[np.searchsorted(t, t0 + 1.5e-9)] > 0.5 * vdd
-            t20 = _cross(t, y, 0.2 * vdd, t0 - 1e-12, rising=rising)
-            t80 = _cross(t, y, 0.8 * vdd, t0 - 1e-12, rising=rising)
+            t20 = first_crossing(t, y, 0.2 * vdd, t0 - 1e-12, rising=rising)
+            t80 = first_crossing(t, y, 0.8 * vdd, t0 - 1e-12, rising=rising)
             tr = None if t20 is None or t80 is None else abs(t80 - t20)
             key = "rise" if rising else "fall"
             r[f"{key}_ps"] = _ps(tr)
