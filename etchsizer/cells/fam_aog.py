@@ -35,22 +35,16 @@ from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
 from .plan import Plan
 from .registry import Kit, Protocol, family
-from .params import Domino, NBlock, Params, fingers, keeper_length, width
+from .params import Domino, Keeper, NBlock, fingers, width
 
 
 @dataclass(frozen=True, kw_only=True)
-class PBlock(Params):
+class PBlock(Keeper):
     """The P-block OR: pre-discharge nfet (w_pre), pull-up (w_pu, nf_pu), nfet keeper, output inverter."""
     w_pre: float = width()
     nf_pre: int = 1                       # the pre-discharge nfet has one finger
     w_pu: float = width()
     nf_pu: int = fingers()
-    w_keep: float = width()
-    l_keep: float = keeper_length()
-    w_invp: float = width()
-    nf_invp: int = fingers()
-    w_invn: float = width()
-    nf_invn: int = fingers()
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"

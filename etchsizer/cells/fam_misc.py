@@ -22,20 +22,16 @@ from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE
 from .plan import Plan, sd_x
 from .registry import Kit, Protocol, family
-from .params import Inverter, NBlock, Params, fingers, width
+from .params import Inverter, NBlock, fingers, width
 
 
 @dataclass(frozen=True, kw_only=True)
-class CtlifParams(Params):
+class CtlifParams(Inverter):
     """nand2 (w_nandn, nf_nandn; w_nandp, nf_nandp) and the inverter (w_invn, nf_invn; w_invp, nf_invp)."""
     w_nandn: float = width()
     nf_nandn: int = fingers()
     w_nandp: float = width()
     nf_nandp: int = fingers()
-    w_invn: float = width()
-    nf_invn: int = fingers()
-    w_invp: float = width()
-    nf_invp: int = fingers()
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"
 

@@ -107,15 +107,20 @@ class Inverter(Params):
 
 
 @dataclass(frozen=True, kw_only=True)
-class NBlock(Inverter):
+class Keeper(Inverter):
+    """A dynamic cell's tail: the keeper (w_keep, l_keep; one finger) and the output inverter."""
+    w_keep: float = width()
+    l_keep: float = keeper_length()
+
+
+@dataclass(frozen=True, kw_only=True)
+class NBlock(Keeper):
     """An N-block D3L cell: pull-down (w_pd, nf_pd), precharge (w_pre, nf_pre), keeper, output inverter."""
     w_pd: float = width()
     nf_pd: int = fingers()
     pd_lvt: bool = False
     w_pre: float = width()
     nf_pre: int = fingers()
-    w_keep: float = width()
-    l_keep: float = keeper_length()
 
 
 @dataclass(frozen=True, kw_only=True)

@@ -21,34 +21,21 @@ from .params import Params, fingers, width
 
 
 @dataclass(frozen=True, kw_only=True)
-class InvParams(Params):
+class Gate2Params(Params):
+    """One N width and one P width for every device (nand2, nor2), an optional fixed width in sites."""
     wn: float = width()
     wp: float = width()
-    nf: int = fingers(1)
     sites: int | None = None
 
 
 @dataclass(frozen=True, kw_only=True)
-class BufParams(Params):
-    wn1: float = width()
-    wp1: float = width()
-    nf1: int = fingers(1)
-    wn2: float = width()
-    wp2: float = width()
-    nf2: int = fingers(1)
-    sites: int | None = None
+class InvParams(Gate2Params):
+    nf: int = fingers(1)
 
 
 @dataclass(frozen=True, kw_only=True)
 class TieParams(InvParams):
     tie_current_ua: float                 # the current each output must source or sink within the stated drop
-
-
-@dataclass(frozen=True, kw_only=True)
-class Gate2Params(Params):
-    wn: float = width()
-    wp: float = width()
-    sites: int | None = None
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -58,6 +45,14 @@ class Gate2InvParams(Params):
     wp1: float = width()
     wn2: float = width()
     wp2: float = width()
+
+
+@dataclass(frozen=True, kw_only=True)
+class BufParams(Gate2InvParams):
+    """Two inverter stages (wn1, wp1, nf1) and (wn2, wp2, nf2)."""
+    nf1: int = fingers(1)
+    nf2: int = fingers(1)
+    sites: int | None = None
 
 
 @dataclass(frozen=True, kw_only=True)
