@@ -32,6 +32,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_shifter": "shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA",
     "test_runfolders": "run folders: one per xdist worker, parallel jobs write apart",
     "test_registry": "family records, typed parameters, package shape",
+    "test_newfamily": "a new family from a folder of its own: build, check, char, views, allcells",
 }
 
 # `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and
@@ -39,8 +40,8 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
 # (test_char reads the extractions of test_cells). Each module stays whole on one worker, so its module
 # fixtures run once. Without -n the groups are ignored and everything runs in file order.
 # test_runfolders (its inner pytest sessions and audited parallel drivers, two processes at a time) goes with
-# the blocks: that worker ends long before the other.
-FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders", "test_parallel")
+# the blocks: that worker ends long before the other; so does test_newfamily (a family from a folder of its own).
+FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders", "test_parallel", "test_newfamily")
 
 
 def pytest_collection_modifyitems(config, items):

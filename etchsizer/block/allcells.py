@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from ..cells import library
 from ..errors import EtchError
@@ -41,10 +42,10 @@ def _port(cell: str, pin: str) -> str:
     return f"{cell[len(library.PREFIX):] if cell.startswith(library.PREFIX) else cell}_{pin}".lower()
 
 
-def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Netlist:
+def plan(libs: list, cells: list[str] | None = None, trial: bool = False, lef: Path | None = None) -> Netlist:
     """The instance list, the Verilog and the SDC of ``allcells``.
 
-    ``libs``: the Liberty files the flow reads; a library cell absent from the LEF or from any of them stops
+    ``libs``: the Liberty files the flow reads (``lef``: the cell LEF, default views/etchsizer.lef); a library cell absent from the LEF or from any of them stops
     the plan with an error naming each such cell (no cell is left out silently). A cell with a signal pin that
     no via from met1 can reach stops the plan with an error naming every such pin (OpenROAD would stop at
     routing with DRT-0073).
@@ -52,7 +53,7 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Net
     ``trial``: a trial of the layout only (asked for by name, never in sign-off): cells missing from the
     Liberty are kept (OpenROAD places and routes them without timing; OpenSTA cannot time through them) and
     cells with unreachable pins are left out with a notice (``Netlist.skipped``)."""
-    macros = platform.lef_macros()
+    macros = platform.lef_macros(lef or platform.CELL_LEF)
     names = cells if cells is not None else library.names()
     in_libs = [set(platform.liberty_cells(p)) for p in libs]
     nl = Netlist(DESIGN, [])
