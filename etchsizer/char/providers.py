@@ -12,7 +12,7 @@ Nothing in it is written per cell or depends on the sizes:
   the dynamic benches use (cells/registry.py, ``protocol=``);
 * the function that holds under the protocol is read from the cell's own stateful Verilog model,
   simulated (iverilog) on the protocol's rest / set-up / evaluate sequence for every input vector
-  (sim.dynamic.model_table); the model must print no PROTOCOL VIOLATION;
+  (sim.protocol.model_table); the model must print no PROTOCOL VIOLATION;
 * the arcs follow from that function and protocol (model.protocol_arcs): every evaluate arc (an
   input moving in its active direction under every side condition that sensitises it; the Liberty
   records the worst over them) and every precharge arc (the input whose move makes the cell

@@ -74,3 +74,48 @@ def integral(t, y, start: float, stop: float, *, baseline: float = 0.0, ends: bo
 def charge(t, i, start: float, stop: float, baseline: float = 0.0) -> float:
     """Charge of a current over [start, stop] at the time points inside it (the characterizer's rule)."""
     return integral(t, i, start, stop, baseline=baseline, ends=False)
+
+
+def ps(x):
+    """Seconds to picoseconds at 0.1 ps (None stays None)."""
+    return None if x is None else round(x * 1e12, 1)
+
+
+# --- stimuli -------------------------------------------------------------------------------------------
+
+class Wave:
+    """Piecewise-linear source: levels (0/1 logic or volts) with ramps of `slew` seconds."""
+
+    def __init__(self, v0: float):
+        self.pts = [(0.0, v0)]
+
+    @property
+    def last(self) -> float:
+        return self.pts[-1][1]
+
+    def to(self, t: float, v: float, slew: float):
+        if v == self.last:
+            return
+        t = max(t, self.pts[-1][0] + 1e-15)
+        self.pts += [(t, self.last), (t + slew, v)]
+
+    def pulse(self, t: float, v: float, width: float, ramp: float):
+        base = self.last
+        self.to(t, v, ramp)
+        self.to(t + ramp + width, base, ramp)
+
+    def pwl(self) -> str:
+        return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in self.pts) + ")"
+
+
+def phases(inputs: list[str], phases: list[tuple[float, dict]], vdd: float, slew: float) -> tuple[dict, list[float]]:
+    """Waves for a list of (duration s, full input dict); returns (waves, start time of each phase)."""
+    waves = {i: Wave(phases[0][1][i] * vdd) for i in inputs}
+    starts, t = [], 0.0
+    for dur, vec in phases:
+        starts.append(t)
+        for i in inputs:
+            waves[i].to(t, vec[i] * vdd, slew)
+        t += dur
+    starts.append(t)
+    return waves, starts

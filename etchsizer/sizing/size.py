@@ -144,7 +144,7 @@ class Sizer:
         canon = self.wd / f"{cell}.canonical.spice"
         canon.write_text(self.can.text)
         os.environ.setdefault("OMP_NUM_THREADS", "1")
-        self.suite = dynamic._Suite(canon, cell, self.can.ports, corner, self.wd / "bench", tests=tests,
+        self.suite = dynamic.Suite(canon, cell, self.can.ports, corner, self.wd / "bench", tests=tests,
                                     model_v=self.info.verilog, spec=None, node=None, load_ff=dynamic.LOAD_FF,
                                     glitch_frac=dynamic.GLITCH_FRAC, glitch_ps=dynamic.GLITCH_PS,
                                     wave_phase_ns=dynamic.WAVE_PHASE_NS, hold_us=dynamic.HOLD_US,
@@ -200,11 +200,11 @@ class Sizer:
         self.ng.reset()
         s = self.suite
         s.res = {}
-        s.res["vm"] = s._vm()
+        s.res["vm"] = s.switching_point()
         stop = max(e for p, e in s.deck.ends.items())
-        s._tran(stop)
-        m, g, cs = s._measure(), s._glitch(), s._charge_share()
-        wv = s._wave() if "wave" in s.tests else None
+        s.tran(stop)
+        m, g, cs = s.result("measure"), s.result("glitch"), s.result("charge_share")
+        wv = s.result("wave") if "wave" in s.tests else None
         sim_s = time.perf_counter() - t0
         delay = m["eval_delay"]["worst_ps"]
         pre = m["precharge"]["z_ps"]

@@ -163,7 +163,7 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 
 - All ten are clean in Magic DRC (full), the kit's KLayout deck and our relaxed check, between taps and in
   the abutment array with the library, and match their schematics in netgen LVS (`tests/test_cells.py`).
-- The benches (`etchsizer/sim/dynamic.py`) run on the extracted RC netlist, one ngspice session per corner:
+- The benches (`etchsizer/sim/dynamic.py`: the suite; `protocol.py`, `decks.py`, `waves.py`, and `margins.py` with one registered function per test) run on the extracted RC netlist, one ngspice session per corner:
   protocol-aware logic against the model, precharge time, evaluation delay, energy per cycle, input
   capacitance, the keeper's glitch and charge-sharing margins (tt, ss, ff), the weakest/strongest keeper,
   the five-row precharge wave (ss) and a 10 us leakage hold (ff 100C). `reports/dynamic_cells.md` holds the
@@ -369,7 +369,7 @@ depend on the extracted netlists in build/: after a layout change, run `make che
 `etchsizer/char/providers.py` registers one provider for the seven dynamic families; all of them are in the
 committed Liberty (`library.liberty_names()` is every cell) and so in the Verilog views and the blocks. Nothing is written per
 cell or depends on the sizes: the protocol (N/P block, precharge condition, rest inputs) is
-`sim.dynamic.FAMILIES`; the function under the protocol is read from the cell's Verilog model run on the
+the family record's `protocol` (`etchsizer/cells/registry.py`); the function under the protocol is read from the cell's Verilog model run on the
 protocol's rest / set-up / evaluate sequence; the arcs follow from both (`model.protocol_arcs`): evaluate arcs
 (input rising -> Z rising, falling -> falling for the P-block `or2p_d3l`; every sensitising side condition,
 the worst recorded) as `combinational_rise` (`_fall`), precharge arcs (the precharging input or CK falling ->
