@@ -159,9 +159,8 @@ def cell_schematics(cells: list[str], wd: Path) -> Path:
 def extract(gds: Path, design: str, wd: Path) -> Path:
     """Magic LVS extraction of the routed block (cells extracted once each, as subcircuits).
 
-    `extract no all` first: LVS reads devices and connectivity only, and without the capacitance and
-    coupling passes Magic extracts the routed shifter_dom in 5 s instead of 110 s (one core), with a
-    byte-identical LVS netlist (measured on the routed GDS of a CI run)."""
+    `extract no all` first: LVS reads devices and connectivity only; without the capacitance and coupling
+    passes the extraction is many times faster with a byte-identical LVS netlist (docs/decisions.md)."""
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / f"{design}.lvs.spice"

@@ -49,9 +49,7 @@ CLOCK_PERIOD_NS = 10.0
 MAX_FANOUT = 8
 UTILIZATION = 0.30
 PLACE_DENSITY = "0.40"
-# lowest signal routing layer per form, measured (ORFS route on 2 threads, the same netlist, 2026-12-16):
-# D3L 1030 s with met1, 60 s with met2; domino 51 s with met1, 490 s with met2 (the detailed router's
-# repair of same-net met2 slivers at the qmux pins). The result is deterministic for a thread count.
+# lowest signal routing layer per form: the faster route of each (route times: docs/decisions.md)
 MIN_ROUTING_LAYER = {"shifter_d3l": "met2", "shifter_dom": "met1"}
 CTLIF_ROW0, CTLIF_ROW = "es_ctlif_1", "es_ctlif_2"
 

@@ -67,9 +67,7 @@ SETTLE_TOL = 0.01                         # output within 1 % of its rail = sett
 T0 = 5e-12                                # first edge starts here (after the DC operating point)
 CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
 PRE_RAMP = 50e-12                         # dynamic cells: rail-to-rail ramp of the rest inputs' precharge-phase move
-PRE_HOLD = 1.5e-9                         # dynamic cells: the pre-edge state is held at least this long: inner stack
-                                          # nodes keep taking charge from the held node (es_and2_d3l_1 B at tt: 0.5 /
-                                          # 1.5 / 4 ns -> +1.3 / +0.4 ps); sim.dynamic's bench also holds 1.5 ns
+PRE_HOLD = 1.5e-9                         # dynamic cells: the pre-edge state is held at least this long (decisions.md)
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
 

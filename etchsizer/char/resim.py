@@ -102,10 +102,8 @@ def _conditions(pick: dict) -> list[tuple[dict, str]]:
     return conds
 
 
-# the re-simulation's own .tran (print step, maximum step), independent of the characterizer's (whose
-# maximum step is up to 10 ps). Measured on both committed Liberty files: a 2 ps maximum step gives every
-# re-simulated delay within 0.042 % of a 0.5 ps one (against the 10 % tolerance), in 37 s instead of 48 s (tt)
-# and 70 s instead of 80 s (ss) on 8 processes
+# the re-simulation's own .tran (print step, maximum step), independent of the characterizer's (step study:
+# docs/decisions.md)
 TRAN_PRINT_PS, TRAN_MAX_STEP_PS = 0.1, 2.0
 
 

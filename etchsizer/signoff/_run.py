@@ -19,7 +19,7 @@ def no_aslr() -> None:
     Magic keeps nodes in tables ordered by address: with randomised addresses the order of the coupling
     capacitances in a .ext file, and so the last digit of extresist's values, change from run to run (and
     a Liberty characterized from them in its 7th digit). Without randomisation the same input gives the
-    same bytes, in any folder (measured on es_ctlif_1: .ext and .res.ext identical across runs and paths)."""
+    same bytes, in any folder (docs/decisions.md)."""
     import ctypes
     libc = ctypes.CDLL(None, use_errno=True)
     cur = libc.personality(0xFFFFFFFF)
@@ -36,7 +36,7 @@ def canonical_env(exe: str) -> dict:
     Without address randomisation the heap still follows what the tool copies at start-up (Tcl copies
     the whole environment into its `env` array, and the working folder's path): a longer PATH or
     PYTEST_CURRENT_TEST moved Magic's later allocations, its hash-table order and extresist's last digit
-    (measured on es_ctlif_1: C97 0.40738f in one folder, 0.40739f in another)."""
+    (docs/decisions.md)."""
     import os
     dirs = [str(Path(exe).resolve().parent), str(Path(exe).parent), "/usr/local/bin", "/usr/bin", "/bin"]
     path = ":".join(dict.fromkeys(dirs))

@@ -23,17 +23,8 @@ k*period with a linear ramp of `slew_ps` (0-100 %); each output is sampled 1 ps
 before the end of its period.  Logic value: 1 above 0.8*vdd, 0 below 0.2*vdd,
 else 'x'.
 
-Measured on this machine (8 cores, ngspice-45 shared library, kit models from
-/opt/pdk/sky130A/libs.tech/combined; "alone" = nothing else running):
-  model load (ngSpice_Circ of a deck with `.lib ... <corner>`)   4.9-6.0 s
-  inverter, .tran 4 ns, 5 ps step and max step                  0.01 s alone, 0.05-0.3 s with 8 loads in parallel
-  NAND2, 4 vectors (.tran 8 ns) + leakage instance (op)         0.06 s alone, 0.26 s in parallel
-  DC op of tie / leakage decks                                  < 0.002 s alone
-  isolated call overhead (spawn + imports + pool)               0.3-0.4 s
-  one isolated bench end to end                                 5.2-5.9 s
-  11 isolated benches started from 8 threads (tests/test_sim)   11.2 s wall
-The model load is ~95 % of every bench: put all benches of a cell and corner in
-one `cell_benches` call, and run cells/corners in parallel processes.
+The model load dominates every bench (docs/decisions.md, "Lab notes moved out of the code"): put all
+benches of a cell and corner in one `cell_benches` call, and run cells/corners in parallel processes.
 """
 from __future__ import annotations
 

@@ -169,7 +169,6 @@ class Suite:
         (self.wd / f"{self.cell}_{self.corner}_dyn.spice").write_text("\n".join(deck) + "\n")
         if not _session.has_session():
             # libngspice is linked with OpenMP: one thread per session, the parallelism is across processes
-            # (8 sessions x 8 threads on 8 cores measured 20-60x slower than one thread each)
             os.environ.setdefault("OMP_NUM_THREADS", "1")
         ng = _session.get_session(self.wd)
         if ng.model_loads:

@@ -7,9 +7,9 @@ and it cannot be unloaded or re-initialised cleanly.  Hence:
 * one process holds one `NgSpice` session (`get_session()` returns it; a second
   `NgSpice(...)` in the same process raises EtchError);
 * a session loads the sky130 models once.  Sourcing a second deck with the
-  model `.lib` in the same session piles the models up (measured 15 s, then
-  37 s, instead of ~3 s), so `load()` refuses a second model load unless told
-  otherwise, and `model_loads` counts them so callers can prove "1 per session";
+  model `.lib` in the same session piles the models up, so `load()` refuses a
+  second model load unless told otherwise, and `model_loads` counts them so
+  callers can prove "1 per session";
 * parallel work (many cells, many corners) runs in separate processes
   (multiprocessing with the "spawn" start method), one session each.
 
@@ -21,12 +21,8 @@ thread), chdirs into
 settings stay in force).  Decks and commands must therefore use absolute paths
 (`.include`, `.lib`, `write`, `wrdata`).
 
-Measured here: loading the sky130 models through libngspice takes 4.9-6.0 s
-(the ngspice executable loads the same deck in 3.4-3.9 s); a second model load
-in the same session is refused.
-
 Parameter sweeps within a loaded circuit: `alterparam(name, value)` then
-`reset()` rebuilds the circuit (0.06-0.08 s) without re-reading the models.
+`reset()` rebuilds the circuit without re-reading the models (timings: docs/decisions.md).
 """
 from __future__ import annotations
 

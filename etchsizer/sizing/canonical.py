@@ -2,11 +2,11 @@
 count, diffusion area/perimeter and every net-to-net parasitic capacitance as an ngspice ``.param``.
 
 One ngspice session loads it once (models loaded once); each new layout candidate is then applied
-with ``alterparam`` + ``reset`` (0.07 s) instead of re-sourcing a deck, which piles models up.
+with ``alterparam`` + ``reset`` instead of re-sourcing a deck, which piles models up.
 
 * Fingers: a schematic card ``w={w_pd} ... m={nf_pd}`` becomes ``w={w_pd*nf_pd} nf={nf_pd}``: ngspice
   does not re-evaluate an instance's ``m`` after ``alterparam``, while BSIM4's ``nf`` splits the total
-  width into fingers exactly (measured: nf=2 draws exactly twice the current of one finger).
+  width into fingers exactly (docs/decisions.md).
 * Diffusion: ad/as/pd/ps of a device group are the sums over its extracted fingers, matched by
   model and terminal nets (the layout labels inner nets with the schematic's names).
 * Parasitics: one capacitor per unordered pair of the schematic's nets, value ``{cp_a__b}`` (0 when

@@ -101,3 +101,74 @@ item listed above (28 findings in 16 files).
   `make test` on this branch (8 cores, shared with other jobs): 304 passed, none skipped, 874 s of pytest;
   blocks' worker test_block 157 s + test_shifter 192 s + test_runfolders 375 s (the two shifters 199 s of it)
   = 724 s, still inside the main worker's time.
+
+## 2026-12-17 — Lab notes moved out of the code (issue 13)
+
+The measurements that stood in docstrings and comments, as they were written there (the code keeps one line
+per constant and points here). Measured on this 8-core machine in earlier stops; not re-measured by the move.
+
+- Sessions (`sim/bench.py`, `sim/session.py`; ngspice-45 shared library, kit models from
+  `libs.tech/combined`; "alone" = nothing else running): model load (ngSpice_Circ of a deck with `.lib ...
+  <corner>`) 4.9-6.0 s (the ngspice executable loads the same deck in 3.4-3.9 s); inverter, .tran 4 ns, 5 ps
+  step and maximum step 0.01 s alone, 0.05-0.3 s with 8 loads in parallel; NAND2, 4 vectors (.tran 8 ns) +
+  leakage instance (op) 0.06 s alone, 0.26 s in parallel; DC op of tie / leakage decks < 0.002 s alone; an
+  isolated call's overhead (spawn + imports + pool) 0.3-0.4 s; one isolated bench end to end 5.2-5.9 s; 11
+  isolated benches started from 8 threads (tests/test_sim) 11.2 s wall. The model load is about 95 % of every
+  bench. Sourcing a second deck with the model `.lib` in the same session piled the models up: 15 s, then
+  37 s, instead of about 3 s. `alterparam` + `reset` rebuilds the circuit in 0.06-0.08 s. 8 sessions of 8
+  OpenMP threads each on 8 cores ran 20-60x slower than one thread each.
+- The dynamic suites' time step (`sim/settings.py`: `SUITE_STEP_PS`, `SUITE_MAX_STEP_PS` = 10 / 20 ps): step
+  study on the RC extractions of the seven dynamic cells at tt and ss against `STEP_PS` (5 ps), logic, measure,
+  glitch, charge sharing and wave: evaluation delay within 1.7 ps (0.91 %), precharge within 0.9 ps, evaluating
+  energy within 0.38 % (idle energy, at most 0.47 fJ, within 0.09 fJ), glitch level within 1.1 mV,
+  charge-sharing level within 6.3 mV, five-row wave within 0.2 ps, the same logic and margin verdicts; the
+  main .tran 2.65-3.81x faster. `tests/test_dynamic.py::test_step_study` keeps es_qmux_d3lci_1 at ss checked.
+- The suites' solver (`SOLVER = ".options klu"`), on es_qmux_dom_1's tt deck (logic, measure, glitch,
+  charge sharing; one core): an .op 0.72 s instead of 2.06 s, 2 ns of .tran at the suite step 8.2 s instead
+  of 21.7 s (Sparse 1.3, the default).
+- The switching-point search (nine `op` runs) took 8.4 s on es_qmux_d3lin_1's 51-instance tt deck: a session
+  runs it only when one of its tests is judged against it (`margins.py`: `needs_vm`; not the strong-keeper
+  session).
+- The characterizer's pre-edge hold (`char/engine.py: PRE_HOLD` = 1.5 ns): inner stack nodes keep taking
+  charge from the held node (es_and2_d3l_1 B at tt: holding 0.5 / 1.5 / 4 ns moved the delay by +1.3 /
+  +0.4 ps); sim.dynamic's bench also holds 1.5 ns.
+- The re-simulation's step (`char/resim.py`: 0.1 ps print, 2 ps maximum): on both committed Liberty files a
+  2 ps maximum step gives every re-simulated delay within 0.042 % of a 0.5 ps one (against the 10 %
+  tolerance), in 37 s instead of 48 s (tt) and 70 s instead of 80 s (ss) on 8 processes.
+- Fingers in the canonical netlist (`sizing/canonical.py`): BSIM4 `nf=2` draws exactly twice the current of
+  one finger.
+- Reproducible extraction (`signoff/_run.py`): without address randomisation es_ctlif_1's .ext and .res.ext
+  were identical across runs and folders; with a different environment (a longer PATH, PYTEST_CURRENT_TEST)
+  C97 read 0.40738f in one folder and 0.40739f in another.
+- Block LVS extraction (`block/flow.py`, `extract no all`): the routed shifter_dom of a CI run extracted in
+  5 s instead of 110 s (one core), with a byte-identical LVS netlist.
+- The shifters' lowest routing layer (`block/shifter.py: MIN_ROUTING_LAYER`; ORFS route on 2 threads, the
+  same netlist, 2026-12-16): D3L 1030 s with met1, 60 s with met2; domino 51 s with met1, 490 s with met2
+  (the detailed router's repair of same-net met2 slivers at the qmux pins). The result is deterministic for
+  a thread count.
+
+## 2026-12-17 — One record per family (issue 13)
+
+- The registry (`cells/registry.py`) is found by discovery, not by a list: every module of `etchsizer/cells/`
+  is imported, and so is every `*.py` of the folders in `$ETCHSIZER_CELL_PATH`; a module registers its
+  families with `@family(...)`. A second declaration of one name from another module is refused. The
+  variable is read at each call, so a test can add a folder for its own duration (`tests/test_newfamily.py`);
+  spawned workers inherit it.
+- Typed parameters: the raw params.yaml mapping is kept (`CellInfo.params`, what the schematics' placeholders
+  and the reports read) beside its typed copy (`CellInfo.typed`), so no output changed. `synthesis: false`
+  left the ten params.yaml files for the record (`synthesis=False` of the families hsinv, ctlif and the seven
+  dynamic ones); `sized: hand` stayed per cell, now a typed field (`'hand'` or absent).
+- Checked before the change and after (a script, not committed): every cell's GDS (SHA-256), the allcells
+  Verilog and SDC, and per cell the old tables' entries (sim.dynamic.FAMILIES, views/datasheet.KIT_NEAREST,
+  damage.SWAPS, block/allcells.CLOCK_PINS, char.providers.DYNAMIC_FAMILIES, params.yaml synthesis and sized,
+  the tap/fill/tie tests, size.variables) against the records: identical for all 26 cells. A characterization
+  of es_inv_1, es_and2_d3l_1, es_ctlif_1 and es_mux2_1 at tt gave cell groups identical to the committed
+  Liberty.
+- The protocol check: the models include `cells/es_protocol.vh` (macros `ES_PROTOCOL_CHECK` and `ES_NBLOCK`;
+  iverilog 13 expands `"...`" strings, comments and an `ifndef SYNTHESIS` inside a macro and commas inside
+  braces in an argument). `views/etchsizer.v` holds each model with the macros written out by
+  `cells/models.py` (textual substitution, comments kept), so it stayed byte-identical. Only the P-block OR
+  keeps its own body around the shared check: it is the one P-block family.
+- The duplicates left by `duplicates --most 40` are generated files (views/etchsizer.v holds the expanded
+  models, the stub repeats its shape per cell), the parameter dataclasses' field lists (alike in shape by
+  nature), and pairs older than this issue in the generators, ORFS wrappers and tests.
