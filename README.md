@@ -267,7 +267,7 @@ planted cut nets (allcells, shifter_d3l) still fail LVS.
 
 `make report` (`python -m etchsizer report`) writes `reports/library.md` and `.json` from this run's files:
 per cell its area, transistor count and sign-off status (`build/reports/<cell>.json` of `make check`) beside
-the kit's nearest cell (`views/datasheet.py: KIT_NEAREST`); the delay and energy of both at 50 ps / 5 fF from
+the kit's nearest cell (its family record's `kit`); the delay and energy of both at 50 ps / 5 fF from
 the SAME bench (the characterization engine on a 2 x 2 table; our cells on their RC extraction, the kit's cell
 on its own GDS extracted by our Magic RC flow, `char/kit.py: extract_kit`); the three qmux forms beside
 `sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/report/kitref.py` wraps the extracted
@@ -350,6 +350,12 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   blocks' flow and sign-off take the times under Test time (the blocks worker).
 - Issue 7: the damage campaign (`make damage`, 16 damages, all caught), the CI stage summary and the library
   report (`make report`) are done; the whole check does not fit 60 minutes on 2 cores yet (Test time).
+- Issue 13 (one record per family): each family's record sits on its generator (`@family`, found by discovery,
+  also from `$ETCHSIZER_CELL_PATH` folders) with typed parameters; every stage and the tests read it; the
+  protocol check is one include, the port parser, the wave measurements and the dynamic tests are each
+  written once; the package's folders follow the pipeline. `tests/test_newfamily.py` adds a D3L OR3 from a
+  temporary folder (three sources, one generator) through build, sign-off, a 2x2 characterization, the views
+  and the allcells netlist.
 
 ## Characterization and Liberty (issue 5)
 
@@ -366,7 +372,7 @@ depend on the extracted netlists in build/: after a layout change, run `make che
 
 ### Dynamic cells in the characterizer
 
-`etchsizer/char/providers.py` registers one provider for the seven dynamic families; all of them are in the
+`etchsizer/char/providers.py` holds one provider, which every family with a precharge protocol takes (`char/specs.arc_provider`); all of them are in the
 committed Liberty (`library.liberty_names()` is every cell) and so in the Verilog views and the blocks. Nothing is written per
 cell or depends on the sizes: the protocol (N/P block, precharge condition, rest inputs) is
 the family record's `protocol` (`etchsizer/cells/registry.py`); the function under the protocol is read from the cell's Verilog model run on the
