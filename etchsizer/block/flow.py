@@ -177,14 +177,7 @@ ext2spice lvs
 ext2spice -o {smagic._tcl_path(out)}
 quit -noprompt
 """
-    tcl = wd / "extract.tcl"
-    tcl.write_text(script)
-    log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_extract",
-                            reproducible=True)
-    if not out.is_file():
-        raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_extract.log")
-    return out
+    return smagic.run_script(script, wd, "magic_extract", out)
 
 
 def lvs(layout_spice: Path, cells_spice: Path, pwr_v: Path, design: str, wd: Path) -> dict:

@@ -34,8 +34,7 @@ from ..sim.session import corner_info, models
 from ..sim.spiceinit import run_batch
 from ..sim.waves import integral, last_crossing
 from ..signoff import magic as smagic
-from ..signoff._run import run_stage, tail
-from ..tools import which
+from ..signoff._run import tail
 from . import shifter
 
 HALF_NS = {"tt": 3.0, "ss": 5.0}
@@ -75,14 +74,7 @@ ext2spice subcircuit top on
 ext2spice -o {smagic._tcl_path(out)}
 quit -noprompt
 """
-    tcl = wd / "extract_pex.tcl"
-    tcl.write_text(script)
-    log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_pex",
-                            reproducible=True)
-    if not out.is_file():
-        raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_pex.log")
-    return out
+    return smagic.run_script(script, wd, "magic_pex", out)
 
 
 def _joined(text: str) -> list[str]:

@@ -16,6 +16,17 @@ from ._run import run_stage, sandbox, tail
 NO_TOP = "ETCHSIZER_NO_TOP"
 
 
+def run_script(script: str, wd: Path, stage: str, out: Path) -> Path:
+    """Run a Magic Tcl script (reproducibly) in ``wd`` as log ``<stage>.log``; ``out`` must then exist."""
+    tcl = Path(wd) / f"{stage}.tcl"
+    tcl.write_text(script)
+    log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name],
+                            Path(wd), stage, reproducible=True)
+    if not Path(out).is_file():
+        raise EtchError(f"Magic wrote no {Path(out).name} ({tail(log_text)}): see {wd}/{stage}.log")
+    return Path(out)
+
+
 def _tcl_path(p: Path) -> str:
     s = str(Path(p).resolve())
     if any(c in s for c in "{}\\"):
