@@ -73,8 +73,8 @@ def test_every_planned_cell_placed_with_taps_and_fill(block):
     inst = block["instances"]
     for c in block["cells"]:
         assert inst.get(c, 0) >= 1, c
-    assert inst.get("es_tap", 0) >= 1
-    assert any(inst.get(f, 0) for f in ("es_fill_1", "es_fill_2", "es_fill_4", "es_fill_8"))
+    assert any(inst.get(t, 0) >= 1 for t in library.names(roles=("tap",)))
+    assert any(inst.get(f, 0) for f in library.names(roles=("fill",)))
     assert not [m for m in inst if not m.startswith(library.PREFIX)], "a master that is not ours"
     # no cell is left out: every logic cell of the library is in the block
     assert block["skipped"] == {} and "left out" not in block["log"]
