@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from etchsizer import library
+from etchsizer.cells import library
 from etchsizer.block import allcells, flow, platform
 from etchsizer.errors import EtchError
 from etchsizer.signoff import magic
@@ -73,12 +73,12 @@ def test_every_planned_cell_placed_with_taps_and_fill(block):
     inst = block["instances"]
     for c in block["cells"]:
         assert inst.get(c, 0) >= 1, c
-    assert inst.get("es_tap", 0) >= 1
-    assert any(inst.get(f, 0) for f in ("es_fill_1", "es_fill_2", "es_fill_4", "es_fill_8"))
+    assert any(inst.get(t, 0) >= 1 for t in library.names(roles=("tap",)))
+    assert any(inst.get(f, 0) for f in library.names(roles=("fill",)))
     assert not [m for m in inst if not m.startswith(library.PREFIX)], "a master that is not ours"
     # no cell is left out: every logic cell of the library is in the block
     assert block["skipped"] == {} and "left out" not in block["log"]
-    assert set(block["cells"]) == {c for c in library.names() if library.info(c).family not in ("tap", "fill")}
+    assert set(block["cells"]) == {c for c in library.names() if not library.info(c).record.physical_only}
 
 
 def test_gds_has_no_kit_cell(block):
@@ -129,7 +129,7 @@ def test_missing_liberty_cell_is_named(tmp_path):
 
 def test_netlist_and_sdc_shape():
     nl = allcells.plan([platform.LIBS["tt"]], trial=True)
-    logic = {c for c in library.names() if library.info(c).family not in ("tap", "fill")}
+    logic = {c for c in library.names() if not library.info(c).record.physical_only}
     assert set(nl.cells) | set(nl.skipped) == logic
     assert allcells.CLOCK_PORT in nl.clocks  # the dynamic cells' CK pins share the clock port
     assert "create_clock -name ck" in nl.sdc
@@ -156,9 +156,9 @@ def test_every_library_pin_is_reachable():
 
 
 def test_pin_placement_clears_met1():
-    """cmos.via_clear (the generators' pin placement) agrees with the block's reachability check."""
-    from etchsizer.cells.cmos import via_clear
-    from etchsizer.rules import RULES as R
+    """pins.via_clear (the generators' pin placement) agrees with the block's reachability check."""
+    from etchsizer.cells.pins import via_clear
+    from etchsizer.tech.rules import RULES as R
     land = R.nm("ct.1") // 2 + R.nm("ct.4")   # the pin square's half size (1.0 .. 1.21 um below)
     for obs, reachable in (([], True), ([(0, 1050, 3000, 1150)], False), ([(0, 1300, 3000, 1470)], False),
                            ([(0, 1600, 3000, 1770)], True)):

@@ -17,8 +17,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from etchsizer import check, library, schematic
-from etchsizer.layers import gds
+from etchsizer.cells import library, schematic
+from etchsizer.signoff import check
+from etchsizer.tech.layers import gds
 from etchsizer.signoff import magic
 
 TOL = 0.01

@@ -20,9 +20,9 @@ from pathlib import Path
 
 import pytest
 
-from etchsizer import library, parallel
+from etchsizer.cells import library
+from etchsizer import parallel
 from etchsizer.errors import EtchError
-from etchsizer.sim import dynamic
 
 PROJECT = Path(__file__).resolve().parent.parent
 POOL = re.compile(r"\bProcessPoolExecutor\s*\(")
@@ -47,7 +47,7 @@ def test_every_driver_uses_the_fresh_pool():
            '        return list(ex.map(_job, args))\n')
     assert plain_pools(old) == [1]
     # and the drivers that hold a session do use it
-    for mod in ("size.py", "check.py", "damage.py", "char/run.py", "sim/dynamic.py", "sim/bench.py",
+    for mod in ("sizing/size.py", "signoff/check.py", "qa/damage.py", "char/run.py", "sim/dynamic.py", "sim/bench.py",
                 "views/verify.py"):
         assert "fresh_process_pool(" in (PROJECT / "etchsizer" / mod).read_text(), mod
 
@@ -78,7 +78,7 @@ def test_fresh_pool_gives_each_task_its_own_session(tmp_path):
 
 def test_make_size_on_two_processes(tmp_path):
     """The main job's sizing stage as `make all` runs it, on two processes: seven cells, a fresh process each."""
-    cells = [n for n in library.names() if dynamic.is_dynamic(library.info(n).family)]
+    cells = library.names(dynamic=True)
     assert len(cells) > 2
     r = subprocess.run(["make", "-s", "size", "NPROC=2", "SIZE_BUDGET=1", f"PARETO_DIR={tmp_path}"],
                        cwd=PROJECT, capture_output=True, text=True)

@@ -21,9 +21,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etchsizer import check, library, xor_check
+from etchsizer.cells.ports import model_ports, subckt_ports
+from etchsizer.signoff import check, xor
+from etchsizer.cells import library
 from etchsizer.errors import EtchError
-from etchsizer.rules import RULES as R
+from etchsizer.tech.rules import RULES as R
 from etchsizer.signoff import klayout_lvs
 from etchsizer.views import VIEWS_DIR, cdl, lef, lefcheck, write_all
 from etchsizer.tools import nproc
@@ -90,7 +92,7 @@ def test_lef_content():
 def test_cdl_from_schematic(tmp_path):
     text = cdl.library_cdl()
     for n in NAMES:
-        ports = check.schematic.ports(check.schematic.render(n, tmp_path / f"{n}.sp"), n)
+        ports = subckt_ports(check.schematic.render(n, tmp_path / f"{n}.sp"), n)
         assert f".SUBCKT {n} {' '.join(ports)}\n" in text
     assert "MMN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u m=1" in cdl.cell_cdl("es_inv_1")
 
@@ -190,7 +192,7 @@ def lvs_results(tmp_path_factory):
     jobs = [(("cell", n), gds[n], n, str(lib_cdl), str(wd / n)) for n in NAMES]
     faults = {}
     def io(n):
-        return check.verilog_ports(library.info(n).verilog, n)
+        return model_ports(library.info(n).verilog, n)
     # the first cell with devices, an input and an output
     cell = next(n for n in NAMES if klayout_lvs.cdl_devices(lib_cdl, n) and all(io(n)))
     ins, outs = io(cell)
@@ -198,7 +200,7 @@ def lvs_results(tmp_path_factory):
     faults["swap_rails"] = (cell, _swap_nets(text, cell, "VPWR", "VGND"))
     faults["wrong_width"] = (cell, re.sub(rf"(\.SUBCKT {cell} .*?\nM\S+ (?:\S+ ){{5}})W=[\d.]+u", r"\g<1>W=3.33u",
                                           text, count=1, flags=re.S))
-    fill = next(n for n in NAMES if library.info(n).family == "fill")
+    fill = next(n for n in NAMES if library.info(n).record.role == "fill")
     faults["device_in_fill"] = (fill, text.replace(f".ENDS {fill}\n",
                                                    f"MX VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u m=1\n.ENDS {fill}\n"))
     for k, (c, t) in faults.items():
@@ -237,13 +239,13 @@ def test_klayout_lvs_planted_deck_faults(lvs_results):
 
 def test_kit_xor_our_cells():
     # its time is printed by `make bench` (benchmark.py), not asserted here
-    r = xor_check.run()
+    r = xor.run()
     assert r["kit_cells"] > 700
     assert r["passed"], [c for c in r["cells"] if c["equal_to"]]
 
 
 def _kit_cell(name: str) -> kdb.Cell:
-    for ly in xor_check.kit().layouts:
+    for ly in xor.kit().layouts:
         c = ly.cell(name)
         if c is not None:
             return c
@@ -252,22 +254,22 @@ def _kit_cell(name: str) -> kdb.Cell:
 
 @pytest.mark.parametrize("kit_name", ["sky130_fd_sc_hs__inv_1", "sky130_fd_sc_hd__nand2_1"])
 def test_kit_xor_finds_flipped_kit_cell(kit_name):
-    s = xor_check.shape_of(_kit_cell(kit_name), "probe")
+    s = xor.shape_of(_kit_cell(kit_name), "probe")
     for rot, mir in [(0, True), (2, False), (1, True)]:
-        probe = xor_check.oriented(s, rot, mir)
-        r = xor_check.check_cells([probe])
+        probe = xor.oriented(s, rot, mir)
+        r = xor.check_cells([probe])
         assert not r["passed"]
         assert kit_name in [m["kit"] for m in r["cells"][0]["equal_to"]], r
 
 
 def test_kit_xor_planted_poly_moved():
     """A kit cell with one poly shape moved by 5 nm has candidates and XORs, but equals nothing."""
-    s = xor_check.oriented(xor_check.shape_of(_kit_cell("sky130_fd_sc_hs__nand2_1"), "probe"), 0, True)
+    s = xor.oriented(xor.shape_of(_kit_cell("sky130_fd_sc_hs__nand2_1"), "probe"), 0, True)
     poly = list(s.regions["poly"].each())
     moved = kdb.Region(poly[1:])
     moved.insert(poly[0].moved(0, 5))
     s.regions["poly"] = moved.merged()
-    r = xor_check.check_cells([s])
+    r = xor.check_cells([s])
     assert r["cells"][0]["candidates"] > 0
     assert r["passed"], r
 
@@ -310,7 +312,7 @@ def _route_design() -> tuple[str, list[tuple[str, str]]]:
     """A netlist with one instance of every cell; every input driven from a top port, every output to one."""
     ports, insts = [], []
     for i, n in enumerate(NAMES):
-        ins, outs = check.verilog_ports(library.info(n).verilog, n)
+        ins, outs = model_ports(library.info(n).verilog, n)
         conns = []
         for p in ins:
             ports.append(("input", f"i{i}_{p}"))
@@ -378,7 +380,7 @@ def test_openroad_route_planted_blocked_pin(tmp_path):
 
 def test_lef_planted_unlabelled_and_missing_pin():
     """The LEF writer refuses a pin shape without its label, and a schematic port without a pin shape."""
-    from etchsizer.layers import gds
+    from etchsizer.tech.layers import gds
     ly, c = library.build_cell("es_inv_1")
     labels = c.shapes(ly.find_layer(*gds("li1_label")))
     for s in [s for s in labels.each() if s.is_text() and s.text.string == "A"]:

@@ -1,5 +1,5 @@
 """The ``allcells`` block: one instance of every logic cell of the library, every input on its own
-port (the clock inputs CK on the one clock port ``ck``), every output on a port.
+port (the clock inputs of each family's record on the one clock port ``ck``), every output on a port.
 
 Tap and fill cells are not instantiated: the flow places them (tapcell with es_tap, filler with
 es_fill_8/4/2/1), as in any block. A cell missing from the Liberty is left out with a notice that
@@ -9,14 +9,14 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
 from . import platform
 
 DESIGN = "allcells"
 CLOCK_PORT = "ck"
-CLOCK_PINS = ("CK",)
 CLOCK_PERIOD_NS = 10.0
 UTILIZATION = 0.30
 CORE_MARGIN_UM = 4.8
@@ -42,10 +42,10 @@ def _port(cell: str, pin: str) -> str:
     return f"{cell[len(library.PREFIX):] if cell.startswith(library.PREFIX) else cell}_{pin}".lower()
 
 
-def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Netlist:
+def plan(libs: list, cells: list[str] | None = None, trial: bool = False, lef: Path | None = None) -> Netlist:
     """The instance list, the Verilog and the SDC of ``allcells``.
 
-    ``libs``: the Liberty files the flow reads; a library cell absent from the LEF or from any of them stops
+    ``libs``: the Liberty files the flow reads (``lef``: the cell LEF, default views/etchsizer.lef); a library cell absent from the LEF or from any of them stops
     the plan with an error naming each such cell (no cell is left out silently). A cell with a signal pin that
     no via from met1 can reach stops the plan with an error naming every such pin (OpenROAD would stop at
     routing with DRT-0073).
@@ -53,15 +53,14 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Net
     ``trial``: a trial of the layout only (asked for by name, never in sign-off): cells missing from the
     Liberty are kept (OpenROAD places and routes them without timing; OpenSTA cannot time through them) and
     cells with unreachable pins are left out with a notice (``Netlist.skipped``)."""
-    macros = platform.lef_macros()
+    macros = platform.lef_macros(lef or platform.CELL_LEF)
     names = cells if cells is not None else library.names()
     in_libs = [set(platform.liberty_cells(p)) for p in libs]
     nl = Netlist(DESIGN, [])
     unreachable: dict[str, list[str]] = {}
     absent: dict[str, str] = {}
     for name in names:
-        fam = library.info(name).family
-        if fam in platform.PHYSICAL_ONLY:
+        if library.info(name).record.physical_only:     # tap and fill: the flow places them
             continue
         if name not in macros:
             absent[name] = "views/etchsizer.lef"
@@ -95,12 +94,13 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False) -> Net
     insts, has_clock = [], False
     for name in nl.cells:
         m = macros[name]
+        clock = library.info(name).record.clock
         nl.area_um2 += m["w"] * m["h"]
         conns = []
         for pin, d in m["pins"].items():
             if pin in ("VPWR", "VGND", "VPB", "VNB"):
                 continue
-            if d == "INPUT" and pin in CLOCK_PINS:
+            if d == "INPUT" and pin in clock:
                 net, has_clock = CLOCK_PORT, True
             else:
                 net = _port(name, pin)

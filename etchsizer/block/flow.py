@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import library, schematic
+from ..cells import library, schematic
 from ..errors import EtchError
 from ..signoff import magic as smagic
 from ..signoff import netgen as snetgen
@@ -159,9 +159,8 @@ def cell_schematics(cells: list[str], wd: Path) -> Path:
 def extract(gds: Path, design: str, wd: Path) -> Path:
     """Magic LVS extraction of the routed block (cells extracted once each, as subcircuits).
 
-    `extract no all` first: LVS reads devices and connectivity only, and without the capacitance and
-    coupling passes Magic extracts the routed shifter_dom in 5 s instead of 110 s (one core), with a
-    byte-identical LVS netlist (measured on the routed GDS of a CI run)."""
+    `extract no all` first: LVS reads devices and connectivity only; without the capacitance and coupling
+    passes the extraction is many times faster with a byte-identical LVS netlist (docs/decisions.md)."""
     wd = Path(wd).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     out = wd / f"{design}.lvs.spice"
@@ -178,14 +177,7 @@ ext2spice lvs
 ext2spice -o {smagic._tcl_path(out)}
 quit -noprompt
 """
-    tcl = wd / "extract.tcl"
-    tcl.write_text(script)
-    log_text, _ = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(smagic.magicrc()), tcl.name],
-                            wd, "magic_extract",
-                            reproducible=True)
-    if not out.is_file():
-        raise EtchError(f"Magic wrote no {out.name} ({tail(log_text)}): see {wd}/magic_extract.log")
-    return out
+    return smagic.run_script(script, wd, "magic_extract", out)
 
 
 def lvs(layout_spice: Path, cells_spice: Path, pwr_v: Path, design: str, wd: Path) -> dict:

@@ -20,7 +20,7 @@ Sweeps change only `.param`s: `alterparam` + `reset` (no model reload), then `op
 `tran` (timing).  Conventions (the kit's hd Liberty header): a table's input transition is the
 20-80 % time of a linear ramp, so the ramp lasts slew / 0.6 from rail to rail; delay is 50 % in
 to 50 % out; output transition is the 20-80 % time (slew_derate 1).  All measurements are made
-in Python from the ngspice vectors (measure.py).
+in Python from the ngspice vectors (sim/waves.py).
 
 Per arc and table point: cell delay, output transition, internal energy and input pin charge.
 * internal energy = vdd * (charge from VPWR and VPB over the edge's window, less the DC supply
@@ -64,7 +64,7 @@ import numpy as np
 from ..errors import EtchError, ToolError
 from ..sim import session as _session
 from ..sim.session import corner_header, corner_info
-from . import measure as M
+from ..sim import waves as M
 from .model import Arc, CellSpec, all_states, when_string
 
 SLEW_LO, SLEW_HI, DELAY_PCT = 20.0, 80.0, 50.0
@@ -79,9 +79,7 @@ ENERGY_GAP = 3.0                          # the energy window: tr + ENERGY_GAP x
 T0 = 5e-12                                # first edge starts here (after the DC operating point)
 CAL_GAP = {"tt": 20e-9, "ss": 40e-9}      # calibration gap (long enough for the slowest settling)
 PRE_RAMP = 50e-12                         # dynamic cells: rail-to-rail ramp of the rest inputs' precharge-phase move
-PRE_HOLD = 1.5e-9                         # dynamic cells: the pre-edge state is held at least this long: inner stack
-                                          # nodes keep taking charge from the held node (es_and2_d3l_1 B at tt: 0.5 /
-                                          # 1.5 / 4 ns -> +1.3 / +0.4 ps); sim.dynamic's bench also holds 1.5 ns
+PRE_HOLD = 1.5e-9                         # dynamic cells: the pre-edge state is held at least this long (decisions.md)
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
 

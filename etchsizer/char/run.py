@@ -56,11 +56,11 @@ def _work_guess(task: tuple[str, str, str]) -> tuple:
     dynamic, n_in = False, 0
     if kind == "lib":
         try:
-            from .. import check, library
-            from ..sim import dynamic as _dyn
+            from ..cells.ports import model_ports
+            from ..cells import library
             ci = library.info(name)
-            dynamic = _dyn.is_dynamic(ci.family)
-            n_in = len(check.verilog_ports(ci.verilog, name)[0])
+            dynamic = ci.record.dynamic
+            n_in = len(model_ports(ci.verilog, name)[0])
         except Exception:       # a guess only: the worker reports the real problem
             pass
     return (not kind.startswith("kit"), not dynamic, -n_in, corner != "ss", name, corner)
@@ -103,7 +103,7 @@ def run_tasks(tasks: list[tuple[str, str, str]], jobs: int | None = None, out=sy
 def characterize_library(names: list[str] | None = None, corners=CORNERS, jobs: int | None = None,
                          views: Path | None = None, out=sys.stdout) -> dict:
     """Characterize the library's cells at `corners` and write views/etchsizer__<corner>.lib."""
-    from .. import library
+    from ..cells import library
     names = names or library.liberty_names()
     for n in names:
         library.info(n)

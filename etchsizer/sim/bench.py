@@ -23,21 +23,11 @@ k*period with a linear ramp of `slew_ps` (0-100 %); each output is sampled 1 ps
 before the end of its period.  Logic value: 1 above 0.8*vdd, 0 below 0.2*vdd,
 else 'x'.
 
-Measured on this machine (8 cores, ngspice-45 shared library, kit models from
-/opt/pdk/sky130A/libs.tech/combined; "alone" = nothing else running):
-  model load (ngSpice_Circ of a deck with `.lib ... <corner>`)   4.9-6.0 s
-  inverter, .tran 4 ns, 5 ps step and max step                  0.01 s alone, 0.05-0.3 s with 8 loads in parallel
-  NAND2, 4 vectors (.tran 8 ns) + leakage instance (op)         0.06 s alone, 0.26 s in parallel
-  DC op of tie / leakage decks                                  < 0.002 s alone
-  isolated call overhead (spawn + imports + pool)               0.3-0.4 s
-  one isolated bench end to end                                 5.2-5.9 s
-  11 isolated benches started from 8 threads (tests/test_sim)   11.2 s wall
-The model load is ~95 % of every bench: put all benches of a cell and corner in
-one `cell_benches` call, and run cells/corners in parallel processes.
+The model load dominates every bench (docs/decisions.md, "Lab notes moved out of the code"): put all
+benches of a cell and corner in one `cell_benches` call, and run cells/corners in parallel processes.
 """
 from __future__ import annotations
 
-import re
 import subprocess
 import time
 from pathlib import Path
@@ -49,6 +39,7 @@ from ..parallel import fresh_process_pool
 from ..tools import which
 from . import session as _session
 from .session import corner_header, corner_info
+from ..cells.ports import subckt_ports
 
 POWER_HIGH = ("VPWR", "VPB")
 POWER_LOW = ("VGND", "VNB")
@@ -66,8 +57,8 @@ def read_subckt(subckt_file: Path, cell: str) -> tuple[list[str], list[str]]:
     if not subckt_file.is_file():
         raise EtchError(f"subcircuit file {subckt_file} not found: extract the cell first")
     raw = subckt_file.read_text().splitlines()
-    keep, ports, cur = [], None, None
-    for i, line in enumerate(raw):
+    keep = []
+    for line in raw:
         s = line.strip().lower()
         if s == ".end" or s.startswith(".end ") :
             continue
@@ -75,14 +66,7 @@ def read_subckt(subckt_file: Path, cell: str) -> tuple[list[str], list[str]]:
             raise EtchError(f"{subckt_file} sets '{line.strip()}': write device sizes in um without "
                             ".option scale (the kit's models set scale=1u)")
         keep.append(line)
-        toks = line.split()
-        if toks and toks[0].lower() == ".subckt" and len(toks) > 1 and toks[1].lower() == cell.lower():
-            cur = toks[2:]
-            j = i + 1
-            while j < len(raw) and raw[j].lstrip().startswith("+"):
-                cur += raw[j].lstrip()[1:].split()
-                j += 1
-            ports = [p for p in cur if "=" not in p]
+    ports = subckt_ports(subckt_file, cell, missing_ok=True)
     if ports is None:
         raise EtchError(f"no '.subckt {cell}' in {subckt_file}: check the cell name or re-extract")
     return keep, ports
@@ -350,7 +334,9 @@ def verilog_eval(model_v: Path, module: str, inputs: list[str], outputs: list[st
     tbf = tmp / f"tb_{module}.v"
     tbf.write_text("\n".join(tb) + "\n")
     exe = tmp / f"tb_{module}.vvp"
-    r = subprocess.run([iverilog, "-g2012", "-o", str(exe), str(tbf), str(model_v)], capture_output=True, text=True)
+    from ..cells.models import include_args
+    r = subprocess.run([iverilog, "-g2012", *include_args(), "-o", str(exe), str(tbf), str(model_v)],
+                       capture_output=True, text=True)
     if r.returncode:
         first = (r.stderr.strip().splitlines() or ["?"])[0]
         raise ToolError(f"iverilog failed on {model_v.name}: {first}: fix the model or the port names")

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import library
+from ..cells import library
 from ..errors import EtchError
 from ..tools import BUILD, pdk_root
 from . import VIEWS_DIR
@@ -34,27 +34,6 @@ KIT_LIB = f"libs.ref/{KIT}/lib/{KIT}__tt_025C_1v80.lib"
 KIT_LEFS = (f"libs.ref/{KIT}/lef/{KIT}.lef", f"libs.ref/{KIT}/lef/sky130_ef_sc_hd.lef")
 LYP = "libs.tech/klayout/tech/sky130A.lyp"
 
-# our family -> (kit cell base, our pin -> kit pin); the drive suffix follows the cell's own unless fixed
-_QMUX = ("a22o_1", {"CI1": "A1", "IN1": "A2", "CI2": "B1", "IN2": "B2", "Z": "X"})
-KIT_NEAREST = {
-    "inv": ("inv_{d}", {"A": "A", "Y": "Y"}),
-    "hsinv": ("inv_1", {"A": "A", "Z": "Y"}),
-    "buf": ("buf_{d}", {"A": "A", "Y": "X"}),
-    "ctlif": ("and2_{d}", {"A": "A", "CK": "B", "Z": "X"}),
-    "and2": ("and2_{d}", {"A": "A", "B": "B", "Y": "X"}),
-    "or2": ("or2_{d}", {"A": "A", "B": "B", "Y": "X"}),
-    "nand2": ("nand2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
-    "nor2": ("nor2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
-    "mux2": ("mux2_{d}", {"A0": "A0", "A1": "A1", "S": "S", "Y": "X"}),
-    "tie": ("conb_1", {"HI": "HI", "LO": "LO"}),
-    "tap": ("tapvpwrvgnd_1", {}),
-    "fill": ("fill_{s}", {}),
-    "qmux_d3lin": _QMUX, "qmux_d3lci": _QMUX, "qmux_dom": _QMUX,
-    "and2_d3l": ("and2_1", {"A": "A", "B": "B", "Z": "X"}),
-    "or2p_d3l": ("or2_1", {"A": "A", "B": "B", "Z": "X"}),
-    "aog_d3l": ("o21a_1", {"A": "A1", "B": "A2", "G": "B1", "Z": "X"}),
-    "aog_dom": ("o211a_1", {"A": "A1", "B": "A2", "G": "B1", "CK": "C1", "Z": "X"}),
-}
 
 
 # ---------------------------------------------------------------- sources
@@ -72,8 +51,8 @@ def lef_sizes(paths) -> dict[str, tuple[float, float]]:
 
 
 def transistors(name: str) -> list[dict]:
-    """Devices of the cell's schematic rendered with its params (etchsizer.schematic.render)."""
-    from .. import schematic
+    """Devices of the cell's schematic rendered with its params (etchsizer.cells.schematic.render)."""
+    from ..cells import schematic
     with tempfile.TemporaryDirectory() as td:
         text = schematic.render(name, Path(td) / f"{name}.spice").read_text()
     text = re.sub(r"\n\+", " ", text)
@@ -159,12 +138,11 @@ def _arcs_full(cell) -> list[dict]:
 
 
 def kit_nearest(name: str) -> tuple[str, dict]:
+    """The kit's nearest cell (its family record's ``kit``) and our pin -> its pin."""
     ci = library.info(name)
-    if ci.family not in KIT_NEAREST:
-        raise EtchError(f"{name}: family {ci.family} has no kit counterpart in datasheet.KIT_NEAREST: add one")
-    base, pins = KIT_NEAREST[ci.family]
     m = re.search(r"_(\d+)$", name)
-    return f"{KIT}__" + base.format(d=m.group(1) if m else "1", s=ci.params.get("sites", 1)), pins
+    return f"{KIT}__" + ci.record.kit.cell.format(d=m.group(1) if m else "1", s=ci.typed.get("sites", 1)), \
+        dict(ci.record.kit.pins)
 
 
 def kit_liberty(cell: str):
@@ -240,8 +218,8 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
                          ff(float(p.attr("max_capacitance"))) if p.attr("max_capacitance") else "-"])
         L += _table(["pin", "direction", "capacitance tt (fF)", "capacitance ss (fF)", "max load tt (fF)"], rows)
     elif tt is None:
-        from ..check import verilog_ports
-        ins, outs = verilog_ports(ci.verilog, name)
+        from ..cells.ports import model_ports
+        ins, outs = model_ports(ci.verilog, name)
         L += _table(["pin", "direction", "capacitance tt (fF)", "capacitance ss (fF)", "max load tt (fF)"],
                     [[n, d, "not characterized", "not characterized", "-"]
                      for d, ns_ in (("input", ins), ("output", outs)) for n in ns_])
@@ -395,7 +373,7 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
     L.append("")
 
     if png:
-        L += ["## Layout", "", f"Drawn by etchsizer.library.build_cell; pin names in black.", "",
+        L += ["## Layout", "", f"Drawn by etchsizer.cells.library.build_cell; pin names in black.", "",
               f"![layout]({png})", ""]
     return "\n".join(L)
 

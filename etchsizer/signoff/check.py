@@ -1,0 +1,265 @@
+"""Sign-off of every cell: build, DRC (Magic full, kit KLayout deck, our relaxed check) between taps,
+extraction (LVS, C, RC), netgen LVS against the hand-written schematic, ngspice on the extracted
+netlist at tt and ss against the Verilog model (iverilog), DC tests for tie, tap and fill cells.
+
+``check_cell`` returns a dict and writes build/reports/<cell>.json; ``check_all`` runs cells in
+parallel (up to nproc) with progress lines.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import sys
+import time
+from concurrent.futures import as_completed
+from pathlib import Path
+
+from . import arrays, rulecheck
+from ..cells import library, schematic
+from ..errors import EtchError
+from ..parallel import fresh_process_pool
+from . import klayout_drc, magic, netgen
+from ..sim import bench
+from ..tech.template import HEIGHT, SITE
+from ..tools import BUILD, nproc
+from ..cells.ports import model_ports, subckt_ports
+
+CORNERS = ("tt", "ss")
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+LEAK_LIMIT_NA = 1.0          # tap and fill: VPWR + VPB current with everything at rest
+TIE_TOL = bench.TIE_TOL      # tie output within 5 % of its rail at the stated current
+
+
+def cell_dir(name: str) -> Path:
+    return BUILD / "cells" / name
+
+
+def build(name: str) -> dict:
+    """Write build/cells/<name>/<name>.gds (the cell) and ctx.gds (tap | cell | tap)."""
+    t0 = time.perf_counter()
+    wd = cell_dir(name)
+    ly, c = library.build_cell(name)
+    gds = library.write_gds(ly, c, wd / f"{name}.gds")
+    width = arrays.width(c)
+    cly, ctop = arrays.between_taps(name)
+    ctx = library.write_gds(cly, ctop, wd / "ctx.gds")
+    return {"gds": str(gds), "ctx": str(ctx), "ctx_top": ctop.name, "width_um": width / 1000,
+            "sites": width // SITE, "area_um2": round(width * HEIGHT / 1e6, 4),
+            "seconds": round(time.perf_counter() - t0, 3)}
+
+
+def lvs_no_devices(name: str, sch: Path, ext: dict) -> dict:
+    """A cell without devices: the ports that the layout shorts must be exactly the ones the schematic
+    ties (``* connect: A B`` lines), and the extraction must have no device."""
+    want = set()
+    for line in sch.read_text().splitlines():
+        m = re.match(r"\*\s*connect:\s*(.+)", line)
+        if m:
+            want.add(tuple(sorted(m.group(1).split())))
+    got = set(tuple(s) for s in ext["shorts"])
+    ok = got == want and ext["devices"] == 0
+    verdict = "Port connections match." if ok else f"Port connections differ: layout {sorted(got)}, schematic {sorted(want)}"
+    return {"match": ok, "verdict": verdict, "problems": [] if ok else [verdict], "passed": ok}
+
+
+def _sim(name: str, netlist: Path, ports: list[str], ins: list[str], outs: list[str], ci: library.CellInfo,
+         corner: str, wd: Path) -> dict:
+    ties = []
+    if ci.record.role == "tie":
+        ties = [("HI", 1, ci.typed.tie_current_ua), ("LO", 0, ci.typed.tie_current_ua)]
+    leak = LEAK_LIMIT_NA if not ci.record.has_devices else None
+    logic = bool(outs)
+    r = bench.cell_benches(netlist, name, ports, corner, wd / f"sim_{corner}", inputs=ins, outputs=outs,
+                           logic=logic, ties=ties, leakage_limit_na=leak, isolate=True)
+    out = {"model_loads": r.get("model_loads"), "seconds": round(sum(v for k, v in r["seconds"].items()
+                                                                        if k == "isolated_total"), 3)}
+    fails = []
+    if logic:
+        rows = bench.verilog_eval(library.info(name).verilog, name, ins, outs, r["logic"]["vectors"], wd / f"vl_{corner}")
+        mism = bench.compare(r["logic"], rows, outs)
+        out["vectors"] = len(rows)
+        out["mismatches"] = mism[:8]
+        if mism:
+            fails.append(f"{len(mism)} mismatch(es) with the Verilog model")
+    for t in r.get("ties") or []:
+        out.setdefault("ties", []).append(t)
+        if not t["passed"]:
+            fails.append(f"tie {t.get('output')} at {t.get('v_out')} V outside {TIE_TOL:.0%} of its rail")
+    if r.get("leakage"):
+        out["leakage"] = r["leakage"]
+        if not r["leakage"]["passed"]:
+            fails.append(f"leakage {r['leakage'].get('i_leak')} above {leak} nA")
+    out["passed"] = not fails
+    out["verdict"] = "matches the model" if not fails else "; ".join(fails)
+    return out
+
+
+def check_cell(name: str, sims: bool = True, progress=None) -> dict:
+    """Every check of one cell; writes build/reports/<name>.json and returns the report."""
+    t_all = time.perf_counter()
+    ci = library.info(name)
+    wd = cell_dir(name)
+    rep: dict = {"cell": name, "family": ci.family, "params": ci.params, "stages": {}}
+
+    def stage(key, fn):
+        if progress:
+            progress(name, key)
+        t0 = time.perf_counter()
+        try:
+            res = fn()
+        except EtchError as e:
+            res = {"error": str(e), "passed": False}
+        res.setdefault("seconds", round(time.perf_counter() - t0, 3))
+        rep["stages"][key] = res
+        return res
+
+    b = stage("build", lambda: build(name))
+    if "error" in b:
+        return _finish(rep, t_all)
+    rep["area_um2"], rep["sites"] = b["area_um2"], b["sites"]
+    ctx, ctop = Path(b["ctx"]), b["ctx_top"]
+    stage("magic_drc", lambda: _drc(magic.drc(ctx, ctop, wd / "magic_drc")))
+    stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
+    stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
+    sch = schematic.render(name, wd / f"{name}.sch.spice")
+    ports = subckt_ports(sch, name)
+    has_dev = ci.record.has_devices
+    ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, sch, wd / "extract", rc=has_dev)))
+    if "error" not in ext:
+        if has_dev:
+            stage("lvs", lambda: _lvs(netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "lvs")))
+        else:
+            stage("lvs", lambda: lvs_no_devices(name, sch, ext))
+        if sims:
+            netlist = Path(ext["rc"] or ext["pex"])
+            if ci.record.dynamic:
+                _dynamic_stages(name, netlist, ports, wd, stage)
+                return _finish(rep, t_all)
+            ins, outs = model_ports(ci.verilog, name)
+            if not has_dev:
+                # the layout merges tied ports (VPWR=VPB in a tap): simulate the netlist's own ports
+                ports = subckt_ports(netlist, name)
+            for corner in CORNERS:
+                stage(f"sim_{corner}", lambda c=corner: _sim(name, netlist, ports, ins, outs, ci, c, wd))
+    return _finish(rep, t_all)
+
+
+DYN_STAGES = {"tt": "sim_tt", "ss": "sim_ss", "ff": "margins_ff", "ff100": "hold_ff100"}
+
+
+def _dynamic_stages(name: str, netlist: Path, ports: list[str], wd: Path, stage) -> None:
+    """A dynamic cell on its extracted RC netlist: the protocol-aware logic bench, measurements and
+    margins at tt and ss, glitch / charge sharing / weakest keeper at ff, the 10 us hold at ff100, and
+    the keeper-strength range; one ngspice session per corner, the corners in parallel."""
+    from ..sim import dynamic
+    holder = {}
+
+    def run_all():
+        holder["r"] = dynamic.dynamic_signoff(netlist, name, ports, wd / "dyn", corners=tuple(DYN_STAGES))
+        r = holder["r"]
+        return {"passed": r["passed"], "failures": r["failures"], "keeper_range": r.get("keeper_range"),
+                "verdict": "all dynamic tests pass" if r["passed"] else "; ".join(r["failures"])}
+
+    stage("dynamic", run_all)
+    r = holder.get("r")
+    if not r:
+        return
+    for corner, key in DYN_STAGES.items():
+        cr = r["corners"].get(corner, {})
+        tests = {k: v for k, v in cr.items() if isinstance(v, dict) and "passed" in v}
+        fails = [f for f in r["failures"] if f.endswith(corner) or f" at {corner}:" in f]
+        summary = {k: {kk: v.get(kk) for kk in ("figure", "limit", "passed", "z_move", "z_limit", "applicable")
+                       if kk in v} for k, v in tests.items()}
+        if "measure" in cr:
+            m = cr["measure"]
+            summary["measure"] = {"eval_delay_ps": m["eval_delay"]["worst_ps"],
+                                  "precharge_z_ps": m["precharge"]["z_ps"],
+                                  "energy_fj": {k: v.get("fj") for k, v in m["energy"].items() if isinstance(v, dict)},
+                                  "cin_ff": m["cin_ff"], "load_ff": m["load_ff"]}
+        if "logic" in cr:
+            summary["vectors"] = len(cr["logic"].get("rows", cr["logic"].get("vectors", [])) or [])
+        stage(key, lambda s=summary, f=fails, c=cr: dict(s, passed=not f, model_loads=c.get("model_loads"),
+                                                         verdict="pass" if not f else "; ".join(f),
+                                                         seconds=c.get("seconds", {}).get("total", 0)))
+
+
+def _drc(r: dict) -> dict:
+    r = dict(r)
+    r.pop("items", None)
+    r["passed"] = r["count"] == 0
+    r.pop("report", None)
+    return r
+
+
+def _ext(r: dict) -> dict:
+    return {k: (str(v) if isinstance(v, Path) else v) for k, v in r.items()} | {"passed": True}
+
+
+def _lvs(r: dict) -> dict:
+    return {"match": r["match"], "verdict": r["verdict"], "problems": r["problems"][:8],
+            "seconds": r["seconds"], "passed": r["match"]}
+
+
+def _finish(rep: dict, t0: float) -> dict:
+    rep["passed"] = all(s.get("passed", True) and "error" not in s for s in rep["stages"].values())
+    rep["seconds"] = round(time.perf_counter() - t0, 3)
+    out = BUILD / "reports" / f"{rep['cell']}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(rep, indent=1, default=str))
+    os.replace(tmp, out)
+    return rep
+
+
+def _progress(name: str, stage: str) -> None:
+    print(f"    {name}: {stage} ...", flush=True)
+
+
+def _worker(name: str, sims: bool, verbose: bool = True) -> dict:
+    return check_cell(name, sims, progress=_progress if verbose else None)
+
+
+def check_all(names: list[str] | None = None, jobs: int | None = None, sims: bool = True, out=sys.stdout,
+              verbose: bool = False) -> list[dict]:
+    names = names or library.names()
+    for n in names:
+        library.info(n)  # unknown cell: clear error before any work
+    jobs = jobs or nproc() or 1
+    t0 = time.perf_counter()
+    results = []
+    with fresh_process_pool(min(jobs, len(names))) as ex:
+        futs = {ex.submit(_worker, n, sims, verbose): n for n in names}
+        for i, f in enumerate(as_completed(futs), 1):
+            r = f.result()
+            results.append(r)
+            stages = " ".join(f"{k} {v.get('seconds', 0):.1f}s" for k, v in r["stages"].items())
+            print(f"[{i}/{len(names)}] {r['cell']}: {'PASS' if r['passed'] else 'FAIL'} "
+                  f"({r['seconds']:.1f} s: {stages}; elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
+    results.sort(key=lambda r: r["cell"])
+    return results
+
+
+def _col(r: dict, key: str) -> str:
+    s = r["stages"].get(key)
+    if s is None:
+        return "-"
+    if "error" in s:
+        return "ERROR"
+    if "count" in s:
+        return str(s["count"])
+    if key not in s and key.startswith("sim") and "passed" not in s:
+        return "-"
+    if key == "lvs":
+        return "match" if s["passed"] else "MISMATCH"
+    return "pass" if s.get("passed") else "FAIL"
+
+
+def table(results: list[dict]) -> str:
+    head = "| cell | area um2 (sites) | Magic DRC | KLayout DRC | relaxed | LVS | sim tt | sim ss | margins ff | hold ff100 |"
+    lines = [head, "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        lines.append(f"| {r['cell']} | {r.get('area_um2', '-')} ({r.get('sites', '-')}) | {_col(r, 'magic_drc')} | "
+                     f"{_col(r, 'klayout_drc')} | {_col(r, 'relaxed')} | {_col(r, 'lvs')} | {_col(r, 'sim_tt')} | "
+                     f"{_col(r, 'sim_ss')} | {_col(r, 'margins_ff')} | {_col(r, 'hold_ff100')} |")
+    return "\n".join(lines)

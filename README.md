@@ -78,34 +78,65 @@ cell's sign-off session into `build/cells/<cell>/dyn/dyn_<corner>/<tests>/`, a s
 `build/block/<design>/` (`make array` runs the two shifters at once). `make test` gives each pytest-xdist
 worker its own `build/test-<worker>/` (the root `conftest.py` sets `ETCHSIZER_BUILD` there), in which the
 worker builds whatever its tests read; only the controller writes `build/reports/ci_stages.json`.
-`python -m etchsizer.runaudit -- CMD` runs a command and lists every path two of its jobs write (an audit
+`python -m etchsizer.qa.runaudit -- CMD` runs a command and lists every path two of its jobs write (an audit
 hook in each of its Python processes; `tests/test_runfolders.py` runs the parallel drivers under it).
 
 ## Layout of the sources
 
-- `etchsizer/data/rules.yaml` is the rule table. Every rule has the kit's rule name, its sky130A minimum, a
-  margin and a kind. The loader computes relaxed = minimum + margin and refuses a bad table. The
-  `template:` section holds the fixed heights (diffusion edges, well edge, rails) and the tap pitch.
-  `tests/test_rules.py` checks every minimum against the kit's Magic tech file and KLayout deck.
-- `etchsizer/data/layers.yaml` is the layer map. It is checked against the kit's `sky130A.lyp`.
-- `etchsizer/pcells.py` holds the devices: fingered `sky130_fd_pr__nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`
-  and `pfet_01v8_hvt`, the long-channel keeper, ntap/ptap, the two-licon gate contact, and li1-met1-met2 via
-  stacks. Every connection has at least two cuts. A device too narrow for two licons is refused.
-- `etchsizer/template.py` draws the row frame: prBoundary, areaid.standardc, the met1 and li1 rails,
-  the nwell, and the implant bands at fixed heights.
-- `etchsizer/cells/` has one generator per family (widths in, layout out).
-- `cells/<name>/` holds each cell's sources: `params.yaml` (family and sizes), the hand-written
-  schematic `<name>.spice` (X cards to `sky130_fd_pr__*`, with widths `{wn}` taken from params.yaml)
-  and the behavioural Verilog model `<name>.v`.
-- `etchsizer/rulecheck.py` is our own check. It flags every width, spacing and enclosure below its relaxed
-  value, and every connection made through a single licon, mcon or via.
-- `etchsizer/signoff/` wraps Magic, the kit's KLayout deck and netgen.
-- `etchsizer/sim/` wraps libngspice: one session per process, models loaded once.
-- `etchsizer/check.py` runs every stage on a cell.
-- `etchsizer/runaudit.py` audits a parallel run: which of its jobs writes which path (two jobs on one path fail).
-- `etchsizer/arrays.py` builds the placement contexts: tap \| cell \| tap, and the abutment array. In the
-  array every cell sits beside every other and itself, also mirrored, rows are flipped to share
-  rails, and taps are placed at the table's pitch.
+The package's folders follow the pipeline, one line each:
+
+- `etchsizer/tech/`: the process as we use it: rule table and layer map loaders (`rules.py`, `layers.py`), our device PCells (`pcells.py`), the row template (`template.py`).
+- `etchsizer/cells/`: the cell families: one decorated generator per family with its record (`registry.py`) and typed parameters (`params.py`), the drawing primitives (`plan.py`, `cmos.py`, `pins.py`), the cells' sources (`library.py`, `schematic.py`).
+- `etchsizer/signoff/`: Magic, the kit's KLayout deck, netgen, our relaxed-rule check (`rulecheck.py`), a cell's whole sign-off (`check.py`), the placement contexts and abutment array (`arrays.py`, `abutment.py`), the kit XOR (`xor.py`).
+- `etchsizer/sim/`: libngspice sessions (one per process, models loaded once), the static benches and the dynamic cells' protocol benches.
+- `etchsizer/char/`: characterization (NLDM, power, leakage) and the Liberty files, their re-simulation and the accuracy against the kit.
+- `etchsizer/sizing/`: the sizing loop (`size.py`), its canonical netlist (`canonical.py`) and Pareto sets (`pareto.py`).
+- `etchsizer/views/`: LEF, CDL, Verilog and datasheets from the cells' sources and the Liberty.
+- `etchsizer/block/`: blocks through ORFS on our platform (allcells, the shifters) and their sign-off.
+- `etchsizer/report/`: the library report (`library.py`), the kit reference (`kitref.py`), the benchmarks and reports/dynamic_cells.md.
+- `etchsizer/qa/`: the damage campaign (`damage.py`), the write audit of parallel runs (`runaudit.py`), the unmet list and release gate (`unmet.py`).
+
+At the top: `cli.py` (`python -m etchsizer ...`), `errors.py`, `tools.py` (paths, the kit, the build folder) and
+`parallel.py` (the one process pool). Data: `etchsizer/data/rules.yaml` is the rule table (every rule with the
+kit's name, its sky130A minimum, a margin and a kind; the loader computes relaxed = minimum + margin and refuses
+a bad table; `template:` holds the fixed heights and the tap pitch; `tests/test_rules.py` checks every minimum
+against the kit's Magic tech file and KLayout deck); `etchsizer/data/layers.yaml` is the layer map (checked
+against the kit's `sky130A.lyp`). Every connection our PCells draw has at least two cuts; a device too narrow
+for two licons is refused. Our relaxed check flags every width, spacing and enclosure below its relaxed value
+and every connection made through a single licon, mcon or via. In the abutment array every cell sits beside
+every other and itself, also mirrored, rows are flipped to share rails, and taps are placed at the table's pitch.
+
+`cells/<name>/` holds each cell's sources: `params.yaml` (family and sizes), the hand-written schematic
+`<name>.spice` (X cards to `sky130_fd_pr__*`, with widths `{wn}` taken from params.yaml) and the behavioural
+Verilog model `<name>.v` (the dynamic cells' models include `cells/es_protocol.vh`, the precharge protocol
+check written once).
+
+### A cell family: one record beside its generator
+
+A family is a generator decorated with its record (`etchsizer/cells/registry.py`):
+
+```python
+@dataclass(frozen=True, kw_only=True)
+class Or3Params(params.Params):          # typed: a misspelt key in params.yaml fails at load, naming key and file
+    w_pd: float = params.width()          # size fields carry the sizing loop's bounds in their metadata
+    nf_pd: int = params.fingers()
+    ...
+
+@family("or3_d3l", params=Or3Params, function="Z = (A) | (B) | (C)", kit=Kit("or3_1", {...}),
+        protocol=Protocol("N", {"A": 0, "B": 0, "C": 0}, {"A": 0, "B": 0, "C": 0}), synthesis=False)
+def or3_d3l(name, p): ...                 # widths in, (layout, cell) out
+```
+
+The record holds the role in a block (`logic`, `tap`, `fill`, `tie`, `diode`), the function, the precharge
+protocol of a dynamic family, the kit's nearest cell, the clock pins, the damage campaign's pin swap, whether
+synthesis may use the cell and the kit cell whose load index the characterization takes. Every stage reads it
+(`library.info(cell).record`): build, check (a tie's current test, the dynamic benches), char (the protocol's
+arcs, dont_use), views (LEF class), datasheets and the report (the kit's nearest cell), the damage campaign,
+the blocks (physical-only cells, the clock port) and the sizing loop; the tests are parametrized from it.
+Families are found by discovery: every module of `etchsizer/cells/`, and every `*.py` in the folders named by
+`$ETCHSIZER_CELL_PATH` (os.pathsep between them), whose sub-folders are cell sources like `cells/<name>/`. A
+new family is therefore its cells' three sources and one decorated generator, nothing else
+(`tests/test_newfamily.py` adds a D3L OR3 in a temporary folder this way).
 
 ## The template
 
@@ -132,7 +163,7 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 
 - All ten are clean in Magic DRC (full), the kit's KLayout deck and our relaxed check, between taps and in
   the abutment array with the library, and match their schematics in netgen LVS (`tests/test_cells.py`).
-- The benches (`etchsizer/sim/dynamic.py`) run on the extracted RC netlist, one ngspice session per corner:
+- The benches (`etchsizer/sim/dynamic.py`: the suite; `protocol.py`, `decks.py`, `waves.py`, and `margins.py` with one registered function per test) run on the extracted RC netlist, one ngspice session per corner:
   protocol-aware logic against the model, precharge time, evaluation delay, energy per cycle, input
   capacitance, the keeper's glitch and charge-sharing margins (tt, ss, ff), the weakest/strongest keeper,
   the five-row precharge wave (ss) and a 10 us leakage hold (ff 100C). `reports/dynamic_cells.md` holds the
@@ -160,7 +191,7 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 `python -m etchsizer size CELL [--corner tt|ss] [--budget N] [--seed S] [--apply]` and `make size`:
 widths and finger counts (bounds from the rule table and the template) -> our layout -> Magic C extraction
 -> netgen LVS -> ngspice, in ONE session per cell. The session loads the models and the cell's canonical
-netlist once (`etchsizer/canonical.py`: the schematic's topology with every width, finger count, diffusion
+netlist once (`etchsizer/sizing/canonical.py`: the schematic's topology with every width, finger count, diffusion
 area and net-to-net capacitance as a `.param`); each candidate is applied with `alterparam` + `reset`.
 Fingers are BSIM4 `nf` with the total width (ngspice does not re-evaluate an instance's `m` after
 `alterparam`; `nf` reproduces n parallel fingers exactly). scipy's differential_evolution (seeded, with
@@ -236,10 +267,10 @@ planted cut nets (allcells, shifter_d3l) still fail LVS.
 
 `make report` (`python -m etchsizer report`) writes `reports/library.md` and `.json` from this run's files:
 per cell its area, transistor count and sign-off status (`build/reports/<cell>.json` of `make check`) beside
-the kit's nearest cell (`views/datasheet.py: KIT_NEAREST`); the delay and energy of both at 50 ps / 5 fF from
+the kit's nearest cell (its family record's `kit`); the delay and energy of both at 50 ps / 5 fF from
 the SAME bench (the characterization engine on a 2 x 2 table; our cells on their RC extraction, the kit's cell
 on its own GDS extracted by our Magic RC flow, `char/kit.py: extract_kit`); the three qmux forms beside
-`sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/kitref.py` wraps the extracted
+`sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/report/kitref.py` wraps the extracted
 a22o_1 on the qmux pins and gives it qmux_d3lin's protocol); the paper's table 1-3 ratios recomputed from its
 own numbers beside ours (no pass mark); and the CI stage times of the last `make test`
 (`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md`. The committed report was
@@ -302,6 +333,12 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   xdist worker, a fixed OpenROAD seed, no wall-clock verdict, `.ci/run` installs its Debian packages.
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
+- Issue 13 (one record per family): each family's record sits on its generator (`@family`, found by discovery,
+  also from `$ETCHSIZER_CELL_PATH` folders) with typed parameters; every stage and the tests read it; the
+  protocol check is one include, the port parser, the wave measurements and the dynamic tests are each
+  written once; the package's folders follow the pipeline. `tests/test_newfamily.py` adds a D3L OR3 from a
+  temporary folder (three sources, one generator) through build, sign-off, a 2x2 characterization, the views
+  and the allcells netlist.
 
 ## Characterization and Liberty (issue 5)
 
@@ -318,10 +355,10 @@ depend on the extracted netlists in build/: after a layout change, run `make che
 
 ### Dynamic cells in the characterizer
 
-`etchsizer/char/providers.py` registers one provider for the seven dynamic families; all of them are in the
+`etchsizer/char/providers.py` holds one provider, which every family with a precharge protocol takes (`char/specs.arc_provider`); all of them are in the
 committed Liberty (`library.liberty_names()` is every cell) and so in the Verilog views and the blocks. Nothing is written per
 cell or depends on the sizes: the protocol (N/P block, precharge condition, rest inputs) is
-`sim.dynamic.FAMILIES`; the function under the protocol is read from the cell's Verilog model run on the
+the family record's `protocol` (`etchsizer/cells/registry.py`); the function under the protocol is read from the cell's Verilog model run on the
 protocol's rest / set-up / evaluate sequence; the arcs follow from both (`model.protocol_arcs`): evaluate arcs
 (input rising -> Z rising, falling -> falling for the P-block `or2p_d3l`; every sensitising side condition,
 the worst recorded) as `combinational_rise` (`_fall`), precharge arcs (the precharging input or CK falling ->
