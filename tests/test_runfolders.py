@@ -6,11 +6,12 @@
   and the controller alone writes <build>/reports/ci_stages.json;
 * the write audit (etchsizer.qa.runaudit) itself: a planted driver whose two jobs write one file and run a tool
   in one folder is flagged on both counts; the same driver with a folder per job is not;
-* real parallel drivers under the audit, each from an empty build folder, two jobs at a time:
-  check.check_all (two cells), char.run.run_tasks (one cell at two corners, whose two tasks used to sign the
-  cell off into one folder at once), views.verify.klayout_lvs_all (two cells), sim.dynamic.dynamic_signoff
-  (one dynamic cell), size.size_many (one cell twice), damage.run (the campaign, whose driver used to empty
-  the jobs' folders): no path is written by two jobs;
+* real parallel drivers under the audit, each from an empty build folder, on two processes and with more
+  tasks than processes (issue 27): check.check_all (three cells), char.run.run_tasks (one cell at two corners,
+  whose two tasks used to sign the cell off into one folder at once, and a second cell), views.verify.
+  klayout_lvs_all (three cells), sim.dynamic.dynamic_signoff (one dynamic cell: six sessions),
+  size.size_many (one cell three times: the old pool failed the third), damage.run (the campaign, whose
+  driver used to empty the jobs' folders): every task passes and no path is written by two jobs;
 (`make array`'s two shifter blocks started at once were audited once by hand, docs/decisions.md: each writes
 only its build/block/<design>/; not repeated here, since it routes both shifters a second time.)
 """
@@ -93,24 +94,26 @@ def test_audit_flags_two_jobs_writing_one_path(tmp_path):
     assert bad[1].startswith(f"{root / 'shared' / 'tool'}/: working folder of process ")
 
 
+# every driver runs more tasks than processes (issue 27): a pool that reused a worker would hand a task a
+# process whose ngspice session has loaded the models already (the sizing driver failed so on two processes)
 DRIVERS = {
     "check_all": """
 from etchsizer.signoff import check
-rs = check.check_all(['es_inv_1', 'es_buf_1'], jobs=2)
+rs = check.check_all(['es_inv_1', 'es_buf_1', 'es_nand2_1'], jobs=2)
 assert all(r['passed'] for r in rs), [r['cell'] for r in rs if not r['passed']]
 """,
     # one cell at two corners: both tasks read its extraction, which is not there yet
     "char_run_tasks": """
 from etchsizer import tools
 from etchsizer.char import run
-rs = run.run_tasks([('lib', 'es_inv_1', 'tt'), ('lib', 'es_inv_1', 'ss')], jobs=2, out=None,
-                   workdir=tools.BUILD / 'char')
-assert [(r['cell'], r['corner']) for r in rs] == [('es_inv_1', 'tt'), ('es_inv_1', 'ss')]
+rs = run.run_tasks([('lib', 'es_inv_1', 'tt'), ('lib', 'es_inv_1', 'ss'), ('lib', 'es_buf_1', 'tt')], jobs=2,
+                   out=None, workdir=tools.BUILD / 'char')
+assert [(r['cell'], r['corner']) for r in rs] == [('es_inv_1', 'tt'), ('es_inv_1', 'ss'), ('es_buf_1', 'tt')]
 assert all(r['arcs'] for r in rs)
 """,
     "klayout_lvs_all": """
 from etchsizer.views import VIEWS_DIR, cdl, verify
-rs = verify.klayout_lvs_all(['es_inv_1', 'es_buf_1'], VIEWS_DIR / cdl.CDL_NAME, jobs=2)
+rs = verify.klayout_lvs_all(['es_inv_1', 'es_buf_1', 'es_nand2_1'], VIEWS_DIR / cdl.CDL_NAME, jobs=2)
 assert all(r['match'] for r in rs), rs
 """,
     # a dynamic cell's sign-off sessions (one per corner and keeper sweep), two at a time
@@ -130,8 +133,8 @@ assert r['passed'], r['failures']
     # two sizing runs of one cell (as tests/test_size.py's reproducibility check runs them)
     "size_many": """
 from etchsizer.sizing import size
-rs = size.size_many(['es_and2_d3l_1', 'es_and2_d3l_1'], 'tt', budget=2, seed=3, jobs=2)
-assert [len(r['points']) for r in rs] == [2, 2], rs
+rs = size.size_many(['es_and2_d3l_1', 'es_and2_d3l_1', 'es_and2_d3l_1'], 'tt', budget=2, seed=3, jobs=2)
+assert [len(r['points']) for r in rs] == [2, 2, 2] and all(r['model_loads'] == 1 for r in rs), rs
 """,
     # the whole damage campaign; its driver used to empty each job's folder itself before the job started
     "damage": """

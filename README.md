@@ -333,6 +333,13 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   xdist worker, a fixed OpenROAD seed, no wall-clock verdict, `.ci/run` installs its Debian packages.
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
+- Issue 12: the RC extraction counts each capacitance once (`signoff/magic.py: count_capacitance_once`;
+  `tests/test_extraction.py` on two planted wires and on es_mux2_1, failing on Magic's netlist as written);
+  internal power by a converged window (`char/engine.py`; `tests/test_char_energy.py`: doubling every window
+  moves no entry of es_inv_1, es_nand2_1 and es_mux2_1 by more than 1 % or 0.2 fJ, and the old window fails);
+  the Liberty, Verilog, reports and Pareto sets regenerated; `reports/char_moves.md` says how far each cell's
+  figures moved. The dynamic cells' entries that do not converge are listed in the Liberty header and the
+  unmet list.
 - Issue 13 (one record per family): each family's record sits on its generator (`@family`, found by discovery,
   also from `$ETCHSIZER_CELL_PATH` folders) with typed parameters; every stage and the tests read it; the
   protocol check is one include, the port parser, the wave measurements and the dynamic tests are each
