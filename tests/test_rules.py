@@ -362,6 +362,15 @@ def test_template_breaking_its_rules_refused(tmp_path):
     refused(write(tmp_path, d), "template", "difftap.9")
 
 
+@pytest.mark.parametrize("dy", [0.005, -0.005])
+def test_side_contact_slack_is_stated_exactly(tmp_path, dy):
+    """The side-extended gate contact binds li.3 and licon.9 together (slack 0): a P diffusion moved
+    5 nm either way opens or closes that slack, and the table's stated slack no longer holds."""
+    d = real_table()
+    d["template"]["pdiff_bottom"] = round(d["template"]["pdiff_bottom"] + dy, 3)
+    refused(write(tmp_path, d), "template", "side_contact_slack")
+
+
 def test_unknown_rule_name_refused():
     with pytest.raises(EtchError) as ei:
         RULES["no.such"]

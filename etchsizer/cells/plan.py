@@ -19,7 +19,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..errors import EtchError
-from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_mos, draw_poly_contact, place
+from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_cut_row, draw_mos, draw_poly_contact, place
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, draw_frame
 from .pins import Router, add_pin, label_inner_nets, new_layout
@@ -27,6 +27,17 @@ from .pins import Router, add_pin, label_inner_nets, new_layout
 RAILS = ("VGND", "VPWR")
 SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
 L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices
+
+
+def edge_sd() -> int:
+    """The compact kit's outer S/D centre from the cell edge: half of difftap.3 (to a neighbour's
+    diffusion) plus the diffusion end (licon.1 / 2 + licon.5c)."""
+    return -(-R.nm("difftap.3") // 2 // 5) * 5 + R.nm("licon.1") // 2 + R.nm("licon.5c")
+
+
+def near(x: int, lo: int, hi: int) -> list[int]:
+    """Every 5 nm position in [lo, hi], nearest to x first (the search order of pads and risers)."""
+    return sorted(range(lo - lo % 5, hi + 1, 5), key=lambda v: (abs(v - x), v))
 
 
 def sd_x(k: float) -> int:
@@ -64,11 +75,12 @@ class Plan:
         self.pins: list[str] = []
         self.hvtp: list[db.Box] = []
         self.npc = False
+        self.npc_side = False
 
     # -- devices ------------------------------------------------------------
     def strip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float,
               model: str | None = None, l: float | None = None, ext_top: int | None = None,
-              ext_bottom: int | None = None) -> Strip:
+              ext_bottom: int | None = None, contacts: list[bool] | None = None) -> Strip:
         """A fingered device strip.  x0: first S/D centre (nm).  N strips hang from ndiff_top and their
         gates extend up by ``ext_top`` (default: poly.8); P strips stand on pdiff_bottom and their gates
         extend down by ``ext_bottom``."""
@@ -99,10 +111,13 @@ class Plan:
         nf = len(gates)
         params = {"model": model, "w": w, "l": l, "nf": nf, "ext_bottom": eb / 1000, "ext_top": et / 1000,
                   "align": align, "wells": False}
+        if contacts is not None:
+            params["contacts"] = "".join("1" if c else "0" for c in contacts)
         place(self.layout, self.cell, "mos", params, x0, y0)
-        g = draw_mos(GeomOnly(), model, w, l, nf, x0, y0, eb, et, align, wells=False)
+        g = draw_mos(GeomOnly(), model, w, l, nf, x0, y0, eb, et, align, contacts=contacts, wells=False)
         for k, net in enumerate(sd):
-            self.shapes["li1"].append((net, g.straps[k]))
+            if g.straps[k] is not None:
+                self.shapes["li1"].append((net, g.straps[k]))
         for k, net in enumerate(gates):
             gx = g.gate_x[k]
             self.shapes["poly"].append((net, db.Box(gx - g.l // 2, g.gate_y[0], gx + g.l // 2, g.gate_y[1])))
@@ -117,6 +132,10 @@ class Plan:
         # rail S/D terminals go straight to their rail
         for k, net in enumerate(sd):
             b = g.straps[k]
+            if b is None:
+                if net in RAILS:
+                    raise EtchError(f"{self.name}: rail {net} on an uncontacted S/D terminal")
+                continue
             if net == "VGND":
                 if side != "n":
                     raise EtchError(f"{self.name}: VGND on a P S/D terminal")
@@ -135,6 +154,106 @@ class Plan:
         self.shapes["li1"].append((net, p["li"]))
         self.npc = True
         return p
+
+    # -- the compact kit (issue 14) ---------------------------------------------
+    def cstrip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float,
+               contacts: list[bool] | None = None, model: str | None = None) -> Strip:
+        """A strip of the compact kit: its gates run through the middle band to the far edge of the
+        side-extended contacts' poly, so that a gate, its N/P partner and a contact in line with it merge."""
+        if side == "n":
+            return self.strip("n", x0, gates, sd, w, model=model, ext_top=H.side_pad_top - H.ndiff_top,
+                              contacts=contacts)
+        return self.strip("p", x0, gates, sd, w, model=model, ext_bottom=H.pdiff_bottom - H.side_pad_bottom,
+                          contacts=contacts)
+
+    def side_pad_shapes(self, net: str, xc: int) -> dict:
+        """The shapes a side-extended gate contact at x = xc would add, with the poly bar to every gate of
+        ``net`` drawn so far (a gate within the bar's span of another net is a conflict of the bar)."""
+        p = draw_poly_contact(GeomOnly(), xc, H.side_licon, 2, side=True)
+        mine = [x for s in self.strips for x, n in zip(s.geom.gate_x, s.gates) if n == net]
+        half = nm(L_MIN) // 2
+        x1, x2 = min(mine + [xc]) - half, max(mine + [xc]) + half
+        bar = db.Box(min(x1, p["poly"].left), H.side_pad_bottom, max(x2, p["poly"].right), H.side_pad_top)
+        return {"poly": p["poly"], "li": p["li"], "bar": bar}
+
+    def fits(self, shapes: list[tuple[str, str, db.Box]]) -> bool:
+        """Would these (layer, net, box) shapes keep every spacing to the others and the cell edges?"""
+        for layer, net, b in shapes:
+            if self.conflicts(layer, net, b):
+                return False
+            if layer == "poly":
+                half = -(-R.nm("poly.2") // 2)
+                if b.left < half or b.right > self.width - half:
+                    return False
+        return True
+
+    def side_pad(self, net: str, candidates: list[int], link: db.Box | None = None) -> dict:
+        """The compact kit's small search: the first x of ``candidates`` (nearest first) where a
+        side-extended contact of ``net``, its poly bar to the net's gates and, if ``link`` is given, a li1
+        bar in the contact's height from ``link`` to the contact, all keep their spacings.  Draws it."""
+        for xc in candidates:
+            sh = self.side_pad_shapes(net, xc)
+            want = [("poly", net, sh["poly"]), ("poly", net, sh["bar"]), ("li1", net, sh["li"])]
+            lb = None
+            if link is not None:
+                li = sh["li"]
+                if link.top <= H.side_li_bottom or link.bottom >= H.side_li_top:
+                    # a strap below or above: li1 straight up or down to the contact, inside its width
+                    if link.left < li.left or link.right > li.right:
+                        continue
+                    if link.top <= H.side_li_bottom:
+                        lb = db.Box(link.left, link.top - 5, link.right, li.bottom + 5)
+                    else:
+                        lb = db.Box(link.left, li.top - 5, link.right, link.bottom + 5)
+                else:
+                    # a column beside it: a bar in the contact's height
+                    lb = db.Box(min(link.left, li.left), li.bottom, max(link.right, li.right), li.top)
+                want.append(("li1", net, lb))
+            if self.fits(want):
+                place(self.layout, self.cell, "poly_contact", {"cuts": 2, "side": True}, xc, H.side_licon)
+                self.shapes["poly"].append((net, sh["poly"]))
+                self.shapes["li1"].append((net, sh["li"]))
+                self.poly(net, sh["bar"].left, sh["bar"].bottom, sh["bar"].right, sh["bar"].top)
+                if lb is not None:
+                    self.li(net, lb.left, lb.bottom, lb.right, lb.top)
+                self.npc_side = True
+                return sh
+        raise EtchError(f"{self.name}: no place for the gate contact of {net} in {self.width / 1000:.2f} um: "
+                        f"widen the cell")
+
+    def riser(self, net: str, n: "Strip", kn: int, p: "Strip", kp: int, candidates: list[int]) -> db.Box:
+        """li1 of ``net`` from N strap kn to P strap kp across the middle band: a column li.1 wide at the
+        first x of ``candidates`` (its left edge) that fits, with a jog at strap height to each strap it
+        does not stand on.  Returns the column."""
+        w = R.nm("li.1")
+        bn, bp = n.geom.straps[kn], p.geom.straps[kp]
+        for x in candidates:
+            col = db.Box(x, H.nstrap_top - w, x + w, H.pstrap_bottom + w)
+            jn = db.Box(min(x, bn.left), H.nstrap_top - w, max(x + w, bn.right), H.nstrap_top)
+            jp = db.Box(min(x, bp.left), H.pstrap_bottom, max(x + w, bp.right), H.pstrap_bottom + w)
+            if self.fits([("li1", net, col), ("li1", net, jn), ("li1", net, jp)]):
+                for b in (col, jn, jp):
+                    self.li(net, b.left, b.bottom, b.right, b.top)
+                return col
+        raise EtchError(f"{self.name}: no column for {net} across the band: widen the cell")
+
+    def li_m1_row(self, net: str, xc: int, yc: int) -> dict:
+        """Two mcons side by side centred at (xc, yc) with their li1 and met1 landings (m1.5 at the row's
+        ends): where a landing may not be taller than a side-extended contact's li1."""
+        g = draw_cut_row(GeomOnly(), "mcon", xc, yc, 2, horizontal=True)
+        for c in g["cuts"]:
+            self.d.box("mcon", c.left, c.bottom, c.right, c.top)
+        li, m = g["li1"], g["met1"]
+        return {"li": self.li(net, li.left, li.bottom, li.right, li.top),
+                "met1": self.m1(net, m.left, m.bottom, m.right, m.top)}
+
+    def m1_join(self, net: str, lands: list[db.Box], track: int) -> None:
+        """Join the met1 landings ``lands`` of ``net``: a met1 column from each landing to the track at
+        height ``track`` (its centre), and a met1 bar along the track."""
+        h = R.nm("m1.1") // 2
+        for m in lands:
+            self.m1(net, m.left, min(m.bottom, track - h), m.right, max(m.top, track + h))
+        self.m1(net, min(m.left for m in lands), track - h, max(m.right for m in lands), track + h)
 
     # -- wiring ---------------------------------------------------------------
     def poly(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
@@ -235,6 +354,11 @@ class Plan:
         if self.npc:
             self.d.box("npc", 0, H.pad_licon - R.nm("licon.15"), self.width,
                        H.pad_licon + 2 * R.nm("licon.1") + R.nm("licon.2") + R.nm("licon.15"))
+        if self.npc_side:
+            if self.npc:
+                raise EtchError(f"{self.name}: both kinds of gate contact in one cell: use one kit")
+            e = R.nm("licon.15")
+            self.d.box("npc", 0, H.side_licon - e, self.width, H.side_li_top - R.nm("li.5o") + e)
         if self.hvtp:
             _hvtp_band(self.d, self.hvtp, self.width, self.strips, self.name)
         rt = Router(self.width)

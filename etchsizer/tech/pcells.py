@@ -149,8 +149,15 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
     if ext_bottom < endcap or ext_top < endcap:
         raise EtchError(f"{model}: gate extension below poly.8 ({endcap / 1000} um): a generator bug, report it")
     half_sd = lic // 2 + e5c                       # outer S/D: licon half + enclosure
-    sd_x = [x0 + k * pitch for k in range(nf + 1)]
-    gate_x = [x0 + k * pitch + pitch // 2 for k in range(nf)]
+    contacts = [True] * (nf + 1) if contacts is None else list(contacts)
+    if len(contacts) != nf + 1 or not (contacts[0] and contacts[-1]):
+        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals and keep the outer two contacted")
+    # an uncontacted inner S/D (a series node made by shared diffusion) takes the gate spacing only
+    tight = nm(l) + R.nm("poly.2")
+    gate_x = [x0 + pitch // 2]
+    for k in range(1, nf):
+        gate_x.append(gate_x[-1] + (pitch if contacts[k] else tight))
+    sd_x = [x0] + [(gate_x[k - 1] + gate_x[k]) // 2 for k in range(1, nf)] + [gate_x[-1] + pitch // 2]
     diff = d.box("diff", x0 - half_sd, y0, sd_x[-1] + half_sd, y0 + W)
     for gx in gate_x:
         d.box("poly", gx - L // 2, y0 - ext_bottom, gx + L // 2, y0 + W + ext_top)
@@ -167,7 +174,6 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
     else:
         ybot = snap(y0 + (W - used) // 2)
     ys = [ybot + k * step for k in range(n)]
-    contacts = [True] * (nf + 1) if contacts is None else contacts
     li_side, li_end = R.nm("li.5o"), R.nm("li.5")
     straps = []
     for k, x in enumerate(sd_x):
@@ -201,8 +207,11 @@ def poly_contact_size(n: int = 2) -> tuple[int, int]:
     return wdt, h
 
 
-def draw_poly_contact(d: Drawer, xc: int, y_licon: int, n: int = 2, npc: bool = True) -> dict:
-    """A gate contact: ``n`` (>= 2) licons stacked at x=xc from y=y_licon up, with poly and li1 pads."""
+def draw_poly_contact(d: Drawer, xc: int, y_licon: int, n: int = 2, npc: bool = True, side: bool = False) -> dict:
+    """A gate contact: ``n`` (>= 2) licons stacked at x=xc from y=y_licon up, with poly and li1 pads.
+
+    ``side``: the compact kit's contact, whose li1 takes li.5 left and right of the licons and li.5o above
+    and below (so it is short enough to sit between the N and P straps of any column)."""
     if n < 2:
         raise EtchError(f"a gate contact needs at least two licons (asked for {n}): use n >= 2")
     lic, sp = R.nm("licon.1"), R.nm("licon.2")
@@ -212,7 +221,8 @@ def draw_poly_contact(d: Drawer, xc: int, y_licon: int, n: int = 2, npc: bool = 
     top = ys[-1] + lic
     e8, e8a = R.nm("licon.8"), R.nm("licon.8a")
     poly = d.box("poly", xc - lic // 2 - e8, y_licon - e8a, xc + lic // 2 + e8, top + e8a)
-    li = d.box("li1", xc - lic // 2 - R.nm("li.5o"), y_licon - R.nm("li.5"), xc + lic // 2 + R.nm("li.5o"), top + R.nm("li.5"))
+    ex, ey = (R.nm("li.5"), R.nm("li.5o")) if side else (R.nm("li.5o"), R.nm("li.5"))
+    li = d.box("li1", xc - lic // 2 - ex, y_licon - ey, xc + lic // 2 + ex, top + ey)
     out = {"poly": poly, "li": li, "licons": ys}
     if npc:
         e = R.nm("licon.15")
@@ -246,6 +256,22 @@ def draw_tap(d: Drawer, kind: str, x1: int, x2: int, yc: int, implant: bool = Tr
             enc_w = R.nm("difftap.10")
             d.box("nwell", x1 - enc_w, y1 - enc_w, x2 + enc_w, y2 + enc_w)
     return {"tap": tap, "li": li, "licons": xs}
+
+
+def draw_tap_column(d: Drawer, kind: str, xc: int, y1: int, y2: int) -> dict:
+    """A column of tap diffusion centred at x = xc from y1 to y2: >= 2 licons stacked along y, licon.7 at
+    the ends and licon.5a at the sides (as narrow as a tap with two contacts gets), a li1 strap over them."""
+    if kind not in ("n", "p"):
+        raise EtchError(f"tap kind '{kind}' unknown: use 'n' (N-tap) or 'p' (P-tap)")
+    lic, e5a = R.nm("licon.1"), R.nm("licon.5a")
+    ys = cut_positions(y1, y2, lic, R.nm("licon.2"), R.nm("licon.7"), what="tap column")
+    x1 = xc - lic // 2 - e5a
+    tap = d.box("tap", x1, y1, x1 + lic + 2 * e5a, y2)
+    for y in ys:
+        d.box("licon1", xc - lic // 2, y, xc - lic // 2 + lic, y + lic)
+    li = d.box("li1", xc - lic // 2 - R.nm("li.5o"), ys[0] - R.nm("li.5"), xc - lic // 2 + lic + R.nm("li.5o"),
+               ys[-1] + lic + R.nm("li.5"))
+    return {"tap": tap, "li": li, "licons": ys}
 
 
 # ----------------------------------------------------------------------------
@@ -324,6 +350,7 @@ class MosPCell(db.PCellDeclarationHelper):
         self.param("align", self.TypeString, "Contacts aligned", default="center",
                    choices=[("centre", "center"), ("top", "top"), ("bottom", "bottom")])
         self.param("wells", self.TypeBoolean, "Draw implant and well", default=True)
+        self.param("contacts", self.TypeString, "Contacted S/D (1/0 per terminal; empty: all)", default="")
 
     def display_text_impl(self):
         return f"{self.model} w={self.w} l={self.l} nf={self.nf}"
@@ -331,7 +358,7 @@ class MosPCell(db.PCellDeclarationHelper):
     def produce_impl(self):
         draw_mos(Drawer(self.layout, self.cell), self.model, self.w, self.l, self.nf,
                  ext_bottom=nm(self.ext_bottom), ext_top=nm(self.ext_top), contact_align=self.align,
-                 wells=self.wells)
+                 contacts=[c == "1" for c in self.contacts] if self.contacts else None, wells=self.wells)
 
 
 class KeeperPCell(MosPCell):
@@ -353,9 +380,13 @@ class TapPCell(db.PCellDeclarationHelper):
         self.param("kind", self.TypeString, "Tap", default="p", choices=[("P-tap (VGND)", "p"), ("N-tap (VPWR)", "n")])
         self.param("length", self.TypeDouble, "Length (um)", default=0.66)
         self.param("implant", self.TypeBoolean, "Draw implant and well", default=True)
+        self.param("vertical", self.TypeBoolean, "Licons stacked along y (a tap column, no implant)", default=False)
 
     def produce_impl(self):
-        draw_tap(Drawer(self.layout, self.cell), self.kind, 0, nm(self.length), 0, implant=self.implant)
+        if self.vertical:
+            draw_tap_column(Drawer(self.layout, self.cell), self.kind, 0, 0, nm(self.length))
+        else:
+            draw_tap(Drawer(self.layout, self.cell), self.kind, 0, nm(self.length), 0, implant=self.implant)
 
 
 class ViaStackPCell(db.PCellDeclarationHelper):
@@ -372,9 +403,10 @@ class PolyContactPCell(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("cuts", self.TypeInt, "Licons", default=2)
+        self.param("side", self.TypeBoolean, "li1 extended at the sides (compact kit)", default=False)
 
     def produce_impl(self):
-        draw_poly_contact(Drawer(self.layout, self.cell), 0, 0, self.cuts)
+        draw_poly_contact(Drawer(self.layout, self.cell), 0, 0, self.cuts, side=self.side)
 
 
 class EtchsizerLibrary(db.Library):

@@ -137,6 +137,13 @@ class Rules:
             (t("tap_pitch_sites") * t("site_width") / 2 <= self["LU.2"],
              "every diffusion between two taps lies within LU.2 (relaxed) of one: tap_pitch_sites * site_width / 2 <= LU.2"),
         ]
+        # the compact kit's side-extended gate contact: li.3 from the N straps and licon.9 from the P diffusion
+        nstrap_top = t("ndiff_top") - self["licon.5c"] + self["li.5"]
+        licon_top = nstrap_top + self["li.3"] + self["li.5o"] + 2 * self["licon.1"] + self["licon.2"]
+        slack = round(t("pdiff_bottom") - licon_top - self["licon.9"], 6)
+        need.append((abs(slack - t("side_contact_slack")) < 1e-9,
+                     f"side contact: pdiff_bottom - (N strap top + li.3 + li.5o + 2 licon.1 + licon.2) - licon.9 = "
+                     f"side_contact_slack (computed {slack})"))
         for ok, what in need:
             if not ok:
                 raise EtchError(f"template in {self.source.name} breaks '{what}': move the fixed heights")

@@ -32,6 +32,12 @@ class Heights:
     band_top: int
     ndiff_min_bottom: int   # lowest N diffusion bottom (poly endcap keeps half poly.2 to the edge)
     pdiff_max_top: int
+    # the compact kit's side-extended gate contact (li1 wide at the sides, li.5o above and below)
+    side_licon: int         # bottom of its lower licon
+    side_li_bottom: int
+    side_li_top: int
+    side_pad_bottom: int    # its poly pad
+    side_pad_top: int
 
 
 def heights() -> Heights:
@@ -45,10 +51,15 @@ def heights() -> Heights:
     pad_top = pad_bottom + pad_h
     lowest = R.nm("poly.2") // 2 + R.nm("poly.8")
     lowest = -(-lowest // 5) * 5
+    side_li_bottom = nstrap_top + R.nm("li.3")
+    side_licon = side_li_bottom + R.nm("li.5o")
+    side_top = side_licon + 2 * lic + R.nm("licon.2")
     return Heights(ntop, pbot, R.tnm("well_edge"), R.tnm("rail_li1_half"), R.tnm("rail_met1_half"),
                    nstrap_top, pstrap_bot, pad_licon, pad_bottom, pad_top,
                    nstrap_top + R.nm("li.3"), pstrap_bot - R.nm("li.3"),
-                   lowest, HEIGHT - lowest)
+                   lowest, HEIGHT - lowest,
+                   side_licon, side_li_bottom, side_top + R.nm("li.5o"),
+                   side_licon - R.nm("licon.8a"), side_top + R.nm("licon.8a"))
 
 
 H = heights()
@@ -63,6 +74,17 @@ def check_template() -> None:
         raise EtchError("template: li1 over two N contacts comes within li.3 of the VGND rail: raise ndiff_top")
     if H.pad_top > H.pdiff_bottom - R.nm("licon.9") + R.nm("licon.8a"):
         raise EtchError("template: gate contact too close to P diffusion (licon.9): raise pdiff_bottom")
+    # the side-extended contact: licon.9 and li.3 bind (rules.yaml side_contact_slack); licon.14, li.3 to the
+    # P straps and poly.4 of its pad must hold too
+    side_top = H.side_li_top - R.nm("li.5o")
+    if side_top + R.nm("licon.9") > H.pdiff_bottom:
+        raise EtchError("template: side gate contact too close to P diffusion (licon.9): raise pdiff_bottom")
+    if H.side_licon - H.ndiff_top < R.nm("licon.14"):
+        raise EtchError("template: side gate contact too close to N diffusion (licon.14): lower ndiff_top")
+    if H.pstrap_bottom - H.side_li_top < R.nm("li.3"):
+        raise EtchError("template: side gate contact li1 within li.3 of the P straps: raise pdiff_bottom")
+    if H.side_pad_bottom - H.ndiff_top < R.nm("poly.4") or H.pdiff_bottom - H.side_pad_top < R.nm("poly.4"):
+        raise EtchError("template: side gate contact poly within poly.4 of a diffusion: move the fixed heights")
     w_min = R.device("sky130_fd_pr__nfet_01v8")["w_min"]
     if H.ndiff_top - H.ndiff_min_bottom < nm(w_min):
         raise EtchError(f"template: no room for a {w_min} um N device")
