@@ -9,6 +9,7 @@ import pytest
 
 from etchsizer.cells.ports import model_ports
 from etchsizer.signoff import arrays, check, rulecheck
+from etchsizer.qa import damage
 from etchsizer.cells import library, schematic
 from etchsizer.errors import EtchError
 from etchsizer.tech.layers import gds
@@ -98,10 +99,8 @@ def _write(ly, top, path: Path) -> Path:
 
 
 def _li_box_near_rail(ly, top, gap_nm: int):
-    """A floating li1 box ``gap_nm`` above the VGND li1 rail, left of the inverter's first strap."""
-    x0 = R.t("tap_sites") * SITE            # the logic cell starts after the left tap
-    y1 = H.rail_li + gap_nm
-    top.shapes(ly.layer(*gds("li1"))).insert(kdb.Box(x0 + 100, y1, x0 + 400, y1 + 400))
+    """A floating li1 box ``gap_nm`` above the VGND li1 rail, right of the inverter's Y drain strap."""
+    damage.li_box_near_rail(ly, top, gap_nm)
 
 
 def test_spacing_at_exactly_the_kit_minimum_is_caught_by_our_check_only(tmp_path):
@@ -132,15 +131,37 @@ def _cuts_in(top, layer: str, box: kdb.Box) -> list:
 
 def test_one_of_two_contacts_removed_is_caught_by_our_check(tmp_path):
     ly, top = library.build_cell("es_inv_1")
-    # the Y drain column (S/D column 3) on the N side
-    x = 3 * SITE
-    cuts = _cuts_in(top, "licon1", kdb.Box(x - 100, 0, x + 100, H.ndiff_top))
+    # the Y drain column on the N side
+    cuts = damage.inv_drain_cuts(top)
     assert len(cuts) == 2
     top.shapes(ly.layer(*gds("licon1"))).erase(cuts[0])
     assert rulecheck.check_layout(top)["by_rule"].get("two-cuts.licon1", 0) == 1
     # and the intact cell has none
     ly2, intact = library.build_cell("es_inv_1")
     assert rulecheck.check_layout(intact)["count"] == 0
+
+
+def test_shared_diffusion_inner_node_is_no_contact_and_a_planted_single_licon_is_flagged():
+    """es_nand2_1's inner series node n1 is shared diffusion between the A and B gates without a licon:
+    our check sees no connection there (the intact cell is clean); one licon planted on it, with its li1,
+    is a single-cut connection and is flagged."""
+    ly, top = library.build_cell("es_nand2_1")
+    L = lambda n: kdb.Region(top.begin_shapes_rec(ly.layer(*gds(n))))
+    diff, poly, licon = L("diff"), L("poly"), L("licon1")
+    ndiff = kdb.Region([p for p in diff.each() if p.bbox().top <= H.ndiff_top])
+    nodes = sorted((p.bbox() for p in (ndiff - poly).each()), key=lambda b: b.left)
+    assert len(nodes) == 3                                   # VGND, n1, Y
+    inner = nodes[1]
+    assert (licon & kdb.Region(inner)).is_empty()
+    assert inner.width() < R.nm("licon.1") + 2 * R.nm("licon.11")   # no room for a contact at the rule
+    assert rulecheck.check_layout(top)["count"] == 0
+    c = inner.center()
+    s = R.nm("licon.1")
+    top.shapes(ly.layer(*gds("licon1"))).insert(kdb.Box(c.x - s // 2, c.y - s // 2, c.x + s // 2, c.y + s // 2))
+    e = R.nm("li.5")
+    top.shapes(ly.layer(*gds("li1"))).insert(kdb.Box(c.x - s // 2, c.y - s // 2 - e, c.x + s // 2, c.y + s // 2 + e))
+    r = rulecheck.check_layout(top)["by_rule"]
+    assert r.get("two-cuts.licon1", 0) == 1, r
 
 
 def _lvs(ly, top, name: str, tmp: Path) -> dict:
@@ -152,9 +173,8 @@ def _lvs(ly, top, name: str, tmp: Path) -> dict:
 
 def test_only_contacts_of_a_node_removed_fails_lvs(tmp_path):
     ly, top = library.build_cell("es_inv_1")
-    x = 3 * SITE
     li = ly.layer(*gds("licon1"))
-    for s in _cuts_in(top, "licon1", kdb.Box(x - 100, 0, x + 100, H.ndiff_top)):
+    for s in damage.inv_drain_cuts(top):
         top.shapes(li).erase(s)
     assert not _lvs(ly, top, "es_inv_1", tmp_path)["match"]
 
@@ -163,9 +183,7 @@ def test_inner_net_cut_fails_lvs(tmp_path):
     ly, top = library.build_cell("es_buf_1")
     # the li1 bar that carries X from stage 1's drain to stage 2's gate contact
     li = ly.layer(*gds("li1"))
-    x_between = 3 * SITE + SITE // 2
-    probe = kdb.Box(x_between - 5, H.band_bottom + 50, x_between + 5, H.band_bottom + 60)
-    hit = [s for s in top.shapes(li).each() if s.bbox().overlaps(probe)]
+    hit = damage.buf_inner_bar(ly, top)
     assert hit
     for s in hit:
         top.shapes(li).erase(s)

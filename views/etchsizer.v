@@ -234,9 +234,9 @@ module es_nand2_1 (input A, input B, output Y);
   assign Y = ~(A & B);
   specify
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.070:0.070:0.104, 0.055:0.055:0.100);
+    (A => Y) = (0.070:0.070:0.104, 0.054:0.054:0.099);
     // B -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.061:0.061:0.094, 0.051:0.051:0.093);
+    (B => Y) = (0.061:0.061:0.093, 0.051:0.051:0.093);
   endspecify
 endmodule
 
@@ -245,7 +245,7 @@ module es_nor2_1 (input A, input B, output Y);
   assign Y = ~(A | B);
   specify
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.110:0.110:0.169, 0.045:0.045:0.077);
+    (A => Y) = (0.109:0.109:0.167, 0.045:0.045:0.077);
     // B -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
     (B => Y) = (0.096:0.096:0.150, 0.041:0.041:0.071);
   endspecify

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..errors import EtchError
-from ..tech.pcells import Drawer, draw_tap, place
+from ..tech.pcells import Drawer, draw_tap, draw_tap_column, place
 from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE, draw_frame
 from .params import Params
@@ -35,34 +35,37 @@ def fill(name: str, p: FillParams):
 
 
 def tap_cell(name: str, sites: int | None = None, layout: db.Layout | None = None):
-    """P-tap near VGND and N-tap near VPWR, each with >= 2 licons, strapped in li1 to the rails."""
+    """P-tap near VGND and N-tap near VPWR, each with >= 2 licons, strapped in li1 to the rails.
+
+    The P-tap is a row (licons along x) psd.5a inside the cell edges: the implant band is the cell's, and
+    a neighbour's diffusion keeps psd.5a on its side.  The N-tap is a column (licons along y) difftap.10
+    inside the cell edges, since at a row end the nwell ends at the tap's edge."""
     sites = sites or R.t("tap_sites")
     layout = layout or new_layout()
     cell = layout.create_cell(name)
     d = Drawer(layout, cell)
     w = draw_frame(d, sites, "tap")
-    # implant band and, at a row end, the nwell edge are the cell edge
-    enc = max(R.nm("psd.5a"), R.nm("difftap.10"))
-    x1, x2 = enc, w - enc
-    # tap rows sit just clear of the rail li1, inside their implant and well bands
     lic, e7 = R.nm("licon.1"), R.nm("licon.7")
-    # inside the tap's implant (which stops short of the rails) by psd.5a
     from ..tech.template import tap_implant_inset
-    yp = tap_implant_inset() + R.nm("psd.5a") + e7 + lic // 2
-    # the nwell ends at the cell top: the N-tap keeps difftap.10 to it
-    yn = HEIGHT - max(yp, R.nm("difftap.10") + lic // 2 + e7)
+    inset = tap_implant_inset()
+    # P-tap row: inside the tap's P implant (above the VGND strip) by psd.5a
+    x1, x2 = R.nm("psd.5a"), w - R.nm("psd.5a")
+    yp = inset + R.nm("psd.5a") + e7 + lic // 2
     if yp + lic // 2 + e7 > H.well - R.nm("difftap.11"):
         raise EtchError("tap cell: P-tap does not clear the nwell (difftap.11): move well_edge")
-    if yn - lic // 2 - e7 < H.well + R.nm("difftap.10"):
-        raise EtchError("tap cell: N-tap not enclosed by the nwell (difftap.10): move well_edge")
-    for kind, yc, rail in (("p", yp, 0), ("n", yn, HEIGHT)):
-        place(layout, cell, "tap", {"kind": kind, "length": (x2 - x1) / 1000, "implant": False}, x1, yc)
-        t = draw_tap(_Geom(), kind, x1, x2, yc, implant=False)
-        li = t["li"]
-        if rail == 0:
-            d.box("li1", li.left, 0, li.right, li.top)
-        else:
-            d.box("li1", li.left, li.bottom, li.right, HEIGHT)
+    place(layout, cell, "tap", {"kind": "p", "length": (x2 - x1) / 1000, "implant": False}, x1, yp)
+    t = draw_tap(_Geom(), "p", x1, x2, yp, implant=False)
+    d.box("li1", t["li"].left, 0, t["li"].right, t["li"].top)
+    # N-tap column: difftap.10 inside the nwell (at the cell's sides and above the well edge), psd.5a inside
+    # the N implant (below the VPWR strip); centred in the cell
+    xc = w // 2
+    if xc - lic // 2 - R.nm("licon.5a") < R.nm("difftap.10"):
+        raise EtchError(f"tap cell: {sites} sites are too narrow for an N-tap column inside the nwell (difftap.10)")
+    y1 = -(-max(H.well + R.nm("difftap.10"), H.well - R.nm("psdm.1") + R.nm("psd.5a")) // 5) * 5
+    y2 = HEIGHT - inset - R.nm("psd.5a")
+    place(layout, cell, "tap", {"kind": "n", "length": (y2 - y1) / 1000, "implant": False, "vertical": True}, xc, y1)
+    t = draw_tap_column(_Geom(), "n", xc, y1, y2)
+    d.box("li1", t["li"].left, t["li"].bottom, t["li"].right, HEIGHT)
     cell.flatten(True)
     return layout, cell
 

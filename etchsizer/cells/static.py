@@ -1,6 +1,7 @@
 """Static cell families: widths in, CellSpec out (see cmos.py for the column model).
 
-inv, buf, tie, nand2 and nor2 use the column model (li1 only).  and2, or2 and mux2 have a net that
+inv, buf, nand2, nor2 and tie (one finger) are drawn with the compact kit (``plan.Plan``: cstrip,
+side_pad, riser); the two-finger tie still uses the column model (li1 only).  and2, or2 and mux2 have a net that
 must pass a gate contact, which li1 in the middle band cannot: they are drawn on ``plan.Plan`` (the
 CellSpec carries a ``draw`` function) with that net in met1 along the band (landings on band li1 and
 on the gate contact), and mux2's P-stack node in met1 through the P region.
@@ -15,7 +16,7 @@ from ..tech.template import H
 from .cmos import CellSpec, Pad, Strip
 from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
 from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P
-from .plan import sd_x
+from .plan import Plan, edge_sd, near, sd_x
 from .registry import Kit, family
 from .params import Params, fingers, width
 
@@ -77,26 +78,74 @@ def _alt(nf: int, rail: str, out: str) -> list[str]:
     return [rail if k % 2 == 0 else out for k in range(nf + 1)]
 
 
+# -- the compact kit (issue 14): one N and one P strip along an Euler path, side-extended gate contacts --
+
+def _compact(name: str, p, plan, pins: list[str]) -> CellSpec:
+    """A compact-kit cell: ``plan(pl)`` draws it; the width is measured (or the params' ``sites``)."""
+    def draw():
+        def full(pl):
+            plan(pl)
+            for pin in pins:
+                pl.pin(pin)
+        if p.get("sites"):
+            pl = Plan(name, p["sites"])
+            full(pl)
+            return pl.finish()
+        return _two_pass(name, full)
+    return CellSpec(name, 0, [], [], pins, draw=draw)
+
+
+def _on_strap(b, w: int, first: str = "right") -> list[int]:
+    """Left edges of a li.1-wide column standing on strap b, from its right (or left) end."""
+    xs = list(range(b.left, b.right - w + 1, 5))
+    return xs[::-1] if first == "right" else xs
+
+
+def _gates_of(pl, net: str) -> list[int]:
+    return [x for s in pl.strips for x, n in zip(s.geom.gate_x, s.gates) if n == net]
+
+
+def _pad_near(pl, net: str, link=None):
+    xs = _gates_of(pl, net)
+    return pl.side_pad(net, near(sum(xs) // len(xs), 0, pl.width), link)
+
+
+def _cinv(pl, x0: int, a: str, y: str, nf: int, wn: float, wp: float) -> dict:
+    """A compact inverter a -> y from S/D centre x0: y's columns rise across the band (beside the
+    contact), a's contact found by the search (over a rail column, or in line with a gate)."""
+    n = pl.cstrip("n", x0, [a] * nf, _alt(nf, "VGND", y), wn)
+    ps = pl.cstrip("p", x0, [a] * nf, _alt(nf, "VPWR", y), wp)
+    w = R.nm("li.1")
+    cols = [pl.riser(y, n, k, ps, k, _on_strap(n.geom.straps[k], w)) for k, net in enumerate(n.sd) if net == y]
+    return {"n": n, "p": ps, "risers": cols, "end": n.geom.sd_x[-1]}
+
+
 @family("inv", params=InvParams, function="Y = (!A)", kit=Kit("inv_{d}", {"A": "A", "Y": "Y"}), load_index="inv_{d}")
 def inv(name: str, p) -> CellSpec:
-    """Z = !A.  nf fingers of (wn, wp); gate contact left of the strip."""
+    """Z = !A.  nf fingers of (wn, wp) in the compact kit."""
     nf = _nf(p)
-    strip = Strip(col=2, gates=["A"] * nf, nsd=_alt(nf, "VGND", "Y"), psd=_alt(nf, "VPWR", "Y"), wn=p["wn"], wp=p["wp"])
-    sites = p.get("sites") or (nf + 3)
-    return CellSpec(name, sites, [strip], [Pad(1, "A")], ["A", "Y"])
+
+    def plan(pl):
+        _cinv(pl, edge_sd(), "A", "Y", nf, p["wn"], p["wp"])
+        _pad_near(pl, "A")
+    return _compact(name, p, plan, ["A", "Y"])
 
 
 @family("buf", params=BufParams, function="Y = (A)", kit=Kit("buf_{d}", {"A": "A", "Y": "X"}), load_index="buf_{d}")
 def buf(name: str, p) -> CellSpec:
-    """X = !A (stage 1, nf1), Y = !X (stage 2, nf2), a diffusion break between with X's gate contact."""
+    """X = !A (stage 1, nf1), Y = !X (stage 2, nf2) in the compact kit, a diffusion break between; X's
+    contact joins X's column by a li1 bar in the contact's height."""
     nf1, nf2 = _nf(p, "nf1"), _nf(p, "nf2")
-    s1 = Strip(col=2, gates=["A"] * nf1, nsd=_alt(nf1, "VGND", "X"), psd=_alt(nf1, "VPWR", "X"), wn=p["wn1"], wp=p["wp1"])
     if nf1 % 2 == 0:
-        raise EtchError(f"{name}: nf1 must be odd so that X ends next to its gate contact")
-    c2 = 2 + nf1 + 2
-    s2 = Strip(col=c2, gates=["X"] * nf2, nsd=_alt(nf2, "VGND", "Y"), psd=_alt(nf2, "VPWR", "Y"), wn=p["wn2"], wp=p["wp2"])
-    sites = p.get("sites") or (c2 + nf2 + 1)
-    return CellSpec(name, sites, [s1, s2], [Pad(1, "A"), Pad(2 + nf1 + 1, "X")], ["A", "Y"])
+        raise EtchError(f"{name}: nf1 must be odd so that X ends next to stage 2")
+
+    def plan(pl):
+        s1 = _cinv(pl, edge_sd(), "A", "X", nf1, p["wn1"], p["wp1"])
+        brk = 2 * (R.nm("licon.1") // 2 + R.nm("licon.5c")) + R.nm("difftap.3")
+        _cinv(pl, s1["end"] + brk, "X", "Y", nf2, p["wn2"], p["wp2"])
+        _pad_near(pl, "A")
+        _pad_near(pl, "X", link=s1["risers"][-1])
+    return _compact(name, p, plan, ["A", "Y"])
 
 
 @family("tie", params=TieParams, role="tie", function="HI = 1; LO = 0", kit=Kit("conb_1", {"HI": "HI", "LO": "LO"}))
@@ -105,9 +154,13 @@ def tie(name: str, p) -> CellSpec:
     a diode-connected pfet holds node b high, so the nfet (gate b) drives LO."""
     nf = _nf(p)
     if nf == 1:
-        s1 = Strip(col=2, gates=["a"], nsd=["VGND", "a"], psd=["VPWR", "HI"], wn=p["wn"], wp=p["wp"])
-        s2 = Strip(col=5, gates=["b"], nsd=["LO", "VGND"], psd=["b", "VPWR"], wn=p["wn"], wp=p["wp"])
-        return CellSpec(name, p.get("sites") or 7, [s1, s2], [Pad(1, "a"), Pad(4, "b")], ["HI", "LO"])
+        # compact kit: N a -a- VGND -b- LO, P HI -a- VPWR -b- b; each diode's contact stands on its strap
+        def plan(pl):
+            n = pl.cstrip("n", edge_sd(), ["a", "b"], ["a", "VGND", "LO"], p["wn"])
+            ps = pl.cstrip("p", edge_sd(), ["a", "b"], ["HI", "VPWR", "b"], p["wp"])
+            pl.side_pad("a", near(n.geom.sd_x[0], 0, pl.width), link=n.geom.straps[0])
+            pl.side_pad("b", near(ps.geom.sd_x[2], 0, pl.width), link=ps.geom.straps[2])
+        return _compact(name, p, plan, ["HI", "LO"])
     if nf == 2:
         s1 = Strip(col=2, gates=["a", "a"], nsd=["a", "VGND", "a"], psd=["HI", "VPWR", "HI"], wn=p["wn"], wp=p["wp"])
         s2 = Strip(col=6, gates=["b", "b"], nsd=["LO", "VGND", "LO"], psd=["b", "VPWR", "b"], wn=p["wn"], wp=p["wp"])
@@ -115,22 +168,38 @@ def tie(name: str, p) -> CellSpec:
     raise EtchError(f"{name}: tie cells come with nf 1 or 2 (asked {nf})")
 
 
+def _cgate2(name: str, p, series: str) -> CellSpec:
+    """nand2 (series N) or nor2 (series P) in the compact kit: both strips A then B; the series side's
+    inner node is shared diffusion without a contact; Y rises across the band at the parallel side's
+    middle column and jogs at strap height to the series side's end column."""
+    rail_s, rail_p = ("VGND", "VPWR") if series == "n" else ("VPWR", "VGND")
+
+    def plan(pl):
+        x0, w = edge_sd(), R.nm("li.1")
+        inner = "n1" if series == "n" else "p1"
+        ser = pl.cstrip(series, x0, ["A", "B"], [rail_s, inner, "Y"], p["wn"] if series == "n" else p["wp"],
+                        contacts=[True, False, True])
+        par_side = "p" if series == "n" else "n"
+        par = pl.cstrip(par_side, x0, ["A", "B"], [rail_p, "Y", rail_p], p["wp"] if series == "n" else p["wn"])
+        n, kn, ps, kp = (ser, 2, par, 1) if series == "n" else (par, 1, ser, 2)
+        pl.riser("Y", n, kn, ps, kp, _on_strap(par.geom.straps[1], w))
+        _pad_near(pl, "A")
+        _pad_near(pl, "B")
+    return _compact(name, p, plan, ["A", "B", "Y"])
+
+
 @family("nand2", params=Gate2Params, function="Y = (!A) | (!B)", kit=Kit("nand2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
         swap=("A", "B"))
 def nand2(name: str, p) -> CellSpec:
-    """Y = !(A & B).  N: VGND -A- n1 -B- Y in series; P: VPWR -A- Y -B- VPWR in parallel.
-    Columns: A contact 1 | strip 2..4 | B contact 5."""
-    strip = Strip(col=2, gates=["A", "B"], nsd=["VGND", "n1", "Y"], psd=["VPWR", "Y", "VPWR"], wn=p["wn"], wp=p["wp"])
-    return CellSpec(name, p.get("sites") or 6, [strip], [Pad(1, "A"), Pad(5, "B")], ["A", "B", "Y"])
+    """Y = !(A & B).  N: VGND -A- n1 -B- Y in series (n1 uncontacted); P: VPWR -A- Y -B- VPWR in parallel."""
+    return _cgate2(name, p, "n")
 
 
 @family("nor2", params=Gate2Params, function="Y = (!A&!B)", kit=Kit("nor2_{d}", {"A": "A", "B": "B", "Y": "Y"}),
         swap=("A", "B"))
 def nor2(name: str, p) -> CellSpec:
-    """Y = !(A | B).  N: VGND -A- Y -B- VGND in parallel; P: VPWR -A- p1 -B- Y in series.
-    Columns: A contact 1 | strip 2..4 | B contact 5."""
-    strip = Strip(col=2, gates=["A", "B"], nsd=["VGND", "Y", "VGND"], psd=["VPWR", "p1", "Y"], wn=p["wn"], wp=p["wp"])
-    return CellSpec(name, p.get("sites") or 6, [strip], [Pad(1, "A"), Pad(5, "B")], ["A", "B", "Y"])
+    """Y = !(A | B).  N: VGND -A- Y -B- VGND in parallel; P: VPWR -A- p1 -B- Y in series (p1 uncontacted)."""
+    return _cgate2(name, p, "p")
 
 
 # -- plan-drawn cells ------------------------------------------------------------------------------

@@ -46,6 +46,8 @@ from ..parallel import fresh_process_pool
 from ..tech.layers import gds
 from ..tech.rules import RULES as R
 from ..tech.template import H, SITE
+from ..tech.pcells import mos_pitch
+from ..cells.plan import edge_sd
 from ..tools import BUILD, PROJECT
 from ..cells.ports import subckt_ports
 
@@ -83,10 +85,17 @@ def write(ly: kdb.Layout, top: kdb.Cell, path: Path) -> Path:
 
 
 def li_box_near_rail(ly: kdb.Layout, top: kdb.Cell, gap_nm: int) -> None:
-    """A floating li1 box ``gap_nm`` above the VGND li1 rail, left of the cell's first strap (in a ctx)."""
+    """A floating li1 box ``gap_nm`` above the VGND li1 rail, in es_inv_1 right of its Y drain strap
+    (in a ctx): li.3 and more from every other li1 of the cell and of the right tap."""
     x0 = R.t("tap_sites") * SITE            # the logic cell starts after the left tap
     y1 = H.rail_li + gap_nm
-    top.shapes(ly.layer(*gds("li1"))).insert(kdb.Box(x0 + 100, y1, x0 + 400, y1 + 400))
+    x = x0 + inv_drain_x() + R.nm("licon.1") // 2 + R.nm("li.5o") + R.nm("li.3") + 50
+    top.shapes(ly.layer(*gds("li1"))).insert(kdb.Box(x, y1, x + R.nm("li.1"), y1 + 400))
+
+
+def inv_drain_x() -> int:
+    """x of es_inv_1's Y drain column in the cell: one contacted gate pitch right of the outer S/D."""
+    return edge_sd() + mos_pitch(R.device("sky130_fd_pr__nfet_01v8")["l_min"])
 
 
 def cuts_in(top: kdb.Cell, layer: str, box: kdb.Box) -> list:
@@ -95,8 +104,8 @@ def cuts_in(top: kdb.Cell, layer: str, box: kdb.Box) -> list:
 
 
 def inv_drain_cuts(top: kdb.Cell) -> list:
-    """The two licons of es_inv_1's Y drain column (S/D column 3) on the N side."""
-    x = 3 * SITE
+    """The two licons of es_inv_1's Y drain column on the N side (the compact kit's second S/D column)."""
+    x = inv_drain_x()
     return cuts_in(top, "licon1", kdb.Box(x - 100, 0, x + 100, H.ndiff_top))
 
 
@@ -129,10 +138,11 @@ def keeper_gate_contacts(ly: kdb.Layout, top: kdb.Cell, output: str = "Z") -> li
 
 
 def buf_inner_bar(ly: kdb.Layout, top: kdb.Cell) -> list:
-    """es_buf_1: the li1 bar that carries X from stage 1's drain to stage 2's gate contact."""
+    """es_buf_1: the li1 bar that carries X from stage 1's drain column to stage 2's gate contact (in the
+    contact's height, just right of the column)."""
     li = ly.layer(*gds("li1"))
-    x_between = 3 * SITE + SITE // 2
-    probe = kdb.Box(x_between - 5, H.band_bottom + 50, x_between + 5, H.band_bottom + 60)
+    x_between = inv_drain_x() + SITE // 2
+    probe = kdb.Box(x_between - 5, H.side_li_bottom + 50, x_between + 5, H.side_li_bottom + 60)
     return [s for s in top.shapes(li).each() if s.bbox().overlaps(probe)]
 
 

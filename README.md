@@ -149,8 +149,17 @@ new family is therefore its cells' three sources and one decorated generator, no
 - Gate contacts, each with two licons stacked vertically, sit in the middle band, in columns free of
   diffusion straps.
 - A 0.15 um gate's pitch is exactly one site with the relaxed rules.
-- Logic cells have no taps. The tap cell (3 sites) carries the N-tap and P-tap. At both rails it
-  carries the logic cells' implant, so that any two cells meet there with the same implant.
+- The compact kit (issue 14; `cells/plan.py`: `cstrip`, `side_pad`, `riser`, `m1_join`, `edge_sd`): one N
+  strip and one P strip along an Euler path with shared diffusion; an inner series node without a contact
+  (gates 0.39 um apart: l + poly.2); the outer S/D centre 0.315 um from the cell edge (half difftap.3 plus
+  the diffusion end); side-extended gate contacts (li1 past the licons by li.5 at the sides, li.5o above and
+  below, li.3 above the N straps; li.3 and licon.9 bind together, `side_contact_slack: 0.0` in the rule table)
+  placed by a small search (nearest free position to the net's gates) over a rail column or in line with a
+  gate; signal nets cross the band in a li1 column beside the contacts. es_inv_1/2, es_buf_1/2, es_nand2_1,
+  es_nor2_1 and es_tie_1 are drawn with it; the other cells keep the column model.
+- Logic cells have no taps. The tap cell (2 sites) carries the P-tap (a row) and the N-tap (a column, licons
+  stacked, difftap.10 inside the cell's sides for a row end). At both rails it carries the logic cells'
+  implant, so that any two cells meet there with the same implant.
 
 ## Dynamic cells (issue 3)
 
@@ -346,6 +355,10 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   written once; the package's folders follow the pipeline. `tests/test_newfamily.py` adds a D3L OR3 from a
   temporary folder (three sources, one generator) through build, sign-off, a 2x2 characterization, the views
   and the allcells netlist.
+- Issue 14 (compact kit, static cells): the compact kit in `cells/plan.py`; es_inv_1 4 -> 3 sites, es_inv_2
+  5 -> 4, es_buf_1 7 -> 5, es_buf_2 8 -> 6 (target 5), es_nand2_1 6 -> 4, es_nor2_1 6 -> 4, es_tie_1 7 -> 4
+  (target 3), es_tap 3 -> 2 (tap pitch unchanged); the misses and es_tie_2 (9 sites, not redrawn yet) are in
+  the unmet list. LEF, Liberty and Verilog regenerated.
 
 ## Characterization and Liberty (issue 5)
 

@@ -231,3 +231,47 @@ per constant and points here). Measured on this 8-core machine in earlier stops;
 - The duplicates left by `duplicates --most 40` are generated files (views/etchsizer.v holds the expanded
   models, the stub repeats its shape per cell), the parameter dataclasses' field lists (alike in shape by
   nature), and pairs older than this issue in the generators, ORFS wrappers and tests.
+
+## 2026-12-17 — The compact layout kit (issue 14)
+
+- Geometry (relaxed table; nm): contacted gate pitch 480 (l + 2 licon.11 + licon.1), an uncontacted inner
+  series node 390 (l + poly.2), outer S/D centre 315 from the cell edge (half of difftap.3 rounded up to the
+  grid, plus licon.1 / 2 + licon.5c), so two compact cells' diffusions abut at exactly difftap.3.
+- The side-extended gate contact: li1 1245-1825 (li.5 past the licons at the sides, li.5o above and below),
+  licons 1265-1805, poly 1165-1905. To the N straps (top 1045) exactly li.3; top licon to the P diffusion
+  (2065) exactly licon.9 (260); to the P straps (2045) 220. li.3 and licon.9 bind together with zero slack;
+  the rule table states it (`template: side_contact_slack: 0.0`) and the loader recomputes it, so a template
+  change of 5 nm either way is refused (tests/test_rules.py). Nothing was taken off either rule's margin.
+- Where it may stand: its poly (310 wide) leaves 10 nm to a gate one half pitch away, so it sits over an
+  outer (rail) S/D column, in line with its own gate, or between two gates of its own net; never over an
+  inner column between gates of another net. A signal net crosses the band in a li1 column (li.1 wide) on
+  its strap, li.3 from the contacts, with a jog at strap height to a strap of the other side that it does not
+  stand on (nand2/nor2: the series side's end column).
+- The search (`Plan.side_pad`): every 5 nm position, nearest to the net's gates first; a position is taken
+  when the contact's li1 and poly, its poly bar to every gate of the net and its li1 link (to a column
+  beside it, or straight down/up to a strap) keep their spacings and the poly keeps half poly.2 to the cell
+  edge. `Plan.check` then re-checks every shape of the cell.
+- A side contact's li1 (580 tall, 370 wide) does not hold two stacked mcons (600 with ct.2 relaxed) nor a row
+  of two (600 wide). A 5-site es_buf_2 (N X -A- VGND -X- Y -X- VGND, X landed in met1 on a row of two mcons
+  widening the contact's li1, `Plan.li_m1_row`, and joined to X's drain straps through the P region,
+  `Plan.m1_join`) signed off (Magic, KLayout, relaxed, LVS, sim tt/ss, abutment array) but failed in the
+  routed shifter_d3l: 18 met1 spacing violations left by the detailed router, one per es_buf_2 (18 in the
+  block). Its A pin (li1 0.615-0.825) sits 0.135 from the X met1 column (0.150-0.480); `pins.via_clear`
+  admits an L1M1 via there (its met1 0.115 half wide, moved 20 nm right), but with met2 as the lowest
+  routing layer the router stacks an M1M2 via whose met1 (via.4a/5a) is wider. So es_buf_2 stays at 6 sites
+  (two compact inverters and a diffusion break; no met1), in the unmet list. `via_clear` should check the
+  M1M2 stack where a block routes from met2: left for the next layout issue (the composite cells use met1).
+- The inner series node: the relaxed check groups licons by the S/D polygon (diffusion minus poly) they
+  land on; a node without a licon forms no group, so it is not a connection at all, and one licon planted on
+  es_nand2_1's n1 (with its li1) is a group of one: `two-cuts.licon1` (tests/test_cells.py). The node is
+  240 wide, less than licon.1 + 2 licon.11 (330), so no contact fits there at the rule either.
+- The tap cell: the P-tap is a row psd.5a inside the cell's sides (0.66 of its 0.96 um: exactly two licons
+  at licon.5a); the N-tap is a column of two stacked licons (0.29 wide) difftap.10 inside the sides, since at a
+  row end the nwell ends at the tap's edge. 2 sites (0.96 um) instead of 3. The tap pitch stays 56 sites
+  (LU.2 relaxed 14 um: 56 x 0.48 / 2 = 13.44 um); no pitch change, so the block is not measured both ways.
+- Sites before -> after and the area ratio to sky130_fd_sc_hs (same 3.33 um template and 0.48 um site):
+  es_inv_1 4 -> 3 (hs inv_1 3: 1.33 -> 1.00), es_inv_2 5 -> 4 (hs 3: 1.67 -> 1.33), es_buf_1 7 -> 5 (hs 4:
+  1.75 -> 1.25), es_buf_2 8 -> 6 (hs 5: 1.60 -> 1.20), es_nand2_1 6 -> 4 (hs 3: 2.00 -> 1.33), es_nor2_1
+  6 -> 4 (hs 3: 2.00 -> 1.33), es_tie_1 7 -> 4 (hs conb_1 3: 2.33 -> 1.33), es_tie_2 9 (not redrawn: 3.00),
+  es_tap 3 -> 2 (hs tap 1: 3.00 -> 2.00). es_tie_1 cannot reach 3 sites with its four devices: two gates
+  with a contacted rail between need 0.315 + 2 x 0.48 + 0.315 = 1.59 um > 1.44.
