@@ -12,8 +12,8 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 | es_and2_d3l_1 | 27.1728 (17) | 9 | 0 | 0 | 0 | match | pass | pass | pass | pass | and2_1 | 6.26 | 4.34 |
 | es_aog_d3l_1 | 28.7712 (18) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | o21a_1 | 7.51 | 3.83 |
 | es_aog_dom_1 | 36.7632 (23) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | o211a_1 | 10.01 | 3.67 |
-| es_buf_1 | 11.1888 (7) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | buf_1 | 3.75 | 2.98 |
-| es_buf_2 | 12.7872 (8) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | buf_2 | 5.00 | 2.55 |
+| es_buf_1 | 7.992 (5) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | buf_1 | 3.75 | 2.13 |
+| es_buf_2 | 9.5904 (6) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | buf_2 | 5.00 | 1.92 |
 | es_ctlif_1 | 23.976 (15) | 15 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 3.83 |
 | es_ctlif_2 | 33.5664 (21) | 25 | 0 | 0 | 0 | match | pass | pass | - | - | and2_2 | 7.51 | 4.47 |
 | es_fill_1 | 1.5984 (1) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_1 | 1.25 | 1.28 |
@@ -21,23 +21,23 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 | es_fill_4 | 6.3936 (4) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_4 | 5.00 | 1.28 |
 | es_fill_8 | 12.7872 (8) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_8 | 10.01 | 1.28 |
 | es_hsinv_1 | 7.992 (5) | 3 | 0 | 0 | 0 | match | pass | pass | - | - | inv_1 | 3.75 | 2.13 |
-| es_inv_1 | 6.3936 (4) | 2 | 0 | 0 | 0 | match | pass | pass | - | - | inv_1 | 3.75 | 1.70 |
-| es_inv_2 | 7.992 (5) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | inv_2 | 3.75 | 2.13 |
+| es_inv_1 | 4.7952 (3) | 2 | 0 | 0 | 0 | match | pass | pass | - | - | inv_1 | 3.75 | 1.28 |
+| es_inv_2 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | inv_2 | 3.75 | 1.70 |
 | es_mux2_1 | 25.5744 (16) | 12 | 0 | 0 | 0 | match | pass | pass | - | - | mux2_1 | 11.26 | 2.27 |
-| es_nand2_1 | 9.5904 (6) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nand2_1 | 3.75 | 2.55 |
-| es_nor2_1 | 9.5904 (6) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nor2_1 | 3.75 | 2.55 |
+| es_nand2_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nand2_1 | 3.75 | 1.70 |
+| es_nor2_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nor2_1 | 3.75 | 1.70 |
 | es_or2_1 | 14.3856 (9) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | or2_1 | 6.26 | 2.30 |
 | es_or2p_d3l_1 | 27.1728 (17) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | or2_1 | 6.26 | 4.34 |
 | es_qmux_d3lci_1 | 36.7632 (23) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 4.20 |
 | es_qmux_d3lin_1 | 41.5584 (26) | 21 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 4.74 |
 | es_qmux_dom_1 | 52.7472 (33) | 21 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 6.02 |
-| es_tap | 4.7952 (3) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | tapvpwrvgnd_1 | 1.25 | 3.83 |
-| es_tie_1 | 11.1888 (7) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | conb_1 | 3.75 | 2.98 |
+| es_tap | 3.1968 (2) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | tapvpwrvgnd_1 | 1.25 | 2.55 |
+| es_tie_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | conb_1 | 3.75 | 1.70 |
 | es_tie_2 | 14.3856 (9) | 8 | 0 | 0 | 0 | match | pass | pass | - | - | conb_1 | 3.75 | 3.83 |
 
 ## Delay and energy beside the kit (same bench)
 
-The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1548 simulations, 263.4 s wall.
+The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1548 simulations, 120.3 s wall.
 
 ### tt
 
@@ -47,16 +47,16 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 | es_and2_d3l_1 | A:fall->Z:fall[B=1] | 141.5 | 73.05 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.83 | 2.04 |
 | es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 197.9 | 90.38 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 207.6 | 44.85 | 0.95 | 2.02 |
 | es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 182.7 | 110.94 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 247.3 | 50.84 | 0.74 | 2.18 |
-| es_buf_1 | A:fall->Y:fall[] | 97.8 | 38.08 | buf_1 | A:rise->X:rise[] | 113.5 | 31.73 | 0.86 | 1.20 |
-| es_buf_2 | A:fall->Y:fall[] | 101.8 | 49.57 | buf_2 | A:fall->X:fall[] | 137.0 | 42.72 | 0.74 | 1.16 |
+| es_buf_1 | A:fall->Y:fall[] | 97.9 | 38.13 | buf_1 | A:rise->X:rise[] | 113.5 | 31.73 | 0.86 | 1.20 |
+| es_buf_2 | A:fall->Y:fall[] | 101.7 | 49.60 | buf_2 | A:fall->X:fall[] | 137.0 | 42.72 | 0.74 | 1.16 |
 | es_ctlif_1 | CK:fall->Z:fall[A=1] | 131.7 | 90.56 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.78 | 2.52 |
 | es_ctlif_2 | CK:fall->Z:fall[A=1] | 127.4 | 137.80 | and2_2 | B:fall->X:fall[A=1] | 200.0 | 45.10 | 0.64 | 3.06 |
 | es_hsinv_1 | A:rise->Z:fall[] | 46.4 | 23.97 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.57 | 1.07 |
-| es_inv_1 | A:fall->Y:rise[] | 66.8 | 22.82 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.83 | 1.02 |
-| es_inv_2 | A:fall->Y:rise[] | 48.1 | 25.42 | inv_2 | A:fall->Y:rise[] | 57.8 | 25.04 | 0.83 | 1.02 |
+| es_inv_1 | A:fall->Y:rise[] | 66.9 | 22.92 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.83 | 1.02 |
+| es_inv_2 | A:fall->Y:rise[] | 48.0 | 25.55 | inv_2 | A:fall->Y:rise[] | 57.8 | 25.04 | 0.83 | 1.02 |
 | es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 256.4 | 75.62 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 350.5 | 58.91 | 0.73 | 1.28 |
-| es_nand2_1 | A:fall->Y:rise[B=1] | 78.2 | 27.20 | nand2_1 | B:fall->Y:rise[A=1] | 94.3 | 26.53 | 0.83 | 1.03 |
-| es_nor2_1 | A:fall->Y:rise[B=0] | 127.3 | 28.13 | nor2_1 | A:fall->Y:rise[B=0] | 153.8 | 27.06 | 0.83 | 1.04 |
+| es_nand2_1 | A:fall->Y:rise[B=1] | 78.0 | 27.01 | nand2_1 | B:fall->Y:rise[A=1] | 94.3 | 26.53 | 0.83 | 1.02 |
+| es_nor2_1 | A:fall->Y:rise[B=0] | 126.5 | 27.97 | nor2_1 | A:fall->Y:rise[B=0] | 153.8 | 27.06 | 0.82 | 1.03 |
 | es_or2_1 | A:fall->Y:fall[B=0] | 170.2 | 44.54 | or2_1 | A:fall->X:fall[B=0] | 253.2 | 35.40 | 0.67 | 1.26 |
 | es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 186.0 | 104.37 | or2_1 | A:fall->X:fall[B=0] | 253.2 | 35.40 | 0.73 | 2.95 |
 | es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 241.2 | 112.90 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 0.91 | 2.21 |
@@ -71,16 +71,16 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 | es_and2_d3l_1 | A:fall->Z:fall[B=1] | 193.5 | 58.23 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.74 | 2.02 |
 | es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 267.1 | 72.31 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 303.9 | 36.07 | 0.88 | 2.00 |
 | es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 249.1 | 88.97 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 365.6 | 41.11 | 0.68 | 2.16 |
-| es_buf_1 | A:fall->Y:fall[] | 132.5 | 30.86 | buf_1 | A:rise->X:rise[] | 160.4 | 25.61 | 0.83 | 1.20 |
-| es_buf_2 | A:fall->Y:fall[] | 135.6 | 39.97 | buf_2 | A:fall->X:fall[] | 196.8 | 34.16 | 0.69 | 1.17 |
+| es_buf_1 | A:fall->Y:fall[] | 132.5 | 30.90 | buf_1 | A:rise->X:rise[] | 160.4 | 25.61 | 0.83 | 1.21 |
+| es_buf_2 | A:fall->Y:fall[] | 135.4 | 40.00 | buf_2 | A:fall->X:fall[] | 196.8 | 34.16 | 0.69 | 1.17 |
 | es_ctlif_1 | CK:fall->Z:fall[A=1] | 174.3 | 73.01 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.67 | 2.54 |
 | es_ctlif_2 | CK:fall->Z:fall[A=1] | 167.2 | 110.68 | and2_2 | B:fall->X:fall[A=1] | 313.5 | 35.92 | 0.53 | 3.08 |
 | es_hsinv_1 | A:rise->Z:fall[] | 62.9 | 19.53 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.60 | 1.08 |
-| es_inv_1 | A:fall->Y:rise[] | 81.3 | 18.53 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.77 | 1.02 |
-| es_inv_2 | A:fall->Y:rise[] | 57.0 | 20.75 | inv_2 | A:fall->Y:rise[] | 73.3 | 20.46 | 0.78 | 1.01 |
+| es_inv_1 | A:fall->Y:rise[] | 81.5 | 18.61 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.77 | 1.03 |
+| es_inv_2 | A:fall->Y:rise[] | 56.9 | 20.85 | inv_2 | A:fall->Y:rise[] | 73.3 | 20.46 | 0.78 | 1.02 |
 | es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 366.3 | 61.42 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 591.9 | 46.91 | 0.62 | 1.31 |
-| es_nand2_1 | A:fall->Y:rise[B=1] | 95.4 | 22.01 | nand2_1 | B:fall->Y:rise[A=1] | 123.8 | 21.38 | 0.77 | 1.03 |
-| es_nor2_1 | A:fall->Y:rise[B=0] | 164.7 | 22.95 | nor2_1 | A:fall->Y:rise[B=0] | 217.5 | 21.83 | 0.76 | 1.05 |
+| es_nand2_1 | A:fall->Y:rise[B=1] | 95.1 | 21.85 | nand2_1 | B:fall->Y:rise[A=1] | 123.8 | 21.38 | 0.77 | 1.02 |
+| es_nor2_1 | A:fall->Y:rise[B=0] | 163.8 | 22.81 | nor2_1 | A:fall->Y:rise[B=0] | 217.5 | 21.83 | 0.75 | 1.04 |
 | es_or2_1 | A:fall->Y:fall[B=0] | 240.2 | 36.11 | or2_1 | A:fall->X:fall[B=0] | 420.0 | 28.37 | 0.57 | 1.27 |
 | es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 258.3 | 81.78 | or2_1 | A:fall->X:fall[B=0] | 420.0 | 28.37 | 0.61 | 2.88 |
 | es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 331.5 | 90.72 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 0.86 | 2.20 |
@@ -144,4 +144,4 @@ Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` 
 | test_verilog | Verilog models and specify | 13 | 0 | 0 | 2.5 |
 | test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 109.4 |
 
-Report run: 376.5 s wall.
+Report run: 214.5 s wall.
