@@ -87,3 +87,24 @@ def test_paper_process_is_cited_from_the_seed():
          "bench": {"sessions": 0, "sims": 0, "wall_s": 0.0, "tt": {}, "ss": {}},
          "qmux": {"tt": {"es_qmux_d3lin_1": qm}}, "paper": libreport.paper(), "ci": None, "wall_s": 0.0}
     assert m.group(0) in libreport.markdown(d)   # the generator writes the same words
+
+
+def test_libdiff_reports_each_figure_as_new_over_old(tmp_path):
+    """reports/char_moves.md's tool: a file against itself gives 1.000 everywhere; a planted halving of one
+    cell's input capacitances gives 0.500 in that cell's capacitance column only."""
+    import re
+    from etchsizer.char import libdiff
+    from etchsizer.tools import PROJECT
+    lib = PROJECT / "views" / "etchsizer__tt_025C_1v80.lib"
+    same = libdiff.table(lib, lib)
+    rows = [l for l in same.splitlines() if l.startswith("| es_inv_1 |")]
+    assert rows == ["| es_inv_1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |"]
+    text = lib.read_text()
+    i = text.index('cell ("es_inv_1")')
+    j = text.index('cell ("es_inv_2")')
+    cell = re.sub(r"(\bcapacitance : )([0-9.eE+-]+);", lambda m: f"{m.group(1)}{float(m.group(2)) / 2!r};", text[i:j])
+    planted = tmp_path / "planted.lib"
+    planted.write_text(text[:i] + cell + text[j:])
+    t = libdiff.table(lib, planted)
+    assert "| es_inv_1 | 0.500 | 1.000 | 1.000 | 1.000 | 1.000 |" in t.splitlines()
+    assert "| es_inv_2 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |" in t.splitlines()

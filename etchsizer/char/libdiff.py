@@ -25,20 +25,15 @@ def figures(path: Path) -> dict[str, dict[str, float]]:
         for pin in cell.find("pin"):
             if pin.attr("direction") == "input" and pin.attr("capacitance") is not None:
                 caps.append(float(pin.attr("capacitance")))
-            for t in pin.find("timing"):
-                for kind in ("cell_rise", "cell_fall"):
-                    if t.find(kind):
-                        tab = t.table(kind)
-                        row = tab["values"][_mid(len(tab["index_1"]))]
-                        dmin.append(row[0])
-                        dmax.append(row[-1])
-            for p in pin.find("internal_power"):
-                for kind in ("rise_power", "fall_power"):
-                    if p.find(kind):
-                        tab = p.table(kind)
-                        row = tab["values"][_mid(len(tab["index_1"]))]
-                        emin.append(row[0])
-                        emax.append(row[-1])
+            for group, kinds, lo, hi in (("timing", ("cell_rise", "cell_fall"), dmin, dmax),
+                                         ("internal_power", ("rise_power", "fall_power"), emin, emax)):
+                for g in pin.find(group):
+                    for kind in kinds:
+                        if g.find(kind):
+                            tab = g.table(kind)
+                            row = tab["values"][_mid(len(tab["index_1"]))]
+                            lo.append(row[0])
+                            hi.append(row[-1])
         f = {}
         if caps:
             f["cap"] = sum(caps) / len(caps)
