@@ -287,17 +287,24 @@ test_shifter, and test_runfolders, added after the measurements below) beside al
 groups' stage seconds overlap.
 
 Measured with `d=$(mktemp -d); git clone . $d/p && cp -r ../shared $d/ && cd $d/p && HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run` on a clean clone of ca7562f (2 cores; two other runs used four of the other six):
+taskset -c 0,1 bash .ci/run` on clean clones (2 cores; other runs used the other six):
 
 | cores | commit | `.ci/run` | pytest | blocks worker: test_block, test_parallel, test_runfolders, test_shifter | main worker: test_cells, test_char, test_dynamic, test_views |
 |---|---|---|---|---|---|
 | 2 (`taskset -c 0,1`) | ca7562f | 1993 s (33.2 min) | 1981 s, 334 passed | 100, 69, 331, 313 s | 597, 1002, 109, 109 s |
+| 2 (`taskset -c 0,1`; a 6-process `make all` and a layout job on the other cores) | 37845d1 | 2402 s (40.0 min) | 2383 s, 404 passed | 189, 102, 358, 374 s | 747, 1188, 79, 103 s |
 
-The largest single items (pytest's durations list of that run): the Liberty regeneration 828 s, every cell's
-sign-off 494 s, the shifter_dom flow 184 s, the re-simulation 173 s. The time fell from 73.4 min (46357e0)
-mostly because every ngspice run now has one OpenMP thread (`etchsizer/sim/spiceinit.py`,
-docs/decisions.md): before, each session ran two, and two xdist workers with up to nproc sessions each
-oversubscribed the cores.
+The largest single items of the 37845d1 run (pytest's durations list): the Liberty regeneration 1056 s (the
+converged energy window of issue 12 lengthens the dynamic cells' transients), every cell's sign-off 632 s, the
+shifter_dom flow 239 s, the re-simulation 132 s, the energy-window convergence test 125 s. The time fell from
+73.4 min (46357e0) to 33.2 min mostly because every ngspice run now has one OpenMP thread
+(`etchsizer/sim/spiceinit.py`, docs/decisions.md): before, each session ran two, and two xdist workers with up
+to nproc sessions each oversubscribed the cores.
+
+`make all` (the main job) on clean clones with an empty HOME: 62 min 14 s on 2 processes
+(`taskset -c 2,3 make all`, ca7562f, before issue 12's longer energy windows); 36 min 10 s at nproc = 6
+(`taskset -c 2-7 make all`, 37845d1, with a layout job sharing two of the six cores). It rewrites the committed
+Pareto sets at tt, the Liberty (byte-identical to the committed files in that run), the views and the reports.
 
 Reproducibility: a cell's extraction is a function of its layout only. Magic runs without address-space
 randomisation (`signoff/_run.py: no_aslr`), in a sandbox folder of fixed path length

@@ -37,7 +37,7 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 
 ## Delay and energy beside the kit (same bench)
 
-The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1548 simulations, 263.4 s wall.
+The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1548 simulations, 192.9 s wall.
 
 ### tt
 
@@ -109,39 +109,43 @@ The paper's numbers are its own (shared/seeds/000_ad0620ac4d95759a.txt, tables 1
 | ratio (domino / D3L) | paper | ours |
 |---|---|---|
 | qmux area (table 2: 251.64 / 231.14 um2) | 1.09 | 1.27 (vs d3lin), 1.43 (vs d3lci) |
-| power, inputs all 1 (table 1 totals) | 1.08 | ss: 1.27, tt: 1.27 |
-| power, inputs all 0 (table 1 totals) | 1.61 | ss: 1.49, tt: 1.54 |
-| precharge time (table 3) | 0.72 | ss: 1.13, tt: 1.13 |
-| evaluation time (table 3) | 1.29 | ss: 1.19, tt: 1.19 |
+| power, inputs all 1 (table 1 totals) | 1.08 | ss: 1.28, tt: 1.27 |
+| power, inputs all 0 (table 1 totals) | 1.61 | ss: 1.5, tt: 1.55 |
+| precharge time (table 3) | 0.72 | ss: 1.12, tt: 1.13 |
+| evaluation time (table 3) | 1.29 | ss: 1.16, tt: 1.16 |
 
 ## CI stage times
 
-From build/reports/ci_stages.json (the last `make test` on this machine): 334 passed, 0 failed, 1980.7 s wall on 2 cores.
+From build/reports/ci_stages.json (the last `make test` on this machine): 404 passed, 0 failed, 2383.5 s wall on 2 cores.
 
 Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds overlap and the wall time is about the larger group's sum.
 
 | stage | what | passed | failed | skipped | seconds |
 |---|---|---|---|---|---|
-| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 14 | 0 | 0 | 100.1 |
-| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 68.8 |
-| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 8 | 0 | 0 | 330.8 |
-| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 25 | 0 | 0 | 597.0 |
-| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 312.5 |
-| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1001.7 |
-| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 23.7 |
-| test_ci_summary | CI summary (planted failure), no skipped test | 5 | 0 | 0 | 1.9 |
-| test_damage | damage campaign | 8 | 0 | 0 | 37.3 |
-| test_datasheet | datasheets | 13 | 0 | 0 | 7.3 |
-| test_dynamic | dynamic benches and margin tests | 78 | 0 | 0 | 109.1 |
-| test_repeat | test_repeat | 5 | 0 | 0 | 14.5 |
+| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 14 | 0 | 0 | 188.7 |
+| test_newfamily | a new family from a folder of its own: build, check, char, views, allcells | 5 | 0 | 0 | 44.6 |
+| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 101.9 |
+| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 8 | 0 | 0 | 358.2 |
+| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 29 | 0 | 0 | 747.2 |
+| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 374.1 |
+| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1188.3 |
+| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 17.1 |
+| test_char_energy | test_char_energy | 6 | 0 | 0 | 124.5 |
+| test_ci_summary | CI summary (planted failure), no skipped test | 5 | 0 | 0 | 2.0 |
+| test_damage | damage campaign | 8 | 0 | 0 | 31.1 |
+| test_datasheet | datasheets | 12 | 0 | 0 | 5.1 |
+| test_dynamic | dynamic benches and margin tests | 89 | 0 | 0 | 78.5 |
+| test_extraction | test_extraction | 2 | 0 | 0 | 2.3 |
+| test_registry | family records, typed parameters, package shape | 41 | 0 | 0 | 0.9 |
+| test_repeat | test_repeat | 5 | 0 | 0 | 12.7 |
 | test_report | library report and kit reference (pure parts) | 5 | 0 | 0 | 0.0 |
-| test_rules | rule table and PCells | 19 | 0 | 0 | 0.7 |
-| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 11.1 |
-| test_sim | ngspice session and benches | 13 | 0 | 0 | 29.4 |
-| test_size | sizing loop | 8 | 0 | 0 | 27.7 |
+| test_rules | rule table and PCells | 19 | 0 | 0 | 0.4 |
+| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 9.1 |
+| test_sim | ngspice session and benches | 14 | 0 | 0 | 26.9 |
+| test_size | sizing loop | 8 | 0 | 0 | 25.6 |
 | test_tools | the tools and kit check | 2 | 0 | 0 | 0.1 |
-| test_unmet | the unmet list and the release gate | 19 | 0 | 0 | 5.9 |
-| test_verilog | Verilog models and specify | 13 | 0 | 0 | 2.5 |
-| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 109.4 |
+| test_unmet | the unmet list and the release gate | 19 | 0 | 0 | 4.4 |
+| test_verilog | Verilog models and specify | 14 | 0 | 0 | 2.0 |
+| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 103.2 |
 
-Report run: 376.5 s wall.
+Report run: 247.4 s wall.
