@@ -321,10 +321,10 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 - Issue 2 (foundation): done. Five more static cells (nand2, nor2, and2, or2, mux2) for the control unit.
 - Issue 3 (dynamic cells): done. All ten cells sign off on their extracted RC netlists at tt, ss, ff and
   ff 100C and are in the library (`reports/dynamic_cells.md`); the planted faults of the issue are tests.
-- Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches; not done. Pareto sets are
-  committed for five of the seven dynamic cells (not es_aog_d3l_1, es_qmux_d3lci_1); two of the four cells
-  sized at ss have sizes set by hand (their params.yaml says why); 3.9-6.3 s per
-  candidate against the target of 2 s.
+- Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches; not done. Every dynamic cell
+  has a committed Pareto set with feasible points at tt (`make size` in a clean-clone `make all`), and five at
+  ss; three cells keep sizes set by hand (`sized: hand` in params.yaml); the seconds per candidate miss their
+  target (the unmet list has both rows).
 - Issue 5 (views): done. LEF, CDL, KLayout LVS, kit XOR, Liberty at tt and ss with every cell (the seven
   dynamic cells too, evaluate and precharge arcs, dont_use), Verilog with specify, datasheets, regeneration
   compare and independent re-simulation in CI, the accuracy report against the kit.
