@@ -93,22 +93,18 @@ def check_template() -> None:
 check_template()
 
 
-def li_grid_x(width: int) -> list[int]:
+def _li_grid(axis: str, end: int) -> list[int]:
+    """The li1 grid's points along `axis` ('x' or 'y') from its offset up to `end` (nm, exclusive)."""
     g = R.t("li1_grid")
-    xs, x = [], nm(g["x_offset"])
-    while x < width:
-        xs.append(x)
-        x += nm(g["x_pitch"])
-    return xs
+    return list(range(nm(g[f"{axis}_offset"]), end, nm(g[f"{axis}_pitch"])))
+
+
+def li_grid_x(width: int) -> list[int]:
+    return _li_grid("x", width)
 
 
 def li_grid_y() -> list[int]:
-    g = R.t("li1_grid")
-    ys, y = [], nm(g["y_offset"])
-    while y < HEIGHT:
-        ys.append(y)
-        y += nm(g["y_pitch"])
-    return ys
+    return _li_grid("y", HEIGHT)
 
 
 def tap_implant_inset() -> int:
