@@ -107,15 +107,20 @@ def lef_macros(lef: Path = CELL_LEF) -> dict[str, dict]:
     return out
 
 
-# L1M1 via (sky130hs tech LEF): mcon 0.17 square, li1 enclosure 0, met1 pad 0.29 x 0.23 either way round;
-# met1 spacing 0.14
-_MCON_HALF, _PADS, _MET1_SPACE = 0.085, ((0.145, 0.115), (0.115, 0.145)), 0.14
+def _router_pads() -> tuple[float, tuple, float]:
+    """The mcon's half size, the met1 pads of the router's via stack on a li1 pin (pins.router_via_pads)
+    and the minimum met1 spacing, in um."""
+    from ..cells.pins import router_via_pads
+    r = load_rules()
+    return (r.nm("ct.1") / 2000, tuple((a / 1000, b / 1000) for a, b in router_via_pads()), r.minimum("m1.2"))
 
 
 def unreachable_pins(macro: dict) -> list[str]:
-    """Signal pins on li1 that no L1M1 via can reach from met1: every place where the via's mcon fits
-    on the pin puts its met1 pad within the met1 spacing of a met1 obstruction of the cell (OpenROAD
-    routes no li1, so such a pin ends the flow with DRT-0073 "No access point")."""
+    """Signal pins on li1 that no via stack (an L1M1 via with an M1M2 via on it) can reach: every place
+    where the mcon fits on the pin puts the stack's met1 within the met1 spacing of a met1 obstruction of
+    the cell (OpenROAD routes no li1, so such a pin ends the flow with DRT-0073 "No access point", or, from
+    met2, with met1 spacing faults beside the pin)."""
+    _MCON_HALF, _PADS, _MET1_SPACE = _router_pads()
     obs = [r for lay, r in macro["obs"] if lay == "met1"]
     bad = []
     for pin, ports in macro["ports"].items():

@@ -57,7 +57,7 @@ def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db
     """Put a pin shape and label on ``net``'s li1 over a li1 grid point (adding a li1 tab if needed).
 
     ``met1``: the cell's met1 shapes (all nets, rails included).  When given, the pin goes only where a
-    router's L1M1 via (``via_clear``) fits on it without coming within met1 spacing of any of them, so
+    router's via stack (``via_clear``) fits on it without coming within met1 spacing of any of them, so
     that the router can reach the pin from met1.  If no grid point of the net's li1 (or a horizontal
     tab to one) is free, the pin goes on the net's own li1 at a S/D or pad column (a half track of the
     li1 grid, on a met1 track), extending that column's li1 up or down to it if needed."""
@@ -110,17 +110,25 @@ def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db
     _pin(d, net, x, y, land)
 
 
+def router_via_pads() -> tuple[tuple[int, int], ...]:
+    """Half sizes (x, y; nm) of the met1 a router puts on a li1 pin, either way round: the L1M1 via's pad
+    (mcon, m1.5 / m1.4 at the kit's minimum) with an M1M2 via stacked on it (via.1a, via.5a / via.4a), since
+    a block whose lowest routing layer is met2 goes up at once.  Per axis the larger of the two."""
+    h, hv = R.nm("ct.1") // 2, R.nm("via.1a") // 2
+    wide = max(h + nm(R.minimum("m1.5")), hv + nm(R.minimum("via.5a")))
+    narrow = max(h + nm(R.minimum("m1.4")), hv + nm(R.minimum("via.4a")))
+    return ((wide, narrow), (narrow, wide))
+
+
 def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
-    """True if the router's li1-met1 via (an mcon with the kit's minimum met1 enclosures, either way
-    round) fits somewhere on the pin square of half-size ``land`` around (x, y) with the minimum met1
-    spacing to every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router,
-    whatever its net)."""
+    """True if the router's via stack on a li1 pin (``router_via_pads``: an mcon with an M1M2 via on it)
+    fits somewhere on the pin square of half-size ``land`` around (x, y) with the minimum met1 spacing to
+    every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router, whatever its net)."""
     h = R.nm("ct.1") // 2
-    e4, e5 = nm(R.minimum("m1.4")), nm(R.minimum("m1.5"))
     sp = nm(R.minimum("m1.2"))
     step = nm(R.grid)
     play = land - h
-    for ax, ay in ((h + e5, h + e4), (h + e4, h + e5)):
+    for ax, ay in router_via_pads():
         for dx in range(-play, play + 1, step):
             for dy in range(-play, play + 1, step):
                 cx, cy = x + dx, y + dy
