@@ -56,8 +56,10 @@ array: venv tools
 
 # issue 7: reports/library.md (every cell beside the kit's nearest cell on the same bench, the paper's
 # ratios, the CI stage times of the last `make test`: run it after `make test` to include them)
+# REPORT_BEFORE: the commit whose committed figures stand beside this run's (9836b23: before issue 15's redraw)
+REPORT_BEFORE ?= 9836b23
 report: venv tools
-	$(PY) -m etchsizer report -j $(NPROC)
+	$(PY) -m etchsizer report -j $(NPROC) $(if $(REPORT_BEFORE),--before $(REPORT_BEFORE))
 
 bench: venv tools
 	$(PY) -m etchsizer bench -j $(NPROC)

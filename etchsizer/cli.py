@@ -186,8 +186,8 @@ def cmd_shifter_report(args) -> int:
 def cmd_report(args) -> int:
     """Issue 7: reports/library.md and .json (every number from this run)."""
     from .report import library as libreport, dynamic as reports
-    print(f"wrote {reports.dynamic_md()}")
-    d = libreport.collect(jobs=args.jobs)
+    print(f"wrote {reports.dynamic_md(before_rev=args.before)}")
+    d = libreport.collect(jobs=args.jobs, before_rev=args.before)
     p = libreport.write(d)
     print(f"wrote {p} and {p.with_suffix('.json')} ({d['wall_s']} s)")
     return 0
@@ -278,6 +278,8 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_damage)
     p = sub.add_parser("report", help="write reports/library.md: every cell beside the kit's nearest, the paper, CI times")
     p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel sessions (default nproc)")
+    p.add_argument("--before", default=None, metavar="REV",
+                   help="a commit whose committed figures go beside this run's (sites, delay, energy)")
     p.set_defaults(fn=cmd_report)
     p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
     p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom"], help="the block")

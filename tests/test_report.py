@@ -108,3 +108,38 @@ def test_libdiff_reports_each_figure_as_new_over_old(tmp_path):
     t = libdiff.table(lib, planted)
     assert "| es_inv_1 | 0.500 | 1.000 | 1.000 | 1.000 | 1.000 |" in t.splitlines()
     assert "| es_inv_2 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |" in t.splitlines()
+
+
+def test_before_and_after_sets_a_commits_figures_beside_this_runs():
+    """reports/library.md's before/after section: the figures of an earlier commit (its committed
+    library.json, read with git) beside this run's and the kit's, and the hs sites of the kit cell."""
+    from etchsizer.report import before
+    prev = before.figures("9836b23")                 # the commit before issue 15's redraw
+    assert prev["cells"]["es_and2_1"]["sites"] == 9 and prev["cells"]["es_and2_1"]["tt"]["delay_ps"] == 127.9
+    assert prev["dynamic"]["es_and2_d3l_1"]["sites"] == 17           # from its dynamic_cells.md table
+    assert prev["dynamic"]["es_and2_d3l_1"]["energy_tt_fj"] == 70.84
+    hs = before.hs_sizes()
+    assert before.hs_sites("sky130_fd_sc_hd__and2_1", hs, 0.48) == 5
+    assert before.hs_sites("sky130_fd_sc_hd__mux2_1", hs, 0.48) == 9
+    assert before.hs_sites("sky130_fd_sc_hd__nokit_1", hs, 0.48) is None
+    cell = {"area_um2": 9.5904, "sites": 6, "kit": "sky130_fd_sc_hd__and2_1", "kit_hs_sites": 5}
+    d = {"cells": {"es_and2_1": cell}, "before": prev,
+         "bench": {"tt": {"es_and2_1": {"delay_ps": 100.0, "energy_fj": 40.0},
+                          "sky130_fd_sc_hd__and2_1": {"delay_ps": 169.8, "energy_fj": 35.87}}}}
+    md = "\n".join(libreport.before_after(d))
+    assert "| es_and2_1 | 9 -> 6 | 5 | 127.9 -> 100.0 | 43.56 -> 40.00 | and2_1 | 169.8 | 35.87 |" in md
+    assert libreport.before_after(dict(d, before=None)) == []
+    with pytest.raises(EtchError, match=r"no such commit.*full history") as e:
+        before.figures("0000000000000000000000000000000000000000")
+    assert "\n" not in str(e.value)
+
+
+def test_dynamic_md_table_is_read_back():
+    from etchsizer.report import before
+    text = ("| cell | area um2 (sites) | delay tt / ss ps | precharge tt / ss ps | energy tt / ss fJ | m | f |\n"
+            "|---|---|---|---|---|---|---|\n"
+            "| es_x_1 | 27.1728 (17) | 101.8 / 141.5 | 187.8 / 265.9 | 70.84 / 56.61 | pass | none |\n"
+            "| es_y_1 | not checked | | | | | |\n")
+    assert before.parse_dynamic_md(text) == {"es_x_1": {
+        "area_um2": 27.1728, "sites": 17, "delay_tt_ps": 101.8, "delay_ss_ps": 141.5, "precharge_tt_ps": 187.8,
+        "precharge_ss_ps": 265.9, "energy_tt_fj": 70.84, "energy_ss_fj": 56.61}}

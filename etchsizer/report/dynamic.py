@@ -8,10 +8,14 @@ from ..cells import library
 from ..tools import BUILD, PROJECT
 
 
-def dynamic_md(out: Path | None = None) -> Path:
-    """reports/dynamic_cells.md: every dynamic cell's extracted (RC) figures at tt and ss and its
-    margin results, from build/reports/<cell>.json written by `python -m etchsizer check`."""
+def dynamic_md(out: Path | None = None, before_rev: str | None = None) -> Path:
+    """reports/dynamic_cells.md (and .json): every dynamic cell's extracted (RC) figures at tt and ss and its
+    margin results, from build/reports/<cell>.json written by `python -m etchsizer check`; with
+    ``before_rev``, that commit's committed figures beside them."""
+    from . import before
     cells = library.names(drafts=True, dynamic=True)
+    prev = before.figures(before_rev)["dynamic"] if before_rev else None
+    data = {}
     lines = ["# Dynamic cells after extraction (RC), from `python -m etchsizer check`", "",
              "Load 5 fF, input ramps 50 ps (0-100 %). Delay: worst input 50 %-50 % to Z. Precharge: the last",
              "precharge input's 50 % to Z at 10 % (90 % for the P-block). Energy: one cycle (1 ns precharge +",
@@ -36,6 +40,10 @@ def dynamic_md(out: Path | None = None) -> Path:
 
         marg = ", ".join("pass" if st.get(k, {}).get("passed") else "FAIL"
                          for k in ("sim_tt", "sim_ss", "margins_ff", "hold_ff100"))
+        data[n] = {"area_um2": r.get("area_um2"), "sites": r.get("sites"),
+                   **{f"{k}_{c}_{u}": v for c in ("tt", "ss") for k, u, v in (
+                       ("delay", "ps", m(c, "eval_delay_ps")), ("precharge", "ps", m(c, "precharge_z_ps")),
+                       ("energy", "fj", e(c)))}}
         fails = "; ".join(st.get("dynamic", {}).get("failures", [])) or "none"
         lines.append(f"| {n} | {r.get('area_um2')} ({r.get('sites')}) | {m('tt', 'eval_delay_ps')} / "
                      f"{m('ss', 'eval_delay_ps')} | {m('tt', 'precharge_z_ps')} / {m('ss', 'precharge_z_ps')} | "
@@ -49,9 +57,21 @@ def dynamic_md(out: Path | None = None) -> Path:
             g, w = ss.get("glitch") or {}, ss.get("wave") or {}
             extra = f", wave {w.get('figure')} / {w.get('limit')} ps" if w.get("figure") is not None else ""
             lines.append(f"- {n}: glitch {g.get('figure')} / {g.get('limit')} V{extra}")
+    if prev is not None:
+        lines += ["", f"## Before and after: this run beside commit {before_rev} (its committed dynamic_cells report)", "",
+                  "| cell | sites before -> now | delay tt ps before -> now | precharge tt ps before -> now | "
+                  "energy tt fJ before -> now |", "|---|---|---|---|---|"]
+        for n, now in data.items():
+            o = prev.get(n, {})
+            lines.append(f"| {n} | {o.get('sites', '-')} -> {now['sites']} | " + " | ".join(
+                f"{o.get(k, '-')} -> {now[k]}" for k in ("delay_tt_ps", "precharge_tt_ps", "energy_tt_fj")) + " |")
     out = out or PROJECT / "reports" / "dynamic_cells.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    for path, text in ((out, "\n".join(lines) + "\n"),
+                       (out.with_suffix(".json"), json.dumps({"cells": data}, indent=1) + "\n")):
+        tmp = path.with_suffix(path.suffix + ".tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
     return out
 
 

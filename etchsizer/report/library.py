@@ -28,6 +28,7 @@ from ..cells import library
 from ..errors import EtchError
 from ..tools import BUILD, PROJECT, ci_stages_path, nproc
 from ..cells.ports import subckt_ports
+from ..tech.template import SITE
 
 OUT = PROJECT / "reports" / "library.md"
 CORNERS = ("tt", "ss")
@@ -193,19 +194,26 @@ def paper(shifter_json: Path | None = None) -> dict:
 
 # ------------------------------------------------------------------ the report
 
-def collect(names: list[str] | None = None, jobs: int | None = None, out=sys.stdout) -> dict:
+def collect(names: list[str] | None = None, jobs: int | None = None, out=sys.stdout,
+            before_rev: str | None = None) -> dict:
+    """Every figure of the report; ``before_rev``: a commit whose committed figures go beside this run's."""
+    from . import before
     names = names or library.names()
     t0 = time.perf_counter()
+    prev = before.figures(before_rev) if before_rev else None
+    hs = before.hs_sizes()
+    site = SITE / 1000
     cells = {}
     for n in names:
         k = kit_cell(n)
-        cells[n] = dict(status(n), transistors=transistor_count(n), kit=k, kit_area_um2=kit_area(k))
+        cells[n] = dict(status(n), transistors=transistor_count(n), kit=k, kit_area_um2=kit_area(k),
+                        kit_hs_sites=before.hs_sites(k, hs, site))
     print(f"[report] bench: {len(names)} cells and their kit cells at {', '.join(CORNERS)}", file=out, flush=True)
     b = bench(names, CORNERS, jobs, out)
     print(f"[report] qmux forms and a22o_1 on the measure bench ({time.perf_counter() - t0:.0f} s)", file=out, flush=True)
     q = qmux_vs_a22o()
     ci = ci_stages_path()
-    return {"cells": cells, "bench": b, "qmux": q, "paper": paper(),
+    return {"cells": cells, "bench": b, "qmux": q, "paper": paper(), "before": prev,
             "ci": json.loads(ci.read_text()) if ci.is_file() else None,
             "point": {"slew_ns": POINT_SLEW_NS, "load_pf": POINT_LOAD_PF},
             "wall_s": round(time.perf_counter() - t0, 1)}
@@ -257,6 +265,7 @@ def markdown(d: dict) -> str:
                      f"{k.get('arc', '-')} | {_f(k.get('delay_ps'))} | {_f(k.get('energy_fj'), 2)} | "
                      f"{_ratio(o['delay_ps'], k.get('delay_ps'))} | {_ratio(o['energy_fj'], k.get('energy_fj'))} |")
         L.append("")
+    L += before_after(d)
     q = d["qmux"]
     any_c = next(iter(q.values()))
     r0 = next(iter(any_c.values()))
@@ -303,6 +312,29 @@ def markdown(d: dict) -> str:
         L.append("No build/reports/ci_stages.json: run `make test` before `make report`.")
     L += ["", f"Report run: {d['wall_s']} s wall.", ""]
     return "\n".join(L)
+
+
+def before_after(d: dict) -> list[str]:
+    """The section that sets this run's sites, delay and energy beside an earlier commit's and the kit's
+    (sky130_fd_sc_hs sites: our 3.33 um template and 0.48 um site)."""
+    prev = d.get("before")
+    if not prev:
+        return []
+    L = [f"## Before and after: this run beside commit {prev['rev']}", "",
+         f"Commit {prev['rev']}'s figures are its committed reports/library.json (`make report REPORT_BEFORE="
+         f"{prev['rev']}`); this run's are the tables above. Delay and energy at tt on the same bench and point. "
+         "hs: the sites of the same function and drive in sky130_fd_sc_hs.", "",
+         "| cell | sites before -> now | hs sites | delay tt ps before -> now | energy tt fJ before -> now | "
+         "kit cell | kit delay tt ps | kit energy tt fJ |", "|---|---|---|---|---|---|---|---|"]
+    b = d["bench"].get("tt", {})
+    for n, c in d["cells"].items():
+        o, k = prev["cells"].get(n, {}), b.get(c["kit"], {})
+        ot, nt = o.get("tt") or {}, b.get(n) or {}
+        L.append(f"| {n} | {_f(o.get('sites'))} -> {c['sites']} | {_f(c.get('kit_hs_sites'))} | "
+                 f"{_f(ot.get('delay_ps'))} -> {_f(nt.get('delay_ps'))} | {_f(ot.get('energy_fj'), 2)} -> "
+                 f"{_f(nt.get('energy_fj'), 2)} | {c['kit'].split('__')[-1]} | {_f(k.get('delay_ps'))} | "
+                 f"{_f(k.get('energy_fj'), 2)} |")
+    return L + [""]
 
 
 def write(d: dict, out: Path | None = None) -> Path:
