@@ -192,15 +192,36 @@ def test_inner_net_cut_fails_lvs(tmp_path):
 
 
 def test_met1_hop_cut_fails_lvs(tmp_path):
-    """es_and2_1: the met1 wire that carries X along the band, over the B contact, removed."""
-    from etchsizer.cells.fam_qmux import YC_BAND
+    """es_and2_1: the met1 bar that carries X from its drain strap (P side) over A's contact to X's gate contact,
+    removed; the landings and their mcons stay, so the layout is still clean by our rules."""
+    from etchsizer.tech.template import HEIGHT
     ly, top = library.build_cell("es_and2_1")
     m1 = ly.layer(*gds("met1"))
-    wire = [s for s in top.shapes(m1).each() if s.bbox().bottom < YC_BAND < s.bbox().top]
-    assert len(wire) == 3                     # two landings and the wire
-    top.shapes(m1).erase(max(wire, key=lambda s: s.bbox().width()))
+    inner = [s for s in top.shapes(m1).each() if H.rail_m1 < s.bbox().bottom and s.bbox().top < HEIGHT - H.rail_m1]
+    bar = max(inner, key=lambda s: s.bbox().width()).bbox()
+    pins = {s.text.string: s.text.trans.disp.x for s in top.shapes(ly.layer(*gds("li1_label"))).each()}
+    assert bar.left < pins["A"] < bar.right and bar.bottom > H.side_li_top   # over A's contact, above it
+    assert _lvs(*library.build_cell("es_and2_1"), "es_and2_1", tmp_path / "ok")["match"]
+    top.shapes(m1).erase(max(inner, key=lambda s: s.bbox().width()))
     assert rulecheck.check_layout(top)["count"] == 0
-    assert not _lvs(ly, top, "es_and2_1", tmp_path)["match"]
+    assert not _lvs(ly, top, "es_and2_1", tmp_path / "cut")["match"]
+
+
+def test_pin_tab_leaves_no_notch_in_its_own_net():
+    """A pin's li1 tab must keep li.3 from its own net's li1 that it does not touch (es_and2_1's Y: a tab
+    185 nm below the riser's jog, both joined through the strap, was a li.3 notch); a tab that touches the
+    jog, or stops li.3 short of it, is fine."""
+    from etchsizer.cells.pins import Router, _apart
+    rt = Router(2880)
+    for b in ((100, 845, 300, 2245), (100, 845, 650, 1045), (440, 305, 650, 1045)):   # riser, jog, strap
+        rt.shapes.append(("Y", kdb.Box(*b)))
+    sp = R.nm("li.3")
+    assert not _apart(rt, "Y", kdb.Box(135, 450, 650, 660))
+    assert not _apart(rt, "Y", kdb.Box(135, 845 - sp + 5 - 210, 650, 845 - sp + 5))
+    assert _apart(rt, "Y", kdb.Box(135, 845 - sp - 210, 650, 845 - sp))
+    assert _apart(rt, "Y", kdb.Box(135, 820, 650, 1030))
+    rt.shapes.append(("A", kdb.Box(1000, 305, 1210, 1045)))        # other nets are the router's own check
+    assert _apart(rt, "Y", kdb.Box(650, 450, 900, 660))
 
 
 def test_swapped_pins_on_an_asymmetric_cell_fail_lvs(tmp_path):

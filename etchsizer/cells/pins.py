@@ -84,7 +84,7 @@ def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db
                 continue
             for x in gx:
                 tab = db.Box(min(b.left, x - land), y - land, max(b.right, x + land), y + land)
-                if not rt.conflicts(net, tab) and free(x, y):
+                if not rt.conflicts(net, tab) and _apart(rt, net, tab) and free(x, y):
                     cost = abs(x - b.center().x)
                     if best is None or cost < best[0]:
                         best = (cost, tab, x, y)
@@ -96,7 +96,7 @@ def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db
             x = b.center().x
             for y in gy:
                 ext = db.Box(b.left, min(b.bottom, y - land), b.right, max(b.top, y + land))
-                if free(x, y) and not rt.conflicts(net, ext):
+                if free(x, y) and not rt.conflicts(net, ext) and _apart(rt, net, ext):
                     cost = ext.height() - b.height()
                     if best is None or cost < best[0]:
                         best = (cost, ext, x, y)
@@ -108,6 +108,16 @@ def add_pin(cell: str, net: str, rt: Router, d: Drawer, met1: list[tuple[str, db
     if tab not in boxes:
         rt.add(net, tab, d)
     _pin(d, net, x, y, land)
+
+
+def _apart(rt: Router, net: str, b: db.Box) -> bool:
+    """True if li1 box b (a pin's tab or extension) adds no li.3 space or notch to its own net's li1: a tab
+    that stops short of another shape of the net leaves a gap, or a notch where the two are joined
+    elsewhere, narrower than li.3."""
+    sp = R.nm("li.3")
+    own = db.Region([o for o in rt.net_boxes(net)])
+    with_b = (own + db.Region(b)).merged()
+    return with_b.space_check(sp).count() <= own.merged().space_check(sp).count()
 
 
 def router_via_pads() -> tuple[tuple[int, int], ...]:

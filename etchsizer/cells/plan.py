@@ -247,6 +247,41 @@ class Plan:
         return {"li": self.li(net, li.left, li.bottom, li.right, li.top),
                 "met1": self.m1(net, m.left, m.bottom, m.right, m.top)}
 
+    def side_pad_m1(self, net: str, candidates: list[int]) -> dict:
+        """A side-extended gate contact of ``net`` that takes a met1 landing: two stacked mcons on li1 grown
+        up from the contact's li1 bottom to the mcons' height (ct.1, ct.2, ct.4; the contact's own li1 is
+        too short for them), at the first x of ``candidates`` where the contact and the grown li1 fit.
+        Returns the contact's shapes (``side_pad``) and the landing's met1 (``met1``)."""
+        s, e = R.nm("ct.1"), R.nm("ct.4")
+        h = 2 * s + R.nm("ct.2") + 2 * e
+        for xc in candidates:
+            grow = db.Box(xc - s // 2 - e, H.side_li_bottom, xc - s // 2 + s + e, H.side_li_bottom + h)
+            if not self.fits([("li1", net, grow)]):
+                continue
+            try:
+                sh = self.side_pad(net, [xc])
+            except EtchError:
+                continue
+            return {**sh, "met1": self.li_m1(net, xc, H.side_li_bottom + h // 2)["met1"]}
+        raise EtchError(f"{self.name}: no place for the gate contact of {net} with a met1 landing in "
+                        f"{self.width / 1000:.2f} um: widen the cell")
+
+    def strap_m1(self, net: str, s: "Strip", k: int) -> db.Box:
+        """Two stacked mcons on S/D strap k of strip s, inside the strap at its band end, with a met1 landing
+        that keeps m1.2 from the rail (m1.5 at the sides where the ends would not).  Returns the met1."""
+        b = s.geom.straps[k]
+        c, e = R.nm("ct.1"), R.nm("ct.4")
+        h = 2 * c + R.nm("ct.2")
+        y0 = b.top - e - h if s.side == "n" else b.bottom + e
+        if y0 - e < b.bottom or y0 + h + e > b.top:
+            raise EtchError(f"{self.name}: strap {k} of {net} too short for two stacked mcons")
+        clear = H.rail_m1 + R.nm("m1.2")
+        for wide in (False, True):
+            end = R.nm("m1.4") if wide else R.nm("m1.5")
+            if y0 - end >= clear and y0 + h + end <= HEIGHT - clear:
+                return self.li_m1(net, b.center().x, y0 + h // 2, wide_sides=wide)["met1"]
+        raise EtchError(f"{self.name}: no met1 landing on strap {k} of {net} clear of the rail")
+
     def m1_join(self, net: str, lands: list[db.Box], track: int) -> None:
         """Join the met1 landings ``lands`` of ``net``: a met1 column from each landing to the track at
         height ``track`` (its centre), and a met1 bar along the track."""

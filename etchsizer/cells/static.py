@@ -1,22 +1,24 @@
 """Static cell families: widths in, CellSpec out (see cmos.py for the column model).
 
-inv, buf, nand2, nor2 and tie (one finger) are drawn with the compact kit (``plan.Plan``: cstrip,
-side_pad, riser); the two-finger tie still uses the column model (li1 only).  and2, or2 and mux2 have a net that
-must pass a gate contact, which li1 in the middle band cannot: they are drawn on ``plan.Plan`` (the
-CellSpec carries a ``draw`` function) with that net in met1 along the band (landings on band li1 and
-on the gate contact), and mux2's P-stack node in met1 through the P region.
+inv, buf, nand2, nor2, tie (one finger), and2 and or2 are drawn with the compact kit (``plan.Plan``: cstrip,
+side_pad, riser); the two-finger tie still uses the column model (li1 only).  and2 and or2 carry X from its
+drain straps to its gate contact in met1 over A's contact (``side_pad_m1``, ``strap_m1``, ``m1_join``).  mux2
+has a net that must pass gate contacts, which li1 in the middle band cannot: it is drawn on ``plan.Plan`` (the
+CellSpec carries a ``draw`` function) with that net in met1 along the band (landings on band li1 and on the gate
+contact), and its P-stack node in met1 through the P region.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 from ..errors import EtchError
-from ..tech.rules import RULES as R
-from ..tech.template import H
+from ..tech.pcells import mos_pitch, poly_contact_size
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, SITE
 from .cmos import CellSpec, Pad, Strip
 from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
 from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P
-from .plan import Plan, edge_sd, near, sd_x
+from .plan import L_MIN, Plan, edge_sd, near, sd_x
 from .registry import Kit, family
 from .params import Params, fingers, width
 
@@ -236,30 +238,79 @@ def _to_band(pl, net: str, strips) -> list[int]:
     return sorted(set(xs))
 
 
-def _gate2_inv(name: str, p: dict, nsd: list[str], psd: list[str]) -> CellSpec:
-    """Y = !X with X a two-input gate of A, B (S/D nets nsd, psd of X's strips).
-    Columns: A contact 1 | gate 2..4 | B contact 5 | inverter 6..7 | X contact 8; X joins its
-    contact in met1 along the band, over the B contact."""
-    def plan(pl):
-        ns, ps = _gate2(pl, 2, "A", "B", nsd, psd, p["wn1"], p["wp1"])
-        xs = _to_band(pl, "X", [ns, ps])
-        inv = inverter(pl, 6, "X", "Y", 1, 1, p["wp2"], p["wn2"], pad="right")
-        _m1_wire(pl, "X", [max(xs), inv["pad_x"]], YC_BAND, X_WIRE)
-        for pin in ("A", "B", "Y"):
-            pl.pin(pin)
-    return CellSpec(name, 0, [], [], ["A", "B", "Y"], draw=lambda: _two_pass(name, plan))
+def _cgate2_inv(name: str, p, series: str) -> CellSpec:
+    """and2 (series N) or or2 (series P) in the compact kit: X = nand2/nor2(A, B) (wn1, wp1), Y = !X (wn2, wp2).
+
+    Gates X, A, B line up.  Each side is the inverter strip [Y -X- rail] and the gate strip [rail -A- ... -B- ..]
+    (the series side's inner node uncontacted, as in ``_cgate2``), their rail S/D on one diffusion (a bridge
+    between the two contacted rail columns, so that the two widths may differ).  The rail columns lie far enough
+    apart for A's contact between the X and A gates (on the series side B's gate is only l + poly.2 from A's, too
+    close for a contact in line with A); X's contact left of it, Y's column across the band further left (the
+    search over the X gate's x takes the first that fits, pins included); X rises across the band on the parallel
+    side's X strap (over the series side's inner node) to the series side's end strap, and hops in met1 from
+    that strap to its contact, over A's contact (``Plan.strap_m1``, ``Plan.side_pad_m1``, ``Plan.m1_join``)."""
+    par = "p" if series == "n" else "n"
+    rail = {"n": "VGND", "p": "VPWR"}
+    inner = "n1" if series == "n" else "p1"
+    half = mos_pitch(L_MIN) // 2
+    # X gate to A gate: A's contact poly between them, poly.2 to each
+    gap = nm(L_MIN) + 2 * R.nm("poly.2") + poly_contact_size(2)[0]
+    right = gap - half + 4 * half + edge_sd()           # from the X gate to the cell's right edge, at least
+
+    def plan(pl, g: int) -> None:
+        st = {}
+        for side in "np":
+            inv = pl.cstrip(side, g - half, ["X"], ["Y", rail[side]], p[f"w{side}2"])
+            sd = [rail[side], inner, "X"] if side == series else [rail[side], "X", rail[side]]
+            gate = pl.cstrip(side, g + gap - half, ["A", "B"], sd, p[f"w{side}1"],
+                             contacts=[True, side != series, True])
+            a, b = inv.geom.diff, gate.geom.diff
+            br = pl.d.box("diff", a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top))
+            pl.diffs.append(br)
+            st[side] = (inv, gate)
+        w = R.nm("li.1")
+        pl.side_pad("A", near(g + gap // 2, 0, pl.width))
+        xc = pl.side_pad_m1("X", [x for x in near(g, 0, pl.width) if x <= g])
+        y0 = st["n"][0].geom.straps[0]
+        pl.riser("Y", st["n"][0], 0, st["p"][0], 0, near(y0.left, 0, y0.right - w))
+        n, ps = st["n"][1], st["p"][1]
+        kn, kp = (2, 1) if series == "n" else (1, 2)
+        mid = st[par][1].geom.straps[1]
+        pl.riser("X", n, kn, ps, kp, _on_strap(mid, w, first="left"))
+        _pad_near(pl, "B")
+        land = pl.strap_m1("X", st[par][1], 1)
+        pl.m1_join("X", [xc["met1"], land], land.center().y)
+
+    def draw():
+        lo = edge_sd() + half
+        least = -(-(lo + right) // SITE)
+        why = "the strips do not fit"
+        for sites in [p["sites"]] if p.get("sites") else range(least, least + 4):
+            for g in range(lo, sites * SITE - right + 1, 5):
+                pl = Plan(name, sites)
+                try:
+                    plan(pl, g)
+                    for pin in ("A", "B", "Y"):
+                        pl.pin(pin)
+                    return pl.finish()
+                except EtchError as e:
+                    why = str(e)
+        raise EtchError(f"{name}: no compact plan found (last: {why})")
+    return CellSpec(name, 0, [], [], ["A", "B", "Y"], draw=draw)
 
 
 @family("and2", params=Gate2InvParams, function="Y = (A&B)", kit=Kit("and2_{d}", {"A": "A", "B": "B", "Y": "X"}))
 def and2(name: str, p) -> CellSpec:
-    """Y = A & B: nand2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y."""
-    return _gate2_inv(name, p, ["VGND", "n1", "X"], ["VPWR", "X", "VPWR"])
+    """Y = A & B: nand2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y.
+    N: Y -X- VGND = VGND -A- n1 -B- X (n1 uncontacted); P: Y -X- VPWR = VPWR -A- X -B- VPWR."""
+    return _cgate2_inv(name, p, "n")
 
 
 @family("or2", params=Gate2InvParams, function="Y = (A) | (B)", kit=Kit("or2_{d}", {"A": "A", "B": "B", "Y": "X"}))
 def or2(name: str, p) -> CellSpec:
-    """Y = A | B: nor2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y."""
-    return _gate2_inv(name, p, ["VGND", "X", "VGND"], ["VPWR", "p1", "X"])
+    """Y = A | B: nor2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y.
+    N: Y -X- VGND = VGND -A- X -B- VGND; P: Y -X- VPWR = VPWR -A- p1 -B- X (p1 uncontacted)."""
+    return _cgate2_inv(name, p, "p")
 
 
 @family("mux2", params=Mux2Params, function="Y = (A0&!S) | (A1&S)",
