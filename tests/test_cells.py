@@ -192,19 +192,42 @@ def test_inner_net_cut_fails_lvs(tmp_path):
 
 
 def test_met1_hop_cut_fails_lvs(tmp_path):
-    """es_and2_1: the met1 bar that carries X from its drain strap (P side) over A's contact to X's gate contact,
+    """es_and2_1: the met1 bar that carries X from its N drain strap, under A's contact, to X's gate contact,
     removed; the landings and their mcons stay, so the layout is still clean by our rules."""
     from etchsizer.tech.template import HEIGHT
     ly, top = library.build_cell("es_and2_1")
     m1 = ly.layer(*gds("met1"))
     inner = [s for s in top.shapes(m1).each() if H.rail_m1 < s.bbox().bottom and s.bbox().top < HEIGHT - H.rail_m1]
-    bar = max(inner, key=lambda s: s.bbox().width()).bbox()
+    bar = max(inner, key=lambda s: s.bbox().width())
+    b = bar.bbox()
     pins = {s.text.string: s.text.trans.disp.x for s in top.shapes(ly.layer(*gds("li1_label"))).each()}
-    assert bar.left < pins["A"] < bar.right and bar.bottom > H.side_li_top   # over A's contact, above it
+    assert b.left < pins["A"] < b.right and b.top < H.side_li_bottom      # under A's contact, in the N region
     assert _lvs(*library.build_cell("es_and2_1"), "es_and2_1", tmp_path / "ok")["match"]
-    top.shapes(m1).erase(max(inner, key=lambda s: s.bbox().width()))
+    top.shapes(m1).erase(bar)
     assert rulecheck.check_layout(top)["count"] == 0
     assert not _lvs(ly, top, "es_and2_1", tmp_path / "cut")["match"]
+
+
+def test_an_outer_sd_without_licons_must_lie_on_a_contacted_one_of_its_net():
+    """A strip's outer S/D may go without licons only on a neighbour strip's contacted S/D of the same net
+    (es_and2_1's gate strips on the inverters' rail columns); alone, on another net's, or apart, it is refused."""
+    from etchsizer.cells.plan import Plan
+    from etchsizer.tech.pcells import mos_pitch
+    half = mos_pitch(0.15) // 2
+    x0 = 600 + half + R.nm("licon.1") // 2 + R.nm("licon.5c") + R.nm("poly.4") + 75 - half   # as es_and2_1
+    refused = "has no licons and shares no contacted S/D"
+
+    def inverter_plan():
+        pl = Plan("t", 10)
+        pl.cstrip("n", 600, ["X"], ["Y", "VGND"], 0.74)          # VGND contacted at 600 + 2 * half
+        return pl
+    inverter_plan().cstrip("n", x0, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+    with pytest.raises(EtchError, match=refused):
+        Plan("t", 10).cstrip("n", x0, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+    with pytest.raises(EtchError, match=refused):
+        inverter_plan().cstrip("n", x0, ["A"], ["Y", "Z"], 0.70, contacts=[False, True])
+    with pytest.raises(EtchError, match=refused):
+        inverter_plan().cstrip("n", x0 + 2 * half, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
 
 
 def test_pin_tab_leaves_no_notch_in_its_own_net():

@@ -128,12 +128,17 @@ class Plan:
             for gx in g.gate_x:
                 self.hvtp.append(db.Box(gx - g.l // 2 - e, lo, gx + g.l // 2 + e, hi))
         s = Strip(side, g, list(gates), list(sd), model, w)
+        # an outer S/D without licons shares a contacted S/D of its net drawn before (on one diffusion)
+        for k in (0, nf):
+            if g.straps[k] is None and not self._shared(s, k):
+                raise EtchError(f"{self.name}: outer S/D {k} ({sd[k]}) has no licons and shares no contacted "
+                                f"S/D of {sd[k]}: contact it or overlap a neighbour's")
         self.strips.append(s)
         # rail S/D terminals go straight to their rail
         for k, net in enumerate(sd):
             b = g.straps[k]
             if b is None:
-                if net in RAILS:
+                if net in RAILS and k not in (0, nf):
                     raise EtchError(f"{self.name}: rail {net} on an uncontacted S/D terminal")
                 continue
             if net == "VGND":
@@ -145,6 +150,20 @@ class Plan:
                     raise EtchError(f"{self.name}: VPWR on an N S/D terminal")
                 self.li(net, b.left, b.bottom, b.right, HEIGHT)
         return s
+
+    def _shared(self, s: Strip, k: int) -> bool:
+        """Does outer S/D k of strip s (not yet drawn) lie on a contacted S/D of the same net of an earlier
+        strip of its side: that strip's licon strap inside this S/D's span (diffusion end to gate) and the
+        two diffusions overlapping?"""
+        g, half = s.geom, s.geom.l // 2
+        lo, hi = (g.diff.left, g.gate_x[0] - half) if k == 0 else (g.gate_x[-1] + half, g.diff.right)
+        for o in self.strips:
+            if o.side != s.side or not o.geom.diff.overlaps(g.diff):
+                continue
+            for j, b in enumerate(o.geom.straps):
+                if b is not None and o.sd[j] == s.sd[k] and lo <= b.center().x <= hi:
+                    return True
+        return False
 
     def pad(self, net: str, xc: int) -> dict:
         """A two-licon gate contact at x = xc in the middle band."""

@@ -242,19 +242,19 @@ def _cgate2_inv(name: str, p, series: str) -> CellSpec:
     """and2 (series N) or or2 (series P) in the compact kit: X = nand2/nor2(A, B) (wn1, wp1), Y = !X (wn2, wp2).
 
     Gates X, A, B line up.  Each side is the inverter strip [Y -X- rail] and the gate strip [rail -A- ... -B- ..]
-    (the series side's inner node uncontacted, as in ``_cgate2``), their rail S/D on one diffusion (a bridge
-    between the two contacted rail columns, so that the two widths may differ).  The rail columns lie far enough
-    apart for A's contact between the X and A gates (on the series side B's gate is only l + poly.2 from A's, too
-    close for a contact in line with A); X's contact left of it, Y's column across the band further left (the
-    search over the X gate's x takes the first that fits, pins included); X rises across the band on the parallel
-    side's X strap (over the series side's inner node) to the series side's end strap, and hops in met1 from
-    that strap to its contact, over A's contact (``Plan.strap_m1``, ``Plan.side_pad_m1``, ``Plan.m1_join``)."""
-    par = "p" if series == "n" else "n"
+    on one diffusion: the gate strip's rail S/D has no licons of its own and lies on the inverter's contacted one,
+    the A gate poly.4 from the inverter's diffusion end, so that the two widths may differ (a step in the shared
+    diffusion).  The inner node of the series side is contacted (a strap and nothing else), since an uncontacted
+    one would bring B's gate within l + poly.2 of A's, too close for A's contact in line with its gate.  X's
+    contact sits left of A's, Y's column across the band further left (the search over the X gate's x takes the
+    first that fits, pins included); X's two drain straps and its contact are joined in met1 (``Plan.strap_m1``,
+    ``Plan.side_pad_m1``, ``Plan.m1_join``): a column through X's contact, a bar through the N region to the N
+    strap and one through the P region to the P strap, around A's contact."""
     rail = {"n": "VGND", "p": "VPWR"}
     inner = "n1" if series == "n" else "p1"
     half = mos_pitch(L_MIN) // 2
-    # X gate to A gate: A's contact poly between them, poly.2 to each
-    gap = nm(L_MIN) + 2 * R.nm("poly.2") + poly_contact_size(2)[0]
+    # X gate to A gate: the inverter's outer S/D (half pitch and the diffusion end), poly.4, half a gate
+    gap = half + R.nm("licon.1") // 2 + R.nm("licon.5c") + R.nm("poly.4") + nm(L_MIN) // 2
     right = gap - half + 4 * half + edge_sd()           # from the X gate to the cell's right edge, at least
 
     def plan(pl, g: int) -> None:
@@ -262,24 +262,18 @@ def _cgate2_inv(name: str, p, series: str) -> CellSpec:
         for side in "np":
             inv = pl.cstrip(side, g - half, ["X"], ["Y", rail[side]], p[f"w{side}2"])
             sd = [rail[side], inner, "X"] if side == series else [rail[side], "X", rail[side]]
-            gate = pl.cstrip(side, g + gap - half, ["A", "B"], sd, p[f"w{side}1"],
-                             contacts=[True, side != series, True])
-            a, b = inv.geom.diff, gate.geom.diff
-            br = pl.d.box("diff", a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top))
-            pl.diffs.append(br)
+            gate = pl.cstrip(side, g + gap - half, ["A", "B"], sd, p[f"w{side}1"], contacts=[False, True, True])
             st[side] = (inv, gate)
         w = R.nm("li.1")
-        pl.side_pad("A", near(g + gap // 2, 0, pl.width))
+        _pad_near(pl, "A")
         xc = pl.side_pad_m1("X", [x for x in near(g, 0, pl.width) if x <= g])
         y0 = st["n"][0].geom.straps[0]
         pl.riser("Y", st["n"][0], 0, st["p"][0], 0, near(y0.left, 0, y0.right - w))
-        n, ps = st["n"][1], st["p"][1]
-        kn, kp = (2, 1) if series == "n" else (1, 2)
-        mid = st[par][1].geom.straps[1]
-        pl.riser("X", n, kn, ps, kp, _on_strap(mid, w, first="left"))
         _pad_near(pl, "B")
-        land = pl.strap_m1("X", st[par][1], 1)
-        pl.m1_join("X", [xc["met1"], land], land.center().y)
+        for side in "np":
+            gate = st[side][1]
+            land = pl.strap_m1("X", gate, gate.sd.index("X"))
+            pl.m1_join("X", [xc["met1"], land], land.center().y)
 
     def draw():
         lo = edge_sd() + half
@@ -302,14 +296,14 @@ def _cgate2_inv(name: str, p, series: str) -> CellSpec:
 @family("and2", params=Gate2InvParams, function="Y = (A&B)", kit=Kit("and2_{d}", {"A": "A", "B": "B", "Y": "X"}))
 def and2(name: str, p) -> CellSpec:
     """Y = A & B: nand2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y.
-    N: Y -X- VGND = VGND -A- n1 -B- X (n1 uncontacted); P: Y -X- VPWR = VPWR -A- X -B- VPWR."""
+    N: Y -X- VGND -A- n1 -B- X; P: Y -X- VPWR -A- X -B- VPWR (the widths step at the rail S/D)."""
     return _cgate2_inv(name, p, "n")
 
 
 @family("or2", params=Gate2InvParams, function="Y = (A) | (B)", kit=Kit("or2_{d}", {"A": "A", "B": "B", "Y": "X"}))
 def or2(name: str, p) -> CellSpec:
     """Y = A | B: nor2 (wn1, wp1) A, B -> X, then an inverter (wn2, wp2) X -> Y.
-    N: Y -X- VGND = VGND -A- X -B- VGND; P: Y -X- VPWR = VPWR -A- p1 -B- X (p1 uncontacted)."""
+    N: Y -X- VGND -A- X -B- VGND; P: Y -X- VPWR -A- p1 -B- X (the widths step at the rail S/D)."""
     return _cgate2_inv(name, p, "p")
 
 

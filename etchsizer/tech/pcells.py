@@ -150,8 +150,9 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
         raise EtchError(f"{model}: gate extension below poly.8 ({endcap / 1000} um): a generator bug, report it")
     half_sd = lic // 2 + e5c                       # outer S/D: licon half + enclosure
     contacts = [True] * (nf + 1) if contacts is None else list(contacts)
-    if len(contacts) != nf + 1 or not (contacts[0] and contacts[-1]):
-        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals and keep the outer two contacted")
+    if len(contacts) != nf + 1 or not (contacts[0] or contacts[-1]):
+        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals and keep an outer one contacted")
+    # an outer S/D without licons is the caller's to share with a neighbour's contacted one (Plan.strip checks)
     # an uncontacted inner S/D (a series node made by shared diffusion) takes the gate spacing only
     tight = nm(l) + R.nm("poly.2")
     gate_x = [x0 + pitch // 2]
