@@ -2,7 +2,7 @@
 
 inv, buf, nand2, nor2, tie (one finger), and2 and or2 are drawn with the compact kit (``plan.Plan``: cstrip,
 side_pad, riser); the two-finger tie still uses the column model (li1 only).  and2 and or2 carry X from its
-drain straps to its gate contact in met1 over A's contact (``side_pad_m1``, ``strap_m1``, ``m1_join``).  mux2
+drain straps to its gate contact in met1 around A's contact (``side_pad_m1``, ``strap_m1``, ``m1_join``).  mux2
 has a net that must pass gate contacts, which li1 in the middle band cannot: it is drawn on ``plan.Plan`` (the
 CellSpec carries a ``draw`` function) with that net in met1 along the band (landings on band li1 and on the gate
 contact), and its P-stack node in met1 through the P region.
@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..errors import EtchError
-from ..tech.pcells import mos_pitch, poly_contact_size
+from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE
 from .cmos import CellSpec, Pad, Strip
