@@ -192,15 +192,59 @@ def test_inner_net_cut_fails_lvs(tmp_path):
 
 
 def test_met1_hop_cut_fails_lvs(tmp_path):
-    """es_and2_1: the met1 wire that carries X along the band, over the B contact, removed."""
-    from etchsizer.cells.fam_qmux import YC_BAND
+    """es_and2_1: the met1 bar that carries X from its N drain strap, under A's contact, to X's gate contact,
+    removed; the landings and their mcons stay, so the layout is still clean by our rules."""
+    from etchsizer.tech.template import HEIGHT
     ly, top = library.build_cell("es_and2_1")
     m1 = ly.layer(*gds("met1"))
-    wire = [s for s in top.shapes(m1).each() if s.bbox().bottom < YC_BAND < s.bbox().top]
-    assert len(wire) == 3                     # two landings and the wire
-    top.shapes(m1).erase(max(wire, key=lambda s: s.bbox().width()))
+    inner = [s for s in top.shapes(m1).each() if H.rail_m1 < s.bbox().bottom and s.bbox().top < HEIGHT - H.rail_m1]
+    bar = max(inner, key=lambda s: s.bbox().width())
+    b = bar.bbox()
+    pins = {s.text.string: s.text.trans.disp.x for s in top.shapes(ly.layer(*gds("li1_label"))).each()}
+    assert b.left < pins["A"] < b.right and b.top < H.side_li_bottom      # under A's contact, in the N region
+    assert _lvs(*library.build_cell("es_and2_1"), "es_and2_1", tmp_path / "ok")["match"]
+    top.shapes(m1).erase(bar)
     assert rulecheck.check_layout(top)["count"] == 0
-    assert not _lvs(ly, top, "es_and2_1", tmp_path)["match"]
+    assert not _lvs(ly, top, "es_and2_1", tmp_path / "cut")["match"]
+
+
+def test_an_outer_sd_without_licons_must_lie_on_a_contacted_one_of_its_net():
+    """A strip's outer S/D may go without licons only on a neighbour strip's contacted S/D of the same net
+    (es_and2_1's gate strips on the inverters' rail columns); alone, on another net's, or apart, it is refused."""
+    from etchsizer.cells.plan import Plan
+    from etchsizer.tech.pcells import mos_pitch
+    half = mos_pitch(0.15) // 2
+    x0 = 600 + half + R.nm("licon.1") // 2 + R.nm("licon.5c") + R.nm("poly.4") + 75 - half   # as es_and2_1
+    refused = "has no licons and shares no contacted S/D"
+
+    def inverter_plan():
+        pl = Plan("t", 10)
+        pl.cstrip("n", 600, ["X"], ["Y", "VGND"], 0.74)          # VGND contacted at 600 + 2 * half
+        return pl
+    inverter_plan().cstrip("n", x0, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+    with pytest.raises(EtchError, match=refused):
+        Plan("t", 10).cstrip("n", x0, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+    with pytest.raises(EtchError, match=refused):
+        inverter_plan().cstrip("n", x0, ["A"], ["Y", "Z"], 0.70, contacts=[False, True])
+    with pytest.raises(EtchError, match=refused):
+        inverter_plan().cstrip("n", x0 + 2 * half, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+
+
+def test_pin_tab_leaves_no_notch_in_its_own_net():
+    """A pin's li1 tab must keep li.3 from its own net's li1 that it does not touch (es_and2_1's Y: a tab
+    185 nm below the riser's jog, both joined through the strap, was a li.3 notch); a tab that touches the
+    jog, or stops li.3 short of it, is fine."""
+    from etchsizer.cells.pins import Router, _apart
+    rt = Router(2880)
+    for b in ((100, 845, 300, 2245), (100, 845, 650, 1045), (440, 305, 650, 1045)):   # riser, jog, strap
+        rt.shapes.append(("Y", kdb.Box(*b)))
+    sp = R.nm("li.3")
+    assert not _apart(rt, "Y", kdb.Box(135, 450, 650, 660))
+    assert not _apart(rt, "Y", kdb.Box(135, 845 - sp + 5 - 210, 650, 845 - sp + 5))
+    assert _apart(rt, "Y", kdb.Box(135, 845 - sp - 210, 650, 845 - sp))
+    assert _apart(rt, "Y", kdb.Box(135, 820, 650, 1030))
+    rt.shapes.append(("A", kdb.Box(1000, 305, 1210, 1045)))        # other nets are the router's own check
+    assert _apart(rt, "Y", kdb.Box(650, 450, 900, 660))
 
 
 def test_swapped_pins_on_an_asymmetric_cell_fail_lvs(tmp_path):
