@@ -16,11 +16,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE
-from .plan import Plan, sd_x
+from .plan import Plan, edge_sd, near, sd_x
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 
@@ -288,64 +290,134 @@ def and2_d3l(name: str, p) -> tuple:
     return _two_pass(name, draw)
 
 
+def _join_across(pl: Plan, net: str, n, p, first: str = "left") -> list[db.Box]:
+    """Join ``net``'s S/D straps of N strip n and P strip p across the middle band (the compact kit).
+
+    Each N strap of the net rises (``Plan.riser``) to the nearest P strap of the net, standing on either
+    strap (``first``: the end of the strap tried first); a P strap left without an N partner gets a li1
+    column (li.1 wide) down into the band; one li1 bar along the band's bottom joins the columns.
+    Returns the columns (left to right)."""
+    from .static import _on_strap
+    w = R.nm("li.1")
+    nk = [k for k, s in enumerate(n.sd) if s == net]
+    pk = [k for k, s in enumerate(p.sd) if s == net]
+    if not pk:
+        raise EtchError(f"{pl.name}: {net} has no P strap to join across the band")
+    cols, paired = [], set()
+    for k in nk:
+        kp = min(pk, key=lambda j: (abs(p.geom.sd_x[j] - n.geom.sd_x[k]), j))
+        cand = _on_strap(p.geom.straps[kp], w, first) + _on_strap(n.geom.straps[k], w, first)
+        cols.append(pl.riser(net, n, k, p, kp, cand))
+        paired.add(kp)
+    bar_top = H.band_bottom + w
+    for kp in pk:
+        if kp in paired:
+            continue
+        b = p.geom.straps[kp]
+        for x in _on_strap(b, w, first):
+            col = db.Box(x, H.band_bottom, x + w, b.bottom + w)
+            if pl.fits([("li1", net, col)]):
+                cols.append(pl.li(net, col.left, col.bottom, col.right, col.top))
+                break
+        else:
+            raise EtchError(f"{pl.name}: no li1 column for {net} from its P strap at x = {p.geom.sd_x[kp]} into the "
+                            f"band: widen the cell")
+    cols.sort(key=lambda c: c.left)
+    if len(cols) > 1:
+        bar = db.Box(cols[0].left, H.band_bottom, cols[-1].right, bar_top)
+        if not pl.fits([("li1", net, bar)]):
+            raise EtchError(f"{pl.name}: no li1 bar for {net} along the band at {bar}: change the plan")
+        pl.li(net, bar.left, bar.bottom, bar.right, bar.top)
+    return cols
+
+
+def _landing_below(pl: Plan, net: str, pad: dict) -> dict:
+    """A li1-met1 landing (``Plan.li_m1``, two mcons stacked, met1's wide enclosure at the sides) in the N
+    region under a side-extended gate contact of ``net``, joined to the contact's li1 by a li1 column inside
+    its width: where a side contact's li1 cannot hold the two mcons itself.  The lowest landing whose met1
+    keeps m1.2 from the VGND rail and whose li1 stays under the N straps' top (li.3 below the contact);
+    the column position nearest the cell's right edge that fits."""
+    s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    y0 = _up(H.rail_m1 + R.nm("m1.2") + R.nm("m1.4"), 5)
+    top = y0 + 2 * s + sp + e_li
+    if top > H.nstrap_top:
+        raise EtchError(f"{pl.name}: no room for two mcons between the VGND rail and the N straps' top: a template "
+                        f"change, report it")
+    yc = y0 + (2 * s + sp) // 2
+    li = pad["li"]
+    half = s // 2 + e_li
+    a, b = R.nm("m1.5"), R.nm("m1.4")
+    for xc in range(li.right - half, li.left + half - 1, -5):
+        col = db.Box(xc - half, y0 - e_li, xc + half, li.bottom + 5)
+        m1 = db.Box(xc - s // 2 - a, y0 - b, xc + s // 2 + a, y0 + 2 * s + sp + b)
+        if pl.fits([("li1", net, col), ("met1", net, m1)]):
+            pl.li(net, col.left, col.bottom, col.right, col.top)
+            return pl.li_m1(net, xc, yc, wide_sides=True)
+    raise EtchError(f"{pl.name}: no li1-met1 landing for {net} under its contact at {li}: widen the cell")
+
+
 @family("ctlif", params=CtlifParams, function="Z = (A&CK)", kit=Kit("and2_{d}", {"A": "A", "CK": "B", "Z": "X"}),
         clock=("CK",), synthesis=False)
 def ctlif(name: str, p) -> tuple:
-    """Z = A & CK, static: nand2 (A, CK -> nz) and an inverter nz -> Z.
+    """Z = A & CK, static: nand2 (A, CK -> nz) and an inverter nz -> Z, in the compact kit.
 
-    nand2: N stack nz -A- ns -CK- VGND with nf_nandn fingers per device grouped in one strip (ns joined
-    in met1); P: CK fingers then A fingers (nf_nandp each), VPWR -> nz, their CK/A boundary aligned with
-    the N strip's, so that the CK gates (contact left) and the A gates (contact right) never share a bar.
-    nz: li1 through the band, and met1 through the P region (over the A contact and the inverter) from a
-    P nz strap down to the inverter's contact right of the inverter.
+    P: one strip VPWR -CK- nz -A- VPWR -nz- Z -nz- VPWR ... (the nand's P devices and nf_invp inverter
+    fingers sharing the VPWR column; w_nandp = w_invp).  N: the series stack VGND -CK- ns -A- nz (ns
+    uncontacted shared diffusion), a diffusion break, then the inverter Z -nz- VGND -nz- Z ... (nf_invn).
+    Contacts: CK over the left column, A in line with its gates (between CK's and the first inverter gate),
+    nz over the P strip's last (VPWR) column, so nf_invp is even.  Z's straps join across the band in li1
+    (``_join_across``).  nz joins in met1 along the N region: landings on the P nz strap (its column crosses
+    the band between the CK and A contacts), on the N nz strap and under the nz contact.
     """
+    from .static import _compact
     nfn, nfp = _nf(p, "nf_nandn"), _nf(p, "nf_nandp")
     nin, nip = _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    if nfn != 1 or nfp != 1:
+        raise EtchError(f"{name}: nf_nandn = {nfn}, nf_nandp = {nfp}: the compact ctlif draws one nand finger per "
+                        f"device (more fingers split the N stack, which the schematic does not describe)")
+    if nip % 2:
+        raise EtchError(f"{name}: nf_invp = {nip}: use an even count (nz's contact stands over the P strip's last "
+                        f"column, which must be VPWR)")
+    if p["w_nandp"] != p["w_invp"]:
+        raise EtchError(f"{name}: w_nandp {p['w_nandp']} != w_invp {p['w_invp']}: the nand's P devices and the "
+                        f"inverter's share one P strip: use one width")
 
-    def draw(pl: Plan) -> None:
-        m = max(nfn, nfp)
-        b = 2 + m                                       # CK | A boundary column
-        gn, sdn = series_sd(nfn, "CK", "A", "VGND", "ns", "nz")
-        ns = pl.strip("n", sd_x(b - nfn), gn, sdn, p["w_nandn"], ext_top=_n_ext())
-        sdp = [("nz" if (nfp - i) % 2 == 0 else "VPWR") for i in range(nfp + 1)] + \
-              [("nz" if i % 2 == 0 else "VPWR") for i in range(1, nfp + 1)]
-        ps = pl.strip("p", sd_x(b - nfp), ["CK"] * nfp + ["A"] * nfp, sdp, p["w_nandp"], ext_bottom=_p_ext())
-        pck, pa = b - m - 1, b + m + 1
-        pl.pad("CK", sd_x(pck))
-        pl.gate_bar("CK", [sd_x(pck)] + ns.geom.gate_x[:nfn] + ps.geom.gate_x[:nfp])
-        pl.pad("A", sd_x(pa))
-        pl.gate_bar("A", ns.geom.gate_x[nfn:] + ps.geom.gate_x[nfp:] + [sd_x(pa)])
-        xs = []
-        for s, y in ((ns, H.band_top), (ps, H.band_bottom)):
-            for k, net in enumerate(s.sd):
-                if net == "nz":
-                    pl.to_band("nz", s, k, y)
-                    xs.append(s.geom.sd_x[k])
-        _band_bar(pl, "nz", xs)
-        join_m1(pl, "ns", ns, [k for k, net in enumerate(sdn) if net == "ns"])
-        kz = max(k for k, net in enumerate(sdp) if net == "nz")
-        v1 = pl.li_m1("nz", ps.geom.sd_x[kz], _strap_mid(ps, kz))
-        inv = inverter(pl, pa + 1, "nz", "Z", nip, nin, p["w_invp"], p["w_invn"], pad="right")
-        v2 = pl.li_m1("nz", inv["pad_x"], _band_mid())
-        hw = R.nm("m1.1") // 2
-        ym = v1["met1"].center().y
-        pl.m1("nz", v1["met1"].left, ym - hw, v2["met1"].right, ym + hw)
-        pl.m1("nz", v2["met1"].left, v2["met1"].bottom, v2["met1"].right, ym + hw)
-        for pin in ("A", "CK", "Z"):
-            pl.pin(pin)
-
-    return _two_pass(name, draw)
+    def plan(pl: Plan) -> None:
+        x0 = edge_sd()
+        ps = pl.cstrip("p", x0, ["CK", "A"] + ["nz"] * nip, ["VPWR", "nz"] + alt(nip, "VPWR", "Z"), p["w_invp"])
+        nn = pl.cstrip("n", x0, ["CK", "A"], ["VGND", "ns", "nz"], p["w_nandn"], contacts=[True, False, True])
+        half_sd = R.nm("licon.1") // 2 + R.nm("licon.5c")
+        xi = _up(nn.geom.diff.right + R.nm("difftap.3") + half_sd, 5)
+        ni = pl.cstrip("n", xi, ["nz"] * nin, alt(nin, "Z", "VGND"), p["w_invn"])
+        _join_across(pl, "Z", ni, ps)
+        pl.side_pad("CK", near(ps.geom.sd_x[0], 0, pl.width))
+        xa = [x for x, g in zip(ps.geom.gate_x + nn.geom.gate_x, ps.gates + nn.gates) if g == "A"]
+        pl.side_pad("A", near(sum(xa) // len(xa), 0, pl.width))
+        pad = pl.side_pad("nz", near(ps.geom.sd_x[-1], 0, pl.width))
+        # nz in met1: the landing under nz's contact, one on the N nz strap, one on the P nz strap
+        right = _landing_below(pl, "nz", pad)
+        yc = right["met1"].center().y
+        left = pl.li_m1("nz", nn.geom.sd_x[2], yc, wide_sides=True)
+        top = pl.li_m1("nz", ps.geom.sd_x[1], _strap_mid(ps, 1))
+        h = R.nm("m1.1") // 2
+        xp = ps.geom.sd_x[1]
+        lm = left["met1"]
+        pl.m1("nz", xp - h, lm.bottom, xp + h, top["met1"].bottom + 5)     # up through the band
+        pl.m1("nz", xp - h, lm.bottom, lm.right, lm.top)                    # no notch beside the N landing
+        pl.m1("nz", xp - h, yc - h, right["met1"].right, yc + h)
+    return _compact(name, p, plan, ["A", "CK", "Z"])
 
 
 @family("hsinv", params=Inverter, function="Z = (!A)", kit=Kit("inv_1", {"A": "A", "Z": "Y"}), synthesis=False)
 def hsinv(name: str, p) -> tuple:
-    """Z = !A with nf_invp P fingers (w_invp) and nf_invn N fingers (w_invn); A's contact left of the strips."""
+    """Z = !A with nf_invp P fingers (w_invp) and nf_invn N fingers (w_invn), in the compact kit: both strips
+    from the left edge, Z's straps joined across the band (``_join_across``), A's contact by the search."""
+    from .static import _compact, _pad_near
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
 
-    def draw(pl: Plan) -> None:
-        inverter(pl, 2, "A", "Z", nfp, nfn, p["w_invp"], p["w_invn"], pad="left")
-        pl.pin("A")
-        pl.pin("Z")
-
-    return _two_pass(name, draw)
-
+    def plan(pl: Plan) -> None:
+        ps = pl.cstrip("p", edge_sd(), ["A"] * nfp, alt(nfp, "VPWR", "Z"), p["w_invp"])
+        n = pl.cstrip("n", edge_sd(), ["A"] * nfn, alt(nfn, "VGND", "Z"), p["w_invn"])
+        _join_across(pl, "Z", n, ps, first="right")
+        _pad_near(pl, "A")
+    return _compact(name, p, plan, ["A", "Z"])
