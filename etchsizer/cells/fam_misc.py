@@ -1,5 +1,8 @@
 """Families and_d3l (general fingers), ctlif (static A & CK) and hsinv (skewed inverter), drawn on ``Plan``.
 
+ctlif and hsinv are drawn with the compact kit (``Plan.cstrip``, ``side_pad``, ``join_across``; see their
+docstrings); and_d3l and the helpers below keep the column model.
+
 Shared helpers (usable by other family modules):
 
 * ``inverter``             an inverter whose P and N strips may have different finger counts;
@@ -15,8 +18,6 @@ an N and a P gate share the column.  Gate contacts sit in columns without S/D st
 from __future__ import annotations
 
 from dataclasses import dataclass
-
-import klayout.db as db
 
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
@@ -290,72 +291,6 @@ def and2_d3l(name: str, p) -> tuple:
     return _two_pass(name, draw)
 
 
-def _join_across(pl: Plan, net: str, n, p, first: str = "left") -> list[db.Box]:
-    """Join ``net``'s S/D straps of N strip n and P strip p across the middle band (the compact kit).
-
-    Each N strap of the net rises (``Plan.riser``) to the nearest P strap of the net, standing on either
-    strap (``first``: the end of the strap tried first); a P strap left without an N partner gets a li1
-    column (li.1 wide) down into the band; one li1 bar along the band's bottom joins the columns.
-    Returns the columns (left to right)."""
-    from .static import _on_strap
-    w = R.nm("li.1")
-    nk = [k for k, s in enumerate(n.sd) if s == net]
-    pk = [k for k, s in enumerate(p.sd) if s == net]
-    if not pk:
-        raise EtchError(f"{pl.name}: {net} has no P strap to join across the band")
-    cols, paired = [], set()
-    for k in nk:
-        kp = min(pk, key=lambda j: (abs(p.geom.sd_x[j] - n.geom.sd_x[k]), j))
-        cand = _on_strap(p.geom.straps[kp], w, first) + _on_strap(n.geom.straps[k], w, first)
-        cols.append(pl.riser(net, n, k, p, kp, cand))
-        paired.add(kp)
-    bar_top = H.band_bottom + w
-    for kp in pk:
-        if kp in paired:
-            continue
-        b = p.geom.straps[kp]
-        for x in _on_strap(b, w, first):
-            col = db.Box(x, H.band_bottom, x + w, b.bottom + w)
-            if pl.fits([("li1", net, col)]):
-                cols.append(pl.li(net, col.left, col.bottom, col.right, col.top))
-                break
-        else:
-            raise EtchError(f"{pl.name}: no li1 column for {net} from its P strap at x = {p.geom.sd_x[kp]} into the "
-                            f"band: widen the cell")
-    cols.sort(key=lambda c: c.left)
-    if len(cols) > 1:
-        bar = db.Box(cols[0].left, H.band_bottom, cols[-1].right, bar_top)
-        if not pl.fits([("li1", net, bar)]):
-            raise EtchError(f"{pl.name}: no li1 bar for {net} along the band at {bar}: change the plan")
-        pl.li(net, bar.left, bar.bottom, bar.right, bar.top)
-    return cols
-
-
-def _landing_below(pl: Plan, net: str, pad: dict) -> dict:
-    """A li1-met1 landing (``Plan.li_m1``, two mcons stacked, met1's wide enclosure at the sides) in the N
-    region under a side-extended gate contact of ``net``, joined to the contact's li1 by a li1 column inside
-    its width: where a side contact's li1 cannot hold the two mcons itself.  The lowest landing whose met1
-    keeps m1.2 from the VGND rail and whose li1 stays under the N straps' top (li.3 below the contact);
-    the column position nearest the cell's right edge that fits."""
-    s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
-    y0 = _up(H.rail_m1 + R.nm("m1.2") + R.nm("m1.4"), 5)
-    top = y0 + 2 * s + sp + e_li
-    if top > H.nstrap_top:
-        raise EtchError(f"{pl.name}: no room for two mcons between the VGND rail and the N straps' top: a template "
-                        f"change, report it")
-    yc = y0 + (2 * s + sp) // 2
-    li = pad["li"]
-    half = s // 2 + e_li
-    a, b = R.nm("m1.5"), R.nm("m1.4")
-    for xc in range(li.right - half, li.left + half - 1, -5):
-        col = db.Box(xc - half, y0 - e_li, xc + half, li.bottom + 5)
-        m1 = db.Box(xc - s // 2 - a, y0 - b, xc + s // 2 + a, y0 + 2 * s + sp + b)
-        if pl.fits([("li1", net, col), ("met1", net, m1)]):
-            pl.li(net, col.left, col.bottom, col.right, col.top)
-            return pl.li_m1(net, xc, yc, wide_sides=True)
-    raise EtchError(f"{pl.name}: no li1-met1 landing for {net} under its contact at {li}: widen the cell")
-
-
 @family("ctlif", params=CtlifParams, function="Z = (A&CK)", kit=Kit("and2_{d}", {"A": "A", "CK": "B", "Z": "X"}),
         clock=("CK",), synthesis=False)
 def ctlif(name: str, p) -> tuple:
@@ -366,7 +301,7 @@ def ctlif(name: str, p) -> tuple:
     uncontacted shared diffusion), a diffusion break, then the inverter Z -nz- VGND -nz- Z ... (nf_invn).
     Contacts: CK over the left column, A in line with its gates (between CK's and the first inverter gate),
     nz over the P strip's last (VPWR) column, so nf_invp is even.  Z's straps join across the band in li1
-    (``_join_across``).  nz joins in met1 along the N region: landings on the P nz strap (its column crosses
+    (``Plan.join_across``).  nz joins in met1 along the N region: landings on the P nz strap (its column crosses
     the band between the CK and A contacts), on the N nz strap and under the nz contact.
     """
     from .static import _compact
@@ -389,13 +324,19 @@ def ctlif(name: str, p) -> tuple:
         half_sd = R.nm("licon.1") // 2 + R.nm("licon.5c")
         xi = _up(nn.geom.diff.right + R.nm("difftap.3") + half_sd, 5)
         ni = pl.cstrip("n", xi, ["nz"] * nin, alt(nin, "Z", "VGND"), p["w_invn"])
-        _join_across(pl, "Z", ni, ps)
+        pl.join_across("Z", ni, ps)
         pl.side_pad("CK", near(ps.geom.sd_x[0], 0, pl.width))
         xa = [x for x, g in zip(ps.geom.gate_x + nn.geom.gate_x, ps.gates + nn.gates) if g == "A"]
         pl.side_pad("A", near(sum(xa) // len(xa), 0, pl.width))
-        pad = pl.side_pad("nz", near(ps.geom.sd_x[-1], 0, pl.width))
+        # nz's contact: over the P strip's last column, or further right, so that a li1-met1 landing fits
+        # under it (``li_m1_below``: a li.1 column li.3 clear of the N strips' straps)
+        n_right = max(b.right for net, b in pl.shapes["li1"]
+                      if net != "nz" and b.bottom < H.side_li_bottom and b.width() < pl.width)
+        land_half, pad_half = R.nm("ct.1") // 2 + R.nm("ct.4"), R.nm("licon.1") // 2 + R.nm("li.5")
+        lo = n_right + R.nm("li.3") + 2 * land_half - pad_half
+        pad = pl.side_pad("nz", [x for x in near(ps.geom.sd_x[-1], 0, pl.width) if x >= lo])
         # nz in met1: the landing under nz's contact, one on the N nz strap, one on the P nz strap
-        right = _landing_below(pl, "nz", pad)
+        right = pl.li_m1_below("nz", pad)
         yc = right["met1"].center().y
         left = pl.li_m1("nz", nn.geom.sd_x[2], yc, wide_sides=True)
         top = pl.li_m1("nz", ps.geom.sd_x[1], _strap_mid(ps, 1))
@@ -411,13 +352,13 @@ def ctlif(name: str, p) -> tuple:
 @family("hsinv", params=Inverter, function="Z = (!A)", kit=Kit("inv_1", {"A": "A", "Z": "Y"}), synthesis=False)
 def hsinv(name: str, p) -> tuple:
     """Z = !A with nf_invp P fingers (w_invp) and nf_invn N fingers (w_invn), in the compact kit: both strips
-    from the left edge, Z's straps joined across the band (``_join_across``), A's contact by the search."""
+    from the left edge, Z's straps joined across the band (``Plan.join_across``), A's contact by the search."""
     from .static import _compact, _pad_near
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
 
     def plan(pl: Plan) -> None:
         ps = pl.cstrip("p", edge_sd(), ["A"] * nfp, alt(nfp, "VPWR", "Z"), p["w_invp"])
         n = pl.cstrip("n", edge_sd(), ["A"] * nfn, alt(nfn, "VGND", "Z"), p["w_invn"])
-        _join_across(pl, "Z", n, ps, first="right")
+        pl.join_across("Z", n, ps, first="right")
         _pad_near(pl, "A")
     return _compact(name, p, plan, ["A", "Z"])

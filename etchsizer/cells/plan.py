@@ -255,6 +255,75 @@ class Plan:
             self.m1(net, m.left, min(m.bottom, track - h), m.right, max(m.top, track + h))
         self.m1(net, min(m.left for m in lands), track - h, max(m.right for m in lands), track + h)
 
+    def join_across(self, net: str, n: "Strip", p: "Strip", first: str = "left") -> list[db.Box]:
+        """Join ``net``'s S/D straps of N strip n and P strip p across the middle band: each N strap of the
+        net rises (``riser``) to the nearest P strap of the net not yet taken, standing on either strap
+        (``first``: the end of a strap tried first, "left" or "right"); a strap left without a partner (or
+        whose riser finds no column) gets a li1 column (li.1 wide) into the band; one li1 bar the band's
+        height joins the columns (as tall as a side contact, so it blocks no more, and it holds a pin).  For strips whose finger counts differ (an inverter with a strong
+        P).  Returns the columns, left to right."""
+        w = R.nm("li.1")
+
+        def on(b: db.Box) -> list[int]:
+            xs = list(range(b.left, b.right - w + 1, 5))
+            return xs if first == "left" else xs[::-1]
+
+        def column(s: "Strip", k: int) -> db.Box:
+            b = s.geom.straps[k]
+            for x in on(b):
+                col = (db.Box(x, b.top - w, x + w, H.band_bottom + w) if s.side == "n"
+                       else db.Box(x, H.band_bottom, x + w, b.bottom + w))
+                if self.fits([("li1", net, col)]):
+                    return self.li(net, col.left, col.bottom, col.right, col.top)
+            raise EtchError(f"{self.name}: no li1 column for {net} from its {s.side.upper()} strap at "
+                            f"x = {s.geom.sd_x[k]} into the band: widen the cell")
+        nk = [k for k, s in enumerate(n.sd) if s == net]
+        pk = [k for k, s in enumerate(p.sd) if s == net]
+        if not nk or not pk:
+            raise EtchError(f"{self.name}: {net} needs an N and a P strap to join across the band")
+        cols, paired = [], set()
+        for k in nk:
+            free = [j for j in pk if j not in paired]
+            kp = min(free, key=lambda j: (abs(p.geom.sd_x[j] - n.geom.sd_x[k]), j)) if free else None
+            if kp is not None:
+                try:
+                    cols.append(self.riser(net, n, k, p, kp, on(p.geom.straps[kp]) + on(n.geom.straps[k])))
+                    paired.add(kp)
+                    continue
+                except EtchError:
+                    pass
+            cols.append(column(n, k))
+        cols += [column(p, kp) for kp in pk if kp not in paired]
+        cols.sort(key=lambda c: c.left)
+        if len(cols) > 1:
+            bar = db.Box(cols[0].left, H.band_bottom, cols[-1].right, H.band_top)
+            if not self.fits([("li1", net, bar)]):
+                raise EtchError(f"{self.name}: no li1 bar for {net} along the band at {bar}: change the plan")
+            self.li(net, bar.left, bar.bottom, bar.right, bar.top)
+        return cols
+
+    def li_m1_below(self, net: str, pad: dict) -> dict:
+        """A li1-met1 landing (``li_m1``: two mcons stacked, met1's wide enclosure at the sides) in the N
+        region under the side-extended contact ``pad`` of ``net`` (a ``side_pad`` result), joined to the
+        contact's li1 by a li1 column inside its width: where the contact's li1 cannot hold the mcons and a
+        ``li_m1_row`` does not fit beside it.  The landing is the lowest whose met1 keeps m1.2 from the VGND
+        rail; its li1 must stay under the N straps' top (li.3 below the contact); the column is the one
+        nearest the contact's right end that fits."""
+        s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+        a, b = R.nm("m1.5"), R.nm("m1.4")
+        y0 = -(-(H.rail_m1 + R.nm("m1.2") + b) // 5) * 5
+        if y0 + 2 * s + sp + e_li > H.nstrap_top:
+            raise EtchError(f"{self.name}: no room for two mcons between the VGND rail and the N straps' top: "
+                            f"a template change, report it")
+        li, half = pad["li"], s // 2 + e_li
+        for xc in range(li.right - half, li.left + half - 1, -5):
+            col = db.Box(xc - half, y0 - e_li, xc + half, li.bottom + 5)
+            m1 = db.Box(xc - s // 2 - a, y0 - b, xc + s // 2 + a, y0 + 2 * s + sp + b)
+            if self.fits([("li1", net, col), ("met1", net, m1)]):
+                self.li(net, col.left, col.bottom, col.right, col.top)
+                return self.li_m1(net, xc, y0 + (2 * s + sp) // 2, wide_sides=True)
+        raise EtchError(f"{self.name}: no li1-met1 landing for {net} under its contact at {li}: widen the cell")
+
     # -- wiring ---------------------------------------------------------------
     def poly(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
         b = self.d.box("poly", x1, y1, x2, y2)
