@@ -19,9 +19,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..errors import EtchError
-from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_cut_row, draw_mos, draw_poly_contact, place
+from ..tech.pcells import Drawer, GeomOnly, MosGeom, contact_code, draw_cut_row, draw_mos, draw_poly_contact, place
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE, draw_frame
+from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 from .pins import Router, add_pin, label_inner_nets, new_layout
 
 RAILS = ("VGND", "VPWR")
@@ -80,7 +80,7 @@ class Plan:
     # -- devices ------------------------------------------------------------
     def strip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float,
               model: str | None = None, l: float | None = None, ext_top: int | None = None,
-              ext_bottom: int | None = None, contacts: list[bool] | None = None) -> Strip:
+              ext_bottom: int | None = None, contacts: list | None = None) -> Strip:
         """A fingered device strip.  x0: first S/D centre (nm).  N strips hang from ndiff_top and their
         gates extend up by ``ext_top`` (default: poly.8); P strips stand on pdiff_bottom and their gates
         extend down by ``ext_bottom``."""
@@ -112,7 +112,7 @@ class Plan:
         params = {"model": model, "w": w, "l": l, "nf": nf, "ext_bottom": eb / 1000, "ext_top": et / 1000,
                   "align": align, "wells": False}
         if contacts is not None:
-            params["contacts"] = "".join("1" if c else "0" for c in contacts)
+            params["contacts"] = "".join(contact_code(c) for c in contacts)
         place(self.layout, self.cell, "mos", params, x0, y0)
         g = draw_mos(GeomOnly(), model, w, l, nf, x0, y0, eb, et, align, contacts=contacts, wells=False)
         for k, net in enumerate(sd):
@@ -157,7 +157,7 @@ class Plan:
 
     # -- the compact kit (issue 14) ---------------------------------------------
     def cstrip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float,
-               contacts: list[bool] | None = None, model: str | None = None) -> Strip:
+               contacts: list | None = None, model: str | None = None) -> Strip:
         """A strip of the compact kit: its gates run through the middle band to the far edge of the
         side-extended contacts' poly, so that a gate, its N/P partner and a contact in line with it merge."""
         if side == "n":
@@ -221,18 +221,28 @@ class Plan:
         raise EtchError(f"{self.name}: no place for the gate contact of {net} in {self.width / 1000:.2f} um: "
                         f"widen the cell")
 
-    def riser(self, net: str, n: "Strip", kn: int, p: "Strip", kp: int, candidates: list[int]) -> db.Box:
+    def riser(self, net: str, n: "Strip | None", kn: int, p: "Strip | None", kp: int,
+              candidates: list[int]) -> db.Box:
         """li1 of ``net`` from N strap kn to P strap kp across the middle band: a column li.1 wide at the
         first x of ``candidates`` (its left edge) that fits, with a jog at strap height to each strap it
-        does not stand on.  Returns the column."""
+        does not stand on.  With ``n`` (or ``p``) None the column starts at the bottom (top) of the
+        side-extended contacts' li1 and reaches the other side's strap only: a stub that a gate contact of
+        ``net`` beside it joins (``side_pad(link=...)``).  Returns the column."""
         w = R.nm("li.1")
-        bn, bp = n.geom.straps[kn], p.geom.straps[kp]
+        if n is None and p is None:
+            raise EtchError(f"{self.name}: a riser of {net} needs a strap on at least one side")
+        bn = n.geom.straps[kn] if n is not None else None
+        bp = p.geom.straps[kp] if p is not None else None
         for x in candidates:
-            col = db.Box(x, H.nstrap_top - w, x + w, H.pstrap_bottom + w)
-            jn = db.Box(min(x, bn.left), H.nstrap_top - w, max(x + w, bn.right), H.nstrap_top)
-            jp = db.Box(min(x, bp.left), H.pstrap_bottom, max(x + w, bp.right), H.pstrap_bottom + w)
-            if self.fits([("li1", net, col), ("li1", net, jn), ("li1", net, jp)]):
-                for b in (col, jn, jp):
+            col = db.Box(x, H.nstrap_top - w if bn else H.side_li_bottom, x + w,
+                         H.pstrap_bottom + w if bp else H.side_li_top)
+            want = [col]
+            if bn:
+                want.append(db.Box(min(x, bn.left), H.nstrap_top - w, max(x + w, bn.right), H.nstrap_top))
+            if bp:
+                want.append(db.Box(min(x, bp.left), H.pstrap_bottom, max(x + w, bp.right), H.pstrap_bottom + w))
+            if self.fits([("li1", net, b) for b in want]):
+                for b in want:
                     self.li(net, b.left, b.bottom, b.right, b.top)
                 return col
         raise EtchError(f"{self.name}: no column for {net} across the band: widen the cell")
@@ -254,6 +264,48 @@ class Plan:
         for m in lands:
             self.m1(net, m.left, min(m.bottom, track - h), m.right, max(m.top, track + h))
         self.m1(net, min(m.left for m in lands), track - h, max(m.right for m in lands), track + h)
+
+    def pin_tab(self, net: str, b: db.Box) -> db.Box:
+        """A li1 tab from ``b`` (li1 of ``net``, e.g. a side contact between two li1 grid columns) to the
+        nearest li1 grid point at a grid row inside ``b`` that fits, drawn now so that later searches keep
+        clear of the pin that ``pins.add_pin`` will put there.  Returns the tab."""
+        land = R.nm("ct.1") // 2 + R.nm("ct.4")
+        pts = [(x, y) for y in li_grid_y() if b.bottom <= y - land and y + land <= b.top
+               for x in li_grid_x(self.width)]
+        for x, y in sorted(pts, key=lambda q: (abs(q[0] - b.center().x), q)):
+            tab = db.Box(min(b.left, x - land), y - land, max(b.right, x + land), y + land)
+            if self.fits([("li1", net, tab)]):
+                return self.li(net, tab.left, tab.bottom, tab.right, tab.top)
+        raise EtchError(f"{self.name}: no li1 grid point for a pin of {net} beside {b}: widen the cell")
+
+    def m1_straps(self, net: str, straps: list[db.Box]) -> list[db.Box]:
+        """Join li1 straps of ``net`` on one side (all N or all P) in met1 through that side's region, away
+        from the band: two mcons stacked in each strap as near the rail as met1 keeps m1.2 from the rail's
+        met1 (met1 with m1.5 at the sides, m1.4 at the ends), and a met1 bar m1.1 tall along the landings'
+        rail end.  Returns the landings."""
+        s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+        a, b = R.nm("m1.5"), R.nm("m1.4")
+        stack = 2 * s + sp
+        sides = {"n" if st.top <= H.well else "p" for st in straps}
+        if len(straps) < 2 or len(sides) != 1:
+            raise EtchError(f"{self.name}: m1_straps joins two or more straps of one side ({net})")
+        if sides == {"n"}:
+            y0 = -(-(H.rail_m1 + R.nm("m1.2") + b) // 5) * 5
+        else:
+            y0 = (HEIGHT - H.rail_m1 - R.nm("m1.2") - b - stack) // 5 * 5
+        lands = []
+        for st in sorted(straps, key=lambda q: q.left):
+            xc = (st.left + st.right) // 2
+            xc -= xc % 5
+            for i in range(2):
+                y = y0 + i * (s + sp)
+                self.d.box("mcon", xc - s // 2, y, xc - s // 2 + s, y + s)
+            self.li(net, xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + stack + e_li)
+            lands.append(self.m1(net, xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + stack + b))
+        h = R.nm("m1.1")
+        yb = lands[0].bottom if sides == {"n"} else lands[0].top - h
+        self.m1(net, lands[0].left, yb, lands[-1].right, yb + h)
+        return lands
 
     # -- wiring ---------------------------------------------------------------
     def poly(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:

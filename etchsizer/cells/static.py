@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 from ..errors import EtchError
 from ..tech.rules import RULES as R
-from ..tech.template import H
+from ..tech.template import H, SITE
 from .cmos import CellSpec, Pad, Strip
 from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
 from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P
@@ -58,8 +58,7 @@ class BufParams(Gate2InvParams):
 
 @dataclass(frozen=True, kw_only=True)
 class Mux2Params(Params):
-    wn_s: float = width()
-    wp_s: float = width()
+    """The gate and the S inverter (wn_aoi, wp_aoi: one strip each side), the output inverter (wn_out, wp_out)."""
     wn_aoi: float = width()
     wp_aoi: float = width()
     wn_out: float = width()
@@ -265,31 +264,60 @@ def or2(name: str, p) -> CellSpec:
 @family("mux2", params=Mux2Params, function="Y = (A0&!S) | (A1&S)",
         kit=Kit("mux2_{d}", {"A0": "A0", "A1": "A1", "S": "S", "Y": "X"}), swap=("A0", "A1"))
 def mux2(name: str, p) -> CellSpec:
-    """Y = S ? A1 : A0.  SB = !S (wn_s, wp_s); an AOI22 Yb = !(A0 & SB | A1 & S) (wn_aoi, wp_aoi) in two
-    strips; the output inverter Yb -> Y (wn_out, wp_out).
+    """Y = S ? A1 : A0 in the compact kit: SB = !S, Yb = !(S ? A1 : A0), Y = !Yb.
 
-    AOI22: N stacks VGND -A0- n0 -SB- Yb and Yb -S- n1 -A1- VGND; P: (A0 | SB) VPWR -> pm in parallel,
-    then (S | A1) pm -> Yb in parallel.
-    Columns: A0 | aoi-left 2..4 | SB | inv S 6..7 (SB on its left, beside its contact) | S |
-    aoi-right 9..11 | A1 | output inverter 13..14 | Yb.
-    Yb joins in met1 along the band (over the SB, S and A1 contacts); pm in met1 through the P region.
+    Yb's pull-up is two P stacks, VPWR -S- p0 -A0- Yb and VPWR -SB- p1 -A1- Yb; its pull-down their dual,
+    (A0 | S) from VGND to nm in parallel, then (SB | A1) from nm to Yb in parallel.  The S inverter (wn_aoi,
+    wp_aoi) sits between the two halves of the gate, so that one contact takes both S gates (over the rail
+    column they share) and SB's contact stands beside SB's column:
+
+        N  Y -Yb- VGND | VGND -A0- nm -S- VGND -S- SB | nm -SB- Yb -A1- nm
+        P  Y -Yb- VPWR | Yb -A0- p0 -S- VPWR -S- SB   | VPWR -SB- p1 -A1- Yb
+
+    p0 and p1 are uncontacted (at the contacted pitch of the N nodes across).  Yb's contact joins the first
+    half's P Yb strap by a stub; the second half's Yb rises from its N strap to its P strap; the two halves'
+    Yb (P region) and nm (N region) are joined in met1.  The first break is widened by the small search
+    until Yb's stub clears the output inverter's VPWR strap and A0's contact.
     """
-    def plan(pl):
-        wn, wp = p["wn_aoi"], p["wp_aoi"]
-        nl, pl_ = _gate2(pl, 2, "A0", "SB", ["VGND", "n0", "Yb"], ["VPWR", "pm", "VPWR"], wn, wp)
-        nr, pr = _gate2(pl, 9, "S", "A1", ["Yb", "n1", "VGND"], ["Yb", "pm", "Yb"], wn, wp)
-        # S -> SB, output on the left next to the SB contact (col 5); S's contact (col 8) also takes its gate
-        ni = pl.strip("n", sd_x(6), ["S"], ["SB", "VGND"], p["wn_s"], ext_top=_n_ext())
-        pi = pl.strip("p", sd_x(6), ["S"], ["SB", "VPWR"], p["wp_s"], ext_bottom=_p_ext())
-        pl.gate_bar("S", [ni.geom.gate_x[0], sd_x(8)])
-        _to_band(pl, "SB", [ni, pi])
-        _band_bar(pl, "SB", [sd_x(5), sd_x(6)])
-        _to_band(pl, "Yb", [nl, pl_])
-        _to_band(pl, "Yb", [nr, pr])
-        inv = inverter(pl, 13, "Yb", "Y", 1, 1, p["wp_out"], p["wn_out"], pad="right")
-        _m1_wire(pl, "Yb", [sd_x(4), sd_x(9), inv["pad_x"]], YC_BAND, X_WIRE)
-        _m1_wire(pl, "pm", [pl_.geom.sd_x[1], pr.geom.sd_x[1]], YC_P, P_WIRE)
+    w = R.nm("li.1")
+
+    def plan(pl, gap: int):
+        from ..tech.pcells import WIDE
+        x0 = edge_sd()
+        brk = 2 * (R.nm("licon.1") // 2 + R.nm("licon.5c")) + R.nm("difftap.3")
+        on = pl.cstrip("n", x0, ["Yb"], ["Y", "VGND"], p["wn_out"])
+        op = pl.cstrip("p", x0, ["Yb"], ["Y", "VPWR"], p["wp_out"])
+        xl = on.geom.sd_x[-1] + brk + gap
+        nl = pl.cstrip("n", xl, ["A0", "S", "S"], ["VGND", "nm", "VGND", "SB"], p["wn_aoi"])
+        pf = pl.cstrip("p", xl, ["A0", "S", "S"], ["Yb", "p0", "VPWR", "SB"], p["wp_aoi"],
+                       contacts=[True, WIDE, True, True])
+        xr = nl.geom.sd_x[-1] + brk
+        nr = pl.cstrip("n", xr, ["SB", "A1"], ["nm", "Yb", "nm"], p["wn_aoi"])
+        pr = pl.cstrip("p", xr, ["SB", "A1"], ["VPWR", "p1", "Yb"], p["wp_aoi"], contacts=[True, WIDE, True])
+        pl.riser("Y", on, 0, op, 0, _on_strap(on.geom.straps[0], w, "left"))
+        pl.riser("Yb", nr, 1, pr, 2, _on_strap(nr.geom.straps[1], w, "left"))
+        pl.pin_tab("S", _pad_near(pl, "S")["li"])
+        b = nl.geom.straps[3]
+        sb = pl.riser("SB", nl, 3, pf, 3, list(range(b.left, b.right + brk, 5)))
+        vp = op.geom.straps[1]
+        stub = pl.riser("Yb", None, 0, pf, 0, list(range(vp.right + R.nm("li.3"), pf.geom.straps[0].right, 5)))
+        _pad_near(pl, "Yb", link=stub)
+        _pad_near(pl, "A0")
+        _pad_near(pl, "SB", link=sb)
+        _pad_near(pl, "A1")
+        pl.m1_straps("nm", [nl.geom.straps[1], nr.geom.straps[0], nr.geom.straps[2]])
+        pl.m1_straps("Yb", [pf.geom.straps[0], pr.geom.straps[2]])
         for pin in ("A0", "A1", "S", "Y"):
             pl.pin(pin)
-    return CellSpec(name, 0, [], [], ["A0", "A1", "S", "Y"], draw=lambda: _two_pass(name, plan))
 
+    def draw():
+        for gap in range(0, SITE, 5):
+            try:
+                trial = Plan(name, 80)
+                plan(trial, gap)
+                trial.check()
+            except EtchError:
+                continue
+            return _two_pass(name, lambda pl: plan(pl, gap))
+        raise EtchError(f"{name}: no plan within a site's widening of the first break")
+    return CellSpec(name, 0, [], [], ["A0", "A1", "S", "Y"], draw=draw)

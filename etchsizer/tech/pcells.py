@@ -128,16 +128,32 @@ def check_device(model: str, w: float, l: float, nf: int) -> dict:
     return dev
 
 
+# a terminal of ``draw_mos(contacts=...)``: uncontacted, but at the contacted pitch (an inner series node
+# across from a contacted node of the other side's strip, whose gates it must line up with)
+WIDE = "wide"
+_CONTACT_CODES = {"1": True, "0": False, "w": WIDE}
+
+
+def contact_code(c) -> str:
+    """One terminal of ``contacts`` as the mos PCell's parameter character (1, 0 or w)."""
+    if c is True or c is False:
+        return "1" if c else "0"
+    if c == WIDE:
+        return "w"
+    raise EtchError(f"S/D terminal {c!r}: use True, False or WIDE")
+
+
 def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0: int = 0,
              ext_bottom: int | None = None, ext_top: int | None = None,
-             contact_align: str = "center", contacts: list[bool] | None = None,
+             contact_align: str = "center", contacts: list | None = None,
              wells: bool = True) -> MosGeom:
     """A fingered MOS device: diffusion, gates, two or more licons on every S/D with a li1 strap.
 
     x0 is the centre of the first S/D column, y0 the bottom of the diffusion.  Gates extend
     ``ext_bottom``/``ext_top`` beyond the diffusion (at least poly.8).  ``wells`` also draws the
     implant, nwell and threshold layers around the device (for a standalone device; cell
-    generators draw those as row bands).
+    generators draw those as row bands).  ``contacts``: per S/D terminal True (contacted), False
+    (uncontacted, gates l + poly.2 apart) or WIDE (uncontacted at the contacted pitch).
     """
     dev = check_device(model, w, l, nf)
     W, L = nm(w), nm(l)
@@ -150,13 +166,15 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
         raise EtchError(f"{model}: gate extension below poly.8 ({endcap / 1000} um): a generator bug, report it")
     half_sd = lic // 2 + e5c                       # outer S/D: licon half + enclosure
     contacts = [True] * (nf + 1) if contacts is None else list(contacts)
-    if len(contacts) != nf + 1 or not (contacts[0] and contacts[-1]):
-        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals and keep the outer two contacted")
+    if len(contacts) != nf + 1 or contacts[0] is not True or contacts[-1] is not True or \
+            any(c is not True and c is not False and c != WIDE for c in contacts):
+        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals (True, False or WIDE) and keep the "
+                        "outer two contacted")
     # an uncontacted inner S/D (a series node made by shared diffusion) takes the gate spacing only
     tight = nm(l) + R.nm("poly.2")
     gate_x = [x0 + pitch // 2]
     for k in range(1, nf):
-        gate_x.append(gate_x[-1] + (pitch if contacts[k] else tight))
+        gate_x.append(gate_x[-1] + (tight if contacts[k] is False else pitch))
     sd_x = [x0] + [(gate_x[k - 1] + gate_x[k]) // 2 for k in range(1, nf)] + [gate_x[-1] + pitch // 2]
     diff = d.box("diff", x0 - half_sd, y0, sd_x[-1] + half_sd, y0 + W)
     for gx in gate_x:
@@ -177,7 +195,7 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
     li_side, li_end = R.nm("li.5o"), R.nm("li.5")
     straps = []
     for k, x in enumerate(sd_x):
-        if not contacts[k]:
+        if contacts[k] is not True:
             straps.append(None)
             continue
         for y in ys:
@@ -350,7 +368,7 @@ class MosPCell(db.PCellDeclarationHelper):
         self.param("align", self.TypeString, "Contacts aligned", default="center",
                    choices=[("centre", "center"), ("top", "top"), ("bottom", "bottom")])
         self.param("wells", self.TypeBoolean, "Draw implant and well", default=True)
-        self.param("contacts", self.TypeString, "Contacted S/D (1/0 per terminal; empty: all)", default="")
+        self.param("contacts", self.TypeString, "Contacted S/D (1/0/w per terminal; empty: all)", default="")
 
     def display_text_impl(self):
         return f"{self.model} w={self.w} l={self.l} nf={self.nf}"
@@ -358,7 +376,7 @@ class MosPCell(db.PCellDeclarationHelper):
     def produce_impl(self):
         draw_mos(Drawer(self.layout, self.cell), self.model, self.w, self.l, self.nf,
                  ext_bottom=nm(self.ext_bottom), ext_top=nm(self.ext_top), contact_align=self.align,
-                 contacts=[c == "1" for c in self.contacts] if self.contacts else None, wells=self.wells)
+                 contacts=[_CONTACT_CODES[c] for c in self.contacts] if self.contacts else None, wells=self.wells)
 
 
 class KeeperPCell(MosPCell):
