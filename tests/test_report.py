@@ -50,6 +50,21 @@ def test_inverter_input_is_the_gate_of_the_output_stage():
         kitref.inverter_input(text, "Y")
 
 
+def _mux_routed(load_pf):
+    """A planted report/routed.collect result: one row at the point load and one at ``load_pf``."""
+    rows = [{"pin": "A0", "out_edge": "rise", "load_pf": 0.005, "ours_ps": 150.0, "kit_ps": 155.0, "ratio": 150 / 155}]
+    if load_pf:
+        rows.append({"pin": "A0", "out_edge": "rise", "load_pf": load_pf, "ours_ps": 260.0, "kit_ps": 200.0, "ratio": 1.3})
+    worst = max(rows, key=lambda r: r["ratio"])
+    blocks = {"shifter_d3l": {"spef": "x.spef", "nets": 8, "worst": {"net": "m_6", "total_pf": load_pf, "wire_pf": 0.007,
+                                                                    "pins_pf": load_pf - 0.007}}} if load_pf else {}
+    ld = {"cell": "es_mux2_1", "load_pf": load_pf, "design": "shifter_d3l", "net": "m_6", "blocks": blocks,
+          "missing": [] if load_pf else ["shifter_d3l", "shifter_dom"]}
+    return {"routed_load": ld, "cell": "es_mux2_1", "kit": "sky130_fd_sc_hd__mux2_1", "pins": ["A0", "A1"],
+            "slew_ns": 0.05, "loads_pf": [0.005] + ([load_pf] if load_pf else []),
+            "corners": {"tt": {"rows": rows, "limit": 1.2, "passed": worst["ratio"] <= 1.2, "worst": worst}}}
+
+
 def test_markdown_states_every_section():
     cell = {"area_um2": 10.0, "sites": 2, "transistors": 4, "magic_drc": "0", "klayout_drc": "0", "relaxed": "0",
             "lvs": "match", "sim_tt": "pass", "sim_ss": "pass", "margins_ff": "-", "hold_ff100": "-",
@@ -60,12 +75,19 @@ def test_markdown_states_every_section():
                    "ss": {}},
          "qmux": {"tt": {"es_qmux_d3lin_1": {"precharge_ps": 1.0, "eval_ps": 2.0, "energy_fj": 3.0, "energy_idle_fj": 0.5,
                                              "load_ff": 5.0, "slew_ps": 50.0}}},
-         "paper": libreport.paper(), "ci": None, "wall_s": 2.0}
+         "paper": libreport.paper(), "ci": None, "wall_s": 2.0, "mux_routed": _mux_routed(0.0157)}
     d["cells"]["es_qmux_d3lin_1"] = dict(cell, kit="sky130_fd_sc_hd__a22o_1")
     md = libreport.markdown(d)
-    for head in ("## Cells", "## Delay and energy beside the kit", "## The qmux forms", "## The paper's ratios",
-                 "## CI stage times"):
+    for head in ("## Cells", "## Delay and energy beside the kit", "## es_mux2_1 A -> Y beside sky130_fd_sc_hd__mux2_1",
+                 "## The qmux forms", "## The paper's ratios", "## CI stage times"):
         assert head in md
+    # both loads, both cells and the ratio; the routed load and where it was found; the verdict
+    assert "| tt | A0 | rise | 5.00 | 150.0 | 155.0 | 0.968 |" in md and "| tt | A0 | rise | 15.70 | 260.0 | 200.0 | 1.300 |" in md
+    assert "15.70 fF (shifter_d3l, net m_6)" in md and "tt: 1.300 (A0 rise at 15.70 fF), FAIL" in md
+    # without a routed shifter the report says so and measures the point load only
+    md = libreport.markdown(dict(d, mux_routed=_mux_routed(None)))
+    assert "No routed shifter block in build/block (shifter_d3l, shifter_dom)" in md
+    assert "| tt | A0 | rise | 5.00 | 150.0 | 155.0 | 0.968 |" in md and "tt: 0.968 (A0 rise at 5.00 fF), pass" in md
     assert "| es_inv_1 | A:fall | 20.0 | 5.00 | inv_1 | A:fall | 10.0 | 5.00 | 2.00 | 1.00 |" in md
     assert "| es_inv_1 | 10.0 (2) | 4 |" in md and "| 2.67 |" in md    # area ratio 10 / 3.75
     assert "run `make test` before `make report`" in md
@@ -85,7 +107,8 @@ def test_paper_process_is_cited_from_the_seed():
     qm = {"precharge_ps": 1.0, "eval_ps": 2.0, "energy_fj": 3.0, "energy_idle_fj": 0.5, "load_ff": 5.0, "slew_ps": 50.0}
     d = {"cells": {}, "point": {"slew_ns": 0.05, "load_pf": 0.005},
          "bench": {"sessions": 0, "sims": 0, "wall_s": 0.0, "tt": {}, "ss": {}},
-         "qmux": {"tt": {"es_qmux_d3lin_1": qm}}, "paper": libreport.paper(), "ci": None, "wall_s": 0.0}
+         "qmux": {"tt": {"es_qmux_d3lin_1": qm}}, "paper": libreport.paper(), "ci": None, "wall_s": 0.0,
+         "mux_routed": _mux_routed(None)}
     assert m.group(0) in libreport.markdown(d)   # the generator writes the same words
 
 

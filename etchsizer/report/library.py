@@ -9,6 +9,8 @@ Sources, all of this run:
   characterization engine (etchsizer.char.engine, one session per (cell, corner)) on a 2 x 2 table
   (slews SLEWS_NS, loads LOADS_PF), read at (POINT_SLEW_NS, POINT_LOAD_PF); our cells on their own RC
   extraction, the kit's cell on its own GDS extracted by the same Magic RC flow (char.kit.extract_kit);
+* es_mux2_1's A -> Y delay beside sky130_fd_sc_hd__mux2_1 on the same bench at the point load and at the
+  largest load an es_mux2_1 output drives in the routed shifters (report/routed.py; ``make array`` first);
 * the qmux forms beside sky130_fd_sc_hd__a22o_1 on the dynamic cells' `measure` bench (the sizing
   loop's bench; kitref.qmux_reference) at tt and ss;
 * the paper (shared/seeds, tables 1-3; block.report.PAPER): its ratios recomputed from its own numbers,
@@ -28,6 +30,7 @@ from ..cells import library
 from ..errors import EtchError
 from ..tools import BUILD, PROJECT, ci_stages_path, nproc
 from ..cells.ports import subckt_ports
+from . import routed
 
 OUT = PROJECT / "reports" / "library.md"
 CORNERS = ("tt", "ss")
@@ -48,14 +51,14 @@ def has_arcs(name: str) -> bool:
     return library.info(name).record.role == "logic"
 
 
-def _spec_file(kind: str, name: str, corner: str, wd: Path) -> Path:
+def _spec_file(kind: str, name: str, corner: str, wd: Path, loads=LOADS_PF) -> Path:
     from ..char import specs
     if kind == "ours":
         spec = specs.library_spec(name, corner, wd / "vl")
     else:
         from . import kitref
         spec = specs.kit_spec(name, corner, wd / "kit", netlist=kitref.extracted(name))
-    spec = replace(spec, slew_index=list(SLEWS_NS), load_index=list(LOADS_PF))
+    spec = replace(spec, slew_index=list(SLEWS_NS), load_index=list(loads))
     f = wd / f"{kind}_{name}_{corner}.spec.pkl"
     f.parent.mkdir(parents=True, exist_ok=True)
     f.write_bytes(pickle.dumps(spec))
@@ -202,10 +205,13 @@ def collect(names: list[str] | None = None, jobs: int | None = None, out=sys.std
         cells[n] = dict(status(n), transistors=transistor_count(n), kit=k, kit_area_um2=kit_area(k))
     print(f"[report] bench: {len(names)} cells and their kit cells at {', '.join(CORNERS)}", file=out, flush=True)
     b = bench(names, CORNERS, jobs, out)
+    print(f"[report] {routed.CELL} beside its kit cell at the routed shifters' worst load ({time.perf_counter() - t0:.0f} s)",
+          file=out, flush=True)
+    mr = routed.collect(jobs=jobs, out=out)
     print(f"[report] qmux forms and a22o_1 on the measure bench ({time.perf_counter() - t0:.0f} s)", file=out, flush=True)
     q = qmux_vs_a22o()
     ci = ci_stages_path()
-    return {"cells": cells, "bench": b, "qmux": q, "paper": paper(),
+    return {"cells": cells, "bench": b, "mux_routed": mr, "qmux": q, "paper": paper(),
             "ci": json.loads(ci.read_text()) if ci.is_file() else None,
             "point": {"slew_ns": POINT_SLEW_NS, "load_pf": POINT_LOAD_PF},
             "wall_s": round(time.perf_counter() - t0, 1)}
@@ -257,6 +263,7 @@ def markdown(d: dict) -> str:
                      f"{k.get('arc', '-')} | {_f(k.get('delay_ps'))} | {_f(k.get('energy_fj'), 2)} | "
                      f"{_ratio(o['delay_ps'], k.get('delay_ps'))} | {_ratio(o['energy_fj'], k.get('energy_fj'))} |")
         L.append("")
+    L += routed.markdown(d["mux_routed"])
     q = d["qmux"]
     any_c = next(iter(q.values()))
     r0 = next(iter(any_c.values()))
