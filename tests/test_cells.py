@@ -212,6 +212,26 @@ def test_swapped_pins_on_an_asymmetric_cell_fail_lvs(tmp_path):
     assert not _lvs(ly, top, "es_buf_1", tmp_path)["match"]
 
 
+def test_open_row_end_needs_the_nwell_overhang(tmp_path):
+    """A compact cell at the open end of a block's row (nothing beyond it, as in the routed allcells block, issue
+    15): its P diffusion is half difftap.3 from the edge, so the nwell must reach past the edge (the template's
+    overhang). Cut back to the cell's edge, both Magic (difftap.8) and our relaxed check flag it."""
+    from etchsizer.tech.template import HEIGHT, nwell_overhang
+    assert nwell_overhang() == R.nm("difftap.8") - 150 > 0
+    for cut, bad in ((False, False), (True, True)):
+        ly, top = arrays.abutment_array(["es_inv_1"])      # its row-end rows: es_inv_1 | tap | es_inv_1
+        inv = ly.cell("es_inv_1")
+        w = arrays.width(inv)
+        nw = ly.layer(*gds("nwell"))
+        if cut:
+            inv.shapes(nw).clear()
+            inv.shapes(nw).insert(kdb.Box(0, H.well, w, HEIGHT))
+        g = _write(ly, top, tmp_path / f"row_end_{cut}.gds")
+        assert (magic.drc(g, top.name, tmp_path / f"m{cut}")["by_rule"].get(
+            "N-well overlap of P-Diffusion < 0.18um (diff/tap.8)", 0) > 0) == bad
+        assert ("difftap.8" in rulecheck.check_gds(g, top.name)["by_rule"]) == bad
+
+
 def test_magic_sees_faults_inside_the_abutment_array(tmp_path):
     ly, top = arrays.abutment_array(["es_inv_1", "es_fill_1"])
     # a li1 box inside one placed cell's definition, 0.10 um from its VGND rail

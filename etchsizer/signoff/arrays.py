@@ -50,9 +50,14 @@ def between_taps(cell: str, top: str | None = None) -> tuple[db.Layout, db.Cell]
 
 
 def abutment_array(names: list[str], top: str = "abut_array") -> tuple[db.Layout, db.Cell]:
-    """Every ordered pair (a, b), b also mirrored in X, in rows; the next row flipped to share a rail."""
-    tap = "es_tap"
-    ly, cells = _lib_layout(sorted(set(names) | {tap}))
+    """Every ordered pair (a, b), b also mirrored in X, in rows; the next row flipped to share a rail.
+
+    Then every cell at the open ends of a row, as a placer leaves it at the end of a block's row with
+    nothing beyond it (no tap, no filler): a row ``cell | tap | cell`` per cell, and one with both mirrored,
+    each followed by a row of fillers with a tap at either end (so that a cell wider than the tap distance
+    keeps LU.2/LU.3 at its open end)."""
+    tap, fill = "es_tap", "es_fill_1"
+    ly, cells = _lib_layout(sorted(set(names) | {tap, fill}))
     logic = [n for n in names if n != tap]
     seq: list[tuple[str, bool]] = []
     for a in logic:
@@ -72,11 +77,8 @@ def abutment_array(names: list[str], top: str = "abut_array") -> tuple[db.Layout
             cur_w = 0
         rows[-1].append(item)
         cur_w += w
-    for r, items in enumerate(rows):
-        flip = r % 2 == 1
-        y = (r + 1) * HEIGHT if flip else r * HEIGHT
-        x = 0
-        last_tap = 0
+    rows_placed: list[list[tuple[str, bool]]] = []
+    for items in rows:
         placed = [(tap, False)]
         run = 0
         for item in items:
@@ -87,6 +89,18 @@ def abutment_array(names: list[str], top: str = "abut_array") -> tuple[db.Layout
             placed.append(item)
             run += w
         placed.append((tap, False))
+        rows_placed.append(placed)
+    # the row ends: a cell's left side at the left end, its right side at the right end (mirrored: the reverse)
+    tw = width(cells[tap])
+    for n in logic:
+        for mirror in (False, True):
+            rows_placed.append([(n, mirror), (tap, False), (n, mirror)])
+            rows_placed.append([(tap, False)] + [(fill, False)] * ((2 * width(cells[n]) - tw) // width(cells[fill]))
+                               + [(tap, False)])
+    for r, placed in enumerate(rows_placed):
+        flip = r % 2 == 1
+        y = (r + 1) * HEIGHT if flip else r * HEIGHT
+        x = 0
         for name, mirror in placed:
             c = cells[name]
             w = width(c)

@@ -53,7 +53,8 @@ def check_layout(top: db.Cell) -> dict:
     """Run every check on the flat view of ``top``."""
     t0 = time.perf_counter()
     ly = top.layout()
-    L = {n: _region(top, n) for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell", "npc")}
+    L = {n: _region(top, n) for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell", "npc",
+                                      "psdm")}
     rep = _Report()
     euc = db.Metrics.Euclidian
 
@@ -118,6 +119,8 @@ def check_layout(top: db.Cell) -> dict:
     encl(L["met1"], L["via"], "via.4a", "met1 enclosure of via")
     encl(L["met2"], L["via"], "m2.4", "met2 enclosure of via")
     encl(L["npc"], licon_poly, "licon.15", "npc enclosure of poly licon")
+    # the nwell around P diffusion (e.g. a cell at the open end of a row, where no neighbour continues it)
+    encl(L["nwell"], L["diff"] & L["psdm"], "difftap.8", "nwell enclosure of P-diffusion")
     # directional enclosures: on at least one pair of opposite sides
     _directional(rep, L["diff"], L["licon1"] & L["diff"], "licon.5c", ly)
     _directional(rep, L["tap"], L["licon1"] & L["tap"], "licon.7", ly)

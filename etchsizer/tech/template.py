@@ -107,6 +107,13 @@ def li_grid_y() -> list[int]:
     return _li_grid("y", HEIGHT)
 
 
+def nwell_overhang() -> int:
+    """How far a logic cell's nwell reaches past its left and right edges: a P diffusion may come half of
+    difftap.3 (rounded up to the grid) near the edge, so that two cells' diffusions keep difftap.3; at the open
+    end of a block's row no neighbour continues the nwell, and difftap.8 must hold inside the cell's own."""
+    return max(0, R.nm("difftap.8") - -(-R.nm("difftap.3") // 2 // 5) * 5)
+
+
 def tap_implant_inset() -> int:
     """Height of the logic-implant strips along the rails of a tap cell."""
     return max(R.nm("psdm.2"), R.nm("nsdm.2"))
@@ -135,7 +142,8 @@ def draw_frame(d: Drawer, sites: int, kind: str = "logic", li_rails: bool = True
             for k in range(sites):
                 xc = k * SITE + SITE // 2
                 d.box("mcon", xc - s // 2, y - s // 2, xc - s // 2 + s, y - s // 2 + s)
-    d.box("nwell", 0, H.well, w, HEIGHT)
+    ov = nwell_overhang() if kind == "logic" else 0
+    d.box("nwell", -ov, H.well, w + ov, HEIGHT)
     # body labels: VPB on the nwell, VNB on the substrate (pwell) below it
     d.box("nwell_pin", 0, H.well, w, HEIGHT)
     d.text("nwell_label", "VPB", w // 2, (H.well + HEIGHT) // 2)
