@@ -1,10 +1,10 @@
 """Static cell families: widths in, CellSpec out (see cmos.py for the column model).
 
-inv, buf, nand2, nor2 and tie (one finger) are drawn with the compact kit (``plan.Plan``: cstrip,
-side_pad, riser); the two-finger tie still uses the column model (li1 only).  and2, or2 and mux2 have a net that
-must pass a gate contact, which li1 in the middle band cannot: they are drawn on ``plan.Plan`` (the
-CellSpec carries a ``draw`` function) with that net in met1 along the band (landings on band li1 and
-on the gate contact), and mux2's P-stack node in met1 through the P region.
+inv, buf, nand2, nor2, mux2 and tie (one finger) are drawn with the compact kit (``plan.Plan``: cstrip,
+side_pad, riser; mux2 also m1_straps, its two nets shared by the halves of its gate in met1 through the N and
+P regions); the two-finger tie still uses the column model (li1 only).  and2 and or2 have a net that must pass
+a gate contact, which li1 in the middle band cannot: they are drawn on ``plan.Plan`` (the CellSpec carries a
+``draw`` function) with that net in met1 along the band (landings on band li1 and on the gate contact).
 """
 from __future__ import annotations
 
@@ -15,7 +15,7 @@ from ..tech.rules import RULES as R
 from ..tech.template import H, SITE
 from .cmos import CellSpec, Pad, Strip
 from .fam_misc import _band_bar, _n_ext, _p_ext, _two_pass, inverter
-from .fam_qmux import P_WIRE, X_WIRE, YC_BAND, YC_P
+from .fam_qmux import X_WIRE, YC_BAND
 from .plan import Plan, edge_sd, near, sd_x
 from .registry import Kit, family
 from .params import Params, fingers, width
