@@ -320,4 +320,10 @@ def markdown(d: dict) -> list[str]:
 
 
 if __name__ == "__main__":
-    print(json.dumps(collect(), indent=1))
+    # python -m etchsizer.report.routed [-j N]: this section alone (progress on stderr), as make report writes it
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    d = collect(jobs=ap.parse_args().jobs, out=sys.stderr)
+    print("\n".join(markdown(d)))
+    print(json.dumps(d, indent=1), file=sys.stderr)
