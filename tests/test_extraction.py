@@ -112,3 +112,25 @@ def test_cell_rc_netlist_counts_each_capacitance_once(mux):
     # the devices and resistors are unchanged; only substrate capacitors moved
     strip = lambda p: [l for l in Path(p).read_text().splitlines() if not l.startswith("C")]
     assert strip(new["rc"]) == strip(old["rc"])
+
+
+def test_couplings_of_an_unnamed_split_node_are_restored(tmp_path):
+    """An unnamed node that extresist splits (an uncontacted inner series node: ``a_126_57#`` -> ``a_126_57.t0``,
+    ``.t1``) keeps no node of its name, and ext2spice drops its couplings (found on es_nand2_1, es_nor2_1 and
+    es_mux2_1: Y and a rail 2 % short). Planted: the .ext's couplings of such a node, the netlist without them and
+    with Magic's doubled substrate capacitance on the sub-nodes; the rewrite puts each coupling back once."""
+    ext = tmp_path / "c.ext"
+    ext.write_text("\n".join([
+        'node "a_126_57#" 370 0 126 57 ndif', 'node "Y" 1035 61.5 219 90 li', 'node "VGND" 444 314.0 0 -48 m1',
+        'substrate "VNB" 0 0 0 0 pw', 'cap "Y" "a_126_57#" 8.0', 'cap "VGND" "a_126_57#" 2.0', 'cap "Y" "VGND" 5.0']) + "\n")
+    rc = tmp_path / "c.rc.spice"
+    rc.write_text("\n".join([
+        ".subckt c Y VGND VNB", "C0 Y VGND 0.005f", "C1 a_126_57.t0 VNB 0.005f", "C2 a_126_57.t1 VNB 0.005f",
+        "C3 Y.t0 VNB 0.0695f", "C4 VGND VNB 0.321f", "R0 a_126_57.t0 a_126_57.t1 50", "R1 Y Y.t0 10",
+        "X0 Y.t0 A a_126_57.t1 VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15", ".ends"]) + "\n")
+    factors = magic.count_capacitance_once(rc, ext)
+    assert factors["a_126_57#"] == 0.0                  # its .ext substrate capacitance is 0: only couplings
+    assert mismatches(rc, ext) == {}
+    text = rc.read_text()
+    assert "a_126_57.t0 0.008f" in text and "VGND a_126_57.t0 0.002f" in text
+    assert len(re.findall(r"^C\S* Y VGND ", text, re.M)) == 1     # a coupling the netlist has is not added again

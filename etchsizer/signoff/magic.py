@@ -321,20 +321,49 @@ def count_capacitance_once(rc: Path, ext: Path) -> dict[str, float]:
     when extresist reads it back, and ext2spice keeps the coupling capacitor as well: each coupling is
     counted twice. The coupling capacitors are right; the substrate capacitors of the net's sub-nodes are
     scaled together to the .ext's substrate capacitance (their split over the sub-nodes is kept).
+    An unnamed node that extresist splits (``a_352_413#`` -> ``a_352_413.t0`` ...; e.g. an uncontacted inner
+    series node) keeps no node of its own name, and ext2spice drops its coupling capacitors: each coupling of
+    the .ext that the netlist lacks is added back, on the node's first sub-node.
     Returns {net: factor applied}."""
-    sub, nodes, _ = ext_capacitance(ext)
+    sub, nodes, caps = ext_capacitance(ext)
     lines = Path(rc).read_text().splitlines()
+    base = lambda n: net_of(n)[:-1] if net_of(n).endswith("#") else net_of(n)
+    ext_name = {base(n): n for n in nodes}
     groups: dict[str, list[int]] = {}
+    have: set[frozenset] = set()
+    names: set[str] = set()
     for k, ln in enumerate(lines):
         m = _CARD_C.match(ln.strip())
         if not m:
             continue
         a, b = m.group(2), m.group(3)
+        names.update((a, b))
         if (a == sub) == (b == sub):
+            have.add(frozenset((base(a), base(b))))
             continue
-        net = net_of(b if a == sub else a)
+        net = ext_name.get(base(b if a == sub else a))
         if net in nodes:
             groups.setdefault(net, []).append(k)
+    for ln in lines:        # every node of the netlist (devices' and resistors' terminals too)
+        t = ln.split()
+        if t and t[0][:1] in "RrXxMm" and not t[0].startswith("*"):
+            names.update(x for x in t[1:] if "=" not in x)
+
+    def node(n: str) -> str:
+        b = base(n)
+        if b in names:
+            return b
+        split = sorted(x for x in names if _SPLIT.match(x) and base(x) == b)
+        if not split:
+            raise EtchError(f"{rc.name}: the .ext's node {n} is in no card of the netlist: re-extract")
+        return split[0]
+    added = []
+    for (a, b), v in sorted(caps.items()):
+        if a == sub or b == sub or frozenset((base(a), base(b))) in have or v <= 0:
+            continue
+        have.add(frozenset((base(a), base(b))))
+        both = sum(c for (x, y), c in caps.items() if frozenset((base(x), base(y))) == frozenset((base(a), base(b))))
+        added.append(f"C_ext{len(added)} {node(a)} {node(b)} {both:.6g}f")
     factors = {}
     for net, idx in groups.items():
         total = sum(float(_CARD_C.match(lines[k].strip()).group(4)) for k in idx)
@@ -345,6 +374,9 @@ def count_capacitance_once(rc: Path, ext: Path) -> dict[str, float]:
         for k in idx:
             name, a, b, v = _CARD_C.match(lines[k].strip()).groups()
             lines[k] = f"{name} {a} {b} {float(v) * f:.6g}f"
+    if added:
+        end = max(k for k, ln in enumerate(lines) if _CARD_C.match(ln.strip()))
+        lines[end + 1:end + 1] = added
     Path(rc).write_text("\n".join(lines) + "\n")
     return factors
 
