@@ -20,10 +20,8 @@ Sources, all of this run:
 from __future__ import annotations
 
 import json
-import pickle
 import sys
 import time
-from dataclasses import replace
 from pathlib import Path
 
 from ..cells import library
@@ -31,12 +29,9 @@ from ..errors import EtchError
 from ..tools import BUILD, PROJECT, ci_stages_path, nproc
 from ..cells.ports import subckt_ports
 from . import routed
+from .samebench import CORNERS, LOADS_PF, POINT_LOAD_PF, POINT_SLEW_NS, SLEWS_NS, spec_file as _spec_file
 
 OUT = PROJECT / "reports" / "library.md"
-CORNERS = ("tt", "ss")
-SLEWS_NS = (0.01, 0.05)
-LOADS_PF = (0.0005, 0.005)
-POINT_SLEW_NS, POINT_LOAD_PF = 0.05, 0.005
 QMUX = ("es_qmux_d3lin_1", "es_qmux_d3lci_1", "es_qmux_dom_1")
 
 
@@ -49,20 +44,6 @@ def kit_cell(name: str) -> str:
 
 def has_arcs(name: str) -> bool:
     return library.info(name).record.role == "logic"
-
-
-def _spec_file(kind: str, name: str, corner: str, wd: Path, loads=LOADS_PF) -> Path:
-    from ..char import specs
-    if kind == "ours":
-        spec = specs.library_spec(name, corner, wd / "vl")
-    else:
-        from . import kitref
-        spec = specs.kit_spec(name, corner, wd / "kit", netlist=kitref.extracted(name))
-    spec = replace(spec, slew_index=list(SLEWS_NS), load_index=list(loads))
-    f = wd / f"{kind}_{name}_{corner}.spec.pkl"
-    f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_bytes(pickle.dumps(spec))
-    return f
 
 
 def point(r: dict, vdd: float) -> dict:

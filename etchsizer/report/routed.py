@@ -9,7 +9,7 @@
   netlist, Liberty and SPEF must give the same total (``sta_cross_check``), so a SPEF that the parser
   misreads, or one that STA did not read, stops the report instead of passing a wrong load;
 * ``delay_vs_kit(cell, pins, loads)``: the report's bench (the characterization engine, input transitions
-  library.SLEWS_NS, read at library.POINT_SLEW_NS) at each load: per input pin and output edge the delay
+  samebench.SLEWS_NS, read at samebench.POINT_SLEW_NS) at each load: per input pin and output edge the delay
   (worst over the side conditions), ours on our RC extraction and the kit's nearest cell on its own GDS
   extracted by the same Magic flow, and the ratio ours / kit's;
 * ``judge(rows, limit)``: the pass mark: every ratio at every load and corner <= limit.
@@ -258,10 +258,10 @@ def judge(rows: list[dict], limit: float = LIMIT) -> dict:
 def delay_vs_kit(cell: str, loads_pf: list[float], pins=PINS, corners=None, jobs: int | None = None,
                  out=sys.stdout) -> dict:
     """``cell`` and the kit's nearest cell on the report's bench read at ``loads_pf`` (the table's loads: the
-    report's, library.LOADS_PF, and these): rows and the pass mark per corner."""
+    report's, samebench.LOADS_PF, and these): rows and the pass mark per corner."""
     from ..char import run
     from ..views.datasheet import kit_nearest
-    from . import library as L
+    from . import samebench as L
     corners = corners or L.CORNERS
     kit, pin_map = kit_nearest(cell)
     loads = sorted(set(loads_pf))
@@ -269,8 +269,8 @@ def delay_vs_kit(cell: str, loads_pf: list[float], pins=PINS, corners=None, jobs
     wd = BUILD / "report" / "routed" / "bench"
     tasks = []
     for c in corners:
-        tasks.append((str(L._spec_file("ours", cell, c, wd, loads=table)), cell, c))
-        tasks.append((str(L._spec_file("kit", kit, c, wd, loads=table)), kit, c))
+        tasks.append((str(L.spec_file("ours", cell, c, wd, loads=table)), cell, c))
+        tasks.append((str(L.spec_file("kit", kit, c, wd, loads=table)), kit, c))
     res = run.run_tasks(tasks, jobs, out, workdir=wd)
     by = {(r["cell"], r["corner"]): r for r in res}
     kit_pins = tuple(pin_map.get(p, p) for p in pins)
@@ -286,7 +286,7 @@ def delay_vs_kit(cell: str, loads_pf: list[float], pins=PINS, corners=None, jobs
 
 def collect(cell: str = CELL, jobs: int | None = None, out=sys.stdout) -> dict:
     """The routed load and the delay beside the kit at the report's point load and at that load."""
-    from . import library as L
+    from . import samebench as L
     load = routed_load(cell)
     loads = [L.POINT_LOAD_PF] + ([load["load_pf"]] if load["load_pf"] else [])
     d = delay_vs_kit(cell, loads, jobs=jobs, out=out)
