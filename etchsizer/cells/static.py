@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..errors import EtchError
+from ..tech.pcells import WIDE
 from ..tech.rules import RULES as R
 from ..tech.template import H, SITE
 from .cmos import CellSpec, Pad, Strip
@@ -276,13 +277,13 @@ def mux2(name: str, p) -> CellSpec:
 
     p0 and p1 are uncontacted (at the contacted pitch of the N nodes across).  Yb's contact joins the first
     half's P Yb strap by a stub; the second half's Yb rises from its N strap to its P strap; the two halves'
-    Yb (P region) and nm (N region) are joined in met1.  The first break is widened by the small search
-    until Yb's stub clears the output inverter's VPWR strap and A0's contact.
+    Yb (P region) and nm (N region) are joined in met1.  S's contact lies between two li1 grid columns: a tab
+    to one (``pin_tab``) is drawn before SB's riser, which then stands clear of it.  The first break is
+    widened by the small search until Yb's stub clears the output inverter's VPWR strap and A0's contact.
     """
     w = R.nm("li.1")
 
     def plan(pl, gap: int):
-        from ..tech.pcells import WIDE
         x0 = edge_sd()
         brk = 2 * (R.nm("licon.1") // 2 + R.nm("licon.5c")) + R.nm("difftap.3")
         on = pl.cstrip("n", x0, ["Yb"], ["Y", "VGND"], p["wn_out"])
