@@ -1,9 +1,11 @@
-"""Families and_d3l (general fingers), ctlif (static A & CK) and hsinv (skewed inverter), drawn on ``Plan``.
+"""Families and2_d3l (compact kit), ctlif (static A & CK) and hsinv (skewed inverter), drawn on ``Plan``.
 
 Shared helpers (usable by other family modules):
 
-* ``inverter``             an inverter whose P and N strips may have different finger counts;
-* ``keeper_and_inverter2`` the N-block tail: hvt keeper (gate Z) and the output inverter X -> Z;
+* ``nblock_tail``          the compact N-block tail: hvt keeper (gate Z) and the output inverter X -> Z, with
+                           room under the keeper for the caller's N devices (two poly tracks, ``Plan.tstrip``);
+* ``n_join``               N straps of any strips joined in met1 through the N region;
+* ``inverter``             an inverter whose P and N strips may have different finger counts (column model);
 * ``series_sd``            S/D and gate nets of a two-device series stack with grouped fingers;
 * ``sites_needed``         the whole number of sites that holds everything drawn so far.
 
@@ -16,11 +18,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, SITE
-from .plan import Plan, sd_x
+from ..tech.template import H, HEIGHT, SITE
+from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, sd_x
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 
@@ -196,51 +200,177 @@ def inverter(pl: Plan, col: int, in_net: str, out_net: str, nfp: int, nfn: int, 
     return {"p": ps, "n": ns, "pad_x": pad_x, "out_xs": sorted(set(out_xs)), "gate_xs": gate_xs, "end": end}
 
 
-# -- keeper and output inverter ------------------------------------------------------------------
+# -- the compact kit (issue 15): the N-block tail ---------------------------------------------------
 
-def keeper_and_inverter2(pl: Plan, k0: int, w_keep: float, l_keep: float, w_invp: float, nf_invp: int,
-                         w_invn: float, nf_invn: int, x_net: str = "X", z_net: str = "Z",
-                         x_from: dict | None = None) -> dict:
-    """The tail of an N-block dynamic cell, from S/D column k0 rightwards.
+def _strap_cols(b, w: int) -> list[int]:
+    """Left edges of a li.1-wide column standing on strap b, from its left end."""
+    return list(range(b.left, b.right - w + 1, 5))
 
-    keeper    pfet_01v8_hvt (w_keep, l_keep) VPWR -> x_net, gate z_net, its z_net contact under its gate;
-    inverter  x_net -> z_net, nf_invp P fingers and nf_invn N fingers (they may differ), its x_net gate
-              contact one column right of the longer strip, with a li1-met1 landing (``x_landing``).
-    z_net joins the keeper's contact and the inverter's drains in li1 through the middle band.
 
-    x_net must reach the keeper's drain (P strap at column k0) and the inverter's contact in met1.  With
-    ``x_from`` (a ``Plan.li_m1`` result on an x_net P strap left of k0, at P-strap mid height) this function
-    draws that met1: a bar at x_from's height over a landing on the keeper drain to the inverter's landing.
-    Nothing else may use met1 in the P region between them.  Without it the caller routes x_net.
+def _alt_from(nf: int, first: str, second: str) -> list[str]:
+    return [first if i % 2 == 0 else second for i in range(nf + 1)]
 
-    The column left of k0 must have no P diffusion within difftap.3 (leave one column free).
-    Returns {"keeper", "inv" (see ``inverter``), "x_landing", "keeper_landing", "x_right"}.
+
+def _p_landing_y() -> int:
+    """Centre height of a met1 landing on P straps (two stacked mcons, li1 inside the strap, met1 m1.2 below
+    the VPWR rail): the P-region met1 track of the compact dynamic cells."""
+    s, sp = R.nm("ct.1"), R.nm("ct.2")
+    h = 2 * s + sp
+    lo = H.pstrap_bottom + h // 2 + R.nm("ct.4")
+    hi = HEIGHT - H.rail_m1 - R.nm("m1.2") - h // 2 - R.nm("m1.5")
+    if lo > hi:
+        raise EtchError("template: no room for a met1 landing on P straps: report it")
+    return (lo + hi) // 2 // 5 * 5
+
+
+def n_join(pl: Plan, net: str, xs: list[int]) -> list:
+    """Join N straps at x in ``xs`` (any strips) in met1 through the N region, above the VGND rail: two stacked mcons
+    per strap with li1 inside the strap and met1 m1.5 wide at the sides, a met1 bar along the landings' bottom."""
+    if len(xs) < 2:
+        return []
+    s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    a, b = R.nm("m1.5"), R.nm("m1.4")
+    y0 = _up(H.rail_m1 + R.nm("m1.2") + b, 5)
+    if y0 + 2 * s + sp + e_li > H.nstrap_top:
+        raise EtchError(f"{pl.name}: no room for two mcons on the {net} straps above the VGND rail: report it")
+    lands = []
+    for xc in sorted(xs):
+        for i in range(2):
+            y = y0 + i * (s + sp)
+            pl.d.box("mcon", xc - s // 2, y, xc - s // 2 + s, y + s)
+        pl.li(net, xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + 2 * s + sp + e_li)
+        lands.append(pl.m1(net, xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + 2 * s + sp + b))
+    y1 = lands[0].bottom
+    pl.m1(net, lands[0].left, y1, lands[-1].right, y1 + R.nm("m1.1"))
+    return lands
+
+
+def p_tracks() -> dict:
+    """Heights (nm) of the P-region met1 of the compact dynamic cells: 'land' the centre of landings on P straps
+    (``_p_landing_y``), 'top' a bar m1.1 tall m1.2 below the VPWR rail (over those landings' tops), 'low' the
+    centre of lower landings whose met1 ends m1.2 below that bar (their li1 may reach down into the band)."""
+    w, sp = R.nm("m1.1"), R.nm("m1.2")
+    top = HEIGHT - H.rail_m1 - sp
+    h = 2 * R.nm("ct.1") + R.nm("ct.2")
+    low = (top - w - sp - h // 2 - R.nm("m1.5")) // 5 * 5
+    return {"land": _p_landing_y(), "top": (top - w, top), "low": low}
+
+
+def _clear(box, layer: str, net: str, shapes: list) -> bool:
+    """``box`` keeps layer spacing from every shape of another net in (layer, net, box) ``shapes``."""
+    sp = R.nm({"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}[layer])
+    for lay, n, o in shapes:
+        if lay == layer and n != net:
+            dx = max(o.left - box.right, box.left - o.right, 0)
+            dy = max(o.bottom - box.top, box.bottom - o.top, 0)
+            if dx * dx + dy * dy < sp * sp:
+                return False
+    return True
+
+
+def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z") -> dict:
+    """The tail of a compact N-block dynamic cell, right of its dynamic stage (two poly tracks, ``Plan.tstrip``).
+
+    keeper    pfet_01v8_hvt (p: w_keep, l_keep), S/D [x_net, VPWR], gate z_net: at the first place right of the
+              precharge strip ``pre`` (whose last S/D is x_net: one diffusion with the keeper's, ``Plan.bridge``)
+              keeping hvtp.4 to every standard-Vt P gate; z_net's contact in the band in line with its gate
+              (N-free there), its li1 rising over the gate to a met1 landing low in the P region;
+    under     ``under(pl)``: the caller draws N devices (and their contacts) right of the keeper's contact, under
+              the keeper and its hvtp gap; it returns its last N strip (INVN shares its VGND end) or None;
+    inverter  x_net -> z_net (p: w_invn, nf_invn; w_invp, nf_invp), N and P strips from one x, INVN sharing
+              VGND with ``under``'s strip and INVP VPWR with the keeper; z_net's drains joined in band li1
+              (``to_band``) and in met1 low in the P region (``p_tracks()['low']``) to the keeper's contact;
+              x_net's contact right of them with two stacked mcons and a met1 column up to the P region's top
+              track (``p_tracks()['top']``).
+
+    The caller joins x_net's S/D (precharge, pull-down) to that column: met1 landings on P straps
+    (``p_tracks()['land']``) under a bar along the top track; met1 elsewhere in the P region must stay left of
+    the keeper.  Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column)}.
     """
-    xk = sd_x(k0)
-    keep = pl.strip("p", xk, [z_net], [x_net, "VPWR"], w_keep, model=KEEPER, l=l_keep,
-                    ext_bottom=H.pdiff_bottom - H.pad_top)
-    gk = keep.geom.gate_x[0]
-    pl.pad(z_net, gk)
-    # the inverter's first P gate keeps hvtp.4 from the keeper's hvtp (which encloses the keeper's gate
-    # by hvtp.3), and its diffusion keeps difftap.3 from the keeper's
-    kgr = gk + nm(l_keep) // 2
-    half_sd = R.nm("licon.1") // 2 + R.nm("licon.5c")
-    xv_min = max(kgr + R.nm("hvtp.3") + R.nm("hvtp.4") + nm(R.device("sky130_fd_pr__pfet_01v8")["l_min"]) // 2 - SITE // 2,
-                 xk + mos_pitch(l_keep) + 2 * half_sd + R.nm("difftap.3"))
-    cv = -(-xv_min // SITE)
-    inv = inverter(pl, cv, x_net, z_net, nf_invp, nf_invn, w_invp, w_invn, pad="right")
-    h = _li_half()
-    pl.li(z_net, gk - h, H.band_bottom, min(inv["out_xs"]) + h, H.band_top)
-    xp = inv["pad_x"]
-    land = pl.li_m1(x_net, xp, _band_mid())
-    kl = pl.li_m1(x_net, xk, _strap_mid(keep, 0))
-    if x_from is not None:
-        m = x_from["met1"]
-        ym = m.center().y
-        hw = R.nm("m1.1") // 2
-        pl.m1(x_net, m.left, ym - hw, land["met1"].right, ym + hw)
-        pl.m1(x_net, land["met1"].left, land["met1"].bottom, land["met1"].right, ym + hw)
-    return {"keeper": keep, "inv": inv, "x_landing": land, "keeper_landing": kl, "x_right": xp}
+    nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
+    lk = p["l_keep"]
+    lkn = nm(lk)
+    tr = p_tracks()
+    kd = {"gates": [z_net], "sd": [x_net, "VPWR"], "w": p["w_keep"], "model": KEEPER, "l": lk}
+    if pre.side != "p" or pre.sd[-1] != x_net:
+        raise EtchError(f"{pl.name}: the keeper shares {x_net} with a P strip ending on {x_net}")
+    w = R.nm("ct.1") + 2 * R.nm("ct.4")           # the li1 column is as wide as its landing's li1
+    li_top = tr["low"] + (2 * R.nm("ct.1") + R.nm("ct.2")) // 2 + R.nm("ct.4")
+
+    def z_shapes(c: int) -> list:
+        sh = pl.track_pad_shapes(z_net, c)
+        s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+        y0 = tr["low"] - (2 * s + sp) // 2
+        y0 -= y0 % 5
+        return [("poly", z_net, sh["poly"]), ("li1", z_net, sh["li"]),
+                ("li1", z_net, db.Box(c - w // 2, H.side_li_top - 5, c + w // 2, li_top)),
+                ("li1", z_net, db.Box(c - s // 2 - e, y0 - e, c - s // 2 + s + e, y0 + 2 * s + sp + e)),
+                ("met1", z_net, db.Box(c - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), c - s // 2 + s + R.nm("m1.4"),
+                                       y0 + 2 * s + sp + R.nm("m1.5")))]
+    # the keeper and its contact in line with its gate, whose li1 column and landing clear the keeper's straps
+    cz = None
+    for x0 in range(pre.geom.sd_x[-1], pre.geom.sd_x[-1] + 40 * SITE, 5):
+        kc = pl.share(pre, x0, 1, p["w_keep"])
+        if kc is False:
+            continue
+        dry = pl.tstrip_dry("p", x0, contacts=kc, **kd)
+        if not pl.tstrip_fits(dry, (pre.geom.diff,)):
+            continue
+        g = dry["geom"].gate_x[0]
+        for c in range(g - lkn // 2, g + lkn // 2 + 1, 5):
+            zs = z_shapes(c)
+            if pl.fits(zs) and all(_clear(b, lay, n, dry["shapes"]) for lay, n, b in zs if lay != "poly"):
+                cz = c
+                break
+        if cz is not None:
+            break
+    if cz is None:
+        raise EtchError(f"{pl.name}: no place for the keeper and its contact: widen the search")
+    keep = pl.tstrip("p", x0, contacts=kc, **kd)
+    pl.bridge(pre, keep, always=True)
+    pl.track_pad(z_net, [cz])
+    pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
+    lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
+    nstrip = under(pl) if under is not None else None
+    # the inverter: N and P strips from one S/D x
+    sdn, sdp = _alt_from(nfn, "VGND", z_net), _alt_from(nfp, "VPWR", z_net)
+    shn = nstrip is not None and nstrip.sd[-1] == "VGND"
+    xs = max(keep.geom.sd_x[-1], nstrip.geom.sd_x[-1] if nstrip is not None else 0)
+    for x in range(xs, xs + 40 * SITE, 5):
+        cn = pl.share(nstrip, x, nfn, p["w_invn"]) if shn else None
+        cp = pl.share(keep, x, nfp, p["w_invp"])
+        if cn is False or cp is False:
+            continue
+        dn = pl.tstrip_dry("n", x, [x_net] * nfn, sdn, p["w_invn"], contacts=cn)
+        dp = pl.tstrip_dry("p", x, [x_net] * nfp, sdp, p["w_invp"], contacts=cp)
+        if pl.tstrip_fits(dn, (nstrip.geom.diff,) if shn else ()) and pl.tstrip_fits(dp, (keep.geom.diff,)):
+            break
+    else:
+        raise EtchError(f"{pl.name}: no place for the output inverter: widen the search")
+    invn = pl.tstrip("n", x, [x_net] * nfn, sdn, p["w_invn"], contacts=cn)
+    invp = pl.tstrip("p", x, [x_net] * nfp, sdp, p["w_invp"], contacts=cp)
+    if shn:
+        pl.bridge(nstrip, invn)
+    pl.bridge(keep, invp, always=True)
+    # z_net: every drain into the band, one li1 bar across; met1 low in the P region to the keeper's contact
+    zx = []
+    for s in (invn, invp):
+        for k, net in enumerate(s.sd):
+            if net == z_net:
+                pl.to_band(z_net, s, k)
+                zx.append(s.geom.sd_x[k])
+    _band_bar(pl, z_net, zx)
+    zp = min(invp.geom.sd_x[k] for k, net in enumerate(invp.sd) if net == z_net)
+    lzi = pl.li_m1(z_net, zp, tr["low"])["met1"]
+    hw = R.nm("m1.1") // 2
+    pl.m1(z_net, lzk.left, tr["low"] - hw, lzi.right, tr["low"] + hw)
+    # x_net's contact right of z_net's drains, a met1 column up to the top track
+    zr = max(zx) + _li_half()
+    cx = pl.track_pad(x_net, range(_up(zr + R.nm("li.3") + R.nm("licon.1") // 2 + R.nm("li.5"), 5),
+                                   zr + 20 * SITE, 5))["x"]
+    lx = pl.pad_m1(x_net, cx)["met1"]
+    col = pl.m1(x_net, lx.left, lx.bottom, lx.right, tr["top"][1])
+    return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": col}
 
 
 # -- families ------------------------------------------------------------------------------------
@@ -248,40 +378,60 @@ def keeper_and_inverter2(pl: Plan, k0: int, w_keep: float, l_keep: float, w_invp
 @family("and2_d3l", params=NBlock, function="Z = (A&B)", kit=Kit("and2_1", {"A": "A", "B": "B", "Z": "X"}),
         synthesis=False, protocol=Protocol("N", {"A": 0}, {"A": 0}, charge_share=[{"B": 1}, {}, {"A": 1}]))
 def and2_d3l(name: str, p) -> tuple:
-    """Z = A & B (D3L).  Precharge pfet(s) (gate A) VPWR -> X; pull-down X -A- n1 -B- VGND with nf_pd
-    fingers per device grouped in one strip (B fingers, shared n1, A fingers; n1 joined in met1);
-    then the hvt keeper and the output inverter (``keeper_and_inverter2``).
+    """Z = A & B (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
 
-    Columns: B contact 1 | pull-down from 2 | precharge above the A fingers | A contact | keeper | inverter.
+        P  [VPWR -A- X ..]  = hvt keeper [X -Z- VPWR] =  [VPWR -X- Z -X- ..]
+        N  [n1 -A- X -A- n1 ..]   (keeper's contact)   [.. n1 -B- VGND] -X- Z ..
+
+    The nf_pd A fingers from the left edge with X on odd columns, the nf_pre precharge fingers above them with
+    their X on odd columns and last (li1 columns join the X straps of a column across the band); the A contact
+    left of them; the B fingers (their last S/D VGND) under the keeper's hvtp gap with their contact beside them;
+    ``nblock_tail`` draws the keeper, its contact, the inverter and the X contact.  n1 (both strips) in met1
+    through the N region; X's P straps (precharge, keeper) and N-only columns on the P-region met1 track to the
+    tail's X column.
     """
-    nf = _nf(p, "nf_pd")
-    nf_pre = _nf(p, "nf_pre")
-    nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
+    nf, nfpre = _nf(p, "nf_pd"), _nf(p, "nf_pre")
+    _nf(p, "nf_invp"), _nf(p, "nf_invn")
     if p.get("pd_lvt"):
         raise EtchError(f"{name}: pd_lvt: true is not supported by the template yet: set pd_lvt: false")
 
     def draw(pl: Plan) -> None:
-        c0 = 2
-        b = c0 + nf                                     # the shared n1 column
-        gates, sd = series_sd(nf, "B", "A", "VGND", "n1", "X")
-        ns = pl.strip("n", sd_x(c0), gates, sd, p["w_pd"], ext_top=_n_ext())
-        pl.pad("B", sd_x(c0 - 1))
-        pl.gate_bar("B", [sd_x(c0 - 1)] + ns.geom.gate_x[:nf])
-        pre = pl.strip("p", sd_x(b), ["A"] * nf_pre, alt(nf_pre, "VPWR", "X"), p["w_pre"], ext_bottom=_p_ext())
-        pa = max(c0 + 2 * nf, b + nf_pre) + 1
-        pl.pad("A", sd_x(pa))
-        pl.gate_bar("A", ns.geom.gate_x[nf:] + pre.geom.gate_x + [sd_x(pa)])
-        xs = []
-        for s, y in ((ns, H.band_top), (pre, H.band_bottom)):
-            for k, net in enumerate(s.sd):
-                if net == "X":
-                    pl.to_band("X", s, k, y)
-                    xs.append(s.geom.sd_x[k])
-        _band_bar(pl, "X", xs)
-        join_m1(pl, "n1", ns, [k for k, net in enumerate(sd) if net == "n1"])
-        v = pl.li_m1("X", pre.geom.sd_x[1], _strap_mid(pre, 1))
-        keeper_and_inverter2(pl, pa + 1, p["w_keep"], p["l_keep"], p["w_invp"], nfp, p["w_invn"], nfn,
-                             x_from=v)
+        x0, pitch, w = edge_sd(), mos_pitch(L_MIN), R.nm("li.1")
+        ym = _p_landing_y()
+        na = pl.tstrip("n", x0, ["A"] * nf, _alt_from(nf, "n1", "X"), p["w_pd"])
+        e = nfpre if nfpre % 2 else nfpre + 1
+        s0 = e - nfpre
+        pre = pl.tstrip("p", x0 + s0 * pitch, ["A"] * nfpre,
+                        ["X" if (s0 + k) % 2 else "VPWR" for k in range(nfpre + 1)], p["w_pre"])
+        lands = []
+        for k, net in enumerate(na.sd):
+            if net != "X":
+                continue
+            xk = na.geom.sd_x[k]
+            kp = [j for j, n in enumerate(pre.sd) if n == "X" and pre.geom.sd_x[j] == xk]
+            if kp:
+                pl.riser("X", na, k, pre, kp[0], _strap_cols(na.geom.straps[k], w))
+            else:
+                # no precharge X above: a li1 column up to the P-region track
+                b = na.geom.straps[k]
+                pl.li("X", b.left, b.top - 5, b.left + w, ym)
+                lands.append(pl.li_m1("X", b.left + w // 2, ym)["met1"])
+        for j, net in enumerate(pre.sd):
+            if net == "X":
+                lands.append(pl.li_m1("X", pre.geom.sd_x[j], ym)["met1"])
+        pl.track_pad("A", near(x0, 0, na.geom.sd_x[-1] + pitch))
+
+        def under(pl: Plan):
+            sdb = ["n1" if (nf - i) % 2 else "VGND" for i in range(nf + 1)]
+            bs = pl.fit_tstrip("n", na.geom.sd_x[-1], ["B"] * nf, sdb, p["w_pd"])
+            gx = bs.geom.gate_x
+            pl.track_pad("B", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch))
+            return bs
+
+        t = nblock_tail(pl, p, pre, under)
+        top = p_tracks()["top"]
+        pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
+        n_join(pl, "n1", [s.geom.sd_x[k] for s in (na, t["under"]) for k, n in enumerate(s.sd) if n == "n1"])
         for pin in ("A", "B", "Z"):
             pl.pin(pin)
 

@@ -133,7 +133,7 @@ class Plan:
         for k, net in enumerate(sd):
             b = g.straps[k]
             if b is None:
-                if net in RAILS:
+                if net in RAILS and 0 < k < len(sd) - 1:
                     raise EtchError(f"{self.name}: rail {net} on an uncontacted S/D terminal")
                 continue
             if net == "VGND":
@@ -254,6 +254,166 @@ class Plan:
         for m in lands:
             self.m1(net, m.left, min(m.bottom, track - h), m.right, max(m.top, track + h))
         self.m1(net, min(m.left for m in lands), track - h, max(m.right for m in lands), track + h)
+
+    # -- the compact kit's two poly tracks (issue 15) -------------------------------------------
+    # N gates end on the low track, P gates start on the high one (``tstrip``); a gate contact spans both and
+    # joins each net's gates along its own track (``track_pad``).  So an N gate and a P gate of different nets
+    # may stand in one column, and N devices may sit under a P device's gate (and the reverse) as long as no
+    # gate contact of another net comes within poly.2.
+    def tstrip_dry(self, side: str, x0: int, gates: list[str], sd: list[str], w: float, model: str | None = None,
+                   l: float | None = None, contacts: list[bool] | None = None) -> dict:
+        """What ``tstrip`` would record at first S/D centre x0, nothing drawn: {'geom', 'shapes' [(layer, net,
+        box)], 'diff', 'hvtp' (boxes of an hvt strip), 'pgates' (gate boxes of a standard-Vt P strip)}."""
+        model = model or ("sky130_fd_pr__nfet_01v8" if side == "n" else "sky130_fd_pr__pfet_01v8")
+        dev = R.device(model)
+        l = dev["l_min"] if l is None else l
+        endcap = R.nm("poly.8")
+        if side == "n":
+            y0, align, eb, et = H.ndiff_top - nm(w), "top", endcap, track_ext("n")
+        else:
+            y0, align, eb, et = H.pdiff_bottom, "bottom", track_ext("p"), endcap
+        g = draw_mos(GeomOnly(), model, w, l, len(gates), x0, y0, eb, et, align, contacts=contacts, wells=False)
+        shapes = []
+        for k, net in enumerate(sd):
+            b = g.straps[k]
+            if b is None:
+                continue
+            shapes.append(("li1", net, b))
+            if net == "VGND":
+                shapes.append(("li1", net, db.Box(b.left, 0, b.right, b.top)))
+            elif net == "VPWR":
+                shapes.append(("li1", net, db.Box(b.left, b.bottom, b.right, HEIGHT)))
+        boxes = [db.Box(gx - g.l // 2, g.gate_y[0], gx + g.l // 2, g.gate_y[1]) for gx in g.gate_x]
+        shapes += [("poly", net, b) for net, b in zip(gates, boxes)]
+        hv, pg = [], []
+        if side == "p" and dev["implant"] == "hvtp":
+            e = R.nm("hvtp.3")
+            hv = [db.Box(gx - g.l // 2 - e, 0, gx + g.l // 2 + e, 1) for gx in g.gate_x]
+        elif side == "p":
+            pg = boxes
+        return {"geom": g, "shapes": shapes, "diff": g.diff, "hvtp": hv, "pgates": pg}
+
+    def tstrip_fits(self, dry: dict, merge: tuple = ()) -> bool:
+        """Would a ``tstrip_dry`` strip keep its spacings (``fits``), difftap.3 to every diffusion but those in
+        ``merge`` (diffusion boxes it may share an S/D with), and hvtp.4 between hvtp and standard-Vt P gates?"""
+        if not self.fits(dry["shapes"]):
+            return False
+        d3, e4 = R.nm("difftap.3"), R.nm("hvtp.4")
+        if dry["diff"].left < -(-d3 // 2) or dry["diff"].right > self.width + d3 // 2:
+            return False
+        for o in self.diffs:
+            if any(o == m for m in merge):
+                continue
+            if _box_dist(dry["diff"], o) < d3:
+                return False
+        std = [db.Box(gx - s.geom.l // 2, 0, gx + s.geom.l // 2, 1) for s in self.strips
+               if s.side == "p" and R.device(s.model)["implant"] != "hvtp" for gx in s.geom.gate_x]
+        hv = [b for b in self.hvtp]
+        return all(_xgap(h, g) >= e4 for h in dry["hvtp"] for g in std) and \
+            all(_xgap(h, g) >= e4 for h in hv for g in dry["pgates"])
+
+    def tstrip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float, model: str | None = None,
+               l: float | None = None, contacts: list[bool] | None = None) -> Strip:
+        """A strip whose gates reach their own poly track in the band (``track``)."""
+        if side == "n":
+            return self.strip("n", x0, gates, sd, w, model=model, l=l, ext_top=track_ext("n"), contacts=contacts)
+        return self.strip("p", x0, gates, sd, w, model=model, l=l, ext_bottom=track_ext("p"), contacts=contacts)
+
+    def fit_tstrip(self, side: str, x_min: int, gates: list[str], sd: list[str], w: float,
+                   model: str | None = None, l: float | None = None, after: Strip | None = None,
+                   span: int = 40 * SITE, dry_only: bool = False):
+        """The strip at the first x0 >= x_min (5 nm steps) where it fits (``tstrip_fits``), drawn (or, with
+        ``dry_only``, its (x0, contacts)).  ``after``: a strip of this side left of it whose last S/D net is this
+        strip's first: the two share that S/D (``share``)."""
+        x_min = -(-x_min // 5) * 5
+        for x0 in range(x_min, x_min + span, 5):
+            contacts = None
+            merge = ()
+            if after is not None:
+                contacts = self.share(after, x0, len(gates), w)
+                if contacts is False:
+                    continue
+                merge = (after.geom.diff,)
+            dry = self.tstrip_dry(side, x0, gates, sd, w, model, l, contacts)
+            if self.tstrip_fits(dry, merge):
+                if dry_only:
+                    return x0, contacts
+                s = self.tstrip(side, x0, gates, sd, w, model, l, contacts)
+                if after is not None:
+                    self.bridge(after, s)
+                return s
+        raise EtchError(f"{self.name}: no place for the {side.upper()} strip {gates} from x={x_min} nm: widen the search")
+
+    def share(self, a: Strip, x0: int, nf: int, w: float):
+        """How a strip of nf fingers (width w) whose first S/D centre is x0 shares its first S/D with strip a's last
+        (same side, same net; one diffusion, ``bridge``): the S/D contacts of the new strip (None: all), or False
+        where it may not stand.  At a's S/D centre with a's width: the two straps coincide.  From poly.4 right
+        of it (a gate's endcap off a wider diffusion's end) until licon.1 + licon.2 right: the new S/D without
+        contacts (a's strap serves both).  Further right: both contacted."""
+        last = a.geom.sd_x[-1]
+        if x0 == last and nm(w) == nm(a.w):
+            return None
+        if x0 < last + R.nm("poly.4"):
+            return False
+        if x0 < last + R.nm("licon.1") + R.nm("licon.2"):
+            return [False] + [True] * nf
+        return None
+
+    def bridge(self, a: Strip, b: Strip, always: bool = False) -> db.Box | None:
+        """Join the S/D that strip a (left) and strip b share (one side, a's last S/D net = b's first): diffusion
+        across the gap where they come within difftap.3 without touching (``always``: whatever the gap), as tall as
+        the shorter one on the side's fixed edge (N diffusions hang from ndiff_top, P stand on pdiff_bottom), and
+        li1 between their straps where those come within li.3."""
+        if a.side != b.side or a.sd[-1] != b.sd[0]:
+            raise EtchError(f"{self.name}: no bridge between {a.sd[-1]} and {b.sd[0]} S/D")
+        sa, sb = a.geom.straps[-1], b.geom.straps[0]
+        if sa is not None and sb is not None and 0 < sb.left - sa.right < R.nm("li.3"):
+            self.li(a.sd[-1], sa.right, max(sa.bottom, sb.bottom), sb.left, min(sa.top, sb.top))
+        da, dbx = a.geom.diff, b.geom.diff
+        gap = dbx.left - da.right
+        if gap <= 0 or (gap >= R.nm("difftap.3") and not always):
+            return None
+        if a.side == "n":
+            y1, y2 = max(da.bottom, dbx.bottom), H.ndiff_top
+        else:
+            y1, y2 = H.pdiff_bottom, min(da.top, dbx.top)
+        box = self.d.box("diff", da.right, y1, dbx.left, y2)
+        self.diffs.append(box)
+        return box
+
+    def track_pad_shapes(self, net: str, xc: int) -> dict:
+        """A side-extended contact of ``net`` at x = xc and its bars: along the low track to the net's N gates,
+        along the high track to its P gates (each only where the net has gates on that side)."""
+        p = draw_poly_contact(GeomOnly(), xc, H.side_licon, 2, side=True)
+        bars = []
+        for side in ("n", "p"):
+            gs = [(gx, s.geom.l) for s in self.strips if s.side == side for gx, n in zip(s.geom.gate_x, s.gates)
+                  if n == net]
+            if gs:
+                y1, y2 = track(side)
+                bars.append(db.Box(min([gx - gl // 2 for gx, gl in gs] + [p["poly"].left]), y1,
+                                   max([gx + gl // 2 for gx, gl in gs] + [p["poly"].right]), y2))
+        return {"poly": p["poly"], "li": p["li"], "bars": bars, "x": xc}
+
+    def track_pad(self, net: str, candidates) -> dict:
+        """The first x of ``candidates`` where a side-extended contact of ``net`` and its track bars
+        (``track_pad_shapes``) keep every spacing; drawn."""
+        for xc in candidates:
+            sh = self.track_pad_shapes(net, xc)
+            if self.fits([("poly", net, sh["poly"]), ("li1", net, sh["li"])] + [("poly", net, b) for b in sh["bars"]]):
+                place(self.layout, self.cell, "poly_contact", {"cuts": 2, "side": True}, xc, H.side_licon)
+                self.shapes["poly"].append((net, sh["poly"]))
+                self.shapes["li1"].append((net, sh["li"]))
+                for b in sh["bars"]:
+                    self.poly(net, b.left, b.bottom, b.right, b.top)
+                self.npc_side = True
+                return sh
+        raise EtchError(f"{self.name}: no place for the gate contact of {net}: widen the search")
+
+    def pad_m1(self, net: str, xc: int) -> dict:
+        """Two stacked mcons on a side-extended contact at x = xc: their li1 (600 tall) grows the contact's up to
+        li.3 below the P straps, met1 with m1.5 above and below (``li_m1``)."""
+        return self.li_m1(net, xc, pad_m1_y())
 
     # -- wiring ---------------------------------------------------------------
     def poly(self, net: str, x1: int, y1: int, x2: int, y2: int) -> db.Box:
@@ -378,6 +538,40 @@ def hvtp_band() -> tuple[int, int]:
     if lo < H.well:
         raise EtchError("template: hvtp band would cross the well edge: raise pdiff_bottom")
     return lo, hi
+
+
+def track(side: str) -> tuple[int, int]:
+    """y extent of the compact kit's poly track of a side in the middle band (poly.1a tall): 'n' at the bottom of
+    the side-extended contact's poly, 'p' at its top; the two keep poly.2 between them."""
+    w = R.nm("poly.1a")
+    lo, hi = (H.side_pad_bottom, H.side_pad_bottom + w), (H.side_pad_top - w, H.side_pad_top)
+    if hi[0] - lo[1] < R.nm("poly.2"):
+        raise EtchError("template: the two poly tracks of the middle band come within poly.2: report it")
+    return lo if side == "n" else hi
+
+
+def track_ext(side: str) -> int:
+    """Gate extension beyond the diffusion to the far edge of the side's own track."""
+    return track("n")[1] - H.ndiff_top if side == "n" else H.pdiff_bottom - track("p")[0]
+
+
+def pad_m1_y() -> int:
+    """Centre height of two stacked mcons on a side-extended contact: their li1 (two mcons, ct.2, ct.4) starts at
+    the contact's li1 bottom and must end li.3 below the P straps."""
+    h = 2 * R.nm("ct.1") + R.nm("ct.2") + 2 * R.nm("ct.4")
+    if H.side_li_bottom + h > H.pstrap_bottom - R.nm("li.3"):
+        raise EtchError("template: no room for two stacked mcons on a side-extended contact: report it")
+    return H.side_li_bottom + h // 2
+
+
+def _box_dist(a: db.Box, b: db.Box) -> float:
+    dx = max(b.left - a.right, a.left - b.right, 0)
+    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _xgap(a: db.Box, b: db.Box) -> int:
+    return max(b.left - a.right, a.left - b.right, 0)
 
 
 def _hvtp_band(d: Drawer, boxes: list[db.Box], width: int, strips: list[Strip], name: str) -> None:

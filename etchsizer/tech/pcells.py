@@ -134,7 +134,10 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
              wells: bool = True) -> MosGeom:
     """A fingered MOS device: diffusion, gates, two or more licons on every S/D with a li1 strap.
 
-    x0 is the centre of the first S/D column, y0 the bottom of the diffusion.  Gates extend
+    x0 is the centre of the first S/D column, y0 the bottom of the diffusion.  ``contacts`` (one flag per
+    S/D): an inner S/D without contacts is a series node at the gate spacing (l + poly.2); an outer one keeps
+    the contacted geometry and must share its diffusion with a neighbour's contacted S/D of its net (the
+    caller's job: ``Plan.fit_tstrip``).  Gates extend
     ``ext_bottom``/``ext_top`` beyond the diffusion (at least poly.8).  ``wells`` also draws the
     implant, nwell and threshold layers around the device (for a standalone device; cell
     generators draw those as row bands).
@@ -150,8 +153,8 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
         raise EtchError(f"{model}: gate extension below poly.8 ({endcap / 1000} um): a generator bug, report it")
     half_sd = lic // 2 + e5c                       # outer S/D: licon half + enclosure
     contacts = [True] * (nf + 1) if contacts is None else list(contacts)
-    if len(contacts) != nf + 1 or not (contacts[0] and contacts[-1]):
-        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals and keep the outer two contacted")
+    if len(contacts) != nf + 1:
+        raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals")
     # an uncontacted inner S/D (a series node made by shared diffusion) takes the gate spacing only
     tight = nm(l) + R.nm("poly.2")
     gate_x = [x0 + pitch // 2]
