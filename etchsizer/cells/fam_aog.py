@@ -33,7 +33,9 @@ from ..errors import EtchError
 from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
-from .plan import Plan
+from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
+from .plan import L_MIN, Plan, edge_sd, near, track
+from ..tech.pcells import mos_pitch
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
 
@@ -563,37 +565,133 @@ def aog_dom(name: str, p) -> tuple:
         synthesis=False, protocol=Protocol("P", {"A": 1}, {"A": 1, "B": 1}, node="Y", charge_share_na=(
             "P(B), next to Y, can conduct with P(A) off only while A = 1, when the pre-discharge nfet holds Y")))
 def or2p_d3l(name: str, p) -> tuple:
-    """Z = A|B, P-block: Y pre-discharged by an nfet (A); VPWR -A- p1 -B- Y; nfet keeper (Z); inverter Y -> Z."""
+    """Z = A|B, P-block, in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P  [VPWR -Y- Z ..]                  [.. -A- p1] = [p1 -B- Y -B- p1 ..]
+        N  [VGND -Y- Z ..] = [VGND -Z- Y] = [Y -A- VGND]
+           Y contact | Z drains | Z contact |  A contact  |  B contact between Y columns
+
+    The inverter from the left edge with Y's contact left of its Z drains (joined in band li1 and on to the
+    keeper's contact); the nfet keeper sharing VGND with INVN and Y with the pre-discharge nfet; the nf_pu A
+    fingers then the B fingers (sharing p1) with A's contact over the pre-discharge gate's and B's beside its Y
+    straps.  Y: li1 columns from the B fingers' Y straps down to the N region, met1 along the N region to the
+    pre-discharge's Y and to Y's contact; p1 on the P-region met1 track.
+    """
     n = _nf(p, "nf_pu")
+    nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
     if int(p.get("nf_pre", 1)) != 1:
         raise EtchError(f"nf_pre={p['nf_pre']}: the pre-discharge nfet has one finger here: use nf_pre: 1")
+    lk = p["l_keep"]
 
     def draw(pl: Plan) -> None:
-        f = Fit(pl)
-        xa = f.pin_pad("A", 0)
-        sd = _alt("p1", "VPWR", n, end="p1") + _alt("p1", "Y", n, start="p1")[1:]
-        ycols = [i for i, s in enumerate(sd) if s == "Y"]
-        pcols = [i for i, s in enumerate(sd) if s == "p1"]
-
-        def deco_pu(g):
-            ops = [("band", "Y", i) for i in ycols] + [("bland", "Y", ycols[-1])]
-            return ops + ([("pland", "p1", i) for i in pcols] if len(pcols) > 1 else [])
-        # the pre-discharge nfet under the last A gate, its Y on the A/B junction column
-        pu, pre = f.strips([
-            ("p", ["A"] * n + ["B"] * n, sd, p["w_pu"], {"deco": deco_pu}),
-            ("n", ["A"], ["VGND", "Y"], p["w_pre"], {"dx": (n - 1) * SITE, "deco": lambda g: [("band", "Y", 1)]}),
-        ], xa)
-        if pu.geom.sd_x[n] != pre.geom.sd_x[1]:
-            raise EtchError(f"{name}: the pre-discharge nfet is off its A gate: a generator bug")
-        _band_bar(pl, "Y", [pu.geom.sd_x[i] for i in ycols] + [pre.geom.sd_x[1]])
-        pl.gate_bar("A", [xa] + pu.geom.gate_x[:n] + pre.geom.gate_x)
-        xb = f.pin_pad("B", pu.geom.sd_x[-1])
-        pl.gate_bar("B", pu.geom.gate_x[n:] + [xb])
-        for pin in ("A", "B"):
+        x0, pitch = edge_sd(), mos_pitch(L_MIN)
+        li3 = R.nm("li.3")
+        invn = pl.tstrip("n", x0, ["Y"] * nfn, _alt_from(nfn, "VGND", "Z"), p["w_invn"])
+        invp = pl.tstrip("p", x0, ["Y"] * nfp, _alt_from(nfp, "VPWR", "Z"), p["w_invp"])
+        zx = []
+        for s in (invn, invp):
+            for k, net in enumerate(s.sd):
+                if net == "Z":
+                    pl.to_band("Z", s, k)
+                    zx.append(s.geom.sd_x[k])
+        _band_bar(pl, "Z", zx)
+        zr = max(zx) + R.nm("licon.1") // 2 + R.nm("li.5o")
+        cy = pl.track_pad("Y", near(x0, 0, x0 + pitch))["x"]
+        # the keeper (VGND shared with INVN where it ends on VGND) and its contact in line with its gate, li1 from
+        # the Z drains' bar to the contact in the contact's height
+        kd = {"gates": ["Z"], "sd": ["VGND", "Y"], "w": p["w_keep"], "l": lk}
+        shk = invn if invn.sd[-1] == "VGND" else None
+        cz = None
+        xk = invn.geom.sd_x[-1]
+        for xk in range(xk, xk + 40 * SITE, 5):
+            kc = pl.share(shk, xk, 1, p["w_keep"]) if shk is not None else None
+            if kc is False:
+                continue
+            dry = pl.tstrip_dry("n", xk, contacts=kc, **kd)
+            if not pl.tstrip_fits(dry, (shk.geom.diff,) if shk is not None else ()):
+                continue
+            g, half = dry["geom"].gate_x[0], nm(lk) // 2
+            for c in range(g - half, g + half + 1, 5):
+                sh = pl.track_pad_shapes("Z", c)
+                link = db.Box(zr - 5, H.side_li_bottom, sh["li"].left + 5, H.side_li_top)
+                if pl.fits([("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"]), ("li1", "Z", link)]):
+                    cz = c
+                    break
+            if cz is not None:
+                break
+        if cz is None:
+            raise EtchError(f"{name}: no place for the keeper and its contact: widen the search")
+        keep = pl.tstrip("n", xk, contacts=kc, **kd)
+        if shk is not None:
+            pl.bridge(shk, keep)
+        sz = pl.track_pad("Z", [cz])
+        pl.li("Z", zr - 5, H.side_li_bottom, sz["li"].left + 5, H.side_li_top)
+        # the pre-discharge nfet sharing Y with the keeper; the A fingers (ending on p1) and their contact
+        pre = pl.fit_tstrip("n", keep.geom.sd_x[-1], ["A"], ["Y", "VGND"], p["w_pre"], after=keep)
+        sda = ["p1" if (n - i) % 2 == 0 else "VPWR" for i in range(n + 1)]
+        ga = pl.fit_tstrip("p", invp.geom.sd_x[-1], ["A"] * n, sda, p["w_pu"],
+                           after=invp if invp.sd[-1] == sda[0] else None)
+        pl.track_pad("A", near(pre.geom.gate_x[0], 0, ga.geom.sd_x[-1] + 4 * pitch))
+        # the B fingers sharing p1, Y columns from their Y straps down to the N region (away from the fingers'
+        # middle, so that B's contact fits between two of them), B's contact
+        sdb = ["p1" if i % 2 == 0 else "Y" for i in range(n + 1)]
+        w, yn = R.nm("li.1"), _n_land_y()
+        gy = li_grid_x(pl.width)
+        reach = R.nm("licon.1") // 2 + R.nm("li.5") - R.nm("ct.1") // 2 - R.nm("ct.4")
+        cb = None
+        for xb in range(ga.geom.sd_x[-1], ga.geom.sd_x[-1] + 40 * SITE, 5):
+            cb_ = pl.share(ga, xb, n, p["w_pu"])
+            if cb_ is False:
+                continue
+            dry = pl.tstrip_dry("p", xb, ["B"] * n, sdb, p["w_pu"], contacts=cb_)
+            if not pl.tstrip_fits(dry, (ga.geom.diff,)):
+                continue
+            g = dry["geom"]
+            mid = (g.gate_x[0] + g.gate_x[-1]) // 2
+            cols = []
+            for k, net in enumerate(sdb):
+                if net == "Y":
+                    b = g.straps[k]
+                    xl = b.left if g.sd_x[k] <= mid else b.right - w
+                    cols.append((xl, db.Box(xl, yn[1] - 5, xl + w, b.bottom + 5),
+                                 db.Box(xl + w // 2 - yn[2], yn[0], xl + w // 2 + yn[2], yn[1])))
+            ys = [("li1", "Y", c[1]) for c in cols] + [("li1", "Y", c[2]) for c in cols]
+            if not pl.fits(ys):
+                continue
+            # B's contact: its li1 over a li1 grid column (its pin), clear of the Y columns
+            for c in near(mid, g.gate_x[0] - pitch, g.gate_x[-1] + pitch):
+                if not any(abs(c - x) <= reach for x in gy):
+                    continue
+                sh = draw_poly_contact(GeomOnly(), c, H.side_licon, 2, side=True)
+                hb = db.Box(min(g.gate_x[0] - g.l // 2, sh["poly"].left), track("p")[0],
+                            max(g.gate_x[-1] + g.l // 2, sh["poly"].right), track("p")[1])
+                want = [("poly", "B", sh["poly"]), ("poly", "B", hb), ("li1", "B", sh["li"])]
+                if pl.fits(want) and all(_clear(b, lay, "B", ys) for lay, _, b in want if lay == "li1"):
+                    cb = c
+                    break
+            if cb is not None:
+                break
+        else:
+            raise EtchError(f"{name}: no place for the B fingers: widen the search")
+        gb = pl.tstrip("p", xb, ["B"] * n, sdb, p["w_pu"], contacts=cb_)
+        pl.bridge(ga, gb)
+        for xl, col, _ in cols:
+            pl.li("Y", col.left, col.bottom, col.right, col.top)
+        pl.track_pad("B", [cb])
+        # Y in met1 along the N region: the columns, the pre-discharge's Y, Y's contact
+        ky = [s.geom.sd_x[k] for s in (keep, pre) for k, net in enumerate(s.sd) if net == "Y" and s.geom.straps[k] is not None]
+        lands = n_join(pl, "Y", sorted(set([c[0] + w // 2 for c in cols] + ky[:1])))
+        ly = pl.pad_m1("Y", cy)["met1"]
+        bar = min(m.bottom for m in lands)
+        pl.m1("Y", ly.left, bar, ly.right, ly.top)
+        pl.m1("Y", ly.left, bar, min(m.left for m in lands) + 5, bar + R.nm("m1.1"))
+        # p1 along the P region
+        ym, top = p_tracks()["land"], p_tracks()["top"]
+        pl_ = [pl.li_m1("p1", s.geom.sd_x[k], ym)["met1"] for s in (ga, gb) for k, net in enumerate(s.sd)
+               if net == "p1" and s.geom.straps[k] is not None]
+        if len(pl_) > 1:
+            pl.m1("p1", min(m.left for m in pl_), top[0], max(m.right for m in pl_), top[1])
+        for pin in ("A", "B", "Z"):
             pl.pin(pin)
-        keeper_inverter(f, p, xb, "Y", "Z", "n")
-        _hwire(pl, "Y", _met1_of(pl, "Y"), _band_mid())
-        _hwire(pl, "p1", _met1_of(pl, "p1"), _ym())
 
-    return _two_pass(name, draw)
-
+    return _two_pass_c(name, draw)

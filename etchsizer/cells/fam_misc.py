@@ -223,6 +223,13 @@ def _p_landing_y() -> int:
     return (lo + hi) // 2 // 5 * 5
 
 
+def _n_land_y() -> tuple[int, int, int]:
+    """(bottom, top, half width) of the li1 of an ``n_join`` landing."""
+    s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    y0 = _up(H.rail_m1 + R.nm("m1.2") + R.nm("m1.4"), 5)
+    return y0 - e_li, y0 + 2 * s + sp + e_li, s // 2 + e_li
+
+
 def n_join(pl: Plan, net: str, xs: list[int]) -> list:
     """Join N straps at x in ``xs`` (any strips) in met1 through the N region, above the VGND rail: two stacked mcons
     per strap with li1 inside the strap and met1 m1.5 wide at the sides, a met1 bar along the landings' bottom."""
@@ -275,8 +282,8 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
               precharge strip ``pre`` (whose last S/D is x_net: one diffusion with the keeper's, ``Plan.bridge``)
               keeping hvtp.4 to every standard-Vt P gate; z_net's contact in the band in line with its gate
               (N-free there), its li1 rising over the gate to a met1 landing low in the P region;
-    under     ``under(pl)``: the caller draws N devices (and their contacts) right of the keeper's contact, under
-              the keeper and its hvtp gap; it returns its last N strip (INVN shares its VGND end) or None;
+    under     ``under(pl, x)``: the caller draws N devices (and their contacts) right of the keeper's contact (at x),
+              under the keeper and its hvtp gap; it returns its last N strip (INVN shares its VGND end) or None;
     inverter  x_net -> z_net (p: w_invn, nf_invn; w_invp, nf_invp), N and P strips from one x, INVN sharing
               VGND with ``under``'s strip and INVP VPWR with the keeper; z_net's drains joined in band li1
               (``to_band``) and in met1 low in the P region (``p_tracks()['low']``) to the keeper's contact;
@@ -331,7 +338,7 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     pl.track_pad(z_net, [cz])
     pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
     lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
-    nstrip = under(pl) if under is not None else None
+    nstrip = under(pl, cz) if under is not None else None
     # the inverter: N and P strips from one S/D x
     sdn, sdp = _alt_from(nfn, "VGND", z_net), _alt_from(nfp, "VPWR", z_net)
     shn = nstrip is not None and nstrip.sd[-1] == "VGND"
@@ -421,9 +428,9 @@ def and2_d3l(name: str, p) -> tuple:
                 lands.append(pl.li_m1("X", pre.geom.sd_x[j], ym)["met1"])
         pl.track_pad("A", near(x0, 0, na.geom.sd_x[-1] + pitch))
 
-        def under(pl: Plan):
+        def under(pl: Plan, cz: int):
             sdb = ["n1" if (nf - i) % 2 else "VGND" for i in range(nf + 1)]
-            bs = pl.fit_tstrip("n", na.geom.sd_x[-1], ["B"] * nf, sdb, p["w_pd"])
+            bs = pl.fit_tstrip("n", max(na.geom.sd_x[-1], cz - pitch // 2), ["B"] * nf, sdb, p["w_pd"])
             gx = bs.geom.gate_x
             pl.track_pad("B", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch))
             return bs

@@ -368,7 +368,10 @@ class Plan:
             raise EtchError(f"{self.name}: no bridge between {a.sd[-1]} and {b.sd[0]} S/D")
         sa, sb = a.geom.straps[-1], b.geom.straps[0]
         if sa is not None and sb is not None and 0 < sb.left - sa.right < R.nm("li.3"):
-            self.li(a.sd[-1], sa.right, max(sa.bottom, sb.bottom), sb.left, min(sa.top, sb.top))
+            net = a.sd[-1]
+            y1 = 0 if net == "VGND" else max(sa.bottom, sb.bottom)
+            y2 = HEIGHT if net == "VPWR" else min(sa.top, sb.top)
+            self.li(net, sa.right, y1, sb.left, y2)
         da, dbx = a.geom.diff, b.geom.diff
         gap = dbx.left - da.right
         if gap <= 0 or (gap >= R.nm("difftap.3") and not always):
