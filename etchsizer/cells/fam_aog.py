@@ -34,7 +34,7 @@ from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
-from .plan import L_MIN, Plan, edge_sd, near, track
+from .plan import L_MIN, Plan, edge_sd, near, pin_reach, side_contact, track
 from ..tech.pcells import mos_pitch
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
@@ -613,8 +613,10 @@ def or2p_d3l(name: str, p) -> tuple:
             g, half = dry["geom"].gate_x[0], nm(lk) // 2
             for c in range(g - half, g + half + 1, 5):
                 sh = pl.track_pad_shapes("Z", c)
-                link = db.Box(zr - 5, H.side_li_bottom, sh["li"].left + 5, H.side_li_top)
-                if pl.fits([("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"]), ("li1", "Z", link)]):
+                want = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])]
+                if sh["li"].left > zr:
+                    want.append(("li1", "Z", db.Box(zr - 5, H.side_li_bottom, sh["li"].left + 5, H.side_li_top)))
+                if pl.fits(want):
                     cz = c
                     break
             if cz is not None:
@@ -625,19 +627,18 @@ def or2p_d3l(name: str, p) -> tuple:
         if shk is not None:
             pl.bridge(shk, keep)
         sz = pl.track_pad("Z", [cz])
-        pl.li("Z", zr - 5, H.side_li_bottom, sz["li"].left + 5, H.side_li_top)
+        if sz["li"].left > zr:
+            pl.li("Z", zr - 5, H.side_li_bottom, sz["li"].left + 5, H.side_li_top)
         # the pre-discharge nfet sharing Y with the keeper; the A fingers (ending on p1) and their contact
         pre = pl.fit_tstrip("n", keep.geom.sd_x[-1], ["A"], ["Y", "VGND"], p["w_pre"], after=keep)
         sda = ["p1" if (n - i) % 2 == 0 else "VPWR" for i in range(n + 1)]
-        ga = pl.fit_tstrip("p", invp.geom.sd_x[-1], ["A"] * n, sda, p["w_pu"],
+        ga = pl.fit_tstrip("p", max(invp.geom.sd_x[-1], cz - pitch // 2), ["A"] * n, sda, p["w_pu"],
                            after=invp if invp.sd[-1] == sda[0] else None)
-        pl.track_pad("A", near(pre.geom.gate_x[0], 0, ga.geom.sd_x[-1] + 4 * pitch))
+        pl.track_pad("A", [c for c in near(pre.geom.gate_x[0], 0, ga.geom.sd_x[-1] + 4 * pitch) if pin_reach(c, pl.width)])
         # the B fingers sharing p1, Y columns from their Y straps down to the N region (away from the fingers'
         # middle, so that B's contact fits between two of them), B's contact
         sdb = ["p1" if i % 2 == 0 else "Y" for i in range(n + 1)]
         w, yn = R.nm("li.1"), _n_land_y()
-        gy = li_grid_x(pl.width)
-        reach = R.nm("licon.1") // 2 + R.nm("li.5") - R.nm("ct.1") // 2 - R.nm("ct.4")
         cb = None
         for xb in range(ga.geom.sd_x[-1], ga.geom.sd_x[-1] + 40 * SITE, 5):
             cb_ = pl.share(ga, xb, n, p["w_pu"])
@@ -659,10 +660,11 @@ def or2p_d3l(name: str, p) -> tuple:
             if not pl.fits(ys):
                 continue
             # B's contact: its li1 over a li1 grid column (its pin), clear of the Y columns
+            hl = R.nm("licon.1") // 2 + R.nm("li.5") + li3
             for c in near(mid, g.gate_x[0] - pitch, g.gate_x[-1] + pitch):
-                if not any(abs(c - x) <= reach for x in gy):
+                if not pin_reach(c, pl.width) or any(c - hl < xl + w and xl < c + hl for xl, _, _ in cols):
                     continue
-                sh = draw_poly_contact(GeomOnly(), c, H.side_licon, 2, side=True)
+                sh = side_contact(c)
                 hb = db.Box(min(g.gate_x[0] - g.l // 2, sh["poly"].left), track("p")[0],
                             max(g.gate_x[-1] + g.l // 2, sh["poly"].right), track("p")[1])
                 want = [("poly", "B", sh["poly"]), ("poly", "B", hb), ("li1", "B", sh["li"])]

@@ -24,7 +24,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, sd_x
+from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, sd_x
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 
@@ -426,13 +426,13 @@ def and2_d3l(name: str, p) -> tuple:
         for j, net in enumerate(pre.sd):
             if net == "X":
                 lands.append(pl.li_m1("X", pre.geom.sd_x[j], ym)["met1"])
-        pl.track_pad("A", near(x0, 0, na.geom.sd_x[-1] + pitch))
+        pl.track_pad("A", [c for c in near(x0, 0, na.geom.sd_x[-1] + pitch) if pin_reach(c, pl.width)])
 
         def under(pl: Plan, cz: int):
             sdb = ["n1" if (nf - i) % 2 else "VGND" for i in range(nf + 1)]
             bs = pl.fit_tstrip("n", max(na.geom.sd_x[-1], cz - pitch // 2), ["B"] * nf, sdb, p["w_pd"])
             gx = bs.geom.gate_x
-            pl.track_pad("B", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch))
+            pl.track_pad("B", [c for c in near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch) if pin_reach(c, pl.width)])
             return bs
 
         t = nblock_tail(pl, p, pre, under)

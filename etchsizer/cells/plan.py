@@ -14,6 +14,7 @@ Geometry (nm):
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -21,7 +22,7 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_cut_row, draw_mos, draw_poly_contact, place
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE, draw_frame
+from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x
 from .pins import Router, add_pin, label_inner_nets, new_layout
 
 RAILS = ("VGND", "VPWR")
@@ -387,7 +388,7 @@ class Plan:
     def track_pad_shapes(self, net: str, xc: int) -> dict:
         """A side-extended contact of ``net`` at x = xc and its bars: along the low track to the net's N gates,
         along the high track to its P gates (each only where the net has gates on that side)."""
-        p = draw_poly_contact(GeomOnly(), xc, H.side_licon, 2, side=True)
+        p = side_contact(xc)
         bars = []
         for side in ("n", "p"):
             gs = [(gx, s.geom.l) for s in self.strips if s.side == side for gx, n in zip(s.geom.gate_x, s.gates)
@@ -478,7 +479,7 @@ class Plan:
 
     # -- checks and output ------------------------------------------------------
     def conflicts(self, layer: str, net: str, b: db.Box, exclude: int | None = None) -> list[str]:
-        sp = R.nm(SPACING[layer])
+        sp = _spacing(layer)
         grown = b.enlarged(sp - 1, sp - 1)
         out = []
         for i, (n, o) in enumerate(self.shapes[layer]):
@@ -556,6 +557,42 @@ def track(side: str) -> tuple[int, int]:
 def track_ext(side: str) -> int:
     """Gate extension beyond the diffusion to the far edge of the side's own track."""
     return track("n")[1] - H.ndiff_top if side == "n" else H.pdiff_bottom - track("p")[0]
+
+
+@functools.lru_cache(maxsize=None)
+def _side_contact0() -> tuple[db.Box, db.Box]:
+    p = draw_poly_contact(GeomOnly(), 0, H.side_licon, 2, side=True)
+    return p["poly"], p["li"]
+
+
+def side_contact(xc: int) -> dict:
+    """The poly and li1 boxes of a side-extended gate contact at x = xc (``draw_poly_contact`` side=True)."""
+    poly, li = _side_contact0()
+    t = db.Trans(xc, 0)
+    return {"poly": poly.transformed(t), "li": li.transformed(t)}
+
+
+@functools.lru_cache(maxsize=None)
+def _spacing(layer: str) -> int:
+    return R.nm(SPACING[layer])
+
+
+def pin_reach(xc: int, width: int) -> bool:
+    """Does a side-extended contact at x = xc hold a pin, i.e. a li1 grid column with a landing (ct.1 / 2 + ct.4
+    either side) inside its li1?"""
+    off, pitch, reach = _pin_grid()
+    n = len(range(off, width, pitch))
+    if n == 0:
+        return False
+    k = min(max(round((xc - off) / pitch), 0), n - 1)
+    return abs(xc - off - k * pitch) <= reach
+
+
+@functools.lru_cache(maxsize=None)
+def _pin_grid() -> tuple[int, int, int]:
+    gx = li_grid_x(3 * SITE)
+    reach = R.nm("licon.1") // 2 + R.nm("li.5") - R.nm("ct.1") // 2 - R.nm("ct.4")
+    return gx[0], gx[1] - gx[0], reach
 
 
 def pad_m1_y() -> int:
