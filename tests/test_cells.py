@@ -306,3 +306,42 @@ def test_swapped_inputs_fail_lvs(name, a, b, tmp_path):
         t = s.text
         s.text = kdb.Text({a: b, b: a}.get(t.string, t.string), t.trans)
     assert not _lvs(ly, top, name, tmp_path / "swap")["match"]
+
+
+def _box_points(name: str) -> list[dict]:
+    """Four points of the sizing loop's box (sizing/size.py): every size at its low end, every size at its high
+    end, and the two mixes that alternate them (by the sizes' sorted names)."""
+    from etchsizer.sizing import size
+    vs = size.variables(name)
+    pick = lambda v, hi: (int(v.hi) if v.integer else v.hi) if hi else (int(v.lo) if v.integer else v.lo)
+    return [{v.name: pick(v, f(i)) for i, v in enumerate(vs)}
+            for f in (lambda i: False, lambda i: True, lambda i: i % 2 == 1, lambda i: i % 2 == 0)]
+
+
+@pytest.mark.parametrize("name", ["es_and2_d3l_1", "es_or2p_d3l_1"])
+def test_compact_dynamic_cells_draw_across_the_sizing_box(name, tmp_path, monkeypatch):
+    """The sizing loop draws these cells anywhere in its box (finger counts 1..3, widths from the rule table and
+    the template, keeper length 0.5-2.0 um): at four points of it (``_box_points``: each finger count, the keeper
+    length and each width at both ends) the cell draws, is clean in our relaxed check and in Magic DRC between
+    taps, and matches its schematic (rendered with the same sizes) in LVS."""
+    from etchsizer.sizing import size
+    vs = {v.name: v for v in size.variables(name)}
+    points = _box_points(name)
+    for key, v in vs.items():
+        assert {p[key] for p in points} == {v.lo, v.hi}, key
+    orig = library.build_cell
+    for i, over in enumerate(points):
+        d = tmp_path / str(i)
+        ly, top = orig(name, over)
+        monkeypatch.setattr(library, "build_cell", lambda n, params=None: orig(n, over if n == name else params))
+        cly, ctx = arrays.between_taps(name)
+        monkeypatch.setattr(library, "build_cell", orig)
+        ctx.flatten(True)
+        assert rulecheck.check_layout(ctx)["count"] == 0, (over, rulecheck.check_layout(ctx)["by_rule"])
+        cg = library.write_gds(cly, ctx, d / "ctx.gds")
+        m = magic.drc(cg, ctx.name, d / "m")
+        assert m["count"] == 0, (over, m["by_rule"])
+        g = library.write_gds(ly, top, d / f"{name}.gds")
+        sch = schematic.render(name, d / "sch.spice", over)
+        ext = magic.extract(g, name, sch, d / "x", rc=False)
+        assert netgen.lvs(Path(ext["lvs"]), name, sch, name, d / "l")["match"], over

@@ -1,7 +1,7 @@
 """AND-OR dynamic gates (aog_d3l, aog_dom) and the P-block OR (or2p_d3l): widths in, layout out.
 
-Placement is left to right: each pad (gate contact) and each device strip goes to the first x (on the
-manufacturing grid) where it clears everything already placed, by the same spacing test as
+Placement of aog_d3l and aog_dom is left to right: each pad (gate contact) and each device strip goes to
+the first x (on the manufacturing grid) where it clears everything already placed, by the same spacing test as
 ``Plan.check`` (li1, met1, poly between nets; diffusion spacing; off-gate poly to diffusion; hvtp to
 standard-Vt pfet gates).  Pads divide the middle band: a gate bar runs from its gates to the pad next
 to them, so each strip has its gates grouped by net, one net per end.
@@ -18,10 +18,8 @@ aog_d3l  Z = (A|B)&G.  pad A | N [n1 -A..- X -..B- n1] | pad B | N [n1 -G- VGND 
          inverter; n1: met1 in the N region.
 aog_dom  Z = CK&(A|B)&G.  pad A | N [A/B strip] | pad B | pad G | N [.. -G- f -CK- ..] + P precharge
          (CK) over the foot | pad CK | keeper | inverter | pad X.  f: li1 in the band over its strip.
-or2p_d3l Z = A|B (inputs rest at 1).  pad A | P [.. -A- p1 -B- ..] with the pre-discharge nfet
-         (gate A) under an A gate | pad B | nfet keeper (Z pad over its gate) | inverter | pad Y.
-         Y: li1 in the band over the pull-up, met1 at band height to the keeper and the inverter;
-         p1: met1 in the P region.
+or2p_d3l Z = A|B (inputs rest at 1), in the compact kit with two poly tracks (see its docstring; it uses
+         the Plan primitives, not ``Fit``).
 """
 from __future__ import annotations
 

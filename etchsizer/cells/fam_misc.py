@@ -24,7 +24,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, sd_x
+from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 

@@ -300,7 +300,7 @@ class Plan:
         if not self.fits(dry["shapes"]):
             return False
         d3, e4 = R.nm("difftap.3"), R.nm("hvtp.4")
-        if dry["diff"].left < -(-d3 // 2) or dry["diff"].right > self.width + d3 // 2:
+        if dry["diff"].left < -(-d3 // 2) or dry["diff"].right > self.width - (-(-d3 // 2)):
             return False
         for o in self.diffs:
             if any(o == m for m in merge):
@@ -309,9 +309,8 @@ class Plan:
                 return False
         std = [db.Box(gx - s.geom.l // 2, 0, gx + s.geom.l // 2, 1) for s in self.strips
                if s.side == "p" and R.device(s.model)["implant"] != "hvtp" for gx in s.geom.gate_x]
-        hv = [b for b in self.hvtp]
         return all(_xgap(h, g) >= e4 for h in dry["hvtp"] for g in std) and \
-            all(_xgap(h, g) >= e4 for h in hv for g in dry["pgates"])
+            all(_xgap(h, g) >= e4 for h in self.hvtp for g in dry["pgates"])
 
     def tstrip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float, model: str | None = None,
                l: float | None = None, contacts: list[bool] | None = None) -> Strip:
@@ -322,10 +321,9 @@ class Plan:
 
     def fit_tstrip(self, side: str, x_min: int, gates: list[str], sd: list[str], w: float,
                    model: str | None = None, l: float | None = None, after: Strip | None = None,
-                   span: int = 40 * SITE, dry_only: bool = False):
-        """The strip at the first x0 >= x_min (5 nm steps) where it fits (``tstrip_fits``), drawn (or, with
-        ``dry_only``, its (x0, contacts)).  ``after``: a strip of this side left of it whose last S/D net is this
-        strip's first: the two share that S/D (``share``)."""
+                   span: int = 40 * SITE) -> Strip:
+        """The strip at the first x0 >= x_min (5 nm steps) where it fits (``tstrip_fits``), drawn.  ``after``: a
+        strip of this side left of it whose last S/D net is this strip's first: the two share that S/D (``share``)."""
         x_min = -(-x_min // 5) * 5
         for x0 in range(x_min, x_min + span, 5):
             contacts = None
@@ -337,8 +335,6 @@ class Plan:
                 merge = (after.geom.diff,)
             dry = self.tstrip_dry(side, x0, gates, sd, w, model, l, contacts)
             if self.tstrip_fits(dry, merge):
-                if dry_only:
-                    return x0, contacts
                 s = self.tstrip(side, x0, gates, sd, w, model, l, contacts)
                 if after is not None:
                     self.bridge(after, s)
