@@ -32,7 +32,7 @@ from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
-from .plan import L_MIN, Plan, edge_sd, near, pin_reach, side_contact, track
+from .plan import L_MIN, Plan, edge_sd, edge_sd_p, near, pin_reach, side_contact, track
 from ..tech.pcells import mos_pitch
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
@@ -585,7 +585,7 @@ def or2p_d3l(name: str, p) -> tuple:
         x0, pitch = edge_sd(), mos_pitch(L_MIN)
         li3 = R.nm("li.3")
         invn = pl.tstrip("n", x0, ["Y"] * nfn, _alt_from(nfn, "VGND", "Z"), p["w_invn"])
-        invp = pl.tstrip("p", x0, ["Y"] * nfp, _alt_from(nfp, "VPWR", "Z"), p["w_invp"])
+        invp = pl.tstrip("p", edge_sd_p(), ["Y"] * nfp, _alt_from(nfp, "VPWR", "Z"), p["w_invp"])
         zx = []
         for s in (invn, invp):
             for k, net in enumerate(s.sd):
@@ -608,7 +608,8 @@ def or2p_d3l(name: str, p) -> tuple:
             dry = pl.tstrip_dry("n", xk, contacts=kc, **kd)
             if not pl.tstrip_fits(dry, (shk.geom.diff,) if shk is not None else ()):
                 continue
-            g, half = dry["geom"].gate_x[0], nm(lk) // 2
+            # the contact's poly overlaps the gate by L_MIN / 2 at least
+            g, half = dry["geom"].gate_x[0], nm(lk) // 2 + R.nm("licon.1") // 2 + R.nm("licon.8") - nm(L_MIN) // 2
             for c in range(g - half, g + half + 1, 5):
                 sh = pl.track_pad_shapes("Z", c)
                 want = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])]
@@ -632,7 +633,7 @@ def or2p_d3l(name: str, p) -> tuple:
         sda = ["p1" if (n - i) % 2 == 0 else "VPWR" for i in range(n + 1)]
         ga = pl.fit_tstrip("p", max(invp.geom.sd_x[-1], cz - pitch // 2), ["A"] * n, sda, p["w_pu"],
                            after=invp if invp.sd[-1] == sda[0] else None)
-        pl.track_pad("A", [c for c in near(pre.geom.gate_x[0], 0, ga.geom.sd_x[-1] + 4 * pitch) if pin_reach(c, pl.width)])
+        pl.track_pad("A", near(pre.geom.gate_x[0], 0, ga.geom.sd_x[-1] + 4 * pitch), pin=True)
         # the B fingers sharing p1, Y columns from their Y straps down to the N region (away from the fingers'
         # middle, so that B's contact fits between two of them), B's contact
         sdb = ["p1" if i % 2 == 0 else "Y" for i in range(n + 1)]
@@ -691,6 +692,11 @@ def or2p_d3l(name: str, p) -> tuple:
                if net == "p1" and s.geom.straps[k] is not None]
         if len(pl_) > 1:
             pl.m1("p1", min(m.left for m in pl_), top[0], max(m.right for m in pl_), top[1])
+            # landings on the two straps of a shared p1 S/D may come within m1.2: one met1 between them
+            pl_.sort(key=lambda m: m.left)
+            for a, b in zip(pl_, pl_[1:]):
+                if 0 < b.left - a.right < R.nm("m1.2"):
+                    pl.m1("p1", a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top))
         for pin in ("A", "B", "Z"):
             pl.pin(pin)
 

@@ -24,7 +24,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x
+from .plan import L_MIN, Plan, edge_sd, edge_sd_p, near, sd_x
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 
@@ -109,6 +109,8 @@ def sites_needed(pl: Plan) -> int:
             need = max(need, b.right + half(rule))
     for dfb in pl.diffs:
         need = max(need, dfb.right + half("difftap.3"))
+        if dfb.bottom >= H.well:                   # P: the nwell's enclosure at a row end (Plan.tstrip_fits)
+            need = max(need, dfb.right + R.nm("difftap.8"))
     for hb in pl.hvtp:
         need = max(need, hb.right + half("hvtp.2"))
     return -(-need // SITE)
@@ -408,14 +410,14 @@ def and2_d3l(name: str, p) -> tuple:
         na = pl.tstrip("n", x0, ["A"] * nf, _alt_from(nf, "n1", "X"), p["w_pd"])
         e = nfpre if nfpre % 2 else nfpre + 1
         s0 = e - nfpre
-        pre = pl.tstrip("p", x0 + s0 * pitch, ["A"] * nfpre,
+        pre = pl.tstrip("p", max(x0 + s0 * pitch, edge_sd_p()), ["A"] * nfpre,
                         ["X" if (s0 + k) % 2 else "VPWR" for k in range(nfpre + 1)], p["w_pre"])
         lands = []
         for k, net in enumerate(na.sd):
             if net != "X":
                 continue
             xk = na.geom.sd_x[k]
-            kp = [j for j, n in enumerate(pre.sd) if n == "X" and pre.geom.sd_x[j] == xk]
+            kp = [j for j, n in enumerate(pre.sd) if n == "X" and abs(pre.geom.sd_x[j] - xk) < pitch // 2]
             if kp:
                 pl.riser("X", na, k, pre, kp[0], _strap_cols(na.geom.straps[k], w))
             else:
@@ -426,13 +428,13 @@ def and2_d3l(name: str, p) -> tuple:
         for j, net in enumerate(pre.sd):
             if net == "X":
                 lands.append(pl.li_m1("X", pre.geom.sd_x[j], ym)["met1"])
-        pl.track_pad("A", [c for c in near(x0, 0, na.geom.sd_x[-1] + pitch) if pin_reach(c, pl.width)])
+        pl.track_pad("A", near(x0, 0, na.geom.sd_x[-1] + pitch), pin=True)
 
         def under(pl: Plan, cz: int):
             sdb = ["n1" if (nf - i) % 2 else "VGND" for i in range(nf + 1)]
             bs = pl.fit_tstrip("n", max(na.geom.sd_x[-1], cz - pitch // 2), ["B"] * nf, sdb, p["w_pd"])
             gx = bs.geom.gate_x
-            pl.track_pad("B", [c for c in near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch) if pin_reach(c, pl.width)])
+            pl.track_pad("B", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch), pin=True)
             return bs
 
         t = nblock_tail(pl, p, pre, under)

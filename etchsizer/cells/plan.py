@@ -22,7 +22,7 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import Drawer, GeomOnly, MosGeom, draw_cut_row, draw_mos, draw_poly_contact, place
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x
+from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 from .pins import Router, add_pin, label_inner_nets, new_layout
 
 RAILS = ("VGND", "VPWR")
@@ -34,6 +34,12 @@ def edge_sd() -> int:
     """The compact kit's outer S/D centre from the cell edge: half of difftap.3 (to a neighbour's
     diffusion) plus the diffusion end (licon.1 / 2 + licon.5c)."""
     return -(-R.nm("difftap.3") // 2 // 5) * 5 + R.nm("licon.1") // 2 + R.nm("licon.5c")
+
+
+def edge_sd_p() -> int:
+    """The outer S/D centre of a P strip from the cell edge where the cell may end a row (no tap beside it, the
+    nwell ends at the cell's side): the nwell's enclosure of P diffusion (difftap.8) plus the diffusion end."""
+    return R.nm("difftap.8") + R.nm("licon.1") // 2 + R.nm("licon.5c")
 
 
 def near(x: int, lo: int, hi: int) -> list[int]:
@@ -296,11 +302,14 @@ class Plan:
 
     def tstrip_fits(self, dry: dict, merge: tuple = ()) -> bool:
         """Would a ``tstrip_dry`` strip keep its spacings (``fits``), difftap.3 to every diffusion but those in
-        ``merge`` (diffusion boxes it may share an S/D with), and hvtp.4 between hvtp and standard-Vt P gates?"""
+        ``merge`` (diffusion boxes it may share an S/D with), and hvtp.4 between hvtp and standard-Vt P gates?
+        Its diffusion keeps half difftap.3 to the cell's sides, a P one the nwell's enclosure (difftap.8): a cell
+        may start or end a row without a tap beside it (the nwell ends at its side)."""
         if not self.fits(dry["shapes"]):
             return False
         d3, e4 = R.nm("difftap.3"), R.nm("hvtp.4")
-        if dry["diff"].left < -(-d3 // 2) or dry["diff"].right > self.width - (-(-d3 // 2)):
+        edge = R.nm("difftap.8") if dry["diff"].bottom >= H.well else -(-d3 // 2)
+        if dry["diff"].left < edge or dry["diff"].right > self.width - edge:
             return False
         for o in self.diffs:
             if any(o == m for m in merge):
@@ -395,17 +404,28 @@ class Plan:
                                    max([gx + gl // 2 for gx, gl in gs] + [p["poly"].right]), y2))
         return {"poly": p["poly"], "li": p["li"], "bars": bars, "x": xc}
 
-    def track_pad(self, net: str, candidates) -> dict:
+    def track_pad(self, net: str, candidates, pin: bool = False) -> dict:
         """The first x of ``candidates`` where a side-extended contact of ``net`` and its track bars
-        (``track_pad_shapes``) keep every spacing; drawn."""
+        (``track_pad_shapes``) keep every spacing; drawn.  ``pin``: the contact carries the net's pin, so its li1
+        must hold a li1 grid point (``pin_reach``) or reach the nearest one by a tab in the contact's height
+        (``pin_tab``, drawn with it)."""
         for xc in candidates:
             sh = self.track_pad_shapes(net, xc)
-            if self.fits([("poly", net, sh["poly"]), ("li1", net, sh["li"])] + [("poly", net, b) for b in sh["bars"]]):
+            want = [("poly", net, sh["poly"]), ("li1", net, sh["li"])] + [("poly", net, b) for b in sh["bars"]]
+            tab = None
+            if pin and not pin_reach(xc, self.width):
+                tab = pin_tab(sh["li"], self.width)
+                if tab is None:
+                    continue
+                want.append(("li1", net, tab))
+            if self.fits(want):
                 place(self.layout, self.cell, "poly_contact", {"cuts": 2, "side": True}, xc, H.side_licon)
                 self.shapes["poly"].append((net, sh["poly"]))
                 self.shapes["li1"].append((net, sh["li"]))
                 for b in sh["bars"]:
                     self.poly(net, b.left, b.bottom, b.right, b.top)
+                if tab is not None:
+                    self.li(net, tab.left, tab.bottom, tab.right, tab.top)
                 self.npc_side = True
                 return sh
         raise EtchError(f"{self.name}: no place for the gate contact of {net}: widen the search")
@@ -582,6 +602,19 @@ def pin_reach(xc: int, width: int) -> bool:
         return False
     k = min(max(round((xc - off) / pitch), 0), n - 1)
     return abs(xc - off - k * pitch) <= reach
+
+
+def pin_tab(li: db.Box, width: int) -> db.Box | None:
+    """A li1 tab from a side-extended contact's li1 ``li`` to the nearest li1 grid column, at the grid row inside
+    the contact's height, a pin landing (ct.1 / 2 + ct.4) around the point; None without such a row or column."""
+    land = R.nm("ct.1") // 2 + R.nm("ct.4")
+    ys = [y for y in li_grid_y() if li.bottom <= y - land and y + land <= li.top]
+    xs = li_grid_x(width)
+    if not ys or not xs:
+        return None
+    gx = min(xs, key=lambda x: (abs(x - li.center().x), x))
+    y = ys[0]
+    return db.Box(min(li.left, gx - land), y - land, max(li.right, gx + land), y + land)
 
 
 @functools.lru_cache(maxsize=None)
