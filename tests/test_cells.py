@@ -345,3 +345,18 @@ def test_compact_dynamic_cells_draw_across_the_sizing_box(name, tmp_path, monkey
         sch = schematic.render(name, d / "sch.spice", over)
         ext = magic.extract(g, name, sch, d / "x", rc=False)
         assert netgen.lvs(Path(ext["lvs"]), name, sch, name, d / "l")["match"], over
+
+
+def test_an_outer_sd_without_contacts_must_share_its_diffusion():
+    """draw_mos draws an outer S/D without contacts only for a shared S/D (``Plan.share``): a strip that has one
+    with no neighbour's diffusion reaching into it is refused; the same strip sharing its S/D is drawn."""
+    from etchsizer.cells.plan import Plan, edge_sd
+    pl = Plan("es_t", 8)
+    pl.tstrip("n", edge_sd() + SITE, ["A"], ["VGND", "Y"], 0.7, contacts=[False, True])
+    with pytest.raises(EtchError, match="shares no diffusion"):
+        pl.finish()
+    pl = Plan("es_t", 8)
+    a = pl.tstrip("n", edge_sd(), ["B"], ["Y", "VGND"], 0.74)
+    b = pl.fit_tstrip("n", a.geom.sd_x[-1], ["A"], ["VGND", "Y"], 0.7, after=a)
+    assert b.geom.straps[0] is None and b.geom.sd_x[0] - a.geom.sd_x[-1] == R.nm("poly.4")
+    pl.finish()

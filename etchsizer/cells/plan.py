@@ -528,6 +528,15 @@ class Plan:
                 dy = max(dfb.bottom - b.top, b.bottom - dfb.top, 0)
                 if dx * dx + dy * dy < d4 * d4:
                     raise EtchError(f"{self.name}: poly of {net} at {b} within poly.4 of diffusion {dfb}")
+        # an outer S/D without contacts (``share``) is one diffusion with the contacted S/D beside it: another
+        # diffusion (a neighbour's, a bridge) reaches into that end
+        for s in self.strips:
+            d = s.geom.diff
+            for k, beyond in ((0, lambda o: o.left < d.left <= o.right), (len(s.sd) - 1, lambda o: o.left <= d.right < o.right)):
+                if s.geom.straps[k] is None and not any(o is not d and o != d and beyond(o) and
+                                                        o.bottom < d.top and d.bottom < o.top for o in self.diffs):
+                    raise EtchError(f"{self.name}: the outer {s.sd[k]} S/D at x={s.geom.sd_x[k]} has no contact and "
+                                    f"shares no diffusion: a generator bug")
 
     def finish(self) -> tuple[db.Layout, db.Cell]:
         self.check()
