@@ -21,7 +21,6 @@ Plans (columns left to right; | = a pad column):
 """
 from __future__ import annotations
 
-import klayout.db as db
 
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch

@@ -14,6 +14,7 @@ Geometry (nm):
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -128,11 +129,6 @@ class Plan:
             for gx in g.gate_x:
                 self.hvtp.append(db.Box(gx - g.l // 2 - e, lo, gx + g.l // 2 + e, hi))
         s = Strip(side, g, list(gates), list(sd), model, w)
-        # an outer S/D without licons shares a contacted S/D of its net drawn before (on one diffusion)
-        for k in (0, nf):
-            if g.straps[k] is None and not self._shared(s, k):
-                raise EtchError(f"{self.name}: outer S/D {k} ({sd[k]}) has no licons and shares no contacted "
-                                f"S/D of {sd[k]}: contact it or overlap a neighbour's")
         self.strips.append(s)
         # rail S/D terminals go straight to their rail
         for k, net in enumerate(sd):
@@ -150,20 +146,6 @@ class Plan:
                     raise EtchError(f"{self.name}: VPWR on an N S/D terminal")
                 self.li(net, b.left, b.bottom, b.right, HEIGHT)
         return s
-
-    def _shared(self, s: Strip, k: int) -> bool:
-        """Does outer S/D k of strip s (not yet drawn) lie on a contacted S/D of the same net of an earlier
-        strip of its side: that strip's licon strap inside this S/D's span (diffusion end to gate) and the
-        two diffusions overlapping?"""
-        g, half = s.geom, s.geom.l // 2
-        lo, hi = (g.diff.left, g.gate_x[0] - half) if k == 0 else (g.gate_x[-1] + half, g.diff.right)
-        for o in self.strips:
-            if o.side != s.side or not o.geom.diff.overlaps(g.diff):
-                continue
-            for j, b in enumerate(o.geom.straps):
-                if b is not None and o.sd[j] == s.sd[k] and lo <= b.center().x <= hi:
-                    return True
-        return False
 
     def pad(self, net: str, xc: int) -> dict:
         """A two-licon gate contact at x = xc in the middle band."""
@@ -277,21 +259,21 @@ class Plan:
                 "met1": self.m1(net, m.left, m.bottom, m.right, m.top)}
 
     def side_pad_m1(self, net: str, candidates: list[int]) -> dict:
-        """A side-extended gate contact of ``net`` that takes a met1 landing: two stacked mcons on li1 grown
-        up from the contact's li1 bottom to the mcons' height (ct.1, ct.2, ct.4; the contact's own li1 is
-        too short for them), at the first x of ``candidates`` where the contact and the grown li1 fit.
-        Returns the contact's shapes (``side_pad``) and the landing's met1 (``met1``)."""
+        """A side-extended gate contact of ``net`` that takes a met1 landing (``pad_m1``: two stacked mcons on
+        li1 grown up from the contact's li1 bottom, which is too short for them), at the first x of
+        ``candidates`` where the contact and the grown li1 fit.  Returns the contact's shapes (``side_pad``) and
+        the landing's met1 (``met1``)."""
         s, e = R.nm("ct.1"), R.nm("ct.4")
-        h = 2 * s + R.nm("ct.2") + 2 * e
+        top = 2 * pad_m1_y() - H.side_li_bottom
         for xc in candidates:
-            grow = db.Box(xc - s // 2 - e, H.side_li_bottom, xc - s // 2 + s + e, H.side_li_bottom + h)
+            grow = db.Box(xc - s // 2 - e, H.side_li_bottom, xc - s // 2 + s + e, top)
             if not self.fits([("li1", net, grow)]):
                 continue
             try:
                 sh = self.side_pad(net, [xc])
             except EtchError:
                 continue
-            return {**sh, "met1": self.li_m1(net, xc, H.side_li_bottom + h // 2)["met1"]}
+            return {**sh, "met1": self.pad_m1(net, xc)["met1"]}
         raise EtchError(f"{self.name}: no place for the gate contact of {net} with a met1 landing in "
                         f"{self.width / 1000:.2f} um: widen the cell")
 
@@ -389,13 +371,9 @@ class Plan:
         raise EtchError(f"{self.name}: no li1-met1 landing for {net} under its contact at {li}: widen the cell")
     def pin_tab(self, net: str, b: db.Box) -> db.Box:
         """A li1 tab from ``b`` (li1 of ``net``, e.g. a side contact between two li1 grid columns) to the
-        nearest li1 grid point at a grid row inside ``b`` that fits, drawn now so that later searches keep
-        clear of the pin that ``pins.add_pin`` will put there.  Returns the tab."""
-        land = R.nm("ct.1") // 2 + R.nm("ct.4")
-        pts = [(x, y) for y in li_grid_y() if b.bottom <= y - land and y + land <= b.top
-               for x in li_grid_x(self.width)]
-        for x, y in sorted(pts, key=lambda q: (abs(q[0] - b.center().x), q)):
-            tab = db.Box(min(b.left, x - land), y - land, max(b.right, x + land), y + land)
+        nearest li1 grid point at a grid row inside ``b`` that fits (``pin_tabs``), drawn now so that later
+        searches keep clear of the pin that ``pins.add_pin`` will put there.  Returns the tab."""
+        for tab in pin_tabs(b, self.width):
             if self.fits([("li1", net, tab)]):
                 return self.li(net, tab.left, tab.bottom, tab.right, tab.top)
         raise EtchError(f"{self.name}: no li1 grid point for a pin of {net} beside {b}: widen the cell")
@@ -428,6 +406,175 @@ class Plan:
         yb = lands[0].bottom if sides == {"n"} else lands[0].top - h
         self.m1(net, lands[0].left, yb, lands[-1].right, yb + h)
         return lands
+
+    # -- the compact kit's two poly tracks (issue 15) -------------------------------------------
+    # N gates end on the low track, P gates start on the high one (``tstrip``); a gate contact spans both and
+    # joins each net's gates along its own track (``track_pad``).  So an N gate and a P gate of different nets
+    # may stand in one column, and N devices may sit under a P device's gate (and the reverse) as long as no
+    # gate contact of another net comes within poly.2.
+    def tstrip_dry(self, side: str, x0: int, gates: list[str], sd: list[str], w: float, model: str | None = None,
+                   l: float | None = None, contacts: list[bool] | None = None) -> dict:
+        """What ``tstrip`` would record at first S/D centre x0, nothing drawn: {'geom', 'shapes' [(layer, net,
+        box)], 'diff', 'hvtp' (boxes of an hvt strip), 'pgates' (gate boxes of a standard-Vt P strip)}."""
+        model = model or ("sky130_fd_pr__nfet_01v8" if side == "n" else "sky130_fd_pr__pfet_01v8")
+        dev = R.device(model)
+        l = dev["l_min"] if l is None else l
+        endcap = R.nm("poly.8")
+        if side == "n":
+            y0, align, eb, et = H.ndiff_top - nm(w), "top", endcap, track_ext("n")
+        else:
+            y0, align, eb, et = H.pdiff_bottom, "bottom", track_ext("p"), endcap
+        g = draw_mos(GeomOnly(), model, w, l, len(gates), x0, y0, eb, et, align, contacts=contacts, wells=False)
+        shapes = []
+        for k, net in enumerate(sd):
+            b = g.straps[k]
+            if b is None:
+                continue
+            shapes.append(("li1", net, b))
+            if net == "VGND":
+                shapes.append(("li1", net, db.Box(b.left, 0, b.right, b.top)))
+            elif net == "VPWR":
+                shapes.append(("li1", net, db.Box(b.left, b.bottom, b.right, HEIGHT)))
+        boxes = [db.Box(gx - g.l // 2, g.gate_y[0], gx + g.l // 2, g.gate_y[1]) for gx in g.gate_x]
+        shapes += [("poly", net, b) for net, b in zip(gates, boxes)]
+        hv, pg = [], []
+        if side == "p" and dev["implant"] == "hvtp":
+            e = R.nm("hvtp.3")
+            hv = [db.Box(gx - g.l // 2 - e, 0, gx + g.l // 2 + e, 1) for gx in g.gate_x]
+        elif side == "p":
+            pg = boxes
+        return {"geom": g, "shapes": shapes, "diff": g.diff, "hvtp": hv, "pgates": pg}
+
+    def tstrip_fits(self, dry: dict, merge: tuple = ()) -> bool:
+        """Would a ``tstrip_dry`` strip keep its spacings (``fits``), difftap.3 to every diffusion but those in
+        ``merge`` (diffusion boxes it may share an S/D with), and hvtp.4 between hvtp and standard-Vt P gates?
+        Its diffusion keeps half difftap.3 to the cell's sides (at a row end the logic cell's nwell reaches past
+        its side by ``template.nwell_overhang``, so difftap.8 holds there too)."""
+        if not self.fits(dry["shapes"]):
+            return False
+        d3, e4 = R.nm("difftap.3"), R.nm("hvtp.4")
+        edge = -(-d3 // 2)
+        if dry["diff"].left < edge or dry["diff"].right > self.width - edge:
+            return False
+        for o in self.diffs:
+            if any(o == m for m in merge):
+                continue
+            if _box_dist(dry["diff"], o) < d3:
+                return False
+        std = [db.Box(gx - s.geom.l // 2, 0, gx + s.geom.l // 2, 1) for s in self.strips
+               if s.side == "p" and R.device(s.model)["implant"] != "hvtp" for gx in s.geom.gate_x]
+        return all(_xgap(h, g) >= e4 for h in dry["hvtp"] for g in std) and \
+            all(_xgap(h, g) >= e4 for h in self.hvtp for g in dry["pgates"])
+
+    def tstrip(self, side: str, x0: int, gates: list[str], sd: list[str], w: float, model: str | None = None,
+               l: float | None = None, contacts: list[bool] | None = None) -> Strip:
+        """A strip whose gates reach their own poly track in the band (``track``)."""
+        if side == "n":
+            return self.strip("n", x0, gates, sd, w, model=model, l=l, ext_top=track_ext("n"), contacts=contacts)
+        return self.strip("p", x0, gates, sd, w, model=model, l=l, ext_bottom=track_ext("p"), contacts=contacts)
+
+    def fit_tstrip(self, side: str, x_min: int, gates: list[str], sd: list[str], w: float,
+                   model: str | None = None, l: float | None = None, after: Strip | None = None,
+                   span: int = 40 * SITE) -> Strip:
+        """The strip at the first x0 >= x_min (5 nm steps) where it fits (``tstrip_fits``), drawn.  ``after``: a
+        strip of this side left of it whose last S/D net is this strip's first: the two share that S/D (``share``)."""
+        x_min = -(-x_min // 5) * 5
+        for x0 in range(x_min, x_min + span, 5):
+            contacts = None
+            merge = ()
+            if after is not None:
+                contacts = self.share(after, x0, len(gates), w)
+                if contacts is False:
+                    continue
+                merge = (after.geom.diff,)
+            dry = self.tstrip_dry(side, x0, gates, sd, w, model, l, contacts)
+            if self.tstrip_fits(dry, merge):
+                s = self.tstrip(side, x0, gates, sd, w, model, l, contacts)
+                if after is not None:
+                    self.bridge(after, s)
+                return s
+        raise EtchError(f"{self.name}: no place for the {side.upper()} strip {gates} from x={x_min} nm: widen the search")
+
+    def share(self, a: Strip, x0: int, nf: int, w: float):
+        """How a strip of nf fingers (width w) whose first S/D centre is x0 shares its first S/D with strip a's last
+        (same side, same net; one diffusion, ``bridge``): the S/D contacts of the new strip (None: all), or False
+        where it may not stand.  At a's S/D centre with a's width: the two straps coincide.  From poly.4 right
+        of it (a gate's endcap off a wider diffusion's end) until licon.1 + licon.2 right: the new S/D without
+        contacts (a's strap serves both).  Further right: both contacted."""
+        last = a.geom.sd_x[-1]
+        if x0 == last and nm(w) == nm(a.w):
+            return None
+        if x0 < last + R.nm("poly.4"):
+            return False
+        if x0 < last + R.nm("licon.1") + R.nm("licon.2"):
+            return [False] + [True] * nf
+        return None
+
+    def bridge(self, a: Strip, b: Strip, always: bool = False) -> db.Box | None:
+        """Join the S/D that strip a (left) and strip b share (one side, a's last S/D net = b's first): diffusion
+        across the gap where they come within difftap.3 without touching (``always``: whatever the gap), as tall as
+        the shorter one on the side's fixed edge (N diffusions hang from ndiff_top, P stand on pdiff_bottom), and
+        li1 between their straps where those come within li.3."""
+        if a.side != b.side or a.sd[-1] != b.sd[0]:
+            raise EtchError(f"{self.name}: no bridge between {a.sd[-1]} and {b.sd[0]} S/D")
+        sa, sb = a.geom.straps[-1], b.geom.straps[0]
+        if sa is not None and sb is not None and 0 < sb.left - sa.right < R.nm("li.3"):
+            net = a.sd[-1]
+            y1 = 0 if net == "VGND" else max(sa.bottom, sb.bottom)
+            y2 = HEIGHT if net == "VPWR" else min(sa.top, sb.top)
+            self.li(net, sa.right, y1, sb.left, y2)
+        da, dbx = a.geom.diff, b.geom.diff
+        gap = dbx.left - da.right
+        if gap <= 0 or (gap >= R.nm("difftap.3") and not always):
+            return None
+        if a.side == "n":
+            y1, y2 = max(da.bottom, dbx.bottom), H.ndiff_top
+        else:
+            y1, y2 = H.pdiff_bottom, min(da.top, dbx.top)
+        box = self.d.box("diff", da.right, y1, dbx.left, y2)
+        self.diffs.append(box)
+        return box
+
+    def track_pad_shapes(self, net: str, xc: int) -> dict:
+        """A side-extended contact of ``net`` at x = xc and its bars: along the low track to the net's N gates,
+        along the high track to its P gates (each only where the net has gates on that side)."""
+        p = side_contact(xc)
+        bars = []
+        for side in ("n", "p"):
+            gs = [(gx, s.geom.l) for s in self.strips if s.side == side for gx, n in zip(s.geom.gate_x, s.gates)
+                  if n == net]
+            if gs:
+                y1, y2 = track(side)
+                bars.append(db.Box(min([gx - gl // 2 for gx, gl in gs] + [p["poly"].left]), y1,
+                                   max([gx + gl // 2 for gx, gl in gs] + [p["poly"].right]), y2))
+        return {"poly": p["poly"], "li": p["li"], "bars": bars, "x": xc}
+
+    def track_pad(self, net: str, candidates, pin: bool = False) -> dict:
+        """The first x of ``candidates`` where a side-extended contact of ``net`` and its track bars
+        (``track_pad_shapes``) keep every spacing; drawn.  ``pin``: the contact carries the net's pin, so its li1
+        must hold a li1 grid point (``pin_reach``) or reach one by a tab in the contact's height (``pin_tabs``,
+        the first that fits, drawn with it)."""
+        for xc in candidates:
+            sh = self.track_pad_shapes(net, xc)
+            want = [("poly", net, sh["poly"]), ("li1", net, sh["li"])] + [("poly", net, b) for b in sh["bars"]]
+            tabs = pin_tabs(sh["li"], self.width) if pin and not pin_reach(xc, self.width) else [None]
+            tab = next((t for t in tabs if self.fits(want + ([("li1", net, t)] if t is not None else []))), False)
+            if tab is not False:
+                place(self.layout, self.cell, "poly_contact", {"cuts": 2, "side": True}, xc, H.side_licon)
+                self.shapes["poly"].append((net, sh["poly"]))
+                self.shapes["li1"].append((net, sh["li"]))
+                for b in sh["bars"]:
+                    self.poly(net, b.left, b.bottom, b.right, b.top)
+                if tab is not None:
+                    self.li(net, tab.left, tab.bottom, tab.right, tab.top)
+                self.npc_side = True
+                return sh
+        raise EtchError(f"{self.name}: no place for the gate contact of {net}: widen the search")
+
+    def pad_m1(self, net: str, xc: int) -> dict:
+        """Two stacked mcons on a side-extended contact at x = xc: their li1 (600 tall) grows the contact's up to
+        li.3 below the P straps, met1 with m1.5 above and below (``li_m1``)."""
+        return self.li_m1(net, xc, pad_m1_y())
 
 
     # -- wiring ---------------------------------------------------------------
@@ -490,7 +637,7 @@ class Plan:
 
     # -- checks and output ------------------------------------------------------
     def conflicts(self, layer: str, net: str, b: db.Box, exclude: int | None = None) -> list[str]:
-        sp = R.nm(SPACING[layer])
+        sp = _spacing(layer)
         grown = b.enlarged(sp - 1, sp - 1)
         out = []
         for i, (n, o) in enumerate(self.shapes[layer]):
@@ -523,6 +670,38 @@ class Plan:
                 dy = max(dfb.bottom - b.top, b.bottom - dfb.top, 0)
                 if dx * dx + dy * dy < d4 * d4:
                     raise EtchError(f"{self.name}: poly of {net} at {b} within poly.4 of diffusion {dfb}")
+        self.check_sd_nodes()
+
+    def check_sd_nodes(self) -> None:
+        """Every S/D terminal without licons lies, on its side's diffusion less the gates, in one node with a
+        contacted S/D of its own net (an outer one shares a neighbour's contacted S/D: ``share``, ``bridge``,
+        an inner one is a series node and has no contacted S/D in its node at all), and no node holds contacted
+        S/D of two nets."""
+        gates = db.Region([db.Box(gx - s.geom.l // 2, s.geom.diff.bottom, gx + s.geom.l // 2, s.geom.diff.top)
+                           for s in self.strips for gx in s.geom.gate_x])
+        nodes = (db.Region(self.diffs) - gates).merged()
+        polys = list(nodes.each())
+
+        def node(s: Strip, k: int):
+            pt = db.Point(s.geom.sd_x[k], s.geom.diff.center().y)
+            return next((i for i, q in enumerate(polys) if q.inside(pt)), None)
+        where: dict[int, set] = {}
+        for s in self.strips:
+            for k, net in enumerate(s.sd):
+                if s.geom.straps[k] is not None:
+                    where.setdefault(node(s, k), set()).add(net)
+        for i, nets in where.items():
+            if len(nets) > 1:
+                raise EtchError(f"{self.name}: one diffusion node holds contacted S/D of {', '.join(sorted(nets))}: "
+                                f"a generator bug")
+        for s in self.strips:
+            for k, net in enumerate(s.sd):
+                if s.geom.straps[k] is None and 0 < k < len(s.sd) - 1:
+                    continue                     # a series node (False) or a wide uncontacted one (WIDE)
+                if s.geom.straps[k] is None and net not in where.get(node(s, k), set()):
+                    raise EtchError(f"{self.name}: the {s.side.upper()} S/D of {net} at x={s.geom.sd_x[k]} has no "
+                                    f"licons and shares no diffusion with a contacted S/D of {net}: contact it or "
+                                    f"overlap a neighbour's")
 
     def finish(self) -> tuple[db.Layout, db.Cell]:
         self.check()
@@ -553,6 +732,85 @@ def hvtp_band() -> tuple[int, int]:
     if lo < H.well:
         raise EtchError("template: hvtp band would cross the well edge: raise pdiff_bottom")
     return lo, hi
+
+
+def track(side: str) -> tuple[int, int]:
+    """y extent of the compact kit's poly track of a side in the middle band (poly.1a tall): 'n' at the bottom of
+    the side-extended contact's poly, 'p' at its top; the two keep poly.2 between them."""
+    w = R.nm("poly.1a")
+    lo, hi = (H.side_pad_bottom, H.side_pad_bottom + w), (H.side_pad_top - w, H.side_pad_top)
+    if hi[0] - lo[1] < R.nm("poly.2"):
+        raise EtchError("template: the two poly tracks of the middle band come within poly.2: report it")
+    return lo if side == "n" else hi
+
+
+def track_ext(side: str) -> int:
+    """Gate extension beyond the diffusion to the far edge of the side's own track."""
+    return track("n")[1] - H.ndiff_top if side == "n" else H.pdiff_bottom - track("p")[0]
+
+
+@functools.lru_cache(maxsize=None)
+def _side_contact0() -> tuple[db.Box, db.Box]:
+    p = draw_poly_contact(GeomOnly(), 0, H.side_licon, 2, side=True)
+    return p["poly"], p["li"]
+
+
+def side_contact(xc: int) -> dict:
+    """The poly and li1 boxes of a side-extended gate contact at x = xc (``draw_poly_contact`` side=True)."""
+    poly, li = _side_contact0()
+    t = db.Trans(xc, 0)
+    return {"poly": poly.transformed(t), "li": li.transformed(t)}
+
+
+@functools.lru_cache(maxsize=None)
+def _spacing(layer: str) -> int:
+    return R.nm(SPACING[layer])
+
+
+def pin_reach(xc: int, width: int) -> bool:
+    """Does a side-extended contact at x = xc hold a pin, i.e. a li1 grid column with a landing (ct.1 / 2 + ct.4
+    either side) inside its li1?"""
+    off, pitch, reach = _pin_grid()
+    n = len(range(off, width, pitch))
+    if n == 0:
+        return False
+    k = min(max(round((xc - off) / pitch), 0), n - 1)
+    return abs(xc - off - k * pitch) <= reach
+
+
+def pin_tabs(b: db.Box, width: int) -> list[db.Box]:
+    """The li1 tabs from li1 ``b`` (a side-extended contact's) to a li1 grid point at a grid row inside ``b``'s
+    height, a pin landing (ct.1 / 2 + ct.4) around the point, nearest column first (then left, then lower)."""
+    land = R.nm("ct.1") // 2 + R.nm("ct.4")
+    pts = [(x, y) for y in li_grid_y() if b.bottom <= y - land and y + land <= b.top for x in li_grid_x(width)]
+    return [db.Box(min(b.left, x - land), y - land, max(b.right, x + land), y + land)
+            for x, y in sorted(pts, key=lambda q: (abs(q[0] - b.center().x), q))]
+
+
+@functools.lru_cache(maxsize=None)
+def _pin_grid() -> tuple[int, int, int]:
+    gx = li_grid_x(3 * SITE)
+    reach = R.nm("licon.1") // 2 + R.nm("li.5") - R.nm("ct.1") // 2 - R.nm("ct.4")
+    return gx[0], gx[1] - gx[0], reach
+
+
+def pad_m1_y() -> int:
+    """Centre height of two stacked mcons on a side-extended contact: their li1 (two mcons, ct.2, ct.4) starts at
+    the contact's li1 bottom and must end li.3 below the P straps."""
+    h = 2 * R.nm("ct.1") + R.nm("ct.2") + 2 * R.nm("ct.4")
+    if H.side_li_bottom + h > H.pstrap_bottom - R.nm("li.3"):
+        raise EtchError("template: no room for two stacked mcons on a side-extended contact: report it")
+    return H.side_li_bottom + h // 2
+
+
+def _box_dist(a: db.Box, b: db.Box) -> float:
+    dx = max(b.left - a.right, a.left - b.right, 0)
+    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _xgap(a: db.Box, b: db.Box) -> int:
+    return max(b.left - a.right, a.left - b.right, 0)
 
 
 def _hvtp_band(d: Drawer, boxes: list[db.Box], width: int, strips: list[Strip], name: str) -> None:

@@ -8,7 +8,7 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import Drawer, draw_tap, draw_tap_column, place
 from ..tech.rules import RULES as R
-from ..tech.template import H, HEIGHT, SITE, draw_frame
+from ..tech.template import H, HEIGHT, draw_frame
 from .params import Params
 from .pins import new_layout
 from .registry import Kit, family

@@ -10,7 +10,6 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import library
-from ..errors import EtchError
 from ..tech.rules import RULES as R
 from ..tech.template import HEIGHT, SITE
 

@@ -149,7 +149,10 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
              wells: bool = True) -> MosGeom:
     """A fingered MOS device: diffusion, gates, two or more licons on every S/D with a li1 strap.
 
-    x0 is the centre of the first S/D column, y0 the bottom of the diffusion.  Gates extend
+    x0 is the centre of the first S/D column, y0 the bottom of the diffusion.  ``contacts`` (one flag per
+    S/D): an inner S/D without contacts is a series node at the gate spacing (l + poly.2); an outer one keeps
+    the contacted geometry and must share its diffusion with a neighbour's contacted S/D of its net (the
+    caller's job: ``Plan.fit_tstrip``).  Gates extend
     ``ext_bottom``/``ext_top`` beyond the diffusion (at least poly.8).  ``wells`` also draws the
     implant, nwell and threshold layers around the device (for a standalone device; cell
     generators draw those as row bands).  ``contacts``: per S/D terminal True (contacted), False
@@ -167,9 +170,9 @@ def draw_mos(d: Drawer, model: str, w: float, l: float, nf: int, x0: int = 0, y0
     half_sd = lic // 2 + e5c                       # outer S/D: licon half + enclosure
     contacts = [True] * (nf + 1) if contacts is None else list(contacts)
     if len(contacts) != nf + 1 or any(c is not True and c is not False and c != WIDE for c in contacts) or \
-            contacts[0] == WIDE or contacts[-1] == WIDE or not (contacts[0] is True or contacts[-1] is True):
+            contacts[0] == WIDE or contacts[-1] == WIDE:
         raise EtchError(f"{model}: contacts must name all {nf + 1} S/D terminals (True, False or WIDE; WIDE inner "
-                        "only) and keep an outer one contacted")
+                        "only)")
     # an outer S/D without licons is the caller's to share with a neighbour's contacted one (Plan.strip checks)
     # an uncontacted inner S/D (a series node made by shared diffusion) takes the gate spacing only
     tight = nm(l) + R.nm("poly.2")

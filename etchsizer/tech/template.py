@@ -8,7 +8,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..errors import EtchError
-from .pcells import Drawer, draw_cut_row, poly_contact_size, snap
+from .pcells import Drawer, poly_contact_size
 from .rules import RULES as R, nm
 
 SITE = R.tnm("site_width")
