@@ -215,19 +215,23 @@ def test_an_outer_sd_without_licons_must_lie_on_a_contacted_one_of_its_net():
     from etchsizer.tech.pcells import mos_pitch
     half = mos_pitch(0.15) // 2
     x0 = 600 + half + R.nm("licon.1") // 2 + R.nm("licon.5c") + R.nm("poly.4") + 75 - half   # as es_and2_1
-    refused = "has no licons and shares no contacted S/D"
+    refused = "has no licons and shares no diffusion with a contacted S/D"
 
     def inverter_plan():
         pl = Plan("t", 10)
         pl.cstrip("n", 600, ["X"], ["Y", "VGND"], 0.74)          # VGND contacted at 600 + 2 * half
         return pl
-    inverter_plan().cstrip("n", x0, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+
+    def strip(pl, x, sd):
+        pl.cstrip("n", x, ["A"], sd, 0.70, contacts=[False, True])
+        pl.check_sd_nodes()
+    strip(inverter_plan(), x0, ["VGND", "Z"])
     with pytest.raises(EtchError, match=refused):
-        Plan("t", 10).cstrip("n", x0, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+        strip(Plan("t", 10), x0, ["VGND", "Z"])
     with pytest.raises(EtchError, match=refused):
-        inverter_plan().cstrip("n", x0, ["A"], ["Y", "Z"], 0.70, contacts=[False, True])
+        strip(inverter_plan(), x0, ["Y", "Z"])
     with pytest.raises(EtchError, match=refused):
-        inverter_plan().cstrip("n", x0 + 2 * half, ["A"], ["VGND", "Z"], 0.70, contacts=[False, True])
+        strip(inverter_plan(), x0 + 2 * half, ["VGND", "Z"])
 
 
 def test_pin_tab_leaves_no_notch_in_its_own_net():
