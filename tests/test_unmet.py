@@ -163,3 +163,24 @@ def test_make_release_refuses_and_prints_the_rows():
 def test_every_case_file_is_yaml_with_rows():
     for f in CASES.glob("*.yaml"):
         assert "rows" in (yaml.safe_load(f.read_text()) or {}), f
+
+
+def test_mux_routed_probe_reads_the_committed_report(tmp_path, monkeypatch):
+    """The mux_routed_delay probe: met only when the report measured the routed load and every ratio passed;
+    a ratio just past the mark (1.21 against 1.2) and a report without a routed block are unmet."""
+    import json
+    (tmp_path / "reports").mkdir()
+    monkeypatch.setattr(unmet, "PROJECT", tmp_path)
+    fn = unmet.PROBES["mux_routed_delay"].fn
+    assert fn() == (False, unmet.NOT_BUILT)
+
+    def report(ratio, load):
+        d = {"mux_routed": {"routed_load": {"load_pf": load}, "passed": ratio <= 1.2,
+                            "corners": {"tt": {"worst": {"ratio": ratio}}, "ss": {"worst": {"ratio": 0.5}}}}}
+        (tmp_path / "reports" / "library.json").write_text(json.dumps(d))
+    report(1.2, 0.02058)
+    assert fn() == (True, "tt worst 1.20x, ss worst 0.50x (load 20.58 fF)")
+    report(1.21, 0.02058)
+    assert fn()[0] is False
+    report(0.9, None)
+    assert fn()[0] is False and "5 fF only" in fn()[1]

@@ -277,6 +277,21 @@ def _p_energy_converged() -> tuple[bool, str]:
     return not parts, " | ".join(parts) or "converged"
 
 
+@probe("mux_routed_delay", is_global=True)
+def _p_mux_routed_delay() -> tuple[bool, str]:
+    """The committed library report's es_mux2_1 section (report/routed.py): measured at the routed shifters'
+    worst mux load, and every ratio to the kit's mux2_1 within its pass mark."""
+    f = PROJECT / "reports" / "library.json"
+    d = json.loads(f.read_text()).get("mux_routed") if f.is_file() else None
+    if not d:
+        return False, NOT_BUILT
+    if d["routed_load"]["load_pf"] is None:
+        return False, "measured at 5 fF only: no routed shifter block when the report ran"
+    worst = {c: v["worst"]["ratio"] for c, v in d["corners"].items()}
+    text = ", ".join(f"{c} worst {r:.2f}x" for c, r in worst.items())
+    return d["passed"], f"{text} (load {d['routed_load']['load_pf'] * 1e3:.2f} fF)"
+
+
 def check_consistent(rows: list[Row]) -> list[str]:
     """What disagrees between the list and the committed files (empty when consistent)."""
     problems = []

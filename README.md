@@ -155,8 +155,17 @@ new family is therefore its cells' three sources and one decorated generator, no
   the diffusion end); side-extended gate contacts (li1 past the licons by li.5 at the sides, li.5o above and
   below, li.3 above the N straps; li.3 and licon.9 bind together, `side_contact_slack: 0.0` in the rule table)
   placed by a small search (nearest free position to the net's gates) over a rail column or in line with a
-  gate; signal nets cross the band in a li1 column beside the contacts. es_inv_1/2, es_buf_1/2, es_nand2_1,
-  es_nor2_1 and es_tie_1 are drawn with it; the other cells keep the column model.
+  gate; signal nets cross the band in a li1 column beside the contacts. Issue 15 added: an outer S/D without
+  licons on a neighbour's contacted S/D of its net and an uncontacted inner node at the contacted pitch
+  (`draw_mos` contacts True / False / WIDE; `Plan.check_sd_nodes` takes every S/D without licons through the
+  diffusion less the gates to a contacted S/D of its net), two poly tracks (N gates end low, P gates start
+  high, so N devices may stand under a P keeper: `tstrip`, `fit_tstrip`, `share`, `bridge`, `track_pad`), met1
+  landings on side contacts, straps and under contacts (`side_pad_m1`, `pad_m1`, `strap_m1`, `li_m1_below`,
+  `m1_straps`), `join_across`, `pin_tab`, and the compact N-block tail `fam_misc.nblock_tail`. Every logic
+  cell but es_tie_2 and the qmux and aog cells is drawn with it; those keep the column model.
+- A logic cell's nwell reaches `template.nwell_overhang()` (difftap.8 - difftap.3/2 = 60 nm) past its sides,
+  so that a compact cell whose P diffusion is 150 nm from its side keeps difftap.8 at an open row end; the
+  abutment array also places every cell at open row ends.
 - Logic cells have no taps. The tap cell (2 sites) carries the P-tap (a row) and the N-tap (a column, licons
   stacked, difftap.10 inside the cell's sides for a row end). At both rails it carries the logic cells'
   implant, so that any two cells meet there with the same implant.
@@ -281,8 +290,13 @@ the SAME bench (the characterization engine on a 2 x 2 table; our cells on their
 on its own GDS extracted by our Magic RC flow, `char/kit.py: extract_kit`); the three qmux forms beside
 `sky130_fd_sc_hd__a22o_1` on the sizing loop's `measure` bench (`etchsizer/report/kitref.py` wraps the extracted
 a22o_1 on the qmux pins and gives it qmux_d3lin's protocol); the paper's table 1-3 ratios recomputed from its
-own numbers beside ours (no pass mark); and the CI stage times of the last `make test`
-(`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md`. The committed report was
+own numbers beside ours (no pass mark); es_mux2_1 beside `sky130_fd_sc_hd__mux2_1` on the same bench at 5 fF
+and at the largest load an es_mux2_1 output drives in the routed shifters (`etchsizer/report/routed.py`: the
+wire from the routed SPEF, the pins from the Liberty, checked against OpenSTA's report_net; pass mark 1.2x);
+the figures of an earlier commit beside this run's (`REPORT_BEFORE=REV`, default 9836b23, the commit before
+issue 15: sites, delay and energy, and the sky130_fd_sc_hs sites of each kit cell); and the CI stage times of
+the last `make test` (`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md` (and its
+JSON), with the same earlier commit's figures beside this run's. The committed report was
 written this stop by one run of `make report` on this 8-core machine (392.6 s wall for 64 characterization
 sessions and 8 measure benches), from this stop's `make check` results and with the stage times of the
 2-core CI run described under Test time; run it after `make test` to include that run's stage times.

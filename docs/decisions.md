@@ -275,3 +275,75 @@ per constant and points here). Measured on this 8-core machine in earlier stops;
   6 -> 4 (hs 3: 2.00 -> 1.33), es_tie_1 7 -> 4 (hs conb_1 3: 2.33 -> 1.33), es_tie_2 9 (not redrawn: 3.00),
   es_tap 3 -> 2 (hs tap 1: 3.00 -> 2.00). es_tie_1 cannot reach 3 sites with its four devices: two gates
   with a contacted rail between need 0.315 + 2 x 0.48 + 0.315 = 1.59 um > 1.44.
+
+## 2026-12-17 — The composite static cells and the small dynamic cells on the compact kit (issue 15)
+
+- es_and2_1, es_or2_1: 9 -> 5 sites (hs and2_1 / or2_1: 5; target 6). and2: N  Y -X- VGND -A- n1 -B- X,
+  P  Y -X- VPWR -A- X -B- VPWR (or2 the dual). Each side is the inverter strip and the gate strip on one
+  diffusion: the gate strip's rail S/D has no licons and lies on the inverter's contacted rail column
+  (`draw_mos` takes one outer S/D without licons; `Plan.strip` refuses it unless a contacted S/D of the same
+  net lies inside it). X-to-A gate distance 580 nm (240 half pitch + 165 diffusion end + 100 poly.4 + 75 half
+  gate), so the committed unequal widths (N 0.74/0.70, P 0.98/0.70) step inside the shared rail S/D: 330 nm
+  from X's gate (poly.7 needs 280) and 100 nm from A's (poly.4). The inner node n1 (p1) is contacted at the
+  full pitch: uncontacted at 390 nm, B's gate comes too close to A's for A's contact in line with A (160 nm of
+  poly space against 240). X joins its drain straps and its contact in met1 around A's contact (about
+  1.15 um2 of met1); A's pin stays reachable by the router's via stack. With both rail columns contacted the
+  cell needed a bridge and 940 nm from X to A: 6 sites. Against the 9-site cells at tt (`char.libdiff`, new /
+  old): input capacitance 0.94, delay 0.99-1.00, energy 0.97-1.00.
+- es_hsinv_1: 5 -> 3 sites: one P finger (0.985) and one N (0.70); skew 1.41 (was 2.81). Two P fingers need
+  2 x 0.48 + 2 x 0.315 = 1.59 um > 1.44. The skew test's lower bound is es_qmux_d3lin_1's 1.32.
+- es_ctlif_1: 15 -> 8 sites; es_ctlif_2: 21 -> 10 (targets 8 and 11). P is one strip, VPWR -CK- nz -A- VPWR
+  then the inverter sharing the VPWR column; N the stack VGND -CK- ns -A- nz (ns uncontacted), a break, then
+  the inverter Z -nz- VGND -nz- Z. Width 0.315 + (2 + nf_invp) x 0.48 + 0.315. nz runs in met1 along the N
+  region (its P strap is boxed in by the CK and A contacts: 0.34 um between their li1, a riser needs 0.60); the
+  li1-only plan fits 3 P fingers in 8 sites, and 3 fingers fail the rise/fall balance (1.30-1.40). Resized to
+  fit: nand N 1 x 0.745, P 1 x 0.985; ctlif_1 inverter P 4 x 0.985, N 2 x 0.70; ctlif_2 P 6 x 0.985, N 3 x 0.745.
+  At the 16-load (16 es_qmux_d3lci_1 CI inputs, 64.3 fF, tt, schematic): rise/fall 20-80 % ratio 1.057
+  (ctlif_1) and 1.086 (ctlif_2), within 1.2; the drive lost: tpd rise/fall from A 128.2/162.1 -> 164.9/192.4 ps
+  (ctlif_1) and 102.6/124.7 -> 158.3/186.9 ps (ctlif_2); ctlif_2 is still the faster, by 5-7 ps. Measured and
+  rejected for ctlif_2: nand P 2+2 with a 4-finger inverter (rise tpd 170.5 ps); nand N in 2 fingers (121 ps, but
+  it splits the series stack, which netgen does not merge); a 7-finger P inverter (odd: nz's contact loses its
+  VPWR column).
+- Row ends: a compact cell's P diffusion is 150 nm from its side (edge_sd), less than difftap.8 (0.21 relaxed)
+  where a row ends with it and the nwell ends at the cell's side; the routed allcells found it three times
+  (es_buf_1, es_mux2_1, es_or2p_d3l_1 at a row start: 12 Magic diff/tap.8 boxes each). Three fixes were tried
+  apart: es_tap as an endcap on every row (block flow), P diffusion kept difftap.8 from the sides (costs a site
+  on some cells), and the logic cells' nwell reaching `nwell_overhang()` = difftap.8 - difftap.3/2 = 60 nm past
+  their sides. Kept: the overhang (the kit's cells carry their nwell past their sides too): every cell is clean
+  at an open row end on its own, and the blocks keep their area. The abutment array now also places every cell
+  at open row ends, and the relaxed check has difftap.8.
+- es_mux2_1: 16 -> 10 sites (hs mux2_1: 9). Where one side uses parallel pairs, that side's strip ends on the
+  shared node (pm/nm), so an inverter cannot share a rail there; with series stacks on both sides (hd's form)
+  N pairs A0 with SB while P pairs A0 with S, so no gate order serves both; four gate nets in a row at the
+  480 nm pitch cannot each take a contact (contacts need 570 nm centre to centre). So the circuit changed: Yb's
+  pull-up is two P stacks VPWR -S- p0 -A0- Yb and VPWR -SB- p1 -A1- Yb, the pull-down their dual (A0 | S) from
+  VGND to nm, then (SB | A1) from nm to Yb; the gate is split in two halves around the S inverter (output
+  inverter | A0 S S(inv) | SB A1), which shares the gate's strips at 0.70 / 0.84 (wn_s, wp_s gone). p0 and p1 are
+  uncontacted at the contacted pitch (`draw_mos` WIDE terminals), since the N nodes across from them are
+  contacted. Width 315 + 480 + 650 + 1440 + 630 + 960 + 315 = 4790 nm (the search widened the first gap by
+  20 nm), 10 nm under 10 sites. nm and Yb cross the S inverter in met1 through the N and P regions.
+- es_mux2_1 against sky130_fd_sc_hd__mux2_1 on the report's bench (`report/routed.py`): at 5 fF and at the
+  largest load an es_mux2_1 output drives in the routed shifters, taken from the routed SPEF (wire) and the
+  Liberty (pins) and compared with OpenSTA's report_net on the same nets (the report stops when they
+  disagree). The issue's "2x in a routed block" came from a synthesized block's STA on the old Liberty, not
+  from this bench: on it the 16-site mux was already 0.998 at 5 fF and 0.907 at its routed load (22.17 fF).
+- Extraction: Magic's ext2spice dropped the couplings of an unnamed node that extresist splits (an uncontacted
+  inner series node): es_nand2_1, es_nor2_1 and es_mux2_1 had Y, Yb and a rail 1.4-2.1 % short of their .ext
+  totals, and the kit's cells too (test_extraction's es_mux2_1 case caught it); `count_capacitance_once` puts
+  them back (planted unit test).
+- es_and2_d3l_1: 17 -> 9 sites; es_or2p_d3l_1: 17 -> 11 (target 9, in the unmet list). The dynamic cells use
+  two poly tracks: N gates end on a low track (1165-1335), P gates start on a high one (1735-1905), 400 nm
+  apart, so an N and a P gate of different nets may share a column and N devices sit under the P keeper
+  (`Plan.tstrip`, `fit_tstrip`, `track_pad`). A side contact keeps a gate of another net 470 nm away (155 + 240
+  + 75) and a keeper edge 395 nm; in or2p the chain "other gate -> contact -> keeper" (865 nm) sets the width,
+  and its P row alone holds 7 fingers (3 A, 3 B, the inverter): its shapes need 4.93 um, 10 sites are 4.80.
+  S/D shared between strips of different widths: at the same position only for equal widths (at 0.74 / 0.70
+  the narrower gate's endcap meets the wider diffusion, poly.4); from poly.4 (100 nm) to licon.1 + licon.2
+  (370 nm) the new strip's outer S/D has no licons and the neighbour's strap serves both (`Plan.share`,
+  `bridge`); one check (`Plan.check_sd_nodes`) takes every S/D without licons through the side's diffusion
+  less the gates to a contacted S/D of its net. n1 (and2_d3l) and p1 (or2p) stay contacted and joined in metal
+  at every finger count, so the schematics' m={nf} hold. `nblock_tail` is the compact N-block tail (hvt keeper,
+  its Z contact, the output inverter, X's contact) for the qmux and aog cells of issue 16. Both cells draw at
+  four points of the sizing box (every size at both ends; DRC, LVS: tests/test_cells.py); their range is 8-15
+  (and2_d3l) and 9-16 (or2p) sites. On the RC extraction (`make check`, this merge), before -> after: evaluation tt 101.8 -> 102.5 ps
+  (and2_d3l), 163.1 -> 160.7 (or2p); energy tt 70.84 -> 72.08 fJ, 96.06 -> 92.78; every margin passes.
