@@ -15,9 +15,9 @@ module es_and2_1 (input A, input B, output Y);
   assign Y = A & B;
   specify
     // A -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.108:0.108:0.175, 0.123:0.123:0.185);
+    (A => Y) = (0.108:0.108:0.174, 0.121:0.121:0.183);
     // B -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.105:0.105:0.168, 0.111:0.111:0.169);
+    (B => Y) = (0.102:0.102:0.164, 0.108:0.108:0.165);
   endspecify
 endmodule
 
@@ -50,9 +50,9 @@ module es_and2_d3l_1 (input A, input B, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.100:0.100:0.152, 0.137:0.137:0.203);
+    (A => Z) = (0.101:0.101:0.154, 0.138:0.138:0.204);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.103:0.103:0.159, 0.103:0.103:0.159);
+    (B => Z) = (0.104:0.104:0.159, 0.104:0.104:0.159);
   endspecify
 endmodule
 
@@ -156,9 +156,9 @@ module es_ctlif_1 (input A, input CK, output Z);
   assign Z = A & CK;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.089:0.089:0.141, 0.117:0.117:0.169);
+    (A => Z) = (0.109:0.109:0.174, 0.138:0.138:0.201);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.096:0.096:0.154, 0.129:0.129:0.185);
+    (CK => Z) = (0.112:0.112:0.179, 0.148:0.148:0.213);
   endspecify
 endmodule
 
@@ -167,9 +167,9 @@ module es_ctlif_2 (input A, input CK, output Z);
   assign Z = A & CK;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.091:0.091:0.142, 0.117:0.117:0.166);
+    (A => Z) = (0.127:0.127:0.202, 0.163:0.163:0.233);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.096:0.096:0.152, 0.126:0.126:0.178);
+    (CK => Z) = (0.129:0.129:0.207, 0.173:0.173:0.245);
   endspecify
 endmodule
 
@@ -194,7 +194,7 @@ module es_hsinv_1 (input A, output Z);
   assign Z = ~A;
   specify
     // A -> Z negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.042:0.042:0.065, 0.043:0.043:0.073);
+    (A => Z) = (0.058:0.058:0.090, 0.040:0.040:0.070);
   endspecify
 endmodule
 
@@ -221,11 +221,11 @@ module es_mux2_1 (input A0, input A1, input S, output Y);
   assign Y = S ? A1 : A0;
   specify
     // A0 -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A0 => Y) = (0.145:0.145:0.239, 0.229:0.229:0.342);
+    (A0 => Y) = (0.143:0.143:0.232, 0.218:0.218:0.330);
     // A1 -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A1 => Y) = (0.126:0.126:0.206, 0.207:0.207:0.311);
+    (A1 => Y) = (0.124:0.124:0.200, 0.173:0.173:0.269);
     // S -> Y non_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (S => Y) = (0.198:0.198:0.307, 0.248:0.248:0.375);
+    (S => Y) = (0.179:0.179:0.273, 0.213:0.213:0.318);
   endspecify
 endmodule
 
@@ -236,7 +236,7 @@ module es_nand2_1 (input A, input B, output Y);
     // A -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
     (A => Y) = (0.070:0.070:0.104, 0.054:0.054:0.099);
     // B -> Y negative_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.061:0.061:0.093, 0.051:0.051:0.093);
+    (B => Y) = (0.061:0.061:0.094, 0.051:0.051:0.093);
   endspecify
 endmodule
 
@@ -256,9 +256,9 @@ module es_or2_1 (input A, input B, output Y);
   assign Y = A | B;
   specify
     // A -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Y) = (0.094:0.094:0.147, 0.163:0.163:0.247);
+    (A => Y) = (0.093:0.093:0.146, 0.161:0.161:0.244);
     // B -> Y positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (B => Y) = (0.090:0.090:0.141, 0.151:0.151:0.231);
+    (B => Y) = (0.089:0.089:0.139, 0.146:0.146:0.223);
   endspecify
 endmodule
 
@@ -292,9 +292,9 @@ module es_or2p_d3l_1 (input A, input B, output Z);
   assign Z = ~y;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (A => Z) = (0.175:0.175:0.267, 0.169:0.169:0.233);
+    (A => Z) = (0.171:0.171:0.261, 0.166:0.166:0.228);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_fall is an arc (both edges take it)
-    (B => Z) = (0.152:0.152:0.211, 0.152:0.152:0.211);
+    (B => Z) = (0.148:0.148:0.204, 0.148:0.148:0.204);
   endspecify
 endmodule
 
