@@ -95,7 +95,7 @@ def series_sd(nf: int, g_rail: str, g_out: str, rail: str, inner: str, out: str)
     The g_rail fingers come first and end on an inner strap shared with the g_out fingers:
     nf=1 [rail inner out], nf=2 [inner rail inner out inner], nf=3 [rail inner rail inner out inner out].
     Returns (gates, sd); the shared inner strap is S/D index nf.  For nf >= 2 the inner straps must be
-    joined by the caller (in met1 through the N or P region, ``join_m1``)."""
+    joined by the caller (in met1 through the N or P region, ``n_join``, ``Plan.m1_straps``)."""
     a = [rail if (nf - i) % 2 else inner for i in range(nf + 1)]
     b = [inner if i % 2 == 0 else out for i in range(nf + 1)]
     return [g_rail] * nf + [g_out] * nf, a + b[1:]
@@ -124,35 +124,6 @@ def _two_pass(name: str, draw) -> tuple:
     pl2 = Plan(name, sites_needed(pl))
     draw(pl2)
     return pl2.finish()
-
-
-def join_m1(pl: Plan, net: str, strip, ks: list[int]) -> None:
-    """Join S/D straps ks of an N strip in met1 through the N region, above the VGND met1 rail.
-
-    Each strap gets two mcons stacked vertically whose li1 stays inside the strap (so that li1 of other
-    nets may pass in the band just above it) and whose met1 takes the wider enclosure (m1.5) at the
-    sides and m1.4 at the ends; a met1 bar runs along the landings' bottom."""
-    if len(ks) < 2:
-        return
-    if strip.side != "n":
-        raise EtchError(f"{pl.name}: join_m1 is drawn for N strips only")
-    s, sp, e_li = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
-    a, b = R.nm("m1.5"), R.nm("m1.4")
-    y0 = _up(H.rail_m1 + R.nm("m1.2") + b, 5)             # lowest mcon keeping met1 clear of the VGND rail
-    top = strip.geom.straps[ks[0]].top
-    if y0 + 2 * s + sp + e_li > top:
-        raise EtchError(f"{pl.name}: no room for two mcons on the {net} straps between the VGND rail and the "
-                        f"strap top: a template change, report it")
-    lands = []
-    for k in ks:
-        xc = strip.geom.sd_x[k]
-        for i in range(2):
-            y = y0 + i * (s + sp)
-            pl.d.box("mcon", xc - s // 2, y, xc - s // 2 + s, y + s)
-        pl.li(net, xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + 2 * s + sp + e_li)
-        lands.append(pl.m1(net, xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + 2 * s + sp + b))
-    y1 = lands[0].bottom
-    pl.m1(net, lands[0].left, y1, lands[-1].right, y1 + R.nm("m1.1"))
 
 
 def _band_bar(pl: Plan, net: str, xs: list[int]) -> None:
