@@ -47,7 +47,7 @@ FORMS = {"shifter_d3l": "es_qmux_d3lci_1", "shifter_dom": "es_qmux_dom_1"}
 CLOCK_PORT = "pck"
 CLOCK_PERIOD_NS = 10.0
 MAX_FANOUT = 8
-UTILIZATION = 0.30
+UTILIZATION = 0.27      # core utilization of both forms (docs/decisions.md, issue 15: 0.30 stalled the D3L route)
 PLACE_DENSITY = "0.40"
 # lowest signal routing layer per form: the faster route of each (route times: docs/decisions.md)
 MIN_ROUTING_LAYER = {"shifter_d3l": "met2", "shifter_dom": "met1"}

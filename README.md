@@ -380,6 +380,14 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   5 -> 4, es_buf_1 7 -> 5, es_buf_2 8 -> 6 (target 5), es_nand2_1 6 -> 4, es_nor2_1 6 -> 4, es_tie_1 7 -> 4
   (target 3), es_tap 3 -> 2 (tap pitch unchanged); the misses and es_tie_2 (9 sites, not redrawn yet) are in
   the unmet list. LEF, Liberty and Verilog regenerated.
+- Issue 15 (compact kit, composite static and small dynamic cells): es_and2_1 9 -> 5 sites, es_or2_1 9 -> 5,
+  es_mux2_1 16 -> 10 (a new topology: two P stacks and their dual, split around the S inverter), es_hsinv_1
+  5 -> 3, es_ctlif_1 15 -> 8 and es_ctlif_2 21 -> 10 (resized to fit; rise/fall balance kept, drive lost: see
+  docs/decisions.md), es_and2_d3l_1 17 -> 9, es_or2p_d3l_1 17 -> 11 (target 9, in the unmet list); es_mux2_1
+  beside sky130_fd_sc_hd__mux2_1 at 5 fF and at the routed shifters' worst mux load in `reports/library.md`;
+  the logic cells' nwell overhang for open row ends; the RC extraction puts back the couplings Magic dropped
+  on split unnamed nodes. LEF, Liberty, Verilog and the reports regenerated, the figures before (9836b23)
+  beside the new ones and the kit's.
 
 ## Characterization and Liberty (issue 5)
 

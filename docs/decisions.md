@@ -347,3 +347,11 @@ per constant and points here). Measured on this 8-core machine in earlier stops;
   four points of the sizing box (every size at both ends; DRC, LVS: tests/test_cells.py); their range is 8-15
   (and2_d3l) and 9-16 (or2p) sites. On the RC extraction (`make check`, this merge), before -> after: evaluation tt 101.8 -> 102.5 ps
   (and2_d3l), 163.1 -> 160.7 (or2p); energy tt 70.84 -> 72.08 fJ, 96.06 -> 92.78; every margin passes.
+- The shifters' floorplan: with the compact control cells (es_ctlif_1/2, es_and2_1, es_or2_1, es_mux2_1) the
+  D3L block's cell area fell and at a core utilization of 0.30 its die went from 136.8 x 139.5 um (each branch
+  alone) to 130.1 x 132.8 um; its detailed route (lowest layer met2) then stalled at 47 met2 spacing faults
+  after 8 iterations, all at CI pins of the (old, column-model) es_qmux_d3lci_1 cells, driven by the ctlif
+  rows. Measured this stop on the merged tree: utilization 0.27 (die 136.8 x 139.5) routes with 0 faults
+  (Magic DRC 0, LVS match, 4,096 vectors, 227.5 s for the whole block on 3 threads); met1 as the lowest layer
+  at 0.30 stood at 334-338 faults after its first iterations. Both forms take 0.27 (one floorplan rule for
+  the comparison); the qmux redraw of issue 16 revisits it.
