@@ -1,7 +1,5 @@
-"""Families and2_d3l (compact kit), ctlif (static A & CK) and hsinv (skewed inverter), drawn on ``Plan``.
-
-ctlif and hsinv are drawn with the compact kit (``Plan.cstrip``, ``side_pad``, ``join_across``; see their
-docstrings); and_d3l and the helpers below keep the column model.
+"""Families and2_d3l, ctlif (static A & CK) and hsinv (skewed inverter), drawn on ``Plan`` with the compact kit
+(``Plan.cstrip``, ``tstrip``, ``side_pad``, ``join_across``; see their docstrings).
 
 Shared helpers (usable by other family modules):
 
@@ -9,6 +7,8 @@ Shared helpers (usable by other family modules):
                            room under the keeper for the caller's N devices (two poly tracks, ``Plan.tstrip``);
 * ``n_join``               N straps of any strips joined in met1 through the N region;
 * ``inverter``             an inverter whose P and N strips may have different finger counts (column model);
+* ``keeper_and_inverter2`` the column model's N-block tail (hvt keeper and output inverter), for families
+                           drawn in the column model (tests/cases/newfamily's OR3);
 * ``series_sd``            S/D and gate nets of a two-device series stack with grouped fingers;
 * ``sites_needed``         the whole number of sites that holds everything drawn so far.
 
@@ -172,6 +172,53 @@ def inverter(pl: Plan, col: int, in_net: str, out_net: str, nfp: int, nfn: int, 
         pl.pad(in_net, pad_x)
         pl.gate_bar(in_net, gate_xs + [pad_x])
     return {"p": ps, "n": ns, "pad_x": pad_x, "out_xs": sorted(set(out_xs)), "gate_xs": gate_xs, "end": end}
+
+
+# -- keeper and output inverter (column model) ----------------------------------------------------
+
+def keeper_and_inverter2(pl: Plan, k0: int, w_keep: float, l_keep: float, w_invp: float, nf_invp: int,
+                         w_invn: float, nf_invn: int, x_net: str = "X", z_net: str = "Z",
+                         x_from: dict | None = None) -> dict:
+    """The tail of an N-block dynamic cell, from S/D column k0 rightwards.
+
+    keeper    pfet_01v8_hvt (w_keep, l_keep) VPWR -> x_net, gate z_net, its z_net contact under its gate;
+    inverter  x_net -> z_net, nf_invp P fingers and nf_invn N fingers (they may differ), its x_net gate
+              contact one column right of the longer strip, with a li1-met1 landing (``x_landing``).
+    z_net joins the keeper's contact and the inverter's drains in li1 through the middle band.
+
+    x_net must reach the keeper's drain (P strap at column k0) and the inverter's contact in met1.  With
+    ``x_from`` (a ``Plan.li_m1`` result on an x_net P strap left of k0, at P-strap mid height) this function
+    draws that met1: a bar at x_from's height over a landing on the keeper drain to the inverter's landing.
+    Nothing else may use met1 in the P region between them.  Without it the caller routes x_net.
+
+    The column left of k0 must have no P diffusion within difftap.3 (leave one column free).
+    Returns {"keeper", "inv" (see ``inverter``), "x_landing", "keeper_landing", "x_right"}.
+    """
+    xk = sd_x(k0)
+    keep = pl.strip("p", xk, [z_net], [x_net, "VPWR"], w_keep, model=KEEPER, l=l_keep,
+                    ext_bottom=H.pdiff_bottom - H.pad_top)
+    gk = keep.geom.gate_x[0]
+    pl.pad(z_net, gk)
+    # the inverter's first P gate keeps hvtp.4 from the keeper's hvtp (which encloses the keeper's gate
+    # by hvtp.3), and its diffusion keeps difftap.3 from the keeper's
+    kgr = gk + nm(l_keep) // 2
+    half_sd = R.nm("licon.1") // 2 + R.nm("licon.5c")
+    xv_min = max(kgr + R.nm("hvtp.3") + R.nm("hvtp.4") + nm(R.device("sky130_fd_pr__pfet_01v8")["l_min"]) // 2 - SITE // 2,
+                 xk + mos_pitch(l_keep) + 2 * half_sd + R.nm("difftap.3"))
+    cv = -(-xv_min // SITE)
+    inv = inverter(pl, cv, x_net, z_net, nf_invp, nf_invn, w_invp, w_invn, pad="right")
+    h = _li_half()
+    pl.li(z_net, gk - h, H.band_bottom, min(inv["out_xs"]) + h, H.band_top)
+    xp = inv["pad_x"]
+    land = pl.li_m1(x_net, xp, _band_mid())
+    kl = pl.li_m1(x_net, xk, _strap_mid(keep, 0))
+    if x_from is not None:
+        m = x_from["met1"]
+        ym = m.center().y
+        hw = R.nm("m1.1") // 2
+        pl.m1(x_net, m.left, ym - hw, land["met1"].right, ym + hw)
+        pl.m1(x_net, land["met1"].left, land["met1"].bottom, land["met1"].right, ym + hw)
+    return {"keeper": keep, "inv": inv, "x_landing": land, "keeper_landing": kl, "x_right": xp}
 
 
 # -- the compact kit (issue 15): the N-block tail ---------------------------------------------------
