@@ -10,7 +10,7 @@ Shared helpers (usable by other family modules):
 * ``keeper_and_inverter2`` the column model's N-block tail (hvt keeper and output inverter), for families
                            drawn in the column model (tests/cases/newfamily's OR3);
 * ``series_sd``            S/D and gate nets of a two-device series stack with grouped fingers;
-* ``sites_needed``         the whole number of sites that holds everything drawn so far.
+* ``sites_needed``         (from plan.py) the whole number of sites that holds everything drawn so far.
 
 Column model (see plan.py): S/D column k at x = k * site, gate columns at k * site + site / 2.
 Every gate is drawn reaching into the middle band (N gates up to the pad top, P gates down to the pad
@@ -27,7 +27,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import L_MIN, Plan, edge_sd, near, sd_x
+from .plan import L_MIN, Plan, edge_sd, near, sd_x, sites_needed, two_pass as _two_pass  # noqa: F401 (re-exported)
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 
@@ -99,31 +99,6 @@ def series_sd(nf: int, g_rail: str, g_out: str, rail: str, inner: str, out: str)
     a = [rail if (nf - i) % 2 else inner for i in range(nf + 1)]
     b = [inner if i % 2 == 0 else out for i in range(nf + 1)]
     return [g_rail] * nf + [g_out] * nf, a + b[1:]
-
-
-def sites_needed(pl: Plan) -> int:
-    """Whole sites holding every shape drawn so far with half a spacing to the right cell edge."""
-    half = lambda r: _up(-(-R.nm(r) // 2), 5)
-    need = 0
-    for layer, rule in (("poly", "poly.2"), ("li1", "li.3"), ("met1", "m1.2")):
-        for net, b in pl.shapes[layer]:
-            if net in ("VGND", "VPWR") and b.width() >= SITE:
-                continue                          # rails
-            need = max(need, b.right + half(rule))
-    for dfb in pl.diffs:
-        need = max(need, dfb.right + half("difftap.3"))
-    for hb in pl.hvtp:
-        need = max(need, hb.right + half("hvtp.2"))
-    return -(-need // SITE)
-
-
-def _two_pass(name: str, draw) -> tuple:
-    """draw(pl) places everything; the first pass measures the width, the second draws at that width."""
-    pl = Plan(name, 80)
-    draw(pl)
-    pl2 = Plan(name, sites_needed(pl))
-    draw(pl2)
-    return pl2.finish()
 
 
 def _band_bar(pl: Plan, net: str, xs: list[int]) -> None:

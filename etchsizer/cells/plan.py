@@ -831,3 +831,30 @@ def _hvtp_band(d: Drawer, boxes: list[db.Box], width: int, strips: list[Strip], 
     for p in reg.each():
         b = p.bbox()
         d.box("hvtp", b.left, b.bottom, b.right, b.top)
+
+
+def sites_needed(pl: Plan) -> int:
+    """Whole sites holding every shape drawn so far with half a spacing to the right cell edge."""
+    def half(r: str) -> int:
+        h = -(-R.nm(r) // 2)              # half the rule, rounded up
+        return -(-h // 5) * 5             # onto the 5 nm grid
+    need = 0
+    for layer, rule in (("poly", "poly.2"), ("li1", "li.3"), ("met1", "m1.2")):
+        for net, b in pl.shapes[layer]:
+            if net in ("VGND", "VPWR") and b.width() >= SITE:
+                continue                          # rails
+            need = max(need, b.right + half(rule))
+    for dfb in pl.diffs:
+        need = max(need, dfb.right + half("difftap.3"))
+    for hb in pl.hvtp:
+        need = max(need, hb.right + half("hvtp.2"))
+    return -(-need // SITE)
+
+
+def two_pass(name: str, draw) -> tuple:
+    """draw(pl) places everything; the first pass measures the width, the second draws at that width."""
+    pl = Plan(name, 80)
+    draw(pl)
+    pl2 = Plan(name, sites_needed(pl))
+    draw(pl2)
+    return pl2.finish()

@@ -14,8 +14,7 @@ from ..tech.pcells import WIDE, mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import SITE
 from .cmos import CellSpec, Pad, Strip
-from .fam_misc import _two_pass
-from .plan import L_MIN, Plan, edge_sd, near
+from .plan import L_MIN, Plan, edge_sd, near, two_pass
 from .registry import Kit, family
 from .params import Params, fingers, width
 
@@ -89,7 +88,7 @@ def _compact(name: str, p, plan, pins: list[str]) -> CellSpec:
             pl = Plan(name, p["sites"])
             full(pl)
             return pl.finish()
-        return _two_pass(name, full)
+        return two_pass(name, full)
     return CellSpec(name, 0, [], [], pins, draw=draw)
 
 
@@ -328,6 +327,6 @@ def mux2(name: str, p) -> CellSpec:
                 trial.check()
             except EtchError:
                 continue
-            return _two_pass(name, lambda pl: plan(pl, gap))
+            return two_pass(name, lambda pl: plan(pl, gap))
         raise EtchError(f"{name}: no plan within a site's widening of the first break")
     return CellSpec(name, 0, [], [], ["A0", "A1", "S", "Y"], draw=draw)

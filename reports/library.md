@@ -8,26 +8,26 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 
 | cell | area um2 (sites) | transistors | Magic DRC | KLayout DRC | relaxed | LVS | sim tt | sim ss | margins ff | hold ff100 | kit's nearest | kit area um2 | area ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| es_and2_1 | 14.3856 (9) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 2.30 |
-| es_and2_d3l_1 | 27.1728 (17) | 9 | 0 | 0 | 0 | match | pass | pass | pass | pass | and2_1 | 6.26 | 4.34 |
+| es_and2_1 | 7.992 (5) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 1.28 |
+| es_and2_d3l_1 | 14.3856 (9) | 9 | 0 | 0 | 0 | match | pass | pass | pass | pass | and2_1 | 6.26 | 2.30 |
 | es_aog_d3l_1 | 28.7712 (18) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | o21a_1 | 7.51 | 3.83 |
 | es_aog_dom_1 | 36.7632 (23) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | o211a_1 | 10.01 | 3.67 |
 | es_buf_1 | 7.992 (5) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | buf_1 | 3.75 | 2.13 |
 | es_buf_2 | 9.5904 (6) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | buf_2 | 5.00 | 1.92 |
-| es_ctlif_1 | 23.976 (15) | 15 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 3.83 |
-| es_ctlif_2 | 33.5664 (21) | 25 | 0 | 0 | 0 | match | pass | pass | - | - | and2_2 | 7.51 | 4.47 |
+| es_ctlif_1 | 12.7872 (8) | 10 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 2.04 |
+| es_ctlif_2 | 15.984 (10) | 13 | 0 | 0 | 0 | match | pass | pass | - | - | and2_2 | 7.51 | 2.13 |
 | es_fill_1 | 1.5984 (1) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_1 | 1.25 | 1.28 |
 | es_fill_2 | 3.1968 (2) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_2 | 2.50 | 1.28 |
 | es_fill_4 | 6.3936 (4) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_4 | 5.00 | 1.28 |
 | es_fill_8 | 12.7872 (8) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | fill_8 | 10.01 | 1.28 |
-| es_hsinv_1 | 7.992 (5) | 3 | 0 | 0 | 0 | match | pass | pass | - | - | inv_1 | 3.75 | 2.13 |
+| es_hsinv_1 | 4.7952 (3) | 2 | 0 | 0 | 0 | match | pass | pass | - | - | inv_1 | 3.75 | 1.28 |
 | es_inv_1 | 4.7952 (3) | 2 | 0 | 0 | 0 | match | pass | pass | - | - | inv_1 | 3.75 | 1.28 |
 | es_inv_2 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | inv_2 | 3.75 | 1.70 |
-| es_mux2_1 | 25.5744 (16) | 12 | 0 | 0 | 0 | match | pass | pass | - | - | mux2_1 | 11.26 | 2.27 |
+| es_mux2_1 | 15.984 (10) | 12 | 0 | 0 | 0 | match | pass | pass | - | - | mux2_1 | 11.26 | 1.42 |
 | es_nand2_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nand2_1 | 3.75 | 1.70 |
 | es_nor2_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nor2_1 | 3.75 | 1.70 |
-| es_or2_1 | 14.3856 (9) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | or2_1 | 6.26 | 2.30 |
-| es_or2p_d3l_1 | 27.1728 (17) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | or2_1 | 6.26 | 4.34 |
+| es_or2_1 | 7.992 (5) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | or2_1 | 6.26 | 1.28 |
+| es_or2p_d3l_1 | 17.5824 (11) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | or2_1 | 6.26 | 2.81 |
 | es_qmux_d3lci_1 | 36.7632 (23) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 4.20 |
 | es_qmux_d3lin_1 | 41.5584 (26) | 21 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 4.74 |
 | es_qmux_dom_1 | 52.7472 (33) | 21 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 6.02 |
@@ -37,55 +37,116 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 
 ## Delay and energy beside the kit (same bench)
 
-The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1548 simulations, 96.9 s wall.
+The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1544 simulations, 424.2 s wall.
 
 ### tt
 
 | cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | kit energy fJ | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| es_and2_1 | A:fall->Y:fall[B=1] | 127.9 | 43.56 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.75 | 1.21 |
-| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 141.5 | 73.05 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.83 | 2.04 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 197.9 | 90.38 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 207.6 | 44.85 | 0.95 | 2.02 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 182.7 | 110.94 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 247.3 | 50.84 | 0.74 | 2.18 |
-| es_buf_1 | A:fall->Y:fall[] | 97.9 | 38.13 | buf_1 | A:rise->X:rise[] | 113.5 | 31.73 | 0.86 | 1.20 |
-| es_buf_2 | A:fall->Y:fall[] | 101.7 | 49.60 | buf_2 | A:fall->X:fall[] | 137.0 | 42.72 | 0.74 | 1.16 |
-| es_ctlif_1 | CK:fall->Z:fall[A=1] | 131.7 | 90.56 | and2_1 | B:fall->X:fall[A=1] | 169.8 | 35.87 | 0.78 | 2.52 |
-| es_ctlif_2 | CK:fall->Z:fall[A=1] | 127.4 | 137.80 | and2_2 | B:fall->X:fall[A=1] | 200.0 | 45.10 | 0.64 | 3.06 |
-| es_hsinv_1 | A:rise->Z:fall[] | 46.4 | 23.97 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.57 | 1.07 |
+| es_and2_1 | A:fall->Y:fall[B=1] | 126.3 | 42.70 | and2_1 | B:fall->X:fall[A=1] | 178.7 | 37.48 | 0.71 | 1.14 |
+| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 142.3 | 74.15 | and2_1 | B:fall->X:fall[A=1] | 178.7 | 37.48 | 0.80 | 1.98 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 197.9 | 90.38 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 212.6 | 46.04 | 0.93 | 1.96 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 182.7 | 110.95 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 253.3 | 51.77 | 0.72 | 2.14 |
+| es_buf_1 | A:fall->Y:fall[] | 97.9 | 38.13 | buf_1 | A:rise->X:rise[] | 119.2 | 33.50 | 0.82 | 1.14 |
+| es_buf_2 | A:fall->Y:fall[] | 101.7 | 49.60 | buf_2 | A:fall->X:fall[] | 144.5 | 44.86 | 0.70 | 1.11 |
+| es_ctlif_1 | CK:fall->Z:fall[A=1] | 151.6 | 70.50 | and2_1 | B:fall->X:fall[A=1] | 178.7 | 37.48 | 0.85 | 1.88 |
+| es_ctlif_2 | CK:fall->Z:fall[A=1] | 175.3 | 90.66 | and2_2 | B:fall->X:fall[A=1] | 210.2 | 47.15 | 0.83 | 1.92 |
+| es_hsinv_1 | A:fall->Z:rise[] | 66.4 | 22.81 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.82 | 1.02 |
 | es_inv_1 | A:fall->Y:rise[] | 66.9 | 22.92 | inv_1 | A:fall->Y:rise[] | 80.8 | 22.38 | 0.83 | 1.02 |
 | es_inv_2 | A:fall->Y:rise[] | 48.0 | 25.55 | inv_2 | A:fall->Y:rise[] | 57.8 | 25.04 | 0.83 | 1.02 |
-| es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 256.4 | 75.62 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 350.5 | 58.91 | 0.73 | 1.28 |
-| es_nand2_1 | A:fall->Y:rise[B=1] | 78.0 | 27.01 | nand2_1 | B:fall->Y:rise[A=1] | 94.3 | 26.53 | 0.83 | 1.02 |
-| es_nor2_1 | A:fall->Y:rise[B=0] | 126.5 | 27.97 | nor2_1 | A:fall->Y:rise[B=0] | 153.8 | 27.06 | 0.82 | 1.03 |
-| es_or2_1 | A:fall->Y:fall[B=0] | 170.2 | 44.54 | or2_1 | A:fall->X:fall[B=0] | 253.2 | 35.40 | 0.67 | 1.26 |
-| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 186.0 | 104.37 | or2_1 | A:fall->X:fall[B=0] | 253.2 | 35.40 | 0.73 | 2.95 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 241.2 | 112.90 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 0.91 | 2.21 |
-| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 148.9 | 123.81 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 0.56 | 2.43 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 399.3 | 138.55 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 264.1 | 51.00 | 1.51 | 2.72 |
+| es_mux2_1 | A0:fall->Y:fall[A1=1,S=0] | 233.1 | 78.08 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 352.4 | 62.18 | 0.66 | 1.26 |
+| es_nand2_1 | A:fall->Y:rise[B=1] | 77.9 | 26.99 | nand2_1 | B:fall->Y:rise[A=1] | 94.2 | 26.51 | 0.83 | 1.02 |
+| es_nor2_1 | A:fall->Y:rise[B=0] | 126.4 | 27.95 | nor2_1 | A:fall->Y:rise[B=0] | 153.7 | 27.04 | 0.82 | 1.03 |
+| es_or2_1 | A:fall->Y:fall[B=0] | 168.1 | 43.68 | or2_1 | A:fall->X:fall[B=0] | 268.6 | 36.90 | 0.63 | 1.18 |
+| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 182.1 | 101.90 | or2_1 | A:fall->X:fall[B=0] | 268.6 | 36.90 | 0.68 | 2.76 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 241.2 | 112.89 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 0.90 | 2.18 |
+| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 148.9 | 123.81 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 0.55 | 2.39 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 399.3 | 138.55 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 1.48 | 2.67 |
 
 ### ss
 
 | cell | worst arc | delay ps | energy fJ | kit cell | kit worst arc | kit delay ps | kit energy fJ | delay ratio | energy ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| es_and2_1 | A:fall->Y:fall[B=1] | 175.2 | 35.11 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.67 | 1.22 |
-| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 193.5 | 58.23 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.74 | 2.02 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 267.1 | 72.31 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 303.9 | 36.07 | 0.88 | 2.00 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 249.1 | 88.97 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 365.6 | 41.11 | 0.68 | 2.16 |
-| es_buf_1 | A:fall->Y:fall[] | 132.5 | 30.90 | buf_1 | A:rise->X:rise[] | 160.4 | 25.61 | 0.83 | 1.21 |
-| es_buf_2 | A:fall->Y:fall[] | 135.4 | 40.00 | buf_2 | A:fall->X:fall[] | 196.8 | 34.16 | 0.69 | 1.17 |
-| es_ctlif_1 | CK:fall->Z:fall[A=1] | 174.3 | 73.01 | and2_1 | B:fall->X:fall[A=1] | 262.1 | 28.78 | 0.67 | 2.54 |
-| es_ctlif_2 | CK:fall->Z:fall[A=1] | 167.2 | 110.68 | and2_2 | B:fall->X:fall[A=1] | 313.5 | 35.92 | 0.53 | 3.08 |
-| es_hsinv_1 | A:rise->Z:fall[] | 62.9 | 19.53 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.60 | 1.08 |
+| es_and2_1 | A:fall->Y:fall[B=1] | 173.2 | 34.59 | and2_1 | B:fall->X:fall[A=1] | 277.5 | 30.12 | 0.62 | 1.15 |
+| es_and2_d3l_1 | A:fall->Z:fall[B=1] | 194.7 | 59.20 | and2_1 | B:fall->X:fall[A=1] | 277.5 | 30.12 | 0.70 | 1.97 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 267.1 | 72.31 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 311.6 | 37.05 | 0.86 | 1.95 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 249.2 | 88.98 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 374.4 | 41.69 | 0.67 | 2.13 |
+| es_buf_1 | A:fall->Y:fall[] | 132.5 | 30.90 | buf_1 | A:rise->X:rise[] | 169.0 | 27.08 | 0.78 | 1.14 |
+| es_buf_2 | A:fall->Y:fall[] | 135.4 | 40.00 | buf_2 | A:fall->X:fall[] | 208.5 | 35.92 | 0.65 | 1.11 |
+| es_ctlif_1 | CK:fall->Z:fall[A=1] | 202.3 | 56.61 | and2_1 | B:fall->X:fall[A=1] | 277.5 | 30.12 | 0.73 | 1.88 |
+| es_ctlif_2 | CK:fall->Z:fall[A=1] | 233.9 | 72.28 | and2_2 | B:fall->X:fall[A=1] | 330.8 | 37.59 | 0.71 | 1.92 |
+| es_hsinv_1 | A:fall->Z:rise[] | 80.8 | 18.52 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.77 | 1.02 |
 | es_inv_1 | A:fall->Y:rise[] | 81.5 | 18.61 | inv_1 | A:fall->Y:rise[] | 105.6 | 18.11 | 0.77 | 1.03 |
 | es_inv_2 | A:fall->Y:rise[] | 56.9 | 20.85 | inv_2 | A:fall->Y:rise[] | 73.3 | 20.46 | 0.78 | 1.02 |
-| es_mux2_1 | S:rise->Y:fall[A0=1,A1=0] | 366.3 | 61.42 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 591.9 | 46.91 | 0.62 | 1.31 |
-| es_nand2_1 | A:fall->Y:rise[B=1] | 95.1 | 21.85 | nand2_1 | B:fall->Y:rise[A=1] | 123.8 | 21.38 | 0.77 | 1.02 |
-| es_nor2_1 | A:fall->Y:rise[B=0] | 163.8 | 22.81 | nor2_1 | A:fall->Y:rise[B=0] | 217.5 | 21.83 | 0.75 | 1.04 |
-| es_or2_1 | A:fall->Y:fall[B=0] | 240.2 | 36.11 | or2_1 | A:fall->X:fall[B=0] | 420.0 | 28.37 | 0.57 | 1.27 |
-| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 258.3 | 81.78 | or2_1 | A:fall->X:fall[B=0] | 420.0 | 28.37 | 0.61 | 2.88 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 331.5 | 90.72 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 0.86 | 2.20 |
-| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 212.7 | 99.54 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 0.55 | 2.41 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 554.6 | 110.50 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 387.2 | 41.26 | 1.43 | 2.68 |
+| es_mux2_1 | A0:fall->Y:fall[A1=1,S=0] | 326.8 | 63.13 | mux2_1 | S:rise->X:fall[A0=1,A1=0] | 593.8 | 49.67 | 0.55 | 1.27 |
+| es_nand2_1 | A:fall->Y:rise[B=1] | 95.0 | 21.84 | nand2_1 | B:fall->Y:rise[A=1] | 123.7 | 21.36 | 0.77 | 1.02 |
+| es_nor2_1 | A:fall->Y:rise[B=0] | 163.7 | 22.79 | nor2_1 | A:fall->Y:rise[B=0] | 217.4 | 21.82 | 0.75 | 1.04 |
+| es_or2_1 | A:fall->Y:fall[B=0] | 237.5 | 35.55 | or2_1 | A:fall->X:fall[B=0] | 448.5 | 29.63 | 0.53 | 1.20 |
+| es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 252.4 | 79.70 | or2_1 | A:fall->X:fall[B=0] | 448.5 | 29.63 | 0.56 | 2.69 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 331.5 | 90.71 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 0.84 | 2.16 |
+| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 212.7 | 99.54 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 0.54 | 2.37 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 554.6 | 110.50 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 1.40 | 2.63 |
+
+## Before and after: this run beside commit 9836b23
+
+Commit 9836b23's figures are its committed reports/library.json (`make report REPORT_BEFORE=9836b23`); this run's are the tables above. Delay and energy at tt on the same bench and point. hs: the sites of the same function and drive in sky130_fd_sc_hs.
+
+| cell | sites before -> now | hs sites | delay tt ps before -> now | energy tt fJ before -> now | kit cell | kit delay tt ps | kit energy tt fJ |
+|---|---|---|---|---|---|---|---|
+| es_and2_1 | 9 -> 5 | 5 | 127.9 -> 126.3 | 43.56 -> 42.70 | and2_1 | 178.7 | 37.48 |
+| es_and2_d3l_1 | 17 -> 9 | 5 | 141.5 -> 142.3 | 73.05 -> 74.15 | and2_1 | 178.7 | 37.48 |
+| es_aog_d3l_1 | 18 -> 18 | 6 | 197.9 -> 197.9 | 90.38 -> 90.38 | o21a_1 | 212.6 | 46.04 |
+| es_aog_dom_1 | 23 -> 23 | 9 | 182.7 -> 182.7 | 110.94 -> 110.95 | o211a_1 | 253.3 | 51.77 |
+| es_buf_1 | 5 -> 5 | 4 | 97.9 -> 97.9 | 38.13 -> 38.13 | buf_1 | 119.2 | 33.50 |
+| es_buf_2 | 6 -> 6 | 5 | 101.7 -> 101.7 | 49.60 -> 49.60 | buf_2 | 144.5 | 44.86 |
+| es_ctlif_1 | 15 -> 8 | 5 | 131.7 -> 151.6 | 90.56 -> 70.50 | and2_1 | 178.7 | 37.48 |
+| es_ctlif_2 | 21 -> 10 | 5 | 127.4 -> 175.3 | 137.80 -> 90.66 | and2_2 | 210.2 | 47.15 |
+| es_fill_1 | 1 -> 1 | 1 | - -> - | - -> - | fill_1 | - | - |
+| es_fill_2 | 2 -> 2 | 2 | - -> - | - -> - | fill_2 | - | - |
+| es_fill_4 | 4 -> 4 | 4 | - -> - | - -> - | fill_4 | - | - |
+| es_fill_8 | 8 -> 8 | 8 | - -> - | - -> - | fill_8 | - | - |
+| es_hsinv_1 | 5 -> 3 | 3 | 46.4 -> 66.4 | 23.97 -> 22.81 | inv_1 | 80.8 | 22.38 |
+| es_inv_1 | 3 -> 3 | 3 | 66.9 -> 66.9 | 22.92 -> 22.92 | inv_1 | 80.8 | 22.38 |
+| es_inv_2 | 4 -> 4 | 3 | 48.0 -> 48.0 | 25.55 -> 25.55 | inv_2 | 57.8 | 25.04 |
+| es_mux2_1 | 16 -> 10 | 9 | 256.4 -> 233.1 | 75.62 -> 78.08 | mux2_1 | 352.4 | 62.18 |
+| es_nand2_1 | 4 -> 4 | 3 | 78.0 -> 77.9 | 27.01 -> 26.99 | nand2_1 | 94.2 | 26.51 |
+| es_nor2_1 | 4 -> 4 | 3 | 126.5 -> 126.4 | 27.97 -> 27.95 | nor2_1 | 153.7 | 27.04 |
+| es_or2_1 | 9 -> 5 | 5 | 170.2 -> 168.1 | 44.54 -> 43.68 | or2_1 | 268.6 | 36.90 |
+| es_or2p_d3l_1 | 17 -> 11 | 5 | 186.0 -> 182.1 | 104.37 -> 101.90 | or2_1 | 268.6 | 36.90 |
+| es_qmux_d3lci_1 | 23 -> 23 | 7 | 241.2 -> 241.2 | 112.90 -> 112.89 | a22o_1 | 268.9 | 51.85 |
+| es_qmux_d3lin_1 | 26 -> 26 | 7 | 148.9 -> 148.9 | 123.81 -> 123.81 | a22o_1 | 268.9 | 51.85 |
+| es_qmux_dom_1 | 33 -> 33 | 7 | 399.3 -> 399.3 | 138.55 -> 138.55 | a22o_1 | 268.9 | 51.85 |
+| es_tap | 2 -> 2 | 1 | - -> - | - -> - | tapvpwrvgnd_1 | - | - |
+| es_tie_1 | 4 -> 4 | 3 | - -> - | - -> - | conb_1 | - | - |
+| es_tie_2 | 9 -> 9 | 3 | - -> - | - -> - | conb_1 | - | - |
+
+
+## es_mux2_1 A -> Y beside sky130_fd_sc_hd__mux2_1 at the routed load (issue 15)
+
+The load: the largest that any es_mux2_1 output drives in the routed shifters, the SPEF's wire capacitance plus the load pins' from our Liberty (OpenSTA's report_net agrees): 9.51 fF (shifter_d3l, net m_6). shifter_d3l: 8 nets, worst m_6 9.51 fF (wire 6.61, pins 2.91); shifter_dom: 8 nets, worst m_6 6.60 fF (wire 3.70, pins 2.91).
+
+The report's bench (input transition 0.05 ns), delay 50 %-50 % per input pin and output edge, worst over the side conditions; pass mark: every ratio <= 1.2.
+
+| corner | pin | output edge | load fF | ours ps | kit ps | ratio |
+|---|---|---|---|---|---|---|
+| tt | A0 | fall | 5.00 | 233.1 | 321.9 | 0.724 |
+| tt | A0 | rise | 5.00 | 152.3 | 159.0 | 0.958 |
+| tt | A1 | fall | 5.00 | 181.4 | 334.2 | 0.543 |
+| tt | A1 | rise | 5.00 | 133.5 | 161.4 | 0.827 |
+| tt | A0 | fall | 9.51 | 256.5 | 352.4 | 0.728 |
+| tt | A0 | rise | 9.51 | 182.9 | 197.1 | 0.928 |
+| tt | A1 | fall | 9.51 | 206.6 | 365.0 | 0.566 |
+| tt | A1 | rise | 9.51 | 163.9 | 199.1 | 0.823 |
+| ss | A0 | fall | 5.00 | 324.0 | 543.7 | 0.596 |
+| ss | A0 | rise | 5.00 | 223.8 | 253.3 | 0.884 |
+| ss | A1 | fall | 5.00 | 262.8 | 564.4 | 0.466 |
+| ss | A1 | rise | 5.00 | 192.0 | 258.1 | 0.744 |
+| ss | A0 | fall | 9.51 | 361.4 | 590.5 | 0.612 |
+| ss | A0 | rise | 9.51 | 263.2 | 307.2 | 0.857 |
+| ss | A1 | fall | 9.51 | 299.2 | 611.5 | 0.489 |
+| ss | A1 | rise | 9.51 | 231.3 | 311.9 | 0.742 |
+
+Worst ratio: tt: 0.958 (A0 rise at 5.00 fF), pass; ss: 0.884 (A0 rise at 5.00 fF), pass
 
 ## The qmux forms beside sky130_fd_sc_hd__a22o_1 (the sizing loop's bench)
 
@@ -93,14 +154,14 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 
 | corner | cell | area um2 | precharge ps | evaluation ps | energy fJ/cycle | idle fJ/cycle |
 |---|---|---|---|---|---|---|
-| tt | es_qmux_d3lin_1 | 41.5584 | 174.5 | 139.0 | 109.35 | 0.43 |
+| tt | es_qmux_d3lin_1 | 41.5584 | 174.5 | 139.0 | 109.29 | 0.43 |
 | tt | es_qmux_d3lci_1 | 36.7632 | 296.2 | 141.5 | 102.59 | 0.08 |
 | tt | es_qmux_dom_1 | 52.7472 | 467.5 | 128.2 | 134.86 | 0.04 |
-| tt | sky130_fd_sc_hd__a22o_1 | 8.7584 | 293.7 | 157.2 | 46.86 | 0.04 |
+| tt | sky130_fd_sc_hd__a22o_1 | 8.7584 | 301.9 | 160.5 | 48.66 | 0.05 |
 | ss | es_qmux_d3lin_1 | 41.5584 | 240.7 | 203.8 | 88.12 | 0.32 |
 | ss | es_qmux_d3lci_1 | 36.7632 | 413.7 | 206.1 | 82.35 | 0.07 |
 | ss | es_qmux_dom_1 | 52.7472 | 654.0 | 191.8 | 105.46 | 0.04 |
-| ss | sky130_fd_sc_hd__a22o_1 | 8.7584 | 430.8 | 242.1 | 37.77 | 0.04 |
+| ss | sky130_fd_sc_hd__a22o_1 | 8.7584 | 441.5 | 247.1 | 39.32 | 0.04 |
 
 ## The paper's ratios beside ours (no pass mark)
 
@@ -116,36 +177,37 @@ The paper's numbers are its own (shared/seeds/000_ad0620ac4d95759a.txt, tables 1
 
 ## CI stage times
 
-From build/reports/ci_stages.json (the last `make test` on this machine): 407 passed, 0 failed, 831.0 s wall on 8 cores.
+From build/reports/ci_stages.json (the last `make test` on this machine): 419 passed, 5 failed, 2520.1 s wall on 8 cores.
 
 Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds overlap and the wall time is about the larger group's sum.
 
 | stage | what | passed | failed | skipped | seconds |
 |---|---|---|---|---|---|
-| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 14 | 0 | 0 | 109.1 |
-| test_newfamily | a new family from a folder of its own: build, check, char, views, allcells | 5 | 0 | 0 | 20.3 |
-| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 30 | 0 | 0 | 196.3 |
-| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 40.2 |
-| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 8 | 0 | 0 | 165.5 |
-| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 381.4 |
-| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 250.0 |
-| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 17.3 |
-| test_char_energy | test_char_energy | 6 | 0 | 0 | 82.6 |
-| test_ci_summary | CI summary (planted failure), no skipped test | 5 | 0 | 0 | 1.3 |
-| test_damage | damage campaign | 8 | 0 | 0 | 20.3 |
-| test_datasheet | datasheets | 12 | 0 | 0 | 5.8 |
-| test_dynamic | dynamic benches and margin tests | 89 | 0 | 0 | 18.5 |
-| test_extraction | test_extraction | 2 | 0 | 0 | 2.2 |
-| test_registry | family records, typed parameters, package shape | 41 | 0 | 0 | 1.0 |
-| test_repeat | test_repeat | 5 | 0 | 0 | 12.1 |
-| test_report | library report and kit reference (pure parts) | 5 | 0 | 0 | 0.0 |
-| test_rules | rule table and PCells | 21 | 0 | 0 | 0.6 |
-| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 8.4 |
-| test_sim | ngspice session and benches | 14 | 0 | 0 | 10.7 |
-| test_size | sizing loop | 8 | 0 | 0 | 21.5 |
+| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 14 | 0 | 0 | 322.5 |
+| test_newfamily | a new family from a folder of its own: build, check, char, views, allcells | 1 | 4 | 0 | 0.3 |
+| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 254.7 |
+| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 36 | 0 | 0 | 810.8 |
+| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 8 | 0 | 0 | 454.0 |
+| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1019.9 |
+| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 569.3 |
+| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 60.8 |
+| test_char_energy | internal power: the energy window converges | 6 | 0 | 0 | 136.2 |
+| test_ci_summary | CI summary (planted failure), no skipped test | 5 | 0 | 0 | 2.7 |
+| test_damage | damage campaign | 8 | 0 | 0 | 44.0 |
+| test_datasheet | datasheets | 12 | 0 | 0 | 10.2 |
+| test_dynamic | dynamic benches and margin tests | 89 | 0 | 0 | 50.4 |
+| test_extraction | RC extraction: each capacitance counted once | 3 | 0 | 0 | 10.6 |
+| test_registry | family records, typed parameters, package shape | 40 | 1 | 0 | 2.2 |
+| test_repeat | repeatable runs: one thread, a fixed seed, no wall-clock verdict | 5 | 0 | 0 | 38.6 |
+| test_report | library report and kit reference (pure parts) | 8 | 0 | 0 | 0.5 |
+| test_routed | test_routed | 6 | 0 | 0 | 0.0 |
+| test_rules | rule table and PCells | 21 | 0 | 0 | 1.1 |
+| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 19.4 |
+| test_sim | ngspice session and benches | 14 | 0 | 0 | 28.2 |
+| test_size | sizing loop | 8 | 0 | 0 | 55.3 |
 | test_tools | the tools and kit check | 2 | 0 | 0 | 0.1 |
-| test_unmet | the unmet list and the release gate | 19 | 0 | 0 | 4.3 |
-| test_verilog | Verilog models and specify | 14 | 0 | 0 | 2.3 |
-| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 42.8 |
+| test_unmet | the unmet list and the release gate | 20 | 0 | 0 | 7.8 |
+| test_verilog | Verilog models and specify | 14 | 0 | 0 | 6.3 |
+| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 207.8 |
 
-Report run: 154.0 s wall.
+Report run: 708.4 s wall.
