@@ -297,9 +297,7 @@ the figures of an earlier commit beside this run's (`REPORT_BEFORE=REV`, default
 issue 15: sites, delay and energy, and the sky130_fd_sc_hs sites of each kit cell); and the CI stage times of
 the last `make test` (`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md` (and its
 JSON), with the same earlier commit's figures beside this run's. The committed report was
-written this stop by one run of `make report` on this 8-core machine (392.6 s wall for 64 characterization
-sessions and 8 measure benches), from this stop's `make check` results and with the stage times of the
-2-core CI run described under Test time; run it after `make test` to include that run's stage times.
+written this stop by one run of `python -m etchsizer report -j 4 --before 9836b23` on this 8-core machine (708.4 s wall, while a `make test` ran beside it; 64 characterization sessions, 1544 simulations, the mux's routed-load bench and 8 measure benches), from this stop's `make check` results and blocks, with the stage times of that `make test` (419 passed, 5 failed: test_newfamily's four and test_registry's import-cycle test, both fixed in the commits after it); run it after `make test` to include that run's stage times.
 
 ## Test time
 
