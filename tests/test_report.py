@@ -133,11 +133,34 @@ def test_libdiff_reports_each_figure_as_new_over_old(tmp_path):
     assert "| es_inv_2 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |" in t.splitlines()
 
 
-def test_before_and_after_sets_a_commits_figures_beside_this_runs():
+def _repo_with_reports(tmp_path, files: dict) -> tuple:
+    """A throwaway git repository whose one commit holds ``files`` (path: text); returns (repo, commit)."""
+    import subprocess
+    repo = tmp_path / "repo"
+    for path, text in files.items():
+        (repo / path).parent.mkdir(parents=True, exist_ok=True)
+        (repo / path).write_text(text)
+    git = lambda *a: subprocess.run(["git", "-C", str(repo), *a], capture_output=True, text=True, check=True)
+    git("init", "-q")
+    git("add", "-A")
+    git("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "planted reports")
+    return repo, git("rev-parse", "HEAD").stdout.strip()
+
+
+def test_before_and_after_sets_a_commits_figures_beside_this_runs(tmp_path):
     """reports/library.md's before/after section: the figures of an earlier commit (its committed
-    library.json, read with git) beside this run's and the kit's, and the hs sites of the kit cell."""
+    library.json and dynamic_cells.md, read with git; planted in a throwaway repository) beside this run's and
+    the kit's, and the hs sites of the kit cell."""
+    import json
     from etchsizer.report import before
-    prev = before.figures("9836b23")                 # the commit before issue 15's redraw
+    lib = {"cells": {"es_and2_1": {"sites": 9, "area_um2": 14.3856}},
+           "bench": {"tt": {"es_and2_1": {"delay_ps": 127.9, "energy_fj": 43.56}}, "wall_s": 1.0}}
+    dyn = ("| cell | area um2 (sites) | delay tt / ss ps | precharge tt / ss ps | energy tt / ss fJ | m | f |\n"
+           "|---|---|---|---|---|---|---|\n"
+           "| es_and2_d3l_1 | 27.1728 (17) | 101.8 / 141.5 | 187.8 / 265.9 | 70.84 / 56.61 | pass | none |\n")
+    repo, rev = _repo_with_reports(tmp_path, {"reports/library.json": json.dumps(lib),
+                                              "reports/dynamic_cells.md": dyn})
+    prev = before.figures(rev, repo)
     assert prev["cells"]["es_and2_1"]["sites"] == 9 and prev["cells"]["es_and2_1"]["tt"]["delay_ps"] == 127.9
     assert prev["dynamic"]["es_and2_d3l_1"]["sites"] == 17           # from its dynamic_cells.md table
     assert prev["dynamic"]["es_and2_d3l_1"]["energy_tt_fj"] == 70.84
@@ -153,8 +176,11 @@ def test_before_and_after_sets_a_commits_figures_beside_this_runs():
     assert "| es_and2_1 | 9 -> 6 | 5 | 127.9 -> 100.0 | 43.56 -> 40.00 | and2_1 | 169.8 | 35.87 |" in md
     assert libreport.before_after(dict(d, before=None)) == []
     with pytest.raises(EtchError, match=r"no such commit.*full history") as e:
-        before.figures("0000000000000000000000000000000000000000")
+        before.figures("0000000000000000000000000000000000000000", repo)
     assert "\n" not in str(e.value)
+    empty, rev2 = _repo_with_reports(tmp_path / "e", {"README": "no reports\n"})
+    with pytest.raises(EtchError, match="reports/library.json is not in that commit"):
+        before.figures(rev2, empty)
 
 
 def test_dynamic_md_table_is_read_back():

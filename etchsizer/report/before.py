@@ -20,15 +20,15 @@ from ..tools import PROJECT
 HS_LEF = "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
 
 
-def git_show(rev: str, path: str) -> str | None:
-    """The text of ``path`` at ``rev``; None when the file is not in that revision; an error when the
-    revision is unknown (a shallow clone, a mistyped hash)."""
-    r = subprocess.run(["git", "-C", str(PROJECT), "rev-parse", "--verify", "--quiet", f"{rev}^{{commit}}"],
+def git_show(rev: str, path: str, repo: Path = PROJECT) -> str | None:
+    """The text of ``path`` at ``rev`` of ``repo``; None when the file is not in that revision; an error when
+    the revision is unknown (a shallow clone, a mistyped hash)."""
+    r = subprocess.run(["git", "-C", str(repo), "rev-parse", "--verify", "--quiet", f"{rev}^{{commit}}"],
                        capture_output=True, text=True)
     if r.returncode != 0:
-        raise EtchError(f"report --before {rev}: no such commit in {PROJECT}: give a commit of this "
+        raise EtchError(f"report --before {rev}: no such commit in {repo}: give a commit of this "
                         f"repository's history (a clone with its full history)")
-    r = subprocess.run(["git", "-C", str(PROJECT), "show", f"{rev}:{path}"], capture_output=True, text=True)
+    r = subprocess.run(["git", "-C", str(repo), "show", f"{rev}:{path}"], capture_output=True, text=True)
     return r.stdout if r.returncode == 0 else None
 
 
@@ -58,10 +58,10 @@ def parse_dynamic_md(text: str) -> dict:
     return out
 
 
-def figures(rev: str) -> dict:
+def figures(rev: str, repo: Path = PROJECT) -> dict:
     """{"rev", "cells": {cell: {sites, area_um2, <corner>: {delay_ps, energy_fj}}}, "dynamic": {...}} of the
-    committed reports at ``rev``."""
-    lib = git_show(rev, "reports/library.json")
+    committed reports at ``rev`` of ``repo``."""
+    lib = git_show(rev, "reports/library.json", repo)
     if lib is None:
         raise EtchError(f"report --before {rev}: reports/library.json is not in that commit: give a commit "
                         f"that has the library report")
@@ -73,13 +73,13 @@ def figures(rev: str) -> dict:
             if isinstance(rows, dict) and n in rows:
                 e[corner] = {"delay_ps": rows[n].get("delay_ps"), "energy_fj": rows[n].get("energy_fj")}
         cells[n] = e
-    dj = git_show(rev, "reports/dynamic_cells.json")
+    dj = git_show(rev, "reports/dynamic_cells.json", repo)
     if dj is not None:
         dyn = json.loads(dj)["cells"]
     else:
-        md = git_show(rev, "reports/dynamic_cells.md")
+        md = git_show(rev, "reports/dynamic_cells.md", repo)
         dyn = parse_dynamic_md(md) if md else {}
-    short = subprocess.run(["git", "-C", str(PROJECT), "rev-parse", "--short", rev], capture_output=True,
+    short = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", rev], capture_output=True,
                            text=True).stdout.strip()
     return {"rev": short or rev, "cells": cells, "dynamic": dyn}
 
