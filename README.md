@@ -314,6 +314,7 @@ taskset -c 0,1 bash .ci/run` on clean clones (2 cores; other runs used the other
 |---|---|---|---|---|---|
 | 2 (`taskset -c 0,1`) | ca7562f | 1993 s (33.2 min) | 1981 s, 334 passed | 100, 69, 331, 313 s | 597, 1002, 109, 109 s |
 | 2 (`taskset -c 0,1`; a 6-process `make all` and a layout job on the other cores) | 37845d1 | 2402 s (40.0 min) | 2383 s, 404 passed | 189, 102, 358, 374 s | 747, 1188, 79, 103 s |
+| 8 (a helper's pytest on two of them for the first 13 min) | e56de2c (issue 15) | 2114 s (35.2 min) | 2090 s, 424 passed | 272, -, -, 465 s | 624, 787, -, - s |
 
 The largest single items of the 37845d1 run (pytest's durations list): the Liberty regeneration 1056 s (the
 converged energy window of issue 12 lengthens the dynamic cells' transients), every cell's sign-off 632 s, the
