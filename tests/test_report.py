@@ -1,6 +1,8 @@
 """The library report (issue 7) and the kit reference bench (issue 4): the parts that decide numbers."""
 from __future__ import annotations
 
+import re
+
 import copy
 
 import pytest
@@ -93,23 +95,99 @@ def test_markdown_states_every_section():
     assert "run `make test` before `make report`" in md
 
 
-def test_paper_process_is_cited_from_the_seed():
-    # the report names the paper's process as its text states it, at the line it cites
-    import re
+PERSIAN_DIGITS = str.maketrans("۰۱۲۳۴۵۶۷۸۹", "0123456789")
+
+
+def _seed_document(title: str) -> list[str]:
+    """The lines of the reference document titled ``title``: ../shared/seeds/INDEX.md names its file."""
     from etchsizer.tools import PROJECT
+    seeds = PROJECT.parent / "shared" / "seeds"
+    index = (seeds / "INDEX.md").read_text(encoding="utf-8", errors="replace")
+    parts = re.split(r"^## ", index, flags=re.M)
+    part = [p for p in parts[1:] if p.startswith(title)]
+    assert len(part) == 1, f"INDEX.md has no (or more than one) section titled {title!r}"
+    m = re.search(r"^- file: `([^`]+)`", part[0], re.M)
+    assert m, f"INDEX.md's section {title!r} names no file"
+    return (seeds / m.group(1)).read_text(encoding="utf-8", errors="replace").splitlines()
+
+
+def _table(lines: list[str], k: int) -> list[float]:
+    """The numbers of table ``k``: its rows (the tab-separated lines after its caption, جدول k:),
+    Persian digits read as ASCII and '/' as the decimal point (as the paper prints them)."""
+    cap = f"جدول {str(k).translate(str.maketrans('0123456789', '۰۱۲۳۴۵۶۷۸۹'))}:"
+    starts = [i for i, ln in enumerate(lines) if ln.strip().startswith(cap)]
+    assert len(starts) == 1, f"table {k}'s caption {cap!r} found {len(starts)} times"
+    body = []
+    for ln in lines[starts[0] + 1:]:      # its rows: the first run of tab-separated lines after the caption
+        if "\t" in ln:
+            body.append(ln)
+        elif body and ln.strip():
+            break
+        elif ln.strip().startswith(("جدول", "شکل", "#")):
+            break
+    text = " ".join(body).translate(PERSIAN_DIGITS)
+    return [float(x.replace("/", ".")) for x in re.findall(r"(?<![\w$^{])\d+(?:/\d+)?(?![\w}])", text)]
+
+
+def _leaves(d) -> list[float]:
+    return [x for v in d.values() for x in (_leaves(v) if isinstance(v, dict) else [v])]
+
+
+def test_paper_is_cited_by_title_and_its_tables_hold_its_numbers():
+    """The paper is cited by its title and its tables (never a file name or a line): every number of
+    block.report.PAPER stands in the table its entry cites, found by the table's caption in the document that
+    ../shared/seeds/INDEX.md names; the process the reports state stands in the section they cite."""
+    from etchsizer.block import report as blockreport
+    from etchsizer.tools import PROJECT
+    lines = _seed_document(blockreport.PAPER_TITLE)
+    assert set(blockreport.PAPER_TABLES) == set(blockreport.PAPER)
+    for key, k in blockreport.PAPER_TABLES.items():
+        nums = _table(lines, k)
+        missing = [v for v in _leaves(blockreport.PAPER[key]) if v != 0 and v not in nums]
+        assert not missing, f"PAPER[{key!r}] cites table {k}, which does not hold {missing} (it holds {nums})"
+    # planted: a number not in the table it cites is found out (Table 3's 418 ps read as 481)
+    assert 481.0 not in _table(lines, 3) and 418.0 in _table(lines, 3)
+    # the process, in the section cited (the abstract: چکیده)
+    assert blockreport.PAPER_PROCESS_WHERE == "Abstract"
+    h = [i for i, ln in enumerate(lines) if ln.strip() == "### چکیده"]
+    assert len(h) == 1
+    nxt = next(i for i in range(h[0] + 1, len(lines)) if lines[i].startswith("#"))
+    abstract = " ".join(lines[h[0]:nxt])
+    assert "CMOS 5V, 0.6" in abstract and blockreport.PAPER_PROCESS == "0.6 um 5 V CMOS"
     md = (PROJECT / "reports" / "library.md").read_text()
-    m = re.search(r"shared/seeds/(\S+?\.txt), tables 1-3; its chip is 0\.6 um 5 V CMOS, line (\d+)", md)
-    assert m, "the library report does not cite the paper's process (0.6 um 5 V CMOS) with its line"
-    seed = PROJECT.parent / "shared" / "seeds" / m.group(1)
-    line = seed.read_text(encoding="utf-8").splitlines()[int(m.group(2)) - 1]
-    assert "CMOS 5V, 0.6" in line, line
+    cite = (f"{blockreport.PAPER_TITLE}, Tables 1-3; its chip is {blockreport.PAPER_PROCESS}, "
+            f"{blockreport.PAPER_PROCESS_WHERE}")
+    assert cite in md, "the library report does not cite the paper by its title, tables and section"
     assert "0.18 um" not in md
     qm = {"precharge_ps": 1.0, "eval_ps": 2.0, "energy_fj": 3.0, "energy_idle_fj": 0.5, "load_ff": 5.0, "slew_ps": 50.0}
     d = {"cells": {}, "point": {"slew_ns": 0.05, "load_pf": 0.005},
          "bench": {"sessions": 0, "sims": 0, "wall_s": 0.0, "tt": {}, "ss": {}},
          "qmux": {"tt": {"es_qmux_d3lin_1": qm}}, "paper": libreport.paper(), "ci": None, "wall_s": 0.0,
          "mux_routed": _mux_routed(None)}
-    assert m.group(0) in libreport.markdown(d)   # the generator writes the same words
+    assert cite in libreport.markdown(d)   # the generator writes the same words
+
+
+def test_no_source_cites_the_seeds_by_file_or_line():
+    """No source, report or doc of ours names a seed file (INDEX.md, the index, may be named): cite by title and
+    section. A line number alone cannot be told from other numbers; the citation test above pins the one citation
+    the reports make."""
+    from etchsizer.tools import PROJECT
+    seeds = PROJECT.parent / "shared" / "seeds"
+    names = [p.name for p in seeds.iterdir() if p.name != "INDEX.md"]
+    assert names
+    bad = []
+    roots = [PROJECT / d for d in ("etchsizer", "reports", "docs", "tests", "cells")] + [PROJECT / "README.md"]
+    for root in roots:
+        for f in ([root] if root.is_file() else sorted(root.rglob("*"))):
+            if not f.is_file() or f.suffix not in (".py", ".md", ".yaml", ".json", ".txt", ".v", ".spice"):
+                continue
+            text = f.read_text(errors="replace")
+            for n in names:
+                if n in text:
+                    bad.append(f"{f.relative_to(PROJECT)}: {n}")
+            if re.search(r"shared" r"/seeds/(?!INDEX\.md)[^\s,;)`]+", text):
+                bad.append(f"{f.relative_to(PROJECT)}: a path into shared/seeds")
+    assert not bad, bad
 
 
 def test_libdiff_reports_each_figure_as_new_over_old(tmp_path):

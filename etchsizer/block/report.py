@@ -1,4 +1,5 @@
-"""reports/shifter.md (and .json): the two routed shifters beside the paper (shared/seeds, tables 1-3).
+"""reports/shifter.md (and .json): the two routed shifters beside the paper (Data-Driven Dynamic Logic,
+Tables 1-3).
 
 Every number of ours is read from this run's build/block/<design>/report.json (written by
 `python -m etchsizer block <design> --spice tt,ss`); the paper's are its own table entries, from which
@@ -16,7 +17,14 @@ from . import flow, platform, shifter
 
 OUT = PROJECT / "reports" / "shifter.md"
 
-# the paper's own numbers (shared/seeds/000_*.txt, tables 1-3)
+# The paper, cited by its title and its tables (never by a file name or a line): its own numbers below, each
+# entry with the table that prints it (tests/test_report.py finds each table by its caption in ../shared/seeds,
+# through INDEX.md, and every number of the entry in that table).
+PAPER_TITLE = "Data-Driven Dynamic Logic"
+PAPER_TABLES = {"table1_mw": 1, "table2_qmux_um2": 2, "table3_ps": 3}
+# its chip's process, as its abstract states it
+PAPER_PROCESS = "0.6 um 5 V CMOS"
+PAPER_PROCESS_WHERE = "Abstract"
 PAPER = {
     "table1_mw": {"ones": {"d3l": {"logic": 3.37, "clock_buffers": 0.0, "total": 3.37},
                            "dom": {"logic": 2.91, "clock_buffers": 0.74, "total": 3.65}},

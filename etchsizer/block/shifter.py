@@ -1,4 +1,4 @@
-"""The 16-bit shift/rotate array of the paper (shared/seeds, the shifter section, figures 11-15), in two
+"""The 16-bit shift/rotate array of the paper (Data-Driven Dynamic Logic, the shifter section, Figures 11-15), in two
 forms from one generator: ``shifter_d3l`` (es_qmux_d3lci_1, the paper's form 2) and ``shifter_dom``
 (es_qmux_dom_1 with the clock, the paper's figure 13).
 

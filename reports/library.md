@@ -165,7 +165,7 @@ Worst ratio: tt: 0.958 (A0 rise at 5.00 fF), pass; ss: 0.884 (A0 rise at 5.00 fF
 
 ## The paper's ratios beside ours (no pass mark)
 
-The paper's numbers are its own (shared/seeds/000_ad0620ac4d95759a.txt, tables 1-3; its chip is 0.6 um 5 V CMOS, line 17; its own cells); only the ratios are recomputed. Ours: the cells above and the routed shifters (reports/shifter.json).
+The paper's numbers are its own (Data-Driven Dynamic Logic, Tables 1-3; its chip is 0.6 um 5 V CMOS, Abstract; its own cells); only the ratios are recomputed. Ours: the cells above and the routed shifters (reports/shifter.json).
 
 | ratio (domino / D3L) | paper | ours |
 |---|---|---|
