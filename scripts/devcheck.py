@@ -8,6 +8,7 @@ from pathlib import Path
 
 from etchsizer.signoff import arrays, rulecheck
 from etchsizer.cells import library, schematic
+from etchsizer.cells.ports import reference_ports
 from etchsizer.errors import EtchError
 from etchsizer.signoff import klayout_drc, magic, netgen
 
@@ -31,8 +32,9 @@ def main(name: str, png: bool) -> int:
     r = rulecheck.check_gds(ctx, ctop.name)
     print(f"relaxed: {r['count']} {r['by_rule']} {r['items'][:5]}")
     sch = schematic.render(name, wd / "sch.spice")
-    ex = magic.extract(g, name, sch, wd / "extract", rc=False)
-    lv = netgen.lvs(Path(ex["lvs"]), name, sch, name, wd / "lvs")
+    ref = reference_ports(name)
+    ex = magic.extract(g, name, ref, wd / "extract", rc=False)
+    lv = netgen.lvs(Path(ex["lvs"]), name, sch, name, wd / "lvs", reference=ref)
     print(f"lvs: {lv['match']} {lv['verdict']} {lv['problems'][:4]} (report {lv['report']})")
     if png:
         import subprocess

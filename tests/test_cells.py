@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etchsizer.cells.ports import model_ports
+from etchsizer.cells.ports import model_ports, reference_ports
 from etchsizer.signoff import arrays, check, rulecheck
 from etchsizer.qa import damage
 from etchsizer.cells import library, schematic
@@ -167,8 +167,9 @@ def test_shared_diffusion_inner_node_is_no_contact_and_a_planted_single_licon_is
 def _lvs(ly, top, name: str, tmp: Path) -> dict:
     g = _write(ly, top, tmp / f"{name}.gds")
     sch = schematic.render(name, tmp / "sch.spice")
-    ext = magic.extract(g, name, sch, tmp / "x", rc=False)
-    return netgen.lvs(Path(ext["lvs"]), name, sch, name, tmp / "l")
+    ref = reference_ports(name)
+    ext = magic.extract(g, name, ref, tmp / "x", rc=False)
+    return netgen.lvs(Path(ext["lvs"]), name, sch, name, tmp / "l", reference=ref)
 
 
 def test_only_contacts_of_a_node_removed_fails_lvs(tmp_path):
@@ -298,8 +299,8 @@ def test_tap_without_contacts_fails_its_connection_check(tmp_path):
             top.shapes(li).erase(s)
     g = _write(ly, top, tmp_path / "t.gds")
     sch = schematic.render("es_tap", tmp_path / "sch.spice")
-    ext = magic.extract(g, "es_tap", sch, tmp_path / "x", rc=False)
-    assert not check.lvs_no_devices("es_tap", sch, ext)["match"]
+    ext = magic.extract(g, "es_tap", reference_ports("es_tap"), tmp_path / "x", rc=False)
+    assert not check.lvs_no_devices("es_tap", sch, ext, reference=reference_ports("es_tap"))["match"]
 
 
 def test_pcells_register_in_the_klayout_application(tmp_path):
@@ -411,8 +412,9 @@ def test_compact_dynamic_cells_draw_across_the_sizing_box(name, tmp_path, monkey
         assert m["count"] == 0, (over, m["by_rule"])
         g = library.write_gds(ly, top, d / f"{name}.gds")
         sch = schematic.render(name, d / "sch.spice", over)
-        ext = magic.extract(g, name, sch, d / "x", rc=False)
-        assert netgen.lvs(Path(ext["lvs"]), name, sch, name, d / "l")["match"], over
+        ref = reference_ports(name)
+        ext = magic.extract(g, name, ref, d / "x", rc=False)
+        assert netgen.lvs(Path(ext["lvs"]), name, sch, name, d / "l", reference=ref)["match"], over
 
 
 def test_an_outer_sd_without_contacts_must_share_its_diffusion():

@@ -17,7 +17,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from etchsizer.cells import library, schematic
+from etchsizer.cells import library
+from etchsizer.cells.ports import reference_ports
 from etchsizer.signoff import check
 from etchsizer.tech.layers import gds
 from etchsizer.signoff import magic
@@ -97,9 +98,9 @@ def mux(tmp_path_factory):
     wd = tmp_path_factory.mktemp("mux")
     name = "es_mux2_1"
     b = check.build(name)
-    sch = schematic.render(name, wd / f"{name}.spice")
-    new = magic.extract(Path(b["gds"]), name, sch, wd / "new")
-    old = magic.extract(Path(b["gds"]), name, sch, wd / "old", count_once=False)
+    ref = reference_ports(name)
+    new = magic.extract(Path(b["gds"]), name, ref, wd / "new")
+    old = magic.extract(Path(b["gds"]), name, ref, wd / "old", count_once=False)
     return wd, name, new, old
 
 

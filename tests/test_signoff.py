@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from etchsizer.cells.ports import subckt_ports
+from etchsizer.cells import library, schematic
+from etchsizer.cells.ports import header_ports, reference_ports, subckt_ports
 from etchsizer.errors import EtchError
 from etchsizer.signoff import klayout_drc, magic, netgen
 from etchsizer.tools import kit_file
@@ -222,7 +223,7 @@ def _params(line: str) -> dict[str, float]:
 def test_extract_nfet(tmp_path):
     gds = draw_nfet(tmp_path / "nfet1.gds")
     sch = _write(tmp_path, "nfet1.sch.spice", NFET_SCH)
-    r = magic.extract(gds, "nfet1", sch, tmp_path / "ext")
+    r = magic.extract(gds, "nfet1", ["G", "D", "S", "VNB"], tmp_path / "ext")
     assert r["devices"] == 1
     text = r["lvs"].read_text()
     devs = [ln for ln in text.splitlines() if "sky130_fd_pr__nfet_01v8" in ln and ln[:1] in "XxMm"]
@@ -230,7 +231,7 @@ def test_extract_nfet(tmp_path):
     p = _params(devs[0])
     assert p["w"] == pytest.approx(W, abs=0.01) and p["l"] == pytest.approx(L, abs=0.01), devs[0]
     assert "pfet" not in text
-    # ports in the schematic's order (readspice), not Magic's geometric order
+    # ports in the given order (readspice of the generated stub), not Magic's geometric order
     assert subckt_ports(r["lvs"], "nfet1") == ["G", "D", "S", "VNB"]
     for k in ("pex", "rc"):
         assert r[k].exists() and re.search(r"^\.subckt nfet1 G D S VNB$", r[k].read_text(), re.M)
@@ -252,15 +253,15 @@ def test_extraction_is_reproducible_across_runs_and_folders(tmp_path, monkeypatc
     same RC netlist byte for byte (with randomisation, or with the environment passed through, the
     coupling-capacitance order in the .ext and extresist's last digits changed from run to run)."""
     import filecmp
-    from etchsizer.cells import library, schematic
+    from etchsizer.cells import library
     name = "es_ctlif_1"
     ly, c = library.build_cell(name)
     gds = library.write_gds(ly, c, tmp_path / f"{name}.gds")
-    sch = schematic.render(name, tmp_path / f"{name}.sch.spice")
-    a = magic.extract(gds, name, sch, tmp_path / "a")
+    ref = reference_ports(name)
+    a = magic.extract(gds, name, ref, tmp_path / "a")
     monkeypatch.setenv("ETCHSIZER_TEST_PADDING", "x" * 777)
     monkeypatch.chdir(tmp_path)
-    b = magic.extract(gds, name, sch, tmp_path / "a_much_longer_folder" / "b")
+    b = magic.extract(gds, name, ref, tmp_path / "a_much_longer_folder" / "b")
     assert a["rc_R"] > 0 and a["rc_C"] > 0
     assert filecmp.cmp(a["rc"], b["rc"], shallow=False)
     assert filecmp.cmp(tmp_path / "a" / f"{name}.res.ext", tmp_path / "a_much_longer_folder" / "b" / f"{name}.res.ext",
@@ -288,3 +289,126 @@ def test_reproducible_stage_gets_the_canonical_environment(tmp_path, monkeypatch
     got = dict(l.split("=", 1) for l in on.splitlines() if "=" in l)
     assert got == canonical_env(cmd[0])
     assert "ETCHSIZER_TEST_MARK=planted" in off and "ETCHSIZER_TEST_MARK" not in on
+
+
+# ---------------------------------------------------------------- port order and size tolerance
+
+@pytest.mark.parametrize("cell", library.names(drafts=True))
+def test_schematic_subckt_line_is_the_reference_order(cell):
+    """Every library schematic lists its ports in the reference order: the Verilog model's header, then
+    VPWR VGND VPB VNB (logic, tie, tap and fill cells alike)."""
+    ci = library.info(cell)
+    ref = reference_ports(cell)
+    assert ref[-4:] == ["VPWR", "VGND", "VPB", "VNB"]
+    assert ref[:-4] == header_ports(ci.verilog, cell)
+    assert subckt_ports(ci.schematic, cell) == ref
+
+
+def test_reference_order_reads_the_header_in_order(tmp_path):
+    v = _write(tmp_path, "m.v", "module m (output Q, input A,\n  input wire B, output reg R);\nendmodule\n")
+    assert header_ports(v, "m") == ["Q", "A", "B", "R"]
+    v = _write(tmp_path, "m2.v", "module m2 (A, B);\ninput A; output B;\nendmodule\n")
+    with pytest.raises(EtchError, match="no direction"):
+        header_ports(v, "m2")
+
+
+def test_reference_order_refuses_power_ports_in_the_model(tmp_path, monkeypatch):
+    """A model whose header lists a power port would put it twice in the reference order: refused."""
+    ci = library.info("es_inv_1")
+    bad = _write(tmp_path, "es_inv_1.v", "module es_inv_1 (input A, output Y, inout VPWR);\nendmodule\n")
+    monkeypatch.setattr(type(ci), "verilog", property(lambda self: bad))
+    with pytest.raises(EtchError, match="power port"):
+        reference_ports("es_inv_1")
+
+
+def test_extract_refuses_a_schematic_path(tmp_path):
+    gds = draw_nfet(tmp_path / "nfet1.gds")
+    sch = _write(tmp_path, "nfet1.sch.spice", NFET_SCH)
+    with pytest.raises(EtchError, match="list of port names"):
+        magic.extract(gds, "nfet1", sch, tmp_path / "ext")
+    with pytest.raises(EtchError, match="repeated"):
+        magic.extract(gds, "nfet1", ["G", "D", "G", "VNB"], tmp_path / "ext")
+
+
+@pytest.fixture(scope="module")
+def nand2_layout(tmp_path_factory):
+    wd = tmp_path_factory.mktemp("nand2")
+    name = "es_nand2_1"
+    g = library.write_gds(*library.build_cell(name), wd / f"{name}.gds")
+    return wd, name, g
+
+
+def test_stub_orders_the_extraction(nand2_layout):
+    """Magic takes the subcircuit's port order from the generated stub (the reference order, or any other
+    order given), in the LVS and the parasitic netlist alike."""
+    wd, name, g = nand2_layout
+    ref = reference_ports(name)
+    r = magic.extract(g, name, ref, wd / "ref", rc=False)
+    assert subckt_ports(r["lvs"], name) == ref and subckt_ports(r["pex"], name) == ref
+    other = ["Y", "VNB", "B", "VPWR", "A", "VGND", "VPB"]
+    r = magic.extract(g, name, other, wd / "other", rc=False)
+    assert subckt_ports(r["lvs"], name) == other
+    assert (wd / "other" / "ports.spice").read_text() == f".subckt {name} {' '.join(other)}\n.ends\n"
+
+
+def test_port_swap_in_the_schematic_fails_lvs(nand2_layout):
+    """A and B swapped in the schematic's .subckt line (body unchanged): LVS against the reference order
+    fails with the port-order problem; an extraction ordered by that same schematic (the old flow) and
+    netgen alone would match; the undamaged schematic passes."""
+    wd, name, g = nand2_layout
+    ref = reference_ports(name)
+    sch = schematic.render(name, wd / "sch.spice")
+    text = sch.read_text()
+    head = f".subckt {name} A B Y "
+    assert head in text
+    bad = _write(wd, "swapped.spice", text.replace(head, f".subckt {name} B A Y "))
+    ext = magic.extract(g, name, ref, wd / "x", rc=False)
+    ok = netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "ok", reference=ref)
+    assert ok["match"], ok
+    r = netgen.lvs(Path(ext["lvs"]), name, bad, name, wd / "swap", reference=ref)
+    assert not r["match"]
+    assert r["problems"][0].startswith("schematic port order differs from the reference: "
+                                       f".subckt {name} B A Y"), r["problems"]
+    assert r["verdict"] == netgen.UNIQUE        # netgen pairs top-level pins by name: only the order check sees it
+    blind = magic.extract(g, name, subckt_ports(bad, name), wd / "blind", rc=False)
+    assert netgen.lvs(Path(blind["lvs"]), name, bad, name, wd / "blind_lvs")["match"]
+
+
+def test_setup_tolerance_read_from_the_kit():
+    tol = netgen.setup_tolerances()
+    for dev in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"):
+        assert tol[dev] == {"w": 0.01, "l": 0.01}, tol.get(dev)
+    assert netgen.mos_tolerance("sky130_fd_pr__nfet_01v8") == {"w": 0.01, "l": 0.01}
+
+
+def test_setup_tolerance_absent_or_unparsed_fails(tmp_path):
+    from etchsizer.tools import netgen_setup
+    text = netgen_setup().read_text()
+    line = '\tproperty "-circuit1 $dev" tolerance {w 0.01} {l 0.01}\n'
+    assert line in text
+    gone = _write(tmp_path, "gone.tcl", text.replace(line, "").replace(line.replace("circuit1", "circuit2"), ""))
+    with pytest.raises(EtchError, match="no w and l tolerance for sky130_fd_pr__nfet_01v8"):
+        netgen.mos_tolerance("sky130_fd_pr__nfet_01v8", gone)
+    odd = _write(tmp_path, "odd.tcl", text.replace(line, line.replace("{l 0.01}", "{l 0.01} lenient")))
+    with pytest.raises(EtchError, match="not understood"):
+        netgen.setup_tolerances(odd)
+    with pytest.raises(EtchError, match="does not exist"):
+        netgen.setup_tolerances(tmp_path / "none.tcl")
+
+
+@pytest.mark.parametrize("prop", ["w", "l"])
+def test_netgen_tolerance_from_both_sides(tmp_path, prop):
+    """netgen flags a w or l when |a - b| > tol x (a + b) / 2 (docs/decisions.md): 1 +/- 1.2 tol is
+    flagged, 1 +/- 0.5 tol passes, on the nfet of the hand-written inverter."""
+    tol = netgen.mos_tolerance("sky130_fd_pr__nfet_01v8")[prop]
+    base = {"w": 0.65, "l": 0.15}[prop]
+    sch = _write(tmp_path, "sch.spice", INV)
+    for k, f in (("past_hi", 1 + 1.2 * tol), ("past_lo", 1 - 1.2 * tol),
+                 ("inside_hi", 1 + 0.5 * tol), ("inside_lo", 1 - 0.5 * tol)):
+        lay = _write(tmp_path, f"{k}.spice", INV.replace("VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                                                         "VNB sky130_fd_pr__nfet_01v8 " + (
+                                                             f"w={base * f:.6g} l=0.15" if prop == "w"
+                                                             else f"w=0.65 l={base * f:.6g}")))
+        assert lay.read_text() != sch.read_text()
+        r = netgen.lvs(lay, "inv", sch, "inv", tmp_path / k)
+        assert r["match"] is k.startswith("inside"), (k, r["problems"])

@@ -49,7 +49,7 @@ from ..tech.template import H, SITE
 from ..tech.pcells import mos_pitch
 from ..cells.plan import edge_sd
 from ..tools import BUILD, PROJECT
-from ..cells.ports import subckt_ports
+from ..cells.ports import reference_ports, subckt_ports
 
 DAMAGE_DIR = BUILD / "damage"
 REPORT_DIR = BUILD / "reports"
@@ -164,10 +164,11 @@ def lvs(ly: kdb.Layout, top: kdb.Cell, name: str, wd: Path, extracted: dict | No
     wd = Path(wd)
     g = write(ly, top, wd / f"{name}.gds")
     sch = schematic.render(name, wd / "sch.spice")
-    ext = magic.extract(g, name, sch, wd / "x", rc=False)
+    ref = reference_ports(name)
+    ext = magic.extract(g, name, ref, wd / "x", rc=False)
     if extracted is not None:
         extracted.update(ext)
-    return netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "l")
+    return netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "l", reference=ref)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -390,9 +391,8 @@ def job_extract(cell: str, wd: str) -> dict:
     wd = Path(wd)
     ly, c = library.build_cell(cell)
     g = write(ly, c, wd / f"{cell}.gds")
-    sch = schematic.render(cell, wd / f"{cell}.sch.spice")
     has_dev = library.info(cell).record.has_devices
-    ext = magic.extract(g, cell, sch, wd / "extract", rc=has_dev)
+    ext = magic.extract(g, cell, reference_ports(cell), wd / "extract", rc=has_dev)
     return {"netlist": str(ext["rc"] or ext["pex"])}
 
 

@@ -23,10 +23,9 @@ from . import klayout_drc, magic, netgen
 from ..sim import bench
 from ..tech.template import HEIGHT, SITE
 from ..tools import BUILD, nproc
-from ..cells.ports import model_ports, subckt_ports
+from ..cells.ports import POWER, model_ports, reference_ports, subckt_ports  # noqa: F401
 
 CORNERS = ("tt", "ss")
-POWER = ("VPWR", "VGND", "VPB", "VNB")
 LEAK_LIMIT_NA = 1.0          # tap and fill: VPWR + VPB current with everything at rest
 TIE_TOL = bench.TIE_TOL      # tie output within 5 % of its rail at the stated current
 
@@ -49,9 +48,11 @@ def build(name: str) -> dict:
             "seconds": round(time.perf_counter() - t0, 3)}
 
 
-def lvs_no_devices(name: str, sch: Path, ext: dict) -> dict:
+def lvs_no_devices(name: str, sch: Path, ext: dict, reference: list[str] | None = None) -> dict:
     """A cell without devices: the ports that the layout shorts must be exactly the ones the schematic
-    ties (``* connect: A B`` lines), and the extraction must have no device."""
+    ties (``* connect: A B`` lines), and the extraction must have no device. With ``reference`` the
+    schematic's ``.subckt`` line must also list the reference port order."""
+    order = netgen.port_order_problem(subckt_ports(sch, name), reference, name) if reference is not None else None
     want = set()
     for line in sch.read_text().splitlines():
         m = re.match(r"\*\s*connect:\s*(.+)", line)
@@ -60,7 +61,8 @@ def lvs_no_devices(name: str, sch: Path, ext: dict) -> dict:
     got = set(tuple(s) for s in ext["shorts"])
     ok = got == want and ext["devices"] == 0
     verdict = "Port connections match." if ok else f"Port connections differ: layout {sorted(got)}, schematic {sorted(want)}"
-    return {"match": ok, "verdict": verdict, "problems": [] if ok else [verdict], "passed": ok}
+    problems = ([order] if order else []) + ([] if ok else [verdict])
+    return {"match": not problems, "verdict": verdict, "problems": problems, "passed": not problems}
 
 
 def _sim(name: str, netlist: Path, ports: list[str], ins: list[str], outs: list[str], ci: library.CellInfo,
@@ -123,14 +125,15 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
     stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
     stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
     sch = schematic.render(name, wd / f"{name}.sch.spice")
-    ports = subckt_ports(sch, name)
+    ref = reference_ports(name)
+    ports = ref
     has_dev = ci.record.has_devices
-    ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, sch, wd / "extract", rc=has_dev)))
+    ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, ref, wd / "extract", rc=has_dev)))
     if "error" not in ext:
         if has_dev:
-            stage("lvs", lambda: _lvs(netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "lvs")))
+            stage("lvs", lambda: _lvs(netgen.lvs(Path(ext["lvs"]), name, sch, name, wd / "lvs", reference=ref)))
         else:
-            stage("lvs", lambda: lvs_no_devices(name, sch, ext))
+            stage("lvs", lambda: lvs_no_devices(name, sch, ext, reference=ref))
         if sims:
             netlist = Path(ext["rc"] or ext["pex"])
             if ci.record.dynamic:

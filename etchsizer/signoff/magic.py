@@ -193,7 +193,27 @@ def _verify_netlist(path: Path, top: str, log_text: str, log: Path) -> None:
         raise EtchError(f"{path.name} has no '.subckt {top}' ({tail(log_text)}): see {log}")
 
 
-def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool = True,
+def port_stub(top: str, ports: list[str] | tuple[str, ...] | None) -> str | None:
+    """The one-subcircuit SPICE stub ``.subckt <top> <ports>`` / ``.ends`` that Magic's ``readspice`` reads to
+    order the extracted subcircuit's ports (None: no stub, Magic's geometric order). Refuses a path (the
+    schematic under test must not set the order), an empty or repeated name, or a name SPICE cannot carry."""
+    if ports is None:
+        return None
+    if isinstance(ports, (str, Path)):
+        raise EtchError(f"extract of {top}: ports must be a list of port names, not {ports!r}: pass "
+                        "cells.ports.reference_ports(cell) (the schematic under test must not set the order)")
+    ports = list(ports)
+    bad = [p for p in ports if not isinstance(p, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]<>.$]*", p)]
+    if not ports or bad:
+        raise EtchError(f"extract of {top}: port list {ports!r} is empty or holds names SPICE cannot carry "
+                        f"({bad!r}): pass plain port names")
+    dup = sorted({p for p in ports if [q.lower() for q in ports].count(p.lower()) > 1})
+    if dup:
+        raise EtchError(f"extract of {top}: port(s) {' '.join(dup)} repeated in {' '.join(ports)}: name each once")
+    return f".subckt {top} {' '.join(ports)}\n.ends\n"
+
+
+def extract(gds: Path, top: str, ports: list[str] | None, workdir: Path, rc: bool = True,
             count_once: bool = True) -> dict:
     """Extract cell ``top`` of ``gds`` into three SPICE netlists in workdir.
 
@@ -202,18 +222,17 @@ def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool
     * ``<top>.rc.spice``: devices + R and C from ``extresist``, every capacitance counted once
       (``count_capacitance_once``; ``count_once=False`` keeps Magic's netlist as written, for the tests).
 
-    If ``schematic`` is given, Magic's ``readspice`` reads it first so the subcircuit ports come out in
-    the schematic's order. Returns {"lvs", "pex", "rc": Path, "devices": int, "pex_C": int, "rc_R": int,
-    "rc_C": int, "seconds": float}.
+    If ``ports`` (a list of names, e.g. ``cells.ports.reference_ports(cell)``) is given, Magic's ``readspice``
+    first reads a generated stub ``.subckt <top> <ports>`` / ``.ends`` so the subcircuit's ports come out in
+    that order, never the order of the schematic under test; None leaves Magic's geometric order.
+    Returns {"lvs", "pex", "rc": Path, "devices": int, "pex_C": int, "rc_R": int, "rc_C": int,
+    "shorts", "seconds": float}.
     """
     gds = _check_gds(gds)
     _check_name(top)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    if schematic is not None:
-        schematic = Path(schematic).resolve()
-        if not schematic.is_file():
-            raise EtchError(f"schematic {schematic} does not exist: write it first or pass schematic=None")
+    stub = port_stub(top, ports)
     want_rc = rc
     lvs, pex, rc = (workdir / f"{top}.{k}.spice" for k in ("lvs", "pex", "rc"))
     for p in (lvs, pex, rc, workdir / "extract.notop"):
@@ -223,9 +242,9 @@ def extract(gds: Path, top: str, schematic: Path | None, workdir: Path, rc: bool
     with sandbox("mx") as sb:
         shutil.copyfile(gds, sb / "in.gds")
         head = _read_gds_tcl(Path("in.gds"), top, Path("extract.notop"), relative=True)
-        if schematic is not None:
-            shutil.copyfile(schematic, sb / "sch.spice")
-            head += "readspice sch.spice\n"
+        if stub is not None:
+            (sb / "ports.spice").write_text(stub)
+            head += "readspice ports.spice\n"
         names = {k: f"{top}.{k}.spice" for k in ("lvs", "pex", "rc")}
 
         # Stage 1: LVS netlist, then C-only parasitics from the same extraction.
@@ -382,7 +401,8 @@ def count_capacitance_once(rc: Path, ext: Path) -> dict[str, float]:
 
 
 def _collect(sb: Path, workdir: Path) -> None:
-    """Copy what a sandboxed Magic run wrote (netlists, .ext, logs, scripts) into workdir (not the inputs)."""
+    """Copy what a sandboxed Magic run wrote (netlists, .ext, logs, scripts, the port stub) into workdir
+    (not the input GDS)."""
     for f in sb.iterdir():
-        if f.is_file() and f.name not in ("in.gds", "sch.spice"):
+        if f.is_file() and f.name != "in.gds":
             shutil.copyfile(f, workdir / f.name)

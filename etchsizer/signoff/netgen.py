@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from ..errors import EtchError
@@ -31,13 +32,64 @@ def _final_verdict(report_text: str) -> str:
     return ""
 
 
-def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str, workdir: Path) -> dict:
+_TOL = re.compile(r'^\s*property\s+"-circuit([12])\s+\$dev"\s+tolerance\s+(.+?)\s*$', re.M)
+
+
+def setup_tolerances(setup: Path | None = None) -> dict[str, dict[str, float]]:
+    """{device: {property: tolerance}} as the netgen setup file gives them: each ``set devices {}`` block's
+    ``lappend devices ...`` names with the ``property "-circuitN $dev" tolerance {w 0.01} {l 0.01}`` of
+    that block's loop. netgen flags a property when |a - b| > tolerance x (a + b) / 2 (measured: see
+    docs/decisions.md). Refuses a block whose two circuits' tolerances differ, or an unparsed entry."""
+    setup = Path(setup) if setup is not None else netgen_setup()
+    if not setup.is_file():
+        raise EtchError(f"netgen setup file {setup} does not exist: install the sky130A kit (PDK_ROOT)")
+    out: dict[str, dict[str, float]] = {}
+    for block in re.split(r"^\s*set\s+devices\s+\{\}\s*$", setup.read_text(errors="replace"), flags=re.M)[1:]:
+        devs = [d for ln in re.findall(r"^\s*lappend\s+devices\s+(.+)$", block, re.M) for d in ln.split()]
+        per: dict[str, dict[str, float]] = {}
+        for circ, rest in _TOL.findall(block):
+            pairs = re.findall(r"\{\s*(\w+)\s+([-+0-9.eE]+)\s*\}", rest)
+            if not pairs or re.sub(r"\{\s*\w+\s+[-+0-9.eE]+\s*\}", "", rest).strip():
+                raise EtchError(f"{setup}: tolerance entry '{rest}' not understood: read the kit's setup file")
+            per.setdefault(circ, {}).update({k: float(v) for k, v in pairs})
+        if not per:
+            continue
+        if len(set(map(lambda d: tuple(sorted(d.items())), per.values()))) != 1:
+            raise EtchError(f"{setup}: circuit1 and circuit2 tolerances differ for {' '.join(devs[:3])}: "
+                            "read the kit's setup file")
+        for d in devs:
+            out[d] = dict(next(iter(per.values())))
+    return out
+
+
+def mos_tolerance(device: str = "sky130_fd_pr__nfet_01v8", setup: Path | None = None) -> dict[str, float]:
+    """{"w": tol, "l": tol} of a MOS device in the kit's netgen setup; refuses a device without both."""
+    tol = setup_tolerances(setup).get(device)
+    if not tol or "w" not in tol or "l" not in tol:
+        raise EtchError(f"netgen setup {setup or netgen_setup()} gives no w and l tolerance for {device} "
+                        f"(found {tol}): check the kit's sky130A_setup.tcl (PDK_ROOT) or the device name")
+    return {"w": tol["w"], "l": tol["l"]}
+
+
+def port_order_problem(schematic_ports: list[str], reference: list[str], cell: str) -> str | None:
+    """One line naming a schematic ``.subckt`` port list that differs from the reference order, else None."""
+    if [p.lower() for p in schematic_ports] == [p.lower() for p in reference]:
+        return None
+    return (f"schematic port order differs from the reference: .subckt {cell} {' '.join(schematic_ports)} "
+            f"vs {' '.join(reference)} (Verilog model header, then VPWR VGND VPB VNB): fix the .subckt line")
+
+
+def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str, workdir: Path,
+        reference: list[str] | None = None) -> dict:
     """Compare ``layout_cell`` of ``layout_spice`` with ``schematic_cell`` of ``schematic_spice``.
 
     match is True only when netgen's final verdict is exactly "Circuits match uniquely." (netgen prints
     that even with w/l property errors, then adds "Property errors were found."), no pin, net or property
     mismatch appears anywhere in its report or JSON, and both subcircuits list the same ports in the same
-    order (a port-order difference would silently mis-wire the cell in a SPICE deck).
+    order (a port-order difference would silently mis-wire the cell in a SPICE deck). With ``reference``
+    (a library cell's independent port order, ``cells.ports.reference_ports``; pass the same list to
+    ``magic.extract``) the schematic's ``.subckt`` line must also equal it: an extraction ordered by the
+    schematic under test would copy a swap in that line, and netgen pairs top-level pins by name.
     Returns {"match": bool, "verdict": netgen's final line, "problems": [str], "report": Path,
     "json": Path, "seconds": float}.
     """
@@ -93,5 +145,9 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
               subckt_ports(schematic_spice, schematic_cell, missing_ok=True))
     if [p.lower() for p in lp] != [p.lower() for p in sp]:
         problems.append(f"port order differs: layout {' '.join(lp)} vs schematic {' '.join(sp)}")
+    if reference is not None:
+        problem = port_order_problem(sp, reference, schematic_cell)
+        if problem:
+            problems.insert(0, problem)
     return {"match": not problems, "verdict": verdict, "problems": problems, "report": report,
             "json": jreport, "seconds": round(secs, 3)}

@@ -33,7 +33,7 @@ from ..tech.pcells import min_width_two_contacts
 from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE
 from ..tools import BUILD, PROJECT, nproc
-from ..cells.ports import subckt_ports
+from ..cells.ports import reference_ports
 
 SIZE_TESTS = ("measure", "glitch", "charge_share")
 PENALTY = 1e3
@@ -173,8 +173,9 @@ class Sizer:
         gds = library.write_gds(ly, c, self.wd / "cand.gds")
         t1 = time.perf_counter()
         sch = schematic.render(self.cell, self.wd / "cand.sch.spice", params)
-        ex = magic.extract(gds, self.cell, sch, self.wd / "extract", rc=False)
-        lv = netgen.lvs(Path(ex["lvs"]), self.cell, sch, self.cell, self.wd / "lvs")
+        ref = reference_ports(self.cell)
+        ex = magic.extract(gds, self.cell, ref, self.wd / "extract", rc=False)
+        lv = netgen.lvs(Path(ex["lvs"]), self.cell, sch, self.cell, self.wd / "lvs", reference=ref)
         if not lv["match"]:
             raise EtchError(f"{self.cell}: candidate {params} fails LVS ({lv['verdict']}): a generator bug")
         vals = canonical.parameters(self.can, params, Path(ex["pex"]))
@@ -274,10 +275,10 @@ class Sizer:
         wd = self.wd / "calibrate"
         ly, c = library.build_cell(self.cell, dict(self.info.params))
         gds = library.write_gds(ly, c, wd / f"{self.cell}.gds")
-        sch = schematic.render(self.cell, wd / f"{self.cell}.sch.spice")
-        ex = magic.extract(gds, self.cell, sch, wd / "extract", rc=True)
+        ref = reference_ports(self.cell)
+        ex = magic.extract(gds, self.cell, ref, wd / "extract", rc=True)
         tests = ("measure",) + (("wave",) if self.wave_limit else ())
-        r = dynamic.corner_suite(Path(ex["rc"]), self.cell, subckt_ports(sch, self.cell), self.corner,
+        r = dynamic.corner_suite(Path(ex["rc"]), self.cell, ref, self.corner,
                                  wd / "bench", tests=tests)
         cal = {"rc_delay_ps": r["measure"]["eval_delay"]["worst_ps"], "lumped_delay_ps": start.get("delay_ps")}
         if None in cal.values():
