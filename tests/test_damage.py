@@ -5,7 +5,10 @@ The whole campaign runs once (about a minute on 3 processes): DRC below the kit 
 at exactly the kit minimum (our relaxed check only), the only contact and one of two contacts removed
 (LVS, two-cut check), the keeper gate's contacts on every dynamic cell (LVS), the pin swaps on qmux and
 aog (LVS and the logic bench against the Verilog model), an inner node cut (LVS), a LEF pin moved
-(LEF-vs-layout), a Liberty delay halved (re-simulation and regeneration compare).
+(LEF-vs-layout), a Liberty delay halved (re-simulation and regeneration compare), and on copies of the
+rendered schematic against the intact layout (LVS alone): two ports swapped in the .subckt line of a static
+and a dynamic cell, one device's W and another's L just past the kit netgen setup's tolerance (caught) and
+just inside it (clean), above and below.
 """
 from __future__ import annotations
 
@@ -22,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from etchsizer.cells import library  # noqa: E402
 from etchsizer.qa import damage  # noqa: E402
 from etchsizer.errors import EtchError  # noqa: E402
 from etchsizer.tools import nproc  # noqa: E402
@@ -30,7 +34,8 @@ from etchsizer.tools import nproc  # noqa: E402
 CHECK_KINDS = {"magic_drc", "klayout_drc", "relaxed", "lvs", "two_cuts", "logic_sim", "lef_vs_layout",
                "resim", "regen"}
 FIXED_DAMAGES = {"drc_below", "relaxed_at_min", "only_contact", "one_of_two", "inner_cut", "lef_pin_moved",
-                 "lib_halved", "swap:es_qmux_d3lci_1", "swap:es_aog_d3l_1"}
+                 "lib_halved", "swap:es_qmux_d3lci_1", "swap:es_aog_d3l_1",
+                 "port_swap:es_nand2_1", "port_swap:es_qmux_d3lin_1"} | set(damage.SIZE_VARIANTS)
 
 
 @pytest.fixture(scope="module")
@@ -45,6 +50,38 @@ def test_plan_covers_the_issue():
     assert len(dyn) >= 7, dyn
     assert {f"keeper:{c}" for c in dyn} <= ids
     assert {c[0] for d in damage.plan() for c in d["checks"]} == CHECK_KINDS
+    assert set(damage.SIZE_VARIANTS) == {f"{k}_{m}_{s}" for k in "wl" for m in ("past", "inside")
+                                         for s in ("hi", "lo")}
+    expect = {d["id"]: d["checks"][0][2] for d in damage.plan()}
+    assert all(expect[v] == ("catch" if "_past_" in v else "clean") for v in damage.SIZE_VARIANTS)
+    assert any(library.info(c).record.dynamic for c in damage.PORT_SWAPS)
+    assert any(not library.info(c).record.dynamic for c in damage.PORT_SWAPS)
+
+
+def test_schematic_damages_change_only_their_target(tmp_path):
+    """A port swap changes the .subckt line only (the body, and so the circuit, is unchanged); a size damage
+    changes one w= or l= of one card, by 1 +/- margin x the kit setup's tolerance."""
+    from etchsizer.cells import schematic
+    from etchsizer.signoff import netgen
+    for cell, (a, b) in damage.PORT_SWAPS.items():
+        text = schematic.render(cell, tmp_path / f"{cell}.spice").read_text()
+        bad, _ = damage.damage_schematic(text, cell, "port_swap")
+        d = [(x, y) for x, y in zip(text.splitlines(), bad.splitlines()) if x != y]
+        assert len(d) == 1 and d[0][0].startswith(f".subckt {cell} ")
+        assert d[0][1].split() == [{a: b, b: a}.get(x, x) for x in d[0][0].split()]
+    text = schematic.render(damage.SIZE_CELL, tmp_path / "s.spice").read_text()
+    for v in damage.SIZE_VARIANTS:
+        prop, margin, side = v.split("_")
+        bad, what = damage.damage_schematic(text, damage.SIZE_CELL, v)
+        d = [(x.split(), y.split()) for x, y in zip(text.splitlines(), bad.splitlines()) if x != y]
+        assert len(d) == 1 and d[0][0][0] == damage.SIZE_DEVICE[prop], (v, d)
+        changed = [(x, y) for x, y in zip(*d[0]) if x != y]
+        assert len(changed) == 1 and changed[0][0].startswith(prop + "="), changed
+        old, new = (float(s.split("=")[1]) for s in changed[0])
+        model = next(x for x in d[0][0] if x.startswith("sky130_fd_pr__"))
+        tol = netgen.mos_tolerance(model)[prop]
+        want = 1 + (1 if side == "hi" else -1) * damage.SIZE_MARGIN[margin] * tol
+        assert new / old == pytest.approx(want, rel=1e-5), (v, old, new)
 
 
 def test_every_damage_caught(campaign):
@@ -77,6 +114,15 @@ def test_caught_for_the_right_reason(campaign):
     assert damage.swaps()
     for cell in damage.swaps():
         assert "mismatch" in rows[f"swap:{cell}"]["logic_sim"]["damaged"]["message"]
+    for cell in damage.PORT_SWAPS:
+        msg = rows[f"port_swap:{cell}"]["lvs"]["damaged"]["message"]
+        assert msg.startswith("schematic port order differs from the reference"), msg
+    for v in damage.SIZE_VARIANTS:
+        c = rows[v]["lvs"]
+        if "_past_" in v:
+            assert "property" in c["damaged"]["message"] and f"{v[0]} circuit1" in c["damaged"]["message"], c
+        else:
+            assert c["expect"] == "clean" and c["damaged"]["message"] == "Circuits match uniquely.", c
 
 
 def test_reports_written(campaign):

@@ -19,6 +19,14 @@ Damages (target cell, check(s)):
                     protocol-aware logic bench (etchsizer.sim.dynamic) on the extracted swapped netlist
                     against the Verilog model;
 * ``inner_cut``     the li1 bar carrying X between es_buf_1's stages removed: LVS;
+* ``port_swap:<cell>`` two ports exchanged in the .subckt line of a copy of the rendered schematic (body
+                    unchanged; A <-> B on es_nand2_1, CI1 <-> IN2 on es_qmux_d3lin_1), intact layout: LVS
+                    alone, through the reference port order (cells.ports.reference_ports);
+* ``w_past_hi/lo``  es_nand2_1's XMPA w scaled by 1 +/- 1.2 x the kit netgen setup's w tolerance, in a
+                    schematic copy: LVS (a property error); ``w_inside_hi/lo`` at 1 +/- 0.5 x tolerance
+                    must stay clean, so the tolerance shows from both sides;
+* ``l_past_hi/lo``, ``l_inside_hi/lo``  the same on XMNA's l. The schematic damages of one cell share
+                    one extraction of its intact layout (one job, one netgen run per copy);
 * ``lef_pin_moved`` es_inv_1/A's li1 PORT RECT moved 0.37 um up, in a LEF copy: the LEF-vs-layout check;
 * ``lib_halved``    es_inv_1's re-simulated delay point halved in a copy of the tt Liberty: the
                     re-simulation check and the regeneration compare (a fresh characterization of the
@@ -31,6 +39,7 @@ import os
 import re
 import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import FIRST_COMPLETED, wait
 from pathlib import Path
@@ -57,6 +66,11 @@ VIEWS_DIR = PROJECT / "views"
 LIB_CORNER = "tt"
 INV, BUF = "es_inv_1", "es_buf_1"
 LEF_MOVE_UM = 0.37
+SIZE_CELL = "es_nand2_1"                  # static cell of the size damages (and of the static port swap)
+SIZE_DEVICE = {"w": "XMPA", "l": "XMNA"}  # one device's W, another's L (neither has a parallel partner)
+SIZE_MARGIN = {"past": 1.2, "inside": 0.5}  # x the setup's tolerance: past must be caught, inside must pass
+PORT_SWAPS = {"es_nand2_1": ("A", "B"), "es_qmux_d3lin_1": ("CI1", "IN2")}   # static, dynamic
+SIZE_VARIANTS = tuple(f"{k}_{m}_{s}" for k in ("w", "l") for m in ("past", "inside") for s in ("hi", "lo"))
 
 
 def dynamic_cells() -> list[str]:
@@ -357,6 +371,82 @@ def job_lvs(variant: str, cell: str, sim: bool, wd: str) -> dict:
     return out
 
 
+# ------------------------------------------------------------------------------------------------
+# schematic damages: a copy of the rendered schematic against the intact layout, LVS alone
+# ------------------------------------------------------------------------------------------------
+
+def _card(text: str, device: str) -> tuple[int, list[str]]:
+    lines = text.splitlines()
+    hits = [i for i, ln in enumerate(lines) if ln.split()[:1] and ln.split()[0].lower() == device.lower()]
+    if len(hits) != 1:
+        raise RuntimeError(f"schematic has {len(hits)} cards named {device}, expected 1")
+    return hits[0], lines
+
+
+def size_change(text: str, variant: str) -> tuple[str, float, float, float]:
+    """(device, old, new, tolerance) of a size variant ``<w|l>_<past|inside>_<hi|lo>`` on ``text``: the
+    value scaled by 1 +/- margin x the netgen setup's tolerance for the card's device."""
+    from ..signoff import netgen
+    prop, margin, side = variant.split("_")
+    dev = SIZE_DEVICE[prop]
+    i, lines = _card(text, dev)
+    toks = lines[i].split()
+    model = next(x for x in toks if x.startswith("sky130_fd_pr__"))
+    tol = netgen.mos_tolerance(model)[prop]
+    old = float(next(x for x in toks if x.lower().startswith(prop + "="))[len(prop) + 1:])
+    f = 1 + (1 if side == "hi" else -1) * SIZE_MARGIN[margin] * tol
+    return dev, old, float(f"{old * f:.6g}"), tol
+
+
+def damage_schematic(text: str, cell: str, variant: str) -> tuple[str, str]:
+    """(damaged text, what changed) of a rendered schematic: ``intact``, ``port_swap`` (two ports exchanged in
+    the .subckt line only) or a size variant (one w= or l= of one card)."""
+    if variant == "intact":
+        return text, "intact"
+    lines = text.splitlines()
+    if variant == "port_swap":
+        a, b = PORT_SWAPS[cell]
+        i = next(k for k, ln in enumerate(lines) if ln.split()[:2] == [".subckt", cell])
+        toks = lines[i].split()
+        if toks.count(a) != 1 or toks.count(b) != 1:
+            raise RuntimeError(f"{cell}: .subckt line '{lines[i]}' does not list {a} and {b} once each")
+        lines[i] = " ".join({a: b, b: a}.get(x, x) for x in toks)
+        return "\n".join(lines) + "\n", f".subckt ports {a} <-> {b}"
+    dev, old, new, tol = size_change(text, variant)
+    prop = variant.split("_")[0]
+    i, lines = _card(text, dev)
+    toks = lines[i].split()
+    toks = [f"{prop}={new:.6g}" if x.lower().startswith(prop + "=") else x for x in toks]
+    lines[i] = " ".join(toks)
+    rel = (new - old) / old
+    return "\n".join(lines) + "\n", f"{dev} {prop} {old:g} -> {new:.6g} ({rel:+.2%}, setup tolerance {tol:g})"
+
+
+def job_sch_lvs(cell: str, variants: tuple[str, ...], wd: str) -> dict:
+    """One extraction of the intact layout (reference port order), then netgen against each schematic copy
+    (``damage_schematic``). Returns {variant: {"lvs": {...}}}."""
+    from ..signoff import magic, netgen
+    wd = Path(wd)
+    g = write(*library.build_cell(cell), wd / f"{cell}.gds")
+    ref = reference_ports(cell)
+    ext = magic.extract(g, cell, ref, wd / "x", rc=False)
+    text = schematic.render(cell, wd / "sch.spice").read_text()
+    out = {}
+    for v in variants:
+        damaged, what = damage_schematic(text, cell, v)
+        if v != "intact" and damaged == text:
+            raise RuntimeError(f"{cell}: damage {v} left the schematic unchanged")
+        sch = wd / v / "sch.spice"
+        sch.parent.mkdir(parents=True, exist_ok=True)
+        sch.write_text(damaged)
+        r = netgen.lvs(Path(ext["lvs"]), cell, sch, cell, wd / v / "l", reference=ref)
+        msg = _lvs_message(r)
+        if r["property_errors"]:
+            msg += f" ({r['property_errors'][0]})"
+        out[v] = {"lvs": {"flagged": not r["match"], "message": msg, "damage": what}}
+    return out
+
+
 def job_lef(variant: str, wd: str) -> dict:
     from ..views import lef, lefcheck
     wd = Path(wd)
@@ -482,6 +572,21 @@ def plan() -> list[dict]:
                                _job_key("lvs", "intact", c, True)),
                               ("logic_sim", "logic bench vs Verilog model", "catch", _job_key("lvs", "swap", c, True),
                                _job_key("lvs", "intact", c, True))]})
+    for c, (a, b) in PORT_SWAPS.items():
+        ds.append({"id": f"port_swap:{c}", "cell": c,
+                   "damage": f"ports {a} and {b} exchanged in the schematic's .subckt line (body unchanged)",
+                   "checks": [("lvs", "netgen LVS", "catch", _job_key("sch_lvs", "port_swap", c),
+                               _job_key("sch_lvs", "intact", c))]})
+    with tempfile.TemporaryDirectory(prefix="etchsizer-plan-") as td:
+        text = schematic.render(SIZE_CELL, Path(td) / f"{SIZE_CELL}.sch.spice").read_text()
+    for v in SIZE_VARIANTS:
+        dev, old, new, tol = size_change(text, v)
+        prop, margin, _ = v.split("_")
+        ds.append({"id": v, "cell": SIZE_CELL,
+                   "damage": f"{dev} {prop} {old:g} -> {new:.6g} in the schematic ({(new - old) / old:+.2%}; "
+                             f"{SIZE_MARGIN[margin]:g} x the setup's {prop} tolerance {tol:g})",
+                   "checks": [("lvs", "netgen LVS", "catch" if margin == "past" else "clean",
+                               _job_key("sch_lvs", v, SIZE_CELL), _job_key("sch_lvs", "intact", SIZE_CELL))]})
     ds.append({"id": "inner_cut", "cell": BUF, "damage": "li1 bar of the inner node X cut",
                "checks": [("lvs", "netgen LVS", "catch", _job_key("lvs", "inner_cut", BUF, False),
                            _job_key("lvs", "intact", BUF, False))]})
@@ -519,6 +624,8 @@ def _submit(ex, key: tuple, ctx: dict):
         return ex.submit(_in_fresh, fresh, job_lvs, args[0], args[1], args[2], wd)
     if kind == "lef":
         return ex.submit(_in_fresh, fresh, job_lef, args[0], wd)
+    if kind == "sch_lvs_all":
+        return ex.submit(_in_fresh, fresh, job_sch_lvs, args[0], ctx["sch_variants"][args[0]], wd)
     if kind == "extract":
         return ex.submit(_in_fresh, fresh, job_extract, args[0], fresh)
     if kind == "resim":
@@ -591,6 +698,13 @@ def run(jobs: int = 2, only: list[str] | None = None, out=sys.stdout) -> dict:
                 if k not in keys:
                     keys.append(k)
     ctx: dict = {"net_dir": DAMAGE_DIR / "netlists"}
+    # the schematic damages of one cell run as one job on one extraction of its intact layout
+    sch_keys = [k for k in keys if k[0] == "sch_lvs"]
+    ctx["sch_variants"] = {}
+    for _, v, c in sch_keys:
+        ctx["sch_variants"].setdefault(c, ())
+        ctx["sch_variants"][c] += (v,)
+    keys = [k for k in keys if k[0] != "sch_lvs"] + [("sch_lvs_all", c) for c in ctx["sch_variants"]]
     phase2, local = [], []
     if any(k[0] in ("resim", "regen_cmp") for k in keys):
         _prepare_liberty(ctx)
@@ -602,7 +716,7 @@ def run(jobs: int = 2, only: list[str] | None = None, out=sys.stdout) -> dict:
     else:
         phase1_extra = []
     # the longest first: dynamic LVS (and their simulations), then the rest
-    cost = {"lvs": 0, "extract": 1, "ctx_drc": 2, "lef": 3, "two_cuts": 4}
+    cost = {"lvs": 0, "extract": 1, "ctx_drc": 2, "sch_lvs_all": 3, "lef": 3, "two_cuts": 4}
     phase1 = phase1_extra + sorted([k for k in keys if k[0] in cost and k not in phase1_extra],
                                    key=lambda k: (cost[k[0]], not (len(k) > 3 and k[3])))
     results: dict = {}
@@ -640,6 +754,14 @@ def run(jobs: int = 2, only: list[str] | None = None, out=sys.stdout) -> dict:
             results[k] = _regen_compare(k[1], ctx, results)
         except Exception as e:
             errors[k] = f"{type(e).__name__}: {e}"
+    for _, v, c in sch_keys:
+        group = ("sch_lvs_all", c)
+        if group in errors:
+            errors[("sch_lvs", v, c)] = errors[group]
+        elif v in results.get(group, {}):
+            results[("sch_lvs", v, c)] = results[group][v]
+        else:
+            errors[("sch_lvs", v, c)] = f"job {group} returned no result for {v}"
 
     rows = []
     for d in damages:

@@ -91,7 +91,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     ``magic.extract``) the schematic's ``.subckt`` line must also equal it: an extraction ordered by the
     schematic under test would copy a swap in that line, and netgen pairs top-level pins by name.
     Returns {"match": bool, "verdict": netgen's final line, "problems": [str], "report": Path,
-    "json": Path, "seconds": float}.
+    "json": Path, "property_errors": [netgen's w/l delta lines], "seconds": float}.
     """
     exe = which("netgen")
     setup = netgen_setup()
@@ -150,4 +150,12 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
         if problem:
             problems.insert(0, problem)
     return {"match": not problems, "verdict": verdict, "problems": problems, "report": report,
-            "json": jreport, "seconds": round(secs, 3)}
+            "json": jreport, "property_errors": property_errors(text), "seconds": round(secs, 3)}
+
+
+_PROP_ERR = re.compile(r"^\s*(\w+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=([^,]+), cutoff=([^)]+)\)", re.M)
+
+
+def property_errors(report_text: str) -> list[str]:
+    """netgen's property-error lines, one string each: 'w circuit1 1 circuit2 1.02 delta 1.98% cutoff 1%'."""
+    return [f"{k} circuit1 {a} circuit2 {b} delta {d} cutoff {c}" for k, a, b, d, c in _PROP_ERR.findall(report_text)]

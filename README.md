@@ -281,6 +281,19 @@ planted cut nets (allcells, shifter_d3l) still fail LVS.
     on pck gets its own supply so that its energy is split from the logic's. `reports/shifter.md` sets the
     results beside the paper's tables 1-3 (ratios only; no pass mark).
 
+## LVS port order and device sizes (issue 31)
+
+The layout netlist takes its port order from `cells/ports.py: reference_ports(cell)` (the Verilog model's
+module header, then `VPWR VGND VPB VNB`), never from the schematic under test: `magic.extract` gets that list
+and feeds Magic's `readspice` a generated stub `.subckt <cell> <ports>`. `netgen.lvs(..., reference=...)`
+fails when the schematic's `.subckt` line differs from it; `tests/test_signoff.py` asserts every cell's
+schematic lists it. netgen's w/l tolerance is read from the kit setup (`netgen.mos_tolerance`: `{w 0.01}
+{l 0.01}` for the MOS devices; netgen flags |a - b| > tol x mean, docs/decisions.md). The damage campaign
+adds, on copies of the rendered schematic against the intact layout, LVS only: `port_swap:es_nand2_1` (A <-> B)
+and `port_swap:es_qmux_d3lin_1` (CI1 <-> IN2) in the `.subckt` line; `w_past_hi/lo` and `l_past_hi/lo` (one
+device's W, another's L of es_nand2_1 at 1 +/- 1.2 x tolerance, caught) and `w_inside_hi/lo`,
+`l_inside_hi/lo` (1 +/- 0.5 x tolerance, must stay clean). Each cell's schematic damages share one extraction.
+
 ## Library report (issue 7)
 
 `make report` (`python -m etchsizer report`) writes `reports/library.md` and `.json` from this run's files:

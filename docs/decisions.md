@@ -355,3 +355,44 @@ per constant and points here). Measured on this 8-core machine in earlier stops;
   (Magic DRC 0, LVS match, 4,096 vectors, 227.5 s for the whole block on 3 threads); met1 as the lowest layer
   at 0.30 stood at 334-338 faults after its first iterations. Both forms take 0.27 (one floorplan rule for
   the comparison); the qmux redraw of issue 16 revisits it.
+
+## 2026-12-17 — LVS against an independent port order; the netgen size tolerance (issue 31)
+
+Port order. `magic.extract` used to run `readspice` on the schematic under test, so the layout netlist took
+its port order from that schematic: two ports swapped in its `.subckt` line came out swapped in the layout
+netlist too, and LVS matched (netgen pairs top-level pins by name; `tests/test_signoff.py::
+test_port_swap_in_the_schematic_fails_lvs` shows that old flow matching). Now the order comes from
+`cells/ports.py: reference_ports(cell)`: the module header of the cell's Verilog model, in header order, then
+`VPWR VGND VPB VNB`. One rule for every role: the tie cells' models list `HI LO`, the tap and fill models have
+an empty header (power ports alone); every committed schematic (26 cells and tests/cases/newfamily's OR3)
+already obeyed it, none was edited. `magic.extract(gds, top, ports, ...)` writes the stub `.subckt <top>
+<ports>` / `.ends` to `ports.spice` and runs `readspice ports.spice` (Magic prints "Annotating port orders
+from ports.spice"). Measured on es_nand2_1: the reference order, B A Y ..., and the full reverse each come out
+exactly as given in the LVS and the C netlists; with no stub Magic writes VGND VPWR VPB VNB A B Y; a port the
+stub lacks is appended at the end; a stub name the layout lacks is ignored; es_tap (VPWR=VPB, VGND=VNB shorted
+in the layout) comes out `VPB VNB`, as before. `netgen.lvs(..., reference=ports)` fails with "schematic port
+order differs from the reference: ..." when the schematic's `.subckt` line differs (the layout-vs-schematic
+order compare stays); the device-less cells' check (`check.lvs_no_devices`) applies the same line.
+
+Size tolerance. The kit's `libs.tech/netgen/sky130A_setup.tcl` gives, for the MOS devices (nfet_01v8,
+nfet_01v8_lvt, pfet_01v8, pfet_01v8_hvt, ...), `property "-circuitN $dev" tolerance {w 0.01} {l 0.01}` with
+`parallel {l critical} {w add}` (ESD fets: `{w 0.07}`). `netgen.setup_tolerances()` parses every block of the
+file; `netgen.mos_tolerance(device)` refuses a device without both. How netgen applies it, measured with
+`PYTHONPATH=. .venv/bin/python scripts/netgen_tolerance.py` (netgen 1.5.321; a one-nfet subcircuit, one w or l
+scaled by 1 +/- x, bisected):
+
+| change | matches up to x |
+|---|---|
+| w +x, in the schematic or in the layout | 0.0100503 |
+| w -x, in the schematic or in the layout | 0.0099502 |
+| l +x / -x | 0.0100502 / 0.0099502 |
+| layout 2 fingers w=0.5, schematic one w=1+x (or w=0.5(1+x) m=2) | 0.0100503 |
+| layout 2 fingers w=0.5, schematic 2 fingers, one of them w=0.5(1+x) | 0.0201005 |
+
+So a property fails when |a - b| > tol x (a + b) / 2: relative to the mean of the two values, symmetric in
+the two netlists (+1.005 % / -0.995 % at tol 0.01); the report prints `(delta=1.98%, cutoff=1%)` with delta
+= |a - b| / mean. Parallel devices (same terminals, same l; m=2 counts as two) are merged by adding w before
+the compare, so a change to one finger of n is diluted n times. The damage campaign's size damages therefore
+use es_nand2_1's XMPA (w 0.98) and XMNA (l 0.15), neither with a parallel partner: 1 +/- 1.2 x tol gives delta
+1.19 % / 1.21 % (caught), 1 +/- 0.5 x tol gives 0.50 % (clean); values are written with 6 significant digits
+(0.99176, 0.1518), so no rounding moves them across the cutoff.
