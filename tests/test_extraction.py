@@ -17,7 +17,6 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from etchsizer.cells import library
 from etchsizer.cells.ports import reference_ports
 from etchsizer.signoff import check
 from etchsizer.tech.layers import gds

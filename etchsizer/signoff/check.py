@@ -23,7 +23,7 @@ from . import klayout_drc, magic, netgen
 from ..sim import bench
 from ..tech.template import HEIGHT, SITE
 from ..tools import BUILD, nproc
-from ..cells.ports import POWER, model_ports, reference_ports, subckt_ports  # noqa: F401
+from ..cells.ports import model_ports, reference_ports, subckt_ports
 
 CORNERS = ("tt", "ss")
 LEAK_LIMIT_NA = 1.0          # tap and fill: VPWR + VPB current with everything at rest
@@ -125,8 +125,7 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
     stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
     stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
     sch = schematic.render(name, wd / f"{name}.sch.spice")
-    ref = reference_ports(name)
-    ports = ref
+    ports = ref = reference_ports(name)      # the extraction's port order (magic.extract's stub)
     has_dev = ci.record.has_devices
     ext = stage("extract", lambda: _ext(magic.extract(Path(b["gds"]), name, ref, wd / "extract", rc=has_dev)))
     if "error" not in ext:
