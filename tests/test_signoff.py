@@ -310,6 +310,9 @@ def test_reference_order_reads_the_header_in_order(tmp_path):
     v = _write(tmp_path, "m2.v", "module m2 (A, B);\ninput A; output B;\nendmodule\n")
     with pytest.raises(EtchError, match="no direction"):
         header_ports(v, "m2")
+    v = _write(tmp_path, "m3.v", "module m3 (input [1:0] A, output Y);\nendmodule\n")
+    with pytest.raises(EtchError, match="bus port"):
+        header_ports(v, "m3")
 
 
 def test_reference_order_refuses_power_ports_in_the_model(tmp_path, monkeypatch):

@@ -40,8 +40,12 @@ def _module_header(model_v: Path, module: str) -> str:
 
 def header_ports(model_v: Path, module: str) -> list[str]:
     """Every port of ``module``'s ANSI header, inputs and outputs in the header's order."""
+    head = _module_header(model_v, module)
+    if "[" in head:
+        raise EtchError(f"{model_v}: module {module} has a bus port ({head.strip()}): a cell's ports are "
+                        "single bits, write one port per bit")
     out, seen_dir = [], False
-    for tok in re.findall(r"\w+", _module_header(model_v, module)):
+    for tok in re.findall(r"\w+", head):
         if tok in ("input", "output", "inout"):
             seen_dir = True
         elif tok in ("wire", "reg", "logic"):

@@ -373,6 +373,10 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 - Issue 11: the unmet list (`python -m etchsizer unmet`, printed at the end of `make test`), no skipped test,
   the release gate (`make release VERSION=x.y.z`), one OpenMP thread per ngspice run, a build folder per
   xdist worker, a fixed OpenROAD seed, no wall-clock verdict, `.ci/run` installs its Debian packages.
+- Issue 31 (LVS port order and sizes): the extraction's port order comes from the Verilog model (never the
+  schematic under test), LVS fails on a schematic `.subckt` line that differs from it, and the damage
+  campaign has 26 damages: the two schematic port swaps and the W/L damages past and inside the kit netgen
+  tolerance are caught (or stay clean) by LVS alone.
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
 - Issue 12: the RC extraction counts each capacitance once (`signoff/magic.py: count_capacitance_once`;
