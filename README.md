@@ -281,6 +281,19 @@ planted cut nets (allcells, shifter_d3l) still fail LVS.
     on pck gets its own supply so that its energy is split from the logic's. `reports/shifter.md` sets the
     results beside the paper's tables 1-3 (ratios only; no pass mark).
 
+## LVS port order and device sizes (issue 31)
+
+The layout netlist takes its port order from `cells/ports.py: reference_ports(cell)` (the Verilog model's
+module header, then `VPWR VGND VPB VNB`), never from the schematic under test: `magic.extract` gets that list
+and feeds Magic's `readspice` a generated stub `.subckt <cell> <ports>`. `netgen.lvs(..., reference=...)`
+fails when the schematic's `.subckt` line differs from it; `tests/test_signoff.py` asserts every cell's
+schematic lists it. netgen's w/l tolerance is read from the kit setup (`netgen.mos_tolerance`: `{w 0.01}
+{l 0.01}` for the MOS devices; netgen flags |a - b| > tol x mean, docs/decisions.md). The damage campaign
+adds, on copies of the rendered schematic against the intact layout, LVS only: `port_swap:es_nand2_1` (A <-> B)
+and `port_swap:es_qmux_d3lin_1` (CI1 <-> IN2) in the `.subckt` line; `w_past_hi/lo` and `l_past_hi/lo` (one
+device's W, another's L of es_nand2_1 at 1 +/- 1.2 x tolerance, caught) and `w_inside_hi/lo`,
+`l_inside_hi/lo` (1 +/- 0.5 x tolerance, must stay clean). Each cell's schematic damages share one extraction.
+
 ## Library report (issue 7)
 
 `make report` (`python -m etchsizer report`) writes `reports/library.md` and `.json` from this run's files:
@@ -360,6 +373,10 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 - Issue 11: the unmet list (`python -m etchsizer unmet`, printed at the end of `make test`), no skipped test,
   the release gate (`make release VERSION=x.y.z`), one OpenMP thread per ngspice run, a build folder per
   xdist worker, a fixed OpenROAD seed, no wall-clock verdict, `.ci/run` installs its Debian packages.
+- Issue 31 (LVS port order and sizes): the extraction's port order comes from the Verilog model (never the
+  schematic under test), LVS fails on a schematic `.subckt` line that differs from it, and the damage
+  campaign has 26 damages: the two schematic port swaps and the W/L damages past and inside the kit netgen
+  tolerance are caught (or stay clean) by LVS alone.
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
 - Issue 12: the RC extraction counts each capacitance once (`signoff/magic.py: count_capacitance_once`;
