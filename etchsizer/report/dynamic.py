@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from ..cells import library
+from ..sim.margins import status
 from ..tools import BUILD, PROJECT
 
 
@@ -55,8 +56,12 @@ def dynamic_md(out: Path | None = None, before_rev: str | None = None) -> Path:
         if f.is_file():
             ss = json.loads(f.read_text())["stages"].get("sim_ss", {})
             g, w = ss.get("glitch") or {}, ss.get("wave") or {}
-            extra = f", wave {w.get('figure')} / {w.get('limit')} ps" if w.get("figure") is not None else ""
-            lines.append(f"- {n}: glitch {g.get('figure')} / {g.get('limit')} V{extra}")
+            # a test the family record rules out is named not applicable, never a pass; a missing one is FAIL
+            extra = (f", wave {w.get('figure')} / {w.get('limit')} ps ({status(w)})" if w.get("figure") is not None
+                     else f", wave {status(w)}")
+            cs = ss.get("charge_share") or {}
+            extra += f", charge sharing {status(cs)}"
+            lines.append(f"- {n}: glitch {g.get('figure')} / {g.get('limit')} V ({status(g)}){extra}")
     if prev is not None:
         lines += ["", f"## Before and after: this run beside commit {before_rev} (its committed dynamic_cells report)", "",
                   "| cell | sites before -> now | delay tt ps before -> now | precharge tt ps before -> now | "

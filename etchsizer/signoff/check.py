@@ -165,23 +165,37 @@ def _dynamic_stages(name: str, netlist: Path, ports: list[str], wd: Path, stage)
     r = holder.get("r")
     if not r:
         return
+    from ..sim.margins import NOT_APPLICABLE, TESTS, failure, status
     for corner, key in DYN_STAGES.items():
         cr = r["corners"].get(corner, {})
-        tests = {k: v for k, v in cr.items() if isinstance(v, dict) and "passed" in v}
-        fails = [f for f in r["failures"] if f.endswith(corner) or f" at {corner}:" in f]
-        summary = {k: {kk: v.get(kk) for kk in ("figure", "limit", "passed", "z_move", "z_limit", "applicable")
-                       if kk in v} for k, v in tests.items()}
+        tests = {k: v for k, v in cr.items() if k in TESTS}
+        fails = [f for f in r["failures"] if f" at {corner}:" in f or f.startswith(f"corner {corner}:")]
+        if not tests:
+            fails.append(f"no dynamic test gave a result at {corner}")
+        summary = {}
+        for k, v in tests.items():
+            st = status(v)
+            summary[k] = {kk: v.get(kk) for kk in ("figure", "limit", "passed", "z_move", "z_limit", "applicable")
+                          if isinstance(v, dict) and kk in v}
+            summary[k]["status"] = st
+            if st == NOT_APPLICABLE:
+                summary[k]["reason"] = v.get("reason")
+            elif st != "pass":
+                summary[k]["reason"] = failure(v) or None
         if "measure" in cr:
             m = cr["measure"]
-            summary["measure"] = {"eval_delay_ps": m["eval_delay"]["worst_ps"],
-                                  "precharge_z_ps": m["precharge"]["z_ps"],
-                                  "energy_fj": {k: v.get("fj") for k, v in m["energy"].items() if isinstance(v, dict)},
-                                  "cin_ff": m["cin_ff"], "load_ff": m["load_ff"]}
+            summary["measure"] = dict(summary.get("measure", {}),
+                                      eval_delay_ps=m["eval_delay"]["worst_ps"], precharge_z_ps=m["precharge"]["z_ps"],
+                                      energy_fj={k: v.get("fj") for k, v in m["energy"].items() if isinstance(v, dict)},
+                                      cin_ff=m["cin_ff"], load_ff=m["load_ff"])
         if "logic" in cr:
             summary["vectors"] = len(cr["logic"].get("rows", cr["logic"].get("vectors", [])) or [])
-        stage(key, lambda s=summary, f=fails, c=cr: dict(s, passed=not f, model_loads=c.get("model_loads"),
-                                                         verdict="pass" if not f else "; ".join(f),
-                                                         seconds=c.get("seconds", {}).get("total", 0)))
+        na = [f"{k} not applicable" for k, v in tests.items() if status(v) == NOT_APPLICABLE]
+        verdict = ("; ".join(fails) if fails else
+                   "pass" + (f" ({', '.join(na)})" if na else ""))
+        stage(key, lambda s=summary, f=fails, c=cr, vd=verdict: dict(s, passed=not f, model_loads=c.get("model_loads"),
+                                                                      verdict=vd,
+                                                                      seconds=c.get("seconds", {}).get("total", 0)))
 
 
 def _drc(r: dict) -> dict:
@@ -201,8 +215,22 @@ def _lvs(r: dict) -> dict:
             "seconds": r["seconds"], "passed": r["match"]}
 
 
+def _verdict_true(x) -> bool:
+    """A stage's ``passed`` is a pass only when it is a boolean True (numpy's too), never by default."""
+    return x is True or (getattr(x, "dtype", None) == bool and bool(x))
+
+
 def _finish(rep: dict, t0: float) -> dict:
-    rep["passed"] = all(s.get("passed", True) and "error" not in s for s in rep["stages"].values())
+    """The cell's verdict: every stage passed. A stage without a ``passed`` key gave no verdict: it fails
+    (its ``passed`` is set to False and its verdict says so); a report without stages fails."""
+    for k, s in rep["stages"].items():
+        if not isinstance(s, dict):
+            rep["stages"][k] = {"passed": False, "verdict": f"stage {k} gave no verdict (result {s!r:.60})"}
+        elif "passed" not in s:
+            s["passed"] = False
+            s["verdict"] = f"stage {k} gave no verdict" + (f" ({s['verdict']})" if s.get("verdict") else "")
+    rep["passed"] = bool(rep["stages"]) and all(_verdict_true(s["passed"]) and "error" not in s
+                                                for s in rep["stages"].values())
     rep["seconds"] = round(time.perf_counter() - t0, 3)
     out = BUILD / "reports" / f"{rep['cell']}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -246,13 +274,13 @@ def _col(r: dict, key: str) -> str:
         return "-"
     if "error" in s:
         return "ERROR"
+    if "passed" not in s:
+        return "NO VERDICT"
     if "count" in s:
-        return str(s["count"])
-    if key not in s and key.startswith("sim") and "passed" not in s:
-        return "-"
+        return str(s["count"]) if _verdict_true(s["passed"]) or s["count"] else f"{s['count']} FAIL"
     if key == "lvs":
-        return "match" if s["passed"] else "MISMATCH"
-    return "pass" if s.get("passed") else "FAIL"
+        return "match" if _verdict_true(s["passed"]) else "MISMATCH"
+    return "pass" if _verdict_true(s["passed"]) else "FAIL"
 
 
 def table(results: list[dict]) -> str:

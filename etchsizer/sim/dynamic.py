@@ -37,7 +37,7 @@ from ..errors import EtchError, ToolError
 from . import bench as _bench
 from . import session as _session
 from .decks import Deck, param_keeper  # noqa: F401  (param_keeper: the keeper sweeps' card, used by tests)
-from .margins import TESTS, keeper_range
+from .margins import NOT_APPLICABLE, TESTS, failure, keeper_range, status
 from .protocol import Spec, _full, _rested, is_precharge, model_table, spec_of  # noqa: F401
 from .session import corner_header, corner_info
 from .settings import (DEFAULT_TESTS, EVAL_LIMIT_SS_PS, GLITCH_FRAC, GLITCH_PS, HOLD_US, LOAD_FF,  # noqa: F401
@@ -59,8 +59,9 @@ def corner_suite(subckt_file: Path, cell: str, ports: list[str], corner: str, wo
     """Run `tests` (default DEFAULT_TESTS[corner]) of one dynamic cell at one corner in one session.
 
     Returns {"cell", "corner", "vdd", "temp", "vm", <test>: result..., "seconds", "model_loads"}.
-    Tests that do not apply to the cell (wave on a non-qmux_d3lin cell, charge_share without a
-    case) return {"applicable": False, "reason", "passed": True}.
+    Tests that the family record says do not apply to the cell (wave on a non-qmux_d3lin cell, charge_share
+    with the record's charge_share_na) return {"applicable": False, "status": "not applicable", "reason"}
+    and no "passed" key: never a pass.
     """
     tests = tuple(tests if tests is not None else DEFAULT_TESTS.get(corner, ()))
     for t in tests:
@@ -308,7 +309,7 @@ def dynamic_signoff(subckt_file, cell, ports, workdir, corners=("tt", "ss", "ff"
     """Every dynamic test of one cell: one spawn process (one session) per job of signoff_jobs(), in parallel.
 
     Returns {"corners": {corner: corner_suite result, the keeper sweeps merged in}, "keeper_range": ...,
-    "failures": [str], "passed": bool}.
+    "failures": [str], "not_applicable": [str], "passed": bool} (see summarize).
     """
     from ..parallel import fresh_process_pool
     workdir = Path(workdir)
@@ -329,18 +330,45 @@ def dynamic_signoff(subckt_file, cell, ports, workdir, corners=("tt", "ss", "ff"
         base[sweep] = dict(r[sweep], session={"tests": list(ts), "vm": r.get("vm"), "seconds": r["seconds"],
                                              "model_loads": r["model_loads"]})
         base.setdefault("seconds", {})[f"{sweep}_session"] = r["seconds"]["total"]
-    return summarize(res)
+    expected: dict = {}      # the tests each corner must report: a sweep session reports its sweep only
+    for c, ts in plan:
+        sw = [t for t in ts if t in SWEEP_TESTS]
+        expected.setdefault(c, []).extend(sw or ts)
+    return summarize(res, expected)
 
 
-def summarize(res: dict) -> dict:
-    fails = []
-    for c, r in res.items():
+def summarize(res: dict, expected: dict | None = None) -> dict:
+    """The verdict of a sign-off's corner results: every test result (a registered test's key) is a pass, a
+    failure or not applicable (from the family record only; never counted as a pass). A result without a
+    verdict fails, and so does a test of ``expected`` ({corner: tests}) that gave no result at all.
+    passed: every applicable test passed (and at least one test ran)."""
+    fails, na = [], []
+    tests_seen = 0
+    for c in sorted(set(res) | set(expected or {})):
+        r = res.get(c)
+        if not isinstance(r, dict):
+            fails.append(f"corner {c}: no result")
+            continue
+        for k in (expected or {}).get(c, ()):
+            if k not in r:
+                fails.append(f"{k} at {c}: no result")
         for k, v in r.items():
-            if isinstance(v, dict) and "passed" in v and not v["passed"]:
-                fails.append(f"{k} at {c}: " + (v.get("error") or f"figure {v.get('figure')} vs limit {v.get('limit')}"
-                                                + (f", Z moved {v['z_move']} V (limit {v['z_limit']})" if "z_move" in v else "")
-                                                + (f", {len(v['mismatches'])} mismatch(es)" if v.get("mismatches") else "")))
-    out = {"corners": res, "failures": fails}
+            if k not in TESTS:
+                continue
+            tests_seen += 1
+            st = status(v)
+            if st == NOT_APPLICABLE:
+                na.append(f"{k} at {c}: not applicable ({v.get('reason')})")
+            elif st != "pass":
+                why = failure(v)
+                if not why and isinstance(v, dict):
+                    why = (f"figure {v.get('figure')} vs limit {v.get('limit')}"
+                           + (f", Z moved {v['z_move']} V (limit {v['z_limit']})" if "z_move" in v else "")
+                           + (f", {len(v['mismatches'])} mismatch(es)" if v.get("mismatches") else ""))
+                fails.append(f"{k} at {c}: {why}")
+    if not tests_seen:
+        fails.append("no dynamic test gave a result")
+    out = {"corners": res, "failures": fails, "not_applicable": na}
     if "ff" in res and "ss" in res and "keeper_weak" in res["ff"] and "keeper_strong" in res["ss"]:
         out["keeper_range"] = keeper_range(res["ff"]["keeper_weak"], res["ss"]["keeper_strong"])
     out["passed"] = not fails

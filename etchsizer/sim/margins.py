@@ -13,7 +13,7 @@ from typing import Callable
 
 import numpy as np
 
-from ..errors import ToolError
+from ..errors import EtchError, ToolError
 from .protocol import _rested, protocol_steps
 from .settings import (EVAL_NS, GLITCH_RAMP_PS, KEEPER_STRONG_L, KEEPER_STRONG_W, KEEPER_WEAK_L, KEEPER_WEAK_W,
                        LOGIC_CHUNK, REST_NS, SETUP_NS, SLEW_PS, WAVE_ROWS, Z_MOVE_FRAC)
@@ -33,6 +33,45 @@ class MarginTest:
 
 
 TESTS: dict[str, MarginTest] = {}
+
+NOT_APPLICABLE = "not applicable"
+
+
+def not_applicable(reason: str) -> dict:
+    """The result of a test that the cell's family record says does not apply: no verdict, never a pass.
+    Without the record's reason it is a failure, not a not-applicable."""
+    if not reason:
+        return {"applicable": True, "passed": False,
+                "reason": "the test was found not to apply, but the family record states no reason: give the "
+                          "protocol a case (Protocol.charge_share) or its reason (Protocol.charge_share_na)"}
+    return {"applicable": False, "status": NOT_APPLICABLE, "reason": reason}
+
+
+def status(r) -> str:
+    """One test result's status: "not applicable" (only from the family record), "pass" (``passed`` is True),
+    else "FAIL" (a failed test, and a result without a verdict)."""
+    if not isinstance(r, dict):
+        return "FAIL"
+    if r.get("applicable") is False:
+        # only a record's not-applicable (status and reason, no verdict) is one; anything else is malformed
+        ok = r.get("status") == NOT_APPLICABLE and r.get("reason") and "passed" not in r
+        return NOT_APPLICABLE if ok else "FAIL"
+    p = r.get("passed")
+    return "pass" if p is True or (getattr(p, "dtype", None) == bool and bool(p)) else "FAIL"
+
+
+def failure(r) -> str | None:
+    """Why a result is not a pass (None for a pass or a not-applicable test)."""
+    st = status(r)
+    if st != "FAIL":
+        return None
+    if not isinstance(r, dict):
+        return f"no result ({type(r).__name__})"
+    if r.get("applicable") is False:
+        return "marked not applicable without the family record's status and reason (or with a verdict)"
+    if "passed" not in r:
+        return r.get("error") or "gave no verdict"
+    return r.get("error") or r.get("reason") or ""
 
 
 def margin(name: str, *, plan: Callable | None = None, needs_vm: bool = False, own_tran: bool = False,
@@ -182,6 +221,18 @@ def measure(suite) -> dict:
     out["cin_ff"] = cin
     out["cin_method"] = ("charge drawn by the pin's source over a 0-100 % ramp of 50 ps from inactive to active "
                          "(+0.8 ns), divided by VDD; other inputs at their rest / inactive values")
+    # the verdict of a measurement: every figure was measured (a figure the waveforms never gave fails)
+    missing = [k for k, v in (("precharge node_ps", out["precharge"]["node_ps"]),
+                              ("precharge z_ps", out["precharge"]["z_ps"]),
+                              ("evaluation delay", worst_d[0] if worst_d else None)) if v is None]
+    if not pre:
+        missing.append("precharge (no precharge input in the protocol)")
+    if not allds:
+        missing.append("evaluation delay (no evaluation case)")
+    missing += [f"energy {k}" for k, v in en.items() if v["fj"] != v["fj"]]
+    out["passed"] = not missing
+    if missing:
+        out["reason"] = f"not measured: {', '.join(missing)} (the cell did not switch as the protocol says)"
     return out
 
 
@@ -200,7 +251,10 @@ def _judge(suite, cases, what):
     s, vdd = suite.spec, suite.vdd
     vm = suite.res["vm"]["v"]
     if not cases:
-        return {"applicable": False, "reason": f"no {what} case", "passed": True}
+        # the test applies (glitch and hold apply to every dynamic cell; charge sharing when the record has phases)
+        return {"applicable": True, "reason": f"no {what} case was found for {suite.cell}: the test applies, so "
+                                              "this fails; check the model's vectors and the family's protocol",
+                "cases": [], "passed": False}
     if s.kind == "N":
         fig = min(c["node_v"] for c in cases)
         ok_node = fig > vm
@@ -266,7 +320,7 @@ def _plan_charge_share(suite):
 @margin("charge_share", plan=_plan_charge_share, needs_vm=True)
 def charge_share(suite) -> dict:
     if not suite.spec.charge_share:
-        return {"applicable": False, "reason": suite.spec.charge_share_na, "passed": True}
+        return not_applicable(suite.spec.charge_share_na)
     t0, t1 = suite.plan["charge_share"]
     xw, zm = _margin(suite, "cs", t0, t1)
     r = _judge(suite, [{"phases": suite.spec.charge_share, "node_v": round(xw, 4), "z_move_v": round(zm, 4)}],
@@ -303,7 +357,7 @@ def _plan_wave(suite):
 @margin("wave", plan=_plan_wave)
 def wave(suite) -> dict:
     if not suite.spec.wave:
-        return {"applicable": False, "reason": "the five-row wave is a qmux_d3lin bench", "passed": True}
+        return not_applicable("the five-row wave is a qmux_d3lin bench (the family record's protocol has no wave)")
     t_fall, end = suite.plan["wave"]
     vdd, t = suite.vdd, suite.t
     tin = first_crossing(t, suite.v("v(w0_in)"), 0.5 * vdd, t_fall - 1e-12)
@@ -373,7 +427,8 @@ def keeper_weak(suite) -> dict:
         suite.tran(stop)
         g = glitch(suite)
         c = charge_share(suite)
-        return bool(g["passed"] and c["passed"]), g.get("figure"), c.get("figure")
+        # charge sharing counts only where the family record says it applies; a not-applicable test is no pass
+        return (status(g) == "pass" and status(c) in ("pass", NOT_APPLICABLE)), g.get("figure"), c.get("figure")
 
     def point(w, l):
         try:

@@ -34,6 +34,18 @@ from ..tech.rules import RULES as R
 from ..tech.template import H, HEIGHT, SITE
 from ..tools import BUILD, PROJECT, nproc
 from ..cells.ports import subckt_ports
+from ..sim import margins
+
+
+def _cs_record(cs: dict) -> dict:
+    """A point's charge-sharing record: the figure and its verdict, or the family record's not-applicable
+    (status and reason, no verdict)."""
+    if margins.status(cs) == margins.NOT_APPLICABLE:
+        return {"figure": None, "limit": None, "applicable": False, "status": margins.NOT_APPLICABLE,
+                "reason": cs["reason"]}
+    return {"figure": cs.get("figure"), "limit": cs.get("limit"), "passed": margins.status(cs) == "pass",
+            "applicable": True}
+
 
 SIZE_TESTS = ("measure", "glitch", "charge_share")
 PENALTY = 1e3
@@ -212,13 +224,12 @@ class Sizer:
         pt.update({"area_um2": round(de["area"], 4), "delay_ps": delay, "precharge_ps": pre, "energy_fj": en,
                    "energy_idle_fj": m["energy"].get("idle", {}).get("fj"),
                    "glitch": {"figure": g.get("figure"), "limit": g.get("limit"), "z_move": g.get("z_move"),
-                              "passed": g["passed"]},
-                   "charge_share": {"figure": cs.get("figure"), "limit": cs.get("limit"), "passed": cs["passed"],
-                                    "applicable": cs.get("applicable", True)},
+                              "passed": margins.status(g) == "pass"},
+                   "charge_share": _cs_record(cs),
                    "seconds": {"draw": round(de["draw_s"], 3), "extract": round(de["extract_s"], 3),
                                "simulate": round(sim_s, 3)}})
         if wv is not None:
-            pt["wave"] = {"figure": wv.get("figure"), "limit": wv.get("limit"), "passed": wv["passed"]}
+            pt["wave"] = {"figure": wv.get("figure"), "limit": wv.get("limit"), "passed": margins.status(wv) == "pass"}
         self._judge(pt)
         self.points.append(pt)
         self.cache[key] = pt
@@ -240,9 +251,9 @@ class Sizer:
         reasons = []
         if None in (delay, pre, en):
             reasons.append("a figure was not measured (the cell did not switch)")
-        if not g["passed"]:
+        if margins.status(g) != "pass":
             reasons.append("glitch margin fails")
-        if not cs["passed"]:
+        if margins.status(cs) not in ("pass", margins.NOT_APPLICABLE):   # n/a: the family record's, not a pass
             reasons.append("charge-sharing margin fails")
         if d_lim is not None and delay is not None and delay > d_lim:
             reasons.append(f"evaluation delay {delay} ps above the {self.corner} limit {d_lim:.1f} ps (lumped)")

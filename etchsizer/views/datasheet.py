@@ -25,6 +25,7 @@ from ..cells import library
 from ..errors import EtchError
 from ..tools import BUILD, pdk_root
 from . import VIEWS_DIR
+from ..sim.margins import NOT_APPLICABLE, TESTS, status
 from .verilog import LIB_SS, LIB_TT, POINT_LOAD_PF, POINT_SLEW_NS, arcs, liberty_cells, nearest_entry
 
 DATASHEETS = BUILD / "datasheets"
@@ -97,8 +98,11 @@ def margin_rows(rep: dict) -> list[list[str]]:
         for test, v in d.items():
             if not isinstance(v, dict):
                 continue
-            if v.get("applicable") is False:
-                rows.append([st, test, "not applicable", "-", "-"])
+            if test not in TESTS:
+                continue
+            verdict = status(v)
+            if verdict == NOT_APPLICABLE:
+                rows.append([st, test, "not applicable", "-", str(v.get("reason") or "-").replace("|", "/")])
             elif "figure" in v and "limit" in v:
                 fig, lim = _fmt(v["figure"]), _fmt(v["limit"])
                 if "z_move" in v:
@@ -106,8 +110,9 @@ def margin_rows(rep: dict) -> list[list[str]]:
                     lim += f" (Z {_fmt(v['z_limit'])})"
                 fig += f": {v['figure_name']}" if v.get("figure_name") else ""
                 lim += f": {v['limit_name']}" if v.get("limit_name") else ""
-                rows.append([st, test, "pass" if v.get("passed") else "FAIL", fig.replace("|", "/"),
-                             lim.replace("|", "/")])
+                rows.append([st, test, verdict, fig.replace("|", "/"), lim.replace("|", "/")])
+            else:       # a test without figures (measure), or one that failed before it had any
+                rows.append([st, test, verdict, "-", str(v.get("reason") or "-").replace("|", "/")])
     return rows
 
 
