@@ -199,14 +199,8 @@ quit
     log_text, secs = run_stage([which("netgen"), "-batch", "source", str(tcl)], wd, "netgen_lvs")
     if not report.is_file():
         raise EtchError(f"netgen wrote no report ({tail(log_text)}): see {wd}/netgen_lvs.log")
-    text = report.read_text(errors="replace")
-    verdict = snetgen._final_verdict(text) or snetgen._final_verdict(log_text)
-    problems = []
-    if verdict != snetgen.UNIQUE:
-        problems.append(f"netgen verdict: {verdict or 'none'}")
-    for bad in snetgen._BAD:
-        if bad.lower() in text.lower():
-            problems.append(f"report says '{bad}'")
+    # the verdict from the report itself (never from the log) and the JSON's mismatches
+    verdict, problems = snetgen.report_problems(report, jreport, wd / "netgen_lvs.log")
     return {"match": not problems, "verdict": verdict, "problems": problems, "report": str(report),
             "seconds": round(secs, 2)}
 
@@ -218,6 +212,13 @@ def sta(res: Path, design: str, lib: Path, wd: Path, corner: str, sdc: Path | No
     wd.mkdir(parents=True, exist_ok=True)
     rep = wd / f"sta_{corner}.rpt"
     spef = res / "6_final.spef"
+    # every input of the sign-off STA must be there: without the SPEF it would time the block without its wires
+    for f, what in ((Path(lib), "Liberty"), (res / "6_final.v", "routed netlist"),
+                    (Path(sdc) if sdc else res / "6_final.sdc", "SDC"), (spef, "routed SPEF")):
+        if not f.is_file():
+            raise EtchError(f"STA ({corner}) of {design}: the {what} {f} is missing: rerun the block flow "
+                            f"(python -m etchsizer block) so that ORFS writes it")
+    rep.unlink(missing_ok=True)
     tcl = wd / f"sta_{corner}.tcl"
     tcl.write_text(f"""
 read_liberty {{{lib}}}
@@ -225,7 +226,7 @@ read_verilog {{{res / '6_final.v'}}}
 link_design {design}
 read_sdc {{{sdc or res / '6_final.sdc'}}}
 set_propagated_clock [all_clocks]
-{'read_spef {' + str(spef) + '}' if spef.is_file() else '# no SPEF'}
+read_spef {{{spef}}}
 set data_in [all_inputs -no_clocks]
 if {{[llength $data_in] > 0}} {{
   report_checks -path_delay max -from $data_in -fields {{slew cap input_pins}} -digits 3 > {{{rep}}}
@@ -238,22 +239,33 @@ report_checks -path_delay min -digits 3 >> {{{rep}}}
 exit
 """)
     log_text, secs = run_stage([which("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], wd, f"sta_{corner}")
+    errs = [ln.strip() for ln in log_text.splitlines() if ln.lstrip().startswith("Error")]
+    if errs:
+        raise EtchError(f"OpenSTA ({corner}) of {design} stopped with an error ({errs[0][:160]}): see {wd}/sta_{corner}.log")
     text = rep.read_text(errors="replace") if rep.is_file() else ""
     m = re.search(r"^Startpoint:\s*(\S+).*?^Endpoint:\s*(\S+).*?^\s*(-?[\d.]+)\s+data arrival time.*?"
                   r"^\s*(-?[\d.]+)\s+slack", text, re.M | re.S)
     if not m:
         raise EtchError(f"OpenSTA ({corner}) reported no path ({tail(log_text)}): see {rep} and {wd}/sta_{corner}.log")
     return {"corner": corner, "startpoint": m.group(1), "endpoint": m.group(2), "arrival_ns": float(m.group(3)),
-            "slack_ns": float(m.group(4)), "spef": spef.is_file(), "report": str(rep), "seconds": round(secs, 2)}
+            "slack_ns": float(m.group(4)), "spef": str(spef), "report": str(rep), "seconds": round(secs, 2)}
 
 
 def instance_counts(res: Path) -> dict[str, int]:
     """Masters of the final DEF's components, counted."""
-    text = (res / "6_final.def").read_text(errors="replace")
-    m = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, re.M | re.S)
+    f = res / "6_final.def"
+    if not f.is_file():
+        raise EtchError(f"the final DEF {f} is missing: rerun the block flow")
+    text = f.read_text(errors="replace")
+    m = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not m:
+        raise EtchError(f"{f} has no COMPONENTS ... END COMPONENTS section (truncated or garbled): rerun the block flow")
     counts: dict[str, int] = {}
-    for name, master in re.findall(r"^\s*-\s+(\S+)\s+(\S+)", m.group(1) if m else "", re.M):
+    for name, master in re.findall(r"^\s*-\s+(\S+)\s+(\S+)", m.group(2), re.M):
         counts[master] = counts.get(master, 0) + 1
+    if sum(counts.values()) != int(m.group(1)):
+        raise EtchError(f"{f}: COMPONENTS says {m.group(1)} but lists {sum(counts.values())}: the DEF is garbled, "
+                        "rerun the block flow")
     return dict(sorted(counts.items()))
 
 

@@ -302,4 +302,4 @@ def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) 
             "energy_zeros_pj": steady["zeros_steady"]["energy_pj"], "energy_ones_pj": steady["ones_steady"]["energy_pj"],
             "power_10mhz_zeros": power(steady["zeros_steady"]), "power_10mhz_ones": power(steady["ones_steady"]),
             "half_period_ns": HALF_NS[corner], "seconds": {"extract": round(t_ext, 1), "simulate": round(t_sim, 1)}, "runs": runs,
-            "passed": all(x["match"] for x in checked)}
+            "passed": bool(checked) and all(x["match"] for x in checked)}   # no row checked is no pass

@@ -8,6 +8,32 @@ from ..tools import klayout_deck, which
 from ._run import run_stage, tail
 
 
+def read_report(report: Path, top: str, log: Path) -> dict[str, int]:
+    """{category: items} of the deck's .lyrdb report. A missing, empty, truncated or garbled report, one for
+    another top cell, or an item without its category is an EtchError (never a clean result)."""
+    import klayout.rdb as rdb
+    report = Path(report)
+    if not report.is_file():
+        raise EtchError(f"KLayout DRC report {report} is missing: see {log}")
+    db = rdb.ReportDatabase("drc")
+    try:
+        db.load(str(report))
+    except RuntimeError as e:
+        msg = str(e).split(" in ReportDatabase.load")[0]
+        raise EtchError(f"KLayout DRC report {report} cannot be read ({msg}): it is empty, truncated or "
+                        f"garbled; rerun the deck, see {log}") from None
+    if db.top_cell_name != top:
+        raise EtchError(f"KLayout DRC report {report} is for top cell '{db.top_cell_name}', not '{top}': "
+                        f"rerun the deck on {top}, see {log}")
+    by_rule: dict[str, int] = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id())
+        if cat is None:
+            raise EtchError(f"KLayout DRC report {report} has an item without a category: the report is garbled, "
+                            f"see {log}")
+        by_rule[cat.name()] = by_rule.get(cat.name(), 0) + 1
+    return by_rule
+
 
 def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
     """Run the kit deck on cell ``top`` of ``gds``; count report items per category.
@@ -15,7 +41,6 @@ def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
     Returns {"count": int, "by_rule": {category: n}, "seconds": float, "verdict": one line, "report": Path}.
     """
     import klayout.db as kdb
-    import klayout.rdb as rdb
 
     exe = which("klayout")
     deck = klayout_deck()
@@ -42,13 +67,7 @@ def drc(gds: Path, top: str, workdir: Path, threads: int = 1) -> dict:
     if not report.exists():
         raise EtchError(f"KLayout DRC wrote no report {report.name} ({tail(out)}): "
                         f"see {workdir / 'klayout_drc.log'}")
-    db = rdb.ReportDatabase("drc")
-    db.load(str(report))
-    by_rule: dict[str, int] = {}
-    for item in db.each_item():
-        cat = db.category_by_id(item.category_id())
-        name = cat.name() if cat is not None else "?"
-        by_rule[name] = by_rule.get(name, 0) + 1
+    by_rule = read_report(report, top, workdir / "klayout_drc.log")
     count = sum(by_rule.values())
     if count == 0:
         verdict = f"KLayout DRC (sky130A_mr.drc) of {top}: clean (0 errors)"

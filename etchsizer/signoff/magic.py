@@ -86,6 +86,37 @@ def _check_gds(gds: Path) -> Path:
     return gds.resolve()
 
 
+DRC_HEAD, DRC_DONE = "ETCHSIZER MAGIC DRC", "DONE"
+
+
+def read_drc_result(result: Path, log: Path) -> dict[str, int]:
+    """{rule message: error boxes} of a drc() result file: its head line, one "<boxes>TAB<message>" line per
+    rule, and the closing "DONE <rules>" line. A missing head or end (an empty or truncated file), a line that
+    is not of that form, or a rule count that differs from the lines read is an EtchError naming the line."""
+    lines = Path(result).read_text(errors="replace").splitlines()
+    where = f"see {log}"
+    if not lines or lines[0].strip() != DRC_HEAD:
+        raise EtchError(f"Magic DRC result {result} has no head line '{DRC_HEAD}' "
+                        f"(first line: {lines[0][:80]!r}): {where}" if lines else
+                        f"Magic DRC result {result} is empty (Magic stopped before writing it): {where}")
+    m = re.fullmatch(r"DONE (\d+)", lines[-1].strip()) if len(lines) > 1 else None
+    if not m:
+        raise EtchError(f"Magic DRC result {result} is truncated (no closing '{DRC_DONE} <rules>' line; last line "
+                        f"{lines[-1][:80]!r}): Magic stopped while writing it, {where}")
+    by_rule: dict[str, int] = {}
+    body = lines[1:-1]
+    for k, line in enumerate(body, 2):
+        parts = line.split("\t", 1)
+        if len(parts) != 2 or not re.fullmatch(r"\d+", parts[0]) or not parts[1].strip():
+            raise EtchError(f"Magic DRC result {result} line {k} is not '<boxes><TAB><rule>': {line[:80]!r}; {where}")
+        msg = parts[1].strip()
+        by_rule[msg] = by_rule.get(msg, 0) + int(parts[0])
+    if int(m.group(1)) != len(body):
+        raise EtchError(f"Magic DRC result {result} lists {len(body)} rules but its end line says {m.group(1)}: "
+                        f"the file is garbled, {where}")
+    return by_rule
+
+
 def drc(gds: Path, top: str, workdir: Path) -> dict:
     """Magic DRC in style drc(full), euclidean distances, on cell ``top`` of ``gds``.
 
@@ -106,23 +137,21 @@ drc check
 drc catchup
 set why [drc listall why]
 set f [open {_tcl_path(result)} w]
-puts $f "DONE"
+puts $f "{DRC_HEAD}"
+set n 0
 foreach {{msg boxes}} $why {{
     regsub -all {{[\\t\\n\\r]}} $msg {{ }} msg
     puts $f "[llength $boxes]\\t$msg"
+    incr n
 }}
+puts $f "{DRC_DONE} $n"
 close $f
 """
     out, secs = _magic(script, workdir, "magic_drc")
     _check_top(marker, gds, top)
-    if not result.exists() or not result.read_text().startswith("DONE"):
+    if not result.exists():
         raise EtchError(f"Magic DRC of {top} wrote no result ({tail(out)}): see {workdir / 'magic_drc.log'}")
-    by_rule: dict[str, int] = {}
-    for line in result.read_text().splitlines()[1:]:
-        if "\t" not in line:
-            continue
-        n, msg = line.split("\t", 1)
-        by_rule[msg.strip()] = by_rule.get(msg.strip(), 0) + int(n)
+    by_rule = read_drc_result(result, workdir / "magic_drc.log")
     count = sum(by_rule.values())
     if count == 0:
         verdict = f"Magic DRC drc(full) of {top}: clean (0 errors)"

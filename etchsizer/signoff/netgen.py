@@ -31,6 +31,44 @@ def _final_verdict(report_text: str) -> str:
     return ""
 
 
+def report_problems(report: Path, jreport: Path, log: Path) -> tuple[str, list[str]]:
+    """(verdict, problems) of a netgen report and its JSON: the verdict is the report's own "Final result"
+    (a missing, empty or truncated report has none and fails), then any mismatch the report or the JSON
+    names; a missing or unreadable JSON is a problem too."""
+    report, jreport = Path(report), Path(jreport)
+    if not report.is_file():
+        return "", [f"netgen wrote no report {report.name}: see {log}"]
+    text = report.read_text(errors="replace")
+    verdict = _final_verdict(text)
+    problems: list[str] = []
+    if verdict != UNIQUE:
+        problems.append(f"netgen verdict: {verdict}" if verdict else
+                        f"netgen report {report.name} has no 'Final result' (empty or truncated): see {log}")
+    for bad in _BAD:
+        if bad.lower() in text.lower():
+            problems.append(f"report says '{bad}'")
+    if not jreport.is_file():
+        return verdict, problems + [f"netgen wrote no JSON report {jreport.name}: see {log}"]
+    try:
+        data = json.loads(jreport.read_text())
+    except json.JSONDecodeError:
+        return verdict, problems + [f"{jreport.name} is not valid JSON (truncated or garbled): see {log}"]
+    circs = data if isinstance(data, list) else [data]
+    if not circs or not all(isinstance(c, dict) for c in circs):
+        problems.append(f"{jreport.name} holds no circuit comparison: see {log}")
+    for circ in circs:
+        if not isinstance(circ, dict):
+            continue
+        name = (circ.get("name") or ["?"])[0]
+        if circ.get("badnets") or circ.get("badelements"):
+            problems.append(f"{name}: unmatched nets or devices")
+        if circ.get("properties"):
+            problems.append(f"{name}: device property (w/l) mismatches")
+        if any("(no matching pin)" in str(p) for p in circ.get("pins") or []):
+            problems.append(f"{name}: unmatched pins")
+    return verdict, problems
+
+
 def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str, workdir: Path) -> dict:
     """Compare ``layout_cell`` of ``layout_spice`` with ``schematic_cell`` of ``schematic_spice``.
 
@@ -65,10 +103,12 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     if not report.exists():
         raise EtchError(f"netgen wrote no report ({tail(out)}): see {workdir / 'netgen_lvs.log'}")
     text = report.read_text(errors="replace")
-    verdict = _final_verdict(text) or _final_verdict(out)
+    verdict = _final_verdict(text)    # from the report only: a truncated report is no match, whatever the log says
     problems: list[str] = []
     if verdict != UNIQUE:
-        problems.append(f"netgen verdict: {verdict or 'none'}")
+        problems.append(f"netgen verdict: {verdict}" if verdict else
+                        f"netgen report {report.name} has no 'Final result' (empty or truncated): see "
+                        f"{workdir / 'netgen_lvs.log'}")
     for bad in _BAD:
         if bad.lower() in text.lower():
             problems.append(f"report says '{bad}'")
