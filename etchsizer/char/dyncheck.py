@@ -147,7 +147,11 @@ def liberty_problems(lib, spec) -> list[str]:
                     if has != (edge in e["edges"]):
                         bad.append(f"{spec.name}/{o} {key}: {kind} {'present' if has else 'missing'}")
                     elif has:
-                        vals = np.asarray(t.table(kind)["values"], float)
+                        try:
+                            vals = np.asarray(t.table(kind)["values"], float)
+                        except EtchError as err:      # a table without values (or garbled) is a problem, not a pass
+                            bad.append(f"{spec.name}/{o} {key}: {err}")
+                            continue
                         if not np.all(np.isfinite(vals)) or np.any(vals <= 0):
                             bad.append(f"{spec.name}/{o} {key}: {kind} has values <= 0")
     return bad

@@ -54,13 +54,34 @@ class Group:
         return gs[0]
 
     def table(self, kind: str) -> dict:
-        """A lookup table group as {index_1, index_2, values (list of rows)} of floats."""
+        """A lookup table group as {index_1, index_2, values (list of rows)} of floats.
+
+        A table without values, with an empty or non-numeric entry, or whose values do not fit its indices
+        (2-D: one row of len(index_2) per index_1 entry; 1-D: one row of len(index_1)) is an EtchError: a
+        judged table is never read as empty."""
         g = self.one(kind)
+        where = f"{kind} in {self.kind}({self.name})" + (f" related_pin {self.attr('related_pin')}"
+                                                         if self.attr("related_pin") else "")
         out = {}
         for a in g.attrs:
             if a.name in ("index_1", "index_2", "values"):
-                rows = [[float(x) for x in v.split(",") if x.strip()] for v in a.values]
+                try:
+                    rows = [[float(x) for x in v.split(",") if x.strip()] for v in a.values]
+                except ValueError:
+                    raise EtchError(f"Liberty table {where}: {a.name} holds a non-number: fix or regenerate "
+                                    "the Liberty file") from None
+                if not rows or not all(rows):
+                    raise EtchError(f"Liberty table {where}: {a.name} is empty: fix or regenerate the Liberty file")
                 out[a.name] = rows if a.name == "values" else rows[0]
+        if "values" not in out:
+            raise EtchError(f"Liberty table {where} has no values: fix or regenerate the Liberty file")
+        vals, i1, i2 = out["values"], out.get("index_1"), out.get("index_2")
+        if i2 is not None and (i1 is None or len(vals) != len(i1) or any(len(r) != len(i2) for r in vals)):
+            raise EtchError(f"Liberty table {where}: values ({len(vals)} rows of {[len(r) for r in vals][:3]}...) "
+                            f"do not fit index_1 ({len(i1 or [])}) x index_2 ({len(i2)}): fix or regenerate the Liberty file")
+        if i2 is None and i1 is not None and (len(vals) != 1 or len(vals[0]) != len(i1)):
+            raise EtchError(f"Liberty table {where}: values do not fit index_1 ({len(i1)} entries): fix or "
+                            "regenerate the Liberty file")
         return out
 
 

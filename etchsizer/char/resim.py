@@ -62,9 +62,16 @@ def pick_arcs(lib: libparse.Group, seed: str = SEED) -> list[dict]:
         cands = []
         for pin in sorted(cell.find("pin"), key=lambda p: p.name):
             for t in pin.find("timing"):
-                for kind in ("cell_rise", "cell_fall"):
-                    if t.find(kind):
-                        cands.append((pin, t, kind))
+                kinds = [k for k in ("cell_rise", "cell_fall") if t.find(k)]
+                if not kinds:
+                    raise EtchError(f"resim: {lib.name}: {cell.name} pin {pin.name} has a timing group (related_pin "
+                                    f"{t.attr('related_pin')}) without a cell_rise or cell_fall table: regenerate the Liberty")
+                cands += [(pin, t, kind) for kind in kinds]
+        dirs = {p.attr("direction") for p in cell.find("pin")}
+        if not cands and {"input", "output"} <= dirs:
+            # a cell with inputs and outputs has delay arcs; only tap, fill, tie and diode cells have none
+            raise EtchError(f"resim: {lib.name}: {cell.name} has input and output pins but no timing table: "
+                            "regenerate the Liberty (python -m etchsizer char)")
         if not cands:
             continue
         k = _pick(seed, cell.name, lib.name, len(cands))

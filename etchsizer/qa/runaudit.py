@@ -10,6 +10,10 @@ forked pool workers. Each process logs, as JSON lines in a folder of its own:
 * a folder claimed: the ``cwd`` of a ``subprocess.Popen`` (the tools write their outputs into their working
   folder: Magic, netgen, KLayout, ngspice -b, OpenSTA) and a folder removed (``shutil.rmtree``).
 
+Nothing the hook fails to record is dropped: an exception in the hook, a path it cannot resolve or a log line
+it cannot read is an audit error (``Audit.errors``; the hook logs it, or writes it to the process's stderr
+after ``ERROR_MARK`` when it cannot log), and ``Audit.problems()`` / the command line fail on it.
+
 Only paths under ``roots`` count (by default the run's build folder and the temp folder); ``__pycache__`` is
 left out. A job is a child process of the run's driver (the one Python process at the top of the tree),
 with everything below it; the driver's own threads are jobs of their own (a thread pool's workers, and the
@@ -35,6 +39,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 LOG_ENV = "ETCHSIZER_AUDIT_LOG"
+ERROR_MARK = "etchsizer-runaudit-error:"
 EVENTS = ("open", "os.rename", "os.remove", "os.link", "os.symlink", "shutil.rmtree", "subprocess.Popen")
 _WRITE_FLAGS = os.O_WRONLY | os.O_RDWR | os.O_CREAT | os.O_TRUNC | os.O_APPEND
 
@@ -65,18 +70,16 @@ _next()
 
 def _path(p, dir_fd=None) -> str | None:
     """The absolute path of a path argument, relative to dir_fd when one is given (shutil.rmtree removes
-    names relative to a folder's descriptor)."""
+    names relative to a folder's descriptor). None for a file descriptor (its path was logged when it was
+    opened); a path that cannot be resolved raises (the hook records that as an audit error)."""
     if isinstance(p, int) or p is None:
         return None
-    try:
-        p = os.fsdecode(os.fspath(p))
-    except TypeError:
-        return None
+    p = os.fsdecode(os.fspath(p))
     if isinstance(dir_fd, int) and dir_fd >= 0 and not os.path.isabs(p):
         try:
             return os.path.normpath(os.path.join(os.readlink(f"/proc/self/fd/{dir_fd}"), p))
-        except OSError:
-            return None
+        except OSError as e:
+            raise OSError(f"cannot resolve {p!r} relative to descriptor {dir_fd}: {e}") from None
     return os.path.abspath(p)
 
 
@@ -142,8 +145,16 @@ def install(logdir: str) -> None:
             if rec and (rec.get("file") or rec.get("folder")):
                 state["busy"] = False
                 emit(rec)
-        except Exception:            # the audit must never break the run it watches
-            pass
+        except Exception as e:       # the audit must never break the run it watches, nor drop what it missed
+            state["busy"] = False
+            msg = f"{event}: {type(e).__name__}: {e}"[:400]
+            try:
+                emit({"error": msg})
+            except Exception:
+                try:
+                    os.write(2, f"{ERROR_MARK} pid {os.getpid()}: {msg}\n".encode(errors="replace"))
+                except Exception:
+                    pass
         finally:
             state["busy"] = False
 
@@ -161,9 +172,14 @@ class Audit:
     folders: dict[str, set[str]] = field(default_factory=dict)   # folder -> jobs that claimed it
     jobs: dict[str, list[int]] = field(default_factory=dict)     # job -> its processes
     driver: int | None = None
+    errors: list[str] = field(default_factory=list)              # what the audit could not record or read
 
     def written_by(self, job: str) -> list[str]:
         return sorted(p for p, js in self.files.items() if job in js)
+
+    def problems(self) -> list[str]:
+        """Every reason the audit fails: its own errors (what it could not record), then the shared paths."""
+        return [f"audit error: {e}" for e in self.errors] + self.shared()
 
     def shared(self) -> list[str]:
         """One line per path two jobs write (see the module docstring)."""
@@ -187,17 +203,27 @@ def _under(p: str, roots: list[str]) -> bool:
     return any(p == r or p.startswith(r + os.sep) for r in roots) and f"{os.sep}__pycache__{os.sep}" not in p
 
 
-def read_logs(logdir: Path, roots: list[Path]) -> tuple[dict, dict, dict, int | None]:
+def read_logs(logdir: Path, roots: list[Path], errors: list[str] | None = None) -> tuple[dict, dict, dict, int | None]:
+    """(files, folders, jobs, driver) of the logs; every line that is not a record, and every error the
+    hook logged, is appended to ``errors`` (never skipped)."""
+    errors = [] if errors is None else errors
     rts = [os.path.realpath(str(r)) for r in roots] + [os.path.abspath(str(r)) for r in roots]
     ancestors: dict[int, list[int]] = {}
     recs = []
     for f in sorted(Path(logdir).glob("*.jsonl")):
-        for line in f.read_text().splitlines():
+        for n, line in enumerate(f.read_text(errors="replace").splitlines(), 1):
             try:
                 r = json.loads(line)
-            except json.JSONDecodeError:
+                if not isinstance(r, dict) or not isinstance(r.get("pid"), int):
+                    raise ValueError("no pid")
+                if r.get("start") and not isinstance(r.get("ancestors"), list):
+                    raise ValueError("no ancestors")
+            except ValueError:          # JSONDecodeError is one
+                errors.append(f"{f.name} line {n} is not an audit record: {line[:120]!r}")
                 continue
-            if r.get("start"):
+            if "error" in r:
+                errors.append(f"process {r['pid']}: {r['error']}")
+            elif r.get("start"):
                 ancestors[r["pid"]] = r["ancestors"]
             else:
                 recs.append(r)
@@ -253,11 +279,13 @@ def audit(cmd: list[str], roots: list[Path] | None = None, env: dict | None = No
             from ..tools import PROJECT
             roots = [Path(env.get("ETCHSIZER_BUILD") or PROJECT / "build"), Path(tempfile.gettempdir())]
         p = subprocess.run(cmd, env=env, cwd=cwd, capture_output=True, text=True)
-        files, folders, jobs, driver = read_logs(logs, [Path(r) for r in roots])
+        errors: list[str] = []
+        files, folders, jobs, driver = read_logs(logs, [Path(r) for r in roots], errors)
+    errors += [ln.split(ERROR_MARK, 1)[1].strip() for ln in (p.stderr or "").splitlines() if ERROR_MARK in ln]
     if not jobs:
         raise RuntimeError(f"the audit logged nothing for {cmd[:3]}: is the command a Python process? "
                            f"(stderr: {p.stderr[-400:]})")
-    return Audit(p.returncode, p.stdout, p.stderr, files, folders, jobs, driver)
+    return Audit(p.returncode, p.stdout, p.stderr, files, folders, jobs, driver, errors)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -276,11 +304,16 @@ def main(argv: list[str] | None = None) -> int:
     sys.stderr.write(r.stderr)
     print(f"runaudit: {len(r.jobs)} jobs, {len(r.files)} files and {len(r.folders)} working folders written "
           f"under the roots; command exit {r.returncode}")
+    for e in r.errors:
+        print(f"runaudit: ERROR: {e}")
     bad = r.shared()
     for line in bad:
         print(f"runaudit: SHARED: {line}")
     if not bad:
         print("runaudit: no path is written by two jobs")
+    if r.errors:
+        print(f"runaudit: {len(r.errors)} audit error(s): the audit is incomplete, so it fails")
+        return 1
     return 1 if bad or r.returncode else 0
 
 
