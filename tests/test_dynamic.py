@@ -25,6 +25,7 @@ from etchsizer.cells.ports import model_ports, subckt_ports  # noqa: E402
 from etchsizer.cells import library, schematic  # noqa: E402
 from etchsizer.sim import bench as B  # noqa: E402
 from etchsizer.sim import dynamic as D  # noqa: E402
+from etchsizer.sim import margins as M  # noqa: E402
 from etchsizer.sim import session as S  # noqa: E402
 
 DYN = library.names(dynamic=True)                      # every precharged family's cells (their records)
@@ -317,11 +318,12 @@ def test_glitch_fails_without_keeper(runs):
 @pytest.mark.parametrize("cell,corner", _cases(("tt", "ss", "ff")))
 def test_charge_share_margin(runs, cell, corner):
     c = runs[(cell, corner)]["charge_share"]
-    assert c["passed"], c
     if library.info(cell).record.protocol.charge_share_na:
-        assert c["applicable"] is False and c["reason"]
+        # not applicable by the family record: a reason, no verdict, never a pass
+        assert c["applicable"] is False and c["reason"] and "passed" not in c, c
+        assert M.status(c) == M.NOT_APPLICABLE
     else:
-        assert c["figure"] > c["limit"]
+        assert c["passed"] and c["figure"] > c["limit"], c
 
 
 def test_charge_share_fault_is_caught(runs):
@@ -340,7 +342,8 @@ def test_five_row_precharge_wave(runs):
         assert len(z) == 5 and all(b > a for a, b in zip(z, z[1:]))
     for c in RUN:
         if c not in waved:
-            assert runs[(c, "ss")]["wave"]["applicable"] is False
+            w = runs[(c, "ss")]["wave"]
+            assert w["applicable"] is False and "passed" not in w and M.status(w) == M.NOT_APPLICABLE
 
 
 def test_wave_fault_is_caught(runs):
@@ -387,7 +390,10 @@ def test_signoff_and_summarize(runs):
     assert set(ok["corners"]) == set(CORNERS)
     assert ok["passed"] and ok["failures"] == [] and ok["keeper_range"]["passed"]
     assert {k for k, v in ok["corners"]["ss"].items() if isinstance(v, dict) and "passed" in v} == \
-        {"logic", "glitch", "charge_share", "wave", "keeper_strong"}
+        {"logic", "measure", "glitch", "charge_share", "keeper_strong"}
+    # the wave does not apply to es_and2_d3l_1 (its record): listed as not applicable, not as a pass
+    assert M.status(ok["corners"]["ss"]["wave"]) == M.NOT_APPLICABLE
+    assert any(n.startswith("wave at ss: not applicable") for n in ok["not_applicable"])
     bad = D.summarize({"ff": runs["d3lci_nokeep_ff"]})
     assert not bad["passed"] and any(f.startswith("glitch at ff") for f in bad["failures"])
 
@@ -404,3 +410,60 @@ def test_ctlif_rise_fall_balanced(runs):
         assert rows["ctlbad"]["ratio"] > CTL_RATIO          # the planted unbalanced sizing fails
         assert rows["ctl2"]["tpd_rise_ps"] < rows["ctl1"]["tpd_rise_ps"]   # _2 is the stronger drive
         assert rows["ctl2"]["tpd_fall_ps"] < rows["ctl1"]["tpd_fall_ps"]
+
+
+# --- verdicts from nothing (no simulation: the result functions and summarize on planted results) ------------
+
+class _FakeSuite:
+    """What margins._judge and the n/a tests read of a suite: the cell, its protocol and the switching point."""
+    def __init__(self, cell="es_and2_d3l_1", **proto):
+        from dataclasses import replace
+        self.cell = cell
+        self.spec = replace(library.info(cell).record.protocol, **proto)
+        self.vdd = 1.8
+        self.res = {"vm": {"v": 0.9}}
+
+
+def test_margin_test_with_no_case_fails():
+    """glitch and hold apply to every dynamic cell: finding no case is a failure with its reason, not a pass."""
+    for what in ("glitch", "hold"):
+        r = M._judge(_FakeSuite(), [], what)
+        assert r["passed"] is False and r["applicable"] is True and f"no {what} case" in r["reason"], r
+        assert M.status(r) == "FAIL" and "no glitch case" in M.failure(M._judge(_FakeSuite(), [], "glitch"))
+    bad = D.summarize({"ff100": {"hold": M._judge(_FakeSuite(), [], "hold")}})
+    assert not bad["passed"] and bad["failures"][0].startswith("hold at ff100: no hold case")
+
+
+def test_not_applicable_comes_from_the_record_and_is_never_a_pass():
+    # the record says why (aog_d3l's charge_share_na): not applicable, no verdict
+    s = _FakeSuite("es_aog_d3l_1")
+    na = M.charge_share(s)
+    assert na == {"applicable": False, "status": M.NOT_APPLICABLE, "reason": s.spec.charge_share_na}
+    assert M.wave(s)["status"] == M.NOT_APPLICABLE and "passed" not in M.wave(s)
+    # planted: a record with neither a charge-sharing case nor a reason: the test fails
+    r = M.charge_share(_FakeSuite("es_aog_d3l_1", charge_share=[], charge_share_na=""))
+    assert r["passed"] is False and M.status(r) == "FAIL"
+    ok = {"passed": True, "figure": 1.5, "limit": 0.9}
+    # n/a beside a pass: the corner passes and the n/a is listed as such, never among the passes
+    out = D.summarize({"tt": {"glitch": ok, "charge_share": na}})
+    assert out["passed"] and out["failures"] == [] and out["not_applicable"][0].startswith("charge_share at tt: not applicable")
+    # only n/a tests: no verdict, a failure
+    out = D.summarize({"tt": {"charge_share": na}})
+    assert not out["passed"] and out["failures"] == ["no applicable dynamic test gave a result"]
+    # planted: the old form ("applicable": False with "passed": True) and an n/a without a reason fail
+    for bad in ({"applicable": False, "reason": "x", "passed": True}, {"applicable": False, "status": M.NOT_APPLICABLE}):
+        out = D.summarize({"tt": {"glitch": ok, "charge_share": bad}})
+        assert not out["passed"] and out["failures"][0].startswith("charge_share at tt: marked not applicable"), out
+
+
+def test_a_test_without_a_verdict_fails():
+    ok = {"passed": True, "figure": 1.5, "limit": 0.9}
+    out = D.summarize({"tt": {"glitch": ok, "measure": {"eval_delay": {}}}})
+    assert not out["passed"] and out["failures"] == ["measure at tt: gave no verdict"]
+    # a test the sign-off asked for that gave no result
+    out = D.summarize({"tt": {"glitch": ok}}, expected={"tt": ["glitch", "logic"], "ss": ["logic"]})
+    assert not out["passed"] and set(out["failures"]) == {"logic at tt: no result", "corner ss: no result"}
+    # a verdict that is not a boolean True is no pass
+    out = D.summarize({"tt": {"glitch": dict(ok, passed="yes")}})
+    assert not out["passed"]
+

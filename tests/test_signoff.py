@@ -100,6 +100,51 @@ def test_klayout_drc_wrong_top_cell(met1_pair):
         klayout_drc.drc(ok, "NOT_THERE", tmp / "kl_wrong")
 
 
+def test_magic_drc_result_empty_truncated_or_garbled_fails(met1_pair):
+    """A clean run's result parses; the same file emptied, truncated or with a garbled line is an error
+    naming the problem, never a clean 0."""
+    ok, bad, tmp = met1_pair
+    wd = tmp / "magic_garble"
+    r = magic.drc(bad, "TWO_M1", wd)
+    res, log = wd / "drc.result", wd / "magic_drc.log"
+    good = res.read_text()
+    assert magic.read_drc_result(res, log) == r["by_rule"] and r["count"] > 0
+    lines = good.splitlines()
+    planted = {
+        "empty": ("", "is empty"),
+        "no head": ("\n".join(lines[1:]) + "\n", "no head line"),
+        "truncated": ("\n".join(lines[:-1]) + "\n", "truncated"),
+        "head only": (lines[0] + "\n", "truncated"),
+        "garbled line": ("\n".join(lines[:1] + ["3 met1.2 spacing without a tab"] + lines[2:]) + "\n", "line 2"),
+        "no count": ("\n".join(lines[:1] + ["\tmet1.2"] + lines[2:]) + "\n", "line 2"),
+        "rule lost": ("\n".join(lines[:1] + lines[2:]) + "\n", "end line says"),
+    }
+    for name, (text, msg) in planted.items():
+        res.write_text(text)
+        with pytest.raises(EtchError, match=msg) as e:
+            magic.read_drc_result(res, log)
+        assert "\n" not in str(e.value), name
+
+
+def test_klayout_drc_report_missing_or_garbled_fails(met1_pair):
+    _, bad, tmp = met1_pair
+    wd = tmp / "kl_garble"
+    r = klayout_drc.drc(bad, "TWO_M1", wd, threads=2)
+    rep, log = Path(r["report"]), wd / "klayout_drc.log"
+    assert klayout_drc.read_report(rep, "TWO_M1", log) == r["by_rule"]
+    text = rep.read_text()
+    for name, planted, msg in (("truncated", text[:len(text) // 2], "cannot be read"),
+                               ("garbled", "not a report\n", "cannot be read"),
+                               ("empty", "", "cannot be read"),
+                               ("other top cell", text.replace("<top-cell>TWO_M1<", "<top-cell>OTHER<"), "OTHER")):
+        f = wd / f"{name.replace(' ', '_')}.lyrdb"
+        f.write_text(planted)
+        with pytest.raises(EtchError, match=msg):
+            klayout_drc.read_report(f, "TWO_M1", log)
+    with pytest.raises(EtchError, match="is missing"):
+        klayout_drc.read_report(wd / "none.lyrdb", "TWO_M1", log)
+
+
 # ---------------------------------------------------------------- netgen
 
 INV = """\
@@ -178,6 +223,65 @@ def test_netgen_missing_cell(tmp_path):
     lay = _write(tmp_path, "lay.spice", INV)
     with pytest.raises(EtchError, match="nosuch"):
         netgen.lvs(lay, "nosuch", lay, "inv", tmp_path / "lvs")
+
+
+def test_netgen_truncated_report_or_missing_json_fails(tmp_path, monkeypatch):
+    """The verdict comes from netgen's report only: a report cut before its "Final result" fails even though
+    netgen's own output (the log) says the circuits match; a missing or garbled JSON fails too."""
+    lay = _write(tmp_path, "lay.spice", INV)
+    sch = _write(tmp_path, "sch.spice", INV)
+    real = netgen.run_stage
+
+    def cut(tag):
+        def run(cmd, wd, stage, **kw):
+            out = real(cmd, wd, stage, **kw)
+            rep = Path(cmd[-2])
+            if tag == "report":
+                text = rep.read_text()
+                rep.write_text(text[:text.index("Final result")])
+            elif tag == "json":
+                rep.with_suffix(".json").unlink()
+            elif tag == "garbled json":
+                rep.with_suffix(".json").write_text(rep.with_suffix(".json").read_text()[:40])
+            return out
+        return run
+
+    assert netgen.lvs(lay, "inv", sch, "inv", tmp_path / "ok")["match"]
+    for tag, msg in (("report", "no 'Final result'"), ("json", "no JSON"), ("garbled json", "not valid JSON")):
+        monkeypatch.setattr(netgen, "run_stage", cut(tag))
+        r = netgen.lvs(lay, "inv", sch, "inv", tmp_path / tag.replace(" ", "_"))
+        assert not r["match"] and any(msg in p for p in r["problems"]), (tag, r)
+        if tag == "report":
+            assert "Circuits match uniquely." in (tmp_path / "report" / "netgen_lvs.log").read_text()
+    # the block flow's reader (report_problems): the same report, truncated, and with no JSON
+    ok = tmp_path / "ok" / "inv.lvs.txt"
+    assert netgen.report_problems(ok, ok.with_suffix(".json"), tmp_path / "log") == (netgen.UNIQUE, [])
+    trunc = tmp_path / "trunc.lvs.txt"
+    trunc.write_text(ok.read_text()[:ok.read_text().index("Final result")])
+    v, probs = netgen.report_problems(trunc, tmp_path / "none.json", tmp_path / "log")
+    assert v == "" and any("no 'Final result'" in p for p in probs) and any("no JSON" in p for p in probs)
+    assert netgen.report_problems(tmp_path / "none.txt", ok.with_suffix(".json"), tmp_path / "log")[1]
+
+
+# ---------------------------------------------------------------- a stage without a verdict
+
+def test_stage_without_a_verdict_fails(tmp_path, monkeypatch):
+    """check._finish: a stage without a ``passed`` key gave no verdict: the cell fails and the table says so."""
+    from etchsizer.signoff import check
+    monkeypatch.setattr(check, "BUILD", tmp_path)
+    rep = {"cell": "planted", "stages": {"build": {"passed": True}, "magic_drc": {"count": 0, "passed": True},
+                                         "lvs": {"match": True, "verdict": "Circuits match uniquely."}}}
+    out = check._finish(rep, 0.0)
+    assert out["passed"] is False
+    assert out["stages"]["lvs"]["passed"] is False and "stage lvs gave no verdict" in out["stages"]["lvs"]["verdict"]
+    assert (tmp_path / "reports" / "planted.json").is_file()
+    assert check._col({"stages": {"sim_tt": {"vectors": 4}}}, "sim_tt") == "NO VERDICT"
+    assert check._col({"stages": {"sim_tt": {"passed": 1}}}, "sim_tt") == "FAIL"     # not a boolean True
+    assert check._col({"stages": {}}, "sim_tt") == "-"                                 # a stage not run (static cell)
+    # every stage with its verdict passes; a report without stages does not
+    rep = {"cell": "planted", "stages": {"build": {"passed": True}, "lvs": {"passed": True}}}
+    assert check._finish(rep, 0.0)["passed"] is True
+    assert check._finish({"cell": "planted", "stages": {}}, 0.0)["passed"] is False
 
 
 # ---------------------------------------------------------------- extraction

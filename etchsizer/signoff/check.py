@@ -170,8 +170,8 @@ def _dynamic_stages(name: str, netlist: Path, ports: list[str], wd: Path, stage)
         cr = r["corners"].get(corner, {})
         tests = {k: v for k, v in cr.items() if k in TESTS}
         fails = [f for f in r["failures"] if f" at {corner}:" in f or f.startswith(f"corner {corner}:")]
-        if not tests:
-            fails.append(f"no dynamic test gave a result at {corner}")
+        if all(status(v) == NOT_APPLICABLE for v in tests.values()):
+            fails.append(f"no applicable dynamic test gave a result at {corner}")
         summary = {}
         for k, v in tests.items():
             st = status(v)

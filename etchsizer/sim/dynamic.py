@@ -341,9 +341,9 @@ def summarize(res: dict, expected: dict | None = None) -> dict:
     """The verdict of a sign-off's corner results: every test result (a registered test's key) is a pass, a
     failure or not applicable (from the family record only; never counted as a pass). A result without a
     verdict fails, and so does a test of ``expected`` ({corner: tests}) that gave no result at all.
-    passed: every applicable test passed (and at least one test ran)."""
+    passed: every applicable test passed, and at least one test applied."""
     fails, na = [], []
-    tests_seen = 0
+    applicable = 0
     for c in sorted(set(res) | set(expected or {})):
         r = res.get(c)
         if not isinstance(r, dict):
@@ -355,19 +355,20 @@ def summarize(res: dict, expected: dict | None = None) -> dict:
         for k, v in r.items():
             if k not in TESTS:
                 continue
-            tests_seen += 1
             st = status(v)
             if st == NOT_APPLICABLE:
                 na.append(f"{k} at {c}: not applicable ({v.get('reason')})")
-            elif st != "pass":
+                continue
+            applicable += 1
+            if st != "pass":
                 why = failure(v)
                 if not why and isinstance(v, dict):
                     why = (f"figure {v.get('figure')} vs limit {v.get('limit')}"
                            + (f", Z moved {v['z_move']} V (limit {v['z_limit']})" if "z_move" in v else "")
                            + (f", {len(v['mismatches'])} mismatch(es)" if v.get("mismatches") else ""))
                 fails.append(f"{k} at {c}: {why}")
-    if not tests_seen:
-        fails.append("no dynamic test gave a result")
+    if not applicable:
+        fails.append("no applicable dynamic test gave a result")
     out = {"corners": res, "failures": fails, "not_applicable": na}
     if "ff" in res and "ss" in res and "keeper_weak" in res["ff"] and "keeper_strong" in res["ss"]:
         out["keeper_range"] = keeper_range(res["ff"]["keeper_weak"], res["ss"]["keeper_strong"])
