@@ -19,6 +19,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from etchsizer.cells import library  # noqa: E402
+from etchsizer.errors import EtchError  # noqa: E402
 from etchsizer.char import liberty, libparse, resim, run, sta  # noqa: E402
 from etchsizer.char.model import Arc, arcs_from_table, all_states, eval_function, sop  # noqa: E402
 
@@ -73,6 +74,56 @@ def test_regenerated_equals_committed(regen):
     for res in r["results"]:
         assert res["stats"]["model_loads"] == (1 if res["devices"] else 0), res["cell"]
     assert r["tasks"] == len(library.liberty_names()) * len(CORNERS)
+
+
+def _cut(text: str, group, what=None) -> str:
+    """The Liberty text without ``group`` (a libparse Group) or without its attribute ``what``."""
+    if what is None:
+        a, b = group.span
+    else:
+        a, b = next(x for x in group.attrs if x.name == what).span
+    return text[:a] + text[b:]
+
+
+def test_liberty_without_its_table_fails(tmp_path):
+    """Planted in copies of the committed Liberty: a delay table without values, a timing group without its delay
+    tables, a logic cell without timing. Where a table is judged (the re-simulation's pick, libdiff, the
+    dynamic cells' check) each is an error or a listed problem, never a skipped cell."""
+    from etchsizer.char import dyncheck, libdiff, specs
+    src = VIEWS / liberty.lib_filename("tt")
+    text = src.read_text()
+    lib = libparse.parse(text)
+    inv = lib.one("cell", "es_inv_1").one("pin", "Y").find("timing")[0]
+    dyn = [t for t in lib.one("cell", "es_and2_d3l_1").one("pin", "Z").find("timing") if t.find("cell_rise")][0]
+    planted = {
+        "no values": _cut(text, inv.one("cell_rise"), "values"),
+        "no delay tables": _cut(_cut(text, inv.one("cell_rise")), inv.one("cell_fall")),
+        "no timing": _cut(text, inv),                 # es_inv_1's one timing group
+        "values short": text[:inv.one("cell_rise").span[0]] + text[inv.one("cell_rise").span[0]:].replace(
+            'values("', 'values("0.1, ', 1),          # one entry too many in the first row
+    }
+    # the committed file is whole: every check reads it
+    assert {p["cell"] for p in resim.pick_arcs(lib)} >= {"es_inv_1", "es_and2_d3l_1"}
+    assert libdiff.figures(src)["es_inv_1"]["delay_min"] > 0
+    for name, t in planted.items():
+        assert t != text, name
+        f = tmp_path / f"{name.replace(' ', '_')}.lib"
+        f.write_text(t)
+        with pytest.raises(EtchError, match="es_inv_1|cell_rise") as e:
+            resim.pick_arcs(libparse.read(f))
+        assert "\n" not in str(e.value), name
+        with pytest.raises(EtchError):
+            resim.check(f, jobs=1, workdir=tmp_path / "resim")      # refused before any simulation
+        if name in ("no values", "values short"):
+            with pytest.raises(EtchError, match="cell_rise"):
+                libdiff.figures(f)
+    # the dynamic cells' check lists a table without values as a problem
+    spec = specs.library_spec("es_and2_d3l_1", "tt")
+    assert dyncheck.liberty_problems(src, spec) == []
+    f = tmp_path / "dyn_no_values.lib"
+    f.write_text(_cut(text, dyn.one("cell_rise"), "values"))
+    probs = dyncheck.liberty_problems(f, spec)
+    assert any("cell_rise" in p and "no values" in p for p in probs), probs
 
 
 def test_resim_check_and_planted_halving(regen, tmp_path):

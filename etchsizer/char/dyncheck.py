@@ -101,7 +101,7 @@ def liberty_problems(lib, spec) -> list[str]:
     -> timing_sense and the delay/transition tables of the arcs' output edges, values positive."""
     from . import libparse
     from .model import all_states, eval_function
-    g = libparse.read(Path(lib)) if not hasattr(lib, "find") else lib
+    g = libparse.read(Path(lib)) if isinstance(lib, (str, Path)) else lib
     cells = g.find("cell", spec.name)
     if len(cells) != 1:
         return [f"{spec.name}: {len(cells)} cell groups"]

@@ -66,7 +66,9 @@ def pick_arcs(lib: libparse.Group, seed: str = SEED) -> list[dict]:
                 if not kinds:
                     raise EtchError(f"resim: {lib.name}: {cell.name} pin {pin.name} has a timing group (related_pin "
                                     f"{t.attr('related_pin')}) without a cell_rise or cell_fall table: regenerate the Liberty")
-                cands += [(pin, t, kind) for kind in kinds]
+                for kind in kinds:
+                    t.table(kind)      # every delay table of the cell must be whole, not only the one picked
+                    cands.append((pin, t, kind))
         dirs = {p.attr("direction") for p in cell.find("pin")}
         if not cands and {"input", "output"} <= dirs:
             # a cell with inputs and outputs has delay arcs; only tap, fill, tie and diode cells have none
