@@ -127,6 +127,82 @@ def test_missing_liberty_cell_is_named(tmp_path):
         allcells.plan([empty])
 
 
+SPEF_INV = """*SPEF "ieee 1481-1999"
+*DESIGN "top"
+*DATE "planted for tests/test_block.py"
+*VENDOR "etchsizer"
+*PROGRAM "hand"
+*VERSION "1"
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+a I
+y O
+
+*D_NET y 2.0
+*CONN
+*P y O
+*I u1:Y O *D es_inv_1
+*CAP
+1 y 2.0
+*RES
+1 u1:Y y 10.0
+*END
+"""
+
+
+def _sta_case(tmp_path):
+    """A routed-results folder of a one-inverter block, as ORFS leaves it (netlist, SDC, SPEF)."""
+    res = tmp_path / "res"
+    res.mkdir()
+    (res / "6_final.v").write_text("module top (a, y);\n  input a;\n  output y;\n  es_inv_1 u1 (.A(a), .Y(y));\n"
+                                   "endmodule\n")
+    (res / "6_final.sdc").write_text("create_clock -name ck -period 10\nset_input_delay 0 -clock ck [get_ports a]\n"
+                                     "set_output_delay 0 -clock ck [get_ports y]\n")
+    (res / "6_final.spef").write_text(SPEF_INV)
+    return res
+
+
+def test_sta_without_its_spef_fails(tmp_path):
+    """Block STA reads the routed SPEF: without it (or with a garbled one) the stage fails with one line,
+    never times the block without its wires. Planted in a folder of its own, no ORFS run."""
+    res = _sta_case(tmp_path)
+    lib = platform.LIBS["tt"]
+    r = flow.sta(res, "top", lib, tmp_path / "ok", "tt")
+    assert r["startpoint"] == "a" and r["endpoint"] == "y" and r["spef"] == str(res / "6_final.spef"), r
+    assert "read_spef" in (tmp_path / "ok" / "sta_tt.tcl").read_text()
+    (res / "6_final.spef").unlink()
+    with pytest.raises(EtchError, match="routed SPEF .*6_final.spef is missing") as e:
+        flow.sta(res, "top", lib, tmp_path / "nospef", "tt")
+    assert "\n" not in str(e.value)
+    (res / "6_final.spef").write_text("*SPEF garbled\n*D_NET\n")
+    with pytest.raises(EtchError, match="OpenSTA .tt. of top stopped with an error|reported no path"):
+        flow.sta(res, "top", lib, tmp_path / "garbled", "tt")
+
+
+def test_final_def_without_components_fails(tmp_path):
+    res = tmp_path / "res"
+    res.mkdir()
+    with pytest.raises(EtchError, match="final DEF .* is missing"):
+        flow.instance_counts(res)
+    comp = "COMPONENTS 2 ;\n    - u1 es_inv_1 + PLACED ( 0 0 ) N ;\n    - u2 es_tap + PLACED ( 480 0 ) N ;\nEND COMPONENTS\n"
+    (res / "6_final.def").write_text("VERSION 5.8 ;\n" + comp + "END DESIGN\n")
+    assert flow.instance_counts(res) == {"es_inv_1": 1, "es_tap": 1}
+    (res / "6_final.def").write_text("VERSION 5.8 ;\nDIEAREA ( 0 0 ) ( 10 10 ) ;\n")        # truncated
+    with pytest.raises(EtchError, match="no COMPONENTS"):
+        flow.instance_counts(res)
+    (res / "6_final.def").write_text("VERSION 5.8 ;\n" + comp.replace("COMPONENTS 2", "COMPONENTS 3"))
+    with pytest.raises(EtchError, match="COMPONENTS says 3 but lists 2"):
+        flow.instance_counts(res)
+
+
 def test_netlist_and_sdc_shape():
     nl = allcells.plan([platform.LIBS["tt"]], trial=True)
     logic = {c for c in library.names() if not library.info(c).record.physical_only}
