@@ -180,8 +180,9 @@ def test_uncharacterized_cell_with_margin_report(tmp_path, capsys):
         "sim_tt": {"glitch": {"figure": 1.6632, "limit": 0.8908, "passed": True, "z_move": 0.0105, "z_limit": 0.18},
                    "measure": {"eval_delay_ps": 176.3, "precharge_z_ps": 374.4,
                                "energy_fj": {"evaluating": 134.11, "idle": 0.0}, "cin_ff": {"CK": 5.419},
-                               "load_ff": 5.0}, "passed": True, "verdict": "pass"},
-        "sim_ss": {"wave": {"passed": True, "applicable": False},
+                               "load_ff": 5.0, "passed": True, "status": "pass"}, "passed": True, "verdict": "pass"},
+        "sim_ss": {"wave": {"applicable": False, "status": "not applicable",
+                            "reason": "the five-row wave is a qmux_d3lin bench"},
                    "keeper_strong": {"figure": {"l_keep_min": None, "w_keep_max": None},
                                      "limit": {"delay_ps": 250.0, "l_keep": 1.0, "w_keep": 0.7}, "passed": False},
                    "passed": False}}}
@@ -208,13 +209,22 @@ def test_uncharacterized_cell_with_margin_report(tmp_path, capsys):
     assert "| pass | 1.6632 (Z moves 0.0105) | 0.8908 (Z 0.18) |" in g
     k = next(ln for ln in md.splitlines() if ln.startswith("| sim_ss | keeper_strong"))
     assert "| FAIL | l_keep_min none passes, w_keep_max none passes |" in k
-    assert "| sim_ss | wave | not applicable |" in md
+    assert "| sim_ss | wave | not applicable | - | the five-row wave is a qmux_d3lin bench |" in md
+    assert "| sim_tt | measure | pass |" in md
     assert "overall **FAIL**" in md
     # fault: the same report with the glitch test failing shows FAIL on that row
     rep["stages"]["sim_tt"]["glitch"]["passed"] = False
     (reports / "es_qmux_dom_1.json").write_text(json.dumps(rep))
     md2 = ds.markdown("es_qmux_dom_1", reports=reports)
     assert next(ln for ln in md2.splitlines() if ln.startswith("| sim_tt | glitch")).split("|")[3].strip() == "FAIL"
+    # faults: a not-applicable with a verdict (the old form, "passed": True) and a test without a verdict are
+    # FAIL rows, never "pass" or "not applicable"
+    rep["stages"]["sim_ss"]["wave"] = {"applicable": False, "reason": "x", "passed": True}
+    rep["stages"]["sim_tt"]["measure"].pop("passed")
+    (reports / "es_qmux_dom_1.json").write_text(json.dumps(rep))
+    md3 = ds.markdown("es_qmux_dom_1", reports=reports)
+    assert next(ln for ln in md3.splitlines() if ln.startswith("| sim_ss | wave")).split("|")[3].strip() == "FAIL"
+    assert next(ln for ln in md3.splitlines() if ln.startswith("| sim_tt | measure")).split("|")[3].strip() == "FAIL"
 
 
 def test_kit_nearest_every_cell():

@@ -64,7 +64,7 @@ def test_each_worker_writes_only_its_own_build_folder(tmp_path):
         mine = a.written_by(f"process {r['pid']}")
         assert (own / "cells" / "es_inv_1" / "es_inv_1.gds").as_posix() in mine, (tag, mine)
         assert [p for p in mine if not _under(p, own)] == [], tag
-    assert a.shared() == []
+    assert a.problems() == []
     # the CI summary: once, by the controller (the audited run's driver), where the library report reads it
     ci = build / "reports" / "ci_stages.json"
     assert {p: js for p, js in a.files.items() if p.endswith("ci_stages.json")} == {str(ci): {DRIVER}}
@@ -81,7 +81,7 @@ def test_audit_flags_two_jobs_writing_one_path(tmp_path):
         assert a.returncode == 0, a.stderr
         runs[mode] = (root, a)
     root, a = runs["apart"]
-    assert a.shared() == []
+    assert a.problems() == []
     jobs = {next(iter(a.files[str(root / f"job{k}" / "out.txt")])) for k in (0, 1)}
     assert len(jobs) == 2 and DRIVER not in jobs
     assert a.files[str(root / "summary.txt")] == {DRIVER}
@@ -92,6 +92,33 @@ def test_audit_flags_two_jobs_writing_one_path(tmp_path):
     assert len(bad) == 2, bad
     assert bad[0].startswith(f"{root / 'shared' / 'out.txt'}: written by process ")
     assert bad[1].startswith(f"{root / 'shared' / 'tool'}/: working folder of process ")
+
+
+def test_audit_errors_fail_the_audit(tmp_path, capsys):
+    """What the audit cannot record is an audit error that fails it, never dropped: a path the hook cannot
+    resolve (planted: a remove relative to a folder descriptor that is not open), and a log line that is
+    not a record (planted in a copy of a log folder)."""
+    root = tmp_path / "err"
+    root.mkdir()
+    cmd = [sys.executable, "-c", "import os\ntry:\n    os.remove('x', dir_fd=987654)\nexcept OSError:\n    pass\n"
+                                 f"open({str(root / 'ok.txt')!r}, 'w').write('ok')\n"]
+    a = runaudit.audit(cmd, roots=[root], cwd=root)
+    assert a.returncode == 0, a.stderr
+    assert a.shared() == [] and str(root / "ok.txt") in a.files       # the run itself was audited
+    assert len(a.errors) == 1 and "os.remove" in a.errors[0] and "987654" in a.errors[0], a.errors
+    assert a.problems() == [f"audit error: {a.errors[0]}"]
+    assert runaudit.main(["--root", str(root), "--", *cmd]) == 1
+    assert "runaudit: ERROR: " in capsys.readouterr().out
+    # a garbled log line
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    (logs / "1.jsonl").write_text(json.dumps({"pid": 1, "ancestors": [], "start": True}) + "\n"
+                                  + json.dumps({"pid": 1, "thread": "MainThread", "file": str(root / "a")}) + "\n"
+                                  + '{"pid": 1, "file": "/trunc\n')
+    errors: list[str] = []
+    files, _, _, _ = runaudit.read_logs(logs, [root], errors)
+    assert files == {str(root / "a"): {"driver thread MainThread"}}
+    assert len(errors) == 1 and errors[0].startswith("1.jsonl line 3 is not an audit record"), errors
 
 
 # every driver runs more tasks than processes (issue 27): a pool that reused a worker would hand a task a
@@ -154,4 +181,4 @@ def test_parallel_driver_jobs_write_apart(driver, tmp_path):
     # the audit saw the jobs write: at least two pool processes wrote under the build folder
     writers = {j for p, js in a.files.items() if _under(p, build) for j in js}
     assert len(writers - {DRIVER}) >= 2, writers
-    assert a.shared() == []
+    assert a.problems() == []

@@ -44,8 +44,10 @@ def build(name: str) -> dict:
     width = arrays.width(c)
     cly, ctop = arrays.between_taps(name)
     ctx = library.write_gds(cly, ctop, wd / "ctx.gds")
+    ok = Path(gds).is_file() and Path(ctx).is_file()      # the stage's verdict: both layouts were written
     return {"gds": str(gds), "ctx": str(ctx), "ctx_top": ctop.name, "width_um": width / 1000,
-            "sites": width // SITE, "area_um2": round(width * HEIGHT / 1e6, 4),
+            "sites": width // SITE, "area_um2": round(width * HEIGHT / 1e6, 4), "passed": ok,
+            "verdict": "cell and tap | cell | tap written" if ok else "a GDS file was not written",
             "seconds": round(time.perf_counter() - t0, 3)}
 
 

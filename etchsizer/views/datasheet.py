@@ -340,7 +340,9 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
                         for k, v in d.items() if isinstance(v, dict) and "figure" in v and "limit" in v
                         and not isinstance(v["figure"], dict)]
                 verdict = "; ".join(subs)
-            rows.append([st, "-" if ok is None else ("pass" if ok else "FAIL"), str(verdict).replace("|", "/")])
+            # a stage without a verdict is no pass (check._finish fails it too)
+            rows.append([st, "FAIL (no verdict)" if ok is None else ("pass" if ok is True else "FAIL"),
+                         str(verdict).replace("|", "/")])
         L += _table(["stage", "result", "verdict / figures"], rows) + [""]
 
     # kit
