@@ -355,3 +355,27 @@ per constant and points here). Measured on this 8-core machine in earlier stops;
   (Magic DRC 0, LVS match, 4,096 vectors, 227.5 s for the whole block on 3 threads); met1 as the lowest layer
   at 0.30 stood at 334-338 faults after its first iterations. Both forms take 0.27 (one floorplan rule for
   the comparison); the qmux redraw of issue 16 revisits it.
+
+## 2026-12-17 — No verdict from nothing (issue 31)
+
+- A dynamic test that the family record rules out (charge sharing with `Protocol.charge_share_na`, the five-row
+  wave on any cell but qmux_d3lin) returns `{"applicable": False, "status": "not applicable", "reason"}` and
+  no `passed`: `margins.status()` calls it "not applicable", never "pass"; an `applicable: False` with a verdict,
+  or without the status and reason, is a FAIL. A record with neither charge-sharing phases nor a reason fails.
+- Glitch and hold apply to every dynamic cell (every protocol has evaluate vectors with the function false, and
+  an input that makes it true), so `_judge` with no case fails with its reason. `measure` now has a verdict:
+  every figure measured (precharge, evaluation delay, energy). `dynamic.summarize` fails a test without a
+  verdict, a test of the session plan that gave no result, and a run in which no test applied.
+- `check._finish` fails a stage without a `passed` key ("stage X gave no verdict"); the first run found one:
+  `build` had none, and now gives it (both layouts written). `_col` prints NO VERDICT for such a stage.
+- Readers: Magic's DRC result has a head line and a closing `DONE <rules>` line, every line between is parsed
+  (the old file began with DONE, so a truncated file read as clean); the KLayout report must load, name the
+  top cell checked, and give each item a category; netgen's verdict comes from the report only (the log's
+  "Final result" no longer stands in for a truncated report), and blocks also read the JSON
+  (`netgen.report_problems`); block STA refuses a missing SPEF, netlist, SDC or Liberty and an OpenSTA "Error"
+  line; the final DEF must have its COMPONENTS section with the count it states; a Liberty table without
+  values or not fitting its indices raises (`libparse.Group.table`), and the re-simulation refuses a timing
+  group without a delay table and a cell with inputs and outputs but no timing; the write audit records a
+  hook failure, a path it cannot resolve, or an unreadable log line as an audit error that fails the audit.
+- The committed reports/pareto/*.json of es_aog_d3l_1 and es_or2p_d3l_1 still carry the old not-applicable form
+  of charge sharing (`"passed": true`) until `make size` writes them again; the sizing loop now writes the new one.
