@@ -126,6 +126,17 @@ def test_magic_drc_result_empty_truncated_or_garbled_fails(met1_pair):
         assert "\n" not in str(e.value), name
 
 
+def test_relaxed_check_of_nothing_fails(met1_pair, tmp_path):
+    """Our relaxed-rule check on a missing GDS or an empty top cell is an error, not a clean 0."""
+    from etchsizer.signoff import rulecheck
+    ok, _, _ = met1_pair
+    assert rulecheck.check_gds(ok, "TWO_M1")["count"] >= 0          # a layout with shapes is checked
+    with pytest.raises(EtchError, match="does not exist"):
+        rulecheck.check_gds(tmp_path / "none.gds", "TWO_M1")
+    with pytest.raises(EtchError, match="holds no shapes"):
+        rulecheck.check_gds(Drawing("TWO_M1").write(tmp_path / "empty.gds"), "TWO_M1")
+
+
 def test_klayout_drc_report_missing_or_garbled_fails(met1_pair):
     _, bad, tmp = met1_pair
     wd = tmp / "kl_garble"

@@ -219,9 +219,13 @@ def _two_cuts(rep: _Report, name: str, cuts: db.Region, lowers: list[db.Region],
 
 
 def check_gds(gds_path: Path, top: str) -> dict:
+    if not Path(gds_path).is_file():
+        raise EtchError(f"GDS file {gds_path} does not exist: write the layout first or fix the path")
     ly = db.Layout()
     ly.read(str(gds_path))
     c = ly.cell(top)
     if c is None:
         raise EtchError(f"{gds_path} has no cell '{top}': check the cell name")
+    if c.bbox().empty():       # nothing to check is no clean result
+        raise EtchError(f"cell '{top}' of {gds_path} holds no shapes: the layout was not written; rebuild it")
     return check_layout(c)
