@@ -87,6 +87,25 @@ def test_calibrated_limits_judge_the_lumped_figures():
     assert slow["feasible"]
 
 
+def test_not_applicable_charge_sharing_is_no_pass_but_no_fault():
+    """A point of a cell whose record rules charge sharing out is judged on its other figures; its record says
+    not applicable (no verdict). A margin result without a verdict, or an n/a carrying one, is infeasible."""
+    from etchsizer.sim import margins
+    from etchsizer.sizing import size
+    s = _judge_only(250.0, None, None)
+    rec = size._cs_record(margins.not_applicable("the record's reason"))
+    assert rec["status"] == margins.NOT_APPLICABLE and "passed" not in rec
+    ok = dict(_pt(180.0), charge_share=rec)
+    s._judge(ok)
+    assert ok["feasible"], ok
+    for name, cs, g in (("cs without verdict", {"figure": 1.0}, {"passed": True}),
+                        ("old n/a form", {"applicable": False, "passed": True}, {"passed": True}),
+                        ("glitch without verdict", rec, {"figure": 1.0})):
+        pt = dict(_pt(180.0), charge_share=cs, glitch=g)
+        s._judge(pt)
+        assert not pt["feasible"] and "margin fails" in pt["reason"], name
+
+
 def test_ss_run_calibrates_against_the_rc_extraction(tmp_path):
     from etchsizer.sizing import size
     # in its own process (one Sizer, one model load per process), as `size` runs it
