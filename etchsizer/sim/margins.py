@@ -225,8 +225,6 @@ def measure(suite) -> dict:
     missing = [k for k, v in (("precharge node_ps", out["precharge"]["node_ps"]),
                               ("precharge z_ps", out["precharge"]["z_ps"]),
                               ("evaluation delay", worst_d[0] if worst_d else None)) if v is None]
-    if not pre:
-        missing.append("precharge (no precharge input in the protocol)")
     if not allds:
         missing.append("evaluation delay (no evaluation case)")
     missing += [f"energy {k}" for k, v in en.items() if v["fj"] != v["fj"]]
