@@ -160,8 +160,12 @@ def _dynamic_stages(name: str, netlist: Path, ports: list[str], wd: Path, stage)
     def run_all():
         holder["r"] = dynamic.dynamic_signoff(netlist, name, ports, wd / "dyn", corners=tuple(DYN_STAGES))
         r = holder["r"]
-        return {"passed": r["passed"], "failures": r["failures"], "keeper_range": r.get("keeper_range"),
-                "verdict": "all dynamic tests pass" if r["passed"] else "; ".join(r["failures"])}
+        na = r.get("not_applicable") or []
+        return {"passed": r["passed"], "failures": r["failures"], "not_applicable": na,
+                "keeper_range": r.get("keeper_range"),
+                "verdict": ("every applicable dynamic test passes" + (f" ({len(na)} not applicable by the family "
+                                                                      "record)" if na else ""))
+                if r["passed"] else "; ".join(r["failures"])}
 
     stage("dynamic", run_all)
     r = holder.get("r")
