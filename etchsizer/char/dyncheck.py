@@ -101,7 +101,7 @@ def liberty_problems(lib, spec) -> list[str]:
     -> timing_sense and the delay/transition tables of the arcs' output edges, values positive."""
     from . import libparse
     from .model import all_states, eval_function
-    g = libparse.read(Path(lib)) if not hasattr(lib, "find") else lib
+    g = libparse.read(Path(lib)) if isinstance(lib, (str, Path)) else lib
     cells = g.find("cell", spec.name)
     if len(cells) != 1:
         return [f"{spec.name}: {len(cells)} cell groups"]
@@ -147,7 +147,11 @@ def liberty_problems(lib, spec) -> list[str]:
                     if has != (edge in e["edges"]):
                         bad.append(f"{spec.name}/{o} {key}: {kind} {'present' if has else 'missing'}")
                     elif has:
-                        vals = np.asarray(t.table(kind)["values"], float)
+                        try:
+                            vals = np.asarray(t.table(kind)["values"], float)
+                        except EtchError as err:      # a table without values (or garbled) is a problem, not a pass
+                            bad.append(f"{spec.name}/{o} {key}: {err}")
+                            continue
                         if not np.all(np.isfinite(vals)) or np.any(vals <= 0):
                             bad.append(f"{spec.name}/{o} {key}: {kind} has values <= 0")
     return bad
