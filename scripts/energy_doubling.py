@@ -1,6 +1,8 @@
 """Window convergence of the internal-energy tables: characterize cells at a corner with every energy window
 as it is and doubled, and print per cell how many entries moved by more than 1 % and 0.2 fJ, and the largest
-move. One fresh process per (cell, window).
+move. The doubled windows are a deliberate test bug, tests/patches/energy_window_doubled.patch, applied to a
+copy of the package (tests/planted.py); the product has no window switch. One subprocess per (cell, window):
+the checkout's package, and the patched copy.
 
     python scripts/energy_doubling.py CORNER CELL [CELL ...]
 """
@@ -8,23 +10,20 @@ from __future__ import annotations
 
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 PROJECT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(PROJECT))
-
-from etchsizer.parallel import fresh_process_pool  # noqa: E402
-from etchsizer.tools import nproc  # noqa: E402
-
 REL, ABS_FJ = 0.01, 0.2
 
 
-def energies(cell: str, corner: str, scale: float, wd: str) -> dict:
+def energies(cell: str, corner: str, wd: str) -> dict:
+    """One characterization's energy tables (run by tests/planted.py in a subprocess: the checkout or a copy)."""
     from etchsizer.char import engine, specs
     spec = specs.library_spec(cell, corner, Path(wd) / "vl")
-    r = engine.characterize(spec, corner, Path(wd) / "run", window_scale=scale)
+    r = engine.characterize(spec, corner, Path(wd) / "run")
     return {"energy": {a["key"]: a["energy"] for a in r["arcs"]}, "unconverged": len(r["unconverged"])}
 
 
@@ -33,13 +32,17 @@ def main(argv: list[str]) -> int:
         print(__doc__, file=sys.stderr)
         return 2
     corner, cells = argv[0], argv[1:]
+    sys.path[:0] = [str(PROJECT), str(PROJECT / "tests")]
+    import planted
     from etchsizer.char import specs
+    from etchsizer.tools import nproc
     for c in cells:
         specs.extracted_netlist(c)
     wd = Path(tempfile.mkdtemp(prefix="etchsizer-doubling-"))
+    pkg = {1.0: planted.ROOT, 2.0: planted.patched_copy(wd / "pkg_doubled", "energy_window_doubled.patch")}
     jobs = [(c, s) for c in cells for s in (1.0, 2.0)]
-    with fresh_process_pool(min(len(jobs), nproc())) as ex:
-        futs = {j: ex.submit(energies, j[0], corner, j[1], str(wd / f"{j[0]}_{j[1]}")) for j in jobs}
+    with ThreadPoolExecutor(min(len(jobs), nproc())) as ex:
+        futs = {j: ex.submit(planted.call, pkg[j[1]], energies, j[0], corner, str(wd / f"{j[0]}_{j[1]}")) for j in jobs}
         res = {j: f.result() for j, f in futs.items()}
     for c in cells:
         a, b = res[(c, 1.0)], res[(c, 2.0)]

@@ -28,6 +28,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_unmet": "the unmet list and the release gate",
     "test_extraction": "RC extraction: each capacitance counted once",
     "test_char_energy": "internal power: the energy window converges",
+    "test_planted": "planted bugs: patches applied to copies of the package",
     "test_repeat": "repeatable runs: one thread, a fixed seed, no wall-clock verdict",
     "test_tools": "the tools and kit check",
     "test_parallel": "parallel drivers: a fresh process per task, make size on two processes",

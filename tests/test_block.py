@@ -19,6 +19,7 @@ import pytest
 from etchsizer.cells import library
 from etchsizer.block import allcells, flow, platform
 from etchsizer.errors import EtchError
+from etchsizer.qa import faults
 from etchsizer.signoff import magic
 
 
@@ -94,7 +95,7 @@ def test_gds_has_no_kit_cell(block):
 
 
 def test_cut_net_fails_lvs(block, tmp_path):
-    cut = flow.cut_net(Path(block["gds"]), "allcells", tmp_path / "cut.gds")
+    cut = faults.cut_net(Path(block["gds"]), "allcells", tmp_path / "cut.gds")
     ext = flow.extract(Path(cut["gds"]), "allcells", tmp_path)
     r = flow.lvs(ext, Path(block["cells_spice"]), Path(block["powered_netlist"]), "allcells", tmp_path)
     assert not r["match"], r

@@ -28,6 +28,7 @@ CORNERS = ("tt", "ss")
 
 
 from etchsizer.char.liberty import diff_lines  # noqa: E402
+from etchsizer.qa import faults  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -147,8 +148,10 @@ def test_resim_check_and_planted_halving(regen, tmp_path):
         static = [r for r in ok["rows"] if not library.info(r["cell"]).record.dynamic]
         assert dyn and static
         for row in (static[0], dyn[0]):
-            bad = resim.halve(lib, tmp_path / f"half_{c}_{row['cell']}.lib", row["cell"], row["output"],
-                              row["related_pin"], row["table"], row["i"], row["j"])
+            text, _, _ = faults.halve_point(lib.read_text(), row["cell"], row["output"], row["related_pin"],
+                                            row["table"], row["i"], row["j"])
+            bad = tmp_path / f"half_{c}_{row['cell']}.lib"
+            bad.write_text(text)
             seen = {(p["cell"], p["table"]): p["value"] for p in resim.pick_arcs(libparse.read(bad))}
             assert {k for k in picked if seen[k] != picked[k]} == {(row["cell"], row["table"])}
             r2 = resim.check(bad, workdir=tmp_path / c, cells=[row["cell"]])

@@ -7,7 +7,9 @@ file's total within 1 %:
 - on a planted layout of two parallel li1 wires (tests/cases writes none: the layout is drawn here), whose
   .ext holds one coupling and two substrate capacitances;
 - on a real cell with resistor networks (es_mux2_1, its nets split into sub-nodes);
-and Magic's netlist as written (count_once=False, the old recipe) must fail the same comparison.
+and Magic's netlist as written (the old recipe) must fail the same comparison. The product has no switch for
+it: the old recipe is a deliberate test bug, tests/patches/magic_count_twice.patch, applied to a copy of the
+package that extracts in a subprocess (tests/planted.py).
 """
 from __future__ import annotations
 
@@ -22,7 +24,24 @@ from etchsizer.signoff import check
 from etchsizer.tech.layers import gds
 from etchsizer.signoff import magic
 
+import planted
+
 TOL = 0.01
+COUNT_TWICE = "magic_count_twice.patch"
+
+
+def extract_rc(gds_file: str, top: str, ports: list[str] | None, workdir: str) -> dict:
+    """magic.extract of the package this process imports (run in a patched copy by planted.call)."""
+    from etchsizer.signoff import magic as m
+    r = m.extract(Path(gds_file), top, ports, Path(workdir))
+    return {k: str(v) if isinstance(v, Path) else v for k, v in r.items()}
+
+
+@pytest.fixture(scope="module")
+def count_twice(tmp_path_factory):
+    """A copy of the package whose extraction keeps Magic's RC netlist as written (the patch fails here if it
+    no longer applies)."""
+    return planted.patched_copy(tmp_path_factory.mktemp("planted") / "pkg", COUNT_TWICE)
 
 
 def rc_totals(rc: Path) -> dict[str, float]:
@@ -70,11 +89,11 @@ def two_wires(path: Path) -> Path:
 
 
 @pytest.fixture(scope="module")
-def wires(tmp_path_factory):
+def wires(tmp_path_factory, count_twice):
     wd = tmp_path_factory.mktemp("wires")
     g = two_wires(wd / "wires.gds")
     new = magic.extract(g, "wires", None, wd / "new")
-    old = magic.extract(g, "wires", None, wd / "old", count_once=False)
+    old = planted.call(count_twice, extract_rc, str(g), "wires", None, str(wd / "old"))
     return wd, new, old
 
 
@@ -93,13 +112,13 @@ def test_two_wires_count_each_capacitance_once(wires):
 
 
 @pytest.fixture(scope="module")
-def mux(tmp_path_factory):
+def mux(tmp_path_factory, count_twice):
     wd = tmp_path_factory.mktemp("mux")
     name = "es_mux2_1"
     b = check.build(name)
     ref = reference_ports(name)
     new = magic.extract(Path(b["gds"]), name, ref, wd / "new")
-    old = magic.extract(Path(b["gds"]), name, ref, wd / "old", count_once=False)
+    old = planted.call(count_twice, extract_rc, str(b["gds"]), name, ref, str(wd / "old"))
     return wd, name, new, old
 
 

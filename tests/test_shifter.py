@@ -20,6 +20,7 @@ import pytest
 
 from etchsizer.block import flow, shifter, shifter_sim
 from etchsizer.errors import EtchError
+from etchsizer.qa import faults
 
 FORMS = tuple(shifter.FORMS)
 
@@ -146,7 +147,7 @@ def test_block_gate_level_routed(block):
 def test_block_cut_net_fails_lvs(block, tmp_path):
     d = block["design"]
     assert d == "shifter_d3l"
-    cut = flow.cut_net(Path(block["gds"]), d, tmp_path / "cut.gds")
+    cut = faults.cut_net(Path(block["gds"]), d, tmp_path / "cut.gds")
     ext = flow.extract(Path(cut["gds"]), d, tmp_path)
     r = flow.lvs(ext, Path(block["cells_spice"]), Path(block["powered_netlist"]), d, tmp_path)
     assert not r["match"], r

@@ -19,8 +19,6 @@ import sys
 import time
 from pathlib import Path
 
-import klayout.db as db
-
 from ..cells import library, schematic
 from ..errors import EtchError
 from ..signoff import magic as smagic
@@ -267,36 +265,6 @@ def instance_counts(res: Path) -> dict[str, int]:
         raise EtchError(f"{f}: COMPONENTS says {m.group(1)} but lists {sum(counts.values())}: the DEF is garbled, "
                         "rerun the block flow")
     return dict(sorted(counts.items()))
-
-
-def cut_net(gds: Path, design: str, out: Path, layer=(69, 20)) -> dict:
-    """Planted fault: copy the merged GDS and cut the longest routed wire of ``layer`` (met2, only
-    signal routing in the top cell) across its middle with a 0.5 um gap."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(design)
-    li = ly.find_layer(*layer)
-    if top is None or li is None:
-        raise EtchError(f"{gds}: no cell {design} or no layer {layer[0]}/{layer[1]}")
-    reg = db.Region(top.shapes(li)).merged()
-    best = max(reg.each(), key=lambda p: max(p.bbox().width(), p.bbox().height()), default=None)
-    if best is None:
-        raise EtchError(f"{gds}: no routing on layer {layer[0]}/{layer[1]} in {design} to cut")
-    b = best.bbox()
-    gap = 250
-    c = b.center()
-    if b.width() >= b.height():
-        cut = db.Box(c.x - gap, b.bottom - 50, c.x + gap, b.top + 50)
-    else:
-        cut = db.Box(b.left - 50, c.y - gap, b.right + 50, c.y + gap)
-    rest = db.Region(top.shapes(li)) - db.Region(cut)
-    top.shapes(li).clear()
-    top.shapes(li).insert(rest)
-    opt = db.SaveLayoutOptions()
-    opt.gds2_write_timestamps = False
-    ly.write(str(out), opt)
-    return {"gds": str(out), "cut_um": [round(v * ly.dbu, 3) for v in (cut.left, cut.bottom, cut.right, cut.top)],
-            "wire_um": round(max(b.width(), b.height()) * ly.dbu, 3)}
 
 
 def signoff(gds: Path, res: Path, design: str, cells: list[str], wd: Path, times: dict, out=sys.stdout) -> dict:

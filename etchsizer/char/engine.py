@@ -213,7 +213,6 @@ class _Runner:
         self.sim_seconds = 0.0
         self.retries = 0
         self.dc_current: dict[tuple, float] = {}
-        self.baseline = "dc"      # "end": the current at the window's end (the old recipe, for the tests)
 
     def set(self, values: dict[str, float]):
         for k, v in values.items():
@@ -365,10 +364,7 @@ class _Runner:
             start, stop = (w["t0"], w["t1"]) if on_first else (w["t1"], w["tstop"])
             t_in = start + w["tr"] * DELAY_PCT / 100.0
             t_mid, trans = M.edge(t, w[arc.output], vdd, arc.out_edge, start, stop, SLEW_LO, SLEW_HI, DELAY_PCT)
-            if self.baseline == "end":
-                i_base = float(np.interp(stop, t, w["ivdd"]))
-            else:
-                i_base = self.supply_dc(self.post_state(group, on_first))
+            i_base = self.supply_dc(self.post_state(group, on_first))
             e_supply = vdd * M.charge(t, w["ivdd"], start, stop, baseline=i_base)
             e_int = e_supply - 0.5 * load_pf * 1e-12 * vdd * vdd
             q_in = M.charge(t, w["iin"], start, stop, baseline=float(np.interp(stop, t, w["iin"])))
@@ -405,15 +401,11 @@ def screen_sides(cals: list) -> tuple[list, list[dict]]:
     return [cals[k] for k in keep], dropped
 
 
-def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window_scale: float = 1.0,
-                 recipe: str = "converged") -> dict:
+def characterize(spec: CellSpec, corner: str, rundir: Path | None = None) -> dict:
     """Characterize `spec` at `corner` in this process's (fresh) ngspice session.
 
     Returns a JSON-able dict: leakage per state (nW), and per arc the 2-D tables (slew x load)
     of delay and transition (ns), internal energy (pJ) and pin capacitance (pF).
-    ``window_scale`` multiplies every edge's window; ``recipe="old"`` is the energy window before issue 12
-    (1.5 x the 1 % settling, the current at the window's end as the baseline, no tail check); both exist
-    for the window-convergence test only.
     """
     spec.check()
     t_all = time.perf_counter()
@@ -435,9 +427,6 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window
                         "(cell, corner) in its own process (etchsizer.char.run)")
     t_load = ng.load(deck)
     R = _Runner(ng, spec, vdd, temp)
-    if recipe not in ("converged", "old"):
-        raise EtchError(f"unknown energy recipe {recipe!r}: use converged (or old, for the tests)")
-    R.baseline = "dc" if recipe == "converged" else "end"
 
     states = spec.leakage_states if spec.leakage_states is not None else all_states(spec.inputs)
     leakage = [{"state": s, "when": when_string(s, spec.inputs) if spec.inputs else None,
@@ -476,16 +465,13 @@ def characterize(spec: CellSpec, corner: str, rundir: Path | None = None, window
             for j, c in enumerate(spec.load_index):
                 settle = a + b * (c - c0)
                 settle_e = max(ae + be * (c - c0), settle)
-                if recipe == "old":
-                    gap = (tr + 1.5 * settle + 20e-12) * window_scale
-                else:
-                    gap = (tr + ENERGY_GAP * settle_e + 20e-12) * window_scale
+                gap = tr + ENERGY_GAP * settle_e + 20e-12
                 pre_gap = 1.5 * settle + 20e-12     # after the precharge phase's last move (dynamic cells)
                 tail_tries = 0
                 for attempt in range(6):
                     w = R.tran(group, s, c, gap, _tmax(tr, settle), pre_gap)
                     if R.settled(w, group):
-                        if recipe == "old" or R.tail_settled(w, group, c):
+                        if R.tail_settled(w, group, c):
                             break
                         if tail_tries == TAIL_TRIES:
                             # a current still falling as 1/t after a doubled window: kept, and reported (unconverged)

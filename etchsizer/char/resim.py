@@ -221,19 +221,3 @@ def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, 
             # cells without a timing arc (tap, fill, tie): their leakage is in the unmet list (liberty-every-entry-type)
             "no_arcs": [c for c in all_cells if c not in {p["cell"] for p in picks}],
             "passed": bool(rows) and all(r["passed"] for r in rows)}
-
-
-def halve(lib_path: Path, out_path: Path, cell: str, output: str, related_pin: str, table: str, i: int, j: int) -> Path:
-    """Copy of the Liberty with one table value halved (a planted fault)."""
-    text = Path(lib_path).read_text()
-    lib = libparse.parse(text)
-    t = next(t for t in lib.one("cell", cell).one("pin", output).find("timing")
-             if t.attr("related_pin") == related_pin and t.find(table))
-    g = t.one(table)
-    va = next(a for a in g.attrs if a.name == "values")
-    rows = [[float(x) for x in r.split(",")] for r in va.values]
-    rows[i][j] /= 2.0
-    new = "values(" + ", \\\n".join('"' + ", ".join(repr(x) for x in r) + '"' for r in rows) + ");"
-    s, e = va.span
-    Path(out_path).write_text(text[:s] + new + text[e:])
-    return Path(out_path)

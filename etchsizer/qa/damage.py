@@ -59,6 +59,7 @@ from ..tech.pcells import mos_pitch
 from ..cells.plan import edge_sd
 from ..tools import BUILD, PROJECT
 from ..cells.ports import reference_ports, subckt_ports
+from .faults import halve_point
 
 DAMAGE_DIR = BUILD / "damage"
 REPORT_DIR = BUILD / "reports"
@@ -215,36 +216,6 @@ def cell_text(lib_text: str, cell: str) -> str:
     g = libparse.parse(lib_text).one("cell", cell)
     s, e = g.span
     return lib_text[s:e]
-
-
-def halve_point(text: str, cell: str, output: str, related_pin: str, table: str, i: int, j: int) -> tuple[str, float, float]:
-    """``text`` with the one value [i][j] of cell/output/related_pin/table halved; only that number's
-    characters change (in the writer's own number format), so a compare sees one changed line and
-    nothing else.  Returns (text, old value, new value)."""
-    from ..char import libparse, liberty
-    lib = libparse.parse(text)
-    t = [t for t in lib.one("cell", cell).one("pin", output).find("timing") if t.attr("related_pin") == related_pin]
-    if len(t) != 1:
-        raise RuntimeError(f"{cell}/{output}: {len(t)} timing groups related to {related_pin}")
-    va = [a for a in t[0].one(table).attrs if a.name == "values"]
-    if len(va) != 1:
-        raise RuntimeError(f"{cell}/{output} {table}: {len(va)} values attributes")
-    s, e = va[0].span
-    seg = text[s:e]
-    rows = list(re.finditer(r'"([^"]*)"', seg))
-    row = rows[i]
-    toks = list(re.finditer(r'[^,\s]+', row.group(1)))
-    tok = toks[j]
-    old = float(tok.group(0))
-    new_s = liberty.num(old / 2.0)
-    a = s + row.start(1) + tok.start()
-    b = s + row.start(1) + tok.end()
-    out = text[:a] + new_s + text[b:]
-    got = libparse.parse(out).one("cell", cell).one("pin", output)
-    got = [g for g in got.find("timing") if g.attr("related_pin") == related_pin][0].table(table)["values"][i][j]
-    if abs(got - old / 2.0) > 1e-6 * abs(old):
-        raise RuntimeError(f"halving {cell} {table}[{i}][{j}]: reads back {got}, wanted {old / 2.0}")
-    return out, old, float(new_s)
 
 
 def committed_lib(corner: str = LIB_CORNER) -> Path:

@@ -242,14 +242,13 @@ def port_stub(top: str, ports: list[str] | tuple[str, ...] | None) -> str | None
     return f".subckt {top} {' '.join(ports)}\n.ends\n"
 
 
-def extract(gds: Path, top: str, ports: list[str] | None, workdir: Path, rc: bool = True,
-            count_once: bool = True) -> dict:
+def extract(gds: Path, top: str, ports: list[str] | None, workdir: Path, rc: bool = True) -> dict:
     """Extract cell ``top`` of ``gds`` into three SPICE netlists in workdir.
 
     * ``<top>.lvs.spice``: devices only, for netgen (``ext2spice lvs``);
     * ``<top>.pex.spice``: devices + parasitic capacitances (cthresh 0.01 fF), ngspice format;
     * ``<top>.rc.spice``: devices + R and C from ``extresist``, every capacitance counted once
-      (``count_capacitance_once``; ``count_once=False`` keeps Magic's netlist as written, for the tests).
+      (``count_capacitance_once``).
 
     If ``ports`` (a list of names, e.g. ``cells.ports.reference_ports(cell)``) is given, Magic's ``readspice``
     first reads a generated stub ``.subckt <top> <ports>`` / ``.ends`` so the subcircuit's ports come out in
@@ -324,8 +323,7 @@ ext2spice -o {{{names['rc']}}}
         out2, s2 = _magic(script, sb, "magic_rc")
         _collect(sb, workdir)
     _verify_netlist(rc, top, out2, workdir / "magic_rc.log")
-    if count_once:
-        count_capacitance_once(rc, workdir / f"{top}.ext")
+    count_capacitance_once(rc, workdir / f"{top}.ext")
     canonical_order(rc)
 
     st_lvs, st_pex, st_rc = (_netlist_stats(p) for p in (lvs, pex, rc))

@@ -94,7 +94,7 @@ The package's folders follow the pipeline, one line each:
 - `etchsizer/views/`: LEF, CDL, Verilog and datasheets from the cells' sources and the Liberty.
 - `etchsizer/block/`: blocks through ORFS on our platform (allcells, the shifters) and their sign-off.
 - `etchsizer/report/`: the library report (`library.py`), the kit reference (`kitref.py`), the benchmarks and reports/dynamic_cells.md.
-- `etchsizer/qa/`: the damage campaign (`damage.py`), the write audit of parallel runs (`runaudit.py`), the unmet list and release gate (`unmet.py`).
+- `etchsizer/qa/`: the damage campaign (`damage.py`) and its damages to copies of data (`faults.py`: a Liberty value halved, a routed net cut), the write audit of parallel runs (`runaudit.py`), the unmet list and release gate (`unmet.py`).
 
 At the top: `cli.py` (`python -m etchsizer ...`), `errors.py`, `tools.py` (paths, the kit, the build folder) and
 `parallel.py` (the one process pool). Data: `etchsizer/data/rules.yaml` is the rule table (every rule with the
@@ -312,6 +312,22 @@ the last `make test` (`build/reports/ci_stages.json`). It also rewrites `reports
 JSON), with the same earlier commit's figures beside this run's. The committed report was
 written this stop by one run of `python -m etchsizer report -j 4 --before 9836b23` on this 8-core machine (708.4 s wall, while a `make test` ran beside it; 64 characterization sessions, 1544 simulations, the mux's routed-load bench and 8 measure benches), from this stop's `make check` results and blocks, with the stage times of that `make test` (419 passed, 5 failed: test_newfamily's four and test_registry's import-cycle test, both fixed in the commits after it); run it after `make test` to include that run's stage times.
 
+## Planted faults
+
+A planted bug is never a switch or mode of the product. A bug in the code is a patch under `tests/patches/`:
+`magic_count_twice.patch` (the RC extraction without `count_capacitance_once`), `energy_old_recipe.patch` (the
+energy window before issue 12) and `energy_window_doubled.patch` (every table point's window doubled, the
+convergence probe); each one's first lines say `DELIBERATE TEST BUG:` and what it breaks. `tests/planted.py`
+copies `etchsizer/`, `cells/` and `views/` into a folder of the test's own, applies the patches there with
+`git apply` (a patch that does not apply fails the test) and runs a function of the test in a subprocess whose
+PYTHONPATH is the copy (the subprocess checks that it imported the copy's package, not the checkout's).
+`tests/test_extraction.py` and `tests/test_char_energy.py` run their planted cases this way (only those
+cases; the product's side runs from the checkout), and `scripts/energy_doubling.py` its doubled windows;
+`tests/test_planted.py` checks that every patch carries the header, applies to the current source and is used
+by a test, that a stale or unmarked patch fails, and that the copy, not the checkout, runs. Damages that touch
+only copies of data (a Liberty value halved, a routed net cut) are in `etchsizer/qa/faults.py`, beside the
+damage campaign (`etchsizer/qa/damage.py`), which also plants its layout damages on copies.
+
 ## Test time
 
 The stage summary at the end of `make test` prints each stage's count and time (also
@@ -380,9 +396,11 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
 - Issue 12: the RC extraction counts each capacitance once (`signoff/magic.py: count_capacitance_once`;
-  `tests/test_extraction.py` on two planted wires and on es_mux2_1, failing on Magic's netlist as written);
+  `tests/test_extraction.py` on two planted wires and on es_mux2_1, failing on Magic's netlist as written,
+  `tests/patches/magic_count_twice.patch`);
   internal power by a converged window (`char/engine.py`; `tests/test_char_energy.py`: doubling every window
-  moves no entry of es_inv_1, es_nand2_1 and es_mux2_1 by more than 1 % or 0.2 fJ, and the old window fails);
+  moves no entry of es_inv_1, es_nand2_1 and es_mux2_1 by more than 1 % or 0.2 fJ, and the old window fails;
+  both variants are patches under `tests/patches/`, see Planted faults);
   the Liberty, Verilog, reports and Pareto sets regenerated; `reports/char_moves.md` says how far each cell's
   figures moved. The dynamic cells' entries that do not converge are listed in the Liberty header and the
   unmet list.
