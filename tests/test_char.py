@@ -158,6 +158,19 @@ def test_resim_check_and_planted_halving(regen, tmp_path):
             assert not r2["passed"] and [r["cell"] for r in r2["rows"]] == [row["cell"]]
 
 
+def test_halving_changes_one_number_of_the_picked_group():
+    """faults.halve_point on the committed Liberty: for every cell's seeded pick (a dynamic cell has two timing
+    groups per input, evaluate and precharge: the one holding the picked table), one line changes and the
+    picked value reads back halved."""
+    for c in CORNERS:
+        src = (VIEWS / liberty.lib_filename(c)).read_text()
+        for p in resim.pick_arcs(libparse.parse(src)):
+            out, old, new = faults.halve_point(src, p["cell"], p["output"], p["related_pin"], p["table"], p["i"], p["j"])
+            assert len(diff_lines(src, out)) == 1, (c, p["cell"])
+            seen = {(q["cell"], q["table"]): q["value"] for q in resim.pick_arcs(libparse.parse(out))}
+            assert seen[(p["cell"], p["table"])] == pytest.approx(old / 2, rel=1e-6) and new == pytest.approx(old / 2, rel=1e-6)
+
+
 def test_opensta_reads_both(regen, tmp_path):
     out, _ = regen
     for c in CORNERS:

@@ -19,18 +19,26 @@ import klayout.db as db
 from ..errors import EtchError
 
 
+def _timing(lib, cell: str, output: str, related_pin: str, table: str):
+    """The one timing group of cell/output related to ``related_pin`` that holds ``table`` (a dynamic cell has
+    two per pin, evaluate and precharge, each with its own tables)."""
+    t = [t for t in lib.one("cell", cell).one("pin", output).find("timing")
+         if t.attr("related_pin") == related_pin and t.find(table)]
+    if len(t) != 1:
+        raise EtchError(f"{cell}/{output}: {len(t)} timing groups related to {related_pin} hold {table}: "
+                        "name a cell, output, related pin and table of the Liberty (resim.pick_arcs gives them)")
+    return t[0]
+
+
 def halve_point(text: str, cell: str, output: str, related_pin: str, table: str, i: int, j: int) -> tuple[str, float, float]:
     """``text`` with the one value [i][j] of cell/output/related_pin/table halved; only that number's
     characters change (in the writer's own number format), so a compare sees one changed line and
     nothing else.  Returns (text, old value, new value)."""
     from ..char import libparse, liberty
     lib = libparse.parse(text)
-    t = [t for t in lib.one("cell", cell).one("pin", output).find("timing") if t.attr("related_pin") == related_pin]
-    if len(t) != 1:
-        raise RuntimeError(f"{cell}/{output}: {len(t)} timing groups related to {related_pin}")
-    va = [a for a in t[0].one(table).attrs if a.name == "values"]
+    va = [a for a in _timing(lib, cell, output, related_pin, table).one(table).attrs if a.name == "values"]
     if len(va) != 1:
-        raise RuntimeError(f"{cell}/{output} {table}: {len(va)} values attributes")
+        raise EtchError(f"{cell}/{output} {table}: {len(va)} values attributes: check the Liberty's {table} group")
     s, e = va[0].span
     seg = text[s:e]
     rows = list(re.finditer(r'"([^"]*)"', seg))
@@ -42,10 +50,10 @@ def halve_point(text: str, cell: str, output: str, related_pin: str, table: str,
     a = s + row.start(1) + tok.start()
     b = s + row.start(1) + tok.end()
     out = text[:a] + new_s + text[b:]
-    got = libparse.parse(out).one("cell", cell).one("pin", output)
-    got = [g for g in got.find("timing") if g.attr("related_pin") == related_pin][0].table(table)["values"][i][j]
+    got = _timing(libparse.parse(out), cell, output, related_pin, table).table(table)["values"][i][j]
     if abs(got - old / 2.0) > 1e-6 * abs(old):
-        raise RuntimeError(f"halving {cell} {table}[{i}][{j}]: reads back {got}, wanted {old / 2.0}")
+        raise EtchError(f"halving {cell} {table}[{i}][{j}]: reads back {got}, wanted {old / 2.0}: "
+                        "the Liberty writer's number format lost the value")
     return out, old, float(new_s)
 
 

@@ -420,3 +420,33 @@ use es_nand2_1's XMPA (w 0.98) and XMNA (l 0.15), neither with a parallel partne
   hook failure, a path it cannot resolve, or an unreadable log line as an audit error that fails the audit.
 - The committed reports/pareto/*.json of es_aog_d3l_1 and es_or2p_d3l_1 still carry the old not-applicable form
   of charge sharing (`"passed": true`) until `make size` writes them again; the sizing loop now writes the new one.
+
+## 2026-12-17 — Faults out of the product (issue 31)
+
+- Removed: `char/engine.characterize(window_scale=, recipe="old")` (and the `_Runner.baseline = "end"` mode it
+  selected) and `signoff/magic.extract(count_once=False)`. Each existed only so that a test could make the
+  product wrong; a caller could reach them. The old behaviours are now patches under `tests/patches/`, applied
+  by `tests/planted.py` to a copy of `etchsizer/`, `cells/` and `views/` (tools.PROJECT is the package's
+  parent, so the copy reads its own cells and views; ETCHSIZER_BUILD is passed, so it reads the test's
+  extractions). The copy runs in a subprocess with PYTHONPATH set to it alone, and the subprocess refuses to
+  run if `etchsizer.__file__` is not inside the copy.
+- `git apply`, not `patch`: `.ci/run` installs git (and make, python3-venv), not the `patch` package.
+  `GIT_CEILING_DIRECTORIES` is set to the copy's parent, so that git never takes a repository above a tmp folder
+  for the copy's. A patch is refused before copying if its first three lines lack `DELIBERATE TEST BUG`.
+- The doubled window (`energy_window_doubled.patch`) doubles `gap` at the top of `_Runner.tran` when `pre_gap`
+  is given, i.e. on table points only: that is what `window_scale=2` did (the calibration transients and a
+  dynamic cell's precharge hold unchanged, retries doubling from the doubled gap). Placed there, its hunk lies
+  apart from `energy_old_recipe.patch`'s three hunks, so the two apply in either order (the old recipe's
+  convergence test applies both).
+- Cost: the same 12 characterizations (one ngspice session each, one process each, up to min(8, nproc) at
+  once) and the same 4 extractions; each planted run adds a Python start and a copy of about 2 MB.
+- Moved beside the damage campaign, into `etchsizer/qa/faults.py`: `halve_point` (from qa/damage.py, which
+  imports it) and `cut_net` (from block/flow.py). `char/resim.halve` (a second halving helper that rewrote the
+  whole values attribute) is gone: tests/test_char.py halves with `faults.halve_point`, which changes one
+  number only.
+- Kept after a search of every keyword parameter that only tests pass (an AST scan of etchsizer/ against
+  tests/): `sim/dynamic.corner_suite(step_ps=)` sets a finer step for the step study's reference, not a fault
+  (the study's planted 3 ps deviation is made on a copy of the result, in the test); the rest are folders
+  (`workdir`, `out`, `reports`, `repo`, `lef`), filters (`roles`, `cells`), or API of the session and the audit
+  (`bg`, `plot`, `env`, `cwd`, `from_port`, `x_from`). `block --trial` is a user's layout trial, asked for by
+  name. No environment variable exists for the tests.
