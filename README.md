@@ -393,6 +393,10 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   schematic under test), LVS fails on a schematic `.subckt` line that differs from it, and the damage
   campaign has 26 damages: the two schematic port swaps and the W/L damages past and inside the kit netgen
   tolerance are caught (or stay clean) by LVS alone.
+- Issue 31 (faults out of the product): no fault switch in the product (the energy recipe and window switches
+  of `char/engine.characterize` and `count_once` of `signoff/magic.extract` are gone); the planted bugs are
+  patches in `tests/patches/` applied to copies (Planted faults), and the data damages live in
+  `etchsizer/qa/faults.py`.
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
 - Issue 12: the RC extraction counts each capacitance once (`signoff/magic.py: count_capacitance_once`;
