@@ -61,7 +61,9 @@ REPORT_BEFORE ?= 9836b23
 report: venv tools
 	$(PY) -m etchsizer report -j $(NPROC) $(if $(REPORT_BEFORE),--before $(REPORT_BEFORE))
 
+# the CI cost model of the last `make test` (etchsizer/report/cost.py), then the per-cell sign-off bench
 bench: venv tools
+	$(PY) -m etchsizer cost
 	$(PY) -m etchsizer bench -j $(NPROC)
 
 # two workers: the place-and-route blocks (mostly one thread: ORFS stages, Magic, netgen) beside every other

@@ -54,6 +54,18 @@ def cmd_bench(args) -> int:
     return 0
 
 
+def cmd_cost(args) -> int:
+    """Print the CI cost model of the last `make test` (build/reports/ci_stages.json, or --file)."""
+    from pathlib import Path
+    from .report import cost
+    from .tools import ci_stages_path
+    f = Path(args.file) if args.file else ci_stages_path()
+    for line in cost.lines(cost.from_file(f)):
+        print(line)
+    print(f"(from {f})")
+    return 0
+
+
 def cmd_char(args) -> int:
     """Characterize cells at the corners and write views/etchsizer__<corner>.lib (or --views DIR)."""
     from pathlib import Path
@@ -235,6 +247,9 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel cells (default nproc)")
         p.add_argument("--no-sim", action="store_true", help="skip the ngspice stages (check only)")
         p.set_defaults(fn=fn)
+    p = sub.add_parser("cost", help="print the CI cost model of the last `make test` (seconds per cell, projection)")
+    p.add_argument("--file", default=None, help="a ci_stages.json (default: build/reports/ci_stages.json)")
+    p.set_defaults(fn=cmd_cost)
     p = sub.add_parser("size", help="size dynamic cells against their extracted layout (Pareto set)")
     p.add_argument("cells", nargs="*", help="cell names (default: every dynamic cell)")
     p.add_argument("--corner", default="tt", choices=["tt", "ss"], help="corner of the loop (default tt)")

@@ -37,6 +37,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_runfolders": "run folders: one per xdist worker, parallel jobs write apart",
     "test_registry": "family records, typed parameters, package shape",
     "test_newfamily": "a new family from a folder of its own: build, check, char, views, allcells",
+    "test_routed": "the mux beside its kit cell at the routed shifters' worst load (planted files)",
 }
 
 # `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and
@@ -58,13 +59,52 @@ _stats: dict[str, dict] = {}
 _t0 = time.perf_counter()
 
 
+def _cpu_seconds() -> float:
+    """This process's CPU seconds plus those of its reaped children (the tools and process pools a test ran)."""
+    import resource
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+_cpu_mark = [0.0]
+
+
+def pytest_runtest_logstart(nodeid, location):
+    _cpu_mark[0] = _cpu_seconds()
+
+
+import pytest as _pytest  # noqa: E402
+
+
+@_pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """Each phase's report (set-up, call, tear-down) carries the CPU seconds spent since the last one in the
+    worker that ran it (fixtures included): the cost model's input (etchsizer/report/cost.py)."""
+    outcome = yield
+    now = _cpu_seconds()
+    outcome.get_result().user_properties.append(("cpu_s", now - _cpu_mark[0]))
+    _cpu_mark[0] = now
+
+
 def _stage(nodeid: str) -> str:
     return Path(nodeid.split("::")[0]).stem
 
 
+_top: set[str] = set()      # stages that are test modules of tests/ itself (the cost model's)
+
+
+def _note_top(nodeid: str) -> None:
+    path = Path(nodeid.split("::")[0])
+    if path.parent.name in ("tests", "") and (Path(__file__).parent / path.name).is_file():
+        _top.add(path.stem)
+
+
 def pytest_runtest_logreport(report):
-    s = _stats.setdefault(_stage(report.nodeid), {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0})
+    s = _stats.setdefault(_stage(report.nodeid), {"passed": 0, "failed": 0, "skipped": 0, "seconds": 0.0,
+                                                   "cpu_s": 0.0})
     s["seconds"] += report.duration
+    s["cpu_s"] += sum(v for k, v in getattr(report, "user_properties", []) if k == "cpu_s")
+    _note_top(report.nodeid)
     # a test counts once: by its call, or by a set-up / tear-down that failed or skipped it
     if report.when == "call" or report.outcome != "passed":
         s[report.outcome] += 1
@@ -90,6 +130,34 @@ def pytest_sessionfinish(session, exitstatus):
     _not_run.update({k: len(tr.stats.get(k, [])) for k in NOT_RUN if tr.stats.get(k)})
     if _not_run and session.exitstatus == 0:
         session.exitstatus = 1
+    if not _cost_model() and session.exitstatus == 0:
+        session.exitstatus = 1
+
+
+_cost: dict = {}
+
+
+def _cost_model() -> bool:
+    """The cost model of this run's stages of tests/ (etchsizer/report/cost.py) into _cost; False when it cannot
+    be made (a stage of tests/ without a scale, no CPU seconds): said in the summary, and the run fails. A run
+    of planted cases only (tests/cases/) has none, and says so."""
+    _cost.clear()
+    rows = [dict(stage=m, seconds=s["seconds"], cpu_s=s["cpu_s"]) for m, s in _stats.items() if m in _top]
+    if not rows:
+        _cost["lines"] = ["cost model: not made (this run holds no test module of tests/)"]
+        return True
+    import os
+    from etchsizer.errors import EtchError
+    from etchsizer.report import cost
+    try:
+        cells, dynamic = cost.library_counts()
+        _cost["counts"] = {"cells": cells, "dynamic": dynamic}
+        _cost["lines"] = cost.lines(cost.model(rows, cells, dynamic, time.perf_counter() - _t0,
+                                               len(os.sched_getaffinity(0))))
+        return True
+    except EtchError as e:
+        _cost["lines"] = [f"cost model: FAILED: {e}"]
+        return False
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -117,13 +185,15 @@ def _stage_summary(tr) -> None:
     import os
     cores = len(os.sched_getaffinity(0))
     tr.write_line(f"machine: {cores} cores usable (nproc), {os.cpu_count()} on the host; {wall:.0f} s wall")
+    record = {"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1), "nproc": cores}
+    record.update(_cost.get("counts", {}))
+    for line in _cost.get("lines", []):
+        tr.write_line(line, red=line.startswith("cost model: FAILED"))
     tr.write_line(f"{n_pass} passed, {n_fail} failed")
     from etchsizer.tools import ci_stages_path
     out = ci_stages_path()
     try:
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps({"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1),
-                                   "nproc": cores},
-                                  indent=1) + "\n")
+        out.write_text(json.dumps(record, indent=1) + "\n")
     except OSError:
         pass

@@ -65,3 +65,81 @@ def test_xfail_and_xpass_fail_the_run(tmp_path):
     r = _inner("planted_xfail.py", tmp_path / "build")
     assert r.returncode == 1, r.stdout
     assert any(l.startswith("etchsizer: run FAILED: 1 xfailed, 1 xpassed") for l in r.stdout.splitlines()), r.stdout
+
+
+# --- the cost model (issue 32): CPU seconds per stage, per cell, and the two-core projection ---------------
+
+def _rows(**cpu):
+    return [{"stage": k, "seconds": v / 2, "cpu_s": v} for k, v in cpu.items()]
+
+
+def test_cost_model_scales_each_stage_by_its_kind():
+    from etchsizer.report import cost
+    m = cost.model(_rows(test_cells=520.0, test_dynamic=140.0, test_rules=30.0), cells=26, dynamic=7,
+                   wall_s=400.0, cores=2)
+    r = {x["stage"]: x for x in m["rows"]}
+    assert r["test_cells"]["cpu_per_unit_s"] == 20.0 and r["test_cells"]["units"] == 26
+    assert r["test_dynamic"]["cpu_per_unit_s"] == 20.0 and r["test_dynamic"]["units"] == 7
+    assert r["test_rules"]["cpu_per_unit_s"] == 30.0 and r["test_rules"]["units"] == 1
+    # at 100 cells: cells and dynamic grow by 100/26, a fixed stage not at all
+    assert r["test_cells"]["cpu_at_target_s"] == round(520 * 100 / 26, 1)
+    assert r["test_dynamic"]["cpu_at_target_s"] == round(140 * 100 / 26, 1)
+    assert r["test_rules"]["cpu_at_target_s"] == 30.0
+    # on two cores the run's own utilization divides: 690 cpu-s in 400 s on 2 cores is 0.8625
+    assert m["utilization"] == round(690 / 800, 3) and m["utilization_measured"]
+    then = 520 * 100 / 26 + 140 * 100 / 26 + 30
+    assert m["projected_min"] == round(then / 2 / (690 / 800) / 60, 1)
+    assert m["now_at_target_cores_min"] == round(400 / 60, 1)        # the run itself, back again
+    text = "\n".join(cost.lines(m))
+    assert "20.00 cpu-s per cell (x26)" in text and "at this run's utilization 0.86 on 2 cores" in text
+    # on eight cores the utilization is not the two-core one: the projection is a bound below, and says so
+    m8 = cost.model(_rows(test_cells=520.0, test_rules=30.0), cells=26, dynamic=7, wall_s=100.0, cores=8)
+    assert not m8["utilization_measured"] and m8["projected_min"] == round((2000 + 30) / 2 / 60, 1)
+    assert "a bound below" in "\n".join(cost.lines(m8))
+
+
+def test_cost_model_refuses_what_it_cannot_scale(tmp_path):
+    import pytest
+    from etchsizer.errors import EtchError
+    from etchsizer.report import cost
+    with pytest.raises(EtchError, match="has no scale"):
+        cost.model(_rows(test_nope=1.0), cells=26, dynamic=7, wall_s=10.0, cores=2)
+    with pytest.raises(EtchError, match="has no CPU seconds"):
+        cost.model([{"stage": "test_cells", "seconds": 1.0}], cells=26, dynamic=7, wall_s=10.0, cores=2)
+    with pytest.raises(EtchError, match="dynamic"):
+        cost.model(_rows(test_cells=1.0), cells=26, dynamic=30, wall_s=10.0, cores=2)
+    with pytest.raises(EtchError, match="wall"):
+        cost.model(_rows(test_cells=1.0), cells=26, dynamic=7, wall_s=0.0, cores=2)
+    with pytest.raises(EtchError, match="does not exist"):
+        cost.from_file(tmp_path / "none.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"stages": [')
+    with pytest.raises(EtchError, match="not valid JSON"):
+        cost.from_file(bad)
+    old = tmp_path / "old.json"
+    old.write_text(json.dumps({"stages": _rows(test_cells=1.0), "wall_s": 1.0, "nproc": 2}))
+    with pytest.raises(EtchError, match="has no 'cells'"):
+        cost.from_file(old)
+
+
+def test_every_test_module_has_a_stage_label_and_a_scale():
+    import conftest as tc    # tests/conftest.py
+    from etchsizer.report import cost
+    mods = sorted(p.stem for p in HERE.glob("test_*.py"))
+    assert [m for m in mods if m not in cost.SCALE] == []
+    assert [m for m in mods if m not in tc.STAGES] == []
+
+
+def test_a_run_prints_its_cost_model(tmp_path):
+    """An inner run of one module of tests/ prints the model and records it; a run of planted cases alone says
+    it makes none; a stage of tests/ without a scale fails the run (planted: the module copied under a new
+    name into tests/ is not possible without changing the tree, so the model's refusal is tested above)."""
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(HERE / "test_tools.py")],
+                       capture_output=True, text=True, cwd=HERE.parent, env=_env(tmp_path / "build"))
+    assert r.returncode == 0, r.stdout
+    assert any(l.startswith("  test_tools ") and "cpu-s per run (x1)" in l for l in r.stdout.splitlines()), r.stdout
+    assert "cost model: projected 2-core wall:" in r.stdout
+    ci = json.loads((tmp_path / "build" / "reports" / "ci_stages.json").read_text())
+    assert ci["cells"] > 0 and ci["stages"][0]["cpu_s"] >= 0
+    p = _inner("planted_ci.py", tmp_path / "b2", "-k", "test_passes")
+    assert p.returncode == 0 and "cost model: not made" in p.stdout, p.stdout
