@@ -159,8 +159,41 @@ def test_bad_inputs_are_one_line_errors(tmp_path):
 def test_corners_and_models_line():
     assert S.CORNERS["tt"] == ("tt", 25.0, 1.8)
     assert S.CORNERS["ss"] == ("ss", 100.0, 1.6)
-    line = S.models("ss")
-    assert line.startswith(".lib ") and line.endswith("sky130.lib.spice ss")
+    lines = S.models("ss")
+    incs = [l.split(None, 1)[1] for l in lines if l.startswith(".include ")]
+    assert any(i.endswith("continuous/parameters_fet_ss.spice") for i in incs)
+    assert any(i.endswith(S.MODELS_MARK) for i in incs)
+    assert all("/continuous/" in i and Path(i).is_file() for i in incs)
+    assert ".param corner_factor=1" in lines and len(incs) == 9
+
+
+def test_models_equal_the_whole_lib_section(tmp_path):
+    """The decks' model lines (the kit's continuous models of the corner's `.lib` section) give the same
+    waveforms, to every printed digit, as the whole `.lib` section with its legacy discrete models, for every
+    device type our cells use and the lvt nfet, at every model corner we simulate (ngspice -b, one thread)."""
+    import subprocess
+    from etchsizer.sim.spiceinit import write_spiceinit
+    from etchsizer.tools import spice_models
+    write_spiceinit(tmp_path)
+    body = ["X1 y a 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=0.15",
+            "X2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15",
+            "X3 z y 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15",
+            "X4 z y vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5",
+            "C1 z 0 5f", "Vd vdd 0 {vdd}", "Va a 0 pwl(0 0 100p 0 150p {vdd} 600p {vdd} 650p 0)"]
+    for corner in ("tt", "ss", "ff"):
+        _, temp, vdd = S.corner_info(corner)
+        out = {}
+        for kind, head in (("ours", S.models(corner)), ("lib", [f".lib {spice_models()} {corner}"])):
+            f = tmp_path / f"{kind}_{corner}.txt"
+            deck = [f"* {kind}"] + head + [f".temp {temp:g}", f".param vdd={vdd:g}"] + body + [
+                ".control", "tran 1p 1n", f"wrdata {f} v(y) v(z) i(vd)", ".endc", ".end"]
+            (tmp_path / f"{kind}_{corner}.sp").write_text("\n".join(deck) + "\n")
+            r = subprocess.run(["ngspice", "-b", f"{kind}_{corner}.sp"], cwd=tmp_path, capture_output=True, text=True)
+            assert r.returncode == 0 and f.is_file(), r.stdout[-2000:] + r.stderr[-2000:]
+            out[kind] = f.read_text()
+        assert len(out["ours"].splitlines()) > 500 and out["ours"] == out["lib"], corner
+    # planted: another corner's parameters do change the waveforms (the comparison can fail)
+    assert S.models("ss") != S.models("tt")
 
 
 def test_session_in_process(tmp_path):

@@ -167,7 +167,7 @@ def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], 
         for p, b in vals.items():
             bits.setdefault(p, []).append(b)
     lines = [f"* {design} at {corner}: {n} cycles of {period * 1e9:g} ns (etchsizer/block/transient.py)",
-             models(corner), f".temp {temp:g}", f".include {Path(pex).resolve()}",
+             *models(corner), f".temp {temp:g}", f".include {Path(pex).resolve()}",
              f"vvdd vdd 0 {vdd:g}", f"vvclk vclk 0 {vdd:g}", f"vpck pck 0 {_pwl(pck)}"]
     for p, bl in bits.items():
         pts = [(0.0, vdd * bl[0])]

@@ -58,16 +58,54 @@ def corner_info(corner: str) -> tuple[str, float, float]:
         raise EtchError(f"unknown corner '{corner}': use one of {', '.join(CORNERS)}") from None
 
 
-def models(corner: str) -> str:
-    """The deck line that loads the kit's models for `corner`."""
+# the include files of the kit's `.lib <corner>` section that hold its continuous models (every FET, BJT,
+# diode, resistor and capacitor model, with their corner parameters); the section's other includes are the
+# legacy discrete models (RF devices, vpp capacitors, SONOS, SRAM: corners/ and rescap/)
+CONTINUOUS = "continuous/"
+MODELS_MARK = "continuous/models_fet.spice"      # a deck holding this include loads the models
+_model_cache: dict[str, list[str]] = {}
+
+
+def models(corner: str) -> list[str]:
+    """The deck lines that load the kit's models for `corner`: the `.param` lines and the `continuous/`
+    includes of the `.lib <corner>` section of the kit's combined sky130.lib.spice, as absolute paths, without
+    the section's legacy discrete models (corners/, rescap/), which no cell of ours uses and which take
+    nearly all of the load time (docs/decisions.md). Every model a cell uses is defined by the same file as
+    under the whole `.lib` line; the independent re-simulation (char/resim.py) loads the whole section."""
     lib_corner, _, _ = corner_info(corner)
-    return f".lib {spice_models()} {lib_corner}"
+    if lib_corner in _model_cache:
+        return list(_model_cache[lib_corner])
+    lib = spice_models()
+    lines, inside, found = [], False, False
+    for raw in lib.read_text(errors="replace").splitlines():
+        t = raw.split()
+        if not t:
+            continue
+        key = t[0].lower()
+        if key == ".lib" and len(t) == 2 and t[1] == lib_corner:
+            inside = found = True
+        elif key == ".endl" and inside:
+            inside = False
+            break
+        elif inside and key == ".param":
+            lines.append(raw.strip())
+        elif inside and key in (".include", ".inc"):
+            path = raw.split(None, 1)[1].strip().strip("'\"")
+            if path.startswith(CONTINUOUS):
+                lines.append(f".include {(lib.parent / path).resolve()}")
+    if not found or inside:
+        raise ToolError(f"{lib} has no complete '.lib {lib_corner}' section: reinstall the sky130A kit")
+    if not any(l.endswith(MODELS_MARK) for l in lines):
+        raise ToolError(f"the '.lib {lib_corner}' section of {lib} includes no {MODELS_MARK}: the kit's model "
+                        "layout changed; read it and update etchsizer/sim/session.py models()")
+    _model_cache[lib_corner] = lines
+    return list(lines)
 
 
 def corner_header(corner: str) -> list[str]:
-    """Model line, temperature and supply parameter for a deck at `corner`."""
+    """Model lines, temperature and supply parameter for a deck at `corner`."""
     _, temp, vdd = corner_info(corner)
-    return [models(corner), f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return models(corner) + [f".temp {temp:g}", f".param vdd={vdd:g}"]
 
 
 # --- ctypes declarations (ngspice/sharedspice.h) ---------------------------
@@ -273,7 +311,7 @@ class NgSpice:
             lines.append(".end")
         models_file = str(spice_models())
         has_models = any(l.lstrip().lower().startswith((".lib", ".include", ".inc")) and
-                         Path(models_file).name in l for l in lines)
+                         (Path(models_file).name in l or l.rstrip().endswith(MODELS_MARK)) for l in lines)
         if has_models and self.model_loads and not allow_model_reload:
             raise EtchError(f"this session already loaded the sky130 models {self.model_loads} time(s): "
                             "re-sourcing piles them up; use alterparam/reset or a new process")

@@ -450,3 +450,19 @@ use es_nand2_1's XMPA (w 0.98) and XMNA (l 0.15), neither with a parallel partne
   (`workdir`, `out`, `reports`, `repo`, `lef`), filters (`roles`, `cells`), or API of the session and the audit
   (`bg`, `plot`, `env`, `cwd`, `from_port`, `x_from`). `block --trial` is a user's layout trial, asked for by
   name. No environment variable exists for the tests.
+
+## 2026-12-17 — The decks load the kit's continuous models only (issue 32)
+
+The kit's `libs.tech/combined/sky130.lib.spice` section `.lib <corner>` includes the corner's parameters, the
+continuous models (`continuous/models_fet.spice` and the BJT, diode, resistor and capacitor files) and then
+the legacy discrete models (`corners/<corner>.spice`, `corners/<corner>/specialized_cells.spice`, `rescap/`:
+RF devices, vpp capacitors, SONOS, SRAM). Measured here with `ngspice -b` on a two-transistor deck (tt,
+8-core machine with a CI run beside it): the whole section 6.9-8.3 s, the same section without its legacy
+includes 0.15 s. Our cells use nfet_01v8, pfet_01v8 and pfet_01v8_hvt (and the lvt nfet next), all defined
+in `continuous/models_fet.spice` alone. `sim/session.py: models(corner)` therefore writes the section's
+`.param` lines and its `continuous/` includes; a transient of all four device types gave the same
+`wrdata` output, every digit, as the whole section at tt, ss, ff, sf and fs (tests/test_sim.py repeats it
+at tt, ss and ff in CI). A characterization of es_nand2_1 and es_and2_d3l_1 at tt and ss gave Liberty
+cell groups identical to the committed ones; es_nand2_1 at tt: model load 9.6 s -> 0.14 s, the session
+23.6 s -> 11.2 s (two runs minutes apart, both with CI beside them). The independent re-simulation
+(`char/resim.py`) and the kit's size probe (`char/kit.py`) keep the whole `.lib` section.
