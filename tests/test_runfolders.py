@@ -163,11 +163,19 @@ from etchsizer.sizing import size
 rs = size.size_many(['es_and2_d3l_1', 'es_and2_d3l_1', 'es_and2_d3l_1'], 'tt', budget=2, seed=3, jobs=2)
 assert [len(r['points']) for r in rs] == [2, 2, 2] and all(r['model_loads'] == 1 for r in rs), rs
 """,
-    # the whole damage campaign; its driver used to empty each job's folder itself before the job started
+    # the damage campaign's driver (it used to empty each job's folder itself before the job started), on a
+    # fixed set of damages that runs every kind of job it has (context DRC, two cuts, LVS, LVS with the logic
+    # bench, schematic LVS, LEF check, extraction, re-simulation, regeneration); the whole campaign runs in
+    # tests/test_damage.py
     "damage": """
 from etchsizer.qa import damage
-s = damage.run(jobs=2)
+only = ['drc_below', 'one_of_two', 'only_contact', 'swap:es_qmux_d3lci_1', 'port_swap:es_nand2_1',
+        'lef_pin_moved', 'lib_halved']
+s = damage.run(jobs=2, only=only)
 assert s['passed'], (s['not_caught'], s['undamaged_failing'], s['errors'])
+kinds = {k[0] for d in damage.plan() if d['id'] in only for c in d['checks'] for k in c[3:5]}
+every = {k[0] for d in damage.plan() for c in d['checks'] for k in c[3:5]}
+assert kinds == every, every - kinds
 """,
 }
 
