@@ -45,7 +45,7 @@ def model(stages: list[dict], cells: int, dynamic: int, wall_s: float, cores: in
     Refuses a stage without its CPU seconds, or a stage it does not know how to scale."""
     if cells <= 0 or dynamic < 0 or dynamic > cells:
         raise EtchError(f"cost model: {cells} cells with {dynamic} dynamic: give the library's counts")
-    if wall_s <= 0 or cores <= 0:
+    if not (wall_s and cores):            # the run's own figures, never zero (a division below)
         raise EtchError(f"cost model: wall {wall_s} s on {cores} cores: give the run's own figures")
     rows, cpu_now, cpu_then = [], 0.0, 0.0
     grow = target_cells / cells            # cells and dynamic cells grow alike (the same share of dynamic cells)
