@@ -6,9 +6,10 @@ that shares nothing with the characterizer's engine or table code:
 
 * the Liberty is read back (libparse), the arc's side conditions are derived here from the
   pin's `function` (evaluated with Python's own boolean operators) and the timing_sense;
-* a fresh deck per side condition (`.include` of the netlist, a DC source per side input, a
-  single-edge PWL on the related pin, the load capacitor) runs in the ngspice *executable*
-  (`ngspice -b`, its own model load), with a 0.5 ps maximum step;
+* every side condition of every pick is an instance of its own (the cell from its netlist, a DC source per
+  side input, a single-edge PWL on the related pin, the load capacitor) in one deck per run of the ngspice
+  *executable* (`ngspice -b`, its own load of the kit's whole `.lib` section; `jobs` runs, the instances
+  spread over them by stop time), with the maximum step TRAN_MAX_STEP_PS;
 * the delay comes from ngspice's own `.meas` (50 % of the input to the last 50 % crossing of
   the output), the slew convention from the Liberty header (ramp = slew / (upper - lower) %).
 
@@ -116,70 +117,107 @@ def _conditions(pick: dict) -> list[tuple[dict, str]]:
 TRAN_PRINT_PS, TRAN_MAX_STEP_PS = 0.1, 2.0
 
 
-def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: float, slew_frac: float,
-             workdir: Path) -> dict:
-    ports = subckt_ports(netlist, pick["cell"])
-    conds = _conditions(pick)
-    if not conds:
-        raise EtchError(f"resim: no side condition of {pick['cell']} makes {pick['output']} {pick['table']}")
-    ramp = pick["slew"] * 1e-9 / slew_frac
-    t0 = 20e-12
+def _instance(k: int, pick: dict, side: dict, in_edge: str, ports: list[str], vdd: float, ramp: float,
+              t0: float) -> list[str]:
+    """The deck lines of one (pick, side condition): its own input and side sources, the cell, its load, and
+    the .meas lines dly<k> (50 % of the input to the last 50 % crossing of the output); nodes prefixed i<k>_."""
     level0 = 0.0 if pick["table"] == "cell_rise" else vdd    # the output's level before the edge
-    if pick.get("dynamic"):
-        t0 += PRE_RAMP_S + PRE_HOLD_S
-    tstop = t0 + 4 * (ramp + abs(pick["value"]) * 1e-9) + 1e-9
-    delays = []
-    for n, (side, in_edge) in enumerate(conds):
-        v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-        out_dir = "RISE" if pick["table"] == "cell_rise" else "FALL"
-        conn = []
-        for p in ports:
-            u = p.upper()
-            conn.append({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}.get(u) or
-                        ("in" if p == pick["related_pin"] else "out" if p == pick["output"] else f"s_{p}"))
-        deck = [f"* resim {pick['cell']} {pick['related_pin']}->{pick['output']} {side}",
-                f".lib {spice_models()} {model_corner}", f".temp {temp:g}", f".include {Path(netlist).resolve()}",
-                f"vpwr vpwr 0 {vdd:g}",
-                f"vin in 0 PWL(0 {v0:g} {t0:g} {v0:g} {t0 + ramp:.6g} {v1:g})"]
-        for p in ports:
-            if p in side and pick.get("dynamic"):
-                deck.append(f"vs_{p} s_{p} 0 PWL(0 {level0:g} 20p {level0:g} {20e-12 + PRE_RAMP_S:.6g} {vdd * side[p]:g})")
-            elif p in side:
-                deck.append(f"vs_{p} s_{p} 0 {vdd * side[p]:g}")
-            elif p.upper() not in ("VPWR", "VPB", "VGND", "VNB") and p not in (pick["related_pin"], pick["output"]):
-                deck.append(f"cs_{p} s_{p} 0 {pick['load']:g}p")   # another output: lightly loaded
-        deck += [f"xdut {' '.join(conn)} {pick['cell']}", f"cload out 0 {pick['load']:g}p",
-                 f".tran {TRAN_PRINT_PS:g}p {tstop:.6g} 0 {TRAN_MAX_STEP_PS:g}p",
-                 f".meas tran tin WHEN v(in)={vdd / 2:g} {'RISE' if in_edge == 'rise' else 'FALL'}=1",
-                 f".meas tran tout WHEN v(out)={vdd / 2:g} {out_dir}=LAST",
-                 ".meas tran dly PARAM='tout-tin'", ".end"]
-        text = "\n".join(deck) + "\n"
-        key = hashlib.sha256(text.encode()).hexdigest()
-        if key not in _CACHE:
-            wd = Path(workdir) / f"{pick['cell']}_{n}"
-            wd.mkdir(parents=True, exist_ok=True)
-            (wd / "deck.spice").write_text(text)
-            r = run_batch(wd, "deck.spice")
-            m = re.search(r"^\s*dly\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
-            both = r.stdout + r.stderr
-            if not m and pick.get("dynamic") and re.search(r"^\s*tin\s*=\s*[-+0-9.eE]+", both, re.M) \
-                    and re.search(r"measure\s+tout\s.*out of interval", both):
+    v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    out_dir = "RISE" if pick["table"] == "cell_rise" else "FALL"
+    n = lambda x: f"i{k}_{x}"
+    conn = []
+    for p in ports:
+        u = p.upper()
+        conn.append({"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}.get(u) or
+                    (n("in") if p == pick["related_pin"] else n("out") if p == pick["output"] else n(f"s_{p}")))
+    lines = [f"* {k}: {pick['cell']} {pick['related_pin']}->{pick['output']} {pick['table']} {side} input {in_edge}",
+             f"vin{k} {n('in')} 0 PWL(0 {v0:g} {t0:g} {v0:g} {t0 + ramp:.6g} {v1:g})"]
+    for p in ports:
+        if p in side and pick.get("dynamic"):
+            lines.append(f"vs{k}_{p} {n(f's_{p}')} 0 PWL(0 {level0:g} 20p {level0:g} {20e-12 + PRE_RAMP_S:.6g} "
+                         f"{vdd * side[p]:g})")
+        elif p in side:
+            lines.append(f"vs{k}_{p} {n(f's_{p}')} 0 {vdd * side[p]:g}")
+        elif p.upper() not in ("VPWR", "VPB", "VGND", "VNB") and p not in (pick["related_pin"], pick["output"]):
+            lines.append(f"cs{k}_{p} {n(f's_{p}')} 0 {pick['load']:g}p")   # another output: lightly loaded
+    lines += [f"x{k} {' '.join(conn)} {pick['cell']}", f"cload{k} {n('out')} 0 {pick['load']:g}p",
+              f".save v({n('in')}) v({n('out')})",
+              f".meas tran tin{k} WHEN v({n('in')})={vdd / 2:g} {'RISE' if in_edge == 'rise' else 'FALL'}=1",
+              f".meas tran tout{k} WHEN v({n('out')})={vdd / 2:g} {out_dir}=LAST",
+              f".meas tran dly{k} PARAM='tout{k}-tin{k}'"]
+    return lines
+
+
+def simulate_all(picks: list[dict], netlist_for, model_corner: str, temp: float, vdd: float, slew_frac: float,
+                 workdir: Path, decks: int = 1) -> list[dict]:
+    """Every side condition of every pick, each a separate instance (its own sources and load) in ``decks``
+    ngspice executable runs (each its own model load), each to its longest instance's stop time. Returns per
+    pick {"conditions": [...], "sim_ns": worst}."""
+    todo = []     # (pick index, side, in_edge, netlist, ports, ramp, t0, tstop, key)
+    for i, pick in enumerate(picks):
+        netlist = Path(netlist_for(pick["cell"]))
+        ports = subckt_ports(netlist, pick["cell"])
+        conds = _conditions(pick)
+        if not conds:
+            raise EtchError(f"resim: no side condition of {pick['cell']} makes {pick['output']} {pick['table']}")
+        ramp = pick["slew"] * 1e-9 / slew_frac
+        t0 = 20e-12 + (PRE_RAMP_S + PRE_HOLD_S if pick.get("dynamic") else 0.0)
+        tstop = t0 + 4 * (ramp + abs(pick["value"]) * 1e-9) + 1e-9
+        for side, in_edge in conds:
+            key = hashlib.sha256("\n".join([model_corner, f"{temp:g}", f"{vdd:g}", str(netlist.resolve())] +
+                                           _instance(0, pick, side, in_edge, ports, vdd, ramp, t0)).encode()).hexdigest()
+            todo.append((i, side, in_edge, netlist, ports, ramp, t0, tstop, key))
+    # the instances not simulated yet, by stop time: each deck runs to its longest instance's stop, so instances
+    # of alike stop times share a deck (in order of stop time, then pick, cut into ``decks`` runs of alike size)
+    run = sorted((t for t in todo if t[-1] not in _CACHE), key=lambda t: (t[7], t[0]))
+    n = max(1, min(decks, len(run)))
+    groups = [g for g in (run[len(run) * k // n:len(run) * (k + 1) // n] for k in range(n)) if g]
+
+    def one(g: int, batch: list) -> None:
+        wd = Path(workdir) / f"deck{g}"
+        wd.mkdir(parents=True, exist_ok=True)
+        nets = list(dict.fromkeys(t[3] for t in batch))
+        deck = [f"* resim: {len(batch)} instances", f".lib {spice_models()} {model_corner}", f".temp {temp:g}"]
+        deck += [f".include {n.resolve()}" for n in nets] + [f"vpwr vpwr 0 {vdd:g}"]
+        for k, (i, side, in_edge, _, ports, ramp, t0, _, _) in enumerate(batch):
+            deck += _instance(k, picks[i], side, in_edge, ports, vdd, ramp, t0)
+        tstop = max(t[7] for t in batch)
+        deck += [f".tran {TRAN_PRINT_PS:g}p {tstop:.6g} 0 {TRAN_MAX_STEP_PS:g}p", ".end"]
+        (wd / "deck.spice").write_text("\n".join(deck) + "\n")
+        r = run_batch(wd, "deck.spice")
+        both = r.stdout + r.stderr
+        for k, t in enumerate(batch):
+            pick = picks[t[0]]
+            m = re.search(rf"^\s*dly{k}\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
+            if not m and pick.get("dynamic") and re.search(rf"^\s*tin{k}\s*=\s*[-+0-9.eE]+", both, re.M) \
+                    and re.search(rf"measure\s+tout{k}\s.*out of interval", both):
                 # the input moved but the output never crossed 50 %: the protocol holds the dynamic node
                 # under this side condition (e.g. CI2 = 1 keeps a D3L cell from precharging), so it does
                 # not sensitise the arc
-                _CACHE[key] = None
+                _CACHE[t[-1]] = None
             elif not m:
-                raise ToolError(f"resim: ngspice gave no delay for {pick['cell']} (see {wd}/deck.spice): "
+                raise ToolError(f"resim: ngspice gave no delay for {pick['cell']} (instance {k} of {wd}/deck.spice): "
                                 f"{(r.stderr.strip().splitlines() or ['?'])[-1]}")
             else:
-                _CACHE[key] = float(m.group(1)) * 1e9
-        delays.append({"side": side, "in_edge": in_edge, "delay_ns": _CACHE[key]})
-    measured = [d["delay_ns"] for d in delays if d["delay_ns"] is not None]
-    if not measured:
-        raise ToolError(f"resim: {pick['cell']} {pick['related_pin']} -> {pick['output']} {pick['table']}: the output "
-                        "never crossed 50 % under any side condition: the Liberty has an arc the circuit does not")
-    worst = max(measured)
-    return {"conditions": delays, "sim_ns": worst}
+                _CACHE[t[-1]] = float(m.group(1)) * 1e9
+
+    with ThreadPoolExecutor(max_workers=max(1, len(groups))) as ex:
+        list(ex.map(lambda a: one(*a), enumerate(groups)))
+    out = []
+    for i, pick in enumerate(picks):
+        delays = [{"side": t[1], "in_edge": t[2], "delay_ns": _CACHE[t[-1]]} for t in todo if t[0] == i]
+        measured = [d["delay_ns"] for d in delays if d["delay_ns"] is not None]
+        if not measured:
+            raise ToolError(f"resim: {pick['cell']} {pick['related_pin']} -> {pick['output']} {pick['table']}: the output "
+                            "never crossed 50 % under any side condition: the Liberty has an arc the circuit does not")
+        out.append({"conditions": delays, "sim_ns": max(measured)})
+    return out
+
+
+def simulate(pick: dict, netlist: Path, model_corner: str, temp: float, vdd: float, slew_frac: float,
+             workdir: Path) -> dict:
+    """One pick (every side condition) in one ngspice run."""
+    return simulate_all([pick], lambda c: netlist, model_corner, temp, vdd, slew_frac, workdir)[0]
 
 
 def model_corner_of(lib: libparse.Group) -> str:
@@ -189,10 +227,10 @@ def model_corner_of(lib: libparse.Group) -> str:
     return m.group(1)
 
 
-def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, jobs: int = 8,
+def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, jobs: int = 4,
           workdir: Path | None = None, cells: list[str] | None = None) -> dict:
-    """Re-simulate one seeded table point per cell of `lib_path` (or of `cells` only); passed if all are
-    within tol."""
+    """Re-simulate one seeded table point per cell of `lib_path` (or of `cells` only) in ``jobs`` ngspice runs
+    (simulate_all); passed if all are within tol."""
     lib = libparse.read(lib_path)
     netlist_for = netlist_for or (lambda c: BUILD / "cells" / c / "extract" / f"{c}.rc.spice")
     temp = float(lib.attr("nom_temperature"))
@@ -209,9 +247,7 @@ def check(lib_path: Path, netlist_for=None, seed: str = SEED, tol: float = TOL, 
             raise EtchError(f"no timing arc of {', '.join(unknown)} in {lib_path}: check the cell names")
         picks = [p for p in picks if p["cell"] in cells]
     wd = Path(workdir or tempfile.mkdtemp(prefix="etchsizer-resim-"))
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        sims = list(ex.map(lambda p: simulate(p, netlist_for(p["cell"]), corner, temp, vdd, slew_frac,
-                                              wd / lib.name), picks))
+    sims = simulate_all(picks, netlist_for, corner, temp, vdd, slew_frac, wd / lib.name, decks=jobs)
     rows = []
     for p, s in zip(picks, sims):
         rel = abs(s["sim_ns"] - p["value"]) / abs(p["value"])

@@ -466,3 +466,16 @@ at tt, ss and ff in CI). A characterization of es_nand2_1 and es_and2_d3l_1 at t
 cell groups identical to the committed ones; es_nand2_1 at tt: model load 9.6 s -> 0.14 s, the session
 23.6 s -> 11.2 s (two runs minutes apart, both with CI beside them). The independent re-simulation
 (`char/resim.py`) and the kit's size probe (`char/kit.py`) keep the whole `.lib` section.
+
+## 2026-12-17 — The re-simulation check: every pick in a few decks (issue 32)
+
+`char/resim.py` ran one `ngspice -b` per side condition of every seeded pick, each loading the kit's whole
+`.lib` section (about 7 s of a run under load). It now puts every side condition of every pick into one deck as
+an instance of its own (own sources and load, nodes prefixed, `.save` of its input and output, its own
+`.meas`), sorted by stop time and cut into `jobs` decks (default 4). Measured here on the committed tt and ss
+Liberty files against one CI run's extractions (19 picks a corner; `/usr/bin/time` around
+`resim.check(lib, jobs=J)` for both corners, with a CI run and a helper beside it): one run per condition
+(before) 258 s wall, 427 s user; 2 decks by cell 167 s, 244 s; 2 decks by stop time 116 s, 159 s; 4 decks by stop
+time 62 s, 151 s. Every row's relative error stayed within 0.0004 of the one-run-per-condition value (the decks'
+common time step moves each delay slightly). The check still shares no code with the characterizer and keeps
+the whole `.lib` section, the executable and `.meas`.
