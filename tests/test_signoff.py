@@ -530,3 +530,224 @@ def test_netgen_tolerance_from_both_sides(tmp_path, prop):
         assert lay.read_text() != sch.read_text()
         r = netgen.lvs(lay, "inv", sch, "inv", tmp_path / k)
         assert r["match"] is k.startswith("inside"), (k, r["problems"])
+
+
+# ---------------------------------------------------------------- batch DRC (one session over many contexts)
+
+def _magic_rule_reach_nm(tech: str) -> tuple[int, int]:
+    """(largest distance of a rule in Magic's drc section, largest grow of a layer of its DRC CIF style), nm.
+    A grown layer inherits the grow of the layers it is made from; bloat-all and close only follow connected
+    shapes or enclosed holes (they cannot cross an empty gap) and add nothing."""
+    lines = [ln.split("#")[0].rstrip() for ln in tech.splitlines()]
+    start = next(i for i, ln in enumerate(lines) if re.fullmatch(r"\s*style\s+drc", ln))
+    stop = next(i for i in range(start + 1, len(lines)) if re.match(r"\s*style\s", lines[i]))
+    reach: dict[str, int] = {}
+    cur = None
+    for ln in lines[start + 1:stop]:
+        t = ln.split()
+        if not t:
+            continue
+        if t[0] == "templayer":
+            cur = t[1]
+            reach[cur] = max([reach.get(s, 0) for s in (t[2].split(",") if len(t) > 2 else [])] + [0])
+        elif cur and t[0] in ("grow", "grow-min", "bridge"):
+            reach[cur] += int(t[1])
+        elif cur and t[0] in ("and", "and-not", "or"):
+            reach[cur] = max([reach[cur]] + [reach.get(s, 0) for s in t[1].split(",")])
+        elif cur and t[0] not in ("shrink", "bloat-all", "close", "mask-hints", "boundary"):
+            raise AssertionError(f"Magic's DRC CIF style: operation {t[0]!r} not understood: {ln!r}")
+    d0 = next(i for i, ln in enumerate(lines) if ln.strip() == "drc")
+    d1 = next(i for i in range(d0 + 1, len(lines)) if lines[i].strip() == "end")
+    dist = 0
+    for ln in lines[d0 + 1:d1]:
+        t = ln.replace("\\", " ").split('"')[0].split()
+        if t and t[0] not in ("area", "scalefactor", "variants", "style", "cifstyle"):
+            dist = max([dist] + [int(x) for x in t if re.fullmatch(r"\d+", x)])
+    return dist, max(reach.values())
+
+
+def _klayout_rule_reach_um(deck: str) -> float:
+    """The largest distance argument of a measuring call of the kit deck (space, separation, width, ...,
+    drc(space < d)); angles, grids and areas are not distances."""
+    deck = "\n".join(ln for ln in deck.splitlines() if not ln.strip().startswith("#"))
+    calls = r"space|separation|isolated|notch|width|enclosing|enclosed|overlap|sized|size|extended|length"
+    nums = [float(m.group(2)) for m in re.finditer(rf"\.({calls})\(\s*([0-9.]+)", deck)]
+    nums += [float(m.group(2)) for m in re.finditer(rf"\b({calls})\s*(?:<|>|<=|>=|==)\s*([0-9.]+)", deck)]
+    return max(nums)
+
+
+def test_batch_gap_exceeds_the_reach_of_every_rule_of_both_decks():
+    """No rule of Magic's drc(full) or of the kit deck relates shapes further apart than batch.REACH_UM, and the
+    batch leaves at least that between two contexts (docs/decisions.md)."""
+    from etchsizer.signoff import batch
+    from etchsizer.tools import klayout_deck
+    dist, grow = _magic_rule_reach_nm(kit_file("libs.tech/magic/sky130A.tech").read_text())
+    assert (dist, grow) == (19660, 14915)     # rdl.6; LU.2 / LU.3's tap reach (a kit update must be looked at)
+    kl = _klayout_rule_reach_um(klayout_deck().read_text())
+    assert kl == 6.3                          # dnwell.3
+    assert max(dist / 1000, grow / 1000, kl) <= batch.REACH_UM
+    assert batch.GAP_UM >= batch.REACH_UM and batch.GAP_UM - 2 * batch.SLOT_MARGIN_UM >= batch.REACH_UM
+
+
+BATCH_CLEAN = ("es_nand2_1", "es_tie_1")
+BATCH_DAMAGED = ("es_inv_1", "es_inv_1_inner")
+
+
+@pytest.fixture(scope="module")
+def batch_run(tmp_path_factory):
+    """es_inv_1 between taps with an li1 box 20 nm below li.3 (qa/damage.py's drc_below, in the hierarchical
+    context that check_all builds): drawn in the context's top, and (es_inv_1_inner) the same box drawn inside
+    the logic cell; beside clean contexts. The batch once, and every context on its own."""
+    from etchsizer.qa import damage
+    from etchsizer.signoff import arrays, batch
+    from etchsizer.tech.rules import RULES as R
+    from etchsizer.tech.template import SITE
+    tmp = tmp_path_factory.mktemp("batch")
+    gap = int(round(R.minimum("li.3") * 1000)) - damage.DRC_BELOW_NM
+    ctxs = []
+    for label in (BATCH_CLEAN[0], *BATCH_DAMAGED, BATCH_CLEAN[1]):
+        name = label.removesuffix("_inner")
+        ly, top = arrays.between_taps(name, top=f"ctx_{label}")
+        if label == BATCH_DAMAGED[0]:
+            damage.li_box_near_rail(ly, top, gap)
+        elif label == BATCH_DAMAGED[1]:
+            box = ly.create_cell("planted_li")
+            damage.li_box_near_rail(ly, box, gap)         # in the context's coordinates: move it into the cell
+            for li in ly.layer_indexes():
+                for sh in box.shapes(li).each():
+                    ly.cell(name).shapes(li).insert(sh.box.moved(-R.t("tap_sites") * SITE, 0))
+            ly.delete_cell(box.cell_index())
+        ctxs.append((label, library.write_gds(ly, top, tmp / label / "ctx.gds"), top.name))
+    res = batch.drc(ctxs, tmp / "batch")
+    alone = {n: {"magic_drc": magic.drc(g, t, tmp / n / "magic"), "klayout_drc": klayout_drc.drc(g, t, tmp / n / "kl")}
+             for n, g, t in ctxs}
+    return res, alone, ctxs, tmp
+
+
+def test_batch_flags_exactly_the_damaged_contexts_as_their_own_runs_do(batch_run):
+    """Every context's count and rules in the batch equal its own run's, for Magic and the kit deck: the
+    damaged ones (li.3 flagged), the clean ones (0)."""
+    res, alone, ctxs, _ = batch_run
+    assert set(res) == {n for n, _, _ in ctxs}
+    for n in res:
+        for k in ("magic_drc", "klayout_drc"):
+            b, a = res[n][k], alone[n][k]
+            assert "error" not in b, b
+            assert (b["count"], b["by_rule"]) == (a["count"], a["by_rule"]), (n, k, b, a)
+            assert set(b) >= {"count", "by_rule", "verdict", "seconds"} and b["batch"]["contexts"] == len(ctxs)
+    for k, hit in (("magic_drc", lambda r: any("li.3" in m for m in r)), ("klayout_drc", lambda r: "li.3" in r)):
+        for n in BATCH_DAMAGED:
+            assert res[n][k]["count"] > 0 and hit(res[n][k]["by_rule"]), (n, res[n][k])
+        assert all(res[n][k]["count"] == 0 for n in BATCH_CLEAN), k
+    assert all("report" in res[n]["klayout_drc"] for n in res)
+
+
+def test_batch_marker_outside_every_slot_or_across_two_fails(batch_run):
+    """A Magic box or a KLayout item planted outside every slot (in a copy of the batch's results), and a
+    marker touching two slots, are errors naming the marker, never dropped."""
+    import klayout.db as kdb
+    import klayout.rdb as rdb
+    from etchsizer.signoff import batch
+    _, _, ctxs, tmp = batch_run
+    wd = tmp / "batch"
+    _, _, slots = batch.compose(ctxs, tmp / "again.gds")
+    far = slots[-1].box[2] + 5.0                       # um, right of the last slot
+    lines = (wd / "drc.boxes").read_text().splitlines()
+    scale = float(lines[1].split()[1])
+    n_rules, n_boxes = map(int, lines[-1].split()[1:])
+    x = int(round(far / scale))
+    planted = lines[:-1] + ["RULE\t1\tplanted rule", f"BOX\t{x} 0 {x + 10} 10", f"DONE {n_rules + 1} {n_boxes + 1}"]
+    (tmp / "far.boxes").write_text("\n".join(planted) + "\n")
+    with pytest.raises(EtchError, match="outside every context's slot"):
+        batch.magic_results(tmp / "far.boxes", wd / "magic_drc.log", slots, 1.0)
+    db = rdb.ReportDatabase("drc")
+    db.load(str(wd / f"{batch.TOP}.klayout_drc.lyrdb"))
+    cat = db.create_category("planted")
+    cell = next(c for c in db.each_cell() if c.name() == batch.TOP)
+    db.create_item(cell.rdb_id(), cat.rdb_id()).add_value(kdb.DBox(far, 0, far + 0.1, 0.1))
+    db.save(str(tmp / "far.lyrdb"))
+    with pytest.raises(EtchError, match="outside every context's slot"):
+        batch.klayout_results(tmp / "far.lyrdb", wd / "klayout_drc.log", slots, 1.0)
+    a, b = slots[0].box, slots[1].box
+    with pytest.raises(EtchError, match="spans the slots of"):
+        batch.attribute([("m1.2", (a[2] - 1, 0, b[0] + 1, 1))], slots, "KLayout", "here")
+    with pytest.raises(EtchError, match="outside every"):
+        batch.attribute([("m1.2", (a[2] + 1, 0, b[0] - 1, 1))], slots, "KLayout", "here")   # between two slots
+    with pytest.raises(EtchError, match="outside every"):
+        batch.attribute([("m1.2", (a[0] + 1, a[1] - 1, a[0] + 2, a[1] + 1))], slots, "KLayout", "here")  # half out
+
+
+def test_batch_report_missing_empty_or_garbled_fails(batch_run):
+    """The batch's Magic result and KLayout report, missing, emptied, truncated or garbled (in copies), are
+    errors naming the problem; so is a whole run whose deck cannot start."""
+    from etchsizer.signoff import batch
+    _, _, ctxs, tmp = batch_run
+    wd = tmp / "batch"
+    _, _, slots = batch.compose(ctxs, tmp / "again.gds")
+    log = wd / "magic_drc.log"
+    lines = (wd / "drc.boxes").read_text().splitlines()
+    assert any(ln.startswith("BOX\t") for ln in lines)
+    box = next(k for k, ln in enumerate(lines) if ln.startswith("BOX\t"))
+    planted = {
+        "empty": ("", "is empty"),
+        "no head": ("\n".join(lines[1:]), "no head line"),
+        "no scale": ("\n".join(lines[:1] + lines[2:]), "SCALE"),
+        "truncated": ("\n".join(lines[:-1]), "truncated"),
+        "garbled box": ("\n".join(lines[:box] + ["BOX\t1 2 3"] + lines[box + 1:]), f"line {box + 1}"),
+        "box lost": ("\n".join(lines[:box] + lines[box + 1:]), "lacks|is not|end line"),
+        "stray line": ("\n".join(lines[:2] + ["li.3 somewhere"] + lines[2:]), "line 3"),
+    }
+    for name, (text, msg) in planted.items():
+        f = tmp / f"{name.replace(' ', '_')}.boxes"
+        f.write_text(text + "\n" if text else "")
+        with pytest.raises(EtchError, match=msg) as e:
+            batch.magic_results(f, log, slots, 1.0)
+        assert "\n" not in str(e.value), name
+    rep = wd / f"{batch.TOP}.klayout_drc.lyrdb"
+    text = rep.read_text()
+    klog = wd / "klayout_drc.log"
+    for name, bad, msg in (("truncated", text[:len(text) // 2], "cannot be read"), ("garbled", "not a report\n", "cannot be read"),
+                           ("empty", "", "cannot be read"),
+                           ("other top", text.replace(f"<top-cell>{batch.TOP}<", "<top-cell>OTHER<"), "OTHER")):
+        f = tmp / f"{name.replace(' ', '_')}.lyrdb"
+        f.write_text(bad)
+        with pytest.raises(EtchError, match=msg):
+            batch.klayout_results(f, klog, slots, 1.0)
+    with pytest.raises(EtchError, match="is missing"):
+        batch.klayout_results(tmp / "none.lyrdb", klog, slots, 1.0)
+
+
+def test_batch_refuses_bad_contexts(batch_run, tmp_path):
+    from etchsizer.signoff import batch
+    _, _, ctxs, _ = batch_run
+    with pytest.raises(EtchError, match="no context"):
+        batch.compose([], tmp_path / "b.gds")
+    with pytest.raises(EtchError, match="given twice"):
+        batch.compose([ctxs[0], ctxs[0]], tmp_path / "b.gds")
+    with pytest.raises(EtchError, match="does not exist"):
+        batch.compose([("x", tmp_path / "none.gds", "ctx_x")], tmp_path / "b.gds")
+    with pytest.raises(EtchError, match="NOT_THERE"):
+        batch.compose([(ctxs[0][0], ctxs[0][1], "NOT_THERE")], tmp_path / "b.gds")
+
+
+def test_check_all_fills_the_drc_stages_from_one_batch():
+    """check_all runs the batch once over its cells' contexts; each report has the stage keys and DRC counts
+    of check_cell's own runs, and its JSON file is written."""
+    import io
+    import json
+    from etchsizer.signoff import check
+    from etchsizer.tools import BUILD
+    names = ["es_fill_1", "es_inv_1"]
+    out = io.StringIO()
+    rs = {r["cell"]: r for r in check.check_all(names, jobs=2, sims=False, out=out)}
+    assert "batch DRC of 2 contexts" in out.getvalue() and (BUILD / "batch_drc" / "batch.gds").is_file()
+    for n in names:
+        own = check.check_cell(n, sims=False)
+        r = rs[n]
+        assert list(r["stages"]) == list(own["stages"]) == ["build", "magic_drc", "klayout_drc", "relaxed", "extract", "lvs"]
+        for k in ("magic_drc", "klayout_drc"):
+            assert r["stages"][k]["batch"]["contexts"] == 2 and "batch" not in own["stages"][k]
+            assert (r["stages"][k]["count"], r["stages"][k]["by_rule"], r["stages"][k]["passed"]) == \
+                (own["stages"][k]["count"], own["stages"][k]["by_rule"], own["stages"][k]["passed"])
+        assert r["passed"] and own["passed"]
+        assert json.loads((BUILD / "reports" / f"{n}.json").read_text())["stages"].keys() == r["stages"].keys()

@@ -2,8 +2,9 @@
 extraction (LVS, C, RC), netgen LVS against the hand-written schematic, ngspice on the extracted
 netlist at tt and ss against the Verilog model (iverilog), DC tests for tie, tap and fill cells.
 
-``check_cell`` returns a dict and writes build/reports/<cell>.json; ``check_all`` runs cells in
-parallel (up to nproc) with progress lines.
+``check_cell`` returns a dict and writes build/reports/<cell>.json, running its own Magic and KLayout DRC.
+``check_all`` builds every cell in parallel (up to nproc processes), runs Magic DRC and the kit deck once
+over all the contexts (signoff/batch.py), then each cell's other stages in parallel, with progress lines.
 """
 from __future__ import annotations
 
@@ -19,7 +20,7 @@ from . import arrays, rulecheck
 from ..cells import library, schematic
 from ..errors import EtchError
 from ..parallel import fresh_process_pool
-from . import klayout_drc, magic, netgen
+from . import batch, klayout_drc, magic, netgen
 from ..sim import bench
 from ..tech.template import HEIGHT, SITE
 from ..tools import BUILD, nproc
@@ -99,8 +100,12 @@ def _sim(name: str, netlist: Path, ports: list[str], ins: list[str], outs: list[
     return out
 
 
-def check_cell(name: str, sims: bool = True, progress=None) -> dict:
-    """Every check of one cell; writes build/reports/<name>.json and returns the report."""
+def check_cell(name: str, sims: bool = True, progress=None, built: dict | None = None,
+               drc: dict | None = None) -> dict:
+    """Every check of one cell; writes build/reports/<name>.json and returns the report.
+
+    ``built`` (build()'s result) and ``drc`` ({"magic_drc": ..., "klayout_drc": ...}: batch.drc's entry for the
+    cell) come from check_all; without them the cell is built and its context checked here, by its own runs."""
     t_all = time.perf_counter()
     ci = library.info(name)
     wd = cell_dir(name)
@@ -118,13 +123,23 @@ def check_cell(name: str, sims: bool = True, progress=None) -> dict:
         rep["stages"][key] = res
         return res
 
-    b = stage("build", lambda: build(name))
+    if built is None:
+        b = stage("build", lambda: build(name))
+    else:
+        b = rep["stages"]["build"] = dict(built)
     if "error" in b:
         return _finish(rep, t_all)
     rep["area_um2"], rep["sites"] = b["area_um2"], b["sites"]
     ctx, ctop = Path(b["ctx"]), b["ctx_top"]
-    stage("magic_drc", lambda: _drc(magic.drc(ctx, ctop, wd / "magic_drc")))
-    stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
+    if drc is None:
+        stage("magic_drc", lambda: _drc(magic.drc(ctx, ctop, wd / "magic_drc")))
+        stage("klayout_drc", lambda: _drc(klayout_drc.drc(ctx, ctop, wd / "klayout_drc")))
+    else:
+        for key in ("magic_drc", "klayout_drc"):
+            r = drc.get(key)
+            if not isinstance(r, dict):
+                r = {"error": f"the batch DRC gave {name} no {key} result: rerun check_all", "passed": False}
+            rep["stages"][key] = dict(r) if "error" in r else _drc(r)
     stage("relaxed", lambda: _drc(rulecheck.check_gds(ctx, ctop)))
     sch = schematic.render(name, wd / f"{name}.sch.spice")
     ports = ref = reference_ports(name)      # the extraction's port order (magic.extract's stub)
@@ -252,20 +267,57 @@ def _progress(name: str, stage: str) -> None:
     print(f"    {name}: {stage} ...", flush=True)
 
 
-def _worker(name: str, sims: bool, verbose: bool = True) -> dict:
-    return check_cell(name, sims, progress=_progress if verbose else None)
+def _worker(name: str, sims: bool, verbose: bool = True, built: dict | None = None, drc: dict | None = None) -> dict:
+    return check_cell(name, sims, progress=_progress if verbose else None, built=built, drc=drc)
+
+
+def _build_worker(name: str, verbose: bool = True) -> dict:
+    """build() as check_cell's build stage runs it: an EtchError is the stage's error."""
+    if verbose:
+        _progress(name, "build")
+    t0 = time.perf_counter()
+    try:
+        res = build(name)
+    except EtchError as e:
+        res = {"error": str(e), "passed": False}
+    res.setdefault("seconds", round(time.perf_counter() - t0, 3))
+    return res
 
 
 def check_all(names: list[str] | None = None, jobs: int | None = None, sims: bool = True, out=sys.stdout,
               verbose: bool = False) -> list[dict]:
+    """Sign off ``names`` (default: the library): build every cell (in parallel), one Magic DRC session and
+    one kit-deck run over all the contexts (batch.drc, in BUILD/batch_drc), then every cell's other stages in
+    parallel; returns the reports sorted by cell."""
     names = names or library.names()
     for n in names:
         library.info(n)  # unknown cell: clear error before any work
     jobs = jobs or nproc() or 1
     t0 = time.perf_counter()
+    built = {}
+    with fresh_process_pool(min(jobs, len(names))) as ex:
+        futs = {ex.submit(_build_worker, n, verbose): n for n in names}
+        for f in as_completed(futs):
+            built[futs[f]] = f.result()
+    ok = [n for n in names if "error" not in built[n]]
+    print(f"built {len(ok)} of {len(names)} cells (elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
+    drcs: dict[str, dict] = {}
+    if ok:
+        try:
+            drcs = batch.drc([(n, built[n]["ctx"], built[n]["ctx_top"]) for n in ok], BUILD / "batch_drc")
+        except EtchError as e:      # the composed layout could not be written: every cell's DRC fails
+            drcs = {n: {k: {"error": str(e), "passed": False} for k in ("magic_drc", "klayout_drc")} for n in ok}
+        flagged = {k: [n for n in ok if drcs[n][k].get("count", 1) or "error" in drcs[n][k]]
+                   for k in ("magic_drc", "klayout_drc")}
+        some = next(iter(drcs.values()))
+        secs = {k: some[k].get("batch", {}).get("seconds") for k in ("magic_drc", "klayout_drc")}
+        print(f"batch DRC of {len(ok)} contexts (Magic {secs['magic_drc']} s, KLayout {secs['klayout_drc']} s; "
+              f"elapsed {time.perf_counter() - t0:.1f} s): "
+              + "; ".join(f"{k} flags {' '.join(v) if v else 'none'}" for k, v in flagged.items()),
+              file=out, flush=True)
     results = []
     with fresh_process_pool(min(jobs, len(names))) as ex:
-        futs = {ex.submit(_worker, n, sims, verbose): n for n in names}
+        futs = {ex.submit(_worker, n, sims, verbose, built[n], drcs.get(n)): n for n in names}
         for i, f in enumerate(as_completed(futs), 1):
             r = f.result()
             results.append(r)

@@ -162,6 +162,86 @@ close $f
     return {"count": count, "by_rule": by_rule, "verdict": verdict, "seconds": round(secs, 3)}
 
 
+BOXES_HEAD = "ETCHSIZER MAGIC DRC BOXES"
+
+
+def drc_boxes_script(gds: Path, top: str, marker: Path, result: Path) -> str:
+    """Tcl of drc_boxes(): the same check as drc() (full style, euclidean), then every error box of
+    ``drc listall why`` written to ``result``: the head line, ``SCALE <um per internal unit>`` (Magic's
+    ``cif scale out``), per rule ``RULE<TAB><boxes><TAB><message>`` followed by one
+    ``BOX<TAB><llx> <lly> <urx> <ury>`` line per box (internal units), and ``DONE <rules> <boxes>``."""
+    return _read_gds_tcl(gds, top, marker) + f"""
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set why [drc listall why]
+set f [open {_tcl_path(result)} w]
+puts $f "{BOXES_HEAD}"
+puts $f "SCALE [cif scale out]"
+set n 0
+set nb 0
+foreach {{msg boxes}} $why {{
+    regsub -all {{[\\t\\n\\r]}} $msg {{ }} msg
+    puts $f "RULE\\t[llength $boxes]\\t$msg"
+    foreach b $boxes {{
+        puts $f "BOX\\t[join $b {{ }}]"
+        incr nb
+    }}
+    incr n
+}}
+puts $f "{DRC_DONE} $n $nb"
+close $f
+"""
+
+
+def read_drc_boxes(result: Path, log: Path) -> list[tuple[str, tuple[float, float, float, float]]]:
+    """[(rule message, (llx, lly, urx, ury) in um)] of a drc_boxes() result file. A missing head, scale or end
+    line, a line of another form, a rule whose box lines differ from its count, or an end line whose counts
+    differ from the lines read is an EtchError naming the line (never fewer errors)."""
+    lines = Path(result).read_text(errors="replace").splitlines()
+    where = f"see {log}"
+    if not lines:
+        raise EtchError(f"Magic DRC result {result} is empty (Magic stopped before writing it): {where}")
+    if lines[0].strip() != BOXES_HEAD:
+        raise EtchError(f"Magic DRC result {result} has no head line '{BOXES_HEAD}' (first line: "
+                        f"{lines[0][:80]!r}): {where}")
+    m = re.fullmatch(r"SCALE ([0-9.eE+-]+)", lines[1].strip()) if len(lines) > 1 else None
+    try:
+        scale = float(m.group(1)) if m else 0.0
+    except ValueError:
+        scale = 0.0
+    if not scale > 0:
+        raise EtchError(f"Magic DRC result {result} line 2 is not 'SCALE <um per unit>': "
+                        f"{(lines[1] if len(lines) > 1 else '')[:80]!r}; {where}")
+    end = re.fullmatch(r"DONE (\d+) (\d+)", lines[-1].strip()) if len(lines) > 2 else None
+    if not end:
+        raise EtchError(f"Magic DRC result {result} is truncated (no closing '{DRC_DONE} <rules> <boxes>' line; "
+                        f"last line {lines[-1][:80]!r}): Magic stopped while writing it, {where}")
+    out: list[tuple[str, tuple[float, float, float, float]]] = []
+    rules, msg, left = 0, None, 0
+    num = r"-?\d+(?:\.\d+)?"
+    for k, line in enumerate(lines[2:-1], 3):
+        r = re.fullmatch(r"RULE\t(\d+)\t(.*\S.*)", line)
+        b = re.fullmatch(rf"BOX\t({num}) ({num}) ({num}) ({num})", line)
+        if r and left == 0:
+            rules, msg, left = rules + 1, r.group(2).strip(), int(r.group(1))
+        elif b and left > 0:
+            x1, y1, x2, y2 = (float(v) * scale for v in b.groups())
+            out.append((msg, (x1, y1, x2, y2)))
+            left -= 1
+        else:
+            want = f"one of {left} BOX lines of '{msg}'" if left else "a 'RULE<TAB><boxes><TAB><rule>' line"
+            raise EtchError(f"Magic DRC result {result} line {k} is not {want}: {line[:80]!r}; {where}")
+    if left:
+        raise EtchError(f"Magic DRC result {result}: rule '{msg}' lacks {left} of its boxes: the file is garbled, "
+                        f"{where}")
+    if (int(end.group(1)), int(end.group(2))) != (rules, len(out)):
+        raise EtchError(f"Magic DRC result {result} lists {rules} rules and {len(out)} boxes but its end line says "
+                        f"{end.group(1)} and {end.group(2)}: the file is garbled, {where}")
+    return out
+
+
 _DEV_MODEL = re.compile(r"^\s*[XxMm]\S*\s.*?\b(sky130_fd_pr__\w+)")
 
 
