@@ -271,17 +271,21 @@ def _worker(name: str, sims: bool, verbose: bool = True, built: dict | None = No
     return check_cell(name, sims, progress=_progress if verbose else None, built=built, drc=drc)
 
 
-def _build_worker(name: str, verbose: bool = True) -> dict:
-    """build() as check_cell's build stage runs it: an EtchError is the stage's error."""
-    if verbose:
-        _progress(name, "build")
-    t0 = time.perf_counter()
-    try:
-        res = build(name)
-    except EtchError as e:
-        res = {"error": str(e), "passed": False}
-    res.setdefault("seconds", round(time.perf_counter() - t0, 3))
-    return res
+def _build_worker(names: list[str], verbose: bool = True) -> dict[str, dict]:
+    """build() of each of ``names`` as check_cell's build stage runs it (an EtchError is the stage's error);
+    one process builds several cells, so the build phase starts no more processes than the pool holds."""
+    out = {}
+    for name in names:
+        if verbose:
+            _progress(name, "build")
+        t0 = time.perf_counter()
+        try:
+            res = build(name)
+        except EtchError as e:
+            res = {"error": str(e), "passed": False}
+        res.setdefault("seconds", round(time.perf_counter() - t0, 3))
+        out[name] = res
+    return out
 
 
 def check_all(names: list[str] | None = None, jobs: int | None = None, sims: bool = True, out=sys.stdout,
@@ -295,10 +299,10 @@ def check_all(names: list[str] | None = None, jobs: int | None = None, sims: boo
     jobs = jobs or nproc() or 1
     t0 = time.perf_counter()
     built = {}
-    with fresh_process_pool(min(jobs, len(names))) as ex:
-        futs = {ex.submit(_build_worker, n, verbose): n for n in names}
-        for f in as_completed(futs):
-            built[futs[f]] = f.result()
+    n_build = min(jobs, len(names))
+    with fresh_process_pool(n_build) as ex:
+        for f in as_completed([ex.submit(_build_worker, names[k::n_build], verbose) for k in range(n_build)]):
+            built.update(f.result())
     ok = [n for n in names if "error" not in built[n]]
     print(f"built {len(ok)} of {len(names)} cells (elapsed {time.perf_counter() - t0:.1f} s)", file=out, flush=True)
     drcs: dict[str, dict] = {}
