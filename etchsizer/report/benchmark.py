@@ -28,7 +28,8 @@ def run(names: list[str], jobs: int | None = None) -> dict:
     for r in results:
         cells = [f"{r['stages'].get(s, {}).get('seconds', float('nan')):.2f}" for s in STAGES]
         print(f"| {r['cell']} | " + " | ".join(cells) + f" | {r['seconds']:.2f} |")
-    print("(seconds per stage; build = draw both GDS files; extract = LVS + C + RC netlists; "
+    print("(seconds per stage; build = draw both GDS files; magic_drc / klayout_drc = the cell's share of the one "
+          "batch run over all contexts; extract = LVS + C + RC netlists; "
           "sim_* = one ngspice session per corner including its model load)")
     for j, w in walls.items():
         print(f"library of {len(names)} cells at {j} processes: {w:.1f} s wall, "

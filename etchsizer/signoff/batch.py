@@ -30,6 +30,7 @@ from pathlib import Path
 from ..errors import EtchError
 from . import klayout_drc, magic
 from ._run import run_stage, tail
+from ..tools import magicrc, which
 
 REACH_UM = 20.0                        # no rule of either deck looks further (module docstring)
 GAP_UM = int(2 * REACH_UM)             # 40: between two contexts' bounding boxes
@@ -95,10 +96,6 @@ def compose(contexts, path: Path) -> tuple[Path, str, list[Slot]]:
             names = sorted(k.name for k in src.each_cell())
             raise EtchError(f"batch DRC: top cell '{c.top}' is not in {gds} (cells: {' '.join(names[:8]) or 'none'}): "
                             "pass the name of a cell the GDS holds")
-        if ly.has_cell(c.top):
-            # an inner cell of an earlier context has this name: the context's top must keep its own name
-            raise EtchError(f"batch DRC: {c.top} is both a context's top and a cell inside another context: "
-                            "rename the cell")
         cell = ly.create_cell(c.top)
         cell.copy_tree(src.cell(c.top))
         bb = cell.bbox()
@@ -160,8 +157,9 @@ def magic_results(result: Path, log: Path, slots: list[Slot], secs: float) -> di
 
 
 def klayout_results(report: Path, log: Path, slots: list[Slot], secs: float) -> dict[str, dict]:
-    """Per cell, klayout_drc.drc's dict from the deck's report of the composed layout. A marker of a cell
-    placed twice counts once per placement's slot, each placement attributed on its own."""
+    """Per cell, klayout_drc.drc's dict from the deck's report of the composed layout. An item lies in a cell,
+    which its context may place more than once: it counts once (as in the context's own run), and every
+    placement must lie in the same slot (a cell placed in two contexts' slots is an EtchError)."""
     markers = []
     for cat, boxes in klayout_drc.report_markers(report, TOP, log):
         cells = set()
@@ -209,7 +207,6 @@ def drc(contexts, workdir: Path, threads: int = 1) -> dict[str, dict]:
             try:
                 tcl = workdir / "magic_drc.tcl"
                 tcl.write_text(magic.drc_boxes_script(gds, top, marker, result) + "\nquit -noprompt\n")
-                from ..tools import magicrc, which
                 out, msecs = run_stage([which("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()), tcl.name],
                                        workdir, "magic_drc", reproducible=True)
                 magic._check_top(marker, gds, top)

@@ -54,7 +54,7 @@ prints the rows and exits non-zero.
 | `venv` | creates `.venv` and installs the PyPI packages |
 | `tools` | checks that the EDA tools, libngspice and the kit are present |
 | `cells` | draws every cell's GDS (`build/cells/<cell>/<cell>.gds` and `ctx.gds` = tap \| cell \| tap) |
-| `check` | signs off every cell in parallel (up to nproc). Writes `build/reports/<cell>.json` and prints the table |
+| `check` | signs off every cell in parallel (up to nproc): builds every cell, runs Magic DRC and the kit's KLayout deck once over all the cells' contexts (`signoff/batch.py`), then each cell's other stages. Writes `build/reports/<cell>.json` and prints the table |
 | `array` | the abutment array with Magic DRC, KLayout DRC and our check (`build/reports/abut_array.json`), then the blocks `allcells`, `shifter_d3l`, `shifter_dom` through ORFS and sign-off (the shifters also in ngspice at tt and ss), then `reports/shifter.md` |
 | `block` | one block (`BLOCK=allcells`, `shifter_d3l` or `shifter_dom`) through ORFS and its sign-off |
 | `bench` | prints the seconds per cell and stage, and the whole library's wall time at nproc and at 2 processes |
@@ -87,7 +87,7 @@ The package's folders follow the pipeline, one line each:
 
 - `etchsizer/tech/`: the process as we use it: rule table and layer map loaders (`rules.py`, `layers.py`), our device PCells (`pcells.py`), the row template (`template.py`).
 - `etchsizer/cells/`: the cell families: one decorated generator per family with its record (`registry.py`) and typed parameters (`params.py`), the drawing primitives (`plan.py`, `cmos.py`, `pins.py`), the cells' sources (`library.py`, `schematic.py`).
-- `etchsizer/signoff/`: Magic, the kit's KLayout deck, netgen, our relaxed-rule check (`rulecheck.py`), a cell's whole sign-off (`check.py`), the placement contexts and abutment array (`arrays.py`, `abutment.py`), the kit XOR (`xor.py`).
+- `etchsizer/signoff/`: Magic, the kit's KLayout deck, netgen, our relaxed-rule check (`rulecheck.py`), a cell's whole sign-off (`check.py`), one DRC session over many contexts (`batch.py`), the placement contexts and abutment array (`arrays.py`, `abutment.py`), the kit XOR (`xor.py`).
 - `etchsizer/sim/`: libngspice sessions (one per process, models loaded once), the static benches and the dynamic cells' protocol benches.
 - `etchsizer/char/`: characterization (NLDM, power, leakage) and the Liberty files, their re-simulation and the accuracy against the kit.
 - `etchsizer/sizing/`: the sizing loop (`size.py`), its canonical netlist (`canonical.py`) and Pareto sets (`pareto.py`).

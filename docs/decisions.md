@@ -466,3 +466,68 @@ at tt, ss and ff in CI). A characterization of es_nand2_1 and es_and2_d3l_1 at t
 cell groups identical to the committed ones; es_nand2_1 at tt: model load 9.6 s -> 0.14 s, the session
 23.6 s -> 11.2 s (two runs minutes apart, both with CI beside them). The independent re-simulation
 (`char/resim.py`) and the kit's size probe (`char/kit.py`) keep the whole `.lib` section.
+
+## 2026-12-17 — One Magic DRC session and one kit-deck run over all the contexts (issue 32)
+
+`check_all` (`make check`, tests/test_cells.py) used to run Magic DRC (about 1 s) and the kit's KLayout deck
+(about 5.2 s, mostly start-up and deck set-up) once per cell on its context (tap | cell | tap). Now it builds
+every cell in the pool (each pool process builds a share of the cells), then `signoff/batch.py` writes one
+GDS (`build/batch_drc/batch.gds`) holding every context in one row and runs Magic DRC (drc(full), euclidean,
+the same script as `magic.drc`) and the kit deck (feol, beol, offgrid, as `klayout_drc.drc`) once on it, the
+two tools at the same time; then each cell's other stages run in the pool with its DRC stages filled in.
+`check_cell(name)` alone still runs its own DRC. The report JSON keeps its stage keys; a batch-filled DRC
+stage also carries `batch: {contexts, seconds}`, and its `seconds` is the cell's share of the run.
+
+**How far a rule reaches** (how the spacing was chosen). Read from the kit's files (tests/test_signoff.py,
+`test_batch_gap_exceeds_the_reach_of_every_rule_of_both_decks`, does the same reading on every run):
+- Magic's `drc` section: the largest distance of any rule is rdl.6, 19.66 um (`spacing glass metrdl 19660`,
+  RDL to an unrelated pad, in drc(full)); the next are dnwell.3 (6.3 um) and nwell.7 (4.5 um). Area values
+  are not distances.
+- Magic's DRC CIF style (`style drc`, the layers its cifmaxwidth / cifspacing rules test): the largest grow
+  of a layer, counting the grows of the layers it is made from, is 14.915 um: `ptap_reach`, `ntap_reach`,
+  `dptap_reach` (a tap grown by 17 x 0.84 + 0.635 or 11 x 1.27 + 0.945 um) for LU.2, LU.3 and LU.2.1. So a
+  neighbour's tap closer than 15 um would satisfy another cell's latch-up rule. `bloat-all` (e.g. an nwell
+  with a tap, LU's nwell.4-like `nwell_missing_tap`) and `close` follow connected shapes or enclosed holes and
+  cannot cross an empty gap.
+- The kit deck: the largest distance argument is dnwell.3's `space(6.3)`; `interacting` / `not_interacting`
+  need shapes to touch; the deck runs in deep mode with no tiles and has no density or whole-layout rule.
+So `batch.REACH_UM` = 20 um bounds every rule. Two contexts' bounding boxes are `GAP_UM` = 40 um apart
+(offsets on whole um, so the 5 nm grid and off-grid checks are unchanged); a context's slot is its box grown
+by 10 um, and slots stay 20 um apart.
+
+**Attribution.** Magic writes every box of `drc listall why` (internal units, with `cif scale out`: Magic
+rescaled this GDS's grid to 0.005 um); the deck's .lyrdb items are placed in the top through their cells'
+references. Every marker must lie inside exactly one slot: one touching two slots, or outside every slot,
+is an EtchError (the whole tool's stage fails for every cell, never a dropped marker). A garbled, truncated or
+missing result is an EtchError too (`magic.read_drc_boxes`, `klayout_drc.read_report`).
+
+**The hierarchy must stay as in the context's own run.** First each context was one instance under the batch
+top (one level deeper than in its own run). Magic then counted differently: an li1 box 20 nm below li.3
+drawn inside es_inv_1 (not in the context's top) gave 8 boxes in the batch at x = 44 um (one box twice, two
+cut at x = 46.40 um) against 4 in the context's own run; at x = 0 it gave 4. With each context's top flattened
+one level into the batch top (the tap and cell instances and the top's own shapes sit in the batch top, as
+they sit in the context's top), it gave 4 at every offset tried (1 to 800 um, 13 offsets). The kit deck gave
+the same item counts both ways. The test fixture keeps that case (the box inside the cell) beside the same box
+in the context's top (4 Magic boxes, 1 li.3 item) and two clean contexts: every count equals the context's own
+run; with the flattening removed (a copy of the package) the test fails (8 != 4).
+
+**Measured** (`/usr/bin/time` around a script calling `check.check_all(jobs=2)` on the whole library, 26
+cells, `ETCHSIZER_BUILD` a scratch folder, `OMP_NUM_THREADS=1`, pinned to two cores with `taskset -c 6,7`;
+the machine was shared with other jobs):
+
+```
+cd <tree> && ETCHSIZER_BUILD=/tmp/bdrc-build-X OMP_NUM_THREADS=1 PYTHONPATH=<tree> \
+  taskset -c 6,7 /usr/bin/time -f "%e s wall %U user %S sys" .venv/bin/python run_all.py
+# run_all.py: from etchsizer.signoff import check; check.check_all(jobs=2) under if __name__ == "__main__"
+```
+
+| tree | wall | user | sys | CPU (user + sys) |
+|---|---|---|---|---|
+| before (i32-cost, f50b2e9) | 504.4 s | 945.4 s | 50.5 s | 995.8 s |
+| after (this change) | 420.6 s | 779.8 s | 39.0 s | 818.8 s |
+
+177 CPU seconds less (18 %); 84 s less wall. The batch took 2.1 s (Magic) and 5.7 s (KLayout) for the 26
+contexts, at the same time; before, the per-cell DRC stages summed to 43 s (Magic) and 225 s (KLayout) of
+wall time, stretched by the dynamic cells' simulations sharing the two cores. Both runs: 26 of 26 pass, and
+every cell's stage keys, DRC counts, rules and verdicts are the same. The rest of the CPU is the
+simulations, mostly the dynamic cells'.
