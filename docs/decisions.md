@@ -486,8 +486,8 @@ stage also carries `batch: {contexts, seconds}`, and its `seconds` is the cell's
 - Magic's DRC CIF style (`style drc`, the layers its cifmaxwidth / cifspacing rules test): the largest grow
   of a layer, counting the grows of the layers it is made from, is 14.915 um: `ptap_reach`, `ntap_reach`,
   `dptap_reach` (a tap grown by 17 x 0.84 + 0.635 or 11 x 1.27 + 0.945 um) for LU.2, LU.3 and LU.2.1. So a
-  neighbour's tap closer than 15 um would satisfy another cell's latch-up rule. `bloat-all` (e.g. an nwell
-  with a tap, LU's nwell.4-like `nwell_missing_tap`) and `close` follow connected shapes or enclosed holes and
+  neighbour's tap closer than 15 um would satisfy another cell's latch-up rule. `bloat-all` (e.g. nwell.4's
+  `nwell_missing_tap`: an nwell that holds no N tap) and `close` follow connected shapes or enclosed holes and
   cannot cross an empty gap.
 - The kit deck: the largest distance argument is dnwell.3's `space(6.3)`; `interacting` / `not_interacting`
   need shapes to touch; the deck runs in deep mode with no tiles and has no density or whole-layout rule.
