@@ -751,3 +751,18 @@ def test_check_all_fills_the_drc_stages_from_one_batch():
                 (own["stages"][k]["count"], own["stages"][k]["by_rule"], own["stages"][k]["passed"])
         assert r["passed"] and own["passed"]
         assert json.loads((BUILD / "reports" / f"{n}.json").read_text())["stages"].keys() == r["stages"].keys()
+
+
+def test_a_failed_batch_fails_the_cells_drc_stage():
+    """A batch whose Magic run failed (its error, as batch.drc gives it) or that gave a cell no result fails
+    that cell's stage and the cell; the other tool's result stays."""
+    from etchsizer.signoff import check
+    b = check.build("es_fill_1")
+    clean = {"count": 0, "by_rule": {}, "verdict": "clean", "seconds": 0.1}
+    r = check.check_cell("es_fill_1", sims=False, built=b,
+                         drc={"magic_drc": {"error": "Magic batch DRC wrote no result: see x", "passed": False},
+                              "klayout_drc": clean})
+    assert r["passed"] is False and "wrote no result" in r["stages"]["magic_drc"]["error"]
+    assert r["stages"]["klayout_drc"]["passed"] is True and r["stages"]["build"] == b
+    r = check.check_cell("es_fill_1", sims=False, built=b, drc={"magic_drc": clean})
+    assert r["passed"] is False and "no klayout_drc result" in r["stages"]["klayout_drc"]["error"]

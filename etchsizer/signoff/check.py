@@ -311,14 +311,17 @@ def check_all(names: list[str] | None = None, jobs: int | None = None, sims: boo
             drcs = batch.drc([(n, built[n]["ctx"], built[n]["ctx_top"]) for n in ok], BUILD / "batch_drc")
         except EtchError as e:      # the composed layout could not be written: every cell's DRC fails
             drcs = {n: {k: {"error": str(e), "passed": False} for k in ("magic_drc", "klayout_drc")} for n in ok}
-        flagged = {k: [n for n in ok if drcs[n][k].get("count", 1) or "error" in drcs[n][k]]
-                   for k in ("magic_drc", "klayout_drc")}
         some = next(iter(drcs.values()))
         secs = {k: some[k].get("batch", {}).get("seconds") for k in ("magic_drc", "klayout_drc")}
+        said = []
+        for k in ("magic_drc", "klayout_drc"):
+            if "error" in some[k]:
+                said.append(f"{k} ERROR: {some[k]['error']}")
+            else:
+                flagged = [n for n in ok if drcs[n][k]["count"]]
+                said.append(f"{k} flags {' '.join(flagged) if flagged else 'none'}")
         print(f"batch DRC of {len(ok)} contexts (Magic {secs['magic_drc']} s, KLayout {secs['klayout_drc']} s; "
-              f"elapsed {time.perf_counter() - t0:.1f} s): "
-              + "; ".join(f"{k} flags {' '.join(v) if v else 'none'}" for k, v in flagged.items()),
-              file=out, flush=True)
+              f"elapsed {time.perf_counter() - t0:.1f} s): " + "; ".join(said), file=out, flush=True)
     results = []
     with fresh_process_pool(min(jobs, len(names))) as ex:
         futs = {ex.submit(_worker, n, sims, verbose, built[n], drcs.get(n)): n for n in names}
