@@ -46,7 +46,12 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
 # fixtures run once. Without -n the groups are ignored and everything runs in file order.
 # test_runfolders (its inner pytest sessions and audited parallel drivers, two processes at a time) goes with
 # the blocks: that worker ends long before the other; so does test_newfamily (a family from a folder of its own).
-FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders", "test_parallel", "test_newfamily")
+# Measured balance (issue 32's cost model, 8 cores, b440586): the main worker's stages took 1,100 s and the
+# flow worker's 645 s, so the KLayout LVS and views (test_views), the energy-window convergence
+# (test_char_energy: it extracts its three cells itself) and the sign-off wrappers' planted cases (test_signoff),
+# none of which reads what test_cells built, run beside the blocks.
+FLOW_STAGES = ("test_block", "test_shifter", "test_runfolders", "test_parallel", "test_newfamily", "test_views",
+               "test_char_energy", "test_signoff")
 
 
 def pytest_collection_modifyitems(config, items):
