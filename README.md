@@ -57,14 +57,14 @@ prints the rows and exits non-zero.
 | `check` | signs off every cell in parallel (up to nproc): builds every cell, runs Magic DRC and the kit's KLayout deck once over all the cells' contexts (`signoff/batch.py`), then each cell's other stages. Writes `build/reports/<cell>.json` and prints the table |
 | `array` | the abutment array with Magic DRC, KLayout DRC and our check (`build/reports/abut_array.json`), then the blocks `allcells`, `shifter_d3l`, `shifter_dom` through ORFS and sign-off (the shifters also in ngspice at tt and ss), then `reports/shifter.md` |
 | `block` | one block (`BLOCK=allcells`, `shifter_d3l` or `shifter_dom`) through ORFS and its sign-off |
-| `bench` | prints the seconds per cell and stage, and the whole library's wall time at nproc and at 2 processes |
+| `bench` | prints the CI cost model of the last `make test` (`python -m etchsizer cost`: CPU seconds per stage, per cell, and the two-core time projected at 100 cells), then the seconds per cell and stage of the sign-off, and the whole library's wall time at nproc and at 2 processes |
 | `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
 | `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL) and the Verilog views |
 | `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). A library cell not in the Liberty yet stops it with a one-line error naming the cell and `make char` |
 | `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
-| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible, parallel jobs write apart. Two pytest-xdist workers: the place-and-route blocks (`test_block`, `test_shifter`, with `test_runfolders`) beside every other stage in file order (`tests/conftest.py: FLOW_STAGES`), each worker in a build folder of its own (`build/test-gw0/`, `build/test-gw1/`); the 20 slowest tests are listed at the end. A skipped, xfailed or xpassed test fails the run |
+| `test` | pytest: every cell signs off, the array is clean, builds are deterministic, planted faults are caught, views and Liberty equal their regeneration, the sizing loop is reproducible, parallel jobs write apart. Two pytest-xdist workers: the place-and-route blocks (`test_block`, `test_shifter`, with `test_runfolders`, `test_parallel`, `test_newfamily`, `test_views`, `test_char_energy` and `test_signoff`) beside every other stage in file order (`tests/conftest.py: FLOW_STAGES`), each worker in a build folder of its own (`build/test-gw0/`, `build/test-gw1/`); the 20 slowest tests are listed at the end. A skipped, xfailed or xpassed test fails the run |
 | `report` | writes `reports/library.md` and `.json`: every cell's area, transistors and sign-off status beside the kit's nearest cell, delay and energy of both on the same bench (ours on our extraction, the kit's on its own GDS extracted by our Magic flow), the qmux forms beside `sky130_fd_sc_hd__a22o_1` on the sizing loop's bench, the paper's ratios beside ours, and the CI stage times of the last `make test` |
 | `clean` | removes `build/` |
 
@@ -367,6 +367,45 @@ them the Liberty's last digits (the cause of the regeneration compare failing in
 only the canonical environment. This stop, the regeneration compare passed in fresh clones in three other
 folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
 
+### The cost model (issue 32)
+
+`tests/conftest.py` measures the CPU seconds of each test phase (set-up, call, tear-down) in the worker that
+runs it: the worker's own and those of the child processes it reaped (Magic, netgen, KLayout, ngspice, ORFS, the
+process pools). The stage summary prints, per stage, its CPU and wall seconds and its CPU seconds per cell (a
+stage whose work grows with the library), per dynamic cell, or per run (a fixed set of cases), as
+`etchsizer/report/cost.py: SCALE` says each stage grows, and then a line projecting the two-core wall time at
+this library and at 100 cells: the stages' CPU seconds (scaled to 100 cells), over two cores, divided by the
+run's own utilization when the run had two cores, otherwise at utilization 1, which is a bound below (the line
+says which). `python -m etchsizer cost` (the first half of `make bench`) prints the same from
+build/reports/ci_stages.json. A stage of tests/ that has no scale fails the run.
+
+The same checks, made cheaper (every figure and its command in docs/decisions.md):
+- every ngspice deck of ours loads the corner's continuous models of the kit's `.lib` section, without its legacy
+  discrete models (a model load of 3-9 s becomes 0.15 s; the same waveforms to every printed digit, checked in
+  CI); the independent re-simulation keeps the whole section;
+- the re-simulation check puts every side condition of every pick into four decks a corner (one model load
+  each) instead of one run per condition;
+- `check_all` runs Magic DRC and the kit's KLayout deck once over every cell's context (`signoff/batch.py`);
+- the run-folder audit runs the damage driver on seven damages that cover every kind of campaign job (the
+  whole campaign runs in test_damage);
+- test_views, test_char_energy and test_signoff run in the flow worker (the main worker took 1,100 s against
+  the flow worker's 645 s on 8 cores).
+
+CPU seconds of the largest stages on 8 cores, clean clones with an empty HOME, `CI=true bash .ci/run` (other
+jobs of this session beside the first run):
+
+| stage | 6a67818 (before) | b440586 (after) |
+|---|---|---|
+| test_char | 3417 | 2227 |
+| test_cells | 2053 | 835 |
+| test_runfolders | 455 | 193 |
+| test_char_energy | 452 | 249 |
+| test_views | 441 | 393 |
+| test_shifter | 355 | 342 |
+| test_dynamic | 334 | 76 |
+| every stage | 8274 (wall 1722 s, 486 passed, 1 failed: the duration scan on cost.py, fixed in 40237a2) | 4796 (wall 1143 s, 495 passed) |
+| projected 2-core wall at 26 / 100 cells (bound below) | 68.9 / 223.9 min | 40.0 / 128.4 min |
+
 ## Status
 
 - Issue 2 (foundation): done. Five more static cells (nand2, nor2, and2, or2, mux2) for the control unit.
@@ -385,7 +424,8 @@ folders (/tmp/ci6, /tmp/ci2, /tmp/ci8 on 6, 2 and 8 cores).
   `reports/shifter.md` are in `make array` (not in CI). The three
   blocks' flow and sign-off take the times under Test time (the blocks worker).
 - Issue 7: the damage campaign (`make damage`, 16 damages, all caught), the CI stage summary and the library
-  report (`make report`) are done; the whole check takes 33.2 minutes on 2 cores (Test time).
+  report (`make report`) are done; the whole check took 33.2 minutes on 2 cores at ca7562f (Test time; it
+  grew to 82.5 minutes by 348c38e, issue 32).
 - Issue 11: the unmet list (`python -m etchsizer unmet`, printed at the end of `make test`), no skipped test,
   the release gate (`make release VERSION=x.y.z`), one OpenMP thread per ngspice run, a build folder per
   xdist worker, a fixed OpenROAD seed, no wall-clock verdict, `.ci/run` installs its Debian packages.
