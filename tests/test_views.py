@@ -2,7 +2,8 @@
 
 - the committed views/ files equal regenerated ones;
 - LEF vs layout: every LEF pin RECT on a pin shape of its net (fault: a RECT moved off its shape);
-- the kit's KLayout LVS deck on every cell against the CDL (fault: two pins swapped in a CDL copy);
+- the kit's KLayout LVS deck on every cell against the CDL, in two deck runs over the library (faults, in a run of
+  their own: two pins swapped, a wrong width, a device in a fill cell; the batch equals the per-cell run);
 - the kit-XOR check (proof: a flipped kit cell is found equal to its original);
 - OpenROAD reads the sky130hs tech LEF + our SITE addendum + our cell LEF without a warning or error
   (fault: without the addendum it warns), and routes a small design of every cell with 0 violations.
@@ -176,20 +177,64 @@ def _swap_nets(cdl_text: str, cell: str, a: str, b: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def _lvs_job(args):
-    key, gds, cell, cdl_path, wd = args
-    r = klayout_lvs.lvs(Path(gds), cell, Path(cdl_path), Path(wd))
-    return key, r
+def _subckt_block(cdl_text: str, cell: str) -> str:
+    """The lines of .SUBCKT cell .. .ENDS cell of a CDL text."""
+    m = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS {re.escape(cell)}\n", cdl_text, re.M | re.S)
+    assert m, cell
+    return m.group(0)
+
+
+def _renamed(block: str, cell: str, new: str) -> str:
+    return block.replace(f".SUBCKT {cell} ", f".SUBCKT {new} ", 1).replace(f".ENDS {cell}\n", f".ENDS {new}\n", 1)
+
+
+def _renamed_gds(src: Path, new: str, dst: Path) -> Path:
+    """A copy of a one-cell GDS whose cell is named ``new``."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    ly.top_cell().name = new
+    ly.write(str(dst))
+    return dst
+
+
+def _texts(gds: Path) -> list[str]:
+    """Every label of a one-cell GDS."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return [t.text_string for li in ly.layer_indexes() for t in ly.top_cell().shapes(li).each(kdb.Shapes.STexts)]
+
+
+def _label_renamed(src: Path, new: str, label: str, to: str, dst: Path) -> Path:
+    """A copy of a one-cell GDS (cell renamed ``new``) whose label ``label`` reads ``to``."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    c = ly.top_cell()
+    c.name = new
+    hits = [(li, t) for li in ly.layer_indexes() for t in c.shapes(li).each(kdb.Shapes.STexts) if t.text_string == label]
+    assert len(hits) == 1, (label, len(hits))
+    li, t = hits[0]
+    c.shapes(li).insert(kdb.Text(to, t.text_trans))
+    c.shapes(li).erase(t)
+    ly.write(str(dst))
+    return dst
+
+
+def _batch_job(args):
+    key, gds, cdl_path, wd = args
+    return key, klayout_lvs.lvs_batch({n: Path(g) for n, g in gds.items()}, Path(cdl_path), Path(wd))
 
 
 @pytest.fixture(scope="module")
 def lvs_results(tmp_path_factory):
-    """Every cell against the committed CDL, and the planted faults, all in parallel."""
+    """Every cell against the committed CDL, in the batches klayout_lvs.plan makes of the library (cells with
+    devices, device-less cells: one deck run each), and the planted faults in one more batch: each fault's
+    subcircuit renamed <cell>__<fault> (its GDS copy renamed the same) beside the library's own subcircuits in
+    one CDL, with two untouched cells (the faulted cell itself and another) in the same run. The runs go in
+    parallel."""
     wd = tmp_path_factory.mktemp("klvs")
     lib_cdl = VIEWS_DIR / cdl.CDL_NAME
     text = lib_cdl.read_text()
-    gds = {n: check.build(n)["gds"] for n in NAMES}
-    jobs = [(("cell", n), gds[n], n, str(lib_cdl), str(wd / n)) for n in NAMES]
+    gds = {n: Path(check.build(n)["gds"]) for n in NAMES}
     faults = {}
     def io(n):
         return model_ports(library.info(n).verilog, n)
@@ -203,15 +248,37 @@ def lvs_results(tmp_path_factory):
     fill = next(n for n in NAMES if library.info(n).record.role == "fill")
     faults["device_in_fill"] = (fill, text.replace(f".ENDS {fill}\n",
                                                    f"MX VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1u L=0.15u m=1\n.ENDS {fill}\n"))
+    other = next(n for n in NAMES if n != cell and klayout_lvs.cdl_devices(lib_cdl, n))
+    fault_gds, blocks, fault_of = {c: gds[c] for c in (cell, other)}, [], {}
     for k, (c, t) in faults.items():
         assert t != text, k
-        p = wd / f"{k}.cdl"
-        p.write_text(t)
-        jobs.append((("fault", k), gds[c], c, str(p), str(wd / k)))
+        new = f"{c}__{k}"
+        blocks.append(_renamed(_subckt_block(t, c), c, new))
+        assert blocks[-1] != _renamed(_subckt_block(text, c), c, new), k
+        fault_gds[new] = _renamed_gds(gds[c], new, wd / f"{new}.gds")
+        fault_of[new] = k
+    # a layout fault: the faulted cell's first label that names no schematic pin (an internal net), renamed;
+    # alone, the cell gets a pin for that net (a failing one); in a batch the net has no pin
+    pins = {p.upper() for p in subckt_ports(lib_cdl, cell)}
+    lab = next(t for t in _texts(gds[cell]) if t.upper() not in pins)
+    new = f"{cell}__label_renamed"
+    blocks.append(_renamed(_subckt_block(text, cell), cell, new))
+    fault_gds[new] = _label_renamed(gds[cell], new, lab, f"{lab}Q", wd / f"{new}.gds")
+    fault_of[new] = "label_renamed"
+    fault_cdl = wd / "faults.cdl"
+    fault_cdl.write_text(text + "\n" + "\n".join(blocks))
+    batches = klayout_lvs.plan(NAMES, lib_cdl, 2)
+    jobs = [(("lib", i), {n: str(gds[n]) for n in b}, str(lib_cdl), str(wd / f"lib{i}")) for i, b in enumerate(batches)]
+    jobs.append((("faults", 0), {n: str(g) for n, g in fault_gds.items()}, str(fault_cdl), str(wd / "faults")))
     t0 = time.perf_counter()
     with ProcessPoolExecutor(max_workers=min(len(jobs), nproc() or 1)) as ex:
-        res = dict(ex.map(_lvs_job, jobs))
-    res["wall"] = time.perf_counter() - t0
+        out = dict(ex.map(_batch_job, jobs))
+    res = {"wall": time.perf_counter() - t0, "faulted_cell": cell, "fill": fill, "controls": (cell, other),
+           "runs": len(jobs), "fault_cdl": fault_cdl, "fault_gds": fault_gds, "renamed_label": lab}
+    for i in range(len(batches)):
+        res.update({("cell", n): r for n, r in out[("lib", i)].items()})
+    for n, r in out[("faults", 0)].items():
+        res[("fault", fault_of[n]) if n in fault_of else ("control", n)] = r
     return res
 
 
@@ -219,6 +286,17 @@ def lvs_results(tmp_path_factory):
 def test_klayout_lvs_cell(lvs_results, name):
     r = lvs_results[("cell", name)]
     assert r["match"], f"{name}: {r['verdict']} (see {r['report']})"
+
+
+def test_klayout_lvs_library_in_two_runs(lvs_results):
+    """One deck run for the cells with devices, one for the device-less cells (the deck's two modes)."""
+    runs = {}
+    for n in NAMES:
+        runs.setdefault(str(lvs_results[("cell", n)]["report"]), []).append(n)
+    assert len(runs) == 2, runs
+    for cells in runs.values():
+        assert all(lvs_results[("cell", n)]["batch"]["cells"] == len(cells) for n in cells)
+    assert lvs_results["runs"] == 3        # and the faults' run
 
 
 def test_klayout_lvs_planted_pin_swap(lvs_results):
@@ -233,6 +311,93 @@ def test_klayout_lvs_planted_deck_faults(lvs_results):
     for k in ("wrong_width", "device_in_fill"):
         r = lvs_results[("fault", k)]
         assert not r["match"] and "deck: Netlists don't match" in r["problems"], (k, r["problems"])
+
+
+def test_klayout_lvs_batch_fault_fails_its_cell_only(lvs_results):
+    """In the faults' run, each fault fails its own renamed cell; the untouched cells of the same run (the
+    faulted cell itself among them) pass, with the verdict they have in the library's run."""
+    for c in lvs_results["controls"]:
+        r = lvs_results[("control", c)]
+        assert r["match"], (c, r["verdict"])
+        assert r["batch"]["cells"] == 7 and r["report"] == lvs_results[("fault", "swap_signal")]["report"]
+        lib = lvs_results[("cell", c)]
+        assert (r["verdict"], r["problems"], r["devices"]) == (lib["verdict"], lib["problems"], lib["devices"])
+
+
+def _same_verdict(a: dict, b: dict) -> tuple:
+    return (a["match"], a["verdict"], a["problems"], a["devices"]) == (b["match"], b["verdict"], b["problems"], b["devices"])
+
+
+def test_klayout_lvs_batch_equals_per_cell(lvs_results, tmp_path):
+    """The batch gives the verdict lvs() gives on the cell alone: a cell with devices and labelled internal nets
+    (pins when the cell runs alone, checked as such in the batch), the faulted cell, a device-less cell, and the
+    layout fault whose internal label is renamed (the same problems, in another order)."""
+    lib_cdl = VIEWS_DIR / cdl.CDL_NAME
+    faulted = lvs_results["faulted_cell"]
+    def internal(n):
+        pins = {p.upper() for p in subckt_ports(lib_cdl, n)}
+        return [t for t in _texts(Path(check.build(n)["gds"])) if t.upper() not in pins]
+    inner = next(n for n in NAMES if n != faulted and klayout_lvs.cdl_devices(lib_cdl, n) and internal(n))
+    empty = next(n for n in NAMES if klayout_lvs.cdl_devices(lib_cdl, n) == 0)
+    cells = [inner, faulted, empty]
+    off = f"{faulted}__label_renamed"
+    jobs = [(n, str(check.build(n)["gds"]), n, str(lib_cdl), str(tmp_path / n)) for n in cells]
+    jobs.append((off, str(lvs_results["fault_gds"][off]), off, str(lvs_results["fault_cdl"]), str(tmp_path / off)))
+    with ProcessPoolExecutor(max_workers=min(len(jobs), nproc() or 1)) as ex:
+        alone = dict(ex.map(_lvs_job, jobs))
+    for n in cells:
+        a, b = alone[n], lvs_results[("cell", n)]
+        assert _same_verdict(a, b), (n, a["verdict"], a["problems"], b["verdict"], b["problems"])
+    a, b = alone[off], lvs_results[("fault", "label_renamed")]
+    pin = f"layout pin {lvs_results['renamed_label']}Q has no schematic pin or net of that name"
+    assert not a["match"] and pin in a["problems"], a["problems"]
+    assert not b["match"] and sorted(b["problems"]) == sorted(a["problems"]), (a["problems"], b["problems"])
+    assert b["devices"] == a["devices"]
+
+
+def _lvs_job(args):
+    key, gds, cell, cdl_path, wd = args
+    return key, klayout_lvs.lvs(Path(gds), cell, Path(cdl_path), Path(wd))
+
+
+def test_klayout_lvs_batch_report_missing_or_garbled(lvs_results, tmp_path):
+    """A missing, garbled or verdict-less run is an EtchError; a cell the report does not hold fails."""
+    r = lvs_results[("cell", "es_inv_1")]
+    report, log = Path(r["report"]), Path(r["batch"]["log"])
+    out, wd = log.read_text(), report.parent
+    batch_cdl = wd / "batch.cdl"
+    names = [n for n in NAMES if lvs_results[("cell", n)]["report"] == r["report"]]
+    again = klayout_lvs.batch_results(report, out, log, names, batch_cdl, 1.0)
+    assert all(again[n]["match"] for n in names)
+    with pytest.raises(EtchError, match="does not exist"):
+        klayout_lvs.batch_results(tmp_path / "none.lvsdb", out, log, names, batch_cdl, 1.0)
+    for i, garble in enumerate((report.read_text()[: len(report.read_text()) // 2], "#%lvsdb-klayout\nJ(\n", "")):
+        bad = tmp_path / f"garbled{i}.lvsdb"
+        bad.write_text(garble)
+        with pytest.raises(EtchError, match="unreadable|holds no comparison"):
+            klayout_lvs.batch_results(bad, out, log, names, batch_cdl, 1.0)
+    with pytest.raises(EtchError, match="gave no verdict"):
+        klayout_lvs.batch_results(report, out.replace(klayout_lvs.MATCH_LINE, "").replace(klayout_lvs.MISMATCH_LINE, ""),
+                                  log, names, batch_cdl, 1.0)
+    # a cell of the CDL that this run did not place
+    absent = next(n for n in NAMES if n not in names)
+    got = klayout_lvs.batch_results(report, out, log, names + [absent], batch_cdl, 1.0)[absent]
+    assert not got["match"] and any(absent in p for p in got["problems"]), got
+
+
+def test_klayout_lvs_batch_refuses_bad_input(tmp_path):
+    lib_cdl = VIEWS_DIR / cdl.CDL_NAME
+    g = {n: Path(check.build(n)["gds"]) for n in ("es_inv_1", "es_tap")}
+    with pytest.raises(EtchError, match="with and without devices"):
+        klayout_lvs.compose(g, lib_cdl, tmp_path / "a")
+    with pytest.raises(EtchError, match="not es_buf_1"):
+        klayout_lvs.compose({"es_buf_1": g["es_inv_1"]}, lib_cdl, tmp_path / "b")
+    with pytest.raises(EtchError, match="no '.SUBCKT es_nope'"):
+        klayout_lvs.plan(["es_inv_1", "es_nope"], lib_cdl, 2)
+    assert klayout_lvs.plan(["es_inv_1", "es_tap", "es_buf_1", "es_nand2_1"], lib_cdl, 1) == \
+        [["es_inv_1", "es_buf_1", "es_nand2_1"], ["es_tap"]]
+    assert klayout_lvs.plan(["es_inv_1", "es_tap", "es_buf_1", "es_nand2_1"], lib_cdl, 3) == \
+        [["es_inv_1", "es_buf_1"], ["es_nand2_1"], ["es_tap"]]
 
 
 # -- kit XOR -----------------------------------------------------------------------------------------

@@ -21,7 +21,6 @@ name on both sides, and every schematic pin to be paired.
 """
 from __future__ import annotations
 
-import functools
 import math
 import re
 import time
@@ -95,13 +94,13 @@ def compare_db(lvsdb: Path, cell: str) -> tuple[list[str], int]:
     return problems, devices
 
 
-def compare_xref(x, cell: str, internal_labels: list[str] | None = None) -> tuple[list[str], int, bool]:
+def compare_xref(x, cell: str, nested: bool = False) -> tuple[list[str], int, bool]:
     """Problems of circuit ``cell`` in a cross-reference, the layout's device count, and the deck's own verdict
     on the circuit (every pair of that name has status Match).
 
-    ``internal_labels`` (batch runs only, see lvs_batch): the cell's label names that are not schematic pins.
-    A cell run alone gets a layout pin for each of them (the deck's simplify makes every named net of the top
-    circuit a pin); in a batch the cell is not the top, so each is checked here as that pin would be."""
+    ``nested`` (batch runs, see lvs_batch): the cell is not the top of the run. Alone, the deck's simplify makes
+    every named net of the top circuit a pin, and a pin without a schematic pin must match the schematic net
+    of its name; nested, the cell's named nets without a pin are checked the same way."""
     problems, pairs, devices, deck_ok = [], 0, 0, True
     for cp in x.each_circuit_pair():
         a, b = cp.first(), cp.second()
@@ -129,10 +128,12 @@ def compare_xref(x, cell: str, internal_labels: list[str] | None = None) -> tupl
                     problems.append(f"schematic pin {pb.name()} has no layout pin")
             elif not _names_agree(pa.name(), pb.name()):
                 problems.append(f"layout pin {pa.name()} is matched to schematic pin {pb.name()}")
-        for name in internal_labels or []:
-            q = next((q for q in x.each_net_pair(cp) if q.first() and _names_agree(q.first().name, name)), None)
-            if q is None or q.second() is None or not _names_agree(name, q.second().name):
-                problems.append(f"layout pin {name} has no schematic pin or net of that name")
+        if nested:
+            for q in x.each_net_pair(cp):
+                na, nb = q.first(), q.second()
+                if na is not None and _named(na.name) and na.pin_count() == 0 and \
+                        (nb is None or not _names_agree(na.name, nb.name)):
+                    problems.append(f"layout pin {na.name} has no schematic pin or net of that name")
         for np_ in x.each_net_pair(cp):
             na, nb = np_.first(), np_.second()
             if na is None and nb is not None and not devices:
@@ -231,21 +232,6 @@ def cdl_subckts(cdl: Path) -> dict[str, tuple[list[str], int]]:
     return out
 
 
-@functools.lru_cache(maxsize=None)
-def label_layers() -> frozenset[tuple[int, int]]:
-    """(layer, datatype) of every label layer the deck attaches to a conductor: a ``X = labels(L, D)`` whose
-    X appears in a ``connect(..)``, read from the deck."""
-    text = deck().read_text()
-    layers = {m[0]: (int(m[1]), int(m[2])) for m in re.findall(r"^\s*(\w+)\s*=\s*labels\(\s*(\d+)\s*,\s*(\d+)\s*\)",
-                                                               text, re.M)}
-    used = {v for m in re.findall(r"^\s*connect\(\s*(\w+)\s*,\s*(\w+)\s*\)", text, re.M) for v in m}
-    out = frozenset(ll for v, ll in layers.items() if v in used)
-    if not out:
-        raise EtchError(f"no attached label layer read from {deck()} (labels(L, D) named in connect()): "
-                        "the deck changed; update klayout_lvs.label_layers")
-    return out
-
-
 def plan(cells: list[str], cdl: Path, jobs: int = 1) -> list[list[str]]:
     """Cells split into batches for lvs_batch: the cells whose CDL subcircuit has devices apart from the
     device-less ones (the two are run in different deck modes), then the largest batch halved until there
@@ -262,7 +248,7 @@ def plan(cells: list[str], cdl: Path, jobs: int = 1) -> list[list[str]]:
     return groups
 
 
-def compose(gds: dict[str, Path], cdl: Path, workdir: Path) -> tuple[Path, Path, dict[str, list[str]], bool]:
+def compose(gds: dict[str, Path], cdl: Path, workdir: Path) -> tuple[Path, Path, bool]:
     """Write the batch's layout and schematic into ``workdir``: batch.gds, whose top ``BATCH_TOP`` holds one
     instance of every cell in a row (``GAP_UM`` between bounding boxes, offsets on whole um), and batch.cdl,
     the given CDL with a subcircuit ``BATCH_TOP`` that instantiates each cell once.
@@ -272,7 +258,7 @@ def compose(gds: dict[str, Path], cdl: Path, workdir: Path) -> tuple[Path, Path,
     ``b<k>_<pin>``, so the cell's net gets a pin as it does as the top of its own run, and the schematic top
     ties the instance's pins to nets of those names (the substrate's to the substrate net). Device-less cells
     (combine=true, no simplify): no label is repeated; run alone they get no pins either.
-    Returns (GDS, CDL, {cell: label names that are not schematic pins}, devices)."""
+    Returns (GDS, CDL, whether the cells have devices)."""
     subs = {k.upper(): v for k, v in cdl_subckts(cdl).items()}
     names = list(gds)
     if not names:
@@ -289,12 +275,10 @@ def compose(gds: dict[str, Path], cdl: Path, workdir: Path) -> tuple[Path, Path,
         raise EtchError("batch LVS: cells with and without devices in one batch (the deck runs them in two "
                         "modes): split them with klayout_lvs.plan()")
     devices = kinds.pop()
-    attached = label_layers()
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(BATCH_TOP)
     sch = [f".SUBCKT {BATCH_TOP}"]
-    internal: dict[str, list[str]] = {}
     x, um = 0, 1000
     for k, n in enumerate(names):
         path = Path(gds[n])
@@ -320,19 +304,11 @@ def compose(gds: dict[str, Path], cdl: Path, workdir: Path) -> tuple[Path, Path,
         x = (math.ceil(bb.moved(t.disp.x, 0).right / um) + GAP_UM) * um
         pins = subs[n.upper()][0]
         by_upper = {p.upper(): p for p in pins}
-        seen = []
         for li in ly.layer_indexes():
-            info = ly.get_info(li)
-            if (info.layer, info.datatype) not in attached:
-                continue
             for s in cell.shapes(li).each(kdb.Shapes.STexts):
-                name = s.text_string
-                pin = by_upper.get(name.upper())
-                if pin is None:
-                    seen.append(name)
-                elif devices and pin.upper() != SUBSTRATE.upper():
+                pin = by_upper.get(s.text_string.upper())
+                if devices and pin is not None and pin.upper() != SUBSTRATE.upper():
                     top.shapes(li).insert(kdb.Text(f"b{k}_{pin}", t * s.text_trans))
-        internal[n] = sorted(set(seen)) if devices else []
         sch.append(f"X{k} " + " ".join(SUBSTRATE if p.upper() == SUBSTRATE.upper() else f"b{k}_{p}" for p in pins)
                    + f" {n}")
     sch.append(f".ENDS {BATCH_TOP}")
@@ -344,22 +320,20 @@ def compose(gds: dict[str, Path], cdl: Path, workdir: Path) -> tuple[Path, Path,
     body = "\n".join(sch) + "\n"
     text = text[:end.start()] + body + text[end.start():] if end else text.rstrip("\n") + "\n\n" + body
     cdl_out.write_text(text)
-    return gds_out, cdl_out, internal, devices
+    return gds_out, cdl_out, devices
 
 
-def batch_results(report: Path, out: str, log: Path, names: list[str], cdl: Path, internal: dict[str, list[str]],
-                  secs: float) -> dict[str, dict]:
+def batch_results(report: Path, out: str, log: Path, names: list[str], cdl: Path, secs: float) -> dict[str, dict]:
     """Per cell, lvs()'s dict read from a batch run's database. The deck's verdict on a cell is its own
     circuit pair's status (the closing line also covers the batch's top); the deck must have reached that line.
     A cell absent from the database fails (no circuit compared). The top must hold no device and no net that
     joins two cells (else the cells interact: an EtchError)."""
     _deck_ran(out, log)
     l = read_db(report)
-    return _batch_read(l.xref(), report, log, names, cdl, internal, secs)
+    return _batch_read(l.xref(), report, log, names, cdl, secs)
 
 
-def _batch_read(x, report: Path, log: Path, names: list[str], cdl: Path, internal: dict[str, list[str]],
-                secs: float) -> dict[str, dict]:
+def _batch_read(x, report: Path, log: Path, names: list[str], cdl: Path, secs: float) -> dict[str, dict]:
     tops = [cp.first() for cp in x.each_circuit_pair() if cp.first() and cp.first().name == BATCH_TOP]
     if len(tops) != 1:
         raise EtchError(f"KLayout batch LVS: {len(tops)} layout circuits {BATCH_TOP} in {report}: see {log}")
@@ -378,7 +352,7 @@ def _batch_read(x, report: Path, log: Path, names: list[str], cdl: Path, interna
     ndev = {k.upper(): v[1] for k, v in cdl_subckts(cdl).items()}
     res = {}
     for n in names:
-        problems, devices, deck_ok = compare_xref(x, n, internal.get(n))
+        problems, devices, deck_ok = compare_xref(x, n, nested=True)
         r = _result(([] if deck_ok else ["deck: Netlists don't match"]) + problems, devices, ndev[n.upper()],
                     secs / len(names), report)
         r["batch"] = {"cells": len(names), "seconds": round(secs, 2), "log": str(log)}
@@ -394,9 +368,10 @@ def lvs_batch(gds: dict[str, Path], cdl: Path, workdir: Path, threads: int = 1) 
     every per-cell check of lvs() is read from the run's database per circuit: the deck's own status of the
     cell's pair, the pin and net names, the device-less handling. What differs from a run of the cell alone,
     and how it is kept as strong: alone, the cell is the top and the deck's simplify makes each named net a
-    pin; in a batch, a net gets a pin only from the repeated pin labels (compose), and each label that names
-    no schematic pin is checked as lvs() checks that pin (compare_xref's internal_labels): its net must match
-    the schematic net of its name. A GDS cell of another name than its key, or with subcells, is refused.
+    pin; in a batch, a net gets a pin from the pin labels repeated in the top (compose), and each named net
+    without a pin is checked as lvs() checks such a pin (compare_xref, nested): it must match the schematic
+    net of its name. (A labelled net that touches no device is purged by the deck in both runs.) A GDS whose
+    only top cell is not named as its key, or that has subcells, is refused.
     ``GAP_UM``: the deck joins only touching shapes and grows no layer; batch_results fails the run when the
     top holds a device or a net joining two cells."""
     workdir = Path(workdir).resolve()
@@ -407,7 +382,7 @@ def lvs_batch(gds: dict[str, Path], cdl: Path, workdir: Path, threads: int = 1) 
     report, netlist = workdir / "batch.lvsdb", workdir / "batch.klayout.cir"
     for p in (report, netlist):
         p.unlink(missing_ok=True)
-    g, c, internal, devices = compose(gds, cdl, workdir)
+    g, c, devices = compose(gds, cdl, workdir)
     t0 = time.monotonic()
     out, _ = run_stage(command(g, c, report, netlist, threads, devices), workdir, "klayout_lvs")
     secs = time.monotonic() - t0
@@ -415,4 +390,4 @@ def lvs_batch(gds: dict[str, Path], cdl: Path, workdir: Path, threads: int = 1) 
     if not report.exists():
         _deck_ran(out, log)
         raise EtchError(f"KLayout batch LVS wrote no report: see {log}")
-    return batch_results(report, out, log, list(gds), c, internal, secs)
+    return batch_results(report, out, log, list(gds), c, secs)

@@ -16,19 +16,25 @@ from ..parallel import fresh_process_pool
 from ..tools import nproc
 
 
-def _lvs_one(args: tuple[str, str, str]) -> dict:
-    name, gds, cdl_path = args
-    r = klayout_lvs.lvs(Path(gds), name, Path(cdl_path), BUILD / "cells" / name / "klayout_lvs")
-    return {"cell": name, "match": r["match"], "verdict": r["verdict"], "seconds": r["seconds"]}
+def _lvs_batch(args: tuple[int, dict[str, str], str]) -> dict[str, dict]:
+    i, gds, cdl_path = args
+    return klayout_lvs.lvs_batch({n: Path(g) for n, g in gds.items()}, Path(cdl_path), BUILD / "klayout_lvs" / f"batch{i}")
 
 
 def klayout_lvs_all(names: list[str], cdl_path: Path, jobs: int | None = None,
                     gds: dict[str, Path] | None = None) -> list[dict]:
-    """The kit's KLayout LVS on every cell in parallel (building the GDS unless given)."""
+    """The kit's KLayout LVS on every cell (building the GDS unless given): the cells in batches
+    (klayout_lvs.plan: those with devices apart from the device-less ones, split further up to ``jobs``
+    batches), one deck run each, at most ``jobs`` at once, each batch in build/klayout_lvs/batch<i>/."""
     gds = gds or {n: check.build(n)["gds"] for n in names}
-    jobs = max(1, min(jobs or nproc() or 1, len(names)))
-    with fresh_process_pool(jobs) as ex:
-        return list(ex.map(_lvs_one, [(n, gds[n], str(cdl_path)) for n in names]))
+    jobs = max(1, jobs or nproc() or 1)
+    batches = klayout_lvs.plan(names, Path(cdl_path), jobs)
+    with fresh_process_pool(min(jobs, len(batches))) as ex:
+        res = {}
+        for r in ex.map(_lvs_batch, [(i, {n: str(gds[n]) for n in b}, str(cdl_path)) for i, b in enumerate(batches)]):
+            res.update(r)
+    return [{"cell": n, "match": res[n]["match"], "verdict": res[n]["verdict"], "seconds": res[n]["seconds"]}
+            for n in names]
 
 
 def verify(names: list[str] | None = None, views_dir: Path | None = None, jobs: int | None = None) -> dict:
