@@ -9,7 +9,7 @@
 * real parallel drivers under the audit, each from an empty build folder, on two processes and with more
   tasks than processes (issue 27): check.check_all (three cells), char.run.run_tasks (one cell at two corners,
   whose two tasks used to sign the cell off into one folder at once, and a second cell), views.verify.
-  klayout_lvs_all (three cells), sim.dynamic.dynamic_signoff (one dynamic cell: six sessions),
+  klayout_lvs_all (three cells in three batches, one KLayout LVS run each), sim.dynamic.dynamic_signoff (one dynamic cell: six sessions),
   size.size_many (one cell three times: the old pool failed the third), damage.run (the campaign, whose
   driver used to empty the jobs' folders): every task passes and no path is written by two jobs;
 (`make array`'s two shifter blocks started at once were audited once by hand, docs/decisions.md: each writes
@@ -140,7 +140,10 @@ assert all(r['arcs'] for r in rs)
 """,
     "klayout_lvs_all": """
 from etchsizer.views import VIEWS_DIR, cdl, verify
-rs = verify.klayout_lvs_all(['es_inv_1', 'es_buf_1', 'es_nand2_1'], VIEWS_DIR / cdl.CDL_NAME, jobs=2)
+from etchsizer.signoff import klayout_lvs
+cells = ['es_inv_1', 'es_buf_1', 'es_nand2_1']
+assert len(klayout_lvs.plan(cells, VIEWS_DIR / cdl.CDL_NAME, 3)) == 3     # three batches (deck runs), two at once
+rs = verify.klayout_lvs_all(cells, VIEWS_DIR / cdl.CDL_NAME, jobs=2, batches=3)
 assert all(r['match'] for r in rs), rs
 """,
     # a dynamic cell's sign-off sessions (one per corner and keeper sweep), two at a time

@@ -18,6 +18,12 @@ The deck matches nets by topology only: it says "Netlists match" for a CDL with 
 (A and Y of an inverter, or VPWR and VGND). So the wrapper reads the comparison database
 (klayout.db.LayoutVsSchematic) and also requires every matched pin and named net pair to carry the same
 name on both sides, and every schematic pin to be paired.
+
+lvs_batch runs the deck once over many cells (one layout holding them all under a top of its own, the CDL
+plus a subcircuit for that top) and gives each cell the dict lvs() gives it; its docstring says how each
+per-cell check is kept. The comparison database is read through LayoutVsSchematic.xref() only, while the
+LayoutVsSchematic object is alive (reading the netlist through its netlist() corrupted the heap here:
+docs/decisions.md).
 """
 from __future__ import annotations
 

@@ -22,16 +22,16 @@ def _lvs_batch(args: tuple[int, dict[str, str], str]) -> dict[str, dict]:
 
 
 def klayout_lvs_all(names: list[str], cdl_path: Path, jobs: int | None = None,
-                    gds: dict[str, Path] | None = None) -> list[dict]:
+                    gds: dict[str, Path] | None = None, batches: int | None = None) -> list[dict]:
     """The kit's KLayout LVS on every cell (building the GDS unless given): the cells in batches
-    (klayout_lvs.plan: those with devices apart from the device-less ones, split further up to ``jobs``
-    batches), one deck run each, at most ``jobs`` at once, each batch in build/klayout_lvs/batch<i>/."""
+    (klayout_lvs.plan: those with devices apart from the device-less ones, split further up to ``batches``,
+    by default ``jobs``), one deck run each, at most ``jobs`` at once, each batch in build/klayout_lvs/batch<i>/."""
     gds = gds or {n: check.build(n)["gds"] for n in names}
     jobs = max(1, jobs or nproc() or 1)
-    batches = klayout_lvs.plan(names, Path(cdl_path), jobs)
-    with fresh_process_pool(min(jobs, len(batches))) as ex:
+    plan = klayout_lvs.plan(names, Path(cdl_path), batches or jobs)
+    with fresh_process_pool(min(jobs, len(plan))) as ex:
         res = {}
-        for r in ex.map(_lvs_batch, [(i, {n: str(gds[n]) for n in b}, str(cdl_path)) for i, b in enumerate(batches)]):
+        for r in ex.map(_lvs_batch, [(i, {n: str(gds[n]) for n in b}, str(cdl_path)) for i, b in enumerate(plan)]):
             res.update(r)
     return [{"cell": n, "match": res[n]["match"], "verdict": res[n]["verdict"], "seconds": res[n]["seconds"]}
             for n in names]

@@ -87,7 +87,7 @@ The package's folders follow the pipeline, one line each:
 
 - `etchsizer/tech/`: the process as we use it: rule table and layer map loaders (`rules.py`, `layers.py`), our device PCells (`pcells.py`), the row template (`template.py`).
 - `etchsizer/cells/`: the cell families: one decorated generator per family with its record (`registry.py`) and typed parameters (`params.py`), the drawing primitives (`plan.py`, `cmos.py`, `pins.py`), the cells' sources (`library.py`, `schematic.py`).
-- `etchsizer/signoff/`: Magic, the kit's KLayout deck, netgen, our relaxed-rule check (`rulecheck.py`), a cell's whole sign-off (`check.py`), one DRC session over many contexts (`batch.py`), the placement contexts and abutment array (`arrays.py`, `abutment.py`), the kit XOR (`xor.py`).
+- `etchsizer/signoff/`: Magic, the kit's KLayout deck, netgen, our relaxed-rule check (`rulecheck.py`), a cell's whole sign-off (`check.py`), one DRC session over many contexts (`batch.py`), the kit's KLayout LVS deck on one cell or in one run over many cells against the CDL (`klayout_lvs.py`: `lvs`, `lvs_batch`), the placement contexts and abutment array (`arrays.py`, `abutment.py`), the kit XOR (`xor.py`).
 - `etchsizer/sim/`: libngspice sessions (one per process, models loaded once), the static benches and the dynamic cells' protocol benches.
 - `etchsizer/char/`: characterization (NLDM, power, leakage) and the Liberty files, their re-simulation and the accuracy against the kit.
 - `etchsizer/sizing/`: the sizing loop (`size.py`), its canonical netlist (`canonical.py`) and Pareto sets (`pareto.py`).
