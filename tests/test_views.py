@@ -324,22 +324,22 @@ def test_klayout_lvs_batch_fault_fails_its_cell_only(lvs_results):
         assert (r["verdict"], r["problems"], r["devices"]) == (lib["verdict"], lib["problems"], lib["devices"])
 
 
-def _same_verdict(a: dict, b: dict) -> tuple:
+def _same_verdict(a: dict, b: dict) -> bool:
     return (a["match"], a["verdict"], a["problems"], a["devices"]) == (b["match"], b["verdict"], b["problems"], b["devices"])
 
 
 def test_klayout_lvs_batch_equals_per_cell(lvs_results, tmp_path):
     """The batch gives the verdict lvs() gives on the cell alone: a cell with devices and labelled internal nets
-    (pins when the cell runs alone, checked as such in the batch), the faulted cell, a device-less cell, and the
-    layout fault whose internal label is renamed (the same problems, in another order)."""
+    (pins when the cell runs alone, checked as such in the batch), a device-less cell, and the layout fault
+    whose internal label is renamed (the same problems; their order may differ)."""
     lib_cdl = VIEWS_DIR / cdl.CDL_NAME
     faulted = lvs_results["faulted_cell"]
     def internal(n):
         pins = {p.upper() for p in subckt_ports(lib_cdl, n)}
         return [t for t in _texts(Path(check.build(n)["gds"])) if t.upper() not in pins]
-    inner = next(n for n in NAMES if n != faulted and klayout_lvs.cdl_devices(lib_cdl, n) and internal(n))
+    inner = next(n for n in NAMES if klayout_lvs.cdl_devices(lib_cdl, n) and internal(n))
     empty = next(n for n in NAMES if klayout_lvs.cdl_devices(lib_cdl, n) == 0)
-    cells = [inner, faulted, empty]
+    cells = [inner, empty]
     off = f"{faulted}__label_renamed"
     jobs = [(n, str(check.build(n)["gds"]), n, str(lib_cdl), str(tmp_path / n)) for n in cells]
     jobs.append((off, str(lvs_results["fault_gds"][off]), off, str(lvs_results["fault_cdl"]), str(tmp_path / off)))
@@ -398,6 +398,28 @@ def test_klayout_lvs_batch_refuses_bad_input(tmp_path):
         [["es_inv_1", "es_buf_1", "es_nand2_1"], ["es_tap"]]
     assert klayout_lvs.plan(["es_inv_1", "es_tap", "es_buf_1", "es_nand2_1"], lib_cdl, 3) == \
         [["es_inv_1", "es_buf_1"], ["es_nand2_1"], ["es_tap"]]
+
+
+
+def test_klayout_lvs_batch_cells_that_touch_fail(tmp_path):
+    """A composed batch whose copy has a met1 strip in the top across two cells' ground rails: the run is an
+    EtchError (a net of the top joins two cells), not a verdict per cell."""
+    from etchsizer.signoff._run import run_stage
+    from etchsizer.tech.layers import gds as layer
+    lib_cdl = VIEWS_DIR / cdl.CDL_NAME
+    g = {n: Path(check.build(n)["gds"]) for n in ("es_inv_1", "es_buf_1")}
+    gds_path, cdl_path, devices = klayout_lvs.compose(g, lib_cdl, tmp_path)
+    ly = kdb.Layout()
+    ly.read(str(gds_path))
+    top = ly.cell(klayout_lvs.BATCH_TOP)
+    bb = top.bbox()
+    top.shapes(ly.layer(*layer("met1"))).insert(kdb.Box(bb.left, -50, bb.right, 50))   # the rails lie on y = 0
+    bridged = tmp_path / "bridged.gds"
+    ly.write(str(bridged))
+    report, netlist = tmp_path / "bridged.lvsdb", tmp_path / "bridged.cir"
+    out, secs = run_stage(klayout_lvs.command(bridged, cdl_path, report, netlist, 1, devices), tmp_path, "klayout_lvs")
+    with pytest.raises(EtchError, match="joins 2 cells: the cells interact"):
+        klayout_lvs.batch_results(report, out, tmp_path / "klayout_lvs.log", list(g), cdl_path, secs)
 
 
 # -- kit XOR -----------------------------------------------------------------------------------------
