@@ -544,3 +544,84 @@ contexts, at the same time; before, the per-cell DRC stages summed to 43 s (Magi
 wall time, stretched by the dynamic cells' simulations sharing the two cores. Both runs: 26 of 26 pass, and
 every cell's stage keys, DRC counts, rules and verdicts are the same. The rest of the CPU is the
 simulations, mostly the dynamic cells'.
+
+## 2026-12-17 — One KLayout LVS run over many cells (issue 32)
+
+tests/test_views.py's `lvs_results` fixture ran the kit's LVS deck (`libs.tech/klayout/lvs/sky130.lvs`) once per
+cell (26) and once per planted fault (4): 30 runs of about 10 s each, nearly all of it the deck's set-up
+(about 180 log lines, each of which runs `pmap` through the deck's logger; a run over 21 cells took 9.0 s of
+deck time, a run over es_inv_1 alone 10.4 s). `views/verify.klayout_lvs_all` (`views --check`, and the
+parallel-driver audit in tests/test_runfolders.py) did the same per cell. Now `signoff/klayout_lvs.lvs_batch`
+runs the deck once over many cells and gives each cell the dict `lvs()` gives it alone; `lvs()` stays.
+
+**The layout and schematic of a batch.** `compose` writes one GDS whose top `etchsizer_batch_lvs` holds one
+instance of each cell in a row, 20 um between bounding boxes, and a CDL copy with a subcircuit of that name
+that instantiates each cell once (the deck's `compare` stops with "Can't find a schematic counterpart for the
+top cell" without it; the deck has no switch to compare the cells only). The deck compares hierarchically: each
+layout cell against the schematic subcircuit of its name. What had to be handled:
+- A cell below the top gets a pin only for a net that connects upward: with nothing in the top, each cell's
+  circuit had the substrate pin VNB only, so no schematic pin was paired. So each of the cell's labels that names
+  a schematic pin is repeated in the top over the same point as `b<k>_<pin>` (the substrate's aside: the deck's
+  global net names it); the schematic top ties the instance's pins to nets of those names. Every cell's pins
+  then pair as in its own run.
+- Labels of internal nets (es_and2_1's X and n1, es_tie_1's a and b) are not repeated: as extra pins of a
+  nested circuit they made es_and2_1 and es_tie_1 NoMatch. Alone, the deck's simplify makes every named net of
+  the top circuit a pin, and the wrapper requires such a pin's net to match the schematic net of its name; in
+  the batch `compare_xref(..., nested=True)` requires the same of every named net without a pin. Planted (a copy
+  of es_and2_1 with its label n1 renamed n1Q): both runs fail with the same two problems.
+- A labelled net that touches no device is purged by the deck in both runs (measured: es_and2_1's X label moved
+  onto a floating li1 box passes alone and in the batch; the unlabelled X net matches by topology). That is a
+  gap of the deck and the wrapper, not of the batch.
+- The deck's `connect_implicit("*")` (same-named labels joined): measured on a copy of es_buf_1 whose ground
+  (li1, met1 and contacts) is cut in two, each half with a device: with a VGND label on each half both runs
+  match; with one label both fail with the same five problems.
+- Device-less cells (tap, fill) run in the deck's combine mode, alone and in a batch (`plan` puts them in a batch
+  of their own): no label is repeated, and each cell's circuit has no pin and no net, as in its own run. The
+  batch's top is then "Skipped" by the comparer.
+- The deck's closing line ("Netlists match" / "don't match") covers the batch's top too, so a cell's deck verdict
+  is its own circuit pair's status (Match), which is what the closing line of its own run says. The closing
+  line must still be there (a run without it is an EtchError).
+- A cell the report does not hold fails ("no circuit ... compared" or "missing on the layout side"); a missing,
+  unreadable or comparison-less .lvsdb and a run without a closing line are EtchErrors; a device in the batch's
+  top or a net of the top joining two cells is an EtchError (tested with a met1 strip across two cells' rails).
+- Reading the .lvsdb through `LayoutVsSchematic.netlist()` aborted the Python process at exit
+  (`malloc_consolidate(): unaligned fastbin chunk detected`, klayout 0.30.12 here); through `xref()` only, with the
+  LayoutVsSchematic object alive until the reading is done, 40 repeated readings ran clean. `read_db` and
+  `batch_results` read so.
+
+On the whole library the batch (two runs) gave every cell the same match, problems and device count as its
+own run (26 of 26; script comparing both, 2026-12-17). The test compares both on a cell with internal labels
+and a device-less one, and on the renamed-label fault.
+
+**Faults in a batch.** The fixture's planted faults (two pins swapped, VPWR/VGND swapped, a wrong width, a
+device in a fill cell, and the renamed label) run in one more batch: each fault's subcircuit renamed
+`<cell>__<fault>` in one CDL beside the library's own subcircuits, its GDS copy renamed the same, with two
+untouched cells in the same run. Each fault fails its own cell with the problems of its own run; the two
+untouched cells pass with the verdict they get in the library's run.
+
+**klayout_lvs_all** runs `plan`'s batches (cells with devices, device-less cells, split further up to `jobs`
+or `batches=` batches) in the fresh process pool, each in `build/klayout_lvs/batch<i>/`. The audit of
+tests/test_runfolders.py runs three cells as three batches on two processes (more tasks than processes, as
+issue 27 asks), so two pool processes still write, apart.
+
+**Measured** (pinned to two cores with `taskset -c 6,7`, `OMP_NUM_THREADS=1`, build folders in /tmp; the
+machine was shared with a CI run and other jobs, so wall times are noisy; compare user + sys):
+
+```
+# the fixture's work alone: a script that builds the 26 cells, then calls lvs_results.__wrapped__ on a scratch folder
+cd <tree> && ETCHSIZER_BUILD=/tmp/blvs/build OMP_NUM_THREADS=1 PYTHONPATH=<tree> \
+  taskset -c 6,7 /usr/bin/time -f "%e s wall %U user %S sys" .venv/bin/python fixture.py <tree> /tmp/blvs/<run>
+# the LVS tests of test_views (the fixture and every test that reads it)
+cd <tree> && ETCHSIZER_BUILD=/tmp/blvs/build-X PYTHONPATH=<tree> OMP_NUM_THREADS=1 taskset -c 6,7 \
+  /usr/bin/time -f "%e s wall %U user %S sys" .venv/bin/python -m pytest -q -p no:cacheprovider tests/test_views.py -k klayout_lvs
+```
+
+| what | tree | deck runs | wall | user | sys | CPU (user + sys) |
+|---|---|---|---|---|---|---|
+| fixture | before (main, b440586) | 30 | 215.5 s | 183.9 s | 192.3 s | 376.2 s |
+| fixture | after | 3 | 43.3 s | 36.5 s | 19.1 s | 55.6 s |
+| `-k klayout_lvs` (28 tests before, 34 after) | before | 30 | 168.8 s | 146.9 s | 171.3 s | 318.2 s |
+| `-k klayout_lvs` | after | 7 | 65.8 s | 48.0 s | 38.6 s | 86.6 s |
+
+The fixture: 321 CPU seconds less (85 %). The tests after include the new ones: the per-cell comparison (three
+runs of `lvs()`) and the bridged batch (one run). Both trees: every cell passes and every fault is caught.
