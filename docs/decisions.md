@@ -596,8 +596,9 @@ and a device-less one, and on the renamed-label fault.
 **Faults in a batch.** The fixture's planted faults (two pins swapped, VPWR/VGND swapped, a wrong width, a
 device in a fill cell, and the renamed label) run in one more batch: each fault's subcircuit renamed
 `<cell>__<fault>` in one CDL beside the library's own subcircuits, its GDS copy renamed the same, with two
-untouched cells in the same run. Each fault fails its own cell with the problems of its own run; the two
-untouched cells pass with the verdict they get in the library's run.
+untouched cells in the same run. Each of the four faults that main ran alone fails its own cell with the same
+problems and device count as that run (the renamed cell's name aside; compared once by a script); the two
+untouched cells pass with the verdict they get in the library's run (tested).
 
 **klayout_lvs_all** runs `plan`'s batches (cells with devices, device-less cells, split further up to `jobs`
 or `batches=` batches) in the fresh process pool, each in `build/klayout_lvs/batch<i>/`. The audit of
