@@ -6,7 +6,8 @@ How the deck is called (run_lvs.py looks for the deck in the wrong place, so it 
             -rd target_netlist=<abs .cir> -rd thr=1 -rd lvs_sub=VNB [-rd schematic_simplify=true]
 
 - Every path must be absolute: the deck resolves relative ones against the GDS's folder.
-- lvs_sub=VNB names the substrate net VNB (our pwell label 64/59 is not one the deck attaches).
+- lvs_sub=VNB names the substrate net VNB (the deck attaches our pwell label 64/59 only to the
+  substrate of inductors and VPP capacitors).
 - schematic_simplify=true lets the deck combine the schematic's parallel fingers as it does the
   layout's (the layout side is always simplified); without it a 2-finger cell never matches.
 - A cell with no devices (tap, fill): the deck's simplify purges device-less circuits on both sides,
@@ -217,7 +218,7 @@ def lvs(gds: Path, cell: str, cdl: Path, workdir: Path, threads: int = 1) -> dic
 # -- one run over many cells ---------------------------------------------------------------------------
 
 BATCH_TOP = "etchsizer_batch_lvs"
-GAP_UM = 20        # between two cells' bounding boxes (module docstring of lvs_batch)
+GAP_UM = 20        # um between two cells' bounding boxes (lvs_batch's docstring)
 
 
 def cdl_subckts(cdl: Path) -> dict[str, tuple[list[str], int]]:
@@ -378,8 +379,8 @@ def lvs_batch(gds: dict[str, Path], cdl: Path, workdir: Path, threads: int = 1) 
     without a pin is checked as lvs() checks such a pin (compare_xref, nested): it must match the schematic
     net of its name. (A labelled net that touches no device is purged by the deck in both runs.) A GDS whose
     only top cell is not named as its key, or that has subcells, is refused.
-    ``GAP_UM``: the deck joins only touching shapes and grows no layer; batch_results fails the run when the
-    top holds a device or a net joining two cells."""
+    ``GAP_UM``: the deck joins only touching shapes and grows no layer (its device extractors extend edges by
+    1 dbu); batch_results fails the run when the top holds a device or a net joining two cells."""
     workdir = Path(workdir).resolve()
     cdl = Path(cdl).resolve()
     if not cdl.is_file():
