@@ -386,6 +386,8 @@ The same checks, made cheaper (every figure and its command in docs/decisions.md
 - the re-simulation check puts every side condition of every pick into four decks a corner (one model load
   each) instead of one run per condition;
 - `check_all` runs Magic DRC and the kit's KLayout deck once over every cell's context (`signoff/batch.py`);
+- the kit's KLayout LVS runs over the library in two runs (cells with devices, cells without) and the planted
+  faults in a third (`signoff/klayout_lvs.py: lvs_batch`), not once per cell and fault;
 - the run-folder audit runs the damage driver on seven damages that cover every kind of campaign job (the
   whole campaign runs in test_damage);
 - test_views, test_char_energy and test_signoff run in the flow worker (the main worker took 1,100 s against
