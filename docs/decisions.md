@@ -626,3 +626,18 @@ cd <tree> && ETCHSIZER_BUILD=/tmp/blvs/build-X PYTHONPATH=<tree> OMP_NUM_THREADS
 
 The fixture: 321 CPU seconds less (85 %). The tests after include the new ones: the per-cell comparison (three
 runs of `lvs()`) and the bridged batch (one run). Both trees: every cell passes and every fault is caught.
+
+## 2026-12-17 — Where the characterizer's time goes (issue 32, not changed yet)
+
+`make bench-char` on the same machine, one run after the other on 6 processes (`taskset -c 2-7`, a 2-core CI run
+on cores 0-1): 348c38e (this session's start) 5589 simulations in 393.0 s of sweep = 14.2 sims/s (581 s wall in
+all, 2236 s user); 70a9208 (continuous models) 356.9 s = 15.7 sims/s (515 s, 2092 s user): 1.11 x, against the
+issue's 4 x. The model load was a small part of a session; the transients are the rest. Counted with a wrapper
+around `engine._Runner.tran` (`/tmp`-only script, not committed): es_nand2_1 at ss ran 106 transients, median
+1,568 time points over a median 15.5 ns (the longest 15,537 points, 155 ns), 0.035 s of ngspice per 1,000 points;
+es_and2_d3l_1 at ss 105 transients, median 1,143 points over 11.1 ns. The windows are long because the energy
+window runs until the output is within 0.05 % of its rail (ENERGY_SETTLE_TOL) and the supply current has
+settled, and the maximum step is at most 10 ps (`_tmax`), so the quiet tails are simulated at 10 ps steps. Next:
+a step cap that follows the window's part (the edge, then the tail), or several loads of one slew in one
+transient; either changes the tables' last digits, so the Liberty files are regenerated and re-checked
+(re-simulation, energy convergence) with it.
