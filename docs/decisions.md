@@ -641,3 +641,7 @@ settled, and the maximum step is at most 10 ps (`_tmax`), so the quiet tails are
 a step cap that follows the window's part (the edge, then the tail), or several loads of one slew in one
 transient; either changes the tables' last digits, so the Liberty files are regenerated and re-checked
 (re-simulation, energy convergence) with it.
+One trial (not kept): es_nand2_1 at ss with the cap at 40 ps instead of 10 ps took 5.2 s of ngspice instead of
+14.5 s (the session 7.5 s instead of 16.8 s), and moved the tables by at most 0.42 % (delay), 2.3 %
+(transition), 1.2 % (energy) and 31 % (input pin capacitance, 0.9 fF): a coarser step is not free; the tail
+and the edge need their own steps, and a step study like the dynamic benches' decides the cap.
