@@ -337,13 +337,16 @@ test_shifter, and test_runfolders, added after the measurements below) beside al
 groups' stage seconds overlap.
 
 Measured with `d=$(mktemp -d); git clone . $d/p && cp -r ../shared $d/ && cd $d/p && HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run` on clean clones (2 cores; other runs used the other six):
+taskset -c 0,1 bash .ci/run` on clean clones (2 cores; other runs used the other six), or without `taskset` (8
+cores). The workers' columns name the stages as they were grouped then:
 
 | cores | commit | `.ci/run` | pytest | blocks worker: test_block, test_parallel, test_runfolders, test_shifter | main worker: test_cells, test_char, test_dynamic, test_views |
 |---|---|---|---|---|---|
 | 2 (`taskset -c 0,1`) | ca7562f | 1993 s (33.2 min) | 1981 s, 334 passed | 100, 69, 331, 313 s | 597, 1002, 109, 109 s |
 | 2 (`taskset -c 0,1`; a 6-process `make all` and a layout job on the other cores) | 37845d1 | 2402 s (40.0 min) | 2383 s, 404 passed | 189, 102, 358, 374 s | 747, 1188, 79, 103 s |
 | 8 (a helper's pytest on two of them for the first 13 min) | e56de2c (issue 15) | 2114 s (35.2 min) | 2090 s, 424 passed | 272, -, -, 465 s | 624, 787, -, - s |
+| 2 (`taskset -c 0,1`; figures quoted from issue 32's text, not re-measured in this session) | 348c38e (before issues 31 and 32) | 4948 s (82.5 min) | 424 passed | 265, 221, 1047, 501 s | 1807, 2114, 222, 244 s |
+| 2 (`taskset -c 0,1`; `make bench-char` and a characterizer trial on cores 2-7 for part of the run) | eb53a0a (issues 31 and 32) | 2191 s (36.5 min) | 2175 s, 501 passed | 193, 72, 177, 394 s | 541, 1439, 43, 144 s (test_views now in the blocks worker) |
 
 The largest single items of the 37845d1 run (pytest's durations list): the Liberty regeneration 1056 s (the
 converged energy window of issue 12 lengthens the dynamic cells' transients), every cell's sign-off 632 s, the
@@ -408,6 +411,15 @@ jobs of this session beside the first run):
 | every stage | 8274 (wall 1722 s, 486 passed, 1 failed: the duration scan on cost.py, fixed in 40237a2) | 4796 (wall 1143 s, 495 passed) |
 | projected 2-core wall at 26 / 100 cells (bound below) | 68.9 / 223.9 min | 40.0 / 128.4 min |
 
+On two cores (`taskset -c 0,1`, eb53a0a, the run in the table above) the cost model gave 4161 cpu-s for 26 cells at
+a utilization of 0.96: a projected 36.3 min at 26 cells (the run itself: 36.5 min) and 112.7 min at 100 cells,
+against the issue's 60 min (the unmet list's row ci-two-core-at-100-cells). What costs what at 100 cells
+(cpu-s): the Liberty regeneration and re-simulation (test_char) 7537, every cell's sign-off (test_cells) 2821,
+the views and KLayout LVS 495, the blocks 303 + the shifters 356, the dynamic benches 306, the damage campaign
+305. The characterizer is the miss: `make bench-char` gave 1.11 x the simulations per second of 348c38e
+(14.2 -> 15.7, the row char-sims-per-second), against the issue's 4 x; docs/decisions.md says where its time
+goes (its transients' settling tails at the 10 ps step cap) and what a coarser cap did to the tables.
+
 ## Status
 
 - Issue 2 (foundation): done. Five more static cells (nand2, nor2, and2, or2, mux2) for the control unit.
@@ -439,6 +451,9 @@ jobs of this session beside the first run):
   of `char/engine.characterize` and `count_once` of `signoff/magic.extract` are gone); the planted bugs are
   patches in `tests/patches/` applied to copies (Planted faults), and the data damages live in
   `etchsizer/qa/faults.py`.
+- Issue 32 (CI time): the stage summary prints the cost model (Test time); the two-core clean-clone CI took
+  36.5 min at eb53a0a (target 40 min: met); the projection at 100 cells (112.7 min against 60) and the
+  characterizer's speed-up (1.11 x against 4 x) are in the unmet list.
 - Issue 27: every process pool is `etchsizer.parallel.fresh_process_pool` (a fresh process per task);
   `tests/test_parallel.py` runs `make size` on two processes in CI.
 - Issue 12: the RC extraction counts each capacitance once (`signoff/magic.py: count_capacitance_once`;
