@@ -766,3 +766,19 @@ def test_a_failed_batch_fails_the_cells_drc_stage():
     assert r["stages"]["klayout_drc"]["passed"] is True and r["stages"]["build"] == b
     r = check.check_cell("es_fill_1", sims=False, built=b, drc={"magic_drc": clean})
     assert r["passed"] is False and "no klayout_drc result" in r["stages"]["klayout_drc"]["error"]
+
+
+def test_extraction_stage_gives_its_own_verdict(tmp_path):
+    """check._ext judges the netlists it was handed: all there passes; a missing LVS netlist, or one asked for
+    and not on disk, fails with a one-line verdict (never a pass taken from the call's return)."""
+    from etchsizer.signoff import check
+    files = {k: tmp_path / f"c.{k}.spice" for k in ("lvs", "pex", "rc")}
+    for f in files.values():
+        f.write_text(".subckt c A\n.ends\n")
+    ok = check._ext(dict(files, devices=1))
+    assert ok["passed"] and ok["verdict"] == "lvs, pex, rc netlists written"
+    assert check._ext(dict(files, rc=None))["passed"]               # no RC asked for (a cell without devices)
+    assert not check._ext(dict(files, lvs=None))["passed"]
+    files["rc"].unlink()
+    bad = check._ext(dict(files))
+    assert not bad["passed"] and bad["verdict"] == "extraction wrote no rc netlist"

@@ -230,7 +230,16 @@ def _drc(r: dict) -> dict:
 
 
 def _ext(r: dict) -> dict:
-    return {k: (str(v) if isinstance(v, Path) else v) for k, v in r.items()} | {"passed": True}
+    """The extraction stage: its verdict is that the LVS and C netlists, and the RC netlist when one was asked
+    for, are on disk (magic.extract stops with an error otherwise; this checks it again rather than take the
+    call's return for a pass). Whether they hold the right devices is LVS's verdict."""
+    out = {k: (str(v) if isinstance(v, Path) else v) for k, v in r.items()}
+    want = [k for k in ("lvs", "pex", "rc") if r.get(k) is not None]
+    missing = [k for k in ("lvs", "pex") if r.get(k) is None] + [k for k in want if not Path(r[k]).is_file()]
+    out["passed"] = not missing
+    out["verdict"] = (f"{', '.join(want)} netlists written" if not missing
+                      else f"extraction wrote no {', '.join(missing)} netlist")
+    return out
 
 
 def _lvs(r: dict) -> dict:
