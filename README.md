@@ -347,7 +347,7 @@ cores). The workers' columns name the stages as they were grouped then:
 | 8 (a helper's pytest on two of them for the first 13 min) | e56de2c (issue 15) | 2114 s (35.2 min) | 2090 s, 424 passed | 272, -, -, 465 s | 624, 787, -, - s |
 | 2 (`taskset -c 0,1`; figures quoted from issue 32's text, not re-measured in this session) | 348c38e (before issues 31 and 32) | 4948 s (82.5 min) | 424 passed | 265, 221, 1047, 501 s | 1807, 2114, 222, 244 s |
 | 2 (`taskset -c 0,1`; `make bench-char` and a characterizer trial on cores 2-7 for part of the run) | eb53a0a (issues 31 and 32) | 2191 s (36.5 min) | 2175 s, 501 passed | 193, 72, 177, 394 s | 541, 1439, 43, 144 s (test_views now in the blocks worker) |
-| 8 (nothing else running) | c7d0d2a (issues 31 and 32; the same code as eb53a0a, documents only) | 925 s (15.4 min) | 905 s, 501 passed | 99, 59, 147, 269 s | 266, 391, 17, 99 s (test_views in the blocks worker) |
+| 8 (nothing else running) | c7d0d2a (issues 31 and 32: eb53a0a plus documents and two unmet rows) | 925 s (15.4 min) | 905 s, 501 passed | 99, 59, 147, 269 s | 266, 391, 17, 99 s (test_views in the blocks worker) |
 
 The largest single items of the 37845d1 run (pytest's durations list): the Liberty regeneration 1056 s (the
 converged energy window of issue 12 lengthens the dynamic cells' transients), every cell's sign-off 632 s, the
