@@ -117,6 +117,17 @@ def read_drc_result(result: Path, log: Path) -> dict[str, int]:
     return by_rule
 
 
+# Magic's full-style DRC of the loaded cell, euclidean distances; leaves `drc listall why` in Tcl's $why
+# (drc() and drc_boxes_script() both run it)
+DRC_CHECK_TCL = """
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set why [drc listall why]
+"""
+
+
 def drc(gds: Path, top: str, workdir: Path) -> dict:
     """Magic DRC in style drc(full), euclidean distances, on cell ``top`` of ``gds``.
 
@@ -130,13 +141,7 @@ def drc(gds: Path, top: str, workdir: Path) -> dict:
     result = workdir / "drc.result"
     for p in (marker, result):
         p.unlink(missing_ok=True)
-    script = _read_gds_tcl(gds, top, marker) + f"""
-drc euclidean on
-drc style drc(full)
-drc check
-drc catchup
-set why [drc listall why]
-set f [open {_tcl_path(result)} w]
+    script = _read_gds_tcl(gds, top, marker) + DRC_CHECK_TCL + f"""set f [open {_tcl_path(result)} w]
 puts $f "{DRC_HEAD}"
 set n 0
 foreach {{msg boxes}} $why {{
@@ -170,13 +175,7 @@ def drc_boxes_script(gds: Path, top: str, marker: Path, result: Path) -> str:
     ``drc listall why`` written to ``result``: the head line, ``SCALE <um per internal unit>`` (Magic's
     ``cif scale out``), per rule ``RULE<TAB><boxes><TAB><message>`` followed by one
     ``BOX<TAB><llx> <lly> <urx> <ury>`` line per box (internal units), and ``DONE <rules> <boxes>``."""
-    return _read_gds_tcl(gds, top, marker) + f"""
-drc euclidean on
-drc style drc(full)
-drc check
-drc catchup
-set why [drc listall why]
-set f [open {_tcl_path(result)} w]
+    return _read_gds_tcl(gds, top, marker) + DRC_CHECK_TCL + f"""set f [open {_tcl_path(result)} w]
 puts $f "{BOXES_HEAD}"
 puts $f "SCALE [cif scale out]"
 set n 0
