@@ -400,7 +400,7 @@ The same checks, made cheaper (every figure and its command in docs/decisions.md
 CPU seconds of the largest stages on 8 cores, clean clones with an empty HOME, `CI=true bash .ci/run` (other
 jobs of this session beside the first run):
 
-| stage | 6a67818 (before) | b440586 (after) |
+| stage | 6a67818 (issue 31 and the cost model, before the speed-ups) | b440586 (after the first four speed-ups) |
 |---|---|---|
 | test_char | 3417 | 2227 |
 | test_cells | 2053 | 835 |
