@@ -17,6 +17,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..errors import EtchError
+from ..tech.layers import gds as layer_of
 
 
 def _timing(lib, cell: str, output: str, related_pin: str, table: str):
@@ -57,9 +58,11 @@ def halve_point(text: str, cell: str, output: str, related_pin: str, table: str,
     return out, old, float(new_s)
 
 
-def cut_net(gds: Path, design: str, out: Path, layer=(69, 20)) -> dict:
-    """A copy of the merged GDS of a block at ``out`` with the longest routed wire of ``layer`` (met2, only
-    signal routing in the top cell) cut across its middle by a 0.5 um gap (LVS must fail on it)."""
+def cut_net(gds: Path, design: str, out: Path, layer_name: str = "met2") -> dict:
+    """A copy of the merged GDS of a block at ``out`` with the longest routed wire of ``layer_name`` (met2: only
+    signal routing in the top cell; its GDS numbers from the layer map) cut across its middle by a 0.5 um gap
+    (LVS must fail on it)."""
+    layer = layer_of(layer_name)
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(design)

@@ -385,7 +385,7 @@ build/reports/ci_stages.json. A stage of tests/ that has no scale fails the run.
 
 The same checks, made cheaper (every figure and its command in docs/decisions.md):
 - every ngspice deck of ours loads the corner's continuous models of the kit's `.lib` section, without its legacy
-  discrete models (a model load of 3-9 s becomes 0.15 s; the same waveforms to every printed digit, checked in
+  discrete models (a model load of 6.9-9.6 s measured here under load becomes 0.15 s; the same waveforms to every printed digit, checked in
   CI); the independent re-simulation keeps the whole section;
 - the re-simulation check puts every side condition of every pick into four decks a corner (one model load
   each) instead of one run per condition;
