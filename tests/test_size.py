@@ -138,3 +138,30 @@ def test_every_start_point_is_accepted_by_scipy():
     vs = size.variables("es_qmux_dom_1")
     with pytest.raises(ValueError, match="x0"):
         solve(vs, [float(library.info("es_qmux_dom_1").params[v.name]) for v in vs])
+
+
+def test_runs_merge_finger_counts_only_across_small_gaps():
+    """``size.runs``: total-width intervals merge where the next starts within the stated gap of the previous
+    end, in either input order; just past the gap they stay apart."""
+    from etchsizer.sim.settings import SIZE_GAP_MAX
+    isl = [(0.7, 0.985), (1.4, 1.97), (2.1, 2.955)]
+    for order in (isl, list(reversed(isl))):
+        assert size.runs(order, SIZE_GAP_MAX) == [(0.7, 0.985), (1.4, 2.955)]
+    end = 1.0
+    inside, past = end * (1 + SIZE_GAP_MAX) - 1e-6, end * (1 + SIZE_GAP_MAX) + 1e-6
+    assert size.runs([(0.5, end), (inside, 2.0)], SIZE_GAP_MAX) == [(0.5, 2.0)]
+    assert size.runs([(0.5, end), (past, 2.0)], SIZE_GAP_MAX) == [(0.5, end), (past, 2.0)]
+
+
+def test_spans_report_the_longest_run(monkeypatch):
+    """``size.spans`` reports the run with the greatest ratio, whichever finger count comes first: two planted
+    boxes whose runs are a short one (1:1.06) and a long one (1:2.11) in both orders."""
+    V = size.Var
+    for vs in ([V("nf_pd", 1, 3, True), V("w_pd", 0.7, 0.985, False)],
+               [V("w_pd", 0.7, 0.985, False), V("nf_pd", 1, 3, True)]):
+        monkeypatch.setattr(size, "variables", lambda cell, vs=vs: vs)
+        (r,) = size.spans("es_qmux_d3lci_1")
+        assert r["longest"] == (1.4, 2.955) and r["ratio"] == round(2.955 / 1.4, 3)
+    monkeypatch.setattr(size, "variables", lambda cell: [V("w_pd", 0.7, 0.745, False), V("nf_pd", 1, 3, True)])
+    (r,) = size.spans("es_qmux_d3lci_1")
+    assert r["ratio"] == round(0.745 / 0.7, 3) and len(r["runs"]) == 3

@@ -62,6 +62,7 @@ def dynamic_md(out: Path | None = None, before_rev: str | None = None) -> Path:
             cs = ss.get("charge_share") or {}
             extra += f", charge sharing {status(cs)}"
             lines.append(f"- {n}: glitch {g.get('figure')} / {g.get('limit')} V ({status(g)}){extra}")
+    lines += box_lines(cells, data)
     if prev is not None:
         lines += ["", f"## Before and after: this run beside commit {before_rev} (its committed dynamic_cells report)", "",
                   "| cell | sites before -> now | delay tt ps before -> now | precharge tt ps before -> now | "
@@ -78,6 +79,31 @@ def dynamic_md(out: Path | None = None, before_rev: str | None = None) -> Path:
         tmp.write_text(text)
         tmp.replace(path)
     return out
+
+
+def box_lines(cells: list[str], data: dict) -> list[str]:
+    """The sizing loop's box per cell (sizing/size.py ``spans``): each device group's per-finger width and
+    finger counts, the total width of each finger count, and the longest run with no gap wider than the stated
+    fraction, against the stated span (sim/settings.py); the keeper's width and length."""
+    from ..sim.settings import SIZE_GAP_MAX, SIZE_SPAN_MIN
+    from ..sizing import size
+    lines = ["", "## The sizing loop's box (`sizing/size.py: variables`, `spans`)", "",
+             f"Per device group: the per-finger width range (rule table and template), the finger counts, the total "
+             f"width of each finger count, and the longest run of them with no gap over {SIZE_GAP_MAX:.0%} "
+             f"(target: a span of at least 1:{SIZE_SPAN_MIN:g}). Groups are named by their size file keys "
+             "(pd pull-down, pre precharge, foot, pu pull-up, keep keeper, invp/invn output inverter).", "",
+             "| cell | group | w per finger um | fingers | total width um by finger count | longest run um | span |",
+             "|---|---|---|---|---|---|---|"]
+    for n in cells:
+        rows = size.spans(n)
+        data.setdefault(n, {})["box"] = rows
+        for r in rows:
+            isl = ", ".join(f"{a:g}-{b:g}" for a, b in r["islands"])
+            lo, hi = r["longest"]
+            extra = f"; l {r['l'][0]:g}-{r['l'][1]:g} um" if "l" in r else ""
+            lines.append(f"| {n} | {r['group']} | {r['w'][0]:g}-{r['w'][1]:g}{extra} | {r['nf'][0]}-{r['nf'][1]} | "
+                         f"{isl} | {lo:g}-{hi:g} | 1:{r['ratio']:.2f} |")
+    return lines
 
 
 if __name__ == "__main__":

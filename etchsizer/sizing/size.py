@@ -106,6 +106,46 @@ def variables(cell: str) -> list[Var]:
     return out
 
 
+def runs(islands: list[tuple[float, float]], gap: float) -> list[tuple[float, float]]:
+    """The total-width intervals of a device group, merged where the next one starts no more than ``gap``
+    (a fraction) above the end of the previous: the stretches the loop can move through without a jump."""
+    out: list[tuple[float, float]] = []
+    for lo, hi in sorted(islands):
+        if out and lo <= out[-1][1] * (1 + gap) + 1e-12:
+            out[-1] = (out[-1][0], max(out[-1][1], hi))
+        else:
+            out.append((lo, hi))
+    return out
+
+
+def spans(cell: str) -> list[dict]:
+    """What the loop's box lets each device group's total width do: per width field w_X with its finger count
+    nf_X (a loop variable, or the size file's value when the family does not size it), the interval of each
+    finger count, the runs of them with gaps of at most ``SIZE_GAP_MAX`` and the longest run's ratio; the
+    keeper's width and length as the free variables they are."""
+    from ..sim.settings import SIZE_GAP_MAX
+    vs = {v.name: v for v in variables(cell)}
+    params = library.info(cell).params
+    out = []
+    for name, v in sorted(vs.items()):
+        if not name.startswith("w_"):
+            continue
+        key = "nf_" + name[2:]
+        if key in vs:
+            nfs = list(range(int(vs[key].lo), int(vs[key].hi) + 1))
+        else:
+            nfs = [int(params.get(key, 1))]
+        isl = [(round(n * v.lo, 4), round(n * v.hi, 4)) for n in nfs]
+        rs = runs(isl, SIZE_GAP_MAX)
+        best = max(rs, key=lambda r: r[1] / r[0])
+        rec = {"group": name[2:], "w": (v.lo, v.hi), "nf": (nfs[0], nfs[-1]), "islands": isl, "runs": rs,
+               "longest": best, "ratio": round(best[1] / best[0], 3)}
+        if name == "w_keep" and "l_keep" in vs:
+            rec["l"] = (vs["l_keep"].lo, vs["l_keep"].hi)
+        out.append(rec)
+    return out
+
+
 def to_params(cell: str, vs: list[Var], x) -> dict:
     p = dict(library.info(cell).params)
     for v, xv in zip(vs, x):

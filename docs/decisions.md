@@ -645,3 +645,37 @@ One trial (not kept): es_nand2_1 at ss with the cap at 40 ps instead of 10 ps to
 14.5 s (the session 7.5 s instead of 16.8 s), and moved the tables by at most 0.42 % (delay), 2.3 %
 (transition), 1.2 % (energy) and 31 % (input pin capacitance, 0.9 fF): a coarser step is not free; the tail
 and the edge need their own steps, and a step study like the dynamic benches' decides the cap.
+
+## 2026-12-17 — The sizing loop's width range: both routes measured, neither taken yet (issue 16)
+
+The issue asks for each device group's total width to move over at least 1:3 across finger counts with no gap
+over 10 % (`sim/settings.py: SIZE_SPAN_MIN, SIZE_GAP_MAX`; `reports/dynamic_cells.md` lists every group's box,
+`sizing/size.py: spans`). Today, with two stacked licons per S/D (w >= 0.70 um) and the template's diffusion
+heights, the per-finger box is 0.70-0.745 um for an nfet and 0.70-0.985 um for a standard-Vt pfet (0.70-0.865
+for the hvt keeper); with 1-3 fingers an nfet group's three intervals never meet (longest run 1:1.06) and a
+pfet group runs 1.40-2.955 um (1:2.11). Two routes, worked out on the rule table:
+
+- **Narrow fingers, two licons side by side** (no template change). The kit minimum w = 0.42 um holds one licon
+  row (licon.1 + 2 licon.5c = 0.33 um), so a contacted S/D takes two licons side by side: the gate-to-gate
+  space across it grows from 0.33 um to 0.70 um (2 licon.11 + 2 licon.1 + licon.2), a contacted column costs
+  0.85 um of row instead of 0.48 um. Per finger an nfet gets 0.42-0.745 um: the 1- and 2-finger intervals are
+  12.8 % apart, so the run starts at 2 fingers, 0.84-2.235 um (1:2.66) with 1-3 fingers, 1:3.5 with 1-4.
+  Tried on a branch (draw_mos, `edge_sd(w)`, `Plan.share` for the wider columns, es_and2_d3l_1's precharge
+  placement; the diff was not kept): es_and2_d3l_1 drew at w_pd = 0.42 um in 14 sites against 9 but with
+  three relaxed-rule flags (ct.2, licon.11), and at w_pre = 0.42 um not at all (the precharge's wider VPWR
+  straps meet the pull-down's X columns). Every compact generator places strips on the 0.48 um column grid
+  and lines N and P columns up, so this route means reworking all seven dynamic generators for a mixed grid;
+  the narrow fingers also give a third of the width per um of row.
+- **A shorter middle band** (the issue's suggestion: gate-contact licons side by side). The band is 1.04 um
+  (ndiff_top 1.025 to pdiff_bottom 2.065). The compact kit's two poly tracks and poly.4 to both diffusions
+  need 0.78 um; a side-by-side licon pair fits in it (licon.14 below, licon.9 above, li.3 to the straps). So
+  0.26 um could go to the N diffusion: nfet 0.70-1.005 um per finger, a run from 2 fingers of 1.40-3.015 um
+  (1:2.15 with 1-3 fingers). The contact's poly pad is then 0.68 um wide (2 licon.1 + licon.2 + 2 licon.8), more than a site, so neighbouring contacts
+  stagger; every cell of the library is redrawn (the template moves for all 26). Not built: its area cost is
+  not measured.
+
+Decision: neither is taken in this landing. The narrow route's cost is measured in part (es_and2_d3l_1: +5
+sites at the narrowest pull-down, before its flags are fixed) and buys 1:2.66 with three fingers; the band
+route buys 1:2.15 for a redraw of the whole library. The target is in the unmet list (`sizing-range`) with
+these numbers. The keeper's width and length stay free variables of the box (0.70 um to the hvtp band's top,
+0.5-2.0 um), and the box test draws every compact dynamic cell at its corners.
