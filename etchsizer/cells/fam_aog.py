@@ -32,7 +32,7 @@ from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
-from .plan import L_MIN, Plan, edge_sd, near, pin_reach, side_contact, track
+from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
 from ..tech.pcells import mos_pitch
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
@@ -439,6 +439,223 @@ def keeper_inverter(f: Fit, p: dict, x_min: int, dyn: str, out: str, keeper_side
     return {"keeper": land_k, "inv": land_x, "right": xp}
 
 
+# -- the compact kit (issue 16): helpers of aog_d3l and aog_dom ------------------------------------------
+def _cols_between(b: db.Box, lo: int, hi: int) -> list[int]:
+    """Left edges of a li.1-wide column on strap b, the one keeping most room from li1 ending at lo (left) and
+    li1 starting at hi (right) first."""
+    w = R.nm("li.1")
+    xs = list(range(b.left, b.right - w + 1, 5))
+    return sorted(xs, key=lambda x: (-min(x - lo, hi - x - w), x))
+
+
+def _contact_k(sd: list[str], net: str, inner_last: bool) -> int:
+    """The S/D index of ``net`` over which a strip's contact goes: one with gates of the strip on both sides
+    (the last such if ``inner_last``, else the first), else the outer one."""
+    inner = [k for k, s in enumerate(sd) if s == net and 0 < k < len(sd) - 1]
+    if inner:
+        return inner[-1] if inner_last else inner[0]
+    return max(k for k, s in enumerate(sd) if s == net) if inner_last else \
+        min(k for k, s in enumerate(sd) if s == net)
+
+
+def _pad_dry(pl: Plan, net: str, xc: int, extra: list, pin: bool) -> list | None:
+    """The shapes ``Plan.track_pad`` would draw for a contact of ``net`` at x = xc (with its pin tab, the first that
+    fits), or None if they do not keep their spacings to what is drawn and to the (layer, net, box) ``extra``."""
+    sh = pl.track_pad_shapes(net, xc)
+    want = [("poly", net, sh["poly"]), ("li1", net, sh["li"])] + [("poly", net, b) for b in sh["bars"]]
+    tabs = pin_tabs(sh["li"], pl.width) if pin and not pin_reach(xc, pl.width) else [None]
+    for t in tabs:
+        w = want + ([("li1", net, t)] if t is not None else [])
+        if pl.fits(w) and all(_clear(b, lay, n, extra) for lay, n, b in w if lay != "poly") and \
+                all(_clear(b, lay, n, extra) for lay, n, b in w if lay == "poly"):
+            return w
+    return None
+
+
+def _column_dry(pl: Plan, net: str, st: db.Box, extra: list) -> db.Box | None:
+    """A li1 column of ``net`` (li.1 wide) from N strap ``st`` up to the top of the side contacts' li1, on the strap
+    or up to 40 nm beside it (with a jog at the strap's top, as ``Plan.riser`` draws it), the one nearest the
+    strap's middle that keeps its spacings to what is drawn and to ``extra``."""
+    w = R.nm("li.1")
+    mid = (st.left + st.right - w) // 2
+    for x in sorted(range(st.left - 40, st.right - w + 41, 5), key=lambda v: (abs(v - mid), v)):
+        col = db.Box(x, H.nstrap_top - w, x + w, H.side_li_top)
+        jog = db.Box(min(x, st.left), H.nstrap_top - w, max(x + w, st.right), H.nstrap_top)
+        want = [("li1", net, col), ("li1", net, jog)]
+        if pl.fits(want) and all(_clear(b, "li1", net, extra) for _, _, b in want):
+            return col
+    return None
+
+
+def _parallel_pair(pl: Plan, p, x0: int, top: str = "X", inner: str = "n1") -> dict:
+    """A fingers then B fingers, both ``top`` -> ``inner``, nf_pd each, from S/D x0:
+
+        A [.. inner -A- top]  B [top -B- inner ..]   (B its mirror, its first S/D poly.4 right of A's last)
+
+    B's first S/D shares A's last (uncontacted, ``Plan.share``), so that a li1 column of ``top`` fits between A's
+    contact and B's.  Each contact (with its pin) stands over an ``inner`` strap with the net's gates on both sides
+    (nf_pd >= 2), else over the outer one, or as near as the pin's tab and the columns allow; a li1 column rises
+    from every ``top`` strap into the band (``_lift`` takes them on).  Returns {"a", "b", "cols": [columns]}."""
+    n = _nf(p, "nf_pd")
+    sda = _alt(inner, top, n, end=top)
+    a = pl.tstrip("n", x0, ["A"] * n, sda, p["w_pd"])
+    b = pl.fit_tstrip("n", a.geom.sd_x[-1] + R.nm("poly.4"), ["B"] * n, sda[::-1], p["w_pd"], after=a)
+    ta = a.geom.sd_x[_contact_k(a.sd, inner, True)]
+    tb = b.geom.sd_x[_contact_k(b.sd, inner, False)]
+    straps = [s.geom.straps[k] for s in (a, b) for k, net in enumerate(s.sd) if net == top and s.geom.straps[k] is not None]
+    pitch = mos_pitch(L_MIN)
+    for ca in near(ta, ta - pitch // 2, ta + pitch // 2):
+        sa = _pad_dry(pl, "A", ca, [], True)
+        if sa is None:
+            continue
+        for cb in near(tb, tb - pitch // 2, tb + pitch // 2):
+            sb = _pad_dry(pl, "B", cb, sa, True)
+            if sb is None:
+                continue
+            cols, extra = [], sa + sb
+            for st in straps:
+                c = _column_dry(pl, top, st, extra)
+                if c is None:
+                    break
+                cols.append((st, c))
+                extra = extra + [("li1", top, c)]
+            if len(cols) < len(straps):
+                continue
+            out = []
+            for st, c in cols:
+                pl.li(top, c.left, c.bottom, c.right, c.top)
+                pl.li(top, min(c.left, st.left), H.nstrap_top - R.nm("li.1"), max(c.right, st.right), H.nstrap_top)
+                out.append(c)
+            pl.track_pad("A", [ca], pin=True)
+            pl.track_pad("B", [cb], pin=True)
+            return {"a": a, "b": b, "cols": out, "ca": ca, "cb": cb}
+    raise EtchError(f"{pl.name}: no place for the A and B contacts and the {top} columns: widen the search")
+
+
+def _lift(pl: Plan, net: str, col: db.Box, band: bool = False) -> db.Box:
+    """Take a li1 column of ``net`` that ends in the band on to met1: up into the P region to a landing at the
+    P-region landing height where it fits (unless ``band``), else a landing in the band (its li1 within 20 nm of
+    the column's middle) with a met1 column up to the P region's top track.  Returns the met1 that reaches the top
+    track."""
+    tr = p_tracks()
+    s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    h = 2 * s + sp
+    xc = (col.left + col.right) // 2
+    y0 = tr["land"] - h // 2
+    y0 -= y0 % 5
+    up = db.Box(col.left, col.top - 5, col.right, y0 + h + e)
+    li = db.Box(xc - s // 2 - e, y0 - e, xc - s // 2 + s + e, y0 + h + e)
+    m1 = db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
+    if not band and pl.fits([("li1", net, up), ("li1", net, li), ("met1", net, m1)]):
+        pl.li(net, up.left, up.bottom, up.right, up.top)
+        return pl.li_m1(net, xc, tr["land"])["met1"]
+    ym = (H.band_bottom + H.band_top) // 2
+    y0 = ym - h // 2
+    y0 -= y0 % 5
+    for x in sorted(range(xc - 20, xc + 21, 5), key=lambda v: (abs(v - xc), v)):
+        li = db.Box(x - s // 2 - e, y0 - e, x - s // 2 + s + e, y0 + h + e)
+        m1 = db.Box(x - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), x - s // 2 + s + R.nm("m1.4"), tr["top"][1])
+        if pl.fits([("li1", net, li), ("met1", net, m1)]):
+            lm = pl.li_m1(net, x, ym)["met1"]
+            return pl.m1(net, lm.left, lm.bottom, lm.right, tr["top"][1])
+    raise EtchError(f"{pl.name}: no met1 landing for the {net} column at {col}: widen the search")
+
+
+def _pad_m1_shapes(net: str, xc: int) -> list:
+    """The li1 and met1 that ``Plan.pad_m1`` adds at a side contact at x = xc."""
+    s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    h = 2 * s + sp
+    y0 = pad_m1_y() - h // 2
+    y0 -= y0 % 5
+    return [("li1", net, db.Box(xc - s // 2 - e, y0 - e, xc - s // 2 + s + e, y0 + h + e)),
+            ("met1", net, db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"),
+                                 y0 + h + R.nm("m1.5")))]
+
+
+def _keeper_z(pl: Plan, p, x_min: int, sd: list[str]) -> tuple:
+    """The hvt keeper (gate Z, S/D ``sd``) at the first place from x_min where it fits with Z's contact in line with
+    its gate (as far left as the gate allows) and that contact's met1 landing (``pad_m1``).  Returns (keeper, c_z)."""
+    lk = p["l_keep"]
+    kd = {"gates": ["Z"], "sd": sd, "w": p["w_keep"], "model": KEEPER_P, "l": lk}
+    x_min = _up(x_min)
+    for x0 in range(x_min, x_min + SEARCH, STEP):
+        dry = pl.tstrip_dry("p", x0, **kd)
+        if not pl.tstrip_fits(dry):
+            continue
+        g = dry["geom"].gate_x[0]
+        for c in range(_up(g - nm(lk) // 2), g + nm(lk) // 2 + 1, STEP):
+            sh = side_contact(c)
+            zs = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])] + _pad_m1_shapes("Z", c)
+            if pl.fits(zs) and all(_clear(b, lay, n, dry["shapes"]) for lay, n, b in zs if lay == "li1"):
+                keep = pl.tstrip("p", x0, **kd)
+                pl.track_pad("Z", [c])
+                pl.pad_m1("Z", c)
+                return keep, c
+    raise EtchError(f"{pl.name}: no place for the keeper and its contact from x={x_min} nm: widen the search")
+
+
+def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
+    """The output inverter X -> Z right of the dynamic stage: its N fingers (nf_invn, [VGND -X- Z ..]) sharing VGND
+    with ``after_n`` where that strip ends on VGND, its P fingers ([VPWR -X- Z ..]) sharing VPWR with ``pre`` where
+    that ends on VPWR; Z's straps into the band joined by one li1 bar; X's contact right of them (a met1 column up
+    to the P region's top track).  Returns {"invn", "invp", "zx" (Z columns), "cx", "x_col" (met1)}."""
+    nfn, nfp = _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    sdn, sdp = _alt("VGND", "Z", nfn, start="VGND"), _alt("VPWR", "Z", nfp, start="VPWR")
+    sn = after_n if after_n is not None and after_n.sd[-1] == "VGND" else None
+    sp_ = pre if pre.sd[-1] == "VPWR" else None
+    invn = pl.fit_tstrip("n", max(x_min, after_n.geom.sd_x[-1] if after_n is not None else 0), ["X"] * nfn, sdn,
+                         p["w_invn"], after=sn)
+    invp = pl.fit_tstrip("p", max(x_min, pre.geom.sd_x[-1]), ["X"] * nfp, sdp, p["w_invp"], after=sp_)
+    zx = []
+    for s in (invn, invp):
+        for k, net in enumerate(s.sd):
+            if net == "Z" and s.geom.straps[k] is not None:
+                pl.to_band("Z", s, k)
+                zx.append(s.geom.sd_x[k])
+    _band_bar(pl, "Z", zx)
+    half = R.nm("licon.1") // 2 + R.nm("li.5o")
+    zr = max(zx) + half
+    cx = pl.track_pad("X", range(_up(zr + R.nm("li.3") + R.nm("licon.1") // 2 + R.nm("li.5")), zr + 20 * SITE, STEP))["x"]
+    lx = pl.pad_m1("X", cx)["met1"]
+    col = pl.m1("X", lx.left, lx.bottom, lx.right, p_tracks()["top"][1])
+    return {"invn": invn, "invp": invp, "zx": sorted(zx), "cx": cx, "x_col": col}
+
+
+def _z_met1(pl: Plan, c_z: int, zx: list[int]) -> None:
+    """Z's contact (its ``pad_m1`` landing) to the inverter's Z li1 in met1 across the band: a landing on the Z column
+    nearest the contact and a bar low in the band, m1.2 above the N region's landings (``n_join``), so that the
+    gate contacts it passes keep room above it for a router's via on their pins."""
+    s, sp = R.nm("ct.1"), R.nm("ct.2")
+    y1 = _n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2")      # N landings' met1 top + m1.2
+    y1 = _up(y1)
+    x = min(zx, key=lambda v: abs(v - c_z))
+    pl.li_m1("Z", x, pad_m1_y())
+    hw = R.nm("m1.1") // 2
+    pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y1 + R.nm("m1.1"))
+
+
+def _x_top(pl: Plan, lands: list[db.Box]) -> None:
+    """X's met1 landings joined along the P region's top track."""
+    top = p_tracks()["top"]
+    pl.m1("X", min(m.left for m in lands), top[0], max(m.right for m in lands), top[1])
+
+
+def _p_lands(pl: Plan, net: str, strips) -> list[db.Box]:
+    """Met1 landings (P-region landing height) on every contacted ``net`` strap of the P strips; two that come
+    within m1.2 of each other (straps of one shared S/D) get the met1 between them filled."""
+    ym = p_tracks()["land"]
+    xs = sorted({s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net and s.geom.straps[k] is not None})
+    out = [pl.li_m1(net, x, ym)["met1"] for x in xs]
+    for a, b in zip(out, out[1:]):
+        if 0 < b.left - a.right < R.nm("m1.2"):
+            pl.m1(net, a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top))
+    return out
+
+
+def _n_xs(net: str, strips) -> list[int]:
+    return [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net and s.geom.straps[k] is not None]
+
+
 # -- families --------------------------------------------------------------------------------------------
 def _ab_strip(f: Fit, p: dict, n: int, x_min: int, with_pad_a: bool = True):
     """pad A | N [n1 -A.. X ..B- n1] (2n gates, S/D alternating n1/X); X in band li1 (+ a band landing),
@@ -473,34 +690,42 @@ def _met1_of(pl: Plan, net: str, ys: tuple[int, int] | None = None) -> list[db.B
         synthesis=False, swap=("A", "G"), protocol=Protocol("N", {"G": 0}, {"G": 0}, charge_share_na=(
             "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")))
 def aog_d3l(name: str, p) -> tuple:
-    """Z = (A|B)&G: precharge pfet (G) VPWR -> X; X -(A||B)- n1 -G- VGND; hvt keeper; inverter X -> Z."""
+    """Z = (A|B)&G (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P                                   hvt keeper [VPWR -Z- X] = [X -G- VPWR ..] = [VPWR -X- Z ..]
+        N  [.. n1 -A- X] [X -B- n1 ..]   (Z contact)   [.. n1 -G- VGND] = [VGND -X- Z ..]   (X contact)
+           A, B contacts over n1 straps      under the keeper        G contact      Z li1 bar
+
+    The nf_pd A fingers then the nf_pd B fingers from the left edge (``_parallel_pair``) with their contacts
+    between their own gates and li1 columns from their X straps; the keeper with Z's contact in line with its
+    gate (``_keeper_z``); the G fingers (ending on VGND) right of that contact, the precharge fingers sharing X
+    with the keeper, G's contact between them and the inverter (``_tail``: INVN sharing VGND with the G fingers,
+    INVP VPWR with the precharge, X's contact on the right).  Z: the contact's met1 landing along the band to
+    the inverter's Z li1; X: every X S/D and X's contact on the P region's top met1 track; n1 in met1 through
+    the N region.
+    """
     _no_lvt(p)
     n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
 
     def draw(pl: Plan) -> None:
-        f = Fit(pl)
-        ab, xb = _ab_strip(f, p, n, 0)
-        # G strip and the precharge over it, from the same first S/D column
-        sd_g = _alt("n1", "VGND", n, start="n1")
-        sd_pre = _alt("VPWR", "X", m, start="VPWR")
-        gs, pre = f.strips([
-            ("n", ["G"] * n, sd_g, p["w_pd"], {"deco": lambda g: [("nland", "n1", i) for i, s in enumerate(sd_g) if s == "n1"]}),
-            ("p", ["G"] * m, sd_pre, p["w_pre"], {"deco": lambda g: [("pland", "X", i) for i, s in enumerate(sd_pre) if s == "X"]}),
-        ], xb)
-        right = max(gs.geom.sd_x[-1], pre.geom.sd_x[-1])
-        xg = f.pin_pad("G", right)
-        pl.gate_bar("G", gs.geom.gate_x + pre.geom.gate_x + [xg])
-        for pin in ("A", "B", "G"):
+        pitch = mos_pitch(L_MIN)
+        ab = _parallel_pair(pl, p, edge_sd())
+        lands = [_lift(pl, "X", ab["cols"][-1], band=True)]       # the column the keeper will stand over
+        keep, cz = _keeper_z(pl, p, ab["b"].geom.sd_x[0], ["VPWR", "X"])
+        gs = pl.fit_tstrip("n", cz, ["G"] * n, _alt("n1", "VGND", n, end="VGND"), p["w_pd"])
+        pre = pl.fit_tstrip("p", keep.geom.sd_x[-1], ["G"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"],
+                            after=keep)
+        gx = gs.geom.gate_x + pre.geom.gate_x
+        cg = pl.track_pad("G", near((min(gx) + max(gx)) // 2, cz, max(gx) + 4 * pitch), pin=True)["x"]
+        t = _tail(pl, p, pre, gs, cg)
+        _z_met1(pl, cz, t["zx"])
+        lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
+        _x_top(pl, lands)
+        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
+        for pin in ("A", "B", "G", "Z"):
             pl.pin(pin)
-        keeper_inverter(f, p, xg, "X", "Z", "p")
-        # n1 in the N region
-        nl = _met1_of(pl, "n1")
-        _hwire(pl, "n1", nl, min(b.bottom for b in nl) + R.nm("m1.1") // 2)
-        # X in the P region at _ym()
-        xl = _met1_of(pl, "X")
-        _hwire(pl, "X", xl, _ym())
 
-    return _two_pass(name, draw)
+    return _two_pass_c(name, draw)
 
 
 @family("aog_dom", params=Domino, function="Z = (CK&A&G) | (CK&B&G)", synthesis=False, clock=("CK",),
