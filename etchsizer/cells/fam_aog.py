@@ -561,22 +561,45 @@ def _lift(pl: Plan, net: str, col: db.Box, band: bool = False) -> db.Box:
     raise EtchError(f"{pl.name}: no met1 landing for the {net} column at {col}: widen the search")
 
 
-def _pad_m1_shapes(net: str, xc: int) -> list:
-    """The li1 and met1 that ``Plan.pad_m1`` adds at a side contact at x = xc."""
+def _land_m1(xc: int, yc: int) -> db.Box:
+    """The met1 of ``Plan.li_m1`` at (xc, yc)."""
+    s, h = R.nm("ct.1"), 2 * R.nm("ct.1") + R.nm("ct.2")
+    y0 = yc - h // 2
+    y0 -= y0 % 5
+    return db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
+
+
+def _z_bar_y() -> tuple[int, int]:
+    """y extent of Z's met1 bar across the band: m1.2 above the N region's met1 landings (``n_join``), so that the
+    gate contacts it passes keep room above it for a router's via on their pins."""
+    y1 = _up(_n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2"))
+    return y1, y1 + R.nm("m1.1")
+
+
+def _z_up_shapes(c: int) -> list:
+    """Z's contact at x = c taken on to met1: its li1 rising (as wide as a landing) over the keeper's gate to a landing
+    low in the P region (``p_tracks()['low']``) and a met1 column from there down to Z's bar (``_z_bar_y``)."""
+    tr = p_tracks()
     s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
     h = 2 * s + sp
-    y0 = pad_m1_y() - h // 2
+    y0 = tr["low"] - h // 2
     y0 -= y0 % 5
-    return [("li1", net, db.Box(xc - s // 2 - e, y0 - e, xc - s // 2 + s + e, y0 + h + e)),
-            ("met1", net, db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"),
-                                 y0 + h + R.nm("m1.5")))]
+    w = s + 2 * e
+    hw = R.nm("m1.1") // 2
+    return [("li1", "Z", db.Box(c - w // 2, H.side_li_top - 5, c + w // 2, y0 + h + e)),
+            ("li1", "Z", db.Box(c - s // 2 - e, y0 - e, c - s // 2 + s + e, y0 + h + e)),
+            ("met1", "Z", db.Box(c - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), c - s // 2 + s + R.nm("m1.4"),
+                                 y0 + h + R.nm("m1.5"))),
+            ("met1", "Z", db.Box(c - hw, _z_bar_y()[0], c + hw, y0))]
 
 
 def _keeper_z(pl: Plan, p, x_min: int, sd: list[str]) -> tuple:
     """The hvt keeper (gate Z, S/D ``sd``) at the first place from x_min where it fits with Z's contact in line with
-    its gate (as far left as the gate allows) and that contact's met1 landing (``pad_m1``).  Returns (keeper, c_z)."""
+    its gate (as far left as the gate allows) and that contact's way on to met1 (``_z_up_shapes``).  Returns
+    (keeper, c_z)."""
     lk = p["l_keep"]
-    kd = {"gates": ["Z"], "sd": sd, "w": p["w_keep"], "model": KEEPER_P, "l": lk}
+    kd = {"gates": ["Z"], "sd": sd, "w": p["w_keep"], "model": KEEPER_P, "l": lk,
+          "contacts": [net in ("VPWR", "VGND") for net in sd]}
     x_min = _up(x_min)
     for x0 in range(x_min, x_min + SEARCH, STEP):
         dry = pl.tstrip_dry("p", x0, **kd)
@@ -585,13 +608,39 @@ def _keeper_z(pl: Plan, p, x_min: int, sd: list[str]) -> tuple:
         g = dry["geom"].gate_x[0]
         for c in range(_up(g - nm(lk) // 2), g + nm(lk) // 2 + 1, STEP):
             sh = side_contact(c)
-            zs = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])] + _pad_m1_shapes("Z", c)
-            if pl.fits(zs) and all(_clear(b, lay, n, dry["shapes"]) for lay, n, b in zs if lay == "li1"):
+            zs = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])] + _z_up_shapes(c)
+            # the neighbour sharing the keeper's uncontacted S/D lands its met1 hvtp.3 + hvtp.4 beyond the gate at least
+            gk = dry["geom"]
+            reach = nm(lk) // 2 + R.nm("hvtp.3") + R.nm("hvtp.4") + nm(L_MIN) // 2 - mos_pitch(L_MIN) // 2
+            own = dry["shapes"] + [("met1", net, _land_m1(g + (reach if k else -reach), p_tracks()["land"]))
+                                   for k, net in enumerate(sd) if net not in ("VPWR", "VGND")]
+            if pl.fits(zs) and all(_clear(b, lay, n, own) for lay, n, b in zs if lay != "poly"):
                 keep = pl.tstrip("p", x0, **kd)
                 pl.track_pad("Z", [c])
-                pl.pad_m1("Z", c)
+                for lay, net, bx in _z_up_shapes(c):
+                    (pl.li if lay == "li1" else pl.m1)(net, bx.left, bx.bottom, bx.right, bx.top)
+                tr = p_tracks()
+                y0 = tr["low"] - (2 * R.nm("ct.1") + R.nm("ct.2")) // 2
+                y0 -= y0 % 5
+                for k in range(2):
+                    y = y0 + k * (R.nm("ct.1") + R.nm("ct.2"))
+                    pl.d.box("mcon", c - R.nm("ct.1") // 2, y, c - R.nm("ct.1") // 2 + R.nm("ct.1"), y + R.nm("ct.1"))
                 return keep, c
     raise EtchError(f"{pl.name}: no place for the keeper and its contact from x={x_min} nm: widen the search")
+
+
+def _beside(pl: Plan, a, gates: list[str], sd: list[str], w: float):
+    """A P strip right of strip ``a`` (whose last S/D, ``sd[0]``'s net, is uncontacted) at the first x where it fits,
+    all its S/D contacted, its diffusion joined to a's (``Plan.bridge``): it carries the contact of the S/D they
+    share."""
+    x_min = _up(a.geom.sd_x[-1] + R.nm("poly.4"))
+    for x0 in range(x_min, x_min + SEARCH, STEP):
+        dry = pl.tstrip_dry(a.side, x0, gates, sd, w)
+        if pl.tstrip_fits(dry, (a.geom.diff,)):
+            s = pl.tstrip(a.side, x0, gates, sd, w)
+            pl.bridge(a, s, always=True)
+            return s
+    raise EtchError(f"{pl.name}: no place for the strip {gates} beside {a.gates}: widen the search")
 
 
 def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
@@ -622,16 +671,13 @@ def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
 
 
 def _z_met1(pl: Plan, c_z: int, zx: list[int]) -> None:
-    """Z's contact (its ``pad_m1`` landing) to the inverter's Z li1 in met1 across the band: a landing on the Z column
-    nearest the contact and a bar low in the band, m1.2 above the N region's landings (``n_join``), so that the
-    gate contacts it passes keep room above it for a router's via on their pins."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    y1 = _n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2")      # N landings' met1 top + m1.2
-    y1 = _up(y1)
+    """Z's contact (its met1 column down from the P region, ``_z_up_shapes``) to the inverter's Z li1: a landing on
+    the Z column nearest the contact and a met1 bar across the band at ``_z_bar_y``."""
+    y1, y2 = _z_bar_y()
     x = min(zx, key=lambda v: abs(v - c_z))
     pl.li_m1("Z", x, pad_m1_y())
     hw = R.nm("m1.1") // 2
-    pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y1 + R.nm("m1.1"))
+    pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y2)
 
 
 def _x_top(pl: Plan, lands: list[db.Box]) -> None:
@@ -713,8 +759,7 @@ def aog_d3l(name: str, p) -> tuple:
         lands = [_lift(pl, "X", ab["cols"][-1], band=True)]       # the column the keeper will stand over
         keep, cz = _keeper_z(pl, p, ab["b"].geom.sd_x[0], ["VPWR", "X"])
         gs = pl.fit_tstrip("n", cz, ["G"] * n, _alt("n1", "VGND", n, end="VGND"), p["w_pd"])
-        pre = pl.fit_tstrip("p", keep.geom.sd_x[-1], ["G"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"],
-                            after=keep)
+        pre = _beside(pl, keep, ["G"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
         gx = gs.geom.gate_x + pre.geom.gate_x
         cg = pl.track_pad("G", near((min(gx) + max(gx)) // 2, cz, max(gx) + 4 * pitch), pin=True)["x"]
         t = _tail(pl, p, pre, gs, cg)
