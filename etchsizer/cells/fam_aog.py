@@ -472,13 +472,13 @@ def _pad_dry(pl: Plan, net: str, xc: int, extra: list, pin: bool) -> list | None
     return None
 
 
-def _column_dry(pl: Plan, net: str, st: db.Box, extra: list) -> db.Box | None:
+def _column_dry(pl: Plan, net: str, st: db.Box, extra: list, xs: list[int] | None = None) -> db.Box | None:
     """A li1 column of ``net`` (li.1 wide) from N strap ``st`` up to the top of the side contacts' li1, on the strap
     or up to 40 nm beside it (with a jog at the strap's top, as ``Plan.riser`` draws it), the one nearest the
     strap's middle that keeps its spacings to what is drawn and to ``extra``."""
     w = R.nm("li.1")
     mid = (st.left + st.right - w) // 2
-    for x in sorted(range(st.left - 40, st.right - w + 41, 5), key=lambda v: (abs(v - mid), v)):
+    for x in xs if xs is not None else sorted(range(st.left - 40, st.right - w + 41, 5), key=lambda v: (abs(v - mid), v)):
         col = db.Box(x, H.nstrap_top - w, x + w, H.side_li_top)
         jog = db.Box(min(x, st.left), H.nstrap_top - w, max(x + w, st.right), H.nstrap_top)
         want = [("li1", net, col), ("li1", net, jog)]
@@ -643,18 +643,103 @@ def _beside(pl: Plan, a, gates: list[str], sd: list[str], w: float):
     raise EtchError(f"{pl.name}: no place for the strip {gates} beside {a.gates}: widen the search")
 
 
+def _fit_to_band(pl: Plan, side: str, x_min: int, gates: list[str], sd: list[str], w: float, after, net: str):
+    """``Plan.fit_tstrip`` whose ``net`` straps also reach into the band (``Plan.to_band``) where they fit."""
+    x_min = _up(x_min)
+    for x0 in range(x_min, x_min + SEARCH, STEP):
+        contacts, merge = None, ()
+        if after is not None:
+            contacts = pl.share(after, x0, len(gates), w)
+            if contacts is False:
+                continue
+            merge = (after.geom.diff,)
+        dry = pl.tstrip_dry(side, x0, gates, sd, w, contacts=contacts)
+        g = dry["geom"]
+        band = [("li1", net, db.Box(b.left, b.top - 5, b.right, H.band_top) if side == "n" else
+                 db.Box(b.left, H.band_bottom, b.right, b.bottom + 5))
+                for b, n in zip(g.straps, sd) if n == net and b is not None]
+        if pl.tstrip_fits(dry, merge) and pl.fits(band):
+            st = pl.tstrip(side, x0, gates, sd, w, contacts=contacts)
+            if after is not None:
+                pl.bridge(after, st)
+            return st
+    raise EtchError(f"{pl.name}: no place for the {side.upper()} strip {gates} from x={x_min} nm: widen the search")
+
+
+def _strips_sd(*strips) -> list[tuple]:
+    """(strip, S/D index, x) of every contacted S/D of the strips (each strip once), left to right."""
+    seen, out = set(), []
+    for s in strips:
+        if id(s) in seen:
+            continue
+        seen.add(id(s))
+        out += [(s, k, s.geom.sd_x[k]) for k in range(len(s.sd)) if s.geom.straps[k] is not None]
+    return sorted(out, key=lambda t: t[2])
+
+
+def _foot_contact(pl: Plan, gs, ft) -> tuple[int, int]:
+    """CK's contact: over an inner VGND strap of the foot fingers right of G's last n1 strap and of the first f
+    strap after it (f left of that joins in band li1, right of it in met1 through the N region, ``_f_net``), else
+    right of the strip.  Returns (its x, the x of that first f strap right of G's n1)."""
+    sds = _strips_sd(gs, ft)
+    xn = max(x for s, k, x in sds if s.sd[k] == "n1")
+    fr = [x for s, k, x in sds if s.sd[k] == "f" and x > xn]
+    split = min(fr)
+    inner = [ft.geom.sd_x[k] for k in range(1, len(ft.sd) - 1) if ft.sd[k] == "VGND" and ft.geom.sd_x[k] > split]
+    gx = ft.geom.gate_x
+    cands = [c for x in inner for c in near(x, x - 20, x + 20)] + \
+        near(gx[-1] + mos_pitch(L_MIN) // 2, gx[-1], gx[-1] + 4 * SITE)
+    return pl.track_pad("CK", cands, pin=True)["x"], split
+
+
+def _f_net(pl: Plan, gs, ft, split: int) -> None:
+    """f's straps: those left of ``split`` (inside n1's met1 in the N region) and the one at ``split`` take li1 columns
+    joined by a bar across the band; those from ``split`` on join in met1 through the N region (``n_join``)."""
+    sds = [(s, k, x) for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "f"]
+    left = [(s, k, x) for s, k, x in sds if x <= split]
+    cols = []
+    if len(left) > 1:
+        for s, k, x in left:
+            st = s.geom.straps[k]
+            if x == split:
+                xs = sorted(range(st.left - 40, st.right - R.nm("li.1") + 41, 5))        # nearest the band group
+            else:
+                xs = None
+            c = _column_dry(pl, "f", st, [], xs)
+            if c is None:
+                raise EtchError(f"{pl.name}: no li1 column for f at x={x} nm: a generator bug")
+            pl.li("f", c.left, c.bottom, c.right, c.top)
+            pl.li("f", min(c.left, st.left), H.nstrap_top - R.nm("li.1"), max(c.right, st.right), H.nstrap_top)
+            cols.append(c)
+        pl.li("f", min(c.left for c in cols), H.side_li_bottom, max(c.right for c in cols), H.side_li_top)
+    # a landing beside one of n1's (0.48 away) moves off its strap, away from it, until their met1 keep m1.2
+    n1x = [x for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "n1"]
+    reach = 2 * (R.nm("ct.1") // 2 + R.nm("m1.5")) + R.nm("m1.2")
+    xs = []
+    for s_, k, x in sds:
+        if x < split:
+            continue
+        for o in n1x:
+            if abs(x - o) < reach:
+                x = x + _up(reach - abs(x - o)) * (1 if x > o else -1)
+        xs.append(x)
+    n_join(pl, "f", xs)
+
+
 def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
     """The output inverter X -> Z right of the dynamic stage: its N fingers (nf_invn, [VGND -X- Z ..]) sharing VGND
     with ``after_n`` where that strip ends on VGND, its P fingers ([VPWR -X- Z ..]) sharing VPWR with ``pre`` where
     that ends on VPWR; Z's straps into the band joined by one li1 bar; X's contact right of them (a met1 column up
     to the P region's top track).  Returns {"invn", "invp", "zx" (Z columns), "cx", "x_col" (met1)}."""
     nfn, nfp = _nf(p, "nf_invn"), _nf(p, "nf_invp")
-    sdn, sdp = _alt("VGND", "Z", nfn, start="VGND"), _alt("VPWR", "Z", nfp, start="VPWR")
     sn = after_n if after_n is not None and after_n.sd[-1] == "VGND" else None
     sp_ = pre if pre.sd[-1] == "VPWR" else None
-    invn = pl.fit_tstrip("n", max(x_min, after_n.geom.sd_x[-1] if after_n is not None else 0), ["X"] * nfn, sdn,
-                         p["w_invn"], after=sn)
-    invp = pl.fit_tstrip("p", max(x_min, pre.geom.sd_x[-1]), ["X"] * nfp, sdp, p["w_invp"], after=sp_)
+    # a strip sharing nothing on its left ends on its rail where it can, so that X's contact comes nearer
+    sdn = _alt("VGND", "Z", nfn, start="VGND") if sn is not None else _alt("VGND", "Z", nfn, end="VGND")
+    sdp = _alt("VPWR", "Z", nfp, start="VPWR") if sp_ is not None else _alt("VPWR", "Z", nfp, end="VPWR")
+    invn = _fit_to_band(pl, "n", max(x_min, after_n.geom.sd_x[-1] if after_n is not None else 0), ["X"] * nfn, sdn,
+                        p["w_invn"], sn, "Z")
+    invp = _fit_to_band(pl, "p", max(x_min, pre.geom.sd_x[-1]), ["X"] * nfp, sdp, p["w_invp"], sp_, "Z")
     zx = []
     for s in (invn, invp):
         for k, net in enumerate(s.sd):
@@ -670,14 +755,31 @@ def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
     return {"invn": invn, "invp": invp, "zx": sorted(zx), "cx": cx, "x_col": col}
 
 
-def _z_met1(pl: Plan, c_z: int, zx: list[int]) -> None:
-    """Z's contact (its met1 column down from the P region, ``_z_up_shapes``) to the inverter's Z li1: a landing on
-    the Z column nearest the contact and a met1 bar across the band at ``_z_bar_y``."""
+def _z_met1(pl: Plan, c_z: int, t: dict) -> None:
+    """Z's contact (its met1 column down from the P region, ``_z_up_shapes``) to the inverter's Z: a met1 bar across
+    the band at ``_z_bar_y`` to a landing on a Z column in the band (nearest the contact first), else to a landing
+    on a Z strap of INVP low in the P region with a met1 column down to the bar."""
     y1, y2 = _z_bar_y()
-    x = min(zx, key=lambda v: abs(v - c_z))
-    pl.li_m1("Z", x, pad_m1_y())
     hw = R.nm("m1.1") // 2
-    pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y2)
+    for x in sorted(t["zx"], key=lambda v: abs(v - c_z)):
+        land = [("met1", "Z", _land_m1(x, pad_m1_y())),
+                ("met1", "Z", db.Box(min(c_z, x) - hw, y1, max(c_z, x) + hw, y2))]
+        if pl.fits(land):
+            pl.li_m1("Z", x, pad_m1_y())
+            pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y2)
+            return
+    low = p_tracks()["low"]
+    ps = [t["invp"].geom.sd_x[k] for k, n in enumerate(t["invp"].sd) if n == "Z" and t["invp"].geom.straps[k] is not None]
+    for x in sorted(ps, key=lambda v: abs(v - c_z)):
+        lm = _land_m1(x, low)
+        land = [("met1", "Z", lm), ("met1", "Z", db.Box(x - hw, y1, x + hw, lm.bottom + 5)),
+                ("met1", "Z", db.Box(min(c_z, x) - hw, y1, max(c_z, x) + hw, y2))]
+        if pl.fits(land):
+            pl.li_m1("Z", x, low)
+            for _, _, bx in land[1:]:
+                pl.m1("Z", bx.left, bx.bottom, bx.right, bx.top)
+            return
+    raise EtchError(f"{pl.name}: no met1 path for Z from its contact to the inverter: widen the search")
 
 
 def _x_top(pl: Plan, lands: list[db.Box]) -> None:
@@ -763,7 +865,7 @@ def aog_d3l(name: str, p) -> tuple:
         gx = gs.geom.gate_x + pre.geom.gate_x
         cg = pl.track_pad("G", near((min(gx) + max(gx)) // 2, cz, max(gx) + 4 * pitch), pin=True)["x"]
         t = _tail(pl, p, pre, gs, cg)
-        _z_met1(pl, cz, t["zx"])
+        _z_met1(pl, cz, t)
         lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
         _x_top(pl, lands)
         n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
@@ -777,56 +879,49 @@ def aog_d3l(name: str, p) -> tuple:
         kit=Kit("o211a_1", {"A": "A1", "B": "A2", "G": "B1", "CK": "C1", "Z": "X"}), protocol=Protocol(
             "N", {"CK": 0}, {"CK": 0}, charge_share=[{"CK": 1, "G": 1}, {}, {"CK": 1}, {"CK": 1, "A": 1, "B": 1}]))
 def aog_dom(name: str, p) -> tuple:
-    """Z = CK&(A|B)&G: precharge pfet (CK) VPWR -> X; X -(A||B)- n1 -G- f -CK- VGND; hvt keeper; inverter."""
+    """Z = CK&(A|B)&G (domino) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P                       hvt keeper [VPWR -Z- X] = [X -CK- VPWR ..]            [VPWR -X- Z ..]
+        N  [A fingers] [B fingers]  (Z)  (G)  [.. -G- f -CK- VGND ..]  (CK)  [VGND -X- Z ..]  (X)
+
+    As aog_d3l up to the keeper (``_parallel_pair``, ``_keeper_z``); then G's contact, the nf_pd G fingers (n1 -> f)
+    and the nf_foot foot fingers (f -> VGND) in one strip (two sharing f if their widths differ) with f's straps
+    joined by li1 across the band over them (so G's contact stands left of the strip and CK's right of it), the
+    precharge fingers (CK) sharing X with the keeper, CK's contact, then the inverter (``_tail``).  Z: the
+    contact's met1 down to a bar across the band to the inverter's Z li1; X on the P region's top met1 track; n1
+    in met1 through the N region.
+    """
     _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
-    merged = nm(p["w_foot"]) == nm(p["w_pd"])
 
     def draw(pl: Plan) -> None:
-        f = Fit(pl)
-        ab, xb = _ab_strip(f, p, n, 0)
-        xg = f.pin_pad("G", xb)
-        # G fingers (n1/f) then foot fingers (f/VGND), meeting at an f column: one strip if the widths
-        # are equal, else two strips with f joined in the band over both
-        sd_gs = _alt("n1", "f", n, end="f")
-        sd_fs = _alt("f", "VGND", k, start="f")
-        sd_pre = _alt("VPWR", "X", m, start="VPWR")
-
-        def deco_for(sd):
-            fc = [i for i, s in enumerate(sd) if s == "f"]
-            many = len(fc) > 1 or not merged
-
-            def deco(g):
-                ops = [("nland", "n1", i) for i, s in enumerate(sd) if s == "n1"]
-                return ops + ([("band", "f", i) for i in fc] if many else [])
-            return deco
-        if merged:
-            sd = sd_gs + sd_fs[1:]
-            gs = ft = f.strip("n", ["G"] * n + ["CK"] * k, sd, p["w_pd"], xg, deco=deco_for(sd))
-            fx = [gs.geom.sd_x[i] for i, s in enumerate(sd) if s == "f"]
-            g_gates, ck_gates, junction = gs.geom.gate_x[:n], gs.geom.gate_x[n:], gs.geom.sd_x[n]
+        ab = _parallel_pair(pl, p, edge_sd())
+        lands = [_lift(pl, "X", ab["cols"][-1], band=True)]       # the column the keeper will stand over
+        keep, cz = _keeper_z(pl, p, ab["b"].geom.sd_x[0], ["VPWR", "X"])
+        cg = pl.track_pad("G", range(_up(cz), cz + SEARCH, STEP), pin=True)["x"]
+        sdg, sdf = _alt("n1", "f", n, end="f"), _alt("f", "VGND", k, start="f")
+        # the strip's first f strap takes a li1 column: it keeps li.3 from G's contact
+        half = R.nm("licon.1") // 2 + R.nm("li.5")
+        x_min = cg + (half + R.nm("li.3") + R.nm("li.1") // 2 if sdg[0] == "f" else 0)
+        if nm(p["w_foot"]) == nm(p["w_pd"]):
+            gs = ft = pl.fit_tstrip("n", x_min, ["G"] * n + ["CK"] * k, sdg + sdf[1:], p["w_pd"])
         else:
-            gs = f.strip("n", ["G"] * n, sd_gs, p["w_pd"], xg, deco=deco_for(sd_gs))
-            ft = f.strip("n", ["CK"] * k, sd_fs, p["w_foot"], gs.geom.sd_x[-1], deco=deco_for(sd_fs))
-            fx = [gs.geom.sd_x[i] for i, s in enumerate(sd_gs) if s == "f"] + \
-                 [ft.geom.sd_x[i] for i, s in enumerate(sd_fs) if s == "f"]
-            g_gates, ck_gates, junction = gs.geom.gate_x, ft.geom.gate_x, ft.geom.sd_x[0]
-        _band_bar(pl, "f", fx)
-        pl.gate_bar("G", [xg] + g_gates)
-        # the precharge over the foot, its first S/D on the G/foot junction
-        pre = f.strip("p", ["CK"] * m, sd_pre, p["w_pre"], junction, exact=True,
-                      deco=lambda g: [("pland", "X", i) for i, s in enumerate(sd_pre) if s == "X"])
-        right = max(ft.geom.sd_x[-1], pre.geom.sd_x[-1])
-        xc = f.pin_pad("CK", right)
-        pl.gate_bar("CK", ck_gates + pre.geom.gate_x + [xc])
-        for pin in ("A", "B", "G", "CK"):
+            gs = pl.fit_tstrip("n", x_min, ["G"] * n, sdg, p["w_pd"])
+            ft = pl.fit_tstrip("n", gs.geom.sd_x[-1], ["CK"] * k, sdf, p["w_foot"], after=gs)
+        gg = [x for x, g in zip(gs.geom.gate_x, gs.gates) if g == "G"]
+        pl.poly("G", cg, track("n")[0], max(gg) + nm(L_MIN) // 2, track("n")[1])
+        pre = _beside(pl, keep, ["CK"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
+        cck, fsplit = _foot_contact(pl, gs, ft)
+        _f_net(pl, gs, ft, fsplit)
+        t = _tail(pl, p, pre, ft, cck)
+        _z_met1(pl, cz, t)
+        lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
+        _x_top(pl, lands)
+        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
+        for pin in ("A", "B", "G", "CK", "Z"):
             pl.pin(pin)
-        keeper_inverter(f, p, xc, "X", "Z", "p")
-        nl = _met1_of(pl, "n1")
-        _hwire(pl, "n1", nl, min(b.bottom for b in nl) + R.nm("m1.1") // 2)
-        _hwire(pl, "X", _met1_of(pl, "X"), _ym())
 
-    return _two_pass(name, draw)
+    return _two_pass_c(name, draw)
 
 
 @family("or2p_d3l", params=PBlock, function="Z = (A) | (B)", kit=Kit("or2_1", {"A": "A", "B": "B", "Z": "X"}),
