@@ -1,25 +1,17 @@
-"""AND-OR dynamic gates (aog_d3l, aog_dom) and the P-block OR (or2p_d3l): widths in, layout out.
+"""AND-OR dynamic gates (aog_d3l, aog_dom) and the P-block OR (or2p_d3l) in the compact kit with two poly tracks
+(``Plan.tstrip``, ``Plan.track_pad``): widths in, layout out.
 
-Placement of aog_d3l and aog_dom is left to right: each pad (gate contact) and each device strip goes to
-the first x (on the manufacturing grid) where it clears everything already placed, by the same spacing test as
-``Plan.check`` (li1, met1, poly between nets; diffusion spacing; off-gate poly to diffusion; hvtp to
-standard-Vt pfet gates).  Pads divide the middle band: a gate bar runs from its gates to the pad next
-to them, so each strip has its gates grouped by net, one net per end.
-
-Wiring resources (all nets that are not gate nets):
-* li1 in the middle band over one strip (``to_band`` + a bar), for one net per band segment;
-* met1 in the N region, on N straps through a low two-mcon landing (``_n_landing``) whose li1 stays
-  below the band, so that band bars may pass over it;
-* met1 in the P region at one fixed height (``_ym``) on P straps, and met1 landings on band li1.
-
-aog_d3l  Z = (A|B)&G.  pad A | N [n1 -A..- X -..B- n1] | pad B | N [n1 -G- VGND ..] + P precharge (G)
-         | pad G | hvt keeper (Z pad under its gate) | inverter | pad X.
-         X: li1 in the band over the A/B strip, met1 in the P region to the precharge, keeper and
-         inverter; n1: met1 in the N region.
-aog_dom  Z = CK&(A|B)&G.  pad A | N [A/B strip] | pad B | pad G | N [.. -G- f -CK- ..] + P precharge
-         (CK) over the foot | pad CK | keeper | inverter | pad X.  f: li1 in the band over its strip.
-or2p_d3l Z = A|B (inputs rest at 1), in the compact kit with two poly tracks (see its docstring; it uses
-         the Plan primitives, not ``Fit``).
+aog_d3l  Z = (A|B)&G, left to right (see its docstring):
+         N  [A fingers][B fingers] (Z)  [G fingers] = [INVN]  (X)
+         P                 hvt keeper = [precharge (G)] = [INVP]
+         A's and B's contacts between their own gates, Z's in line with the keeper's gate, G's between the G
+         fingers and the inverter, X's right of the inverter.
+aog_dom  Z = CK&(A|B)&G, as aog_d3l with G's contact before one strip of G and foot (CK) fingers, f's straps
+         joined in band li1 (left part) and N-region met1 (right part), CK's contact over an inner VGND strap of
+         the foot, the precharge gated by CK.
+Wiring of both: X on the P region's top met1 track (``p_tracks``), n1 in met1 through the N region (``n_join``),
+Z's contact to the inverter's Z li1 by a met1 bar low in the band (``_z_bar_y``).
+or2p_d3l Z = A|B (inputs rest at 1), see its docstring.
 """
 from __future__ import annotations
 
@@ -28,12 +20,11 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..errors import EtchError
-from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
+from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
+from ..tech.template import H, SITE
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
 from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
-from ..tech.pcells import mos_pitch
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
 
@@ -46,22 +37,13 @@ class PBlock(Keeper):
     w_pu: float = width()
     nf_pu: int = fingers()
 
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
 KEEPER_P = "sky130_fd_pr__pfet_01v8_hvt"
 STEP = nm(R.grid)
-HALF = {"li1": -(-R.nm("li.3") // 2), "met1": -(-R.nm("m1.2") // 2), "poly": -(-R.nm("poly.2") // 2)}
 SEARCH = 40 * SITE          # how far a fit looks before giving up
 
 
 def _up(x: int) -> int:
     return -(-x // STEP) * STEP
-
-
-def _dist(a: db.Box, b: db.Box) -> float:
-    dx = max(b.left - a.right, a.left - b.right, 0)
-    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
-    return (dx * dx + dy * dy) ** 0.5
 
 
 def _nf(p: dict, key: str, lo: int = 1, hi: int = 3) -> int:
@@ -79,248 +61,6 @@ def _no_lvt(p: dict) -> None:
         raise EtchError("pd_lvt: true: lvt pull-down devices are not supported by the template yet: use pd_lvt: false")
 
 
-# -- landings (dry geometry first, so that a fit can test them) ------------------------------------------
-def _std_landing(net: str, xc: int, yc: int) -> list:
-    """The boxes Plan.li_m1 draws."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    h = 2 * s + sp
-    y0 = yc - h // 2
-    y0 -= y0 % STEP
-    e_li, a, b = R.nm("ct.4"), R.nm("m1.4"), R.nm("m1.5")
-    return [("li1", net, db.Box(xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + h + e_li)),
-            ("met1", net, db.Box(xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + h + b))]
-
-
-def _n_y0() -> int:
-    """Bottom of the lower mcon of an N landing: its met1 (m1.4 below the mcon) keeps m1.2 from the rail."""
-    return _up(H.rail_m1 + R.nm("m1.2") + R.nm("m1.4"))
-
-
-def _n_landing_boxes(net: str, xc: int) -> list:
-    """Two mcons stacked on an N strap, met1 with m1.5 left/right (m1.4 top/bottom) so that the li1
-    landing stays li.3 below the middle band."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    y0 = _n_y0()
-    h = 2 * s + sp
-    e_li, a, b = R.nm("ct.4"), R.nm("m1.4"), R.nm("m1.5")
-    li = db.Box(xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + h + e_li)
-    if li.top > H.band_bottom - R.nm("li.3"):
-        raise EtchError("template: an N met1 landing does not fit below the middle band: raise ndiff_top")
-    return [("li1", net, li), ("met1", net, db.Box(xc - s // 2 - b, y0 - a, xc - s // 2 + s + b, y0 + h + a))]
-
-
-def _ym() -> int:
-    """Height of met1 landings and wires on P straps: li1 above the P straps' bottom, met1 m1.2 below the rail."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    h = 2 * s + sp
-    lo = H.pstrap_bottom + h // 2 + R.nm("ct.4")
-    hi = HEIGHT - H.rail_m1 - R.nm("m1.2") - h // 2 - R.nm("m1.5")
-    if lo > hi:
-        raise EtchError("template: no room for a met1 landing on P straps")
-    return (lo + hi) // 2 // STEP * STEP
-
-
-def _band_mid() -> int:
-    return (H.band_bottom + H.band_top) // 2
-
-
-class Fit:
-    """Left-to-right placement on a Plan with clearance tests."""
-
-    def __init__(self, pl: Plan):
-        self.pl = pl
-        self.hvt_gates: list[db.Box] = []     # hvtp boxes (x extent matters)
-        self.std_pgates: list[db.Box] = []    # standard-Vt pfet gates
-
-    # -- tests ---------------------------------------------------------------------------------------
-    def clear(self, shapes: list, diffs: list[db.Box] = (), hvtp: list[db.Box] = (),
-              pgates: list[db.Box] = (), share: list[db.Box] = ()) -> bool:
-        pl = self.pl
-        for layer, net, b in shapes:
-            if pl.conflicts(layer, net, b):
-                return False
-            if layer == "poly" and b.left < HALF["poly"]:
-                return False
-        d3, d4 = R.nm("difftap.3"), R.nm("poly.4")
-        for df in diffs:
-            if df.left < -(-d3 // 2):
-                return False
-            for o in pl.diffs:
-                if o in share:
-                    continue
-                if _dist(df, o) < d3:
-                    return False
-            for net, o in pl.shapes["poly"]:
-                if _dist(df, o) < d4 and not any(o.overlaps(sh) for sh in share):
-                    return False
-        for layer, net, b in shapes:
-            if layer != "poly":
-                continue
-            for o in pl.diffs:
-                if o not in share and _dist(b, o) < d4:
-                    return False
-        e4 = R.nm("hvtp.4")
-        for hb in hvtp:
-            if any(_xgap(hb, g) < e4 for g in self.std_pgates):
-                return False
-        for g in pgates:
-            if any(_xgap(hb, g) < e4 for hb in self.hvt_gates):
-                return False
-        return True
-
-    # -- pads ----------------------------------------------------------------------------------------
-    def pad(self, net: str, x_min: int) -> int:
-        x = _up(x_min)
-        for x in range(x, x + SEARCH, STEP):
-            p = draw_poly_contact(GeomOnly(), x, H.pad_licon, 2)
-            if self.clear([("poly", net, p["poly"]), ("li1", net, p["li"])]):
-                self.pl.pad(net, x)
-                return x
-        raise EtchError(f"{self.pl.name}: no place for the {net} gate contact: a generator bug")
-
-    def pin_pad(self, net: str, x_min: int) -> int:
-        """A gate contact that also carries the net's pin: on a li1 grid column, or with a li1 tab to one
-        (drawn now, so that later placements clear it)."""
-        pl = self.pl
-        land = R.nm("ct.1") // 2 + R.nm("ct.4")
-        gxs = li_grid_x(pl.width)
-        x = _up(x_min)
-        for x in range(x, x + SEARCH, STEP):
-            pc = draw_poly_contact(GeomOnly(), x, H.pad_licon, 2)
-            if not self.clear([("poly", net, pc["poly"]), ("li1", net, pc["li"])]):
-                continue
-            li = pc["li"]
-            ys = [y for y in li_grid_y() if li.bottom <= y - land and y + land <= li.top]
-            if any(li.left <= gx - land and gx + land <= li.right for gx in gxs):
-                pl.pad(net, x)
-                return x
-            near = sorted(gxs, key=lambda gx: abs(gx - x))[:2]
-            for gx in near:
-                for gy in ys:
-                    tab = db.Box(min(li.left, gx - land), gy - land, max(li.right, gx + land), gy + land)
-                    if self.clear([("li1", net, tab)]) and not _manhattan(pl, net, tab):
-                        pl.pad(net, x)
-                        pl.li(net, tab.left, tab.bottom, tab.right, tab.top)
-                        return x
-        raise EtchError(f"{pl.name}: no place for the {net} gate contact with its pin: a generator bug")
-
-    # -- strips --------------------------------------------------------------------------------------
-    def trial(self, side: str, gates: list[str], sd: list[str], w: float, x: int,
-              model: str | None = None, l: float | None = None, deco=None, share: list[db.Box] = ()) -> dict | None:
-        """The strip at x, dry: None if it does not clear what is placed."""
-        model = model or (NFET if side == "n" else PFET)
-        dev = R.device(model)
-        l = dev["l_min"] if l is None else l
-        W = nm(w)
-        endcap = R.nm("poly.8")
-        if side == "n":
-            y0, align = H.ndiff_top - W, "top"
-            eb, et = endcap, max(endcap, H.pad_top - H.ndiff_top)
-        else:
-            y0, align = H.pdiff_bottom, "bottom"
-            eb, et = max(endcap, H.pdiff_bottom - H.pad_top), endcap
-        g = draw_mos(GeomOnly(), model, w, l, len(gates), x, y0, eb, et, align, wells=False)
-        shapes = []
-        for k, net in enumerate(sd):
-            b = g.straps[k]
-            shapes.append(("li1", net, b))
-            if net == "VGND":
-                shapes.append(("li1", net, db.Box(b.left, 0, b.right, b.top)))
-            elif net == "VPWR":
-                shapes.append(("li1", net, db.Box(b.left, b.bottom, b.right, HEIGHT)))
-        gboxes = [db.Box(gx - g.l // 2, g.gate_y[0], gx + g.l // 2, g.gate_y[1]) for gx in g.gate_x]
-        shapes += [("poly", nt, b) for nt, b in zip(gates, gboxes)]
-        ops = deco(g) if deco else []
-        shapes += self._dry(ops, g, side)
-        hv, pg = [], []
-        if side == "p":
-            if dev["implant"] == "hvtp":
-                e = R.nm("hvtp.3")
-                hv = [db.Box(gx - g.l // 2 - e, 0, gx + g.l // 2 + e, 1) for gx in g.gate_x]
-            else:
-                pg = gboxes
-        if not self.clear(shapes, [g.diff], hv, pg, share):
-            return None
-        return {"side": side, "gates": gates, "sd": sd, "w": w, "x": x, "model": model, "l": l,
-                "eb": eb, "et": et, "ops": ops, "hv": hv, "pg": pg}
-
-    def place(self, t: dict):
-        s = self.pl.strip(t["side"], t["x"], t["gates"], t["sd"], t["w"], model=t["model"], l=t["l"],
-                          ext_top=t["et"] if t["side"] == "n" else None,
-                          ext_bottom=t["eb"] if t["side"] == "p" else None)
-        self.hvt_gates += t["hv"]
-        self.std_pgates += t["pg"]
-        self._draw(t["ops"], s)
-        return s
-
-    def strip(self, side: str, gates: list[str], sd: list[str], w: float, x_min: int, exact: bool = False, **kw):
-        """Place a strip at the first x >= x_min that clears; gates reach into the band (to the pad top).
-        deco(geom) -> ops drawn with it: ('band'|'nland'|'pland'|'bland', net, k)."""
-        return self.strips([(side, gates, sd, w, kw)], x_min, exact)[0]
-
-    def strips(self, specs: list, x_min: int, exact: bool = False) -> list:
-        """Several strips sharing their first S/D x (N under P): the first x where all clear."""
-        x0 = _up(x_min)
-        for x in range(x0, x0 + (STEP if exact else SEARCH), STEP):
-            ts = [self.trial(side, gates, sd, w, x + kw.get("dx", 0), **{k: v for k, v in kw.items() if k != "dx"})
-                  for side, gates, sd, w, kw in specs]
-            if all(ts):
-                return [self.place(t) for t in ts]
-        raise EtchError(f"{self.pl.name}: no place for the strips {[s[1] for s in specs]} "
-                        f"{'at' if exact else 'from'} x={x0} nm: a generator bug")
-
-    def _dry(self, ops, g, side) -> list:
-        out = []
-        for op, net, k in ops:
-            b = g.straps[k]
-            if op == "band":
-                if side == "n":
-                    out.append(("li1", net, db.Box(b.left, b.top - STEP, b.right, H.band_top)))
-                else:
-                    out.append(("li1", net, db.Box(b.left, H.band_bottom, b.right, b.bottom + STEP)))
-            elif op == "nland":
-                out += _n_landing_boxes(net, g.sd_x[k])
-            elif op == "pland":
-                out += _std_landing(net, g.sd_x[k], _ym())
-            elif op == "bland":
-                out += _std_landing(net, g.sd_x[k], _band_mid())
-        return out
-
-    def _draw(self, ops, s) -> None:
-        pl = self.pl
-        for op, net, k in ops:
-            if op == "band":
-                pl.to_band(net, s, k, H.band_top if s.side == "n" else H.band_bottom)
-            elif op == "nland":
-                n_landing(pl, net, s.geom.sd_x[k])
-            elif op == "pland":
-                pl.li_m1(net, s.geom.sd_x[k], _ym())
-            elif op == "bland":
-                pl.li_m1(net, s.geom.sd_x[k], _band_mid())
-
-
-def _manhattan(pl: Plan, net: str, b: db.Box) -> bool:
-    """The pin router's own test (pins.Router): another net's li1 inside li.3 of b, corners included."""
-    sp = R.nm("li.3")
-    g = b.enlarged(sp - 1, sp - 1)
-    return any(n != net and g.overlaps(o) for n, o in pl.shapes["li1"])
-
-
-def _xgap(a: db.Box, b: db.Box) -> int:
-    return max(b.left - a.right, a.left - b.right, 0)
-
-
-def n_landing(pl: Plan, net: str, xc: int) -> dict:
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    y0 = _n_y0()
-    for k in range(2):
-        y = y0 + k * (s + sp)
-        pl.d.box("mcon", xc - s // 2, y, xc - s // 2 + s, y + s)
-    (_, _, li), (_, _, m1) = _n_landing_boxes(net, xc)
-    return {"li": pl.li(net, li.left, li.bottom, li.right, li.top),
-            "met1": pl.m1(net, m1.left, m1.bottom, m1.right, m1.top)}
-
-
 def _alt(a: str, b: str, n: int, end: str | None = None, start: str | None = None) -> list[str]:
     """n+1 S/D nets alternating a/b, fixed by the first (start) or the last (end) one."""
     if start is not None:
@@ -336,118 +76,7 @@ def _band_bar(pl: Plan, net: str, xs: list[int]) -> None:
         pl.li(net, min(xs) - half, H.band_bottom, max(xs) + half, H.band_top)
 
 
-def _hwire(pl: Plan, net: str, boxes: list[db.Box], yc: int) -> None:
-    """A horizontal met1 wire at yc joining met1 landings, with vertical stubs where a landing misses yc."""
-    w = R.nm("m1.1")
-    lo, hi = yc - w // 2, yc - w // 2 + w
-    if len(boxes) < 2:
-        return
-    for b in boxes:
-        if b.bottom > lo or b.top < hi:
-            xc = b.center().x
-            pl.m1(net, xc - w // 2, min(b.bottom, lo), xc - w // 2 + w, max(b.top, hi))
-    left = min(b.center().x for b in boxes) - w // 2
-    right = max(b.center().x for b in boxes) - w // 2 + w
-    pl.m1(net, left, lo, right, hi)
-
-
-def _width_sites(pl: Plan) -> int:
-    need = 0
-    for layer, shapes in pl.shapes.items():
-        for _, b in shapes:
-            if b.right < pl.width - 1:
-                need = max(need, b.right + HALF[layer])
-    for b in pl.diffs:
-        need = max(need, b.right + -(-R.nm("difftap.3") // 2))
-    for b in pl.hvtp:
-        need = max(need, b.right + -(-R.nm("hvtp.2") // 2))
-    return -(-need // SITE)
-
-
-def _two_pass(name: str, draw) -> tuple:
-    pl = Plan(name, 80)
-    draw(pl)
-    sites = _width_sites(pl)
-    pl = Plan(name, sites)
-    draw(pl)
-    return pl.finish()
-
-
-# -- the keeper and the output inverter ------------------------------------------------------------------
-def keeper_inverter(f: Fit, p: dict, x_min: int, dyn: str, out: str, keeper_side: str) -> dict:
-    """Keeper (long channel, gate ``out``) from ``dyn`` to its rail, its gate contact over/under its gate,
-    then the inverter dyn -> out (nf_invn and nf_invp may differ) and its ``dyn`` contact on the right.
-    ``out`` is joined in li1 through the band.  Returns the met1 landings of ``dyn`` (keeper drain and
-    inverter contact)."""
-    pl = f.pl
-    lk = p["l_keep"]
-    nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
-    if keeper_side == "p":
-        keep = f.strip("p", [out], [dyn, "VPWR"], p["w_keep"], x_min, model=KEEPER_P, l=lk,
-                       deco=lambda g: [("pland", dyn, 0)])
-        land_k = pl.shapes["met1"][-1][1]
-    else:
-        keep = f.strip("n", [out], [dyn, "VGND"], p["w_keep"], x_min, l=lk,
-                       deco=lambda g: [("band", dyn, 0), ("bland", dyn, 0)])
-        land_k = pl.shapes["met1"][-1][1]
-    gk = keep.geom.gate_x[0]
-    xz = f.pad(out, gk)
-    pl.gate_bar(out, [gk, xz])
-    x0 = keep.geom.sd_x[-1]
-    sd_p = _alt("VPWR", out, nfp, start="VPWR")
-    sd_n = _alt("VGND", out, nfn, start="VGND")
-    specs = [
-        ("p", [dyn] * nfp, sd_p, p["w_invp"], {"deco": lambda g: [("band", out, i) for i, n in enumerate(sd_p) if n == out]}),
-        ("n", [dyn] * nfn, sd_n, p["w_invn"], {"deco": lambda g: [("band", out, i) for i, n in enumerate(sd_n) if n == out]}),
-    ]
-    ip = None
-    if keeper_side == "n" and nm(p["w_keep"]) == nm(p["w_invn"]):
-        # an N keeper of the inverter's width shares its VGND terminal (and diffusion) with the inverter's first one: both
-        # strips put their contacts at the top of the diffusion, so the straps coincide
-        specs[1][4]["share"] = [keep.geom.diff]
-        try:
-            ip, inn = f.strips(specs, x0, exact=True)
-        except EtchError:
-            del specs[1][4]["share"]
-    elif keeper_side == "p":
-        # the hvt keeper's VPWR terminal and the inverter's first (VPWR) one on one diffusion, their
-        # contacts licon.2 apart and the gates kept apart by hvtp.3 + hvtp.4 (checked by the fit)
-        kd = keep.geom.diff
-        specs[0][4]["share"] = [kd]
-        try:
-            ip, inn = f.strips(specs, x0 + R.nm("licon.1") + R.nm("licon.2"), exact=True)
-            d = ip.geom.diff
-            bridge = db.Box(kd.right, max(kd.bottom, d.bottom), d.left, min(kd.top, d.top))
-            if bridge.width() > 0:
-                pl.d.box("diff", bridge.left, bridge.bottom, bridge.right, bridge.top)
-                pl.diffs.append(bridge)
-            a, b = keep.geom.straps[-1], ip.geom.straps[0]
-            pl.li("VPWR", a.left, max(a.bottom, b.bottom), b.right, HEIGHT)
-        except EtchError:
-            del specs[0][4]["share"]
-    if ip is None:
-        ip, inn = f.strips(specs, x0)
-    zx = [ip.geom.sd_x[i] for i, n in enumerate(sd_p) if n == out] + \
-         [inn.geom.sd_x[i] for i, n in enumerate(sd_n) if n == out]
-    half = R.nm("licon.1") // 2 + R.nm("li.5o")
-    pl.li(out, min(gk, xz) - half, H.band_bottom, max(zx) + half, H.band_top)
-    right = max(ip.geom.sd_x[-1], inn.geom.sd_x[-1])
-    xp = f.pad(dyn, right)
-    pl.gate_bar(dyn, ip.geom.gate_x + inn.geom.gate_x + [xp])
-    land_x = pl.li_m1(dyn, xp, _band_mid())["met1"]
-    pl.pin(out)
-    return {"keeper": land_k, "inv": land_x, "right": xp}
-
-
-# -- the compact kit (issue 16): helpers of aog_d3l and aog_dom ------------------------------------------
-def _cols_between(b: db.Box, lo: int, hi: int) -> list[int]:
-    """Left edges of a li.1-wide column on strap b, the one keeping most room from li1 ending at lo (left) and
-    li1 starting at hi (right) first."""
-    w = R.nm("li.1")
-    xs = list(range(b.left, b.right - w + 1, 5))
-    return sorted(xs, key=lambda x: (-min(x - lo, hi - x - w), x))
-
-
+# -- helpers of aog_d3l and aog_dom ----------------------------------------------------------------------
 def _contact_k(sd: list[str], net: str, inner_last: bool) -> int:
     """The S/D index of ``net`` over which a strip's contact goes: one with gates of the strip on both sides
     (the last such if ``inner_last``, else the first), else the outer one."""
@@ -805,35 +434,6 @@ def _n_xs(net: str, strips) -> list[int]:
 
 
 # -- families --------------------------------------------------------------------------------------------
-def _ab_strip(f: Fit, p: dict, n: int, x_min: int, with_pad_a: bool = True):
-    """pad A | N [n1 -A.. X ..B- n1] (2n gates, S/D alternating n1/X); X in band li1 (+ a band landing),
-    n1 on N landings.  Returns (strip, X band landing met1, n1 landings)."""
-    pl = f.pl
-    xa = f.pin_pad("A", x_min)
-    sd = _alt("n1", "X", 2 * n, start="n1")
-    gates = ["A"] * n + ["B"] * n
-    xcols = [i for i, s in enumerate(sd) if s == "X"]
-
-    def deco(g):
-        ops = [("band", "X", i) for i in xcols] + [("nland", "n1", i) for i, s in enumerate(sd) if s == "n1"]
-        ops.append(("bland", "X", xcols[-1]))
-        return ops
-    ab = f.strip("n", gates, sd, p["w_pd"], xa, deco=deco)
-    _band_bar(pl, "X", [ab.geom.sd_x[i] for i in xcols])
-    pl.gate_bar("A", [xa] + ab.geom.gate_x[:n])
-    xb = f.pin_pad("B", ab.geom.sd_x[-1])
-    pl.gate_bar("B", ab.geom.gate_x[n:] + [xb])
-    return ab, xb
-
-
-def _met1_of(pl: Plan, net: str, ys: tuple[int, int] | None = None) -> list[db.Box]:
-    out = []
-    for n, b in pl.shapes["met1"]:
-        if n == net and (ys is None or (b.bottom >= ys[0] and b.top <= ys[1])):
-            out.append(b)
-    return out
-
-
 @family("aog_d3l", params=NBlock, function="Z = (A&G) | (B&G)", kit=Kit("o21a_1", {"A": "A1", "B": "A2", "G": "B1", "Z": "X"}),
         synthesis=False, swap=("A", "G"), protocol=Protocol("N", {"G": 0}, {"G": 0}, charge_share_na=(
             "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")))
