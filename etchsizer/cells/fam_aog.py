@@ -358,8 +358,9 @@ def _f_net(pl: Plan, gs, ft, split: int) -> None:
 def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
     """The output inverter X -> Z right of the dynamic stage: its N fingers (nf_invn, [VGND -X- Z ..]) sharing VGND
     with ``after_n`` where that strip ends on VGND, its P fingers ([VPWR -X- Z ..]) sharing VPWR with ``pre`` where
-    that ends on VPWR; Z's straps into the band joined by one li1 bar; X's contact right of them (a met1 column up
-    to the P region's top track).  Returns {"invn", "invp", "zx" (Z columns), "cx", "x_col" (met1)}."""
+    that ends on VPWR (a strip that shares nothing ends on its rail on the right where its finger count allows);
+    Z's straps into the band joined by one li1 bar; X's contact right of them (a met1 column up to the P region's
+    top track).  Returns {"invn", "invp", "zx" (Z columns), "cx", "x_col" (met1)}."""
     nfn, nfp = _nf(p, "nf_invn"), _nf(p, "nf_invp")
     sn = after_n if after_n is not None and after_n.sd[-1] == "VGND" else None
     sp_ = pre if pre.sd[-1] == "VPWR" else None
@@ -446,11 +447,13 @@ def aog_d3l(name: str, p) -> tuple:
 
     The nf_pd A fingers then the nf_pd B fingers from the left edge (``_parallel_pair``) with their contacts
     between their own gates and li1 columns from their X straps; the keeper with Z's contact in line with its
-    gate (``_keeper_z``); the G fingers (ending on VGND) right of that contact, the precharge fingers sharing X
-    with the keeper, G's contact between them and the inverter (``_tail``: INVN sharing VGND with the G fingers,
-    INVP VPWR with the precharge, X's contact on the right).  Z: the contact's met1 landing along the band to
-    the inverter's Z li1; X: every X S/D and X's contact on the P region's top met1 track; n1 in met1 through
-    the N region.
+    gate (``_keeper_z``), its X S/D uncontacted; the G fingers (ending on VGND) right of that contact, the
+    precharge fingers carrying the X S/D they share with the keeper, G's contact between them and the inverter
+    (``_tail``: INVN sharing VGND with the G fingers, INVP VPWR with the precharge where the finger counts allow,
+    Z's straps joined by a li1 bar in the band, X's contact on the right).  Z: the contact's li1 rises to a met1
+    landing low in the P region, met1 down to a bar low in the band and along it to the inverter's Z
+    (``_z_met1``); X: X's contact and every X S/D on the P region's top met1 track; n1 in met1 through the N
+    region.
     """
     _no_lvt(p)
     n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
@@ -481,15 +484,17 @@ def aog_d3l(name: str, p) -> tuple:
 def aog_dom(name: str, p) -> tuple:
     """Z = CK&(A|B)&G (domino) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
 
-        P                       hvt keeper [VPWR -Z- X] = [X -CK- VPWR ..]            [VPWR -X- Z ..]
-        N  [A fingers] [B fingers]  (Z)  (G)  [.. -G- f -CK- VGND ..]  (CK)  [VGND -X- Z ..]  (X)
+        P                       hvt keeper [VPWR -Z- X] = [X -CK- VPWR ..]          [.. Z -X- VPWR]
+        N  [A fingers] [B fingers]  (Z)  (G)  [f -G- n1 -G- f -CK- VGND -CK- ..] = [VGND -X- Z ..]  (X)
+                                                                  (CK)
 
-    As aog_d3l up to the keeper (``_parallel_pair``, ``_keeper_z``); then G's contact, the nf_pd G fingers (n1 -> f)
-    and the nf_foot foot fingers (f -> VGND) in one strip (two sharing f if their widths differ) with f's straps
-    joined by li1 across the band over them (so G's contact stands left of the strip and CK's right of it), the
-    precharge fingers (CK) sharing X with the keeper, CK's contact, then the inverter (``_tail``).  Z: the
-    contact's met1 down to a bar across the band to the inverter's Z li1; X on the P region's top met1 track; n1
-    in met1 through the N region.
+    As aog_d3l up to the keeper (``_parallel_pair``, ``_keeper_z``); then G's contact, the nf_pd G fingers
+    (n1 -> f) and the nf_foot foot fingers (f -> VGND) in one strip (two sharing f if their widths differ), the
+    precharge fingers (CK) carrying the X S/D they share with the keeper, CK's contact over an inner VGND strap of
+    the foot fingers where there is one right of G's n1 straps (else right of the strip, ``_foot_contact``), then
+    the inverter (``_tail``).  f (``_f_net``): the straps left of the first one right of G's last n1 strap (and
+    that one) take li1 columns joined by a bar across the band, so G's contact stands left of the strip; the rest
+    join in met1 through the N region.  Z, X and n1 as in aog_d3l.
     """
     _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")

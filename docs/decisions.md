@@ -645,3 +645,26 @@ One trial (not kept): es_nand2_1 at ss with the cap at 40 ps instead of 10 ps to
 14.5 s (the session 7.5 s instead of 16.8 s), and moved the tables by at most 0.42 % (delay), 2.3 %
 (transition), 1.2 % (energy) and 31 % (input pin capacitance, 0.9 fF): a coarser step is not free; the tail
 and the edge need their own steps, and a step study like the dynamic benches' decides the cap.
+
+## 2026-12-17 — es_aog_d3l_1 and es_aog_dom_1 on the compact kit: what sets their width (issue 16)
+
+Redrawn with the Plan primitives (fam_aog.py): es_aog_d3l_1 12 sites (was 18, target 10), es_aog_dom_1 17 (was 23,
+target 12), at the committed sizes. Why not fewer, worked out in the kit's relaxed numbers (pitch 0.48 um, a
+diffusion break costs 0.63 um between S/D centres, a side contact 0.37 um of li1 and 0.31 um of poly):
+
+- A gate contact spans both poly tracks, so every gate within 0.47 um of it (either row) is of its own net; the
+  keeper's Z contact has no N gate of its net, so the N row needs a gap (a break) under it. A and B have no P gate,
+  so the P row needs a gate-free window over each of their contacts.
+- With nf_pd = 2, a parallel pair's contact sits over an n1 strap between its own gates and the X straps beside it
+  take li1 columns; A's last and B's first S/D are shared 0.1 um apart (poly.4) so that a column fits between the
+  two contacts.
+- aog_d3l's N row: seven gates and at least one break (INVN shares VGND only with an odd G group, the A/B pair
+  ends on X): 4.62 um; the Z contact needs a gap and X's contact (beside INVN, whose Z strap rises into the band)
+  another, so 10 sites (4.80 um) is out of reach; the drawn plan (pair | Z | G, INVN | X) ends 0.14 um past 11
+  sites on both rows: in N by the pair's last X column, Z's contact, the G fingers, INVN's share offset (w_invn
+  0.70 against w_pd 0.74) and X's contact right of the Z columns; in P by B's contact, the keeper (1.0 um, hvtp.3 +
+  hvtp.4 to the precharge), the precharge and INVP.
+- aog_dom's N row alone: ten gates, and G (nf_pd = 2, n1 -> f) between the pair and the foot cannot end on n1 at one
+  side and f at the other, so at least one break: 6.06 um > 12 sites. f and n1 interleave in G's fingers, so only
+  one of them can use the N region's met1 across them; f takes band li1 left of G's last n1 strap, which puts G's
+  contact left of the strip and costs a second gap.
