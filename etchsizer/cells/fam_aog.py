@@ -198,6 +198,16 @@ def _land_m1(xc: int, yc: int) -> db.Box:
     return db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
 
 
+def _pad_m1_shapes(net: str, xc: int) -> list:
+    """The li1 and met1 that ``Plan.pad_m1`` adds at a side contact at x = xc."""
+    s, e = R.nm("ct.1"), R.nm("ct.4")
+    h = 2 * s + R.nm("ct.2")
+    y0 = pad_m1_y() - h // 2
+    y0 -= y0 % 5
+    return [("li1", net, db.Box(xc - s // 2 - e, y0 - e, xc - s // 2 + s + e, y0 + h + e)),
+            ("met1", net, _land_m1(xc, pad_m1_y()))]
+
+
 def _z_bar_y() -> tuple[int, int]:
     """y extent of Z's met1 bar across the band: m1.2 above the N region's met1 landings (``n_join``), so that the
     gate contacts it passes keep room above it for a router's via on their pins."""
@@ -205,9 +215,10 @@ def _z_bar_y() -> tuple[int, int]:
     return y1, y1 + R.nm("m1.1")
 
 
-def _z_up_shapes(c: int) -> list:
+def _z_up_shapes(c: int, down: bool = True) -> list:
     """Z's contact at x = c taken on to met1: its li1 rising (as wide as a landing) over the keeper's gate to a landing
-    low in the P region (``p_tracks()['low']``) and a met1 column from there down to Z's bar (``_z_bar_y``)."""
+    low in the P region (``p_tracks()['low']``) and (``down``) a met1 column from there down to Z's bar
+    (``_z_bar_y``)."""
     tr = p_tracks()
     s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
     h = 2 * s + sp
@@ -219,7 +230,20 @@ def _z_up_shapes(c: int) -> list:
             ("li1", "Z", db.Box(c - s // 2 - e, y0 - e, c - s // 2 + s + e, y0 + h + e)),
             ("met1", "Z", db.Box(c - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), c - s // 2 + s + R.nm("m1.4"),
                                  y0 + h + R.nm("m1.5"))),
-            ("met1", "Z", db.Box(c - hw, _z_bar_y()[0], c + hw, y0))]
+            ("met1", "Z", db.Box(c - hw, _z_bar_y()[0], c + hw, y0))][:4 if down else 3]
+
+
+def _draw_z_up(pl: Plan, c: int, down: bool = True) -> None:
+    """Z's contact at x = c and its way on to met1 (``_z_up_shapes``), drawn."""
+    pl.track_pad("Z", [c])
+    for lay, net, bx in _z_up_shapes(c, down):
+        (pl.li if lay == "li1" else pl.m1)(net, bx.left, bx.bottom, bx.right, bx.top)
+    y0 = p_tracks()["low"] - (2 * R.nm("ct.1") + R.nm("ct.2")) // 2
+    y0 -= y0 % 5
+    s = R.nm("ct.1")
+    for k in range(2):
+        y = y0 + k * (s + R.nm("ct.2"))
+        pl.d.box("mcon", c - s // 2, y, c - s // 2 + s, y + s)
 
 
 def _keeper_z(pl: Plan, p, x_min: int, sd: list[str]) -> tuple:
@@ -245,15 +269,7 @@ def _keeper_z(pl: Plan, p, x_min: int, sd: list[str]) -> tuple:
                                    for k, net in enumerate(sd) if net not in ("VPWR", "VGND")]
             if pl.fits(zs) and all(_clear(b, lay, n, own) for lay, n, b in zs if lay != "poly"):
                 keep = pl.tstrip("p", x0, **kd)
-                pl.track_pad("Z", [c])
-                for lay, net, bx in _z_up_shapes(c):
-                    (pl.li if lay == "li1" else pl.m1)(net, bx.left, bx.bottom, bx.right, bx.top)
-                tr = p_tracks()
-                y0 = tr["low"] - (2 * R.nm("ct.1") + R.nm("ct.2")) // 2
-                y0 -= y0 % 5
-                for k in range(2):
-                    y = y0 + k * (R.nm("ct.1") + R.nm("ct.2"))
-                    pl.d.box("mcon", c - R.nm("ct.1") // 2, y, c - R.nm("ct.1") // 2 + R.nm("ct.1"), y + R.nm("ct.1"))
+                _draw_z_up(pl, c)
                 return keep, c
     raise EtchError(f"{pl.name}: no place for the keeper and its contact from x={x_min} nm: widen the search")
 
@@ -413,9 +429,16 @@ def _z_met1(pl: Plan, c_z: int, t: dict) -> None:
 
 
 def _x_top(pl: Plan, lands: list[db.Box]) -> None:
-    """X's met1 landings joined along the P region's top track."""
+    """X's met1 landings joined along the P region's top track; two X met1 shapes that come within m1.2 of each
+    other side by side get the met1 between them filled (no notch narrower than m1.2)."""
     top = p_tracks()["top"]
     pl.m1("X", min(m.left for m in lands), top[0], max(m.right for m in lands), top[1])
+    xs = [b for n, b in pl.shapes["met1"] if n == "X"]
+    for a in xs:
+        for b in xs:
+            y1, y2 = max(a.bottom, b.bottom), min(a.top, b.top)
+            if 0 < b.left - a.right < R.nm("m1.2") and y2 > y1:
+                pl.m1("X", a.right, y1, b.left, y2)
 
 
 def _p_lands(pl: Plan, net: str, strips) -> list[db.Box]:
@@ -432,6 +455,170 @@ def _p_lands(pl: Plan, net: str, strips) -> list[db.Box]:
 
 def _n_xs(net: str, strips) -> list[int]:
     return [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net and s.geom.straps[k] is not None]
+
+
+def _inv_first(pl: Plan, p) -> None:
+    """aog_d3l's narrower plan, for an odd nf_invn (INVN ends on Z) and nf_pd >= 2 (raises EtchError otherwise):
+
+        P  [precharge (G)] = [INVP] = hvt keeper [VPWR -Z- X]
+        N  [.. -G- VGND] = [VGND -X- Z]  (Z)  [A fingers .. n1] (A) [n1 .. B fingers ..] (B)
+           G's contact     X's contact in line with INVN's last gate
+
+    G's and X's contacts in line with their gates; Z's contact in line with the keeper's gate, joined to INVN's last
+    Z strap by li1 along the top of the N straps (under X's contact); A's contact over A's last n1 strap right of
+    the keeper, B's over an n1 strap between (or after) its own gates.  Z: INVN's inner Z straps rise to INVP's,
+    INVP's Z straps and Z's contact on met1 low in the P region; X: X's contact along the band low in met1 to a
+    landing on an A/B X column, X's S/D on the P region's top track; n1 in met1 through the N region."""
+    n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
+    nfn, nfp = _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    if nfn % 2 == 0 or n < 2:
+        raise EtchError(f"{pl.name}: the inverter-first plan needs an odd nf_invn and nf_pd >= 2")
+    w, hw, tr = R.nm("li.1"), R.nm("m1.1") // 2, p_tracks()
+    half = R.nm("licon.1") // 2 + R.nm("li.5")                 # a side contact's li1 half width
+    x0 = edge_sd()
+    gs = pl.tstrip("n", x0, ["G"] * n, _alt("n1", "VGND", n, end="VGND"), p["w_pd"])
+    pre = pl.tstrip("p", x0, ["G"] * m, _alt("X", "VPWR", m, end="VPWR"), p["w_pre"])
+    invp = pl.fit_tstrip("p", pre.geom.sd_x[-1], ["X"] * nfp, _alt("VPWR", "Z", nfp, start="VPWR"), p["w_invp"],
+                         after=pre)
+    invn = pl.fit_tstrip("n", gs.geom.sd_x[-1], ["X"] * nfn, _alt("VGND", "Z", nfn, start="VGND"), p["w_invn"],
+                         after=gs)
+    ig = pre.geom.gate_x[0]
+    cg = pl.track_pad("G", near(ig, x0 - SITE, invp.geom.gate_x[0]), pin=True)["x"]
+    # INVN's inner Z straps rise to INVP's nearest Z strap
+    pz = [k for k, net in enumerate(invp.sd) if net == "Z" and invp.geom.straps[k] is not None]
+    for k in range(1, len(invn.sd) - 1):
+        if invn.sd[k] == "Z":
+            kp = min(pz, key=lambda j: abs(invp.geom.sd_x[j] - invn.geom.sd_x[k]))
+            st = invn.geom.straps[k]
+            pl.riser("Z", invn, k, invp, kp, list(range(st.left - 40, st.right - w + 41, 5)))
+    # X's contact at INVN's last gate or right of it, its met1 landing clear of INVP's Z landings (low in P)
+    s_, e_ = R.nm("ct.1"), R.nm("ct.4")
+    yl = tr["low"] - (2 * s_ + R.nm("ct.2")) // 2
+    yl -= yl % 5
+    zl = [sh for k in pz for sh in (("met1", "Z", _land_m1(invp.geom.sd_x[k], tr["low"])),
+                                    ("li1", "Z", db.Box(invp.geom.sd_x[k] - s_ // 2 - e_, yl - e_,
+                                                        invp.geom.sd_x[k] - s_ // 2 + s_ + e_,
+                                                        yl + 2 * s_ + R.nm("ct.2") + e_)))]
+    gl = invn.geom.gate_x[-1]
+    cx = None
+    for c in range(_up(gl - 40), gl + SITE, STEP):
+        sx = _pad_dry(pl, "X", c, zl, False)
+        if sx is None:
+            continue
+        pm = _pad_m1_shapes("X", c)
+        if pl.fits(pm) and all(_clear(b, lay, "X", zl) for lay, _, b in pm):
+            cx = c
+            break
+    if cx is None:
+        raise EtchError(f"{pl.name}: no place for X's contact at INVN")
+    pl.track_pad("X", [cx])
+    lxm = pl.pad_m1("X", cx)["met1"]
+    # the keeper (sharing INVP's last VPWR where it ends on one) and Z's contact in line with its gate
+    lk = p["l_keep"]
+    kd = {"gates": ["Z"], "sd": ["VPWR", "X"], "w": p["w_keep"], "model": KEEPER_P, "l": lk}
+    shared = invp.sd[-1] == "VPWR"
+    cz = keep = None
+    x_k = _up(invp.geom.sd_x[-1] + (R.nm("poly.4") if shared else 0))
+    for xk in range(x_k, x_k + SEARCH, STEP):
+        contacts = pl.share(invp, xk, 1, p["w_keep"]) if shared else None
+        if contacts is False:
+            continue
+        dry = pl.tstrip_dry("p", xk, contacts=contacts, **kd)
+        if not pl.tstrip_fits(dry, (invp.geom.diff,) if shared else ()):
+            continue
+        g = dry["geom"]
+        own = dry["shapes"] + [("met1", "X", _land_m1(g.sd_x[-1], tr["land"]))]
+        for c in range(max(_up(g.gate_x[0] - nm(lk) // 2), _up(cx + 2 * half + R.nm("li.3"))), g.gate_x[0] + nm(lk) // 2 + 1, STEP):
+            sh = side_contact(c)
+            zs = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])] + _z_up_shapes(c, down=False)
+            if pl.fits(zs) and all(_clear(b, lay, nn, own) for lay, nn, b in zs if lay != "poly"):
+                cz = c
+                break
+        if cz is not None:
+            keep = pl.tstrip("p", xk, contacts=contacts, **kd)
+            if shared:
+                pl.bridge(invp, keep, always=True)
+            break
+    if cz is None:
+        raise EtchError(f"{pl.name}: no place for the keeper and Z's contact")
+    _draw_z_up(pl, cz, down=False)
+    # INVN's last (Z) strap to Z's contact: li1 along the top of the N straps, then up under the contact
+    st = invn.geom.straps[-1]
+    x1 = max(cz - half, cx + half + R.nm("li.3"))
+    if x1 + w > cz + half:
+        raise EtchError(f"{pl.name}: no room for Z's li1 between X's and Z's contacts")
+    jog = [("li1", "Z", db.Box(min(st.left, x1), H.nstrap_top - w, max(st.right, x1 + w), H.nstrap_top)),
+           ("li1", "Z", db.Box(x1, H.nstrap_top - 5, x1 + w, H.side_li_bottom + 5))]
+    if not pl.fits(jog):
+        raise EtchError(f"{pl.name}: no li1 from INVN's Z strap to Z's contact")
+    for _, net, b in jog:
+        pl.li(net, b.left, b.bottom, b.right, b.top)
+    # Z on met1 low in the P region: INVP's Z straps and Z's contact
+    zlm = [pl.li_m1("Z", invp.geom.sd_x[k], tr["low"])["met1"] for k in pz]
+    zx = [invp.geom.sd_x[k] for k in pz] + [cz]
+    pl.m1("Z", min(zx) - hw, tr["low"] - hw, max(zx) + hw, tr["low"] + hw)
+    # A's fingers right of the keeper (A's contact over their last n1 strap), B's sharing that strap
+    kr = keep.geom.gate_x[0] + nm(lk) // 2
+    sda = _alt("X", "n1", n, end="n1")
+    a = ca = None
+    xa = _up(max(kr + half - R.nm("licon.1") // 2 + R.nm("licon.8") + R.nm("poly.2") - n * mos_pitch(L_MIN),
+                 invn.geom.sd_x[-1]))
+    for xa_ in range(xa, xa + SEARCH, STEP):
+        dry = pl.tstrip_dry("n", xa_, ["A"] * n, sda, p["w_pd"])
+        if not pl.tstrip_fits(dry):
+            continue
+        t = dry["geom"].sd_x[-1]
+        c = next((c for c in near(t, t - 20, t + 20) if _pad_dry(pl, "A", c, dry["shapes"], True)), None)
+        if c is not None:
+            a, ca = pl.tstrip("n", xa_, ["A"] * n, sda, p["w_pd"]), c
+            break
+    if a is None:
+        raise EtchError(f"{pl.name}: no place for the A fingers")
+    pl.track_pad("A", [ca], pin=True)
+    sdb = _alt("n1", "X", n, start="n1")
+    b = pl.fit_tstrip("n", a.geom.sd_x[-1] + R.nm("poly.4"), ["B"] * n, sdb, p["w_pd"], after=a)
+    kb = max(k for k in range(1, len(sdb)) if sdb[k] == "n1")
+    tb = b.geom.sd_x[kb]
+    # X: a li1 column on every A/B X strap (keeping most room from the A and B contacts' places); the one nearest
+    # X's contact lands in the band and takes X's met1 along the band low (``_z_bar_y``) from X's contact
+    xcols = []
+    for s_ in (a, b):
+        for k, net in enumerate(s_.sd):
+            if net == "X" and s_.geom.straps[k] is not None:
+                st2 = s_.geom.straps[k]
+                xs_ = s_.geom.sd_x[k]
+                lo = max([t + half for t in (ca, tb) if t < xs_], default=-10 ** 6)
+                hi = min([t - half for t in (ca, tb) if t > xs_], default=10 ** 6)
+                c = _column_dry(pl, "X", st2, [], sorted(range(st2.left - 40, st2.right - w + 41, 5),
+                                                          key=lambda v: (-min(v - lo, hi - v - w), v)))
+                if c is None:
+                    raise EtchError(f"{pl.name}: no li1 column for an X strap of {s_.gates[0]}")
+                pl.li("X", c.left, c.bottom, c.right, c.top)
+                st2 = s_.geom.straps[k]
+                pl.li("X", min(c.left, st2.left), H.nstrap_top - w, max(c.right, st2.right), H.nstrap_top)
+                xcols.append(c)
+    pl.track_pad("B", near(tb, tb - 40, tb + 40), pin=True)
+    xcols.sort(key=lambda c: c.left)
+    lands = [_lift(pl, "X", xcols[0], band=True)] + [_lift(pl, "X", c) for c in xcols[1:]]
+    y1, y2 = _z_bar_y()
+    xl = (xcols[0].left + xcols[0].right) // 2
+    bar = db.Box(cx - hw, y1, xl + hw, y2)
+    if not pl.fits([("met1", "X", bar)]):
+        raise EtchError(f"{pl.name}: no met1 for X along the band")
+    pl.m1("X", bar.left, bar.bottom, bar.right, bar.top)
+    lands += _p_lands(pl, "X", (pre, keep))
+    _x_top(pl, lands)
+    n_join(pl, "n1", _n_xs("n1", (gs, a, b)))
+    for pin in ("A", "B", "G", "Z"):
+        pl.pin(pin)
+
+
+def _two_plans(name: str, first, second) -> tuple:
+    """The layout of plan ``first`` (a draw function, ``two_pass``) where it can be drawn, else of ``second``."""
+    try:
+        return _two_pass_c(name, first)
+    except EtchError:
+        return _two_pass_c(name, second)
 
 
 # -- families --------------------------------------------------------------------------------------------
@@ -475,7 +662,7 @@ def aog_d3l(name: str, p) -> tuple:
         for pin in ("A", "B", "G", "Z"):
             pl.pin(pin)
 
-    return _two_pass_c(name, draw)
+    return _two_plans(name, lambda pl: _inv_first(pl, p), draw)
 
 
 @family("aog_dom", params=Domino, function="Z = (CK&A&G) | (CK&B&G)", synthesis=False, clock=("CK",),
