@@ -1,16 +1,18 @@
 """AND-OR dynamic gates (aog_d3l, aog_dom) and the P-block OR (or2p_d3l) in the compact kit with two poly tracks
 (``Plan.tstrip``, ``Plan.track_pad``): widths in, layout out.
 
-aog_d3l  Z = (A|B)&G, left to right (see its docstring):
+aog_d3l  Z = (A|B)&G, left to right (see its docstring), where it can be drawn (``_inv_first``):
+         N  [G fingers] = [INVN]  (Z)  [A fingers] (A) [B fingers] (B)
+         P  [precharge (G)] = [INVP] = hvt keeper
+         else the pair-first plan, as aog_dom's without the foot:
          N  [A fingers][B fingers] (Z)  [G fingers] = [INVN]  (X)
          P                 hvt keeper = [precharge (G)] = [INVP]
-         A's and B's contacts between their own gates, Z's in line with the keeper's gate, G's between the G
-         fingers and the inverter, X's right of the inverter.
-aog_dom  Z = CK&(A|B)&G, as aog_d3l with G's contact before one strip of G and foot (CK) fingers, f's straps
-         joined in band li1 (left part) and N-region met1 (right part), CK's contact over an inner VGND strap of
-         the foot, the precharge gated by CK.
-Wiring of both: X on the P region's top met1 track (``p_tracks``), n1 in met1 through the N region (``n_join``),
-Z's contact to the inverter's Z li1 by a met1 bar low in the band (``_z_bar_y``).
+aog_dom  Z = CK&(A|B)&G, the pair-first plan with G's contact before one strip of G and foot (CK) fingers, f's
+         straps joined in band li1 (left part) and N-region met1 (right part), CK's contact over an inner VGND strap
+         of the foot, the precharge gated by CK.
+Wiring of the pair-first plan: X on the P region's top met1 track (``p_tracks``), n1 in met1 through the N region
+(``n_join``), Z's contact to the inverter's Z li1 by a met1 bar low in the band (``_z_bar_y``); the inverter-first
+plan's: see ``_inv_first``.
 or2p_d3l Z = A|B (inputs rest at 1), see its docstring.
 """
 from __future__ import annotations
@@ -626,15 +628,21 @@ def _two_plans(name: str, first, second) -> tuple:
         synthesis=False, swap=("A", "G"), protocol=Protocol("N", {"G": 0}, {"G": 0}, charge_share_na=(
             "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")))
 def aog_d3l(name: str, p) -> tuple:
-    """Z = (A|B)&G (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+    """Z = (A|B)&G (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``), by the
+    inverter-first plan (``_inv_first``) where it can be drawn (odd nf_invn, nf_pd >= 2 and room for its contacts):
+
+        P  [precharge (G)] = [INVP] = hvt keeper [VPWR -Z- X]
+        N  [.. -G- VGND] = [VGND -X- Z]  (Z)  [A fingers .. n1] (A) [n1 .. B fingers ..] (B)
+
+    else by the pair-first plan:
 
         P                                   hvt keeper [VPWR -Z- X] = [X -G- VPWR ..] = [VPWR -X- Z ..]
         N  [.. n1 -A- X] [X -B- n1 ..]   (Z contact)   [.. n1 -G- VGND] = [VGND -X- Z ..]   (X contact)
            A, B contacts over n1 straps      under the keeper        G contact      Z li1 bar
 
-    The nf_pd A fingers then the nf_pd B fingers from the left edge (``_parallel_pair``) with their contacts
-    between their own gates and li1 columns from their X straps; the keeper with Z's contact in line with its
-    gate (``_keeper_z``), its X S/D uncontacted; the G fingers (ending on VGND) right of that contact, the
+    The pair-first plan: the nf_pd A fingers then the nf_pd B fingers from the left edge (``_parallel_pair``) with
+    their contacts between their own gates and li1 columns from their X straps; the keeper with Z's contact in line
+    with its gate (``_keeper_z``), its X S/D uncontacted; the G fingers (ending on VGND) right of that contact, the
     precharge fingers carrying the X S/D they share with the keeper, G's contact between them and the inverter
     (``_tail``: INVN sharing VGND with the G fingers, INVP VPWR with the precharge where the finger counts allow,
     Z's straps joined by a li1 bar in the band, X's contact on the right).  Z: the contact's li1 rises to a met1

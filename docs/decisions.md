@@ -648,23 +648,22 @@ and the edge need their own steps, and a step study like the dynamic benches' de
 
 ## 2026-12-17 — es_aog_d3l_1 and es_aog_dom_1 on the compact kit: what sets their width (issue 16)
 
-Redrawn with the Plan primitives (fam_aog.py): es_aog_d3l_1 12 sites (was 18, target 10), es_aog_dom_1 17 (was 23,
+Redrawn with the Plan primitives (fam_aog.py): es_aog_d3l_1 11 sites (was 18, target 10), es_aog_dom_1 17 (was 23,
 target 12), at the committed sizes. Why not fewer, worked out in the kit's relaxed numbers (pitch 0.48 um, a
 diffusion break costs 0.63 um between S/D centres, a side contact 0.37 um of li1 and 0.31 um of poly):
 
 - A gate contact spans both poly tracks, so every gate within 0.47 um of it (either row) is of its own net; the
   keeper's Z contact has no N gate of its net, so the N row needs a gap (a break) under it. A and B have no P gate,
   so the P row needs a gate-free window over each of their contacts.
-- With nf_pd = 2, a parallel pair's contact sits over an n1 strap between its own gates and the X straps beside it
-  take li1 columns; A's last and B's first S/D are shared 0.1 um apart (poly.4) so that a column fits between the
-  two contacts.
-- aog_d3l's N row: seven gates and at least one break (INVN shares VGND only with an odd G group, the A/B pair
-  ends on X): 4.62 um; the Z contact needs a gap and X's contact (beside INVN, whose Z strap rises into the band)
-  another, so 10 sites (4.80 um) is out of reach; the drawn plan (pair | Z | G, INVN | X) ends 0.14 um past 11
-  sites on both rows: in N by the pair's last X column, Z's contact, the G fingers, INVN's share offset (w_invn
-  0.70 against w_pd 0.74) and X's contact right of the Z columns; in P by B's contact, the keeper (1.0 um, hvtp.3 +
-  hvtp.4 to the precharge), the precharge and INVP.
+- aog_d3l's N row: seven gates and at least one break (INVN shares VGND only with a G group ending on VGND, the
+  A/B pair ends on X or n1): 4.62 um of the 4.80 of 10 sites, with Z's contact in the break and X's contact beside
+  INVN (its Z strap rises or runs to Z's contact beside it): a contact at a row end costs 0.20 um more, so 10
+  sites is out of reach. The inverter-first plan (G, INVN | Z | A, B) fits 11: its P row (precharge, INVP, hvtp.3
+  + hvtp.4, the 1.0 um keeper) puts A's contact 3.59 um in (0.395 um past the keeper's gate), and the A and B
+  fingers end at 4.79 um with B's contact over the last n1 strap. The pair-first plan (pair | Z | G, INVN | X)
+  takes 12 and is drawn where the first one cannot be (even nf_invn, nf_pd = 1, some precharge finger counts).
 - aog_dom's N row alone: ten gates, and G (nf_pd = 2, n1 -> f) between the pair and the foot cannot end on n1 at one
   side and f at the other, so at least one break: 6.06 um > 12 sites. f and n1 interleave in G's fingers, so only
   one of them can use the N region's met1 across them; f takes band li1 left of G's last n1 strap, which puts G's
-  contact left of the strip and costs a second gap.
+  contact left of the strip and costs a second gap; an inverter-first order gains nothing there (INVP's three
+  fingers and the keeper come before the pair's contacts).
