@@ -659,7 +659,7 @@ diffusion break costs 0.63 um between S/D centres, a side contact 0.37 um of li1
   A/B pair ends on X or n1): 4.62 um of the 4.80 of 10 sites, with Z's contact in the break and X's contact beside
   INVN (its Z strap rises or runs to Z's contact beside it): a contact at a row end costs 0.20 um more, so 10
   sites is out of reach. The inverter-first plan (G, INVN | Z | A, B) fits 11: its P row (precharge, INVP, hvtp.3
-  + hvtp.4, the 1.0 um keeper) puts A's contact 3.59 um in (0.395 um past the keeper's gate), and the A and B
+  + hvtp.4, the 1.0 um keeper) puts A's contact 3.60 um in (0.41 um past the keeper's gate), and the A and B
   fingers end at 4.79 um with B's contact over the last n1 strap. The pair-first plan (pair | Z | G, INVN | X)
   takes 12 and is drawn where the first one cannot be (even nf_invn, nf_pd = 1, some precharge finger counts).
 - aog_dom's N row alone: ten gates, and G (nf_pd = 2, n1 -> f) between the pair and the foot cannot end on n1 at one
