@@ -571,7 +571,9 @@ def _inv_first(pl: Plan, p) -> None:
             continue
         t = dry["geom"].sd_x[-1]
         c = next((c for c in near(t, t - 20, t + 20) if _pad_dry(pl, "A", c, dry["shapes"], True)), None)
-        if c is not None:
+        # and a li1 column on each of A's X straps
+        if c is not None and all(_column_dry(pl, "X", b_, dry["shapes"] + _pad_dry(pl, "A", c, dry["shapes"], True))
+                                 for b_, net in zip(dry["geom"].straps, sda) if net == "X" and b_ is not None):
             a, ca = pl.tstrip("n", xa_, ["A"] * n, sda, p["w_pd"]), c
             break
     if a is None:
