@@ -1,25 +1,19 @@
-"""AND-OR dynamic gates (aog_d3l, aog_dom) and the P-block OR (or2p_d3l): widths in, layout out.
+"""AND-OR dynamic gates (aog_d3l, aog_dom) and the P-block OR (or2p_d3l) in the compact kit with two poly tracks
+(``Plan.tstrip``, ``Plan.track_pad``): widths in, layout out.
 
-Placement of aog_d3l and aog_dom is left to right: each pad (gate contact) and each device strip goes to
-the first x (on the manufacturing grid) where it clears everything already placed, by the same spacing test as
-``Plan.check`` (li1, met1, poly between nets; diffusion spacing; off-gate poly to diffusion; hvtp to
-standard-Vt pfet gates).  Pads divide the middle band: a gate bar runs from its gates to the pad next
-to them, so each strip has its gates grouped by net, one net per end.
-
-Wiring resources (all nets that are not gate nets):
-* li1 in the middle band over one strip (``to_band`` + a bar), for one net per band segment;
-* met1 in the N region, on N straps through a low two-mcon landing (``_n_landing``) whose li1 stays
-  below the band, so that band bars may pass over it;
-* met1 in the P region at one fixed height (``_ym``) on P straps, and met1 landings on band li1.
-
-aog_d3l  Z = (A|B)&G.  pad A | N [n1 -A..- X -..B- n1] | pad B | N [n1 -G- VGND ..] + P precharge (G)
-         | pad G | hvt keeper (Z pad under its gate) | inverter | pad X.
-         X: li1 in the band over the A/B strip, met1 in the P region to the precharge, keeper and
-         inverter; n1: met1 in the N region.
-aog_dom  Z = CK&(A|B)&G.  pad A | N [A/B strip] | pad B | pad G | N [.. -G- f -CK- ..] + P precharge
-         (CK) over the foot | pad CK | keeper | inverter | pad X.  f: li1 in the band over its strip.
-or2p_d3l Z = A|B (inputs rest at 1), in the compact kit with two poly tracks (see its docstring; it uses
-         the Plan primitives, not ``Fit``).
+aog_d3l  Z = (A|B)&G, left to right (see its docstring), where it can be drawn (``_inv_first``):
+         N  [G fingers] = [INVN]  (Z)  [A fingers] (A) [B fingers] (B)
+         P  [precharge (G)] = [INVP] = hvt keeper
+         else the pair-first plan, as aog_dom's without the foot:
+         N  [A fingers][B fingers] (Z)  [G fingers] = [INVN]  (X)
+         P                 hvt keeper = [precharge (G)] = [INVP]
+aog_dom  Z = CK&(A|B)&G, the pair-first plan with G's contact before one strip of G and foot (CK) fingers, f's
+         straps joined in band li1 (left part) and N-region met1 (right part), CK's contact over an inner VGND strap
+         of the foot, the precharge gated by CK.
+Wiring of the pair-first plan: X on the P region's top met1 track (``p_tracks``), n1 in met1 through the N region
+(``n_join``), Z's contact to the inverter's Z li1 by a met1 bar low in the band (``_z_bar_y``); the inverter-first
+plan's: see ``_inv_first``.
+or2p_d3l Z = A|B (inputs rest at 1), see its docstring.
 """
 from __future__ import annotations
 
@@ -28,12 +22,11 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..errors import EtchError
-from ..tech.pcells import GeomOnly, draw_mos, draw_poly_contact
-from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE, li_grid_x, li_grid_y
-from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
-from .plan import L_MIN, Plan, edge_sd, near, pin_reach, side_contact, track
 from ..tech.pcells import mos_pitch
+from ..tech.rules import RULES as R, nm
+from ..tech.template import H, SITE
+from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
+from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
 
@@ -46,22 +39,13 @@ class PBlock(Keeper):
     w_pu: float = width()
     nf_pu: int = fingers()
 
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
 KEEPER_P = "sky130_fd_pr__pfet_01v8_hvt"
 STEP = nm(R.grid)
-HALF = {"li1": -(-R.nm("li.3") // 2), "met1": -(-R.nm("m1.2") // 2), "poly": -(-R.nm("poly.2") // 2)}
 SEARCH = 40 * SITE          # how far a fit looks before giving up
 
 
 def _up(x: int) -> int:
     return -(-x // STEP) * STEP
-
-
-def _dist(a: db.Box, b: db.Box) -> float:
-    dx = max(b.left - a.right, a.left - b.right, 0)
-    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
-    return (dx * dx + dy * dy) ** 0.5
 
 
 def _nf(p: dict, key: str, lo: int = 1, hi: int = 3) -> int:
@@ -79,248 +63,6 @@ def _no_lvt(p: dict) -> None:
         raise EtchError("pd_lvt: true: lvt pull-down devices are not supported by the template yet: use pd_lvt: false")
 
 
-# -- landings (dry geometry first, so that a fit can test them) ------------------------------------------
-def _std_landing(net: str, xc: int, yc: int) -> list:
-    """The boxes Plan.li_m1 draws."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    h = 2 * s + sp
-    y0 = yc - h // 2
-    y0 -= y0 % STEP
-    e_li, a, b = R.nm("ct.4"), R.nm("m1.4"), R.nm("m1.5")
-    return [("li1", net, db.Box(xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + h + e_li)),
-            ("met1", net, db.Box(xc - s // 2 - a, y0 - b, xc - s // 2 + s + a, y0 + h + b))]
-
-
-def _n_y0() -> int:
-    """Bottom of the lower mcon of an N landing: its met1 (m1.4 below the mcon) keeps m1.2 from the rail."""
-    return _up(H.rail_m1 + R.nm("m1.2") + R.nm("m1.4"))
-
-
-def _n_landing_boxes(net: str, xc: int) -> list:
-    """Two mcons stacked on an N strap, met1 with m1.5 left/right (m1.4 top/bottom) so that the li1
-    landing stays li.3 below the middle band."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    y0 = _n_y0()
-    h = 2 * s + sp
-    e_li, a, b = R.nm("ct.4"), R.nm("m1.4"), R.nm("m1.5")
-    li = db.Box(xc - s // 2 - e_li, y0 - e_li, xc - s // 2 + s + e_li, y0 + h + e_li)
-    if li.top > H.band_bottom - R.nm("li.3"):
-        raise EtchError("template: an N met1 landing does not fit below the middle band: raise ndiff_top")
-    return [("li1", net, li), ("met1", net, db.Box(xc - s // 2 - b, y0 - a, xc - s // 2 + s + b, y0 + h + a))]
-
-
-def _ym() -> int:
-    """Height of met1 landings and wires on P straps: li1 above the P straps' bottom, met1 m1.2 below the rail."""
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    h = 2 * s + sp
-    lo = H.pstrap_bottom + h // 2 + R.nm("ct.4")
-    hi = HEIGHT - H.rail_m1 - R.nm("m1.2") - h // 2 - R.nm("m1.5")
-    if lo > hi:
-        raise EtchError("template: no room for a met1 landing on P straps")
-    return (lo + hi) // 2 // STEP * STEP
-
-
-def _band_mid() -> int:
-    return (H.band_bottom + H.band_top) // 2
-
-
-class Fit:
-    """Left-to-right placement on a Plan with clearance tests."""
-
-    def __init__(self, pl: Plan):
-        self.pl = pl
-        self.hvt_gates: list[db.Box] = []     # hvtp boxes (x extent matters)
-        self.std_pgates: list[db.Box] = []    # standard-Vt pfet gates
-
-    # -- tests ---------------------------------------------------------------------------------------
-    def clear(self, shapes: list, diffs: list[db.Box] = (), hvtp: list[db.Box] = (),
-              pgates: list[db.Box] = (), share: list[db.Box] = ()) -> bool:
-        pl = self.pl
-        for layer, net, b in shapes:
-            if pl.conflicts(layer, net, b):
-                return False
-            if layer == "poly" and b.left < HALF["poly"]:
-                return False
-        d3, d4 = R.nm("difftap.3"), R.nm("poly.4")
-        for df in diffs:
-            if df.left < -(-d3 // 2):
-                return False
-            for o in pl.diffs:
-                if o in share:
-                    continue
-                if _dist(df, o) < d3:
-                    return False
-            for net, o in pl.shapes["poly"]:
-                if _dist(df, o) < d4 and not any(o.overlaps(sh) for sh in share):
-                    return False
-        for layer, net, b in shapes:
-            if layer != "poly":
-                continue
-            for o in pl.diffs:
-                if o not in share and _dist(b, o) < d4:
-                    return False
-        e4 = R.nm("hvtp.4")
-        for hb in hvtp:
-            if any(_xgap(hb, g) < e4 for g in self.std_pgates):
-                return False
-        for g in pgates:
-            if any(_xgap(hb, g) < e4 for hb in self.hvt_gates):
-                return False
-        return True
-
-    # -- pads ----------------------------------------------------------------------------------------
-    def pad(self, net: str, x_min: int) -> int:
-        x = _up(x_min)
-        for x in range(x, x + SEARCH, STEP):
-            p = draw_poly_contact(GeomOnly(), x, H.pad_licon, 2)
-            if self.clear([("poly", net, p["poly"]), ("li1", net, p["li"])]):
-                self.pl.pad(net, x)
-                return x
-        raise EtchError(f"{self.pl.name}: no place for the {net} gate contact: a generator bug")
-
-    def pin_pad(self, net: str, x_min: int) -> int:
-        """A gate contact that also carries the net's pin: on a li1 grid column, or with a li1 tab to one
-        (drawn now, so that later placements clear it)."""
-        pl = self.pl
-        land = R.nm("ct.1") // 2 + R.nm("ct.4")
-        gxs = li_grid_x(pl.width)
-        x = _up(x_min)
-        for x in range(x, x + SEARCH, STEP):
-            pc = draw_poly_contact(GeomOnly(), x, H.pad_licon, 2)
-            if not self.clear([("poly", net, pc["poly"]), ("li1", net, pc["li"])]):
-                continue
-            li = pc["li"]
-            ys = [y for y in li_grid_y() if li.bottom <= y - land and y + land <= li.top]
-            if any(li.left <= gx - land and gx + land <= li.right for gx in gxs):
-                pl.pad(net, x)
-                return x
-            near = sorted(gxs, key=lambda gx: abs(gx - x))[:2]
-            for gx in near:
-                for gy in ys:
-                    tab = db.Box(min(li.left, gx - land), gy - land, max(li.right, gx + land), gy + land)
-                    if self.clear([("li1", net, tab)]) and not _manhattan(pl, net, tab):
-                        pl.pad(net, x)
-                        pl.li(net, tab.left, tab.bottom, tab.right, tab.top)
-                        return x
-        raise EtchError(f"{pl.name}: no place for the {net} gate contact with its pin: a generator bug")
-
-    # -- strips --------------------------------------------------------------------------------------
-    def trial(self, side: str, gates: list[str], sd: list[str], w: float, x: int,
-              model: str | None = None, l: float | None = None, deco=None, share: list[db.Box] = ()) -> dict | None:
-        """The strip at x, dry: None if it does not clear what is placed."""
-        model = model or (NFET if side == "n" else PFET)
-        dev = R.device(model)
-        l = dev["l_min"] if l is None else l
-        W = nm(w)
-        endcap = R.nm("poly.8")
-        if side == "n":
-            y0, align = H.ndiff_top - W, "top"
-            eb, et = endcap, max(endcap, H.pad_top - H.ndiff_top)
-        else:
-            y0, align = H.pdiff_bottom, "bottom"
-            eb, et = max(endcap, H.pdiff_bottom - H.pad_top), endcap
-        g = draw_mos(GeomOnly(), model, w, l, len(gates), x, y0, eb, et, align, wells=False)
-        shapes = []
-        for k, net in enumerate(sd):
-            b = g.straps[k]
-            shapes.append(("li1", net, b))
-            if net == "VGND":
-                shapes.append(("li1", net, db.Box(b.left, 0, b.right, b.top)))
-            elif net == "VPWR":
-                shapes.append(("li1", net, db.Box(b.left, b.bottom, b.right, HEIGHT)))
-        gboxes = [db.Box(gx - g.l // 2, g.gate_y[0], gx + g.l // 2, g.gate_y[1]) for gx in g.gate_x]
-        shapes += [("poly", nt, b) for nt, b in zip(gates, gboxes)]
-        ops = deco(g) if deco else []
-        shapes += self._dry(ops, g, side)
-        hv, pg = [], []
-        if side == "p":
-            if dev["implant"] == "hvtp":
-                e = R.nm("hvtp.3")
-                hv = [db.Box(gx - g.l // 2 - e, 0, gx + g.l // 2 + e, 1) for gx in g.gate_x]
-            else:
-                pg = gboxes
-        if not self.clear(shapes, [g.diff], hv, pg, share):
-            return None
-        return {"side": side, "gates": gates, "sd": sd, "w": w, "x": x, "model": model, "l": l,
-                "eb": eb, "et": et, "ops": ops, "hv": hv, "pg": pg}
-
-    def place(self, t: dict):
-        s = self.pl.strip(t["side"], t["x"], t["gates"], t["sd"], t["w"], model=t["model"], l=t["l"],
-                          ext_top=t["et"] if t["side"] == "n" else None,
-                          ext_bottom=t["eb"] if t["side"] == "p" else None)
-        self.hvt_gates += t["hv"]
-        self.std_pgates += t["pg"]
-        self._draw(t["ops"], s)
-        return s
-
-    def strip(self, side: str, gates: list[str], sd: list[str], w: float, x_min: int, exact: bool = False, **kw):
-        """Place a strip at the first x >= x_min that clears; gates reach into the band (to the pad top).
-        deco(geom) -> ops drawn with it: ('band'|'nland'|'pland'|'bland', net, k)."""
-        return self.strips([(side, gates, sd, w, kw)], x_min, exact)[0]
-
-    def strips(self, specs: list, x_min: int, exact: bool = False) -> list:
-        """Several strips sharing their first S/D x (N under P): the first x where all clear."""
-        x0 = _up(x_min)
-        for x in range(x0, x0 + (STEP if exact else SEARCH), STEP):
-            ts = [self.trial(side, gates, sd, w, x + kw.get("dx", 0), **{k: v for k, v in kw.items() if k != "dx"})
-                  for side, gates, sd, w, kw in specs]
-            if all(ts):
-                return [self.place(t) for t in ts]
-        raise EtchError(f"{self.pl.name}: no place for the strips {[s[1] for s in specs]} "
-                        f"{'at' if exact else 'from'} x={x0} nm: a generator bug")
-
-    def _dry(self, ops, g, side) -> list:
-        out = []
-        for op, net, k in ops:
-            b = g.straps[k]
-            if op == "band":
-                if side == "n":
-                    out.append(("li1", net, db.Box(b.left, b.top - STEP, b.right, H.band_top)))
-                else:
-                    out.append(("li1", net, db.Box(b.left, H.band_bottom, b.right, b.bottom + STEP)))
-            elif op == "nland":
-                out += _n_landing_boxes(net, g.sd_x[k])
-            elif op == "pland":
-                out += _std_landing(net, g.sd_x[k], _ym())
-            elif op == "bland":
-                out += _std_landing(net, g.sd_x[k], _band_mid())
-        return out
-
-    def _draw(self, ops, s) -> None:
-        pl = self.pl
-        for op, net, k in ops:
-            if op == "band":
-                pl.to_band(net, s, k, H.band_top if s.side == "n" else H.band_bottom)
-            elif op == "nland":
-                n_landing(pl, net, s.geom.sd_x[k])
-            elif op == "pland":
-                pl.li_m1(net, s.geom.sd_x[k], _ym())
-            elif op == "bland":
-                pl.li_m1(net, s.geom.sd_x[k], _band_mid())
-
-
-def _manhattan(pl: Plan, net: str, b: db.Box) -> bool:
-    """The pin router's own test (pins.Router): another net's li1 inside li.3 of b, corners included."""
-    sp = R.nm("li.3")
-    g = b.enlarged(sp - 1, sp - 1)
-    return any(n != net and g.overlaps(o) for n, o in pl.shapes["li1"])
-
-
-def _xgap(a: db.Box, b: db.Box) -> int:
-    return max(b.left - a.right, a.left - b.right, 0)
-
-
-def n_landing(pl: Plan, net: str, xc: int) -> dict:
-    s, sp = R.nm("ct.1"), R.nm("ct.2")
-    y0 = _n_y0()
-    for k in range(2):
-        y = y0 + k * (s + sp)
-        pl.d.box("mcon", xc - s // 2, y, xc - s // 2 + s, y + s)
-    (_, _, li), (_, _, m1) = _n_landing_boxes(net, xc)
-    return {"li": pl.li(net, li.left, li.bottom, li.right, li.top),
-            "met1": pl.m1(net, m1.left, m1.bottom, m1.right, m1.top)}
-
-
 def _alt(a: str, b: str, n: int, end: str | None = None, start: str | None = None) -> list[str]:
     """n+1 S/D nets alternating a/b, fixed by the first (start) or the last (end) one."""
     if start is not None:
@@ -336,227 +78,652 @@ def _band_bar(pl: Plan, net: str, xs: list[int]) -> None:
         pl.li(net, min(xs) - half, H.band_bottom, max(xs) + half, H.band_top)
 
 
-def _hwire(pl: Plan, net: str, boxes: list[db.Box], yc: int) -> None:
-    """A horizontal met1 wire at yc joining met1 landings, with vertical stubs where a landing misses yc."""
-    w = R.nm("m1.1")
-    lo, hi = yc - w // 2, yc - w // 2 + w
-    if len(boxes) < 2:
-        return
-    for b in boxes:
-        if b.bottom > lo or b.top < hi:
-            xc = b.center().x
-            pl.m1(net, xc - w // 2, min(b.bottom, lo), xc - w // 2 + w, max(b.top, hi))
-    left = min(b.center().x for b in boxes) - w // 2
-    right = max(b.center().x for b in boxes) - w // 2 + w
-    pl.m1(net, left, lo, right, hi)
+# -- helpers of aog_d3l and aog_dom ----------------------------------------------------------------------
+def _contact_k(sd: list[str], net: str, inner_last: bool) -> int:
+    """The S/D index of ``net`` over which a strip's contact goes: one with gates of the strip on both sides
+    (the last such if ``inner_last``, else the first), else the outer one."""
+    inner = [k for k, s in enumerate(sd) if s == net and 0 < k < len(sd) - 1]
+    if inner:
+        return inner[-1] if inner_last else inner[0]
+    return max(k for k, s in enumerate(sd) if s == net) if inner_last else \
+        min(k for k, s in enumerate(sd) if s == net)
 
 
-def _width_sites(pl: Plan) -> int:
-    need = 0
-    for layer, shapes in pl.shapes.items():
-        for _, b in shapes:
-            if b.right < pl.width - 1:
-                need = max(need, b.right + HALF[layer])
-    for b in pl.diffs:
-        need = max(need, b.right + -(-R.nm("difftap.3") // 2))
-    for b in pl.hvtp:
-        need = max(need, b.right + -(-R.nm("hvtp.2") // 2))
-    return -(-need // SITE)
+def _pad_dry(pl: Plan, net: str, xc: int, extra: list, pin: bool) -> list | None:
+    """The shapes ``Plan.track_pad`` would draw for a contact of ``net`` at x = xc (with its pin tab, the first that
+    fits), or None if they do not keep their spacings to what is drawn and to the (layer, net, box) ``extra``."""
+    sh = pl.track_pad_shapes(net, xc)
+    want = [("poly", net, sh["poly"]), ("li1", net, sh["li"])] + [("poly", net, b) for b in sh["bars"]]
+    tabs = pin_tabs(sh["li"], pl.width) if pin and not pin_reach(xc, pl.width) else [None]
+    for t in tabs:
+        w = want + ([("li1", net, t)] if t is not None else [])
+        if pl.fits(w) and all(_clear(b, lay, n, extra) for lay, n, b in w if lay != "poly") and \
+                all(_clear(b, lay, n, extra) for lay, n, b in w if lay == "poly"):
+            return w
+    return None
 
 
-def _two_pass(name: str, draw) -> tuple:
-    pl = Plan(name, 80)
-    draw(pl)
-    sites = _width_sites(pl)
-    pl = Plan(name, sites)
-    draw(pl)
-    return pl.finish()
+def _column_dry(pl: Plan, net: str, st: db.Box, extra: list, xs: list[int] | None = None) -> db.Box | None:
+    """A li1 column of ``net`` (li.1 wide) from N strap ``st`` up to the top of the side contacts' li1, on the strap
+    or up to 40 nm beside it (with a jog at the strap's top, as ``Plan.riser`` draws it), the one nearest the
+    strap's middle that keeps its spacings to what is drawn and to ``extra``."""
+    w = R.nm("li.1")
+    mid = (st.left + st.right - w) // 2
+    for x in xs if xs is not None else sorted(range(st.left - 40, st.right - w + 41, 5), key=lambda v: (abs(v - mid), v)):
+        col = db.Box(x, H.nstrap_top - w, x + w, H.side_li_top)
+        jog = db.Box(min(x, st.left), H.nstrap_top - w, max(x + w, st.right), H.nstrap_top)
+        want = [("li1", net, col), ("li1", net, jog)]
+        if pl.fits(want) and all(_clear(b, "li1", net, extra) for _, _, b in want):
+            return col
+    return None
 
 
-# -- the keeper and the output inverter ------------------------------------------------------------------
-def keeper_inverter(f: Fit, p: dict, x_min: int, dyn: str, out: str, keeper_side: str) -> dict:
-    """Keeper (long channel, gate ``out``) from ``dyn`` to its rail, its gate contact over/under its gate,
-    then the inverter dyn -> out (nf_invn and nf_invp may differ) and its ``dyn`` contact on the right.
-    ``out`` is joined in li1 through the band.  Returns the met1 landings of ``dyn`` (keeper drain and
-    inverter contact)."""
-    pl = f.pl
+def _parallel_pair(pl: Plan, p, x0: int, top: str = "X", inner: str = "n1") -> dict:
+    """A fingers then B fingers, both ``top`` -> ``inner``, nf_pd each, from S/D x0:
+
+        A [.. inner -A- top]  B [top -B- inner ..]   (B its mirror, its first S/D poly.4 right of A's last)
+
+    B's first S/D shares A's last (uncontacted, ``Plan.share``), so that a li1 column of ``top`` fits between A's
+    contact and B's.  Each contact (with its pin) stands over an ``inner`` strap with the net's gates on both sides
+    (nf_pd >= 2), else over the outer one, or as near as the pin's tab and the columns allow; a li1 column rises
+    from every ``top`` strap into the band (``_lift`` takes them on).  Returns {"a", "b", "cols": [columns]}."""
+    n = _nf(p, "nf_pd")
+    sda = _alt(inner, top, n, end=top)
+    a = pl.tstrip("n", x0, ["A"] * n, sda, p["w_pd"])
+    b = pl.fit_tstrip("n", a.geom.sd_x[-1] + R.nm("poly.4"), ["B"] * n, sda[::-1], p["w_pd"], after=a)
+    ta = a.geom.sd_x[_contact_k(a.sd, inner, True)]
+    tb = b.geom.sd_x[_contact_k(b.sd, inner, False)]
+    straps = [s.geom.straps[k] for s in (a, b) for k, net in enumerate(s.sd) if net == top and s.geom.straps[k] is not None]
+    pitch = mos_pitch(L_MIN)
+    for ca in near(ta, ta - pitch // 2, ta + pitch // 2):
+        sa = _pad_dry(pl, "A", ca, [], True)
+        if sa is None:
+            continue
+        for cb in near(tb, tb - pitch // 2, tb + pitch // 2):
+            sb = _pad_dry(pl, "B", cb, sa, True)
+            if sb is None:
+                continue
+            cols, extra = [], sa + sb
+            for st in straps:
+                c = _column_dry(pl, top, st, extra)
+                if c is None:
+                    break
+                cols.append((st, c))
+                extra = extra + [("li1", top, c)]
+            if len(cols) < len(straps):
+                continue
+            out = []
+            for st, c in cols:
+                pl.li(top, c.left, c.bottom, c.right, c.top)
+                pl.li(top, min(c.left, st.left), H.nstrap_top - R.nm("li.1"), max(c.right, st.right), H.nstrap_top)
+                out.append(c)
+            pl.track_pad("A", [ca], pin=True)
+            pl.track_pad("B", [cb], pin=True)
+            return {"a": a, "b": b, "cols": out, "ca": ca, "cb": cb}
+    raise EtchError(f"{pl.name}: no place for the A and B contacts and the {top} columns: widen the search")
+
+
+def _lift(pl: Plan, net: str, col: db.Box, band: bool = False) -> db.Box:
+    """Take a li1 column of ``net`` that ends in the band on to met1: up into the P region to a landing at the
+    P-region landing height where it fits (unless ``band``), else a landing in the band (its li1 within 20 nm of
+    the column's middle) with a met1 column up to the P region's top track.  Returns the met1 that reaches the top
+    track."""
+    tr = p_tracks()
+    s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    h = 2 * s + sp
+    xc = (col.left + col.right) // 2
+    y0 = tr["land"] - h // 2
+    y0 -= y0 % 5
+    up = db.Box(col.left, col.top - 5, col.right, y0 + h + e)
+    li = db.Box(xc - s // 2 - e, y0 - e, xc - s // 2 + s + e, y0 + h + e)
+    m1 = db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
+    if not band and pl.fits([("li1", net, up), ("li1", net, li), ("met1", net, m1)]):
+        pl.li(net, up.left, up.bottom, up.right, up.top)
+        return pl.li_m1(net, xc, tr["land"])["met1"]
+    ym = (H.band_bottom + H.band_top) // 2
+    y0 = ym - h // 2
+    y0 -= y0 % 5
+    for x in sorted(range(xc - 20, xc + 21, 5), key=lambda v: (abs(v - xc), v)):
+        li = db.Box(x - s // 2 - e, y0 - e, x - s // 2 + s + e, y0 + h + e)
+        m1 = db.Box(x - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), x - s // 2 + s + R.nm("m1.4"), tr["top"][1])
+        if pl.fits([("li1", net, li), ("met1", net, m1)]):
+            lm = pl.li_m1(net, x, ym)["met1"]
+            return pl.m1(net, lm.left, lm.bottom, lm.right, tr["top"][1])
+    raise EtchError(f"{pl.name}: no met1 landing for the {net} column at {col}: widen the search")
+
+
+def _land_m1(xc: int, yc: int) -> db.Box:
+    """The met1 of ``Plan.li_m1`` at (xc, yc)."""
+    s, h = R.nm("ct.1"), 2 * R.nm("ct.1") + R.nm("ct.2")
+    y0 = yc - h // 2
+    y0 -= y0 % 5
+    return db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
+
+
+def _pad_m1_shapes(net: str, xc: int) -> list:
+    """The li1 and met1 that ``Plan.pad_m1`` adds at a side contact at x = xc."""
+    s, e = R.nm("ct.1"), R.nm("ct.4")
+    h = 2 * s + R.nm("ct.2")
+    y0 = pad_m1_y() - h // 2
+    y0 -= y0 % 5
+    return [("li1", net, db.Box(xc - s // 2 - e, y0 - e, xc - s // 2 + s + e, y0 + h + e)),
+            ("met1", net, _land_m1(xc, pad_m1_y()))]
+
+
+def _z_bar_y() -> tuple[int, int]:
+    """y extent of Z's met1 bar across the band: m1.2 above the N region's met1 landings (``n_join``), so that the
+    gate contacts it passes keep room above it for a router's via on their pins."""
+    y1 = _up(_n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2"))
+    return y1, y1 + R.nm("m1.1")
+
+
+def _z_up_shapes(c: int, down: bool = True) -> list:
+    """Z's contact at x = c taken on to met1: its li1 rising (as wide as a landing) over the keeper's gate to a landing
+    low in the P region (``p_tracks()['low']``) and (``down``) a met1 column from there down to Z's bar
+    (``_z_bar_y``)."""
+    tr = p_tracks()
+    s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
+    h = 2 * s + sp
+    y0 = tr["low"] - h // 2
+    y0 -= y0 % 5
+    w = s + 2 * e
+    hw = R.nm("m1.1") // 2
+    return [("li1", "Z", db.Box(c - w // 2, H.side_li_top - 5, c + w // 2, y0 + h + e)),
+            ("li1", "Z", db.Box(c - s // 2 - e, y0 - e, c - s // 2 + s + e, y0 + h + e)),
+            ("met1", "Z", db.Box(c - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), c - s // 2 + s + R.nm("m1.4"),
+                                 y0 + h + R.nm("m1.5"))),
+            ("met1", "Z", db.Box(c - hw, _z_bar_y()[0], c + hw, y0))][:4 if down else 3]
+
+
+def _draw_z_up(pl: Plan, c: int, down: bool = True) -> None:
+    """Z's contact at x = c and its way on to met1 (``_z_up_shapes``), drawn."""
+    pl.track_pad("Z", [c])
+    for lay, net, bx in _z_up_shapes(c, down):
+        (pl.li if lay == "li1" else pl.m1)(net, bx.left, bx.bottom, bx.right, bx.top)
+    y0 = p_tracks()["low"] - (2 * R.nm("ct.1") + R.nm("ct.2")) // 2
+    y0 -= y0 % 5
+    s = R.nm("ct.1")
+    for k in range(2):
+        y = y0 + k * (s + R.nm("ct.2"))
+        pl.d.box("mcon", c - s // 2, y, c - s // 2 + s, y + s)
+
+
+def _keeper_z(pl: Plan, p, x_min: int, sd: list[str]) -> tuple:
+    """The hvt keeper (gate Z, S/D ``sd``) at the first place from x_min where it fits with Z's contact in line with
+    its gate (as far left as the gate allows) and that contact's way on to met1 (``_z_up_shapes``).  Returns
+    (keeper, c_z)."""
     lk = p["l_keep"]
-    nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
-    if keeper_side == "p":
-        keep = f.strip("p", [out], [dyn, "VPWR"], p["w_keep"], x_min, model=KEEPER_P, l=lk,
-                       deco=lambda g: [("pland", dyn, 0)])
-        land_k = pl.shapes["met1"][-1][1]
-    else:
-        keep = f.strip("n", [out], [dyn, "VGND"], p["w_keep"], x_min, l=lk,
-                       deco=lambda g: [("band", dyn, 0), ("bland", dyn, 0)])
-        land_k = pl.shapes["met1"][-1][1]
-    gk = keep.geom.gate_x[0]
-    xz = f.pad(out, gk)
-    pl.gate_bar(out, [gk, xz])
-    x0 = keep.geom.sd_x[-1]
-    sd_p = _alt("VPWR", out, nfp, start="VPWR")
-    sd_n = _alt("VGND", out, nfn, start="VGND")
-    specs = [
-        ("p", [dyn] * nfp, sd_p, p["w_invp"], {"deco": lambda g: [("band", out, i) for i, n in enumerate(sd_p) if n == out]}),
-        ("n", [dyn] * nfn, sd_n, p["w_invn"], {"deco": lambda g: [("band", out, i) for i, n in enumerate(sd_n) if n == out]}),
-    ]
-    ip = None
-    if keeper_side == "n" and nm(p["w_keep"]) == nm(p["w_invn"]):
-        # an N keeper of the inverter's width shares its VGND terminal (and diffusion) with the inverter's first one: both
-        # strips put their contacts at the top of the diffusion, so the straps coincide
-        specs[1][4]["share"] = [keep.geom.diff]
-        try:
-            ip, inn = f.strips(specs, x0, exact=True)
-        except EtchError:
-            del specs[1][4]["share"]
-    elif keeper_side == "p":
-        # the hvt keeper's VPWR terminal and the inverter's first (VPWR) one on one diffusion, their
-        # contacts licon.2 apart and the gates kept apart by hvtp.3 + hvtp.4 (checked by the fit)
-        kd = keep.geom.diff
-        specs[0][4]["share"] = [kd]
-        try:
-            ip, inn = f.strips(specs, x0 + R.nm("licon.1") + R.nm("licon.2"), exact=True)
-            d = ip.geom.diff
-            bridge = db.Box(kd.right, max(kd.bottom, d.bottom), d.left, min(kd.top, d.top))
-            if bridge.width() > 0:
-                pl.d.box("diff", bridge.left, bridge.bottom, bridge.right, bridge.top)
-                pl.diffs.append(bridge)
-            a, b = keep.geom.straps[-1], ip.geom.straps[0]
-            pl.li("VPWR", a.left, max(a.bottom, b.bottom), b.right, HEIGHT)
-        except EtchError:
-            del specs[0][4]["share"]
-    if ip is None:
-        ip, inn = f.strips(specs, x0)
-    zx = [ip.geom.sd_x[i] for i, n in enumerate(sd_p) if n == out] + \
-         [inn.geom.sd_x[i] for i, n in enumerate(sd_n) if n == out]
+    kd = {"gates": ["Z"], "sd": sd, "w": p["w_keep"], "model": KEEPER_P, "l": lk,
+          "contacts": [net in ("VPWR", "VGND") for net in sd]}
+    x_min = _up(x_min)
+    for x0 in range(x_min, x_min + SEARCH, STEP):
+        dry = pl.tstrip_dry("p", x0, **kd)
+        if not pl.tstrip_fits(dry):
+            continue
+        g = dry["geom"].gate_x[0]
+        for c in range(_up(g - nm(lk) // 2), g + nm(lk) // 2 + 1, STEP):
+            sh = side_contact(c)
+            zs = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])] + _z_up_shapes(c)
+            # the neighbour sharing the keeper's uncontacted S/D lands its met1 hvtp.3 + hvtp.4 beyond the gate at least
+            gk = dry["geom"]
+            reach = nm(lk) // 2 + R.nm("hvtp.3") + R.nm("hvtp.4") + nm(L_MIN) // 2 - mos_pitch(L_MIN) // 2
+            own = dry["shapes"] + [("met1", net, _land_m1(g + (reach if k else -reach), p_tracks()["land"]))
+                                   for k, net in enumerate(sd) if net not in ("VPWR", "VGND")]
+            if pl.fits(zs) and all(_clear(b, lay, n, own) for lay, n, b in zs if lay != "poly"):
+                keep = pl.tstrip("p", x0, **kd)
+                _draw_z_up(pl, c)
+                return keep, c
+    raise EtchError(f"{pl.name}: no place for the keeper and its contact from x={x_min} nm: widen the search")
+
+
+def _beside(pl: Plan, a, gates: list[str], sd: list[str], w: float):
+    """A P strip right of strip ``a`` (whose last S/D, ``sd[0]``'s net, is uncontacted) at the first x where it fits,
+    all its S/D contacted, its diffusion joined to a's (``Plan.bridge``): it carries the contact of the S/D they
+    share."""
+    x_min = _up(a.geom.sd_x[-1] + R.nm("poly.4"))
+    for x0 in range(x_min, x_min + SEARCH, STEP):
+        dry = pl.tstrip_dry(a.side, x0, gates, sd, w)
+        if pl.tstrip_fits(dry, (a.geom.diff,)):
+            s = pl.tstrip(a.side, x0, gates, sd, w)
+            pl.bridge(a, s, always=True)
+            return s
+    raise EtchError(f"{pl.name}: no place for the strip {gates} beside {a.gates}: widen the search")
+
+
+def _fit_to_band(pl: Plan, side: str, x_min: int, gates: list[str], sd: list[str], w: float, after, net: str):
+    """``Plan.fit_tstrip`` whose ``net`` straps also reach into the band (``Plan.to_band``) where they fit."""
+    x_min = _up(x_min)
+    for x0 in range(x_min, x_min + SEARCH, STEP):
+        contacts, merge = None, ()
+        if after is not None:
+            contacts = pl.share(after, x0, len(gates), w)
+            if contacts is False:
+                continue
+            merge = (after.geom.diff,)
+        dry = pl.tstrip_dry(side, x0, gates, sd, w, contacts=contacts)
+        g = dry["geom"]
+        band = [("li1", net, db.Box(b.left, b.top - 5, b.right, H.band_top) if side == "n" else
+                 db.Box(b.left, H.band_bottom, b.right, b.bottom + 5))
+                for b, n in zip(g.straps, sd) if n == net and b is not None]
+        if pl.tstrip_fits(dry, merge) and pl.fits(band):
+            st = pl.tstrip(side, x0, gates, sd, w, contacts=contacts)
+            if after is not None:
+                pl.bridge(after, st)
+            return st
+    raise EtchError(f"{pl.name}: no place for the {side.upper()} strip {gates} from x={x_min} nm: widen the search")
+
+
+def _strips_sd(*strips) -> list[tuple]:
+    """(strip, S/D index, x) of every contacted S/D of the strips (each strip once), left to right."""
+    seen, out = set(), []
+    for s in strips:
+        if id(s) in seen:
+            continue
+        seen.add(id(s))
+        out += [(s, k, s.geom.sd_x[k]) for k in range(len(s.sd)) if s.geom.straps[k] is not None]
+    return sorted(out, key=lambda t: t[2])
+
+
+def _foot_contact(pl: Plan, gs, ft) -> tuple[int, int]:
+    """CK's contact: over an inner VGND strap of the foot fingers right of G's last n1 strap and of the first f
+    strap after it (f left of that joins in band li1, right of it in met1 through the N region, ``_f_net``), else
+    right of the strip.  Returns (its x, the x of that first f strap right of G's n1)."""
+    sds = _strips_sd(gs, ft)
+    xn = max(x for s, k, x in sds if s.sd[k] == "n1")
+    fr = [x for s, k, x in sds if s.sd[k] == "f" and x > xn]
+    split = min(fr)
+    inner = [ft.geom.sd_x[k] for k in range(1, len(ft.sd) - 1) if ft.sd[k] == "VGND" and ft.geom.sd_x[k] > split]
+    gx = ft.geom.gate_x
+    cands = [c for x in inner for c in near(x, x - 20, x + 20)] + \
+        near(gx[-1] + mos_pitch(L_MIN) // 2, gx[-1], gx[-1] + 4 * SITE)
+    return pl.track_pad("CK", cands, pin=True)["x"], split
+
+
+def _f_net(pl: Plan, gs, ft, split: int) -> None:
+    """f's straps: those left of ``split`` (inside n1's met1 in the N region) and the one at ``split`` take li1 columns
+    joined by a bar across the band; those from ``split`` on join in met1 through the N region (``n_join``)."""
+    sds = [(s, k, x) for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "f"]
+    left = [(s, k, x) for s, k, x in sds if x <= split]
+    cols = []
+    if len(left) > 1:
+        for s, k, x in left:
+            st = s.geom.straps[k]
+            if x == split:
+                xs = sorted(range(st.left - 40, st.right - R.nm("li.1") + 41, 5))        # nearest the band group
+            else:
+                xs = None
+            c = _column_dry(pl, "f", st, [], xs)
+            if c is None:
+                raise EtchError(f"{pl.name}: no li1 column for f at x={x} nm: a generator bug")
+            pl.li("f", c.left, c.bottom, c.right, c.top)
+            pl.li("f", min(c.left, st.left), H.nstrap_top - R.nm("li.1"), max(c.right, st.right), H.nstrap_top)
+            cols.append(c)
+        pl.li("f", min(c.left for c in cols), H.side_li_bottom, max(c.right for c in cols), H.side_li_top)
+    # a landing beside one of n1's (0.48 away) moves off its strap, away from it, until their met1 keep m1.2
+    n1x = [x for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "n1"]
+    reach = 2 * (R.nm("ct.1") // 2 + R.nm("m1.5")) + R.nm("m1.2")
+    xs = []
+    for s_, k, x in sds:
+        if x < split:
+            continue
+        for o in n1x:
+            if abs(x - o) < reach:
+                x = x + _up(reach - abs(x - o)) * (1 if x > o else -1)
+        xs.append(x)
+    n_join(pl, "f", xs)
+
+
+def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
+    """The output inverter X -> Z right of the dynamic stage: its N fingers (nf_invn, [VGND -X- Z ..]) sharing VGND
+    with ``after_n`` where that strip ends on VGND, its P fingers ([VPWR -X- Z ..]) sharing VPWR with ``pre`` where
+    that ends on VPWR (a strip that shares nothing ends on its rail on the right where its finger count allows);
+    Z's straps into the band joined by one li1 bar; X's contact right of them (a met1 column up to the P region's
+    top track).  Returns {"invn", "invp", "zx" (Z columns), "cx", "x_col" (met1)}."""
+    nfn, nfp = _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    sn = after_n if after_n is not None and after_n.sd[-1] == "VGND" else None
+    sp_ = pre if pre.sd[-1] == "VPWR" else None
+    # a strip sharing nothing on its left ends on its rail where it can, so that X's contact comes nearer
+    sdn = _alt("VGND", "Z", nfn, start="VGND") if sn is not None else _alt("VGND", "Z", nfn, end="VGND")
+    sdp = _alt("VPWR", "Z", nfp, start="VPWR") if sp_ is not None else _alt("VPWR", "Z", nfp, end="VPWR")
+    invn = _fit_to_band(pl, "n", max(x_min, after_n.geom.sd_x[-1] if after_n is not None else 0), ["X"] * nfn, sdn,
+                        p["w_invn"], sn, "Z")
+    invp = _fit_to_band(pl, "p", max(x_min, pre.geom.sd_x[-1]), ["X"] * nfp, sdp, p["w_invp"], sp_, "Z")
+    zx = []
+    for s in (invn, invp):
+        for k, net in enumerate(s.sd):
+            if net == "Z" and s.geom.straps[k] is not None:
+                pl.to_band("Z", s, k)
+                zx.append(s.geom.sd_x[k])
+    _band_bar(pl, "Z", zx)
     half = R.nm("licon.1") // 2 + R.nm("li.5o")
-    pl.li(out, min(gk, xz) - half, H.band_bottom, max(zx) + half, H.band_top)
-    right = max(ip.geom.sd_x[-1], inn.geom.sd_x[-1])
-    xp = f.pad(dyn, right)
-    pl.gate_bar(dyn, ip.geom.gate_x + inn.geom.gate_x + [xp])
-    land_x = pl.li_m1(dyn, xp, _band_mid())["met1"]
-    pl.pin(out)
-    return {"keeper": land_k, "inv": land_x, "right": xp}
+    zr = max(zx) + half
+    cx = pl.track_pad("X", range(_up(zr + R.nm("li.3") + R.nm("licon.1") // 2 + R.nm("li.5")), zr + 20 * SITE, STEP))["x"]
+    lx = pl.pad_m1("X", cx)["met1"]
+    col = pl.m1("X", lx.left, lx.bottom, lx.right, p_tracks()["top"][1])
+    return {"invn": invn, "invp": invp, "zx": sorted(zx), "cx": cx, "x_col": col}
 
 
-# -- families --------------------------------------------------------------------------------------------
-def _ab_strip(f: Fit, p: dict, n: int, x_min: int, with_pad_a: bool = True):
-    """pad A | N [n1 -A.. X ..B- n1] (2n gates, S/D alternating n1/X); X in band li1 (+ a band landing),
-    n1 on N landings.  Returns (strip, X band landing met1, n1 landings)."""
-    pl = f.pl
-    xa = f.pin_pad("A", x_min)
-    sd = _alt("n1", "X", 2 * n, start="n1")
-    gates = ["A"] * n + ["B"] * n
-    xcols = [i for i, s in enumerate(sd) if s == "X"]
+def _z_met1(pl: Plan, c_z: int, t: dict) -> None:
+    """Z's contact (its met1 column down from the P region, ``_z_up_shapes``) to the inverter's Z: a met1 bar across
+    the band at ``_z_bar_y`` to a landing on a Z column in the band (nearest the contact first), else to a landing
+    on a Z strap of INVP low in the P region with a met1 column down to the bar."""
+    y1, y2 = _z_bar_y()
+    hw = R.nm("m1.1") // 2
+    for x in sorted(t["zx"], key=lambda v: abs(v - c_z)):
+        land = [("met1", "Z", _land_m1(x, pad_m1_y())),
+                ("met1", "Z", db.Box(min(c_z, x) - hw, y1, max(c_z, x) + hw, y2))]
+        if pl.fits(land):
+            pl.li_m1("Z", x, pad_m1_y())
+            pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y2)
+            return
+    low = p_tracks()["low"]
+    ps = [t["invp"].geom.sd_x[k] for k, n in enumerate(t["invp"].sd) if n == "Z" and t["invp"].geom.straps[k] is not None]
+    for x in sorted(ps, key=lambda v: abs(v - c_z)):
+        lm = _land_m1(x, low)
+        land = [("met1", "Z", lm), ("met1", "Z", db.Box(x - hw, y1, x + hw, lm.bottom + 5)),
+                ("met1", "Z", db.Box(min(c_z, x) - hw, y1, max(c_z, x) + hw, y2))]
+        if pl.fits(land):
+            pl.li_m1("Z", x, low)
+            for _, _, bx in land[1:]:
+                pl.m1("Z", bx.left, bx.bottom, bx.right, bx.top)
+            return
+    raise EtchError(f"{pl.name}: no met1 path for Z from its contact to the inverter: widen the search")
 
-    def deco(g):
-        ops = [("band", "X", i) for i in xcols] + [("nland", "n1", i) for i, s in enumerate(sd) if s == "n1"]
-        ops.append(("bland", "X", xcols[-1]))
-        return ops
-    ab = f.strip("n", gates, sd, p["w_pd"], xa, deco=deco)
-    _band_bar(pl, "X", [ab.geom.sd_x[i] for i in xcols])
-    pl.gate_bar("A", [xa] + ab.geom.gate_x[:n])
-    xb = f.pin_pad("B", ab.geom.sd_x[-1])
-    pl.gate_bar("B", ab.geom.gate_x[n:] + [xb])
-    return ab, xb
+
+def _x_top(pl: Plan, lands: list[db.Box]) -> None:
+    """X's met1 landings joined along the P region's top track; two X met1 shapes that come within m1.2 of each
+    other side by side get the met1 between them filled (no notch narrower than m1.2)."""
+    top = p_tracks()["top"]
+    pl.m1("X", min(m.left for m in lands), top[0], max(m.right for m in lands), top[1])
+    xs = [b for n, b in pl.shapes["met1"] if n == "X"]
+    for a in xs:
+        for b in xs:
+            y1, y2 = max(a.bottom, b.bottom), min(a.top, b.top)
+            if 0 < b.left - a.right < R.nm("m1.2") and y2 > y1:
+                pl.m1("X", a.right, y1, b.left, y2)
 
 
-def _met1_of(pl: Plan, net: str, ys: tuple[int, int] | None = None) -> list[db.Box]:
-    out = []
-    for n, b in pl.shapes["met1"]:
-        if n == net and (ys is None or (b.bottom >= ys[0] and b.top <= ys[1])):
-            out.append(b)
+def _p_lands(pl: Plan, net: str, strips) -> list[db.Box]:
+    """Met1 landings (P-region landing height) on every contacted ``net`` strap of the P strips; two that come
+    within m1.2 of each other (straps of one shared S/D) get the met1 between them filled."""
+    ym = p_tracks()["land"]
+    xs = sorted({s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net and s.geom.straps[k] is not None})
+    out = [pl.li_m1(net, x, ym)["met1"] for x in xs]
+    for a, b in zip(out, out[1:]):
+        if 0 < b.left - a.right < R.nm("m1.2"):
+            pl.m1(net, a.right, max(a.bottom, b.bottom), b.left, min(a.top, b.top))
     return out
 
 
+def _n_xs(net: str, strips) -> list[int]:
+    return [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net and s.geom.straps[k] is not None]
+
+
+def _inv_first(pl: Plan, p) -> None:
+    """aog_d3l's narrower plan, for an odd nf_invn (INVN ends on Z) and nf_pd >= 2 (raises EtchError otherwise):
+
+        P  [precharge (G)] = [INVP] = hvt keeper [VPWR -Z- X]
+        N  [.. -G- VGND] = [VGND -X- Z]  (Z)  [A fingers .. n1] (A) [n1 .. B fingers ..] (B)
+           G's contact     X's contact in line with INVN's last gate
+
+    G's and X's contacts in line with their gates; Z's contact in line with the keeper's gate, joined to INVN's last
+    Z strap by li1 along the top of the N straps (under X's contact); A's contact over A's last n1 strap right of
+    the keeper, B's over an n1 strap between (or after) its own gates.  Z: INVN's inner Z straps rise to INVP's,
+    INVP's Z straps and Z's contact on met1 low in the P region; X: X's contact along the band low in met1 to a
+    landing on an A/B X column, X's S/D on the P region's top track; n1 in met1 through the N region."""
+    n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
+    nfn, nfp = _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    if nfn % 2 == 0 or n < 2:
+        raise EtchError(f"{pl.name}: the inverter-first plan needs an odd nf_invn and nf_pd >= 2")
+    w, hw, tr = R.nm("li.1"), R.nm("m1.1") // 2, p_tracks()
+    half = R.nm("licon.1") // 2 + R.nm("li.5")                 # a side contact's li1 half width
+    x0 = edge_sd()
+    gs = pl.tstrip("n", x0, ["G"] * n, _alt("n1", "VGND", n, end="VGND"), p["w_pd"])
+    pre = pl.tstrip("p", x0, ["G"] * m, _alt("X", "VPWR", m, end="VPWR"), p["w_pre"])
+    invp = pl.fit_tstrip("p", pre.geom.sd_x[-1], ["X"] * nfp, _alt("VPWR", "Z", nfp, start="VPWR"), p["w_invp"],
+                         after=pre)
+    invn = pl.fit_tstrip("n", gs.geom.sd_x[-1], ["X"] * nfn, _alt("VGND", "Z", nfn, start="VGND"), p["w_invn"],
+                         after=gs)
+    ig = pre.geom.gate_x[0]
+    cg = pl.track_pad("G", near(ig, x0 - SITE, invp.geom.gate_x[0]), pin=True)["x"]
+    # INVN's inner Z straps rise to INVP's nearest Z strap
+    pz = [k for k, net in enumerate(invp.sd) if net == "Z" and invp.geom.straps[k] is not None]
+    for k in range(1, len(invn.sd) - 1):
+        if invn.sd[k] == "Z":
+            kp = min(pz, key=lambda j: abs(invp.geom.sd_x[j] - invn.geom.sd_x[k]))
+            st = invn.geom.straps[k]
+            pl.riser("Z", invn, k, invp, kp, list(range(st.left - 40, st.right - w + 41, 5)))
+    # X's contact at INVN's last gate or right of it, its met1 landing clear of INVP's Z landings (low in P)
+    s_, e_ = R.nm("ct.1"), R.nm("ct.4")
+    yl = tr["low"] - (2 * s_ + R.nm("ct.2")) // 2
+    yl -= yl % 5
+    zl = [sh for k in pz for sh in (("met1", "Z", _land_m1(invp.geom.sd_x[k], tr["low"])),
+                                    ("li1", "Z", db.Box(invp.geom.sd_x[k] - s_ // 2 - e_, yl - e_,
+                                                        invp.geom.sd_x[k] - s_ // 2 + s_ + e_,
+                                                        yl + 2 * s_ + R.nm("ct.2") + e_)))]
+    gl = invn.geom.gate_x[-1]
+    cx = None
+    for c in range(_up(gl - 40), gl + SITE, STEP):
+        sx = _pad_dry(pl, "X", c, zl, False)
+        if sx is None:
+            continue
+        pm = _pad_m1_shapes("X", c)
+        if pl.fits(pm) and all(_clear(b, lay, "X", zl) for lay, _, b in pm):
+            cx = c
+            break
+    if cx is None:
+        raise EtchError(f"{pl.name}: no place for X's contact at INVN")
+    pl.track_pad("X", [cx])
+    lxm = pl.pad_m1("X", cx)["met1"]
+    # the keeper (sharing INVP's last VPWR where it ends on one) and Z's contact in line with its gate
+    lk = p["l_keep"]
+    kd = {"gates": ["Z"], "sd": ["VPWR", "X"], "w": p["w_keep"], "model": KEEPER_P, "l": lk}
+    shared = invp.sd[-1] == "VPWR"
+    cz = keep = None
+    x_k = _up(invp.geom.sd_x[-1] + (R.nm("poly.4") if shared else 0))
+    for xk in range(x_k, x_k + SEARCH, STEP):
+        contacts = pl.share(invp, xk, 1, p["w_keep"]) if shared else None
+        if contacts is False:
+            continue
+        dry = pl.tstrip_dry("p", xk, contacts=contacts, **kd)
+        if not pl.tstrip_fits(dry, (invp.geom.diff,) if shared else ()):
+            continue
+        g = dry["geom"]
+        own = dry["shapes"] + [("met1", "X", _land_m1(g.sd_x[-1], tr["land"]))]
+        for c in range(max(_up(g.gate_x[0] - nm(lk) // 2), _up(cx + 2 * half + R.nm("li.3"))), g.gate_x[0] + nm(lk) // 2 + 1, STEP):
+            sh = side_contact(c)
+            zs = [("poly", "Z", sh["poly"]), ("li1", "Z", sh["li"])] + _z_up_shapes(c, down=False)
+            if pl.fits(zs) and all(_clear(b, lay, nn, own) for lay, nn, b in zs if lay != "poly"):
+                cz = c
+                break
+        if cz is not None:
+            keep = pl.tstrip("p", xk, contacts=contacts, **kd)
+            if shared:
+                pl.bridge(invp, keep, always=True)
+            break
+    if cz is None:
+        raise EtchError(f"{pl.name}: no place for the keeper and Z's contact")
+    _draw_z_up(pl, cz, down=False)
+    # INVN's last (Z) strap to Z's contact: li1 along the top of the N straps, then up under the contact
+    st = invn.geom.straps[-1]
+    x1 = max(cz - half, cx + half + R.nm("li.3"))
+    if x1 + w > cz + half:
+        raise EtchError(f"{pl.name}: no room for Z's li1 between X's and Z's contacts")
+    jog = [("li1", "Z", db.Box(min(st.left, x1), H.nstrap_top - w, max(st.right, x1 + w), H.nstrap_top)),
+           ("li1", "Z", db.Box(x1, H.nstrap_top - 5, x1 + w, H.side_li_bottom + 5))]
+    if not pl.fits(jog):
+        raise EtchError(f"{pl.name}: no li1 from INVN's Z strap to Z's contact")
+    for _, net, b in jog:
+        pl.li(net, b.left, b.bottom, b.right, b.top)
+    # Z on met1 low in the P region: INVP's Z straps and Z's contact
+    zlm = [pl.li_m1("Z", invp.geom.sd_x[k], tr["low"])["met1"] for k in pz]
+    zx = [invp.geom.sd_x[k] for k in pz] + [cz]
+    pl.m1("Z", min(zx) - hw, tr["low"] - hw, max(zx) + hw, tr["low"] + hw)
+    # A's fingers right of the keeper (A's contact over their last n1 strap), B's sharing that strap
+    kr = keep.geom.gate_x[0] + nm(lk) // 2
+    sda = _alt("X", "n1", n, end="n1")
+    a = ca = None
+    xa = _up(max(kr + half - R.nm("licon.1") // 2 + R.nm("licon.8") + R.nm("poly.2") - n * mos_pitch(L_MIN),
+                 invn.geom.sd_x[-1]))
+    for xa_ in range(xa, xa + SEARCH, STEP):
+        dry = pl.tstrip_dry("n", xa_, ["A"] * n, sda, p["w_pd"])
+        if not pl.tstrip_fits(dry):
+            continue
+        t = dry["geom"].sd_x[-1]
+        c = next((c for c in near(t, t - 20, t + 20) if _pad_dry(pl, "A", c, dry["shapes"], True)), None)
+        # and a li1 column on each of A's X straps
+        if c is not None and all(_column_dry(pl, "X", b_, dry["shapes"] + _pad_dry(pl, "A", c, dry["shapes"], True))
+                                 for b_, net in zip(dry["geom"].straps, sda) if net == "X" and b_ is not None):
+            a, ca = pl.tstrip("n", xa_, ["A"] * n, sda, p["w_pd"]), c
+            break
+    if a is None:
+        raise EtchError(f"{pl.name}: no place for the A fingers")
+    pl.track_pad("A", [ca], pin=True)
+    sdb = _alt("n1", "X", n, start="n1")
+    b = pl.fit_tstrip("n", a.geom.sd_x[-1] + R.nm("poly.4"), ["B"] * n, sdb, p["w_pd"], after=a)
+    kb = max(k for k in range(1, len(sdb)) if sdb[k] == "n1")
+    tb = b.geom.sd_x[kb]
+    # X: a li1 column on every A/B X strap (keeping most room from the A and B contacts' places); the one nearest
+    # X's contact lands in the band and takes X's met1 along the band low (``_z_bar_y``) from X's contact
+    xcols = []
+    for s_ in (a, b):
+        for k, net in enumerate(s_.sd):
+            if net == "X" and s_.geom.straps[k] is not None:
+                st2 = s_.geom.straps[k]
+                xs_ = s_.geom.sd_x[k]
+                lo = max([t + half for t in (ca, tb) if t < xs_], default=-10 ** 6)
+                hi = min([t - half for t in (ca, tb) if t > xs_], default=10 ** 6)
+                c = _column_dry(pl, "X", st2, [], sorted(range(st2.left - 40, st2.right - w + 41, 5),
+                                                          key=lambda v: (-min(v - lo, hi - v - w), v)))
+                if c is None:
+                    raise EtchError(f"{pl.name}: no li1 column for an X strap of {s_.gates[0]}")
+                pl.li("X", c.left, c.bottom, c.right, c.top)
+                st2 = s_.geom.straps[k]
+                pl.li("X", min(c.left, st2.left), H.nstrap_top - w, max(c.right, st2.right), H.nstrap_top)
+                xcols.append(c)
+    pl.track_pad("B", near(tb, tb - 40, tb + 40), pin=True)
+    xcols.sort(key=lambda c: c.left)
+    lands = [_lift(pl, "X", xcols[0], band=True)] + [_lift(pl, "X", c) for c in xcols[1:]]
+    y1, y2 = _z_bar_y()
+    xl = (xcols[0].left + xcols[0].right) // 2
+    bar = db.Box(cx - hw, y1, xl + hw, y2)
+    if not pl.fits([("met1", "X", bar)]):
+        raise EtchError(f"{pl.name}: no met1 for X along the band")
+    pl.m1("X", bar.left, bar.bottom, bar.right, bar.top)
+    lands += _p_lands(pl, "X", (pre, keep))
+    _x_top(pl, lands)
+    n_join(pl, "n1", _n_xs("n1", (gs, a, b)))
+    for pin in ("A", "B", "G", "Z"):
+        pl.pin(pin)
+
+
+def _two_plans(name: str, first, second) -> tuple:
+    """The layout of plan ``first`` (a draw function, ``two_pass``) where it can be drawn, else of ``second``."""
+    try:
+        return _two_pass_c(name, first)
+    except EtchError:
+        return _two_pass_c(name, second)
+
+
+# -- families --------------------------------------------------------------------------------------------
 @family("aog_d3l", params=NBlock, function="Z = (A&G) | (B&G)", kit=Kit("o21a_1", {"A": "A1", "B": "A2", "G": "B1", "Z": "X"}),
         synthesis=False, swap=("A", "G"), protocol=Protocol("N", {"G": 0}, {"G": 0}, charge_share_na=(
             "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")))
 def aog_d3l(name: str, p) -> tuple:
-    """Z = (A|B)&G: precharge pfet (G) VPWR -> X; X -(A||B)- n1 -G- VGND; hvt keeper; inverter X -> Z."""
+    """Z = (A|B)&G (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``), by the
+    inverter-first plan (``_inv_first``) where it can be drawn (odd nf_invn, nf_pd >= 2 and room for its contacts):
+
+        P  [precharge (G)] = [INVP] = hvt keeper [VPWR -Z- X]
+        N  [.. -G- VGND] = [VGND -X- Z]  (Z)  [A fingers .. n1] (A) [n1 .. B fingers ..] (B)
+
+    else by the pair-first plan:
+
+        P                                   hvt keeper [VPWR -Z- X] = [X -G- VPWR ..] = [VPWR -X- Z ..]
+        N  [.. n1 -A- X] [X -B- n1 ..]   (Z contact)   [.. n1 -G- VGND] = [VGND -X- Z ..]   (X contact)
+           A, B contacts over n1 straps      under the keeper        G contact      Z li1 bar
+
+    The pair-first plan: the nf_pd A fingers then the nf_pd B fingers from the left edge (``_parallel_pair``) with
+    their contacts between their own gates and li1 columns from their X straps; the keeper with Z's contact in line
+    with its gate (``_keeper_z``), its X S/D uncontacted; the G fingers (ending on VGND) right of that contact, the
+    precharge fingers carrying the X S/D they share with the keeper, G's contact between them and the inverter
+    (``_tail``: INVN sharing VGND with the G fingers, INVP VPWR with the precharge where the finger counts allow,
+    Z's straps joined by a li1 bar in the band, X's contact on the right).  Z: the contact's li1 rises to a met1
+    landing low in the P region, met1 down to a bar low in the band and along it to the inverter's Z
+    (``_z_met1``); X: X's contact and every X S/D on the P region's top met1 track; n1 in met1 through the N
+    region.
+    """
     _no_lvt(p)
     n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
 
     def draw(pl: Plan) -> None:
-        f = Fit(pl)
-        ab, xb = _ab_strip(f, p, n, 0)
-        # G strip and the precharge over it, from the same first S/D column
-        sd_g = _alt("n1", "VGND", n, start="n1")
-        sd_pre = _alt("VPWR", "X", m, start="VPWR")
-        gs, pre = f.strips([
-            ("n", ["G"] * n, sd_g, p["w_pd"], {"deco": lambda g: [("nland", "n1", i) for i, s in enumerate(sd_g) if s == "n1"]}),
-            ("p", ["G"] * m, sd_pre, p["w_pre"], {"deco": lambda g: [("pland", "X", i) for i, s in enumerate(sd_pre) if s == "X"]}),
-        ], xb)
-        right = max(gs.geom.sd_x[-1], pre.geom.sd_x[-1])
-        xg = f.pin_pad("G", right)
-        pl.gate_bar("G", gs.geom.gate_x + pre.geom.gate_x + [xg])
-        for pin in ("A", "B", "G"):
+        pitch = mos_pitch(L_MIN)
+        ab = _parallel_pair(pl, p, edge_sd())
+        lands = [_lift(pl, "X", ab["cols"][-1], band=True)]       # the column the keeper will stand over
+        keep, cz = _keeper_z(pl, p, ab["b"].geom.sd_x[0], ["VPWR", "X"])
+        gs = pl.fit_tstrip("n", cz, ["G"] * n, _alt("n1", "VGND", n, end="VGND"), p["w_pd"])
+        pre = _beside(pl, keep, ["G"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
+        gx = gs.geom.gate_x + pre.geom.gate_x
+        cg = pl.track_pad("G", near((min(gx) + max(gx)) // 2, cz, max(gx) + 4 * pitch), pin=True)["x"]
+        t = _tail(pl, p, pre, gs, cg)
+        _z_met1(pl, cz, t)
+        lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
+        _x_top(pl, lands)
+        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
+        for pin in ("A", "B", "G", "Z"):
             pl.pin(pin)
-        keeper_inverter(f, p, xg, "X", "Z", "p")
-        # n1 in the N region
-        nl = _met1_of(pl, "n1")
-        _hwire(pl, "n1", nl, min(b.bottom for b in nl) + R.nm("m1.1") // 2)
-        # X in the P region at _ym()
-        xl = _met1_of(pl, "X")
-        _hwire(pl, "X", xl, _ym())
 
-    return _two_pass(name, draw)
+    return _two_plans(name, lambda pl: _inv_first(pl, p), draw)
 
 
 @family("aog_dom", params=Domino, function="Z = (CK&A&G) | (CK&B&G)", synthesis=False, clock=("CK",),
         kit=Kit("o211a_1", {"A": "A1", "B": "A2", "G": "B1", "CK": "C1", "Z": "X"}), protocol=Protocol(
             "N", {"CK": 0}, {"CK": 0}, charge_share=[{"CK": 1, "G": 1}, {}, {"CK": 1}, {"CK": 1, "A": 1, "B": 1}]))
 def aog_dom(name: str, p) -> tuple:
-    """Z = CK&(A|B)&G: precharge pfet (CK) VPWR -> X; X -(A||B)- n1 -G- f -CK- VGND; hvt keeper; inverter."""
+    """Z = CK&(A|B)&G (domino) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P                       hvt keeper [VPWR -Z- X] = [X -CK- VPWR ..]          [.. Z -X- VPWR]
+        N  [A fingers] [B fingers]  (Z)  (G)  [f -G- n1 -G- f -CK- VGND -CK- ..] = [VGND -X- Z ..]  (X)
+                                                                  (CK)
+
+    As aog_d3l up to the keeper (``_parallel_pair``, ``_keeper_z``); then G's contact, the nf_pd G fingers
+    (n1 -> f) and the nf_foot foot fingers (f -> VGND) in one strip (two sharing f if their widths differ), the
+    precharge fingers (CK) carrying the X S/D they share with the keeper, CK's contact over an inner VGND strap of
+    the foot fingers where there is one right of G's n1 straps (else right of the strip, ``_foot_contact``), then
+    the inverter (``_tail``).  f (``_f_net``): the straps left of the first one right of G's last n1 strap (and
+    that one) take li1 columns joined by a bar across the band, so G's contact stands left of the strip; the rest
+    join in met1 through the N region.  Z, X and n1 as in aog_d3l.
+    """
     _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
-    merged = nm(p["w_foot"]) == nm(p["w_pd"])
 
     def draw(pl: Plan) -> None:
-        f = Fit(pl)
-        ab, xb = _ab_strip(f, p, n, 0)
-        xg = f.pin_pad("G", xb)
-        # G fingers (n1/f) then foot fingers (f/VGND), meeting at an f column: one strip if the widths
-        # are equal, else two strips with f joined in the band over both
-        sd_gs = _alt("n1", "f", n, end="f")
-        sd_fs = _alt("f", "VGND", k, start="f")
-        sd_pre = _alt("VPWR", "X", m, start="VPWR")
-
-        def deco_for(sd):
-            fc = [i for i, s in enumerate(sd) if s == "f"]
-            many = len(fc) > 1 or not merged
-
-            def deco(g):
-                ops = [("nland", "n1", i) for i, s in enumerate(sd) if s == "n1"]
-                return ops + ([("band", "f", i) for i in fc] if many else [])
-            return deco
-        if merged:
-            sd = sd_gs + sd_fs[1:]
-            gs = ft = f.strip("n", ["G"] * n + ["CK"] * k, sd, p["w_pd"], xg, deco=deco_for(sd))
-            fx = [gs.geom.sd_x[i] for i, s in enumerate(sd) if s == "f"]
-            g_gates, ck_gates, junction = gs.geom.gate_x[:n], gs.geom.gate_x[n:], gs.geom.sd_x[n]
+        ab = _parallel_pair(pl, p, edge_sd())
+        lands = [_lift(pl, "X", ab["cols"][-1], band=True)]       # the column the keeper will stand over
+        keep, cz = _keeper_z(pl, p, ab["b"].geom.sd_x[0], ["VPWR", "X"])
+        cg = pl.track_pad("G", range(_up(cz), cz + SEARCH, STEP), pin=True)["x"]
+        sdg, sdf = _alt("n1", "f", n, end="f"), _alt("f", "VGND", k, start="f")
+        # the strip's first f strap takes a li1 column: it keeps li.3 from G's contact
+        half = R.nm("licon.1") // 2 + R.nm("li.5")
+        x_min = cg + (half + R.nm("li.3") + R.nm("li.1") // 2 if sdg[0] == "f" else 0)
+        if nm(p["w_foot"]) == nm(p["w_pd"]):
+            gs = ft = pl.fit_tstrip("n", x_min, ["G"] * n + ["CK"] * k, sdg + sdf[1:], p["w_pd"])
         else:
-            gs = f.strip("n", ["G"] * n, sd_gs, p["w_pd"], xg, deco=deco_for(sd_gs))
-            ft = f.strip("n", ["CK"] * k, sd_fs, p["w_foot"], gs.geom.sd_x[-1], deco=deco_for(sd_fs))
-            fx = [gs.geom.sd_x[i] for i, s in enumerate(sd_gs) if s == "f"] + \
-                 [ft.geom.sd_x[i] for i, s in enumerate(sd_fs) if s == "f"]
-            g_gates, ck_gates, junction = gs.geom.gate_x, ft.geom.gate_x, ft.geom.sd_x[0]
-        _band_bar(pl, "f", fx)
-        pl.gate_bar("G", [xg] + g_gates)
-        # the precharge over the foot, its first S/D on the G/foot junction
-        pre = f.strip("p", ["CK"] * m, sd_pre, p["w_pre"], junction, exact=True,
-                      deco=lambda g: [("pland", "X", i) for i, s in enumerate(sd_pre) if s == "X"])
-        right = max(ft.geom.sd_x[-1], pre.geom.sd_x[-1])
-        xc = f.pin_pad("CK", right)
-        pl.gate_bar("CK", ck_gates + pre.geom.gate_x + [xc])
-        for pin in ("A", "B", "G", "CK"):
+            gs = pl.fit_tstrip("n", x_min, ["G"] * n, sdg, p["w_pd"])
+            ft = pl.fit_tstrip("n", gs.geom.sd_x[-1], ["CK"] * k, sdf, p["w_foot"], after=gs)
+        gg = [x for x, g in zip(gs.geom.gate_x, gs.gates) if g == "G"]
+        pl.poly("G", cg, track("n")[0], max(gg) + nm(L_MIN) // 2, track("n")[1])
+        pre = _beside(pl, keep, ["CK"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
+        cck, fsplit = _foot_contact(pl, gs, ft)
+        _f_net(pl, gs, ft, fsplit)
+        t = _tail(pl, p, pre, ft, cck)
+        _z_met1(pl, cz, t)
+        lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
+        _x_top(pl, lands)
+        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
+        for pin in ("A", "B", "G", "CK", "Z"):
             pl.pin(pin)
-        keeper_inverter(f, p, xc, "X", "Z", "p")
-        nl = _met1_of(pl, "n1")
-        _hwire(pl, "n1", nl, min(b.bottom for b in nl) + R.nm("m1.1") // 2)
-        _hwire(pl, "X", _met1_of(pl, "X"), _ym())
 
-    return _two_pass(name, draw)
+    return _two_pass_c(name, draw)
 
 
 @family("or2p_d3l", params=PBlock, function="Z = (A) | (B)", kit=Kit("or2_1", {"A": "A", "B": "B", "Z": "X"}),
