@@ -645,3 +645,35 @@ One trial (not kept): es_nand2_1 at ss with the cap at 40 ps instead of 10 ps to
 14.5 s (the session 7.5 s instead of 16.8 s), and moved the tables by at most 0.42 % (delay), 2.3 %
 (transition), 1.2 % (energy) and 31 % (input pin capacitance, 0.9 fF): a coarser step is not free; the tail
 and the edge need their own steps, and a step study like the dynamic benches' decides the cap.
+
+## 2026-12-17 — es_qmux_dom_1 on the compact kit: the floor at the committed sizes, and which fingers ss allows (issue 16, not redrawn yet)
+
+**Floor at the committed sizes** (nf_pd 3, nf_foot 3, nf_invn 1: 16 N fingers). n1, n2 and f each touch more
+gate sides than two S/D columns hold (n1: 6 at nf_pd 3), so each lies in two or more diffusion segments; the
+schematic has one n1 (m=3), so every segment is contacted and joined (separate series chains per finger would be
+a different netlist). With every S/D contacted the N row needs 16 x 0.48 um + 2 x edge_sd (0.315 um) = 8.31 um
+even as one unbroken strip: 18 sites. So <= 16 sites is out of reach at these sizes.
+
+**Which fingers ss allows.** The old generator (QPlan) with finger counts changed by hand, the full `check` run
+(all other sizes as committed; build folders under /tmp, params restored afterwards):
+
+| nf_pd | nf_foot | N fingers | sites (old plan) | ss eval delay | sim_tt eval | verdict |
+|---|---|---|---|---|---|---|
+| 3 | 3 | 16 | 33 | 191.8 ps | 128.2 ps | pass (committed) |
+| 2 | 2 | 11 | 28 | 214.9 ps | 140.3 ps | every stage passes |
+| 2 | 1 | 10 | 27 | 272.0 ps | 175.2 ps | sim_ss fails (> 250 ps; keeper_strong) |
+| 1 | 2 | 7 | 24 | 263.9 ps | 170.8 ps | sim_ss fails (> 250 ps; keeper_strong) |
+
+So the smallest counts that sign off are nf_pd 2, nf_foot 2 (11 N fingers; one unbroken strip would be
+11 x 0.48 + 0.63 = 5.91 um, 13 sites).
+
+**What sets the width of a compact plan.** Each pull-down group alternates its two nets (IN: X/n1, CI: n1/f), so
+n1 and f interleave; only one net per x range can ride the N-region met1 track (a landing of two stacked mcons
+fills the N region's height, so another net's bar cannot pass it), the others must leave by li1 risers through
+the band, and a side-extended contact's li1 keeps li.3 from a riser: a riser between two contacts one column
+either side of it fits only 0.19 um of the 0.20 um li.1. A workable plan at nf_pd 2, nf_foot 2 is
+N: [X -IN1- n1 -IN1- X] [f -CI1- n1 -CI1- f -CK- VGND -CK- f -CI2- n2 -CI2- f] [X -IN2- n2 -IN2- X] [INVN], each
+contact over the middle S/D of its pair (n1, VGND, n2: none of them rise), n1 and n2 on the N-region met1 track,
+f's end straps by li1 risers into a band met1 bar that drops to the f straps beside the CK contact, X's straps by
+li1 columns to the P-region track, the precharge over the CK contact. Its N row alone is 16.25 sites (three
+diffusion breaks), 17 sites with the tail, one over the target; not drawn yet.
