@@ -21,12 +21,12 @@ Plans (columns left to right; | = a pad column):
 """
 from __future__ import annotations
 
-
+import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import Plan, sd_x
+from .plan import Plan, sd_x, two_pass as _plan_two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
 
@@ -471,64 +471,108 @@ def qmux_d3lci(name: str, p) -> tuple:
         clock=("CK",), protocol=Protocol("N", {"CK": 0}, {"CK": 0}, charge_share=[
             {"CK": 1, "CI1": 1, "CI2": 1}, {}, {"CK": 1}, {"CK": 1, "IN1": 1, "IN2": 1}]))
 def qmux_dom(name: str, p) -> tuple:
-    """IN1 | A1 | CI1 | B1+foot | CK | foot+B2, PRE | CI2 | A2 | IN2 | keeper | X | INV."""
+    """Z = CK & (CI1&IN1 | CI2&IN2) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P                  [VPWR -CK- X]                 = hvt keeper [X -Z- VPWR] =  [VPWR -X- Z ..]
+        N  [X -IN1- n1 ..] [.. n1 -CI1- f -CK- VGND -CK- f -CI2- n2 ..] [X -IN2- n2 ..]   .. -X- Z ..
+
+    Three N strips (diffusion breaks between them): the IN1 fingers with X and n1 alternating, one strip of the
+    CI1 fingers, the foot and the CI2 fingers meeting on f, the IN2 fingers with X and n2 alternating.  Each gate
+    contact stands over an S/D of its group that stays in the N region (n1, VGND, n2); the precharge above the CK
+    contact.  n1 and n2 in met1 through the N region (``n_join``); f's outer straps rise by li1 into a met1 bar in
+    the band, which drops to the inner f straps; X's N straps rise by li1 columns to the P-region met1 track, with
+    the precharge drain, to the X column of ``fam_misc.nblock_tail`` (keeper, its contact, inverter), right of
+    the N strips.
+    """
+    from .fam_misc import _alt_from, _p_landing_y, n_join, nblock_tail, p_tracks
+    from .plan import edge_sd, near, pin_reach
     _checks(p)
     nfd, nfp, nff = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
-    nin, nip = _nf(p, "nf_invn"), _nf(p, "nf_invp")
-    fa = (nff + 1) // 2
-    fb = nff - fa
+    _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    pitch = mos_pitch(GATE_L / 1000)
 
-    def draw(q: QPlan, variant: str) -> int:
-        c_in1 = 1
-        a1sd = sd_end(nfd, "n1", "X")
-        a1 = q.nstrip(c_in1 + 1, ["IN1"] * nfd, a1sd, p["w_pd"])
-        c_ci1 = c_in1 + nfd + 2
-        s2 = c_ci1 + 1
-        g1, e1 = nparts(q, s2, [(["CI1"] * nfd, sd_end(nfd, "f", "n1"), p["w_pd"]),
-                                (["CK"] * fa, sd_start(fa, "f", "VGND"), p["w_foot"])])
-        c_ck = e1
-        s3 = c_ck + 1
-        g2, e2 = nparts(q, s3, [(["CK"] * fb, sd_end(fb, "f", "VGND"), p["w_foot"]),
-                                (["CI2"] * nfd, sd_start(nfd, "f", "n2"), p["w_pd"])])
-        psd = sd_start(nfp, "X", "VPWR")
-        pre = q.pstrip(s3, ["CK"] * nfp, psd, p["w_pre"])
-        c_ci2 = max(e2, s3 + len(psd))
-        a2sd = sd_start(nfd, "n2", "X")
-        if variant == "under":
-            c_in2 = None
-        else:
-            a2 = q.nstrip(c_ci2 + 1, ["IN2"] * nfd, a2sd, p["w_pd"])
-            c_in2 = c_ci2 + nfd + 2
-        for net, c in (("IN1", c_in1), ("CI1", c_ci1), ("CK", c_ck), ("CI2", c_ci2), ("IN2", c_in2)):
-            if c is not None:
-                q.pad(net, c)
-        if variant == "under":
-            a2, width = tail_under(q, p, c_ci2 + 1, ["IN2"] * nfd, a2sd, "IN2")
-        else:
-            kg = keeper(q, p, c_in2 + 1)
-            xcol = max(kg["xp_col"], kg["p_col"] - 1)
-            scol = xcol + 1
-            inverter(q, p, kg, xcol, scol)
-            width = max(scol + nip, scol + nin) + 1
-        q.bars()
-        q.join_n("n1", [(a1, k) for k in _idx(a1sd, "n1")] + g1["n1"])
-        q.join_n("n2", g2["n2"] + [(a2, k) for k in _idx(a2sd, "n2")])
-        # f: each segment's f straps in the band, one hop over the CK contact in the N region
-        f1, f2 = g1["f"], g2["f"]
-        q.band("f", f1)
-        q.band("f", f2)
-        q.join_n("f", [f1[-1], f2[0]])
-        for s, sd in ((a1, a1sd), (a2, a2sd)):
-            xs = [(s, k) for k in _idx(sd, "X")]
-            q.band("X", xs, q.band_spot("X", [s.geom.sd_x[k] for _, k in xs]))
-        # the precharge drain(s): P region met1, then a stub down to the X trunk
-        yc = YC_P
-        xs = q.join_p("X", [(pre, k) for k in _idx(psd, "X")], yc)
-        q.stubs.append(xs[0])
-        _x_trunk(q)
+    def draw(pl: Plan) -> None:
+        w, ym = R.nm("li.1"), _p_landing_y()
+        s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
+        sd2 = sd_end(nfd, "f", "n1") + _alt_from(nff, "f", "VGND")[1:]
+        if sd2[-1] != "f":
+            raise EtchError(f"{name}: nf_foot = {nff}: the compact qmux_dom draws an even foot (its CI2 fingers "
+                            f"start on f)")
+        sd2 += sd_start(nfd, "f", "n2")[1:]
+        g2 = ["CI1"] * nfd + ["CK"] * nff + ["CI2"] * nfd
+        gap = 2 * HALF_SD + R.nm("difftap.3")
+        s2 = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, g2, sd2, p["w_pd"])
+        # the IN2 strip where its contact over an n2 S/D holds a pin (``pin_reach``), else at its first place
+        sd3 = _alt_from(nfd, "X", "n2")
+        x3 = s2.geom.sd_x[-1] + gap
+        for dx in range(0, SITE, 5):
+            g = pl.tstrip_dry("n", x3 + dx, ["IN2"] * nfd, sd3, p["w_pd"])["geom"]
+            if any(pin_reach(x, pl.width) for x, n in zip(g.sd_x[1:-1], sd3[1:-1]) if n == "n2"):
+                x3 += dx
+                break
+        s3 = pl.fit_tstrip("n", x3, ["IN2"] * nfd, sd3, p["w_pd"])
+        # the precharge over the middle VGND of the foot, its last S/D X
+        kv = [k for k, n in enumerate(sd2) if n == "VGND"]
+        xck = s2.geom.sd_x[kv[len(kv) // 2]]
+        psd = ["X" if (nfp - k) % 2 == 0 else "VPWR" for k in range(nfp + 1)]
+        pre = pl.tstrip("p", xck - nfp * pitch // 2, ["CK"] * nfp, psd, p["w_pre"])
+
+        def over(s, net: str, gate: str) -> list[int]:
+            """x of the S/D of ``net`` in s between two gates of ``gate`` (middle first), then nearby x."""
+            ks = [k for k in range(1, len(s.sd) - 1) if s.sd[k] == net and s.gates[k - 1] == gate == s.gates[k]]
+            gx = [x for x, g in zip(s.geom.gate_x, s.gates) if g == gate]
+            mid = (gx[0] + gx[-1]) // 2
+            xs = sorted((s.geom.sd_x[k] for k in ks), key=lambda x: abs(x - mid))
+            return xs + near(mid, gx[0] - 2 * pitch, gx[-1] + 2 * pitch)
+
+        # X's N straps: li1 columns up to the P-region track (drawn before the contacts, which keep clear of them)
+        lands = []
+        for s in (s1, s3):
+            for k, net in enumerate(s.sd):
+                if net != "X":
+                    continue
+                b = s.geom.straps[k]
+                inner = [x for x, n in zip(s.geom.sd_x, s.sd) if n != "X"]
+                far = min(inner, key=lambda v: abs(v - b.center().x))         # the contact's side: keep away
+                for x in sorted(range(b.left, b.right - w + 1, 5), key=lambda v: -abs(v + w // 2 - far)):
+                    col = db.Box(x, b.top - 5, x + w, ym)
+                    if pl.fits([("li1", "X", col)]):
+                        break
+                else:
+                    raise EtchError(f"{name}: no li1 column for X at x = {s.geom.sd_x[k]}")
+                pl.li("X", col.left, col.bottom, col.right, col.top)
+                lands.append(pl.li_m1("X", col.center().x, ym)["met1"])
+        for k, net in enumerate(psd):
+            if net == "X":
+                lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
+        # f: the outer straps rise into a band landing; the others drop from the band bar by met1
+        kf = [k for k, n in enumerate(sd2) if n == "f"]
+        yb = Y0_N - M1_END + STACK + 2 * R.nm("m1.4") + R.nm("m1.2")     # above n_join's landings (m1.4 ends)
+        fx = []
+        for k in (kf[0], kf[-1]):
+            b = s2.geom.straps[k]
+            pl.li("f", b.left, b.top - 5, b.right, H.band_top)
+            m = pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"]
+            fx.append(m)
+        for k in kf[1:-1]:
+            b = s2.geom.straps[k]
+            m = pl.li_m1("f", b.center().x, YC_N)["met1"]
+            pl.m1("f", m.left, m.bottom, m.right, yb + M1_W)
+            fx.append(m)
+        pl.m1("f", min(m.left for m in fx), yb, max(m.right for m in fx), yb + M1_W)
+        # the gate contacts
+        for net, s, inner in (("IN1", s1, "n1"), ("CI1", s2, "n1"), ("CK", s2, "VGND"), ("CI2", s2, "n2"),
+                              ("IN2", s3, "n2")):
+            pl.track_pad(net, over(s, inner, net), pin=True)
+        n_join(pl, "n1", [s.geom.sd_x[k] for s in (s1, s2) for k, n in enumerate(s.sd) if n == "n1"])
+        n_join(pl, "n2", [s.geom.sd_x[k] for s in (s2, s3) for k, n in enumerate(s.sd) if n == "n2"])
+        t = nblock_tail(pl, p, pre)
+        top = p_tracks()["top"]
+        for m in lands:
+            pl.m1("X", m.left, m.bottom, m.right, top[1])
+        pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
         for pin in ("IN1", "CI1", "CK", "CI2", "IN2", "Z"):
-            q.pl.pin(pin)
-        return width
+            pl.pin(pin)
 
-    return _two_pass(name, draw)
+    return _plan_two_pass(name, draw)
 
