@@ -526,7 +526,7 @@ def qmux_dom(name: str, p) -> tuple:
             return xs + near(mid, gx[0] - 2 * pitch, gx[-1] + 2 * pitch)
 
         # X's N straps: li1 columns up to the P-region track (drawn before the contacts, which keep clear of them)
-        lands = []
+        lands, cols = [], []
         for s in (s1, s3):
             for k, net in enumerate(s.sd):
                 if net != "X":
@@ -540,8 +540,10 @@ def qmux_dom(name: str, p) -> tuple:
                         break
                 else:
                     raise EtchError(f"{name}: no li1 column for X at x = {s.geom.sd_x[k]}")
-                pl.li("X", col.left, col.bottom, col.right, col.top)
-                lands.append(pl.li_m1("X", col.center().x, ym)["met1"])
+                cols.append(pl.li("X", col.left, col.bottom, col.right, col.top))
+                lm = pl.li_m1("X", col.center().x, ym)
+                lands.append(lm["met1"])
+                cols.append(lm["li"])
         for k, net in enumerate(psd):
             if net == "X":
                 lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
@@ -567,6 +569,13 @@ def qmux_dom(name: str, p) -> tuple:
         n_join(pl, "n1", [s.geom.sd_x[k] for s in (s1, s2) for k, n in enumerate(s.sd) if n == "n1"])
         n_join(pl, "n2", [s.geom.sd_x[k] for s in (s2, s3) for k, n in enumerate(s.sd) if n == "n2"])
         t = nblock_tail(pl, p, pre)
+        # an X column that ends up beside an X strap of the tail (the keeper's drain) closer than li.3: fill the gap
+        for c in cols:
+            for net, b in list(pl.shapes["li1"]):
+                gx = max(b.left - c.right, c.left - b.right)
+                y1, y2 = max(b.bottom, c.bottom), min(b.top, c.top)
+                if net == "X" and 0 < gx < R.nm("li.3") and y2 > y1:
+                    pl.li("X", min(c.right, b.right), y1, max(c.left, b.left), y2)
         top = p_tracks()["top"]
         for m in lands:
             pl.m1("X", m.left, m.bottom, m.right, top[1])
