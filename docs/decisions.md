@@ -677,3 +677,30 @@ contact over the middle S/D of its pair (n1, VGND, n2: none of them rise), n1 an
 f's end straps by li1 risers into a band met1 bar that drops to the f straps beside the CK contact, X's straps by
 li1 columns to the P-region track, the precharge over the CK contact. Its N row alone is 16.25 sites (three
 diffusion breaks), 17 sites with the tail, one over the target; not drawn yet.
+
+## 2026-12-17 — es_qmux_dom_1 drawn on the compact kit: 21 sites at nf_pd 2, nf_foot 2 (issue 16, target 16 missed by 5)
+
+What is drawn (fam_qmux.qmux_dom): the three N strips of the plan above, [X -IN1- n1 -IN1- X]
+[f -CI1- n1 -CI1- f -CK- VGND -CK- f -CI2- n2 -CI2- f] [X -IN2- n2 -IN2- X]. Each gate contact sits over n1, VGND
+or n2 (``track_pad``). n1 and n2 are joined by ``n_join``. f's outer straps rise into band landings, its inner straps
+drop by met1 from N landings, and a met1 bar in the band joins them. X's N straps rise by li1 columns to landings on
+the P-region track; the X columns are drawn before the contacts and stand on the strap's side away from the
+contact. The precharge stands over the CK contact. ``nblock_tail`` is used as it is (under=None): the keeper, the
+Z contact, the inverter and the X contact. The IN2 strip is shifted (at most one site, 5 nm steps) until its n2
+contact holds a pin. One same-net li.3 gap was found (an X column 50 nm beside the keeper's X drain, which Plan's
+check does not see) and is filled.
+
+`check es_qmux_dom_1 -j 2`: PASS, 21 sites (33.5664 um2), Magic 0, KLayout 0, relaxed 0, LVS match. sim_tt eval
+154.0 ps, precharge 421.0 ps, 120.6 fJ evaluating / 0.04 fJ idle. sim_ss eval 238.2 ps (<= 250), precharge 593.7 ps,
+95.69 fJ.
+
+Why 21 and not 17: ``nblock_tail`` puts the keeper where its Z contact fits, which is right of the IN2 strip. A Z
+contact needs an N-gate-free span (about 0.94 um) that no riser crosses. The keeper gate (1.0 um) needs
+1.0 + 2 x 0.395 um with no N-only contact under it. The inverter comes after both. So the P row is empty left of
+the precharge, and the N row is empty under the keeper. A custom tail (keeper over the S2/S3 break with S3 under it,
+the inverter over S3) is what the remaining ~4 sites need; not drawn.
+
+Not done: odd nf_foot (the foot must end on f so that the CI2 fingers follow: refused with a message). nf_pd 3,
+nf_foot 2 draws at 24 sites; nf_pd 1 finds no place for the CI1 contact. So the cell is not yet in
+test_compact_dynamic_cells_draw_across_the_sizing_box. At the formerly committed nf_pd 3, nf_foot 3 it does not
+draw (odd foot).
