@@ -494,17 +494,19 @@ def qmux_dom(name: str, p) -> tuple:
     def draw(pl: Plan) -> None:
         w, ym = R.nm("li.1"), _p_landing_y()
         s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
-        sd2 = sd_end(nfd, "f", "n1") + _alt_from(nff, "f", "VGND")[1:]
-        if sd2[-1] != "f":
-            raise EtchError(f"{name}: nf_foot = {nff}: the compact qmux_dom draws an even foot (its CI2 fingers "
-                            f"start on f)")
-        sd2 += sd_start(nfd, "f", "n2")[1:]
-        g2 = ["CI1"] * nfd + ["CK"] * nff + ["CI2"] * nfd
+        # the middle: the CI1 fingers ending on f, the foot from f; an even foot ends on f and the CI2 fingers follow
+        # in the same strip, after an odd one (ending on VGND) they stand in a strip of their own
         gap = 2 * HALF_SD + R.nm("difftap.3")
+        sd2 = sd_end(nfd, "f", "n1") + _alt_from(nff, "f", "VGND")[1:]
+        g2 = ["CI1"] * nfd + ["CK"] * nff
+        sdc, gc = sd_start(nfd, "f", "n2"), ["CI2"] * nfd
+        if sd2[-1] == "f":
+            sd2, g2 = sd2 + sdc[1:], g2 + gc
         s2 = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, g2, sd2, p["w_pd"])
+        mid = [s2] if sd2[-1] != "VGND" else [s2, pl.fit_tstrip("n", s2.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])]
         # the IN2 strip where its contact over an n2 S/D holds a pin (``pin_reach``), else at its first place
         sd3 = _alt_from(nfd, "X", "n2")
-        x3 = s2.geom.sd_x[-1] + gap
+        x3 = mid[-1].geom.sd_x[-1] + gap
         for dx in range(0, SITE, 5):
             g = pl.tstrip_dry("n", x3 + dx, ["IN2"] * nfd, sd3, p["w_pd"])["geom"]
             if any(pin_reach(x, pl.width) for x, n in zip(g.sd_x[1:-1], sd3[1:-1]) if n == "n2"):
@@ -547,27 +549,31 @@ def qmux_dom(name: str, p) -> tuple:
         for k, net in enumerate(psd):
             if net == "X":
                 lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
-        # f: the outer straps rise into a band landing; the others drop from the band bar by met1
-        kf = [k for k, n in enumerate(sd2) if n == "f"]
+        # f: a strap inside the span of n1's or n2's N-region met1 (``n_join``) rises into a band landing; the others
+        # drop from the f bar by met1
+        nx = {net: [s.geom.sd_x[k] for s in (s1, *mid, s3) for k, n in enumerate(s.sd) if n == net]
+              for net in ("n1", "n2")}
         yb = Y0_N - M1_END + STACK + 2 * R.nm("m1.4") + R.nm("m1.2")     # above n_join's landings (m1.4 ends)
         fx = []
-        for k in (kf[0], kf[-1]):
-            b = s2.geom.straps[k]
-            pl.li("f", b.left, b.top - 5, b.right, H.band_top)
-            m = pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"]
-            fx.append(m)
-        for k in kf[1:-1]:
-            b = s2.geom.straps[k]
-            m = pl.li_m1("f", b.center().x, YC_N)["met1"]
-            pl.m1("f", m.left, m.bottom, m.right, yb + M1_W)
-            fx.append(m)
+        for s in mid:
+            for k, net in enumerate(s.sd):
+                if net != "f":
+                    continue
+                b, x = s.geom.straps[k], s.geom.sd_x[k]
+                if any(len(v) > 1 and min(v) < x < max(v) for v in nx.values()):
+                    pl.li("f", b.left, b.top - 5, b.right, H.band_top)
+                    fx.append(pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"])
+                else:
+                    m = pl.li_m1("f", b.center().x, YC_N)["met1"]
+                    pl.m1("f", m.left, m.bottom, m.right, yb + M1_W)
+                    fx.append(m)
         pl.m1("f", min(m.left for m in fx), yb, max(m.right for m in fx), yb + M1_W)
         # the gate contacts
-        for net, s, inner in (("IN1", s1, "n1"), ("CI1", s2, "n1"), ("CK", s2, "VGND"), ("CI2", s2, "n2"),
+        for net, s, inner in (("IN1", s1, "n1"), ("CI1", s2, "n1"), ("CK", s2, "VGND"), ("CI2", mid[-1], "n2"),
                               ("IN2", s3, "n2")):
             pl.track_pad(net, over(s, inner, net), pin=True)
-        n_join(pl, "n1", [s.geom.sd_x[k] for s in (s1, s2) for k, n in enumerate(s.sd) if n == "n1"])
-        n_join(pl, "n2", [s.geom.sd_x[k] for s in (s2, s3) for k, n in enumerate(s.sd) if n == "n2"])
+        for net, v in nx.items():
+            n_join(pl, net, v)
         t = nblock_tail(pl, p, pre)
         # an X column that ends up beside an X strap of the tail (the keeper's drain) closer than li.3: fill the gap
         for c in cols:
