@@ -476,13 +476,15 @@ def qmux_dom(name: str, p) -> tuple:
         P                  [VPWR -CK- X]                 = hvt keeper [X -Z- VPWR] =  [VPWR -X- Z ..]
         N  [X -IN1- n1 ..] [.. n1 -CI1- f -CK- VGND -CK- f -CI2- n2 ..] [X -IN2- n2 ..]   .. -X- Z ..
 
-    Three N strips (diffusion breaks between them): the IN1 fingers with X and n1 alternating, one strip of the
-    CI1 fingers, the foot and the CI2 fingers meeting on f, the IN2 fingers with X and n2 alternating.  Each gate
-    contact stands over an S/D of its group that stays in the N region (n1, VGND, n2); the precharge above the CK
-    contact.  n1 and n2 in met1 through the N region (``n_join``); f's outer straps rise by li1 into a met1 bar in
-    the band, which drops to the inner f straps; X's N straps rise by li1 columns to the P-region met1 track, with
-    the precharge drain, to the X column of ``fam_misc.nblock_tail`` (keeper, its contact, inverter), right of
-    the N strips.
+    N strips: the IN1 fingers with X and n1 alternating; the CI1 fingers ending on f, the foot (w_foot) sharing that
+    f (``fit_tstrip(after=...)``: one diffusion) and, after an even foot, the CI2 fingers sharing its last f (after
+    an odd foot, which ends on VGND, they stand apart: one more diffusion break); the IN2 fingers with X and n2
+    alternating.  Each gate contact stands over an S/D of its group that stays in the N region (n1, VGND, n2), or
+    beside a lone finger; the precharge above the CK contact.  n1 and n2 in met1 through the N region
+    (``n_join``); an f strap inside either of their spans rises by li1 into a met1 landing in the band, the others
+    drop by met1 from N landings, and a met1 bar joins them; X's N straps rise by li1 columns to the P-region met1
+    track, with the precharge drain, to the X column of ``fam_misc.nblock_tail`` (keeper, its contact, inverter),
+    right of the N strips.
     """
     from .fam_misc import _alt_from, _p_landing_y, n_join, nblock_tail, p_tracks
     from .plan import edge_sd, near, pin_reach
@@ -494,16 +496,17 @@ def qmux_dom(name: str, p) -> tuple:
     def draw(pl: Plan) -> None:
         w, ym = R.nm("li.1"), _p_landing_y()
         s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
-        # the middle: the CI1 fingers ending on f, the foot from f; an even foot ends on f and the CI2 fingers follow
-        # in the same strip, after an odd one (ending on VGND) they stand in a strip of their own
+        # the middle: the CI1 fingers ending on f, the foot (w_foot) sharing that f; after an even foot (ending on f)
+        # the CI2 fingers share its last f, after an odd one (ending on VGND) they stand apart
         gap = 2 * HALF_SD + R.nm("difftap.3")
-        sd2 = sd_end(nfd, "f", "n1") + _alt_from(nff, "f", "VGND")[1:]
-        g2 = ["CI1"] * nfd + ["CK"] * nff
+        sa = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, ["CI1"] * nfd, sd_end(nfd, "f", "n1"), p["w_pd"])
+        sf = pl.fit_tstrip("n", sa.geom.sd_x[-1], ["CK"] * nff, _alt_from(nff, "f", "VGND"), p["w_foot"], after=sa)
         sdc, gc = sd_start(nfd, "f", "n2"), ["CI2"] * nfd
-        if sd2[-1] == "f":
-            sd2, g2 = sd2 + sdc[1:], g2 + gc
-        s2 = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, g2, sd2, p["w_pd"])
-        mid = [s2] if sd2[-1] != "VGND" else [s2, pl.fit_tstrip("n", s2.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])]
+        if sf.sd[-1] == "f":
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1], gc, sdc, p["w_pd"], after=sf)
+        else:
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])
+        mid = [sa, sf, sc]
         # the IN2 strip where its contact over an n2 S/D holds a pin (``pin_reach``), else at its first place
         sd3 = _alt_from(nfd, "X", "n2")
         x3 = mid[-1].geom.sd_x[-1] + gap
@@ -514,8 +517,8 @@ def qmux_dom(name: str, p) -> tuple:
                 break
         s3 = pl.fit_tstrip("n", x3, ["IN2"] * nfd, sd3, p["w_pd"])
         # the precharge over the middle VGND of the foot, its last S/D X
-        kv = [k for k, n in enumerate(sd2) if n == "VGND"]
-        xck = s2.geom.sd_x[kv[len(kv) // 2]]
+        kv = [k for k, n in enumerate(sf.sd) if n == "VGND"]
+        xck = sf.geom.sd_x[kv[len(kv) // 2]]
         psd = ["X" if (nfp - k) % 2 == 0 else "VPWR" for k in range(nfp + 1)]
         pre = pl.tstrip("p", xck - nfp * pitch // 2, ["CK"] * nfp, psd, p["w_pre"])
 
@@ -554,12 +557,13 @@ def qmux_dom(name: str, p) -> tuple:
         nx = {net: [s.geom.sd_x[k] for s in (s1, *mid, s3) for k, n in enumerate(s.sd) if n == net]
               for net in ("n1", "n2")}
         yb = Y0_N - M1_END + STACK + 2 * R.nm("m1.4") + R.nm("m1.2")     # above n_join's landings (m1.4 ends)
-        fx = []
+        fx, seen = [], set()
         for s in mid:
             for k, net in enumerate(s.sd):
-                if net != "f":
-                    continue
                 b, x = s.geom.straps[k], s.geom.sd_x[k]
+                if net != "f" or b is None or x in seen:
+                    continue
+                seen.add(x)
                 if any(len(v) > 1 and min(v) < x < max(v) for v in nx.values()):
                     pl.li("f", b.left, b.top - 5, b.right, H.band_top)
                     fx.append(pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"])
@@ -569,7 +573,7 @@ def qmux_dom(name: str, p) -> tuple:
                     fx.append(m)
         pl.m1("f", min(m.left for m in fx), yb, max(m.right for m in fx), yb + M1_W)
         # the gate contacts
-        for net, s, inner in (("IN1", s1, "n1"), ("CI1", s2, "n1"), ("CK", s2, "VGND"), ("CI2", mid[-1], "n2"),
+        for net, s, inner in (("IN1", s1, "n1"), ("CI1", sa, "n1"), ("CK", sf, "VGND"), ("CI2", sc, "n2"),
                               ("IN2", s3, "n2")):
             pl.track_pad(net, over(s, inner, net), pin=True)
         for net, v in nx.items():
