@@ -704,3 +704,17 @@ Not done: odd nf_foot (the foot must end on f so that the CI2 fingers follow: re
 nf_foot 2 draws at 24 sites; nf_pd 1 finds no place for the CI1 contact. So the cell is not yet in
 test_compact_dynamic_cells_draw_across_the_sizing_box. At the formerly committed nf_pd 3, nf_foot 3 it does not
 draw (odd foot).
+
+## 2026-12-17 — es_qmux_dom_1 draws across the sizing box (issue 16)
+
+The middle N strips are now three tstrips: the CI1 fingers ending on f, the foot at w_foot sharing that f
+(``fit_tstrip(after=...)``), and the CI2 fingers sharing the foot's last f after an even foot or standing apart
+(one more diffusion break) after an odd one, which ends on VGND. The foot had been drawn at w_pd inside one strip,
+an LVS mismatch whenever w_foot != w_pd (the box test's four points all have w_foot = w_pd, so it did not show;
+a point with w_pd 0.70, w_foot 0.745 did). An f strap rises into a band landing only when it lies inside the span of
+n1's or n2's N-region met1 (``n_join``); the others drop from N landings. That frees the band beside a lone CI1
+or CI2 finger, which is what nf_pd 1 lacked. Sites at nf_pd x nf_foot (other sizes as committed): 1x1 19, 1x2 18,
+1x3 21, 2x1 22, 2x2 21, 2x3 24, 3x1 25, 3x2 24, 3x3 27. The cell is in
+test_compact_dynamic_cells_draw_across_the_sizing_box (passes); 150 random box points drew clean in the relaxed
+check, and ten more mixed points (every nf_pd x nf_foot parity, w_pd != w_foot) were Magic-clean between taps and
+matched LVS. The 16-site target is still missed by 5 (the custom tail of the section above is not drawn).
