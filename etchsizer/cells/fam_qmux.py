@@ -474,17 +474,19 @@ def qmux_dom(name: str, p) -> tuple:
     """Z = CK & (CI1&IN1 | CI2&IN2) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
 
         P                  [VPWR -CK- X]                 = hvt keeper [X -Z- VPWR] =  [VPWR -X- Z ..]
-        N  [X -IN1- n1 ..] [.. n1 -CI1- f -CK- VGND -CK- f -CI2- n2 ..] [X -IN2- n2 ..]   .. -X- Z ..
+        N  [X -IN1- n1 ..] [.. n1 -CI1- f -CK- VGND -CK- f -CI2- n2 ..] [n2 -IN2- X ..]   .. -X- Z ..
 
     N strips: the IN1 fingers with X and n1 alternating; the CI1 fingers ending on f, the foot (w_foot) sharing that
     f (``fit_tstrip(after=...)``: one diffusion) and, after an even foot, the CI2 fingers sharing its last f (after
-    an odd foot, which ends on VGND, they stand apart: one more diffusion break); the IN2 fingers with X and n2
-    alternating.  Each gate contact stands over an S/D of its group that stays in the N region (n1, VGND, n2), or
-    beside a lone finger; the precharge above the CK contact.  n1 and n2 in met1 through the N region
+    an odd foot, which ends on VGND, they stand apart: one more diffusion break); the IN2 fingers with n2 and X
+    alternating from n2, so that the IN2 contact stands over its first n2 and the keeper's gate (``nblock_tail``, which
+    keeps it clear of that contact) may begin over the IN2 strip, its X risers left of the keeper's Z contact.  Each
+    gate contact stands over an S/D of its group that stays in the N region (n1, VGND, n2), or beside a lone finger;
+    the precharge above the CK contact.  n1 and n2 in met1 through the N region
     (``n_join``); an f strap inside either of their spans rises by li1 into a met1 landing in the band, the others
     drop by met1 from N landings, and a met1 bar joins them; X's N straps rise by li1 columns to the P-region met1
     track, with the precharge drain, to the X column of ``fam_misc.nblock_tail`` (keeper, its contact, inverter),
-    right of the N strips.
+    the keeper from over the IN2 strip.
     """
     from .fam_misc import _alt_from, _p_landing_y, n_join, nblock_tail, p_tracks
     from .plan import edge_sd, near, pin_reach
@@ -507,12 +509,13 @@ def qmux_dom(name: str, p) -> tuple:
         else:
             sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])
         mid = [sa, sf, sc]
-        # the IN2 strip where its contact over an n2 S/D holds a pin (``pin_reach``), else at its first place
-        sd3 = _alt_from(nfd, "X", "n2")
+        # the IN2 strip (n2 first) where its contact over the first n2 holds a pin (``pin_reach``), else at its first
+        # place
+        sd3 = _alt_from(nfd, "n2", "X")
         x3 = mid[-1].geom.sd_x[-1] + gap
         for dx in range(0, SITE, 5):
             g = pl.tstrip_dry("n", x3 + dx, ["IN2"] * nfd, sd3, p["w_pd"])["geom"]
-            if any(pin_reach(x, pl.width) for x, n in zip(g.sd_x[1:-1], sd3[1:-1]) if n == "n2"):
+            if pin_reach(g.sd_x[0], pl.width):
                 x3 += dx
                 break
         s3 = pl.fit_tstrip("n", x3, ["IN2"] * nfd, sd3, p["w_pd"])
@@ -523,8 +526,8 @@ def qmux_dom(name: str, p) -> tuple:
         pre = pl.tstrip("p", xck - nfp * pitch // 2, ["CK"] * nfp, psd, p["w_pre"])
 
         def over(s, net: str, gate: str) -> list[int]:
-            """x of the S/D of ``net`` in s between two gates of ``gate`` (middle first), then nearby x."""
-            ks = [k for k in range(1, len(s.sd) - 1) if s.sd[k] == net and s.gates[k - 1] == gate == s.gates[k]]
+            """x of the S/D of ``net`` in s next to gates of ``gate`` only (middle first), then nearby x."""
+            ks = [k for k in range(len(s.sd)) if s.sd[k] == net and s.gates[max(k - 1, 0)] == gate == s.gates[min(k, len(s.gates) - 1)]]
             gx = [x for x, g in zip(s.geom.gate_x, s.gates) if g == gate]
             mid = (gx[0] + gx[-1]) // 2
             xs = sorted((s.geom.sd_x[k] for k in ks), key=lambda x: abs(x - mid))
