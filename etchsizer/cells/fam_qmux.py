@@ -485,8 +485,10 @@ def qmux_dom(name: str, p) -> tuple:
     the precharge above the CK contact.  n1 and n2 in met1 through the N region
     (``n_join``); an f strap inside either of their spans rises by li1 into a met1 landing in the band, the others
     drop by met1 from N landings, and a met1 bar joins them; X's N straps rise by li1 columns to the P-region met1
-    track, with the precharge drain, to the X column of ``fam_misc.nblock_tail`` (keeper, its contact, inverter),
-    the keeper from over the IN2 strip.
+    track, with the precharge drain, and ``fam_misc.nblock_tail`` (keeper, its contact, inverter) from over the IN2
+    strip; the tail's X contact under the keeper's hvtp gap (``x_left``), joined by a met1 bar under Z's met1 to the
+    nearest X landing left of the Z contact (where it does not fit: right of the inverter with a met1 column to the
+    top track).
     """
     from .fam_misc import _alt_from, _p_landing_y, n_join, nblock_tail, p_tracks
     from .plan import edge_sd, near, pin_reach
@@ -495,7 +497,7 @@ def qmux_dom(name: str, p) -> tuple:
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
     pitch = mos_pitch(GATE_L / 1000)
 
-    def draw(pl: Plan) -> None:
+    def draw(pl: Plan, x_left: bool) -> None:
         w, ym = R.nm("li.1"), _p_landing_y()
         s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
         # the middle: the CI1 fingers ending on f, the foot (w_foot) sharing that f; after an even foot (ending on f)
@@ -581,7 +583,7 @@ def qmux_dom(name: str, p) -> tuple:
             pl.track_pad(net, over(s, inner, net), pin=True)
         for net, v in nx.items():
             n_join(pl, net, v)
-        t = nblock_tail(pl, p, pre)
+        t = nblock_tail(pl, p, pre, x_left=x_left)
         # an X column that ends up beside an X strap of the tail (the keeper's drain) closer than li.3: fill the gap
         for c in cols:
             for net, b in list(pl.shapes["li1"]):
@@ -592,9 +594,22 @@ def qmux_dom(name: str, p) -> tuple:
         top = p_tracks()["top"]
         for m in lands:
             pl.m1("X", m.left, m.bottom, m.right, top[1])
-        pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
+        if t["x_col"] is None:
+            # the tail's X contact under the keeper's hvtp gap: a met1 bar at its landing's middle, under Z's met1,
+            # to the nearest X landing left of the keeper's Z contact
+            lx, hw = t["x_land"], M1_W // 2
+            m = max((m for m in lands if m.right < t["c_z"]), key=lambda b: b.right)
+            yc = lx.center().y
+            pl.m1("X", m.left, yc - hw, lx.right, yc + hw)
+            pl.m1("X", m.left, yc - hw, m.right, m.bottom)
+        right = t["x_col"].right if t["x_col"] is not None else max(m.right for m in lands)
+        pl.m1("X", min(m.left for m in lands), top[0], right, top[1])
         for pin in ("IN1", "CI1", "CK", "CI2", "IN2", "Z"):
             pl.pin(pin)
 
-    return _plan_two_pass(name, draw)
+    # the X contact under the keeper's hvtp gap where it fits, else right of the inverter
+    try:
+        return _plan_two_pass(name, lambda pl: draw(pl, True))
+    except EtchError:
+        return _plan_two_pass(name, lambda pl: draw(pl, False))
 

@@ -718,3 +718,27 @@ or CI2 finger, which is what nf_pd 1 lacked. Sites at nf_pd x nf_foot (other siz
 test_compact_dynamic_cells_draw_across_the_sizing_box (passes); 150 random box points drew clean in the relaxed
 check, and ten more mixed points (every nf_pd x nf_foot parity, w_pd != w_foot) were Magic-clean between taps and
 matched LVS. The 16-site target is still missed by 5 (the custom tail of the section above is not drawn).
+
+## 2026-12-17 — es_qmux_dom_1: 19 sites (issue 16, target 16 missed by 3)
+
+Two changes to the tail end of qmux_dom. (1) The IN2 fingers start on n2 ([n2 -IN2- X -IN2- n2] at nf_pd 2). The
+IN2 contact stands over the first n2, so the keeper's gate, which must keep poly.2 from that contact, can start over
+the IN2 strip. The X riser in the middle now lies left of the keeper's Z contact, so Z's met1 no longer crosses it:
+20 sites. (2) ``nblock_tail(x_left=True)`` (a new option; the default is unchanged, so and2_d3l draws as before)
+puts the X contact between the keeper's gate and the inverter's first gate, under the hvtp gap. Its ``pad_m1``
+landing sits below Z's met1, and qmux_dom joins it by a met1 bar at the landing's middle height to the nearest X
+landing left of the Z contact (the IN2 X riser's). The X column right of the inverter is gone: 19 sites
+(30.3696 um2). Where that does not fit, qmux_dom draws again with the X contact right of the inverter. No point
+of the table below needs that fallback.
+
+`check es_qmux_dom_1 -j 2`: PASS, 19 sites, Magic 0, KLayout 0, relaxed 0, LVS match. sim_tt eval 146.4 ps,
+precharge 405.5 ps, 116.42 fJ evaluating / 0.04 fJ idle. sim_ss eval 226.0 ps (<= 250), precharge 570.1 ps,
+92.32 fJ. test_compact_dynamic_cells_draw_across_the_sizing_box passes for qmux_dom and and2_d3l. Sites at
+nf_pd x nf_foot (other sizes as committed): 1x1 17, 1x2 16, 1x3 19, 2x1 20, 2x2 19, 2x3 22, 3x1 24, 3x2 24,
+3x3 26.
+
+What remains between 19 and 17 (the N row alone is 16.25 sites): the inverter's P strip (3 fingers, 1.77 um) starts
+only hvtp.4 past the keeper's gate, and the keeper's gate only poly.2 past the IN2 contact. So the P row, not the
+N row, sets the width. INVN stands under INVP's start, and the N row is empty under the keeper's gate. Moving INVP
+left of the keeper fails: the P-track bar of its gates would cross the CI2 or CK contacts. Over IN1 it fails
+too: it would cross the IN1 contact. Either way a contact has to leave the band first.
