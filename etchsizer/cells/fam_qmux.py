@@ -21,12 +21,12 @@ Plans (columns left to right; | = a pad column):
 """
 from __future__ import annotations
 
-
+import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import Plan, sd_x
+from .plan import Plan, sd_x, two_pass as _plan_two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
 
@@ -471,64 +471,145 @@ def qmux_d3lci(name: str, p) -> tuple:
         clock=("CK",), protocol=Protocol("N", {"CK": 0}, {"CK": 0}, charge_share=[
             {"CK": 1, "CI1": 1, "CI2": 1}, {}, {"CK": 1}, {"CK": 1, "IN1": 1, "IN2": 1}]))
 def qmux_dom(name: str, p) -> tuple:
-    """IN1 | A1 | CI1 | B1+foot | CK | foot+B2, PRE | CI2 | A2 | IN2 | keeper | X | INV."""
+    """Z = CK & (CI1&IN1 | CI2&IN2) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P                  [VPWR -CK- X]                 = hvt keeper [X -Z- VPWR] =  [VPWR -X- Z ..]
+        N  [X -IN1- n1 ..] [.. n1 -CI1- f -CK- VGND -CK- f -CI2- n2 ..] [n2 -IN2- X ..]   .. -X- Z ..
+
+    N strips: the IN1 fingers with X and n1 alternating; the CI1 fingers ending on f, the foot (w_foot) sharing that
+    f (``fit_tstrip(after=...)``: one diffusion) and, after an even foot, the CI2 fingers sharing its last f (after
+    an odd foot, which ends on VGND, they stand apart: one more diffusion break); the IN2 fingers with n2 and X
+    alternating from n2, so that the IN2 contact stands over its first n2 and the keeper's gate (``nblock_tail``, which
+    keeps it clear of that contact) may begin over the IN2 strip, its X risers left of the keeper's Z contact.  Each
+    gate contact stands over an S/D of its group that stays in the N region (n1, VGND, n2), or beside a lone finger;
+    the precharge above the CK contact.  n1 and n2 in met1 through the N region
+    (``n_join``); an f strap inside either of their spans rises by li1 into a met1 landing in the band, the others
+    drop by met1 from N landings, and a met1 bar joins them; X's N straps rise by li1 columns to the P-region met1
+    track, with the precharge drain, and ``fam_misc.nblock_tail`` (keeper, its contact, inverter) from over the IN2
+    strip; the tail's X contact under the keeper's hvtp gap (``x_left``), joined by a met1 bar under Z's met1 to the
+    nearest X landing left of the Z contact (where it does not fit: right of the inverter with a met1 column to the
+    top track).
+    """
+    from .fam_misc import _alt_from, _p_landing_y, n_join, nblock_tail, p_tracks
+    from .plan import edge_sd, near, pin_reach
     _checks(p)
     nfd, nfp, nff = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
-    nin, nip = _nf(p, "nf_invn"), _nf(p, "nf_invp")
-    fa = (nff + 1) // 2
-    fb = nff - fa
+    _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    pitch = mos_pitch(GATE_L / 1000)
 
-    def draw(q: QPlan, variant: str) -> int:
-        c_in1 = 1
-        a1sd = sd_end(nfd, "n1", "X")
-        a1 = q.nstrip(c_in1 + 1, ["IN1"] * nfd, a1sd, p["w_pd"])
-        c_ci1 = c_in1 + nfd + 2
-        s2 = c_ci1 + 1
-        g1, e1 = nparts(q, s2, [(["CI1"] * nfd, sd_end(nfd, "f", "n1"), p["w_pd"]),
-                                (["CK"] * fa, sd_start(fa, "f", "VGND"), p["w_foot"])])
-        c_ck = e1
-        s3 = c_ck + 1
-        g2, e2 = nparts(q, s3, [(["CK"] * fb, sd_end(fb, "f", "VGND"), p["w_foot"]),
-                                (["CI2"] * nfd, sd_start(nfd, "f", "n2"), p["w_pd"])])
-        psd = sd_start(nfp, "X", "VPWR")
-        pre = q.pstrip(s3, ["CK"] * nfp, psd, p["w_pre"])
-        c_ci2 = max(e2, s3 + len(psd))
-        a2sd = sd_start(nfd, "n2", "X")
-        if variant == "under":
-            c_in2 = None
+    def draw(pl: Plan, x_left: bool) -> None:
+        w, ym = R.nm("li.1"), _p_landing_y()
+        s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
+        # the middle: the CI1 fingers ending on f, the foot (w_foot) sharing that f; after an even foot (ending on f)
+        # the CI2 fingers share its last f, after an odd one (ending on VGND) they stand apart
+        gap = 2 * HALF_SD + R.nm("difftap.3")
+        sa = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, ["CI1"] * nfd, sd_end(nfd, "f", "n1"), p["w_pd"])
+        sf = pl.fit_tstrip("n", sa.geom.sd_x[-1], ["CK"] * nff, _alt_from(nff, "f", "VGND"), p["w_foot"], after=sa)
+        sdc, gc = sd_start(nfd, "f", "n2"), ["CI2"] * nfd
+        if sf.sd[-1] == "f":
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1], gc, sdc, p["w_pd"], after=sf)
         else:
-            a2 = q.nstrip(c_ci2 + 1, ["IN2"] * nfd, a2sd, p["w_pd"])
-            c_in2 = c_ci2 + nfd + 2
-        for net, c in (("IN1", c_in1), ("CI1", c_ci1), ("CK", c_ck), ("CI2", c_ci2), ("IN2", c_in2)):
-            if c is not None:
-                q.pad(net, c)
-        if variant == "under":
-            a2, width = tail_under(q, p, c_ci2 + 1, ["IN2"] * nfd, a2sd, "IN2")
-        else:
-            kg = keeper(q, p, c_in2 + 1)
-            xcol = max(kg["xp_col"], kg["p_col"] - 1)
-            scol = xcol + 1
-            inverter(q, p, kg, xcol, scol)
-            width = max(scol + nip, scol + nin) + 1
-        q.bars()
-        q.join_n("n1", [(a1, k) for k in _idx(a1sd, "n1")] + g1["n1"])
-        q.join_n("n2", g2["n2"] + [(a2, k) for k in _idx(a2sd, "n2")])
-        # f: each segment's f straps in the band, one hop over the CK contact in the N region
-        f1, f2 = g1["f"], g2["f"]
-        q.band("f", f1)
-        q.band("f", f2)
-        q.join_n("f", [f1[-1], f2[0]])
-        for s, sd in ((a1, a1sd), (a2, a2sd)):
-            xs = [(s, k) for k in _idx(sd, "X")]
-            q.band("X", xs, q.band_spot("X", [s.geom.sd_x[k] for _, k in xs]))
-        # the precharge drain(s): P region met1, then a stub down to the X trunk
-        yc = YC_P
-        xs = q.join_p("X", [(pre, k) for k in _idx(psd, "X")], yc)
-        q.stubs.append(xs[0])
-        _x_trunk(q)
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])
+        mid = [sa, sf, sc]
+        # the IN2 strip (n2 first) where its contact over the first n2 holds a pin (``pin_reach``), else at its first
+        # place
+        sd3 = _alt_from(nfd, "n2", "X")
+        x3 = mid[-1].geom.sd_x[-1] + gap
+        for dx in range(0, SITE, 5):
+            g = pl.tstrip_dry("n", x3 + dx, ["IN2"] * nfd, sd3, p["w_pd"])["geom"]
+            if pin_reach(g.sd_x[0], pl.width):
+                x3 += dx
+                break
+        s3 = pl.fit_tstrip("n", x3, ["IN2"] * nfd, sd3, p["w_pd"])
+        # the precharge over the middle VGND of the foot, its last S/D X
+        kv = [k for k, n in enumerate(sf.sd) if n == "VGND"]
+        xck = sf.geom.sd_x[kv[len(kv) // 2]]
+        psd = ["X" if (nfp - k) % 2 == 0 else "VPWR" for k in range(nfp + 1)]
+        pre = pl.tstrip("p", xck - nfp * pitch // 2, ["CK"] * nfp, psd, p["w_pre"])
+
+        def over(s, net: str, gate: str) -> list[int]:
+            """x of the S/D of ``net`` in s next to gates of ``gate`` only (middle first), then nearby x."""
+            ks = [k for k in range(len(s.sd)) if s.sd[k] == net and s.gates[max(k - 1, 0)] == gate == s.gates[min(k, len(s.gates) - 1)]]
+            gx = [x for x, g in zip(s.geom.gate_x, s.gates) if g == gate]
+            mid = (gx[0] + gx[-1]) // 2
+            xs = sorted((s.geom.sd_x[k] for k in ks), key=lambda x: abs(x - mid))
+            return xs + near(mid, gx[0] - 2 * pitch, gx[-1] + 2 * pitch)
+
+        # X's N straps: li1 columns up to the P-region track (drawn before the contacts, which keep clear of them)
+        lands, cols = [], []
+        for s in (s1, s3):
+            for k, net in enumerate(s.sd):
+                if net != "X":
+                    continue
+                b = s.geom.straps[k]
+                inner = [x for x, n in zip(s.geom.sd_x, s.sd) if n != "X"]
+                far = min(inner, key=lambda v: abs(v - b.center().x))         # the contact's side: keep away
+                for x in sorted(range(b.left, b.right - w + 1, 5), key=lambda v: -abs(v + w // 2 - far)):
+                    col = db.Box(x, b.top - 5, x + w, ym)
+                    if pl.fits([("li1", "X", col)]):
+                        break
+                else:
+                    raise EtchError(f"{name}: no li1 column for X at x = {s.geom.sd_x[k]}")
+                cols.append(pl.li("X", col.left, col.bottom, col.right, col.top))
+                lm = pl.li_m1("X", col.center().x, ym)
+                lands.append(lm["met1"])
+                cols.append(lm["li"])
+        for k, net in enumerate(psd):
+            if net == "X":
+                lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
+        # f: a strap inside the span of n1's or n2's N-region met1 (``n_join``) rises into a band landing; the others
+        # drop from the f bar by met1
+        nx = {net: [s.geom.sd_x[k] for s in (s1, *mid, s3) for k, n in enumerate(s.sd) if n == net]
+              for net in ("n1", "n2")}
+        yb = Y0_N - M1_END + STACK + 2 * R.nm("m1.4") + R.nm("m1.2")     # above n_join's landings (m1.4 ends)
+        fx, seen = [], set()
+        for s in mid:
+            for k, net in enumerate(s.sd):
+                b, x = s.geom.straps[k], s.geom.sd_x[k]
+                if net != "f" or b is None or x in seen:
+                    continue
+                seen.add(x)
+                if any(len(v) > 1 and min(v) < x < max(v) for v in nx.values()):
+                    pl.li("f", b.left, b.top - 5, b.right, H.band_top)
+                    fx.append(pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"])
+                else:
+                    m = pl.li_m1("f", b.center().x, YC_N)["met1"]
+                    pl.m1("f", m.left, m.bottom, m.right, yb + M1_W)
+                    fx.append(m)
+        pl.m1("f", min(m.left for m in fx), yb, max(m.right for m in fx), yb + M1_W)
+        # the gate contacts
+        for net, s, inner in (("IN1", s1, "n1"), ("CI1", sa, "n1"), ("CK", sf, "VGND"), ("CI2", sc, "n2"),
+                              ("IN2", s3, "n2")):
+            pl.track_pad(net, over(s, inner, net), pin=True)
+        for net, v in nx.items():
+            n_join(pl, net, v)
+        t = nblock_tail(pl, p, pre, x_left=x_left)
+        # an X column that ends up beside an X strap of the tail (the keeper's drain) closer than li.3: fill the gap
+        for c in cols:
+            for net, b in list(pl.shapes["li1"]):
+                gx = max(b.left - c.right, c.left - b.right)
+                y1, y2 = max(b.bottom, c.bottom), min(b.top, c.top)
+                if net == "X" and 0 < gx < R.nm("li.3") and y2 > y1:
+                    pl.li("X", min(c.right, b.right), y1, max(c.left, b.left), y2)
+        top = p_tracks()["top"]
+        for m in lands:
+            pl.m1("X", m.left, m.bottom, m.right, top[1])
+        if t["x_col"] is None:
+            # the tail's X contact under the keeper's hvtp gap: a met1 bar at its landing's middle, under Z's met1,
+            # to the nearest X landing left of the keeper's Z contact
+            lx, hw = t["x_land"], M1_W // 2
+            m = max((m for m in lands if m.right < t["c_z"]), key=lambda b: b.right)
+            yc = lx.center().y
+            pl.m1("X", m.left, yc - hw, lx.right, yc + hw)
+            pl.m1("X", m.left, yc - hw, m.right, m.bottom)
+        right = t["x_col"].right if t["x_col"] is not None else max(m.right for m in lands)
+        pl.m1("X", min(m.left for m in lands), top[0], right, top[1])
         for pin in ("IN1", "CI1", "CK", "CI2", "IN2", "Z"):
-            q.pl.pin(pin)
-        return width
+            pl.pin(pin)
 
-    return _two_pass(name, draw)
+    # the X contact under the keeper's hvtp gap where it fits, else right of the inverter
+    try:
+        return _plan_two_pass(name, lambda pl: draw(pl, True))
+    except EtchError:
+        return _plan_two_pass(name, lambda pl: draw(pl, False))
 

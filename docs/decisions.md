@@ -701,3 +701,100 @@ diffusion break costs 0.63 um between S/D centres, a side contact 0.37 um of li1
   one of them can use the N region's met1 across them; f takes band li1 left of G's last n1 strap, which puts G's
   contact left of the strip and costs a second gap; an inverter-first order gains nothing there (INVP's three
   fingers and the keeper come before the pair's contacts).
+
+## 2026-12-17 — es_qmux_dom_1 on the compact kit: the floor at the committed sizes, and which fingers ss allows (issue 16, not redrawn yet)
+
+**Floor at the committed sizes** (nf_pd 3, nf_foot 3, nf_invn 1: 16 N fingers). n1, n2 and f each touch more
+gate sides than two S/D columns hold (n1: 6 at nf_pd 3), so each lies in two or more diffusion segments; the
+schematic has one n1 (m=3), so every segment is contacted and joined (separate series chains per finger would be
+a different netlist). With every S/D contacted the N row needs 16 x 0.48 um + 2 x edge_sd (0.315 um) = 8.31 um
+even as one unbroken strip: 18 sites. So <= 16 sites is out of reach at these sizes.
+
+**Which fingers ss allows.** The old generator (QPlan) with finger counts changed by hand, the full `check` run
+(all other sizes as committed; build folders under /tmp, params restored afterwards):
+
+| nf_pd | nf_foot | N fingers | sites (old plan) | ss eval delay | sim_tt eval | verdict |
+|---|---|---|---|---|---|---|
+| 3 | 3 | 16 | 33 | 191.8 ps | 128.2 ps | pass (committed) |
+| 2 | 2 | 11 | 28 | 214.9 ps | 140.3 ps | every stage passes |
+| 2 | 1 | 10 | 27 | 272.0 ps | 175.2 ps | sim_ss fails (> 250 ps; keeper_strong) |
+| 1 | 2 | 7 | 24 | 263.9 ps | 170.8 ps | sim_ss fails (> 250 ps; keeper_strong) |
+
+So the smallest counts that sign off are nf_pd 2, nf_foot 2 (11 N fingers; one unbroken strip would be
+11 x 0.48 + 0.63 = 5.91 um, 13 sites).
+
+**What sets the width of a compact plan.** Each pull-down group alternates its two nets (IN: X/n1, CI: n1/f), so
+n1 and f interleave; only one net per x range can ride the N-region met1 track (a landing of two stacked mcons
+fills the N region's height, so another net's bar cannot pass it), the others must leave by li1 risers through
+the band, and a side-extended contact's li1 keeps li.3 from a riser: a riser between two contacts one column
+either side of it fits only 0.19 um of the 0.20 um li.1. A workable plan at nf_pd 2, nf_foot 2 is
+N: [X -IN1- n1 -IN1- X] [f -CI1- n1 -CI1- f -CK- VGND -CK- f -CI2- n2 -CI2- f] [X -IN2- n2 -IN2- X] [INVN], each
+contact over the middle S/D of its pair (n1, VGND, n2: none of them rise), n1 and n2 on the N-region met1 track,
+f's end straps by li1 risers into a band met1 bar that drops to the f straps beside the CK contact, X's straps by
+li1 columns to the P-region track, the precharge over the CK contact. Its N row alone is 16.25 sites (three
+diffusion breaks), 17 sites with the tail, one over the target; not drawn yet.
+
+## 2026-12-17 — es_qmux_dom_1 drawn on the compact kit: 21 sites at nf_pd 2, nf_foot 2 (issue 16, target 16 missed by 5)
+
+What is drawn (fam_qmux.qmux_dom): the three N strips of the plan above, [X -IN1- n1 -IN1- X]
+[f -CI1- n1 -CI1- f -CK- VGND -CK- f -CI2- n2 -CI2- f] [X -IN2- n2 -IN2- X]. Each gate contact sits over n1, VGND
+or n2 (``track_pad``). n1 and n2 are joined by ``n_join``. f's outer straps rise into band landings, its inner straps
+drop by met1 from N landings, and a met1 bar in the band joins them. X's N straps rise by li1 columns to landings on
+the P-region track; the X columns are drawn before the contacts and stand on the strap's side away from the
+contact. The precharge stands over the CK contact. ``nblock_tail`` is used as it is (under=None): the keeper, the
+Z contact, the inverter and the X contact. The IN2 strip is shifted (at most one site, 5 nm steps) until its n2
+contact holds a pin. One same-net li.3 gap was found (an X column 50 nm beside the keeper's X drain, which Plan's
+check does not see) and is filled.
+
+`check es_qmux_dom_1 -j 2`: PASS, 21 sites (33.5664 um2), Magic 0, KLayout 0, relaxed 0, LVS match. sim_tt eval
+154.0 ps, precharge 421.0 ps, 120.6 fJ evaluating / 0.04 fJ idle. sim_ss eval 238.2 ps (<= 250), precharge 593.7 ps,
+95.69 fJ.
+
+Why 21 and not 17: ``nblock_tail`` puts the keeper where its Z contact fits, which is right of the IN2 strip. A Z
+contact needs an N-gate-free span (about 0.94 um) that no riser crosses. The keeper gate (1.0 um) needs
+1.0 + 2 x 0.395 um with no N-only contact under it. The inverter comes after both. So the P row is empty left of
+the precharge, and the N row is empty under the keeper. A custom tail (keeper over the S2/S3 break with S3 under it,
+the inverter over S3) is what the remaining ~4 sites need; not drawn.
+
+Not done: odd nf_foot (the foot must end on f so that the CI2 fingers follow: refused with a message). nf_pd 3,
+nf_foot 2 draws at 24 sites; nf_pd 1 finds no place for the CI1 contact. So the cell is not yet in
+test_compact_dynamic_cells_draw_across_the_sizing_box. At the formerly committed nf_pd 3, nf_foot 3 it does not
+draw (odd foot).
+
+## 2026-12-17 — es_qmux_dom_1 draws across the sizing box (issue 16)
+
+The middle N strips are now three tstrips: the CI1 fingers ending on f, the foot at w_foot sharing that f
+(``fit_tstrip(after=...)``), and the CI2 fingers sharing the foot's last f after an even foot or standing apart
+(one more diffusion break) after an odd one, which ends on VGND. The foot had been drawn at w_pd inside one strip,
+an LVS mismatch whenever w_foot != w_pd (the box test's four points all have w_foot = w_pd, so it did not show;
+a point with w_pd 0.70, w_foot 0.745 did). An f strap rises into a band landing only when it lies inside the span of
+n1's or n2's N-region met1 (``n_join``); the others drop from N landings. That frees the band beside a lone CI1
+or CI2 finger, which is what nf_pd 1 lacked. Sites at nf_pd x nf_foot (other sizes as committed): 1x1 19, 1x2 18,
+1x3 21, 2x1 22, 2x2 21, 2x3 24, 3x1 25, 3x2 24, 3x3 27. The cell is in
+test_compact_dynamic_cells_draw_across_the_sizing_box (passes); 150 random box points drew clean in the relaxed
+check, and ten more mixed points (every nf_pd x nf_foot parity, w_pd != w_foot) were Magic-clean between taps and
+matched LVS. The 16-site target is still missed by 5 (the custom tail of the section above is not drawn).
+
+## 2026-12-17 — es_qmux_dom_1: 19 sites (issue 16, target 16 missed by 3)
+
+Two changes to the tail end of qmux_dom. (1) The IN2 fingers start on n2 ([n2 -IN2- X -IN2- n2] at nf_pd 2). The
+IN2 contact stands over the first n2, so the keeper's gate, which must keep poly.2 from that contact, can start over
+the IN2 strip. The X riser in the middle now lies left of the keeper's Z contact, so Z's met1 no longer crosses it:
+20 sites. (2) ``nblock_tail(x_left=True)`` (a new option; the default is unchanged, so and2_d3l draws as before)
+puts the X contact between the keeper's gate and the inverter's first gate, under the hvtp gap. Its ``pad_m1``
+landing sits below Z's met1, and qmux_dom joins it by a met1 bar at the landing's middle height to the nearest X
+landing left of the Z contact (the IN2 X riser's). The X column right of the inverter is gone: 19 sites
+(30.3696 um2). Where that does not fit, qmux_dom draws again with the X contact right of the inverter. No point
+of the table below needs that fallback.
+
+`check es_qmux_dom_1 -j 2`: PASS, 19 sites, Magic 0, KLayout 0, relaxed 0, LVS match. sim_tt eval 146.4 ps,
+precharge 405.5 ps, 116.42 fJ evaluating / 0.04 fJ idle. sim_ss eval 226.0 ps (<= 250), precharge 570.1 ps,
+92.32 fJ. test_compact_dynamic_cells_draw_across_the_sizing_box passes for qmux_dom and and2_d3l. Sites at
+nf_pd x nf_foot (other sizes as committed): 1x1 17, 1x2 16, 1x3 19, 2x1 20, 2x2 19, 2x3 22, 3x1 24, 3x2 24,
+3x3 26.
+
+What remains between 19 and 17 (the N row alone is 16.25 sites): the inverter's P strip (3 fingers, 1.77 um) starts
+only hvtp.4 past the keeper's gate, and the keeper's gate only poly.2 past the IN2 contact. So the P row, not the
+N row, sets the width. INVN stands under INVP's start, and the N row is empty under the keeper's gate. Moving INVP
+left of the keeper fails: the P-track bar of its gates would cross the CI2 or CK contacts. Over IN1 it fails
+too: it would cross the IN1 contact. Either way a contact has to leave the band first.
