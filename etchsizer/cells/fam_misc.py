@@ -259,6 +259,14 @@ def p_tracks() -> dict:
     return {"land": _p_landing_y(), "top": (top - w, top), "low": low}
 
 
+def _landing_m1(xc: int, yc: int) -> db.Box:
+    """The met1 of ``Plan.li_m1`` at (xc, yc)."""
+    s, h = R.nm("ct.1"), 2 * R.nm("ct.1") + R.nm("ct.2")
+    y0 = yc - h // 2
+    y0 -= y0 % 5
+    return db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
+
+
 def _clear(box, layer: str, net: str, shapes: list) -> bool:
     """``box`` keeps layer spacing from every shape of another net in (layer, net, box) ``shapes``."""
     sp = R.nm({"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}[layer])
@@ -271,7 +279,7 @@ def _clear(box, layer: str, net: str, shapes: list) -> bool:
     return True
 
 
-def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z") -> dict:
+def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_min: int | None = None) -> dict:
     """The tail of a compact N-block dynamic cell, right of its dynamic stage (two poly tracks, ``Plan.tstrip``).
 
     keeper    pfet_01v8_hvt (p: w_keep, l_keep), S/D [x_net, VPWR], gate z_net: at the first place right of the
@@ -288,14 +296,18 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
 
     The caller joins x_net's S/D (precharge, pull-down) to that column: met1 landings on P straps
     (``p_tracks()['land']``) under a bar along the top track; met1 elsewhere in the P region must stay left of
-    the keeper.  Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column)}.
+    the keeper.  With ``x_min`` the keeper may instead stand on its own diffusion from S/D x ``x_min`` on, when
+    ``pre`` does not end on x_net: its x_net strap then gets a landing on that track too ("keeper_land", for the
+    caller's bar; else None).
+    Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "keeper_land"}.
     """
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
     lk = p["l_keep"]
     lkn = nm(lk)
     tr = p_tracks()
     kd = {"gates": [z_net], "sd": [x_net, "VPWR"], "w": p["w_keep"], "model": KEEPER, "l": lk}
-    if pre.side != "p" or pre.sd[-1] != x_net:
+    shared = pre.side == "p" and pre.sd[-1] == x_net
+    if not shared and x_min is None:
         raise EtchError(f"{pl.name}: the keeper shares {x_net} with a P strip ending on {x_net}")
     w = R.nm("ct.1") + 2 * R.nm("ct.4")           # the li1 column is as wide as its landing's li1
     li_top = tr["low"] + (2 * R.nm("ct.1") + R.nm("ct.2")) // 2 + R.nm("ct.4")
@@ -312,17 +324,19 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
                                        y0 + 2 * s + sp + R.nm("m1.5")))]
     # the keeper and its contact in line with its gate, whose li1 column and landing clear the keeper's straps
     cz = None
-    for x0 in range(pre.geom.sd_x[-1], pre.geom.sd_x[-1] + 40 * SITE, 5):
-        kc = pl.share(pre, x0, 1, p["w_keep"])
+    start = pre.geom.sd_x[-1] if x_min is None else x_min
+    for x0 in range(start, start + 40 * SITE, 5):
+        kc = pl.share(pre, x0, 1, p["w_keep"]) if shared else None
         if kc is False:
             continue
         dry = pl.tstrip_dry("p", x0, contacts=kc, **kd)
-        if not pl.tstrip_fits(dry, (pre.geom.diff,)):
+        if not pl.tstrip_fits(dry, (pre.geom.diff,) if shared else ()):
             continue
         g = dry["geom"].gate_x[0]
+        own = dry["shapes"] + ([] if shared else [("met1", x_net, _landing_m1(x0, tr["land"]))])
         for c in range(g - lkn // 2, g + lkn // 2 + 1, 5):
             zs = z_shapes(c)
-            if pl.fits(zs) and all(_clear(b, lay, n, dry["shapes"]) for lay, n, b in zs if lay != "poly"):
+            if pl.fits(zs) and all(_clear(b, lay, n, own) for lay, n, b in zs if lay != "poly"):
                 cz = c
                 break
         if cz is not None:
@@ -330,7 +344,11 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     if cz is None:
         raise EtchError(f"{pl.name}: no place for the keeper and its contact: widen the search")
     keep = pl.tstrip("p", x0, contacts=kc, **kd)
-    pl.bridge(pre, keep, always=True)
+    if shared:
+        pl.bridge(pre, keep, always=True)
+        lxk = None
+    else:
+        lxk = pl.li_m1(x_net, x0, tr["land"])["met1"]
     pl.track_pad(z_net, [cz])
     pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
     lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
@@ -373,7 +391,8 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
                                    zr + 20 * SITE, 5))["x"]
     lx = pl.pad_m1(x_net, cx)["met1"]
     col = pl.m1(x_net, lx.left, lx.bottom, lx.right, tr["top"][1])
-    return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": col}
+    return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": col,
+            "keeper_land": lxk}
 
 
 # -- families ------------------------------------------------------------------------------------

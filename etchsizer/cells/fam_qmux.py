@@ -22,11 +22,14 @@ Plans (columns left to right; | = a pad column):
 from __future__ import annotations
 
 
+import klayout.db as db
+
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import Plan, sd_x
+from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
+from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
 
@@ -416,55 +419,103 @@ def qmux_d3lin(name: str, p) -> tuple:
         swap=("CI1", "IN2"), protocol=Protocol("N", {"CI1": 0, "CI2": 0}, {"CI1": 0, "CI2": 0}, charge_share=[
             {"CI1": 1, "CI2": 1}, {}, {"CI2": 1}, {"CI2": 1, "IN1": 1}]))
 def qmux_d3lci(name: str, p) -> tuple:
-    """IN1 | A1 | CI1 | B1B2 + PRE | CI2 | A2 | IN2 | keeper | X | INV."""
+    """Compact kit (two poly tracks): IN1 | CI1 | core | CI2 | keeper over IN2 | inverter (``_ci_plan``)."""
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
-    nin, nip = _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    return two_pass(name, lambda pl: _ci_plan(pl, p, nfd, nfp))
 
-    def draw(q: QPlan, variant: str) -> int:
-        c_in1 = 1
-        a1sd = sd_end(nfd, "n1", "X")
-        a1 = q.nstrip(c_in1 + 1, ["IN1"] * nfd, a1sd, p["w_pd"])
-        c_ci1 = c_in1 + nfd + 2
-        s2 = c_ci1 + 1
-        bsd = sd_end(nfd, "VGND", "n1") + sd_start(nfd, "VGND", "n2")[1:]
-        b12 = q.nstrip(s2, ["CI1"] * nfd + ["CI2"] * nfd, bsd, p["w_pd"])
-        psd = sd_end(nfp, "p1", "VPWR") + sd_start(nfp, "p1", "X")[1:]
-        pre = q.pstrip(s2, ["CI1"] * nfp + ["CI2"] * nfp, psd, p["w_pre"])
-        c_ci2 = s2 + max(len(bsd), len(psd))
-        a2sd = sd_start(nfd, "n2", "X")
-        if variant == "under":
-            c_in2 = None
-        else:
-            a2 = q.nstrip(c_ci2 + 1, ["IN2"] * nfd, a2sd, p["w_pd"])
-            c_in2 = c_ci2 + nfd + 2
-        for net, c in (("IN1", c_in1), ("CI1", c_ci1), ("CI2", c_ci2), ("IN2", c_in2)):
-            if c is not None:
-                q.pad(net, c)
-        if variant == "under":
-            a2, width = tail_under(q, p, c_ci2 + 1, ["IN2"] * nfd, a2sd, "IN2")
-        else:
-            kg = keeper(q, p, c_in2 + 1)
-            xcol = max(kg["xp_col"], kg["p_col"] - 1)
-            scol = xcol + 1
-            inverter(q, p, kg, xcol, scol)
-            width = max(scol + nip, scol + nin) + 1
-        q.bars()
-        q.join_n("n1", [(a1, k) for k in _idx(a1sd, "n1")] + [(b12, k) for k in _idx(bsd, "n1")])
-        q.join_n("n2", [(b12, k) for k in _idx(bsd, "n2")] + [(a2, k) for k in _idx(a2sd, "n2")])
-        q.join_p("p1", [(pre, k) for k in _idx(psd, "p1")], YC_P)
-        for s, sd in ((a1, a1sd), (a2, a2sd)):
-            xs = [(s, k) for k in _idx(sd, "X")]
-            q.band("X", xs, q.band_spot("X", [s.geom.sd_x[k] for _, k in xs]))
-        xs = [(pre, k) for k in _idx(psd, "X")]
-        cands = sorted(set(b12.geom.sd_x + pre.geom.sd_x), key=lambda x: abs(x - pre.geom.sd_x[psd.index("X")]))
-        q.band("X", xs, q.band_spot("X", cands))
-        _x_trunk(q)
-        for pin in ("IN1", "CI1", "CI2", "IN2", "Z"):
-            q.pl.pin(pin)
-        return width
 
-    return _two_pass(name, draw)
+def _x_riser(pl: Plan, s, k: int, side: str) -> db.Box:
+    """A li1 column li.1 wide from N strap k of strip s (at its ``side`` edge, or the other if that does not
+    fit) up to a met1 landing on the P-region track (``fam_misc._p_landing_y``), where no P strap is near."""
+    b, w, ym = s.geom.straps[k], R.nm("li.1"), _p_landing_y()
+    half = R.nm("ct.1") // 2 + R.nm("ct.4")
+    for xl in ([b.right - w, b.left] if side == "right" else [b.left, b.right - w]):
+        col = db.Box(xl, b.top - 5, xl + w, ym)
+        land = db.Box(xl + w // 2 - half, ym - 300, xl + w // 2 + half, ym + 300)
+        if pl.fits([("li1", "X", col), ("li1", "X", land)]):
+            pl.li("X", col.left, col.bottom, col.right, col.top)
+            return pl.li_m1("X", xl + w // 2, ym)["met1"]
+    raise EtchError(f"{pl.name}: no li1 column from the X strap at x={s.geom.sd_x[k]} to the P region")
+
+
+def _band_land(pl: Plan, net: str, s, k: int) -> db.Box:
+    """N strap k of strip s into the middle band with a met1 landing there (two stacked mcons at
+    ``plan.pad_m1_y``); returns the met1."""
+    pl.to_band(net, s, k, H.band_top)
+    return pl.li_m1(net, s.geom.sd_x[k], pad_m1_y())["met1"]
+
+
+def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
+    """es_qmux_d3lci on the compact kit, left to right::
+
+        P           (free)        [p1 -CI1- V .. p1 -CI2- X .. p1/X]        keeper  INVP
+        N  [n1 -IN1- X -IN1- n1]  [V -CI1- n1 .. V -CI2- n2 .. V]   (Z)  [n2 .. -IN2- n2]  INVN
+           ^IN1                 ^CI1   (band: p1 li1 bar)         ^CI2           ^IN2      ^X
+
+    The IN1 fingers from the left edge with their contact over the first n1 and their X straps in li1 columns
+    up to the P-region met1 track; the pull-down core (CI1 fingers then CI2 fingers on V) under the precharge
+    stack (CI1 fingers then CI2 fingers on p1), each gate net's contact at the core's side (CI1 left, CI2
+    right: its N and P gates reach it along the two tracks, whatever the finger counts); p1's straps joined in
+    li1 across the band over the core; ``nblock_tail`` draws the keeper (its own diffusion), its Z contact, the
+    IN2 fingers under it (contact beside them, X straps down to band met1 landings) and the inverter.  Met1:
+    n1 and n2 along the N region (disjoint spans), X on the P-region track to the tail's X column, the IN2
+    fingers' X along the band's bottom to the tail's X contact."""
+    x0, pitch = edge_sd(), mos_pitch(L_MIN)
+    c_sp = 2 * (R.nm("licon.1") // 2 + R.nm("li.5")) + R.nm("li.3")      # contact-contact (li1)
+    g_sp = R.nm("licon.1") // 2 + R.nm("licon.8") + R.nm("poly.2") + nm(L_MIN) // 2   # contact-gate (poly)
+    lands = []
+    # IN1 fingers, their contact over the first n1, X straps up to the P track
+    sda = _alt_from(nfd, "n1", "X")
+    ga = pl.tstrip("n", x0, ["IN1"] * nfd, sda, p["w_pd"])
+    pl.track_pad("IN1", near(x0, 0, ga.geom.gate_x[0]), pin=True)
+    risers = [_x_riser(pl, ga, k, "left") for k, n in enumerate(sda) if n == "X"]
+    lands += risers
+    # the core: N pull-down (CI1 then CI2 on V) and the P precharge stack (CI1 then CI2 on p1)
+    c1 = max(ga.geom.gate_x[-1] + g_sp, max([m.right for m in risers], default=0) + c_sp // 2)
+    c1 = next(x for x in range(-(-c1 // 5) * 5, c1 + 2 * pitch, 5) if pin_reach(x, pl.width))
+    sdn = sd_end(nfd, "VGND", "n1") + sd_start(nfd, "VGND", "n2")[1:]
+    core = pl.fit_tstrip("n", max(ga.geom.sd_x[-1] + 2 * HALF_SD + R.nm("difftap.3"), c1 - pitch // 2),
+                         ["CI1"] * nfd + ["CI2"] * nfd, sdn, p["w_pd"])
+    sdp = sd_end(nfp, "p1", "VPWR") + sd_start(nfp, "p1", "X")[1:]
+    xp = c1 + c_sp if sdp[0] == "p1" else c1 - pitch // 2
+    pre = pl.fit_tstrip("p", xp, ["CI1"] * nfp + ["CI2"] * nfp, sdp, p["w_pre"])
+    p1 = [k for k, n in enumerate(sdp) if n == "p1"]
+    if len(p1) > 1:
+        for k in p1:
+            pl.to_band("p1", pre, k)
+        _band_bar(pl, "p1", [pre.geom.sd_x[k] for k in p1])
+    lands += [pl.li_m1("X", pre.geom.sd_x[k], _p_landing_y())["met1"] for k, n in enumerate(sdp) if n == "X"]
+    first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
+    pl.track_pad("CI1", near(c1, c1, first + pitch), pin=True)
+    last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
+    pl.track_pad("CI2", near(last, last - pitch, last + 10 * pitch), pin=True)
+    xland = []
+
+    def under(pl: Plan, cz: int):
+        sdb = sd_end(nfd, "n2", "X")
+        gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1], cz - pitch // 2), ["IN2"] * nfd, sdb, p["w_pd"])
+        gx = gb.geom.gate_x
+        xland.extend(_band_land(pl, "X", gb, k) for k, n in enumerate(sdb) if n == "X")
+        pl.track_pad("IN2", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch), pin=True)
+        return gb
+
+    t = nblock_tail(pl, p, pre, under, x_min=pre.geom.sd_x[-1])
+    if t["keeper_land"] is not None:
+        lands.append(t["keeper_land"])
+    top = p_tracks()["top"]
+    pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
+    for m in lands:
+        pl.m1("X", m.left, m.bottom, m.right, top[1])
+    if xland:
+        lx = t["x_col"]
+        y1 = H.band_bottom
+        pl.m1("X", min(m.left for m in xland), y1, lx.right, y1 + R.nm("m1.1"))
+    for net, strips in (("n1", (ga, core)), ("n2", (core, t["under"]))):
+        n_join(pl, net, [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net])
+    for pin in ("IN1", "CI1", "CI2", "IN2", "Z"):
+        pl.pin(pin)
 
 
 @family("qmux_dom", params=Domino, function="Z = (CK&CI1&IN1) | (CK&CI2&IN2)", kit=QMUX_KIT, synthesis=False,
