@@ -27,7 +27,7 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, HEIGHT, SITE
+from ..tech.template import H, HEIGHT, SITE, li_grid_x
 from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
 from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
@@ -450,72 +450,114 @@ def _band_land(pl: Plan, net: str, s, k: int) -> db.Box:
 def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     """es_qmux_d3lci on the compact kit, left to right::
 
-        P           (free)        [p1 -CI1- V .. p1 -CI2- X .. p1/X]        keeper  INVP
-        N  [n1 -IN1- X -IN1- n1]  [V -CI1- n1 .. V -CI2- n2 .. V]   (Z)  [n2 .. -IN2- n2]  INVN
-           ^IN1                 ^CI1   (band: p1 li1 bar)         ^CI2           ^IN2      ^X
+        P           (free)        [p1 -CI1- V .. p1 -CI2- X .. p1/X]   (free)   keeper    INVP
+        N  [n1 -IN1- X -IN1- n1]  [V -CI1- n1 .. V -CI2- n2 .. V]   [n2 -IN2- X -IN2- n2] (Z) INVN
+           ^IN1                         ^CI1        ^CI2        ^IN2                            ^X
 
-    The IN1 fingers from the left edge with their contact over the first n1 and their X straps in li1 columns
-    up to the P-region met1 track; the pull-down core (CI1 fingers then CI2 fingers on V) under the precharge
-    stack (CI1 fingers then CI2 fingers on p1), each gate net's contact at the core's side (CI1 left, CI2
-    right: its N and P gates reach it along the two tracks, whatever the finger counts); p1's straps joined in
-    li1 across the band over the core; ``nblock_tail`` draws the keeper (its own diffusion), its Z contact, the
-    IN2 fingers under it (contact beside them, X straps down to band met1 landings) and the inverter.  Met1:
-    n1 and n2 along the N region (disjoint spans), X on the P-region track to the tail's X column, the IN2
-    fingers' X along the band's bottom to the tail's X contact."""
+    The IN1 fingers from the left edge with their contact over the first n1; the pull-down core (CI1 fingers
+    then CI2 fingers on V) under the precharge stack (CI1 fingers then CI2 fingers on p1); the IN2 fingers after
+    it, their contact in the P gap before the keeper (``nblock_tail``: keeper on its own diffusion, its Z
+    contact right of the IN2 fingers, the inverter, X's contact).  With as many precharge as pull-down fingers
+    the two strips stand column on column and each CI contact sits in line over its fingers' inner node (N n1
+    or n2 under P V or X); otherwise each CI net's contact stands at the core's side (CI1 left, CI2 right), its
+    N and P gates reaching it along the two tracks.  X straps of the IN fingers rise in li1 columns to the
+    P-region met1 track, the precharge's and keeper's X straps land on it, a bar along the top track joins them
+    to the tail's X column.  p1: li1 across the band (side contacts) or met1 landings low in the P region joined
+    along the band's bottom (in-line contacts).  n1 and n2 in met1 along the N region (disjoint spans)."""
     x0, pitch = edge_sd(), mos_pitch(L_MIN)
     c_sp = 2 * (R.nm("licon.1") // 2 + R.nm("li.5")) + R.nm("li.3")      # contact-contact (li1)
     g_sp = R.nm("licon.1") // 2 + R.nm("licon.8") + R.nm("poly.2") + nm(L_MIN) // 2   # contact-gate (poly)
-    lands = []
+    brk = 2 * HALF_SD + R.nm("difftap.3")                                # S/D to S/D across a break
+    ym = _p_landing_y()
+    aligned = nfd == nfp
     # IN1 fingers, their contact over the first n1, X straps up to the P track
     sda = _alt_from(nfd, "n1", "X")
     ga = pl.tstrip("n", x0, ["IN1"] * nfd, sda, p["w_pd"])
     pl.track_pad("IN1", near(x0, 0, ga.geom.gate_x[0]), pin=True)
-    risers = [_x_riser(pl, ga, k, "left") for k, n in enumerate(sda) if n == "X"]
-    lands += risers
+    lands = [_x_riser(pl, ga, k, "left") for k, n in enumerate(sda) if n == "X"]
     # the core: N pull-down (CI1 then CI2 on V) and the P precharge stack (CI1 then CI2 on p1)
-    c1 = max(ga.geom.gate_x[-1] + g_sp, max([m.right for m in risers], default=0) + c_sp // 2)
-    c1 = next(x for x in range(-(-c1 // 5) * 5, c1 + 2 * pitch, 5) if pin_reach(x, pl.width))
     sdn = sd_end(nfd, "VGND", "n1") + sd_start(nfd, "VGND", "n2")[1:]
-    core = pl.fit_tstrip("n", max(ga.geom.sd_x[-1] + 2 * HALF_SD + R.nm("difftap.3"), c1 - pitch // 2),
-                         ["CI1"] * nfd + ["CI2"] * nfd, sdn, p["w_pd"])
     sdp = sd_end(nfp, "p1", "VPWR") + sd_start(nfp, "p1", "X")[1:]
-    xp = c1 + c_sp if sdp[0] == "p1" else c1 - pitch // 2
-    pre = pl.fit_tstrip("p", xp, ["CI1"] * nfp + ["CI2"] * nfp, sdp, p["w_pre"])
-    p1 = [k for k, n in enumerate(sdp) if n == "p1"]
-    if len(p1) > 1:
-        for k in p1:
-            pl.to_band("p1", pre, k)
-        _band_bar(pl, "p1", [pre.geom.sd_x[k] for k in p1])
-    lands += [pl.li_m1("X", pre.geom.sd_x[k], _p_landing_y())["met1"] for k, n in enumerate(sdp) if n == "X"]
-    first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
-    pl.track_pad("CI1", near(c1, c1, first + pitch), pin=True)
-    last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
-    pl.track_pad("CI2", near(last, last - pitch, last + 10 * pitch), pin=True)
-    xland = []
-
-    def under(pl: Plan, cz: int):
-        sdb = sd_end(nfd, "n2", "X")
-        gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1], cz - pitch // 2), ["IN2"] * nfd, sdb, p["w_pd"])
-        gx = gb.geom.gate_x
-        xland.extend(_band_land(pl, "X", gb, k) for k, n in enumerate(sdb) if n == "X")
-        pl.track_pad("IN2", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch), pin=True)
-        return gb
-
-    t = nblock_tail(pl, p, pre, under, x_min=pre.geom.sd_x[-1])
+    gates_n, gates_p = ["CI1"] * nfd + ["CI2"] * nfd, ["CI1"] * nfp + ["CI2"] * nfp
+    if aligned:
+        # each CI net's contact over the inner node nearest the middle of its fingers (S/D k at k pitches), the
+        # strips placed so that those columns hold li1 grid points for the pins
+        cols = []
+        for net, node, lo, hi in (("CI1", "n1", 0, nfd), ("CI2", "n2", nfd, 2 * nfd)):
+            ks = [k for k in range(lo, hi + 1) if sdn[k] == node]
+            cols.append((net, min(ks, key=lambda k: abs(2 * k - lo - hi))))
+        xn = ga.geom.sd_x[-1] + brk
+        gx = li_grid_x(pl.width)
+        xn = next(x for x in range(xn, xn + 2 * pitch, 5) if all(x + k * pitch in gx for _, k in cols))
+        core = pl.fit_tstrip("n", xn, gates_n, sdn, p["w_pd"])
+        pre = pl.tstrip("p", core.geom.sd_x[0], gates_p, sdp, p["w_pre"])
+        _p1_low(pl, pre)
+        for net, k in cols:
+            pl.track_pad(net, [core.geom.sd_x[k]], pin=True)
+    else:
+        risers = lands
+        c1 = max(ga.geom.gate_x[-1] + g_sp, max([m.right for m in risers], default=0) + c_sp // 2)
+        c1 = next(x for x in range(-(-c1 // 5) * 5, c1 + 2 * pitch, 5) if pin_reach(x, pl.width))
+        core = pl.fit_tstrip("n", max(ga.geom.sd_x[-1] + brk, c1 - pitch // 2), gates_n, sdn, p["w_pd"])
+        xp = c1 + c_sp if sdp[0] == "p1" else c1 - pitch // 2
+        pre = pl.fit_tstrip("p", xp, gates_p, sdp, p["w_pre"])
+        p1 = [k for k, n in enumerate(sdp) if n == "p1"]
+        if len(p1) > 1:
+            for k in p1:
+                pl.to_band("p1", pre, k)
+            _band_bar(pl, "p1", [pre.geom.sd_x[k] for k in p1])
+        first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
+        pl.track_pad("CI1", near(c1, c1, first + pitch), pin=True)
+        last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
+        pl.track_pad("CI2", near(last, last - pitch, last + 10 * pitch), pin=True)
+    lands += [pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"] for k, n in enumerate(sdp) if n == "X"]
+    # the IN2 fingers after the core, their contact on their left (in the P gap before the keeper)
+    sdb = sd_start(nfd, "n2", "X")
+    c2 = max(core.geom.gate_x[-1], pre.geom.gate_x[-1]) + g_sp
+    c2 = max([c2] + [b.right + c_sp - R.nm("licon.1") // 2 - R.nm("li.5") for net, b in pl.shapes["li1"]
+                     if net not in ("VGND", "VPWR") and b.top > H.band_bottom and b.bottom < H.band_top + R.nm("li.3")
+                     and b.width() < pl.width])
+    c2 = next(x for x in range(-(-c2 // 5) * 5, c2 + 2 * pitch, 5) if pin_reach(x, pl.width))
+    gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, c2), ["IN2"] * nfd, sdb, p["w_pd"])
+    pl.track_pad("IN2", near(c2, c2, gb.geom.gate_x[0]), pin=True)
+    t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1])
+    keep, w = t["keeper"], R.nm("li.1")
     if t["keeper_land"] is not None:
         lands.append(t["keeper_land"])
+    # the IN2 fingers' X straps: straight up to the keeper's X strap where it stands above, else to the track
+    for k, n in enumerate(sdb):
+        if n != "X":
+            continue
+        kb, xb = keep.geom.straps[0], gb.geom.straps[k]
+        if keep.sd[0] == "X" and kb is not None and kb.left - w < xb.right and xb.left < kb.right + w:
+            lo, hi = min(kb.left, xb.left), max(kb.right, xb.right) - w
+            pl.riser("X", gb, k, keep, 0, sorted(range(lo, hi + 1, 5), key=lambda x: abs(x - xb.left)))
+        else:
+            lands.append(_x_riser(pl, gb, k, "right"))
     top = p_tracks()["top"]
     pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
     for m in lands:
         pl.m1("X", m.left, m.bottom, m.right, top[1])
-    if xland:
-        lx = t["x_col"]
-        y1 = H.band_bottom
-        pl.m1("X", min(m.left for m in xland), y1, lx.right, y1 + R.nm("m1.1"))
-    for net, strips in (("n1", (ga, core)), ("n2", (core, t["under"]))):
+    for net, strips in (("n1", (ga, core)), ("n2", (core, gb))):
         n_join(pl, net, [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net])
     for pin in ("IN1", "CI1", "CI2", "IN2", "Z"):
         pl.pin(pin)
+
+
+def _p1_low(pl: Plan, pre) -> None:
+    """p1's P straps joined when in-line contacts stand in the band under the precharge: a met1 landing low in the
+    P region on each (``p_tracks()['low']``, clear of the X bar above), a met1 column from each down into the band
+    and a met1 bar along the band's bottom (below the pins of the contacts it passes)."""
+    ks = [k for k, n in enumerate(pre.sd) if n == "p1"]
+    if len(ks) < 2:
+        return
+    w = R.nm("m1.1")
+    y1 = H.band_bottom
+    lows = [pl.li_m1("p1", pre.geom.sd_x[k], p_tracks()["low"])["met1"] for k in ks]
+    for m in lows:
+        xc = m.center().x
+        pl.m1("p1", xc - w // 2, y1, xc - w // 2 + w, m.bottom + 5)
+    pl.m1("p1", lows[0].center().x - w // 2, y1, lows[-1].center().x - w // 2 + w, y1 + w)
 
 
 @family("qmux_dom", params=Domino, function="Z = (CK&CI1&IN1) | (CK&CI2&IN2)", kit=QMUX_KIT, synthesis=False,
