@@ -387,7 +387,7 @@ def _box_points(name: str) -> list[dict]:
             for f in (lambda i: False, lambda i: True, lambda i: i % 2 == 1, lambda i: i % 2 == 0)]
 
 
-@pytest.mark.parametrize("name", ["es_and2_d3l_1", "es_or2p_d3l_1"])
+@pytest.mark.parametrize("name", ["es_and2_d3l_1", "es_or2p_d3l_1", "es_qmux_d3lci_1", "es_qmux_d3lin_1"])
 def test_compact_dynamic_cells_draw_across_the_sizing_box(name, tmp_path, monkeypatch):
     """The sizing loop draws these cells anywhere in its box (finger counts 1..3, widths from the rule table and
     the template, keeper length 0.5-2.0 um): at four points of it (``_box_points``: each finger count, the keeper

@@ -267,6 +267,12 @@ def _landing_m1(xc: int, yc: int) -> db.Box:
     return db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
 
 
+def _gap(a, b) -> float:
+    dx = max(b.left - a.right, a.left - b.right, 0)
+    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
 def _clear(box, layer: str, net: str, shapes: list) -> bool:
     """``box`` keeps layer spacing from every shape of another net in (layer, net, box) ``shapes``."""
     sp = R.nm({"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}[layer])
@@ -298,7 +304,7 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     (``p_tracks()['land']``) under a bar along the top track; met1 elsewhere in the P region must stay left of
     the keeper.  With ``x_min`` the keeper may instead stand on its own diffusion from S/D x ``x_min`` on, when
     ``pre`` does not end on x_net: its x_net strap then gets a landing on that track too ("keeper_land", for the
-    caller's bar; else None).
+    caller's bar; None when shared or when x_net's li1 already reaches the strap).
     Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "keeper_land"}.
     """
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
@@ -333,7 +339,11 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
         if not pl.tstrip_fits(dry, (pre.geom.diff,) if shared else ()):
             continue
         g = dry["geom"].gate_x[0]
-        own = dry["shapes"] + ([] if shared else [("met1", x_net, _landing_m1(x0, tr["land"]))])
+        # a keeper on its own diffusion: a landing on its x_net strap, unless x_net's li1 already reaches it
+        s0 = dry["geom"].straps[0]
+        near_x = [b for n, b in pl.shapes["li1"] if n == x_net and _gap(b, s0) < R.nm("li.3")]
+        land_k = not shared and not near_x
+        own = dry["shapes"] + ([("met1", x_net, _landing_m1(x0, tr["land"]))] if land_k else [])
         for c in range(g - lkn // 2, g + lkn // 2 + 1, 5):
             zs = z_shapes(c)
             if pl.fits(zs) and all(_clear(b, lay, n, own) for lay, n, b in zs if lay != "poly"):
@@ -346,9 +356,16 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     keep = pl.tstrip("p", x0, contacts=kc, **kd)
     if shared:
         pl.bridge(pre, keep, always=True)
-        lxk = None
-    else:
-        lxk = pl.li_m1(x_net, x0, tr["land"])["met1"]
+    lxk = pl.li_m1(x_net, x0, tr["land"])["met1"] if land_k else None
+    for b in near_x:
+        # x_net's li1 that comes near the keeper's strap: the gap between them closed up where they face
+        s0 = keep.geom.straps[0]
+        x1, x2 = max(b.left, s0.left), min(b.right, s0.right)
+        y1, y2 = max(b.bottom, s0.bottom), min(b.top, s0.top)
+        if x2 < x1 and y2 > y1:
+            pl.li(x_net, x2, y1, x1, y2)
+        elif y2 < y1 and x2 > x1:
+            pl.li(x_net, x1, y2, x2, y1)
     pl.track_pad(z_net, [cz])
     pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
     lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]

@@ -495,11 +495,12 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
         for net, k in cols:
             pl.track_pad(net, [core.geom.sd_x[k]], pin=True)
     else:
-        risers = lands
-        c1 = max(ga.geom.gate_x[-1] + g_sp, max([m.right for m in risers], default=0) + c_sp // 2)
+        c1 = max([ga.geom.gate_x[-1] + g_sp] + [b.right + c_sp - R.nm("licon.1") // 2 - R.nm("li.5")
+                                                for b in _band_li(pl)])
         c1 = next(x for x in range(-(-c1 // 5) * 5, c1 + 2 * pitch, 5) if pin_reach(x, pl.width))
         core = pl.fit_tstrip("n", max(ga.geom.sd_x[-1] + brk, c1 - pitch // 2), gates_n, sdn, p["w_pd"])
-        xp = c1 + c_sp if sdp[0] == "p1" else c1 - pitch // 2
+        kp1 = sdp.index("p1")                  # p1's li1 column keeps li.3 from C1's contact
+        xp = max(c1 - pitch // 2, c1 + c_sp - kp1 * pitch)
         pre = pl.fit_tstrip("p", xp, gates_p, sdp, p["w_pre"])
         p1 = [k for k, n in enumerate(sdp) if n == "p1"]
         if len(p1) > 1:
@@ -514,26 +515,14 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     # the IN2 fingers after the core, their contact on their left (in the P gap before the keeper)
     sdb = sd_start(nfd, "n2", "X")
     c2 = max(core.geom.gate_x[-1], pre.geom.gate_x[-1]) + g_sp
-    c2 = max([c2] + [b.right + c_sp - R.nm("licon.1") // 2 - R.nm("li.5") for net, b in pl.shapes["li1"]
-                     if net not in ("VGND", "VPWR") and b.top > H.band_bottom and b.bottom < H.band_top + R.nm("li.3")
-                     and b.width() < pl.width])
+    c2 = max([c2] + [b.right + c_sp - R.nm("licon.1") // 2 - R.nm("li.5") for b in _band_li(pl)])
     c2 = next(x for x in range(-(-c2 // 5) * 5, c2 + 2 * pitch, 5) if pin_reach(x, pl.width))
     gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, c2), ["IN2"] * nfd, sdb, p["w_pd"])
+    lands += [_x_riser(pl, gb, k, "right") for k, n in enumerate(sdb) if n == "X"]
     pl.track_pad("IN2", near(c2, c2, gb.geom.gate_x[0]), pin=True)
     t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1])
-    keep, w = t["keeper"], R.nm("li.1")
     if t["keeper_land"] is not None:
         lands.append(t["keeper_land"])
-    # the IN2 fingers' X straps: straight up to the keeper's X strap where it stands above, else to the track
-    for k, n in enumerate(sdb):
-        if n != "X":
-            continue
-        kb, xb = keep.geom.straps[0], gb.geom.straps[k]
-        if keep.sd[0] == "X" and kb is not None and kb.left - w < xb.right and xb.left < kb.right + w:
-            lo, hi = min(kb.left, xb.left), max(kb.right, xb.right) - w
-            pl.riser("X", gb, k, keep, 0, sorted(range(lo, hi + 1, 5), key=lambda x: abs(x - xb.left)))
-        else:
-            lands.append(_x_riser(pl, gb, k, "right"))
     top = p_tracks()["top"]
     pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
     for m in lands:
@@ -542,6 +531,12 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
         n_join(pl, net, [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net])
     for pin in ("IN1", "CI1", "CI2", "IN2", "Z"):
         pl.pin(pin)
+
+
+def _band_li(pl: Plan) -> list:
+    """li1 of inner nets drawn so far in the middle band or within li.3 of it."""
+    return [b for net, b in pl.shapes["li1"] if net not in ("VGND", "VPWR") and b.top > H.band_bottom
+            and b.bottom < H.band_top + R.nm("li.3")]
 
 
 def _p1_low(pl: Plan, pre) -> None:
