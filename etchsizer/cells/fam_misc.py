@@ -285,7 +285,8 @@ def _clear(box, layer: str, net: str, shapes: list) -> bool:
     return True
 
 
-def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_min: int | None = None) -> dict:
+def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_min: int | None = None,
+                z_in_band: bool = False) -> dict:
     """The tail of a compact N-block dynamic cell, right of its dynamic stage (two poly tracks, ``Plan.tstrip``).
 
     keeper    pfet_01v8_hvt (p: w_keep, l_keep), S/D [x_net, VPWR], gate z_net: at the first place right of the
@@ -304,7 +305,9 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     (``p_tracks()['land']``) under a bar along the top track; met1 elsewhere in the P region must stay left of
     the keeper.  With ``x_min`` the keeper may instead stand on its own diffusion from S/D x ``x_min`` on, when
     ``pre`` does not end on x_net: its x_net strap then gets a landing on that track too ("keeper_land", for the
-    caller's bar; None when shared or when x_net's li1 already reaches the strap).
+    caller's bar; None when shared or when x_net's li1 already reaches the strap).  ``z_in_band`` (no ``under``):
+    z_net's contact joins its drains' li1 bar along the band instead of rising to the P-region met1, so that
+    it may stand anywhere along the keeper's gate.
     Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "keeper_land"}.
     """
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
@@ -318,8 +321,13 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     w = R.nm("ct.1") + 2 * R.nm("ct.4")           # the li1 column is as wide as its landing's li1
     li_top = tr["low"] + (2 * R.nm("ct.1") + R.nm("ct.2")) // 2 + R.nm("ct.4")
 
+    if z_in_band and under is not None:
+        raise EtchError(f"{pl.name}: z_in_band leaves no room for devices under the keeper")
+
     def z_shapes(c: int) -> list:
         sh = pl.track_pad_shapes(z_net, c)
+        if z_in_band:
+            return [("poly", z_net, sh["poly"]), ("li1", z_net, sh["li"])]
         s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
         y0 = tr["low"] - (2 * s + sp) // 2
         y0 -= y0 % 5
@@ -366,9 +374,10 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
             pl.li(x_net, x2, y1, x1, y2)
         elif y2 < y1 and x2 > x1:
             pl.li(x_net, x1, y2, x2, y1)
-    pl.track_pad(z_net, [cz])
-    pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
-    lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
+    zc = pl.track_pad(z_net, [cz])
+    if not z_in_band:
+        pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
+        lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
     nstrip = under(pl, cz) if under is not None else None
     # the inverter: N and P strips from one S/D x
     sdn, sdp = _alt_from(nfn, "VGND", z_net), _alt_from(nfp, "VPWR", z_net)
@@ -398,10 +407,13 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
                 pl.to_band(z_net, s, k)
                 zx.append(s.geom.sd_x[k])
     _band_bar(pl, z_net, zx)
-    zp = min(invp.geom.sd_x[k] for k, net in enumerate(invp.sd) if net == z_net)
-    lzi = pl.li_m1(z_net, zp, tr["low"])["met1"]
-    hw = R.nm("m1.1") // 2
-    pl.m1(z_net, lzk.left, tr["low"] - hw, lzi.right, tr["low"] + hw)
+    if z_in_band:
+        pl.li(z_net, zc["li"].right - 5, H.band_bottom, min(zx) - _li_half() + 5, H.band_top)
+    else:
+        zp = min(invp.geom.sd_x[k] for k, net in enumerate(invp.sd) if net == z_net)
+        lzi = pl.li_m1(z_net, zp, tr["low"])["met1"]
+        hw = R.nm("m1.1") // 2
+        pl.m1(z_net, lzk.left, tr["low"] - hw, lzi.right, tr["low"] + hw)
     # x_net's contact right of z_net's drains, a met1 column up to the top track
     zr = max(zx) + _li_half()
     cx = pl.track_pad(x_net, range(_up(zr + R.nm("li.3") + R.nm("licon.1") // 2 + R.nm("li.5"), 5),

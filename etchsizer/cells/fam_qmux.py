@@ -520,7 +520,7 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, c2), ["IN2"] * nfd, sdb, p["w_pd"])
     lands += [_x_riser(pl, gb, k, "right") for k, n in enumerate(sdb) if n == "X"]
     pl.track_pad("IN2", near(c2, c2, gb.geom.gate_x[0]), pin=True)
-    t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1])
+    t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1], z_in_band=True)
     if t["keeper_land"] is not None:
         lands.append(t["keeper_land"])
     top = p_tracks()["top"]
