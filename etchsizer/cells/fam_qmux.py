@@ -357,62 +357,95 @@ def _two_pass(name: str, draw) -> tuple:
         protocol=Protocol("N", {"IN1": 0, "IN2": 0}, {"IN1": 0, "IN2": 0}, wave=True, charge_share=[
             {"CI1": 1, "CI2": 1}, {}, {"IN1": 1, "IN2": 1}]))
 def qmux_d3lin(name: str, p) -> tuple:
-    """CI1 | B1 | IN1 | A1A2 + PRE | IN2 | keeper | X | INV+B2 | CI2."""
+    """Compact kit (two poly tracks): CI1 | IN1 | core | IN2 | CI2 | keeper | inverter (``_in_plan``)."""
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
-    nin = _nf(p, "nf_invn")
-    nip = _nf(p, "nf_invp")
+    _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    return two_pass(name, lambda pl: _in_plan(pl, p, nfd, nfp))
 
-    def draw(q: QPlan, variant: str) -> int:
-        c_ci1 = 1
-        b1sd = sd_end(nfd, "n1", "VGND")
-        b1 = q.nstrip(c_ci1 + 1, ["CI1"] * nfd, b1sd, p["w_pd"])
-        c_in1 = c_ci1 + nfd + 2
-        s2 = c_in1 + 1
-        asd = sd_end(nfd, "X", "n1") + sd_start(nfd, "X", "n2")[1:]
-        a12 = q.nstrip(s2, ["IN1"] * nfd + ["IN2"] * nfd, asd, p["w_pd"])
-        psd = sd_end(nfp, "p1", "VPWR") + sd_start(nfp, "p1", "X")[1:]
-        pre = q.pstrip(s2, ["IN1"] * nfp + ["IN2"] * nfp, psd, p["w_pre"])
-        c_in2 = s2 + max(len(asd), len(psd))
-        k0 = c_in2 + 1
-        q.pad("CI1", c_ci1)
-        q.pad("IN1", c_in1)
-        q.pad("IN2", c_in2)
-        if variant == "under":
-            b2sd = sd_start(nfd, "n2", "VGND")
-            b2, width = tail_under(q, p, k0, ["CI2"] * nfd, b2sd, "CI2")
-        else:
-            kg = keeper(q, p, k0)
-            xcol = max(kg["xp_col"], kg["p_col"] - 1)
-            scol = xcol + 1
-            if nm(p["w_invn"]) == nm(p["w_pd"]):
-                # the inverter's N part and B2 share the strip on VGND
-                nsd = sd_end(nin, "VGND", "Z") + sd_start(nfd, "VGND", "n2")[1:]
-                ip, inn = inverter(q, p, kg, xcol, scol, nsd, ["X"] * nin + ["CI2"] * nfd)
-                b2, b2sd, n_end = inn, nsd, scol + len(nsd)
-            else:
-                ip, inn = inverter(q, p, kg, xcol, scol)
-                b2sd = sd_start(nfd, "VGND", "n2")
-                b2 = q.nstrip(scol + nin + 2, ["CI2"] * nfd, b2sd, p["w_pd"])
-                n_end = scol + nin + 2 + len(b2sd)
-            c_ci2 = max(n_end, scol + nip + 1)
-            q.pad("CI2", c_ci2)
-            width = c_ci2 + 1
-        q.bars()
-        # inner nodes
-        q.join_n("n1", [(b1, k) for k in _idx(b1sd, "n1")] + [(a12, k) for k in _idx(asd, "n1")])
-        q.join_n("n2", [(a12, k) for k in _idx(asd, "n2")] + [(b2, k) for k in _idx(b2sd, "n2")])
-        q.join_p("p1", [(pre, k) for k in _idx(psd, "p1")], YC_P)
-        # X in the A/PRE segment, then the trunk
-        xstr = [(a12, k) for k in _idx(asd, "X")] + [(pre, k) for k in _idx(psd, "X")]
-        cands = sorted({s.geom.sd_x[k] for s, k in xstr}, key=lambda x: abs(x - sd_x(c_in2)))
-        q.band("X", xstr, q.band_spot("X", cands))
-        _x_trunk(q)
-        for pin in ("CI1", "IN1", "IN2", "CI2", "Z"):
-            q.pl.pin(pin)
-        return width
 
-    return _two_pass(name, draw)
+def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
+    """es_qmux_d3lin on the compact kit, left to right::
+
+        P          (free)          [V -IN1- p1 .. p1 -IN2- X ..]        (free)        keeper  INVP
+        N  [n1 -CI1- V -CI1- n1]   [X -IN1- n1 .. X -IN2- n2 .. X]   [n2 -CI2- V ..]   (Z)   INVN
+           ^CI1                  ^IN1                            ^IN2  ^CI2                    ^X
+
+    The CI1 fingers from the left edge with their contact over the first n1; the pull-down core (IN1 fingers
+    then IN2 fingers on X) under the precharge stack (IN1 fingers then IN2 fingers on p1), each IN net's contact
+    at the core's side (IN1 left, IN2 right), its N and P gates reaching it along the two tracks; the CI2
+    fingers after the core, their contact in the P gap before the keeper; ``nblock_tail`` (keeper on its own
+    diffusion, Z joined in band li1) and the inverter.  X: every X strap of the core (N and P) reaches a li1 bar
+    along the band's bottom, one met1 landing on it and met1 along the band's bottom to the tail's X contact.
+    p1: met1 landings low in the P region joined along that track.  n1 and n2 in met1 along the N region."""
+    x0, pitch = edge_sd(), mos_pitch(L_MIN)
+    c_sp = 2 * (R.nm("licon.1") // 2 + R.nm("li.5")) + R.nm("li.3")
+    c_half = R.nm("licon.1") // 2 + R.nm("li.5")
+    g_sp = c_half - R.nm("li.5") + R.nm("licon.8") + R.nm("poly.2") + nm(L_MIN) // 2
+    brk = 2 * HALF_SD + R.nm("difftap.3")
+    li3, w = R.nm("li.3"), R.nm("li.1")
+    lo = p_tracks()["low"]
+    # CI1 fingers, their contact over the first n1
+    sda = _alt_from(nfd, "n1", "VGND")
+    ga = pl.tstrip("n", x0, ["CI1"] * nfd, sda, p["w_pd"])
+    pl.track_pad("CI1", near(x0, 0, ga.geom.gate_x[0]), pin=True)
+    # IN1's contact at the core's left; the core's X li1 and p1 landings keep clear of it
+    c1 = ga.geom.gate_x[-1] + g_sp
+    c1 = next(x for x in range(-(-c1 // 5) * 5, c1 + 2 * pitch, 5) if pin_reach(x, pl.width))
+    clear = c1 + c_half + li3 + R.nm("licon.1") // 2 + R.nm("li.5o")   # a strap centre right of IN1's contact
+    sdn = sd_end(nfd, "X", "n1") + sd_start(nfd, "X", "n2")[1:]
+    sdp = sd_end(nfp, "p1", "VPWR") + sd_start(nfp, "p1", "X")[1:]
+    kn = next(k for k, n in enumerate(sdn) if n == "X")
+    core = pl.fit_tstrip("n", max(ga.geom.sd_x[-1] + brk, clear - kn * pitch, c1 - pitch // 2),
+                         ["IN1"] * nfd + ["IN2"] * nfd, sdn, p["w_pd"])
+    kp = next(k for k, n in enumerate(sdp) if n != "VPWR")
+    pre = pl.fit_tstrip("p", max(c1 - pitch // 2, clear + R.nm("li.5") - kp * pitch),
+                        ["IN1"] * nfp + ["IN2"] * nfp, sdp, p["w_pre"])
+    # X: N straps up, P straps down to a li1 bar along the band's bottom
+    bar = (H.band_bottom, H.band_bottom + w)
+    xs = []
+    for s, up in ((core, True), (pre, False)):
+        for k, n in enumerate(s.sd):
+            if n == "X":
+                b = s.geom.straps[k]
+                pl.li("X", b.left, b.top - 5 if up else bar[0], b.right, bar[1] if up else b.bottom + 5)
+                xs.append(b)
+    pl.li("X", min(b.left for b in xs), bar[0], max(b.right for b in xs), bar[1])
+    # p1: landings low in the P region, a met1 bar along that track
+    p1 = [k for k, n in enumerate(sdp) if n == "p1"]
+    if len(p1) > 1:
+        ls = [pl.li_m1("p1", pre.geom.sd_x[k], lo)["met1"] for k in p1]
+        pl.m1("p1", ls[0].left, lo - R.nm("m1.1") // 2, ls[-1].right, lo - R.nm("m1.1") // 2 + R.nm("m1.1"))
+    first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
+    pl.track_pad("IN1", near(c1, c1, first), pin=True)
+    # X's met1 landing on the bar: at the X strap farthest from p1's landings
+    others = [pre.geom.sd_x[k] for k in p1] + [s.geom.sd_x[k] for s in (ga, core) for k, n in enumerate(s.sd)
+                                              if n in ("n1", "n2")]
+    far = max(xs, key=lambda b: min([abs(b.center().x - x) for x in others] + [10 ** 6]))
+    xl = pl.li_m1("X", far.center().x, pad_m1_y())["met1"]
+    # IN2's contact right of the core, then the CI2 fingers with their contact in the P gap
+    c2 = max([max(core.geom.gate_x[-1], pre.geom.gate_x[-1]) + g_sp] +
+             [b.right + c_sp - c_half for b in _band_li(pl)])
+    c2 = next(x for x in range(-(-c2 // 5) * 5, c2 + 2 * pitch, 5) if pin_reach(x, pl.width))
+    last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
+    pl.track_pad("IN2", near(c2, c2, c2 + 4 * pitch), pin=True)
+    sdb = sd_start(nfd, "n2", "VGND")
+    c3 = max([last + g_sp] + [b.right + c_sp - c_half for b in _band_li(pl)])
+    c3 = next(x for x in range(-(-c3 // 5) * 5, c3 + 2 * pitch, 5) if pin_reach(x, pl.width))
+    gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, c3), ["CI2"] * nfd, sdb, p["w_pd"])
+    pl.track_pad("CI2", near(c3, c3, gb.geom.gate_x[0]), pin=True)
+    t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1], z_in_band=True)
+    lx = t["x_col"]
+    pl.m1("X", xl.left, H.band_bottom, lx.right, H.band_bottom + R.nm("m1.1"))
+    if t["keeper_land"] is not None:
+        top = p_tracks()["top"]
+        m = t["keeper_land"]
+        pl.m1("X", m.left, top[0], lx.right, top[1])
+        pl.m1("X", m.left, m.bottom, m.right, top[1])
+    for net, strips in (("n1", (ga, core)), ("n2", (core, gb))):
+        n_join(pl, net, [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net])
+    for pin in ("CI1", "IN1", "IN2", "CI2", "Z"):
+        pl.pin(pin)
 
 
 @family("qmux_d3lci", params=NBlock, function="Z = (CI1&IN1) | (CI2&IN2)", kit=QMUX_KIT, synthesis=False,
