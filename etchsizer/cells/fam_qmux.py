@@ -28,7 +28,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x
-from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
+from .fam_misc import _alt_from, _band_bar, _n_land_y, _p_landing_y, n_join, nblock_tail, p_tracks
 from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
@@ -419,10 +419,11 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
     pl.track_pad("IN1", near(c1, c1, first), pin=True)
     # X's met1 landing on the bar: at the X strap farthest from p1's landings
-    others = [pre.geom.sd_x[k] for k in p1] + [s.geom.sd_x[k] for s in (ga, core) for k, n in enumerate(s.sd)
-                                              if n in ("n1", "n2")]
-    far = max(xs, key=lambda b: min([abs(b.center().x - x) for x in others] + [10 ** 6]))
-    xl = pl.li_m1("X", far.center().x, pad_m1_y())["met1"]
+    # two mcons side by side on the bar, met1 m1.2 above the N region's landings
+    yr = _n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2") + R.nm("m1.4") + R.nm("ct.1") // 2
+    yr = -(-yr // 5) * 5
+    xm = (min(b.left for b in xs) + max(b.right for b in xs)) // 10 * 5
+    xl = pl.li_m1_row("X", xm, yr)["met1"]
     # IN2's contact right of the core, then the CI2 fingers with their contact in the P gap
     c2 = max([max(core.geom.gate_x[-1], pre.geom.gate_x[-1]) + g_sp] +
              [b.right + c_sp - c_half for b in _band_li(pl)])
