@@ -349,7 +349,7 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
         g = dry["geom"].gate_x[0]
         # a keeper on its own diffusion: a landing on its x_net strap, unless x_net's li1 already reaches it
         s0 = dry["geom"].straps[0]
-        near_x = [b for n, b in pl.shapes["li1"] if n == x_net and _gap(b, s0) < R.nm("li.3")]
+        near_x = [] if shared else [b for n, b in pl.shapes["li1"] if n == x_net and _gap(b, s0) < R.nm("li.3")]
         land_k = not shared and not near_x
         own = dry["shapes"] + ([("met1", x_net, _landing_m1(x0, tr["land"]))] if land_k else [])
         for c in range(g - lkn // 2, g + lkn // 2 + 1, 5):

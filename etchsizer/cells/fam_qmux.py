@@ -401,12 +401,17 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     kp = next(k for k, n in enumerate(sdp) if n != "VPWR")
     pre = pl.fit_tstrip("p", max(c1 - pitch // 2, clear + R.nm("li.5") - kp * pitch),
                         ["IN1"] * nfp + ["IN2"] * nfp, sdp, p["w_pre"])
-    # X: N straps up, P straps down to a li1 bar along the band's bottom
-    bar = (H.band_bottom, H.band_bottom + w)
+    # X: N straps up, P straps down to a li1 bar along the band's bottom (a precharge ending on X shares it
+    # with the keeper instead, landed on the P-region track)
+    shared = sdp[-1] == "X"
+    # the bar takes X's met1 landing (two mcons side by side, met1 m1.2 above the N region's landings) in its height
+    yr = _n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2") + R.nm("m1.4") + R.nm("ct.1") // 2
+    yr = -(-yr // 5) * 5
+    bar = (H.band_bottom, max(H.band_bottom + w, yr + R.nm("ct.1") // 2 + R.nm("ct.4")))
     xs = []
     for s, up in ((core, True), (pre, False)):
         for k, n in enumerate(s.sd):
-            if n == "X":
+            if n == "X" and not (shared and s is pre and k == len(sdp) - 1):
                 b = s.geom.straps[k]
                 pl.li("X", b.left, b.top - 5 if up else bar[0], b.right, bar[1] if up else b.bottom + 5)
                 xs.append(b)
@@ -419,30 +424,47 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
     pl.track_pad("IN1", near(c1, c1, first), pin=True)
     # X's met1 landing on the bar: at the X strap farthest from p1's landings
-    # two mcons side by side on the bar, met1 m1.2 above the N region's landings
-    yr = _n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2") + R.nm("m1.4") + R.nm("ct.1") // 2
-    yr = -(-yr // 5) * 5
     xm = (min(b.left for b in xs) + max(b.right for b in xs)) // 10 * 5
     xl = pl.li_m1_row("X", xm, yr)["met1"]
-    # IN2's contact right of the core, then the CI2 fingers with their contact in the P gap
-    c2 = max([max(core.geom.gate_x[-1], pre.geom.gate_x[-1]) + g_sp] +
+    # IN2's contact right of the core (under the precharge's X end when the keeper shares it), then the CI2
+    # fingers: under the keeper with their contact beside them (shared X), or before the keeper with their
+    # contact in the P gap
+    c2 = max([core.geom.gate_x[-1] + g_sp] + ([] if shared else [pre.geom.gate_x[-1] + g_sp]) +
              [b.right + c_sp - c_half for b in _band_li(pl)])
     c2 = next(x for x in range(-(-c2 // 5) * 5, c2 + 2 * pitch, 5) if pin_reach(x, pl.width))
     last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
     pl.track_pad("IN2", near(c2, c2, c2 + 4 * pitch), pin=True)
-    sdb = sd_start(nfd, "n2", "VGND")
-    c3 = max([last + g_sp] + [b.right + c_sp - c_half for b in _band_li(pl)])
-    c3 = next(x for x in range(-(-c3 // 5) * 5, c3 + 2 * pitch, 5) if pin_reach(x, pl.width))
-    gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, c3), ["CI2"] * nfd, sdb, p["w_pd"])
-    pl.track_pad("CI2", near(c3, c3, gb.geom.gate_x[0]), pin=True)
-    t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1], z_in_band=True)
+    lands = []
+    if shared:
+        lands.append(pl.li_m1("X", pre.geom.sd_x[-1], _p_landing_y())["met1"])
+        gbl = []
+
+        def under(pl: Plan, cz: int):
+            sdu = sd_end(nfd, "VGND", "n2")
+            gu = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, cz - pitch // 2), ["CI2"] * nfd, sdu, p["w_pd"])
+            gx = gu.geom.gate_x
+            pl.track_pad("CI2", near(gx[-1], gx[0] - pitch, gx[-1] + 10 * pitch), pin=True)
+            gbl.append(gu)
+            return gu
+
+        t = nblock_tail(pl, p, pre, under)
+        gb = gbl[0]
+    else:
+        sdb = sd_start(nfd, "n2", "VGND")
+        c3 = max([last + g_sp] + [b.right + c_sp - c_half for b in _band_li(pl)])
+        c3 = next(x for x in range(-(-c3 // 5) * 5, c3 + 2 * pitch, 5) if pin_reach(x, pl.width))
+        gb = pl.fit_tstrip("n", max(core.geom.sd_x[-1] + brk, c3), ["CI2"] * nfd, sdb, p["w_pd"])
+        pl.track_pad("CI2", near(c3, c3, gb.geom.gate_x[0]), pin=True)
+        t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1], z_in_band=True)
     lx = t["x_col"]
     pl.m1("X", xl.left, H.band_bottom, lx.right, H.band_bottom + R.nm("m1.1"))
     if t["keeper_land"] is not None:
+        lands.append(t["keeper_land"])
+    if lands:
         top = p_tracks()["top"]
-        m = t["keeper_land"]
-        pl.m1("X", m.left, top[0], lx.right, top[1])
-        pl.m1("X", m.left, m.bottom, m.right, top[1])
+        pl.m1("X", min(m.left for m in lands), top[0], lx.right, top[1])
+        for m in lands:
+            pl.m1("X", m.left, m.bottom, m.right, top[1])
     for net, strips in (("n1", (ga, core)), ("n2", (core, gb))):
         n_join(pl, net, [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net])
     for pin in ("CI1", "IN1", "IN2", "CI2", "Z"):
@@ -561,10 +583,25 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     pl.m1("X", min(m.left for m in lands), top[0], t["x_col"].right, top[1])
     for m in lands:
         pl.m1("X", m.left, m.bottom, m.right, top[1])
+    _close_li(pl, "X")
     for net, strips in (("n1", (ga, core)), ("n2", (core, gb))):
         n_join(pl, net, [s.geom.sd_x[k] for s in strips for k, n in enumerate(s.sd) if n == net])
     for pin in ("IN1", "CI1", "CI2", "IN2", "Z"):
         pl.pin(pin)
+
+
+def _close_li(pl: Plan, net: str) -> None:
+    """Close up the gaps narrower than li.3 between facing li1 shapes of ``net`` (a notch otherwise)."""
+    sp = R.nm("li.3")
+    boxes = [b for n, b in pl.shapes["li1"] if n == net]
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            x1, x2 = max(a.left, b.left), min(a.right, b.right)
+            y1, y2 = max(a.bottom, b.bottom), min(a.top, b.top)
+            if y2 > y1 and 0 < x1 - x2 < sp:
+                pl.li(net, x2, y1, x1, y2)
+            elif x2 > x1 and 0 < y1 - y2 < sp:
+                pl.li(net, x1, y2, x2, y1)
 
 
 def _band_li(pl: Plan) -> list:
