@@ -1,6 +1,8 @@
 """2:1 AND-OR dynamic gates (Z = CI1&IN1 | CI2&IN2): D3L precharged by IN, D3L precharged by CI, and domino.
 
-All three are drawn on one linear plan: gate-contact pads in free columns, device strips between
+The two D3L forms are drawn on the compact kit (``Plan.tstrip``, side-extended contacts on two poly
+tracks, ``fam_misc.nblock_tail``): see ``_ci_plan`` and ``_in_plan`` for their rows.  The domino form is
+drawn on one linear plan (``QPlan``): gate-contact pads in free columns, device strips between
 them, and every gate net reaching its pad by a poly bar in the middle band:
   * N gates are extended up to a *low* bar (the bottom of the pad band), P gates down to a *high* bar
     (its top), so that an N-only gate net may pass under P gates of other nets and vice versa;
@@ -14,9 +16,9 @@ Wiring (all spacing is checked by Plan.check):
   * P region met1: the precharge stack node p1, and Z from the keeper's gate contact to the inverter;
   * band met1: the dynamic node X runs the whole length (landings on band li1 and on the X contact).
 
-Plans (columns left to right; | = a pad column):
-  qmux_d3lin: CI1 | B1 | IN1 | A1A2 + PRE | IN2 | keeper | X | INV+B2 | CI2
-  qmux_d3lci: IN1 | A1 | CI1 | B1B2 + PRE | CI2 | A2 | IN2 | keeper | X | INV
+Plans (left to right; | = a contact column):
+  qmux_d3lin: CI1 | B1 | IN1 | A1A2 under PRE | IN2 | B2 under keeper | CI2 | INV | X   (compact kit)
+  qmux_d3lci: IN1 | A1 | B1B2 under PRE, CI1 and CI2 in line | IN2 | A2 | keeper | INV | X   (compact kit)
   qmux_dom:   IN1 | A1 | CI1 | B1+foot | CK | foot+B2, PRE | CI2 | A2 | IN2 | keeper | X | INV
 """
 from __future__ import annotations
@@ -373,11 +375,14 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
 
     The CI1 fingers from the left edge with their contact over the first n1; the pull-down core (IN1 fingers
     then IN2 fingers on X) under the precharge stack (IN1 fingers then IN2 fingers on p1), each IN net's contact
-    at the core's side (IN1 left, IN2 right), its N and P gates reaching it along the two tracks; the CI2
-    fingers after the core, their contact in the P gap before the keeper; ``nblock_tail`` (keeper on its own
-    diffusion, Z joined in band li1) and the inverter.  X: every X strap of the core (N and P) reaches a li1 bar
-    along the band's bottom, one met1 landing on it and met1 along the band's bottom to the tail's X contact.
-    p1: met1 landings low in the P region joined along that track.  n1 and n2 in met1 along the N region."""
+    at the core's side (IN1 left, IN2 right), its N and P gates reaching it along the two tracks; then
+    ``nblock_tail`` and the inverter.  A precharge ending on X (odd finger count) shares it with the keeper, the
+    CI2 fingers stand under the keeper with their contact beside them (as drawn above); otherwise the CI2
+    fingers stand before the keeper (its own diffusion, Z joined in band li1) with their contact in the P gap.
+    X: the core's X straps (N, and P but a shared end) reach a li1 bar along the band's bottom with one met1
+    landing (two mcons side by side), met1 along the band's bottom to the tail's X contact; a shared end and
+    the keeper land on the P-region track.  p1: met1 landings low in the P region joined along that track.
+    n1 and n2 in met1 along the N region."""
     x0, pitch = edge_sd(), mos_pitch(L_MIN)
     c_sp = 2 * (R.nm("licon.1") // 2 + R.nm("li.5")) + R.nm("li.3")
     c_half = R.nm("licon.1") // 2 + R.nm("li.5")
@@ -513,7 +518,8 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     The IN1 fingers from the left edge with their contact over the first n1; the pull-down core (CI1 fingers
     then CI2 fingers on V) under the precharge stack (CI1 fingers then CI2 fingers on p1); the IN2 fingers after
     it, their contact in the P gap before the keeper (``nblock_tail``: keeper on its own diffusion, its Z
-    contact right of the IN2 fingers, the inverter, X's contact).  With as many precharge as pull-down fingers
+    contact right of the IN2 fingers joined to the Z drains in band li1, the inverter, X's contact; a precharge
+    ending on X shares it with the keeper).  With as many precharge as pull-down fingers
     the two strips stand column on column and each CI contact sits in line over its fingers' inner node (N n1
     or n2 under P V or X); otherwise each CI net's contact stands at the core's side (CI1 left, CI2 right), its
     N and P gates reaching it along the two tracks.  X straps of the IN fingers rise in li1 columns to the
