@@ -645,3 +645,35 @@ One trial (not kept): es_nand2_1 at ss with the cap at 40 ps instead of 10 ps to
 14.5 s (the session 7.5 s instead of 16.8 s), and moved the tables by at most 0.42 % (delay), 2.3 %
 (transition), 1.2 % (energy) and 31 % (input pin capacitance, 0.9 fF): a coarser step is not free; the tail
 and the edge need their own steps, and a step study like the dynamic benches' decides the cap.
+
+## 2026-12-17 — The compact qmux D3L cells: 16 and 19 sites, and what sets the width (issue 16)
+
+es_qmux_d3lci_1 is 16 sites on the compact kit (23 before). es_qmux_d3lin_1 is 19 (26 before). Both use
+committed sizes and sign off. The targets were 12 and 13. The numbers below come from the rule table. The
+generator's searches and the relaxed check confirmed each one.
+- A side contact of net A keeps 470 nm from the centre of any other net's gate: poly.2 240, plus half the
+  contact's poly (155), plus half a gate (75). It keeps 395 nm from the keeper gate's edge, 570 nm from
+  another contact (li1) and 480 nm from a li1 column. A gate net with devices on one side only (IN in
+  d3lci, CI in d3lin) therefore needs a window of ±470 nm free of the other side's gates. In a contacted
+  strip that costs 460 nm of width (a long S/D). It costs about 200 nm at a row end, 190 nm in a keeper
+  gap, and nothing in a diffusion break.
+- With nf_pre 2, every one-diffusion precharge stack that ends on V or X puts one CI net's gates between
+  the other's (V..V encloses CI2; X..X splits CI2 around CI1). The split net then needs two contacts joined
+  in met1. Neither contact can hold the pin: the router's via pad (`pins.via_clear`) does not clear the
+  landing's met1. So the cells use the p1-ended stack (CI1 fingers, then CI2 fingers). That costs a P
+  diffusion break before the keeper and forces p1's straps to be joined under X's met1. The precharge
+  and the pull-down core stand column on column, with the CI contacts in line over n1/n2 and p1 on met1
+  along the band's bottom. With unequal finger counts each contact stands at the core's side instead.
+- The N region holds one met1 track (the two-mcon landings fill its height). So the n1 and n2 spans must
+  neither cross nor nest: stack 1 on the left, stack 2 on the right. Any X strap inside a span must rise.
+- d3lci, left to right (nm): IN1 fingers 0-1440; a diffusion break; the core 2000-4245, of which 255 nm
+  puts the in-line CI contacts on li1 grid columns (pins in the band fit only at y = 1665); the IN2
+  contact in the P break (4570), which puts the keeper gate at 4965-5965; IN2 fingers under the keeper;
+  the Z contact 470 nm past them (5900, joined in band li1, `nblock_tail(z_in_band=True)`); the inverter
+  and the X contact, 7680. Keeping the keeper clear of the IN2 contact and the N-free window around the Z
+  contact take 420 nm together. With the 255 nm grid shift that makes 675 nm, and 15 sites would need 480.
+- d3lin: at committed sizes the P row alone needs 6.55 um before any contact. That is nine standard-Vt
+  fingers at 480 nm, plus the 1.0 um keeper with its 600 nm hvtp gap: 14 sites. The 13-site target
+  needs fewer precharge or inverter fingers, a sizing decision.
+- Not built: a poly contact on one track only, so that the other net's gates could pass under it. It
+  misses by 10 nm either way (poly.2 to the other track, against licon.9/licon.14 to the diffusions).
