@@ -670,10 +670,11 @@ generator's searches and the relaxed check confirmed each one.
   puts the in-line CI contacts on li1 grid columns (pins in the band fit only at y = 1665); the IN2
   contact in the P break (4570), which puts the keeper gate at 4965-5965; IN2 fingers under the keeper;
   the Z contact 470 nm past them (5900, joined in band li1, `nblock_tail(z_in_band=True)`); the inverter
-  and the X contact, 7680. Keeping the keeper clear of the IN2 contact and the N-free window around the Z
-  contact take 420 nm together. With the 255 nm grid shift that makes 675 nm, and 15 sites would need 480.
+  and the X contact, 7680. The keeper gate starts 395 nm past the IN2 contact and has to reach the Z
+  contact. So the keeper, not the P row's contents, sets where the inverter starts. 15 sites would need
+  480 nm less.
 - d3lin: at committed sizes the P row alone needs 6.55 um before any contact. That is nine standard-Vt
   fingers at 480 nm, plus the 1.0 um keeper with its 600 nm hvtp gap: 14 sites. The 13-site target
   needs fewer precharge or inverter fingers, a sizing decision.
 - Not built: a poly contact on one track only, so that the other net's gates could pass under it. It
-  misses by 10 nm either way (poly.2 to the other track, against licon.9/licon.14 to the diffusions).
+  misses by 10 to 30 nm (poly.2 to the other track, against licon.9/licon.14 to the diffusions).
