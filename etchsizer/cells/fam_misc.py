@@ -268,6 +268,7 @@ def _landing_m1(xc: int, yc: int) -> db.Box:
 
 
 def _gap(a, b) -> float:
+    """Euclidean distance between boxes a and b (0 where they touch or overlap)."""
     dx = max(b.left - a.right, a.left - b.right, 0)
     dy = max(b.bottom - a.top, a.bottom - b.top, 0)
     return (dx * dx + dy * dy) ** 0.5

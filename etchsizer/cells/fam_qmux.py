@@ -31,7 +31,7 @@ from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, li_grid_x
 from .fam_misc import _alt_from, _band_bar, _n_land_y, _p_landing_y, n_join, nblock_tail, p_tracks
-from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, sd_x, two_pass
+from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
 
@@ -499,13 +499,6 @@ def _x_riser(pl: Plan, s, k: int, side: str) -> db.Box:
             pl.li("X", col.left, col.bottom, col.right, col.top)
             return pl.li_m1("X", xl + w // 2, ym)["met1"]
     raise EtchError(f"{pl.name}: no li1 column from the X strap at x={s.geom.sd_x[k]} to the P region")
-
-
-def _band_land(pl: Plan, net: str, s, k: int) -> db.Box:
-    """N strap k of strip s into the middle band with a met1 landing there (two stacked mcons at
-    ``plan.pad_m1_y``); returns the met1."""
-    pl.to_band(net, s, k, H.band_top)
-    return pl.li_m1(net, s.geom.sd_x[k], pad_m1_y())["met1"]
 
 
 def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
