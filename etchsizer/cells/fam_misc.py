@@ -89,18 +89,6 @@ def alt(nf: int, first: str, second: str) -> list[str]:
     return [first if i % 2 == 0 else second for i in range(nf + 1)]
 
 
-def series_sd(nf: int, g_rail: str, g_out: str, rail: str, inner: str, out: str) -> tuple[list[str], list[str]]:
-    """One strip for rail -g_rail- inner -g_out- out with nf fingers per device, fingers grouped per device.
-
-    The g_rail fingers come first and end on an inner strap shared with the g_out fingers:
-    nf=1 [rail inner out], nf=2 [inner rail inner out inner], nf=3 [rail inner rail inner out inner out].
-    Returns (gates, sd); the shared inner strap is S/D index nf.  For nf >= 2 the inner straps must be
-    joined by the caller (in met1 through the N or P region, ``n_join``, ``Plan.m1_straps``)."""
-    a = [rail if (nf - i) % 2 else inner for i in range(nf + 1)]
-    b = [inner if i % 2 == 0 else out for i in range(nf + 1)]
-    return [g_rail] * nf + [g_out] * nf, a + b[1:]
-
-
 def _band_bar(pl: Plan, net: str, xs: list[int]) -> None:
     if len(set(xs)) > 1:
         h = _li_half()
@@ -259,6 +247,21 @@ def p_tracks() -> dict:
     return {"land": _p_landing_y(), "top": (top - w, top), "low": low}
 
 
+def _landing_m1(xc: int, yc: int) -> db.Box:
+    """The met1 of ``Plan.li_m1`` at (xc, yc)."""
+    s, h = R.nm("ct.1"), 2 * R.nm("ct.1") + R.nm("ct.2")
+    y0 = yc - h // 2
+    y0 -= y0 % 5
+    return db.Box(xc - s // 2 - R.nm("m1.4"), y0 - R.nm("m1.5"), xc - s // 2 + s + R.nm("m1.4"), y0 + h + R.nm("m1.5"))
+
+
+def _gap(a, b) -> float:
+    """Euclidean distance between boxes a and b (0 where they touch or overlap)."""
+    dx = max(b.left - a.right, a.left - b.right, 0)
+    dy = max(b.bottom - a.top, a.bottom - b.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
 def _clear(box, layer: str, net: str, shapes: list) -> bool:
     """``box`` keeps layer spacing from every shape of another net in (layer, net, box) ``shapes``."""
     sp = R.nm({"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}[layer])
@@ -271,7 +274,8 @@ def _clear(box, layer: str, net: str, shapes: list) -> bool:
     return True
 
 
-def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_left: bool = False) -> dict:
+def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_left: bool = False,
+                x_min: int | None = None, z_in_band: bool = False) -> dict:
     """The tail of a compact N-block dynamic cell, right of its dynamic stage (two poly tracks, ``Plan.tstrip``).
 
     keeper    pfet_01v8_hvt (p: w_keep, l_keep), S/D [x_net, VPWR], gate z_net: at the first place right of the
@@ -290,20 +294,32 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     (``p_tracks()['land']``) under a bar along the top track; met1 elsewhere in the P region must stay left of
     the keeper.  ``x_left``: x_net's contact stands left of the inverter instead, under the keeper's hvtp gap, with
     its met1 landing (``pad_m1``) below z_net's met1 and no column (x_col None); the caller joins that landing.
-    Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "x_land" (the landing's met1)}.
+    With ``x_min`` the keeper may instead stand on its own diffusion from S/D x ``x_min`` on, when
+    ``pre`` does not end on x_net: its x_net strap then gets a landing on that track too ("keeper_land", for the
+    caller's bar; None when shared or when x_net's li1 already reaches the strap).  ``z_in_band`` (no ``under``):
+    z_net's contact joins its drains' li1 bar along the band instead of rising to the P-region met1, so that
+    it may stand anywhere along the keeper's gate.
+    Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "x_land" (the landing's met1),
+    "keeper_land"}.
     """
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
     lk = p["l_keep"]
     lkn = nm(lk)
     tr = p_tracks()
     kd = {"gates": [z_net], "sd": [x_net, "VPWR"], "w": p["w_keep"], "model": KEEPER, "l": lk}
-    if pre.side != "p" or pre.sd[-1] != x_net:
+    shared = pre.side == "p" and pre.sd[-1] == x_net
+    if not shared and x_min is None:
         raise EtchError(f"{pl.name}: the keeper shares {x_net} with a P strip ending on {x_net}")
     w = R.nm("ct.1") + 2 * R.nm("ct.4")           # the li1 column is as wide as its landing's li1
     li_top = tr["low"] + (2 * R.nm("ct.1") + R.nm("ct.2")) // 2 + R.nm("ct.4")
 
+    if z_in_band and under is not None:
+        raise EtchError(f"{pl.name}: z_in_band leaves no room for devices under the keeper")
+
     def z_shapes(c: int) -> list:
         sh = pl.track_pad_shapes(z_net, c)
+        if z_in_band:
+            return [("poly", z_net, sh["poly"]), ("li1", z_net, sh["li"])]
         s, sp, e = R.nm("ct.1"), R.nm("ct.2"), R.nm("ct.4")
         y0 = tr["low"] - (2 * s + sp) // 2
         y0 -= y0 % 5
@@ -314,17 +330,23 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
                                        y0 + 2 * s + sp + R.nm("m1.5")))]
     # the keeper and its contact in line with its gate, whose li1 column and landing clear the keeper's straps
     cz = None
-    for x0 in range(pre.geom.sd_x[-1], pre.geom.sd_x[-1] + 40 * SITE, 5):
-        kc = pl.share(pre, x0, 1, p["w_keep"])
+    start = pre.geom.sd_x[-1] if x_min is None else x_min
+    for x0 in range(start, start + 40 * SITE, 5):
+        kc = pl.share(pre, x0, 1, p["w_keep"]) if shared else None
         if kc is False:
             continue
         dry = pl.tstrip_dry("p", x0, contacts=kc, **kd)
-        if not pl.tstrip_fits(dry, (pre.geom.diff,)):
+        if not pl.tstrip_fits(dry, (pre.geom.diff,) if shared else ()):
             continue
         g = dry["geom"].gate_x[0]
+        # a keeper on its own diffusion: a landing on its x_net strap, unless x_net's li1 already reaches it
+        s0 = dry["geom"].straps[0]
+        near_x = [] if shared else [b for n, b in pl.shapes["li1"] if n == x_net and _gap(b, s0) < R.nm("li.3")]
+        land_k = not shared and not near_x
+        own = dry["shapes"] + ([("met1", x_net, _landing_m1(x0, tr["land"]))] if land_k else [])
         for c in range(g - lkn // 2, g + lkn // 2 + 1, 5):
             zs = z_shapes(c)
-            if pl.fits(zs) and all(_clear(b, lay, n, dry["shapes"]) for lay, n, b in zs if lay != "poly"):
+            if pl.fits(zs) and all(_clear(b, lay, n, own) for lay, n, b in zs if lay != "poly"):
                 cz = c
                 break
         if cz is not None:
@@ -332,10 +354,22 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     if cz is None:
         raise EtchError(f"{pl.name}: no place for the keeper and its contact: widen the search")
     keep = pl.tstrip("p", x0, contacts=kc, **kd)
-    pl.bridge(pre, keep, always=True)
-    pl.track_pad(z_net, [cz])
-    pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
-    lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
+    if shared:
+        pl.bridge(pre, keep, always=True)
+    lxk = pl.li_m1(x_net, x0, tr["land"])["met1"] if land_k else None
+    for b in near_x:
+        # x_net's li1 that comes near the keeper's strap: the gap between them closed up where they face
+        s0 = keep.geom.straps[0]
+        x1, x2 = max(b.left, s0.left), min(b.right, s0.right)
+        y1, y2 = max(b.bottom, s0.bottom), min(b.top, s0.top)
+        if x2 < x1 and y2 > y1:
+            pl.li(x_net, x2, y1, x1, y2)
+        elif y2 < y1 and x2 > x1:
+            pl.li(x_net, x1, y2, x2, y1)
+    zc = pl.track_pad(z_net, [cz])
+    if not z_in_band:
+        pl.li(z_net, cz - w // 2, H.side_li_top - 5, cz + w // 2, li_top)
+        lzk = pl.li_m1(z_net, cz, tr["low"])["met1"]
     nstrip = under(pl, cz) if under is not None else None
     # the inverter: N and P strips from one S/D x
     sdn, sdp = _alt_from(nfn, "VGND", z_net), _alt_from(nfp, "VPWR", z_net)
@@ -365,17 +399,20 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
                 pl.to_band(z_net, s, k)
                 zx.append(s.geom.sd_x[k])
     _band_bar(pl, z_net, zx)
-    zp = min(invp.geom.sd_x[k] for k, net in enumerate(invp.sd) if net == z_net)
-    lzi = pl.li_m1(z_net, zp, tr["low"])["met1"]
-    hw = R.nm("m1.1") // 2
-    pl.m1(z_net, lzk.left, tr["low"] - hw, lzi.right, tr["low"] + hw)
+    if z_in_band:
+        pl.li(z_net, zc["li"].right - 5, H.band_bottom, min(zx) - _li_half() + 5, H.band_top)
+    else:
+        zp = min(invp.geom.sd_x[k] for k, net in enumerate(invp.sd) if net == z_net)
+        lzi = pl.li_m1(z_net, zp, tr["low"])["met1"]
+        hw = R.nm("m1.1") // 2
+        pl.m1(z_net, lzk.left, tr["low"] - hw, lzi.right, tr["low"] + hw)
     if x_left:
         # x_net's contact between the keeper's gate and the inverter's first gate, its landing under z_net's met1
         gx = min(invn.geom.gate_x[0], invp.geom.gate_x[0])
         cx = pl.track_pad(x_net, range(keep.geom.gate_x[0], gx + 1, 5))["x"]
         lx = pl.pad_m1(x_net, cx)["met1"]
         return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": None,
-                "x_land": lx}
+                "x_land": lx, "keeper_land": lxk}
     # x_net's contact right of z_net's drains, a met1 column up to the top track
     zr = max(zx) + _li_half()
     cx = pl.track_pad(x_net, range(_up(zr + R.nm("li.3") + R.nm("licon.1") // 2 + R.nm("li.5"), 5),
@@ -383,7 +420,7 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     lx = pl.pad_m1(x_net, cx)["met1"]
     col = pl.m1(x_net, lx.left, lx.bottom, lx.right, tr["top"][1])
     return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": col,
-            "x_land": lx}
+            "x_land": lx, "keeper_land": lxk}
 
 
 # -- families ------------------------------------------------------------------------------------
