@@ -85,11 +85,11 @@ module es_aog_d3l_1 (input A, input B, input G, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (A => Z) = (0.103:0.103:0.158, 0.103:0.103:0.158);
+    (A => Z) = (0.106:0.106:0.162, 0.106:0.106:0.162);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.102:0.102:0.157, 0.102:0.102:0.157);
+    (B => Z) = (0.106:0.106:0.162, 0.106:0.106:0.162);
     // G -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (G => Z) = (0.115:0.115:0.180, 0.192:0.192:0.276);
+    (G => Z) = (0.118:0.118:0.184, 0.195:0.195:0.280);
   endspecify
 endmodule
 
@@ -123,13 +123,13 @@ module es_aog_dom_1 (input CK, input A, input B, input G, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (A => Z) = (0.111:0.111:0.174, 0.111:0.111:0.174);
+    (A => Z) = (0.124:0.124:0.193, 0.124:0.124:0.193);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.111:0.111:0.173, 0.111:0.111:0.173);
+    (B => Z) = (0.123:0.123:0.192, 0.123:0.123:0.192);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.132:0.132:0.213, 0.178:0.178:0.259);
+    (CK => Z) = (0.144:0.144:0.232, 0.198:0.198:0.286);
     // G -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (G => Z) = (0.125:0.125:0.200, 0.125:0.125:0.200);
+    (G => Z) = (0.137:0.137:0.217, 0.137:0.137:0.217);
   endspecify
 endmodule
 
@@ -328,13 +328,13 @@ module es_qmux_d3lci_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI1 => Z) = (0.143:0.143:0.223, 0.235:0.235:0.339);
+    (CI1 => Z) = (0.135:0.135:0.213, 0.230:0.230:0.332);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI2 => Z) = (0.135:0.135:0.209, 0.216:0.216:0.313);
+    (CI2 => Z) = (0.127:0.127:0.200, 0.211:0.211:0.307);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.133:0.133:0.206, 0.133:0.133:0.206);
+    (IN1 => Z) = (0.126:0.126:0.197, 0.126:0.126:0.197);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.123:0.123:0.188, 0.123:0.123:0.188);
+    (IN2 => Z) = (0.116:0.116:0.179, 0.116:0.116:0.179);
   endspecify
 endmodule
 
@@ -368,13 +368,13 @@ module es_qmux_d3lin_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.142:0.142:0.222, 0.142:0.142:0.222);
+    (CI1 => Z) = (0.143:0.143:0.224, 0.143:0.143:0.224);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.133:0.133:0.204, 0.133:0.133:0.204);
+    (CI2 => Z) = (0.131:0.131:0.203, 0.131:0.131:0.203);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN1 => Z) = (0.142:0.142:0.220, 0.147:0.147:0.212);
+    (IN1 => Z) = (0.143:0.143:0.223, 0.149:0.149:0.216);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN2 => Z) = (0.138:0.138:0.211, 0.130:0.130:0.190);
+    (IN2 => Z) = (0.138:0.138:0.212, 0.133:0.133:0.194);
   endspecify
 endmodule
 
@@ -408,15 +408,15 @@ module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, outp
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.131:0.131:0.204, 0.131:0.131:0.204);
+    (CI1 => Z) = (0.145:0.145:0.232, 0.145:0.145:0.232);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.131:0.131:0.206, 0.131:0.131:0.206);
+    (CI2 => Z) = (0.147:0.147:0.236, 0.147:0.147:0.236);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.140:0.140:0.224, 0.392:0.392:0.563);
+    (CK => Z) = (0.159:0.159:0.257, 0.334:0.334:0.484);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.118:0.118:0.182, 0.118:0.118:0.182);
+    (IN1 => Z) = (0.135:0.135:0.213, 0.135:0.135:0.213);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.118:0.118:0.181, 0.118:0.118:0.181);
+    (IN2 => Z) = (0.133:0.133:0.209, 0.133:0.133:0.209);
   endspecify
 endmodule
 
