@@ -161,8 +161,9 @@ new family is therefore its cells' three sources and one decorated generator, no
   diffusion less the gates to a contacted S/D of its net), two poly tracks (N gates end low, P gates start
   high, so N devices may stand under a P keeper: `tstrip`, `fit_tstrip`, `share`, `bridge`, `track_pad`), met1
   landings on side contacts, straps and under contacts (`side_pad_m1`, `pad_m1`, `strap_m1`, `li_m1_below`,
-  `m1_straps`), `join_across`, `pin_tab`, and the compact N-block tail `fam_misc.nblock_tail`. Every logic
-  cell but es_tie_2 and the qmux and aog cells is drawn with it; those keep the column model.
+  `m1_straps`), `join_across`, `pin_tab`, and the compact N-block tail `fam_misc.nblock_tail`. Issue 16 drew
+  the qmux and aog cells with it too (`nblock_tail` options `x_left`, `x_min`, `z_in_band`); every logic cell
+  but es_tie_2 is drawn with it, es_tie_2 keeps the column model.
 - A logic cell's nwell reaches `template.nwell_overhang()` (difftap.8 - difftap.3/2 = 60 nm) past its sides,
   so that a compact cell whose P diffusion is 150 nm from its side keeps difftap.8 at an open row end; the
   abutment array also places every cell at open row ends.
@@ -200,9 +201,28 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 - All seven dynamic-family cells pass every stated limit on their extracted RC netlists at tt, ss, ff and
   ff 100C (`make check`; figures in `reports/dynamic_cells.md`) and are in the library and its views.
   Their sizes: es_aog_dom_1, es_or2p_d3l_1 from the sizing loop at ss (es_aog_dom_1's knee then raised by hand
-  to the top of its width box, same area, after it missed 250 ps by 3 ps on its RC extraction), es_qmux_dom_1
-  and es_qmux_d3lin_1 set by hand at the drive corner of the box after the loop (60 candidates) found no
-  feasible point; each cell's params.yaml says which.
+  to the top of its width box, same area, after it missed 250 ps by 3 ps on its RC extraction), es_qmux_d3lin_1
+  set by hand at the drive corner of the box after the loop (60 candidates) found no feasible point, and
+  es_qmux_dom_1 set by hand at nf_pd 2, nf_foot 2 (issue 16: the fewest fingers whose ss evaluation delay
+  stays within 250 ps; 19 sites on the compact kit); each cell's params.yaml says which.
+
+### The qmux and (A+B)G cells on the compact kit (issue 16)
+
+The five cells are drawn with the compact kit's primitives (`cells/fam_qmux.py`, `cells/fam_aog.py`; the old
+column generators `QPlan` and `Fit` are gone). Sites (`python -m etchsizer check -j 8` on the landing's commit;
+docs/decisions.md has what sets each width): es_qmux_d3lci_1 16 (was 23, target 12), es_qmux_d3lin_1 19 (26,
+target 13), es_qmux_dom_1 19 (33, target 16; at nf_pd 2, nf_foot 2 instead of 3 and 3), es_aog_d3l_1 11 (18,
+target 10), es_aog_dom_1 17 (23, target 12). Every target is missed and each miss is a row of the unmet list.
+Every dynamic cell draws across the sizing loop's box (`tests/test_cells.py::
+test_compact_dynamic_cells_draw_across_the_sizing_box`: four points of the box, each drawn between taps, clean
+in our relaxed check and Magic DRC, and matching its schematic rendered at the same sizes in LVS).
+
+The sizing loop's box is listed per cell and device group in `reports/dynamic_cells.md` (`sizing/size.py:
+spans`): an nfet's per-finger width is 0.70-0.745 um and a standard-Vt pfet's 0.70-0.985 um, so with 1-3
+fingers an nfet group's total width moves over three separate intervals (longest run 1:1.06) and a pfet
+group over 1.40-2.955 um (1:2.11), against the issue's 1:3 with no gap over 10 %. The two ways to widen it
+(narrow fingers with side-by-side licons; a shorter middle band) are worked out in docs/decisions.md with
+their numbers; neither is built, and the range is a row of the unmet list.
 
 ## The sizing loop (issue 4)
 
