@@ -120,6 +120,14 @@ def _apart(rt: Router, net: str, b: db.Box) -> bool:
     return with_b.space_check(sp).count() <= own.merged().space_check(sp).count()
 
 
+def router_l1m1_pads() -> tuple[tuple[int, int], ...]:
+    """Half sizes (x, y; nm) of the met1 pad of the router's L1M1 via alone (mcon, m1.5 / m1.4 at the kit's
+    minimum), either way round."""
+    h = R.nm("ct.1") // 2
+    wide, narrow = h + nm(R.minimum("m1.5")), h + nm(R.minimum("m1.4"))
+    return ((wide, narrow), (narrow, wide))
+
+
 def router_via_pads() -> tuple[tuple[int, int], ...]:
     """Half sizes (x, y; nm) of the met1 a router puts on a li1 pin, either way round: the L1M1 via's pad
     (mcon, m1.5 / m1.4 at the kit's minimum) with an M1M2 via stacked on it (via.1a, via.5a / via.4a), since
@@ -130,23 +138,28 @@ def router_via_pads() -> tuple[tuple[int, int], ...]:
     return ((wide, narrow), (narrow, wide))
 
 
-def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
-    """True if the router's via stack on a li1 pin (``router_via_pads``: an mcon with an M1M2 via on it)
-    fits somewhere on the pin square of half-size ``land`` around (x, y) with the minimum met1 spacing to
-    every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router, whatever its net)."""
-    h = R.nm("ct.1") // 2
-    sp = nm(R.minimum("m1.2"))
-    step = nm(R.grid)
-    play = land - h
-    for ax, ay in router_via_pads():
-        for dx in range(-play, play + 1, step):
-            for dy in range(-play, play + 1, step):
-                cx, cy = x + dx, y + dy
-                a = db.Box(cx - ax - sp, cy - ay - sp, cx + ax + sp, cy + ay + sp)
-                if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top
-                           for _, o in met1):
-                    return True
+def _pad_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, pads, sp: int) -> bool:
+    for ax, ay in pads:
+        a = db.Box(cx - ax - sp, cy - ay - sp, cx + ax + sp, cy + ay + sp)
+        if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top for _, o in met1):
+            return True
     return False
+
+
+def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
+    """True if the router can reach a li1 pin square of half-size ``land`` around (x, y) with the minimum met1
+    spacing to every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router, whatever its
+    net): the L1M1 via alone (``router_l1m1_pads``) at the pin's centre, where both routing tracks cross, and the
+    via stack (``router_via_pads``: an M1M2 via on the mcon) somewhere on the pin.  OpenROAD's detailed router
+    found no access point on two pins that passed the stack test alone, each only with the mcon 20 nm off the
+    centre (es_qmux_d3lci_1 CI2, es_qmux_d3lin_1 IN2, issue 16; docs/decisions.md)."""
+    sp = nm(R.minimum("m1.2"))
+    if not _pad_clear(met1, x, y, router_l1m1_pads(), sp):
+        return False
+    step = nm(R.grid)
+    play = land - R.nm("ct.1") // 2
+    return any(_pad_clear(met1, x + dx, y + dy, router_via_pads(), sp)
+               for dx in range(-play, play + 1, step) for dy in range(-play, play + 1, step))
 
 
 def _pin(d: Drawer, net: str, x: int, y: int, land: int) -> None:
