@@ -107,31 +107,15 @@ def lef_macros(lef: Path = CELL_LEF) -> dict[str, dict]:
     return out
 
 
-def _router_pads() -> tuple[float, tuple, float, tuple]:
-    """The mcon's half size, the met1 pads of the router's via stack on a li1 pin (pins.router_via_pads),
-    the minimum met1 spacing and the met1 pads of the L1M1 via alone (pins.router_l1m1_pads), in um."""
-    from ..cells.pins import router_l1m1_pads, router_via_pads
-    r = load_rules()
-    um = lambda pads: tuple((a / 1000, b / 1000) for a, b in pads)
-    return (r.nm("ct.1") / 2000, um(router_via_pads()), r.minimum("m1.2"), um(router_l1m1_pads()))
-
-
-def _clear(obs: list, cx: float, cy: float, pads, space: float) -> bool:
-    for hx, hy in pads:
-        a = (cx - hx - space, cy - hy - space, cx + hx + space, cy + hy + space)
-        if not any(a[0] < o[2] - 1e-6 and o[0] < a[2] - 1e-6 and a[1] < o[3] - 1e-6 and o[1] < a[3] - 1e-6
-                   for o in obs):
-            return True
-    return False
-
-
 def unreachable_pins(macro: dict) -> list[str]:
-    """Signal pins on li1 that the router cannot reach (``pins.via_clear``'s model): the L1M1 via alone at the
-    pin's centre, or the via stack (an L1M1 via with an M1M2 via on it) at every place where the mcon fits on
-    the pin, comes within the met1 spacing of a met1 obstruction of the cell (OpenROAD routes no li1, so such
-    a pin ends the flow with DRT-0073 "No access point", or, from met2, with met1 spacing faults beside it)."""
-    _MCON_HALF, _PADS, _MET1_SPACE, _L1M1 = _router_pads()
-    obs = [r for lay, r in macro["obs"] if lay == "met1"]
+    """Signal pins on li1 that the router cannot reach by ``pins.via_clear``'s model (the L1M1 via at the pin
+    square's centre, and from there the via stack to met2 or a met1 wire one track long, all keeping the met1
+    spacing to the cell's met1 obstructions): OpenROAD routes no li1, so such a pin ends the flow with DRT-0073
+    "No access point" (or, from met2, with met1 spacing faults beside it)."""
+    import klayout.db as kdb
+    from ..cells.pins import via_clear
+    um = lambda v: int(round(v * 1000))
+    obs = [("obs", kdb.Box(*(um(v) for v in r))) for lay, r in macro["obs"] if lay == "met1"]
     bad = []
     for pin, ports in macro["ports"].items():
         if macro["pins"].get(pin) not in ("INPUT", "OUTPUT"):
@@ -140,14 +124,9 @@ def unreachable_pins(macro: dict) -> list[str]:
             continue
         ok = False
         for lay, (x0, y0, x1, y1) in ports:
-            if lay != "li1" or ok or x1 - x0 < 2 * _MCON_HALF or y1 - y0 < 2 * _MCON_HALF:
-                continue
-            if not _clear(obs, (x0 + x1) / 2, (y0 + y1) / 2, _L1M1, _MET1_SPACE):
-                continue
-            steps = 8
-            xs = [x0 + _MCON_HALF + (x1 - x0 - 2 * _MCON_HALF) * i / steps for i in range(steps + 1)]
-            ys = [y0 + _MCON_HALF + (y1 - y0 - 2 * _MCON_HALF) * i / steps for i in range(steps + 1)]
-            ok = any(_clear(obs, cx, cy, _PADS, _MET1_SPACE) for cx in xs for cy in ys)
+            if lay == "li1" and not ok:
+                land = min(um(x1) - um(x0), um(y1) - um(y0)) // 2
+                ok = via_clear(obs, (um(x0) + um(x1)) // 2, (um(y0) + um(y1)) // 2, land)
         if not ok:
             bad.append(pin)
     return bad

@@ -64,10 +64,18 @@ def qmux_d3lin(name: str, p) -> tuple:
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
-    return two_pass(name, lambda pl: _in_plan(pl, p, nfd, nfp))
+    err = None
+    for shift in range(0, 2 * SITE + 1, 40):
+        # IN2's contact from its first place on, 40 nm at a time, where that place leaves its pin no way out for
+        # the router (``pins.via_clear``: met1 above, beside and below it at committed sizes)
+        try:
+            return two_pass(name, lambda pl: _in_plan(pl, p, nfd, nfp, shift))
+        except EtchError as e:
+            err = e
+    raise err
 
 
-def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
+def _in_plan(pl: Plan, p, nfd: int, nfp: int, in2_shift: int = 0) -> None:
     """es_qmux_d3lin on the compact kit, left to right::
 
         P          (free)          [V -IN1- p1 .. p1 -IN2- X ..]        (free)        keeper  INVP
@@ -76,7 +84,8 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
 
     The CI1 fingers from the left edge with their contact over the first n1; the pull-down core (IN1 fingers
     then IN2 fingers on X) under the precharge stack (IN1 fingers then IN2 fingers on p1), each IN net's contact
-    at the core's side (IN1 left, IN2 right), its N and P gates reaching it along the two tracks; then
+    at the core's side (IN1 left, IN2 right; ``in2_shift`` nm further right where ``qmux_d3lin`` needs it), its N
+    and P gates reaching it along the two tracks; then
     ``nblock_tail`` and the inverter.  A precharge ending on X (odd finger count) shares it with the keeper, the
     CI2 fingers stand under the keeper with their contact beside them (as drawn above); otherwise the CI2
     fingers stand before the keeper (its own diffusion, Z joined in band li1) with their contact in the P gap.
@@ -136,7 +145,7 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     # fingers: under the keeper with their contact beside them (shared X), or before the keeper with their
     # contact in the P gap
     c2 = max([core.geom.gate_x[-1] + g_sp] + ([] if shared else [pre.geom.gate_x[-1] + g_sp]) +
-             [b.right + c_sp - c_half for b in _band_li(pl)])
+             [b.right + c_sp - c_half for b in _band_li(pl)]) + in2_shift
     c2 = next(x for x in range(-(-c2 // 5) * 5, c2 + 2 * pitch, 5) if pin_reach(x, pl.width))
     last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
     pl.track_pad("IN2", near(c2, c2, c2 + 4 * pitch), pin=True)
@@ -186,7 +195,12 @@ def qmux_d3lci(name: str, p) -> tuple:
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
-    return two_pass(name, lambda pl: _ci_plan(pl, p, nfd, nfp))
+    if nfd == nfp:
+        try:
+            return two_pass(name, lambda pl: _ci_plan(pl, p, nfd, nfp, aligned=True))
+        except EtchError:
+            pass    # e.g. a pin the router cannot reach (pins.via_clear): the contacts at the core's sides
+    return two_pass(name, lambda pl: _ci_plan(pl, p, nfd, nfp, aligned=False))
 
 
 def _x_riser(pl: Plan, s, k: int, side: str) -> db.Box:
@@ -203,7 +217,7 @@ def _x_riser(pl: Plan, s, k: int, side: str) -> db.Box:
     raise EtchError(f"{pl.name}: no li1 column from the X strap at x={s.geom.sd_x[k]} to the P region")
 
 
-def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
+def _ci_plan(pl: Plan, p, nfd: int, nfp: int, aligned: bool) -> None:
     """es_qmux_d3lci on the compact kit, left to right::
 
         P           (free)        [p1 -CI1- V .. p1 -CI2- X .. p1/X]   (free)   keeper    INVP
@@ -214,10 +228,11 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     then CI2 fingers on V) under the precharge stack (CI1 fingers then CI2 fingers on p1); the IN2 fingers after
     it, their contact in the P gap before the keeper (``nblock_tail``: keeper on its own diffusion, its Z
     contact right of the IN2 fingers joined to the Z drains in band li1, the inverter, X's contact; a precharge
-    ending on X shares it with the keeper).  With as many precharge as pull-down fingers
-    the two strips stand column on column and each CI contact sits in line over its fingers' inner node (N n1
-    or n2 under P V or X); otherwise each CI net's contact stands at the core's side (CI1 left, CI2 right), its
-    N and P gates reaching it along the two tracks.  X straps of the IN fingers rise in li1 columns to the
+    ending on X shares it with the keeper).  ``aligned`` (as many precharge as pull-down fingers): the two
+    strips stand column on column and each CI contact sits in line over its fingers' inner node (N n1 or n2 under
+    P V or X); ``qmux_d3lci`` falls back to the other plan where that fails (at nf 2 the CI2 pin has met1 on
+    every side, ``pins.via_clear``).  Otherwise each CI net's contact stands at the core's side (CI1 left, CI2
+    right), its N and P gates reaching it along the two tracks.  X straps of the IN fingers rise in li1 columns to the
     P-region met1 track, the precharge's and keeper's X straps land on it, a bar along the top track joins them
     to the tail's X column.  p1: li1 across the band (side contacts) or met1 landings low in the P region joined
     along the band's bottom (in-line contacts).  n1 and n2 in met1 along the N region (disjoint spans)."""
@@ -226,7 +241,6 @@ def _ci_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     g_sp = R.nm("licon.1") // 2 + R.nm("licon.8") + R.nm("poly.2") + nm(L_MIN) // 2   # contact-gate (poly)
     brk = 2 * HALF_SD + R.nm("difftap.3")                                # S/D to S/D across a break
     ym = _p_landing_y()
-    aligned = nfd == nfp
     # IN1 fingers, their contact over the first n1, X straps up to the P track
     sda = _alt_from(nfd, "n1", "X")
     ga = pl.tstrip("n", x0, ["IN1"] * nfd, sda, p["w_pd"])

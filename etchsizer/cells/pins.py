@@ -146,20 +146,31 @@ def _pad_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, pads, sp: int) 
     return False
 
 
+def _exit_clear(met1: list[tuple[str, db.Box]], x: int, y: int, sp: int) -> bool:
+    """A met1 wire of the kit's minimum width from (x, y) one met1 track pitch long in some direction (east,
+    west, north or south) that keeps the kit's met1 spacing to every shape in ``met1``."""
+    hw = nm(R.minimum("m1.1")) // 2
+    reach = nm(R.t("met1_tracks")["pitch"]) + hw + sp
+    half = hw + sp
+    for a in (db.Box(x, y - half, x + reach, y + half), db.Box(x - reach, y - half, x, y + half),
+              db.Box(x - half, y, x + half, y + reach), db.Box(x - half, y - reach, x + half, y)):
+        if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top for _, o in met1):
+            return True
+    return False
+
+
 def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
-    """True if the router can reach a li1 pin square of half-size ``land`` around (x, y) with the minimum met1
-    spacing to every met1 shape in ``met1`` (the cell's own met1 is an obstruction to the router, whatever its
-    net): the L1M1 via alone (``router_l1m1_pads``) at the pin's centre, where both routing tracks cross, and the
-    via stack (``router_via_pads``: an M1M2 via on the mcon) somewhere on the pin.  OpenROAD's detailed router
-    found no access point on two pins that passed the stack test alone, each only with the mcon 20 nm off the
-    centre (es_qmux_d3lci_1 CI2, es_qmux_d3lin_1 IN2, issue 16; docs/decisions.md)."""
+    """True if the router can reach the li1 pin square of half-size ``land`` centred on (x, y), where both routing
+    tracks cross, keeping the kit's met1 spacing to every shape in ``met1`` (the cell's own met1 is an
+    obstruction to the router, whatever its net): the L1M1 via (``router_l1m1_pads``) at the centre, and from
+    there either the via stack up to met2 (``router_via_pads``) or a met1 wire one track pitch long
+    (``_exit_clear``).  OpenROAD's detailed router found no access point on es_qmux_d3lci_1 CI2 and
+    es_qmux_d3lin_1 IN2, which had neither at the centre (the stack fitted only 20 nm off it), and reached every
+    pin that has one (issue 16; docs/decisions.md).  ``land`` is the pin's half size: the mcon must fit on it."""
     sp = nm(R.minimum("m1.2"))
-    if not _pad_clear(met1, x, y, router_l1m1_pads(), sp):
+    if land < R.nm("ct.1") // 2 or not _pad_clear(met1, x, y, router_l1m1_pads(), sp):
         return False
-    step = nm(R.grid)
-    play = land - R.nm("ct.1") // 2
-    return any(_pad_clear(met1, x + dx, y + dy, router_via_pads(), sp)
-               for dx in range(-play, play + 1, step) for dy in range(-play, play + 1, step))
+    return _pad_clear(met1, x, y, router_via_pads(), sp) or _exit_clear(met1, x, y, sp)
 
 
 def _pin(d: Drawer, net: str, x: int, y: int, land: int) -> None:

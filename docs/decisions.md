@@ -778,19 +778,25 @@ generator's searches and the relaxed check confirmed each one.
 - Not built: a poly contact on one track only, so that the other net's gates could pass under it. It
   misses by 10 to 30 nm (poly.2 to the other track, against licon.9/licon.14 to the diffusions).
 
-## 2026-12-17 — The router's pin access: the L1M1 via at the pin's centre (issue 16)
+## 2026-12-17 — The router's pin access: the L1M1 via at the pin's centre and a way out (issue 16)
 
 `make array` on the redrawn cells stopped in the allcells block's global route with DRT-0073 "No access point"
 for es_qmux_d3lci_1 CI2 and es_qmux_d3lin_1 IN2, two li1 pins that `pins.via_clear` had passed. Both sit at the
-band's pin row (y 1.56-1.77 um) with a met1 bar of the cell 0.145 um below (p1 and X along the band's bottom,
-top at 1.415). The old model took the router's via stack (an M1M2 via on the L1M1 via) anywhere on the pin:
-with the mcon 20 nm above the centre the stack's pad keeps exactly 0.14 um. Read against the LEF of the same
-run, the L1M1 via alone at the pin's centre (where both routing tracks cross; pad 0.145 x 0.115 um) fails on
-those two pins and on three more that the router did reach (d3lci CI1, d3lin CI2 and Z), and passes on every
-other pin of the library, including es_aog_dom_1's CK, G and Z and es_qmux_dom_1's CK, CI1 and CI2, which the
-stack model passes only off centre and which the router reached. So the model now asks both: the L1M1 via at
-the centre clear, and the stack somewhere on the pin (`pins.via_clear`, `block/platform.unreachable_pins`; it
-is stricter than the router on those three pins, which is the safe side). The two bars now end at 1.410 um
-(`fam_qmux._band_m1`, derived from the pin row, the L1M1 pad and the kit's m1.2), and every pin of the
-library passes the stricter model (`tests/test_block.py`: `test_every_library_pin_is_reachable`,
-`test_pin_placement_clears_met1` with each limit just met and just missed).
+band's pin row (y 1.56-1.77 um) with a met1 bar of the cell 0.145 um below (p1 and X along the band's bottom).
+The old model took the router's via stack (an M1M2 via on the L1M1 via) anywhere on the pin: with the mcon 20 nm
+above the centre the stack's pad kept exactly 0.14 um. Lowering the bars by 5 nm, so that the L1M1 via alone
+fits at the centre, did not help: the same two pins failed again. Read against the LEF, what sets those two
+apart from the nine other pins of the library whose via stack fits only off centre (es_aog_dom_1 CK, G, Z;
+es_qmux_dom_1 CK, CI1, CI2; d3lci CI1; d3lin CI2, Z), all reached by the router, is that from the centre no
+met1 wire of minimum width one track pitch (0.37 um) long keeps the met1 spacing in any direction: met1 of the
+cell stands above, beside and below each. So the model (`pins.via_clear`, used by the generators, and
+`block/platform.unreachable_pins` on the LEF) is now: the L1M1 via at the pin's centre (where both routing tracks
+cross) clear, and from there either the via stack clear or such a wire; on the LEF of that run it flags exactly
+the two pins. The two cells then: es_qmux_d3lci_1's in-line plan (CI contacts over n1 and n2, 16 sites) leaves
+CI2 no way out at nf 2, so qmux_d3lci draws it where it can (nf 1) and otherwise the plan with the CI contacts
+at the core's sides (18 sites); es_qmux_d3lin_1's IN2 contact moves right 40 nm at a time until its pin has a
+way out (80 nm at committed sizes, 20 sites instead of 19). `tests/test_block.py::test_pin_placement_clears_met1`
+holds each limit just met and just missed, a boxed-in pin and the same pin with the met1 above 5 nm beyond the
+wire's reach. The model is not OpenROAD's pin-access code, only what separates the pins it reached from the two
+it did not; whether it is stricter or looser than the router on other pins is not known, and a pin it passes
+that the router refuses still stops `make array` and test_block.
