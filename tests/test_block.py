@@ -234,25 +234,20 @@ def test_every_library_pin_is_reachable():
 
 def test_pin_placement_clears_met1():
     """pins.via_clear (the generators' pin placement) agrees with the block's reachability check.  Both take the
-    router's L1M1 via at the pin's centre and, from there, its via stack (an M1M2 via on the L1M1 via) or a met1
-    wire one track (0.37 um) long.  Pin 1.0-1.21 um, centre 1.105: met1 above must start at 1.105 + 0.115 + 0.14 =
-    1.360 (the L1M1 pad binds; the wire east or west then leaves); met1 below must end at 0.850; the same across
-    x.  Boxed in (met1 below within the stack's reach, columns left and right and met1 above, each within a
-    wire's reach of 0.37 + 0.07 + 0.14 = 0.58 um): unreachable, the issue-16 faults es_qmux_d3lci_1 CI2 and
-    es_qmux_d3lin_1 IN2 (OpenROAD DRT-0073); with the met1 above 5 nm beyond the north wire's reach: reachable.
-    Each limit just met and just missed."""
+    router's via stack (an M1M2 via on the L1M1 via, pad 0.32 x 0.26 um either way round) at the pin's centre.  Pin
+    1.0-1.21 um, centre 1.105: met1 above must start at 1.105 + 0.13 + 0.14 = 1.375, met1 below end at 0.835, the
+    same across x: each limit just met and just missed.  A pin whose stack fits only off the centre (met1 0.145
+    um below a pin 0.21 um tall, the issue-16 faults es_qmux_d3lci_1 CI2 and es_qmux_d3lin_1 IN2, DRT-0073) is
+    unreachable."""
     from etchsizer.cells.pins import via_clear
     from etchsizer.tech.rules import RULES as R
     land = R.nm("ct.1") // 2 + R.nm("ct.4")   # the pin square's half size (1.0 .. 1.21 um below)
-    box = [(0, 680, 3000, 850), (300, 850, 800, 3000), (1400, 850, 1900, 3000)]
     for obs, reachable in (([], True), ([(0, 1050, 3000, 1150)], False), ([(0, 1300, 3000, 1470)], False),
-                           ([(0, 1355, 3000, 1525)], False), ([(0, 1360, 3000, 1530)], True),
-                           ([(0, 685, 3000, 855)], False), ([(0, 680, 3000, 850)], True),
-                           ([(1355, 0, 1525, 3000)], False), ([(1360, 0, 1530, 3000)], True),
-                           ([(685, 0, 855, 3000)], False), ([(680, 0, 850, 3000)], True),
-                           ([(0, 1600, 3000, 1770)], True),
-                           (box + [(800, 1680, 1400, 2000)], False), (box + [(800, 1690, 1400, 2000)], True),
-                           (box[1:] + [(800, 1680, 1400, 2000)], True)):
+                           ([(0, 1370, 3000, 1540)], False), ([(0, 1375, 3000, 1545)], True),
+                           ([(0, 670, 3000, 840)], False), ([(0, 665, 3000, 835)], True),
+                           ([(1370, 0, 1540, 3000)], False), ([(1375, 0, 1545, 3000)], True),
+                           ([(670, 0, 840, 3000)], False), ([(665, 0, 835, 3000)], True),
+                           ([(0, 685, 3000, 855)], False), ([(0, 1600, 3000, 1770)], True)):
         assert via_clear([("X", db.Box(*o)) for o in obs], 1105, 1105, land) is reachable
         macro = {"pins": {"A": "INPUT"}, "ports": {"A": [("li1", (1.0, 1.0, 1.21, 1.21))]},
                  "obs": [("met1", tuple(v / 1000 for v in o)) for o in obs]}

@@ -108,10 +108,9 @@ def lef_macros(lef: Path = CELL_LEF) -> dict[str, dict]:
 
 
 def unreachable_pins(macro: dict) -> list[str]:
-    """Signal pins on li1 that the router cannot reach by ``pins.via_clear``'s model (the L1M1 via at the pin
-    square's centre, and from there the via stack to met2 or a met1 wire one track long, all keeping the met1
-    spacing to the cell's met1 obstructions): OpenROAD routes no li1, so such a pin ends the flow with DRT-0073
-    "No access point" (or, from met2, with met1 spacing faults beside it)."""
+    """Signal pins on li1 that the router cannot reach by ``pins.via_clear``'s model (the via stack to met2 at the
+    pin square's centre keeping the met1 spacing to the cell's met1 obstructions): OpenROAD routes no li1, so such
+    a pin ends the flow with DRT-0073 "No access point", or leaves the detailed router met1 faults beside it."""
     import klayout.db as kdb
     from ..cells.pins import via_clear
     um = lambda v: int(round(v * 1000))

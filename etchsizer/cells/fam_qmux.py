@@ -15,9 +15,8 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, SITE, li_grid_x, li_grid_y
+from ..tech.template import H, SITE, li_grid_x
 from .fam_misc import _alt_from, _band_bar, _n_land_y, _p_landing_y, n_join, nblock_tail, p_tracks
-from .pins import router_l1m1_pads
 from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
@@ -172,8 +171,7 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int, in2_shift: int = 0) -> None:
         pl.track_pad("CI2", near(c3, c3, gb.geom.gate_x[0]), pin=True)
         t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1], z_in_band=True)
     lx = t["x_col"]
-    y1, y2 = _band_m1()
-    pl.m1("X", xl.left, y1, lx.right, y2)
+    pl.m1("X", xl.left, H.band_bottom, lx.right, H.band_bottom + R.nm("m1.1"))
     if t["keeper_land"] is not None:
         lands.append(t["keeper_land"])
     if lands:
@@ -319,16 +317,6 @@ def _close_li(pl: Plan, net: str) -> None:
                 pl.li(net, x1, y2, x2, y1)
 
 
-def _band_m1() -> tuple[int, int]:
-    """The met1 bar along the band's bottom (X in qmux_d3lin, p1 in qmux_d3lci): m1.1 tall, its top no higher than
-    keeps the router's L1M1 via on a pin at the band's li1 grid row clear of it by the kit's met1 spacing
-    (``pins.via_clear``)."""
-    row = max(y for y in li_grid_y() if H.band_bottom < y < H.band_top)   # the band pins' row
-    top = min(H.band_bottom + R.nm("m1.1"), row - min(a for a, b in router_l1m1_pads()) - nm(R.minimum("m1.2")))
-    top -= top % 5
-    return top - R.nm("m1.1"), top
-
-
 def _band_li(pl: Plan) -> list:
     """li1 of inner nets drawn so far in the middle band or within li.3 of it."""
     return [b for net, b in pl.shapes["li1"] if net not in ("VGND", "VPWR") and b.top > H.band_bottom
@@ -343,7 +331,7 @@ def _p1_low(pl: Plan, pre) -> None:
     if len(ks) < 2:
         return
     w = R.nm("m1.1")
-    y1 = _band_m1()[0]
+    y1 = H.band_bottom
     lows = [pl.li_m1("p1", pre.geom.sd_x[k], p_tracks()["low"])["met1"] for k in ks]
     for m in lows:
         xc = m.center().x

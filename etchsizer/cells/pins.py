@@ -120,14 +120,6 @@ def _apart(rt: Router, net: str, b: db.Box) -> bool:
     return with_b.space_check(sp).count() <= own.merged().space_check(sp).count()
 
 
-def router_l1m1_pads() -> tuple[tuple[int, int], ...]:
-    """Half sizes (x, y; nm) of the met1 pad of the router's L1M1 via alone (mcon, m1.5 / m1.4 at the kit's
-    minimum), either way round."""
-    h = R.nm("ct.1") // 2
-    wide, narrow = h + nm(R.minimum("m1.5")), h + nm(R.minimum("m1.4"))
-    return ((wide, narrow), (narrow, wide))
-
-
 def router_via_pads() -> tuple[tuple[int, int], ...]:
     """Half sizes (x, y; nm) of the met1 a router puts on a li1 pin, either way round: the L1M1 via's pad
     (mcon, m1.5 / m1.4 at the kit's minimum) with an M1M2 via stacked on it (via.1a, via.5a / via.4a), since
@@ -146,31 +138,18 @@ def _pad_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, pads, sp: int) 
     return False
 
 
-def _exit_clear(met1: list[tuple[str, db.Box]], x: int, y: int, sp: int) -> bool:
-    """A met1 wire of the kit's minimum width from (x, y) one met1 track pitch long in some direction (east,
-    west, north or south) that keeps the kit's met1 spacing to every shape in ``met1``."""
-    hw = nm(R.minimum("m1.1")) // 2
-    reach = nm(R.t("met1_tracks")["pitch"]) + hw + sp
-    half = hw + sp
-    for a in (db.Box(x, y - half, x + reach, y + half), db.Box(x - reach, y - half, x, y + half),
-              db.Box(x - half, y, x + half, y + reach), db.Box(x - half, y - reach, x + half, y)):
-        if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top for _, o in met1):
-            return True
-    return False
-
-
 def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
     """True if the router can reach the li1 pin square of half-size ``land`` centred on (x, y), where both routing
-    tracks cross, keeping the kit's met1 spacing to every shape in ``met1`` (the cell's own met1 is an
-    obstruction to the router, whatever its net): the L1M1 via (``router_l1m1_pads``) at the centre, and from
-    there either the via stack up to met2 (``router_via_pads``) or a met1 wire one track pitch long
-    (``_exit_clear``).  OpenROAD's detailed router found no access point on es_qmux_d3lci_1 CI2 and
-    es_qmux_d3lin_1 IN2, which had neither at the centre (the stack fitted only 20 nm off it), and reached every
-    pin that has one (issue 16; docs/decisions.md).  ``land`` is the pin's half size: the mcon must fit on it."""
-    sp = nm(R.minimum("m1.2"))
-    if land < R.nm("ct.1") // 2 or not _pad_clear(met1, x, y, router_l1m1_pads(), sp):
+    tracks cross: its via stack (``router_via_pads``: an M1M2 via on the L1M1 via) at the centre keeps the kit's
+    met1 spacing to every shape in ``met1`` (the cell's own met1 is an obstruction to the router, whatever its
+    net), so that the router may go straight up to met2.  Issue 16 (docs/decisions.md): two pins whose stack fitted
+    only 20 nm off the centre, with met1 on every side, ended the allcells block with DRT-0073 "No access point";
+    six pins whose stack fitted only off the centre but with a met1 way out were reached in allcells, but made the
+    dense shifter_dom block's detailed route crawl (134 violations left after five iterations).  ``land``: the
+    mcon must fit on the pin."""
+    if land < R.nm("ct.1") // 2:
         return False
-    return _pad_clear(met1, x, y, router_via_pads(), sp) or _exit_clear(met1, x, y, sp)
+    return _pad_clear(met1, x, y, router_via_pads(), nm(R.minimum("m1.2")))
 
 
 def _pin(d: Drawer, net: str, x: int, y: int, land: int) -> None:
