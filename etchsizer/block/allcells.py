@@ -82,9 +82,9 @@ def plan(libs: list, cells: list[str] | None = None, trial: bool = False, lef: P
                         + "; ".join(f"{c} not in {v}" for c, v in absent.items())
                         + ": run `make views char` (or give the cells to characterize)")
     if unreachable:
-        raise EtchError("allcells: these cells have li1 pins that no L1M1 via can reach, because the cell's own "
-                        "met1 lies within 0.14 um of every via spot on the pin (OpenROAD would stop with DRT-0073 "
-                        "'No access point'): " + "; ".join(f"{c}: {' '.join(p)}" for c, p in unreachable.items())
+        raise EtchError("allcells: these cells have li1 pins whose via stack at the pin's centre comes within the "
+                        "met1 spacing of the cell's own met1 (pins.via_clear; OpenROAD stops with DRT-0073 'No access "
+                        "point' or leaves met1 faults): " + "; ".join(f"{c}: {' '.join(p)}" for c, p in unreachable.items())
                         + ". Fix the cell layouts (keep internal met1 clear above the pins), then `make views`")
     if not nl.cells:
         raise EtchError("allcells: no cell is in both the LEF and the Liberty: run `make views char`")

@@ -778,25 +778,22 @@ generator's searches and the relaxed check confirmed each one.
 - Not built: a poly contact on one track only, so that the other net's gates could pass under it. It
   misses by 10 to 30 nm (poly.2 to the other track, against licon.9/licon.14 to the diffusions).
 
-## 2026-12-17 — The router's pin access: the L1M1 via at the pin's centre and a way out (issue 16)
+## 2026-12-17 — The router's pin access: the via stack at the pin's centre (issue 16)
 
 `make array` on the redrawn cells stopped in the allcells block's global route with DRT-0073 "No access point"
 for es_qmux_d3lci_1 CI2 and es_qmux_d3lin_1 IN2, two li1 pins that `pins.via_clear` had passed. Both sit at the
 band's pin row (y 1.56-1.77 um) with a met1 bar of the cell 0.145 um below (p1 and X along the band's bottom).
 The old model took the router's via stack (an M1M2 via on the L1M1 via) anywhere on the pin: with the mcon 20 nm
-above the centre the stack's pad kept exactly 0.14 um. Lowering the bars by 5 nm, so that the L1M1 via alone
-fits at the centre, did not help: the same two pins failed again. Read against the LEF, what sets those two
-apart from the nine other pins of the library whose via stack fits only off centre (es_aog_dom_1 CK, G, Z;
-es_qmux_dom_1 CK, CI1, CI2; d3lci CI1; d3lin CI2, Z), all reached by the router, is that from the centre no
-met1 wire of minimum width one track pitch (0.37 um) long keeps the met1 spacing in any direction: met1 of the
-cell stands above, beside and below each. So the model (`pins.via_clear`, used by the generators, and
-`block/platform.unreachable_pins` on the LEF) is now: the L1M1 via at the pin's centre (where both routing tracks
-cross) clear, and from there either the via stack clear or such a wire; on the LEF of that run it flags exactly
-the two pins. The two cells then: es_qmux_d3lci_1's in-line plan (CI contacts over n1 and n2, 16 sites) leaves
-CI2 no way out at nf 2, so qmux_d3lci draws it where it can (nf 1) and otherwise the plan with the CI contacts
-at the core's sides (18 sites); es_qmux_d3lin_1's IN2 contact moves right 40 nm at a time until its pin has a
-way out (80 nm at committed sizes, 20 sites instead of 19). `tests/test_block.py::test_pin_placement_clears_met1`
-holds each limit just met and just missed, a boxed-in pin and the same pin with the met1 above 5 nm beyond the
-wire's reach. The model is not OpenROAD's pin-access code, only what separates the pins it reached from the two
-it did not; whether it is stricter or looser than the router on other pins is not known, and a pin it passes
-that the router refuses still stops `make array` and test_block.
+above the centre the stack's pad kept exactly 0.14 um. Lowering the bars by 5 nm (the L1M1 via alone then fits at
+the centre) did not help: the same two pins failed again. Read against the LEF, what set those two apart from
+the nine other pins whose stack fitted only off centre (es_aog_dom_1 CK, G, Z; es_qmux_dom_1 CK, CI1, CI2;
+d3lci CI1; d3lin CI2, Z), all reached by the router, was that from the centre no met1 wire one track pitch long
+kept the spacing in any direction. A model with that way out passed allcells, but the dense shifter_dom block
+(five rows of sixteen es_qmux_dom_1) then crawled in the detailed route: 304, 239, 280, 139 and 100 violations
+after the first five iterations, more than ten minutes (it had routed in under a minute with the old 33-site
+cell); the run was stopped. So the model is now the strict one: the via stack at the pin's centre, where both
+routing tracks cross, keeps the kit's met1 spacing to every met1 of the cell (`pins.via_clear` for the
+generators, `block/platform.unreachable_pins` on the LEF, `tests/test_block.py::test_pin_placement_clears_met1`
+with each limit just met and just missed). es_qmux_d3lci_1 falls back from its in-line plan (16 sites, its CI2
+pin boxed in) to the plan with the CI contacts at the core's sides (18 sites); es_aog_dom_1, es_qmux_d3lin_1 and
+es_qmux_dom_1 were reworked so that no met1 runs under their band pins (their sections above give the counts).
