@@ -16,7 +16,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE, li_grid_x
-from .fam_misc import _alt_from, _band_bar, _n_land_y, _p_landing_y, n_join, nblock_tail, p_tracks
+from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
 from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
@@ -63,18 +63,10 @@ def qmux_d3lin(name: str, p) -> tuple:
     _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
-    err = None
-    for shift in range(0, 2 * SITE + 1, 40):
-        # IN2's contact from its first place on, 40 nm at a time, where that place leaves its pin no way out for
-        # the router (``pins.via_clear``: met1 above, beside and below it at committed sizes)
-        try:
-            return two_pass(name, lambda pl: _in_plan(pl, p, nfd, nfp, shift))
-        except EtchError as e:
-            err = e
-    raise err
+    return two_pass(name, lambda pl: _in_plan(pl, p, nfd, nfp))
 
 
-def _in_plan(pl: Plan, p, nfd: int, nfp: int, in2_shift: int = 0) -> None:
+def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
     """es_qmux_d3lin on the compact kit, left to right::
 
         P          (free)          [V -IN1- p1 .. p1 -IN2- X ..]        (free)        keeper  INVP
@@ -83,22 +75,22 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int, in2_shift: int = 0) -> None:
 
     The CI1 fingers from the left edge with their contact over the first n1; the pull-down core (IN1 fingers
     then IN2 fingers on X) under the precharge stack (IN1 fingers then IN2 fingers on p1), each IN net's contact
-    at the core's side (IN1 left, IN2 right; ``in2_shift`` nm further right where ``qmux_d3lin`` needs it), its N
-    and P gates reaching it along the two tracks; then
+    at the core's side (IN1 left, IN2 right), its N and P gates reaching it along the two tracks; then
     ``nblock_tail`` and the inverter.  A precharge ending on X (odd finger count) shares it with the keeper, the
     CI2 fingers stand under the keeper with their contact beside them (as drawn above); otherwise the CI2
     fingers stand before the keeper (its own diffusion, Z joined in band li1) with their contact in the P gap.
-    X: the core's X straps (N, and P but a shared end) reach a li1 bar along the band's bottom with one met1
-    landing (two mcons side by side), met1 along the band's bottom to the tail's X contact; a shared end and
-    the keeper land on the P-region track.  p1: met1 landings low in the P region joined along that track.
-    n1 and n2 in met1 along the N region."""
+    X: the core's X straps (N, and P but a shared end) reach a li1 bar along the band's bottom; the first P X
+    strap among them, a shared end and the keeper land on the P-region track, under a met1 bar along the top
+    track to the tail's X contact (no met1 runs along the band under the pins, ``pins.via_clear``).  With one
+    precharge finger the shared end is the precharge's only X: its strap joins the li1 bar and IN2's contact
+    stands right of it.  p1: met1 landings low in the P region, columns down to a met1 bar along the band's
+    bottom (``_p1_low``).  n1 and n2 in met1 along the N region."""
     x0, pitch = edge_sd(), mos_pitch(L_MIN)
     c_sp = 2 * (R.nm("licon.1") // 2 + R.nm("li.5")) + R.nm("li.3")
     c_half = R.nm("licon.1") // 2 + R.nm("li.5")
     g_sp = c_half - R.nm("li.5") + R.nm("licon.8") + R.nm("poly.2") + nm(L_MIN) // 2
     brk = 2 * HALF_SD + R.nm("difftap.3")
     li3, w = R.nm("li.3"), R.nm("li.1")
-    lo = p_tracks()["low"]
     # CI1 fingers, their contact over the first n1
     sda = _alt_from(nfd, "n1", "VGND")
     ga = pl.tstrip("n", x0, ["CI1"] * nfd, sda, p["w_pd"])
@@ -118,37 +110,32 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int, in2_shift: int = 0) -> None:
     # X: N straps up, P straps down to a li1 bar along the band's bottom (a precharge ending on X shares it
     # with the keeper instead, landed on the P-region track)
     shared = sdp[-1] == "X"
-    # the bar takes X's met1 landing (two mcons side by side, met1 m1.2 above the N region's landings) in its height
-    yr = _n_land_y()[1] - R.nm("ct.4") + R.nm("m1.4") + R.nm("m1.2") + R.nm("m1.4") + R.nm("ct.1") // 2
-    yr = -(-yr // 5) * 5
-    bar = (H.band_bottom, max(H.band_bottom + w, yr + R.nm("ct.1") // 2 + R.nm("ct.4")))
+    # the core's X on a P strap (landed on the P-region track below); where the precharge's only X is the end
+    # it shares with the keeper, that strap joins the core's X in band li1 instead (IN2's contact right of it)
+    kx = [k for k, n in enumerate(sdp) if n == "X" and not (shared and k == len(sdp) - 1)]
+    bar = (H.band_bottom, H.band_bottom + w)
     xs = []
     for s, up in ((core, True), (pre, False)):
         for k, n in enumerate(s.sd):
-            if n == "X" and not (shared and s is pre and k == len(sdp) - 1):
+            if n == "X" and not (shared and kx and s is pre and k == len(sdp) - 1):
                 b = s.geom.straps[k]
                 pl.li("X", b.left, b.top - 5 if up else bar[0], b.right, bar[1] if up else b.bottom + 5)
                 xs.append(b)
     pl.li("X", min(b.left for b in xs), bar[0], max(b.right for b in xs), bar[1])
-    # p1: landings low in the P region, a met1 bar along that track
-    p1 = [k for k, n in enumerate(sdp) if n == "p1"]
-    if len(p1) > 1:
-        ls = [pl.li_m1("p1", pre.geom.sd_x[k], lo)["met1"] for k in p1]
-        pl.m1("p1", ls[0].left, lo - R.nm("m1.1") // 2, ls[-1].right, lo - R.nm("m1.1") // 2 + R.nm("m1.1"))
+    # p1: landings low in the P region, met1 columns down to a bar along the band's bottom
+    _p1_low(pl, pre)
     first = min(core.geom.gate_x[0], pre.geom.gate_x[0])
     pl.track_pad("IN1", near(c1, c1, first), pin=True)
-    # X's met1 landing on the bar: at the X strap farthest from p1's landings
-    xm = (min(b.left for b in xs) + max(b.right for b in xs)) // 10 * 5
-    xl = pl.li_m1_row("X", xm, yr)["met1"]
+    # X's met1 landing on a P strap of the core's X (on the P-region track, under the top bar)
+    lands = [pl.li_m1("X", pre.geom.sd_x[k], _p_landing_y())["met1"] for k in kx[:1]]
     # IN2's contact right of the core (under the precharge's X end when the keeper shares it), then the CI2
     # fingers: under the keeper with their contact beside them (shared X), or before the keeper with their
     # contact in the P gap
     c2 = max([core.geom.gate_x[-1] + g_sp] + ([] if shared else [pre.geom.gate_x[-1] + g_sp]) +
-             [b.right + c_sp - c_half for b in _band_li(pl)]) + in2_shift
+             [b.right + c_sp - c_half for b in _band_li(pl)])
     c2 = next(x for x in range(-(-c2 // 5) * 5, c2 + 2 * pitch, 5) if pin_reach(x, pl.width))
     last = max(core.geom.gate_x[-1], pre.geom.gate_x[-1])
     pl.track_pad("IN2", near(c2, c2, c2 + 4 * pitch), pin=True)
-    lands = []
     if shared:
         lands.append(pl.li_m1("X", pre.geom.sd_x[-1], _p_landing_y())["met1"])
         gbl = []
@@ -171,7 +158,6 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int, in2_shift: int = 0) -> None:
         pl.track_pad("CI2", near(c3, c3, gb.geom.gate_x[0]), pin=True)
         t = nblock_tail(pl, p, pre, None, x_min=pre.geom.sd_x[-1], z_in_band=True)
     lx = t["x_col"]
-    pl.m1("X", xl.left, H.band_bottom, lx.right, H.band_bottom + R.nm("m1.1"))
     if t["keeper_land"] is not None:
         lands.append(t["keeper_land"])
     if lands:
