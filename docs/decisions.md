@@ -800,3 +800,15 @@ holds each limit just met and just missed, a boxed-in pin and the same pin with 
 wire's reach. The model is not OpenROAD's pin-access code, only what separates the pins it reached from the two
 it did not; whether it is stricter or looser than the router on other pins is not known, and a pin it passes
 that the router refuses still stops `make array` and test_block.
+
+## 2026-12-17 — es_qmux_d3lin_1 under the strict pin model: X over the P-region top track (issue 16)
+
+With the router's via stack at the pin's centre (`pins.via_clear`), X's met1 bar along the band's bottom (y 1.245-
+1.415 um, needed there because the N region's landings end at 1.07 um) blocked IN2, CI2 and Z (the stack's pad with
+spacing reaches down to 1.395 um). `_in_plan` no longer draws met1 for X in the band: the core's X li1 bar lands on
+the first precharge X strap in it (P-region track, the same landing as the shared end and the keeper) and a bar
+along the top track joins it to the tail's X contact; p1 takes the band's bottom instead (`_p1_low`, as in d3lci),
+whose bar ends within the precharge, left of IN2's pin window. At nf_pre 1 the precharge's only X is the end it
+shares with the keeper: that strap joins the core's X li1 and IN2's contact moves right of it. Z's pin then goes to
+the next grid point of the inverter's band li1 (7.92 um). 19 sites at committed sizes (20 with the in2_shift retry,
+which is dropped: no finger combination needs it); all 81 finger-count combinations draw with every pin passing.
