@@ -310,7 +310,7 @@ def _band_li(pl: Plan) -> list:
 
 
 def _p1_low(pl: Plan, pre) -> None:
-    """p1's P straps joined when in-line contacts stand in the band under the precharge: a met1 landing low in the
+    """p1's P straps joined (d3lci's in-line contacts, d3lin's X over the top track): a met1 landing low in the
     P region on each (``p_tracks()['low']``, clear of the X bar above), a met1 column from each down into the band
     and a met1 bar along the band's bottom (below the pins of the contacts it passes)."""
     ks = [k for k, n in enumerate(pre.sd) if n == "p1"]
