@@ -797,3 +797,32 @@ generators, `block/platform.unreachable_pins` on the LEF, `tests/test_block.py::
 with each limit just met and just missed). es_qmux_d3lci_1 falls back from its in-line plan (16 sites, its CI2
 pin boxed in) to the plan with the CI contacts at the core's sides (18 sites); es_aog_dom_1, es_qmux_d3lin_1 and
 es_qmux_dom_1 were reworked so that no met1 runs under their band pins (their sections above give the counts).
+
+above the centre the stack's pad kept exactly 0.14 um. Lowering the bars by 5 nm, so that the L1M1 via alone
+fits at the centre, did not help: the same two pins failed again. Read against the LEF, what sets those two
+apart from the nine other pins of the library whose via stack fits only off centre (es_aog_dom_1 CK, G, Z;
+es_qmux_dom_1 CK, CI1, CI2; d3lci CI1; d3lin CI2, Z), all reached by the router, is that from the centre no
+met1 wire of minimum width one track pitch (0.37 um) long keeps the met1 spacing in any direction: met1 of the
+cell stands above, beside and below each. So the model (`pins.via_clear`, used by the generators, and
+`block/platform.unreachable_pins` on the LEF) is now: the L1M1 via at the pin's centre (where both routing tracks
+cross) clear, and from there either the via stack clear or such a wire; on the LEF of that run it flags exactly
+the two pins. The two cells then: es_qmux_d3lci_1's in-line plan (CI contacts over n1 and n2, 16 sites) leaves
+CI2 no way out at nf 2, so qmux_d3lci draws it where it can (nf 1) and otherwise the plan with the CI contacts
+at the core's sides (18 sites); es_qmux_d3lin_1's IN2 contact moves right 40 nm at a time until its pin has a
+way out (80 nm at committed sizes, 20 sites instead of 19). `tests/test_block.py::test_pin_placement_clears_met1`
+holds each limit just met and just missed, a boxed-in pin and the same pin with the met1 above 5 nm beyond the
+wire's reach. The model is not OpenROAD's pin-access code, only what separates the pins it reached from the two
+it did not; whether it is stricter or looser than the router on other pins is not known, and a pin it passes
+that the router refuses still stops `make array` and test_block.
+
+## 2026-12-17 — es_qmux_d3lin_1 under the strict pin model: X over the P-region top track (issue 16)
+
+With the router's via stack at the pin's centre (`pins.via_clear`), X's met1 bar along the band's bottom (y 1.245-
+1.415 um, needed there because the N region's landings end at 1.07 um) blocked IN2, CI2 and Z (the stack's pad with
+spacing reaches down to 1.395 um). `_in_plan` no longer draws met1 for X in the band: the core's X li1 bar lands on
+the first precharge X strap in it (P-region track, the same landing as the shared end and the keeper) and a bar
+along the top track joins it to the tail's X contact; p1 takes the band's bottom instead (`_p1_low`, as in d3lci),
+whose bar ends within the precharge, left of IN2's pin window. At nf_pre 1 the precharge's only X is the end it
+shares with the keeper: that strap joins the core's X li1 and IN2's contact moves right of it. Z's pin then goes to
+the next grid point of the inverter's band li1 (7.92 um). 19 sites at committed sizes (20 with the in2_shift retry,
+which is dropped: no finger combination needs it); all 81 finger-count combinations draw with every pin passing.
