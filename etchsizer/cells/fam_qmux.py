@@ -15,8 +15,9 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, SITE, li_grid_x
+from ..tech.template import H, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _band_bar, _n_land_y, _p_landing_y, n_join, nblock_tail, p_tracks
+from .pins import router_via_pads, via_clear
 from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
@@ -424,15 +425,17 @@ def qmux_dom(name: str, p) -> tuple:
                 lm = pl.li_m1("X", col.center().x, ym)
                 lands.append(lm["met1"])
                 cols.append(lm["li"])
-        for k, net in enumerate(psd):
+        # the precharge's X straps on the P-region track, but its last (shared with the keeper): li1 along the
+        # bridged diffusion to the keeper's X strap where that is contacted (after the tail)
+        for k, net in enumerate(psd[:-1]):
             if net == "X":
                 lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
-        # f: a strap inside the span of n1's or n2's N-region met1 (``n_join``) rises into a band landing; the others
-        # drop from the f bar by met1
+        # f: a strap inside the span of n1's or n2's N-region met1 (``n_join``) rises into a band landing, joined to
+        # the others over the band pins after the tail (``_f_over``); the others land in the N region, a met1 bar
+        # along their bottom between n1's and n2's
         nx = {net: [s.geom.sd_x[k] for s in (s1, *mid, s3) for k, n in enumerate(s.sd) if n == net]
               for net in ("n1", "n2")}
-        yb = Y0_N - M1_END + STACK + 2 * R.nm("m1.4") + R.nm("m1.2")     # above n_join's landings (m1.4 ends)
-        fx, seen = [], set()
+        f_in, f_out, seen = [], [], set()
         for s in mid:
             for k, net in enumerate(s.sd):
                 b, x = s.geom.straps[k], s.geom.sd_x[k]
@@ -441,12 +444,11 @@ def qmux_dom(name: str, p) -> tuple:
                 seen.add(x)
                 if any(len(v) > 1 and min(v) < x < max(v) for v in nx.values()):
                     pl.li("f", b.left, b.top - 5, b.right, H.band_top)
-                    fx.append(pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"])
+                    f_in.append(pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"])
                 else:
-                    m = pl.li_m1("f", b.center().x, YC_N)["met1"]
-                    pl.m1("f", m.left, m.bottom, m.right, yb + M1_W)
-                    fx.append(m)
-        pl.m1("f", min(m.left for m in fx), yb, max(m.right for m in fx), yb + M1_W)
+                    f_out.append(pl.li_m1("f", b.center().x, YC_N)["met1"])
+        if len(f_out) > 1:
+            pl.m1("f", f_out[0].left, f_out[0].bottom, f_out[-1].right, f_out[0].bottom + M1_W)
         # the gate contacts
         for net, s, inner in (("IN1", s1, "n1"), ("CI1", sa, "n1"), ("CK", sf, "VGND"), ("CI2", sc, "n2"),
                               ("IN2", s3, "n2")):
@@ -454,6 +456,13 @@ def qmux_dom(name: str, p) -> tuple:
         for net, v in nx.items():
             n_join(pl, net, v)
         t = nblock_tail(pl, p, pre, x_left=x_left)
+        a, b = pre.geom.straps[-1], t["keeper"].geom.straps[0]
+        if b is None or a.right >= b.left:
+            lands.append(pl.li_m1("X", pre.geom.sd_x[-1], ym)["met1"])
+        elif not pl.fits([("li1", "X", db.Box(a.right - 5, max(a.bottom, b.bottom), b.left + 5, min(a.top, b.top)))]):
+            raise EtchError(f"{name}: no li1 from the precharge's X to the keeper's")
+        else:
+            pl.li("X", a.right - 5, max(a.bottom, b.bottom), b.left + 5, min(a.top, b.top))
         # an X column that ends up beside an X strap of the tail (the keeper's drain) closer than li.3: fill the gap
         for c in cols:
             for net, b in list(pl.shapes["li1"]):
@@ -474,6 +483,8 @@ def qmux_dom(name: str, p) -> tuple:
             pl.m1("X", m.left, yc - hw, m.right, m.bottom)
         right = t["x_col"].right if t["x_col"] is not None else max(m.right for m in lands)
         pl.m1("X", min(m.left for m in lands), top[0], right, top[1])
+        if f_in:
+            _f_over(pl, f_in, f_out, ("IN1", "CI1", "CK", "CI2", "IN2"))
         for pin in ("IN1", "CI1", "CK", "CI2", "IN2", "Z"):
             pl.pin(pin)
 
@@ -483,3 +494,43 @@ def qmux_dom(name: str, p) -> tuple:
     except EtchError:
         return two_pass(name, lambda pl: draw(pl, False))
 
+
+
+def _pins_reachable(pl: Plan, nets, extra: list) -> bool:
+    """Does each of ``nets`` keep a li1 grid point inside its li1 where the router's via stack clears the cell's
+    met1 with ``extra`` (``pins.via_clear``; ``add_pin`` looks there first)?"""
+    met1 = pl.shapes["met1"] + [(n, b) for _, n, b in extra]
+    land = R.nm("ct.1") // 2 + R.nm("ct.4")
+    gx, gy = li_grid_x(pl.width), li_grid_y()
+    for net in nets:
+        if not any(b.left <= x - land and x + land <= b.right and b.bottom <= y - land and y + land <= b.top
+                   and via_clear(met1, x, y, land)
+                   for n, b in pl.shapes["li1"] if n == net for y in gy for x in gx):
+            return False
+    return True
+
+
+def _f_over(pl: Plan, f_in: list, f_out: list, nets) -> None:
+    """Join f's band landings (``f_in``) to its N landings (``f_out``, joined along the N region) over the band
+    pins: a met1 bar in the P region's bottom, clear of the router's via stack on a band pin (``router_via_pads``
+    at the highest band grid row, met1 spacing), a column from each band landing up to it, and one column down
+    from it between two pins to a jog on the nearest N landing's top.  The column's x: the first that keeps every
+    spacing and every pin of ``nets`` reachable."""
+    w = M1_W
+    sp = nm(R.minimum("m1.2"))
+    ys = [y for y in li_grid_y() if H.band_bottom < y < H.band_top]
+    yb = max(ys) + min(min(ay for _, ay in router_via_pads()), min(ax for ax, _ in router_via_pads())) + sp
+    yb = -(-yb // 5) * 5
+    ups = [("met1", "f", db.Box(m.left, m.bottom, m.right, yb + w)) for m in f_in]
+    lo, hi = min(m.left for m in f_in), max(m.right for m in f_in)
+    for x in range(lo, hi - w + 1, 5):
+        o = min(f_out, key=lambda m: abs(m.center().x - x - w // 2))
+        jog = db.Box(min(x, o.left), o.top - w, max(x + w, o.right), o.top)
+        col = db.Box(x, jog.bottom, x + w, yb + w)
+        bar = db.Box(min(lo, x), yb, max(hi, x + w), yb + w)
+        sh = ups + [("met1", "f", b) for b in (jog, col, bar)]
+        if pl.fits(sh) and _pins_reachable(pl, nets, sh):
+            for _, _, b in sh:
+                pl.m1("f", b.left, b.bottom, b.right, b.top)
+            return
+    raise EtchError(f"{pl.name}: no met1 from f's band landings to its N landings that leaves the band pins reachable")
