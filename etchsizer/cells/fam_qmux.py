@@ -427,9 +427,19 @@ def qmux_dom(name: str, p) -> tuple:
                 cols.append(lm["li"])
         # the precharge's X straps on the P-region track, but its last (shared with the keeper): li1 along the
         # bridged diffusion to the keeper's X strap where that is contacted (after the tail)
+        # (its first, with an even finger count: li1 along the P region to the nearest X column on its left where
+        # that fits, so that no met1 stands over the band pins)
+        hw = R.nm("li.1") // 2
         for k, net in enumerate(psd[:-1]):
             if net == "X":
-                lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
+                b = pre.geom.straps[k]
+                left = [c for c in cols if c.right < b.left and c.bottom <= ym - hw and ym + hw <= c.top]
+                bar = db.Box(max(c.right for c in left) - 5, ym - hw, b.left + 5, ym + hw) if k == 0 and left \
+                    else None
+                if bar is not None and pl.fits([("li1", "X", bar)]):
+                    pl.li("X", bar.left, bar.bottom, bar.right, bar.top)
+                else:
+                    lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
         # f: a strap inside the span of n1's or n2's N-region met1 (``n_join``) rises into a band landing, joined to
         # the others over the band pins after the tail (``_f_over``); the others land in the N region, a met1 bar
         # along their bottom between n1's and n2's
