@@ -355,29 +355,46 @@ def qmux_dom(name: str, p) -> tuple:
     alternating from n2, so that the IN2 contact stands over its first n2 and the keeper's gate (``nblock_tail``, which
     keeps it clear of that contact) may begin over the IN2 strip, its X risers left of the keeper's Z contact.  Each
     gate contact stands over an S/D of its group that stays in the N region (n1, VGND, n2), or beside a lone finger;
-    the precharge above the CK contact.  n1 and n2 in met1 through the N region
-    (``n_join``); an f strap inside either of their spans rises by li1 into a met1 landing in the band, the others
-    drop by met1 from N landings, and a met1 bar joins them; X's N straps rise by li1 columns to the P-region met1
-    track, with the precharge drain, and ``fam_misc.nblock_tail`` (keeper, its contact, inverter) from over the IN2
-    strip; the tail's X contact under the keeper's hvtp gap (``x_left``), joined by a met1 bar under Z's met1 to the
-    nearest X landing left of the Z contact (where it does not fit: right of the inverter with a met1 column to the
-    top track).
+    the precharge above the CK contact.  n1 and n2 in met1 through the N region (``n_join``).
+    f: the straps outside n1's and n2's spans land in the N region, a met1 bar along their bottom; a strap inside
+    either span rises by li1 into a met1 landing in the band between two pins, joined over the band pins
+    (``_f_over``): a met1 bar low in the P region, above the router's via stack on a band pin, and one met1 column
+    down between two pins to a jog on an N landing of f; where a P-region X landing stands over that bar's span
+    (the middle X strap of three precharge fingers), each band landing gets its own bar and column.
+    X: the N straps rise by li1 columns to the P-region met1 track; the precharge's X straps: with an even finger
+    count its first by li1 along the P region to the nearest IN1 X column on its left (where that fits; else a
+    landing), with three fingers the middle one (between two VPWR straps) landed on the P-region track, the last,
+    shared with the keeper (``fam_misc.nblock_tail``: keeper, its contact, inverter, from over the IN2 strip), by li1
+    along the bridged diffusion to the keeper's X strap where that is contacted (else a landing); the landings' met1
+    up to a bar along the top track.  The tail's X contact under the keeper's hvtp gap (``x_left``), joined by a met1
+    bar under Z's met1 to the nearest X landing left of the Z contact (where it does not fit: right of the inverter
+    with a met1 column to the top track).
+    Where none of that fits (e.g. three precharge fingers with two or more pull-down fingers: the middle X landing
+    leaves no column between the pins for f), the plan is tried again with the foot apart from the CI1 fingers,
+    the CI2 fingers apart from the foot, or both (a diffusion break and 0.24 um more room, up to four times), which moves the
+    CK contact and the precharge away from the CI1 or CI2 contact.
     """
     _checks(p)
     nfd, nfp, nff = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
     pitch = mos_pitch(GATE_L / 1000)
 
-    def draw(pl: Plan, x_left: bool) -> None:
+    def draw(pl: Plan, x_left: bool, spread: tuple = (0, 0)) -> None:
         w, ym = R.nm("li.1"), _p_landing_y()
         s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
         # the middle: the CI1 fingers ending on f, the foot (w_foot) sharing that f; after an even foot (ending on f)
         # the CI2 fingers share its last f, after an odd one (ending on VGND) they stand apart
         gap = 2 * HALF_SD + R.nm("difftap.3")
         sa = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, ["CI1"] * nfd, sd_end(nfd, "f", "n1"), p["w_pd"])
-        sf = pl.fit_tstrip("n", sa.geom.sd_x[-1], ["CK"] * nff, _alt_from(nff, "f", "VGND"), p["w_foot"], after=sa)
+        if spread[0]:
+            sf = pl.fit_tstrip("n", sa.geom.sd_x[-1] + gap + spread[0], ["CK"] * nff, _alt_from(nff, "f", "VGND"),
+                               p["w_foot"])
+        else:
+            sf = pl.fit_tstrip("n", sa.geom.sd_x[-1], ["CK"] * nff, _alt_from(nff, "f", "VGND"), p["w_foot"], after=sa)
         sdc, gc = sd_start(nfd, "f", "n2"), ["CI2"] * nfd
-        if sf.sd[-1] == "f":
+        if spread[1]:
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap + spread[1], gc, sdc, p["w_pd"])
+        elif sf.sd[-1] == "f":
             sc = pl.fit_tstrip("n", sf.geom.sd_x[-1], gc, sdc, p["w_pd"], after=sf)
         else:
             sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])
@@ -498,11 +515,16 @@ def qmux_dom(name: str, p) -> tuple:
         for pin in ("IN1", "CI1", "CK", "CI2", "IN2", "Z"):
             pl.pin(pin)
 
-    # the X contact under the keeper's hvtp gap where it fits, else right of the inverter
-    try:
-        return two_pass(name, lambda pl: draw(pl, True))
-    except EtchError:
-        return two_pass(name, lambda pl: draw(pl, False))
+    # the X contact under the keeper's hvtp gap where it fits, else right of the inverter; then the same with the
+    # foot and the CI2 fingers spread apart (``spread``: nm more than a diffusion break before the foot, before CI2)
+    err = None
+    for spread in [(0, 0)] + [(a * SITE // 2, b * SITE // 2) for n in range(1, 5) for a, b in ((n, 0), (0, n), (n, n))]:
+        for x_left in (True, False):
+            try:
+                return two_pass(name, lambda pl: draw(pl, x_left, spread))
+            except EtchError as e:
+                err = err or e
+    raise err
 
 
 
@@ -525,22 +547,35 @@ def _f_over(pl: Plan, f_in: list, f_out: list, nets) -> None:
     pins: a met1 bar in the P region's bottom, clear of the router's via stack on a band pin (``router_via_pads``
     at the highest band grid row, met1 spacing), a column from each band landing up to it, and one column down
     from it between two pins to a jog on the nearest N landing's top.  The column's x: the first that keeps every
-    spacing and every pin of ``nets`` reachable."""
+    spacing and every pin of ``nets`` reachable.  Where no bar over all the band landings fits (a P-region X
+    landing of three precharge fingers stands over its span), each band landing gets its own bar and column,
+    searched from the landing outwards."""
     w = M1_W
     sp = nm(R.minimum("m1.2"))
     ys = [y for y in li_grid_y() if H.band_bottom < y < H.band_top]
     yb = max(ys) + min(min(ay for _, ay in router_via_pads()), min(ax for ax, _ in router_via_pads())) + sp
     yb = -(-yb // 5) * 5
-    ups = [("met1", "f", db.Box(m.left, m.bottom, m.right, yb + w)) for m in f_in]
+
+    def cross(lands: list, xs) -> bool:
+        ups = [("met1", "f", db.Box(m.left, m.bottom, m.right, yb + w)) for m in lands]
+        lo, hi = min(m.left for m in lands), max(m.right for m in lands)
+        for x in xs:
+            o = min(f_out, key=lambda m: abs(m.center().x - x - w // 2))
+            jog = db.Box(min(x, o.left), o.top - w, max(x + w, o.right), o.top)
+            col = db.Box(x, jog.bottom, x + w, yb + w)
+            bar = db.Box(min(lo, x), yb, max(hi, x + w), yb + w)
+            sh = ups + [("met1", "f", b) for b in (jog, col, bar)]
+            if pl.fits(sh) and _pins_reachable(pl, nets, sh):
+                for _, _, b in sh:
+                    pl.m1("f", b.left, b.bottom, b.right, b.top)
+                return True
+        return False
+
     lo, hi = min(m.left for m in f_in), max(m.right for m in f_in)
-    for x in range(lo, hi - w + 1, 5):
-        o = min(f_out, key=lambda m: abs(m.center().x - x - w // 2))
-        jog = db.Box(min(x, o.left), o.top - w, max(x + w, o.right), o.top)
-        col = db.Box(x, jog.bottom, x + w, yb + w)
-        bar = db.Box(min(lo, x), yb, max(hi, x + w), yb + w)
-        sh = ups + [("met1", "f", b) for b in (jog, col, bar)]
-        if pl.fits(sh) and _pins_reachable(pl, nets, sh):
-            for _, _, b in sh:
-                pl.m1("f", b.left, b.bottom, b.right, b.top)
-            return
-    raise EtchError(f"{pl.name}: no met1 from f's band landings to its N landings that leaves the band pins reachable")
+    if cross(f_in, range(lo, hi - w + 1, 5)):
+        return
+    reach = 4 * mos_pitch(GATE_L / 1000)
+    for m in f_in:
+        if not cross([m], sorted(range(m.left - reach, m.right + reach - w + 1, 5), key=lambda x: abs(x - m.left))):
+            raise EtchError(f"{pl.name}: no met1 from f's band landings to its N landings that leaves the band pins "
+                            "reachable")
