@@ -17,6 +17,7 @@ or2p_d3l Z = A|B (inputs rest at 1), see its docstring.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -24,8 +25,9 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, SITE
+from ..tech.template import H, SITE, li_grid_y
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
+from .pins import router_via_pads
 from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
@@ -324,53 +326,28 @@ def _strips_sd(*strips) -> list[tuple]:
     return sorted(out, key=lambda t: t[2])
 
 
-def _foot_contact(pl: Plan, gs, ft) -> tuple[int, int]:
-    """CK's contact: over an inner VGND strap of the foot fingers right of G's last n1 strap and of the first f
-    strap after it (f left of that joins in band li1, right of it in met1 through the N region, ``_f_net``), else
-    right of the strip.  Returns (its x, the x of that first f strap right of G's n1)."""
-    sds = _strips_sd(gs, ft)
-    xn = max(x for s, k, x in sds if s.sd[k] == "n1")
-    fr = [x for s, k, x in sds if s.sd[k] == "f" and x > xn]
-    split = min(fr)
-    inner = [ft.geom.sd_x[k] for k in range(1, len(ft.sd) - 1) if ft.sd[k] == "VGND" and ft.geom.sd_x[k] > split]
+def _foot_contact(pl: Plan, gs, ft) -> int:
+    """CK's contact right of the strip of G and foot fingers: f's straps all join in band li1 (``_f_net``), so that
+    no f met1 lies in the N region under the band pins (``_z_met1`` with ``dip``).  Returns its x."""
     gx = ft.geom.gate_x
-    cands = [c for x in inner for c in near(x, x - 20, x + 20)] + \
-        near(gx[-1] + mos_pitch(L_MIN) // 2, gx[-1], gx[-1] + 4 * SITE)
-    return pl.track_pad("CK", cands, pin=True)["x"], split
+    return pl.track_pad("CK", near(gx[-1] + mos_pitch(L_MIN) // 2, gx[-1], gx[-1] + 4 * SITE), pin=True)["x"]
 
 
-def _f_net(pl: Plan, gs, ft, split: int) -> None:
-    """f's straps: those left of ``split`` (inside n1's met1 in the N region) and the one at ``split`` take li1 columns
-    joined by a bar across the band; those from ``split`` on join in met1 through the N region (``n_join``)."""
+def _f_net(pl: Plan, gs, ft) -> None:
+    """f's straps take li1 columns joined by a bar across the band (over n1's straps, whose met1 is in the N region)."""
     sds = [(s, k, x) for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "f"]
-    left = [(s, k, x) for s, k, x in sds if x <= split]
+    if len(sds) < 2:
+        return
     cols = []
-    if len(left) > 1:
-        for s, k, x in left:
-            st = s.geom.straps[k]
-            if x == split:
-                xs = sorted(range(st.left - 40, st.right - R.nm("li.1") + 41, 5))        # nearest the band group
-            else:
-                xs = None
-            c = _column_dry(pl, "f", st, [], xs)
-            if c is None:
-                raise EtchError(f"{pl.name}: no li1 column for f at x={x} nm: a generator bug")
-            pl.li("f", c.left, c.bottom, c.right, c.top)
-            pl.li("f", min(c.left, st.left), H.nstrap_top - R.nm("li.1"), max(c.right, st.right), H.nstrap_top)
-            cols.append(c)
-        pl.li("f", min(c.left for c in cols), H.side_li_bottom, max(c.right for c in cols), H.side_li_top)
-    # a landing beside one of n1's (0.48 away) moves off its strap, away from it, until their met1 keep m1.2
-    n1x = [x for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "n1"]
-    reach = 2 * (R.nm("ct.1") // 2 + R.nm("m1.5")) + R.nm("m1.2")
-    xs = []
-    for s_, k, x in sds:
-        if x < split:
-            continue
-        for o in n1x:
-            if abs(x - o) < reach:
-                x = x + _up(reach - abs(x - o)) * (1 if x > o else -1)
-        xs.append(x)
-    n_join(pl, "f", xs)
+    for s, k, x in sds:
+        st = s.geom.straps[k]
+        c = _column_dry(pl, "f", st, [])
+        if c is None:
+            raise EtchError(f"{pl.name}: no li1 column for f at x={x} nm: a generator bug")
+        pl.li("f", c.left, c.bottom, c.right, c.top)
+        pl.li("f", min(c.left, st.left), H.nstrap_top - R.nm("li.1"), max(c.right, st.right), H.nstrap_top)
+        cols.append(c)
+    pl.li("f", min(c.left for c in cols), H.side_li_bottom, max(c.right for c in cols), H.side_li_top)
 
 
 def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
@@ -403,18 +380,25 @@ def _tail(pl: Plan, p, pre, after_n, x_min: int) -> dict:
     return {"invn": invn, "invp": invp, "zx": sorted(zx), "cx": cx, "x_col": col}
 
 
-def _z_met1(pl: Plan, c_z: int, t: dict) -> None:
+def _z_met1(pl: Plan, c_z: int, t: dict, dip: bool = False) -> None:
     """Z's contact (its met1 column down from the P region, ``_z_up_shapes``) to the inverter's Z: a met1 bar across
     the band at ``_z_bar_y`` to a landing on a Z column in the band (nearest the contact first), else to a landing
-    on a Z strap of INVP low in the P region with a met1 column down to the bar."""
+    on a Z strap of INVP low in the P region with a met1 column down to the bar.  ``dip``: the bar runs below a
+    router's via stack on the band pins wherever the N region's met1 leaves room (``_dip_bar``)."""
     y1, y2 = _z_bar_y()
     hw = R.nm("m1.1") // 2
+
+    def bar(x1: int, x2: int) -> None:
+        if dip:
+            _dip_bar(pl, "Z", x1, x2)
+        else:
+            pl.m1("Z", x1, y1, x2, y2)
     for x in sorted(t["zx"], key=lambda v: abs(v - c_z)):
         land = [("met1", "Z", _land_m1(x, pad_m1_y())),
                 ("met1", "Z", db.Box(min(c_z, x) - hw, y1, max(c_z, x) + hw, y2))]
         if pl.fits(land):
             pl.li_m1("Z", x, pad_m1_y())
-            pl.m1("Z", min(c_z, x) - hw, y1, max(c_z, x) + hw, y2)
+            bar(min(c_z, x) - hw, max(c_z, x) + hw)
             return
     low = p_tracks()["low"]
     ps = [t["invp"].geom.sd_x[k] for k, n in enumerate(t["invp"].sd) if n == "Z" and t["invp"].geom.straps[k] is not None]
@@ -424,10 +408,72 @@ def _z_met1(pl: Plan, c_z: int, t: dict) -> None:
                 ("met1", "Z", db.Box(min(c_z, x) - hw, y1, max(c_z, x) + hw, y2))]
         if pl.fits(land):
             pl.li_m1("Z", x, low)
-            for _, _, bx in land[1:]:
-                pl.m1("Z", bx.left, bx.bottom, bx.right, bx.top)
+            bx = land[1][2]
+            pl.m1("Z", bx.left, bx.bottom, bx.right, bx.top)
+            bar(min(c_z, x) - hw, max(c_z, x) + hw)
             return
     raise EtchError(f"{pl.name}: no met1 path for Z from its contact to the inverter: widen the search")
+
+
+def _dip_y() -> tuple[int, int]:
+    """y extent of a met1 bar (m1.1 tall) whose top keeps the kit's met1 spacing below a router's via stack
+    (``router_via_pads``, the lower of its two pads) at the band's pin row."""
+    land = R.nm("ct.1") // 2 + R.nm("ct.4")
+    yp = [y for y in li_grid_y() if H.side_li_bottom <= y - land and y + land <= H.side_li_top]
+    if not yp:
+        raise EtchError("template: no li1 grid row inside the side contacts' li1: report it")
+    top = yp[0] - min(ay for _, ay in router_via_pads()) - nm(R.minimum("m1.2"))
+    top -= top % 5
+    return top - R.nm("m1.1"), top
+
+
+def _dip_bar(pl: Plan, net: str, x1: int, x2: int) -> None:
+    """A met1 bar of ``net`` from x1 to x2 at ``_dip_y`` (clear of a router's via stack on the band pins) wherever
+    it keeps m1.2 from the other nets' met1, at ``_z_bar_y`` (just above the N region's landings) elsewhere.  Where
+    the two heights meet, the upper one reaches ``step`` over the lower so that the step keeps m1.1 across its
+    corners (Euclidean); stretches of the lower one too short to keep m1.1 stay at the upper height."""
+    lo, hi = _dip_y(), _z_bar_y()
+    if lo[1] >= hi[1]:
+        pl.m1(net, x1, hi[0], x2, hi[1])
+        return
+    sp, w = R.nm("m1.2"), R.nm("m1.1")
+    rise = lo[1] - hi[0]
+    step = _up(int(math.ceil(math.sqrt(max(w * w - rise * rise, 0)))) + 1)
+    blocked = []
+    for n, o in pl.shapes["met1"]:
+        if n == net:
+            continue
+        dy = max(o.bottom - lo[1], lo[0] - o.top, 0)
+        if dy >= sp:
+            continue
+        dx = _up(int(math.ceil(math.sqrt(sp * sp - dy * dy))))
+        if o.right + dx > x1 and o.left - dx < x2:
+            blocked.append([o.left - dx, o.right + dx])
+    short = 2 * step + w + 2 * STEP                 # the shortest stretch of the lower bar kept
+    merged: list[list[int]] = []
+    for a, b in sorted(blocked):
+        if merged and a - merged[-1][1] < short:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    if merged and merged[0][0] - x1 < short:
+        merged[0][0] = x1
+    if merged and x2 - merged[-1][1] < short:
+        merged[-1][1] = x2
+    lows, x = [], x1
+    for a, b in merged:
+        if a > x:
+            lows.append(db.Box(x, lo[0], a, lo[1]))
+        x = max(x, b)
+    if x < x2:
+        lows.append(db.Box(x, lo[0], x2, lo[1]))
+    highs = [db.Box(max(x1, a - step), hi[0], min(x2, b + step), hi[1]) for a, b in merged]
+    want = [(("met1", net, b)) for b in lows + highs]
+    if not pl.fits(want):
+        pl.m1(net, x1, hi[0], x2, hi[1])
+        return
+    for _, _, b in want:
+        pl.m1(net, b.left, b.bottom, b.right, b.top)
 
 
 def _x_top(pl: Plan, lands: list[db.Box]) -> None:
@@ -713,13 +759,13 @@ def aog_dom(name: str, p) -> tuple:
         gg = [x for x, g in zip(gs.geom.gate_x, gs.gates) if g == "G"]
         pl.poly("G", cg, track("n")[0], max(gg) + nm(L_MIN) // 2, track("n")[1])
         pre = _beside(pl, keep, ["CK"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
-        cck, fsplit = _foot_contact(pl, gs, ft)
-        _f_net(pl, gs, ft, fsplit)
+        cck = _foot_contact(pl, gs, ft)
+        _f_net(pl, gs, ft)
         t = _tail(pl, p, pre, ft, cck)
-        _z_met1(pl, cz, t)
+        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))      # before Z's bar, which dips clear of it
+        _z_met1(pl, cz, t, dip=True)
         lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
         _x_top(pl, lands)
-        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
         for pin in ("A", "B", "G", "CK", "Z"):
             pl.pin(pin)
 
