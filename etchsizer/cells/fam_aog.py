@@ -25,7 +25,7 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, SITE, li_grid_y
+from ..tech.template import H, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
 from .pins import router_via_pads
 from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
@@ -326,11 +326,20 @@ def _strips_sd(*strips) -> list[tuple]:
     return sorted(out, key=lambda t: t[2])
 
 
-def _foot_contact(pl: Plan, gs, ft) -> int:
-    """CK's contact right of the strip of G and foot fingers: f's straps all join in band li1 (``_f_net``), so that
-    no f met1 lies in the N region under the band pins (``_z_met1`` with ``dip``).  Returns its x."""
+def _pin_clear(pl: Plan, cands, xs: list[int]) -> list[int]:
+    """The contact places of ``cands`` whose nearest li1 grid column (its pin's) keeps ``_dip_clear`` from every
+    ``n_join`` landing at x in ``xs``."""
+    gx = li_grid_x(pl.width)
+    return [c for c in cands if all(abs(min(gx, key=lambda v: abs(v - c)) - x) >= _dip_clear() for x in xs)]
+
+
+def _foot_contact(pl: Plan, gs, ft, n1: list[int], shift: int = 0) -> int:
+    """CK's contact right of the strip of G and foot fingers (the first place from its last gate on): f's straps all
+    join in band li1 (``_f_net``), so that no f met1 lies in the N region under the band pins (``_z_met1`` with
+    ``dip``), and its pin keeps clear of n1's landings at x in ``n1`` (``_pin_clear``); ``shift`` (nm) further
+    right.  Returns its x."""
     gx = ft.geom.gate_x
-    return pl.track_pad("CK", near(gx[-1] + mos_pitch(L_MIN) // 2, gx[-1], gx[-1] + 4 * SITE), pin=True)["x"]
+    return pl.track_pad("CK", _pin_clear(pl, range(_up(gx[-1]) + shift, gx[-1] + 4 * SITE, STEP), n1), pin=True)["x"]
 
 
 def _f_net(pl: Plan, gs, ft) -> None:
@@ -338,10 +347,11 @@ def _f_net(pl: Plan, gs, ft) -> None:
     sds = [(s, k, x) for s, k, x in _strips_sd(gs, ft) if s.sd[k] == "f"]
     if len(sds) < 2:
         return
-    cols = []
+    cols, last = [], max(x for _, _, x in sds)
     for s, k, x in sds:
         st = s.geom.straps[k]
-        c = _column_dry(pl, "f", st, [])
+        # the last column as far left as it goes: CK's contact comes after it
+        c = _column_dry(pl, "f", st, [], list(range(st.left - 40, st.right - R.nm("li.1") + 41, 5)) if x == last else None)
         if c is None:
             raise EtchError(f"{pl.name}: no li1 column for f at x={x} nm: a generator bug")
         pl.li("f", c.left, c.bottom, c.right, c.top)
@@ -427,6 +437,29 @@ def _dip_y() -> tuple[int, int]:
     return top - R.nm("m1.1"), top
 
 
+def _dip_step() -> int:
+    """How far the upper bar of ``_dip_bar`` reaches over the lower one: the step keeps m1.1 across its corners."""
+    lo, hi, w = _dip_y(), _z_bar_y(), R.nm("m1.1")
+    rise = lo[1] - hi[0]
+    return _up(int(math.ceil(math.sqrt(max(w * w - rise * rise, 0)))) + 1)
+
+
+def _dip_gap(dy: int) -> int:
+    """The x gap (Euclidean m1.2, on the grid) a met1 shape dy below or above the lower bar of ``_dip_bar`` keeps."""
+    sp = R.nm("m1.2")
+    return _up(int(math.ceil(math.sqrt(sp * sp - dy * dy)))) if dy < sp else 0
+
+
+def _dip_clear() -> int:
+    """How far right of a band pin's grid x an ``n_join`` landing's centre stands at least, so that Z's bar
+    (``_dip_bar``) is at its lower height under the whole of the router's via stack there (the wider pad, with
+    the kit's met1 spacing)."""
+    s, e = R.nm("ct.1"), R.nm("ct.4")
+    land_top = _n_land_y()[1] - e + R.nm("m1.4")
+    pad = max(ax for ax, _ in router_via_pads()) + nm(R.minimum("m1.2"))
+    return pad + _dip_step() + _dip_gap(_dip_y()[0] - land_top) + s // 2 + R.nm("m1.5")
+
+
 def _dip_bar(pl: Plan, net: str, x1: int, x2: int) -> None:
     """A met1 bar of ``net`` from x1 to x2 at ``_dip_y`` (clear of a router's via stack on the band pins) wherever
     it keeps m1.2 from the other nets' met1, at ``_z_bar_y`` (just above the N region's landings) elsewhere.  Where
@@ -436,9 +469,7 @@ def _dip_bar(pl: Plan, net: str, x1: int, x2: int) -> None:
     if lo[1] >= hi[1]:
         pl.m1(net, x1, hi[0], x2, hi[1])
         return
-    sp, w = R.nm("m1.2"), R.nm("m1.1")
-    rise = lo[1] - hi[0]
-    step = _up(int(math.ceil(math.sqrt(max(w * w - rise * rise, 0)))) + 1)
+    sp, w, step = R.nm("m1.2"), R.nm("m1.1"), _dip_step()
     blocked = []
     for n, o in pl.shapes["met1"]:
         if n == net:
@@ -446,7 +477,7 @@ def _dip_bar(pl: Plan, net: str, x1: int, x2: int) -> None:
         dy = max(o.bottom - lo[1], lo[0] - o.top, 0)
         if dy >= sp:
             continue
-        dx = _up(int(math.ceil(math.sqrt(sp * sp - dy * dy))))
+        dx = _dip_gap(dy)
         if o.right + dx > x1 and o.left - dx < x2:
             blocked.append([o.left - dx, o.right + dx])
     short = 2 * step + w + 2 * STEP                 # the shortest stretch of the lower bar kept
@@ -742,15 +773,20 @@ def aog_dom(name: str, p) -> tuple:
     _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
 
-    def draw(pl: Plan) -> None:
+    def draw(pl: Plan, shift: int) -> None:
         ab = _parallel_pair(pl, p, edge_sd())
         lands = [_lift(pl, "X", ab["cols"][-1], band=True)]       # the column the keeper will stand over
         keep, cz = _keeper_z(pl, p, ab["b"].geom.sd_x[0], ["VPWR", "X"])
-        cg = pl.track_pad("G", range(_up(cz), cz + SEARCH, STEP), pin=True)["x"]
+        n1ab = _n_xs("n1", (ab["a"], ab["b"]))
+        cg = pl.track_pad("G", _pin_clear(pl, range(_up(cz) + shift, cz + SEARCH, STEP), n1ab), pin=True)["x"]
         sdg, sdf = _alt("n1", "f", n, end="f"), _alt("f", "VGND", k, start="f")
         # the strip's first f strap takes a li1 column: it keeps li.3 from G's contact
         half = R.nm("licon.1") // 2 + R.nm("li.5")
         x_min = cg + (half + R.nm("li.3") + R.nm("li.1") // 2 if sdg[0] == "f" else 0)
+        # n1's landings (``n_join``) keep out from under G's pin, so that Z's bar dips below its via stack there
+        xg = min(li_grid_x(pl.width), key=lambda v: abs(v - cg))
+        k1 = sdg.index("n1")
+        x_min = max(x_min, xg + _dip_clear() - (k1 * mos_pitch(L_MIN) if k1 else 0))
         if nm(p["w_foot"]) == nm(p["w_pd"]):
             gs = ft = pl.fit_tstrip("n", x_min, ["G"] * n + ["CK"] * k, sdg + sdf[1:], p["w_pd"])
         else:
@@ -759,8 +795,8 @@ def aog_dom(name: str, p) -> tuple:
         gg = [x for x, g in zip(gs.geom.gate_x, gs.gates) if g == "G"]
         pl.poly("G", cg, track("n")[0], max(gg) + nm(L_MIN) // 2, track("n")[1])
         pre = _beside(pl, keep, ["CK"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
-        cck = _foot_contact(pl, gs, ft)
         _f_net(pl, gs, ft)
+        cck = _foot_contact(pl, gs, ft, n1ab + _n_xs("n1", (gs,)), shift)
         t = _tail(pl, p, pre, ft, cck)
         n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))      # before Z's bar, which dips clear of it
         _z_met1(pl, cz, t, dip=True)
@@ -769,7 +805,14 @@ def aog_dom(name: str, p) -> tuple:
         for pin in ("A", "B", "G", "CK", "Z"):
             pl.pin(pin)
 
-    return _two_pass_c(name, draw)
+    # a pin whose via stack does not clear the cell's met1 (a landing or Z's bar next to it) moves G's and CK's
+    # contacts right by a quarter site at a time
+    for shift in range(0, SITE * 2 + 1, SITE // 4):
+        try:
+            return _two_pass_c(name, lambda pl: draw(pl, shift))
+        except EtchError as e:
+            err = e
+    raise err
 
 
 @family("or2p_d3l", params=PBlock, function="Z = (A) | (B)", kit=Kit("or2_1", {"A": "A", "B": "B", "Z": "X"}),
