@@ -8,8 +8,8 @@ aog_d3l  Z = (A|B)&G, left to right (see its docstring), where it can be drawn (
          N  [A fingers][B fingers] (Z)  [G fingers] = [INVN]  (X)
          P                 hvt keeper = [precharge (G)] = [INVP]
 aog_dom  Z = CK&(A|B)&G, the pair-first plan with G's contact before one strip of G and foot (CK) fingers, f's
-         straps joined in band li1 (left part) and N-region met1 (right part), CK's contact over an inner VGND strap
-         of the foot, the precharge gated by CK.
+         straps joined in band li1, CK's contact right of the strip, the precharge gated by CK, Z's bar dipping
+         below the band pins' via stacks (``_dip_bar``).
 Wiring of the pair-first plan: X on the P region's top met1 track (``p_tracks``), n1 in met1 through the N region
 (``n_join``), Z's contact to the inverter's Z li1 by a met1 bar low in the band (``_z_bar_y``); the inverter-first
 plan's: see ``_inv_first``.
@@ -759,16 +759,16 @@ def aog_dom(name: str, p) -> tuple:
     """Z = CK&(A|B)&G (domino) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
 
         P                       hvt keeper [VPWR -Z- X] = [X -CK- VPWR ..]          [.. Z -X- VPWR]
-        N  [A fingers] [B fingers]  (Z)  (G)  [f -G- n1 -G- f -CK- VGND -CK- ..] = [VGND -X- Z ..]  (X)
-                                                                  (CK)
+        N  [A fingers] [B fingers]  (Z)  (G)  [f -G- n1 -G- f -CK- VGND -CK- ..] (CK) = [VGND -X- Z ..]  (X)
 
     As aog_d3l up to the keeper (``_parallel_pair``, ``_keeper_z``); then G's contact, the nf_pd G fingers
     (n1 -> f) and the nf_foot foot fingers (f -> VGND) in one strip (two sharing f if their widths differ), the
-    precharge fingers (CK) carrying the X S/D they share with the keeper, CK's contact over an inner VGND strap of
-    the foot fingers where there is one right of G's n1 straps (else right of the strip, ``_foot_contact``), then
-    the inverter (``_tail``).  f (``_f_net``): the straps left of the first one right of G's last n1 strap (and
-    that one) take li1 columns joined by a bar across the band, so G's contact stands left of the strip; the rest
-    join in met1 through the N region.  Z, X and n1 as in aog_d3l.
+    precharge fingers (CK) carrying the X S/D they share with the keeper, CK's contact right of the strip
+    (``_foot_contact``), then the inverter (``_tail``).  f (``_f_net``): every strap takes a li1 column, joined by a
+    bar across the band.  Z, X and n1 as in aog_d3l, but Z's met1 bar runs below the reach of a router's via stack
+    on the band pins wherever n1's landings leave room (``_dip_bar``); G's and CK's pins keep ``_dip_clear`` from
+    n1's landings (the G strip starts far enough right, the contacts' places are filtered, and a plan whose pins
+    still fail moves the two contacts right a quarter site at a time).
     """
     _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
