@@ -210,12 +210,14 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 
 The five cells are drawn with the compact kit's primitives (`cells/fam_qmux.py`, `cells/fam_aog.py`; the old
 column generators `QPlan` and `Fit` are gone). Sites (`python -m etchsizer check -j 8` on the landing's commit;
-docs/decisions.md has what sets each width): es_qmux_d3lci_1 18 (was 23, target 12), es_qmux_d3lin_1 20 (26,
+docs/decisions.md has what sets each width): es_qmux_d3lci_1 18 (was 23, target 12), es_qmux_d3lin_1 19 (26,
 target 13), es_qmux_dom_1 19 (33, target 16; at nf_pd 2, nf_foot 2 instead of 3 and 3), es_aog_d3l_1 11 (18,
-target 10), es_aog_dom_1 17 (23, target 12). Every target is missed and each miss is a row of the unmet list. The qmux D3L cells first
-came to 16 and 19 sites, but the allcells block then stopped in OpenROAD's pin access (DRT-0073) on two of their
-pins; the pin model now asks for the router's L1M1 via at the pin's centre with a way out from it (the via stack
-or one met1 track), and those two cells give up two sites and one site for it (docs/decisions.md).
+target 10), es_aog_dom_1 19 (23, target 12). Every target is missed and each miss is a row of the unmet list.
+The pin model is stricter now (`pins.via_clear`): the router's via stack (an M1M2 via on the L1M1 via) at the pin's
+centre keeps the met1 spacing to the cell's own met1. A first draw of these cells (d3lci 16, d3lin 19, aog_dom 17
+sites) had pins reachable only off centre: the allcells block stopped with DRT-0073 on two of them and the
+shifter_dom block's detailed route crawled; clearing the band pins cost d3lci two sites and aog_dom two
+(docs/decisions.md).
 Every dynamic cell draws across the sizing loop's box (`tests/test_cells.py::
 test_compact_dynamic_cells_draw_across_the_sizing_box`: four points of the box, each drawn between taps, clean
 in our relaxed check and Magic DRC, and matching its schematic rendered at the same sizes in LVS).
