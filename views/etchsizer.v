@@ -123,13 +123,13 @@ module es_aog_dom_1 (input CK, input A, input B, input G, output Z);
   assign Z = ~x;
   specify
     // A -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (A => Z) = (0.124:0.124:0.193, 0.124:0.124:0.193);
+    (A => Z) = (0.124:0.124:0.194, 0.124:0.124:0.194);
     // B -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (B => Z) = (0.123:0.123:0.192, 0.123:0.123:0.192);
+    (B => Z) = (0.124:0.124:0.193, 0.124:0.124:0.193);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.144:0.144:0.232, 0.198:0.198:0.286);
+    (CK => Z) = (0.145:0.145:0.233, 0.199:0.199:0.288);
     // G -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (G => Z) = (0.137:0.137:0.217, 0.137:0.137:0.217);
+    (G => Z) = (0.137:0.137:0.218, 0.137:0.137:0.218);
   endspecify
 endmodule
 
@@ -328,11 +328,11 @@ module es_qmux_d3lci_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI1 => Z) = (0.135:0.135:0.213, 0.230:0.230:0.332);
+    (CI1 => Z) = (0.136:0.136:0.215, 0.233:0.233:0.336);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI2 => Z) = (0.127:0.127:0.200, 0.211:0.211:0.307);
+    (CI2 => Z) = (0.128:0.128:0.200, 0.213:0.213:0.308);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.126:0.126:0.197, 0.126:0.126:0.197);
+    (IN1 => Z) = (0.127:0.127:0.198, 0.127:0.127:0.198);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
     (IN2 => Z) = (0.116:0.116:0.179, 0.116:0.116:0.179);
   endspecify
@@ -368,13 +368,13 @@ module es_qmux_d3lin_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.143:0.143:0.224, 0.143:0.143:0.224);
+    (CI1 => Z) = (0.141:0.141:0.220, 0.141:0.141:0.220);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.131:0.131:0.203, 0.131:0.131:0.203);
+    (CI2 => Z) = (0.129:0.129:0.200, 0.129:0.129:0.200);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN1 => Z) = (0.143:0.143:0.223, 0.149:0.149:0.216);
+    (IN1 => Z) = (0.141:0.141:0.220, 0.145:0.145:0.211);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN2 => Z) = (0.138:0.138:0.212, 0.133:0.133:0.194);
+    (IN2 => Z) = (0.136:0.136:0.209, 0.129:0.129:0.189);
   endspecify
 endmodule
 
@@ -408,15 +408,15 @@ module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, outp
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.145:0.145:0.232, 0.145:0.145:0.232);
+    (CI1 => Z) = (0.146:0.146:0.234, 0.146:0.146:0.234);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.147:0.147:0.236, 0.147:0.147:0.236);
+    (CI2 => Z) = (0.148:0.148:0.238, 0.148:0.148:0.238);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.159:0.159:0.257, 0.334:0.334:0.484);
+    (CK => Z) = (0.160:0.160:0.259, 0.337:0.337:0.487);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.135:0.135:0.213, 0.135:0.135:0.213);
+    (IN1 => Z) = (0.136:0.136:0.215, 0.136:0.136:0.215);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.133:0.133:0.209, 0.133:0.133:0.209);
+    (IN2 => Z) = (0.134:0.134:0.211, 0.134:0.134:0.211);
   endspecify
 endmodule
 
