@@ -408,15 +408,15 @@ module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, outp
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.146:0.146:0.234, 0.146:0.146:0.234);
+    (CI1 => Z) = (0.131:0.131:0.204, 0.131:0.131:0.204);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.148:0.148:0.238, 0.148:0.148:0.238);
+    (CI2 => Z) = (0.131:0.131:0.206, 0.131:0.131:0.206);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.160:0.160:0.259, 0.337:0.337:0.487);
+    (CK => Z) = (0.140:0.140:0.224, 0.392:0.392:0.563);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.136:0.136:0.215, 0.136:0.136:0.215);
+    (IN1 => Z) = (0.118:0.118:0.182, 0.118:0.118:0.182);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.134:0.134:0.211, 0.134:0.134:0.211);
+    (IN2 => Z) = (0.118:0.118:0.181, 0.118:0.118:0.181);
   endspecify
 endmodule
 

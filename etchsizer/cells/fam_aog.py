@@ -740,12 +740,14 @@ def aog_d3l(name: str, p) -> tuple:
         gs = pl.fit_tstrip("n", cz, ["G"] * n, _alt("n1", "VGND", n, end="VGND"), p["w_pd"])
         pre = _beside(pl, keep, ["G"] * m, _alt("X", "VPWR", m, start="X"), p["w_pre"])
         gx = gs.geom.gate_x + pre.geom.gate_x
-        cg = pl.track_pad("G", near((min(gx) + max(gx)) // 2, cz, max(gx) + 4 * pitch), pin=True)["x"]
+        n1 = _n_xs("n1", (ab["a"], ab["b"], gs))
+        cg = pl.track_pad("G", _pin_clear(pl, near((min(gx) + max(gx)) // 2, cz, max(gx) + 4 * pitch), n1),
+                          pin=True)["x"]
         t = _tail(pl, p, pre, gs, cg)
-        _z_met1(pl, cz, t)
+        n_join(pl, "n1", n1)                    # before Z's bar, which dips below the band pins where n1 leaves room
+        _z_met1(pl, cz, t, dip=True)
         lands += [t["x_col"]] + [_lift(pl, "X", col) for col in ab["cols"][:-1]] + _p_lands(pl, "X", (keep, pre))
         _x_top(pl, lands)
-        n_join(pl, "n1", _n_xs("n1", (ab["a"], ab["b"], gs)))
         for pin in ("A", "B", "G", "Z"):
             pl.pin(pin)
 

@@ -162,8 +162,8 @@ new family is therefore its cells' three sources and one decorated generator, no
   high, so N devices may stand under a P keeper: `tstrip`, `fit_tstrip`, `share`, `bridge`, `track_pad`), met1
   landings on side contacts, straps and under contacts (`side_pad_m1`, `pad_m1`, `strap_m1`, `li_m1_below`,
   `m1_straps`), `join_across`, `pin_tab`, and the compact N-block tail `fam_misc.nblock_tail`. Issue 16 drew
-  the qmux and aog cells with it too (`nblock_tail` options `x_left`, `x_min`, `z_in_band`); every logic cell
-  but es_tie_2 is drawn with it, es_tie_2 keeps the column model.
+  the qmux D3L and aog cells with it too (`nblock_tail` options `x_min`, `z_in_band`); every logic cell
+  but es_tie_2 and es_qmux_dom_1 is drawn with it; those two keep the column model.
 - A logic cell's nwell reaches `template.nwell_overhang()` (difftap.8 - difftap.3/2 = 60 nm) past its sides,
   so that a compact cell whose P diffusion is 150 nm from its side keeps difftap.8 at an open row end; the
   abutment array also places every cell at open row ends.
@@ -202,22 +202,23 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
   ff 100C (`make check`; figures in `reports/dynamic_cells.md`) and are in the library and its views.
   Their sizes: es_aog_dom_1, es_or2p_d3l_1 from the sizing loop at ss (es_aog_dom_1's knee then raised by hand
   to the top of its width box, same area, after it missed 250 ps by 3 ps on its RC extraction), es_qmux_d3lin_1
-  set by hand at the drive corner of the box after the loop (60 candidates) found no feasible point, and
-  es_qmux_dom_1 set by hand at nf_pd 2, nf_foot 2 (issue 16: the fewest fingers whose ss evaluation delay
-  stays within 250 ps; 19 sites on the compact kit); each cell's params.yaml says which.
+  and es_qmux_dom_1 set by hand at the drive corner of the box after the loop (60 candidates) found no
+  feasible point; each cell's params.yaml says which.
 
 ### The qmux and (A+B)G cells on the compact kit (issue 16)
 
-The five cells are drawn with the compact kit's primitives (`cells/fam_qmux.py`, `cells/fam_aog.py`; the old
-column generators `QPlan` and `Fit` are gone). Sites (`python -m etchsizer check -j 8` on the landing's commit;
+Four of the five cells are drawn with the compact kit's primitives (`cells/fam_qmux.py`, `cells/fam_aog.py`; the
+old column generator `Fit` is gone, `QPlan` remains for es_qmux_dom_1 only). Sites (`python -m etchsizer check -j 8` on the landing's commit;
 docs/decisions.md has what sets each width): es_qmux_d3lci_1 18 (was 23, target 12), es_qmux_d3lin_1 19 (26,
-target 13), es_qmux_dom_1 19 (33, target 16; at nf_pd 2, nf_foot 2 instead of 3 and 3), es_aog_d3l_1 11 (18,
-target 10), es_aog_dom_1 19 (23, target 12). Every target is missed and each miss is a row of the unmet list.
+target 13), es_aog_d3l_1 11 (18, target 10), es_aog_dom_1 19 (23, target 12). es_qmux_dom_1 stays on the column
+plan at 33 sites (target 16; `cells/fam_qdom.py`): its compact redraw (19 sites at nf_pd 2, nf_foot 2, every
+sign-off stage passing) is not landed, because OpenROAD found no access point on one of its band pins in the
+allcells block under each pin model tried (docs/decisions.md). Every target is missed and each miss is a row of
+the unmet list.
 The pin model is stricter now (`pins.via_clear`): the router's via stack (an M1M2 via on the L1M1 via) at the pin's
 centre keeps the met1 spacing to the cell's own met1. A first draw of these cells (d3lci 16, d3lin 19, aog_dom 17
 sites) had pins reachable only off centre: the allcells block stopped with DRT-0073 on two of them and the
-shifter_dom block's detailed route crawled; clearing the band pins cost d3lci two sites and aog_dom two
-(docs/decisions.md).
+shifter_dom block's detailed route crawled; clearing the band pins cost d3lci two sites and aog_dom two.
 Every dynamic cell draws across the sizing loop's box (`tests/test_cells.py::
 test_compact_dynamic_cells_draw_across_the_sizing_box`: four points of the box, each drawn between taps, clean
 in our relaxed check and Magic DRC, and matching its schematic rendered at the same sizes in LVS).

@@ -702,7 +702,11 @@ diffusion break costs 0.63 um between S/D centres, a side contact 0.37 um of li1
   contact left of the strip and costs a second gap; an inverter-first order gains nothing there (INVP's three
   fingers and the keeper come before the pair's contacts).
 
-## 2026-12-17 — es_qmux_dom_1 on the compact kit: 19 sites at nf_pd 2, nf_foot 2 (issue 16, target 16)
+Later the same day (the pin-access section below): es_aog_dom_1 became 19 sites so that no met1 lies under its band
+pins (f joined in band li1, CK's contact right of the G/foot strip, Z's bar dipping below the pins' via stacks where
+n1's landings leave room), and aog_d3l's pair-first plan (box corners) takes the same dip and pin filter.
+
+## 2026-12-17 — es_qmux_dom_1 on the compact kit: drawn at 19 sites, not landed (issue 16, target 16)
 
 **The floor at the formerly committed sizes** (nf_pd 3, nf_foot 3, nf_invn 1: 16 N fingers). n1, n2 and f each touch
 more gate sides than two S/D columns hold (n1: 6 at nf_pd 3), so each lies in two or more diffusion segments; the
@@ -719,9 +723,9 @@ schematic has one n1 (m=3), so every segment is contacted and joined. With every
 | 2 | 1 | 10 | 27 | 272.0 ps | 175.2 ps | sim_ss fails (> 250 ps; keeper_strong) |
 | 1 | 2 | 7 | 24 | 263.9 ps | 170.8 ps | sim_ss fails (> 250 ps; keeper_strong) |
 
-So the cell is now sized by hand at nf_pd 2, nf_foot 2 (params.yaml says why).
+So the compact redraw used nf_pd 2, nf_foot 2.
 
-**What is drawn** (fam_qmux.qmux_dom). N: [X -IN1- n1 -IN1- X], then the CI1 fingers ending on f, the foot at w_foot
+**What was drawn** (branch i16-pdom, commit a003b82; not on main). N: [X -IN1- n1 -IN1- X], then the CI1 fingers ending on f, the foot at w_foot
 sharing that f (``fit_tstrip(after=...)``) and the CI2 fingers sharing the foot's last f after an even foot or
 standing apart (one more diffusion break) after an odd one, then [n2 -IN2- X -IN2- n2]. Each gate contact stands
 over n1, VGND or n2; the precharge over the CK contact. n1 and n2 in met1 through the N region (one track: stack 1
@@ -729,7 +733,7 @@ left, stack 2 right); an f strap inside either span rises by li1 to a band landi
 landings, and a met1 bar joins them; X's N straps rise by li1 columns to the P-region track. The IN2 fingers start
 on n2, so the keeper's gate (poly.2 past the IN2 contact) may start over the IN2 strip; ``nblock_tail(x_left=True)``
 puts the X contact under the keeper's hvtp gap, joined by a met1 bar under Z's met1 (where it does not fit, the X
-contact goes right of the inverter). The foot had been drawn at w_pd inside one strip in a first version, an LVS
+contact goes right of the inverter). The foot had been drawn at w_pd inside one strip in a first version of it, an LVS
 mismatch whenever w_foot != w_pd: the box test's four points all have w_foot = w_pd, so it did not show; a point
 with w_pd 0.70, w_foot 0.745 did.
 
@@ -744,6 +748,13 @@ with w_pd 0.70, w_foot 0.745 did.
 contact, so the P row sets the width and the N row is empty under the keeper's gate. Moving INVP left of the keeper
 fails (the P-track bar of its gates would cross the CI2 or CK contacts), and over IN1 it would cross the IN1
 contact: a contact has to leave the band first.
+
+**Why it is not landed.** Under the strict pin model (next section) its band pins first failed the model, were
+cleared (f joined over the pins in the P region's bottom, branch i16-pdom), and then the allcells block stopped in
+OpenROAD's pin access with DRT-0073 on CI2, a pin whose via stack fitted at its centre; with a one-track met1 way
+out also required, the generator drew it at 21 sites and the router then refused CI1. With no model that predicts
+the router on this cell and the session's time running out, es_qmux_dom_1 keeps its column plan (33 sites, nf_pd
+3, nf_foot 3, `cells/fam_qdom.py`, as before issue 16), whose pins the router reaches in both blocks.
 
 ## 2026-12-17 — The compact qmux D3L cells: 16 and 19 sites, and what sets the width (issue 16)
 
@@ -778,42 +789,31 @@ generator's searches and the relaxed check confirmed each one.
 - Not built: a poly contact on one track only, so that the other net's gates could pass under it. It
   misses by 10 to 30 nm (poly.2 to the other track, against licon.9/licon.14 to the diffusions).
 
+Later the same day (the pin-access section below): es_qmux_d3lci_1 draws its in-line plan only where its pins pass
+the router model (nf 1) and otherwise the plan with the CI contacts at the core's sides, 18 sites at the committed
+sizes; es_qmux_d3lin_1 stays at 19 with X over the P-region top track (its own section).
+
 ## 2026-12-17 — The router's pin access: the via stack at the pin's centre (issue 16)
 
 `make array` on the redrawn cells stopped in the allcells block's global route with DRT-0073 "No access point"
 for es_qmux_d3lci_1 CI2 and es_qmux_d3lin_1 IN2, two li1 pins that `pins.via_clear` had passed. Both sit at the
 band's pin row (y 1.56-1.77 um) with a met1 bar of the cell 0.145 um below (p1 and X along the band's bottom).
 The old model took the router's via stack (an M1M2 via on the L1M1 via) anywhere on the pin: with the mcon 20 nm
-above the centre the stack's pad kept exactly 0.14 um. Lowering the bars by 5 nm (the L1M1 via alone then fits at
-the centre) did not help: the same two pins failed again. Read against the LEF, what set those two apart from
-the nine other pins whose stack fitted only off centre (es_aog_dom_1 CK, G, Z; es_qmux_dom_1 CK, CI1, CI2;
-d3lci CI1; d3lin CI2, Z), all reached by the router, was that from the centre no met1 wire one track pitch long
-kept the spacing in any direction. A model with that way out passed allcells, but the dense shifter_dom block
-(five rows of sixteen es_qmux_dom_1) then crawled in the detailed route: 304, 239, 280, 139 and 100 violations
-after the first five iterations, more than ten minutes (it had routed in under a minute with the old 33-site
-cell); the run was stopped. So the model is now the strict one: the via stack at the pin's centre, where both
-routing tracks cross, keeps the kit's met1 spacing to every met1 of the cell (`pins.via_clear` for the
-generators, `block/platform.unreachable_pins` on the LEF, `tests/test_block.py::test_pin_placement_clears_met1`
-with each limit just met and just missed). es_qmux_d3lci_1 falls back from its in-line plan (16 sites, its CI2
-pin boxed in) to the plan with the CI contacts at the core's sides (18 sites); es_aog_dom_1, es_qmux_d3lin_1 and
-es_qmux_dom_1 were reworked so that no met1 runs under their band pins (their sections above give the counts).
-
-above the centre the stack's pad kept exactly 0.14 um. Lowering the bars by 5 nm, so that the L1M1 via alone
-fits at the centre, did not help: the same two pins failed again. Read against the LEF, what sets those two
-apart from the nine other pins of the library whose via stack fits only off centre (es_aog_dom_1 CK, G, Z;
-es_qmux_dom_1 CK, CI1, CI2; d3lci CI1; d3lin CI2, Z), all reached by the router, is that from the centre no
-met1 wire of minimum width one track pitch (0.37 um) long keeps the met1 spacing in any direction: met1 of the
-cell stands above, beside and below each. So the model (`pins.via_clear`, used by the generators, and
-`block/platform.unreachable_pins` on the LEF) is now: the L1M1 via at the pin's centre (where both routing tracks
-cross) clear, and from there either the via stack clear or such a wire; on the LEF of that run it flags exactly
-the two pins. The two cells then: es_qmux_d3lci_1's in-line plan (CI contacts over n1 and n2, 16 sites) leaves
-CI2 no way out at nf 2, so qmux_d3lci draws it where it can (nf 1) and otherwise the plan with the CI contacts
-at the core's sides (18 sites); es_qmux_d3lin_1's IN2 contact moves right 40 nm at a time until its pin has a
-way out (80 nm at committed sizes, 20 sites instead of 19). `tests/test_block.py::test_pin_placement_clears_met1`
-holds each limit just met and just missed, a boxed-in pin and the same pin with the met1 above 5 nm beyond the
-wire's reach. The model is not OpenROAD's pin-access code, only what separates the pins it reached from the two
-it did not; whether it is stricter or looser than the router on other pins is not known, and a pin it passes
-that the router refuses still stops `make array` and test_block.
+above the centre the stack's pad kept exactly 0.14 um. Models tried in turn, each against an allcells run:
+1. the L1M1 via alone at the centre (the bars 5 nm lower): the same two pins failed again;
+2. the L1M1 via at the centre and a met1 wire one track long out of it: allcells routed, but the dense shifter_dom
+   block (five rows of sixteen compact es_qmux_dom_1) crawled in the detailed route (304, 239, 280, 139 and 100
+   violations after the first five iterations, over ten minutes; it had routed in under a minute with the 33-site
+   cell) and was stopped;
+3. the via stack at the centre (kept): d3lci, d3lin and aog_dom were reworked to it and route; the compact
+   es_qmux_dom_1 then failed DRT-0073 on CI2, whose stack fits at the centre, and with a one-track wire also
+   required it failed on CI1. So this model is necessary for our blocks but not shown to be sufficient.
+`pins.via_clear` (used by the generators) and `block/platform.unreachable_pins` (on the LEF) ask for model 3;
+`tests/test_block.py::test_pin_placement_clears_met1` holds each limit just met and just missed. es_qmux_d3lci_1
+falls back from its in-line plan (16 sites, its CI2 pin boxed in) to the plan with the CI contacts at the core's
+sides (18 sites); es_aog_dom_1 (19 sites, was 17) and es_qmux_d3lin_1 (19) keep met1 out from under their band
+pins; es_qmux_dom_1 keeps the column plan (section above). What OpenROAD's pin access needs on a band pin boxed
+by the cell's met1 is not known yet: the next step is its pin-access debug output on the compact es_qmux_dom_1.
 
 ## 2026-12-17 — es_qmux_d3lin_1 under the strict pin model: X over the P-region top track (issue 16)
 
