@@ -230,6 +230,13 @@ group over 1.40-2.955 um (1:2.11), against the issue's 1:3 with no gap over 10 %
 (narrow fingers with side-by-side licons; a shorter middle band) are worked out in docs/decisions.md with
 their numbers; neither is built, and the range is a row of the unmet list.
 
+Not regenerated in this landing: `reports/library.md` (the cells beside the kit and the qmux forms beside a22o_1 on
+the sizing loop's bench) and `reports/shifter.md` (the routed shifters' transistor-level figures and the paper's
+table 2 ratio) still hold the figures of the layouts before issue 16; `make array` routed and signed off both
+shifter blocks and allcells with the new cells (DRC 0, LVS match, gate-level 0 mismatches), but its ngspice runs
+were stopped for time. `reports/dynamic_cells.md` is regenerated (`python -m etchsizer check -j 8`, then
+`report.dynamic.dynamic_md(before_rev="3b66183")`).
+
 ## The sizing loop (issue 4)
 
 `python -m etchsizer size CELL [--corner tt|ss] [--budget N] [--seed S] [--apply]` and `make size`:

@@ -7,31 +7,75 @@ precharge input's 50 % to Z at 10 % (90 % for the P-block). Energy: one cycle (1
 | cell | area um2 (sites) | delay tt / ss ps | precharge tt / ss ps | energy tt / ss fJ | margins tt, ss, ff, hold ff100 | failures |
 |---|---|---|---|---|---|---|
 | es_and2_d3l_1 | 14.3856 (9) | 102.5 / 142.1 | 188.5 / 267.4 | 72.08 / 57.66 | pass, pass, pass, pass | none |
-| es_aog_d3l_1 | 28.7712 (18) | 112.1 / 161.6 | 247.0 / 340.9 | 88.25 / 70.49 | pass, pass, pass, pass | none |
-| es_aog_dom_1 | 36.7632 (23) | 131.5 / 198.1 | 228.4 / 321.5 | 107.3 / 85.51 | pass, pass, pass, pass | none |
+| es_aog_d3l_1 | 17.5824 (11) | 115.9 / 166.4 | 250.5 / 347.6 | 90.59 / 72.5 | pass, pass, pass, pass | none |
+| es_aog_dom_1 | 30.3696 (19) | 144.0 / 217.4 | 254.4 / 357.4 | 116.78 / 93.19 | pass, pass, pass, pass | none |
 | es_or2p_d3l_1 | 17.5824 (11) | 160.7 / 209.8 | 312.8 / 415.8 | 92.78 / 72.24 | pass, pass, pass, pass | none |
-| es_qmux_d3lci_1 | 36.7632 (23) | 141.5 / 206.1 | 296.6 / 413.7 | 102.59 / 82.35 | pass, pass, pass, pass | none |
-| es_qmux_d3lin_1 | 41.5584 (26) | 139.1 / 203.8 | 174.5 / 240.7 | 108.67 / 88.12 | pass, pass, pass, pass | none |
+| es_qmux_d3lci_1 | 28.7712 (18) | 135.1 / 198.0 | 289.3 / 403.8 | 98.37 / 78.92 | pass, pass, pass, pass | none |
+| es_qmux_d3lin_1 | 30.3696 (19) | 138.0 / 202.5 | 173.2 / 238.0 | 108.07 / 87.63 | pass, pass, pass, pass | none |
 | es_qmux_dom_1 | 52.7472 (33) | 128.2 / 191.8 | 467.5 / 654.0 | 134.86 / 105.46 | pass, pass, pass, pass | none |
 
 Margin figures at ss (figure / limit): glitch = the node's worst level (lowest for an N-block, highest for the P-block) / the inverter's switching point (V); five-row wave = row 5 precharged after row 1's inputs fall / the stated precharge phase (ps).
 
-- es_and2_d3l_1: glitch 1.5417 / 0.8356 V
-- es_aog_d3l_1: glitch 1.527 / 0.8389 V
-- es_aog_dom_1: glitch 1.5385 / 0.8553 V
-- es_or2p_d3l_1: glitch 0.1163 / 0.7517 V
-- es_qmux_d3lci_1: glitch 1.5353 / 0.8389 V
-- es_qmux_d3lin_1: glitch 1.5169 / 0.7799 V, wave 1277.2 / 1500.0 ps
-- es_qmux_dom_1: glitch 1.5092 / 0.8627 V
+- es_and2_d3l_1: glitch 1.5417 / 0.8356 V (pass), wave not applicable, charge sharing pass
+- es_aog_d3l_1: glitch 1.5268 / 0.8353 V (pass), wave not applicable, charge sharing not applicable
+- es_aog_dom_1: glitch 1.548 / 0.8504 V (pass), wave not applicable, charge sharing pass
+- es_or2p_d3l_1: glitch 0.1163 / 0.7517 V (pass), wave not applicable, charge sharing not applicable
+- es_qmux_d3lci_1: glitch 1.5374 / 0.8349 V (pass), wave not applicable, charge sharing pass
+- es_qmux_d3lin_1: glitch 1.5206 / 0.7808 V (pass), wave 1263.0 / 1500.0 ps (pass), charge sharing pass
+- es_qmux_dom_1: glitch 1.5092 / 0.8627 V (pass), wave not applicable, charge sharing pass
 
-## Before and after: this run beside commit 9836b23 (its committed dynamic_cells report)
+## The sizing loop's box (`sizing/size.py: variables`, `spans`)
+
+Per device group: the per-finger width range (rule table and template), the finger counts, the total width of each finger count, and the longest run of them with no gap over 10% (target: a span of at least 1:3). Groups are named by their size file keys (pd pull-down, pre precharge, foot, pu pull-up, keep keeper, invp/invn output inverter).
+
+| cell | group | w per finger um | fingers | total width um by finger count | longest run um | span |
+|---|---|---|---|---|---|---|
+| es_and2_d3l_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_and2_d3l_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_and2_d3l_1 | keep | 0.7-0.865; l 0.5-2 um | 1-1 | 0.7-0.865 | 0.7-0.865 | 1:1.24 |
+| es_and2_d3l_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_and2_d3l_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_aog_d3l_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_aog_d3l_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_aog_d3l_1 | keep | 0.7-0.865; l 0.5-2 um | 1-1 | 0.7-0.865 | 0.7-0.865 | 1:1.24 |
+| es_aog_d3l_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_aog_d3l_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_aog_dom_1 | foot | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_aog_dom_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_aog_dom_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_aog_dom_1 | keep | 0.7-0.865; l 0.5-2 um | 1-1 | 0.7-0.865 | 0.7-0.865 | 1:1.24 |
+| es_aog_dom_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_aog_dom_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_or2p_d3l_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_or2p_d3l_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_or2p_d3l_1 | keep | 0.7-0.745; l 0.5-2 um | 1-1 | 0.7-0.745 | 0.7-0.745 | 1:1.06 |
+| es_or2p_d3l_1 | pre | 0.7-0.745 | 1-1 | 0.7-0.745 | 0.7-0.745 | 1:1.06 |
+| es_or2p_d3l_1 | pu | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_qmux_d3lci_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_d3lci_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_qmux_d3lci_1 | keep | 0.7-0.865; l 0.5-2 um | 1-1 | 0.7-0.865 | 0.7-0.865 | 1:1.24 |
+| es_qmux_d3lci_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_d3lci_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_qmux_d3lin_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_d3lin_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_qmux_d3lin_1 | keep | 0.7-0.865; l 0.5-2 um | 1-1 | 0.7-0.865 | 0.7-0.865 | 1:1.24 |
+| es_qmux_d3lin_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_d3lin_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_qmux_dom_1 | foot | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_dom_1 | invn | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_dom_1 | invp | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+| es_qmux_dom_1 | keep | 0.7-0.865; l 0.5-2 um | 1-1 | 0.7-0.865 | 0.7-0.865 | 1:1.24 |
+| es_qmux_dom_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
+| es_qmux_dom_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
+
+## Before and after: this run beside commit 3b66183 (its committed dynamic_cells report)
 
 | cell | sites before -> now | delay tt ps before -> now | precharge tt ps before -> now | energy tt fJ before -> now |
 |---|---|---|---|---|
-| es_and2_d3l_1 | 17 -> 9 | 101.8 -> 102.5 | 187.8 -> 188.5 | 70.84 -> 72.08 |
-| es_aog_d3l_1 | 18 -> 18 | 112.1 -> 112.1 | 247.0 -> 247.0 | 88.24 -> 88.25 |
-| es_aog_dom_1 | 23 -> 23 | 131.4 -> 131.5 | 228.4 -> 228.4 | 107.29 -> 107.3 |
-| es_or2p_d3l_1 | 17 -> 11 | 163.1 -> 160.7 | 321.5 -> 312.8 | 96.06 -> 92.78 |
-| es_qmux_d3lci_1 | 23 -> 23 | 141.5 -> 141.5 | 296.6 -> 296.6 | 102.59 -> 102.59 |
-| es_qmux_d3lin_1 | 26 -> 26 | 139.0 -> 139.1 | 174.5 -> 174.5 | 108.66 -> 108.67 |
+| es_and2_d3l_1 | 9 -> 9 | 102.5 -> 102.5 | 188.5 -> 188.5 | 72.08 -> 72.08 |
+| es_aog_d3l_1 | 18 -> 11 | 112.1 -> 115.9 | 247.0 -> 250.5 | 88.25 -> 90.59 |
+| es_aog_dom_1 | 23 -> 19 | 131.5 -> 144.0 | 228.4 -> 254.4 | 107.3 -> 116.78 |
+| es_or2p_d3l_1 | 11 -> 11 | 160.7 -> 160.7 | 312.8 -> 312.8 | 92.78 -> 92.78 |
+| es_qmux_d3lci_1 | 23 -> 18 | 141.5 -> 135.1 | 296.6 -> 289.3 | 102.59 -> 98.37 |
+| es_qmux_d3lin_1 | 26 -> 19 | 139.1 -> 138.0 | 174.5 -> 173.2 | 108.67 -> 108.07 |
 | es_qmux_dom_1 | 33 -> 33 | 128.2 -> 128.2 | 467.5 -> 467.5 | 134.86 -> 134.86 |
