@@ -32,7 +32,7 @@ from .plan import Plan, sd_x
 from .registry import Protocol, family
 from .params import Domino
 
-from .fam_qmux import QMUX_KIT  # noqa: E402 (the qmux forms share their kit reference)
+from .fam_qmux import QMUX_KIT, _checks, _nf, sd_end, sd_start  # noqa: E402 (shared with the D3L forms)
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"
 GATE_L = nm(R.device("sky130_fd_pr__nfet_01v8")["l_min"])   # the logic devices' gate length
@@ -64,22 +64,6 @@ N_WIRE = (Y0_N - M1_END, Y0_N - M1_END + M1_W)
 X_WIRE = (YC_BAND - M1_W // 2, YC_BAND - M1_W // 2 + M1_W)
 HALF_SD = R.nm("licon.1") // 2 + R.nm("licon.5c")      # S/D column centre to diffusion edge
 PAD_HALF = R.nm("licon.1") // 2 + R.nm("licon.8")      # pad poly half width
-
-
-def _nf(p: dict, key: str) -> int:
-    v = p.get(key, 1)
-    if int(v) != v or not 1 <= int(v) <= 3:
-        raise EtchError(f"{key}={v}: use 1, 2 or 3 fingers")
-    return int(v)
-
-
-def sd_end(nf: int, j: str, o: str) -> list[str]:
-    """nf+1 S/D nets alternating j/o, the last one j."""
-    return [j if (nf - i) % 2 == 0 else o for i in range(nf + 1)]
-
-
-def sd_start(nf: int, j: str, o: str) -> list[str]:
-    return [j if i % 2 == 0 else o for i in range(nf + 1)]
 
 
 def _cols(x_nm: int) -> int:
@@ -314,11 +298,6 @@ def _x_trunk(q: QPlan) -> None:
     q.wire("X", min(xs), max(xs), X_WIRE)
     for x in q.stubs:
         q.pl.m1("X", x - M1_W // 2, X_WIRE[0], x - M1_W // 2 + M1_W, YC_P)
-
-
-def _checks(p: dict) -> None:
-    if p.get("pd_lvt"):
-        raise EtchError("pd_lvt=true: lvt pull-down devices are not supported by the template yet: set pd_lvt: false")
 
 
 def _two_pass(name: str, draw) -> tuple:
