@@ -161,7 +161,16 @@ def magic_numbers() -> dict[str, frozenset[int]]:
     return {k: frozenset(v) for k, v in out.items()}
 
 
+DECKS = {"klayout": klayout_numbers, "magic": magic_numbers}
+
+
 def deck_numbers(name: str) -> set[int]:
+    """The numbers of rule ``name`` in both decks; a key ``NAME@klayout`` or ``NAME@magic`` (the table's form for
+    a rule whose name the two decks give different meanings) takes rule NAME of that deck only."""
+    if "@" in name:
+        base, deck = name.split("@", 1)
+        assert deck in DECKS, f"{name}: unknown deck '{deck}' (use {sorted(DECKS)})"
+        return set(DECKS[deck]().get(base, ()))
     return set(klayout_numbers().get(name, ())) | set(magic_numbers().get(name, ()))
 
 
@@ -241,6 +250,36 @@ def test_minima_match_the_kit():
     assert not missing, "minima not found in the kit's rule decks:\n  " + "\n  ".join(missing)
     assert not stale, f"allow-listed rules now found in the decks, drop them from ALLOWED: {stale}"
     assert set(ALLOWED) <= set(rules), f"allow-list names rules not in the table: {set(ALLOWED) - set(rules)}"
+
+
+# Every lvtn rule of the two decks, by the table key that stands for it, or the reason it does not apply.
+LVTN_ROWS = {
+    ("klayout", "lvtn.1"): "lvtn.1a", ("klayout", "lvtn.1a"): "lvtn.1a", ("klayout", "lvtn.2"): "lvtn.2",
+    ("klayout", "lvtn.3a"): "lvtn.3a@klayout", ("klayout", "lvtn.3b"): "lvtn.3b@klayout",
+    ("klayout", "lvtn.4b"): "lvtn.4b", ("klayout", "lvtn.9"): "lvtn.9@klayout", ("klayout", "lvtn.13"): "lvtn.13",
+    ("klayout", "lvtn.12"): None,          # lvtn to nwell inside areaid.ce (SRAM core): we draw no areaid.ce
+    ("magic", "lvtn.10 + lvtn.4b"): None,  # nwell overlap of an MV varactor: we draw no varactor
+    ("magic", "lvtn.3a"): "lvtn.3a", ("magic", "lvtn.3b"): "lvtn.3b", ("magic", "lvtn.9"): "lvtn.9",
+}
+
+
+def test_every_kit_lvtn_rule_has_a_row():
+    """Each lvtn rule either deck names has its table row (whose minimum test_minima_match_the_kit checks), or is
+    listed above as not applying; a rule the kit adds is caught here."""
+    found = {(deck, n) for deck, f in DECKS.items() for n in f() if n.startswith("lvtn.")}
+    assert found == set(LVTN_ROWS), f"kit lvtn rules changed: {sorted(found ^ set(LVTN_ROWS))}"
+    for (deck, n), key in LVTN_ROWS.items():
+        if key is not None:
+            assert key in RULES.rules, f"{deck} {n}: no table row {key}"
+            assert RULES.rule(key).minimum * 1e6 in {float(v) for v in DECKS[deck]()[n]}, (deck, n, key)
+
+
+def test_deck_qualified_key_reads_one_deck():
+    """lvtn.3a is 0.36 in Magic (FET to FET) and 0.18 in the KLayout deck (lvtn to gate): each key finds only
+    its own deck's number."""
+    assert q(0.36) in deck_numbers("lvtn.3a") and q(0.18) in deck_numbers("lvtn.3a")
+    assert q(0.18) in deck_numbers("lvtn.3a@klayout") and q(0.36) not in deck_numbers("lvtn.3a@klayout")
+    assert q(0.36) in deck_numbers("lvtn.3a@magic") and q(0.18) not in deck_numbers("lvtn.3a@magic")
 
 
 # ---------------------------------------------------------------------------------------
