@@ -2,7 +2,9 @@
 
 Flags (a) every width, spacing and enclosure below its relaxed value (a violation at or above the
 kit minimum is legal for Magic and the kit's deck, not for our table; below the kit minimum it is
-flagged too), and (b) every connection made through a single licon, mcon or via.
+flagged too), (b) every connection made through a single licon, mcon or via, and (c) every lvtn rule of
+the table (``_lvtn``): the layer's own width, spacing and area, its distances to gates, P S/D and hvtp, and
+Magic's distances between lvt and other FETs.
 
 Returns a dict {"count": n, "by_rule": {rule: n}, "items": [...first 50...], "verdict": "..."}.
 """
@@ -54,7 +56,7 @@ def check_layout(top: db.Cell) -> dict:
     t0 = time.perf_counter()
     ly = top.layout()
     L = {n: _region(top, n) for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell", "npc",
-                                      "psdm")}
+                                      "psdm", "lvtn", "hvtp")}
     rep = _Report()
     euc = db.Metrics.Euclidian
 
@@ -129,6 +131,7 @@ def check_layout(top: db.Cell) -> dict:
     _directional(rep, L["met1"], L["mcon"], "m1.5", ly)
     _directional(rep, L["met1"], L["via"], "via.5a", ly)
     _directional(rep, L["met2"], L["via"], "m2.5", ly)
+    _lvtn(rep, L, gate, ly)
     # two cuts on every connection
     sd = L["diff"] - L["poly"]            # each S/D terminal is its own polygon
     _two_cuts(rep, "licon1", L["licon1"], [sd, L["tap"], L["poly"]], L["li1"])
@@ -138,6 +141,47 @@ def check_layout(top: db.Cell) -> dict:
     verdict = "relaxed-rule check: clean" if n == 0 else f"relaxed-rule check: {n} violation(s) in {len(rep.by_rule)} rule(s)"
     return {"count": n, "by_rule": dict(sorted(rep.by_rule.items())), "items": rep.items, "verdict": verdict,
             "seconds": round(time.perf_counter() - t0, 3)}
+
+
+def _lvtn(rep: "_Report", L: dict, gate: db.Region, ly: db.Layout) -> None:
+    """The lvtn rules: lvtn.1a, lvtn.2, lvtn.13 on the layer; lvtn.4b (enclosure of every gate it overlaps),
+    and the KLayout deck's lvtn.3a (to a gate outside it), lvtn.3b (to P S/D, projection) and lvtn.9 (to hvtp);
+    Magic's lvtn.3a (lvt FET to any other FET), lvtn.3b (the same in the S/D direction of the other FET: facing
+    edges, as Magic's edge rule looks straight out of the S/D edges) and lvtn.9 (lvt FET to hvt pFET)."""
+    lv = L["lvtn"]
+    if lv.is_empty():
+        return
+    euc = db.Metrics.Euclidian
+    d = lambda rule: _dbu(ly, rule)
+
+    def add(rule, ep, what):
+        rep.add(rule, ep.count(), _pairs(ep), what)
+
+    add("lvtn.1a", lv.width_check(d("lvtn.1a"), False, euc), f"lvtn width < {R['lvtn.1a']}")
+    add("lvtn.2", lv.space_check(d("lvtn.2"), False, euc), f"lvtn spacing < {R['lvtn.2']}")
+    a = int(round(R["lvtn.13"] / ly.dbu ** 2))
+    small = lv.with_area(0, a, False)
+    rep.add("lvtn.13", small.count(), [p.bbox() for p in small.each()], f"lvtn area < {R['lvtn.13']}")
+    lvt = gate.overlapping(lv)
+    other = gate - lvt
+    ep = lv.enclosing_check(lvt, d("lvtn.4b"), False, euc)
+    add("lvtn.4b", ep, "lvtn enclosure of gate")
+    part = lvt - lv
+    rep.add("lvtn.4b", part.count(), [p.bbox() for p in part.each()], "gate partly outside lvtn")
+    add("lvtn.3a@klayout", lv.separation_check(other, d("lvtn.3a@klayout"), False, euc), "lvtn to non-lvt gate")
+    psd = (L["diff"] & L["nwell"]) - L["poly"]
+    add("lvtn.3b@klayout", lv.separation_check(psd, d("lvtn.3b@klayout"), False, db.Metrics.Projection),
+        "lvtn to P S/D")
+    hv = L["hvtp"]
+    add("lvtn.9@klayout", lv.separation_check(hv, d("lvtn.9@klayout"), False, euc), "lvtn to hvtp")
+    both = lv & hv
+    rep.add("lvtn.9@klayout", both.count(), [p.bbox() for p in both.each()], "lvtn over hvtp")
+    add("lvtn.3a", lvt.separation_check(other, d("lvtn.3a"), False, euc), "lvt FET to non-lvt FET")
+    # the other FETs' S/D edges: the gate edges inside the diffusion (its poly ends lie on the diffusion's edge)
+    sd_edges = other.edges().inside_part(L["diff"])
+    add("lvtn.3b", sd_edges.separation_check(lvt.edges(), d("lvtn.3b"), False, db.Metrics.Projection),
+        "lvt FET to non-lvt FET in the S/D direction")
+    add("lvtn.9", lvt.separation_check(gate & hv, d("lvtn.9"), False, euc), "lvt FET to hvt pFET")
 
 
 class _Locator:

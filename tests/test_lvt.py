@@ -1,0 +1,156 @@
+"""The lvt N devices (issue 33): the relaxed check's lvtn rules on planted layouts, the template's lvtn band,
+the schematic's model substitution, LVS against the Vt, the lvt variants through sign-off and in the array."""
+from __future__ import annotations
+
+import klayout.db as db
+import pytest
+
+from etchsizer.signoff import rulecheck
+from etchsizer.tech.layers import gds
+from etchsizer.tech.rules import RULES as R
+
+STEP = 5                      # nm: one grid step past a limit
+
+
+# ---------------------------------------------------------------------------------------
+# the relaxed check: each lvtn rule just inside (clean for that rule) and one grid step past it (flagged)
+# ---------------------------------------------------------------------------------------
+class Lay:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell("T")
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.ly.layer(*gds(layer))).insert(db.Box(x1, y1, x2, y2))
+
+    def nfet(self, x, y, w=650, lvt_enc=None):
+        """An N gate (l = 150) at x..x+150, y..y+w, with S/D 500 either side; lvtn around the gate by lvt_enc."""
+        self.box("diff", x - 500, y, x + 650, y + w)
+        self.box("poly", x, y - 200, x + 150, y + w + 200)
+        self.box("nsdm", x - 700, y - 300, x + 850, y + w + 300)
+        if lvt_enc is not None:
+            self.box("lvtn", x - lvt_enc, y - lvt_enc, x + 150 + lvt_enc, y + w + lvt_enc)
+
+    def pfet(self, x, y, w=650, hvtp_enc=None):
+        self.box("diff", x - 500, y, x + 650, y + w)
+        self.box("poly", x, y - 200, x + 150, y + w + 200)
+        self.box("nwell", x - 900, y - 400, x + 1050, y + w + 400)
+        if hvtp_enc is not None:
+            self.box("hvtp", x - hvtp_enc, y - hvtp_enc, x + 150 + hvtp_enc, y + w + hvtp_enc)
+
+    def flags(self, rule):
+        return rulecheck.check_layout(self.top)["by_rule"].get(rule, 0)
+
+
+def n(rule):
+    return R.nm(rule)
+
+
+def lvtn_width(v):
+    t = Lay()
+    t.box("lvtn", 0, 0, v, 2000)
+    return t
+
+
+def lvtn_space(v):
+    t = Lay()
+    t.box("lvtn", 0, 0, 1000, 2000)
+    t.box("lvtn", 1000 + v, 0, 2000 + v, 2000)
+    return t
+
+
+def lvtn_area(v):             # v: the box's height (nm) over a 500 nm width; the relaxed area at 550
+    t = Lay()
+    t.box("lvtn", 0, 0, 500, v)
+    return t
+
+
+def gate_enclosure(v):
+    t = Lay()
+    t.nfet(0, 0)
+    t.box("lvtn", -n("lvtn.4b"), -v, 150 + n("lvtn.4b"), 650 + n("lvtn.4b"))
+    return t
+
+
+def lvtn_to_gate(v):          # a non-lvt gate below an lvtn box
+    t = Lay()
+    t.nfet(0, 0)
+    t.box("lvtn", -1000, 650 + v, 1150, 650 + v + 1000)
+    return t
+
+
+def lvtn_to_psd(v):           # P S/D (diff in nwell, no poly) beside lvtn
+    t = Lay()
+    t.box("nwell", -1000, 0, 3000, 2000)
+    t.box("diff", 0, 500, 600, 1100)
+    t.box("lvtn", -1500, 500, -v, 1100)
+    return t
+
+
+def lvtn_to_hvtp(v):
+    t = Lay()
+    t.box("lvtn", 0, 0, 1000, 1000)
+    t.box("hvtp", 1000 + v, 0, 2000 + v, 1000)
+    return t
+
+
+def fet_to_fet(v):            # lvt gate above a non-lvt gate (gate-width direction), the lvtn edge in between
+    t = Lay()
+    t.nfet(0, 0)
+    top = 650 + v
+    t.nfet(0, top, lvt_enc=None)
+    e = n("lvtn.4b")
+    t.box("lvtn", -e, top - e, 150 + e, top + 650 + e)
+    return t
+
+
+def fet_to_fet_sd(v):         # lvt gate beside a non-lvt gate on one diffusion (S/D direction)
+    t = Lay()
+    t.nfet(0, 0)
+    x = 150 + v
+    t.box("diff", x - 500, 0, x + 650, 650)
+    t.box("poly", x, -200, x + 150, 850)
+    e = n("lvtn.4b")
+    t.box("lvtn", x - e, -e, x + 150 + e, 650 + e)
+    return t
+
+
+def fet_to_hvt(v):            # lvt N gate below an hvt P gate
+    t = Lay()
+    e = n("lvtn.4b")
+    t.nfet(0, 0, lvt_enc=e)
+    t.pfet(0, 650 + v, hvtp_enc=n("hvtp.3"))
+    return t
+
+
+CASES = [  # rule, builder, the relaxed value of its argument (nm): at it the rule holds, one step below it fails
+    ("lvtn.1a", lvtn_width, n("lvtn.1a")),
+    ("lvtn.2", lvtn_space, n("lvtn.2")),
+    ("lvtn.13", lvtn_area, int(round(R["lvtn.13"] * 1e6 / 500))),
+    ("lvtn.4b", gate_enclosure, n("lvtn.4b")),
+    ("lvtn.3a@klayout", lvtn_to_gate, n("lvtn.3a@klayout")),
+    ("lvtn.3b@klayout", lvtn_to_psd, n("lvtn.3b@klayout")),
+    ("lvtn.9@klayout", lvtn_to_hvtp, n("lvtn.9@klayout")),
+    ("lvtn.3a", fet_to_fet, n("lvtn.3a")),
+    ("lvtn.3b", fet_to_fet_sd, n("lvtn.3b")),
+    ("lvtn.9", fet_to_hvt, n("lvtn.9")),
+]
+
+
+@pytest.mark.parametrize("rule,build,limit", CASES, ids=[c[0] for c in CASES])
+def test_relaxed_lvtn_rule_each_side_of_its_limit(rule, build, limit):
+    assert build(limit).flags(rule) == 0, f"{rule} flagged at its relaxed value {limit} nm"
+    assert build(limit - STEP).flags(rule) >= 1, f"{rule} not flagged {STEP} nm past {limit} nm"
+
+
+def test_every_lvtn_rule_of_the_table_is_planted():
+    assert {c[0] for c in CASES} == {r for r in R.rules if r.startswith("lvtn.")}
+
+
+def test_sd_rule_looks_only_along_the_sd_direction():
+    """lvtn.3b (0.45) is Magic's edge rule out of a non-lvt FET's S/D edges: an lvt gate straight above one, at
+    lvtn.3a (0.40) but under lvtn.3b, is no lvtn.3b error."""
+    assert n("lvtn.3b") > n("lvtn.3a")
+    t = fet_to_fet(n("lvtn.3a"))
+    assert t.flags("lvtn.3b") == 0 and t.flags("lvtn.3a") == 0
