@@ -28,7 +28,7 @@ from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _clear, _n_land_y, _two_pass as _two_pass_c, n_join, p_tracks
 from .pins import router_via_pads
-from .plan import L_MIN, Plan, edge_sd, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
+from .plan import L_MIN, Plan, edge_sd, n_devices, near, pad_m1_y, pin_reach, pin_tabs, side_contact, track
 from .registry import Kit, Protocol, family
 from .params import Domino, Keeper, NBlock, fingers, width
 
@@ -40,6 +40,7 @@ class PBlock(Keeper):
     nf_pre: int = 1                       # the pre-discharge nfet has one finger
     w_pu: float = width()
     nf_pu: int = fingers()
+    pd_lvt: bool = False                  # accepted only false: the P-block has no N pull-down (``or2p_d3l``)
 
 KEEPER_P = "sky130_fd_pr__pfet_01v8_hvt"
 STEP = nm(R.grid)
@@ -58,11 +59,6 @@ def _nf(p: dict, key: str, lo: int = 1, hi: int = 3) -> int:
     if not lo <= v <= hi or v != p.get(key, 1):
         raise EtchError(f"{key}={p.get(key)}: use a whole number of fingers {lo}..{hi}")
     return v
-
-
-def _no_lvt(p: dict) -> None:
-    if p.get("pd_lvt"):
-        raise EtchError("pd_lvt: true: lvt pull-down devices are not supported by the template yet: use pd_lvt: false")
 
 
 def _alt(a: str, b: str, n: int, end: str | None = None, start: str | None = None) -> list[str]:
@@ -706,6 +702,7 @@ def _two_plans(name: str, first, second) -> tuple:
 @family("aog_d3l", params=NBlock, function="Z = (A&G) | (B&G)", kit=Kit("o21a_1", {"A": "A1", "B": "A2", "G": "B1", "Z": "X"}),
         synthesis=False, swap=("A", "G"), protocol=Protocol("N", {"G": 0}, {"G": 0}, charge_share_na=(
             "A and B (the upper devices) conduct during evaluate only with G = 1, which makes the function true")))
+@n_devices
 def aog_d3l(name: str, p) -> tuple:
     """Z = (A|B)&G (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``), by the
     inverter-first plan (``_inv_first``) where it can be drawn (odd nf_invn, nf_pd >= 2 and room for its contacts):
@@ -729,7 +726,6 @@ def aog_d3l(name: str, p) -> tuple:
     (``_z_met1``); X: X's contact and every X S/D on the P region's top met1 track; n1 in met1 through the N
     region.
     """
-    _no_lvt(p)
     n, m = _nf(p, "nf_pd"), _nf(p, "nf_pre")
 
     def draw(pl: Plan) -> None:
@@ -757,6 +753,7 @@ def aog_d3l(name: str, p) -> tuple:
 @family("aog_dom", params=Domino, function="Z = (CK&A&G) | (CK&B&G)", synthesis=False, clock=("CK",),
         kit=Kit("o211a_1", {"A": "A1", "B": "A2", "G": "B1", "CK": "C1", "Z": "X"}), protocol=Protocol(
             "N", {"CK": 0}, {"CK": 0}, charge_share=[{"CK": 1, "G": 1}, {}, {"CK": 1}, {"CK": 1, "A": 1, "B": 1}]))
+@n_devices
 def aog_dom(name: str, p) -> tuple:
     """Z = CK&(A|B)&G (domino) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
 
@@ -772,7 +769,6 @@ def aog_dom(name: str, p) -> tuple:
     n1's landings (the G strip starts far enough right, the contacts' places are filtered, and a plan whose pins
     still fail moves the two contacts right a quarter site at a time).
     """
-    _no_lvt(p)
     n, m, k = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
 
     def draw(pl: Plan, shift: int) -> None:
@@ -833,6 +829,9 @@ def or2p_d3l(name: str, p) -> tuple:
     straps.  Y: li1 columns from the B fingers' Y straps down to the N region, met1 along the N region to the
     pre-discharge's Y and to Y's contact; p1 on the P-region met1 track.
     """
+    if p.get("pd_lvt"):
+        raise EtchError(f"{name}: pd_lvt: true: a P-block cell has no N pull-down (it evaluates through its pfets; "
+                        f"its nfets pre-discharge, keep and invert): set pd_lvt: false")
     n = _nf(p, "nf_pu")
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
     if int(p.get("nf_pre", 1)) != 1:

@@ -27,7 +27,7 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import L_MIN, Plan, edge_sd, near, sd_x, sites_needed, two_pass as _two_pass  # noqa: F401 (re-exported)
+from .plan import L_MIN, Plan, edge_sd, n_devices, near, sd_x, sites_needed, two_pass as _two_pass  # noqa: F401 (re-exported)
 from .registry import Kit, Protocol, family
 from .params import Inverter, NBlock, fingers, width
 
@@ -417,6 +417,7 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
 
 @family("and2_d3l", params=NBlock, function="Z = (A&B)", kit=Kit("and2_1", {"A": "A", "B": "B", "Z": "X"}),
         synthesis=False, protocol=Protocol("N", {"A": 0}, {"A": 0}, charge_share=[{"B": 1}, {}, {"A": 1}]))
+@n_devices
 def and2_d3l(name: str, p) -> tuple:
     """Z = A & B (D3L) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
 
@@ -432,8 +433,6 @@ def and2_d3l(name: str, p) -> tuple:
     """
     nf, nfpre = _nf(p, "nf_pd"), _nf(p, "nf_pre")
     _nf(p, "nf_invp"), _nf(p, "nf_invn")
-    if p.get("pd_lvt"):
-        raise EtchError(f"{name}: pd_lvt: true is not supported by the template yet: set pd_lvt: false")
 
     def draw(pl: Plan) -> None:
         x0, pitch, w = edge_sd(), mos_pitch(L_MIN), R.nm("li.1")

@@ -28,11 +28,11 @@ from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE
-from .plan import Plan, sd_x
+from .plan import Plan, n_devices, sd_x
 from .registry import Protocol, family
 from .params import Domino
 
-from .fam_qmux import QMUX_KIT, _checks, _nf, sd_end, sd_start  # noqa: E402 (shared with the D3L forms)
+from .fam_qmux import QMUX_KIT, _nf, sd_end, sd_start  # noqa: E402 (shared with the D3L forms)
 
 KEEPER = "sky130_fd_pr__pfet_01v8_hvt"
 GATE_L = nm(R.device("sky130_fd_pr__nfet_01v8")["l_min"])   # the logic devices' gate length
@@ -326,9 +326,9 @@ def _two_pass(name: str, draw) -> tuple:
 @family("qmux_dom", params=Domino, function="Z = (CK&CI1&IN1) | (CK&CI2&IN2)", kit=QMUX_KIT, synthesis=False,
         clock=("CK",), protocol=Protocol("N", {"CK": 0}, {"CK": 0}, charge_share=[
             {"CK": 1, "CI1": 1, "CI2": 1}, {}, {"CK": 1}, {"CK": 1, "IN1": 1, "IN2": 1}]))
+@n_devices
 def qmux_dom(name: str, p) -> tuple:
     """IN1 | A1 | CI1 | B1+foot | CK | foot+B2, PRE | CI2 | A2 | IN2 | keeper | X | INV."""
-    _checks(p)
     nfd, nfp, nff = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
     nin, nip = _nf(p, "nf_invn"), _nf(p, "nf_invp")
     fa = (nff + 1) // 2

@@ -16,7 +16,7 @@ from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, li_grid_x
 from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
-from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
+from .plan import L_MIN, Plan, edge_sd, n_devices, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import NBlock
 
@@ -41,17 +41,12 @@ def sd_start(nf: int, j: str, o: str) -> list[str]:
     return [j if i % 2 == 0 else o for i in range(nf + 1)]
 
 
-def _checks(p: dict) -> None:
-    if p.get("pd_lvt"):
-        raise EtchError("pd_lvt=true: lvt pull-down devices are not supported by the template yet: set pd_lvt: false")
-
-
 @family("qmux_d3lin", params=NBlock, function="Z = (CI1&IN1) | (CI2&IN2)", kit=QMUX_KIT, synthesis=False,
         protocol=Protocol("N", {"IN1": 0, "IN2": 0}, {"IN1": 0, "IN2": 0}, wave=True, charge_share=[
             {"CI1": 1, "CI2": 1}, {}, {"IN1": 1, "IN2": 1}]))
+@n_devices
 def qmux_d3lin(name: str, p) -> tuple:
     """Compact kit (two poly tracks): CI1 | IN1 | core | IN2 | CI2 | keeper | inverter (``_in_plan``)."""
-    _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
     return two_pass(name, lambda pl: _in_plan(pl, p, nfd, nfp))
@@ -165,9 +160,9 @@ def _in_plan(pl: Plan, p, nfd: int, nfp: int) -> None:
 @family("qmux_d3lci", params=NBlock, function="Z = (CI1&IN1) | (CI2&IN2)", kit=QMUX_KIT, synthesis=False,
         swap=("CI1", "IN2"), protocol=Protocol("N", {"CI1": 0, "CI2": 0}, {"CI1": 0, "CI2": 0}, charge_share=[
             {"CI1": 1, "CI2": 1}, {}, {"CI2": 1}, {"CI2": 1, "IN1": 1}]))
+@n_devices
 def qmux_d3lci(name: str, p) -> tuple:
     """Compact kit (two poly tracks): IN1 | CI1 | core | CI2 | keeper over IN2 | inverter (``_ci_plan``)."""
-    _checks(p)
     nfd, nfp = _nf(p, "nf_pd"), _nf(p, "nf_pre")
     _nf(p, "nf_invn"), _nf(p, "nf_invp")
     if nfd == nfp:

@@ -20,7 +20,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..errors import EtchError
-from ..tech.pcells import Drawer, GeomOnly, MosGeom, contact_code, draw_cut_row, draw_mos, draw_poly_contact, place
+from ..tech.pcells import (Drawer, GeomOnly, MosGeom, contact_code, draw_cut_row, draw_mos, draw_poly_contact,
+                           min_width_two_contacts, place)
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, HEIGHT, SITE, draw_frame, li_grid_x, li_grid_y
 from .pins import Router, add_pin, label_inner_nets, new_layout
@@ -28,6 +29,29 @@ from .pins import Router, add_pin, label_inner_nets, new_layout
 RAILS = ("VGND", "VPWR")
 SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
 L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices
+N_NOM, N_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+_N_MODEL = [N_NOM]            # the default model of N strips while a family draws (``n_devices``)
+
+
+def n_devices(fn):
+    """Decorate a family's draw function: while it draws, the N strips of every Plan take nfet_01v8_lvt when
+    the cell's params say ``pd_lvt: true`` (every N device of the cell: one lvtn band, ``lvtn_band``), else
+    nfet_01v8."""
+    @functools.wraps(fn)
+    def draw(name: str, p):
+        if p.get("pd_lvt"):
+            lvt_room(name)
+        old = _N_MODEL[0]
+        _N_MODEL[0] = N_LVT if p.get("pd_lvt") else N_NOM
+        try:
+            return fn(name, p)
+        finally:
+            _N_MODEL[0] = old
+    return draw
+
+
+def _n_default(side: str) -> str:
+    return _N_MODEL[0] if side == "n" else "sky130_fd_pr__pfet_01v8"
 
 
 def edge_sd() -> int:
@@ -87,20 +111,19 @@ class Plan:
         extend down by ``ext_bottom``."""
         if len(sd) != len(gates) + 1:
             raise EtchError(f"{self.name}: a strip with {len(gates)} gates needs {len(gates) + 1} S/D nets")
-        model = model or ("sky130_fd_pr__nfet_01v8" if side == "n" else "sky130_fd_pr__pfet_01v8")
+        model = model or _n_default(side)
         dev = R.device(model)
         l = dev["l_min"] if l is None else l
         if dev["type"] != side:
             raise EtchError(f"{self.name}: {model} is not an {side}-device")
-        if dev["implant"] == "lvtn":
-            raise EtchError(f"{self.name}: lvt pull-down devices are not supported by the template yet: set pd_lvt: false")
         W = nm(w)
         endcap = R.nm("poly.8")
         if side == "n":
             y0, align = H.ndiff_top - W, "top"
-            if y0 < H.ndiff_min_bottom:
-                raise EtchError(f"{self.name}: N width {w} um does not fit the template: use w <= "
-                                f"{(H.ndiff_top - H.ndiff_min_bottom) / 1000:.3f} um (or more fingers)")
+            bottom = H.ndiff_min_bottom if dev["implant"] != "lvtn" else lvtn_band()[0] + R.nm("lvtn.4b")
+            if y0 < bottom:
+                raise EtchError(f"{self.name}: N width {w} um ({model}) does not fit the template: use w <= "
+                                f"{(H.ndiff_top - bottom) / 1000:.3f} um (or more fingers)")
             eb, et = endcap, ext_top if ext_top is not None else endcap
         else:
             y0, align = H.pdiff_bottom, "bottom"
@@ -416,7 +439,7 @@ class Plan:
                    l: float | None = None, contacts: list[bool] | None = None) -> dict:
         """What ``tstrip`` would record at first S/D centre x0, nothing drawn: {'geom', 'shapes' [(layer, net,
         box)], 'diff', 'hvtp' (boxes of an hvt strip), 'pgates' (gate boxes of a standard-Vt P strip)}."""
-        model = model or ("sky130_fd_pr__nfet_01v8" if side == "n" else "sky130_fd_pr__pfet_01v8")
+        model = model or _n_default(side)
         dev = R.device(model)
         l = dev["l_min"] if l is None else l
         endcap = R.nm("poly.8")
@@ -715,6 +738,7 @@ class Plan:
             self.d.box("npc", 0, H.side_licon - e, self.width, H.side_li_top - R.nm("li.5o") + e)
         if self.hvtp:
             _hvtp_band(self.d, self.hvtp, self.width, self.strips, self.name)
+        _lvtn(self.d, self.width, self.strips, self.name)
         rt = Router(self.width)
         rt.shapes = list(self.shapes["li1"])
         for net in self.pins:
@@ -732,6 +756,61 @@ def hvtp_band() -> tuple[int, int]:
     if lo < H.well:
         raise EtchError("template: hvtp band would cross the well edge: raise pdiff_bottom")
     return lo, hi
+
+
+def _half(rule: str) -> int:
+    """Half a relaxed spacing, rounded up onto the 5 nm grid."""
+    return -(-R.nm(rule) // 2 // 5) * 5
+
+
+def lvtn_band() -> tuple[int, int]:
+    """Fixed heights of an lvt cell's lvtn band: from half lvtn.2 above the cell bottom (flipped rows' bands keep
+    lvtn.2 across the VGND rail; so an lvt N diffusion starts lvtn.4b above that) to lvtn.4b above the N
+    diffusions.  Its top keeps the KLayout deck's lvtn.9 (hvtp band), lvtn.3b (P S/D) and lvtn.3a (P gates);
+    the P gates keep Magic's lvtn.3a and lvtn.9 from the N gates."""
+    lo, hi = _half("lvtn.2"), H.ndiff_top + R.nm("lvtn.4b")
+    need = [(hvtp_band()[0] - hi, "lvtn.9@klayout"), (H.pdiff_bottom - hi, "lvtn.3b@klayout"),
+            (H.pdiff_bottom - hi, "lvtn.3a@klayout"), (H.pdiff_bottom - H.ndiff_top, "lvtn.9"),
+            (H.pdiff_bottom - H.ndiff_top, "lvtn.3a"), (hi - lo, "lvtn.1a")]
+    for d, rule in need:
+        if d < R.nm(rule):
+            raise EtchError(f"template: the lvtn band breaks {rule} ({d} nm < {R.nm(rule)} nm): move the fixed heights")
+    return lo, hi
+
+
+def lvt_width_max() -> int:
+    """The widest lvt N finger (nm): its diffusion hangs from ndiff_top and its gate keeps lvtn.4b inside the
+    lvtn band, which starts half lvtn.2 above the cell bottom."""
+    return H.ndiff_top - lvtn_band()[0] - R.nm("lvtn.4b")
+
+
+def lvt_room(name: str) -> None:
+    """Refuse an lvt cell when no lvt N finger fits: the widest the lvtn band allows (``lvt_width_max``) is
+    narrower than two licons per terminal need (``min_width_two_contacts``)."""
+    wmax, wmin = lvt_width_max(), nm(min_width_two_contacts())
+    if wmax < wmin:
+        raise EtchError(f"{name}: pd_lvt: true: no lvt N finger fits the template: the lvtn band (half lvtn.2 above "
+                        f"the cell bottom, lvtn.4b around the gate) leaves w <= {wmax / 1000:.3f} um under ndiff_top "
+                        f"{H.ndiff_top / 1000:.3f} um, two licons per terminal need w >= {wmin / 1000:.3f} um: "
+                        f"ndiff_top must rise to {(lvtn_band()[0] + R.nm('lvtn.4b') + wmin) / 1000:.3f} um")
+
+
+def _lvtn(d: Drawer, width: int, strips: list[Strip], name: str) -> None:
+    """An lvt cell's lvtn band: half lvtn.2 inside both sides, at ``lvtn_band``'s heights, over every N device
+    (all of them lvt: a standard-Vt N device beside lvt ones is refused)."""
+    n = [s for s in strips if s.side == "n"]
+    lvt = [s for s in n if R.device(s.model)["implant"] == "lvtn"]
+    if not lvt:
+        return
+    if len(lvt) != len(n):
+        std = next(s for s in n if s not in lvt)
+        raise EtchError(f"{name}: a standard-Vt N strip {std.gates} at {std.geom.diff} in an lvt cell: every N "
+                        f"device of the cell is lvt (one lvtn band)")
+    half = _half("lvtn.2")
+    lo, hi = lvtn_band()
+    if width - 2 * half < R.nm("lvtn.1a"):
+        raise EtchError(f"{name}: {width} nm is too narrow for an lvtn band (lvtn.1a): widen the cell")
+    d.box("lvtn", half, lo, width - half, hi)
 
 
 def track(side: str) -> tuple[int, int]:

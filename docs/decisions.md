@@ -826,3 +826,25 @@ whose bar ends within the precharge, left of IN2's pin window. At nf_pre 1 the p
 shares with the keeper: that strap joins the core's X li1 and IN2's contact moves right of it. Z's pin then goes to
 the next grid point of the inverter's band li1 (7.92 um). 19 sites at committed sizes (20 with the in2_shift retry,
 which is dropped: no finger combination needs it); all 81 finger-count combinations draw with every pin passing.
+
+## 2026-12-18 — lvt N devices do not fit the compact template: the lvtn band against flipped rows (issue 33)
+
+The lvtn band of an lvt cell (`plan.lvtn_band`, `_lvtn`) covers every N device (below) and keeps half the relaxed
+lvtn.2 (0.20 um) inside the cell's sides and bottom, as the kit's hs cells keep 0.19 um: flipped rows face their
+N regions across the VGND rail. Reaching the bottom edge instead fails some abutment whatever its shape: two lvt
+cells in flipped rows whose sides are k sites apart touch along the rail over k x 0.48 um minus both insets, so a
+band inset s from the sides makes a 0.48 - 2s neck at k = 1 (0.08 um for s = 0.20) or a corner touch at k = 0
+(s = 0); no s keeps both at lvtn.2. KLayout's width and space checks flag both (a corner touch is a 0 um space and
+width); crossing the edge is capped at 0.08 um by lvtn.3a (KLayout deck) to a standard-Vt neighbour's gate 0.28 um
+below, and makes the same neck. So an lvt gate starts lvtn.2 / 2 + lvtn.4b = 0.40 um above the bottom: under
+ndiff_top 1.025 um an lvt N finger is at most 0.625 um wide, and two licons per terminal need 0.700 um (0.655 and
+0.630 at the kit's minima). `plan.lvt_room` refuses every `pd_lvt: true` with these figures; the six N-block
+cells commit 0.70-0.745 um N fingers. The template is full in height (0.28 + 0.745 N + 1.04 middle, bound by
+the side contact's zero slack, + 0.985 P + 0.28 = 3.33 um), so room for lvt costs N or P width in every cell:
+ndiff_top at 1.100 um (and pdiff_bottom 2.140 um) leaves nominal P fingers 0.91 um (the cells commit 0.985 um).
+Every N device or only the pull-down: measured on the committed layouts, the inverter's N gate stands 0.43 um
+(gate to gate) from the nearest pull-down gate in es_and2_d3l_1 and es_aog_d3l_1, under Magic's lvtn.3b (0.415,
+relaxed 0.45) between an lvt and a standard-Vt FET in the S/D direction, so separating them moves the inverter;
+es_aog_dom_1 (0.52), es_qmux_d3lin_1 (0.62) and the others have room. One band over every N device needs no
+island spacing and no per-cell search: that is the choice (`_lvtn` refuses a standard-Vt N strip in an lvt cell).
+es_or2p_d3l_1 evaluates through its pfets: `pd_lvt: true` is refused there with that reason.
