@@ -154,3 +154,71 @@ def test_sd_rule_looks_only_along_the_sd_direction():
     assert n("lvtn.3b") > n("lvtn.3a")
     t = fet_to_fet(n("lvtn.3a"))
     assert t.flags("lvtn.3b") == 0 and t.flags("lvtn.3a") == 0
+
+
+# ---------------------------------------------------------------------------------------
+# the template: the lvtn band, and pd_lvt where the template has no room for it
+# ---------------------------------------------------------------------------------------
+N_BLOCK = ["es_and2_d3l_1", "es_aog_d3l_1", "es_aog_dom_1", "es_qmux_d3lci_1", "es_qmux_d3lin_1", "es_qmux_dom_1"]
+
+
+def test_lvtn_band_heights_keep_the_rules():
+    from etchsizer.cells.plan import hvtp_band, lvt_width_max, lvtn_band
+    from etchsizer.tech.template import H
+    lo, hi = lvtn_band()
+    assert 2 * lo >= n("lvtn.2")                                  # flipped rows' bands across the VGND rail
+    assert hi - H.ndiff_top == n("lvtn.4b")
+    assert hvtp_band()[0] - hi >= n("lvtn.9@klayout") and H.pdiff_bottom - hi >= n("lvtn.3b@klayout")
+    assert lvt_width_max() == H.ndiff_top - lo - n("lvtn.4b")
+
+
+@pytest.mark.parametrize("cell", N_BLOCK)
+def test_pd_lvt_is_refused_with_the_template_figures(cell):
+    """No lvt N finger fits under ndiff_top (docs/decisions.md, 2026-12-18): each N-block family says so in one
+    line with the widths, not 'not supported'."""
+    from etchsizer.cells import library
+    from etchsizer.errors import EtchError
+    with pytest.raises(EtchError) as ei:
+        library.build_cell(cell, {"pd_lvt": True})
+    msg = str(ei.value)
+    assert "\n" not in msg and "no lvt N finger fits" in msg and "0.625" in msg and "0.700" in msg, msg
+    assert "not supported" not in msg
+
+
+def test_or2p_refuses_pd_lvt_with_its_reason():
+    from etchsizer.cells import library
+    from etchsizer.errors import EtchError
+    library.build_cell("es_or2p_d3l_1", {"pd_lvt": False})
+    with pytest.raises(EtchError, match="has no N pull-down"):
+        library.build_cell("es_or2p_d3l_1", {"pd_lvt": True})
+
+
+# ---------------------------------------------------------------------------------------
+# schematics and the sizing loop's canonical netlist follow pd_lvt
+# ---------------------------------------------------------------------------------------
+@pytest.mark.parametrize("cell", N_BLOCK)
+def test_schematic_n_model_follows_pd_lvt(cell, tmp_path):
+    from etchsizer.cells import library, schematic
+    cards = lambda t: [ln.split()[5] for ln in t.splitlines() if ln.startswith("X")]
+    nom = cards(schematic.render(cell, tmp_path / "n.spice").read_text())
+    lvt = cards(schematic.render(cell, tmp_path / "l.spice", {"pd_lvt": True}).read_text())
+    n_nom = [m for m in nom if "nfet" in m]
+    assert n_nom and set(n_nom) == {"sky130_fd_pr__nfet_01v8"}
+    assert [m for m in lvt if "nfet" in m] == ["sky130_fd_pr__nfet_01v8_lvt"] * len(n_nom)
+    assert [m for m in lvt if "pfet" in m] == [m for m in nom if "pfet" in m]       # P devices keep their Vt
+    assert library.info(cell).params["pd_lvt"] is False
+
+
+def test_canonical_netlist_names_the_n_model_of_pd_lvt(monkeypatch):
+    from etchsizer.cells import library
+    from etchsizer.sizing import canonical
+    cell = "es_and2_d3l_1"
+    assert {g.model for g in canonical.build(cell).groups if "nfet" in g.model} == {"sky130_fd_pr__nfet_01v8"}
+    real = library.info
+
+    def lvt_info(name):
+        ci = real(name)
+        ci.params = {**ci.params, "pd_lvt": True}
+        return ci
+    monkeypatch.setattr(canonical, "info", lvt_info)
+    assert {g.model for g in canonical.build(cell).groups if "nfet" in g.model} == {"sky130_fd_pr__nfet_01v8_lvt"}

@@ -232,8 +232,13 @@ def test_readme_layout_has_one_line_per_folder():
 
 
 def test_schematic_placeholders_are_parameters():
-    """Every {key} of a schematic is a field of its family's parameters."""
+    """Every {key} of a schematic is a field of its family's parameters, or a model key (schematic.MODEL_KEYS)
+    whose cell's family has the pd_lvt field it follows."""
+    from etchsizer.cells.schematic import MODEL_KEYS
     for c in CELLS:
         ci = library.info(c)
         keys = set(re.findall(r"\{(\w+)\}", ci.schematic.read_text()))
-        assert keys <= {f.name for f in dataclasses.fields(ci.record.params)}, c
+        fields = {f.name for f in dataclasses.fields(ci.record.params)}
+        assert keys - set(MODEL_KEYS) <= fields, c
+        if keys & set(MODEL_KEYS):
+            assert "pd_lvt" in fields, c

@@ -29,7 +29,7 @@ from .pins import Router, add_pin, label_inner_nets, new_layout
 RAILS = ("VGND", "VPWR")
 SPACING = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
 L_MIN = R.device("sky130_fd_pr__nfet_01v8")["l_min"]   # gate length of the logic devices
-N_NOM, N_LVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
+N_NOM, N_LVT = R.n_model(False), R.n_model(True)
 _N_MODEL = [N_NOM]            # the default model of N strips while a family draws (``n_devices``)
 
 

@@ -21,6 +21,7 @@ from pathlib import Path
 
 from ..errors import EtchError
 from ..cells.library import info
+from ..cells.schematic import substitute_models
 
 CARD = re.compile(r"^(X\S+)\s+(.*?)\s+(sky130_fd_pr__\w+)\s+(.*)$")
 
@@ -59,9 +60,10 @@ def cap_param(a: str, b: str) -> str:
 
 
 def build(cell: str) -> Canonical:
-    """Read cells/<cell>/<cell>.spice and make the canonical subckt (parameters unset)."""
+    """Read cells/<cell>/<cell>.spice (its N model as its params' pd_lvt says) and make the canonical subckt
+    (size parameters unset)."""
     ci = info(cell)
-    lines = ci.schematic.read_text().splitlines()
+    lines = substitute_models(ci.schematic.read_text(), ci.params).splitlines()
     ports, groups, body = None, [], []
     for ln in lines:
         t = ln.split()

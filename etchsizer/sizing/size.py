@@ -62,6 +62,9 @@ class Var:
 def _w_max(model: str) -> float:
     dev = R.device(model)
     if dev["type"] == "n":
+        if dev["implant"] == "lvtn":
+            from ..cells.plan import lvt_width_max
+            return lvt_width_max() / 1000
         return (H.ndiff_top - H.ndiff_min_bottom) / 1000
     if dev["implant"] == "hvtp":
         from ..cells.plan import hvtp_band

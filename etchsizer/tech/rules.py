@@ -82,6 +82,14 @@ class Rules:
             known = ", ".join(sorted(self.devices))
             raise EtchError(f"unknown device '{model}': use one of {known}") from None
 
+    def n_model(self, lvt: bool) -> str:
+        """The table's N logic device of standard Vt (no implant) or, with ``lvt``, the lvtn one."""
+        want = "lvtn" if lvt else None
+        found = [m for m, d in sorted(self.devices.items()) if d.get("type") == "n" and d.get("implant") == want]
+        if len(found) != 1:
+            raise EtchError(f"{self.source.name}: devices: want one N device with implant {want}, found {found}")
+        return found[0]
+
     # -- loading --------------------------------------------------------
     @classmethod
     def load(cls, path: Path | str = RULES_FILE) -> "Rules":

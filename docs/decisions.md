@@ -837,8 +837,8 @@ band inset s from the sides makes a 0.48 - 2s neck at k = 1 (0.08 um for s = 0.2
 (s = 0); no s keeps both at lvtn.2. KLayout's width and space checks flag both (a corner touch is a 0 um space and
 width); crossing the edge is capped at 0.08 um by lvtn.3a (KLayout deck) to a standard-Vt neighbour's gate 0.28 um
 below, and makes the same neck. So an lvt gate starts lvtn.2 / 2 + lvtn.4b = 0.40 um above the bottom: under
-ndiff_top 1.025 um an lvt N finger is at most 0.625 um wide, and two licons per terminal need 0.700 um (0.655 and
-0.630 at the kit's minima). `plan.lvt_room` refuses every `pd_lvt: true` with these figures; the six N-block
+ndiff_top 1.025 um an lvt N finger is at most 0.625 um wide, and two licons per terminal need 0.700 um (at the
+kit's minima, which the table's margins exclude, 0.655 and 0.630 um). `plan.lvt_room` refuses every `pd_lvt: true` with these figures; the six N-block
 cells commit 0.70-0.745 um N fingers. The template is full in height (0.28 + 0.745 N + 1.04 middle, bound by
 the side contact's zero slack, + 0.985 P + 0.28 = 3.33 um), so room for lvt costs N or P width in every cell:
 ndiff_top at 1.100 um (and pdiff_bottom 2.140 um) leaves nominal P fingers 0.91 um (the cells commit 0.985 um).
