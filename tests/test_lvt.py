@@ -222,3 +222,57 @@ def test_canonical_netlist_names_the_n_model_of_pd_lvt(monkeypatch):
         return ci
     monkeypatch.setattr(canonical, "info", lvt_info)
     assert {g.model for g in canonical.build(cell).groups if "nfet" in g.model} == {"sky130_fd_pr__nfet_01v8_lvt"}
+
+
+# ---------------------------------------------------------------------------------------
+# LVS holds the Vt: the layout's lvtn against the schematic's model
+# ---------------------------------------------------------------------------------------
+def test_lvs_matches_the_vt_and_fails_a_vt_mismatch(tmp_path):
+    """test_signoff's one-nfet layout, with and without an lvtn box around its gate (lvtn.4b), against its
+    schematic with either model: netgen matches the same Vt and fails the other (both ways)."""
+    from test_signoff import L, NFET_SCH, W, draw_nfet
+    from etchsizer.signoff import magic, netgen
+    nom = draw_nfet(tmp_path / "nom.gds")
+    ly = db.Layout()
+    ly.read(str(nom))
+    top = ly.top_cell()
+    e, x0 = R["lvtn.4b"], 0.465                              # the gate: x0..x0+L, 0..W
+    top.shapes(ly.layer(*gds("lvtn"))).insert(db.DBox(x0 - e, -e, x0 + L + e, W + e))
+    lvt = tmp_path / "lvt.gds"
+    ly.write(str(lvt))
+    assert rulecheck.check_layout(top)["by_rule"].get("lvtn.4b", 0) == 0
+    sch = {}
+    for vt, model in (("nom", "sky130_fd_pr__nfet_01v8"), ("lvt", "sky130_fd_pr__nfet_01v8_lvt")):
+        sch[vt] = tmp_path / f"{vt}.sch.spice"
+        sch[vt].write_text(NFET_SCH.replace("sky130_fd_pr__nfet_01v8 ", model + " "))
+    for vt, g in (("nom", nom), ("lvt", lvt)):
+        ext = magic.extract(g, "nfet1", ["G", "D", "S", "VNB"], tmp_path / f"x_{vt}", rc=False)
+        text = ext["lvs"].read_text()
+        assert ("nfet_01v8_lvt" in text) == (vt == "lvt"), text
+        for svt in ("nom", "lvt"):
+            r = netgen.lvs(ext["lvs"], "nfet1", sch[svt], "nfet1", tmp_path / f"l_{vt}_{svt}")
+            assert r["match"] == (vt == svt), (vt, svt, r["verdict"])
+
+
+# ---------------------------------------------------------------------------------------
+# lvt variants in a run folder (the committed params untouched)
+# ---------------------------------------------------------------------------------------
+def test_lvt_variant_in_a_run_folder(tmp_path, monkeypatch):
+    """variants.lvt_variant writes es_and2_d3l_lvt_1 for $ETCHSIZER_CELL_PATH: it is a cell of its own with
+    pd_lvt: true and an lvt schematic; its build stage fails with the template's figures (nothing is signed off
+    until the template has room, docs/decisions.md 2026-12-18)."""
+    from etchsizer.cells import library, schematic, variants
+    from etchsizer.cells.registry import CELL_PATH_ENV
+    from etchsizer.errors import EtchError
+    from etchsizer.signoff import check
+    name = variants.lvt_variant("es_and2_d3l_1", tmp_path / "var")
+    assert name == "es_and2_d3l_lvt_1"
+    monkeypatch.setenv(CELL_PATH_ENV, str(tmp_path / "var"))
+    ci = library.info(name)
+    assert ci.typed.pd_lvt is True and library.info("es_and2_d3l_1").typed.pd_lvt is False
+    text = schematic.render(name, tmp_path / "s.spice").read_text()
+    assert f".subckt {name} " in text and "nfet_01v8_lvt" in text
+    with pytest.raises(EtchError, match="no lvt N finger fits"):
+        check.build(name)
+    with pytest.raises(EtchError, match="has no pd_lvt"):
+        variants.lvt_variant("es_inv_1", tmp_path / "var")
