@@ -23,21 +23,23 @@ class Lay:
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.ly.layer(*gds(layer))).insert(db.Box(x1, y1, x2, y2))
+        return self
 
-    def nfet(self, x, y, w=650, lvt_enc=None):
-        """An N gate (l = 150) at x..x+150, y..y+w, with S/D 500 either side; lvtn around the gate by lvt_enc."""
-        self.box("diff", x - 500, y, x + 650, y + w)
-        self.box("poly", x, y - 200, x + 150, y + w + 200)
-        self.box("nsdm", x - 700, y - 300, x + 850, y + w + 300)
-        if lvt_enc is not None:
-            self.box("lvtn", x - lvt_enc, y - lvt_enc, x + 150 + lvt_enc, y + w + lvt_enc)
+    def fet(self, x, y, w=650, well="nsdm", implant="lvtn", enc=None):
+        """A gate (l = 150) at x..x+150, y..y+w, with S/D 500 either side, in nsdm (N) or nwell (P); the implant
+        (lvtn, hvtp) around the gate by ``enc`` when given."""
+        self.box("diff", x - 500, y, x + 650, y + w).box("poly", x, y - 200, x + 150, y + w + 200)
+        m = 300 if well == "nsdm" else 400
+        self.box(well, x - 200 - m, y - m, x + 350 + m, y + w + m)
+        if enc is not None:
+            self.box(implant, x - enc, y - enc, x + 150 + enc, y + w + enc)
+        return self
 
-    def pfet(self, x, y, w=650, hvtp_enc=None):
-        self.box("diff", x - 500, y, x + 650, y + w)
-        self.box("poly", x, y - 200, x + 150, y + w + 200)
-        self.box("nwell", x - 900, y - 400, x + 1050, y + w + 400)
-        if hvtp_enc is not None:
-            self.box("hvtp", x - hvtp_enc, y - hvtp_enc, x + 150 + hvtp_enc, y + w + hvtp_enc)
+    def nfet(self, x, y, lvt_enc=None):
+        return self.fet(x, y, enc=lvt_enc)
+
+    def pfet(self, x, y, hvtp_enc=None):
+        return self.fet(x, y, well="nwell", implant="hvtp", enc=hvtp_enc)
 
     def flags(self, rule):
         return rulecheck.check_layout(self.top)["by_rule"].get(rule, 0)
@@ -48,22 +50,15 @@ def n(rule):
 
 
 def lvtn_width(v):
-    t = Lay()
-    t.box("lvtn", 0, 0, v, 2000)
-    return t
+    return Lay().box("lvtn", 0, 0, v, 2000)
 
 
 def lvtn_space(v):
-    t = Lay()
-    t.box("lvtn", 0, 0, 1000, 2000)
-    t.box("lvtn", 1000 + v, 0, 2000 + v, 2000)
-    return t
+    return Lay().box("lvtn", 0, 0, 1000, 2000).box("lvtn", 1000 + v, 0, 2000 + v, 2000)
 
 
 def lvtn_area(v):             # v: the box's height (nm) over a 500 nm width; the relaxed area at 550
-    t = Lay()
-    t.box("lvtn", 0, 0, 500, v)
-    return t
+    return Lay().box("lvtn", 0, 0, 500, v)
 
 
 def gate_enclosure(v):
@@ -81,18 +76,11 @@ def lvtn_to_gate(v):          # a non-lvt gate below an lvtn box
 
 
 def lvtn_to_psd(v):           # P S/D (diff in nwell, no poly) beside lvtn
-    t = Lay()
-    t.box("nwell", -1000, 0, 3000, 2000)
-    t.box("diff", 0, 500, 600, 1100)
-    t.box("lvtn", -1500, 500, -v, 1100)
-    return t
+    return Lay().box("nwell", -1000, 0, 3000, 2000).box("diff", 0, 500, 600, 1100).box("lvtn", -1500, 500, -v, 1100)
 
 
 def lvtn_to_hvtp(v):
-    t = Lay()
-    t.box("lvtn", 0, 0, 1000, 1000)
-    t.box("hvtp", 1000 + v, 0, 2000 + v, 1000)
-    return t
+    return Lay().box("lvtn", 0, 0, 1000, 1000).box("hvtp", 1000 + v, 0, 2000 + v, 1000)
 
 
 def fet_to_fet(v):            # lvt gate above a non-lvt gate (gate-width direction), the lvtn edge in between
