@@ -827,7 +827,7 @@ shares with the keeper: that strap joins the core's X li1 and IN2's contact move
 the next grid point of the inverter's band li1 (7.92 um). 19 sites at committed sizes (20 with the in2_shift retry,
 which is dropped: no finger combination needs it); all 81 finger-count combinations draw with every pin passing.
 
-## 2026-12-18 — lvt N devices do not fit the compact template: the lvtn band against flipped rows (issue 33)
+## 2026-12-17 — lvt N devices do not fit the compact template: the lvtn band against flipped rows (issue 33)
 
 The lvtn band of an lvt cell (`plan.lvtn_band`, `_lvtn`) covers every N device (below) and keeps half the relaxed
 lvtn.2 (0.20 um) inside the cell's sides and bottom, as the kit's hs cells keep 0.19 um: flipped rows face their
@@ -848,3 +848,11 @@ relaxed 0.45) between an lvt and a standard-Vt FET in the S/D direction, so sepa
 es_aog_dom_1 (0.52), es_qmux_d3lin_1 (0.62) and the others have room. One band over every N device needs no
 island spacing and no per-cell search: that is the choice (`_lvtn` refuses a standard-Vt N strip in an lvt cell).
 es_or2p_d3l_1 evaluates through its pfets: `pd_lvt: true` is refused there with that reason.
+
+What the lead read and decided (same day). The 0.700 um is `pcells.min_width_two_contacts` (licon.5c's relaxed 0.08 um
+above and below the two licons). Inside a strip licon.5c is met along the diffusion, so licon.5a (relaxed 0.06 um)
+would do vertically: 2 x 0.17 + 0.20 + 2 x 0.06 = 0.66 um, still above the 0.625 um the lvtn band leaves. So no lvt
+N device is drawn in this landing and issue 33 stays open with a row in the unmet list (`lvt-pulldown`). The two
+routes that would make room both cost area or width in every cell: narrow fingers with two licons side by side
+(the same form the sizing loop's width range needs, section "The sizing loop's width range" above), or a template
+with ndiff_top at 1.100 um and P fingers of at most 0.91 um. Neither is measured on a whole cell yet.
