@@ -274,8 +274,8 @@ def _clear(box, layer: str, net: str, shapes: list) -> bool:
     return True
 
 
-def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_min: int | None = None,
-                z_in_band: bool = False) -> dict:
+def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z", x_left: bool = False,
+                x_min: int | None = None, z_in_band: bool = False) -> dict:
     """The tail of a compact N-block dynamic cell, right of its dynamic stage (two poly tracks, ``Plan.tstrip``).
 
     keeper    pfet_01v8_hvt (p: w_keep, l_keep), S/D [x_net, VPWR], gate z_net: at the first place right of the
@@ -292,12 +292,15 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
 
     The caller joins x_net's S/D (precharge, pull-down) to that column: met1 landings on P straps
     (``p_tracks()['land']``) under a bar along the top track; met1 elsewhere in the P region must stay left of
-    the keeper.  With ``x_min`` the keeper may instead stand on its own diffusion from S/D x ``x_min`` on, when
+    the keeper.  ``x_left``: x_net's contact stands left of the inverter instead, under the keeper's hvtp gap, with
+    its met1 landing (``pad_m1``) below z_net's met1 and no column (x_col None); the caller joins that landing.
+    With ``x_min`` the keeper may instead stand on its own diffusion from S/D x ``x_min`` on, when
     ``pre`` does not end on x_net: its x_net strap then gets a landing on that track too ("keeper_land", for the
     caller's bar; None when shared or when x_net's li1 already reaches the strap).  ``z_in_band`` (no ``under``):
     z_net's contact joins its drains' li1 bar along the band instead of rising to the P-region met1, so that
     it may stand anywhere along the keeper's gate.
-    Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "keeper_land"}.
+    Returns {"keeper", "c_z", "under", "invn", "invp", "c_x", "x_col" (the column), "x_land" (the landing's met1),
+    "keeper_land"}.
     """
     nfp, nfn = _nf(p, "nf_invp"), _nf(p, "nf_invn")
     lk = p["l_keep"]
@@ -403,6 +406,13 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
         lzi = pl.li_m1(z_net, zp, tr["low"])["met1"]
         hw = R.nm("m1.1") // 2
         pl.m1(z_net, lzk.left, tr["low"] - hw, lzi.right, tr["low"] + hw)
+    if x_left:
+        # x_net's contact between the keeper's gate and the inverter's first gate, its landing under z_net's met1
+        gx = min(invn.geom.gate_x[0], invp.geom.gate_x[0])
+        cx = pl.track_pad(x_net, range(keep.geom.gate_x[0], gx + 1, 5))["x"]
+        lx = pl.pad_m1(x_net, cx)["met1"]
+        return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": None,
+                "x_land": lx, "keeper_land": lxk}
     # x_net's contact right of z_net's drains, a met1 column up to the top track
     zr = max(zx) + _li_half()
     cx = pl.track_pad(x_net, range(_up(zr + R.nm("li.3") + R.nm("licon.1") // 2 + R.nm("li.5"), 5),
@@ -410,7 +420,7 @@ def nblock_tail(pl: Plan, p, pre, under=None, x_net: str = "X", z_net: str = "Z"
     lx = pl.pad_m1(x_net, cx)["met1"]
     col = pl.m1(x_net, lx.left, lx.bottom, lx.right, tr["top"][1])
     return {"keeper": keep, "c_z": cz, "under": nstrip, "invn": invn, "invp": invp, "c_x": cx, "x_col": col,
-            "keeper_land": lxk}
+            "x_land": lx, "keeper_land": lxk}
 
 
 # -- families ------------------------------------------------------------------------------------

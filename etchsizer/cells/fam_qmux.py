@@ -1,11 +1,12 @@
-"""2:1 AND-OR dynamic gates (Z = CI1&IN1 | CI2&IN2), the D3L forms: precharged by IN and precharged by CI.
+"""2:1 AND-OR dynamic gates (Z = CI1&IN1 | CI2&IN2): D3L precharged by IN, D3L precharged by CI, and domino.
 
-Both are drawn on the compact kit (``Plan.tstrip``, side-extended gate contacts on two poly tracks in the
+All three are drawn on the compact kit (``Plan.tstrip``, side-extended gate contacts on two poly tracks in the
 middle band, ``fam_misc.nblock_tail`` for the keeper, its Z contact and the output inverter); each generator's
-docstring (``_in_plan``, ``_ci_plan``) gives its rows.  Plans (left to right; | = a contact column):
+docstring (``_in_plan``, ``_ci_plan``, ``qmux_dom``) gives its rows.  Plans (left to right; | = a contact column):
   qmux_d3lin: CI1 | B1 | IN1 | A1A2 under PRE | IN2 | B2 under keeper | CI2 | INV | X
-  qmux_d3lci: IN1 | A1 | B1B2 under PRE, CI1 and CI2 at the core's sides (in line at nf 1) | IN2 | A2 | keeper | INV | X
-The domino form es_qmux_dom_1 is in fam_qdom.py.
+  qmux_d3lci: IN1 | A1 | B1B2 under PRE, CI1 and CI2 in line | IN2 | A2 | keeper | INV | X
+  qmux_dom:   [IN1 fingers] | [CI1 fingers, foot, CI2 fingers] under PRE (over CK's contact) | [IN2 fingers]
+              under the keeper | X | INV
 """
 from __future__ import annotations
 
@@ -14,17 +15,26 @@ import klayout.db as db
 from ..errors import EtchError
 from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
-from ..tech.template import H, li_grid_x
+from ..tech.template import H, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
+from .pins import router_via_pads, via_clear
 from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
-from .params import NBlock
+from .params import Domino, NBlock
 
 QMUX_KIT = Kit("a22o_1", {"CI1": "A1", "IN1": "A2", "CI2": "B1", "IN2": "B2", "Z": "X"})
 
+GATE_L = nm(R.device("sky130_fd_pr__nfet_01v8")["l_min"])   # the logic devices' gate length
+
+# --- fixed heights derived from the rules ------------------------------------------------------
+CUT, CUT_SP = R.nm("ct.1"), R.nm("ct.2")
+STACK = 2 * CUT + CUT_SP                               # two mcons stacked
+M1_END = R.nm("m1.5")
+M1_W = R.nm("m1.1")
+# landing (Plan.li_m1) y0 = bottom of the lower mcon; li1 = y0 - ct.4 .. y0 + STACK + ct.4
+Y0_N = H.rail_m1 + R.nm("m1.2") + M1_END               # N landing: met1 keeps m1.2 from the VGND rail
+YC_N = Y0_N + STACK // 2
 HALF_SD = R.nm("licon.1") // 2 + R.nm("licon.5c")      # S/D column centre to diffusion edge
-
-
 def _nf(p: dict, key: str) -> int:
     v = p.get(key, 1)
     if int(v) != v or not 1 <= int(v) <= 3:
@@ -315,3 +325,243 @@ def _p1_low(pl: Plan, pre) -> None:
         pl.m1("p1", xc - w // 2, y1, xc - w // 2 + w, m.bottom + 5)
     pl.m1("p1", lows[0].center().x - w // 2, y1, lows[-1].center().x - w // 2 + w, y1 + w)
 
+
+@family("qmux_dom", params=Domino, function="Z = (CK&CI1&IN1) | (CK&CI2&IN2)", kit=QMUX_KIT, synthesis=False,
+        clock=("CK",), protocol=Protocol("N", {"CK": 0}, {"CK": 0}, charge_share=[
+            {"CK": 1, "CI1": 1, "CI2": 1}, {}, {"CK": 1}, {"CK": 1, "IN1": 1, "IN2": 1}]))
+def qmux_dom(name: str, p) -> tuple:
+    """Z = CK & (CI1&IN1 | CI2&IN2) in the compact kit with two poly tracks (``Plan.tstrip``, ``Plan.track_pad``):
+
+        P                  [VPWR -CK- X]                 = hvt keeper [X -Z- VPWR] =  [VPWR -X- Z ..]
+        N  [X -IN1- n1 ..] [.. n1 -CI1- f -CK- VGND -CK- f -CI2- n2 ..] [n2 -IN2- X ..]   .. -X- Z ..
+
+    N strips: the IN1 fingers with X and n1 alternating; the CI1 fingers ending on f, the foot (w_foot) sharing that
+    f (``fit_tstrip(after=...)``: one diffusion) and, after an even foot, the CI2 fingers sharing its last f (after
+    an odd foot, which ends on VGND, they stand apart: one more diffusion break); the IN2 fingers with n2 and X
+    alternating from n2, so that the IN2 contact stands over its first n2 and the keeper's gate (``nblock_tail``, which
+    keeps it clear of that contact) may begin over the IN2 strip, its X risers left of the keeper's Z contact.  Each
+    gate contact stands over an S/D of its group that stays in the N region (n1, VGND, n2), or beside a lone finger;
+    the precharge above the CK contact.  n1 and n2 in met1 through the N region (``n_join``).
+    f: the straps outside n1's and n2's spans land in the N region, a met1 bar along their bottom; a strap inside
+    either span rises by li1 into a met1 landing in the band between two pins, joined over the band pins
+    (``_f_over``): a met1 bar low in the P region, above the router's via stack on a band pin, and one met1 column
+    down between two pins to a jog on an N landing of f; where a P-region X landing stands over that bar's span
+    (the middle X strap of three precharge fingers), each band landing gets its own bar and column.
+    X: the N straps rise by li1 columns to the P-region met1 track; the precharge's X straps: with an even finger
+    count its first by li1 along the P region to the nearest IN1 X column on its left (where that fits; else a
+    landing), with three fingers the middle one (between two VPWR straps) landed on the P-region track, the last,
+    shared with the keeper (``fam_misc.nblock_tail``: keeper, its contact, inverter, from over the IN2 strip), by li1
+    along the bridged diffusion to the keeper's X strap where that is contacted (else a landing); the landings' met1
+    up to a bar along the top track.  The tail's X contact under the keeper's hvtp gap (``x_left``), joined by a met1
+    bar under Z's met1 to the nearest X landing left of the Z contact (where it does not fit: right of the inverter
+    with a met1 column to the top track).
+    Where none of that fits (e.g. three precharge fingers with two or more pull-down fingers: the middle X landing
+    leaves no column between the pins for f), the plan is tried again with the foot apart from the CI1 fingers,
+    the CI2 fingers apart from the foot, or both (a diffusion break and 0.24 um more room, up to four times), which moves the
+    CK contact and the precharge away from the CI1 or CI2 contact.
+    """
+    _checks(p)
+    nfd, nfp, nff = _nf(p, "nf_pd"), _nf(p, "nf_pre"), _nf(p, "nf_foot")
+    _nf(p, "nf_invn"), _nf(p, "nf_invp")
+    pitch = mos_pitch(GATE_L / 1000)
+
+    def draw(pl: Plan, x_left: bool, spread: tuple = (0, 0)) -> None:
+        w, ym = R.nm("li.1"), _p_landing_y()
+        s1 = pl.tstrip("n", edge_sd(), ["IN1"] * nfd, _alt_from(nfd, "X", "n1"), p["w_pd"])
+        # the middle: the CI1 fingers ending on f, the foot (w_foot) sharing that f; after an even foot (ending on f)
+        # the CI2 fingers share its last f, after an odd one (ending on VGND) they stand apart
+        gap = 2 * HALF_SD + R.nm("difftap.3")
+        sa = pl.fit_tstrip("n", s1.geom.sd_x[-1] + gap, ["CI1"] * nfd, sd_end(nfd, "f", "n1"), p["w_pd"])
+        if spread[0]:
+            sf = pl.fit_tstrip("n", sa.geom.sd_x[-1] + gap + spread[0], ["CK"] * nff, _alt_from(nff, "f", "VGND"),
+                               p["w_foot"])
+        else:
+            sf = pl.fit_tstrip("n", sa.geom.sd_x[-1], ["CK"] * nff, _alt_from(nff, "f", "VGND"), p["w_foot"], after=sa)
+        sdc, gc = sd_start(nfd, "f", "n2"), ["CI2"] * nfd
+        if spread[1]:
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap + spread[1], gc, sdc, p["w_pd"])
+        elif sf.sd[-1] == "f":
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1], gc, sdc, p["w_pd"], after=sf)
+        else:
+            sc = pl.fit_tstrip("n", sf.geom.sd_x[-1] + gap, gc, sdc, p["w_pd"])
+        mid = [sa, sf, sc]
+        # the IN2 strip (n2 first) where its contact over the first n2 holds a pin (``pin_reach``), else at its first
+        # place
+        sd3 = _alt_from(nfd, "n2", "X")
+        x3 = mid[-1].geom.sd_x[-1] + gap
+        for dx in range(0, SITE, 5):
+            g = pl.tstrip_dry("n", x3 + dx, ["IN2"] * nfd, sd3, p["w_pd"])["geom"]
+            if pin_reach(g.sd_x[0], pl.width):
+                x3 += dx
+                break
+        s3 = pl.fit_tstrip("n", x3, ["IN2"] * nfd, sd3, p["w_pd"])
+        # the precharge over the middle VGND of the foot, its last S/D X
+        kv = [k for k, n in enumerate(sf.sd) if n == "VGND"]
+        xck = sf.geom.sd_x[kv[len(kv) // 2]]
+        psd = ["X" if (nfp - k) % 2 == 0 else "VPWR" for k in range(nfp + 1)]
+        pre = pl.tstrip("p", xck - nfp * pitch // 2, ["CK"] * nfp, psd, p["w_pre"])
+
+        def over(s, net: str, gate: str) -> list[int]:
+            """x of the S/D of ``net`` in s next to gates of ``gate`` only (middle first), then nearby x."""
+            ks = [k for k in range(len(s.sd)) if s.sd[k] == net and s.gates[max(k - 1, 0)] == gate == s.gates[min(k, len(s.gates) - 1)]]
+            gx = [x for x, g in zip(s.geom.gate_x, s.gates) if g == gate]
+            mid = (gx[0] + gx[-1]) // 2
+            xs = sorted((s.geom.sd_x[k] for k in ks), key=lambda x: abs(x - mid))
+            return xs + near(mid, gx[0] - 2 * pitch, gx[-1] + 2 * pitch)
+
+        # X's N straps: li1 columns up to the P-region track (drawn before the contacts, which keep clear of them)
+        lands, cols = [], []
+        for s in (s1, s3):
+            for k, net in enumerate(s.sd):
+                if net != "X":
+                    continue
+                b = s.geom.straps[k]
+                inner = [x for x, n in zip(s.geom.sd_x, s.sd) if n != "X"]
+                far = min(inner, key=lambda v: abs(v - b.center().x))         # the contact's side: keep away
+                for x in sorted(range(b.left, b.right - w + 1, 5), key=lambda v: -abs(v + w // 2 - far)):
+                    col = db.Box(x, b.top - 5, x + w, ym)
+                    if pl.fits([("li1", "X", col)]):
+                        break
+                else:
+                    raise EtchError(f"{name}: no li1 column for X at x = {s.geom.sd_x[k]}")
+                cols.append(pl.li("X", col.left, col.bottom, col.right, col.top))
+                lm = pl.li_m1("X", col.center().x, ym)
+                lands.append(lm["met1"])
+                cols.append(lm["li"])
+        # the precharge's X straps on the P-region track, but its last (shared with the keeper): li1 along the
+        # bridged diffusion to the keeper's X strap where that is contacted (after the tail)
+        # (its first, with an even finger count: li1 along the P region to the nearest X column on its left where
+        # that fits, so that no met1 stands over the band pins)
+        hw = R.nm("li.1") // 2
+        for k, net in enumerate(psd[:-1]):
+            if net == "X":
+                b = pre.geom.straps[k]
+                left = [c for c in cols if c.right < b.left and c.bottom <= ym - hw and ym + hw <= c.top]
+                bar = db.Box(max(c.right for c in left) - 5, ym - hw, b.left + 5, ym + hw) if k == 0 and left \
+                    else None
+                if bar is not None and pl.fits([("li1", "X", bar)]):
+                    pl.li("X", bar.left, bar.bottom, bar.right, bar.top)
+                else:
+                    lands.append(pl.li_m1("X", pre.geom.sd_x[k], ym)["met1"])
+        # f: a strap inside the span of n1's or n2's N-region met1 (``n_join``) rises into a band landing, joined to
+        # the others over the band pins after the tail (``_f_over``); the others land in the N region, a met1 bar
+        # along their bottom between n1's and n2's
+        nx = {net: [s.geom.sd_x[k] for s in (s1, *mid, s3) for k, n in enumerate(s.sd) if n == net]
+              for net in ("n1", "n2")}
+        f_in, f_out, seen = [], [], set()
+        for s in mid:
+            for k, net in enumerate(s.sd):
+                b, x = s.geom.straps[k], s.geom.sd_x[k]
+                if net != "f" or b is None or x in seen:
+                    continue
+                seen.add(x)
+                if any(len(v) > 1 and min(v) < x < max(v) for v in nx.values()):
+                    pl.li("f", b.left, b.top - 5, b.right, H.band_top)
+                    f_in.append(pl.li_m1("f", b.center().x, (H.band_bottom + H.band_top) // 2)["met1"])
+                else:
+                    f_out.append(pl.li_m1("f", b.center().x, YC_N)["met1"])
+        if len(f_out) > 1:
+            pl.m1("f", f_out[0].left, f_out[0].bottom, f_out[-1].right, f_out[0].bottom + M1_W)
+        # the gate contacts
+        for net, s, inner in (("IN1", s1, "n1"), ("CI1", sa, "n1"), ("CK", sf, "VGND"), ("CI2", sc, "n2"),
+                              ("IN2", s3, "n2")):
+            pl.track_pad(net, over(s, inner, net), pin=True)
+        for net, v in nx.items():
+            n_join(pl, net, v)
+        t = nblock_tail(pl, p, pre, x_left=x_left)
+        a, b = pre.geom.straps[-1], t["keeper"].geom.straps[0]
+        if b is None or a.right >= b.left:
+            lands.append(pl.li_m1("X", pre.geom.sd_x[-1], ym)["met1"])
+        elif not pl.fits([("li1", "X", db.Box(a.right - 5, max(a.bottom, b.bottom), b.left + 5, min(a.top, b.top)))]):
+            raise EtchError(f"{name}: no li1 from the precharge's X to the keeper's")
+        else:
+            pl.li("X", a.right - 5, max(a.bottom, b.bottom), b.left + 5, min(a.top, b.top))
+        # an X column that ends up beside an X strap of the tail (the keeper's drain) closer than li.3: fill the gap
+        for c in cols:
+            for net, b in list(pl.shapes["li1"]):
+                gx = max(b.left - c.right, c.left - b.right)
+                y1, y2 = max(b.bottom, c.bottom), min(b.top, c.top)
+                if net == "X" and 0 < gx < R.nm("li.3") and y2 > y1:
+                    pl.li("X", min(c.right, b.right), y1, max(c.left, b.left), y2)
+        top = p_tracks()["top"]
+        for m in lands:
+            pl.m1("X", m.left, m.bottom, m.right, top[1])
+        if t["x_col"] is None:
+            # the tail's X contact under the keeper's hvtp gap: a met1 bar at its landing's middle, under Z's met1,
+            # to the nearest X landing left of the keeper's Z contact
+            lx, hw = t["x_land"], M1_W // 2
+            m = max((m for m in lands if m.right < t["c_z"]), key=lambda b: b.right)
+            yc = lx.center().y
+            pl.m1("X", m.left, yc - hw, lx.right, yc + hw)
+            pl.m1("X", m.left, yc - hw, m.right, m.bottom)
+        right = t["x_col"].right if t["x_col"] is not None else max(m.right for m in lands)
+        pl.m1("X", min(m.left for m in lands), top[0], right, top[1])
+        if f_in:
+            _f_over(pl, f_in, f_out, ("IN1", "CI1", "CK", "CI2", "IN2"))
+        for pin in ("IN1", "CI1", "CK", "CI2", "IN2", "Z"):
+            pl.pin(pin)
+
+    # the X contact under the keeper's hvtp gap where it fits, else right of the inverter; then the same with the
+    # foot and the CI2 fingers spread apart (``spread``: nm more than a diffusion break before the foot, before CI2)
+    err = None
+    for spread in [(0, 0)] + [(a * SITE // 2, b * SITE // 2) for n in range(1, 5) for a, b in ((n, 0), (0, n), (n, n))]:
+        for x_left in (True, False):
+            try:
+                return two_pass(name, lambda pl: draw(pl, x_left, spread))
+            except EtchError as e:
+                err = err or e
+    raise err
+
+
+
+def _pins_reachable(pl: Plan, nets, extra: list) -> bool:
+    """Does each of ``nets`` keep a li1 grid point inside its li1 where the router's via stack clears the cell's
+    met1 with ``extra`` (``pins.via_clear``; ``add_pin`` looks there first)?"""
+    met1 = pl.shapes["met1"] + [(n, b) for _, n, b in extra]
+    land = R.nm("ct.1") // 2 + R.nm("ct.4")
+    gx, gy = li_grid_x(pl.width), li_grid_y()
+    for net in nets:
+        if not any(b.left <= x - land and x + land <= b.right and b.bottom <= y - land and y + land <= b.top
+                   and via_clear(met1, x, y, land)
+                   for n, b in pl.shapes["li1"] if n == net for y in gy for x in gx):
+            return False
+    return True
+
+
+def _f_over(pl: Plan, f_in: list, f_out: list, nets) -> None:
+    """Join f's band landings (``f_in``) to its N landings (``f_out``, joined along the N region) over the band
+    pins: a met1 bar in the P region's bottom, clear of the router's via stack on a band pin (``router_via_pads``
+    at the highest band grid row, met1 spacing), a column from each band landing up to it, and one column down
+    from it between two pins to a jog on the nearest N landing's top.  The column's x: the first that keeps every
+    spacing and every pin of ``nets`` reachable.  Where no bar over all the band landings fits (a P-region X
+    landing of three precharge fingers stands over its span), each band landing gets its own bar and column,
+    searched from the landing outwards."""
+    w = M1_W
+    sp = nm(R.minimum("m1.2"))
+    ys = [y for y in li_grid_y() if H.band_bottom < y < H.band_top]
+    yb = max(ys) + min(min(ay for _, ay in router_via_pads()), min(ax for ax, _ in router_via_pads())) + sp
+    yb = -(-yb // 5) * 5
+
+    def cross(lands: list, xs) -> bool:
+        ups = [("met1", "f", db.Box(m.left, m.bottom, m.right, yb + w)) for m in lands]
+        lo, hi = min(m.left for m in lands), max(m.right for m in lands)
+        for x in xs:
+            o = min(f_out, key=lambda m: abs(m.center().x - x - w // 2))
+            jog = db.Box(min(x, o.left), o.top - w, max(x + w, o.right), o.top)
+            col = db.Box(x, jog.bottom, x + w, yb + w)
+            bar = db.Box(min(lo, x), yb, max(hi, x + w), yb + w)
+            sh = ups + [("met1", "f", b) for b in (jog, col, bar)]
+            if pl.fits(sh) and _pins_reachable(pl, nets, sh):
+                for _, _, b in sh:
+                    pl.m1("f", b.left, b.bottom, b.right, b.top)
+                return True
+        return False
+
+    lo, hi = min(m.left for m in f_in), max(m.right for m in f_in)
+    if cross(f_in, range(lo, hi - w + 1, 5)):
+        return
+    reach = 4 * mos_pitch(GATE_L / 1000)
+    for m in f_in:
+        if not cross([m], sorted(range(m.left - reach, m.right + reach - w + 1, 5), key=lambda x: abs(x - m.left))):
+            raise EtchError(f"{pl.name}: no met1 from f's band landings to its N landings that leaves the band pins "
+                            "reachable")
