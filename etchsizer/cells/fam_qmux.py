@@ -17,7 +17,7 @@ from ..tech.pcells import mos_pitch
 from ..tech.rules import RULES as R, nm
 from ..tech.template import H, SITE, li_grid_x, li_grid_y
 from .fam_misc import _alt_from, _band_bar, _p_landing_y, n_join, nblock_tail, p_tracks
-from .pins import router_via_pads, via_clear
+from .pins import router_stub, router_via_pads, via_clear
 from .plan import L_MIN, Plan, edge_sd, near, pin_reach, sd_x, two_pass
 from .registry import Kit, Protocol, family
 from .params import Domino, NBlock
@@ -530,19 +530,24 @@ def _pins_reachable(pl: Plan, nets, extra: list) -> bool:
 
 def _f_over(pl: Plan, f_in: list, f_out: list, nets) -> None:
     """Join f's band landings (``f_in``) to its N landings (``f_out``, joined along the N region) over the band
-    pins: a met1 bar in the P region's bottom, clear of the router's via stack on a band pin (``router_via_pads``
-    at the highest band grid row, met1 spacing), a column from each band landing up to it, and one column down
-    from it between two pins to a jog on the nearest N landing's top.  The column's x: the first that keeps every
-    spacing and every pin of ``nets`` reachable.  Where no bar over all the band landings fits (a P-region X
-    landing of three precharge fingers stands over its span), each band landing gets its own bar and column,
-    searched from the landing outwards."""
+    pins: a met1 bar in the P region's bottom, a column from each band landing up to it, and one column down
+    from it between two pins to a jog on the nearest N landing's top.  The bar stands where it leaves the band
+    pins below it the router's met1 stub upwards (``pins.router_stub`` from the highest band grid row, met1
+    spacing), else just clear of the router's via stack there (``router_via_pads``).  The column's x: the first
+    that keeps every spacing and every pin of ``nets`` reachable.  Where no bar over all the band landings fits
+    (a P-region X landing of three precharge fingers stands over its span), each band landing gets its own bar
+    and column, searched from the landing outwards."""
     w = M1_W
     sp = nm(R.minimum("m1.2"))
     ys = [y for y in li_grid_y() if H.band_bottom < y < H.band_top]
-    yb = max(ys) + min(min(ay for _, ay in router_via_pads()), min(ax for ax, _ in router_via_pads())) + sp
-    yb = -(-yb // 5) * 5
+    ybs = [max(ys) + router_stub()[0] + sp,
+           max(ys) + min(min(ay for _, ay in router_via_pads()), min(ax for ax, _ in router_via_pads())) + sp]
+    ybs = [-(-y // 5) * 5 for y in ybs]
 
     def cross(lands: list, xs) -> bool:
+        return any(cross_at(lands, xs, yb) for yb in ybs)
+
+    def cross_at(lands: list, xs, yb: int) -> bool:
         ups = [("met1", "f", db.Box(m.left, m.bottom, m.right, yb + w)) for m in lands]
         lo, hi = min(m.left for m in lands), max(m.right for m in lands)
         for x in xs:

@@ -138,18 +138,39 @@ def _pad_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, pads, sp: int) 
     return False
 
 
+def router_stub() -> tuple[int, int]:
+    """(reach, half width) in nm of the met1 stub OpenROAD's pin access asks of a li1 pin besides the via: from the
+    pin's centre out to ``router_stub`` (template) in one of the four directions, at the kit's minimum met1 width."""
+    return R.tnm("router_stub"), nm(R.minimum("m1.1")) // 2
+
+
+def _stub_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, sp: int) -> bool:
+    reach, hw = router_stub()
+    for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        ex, ey = cx + dx * (reach + sp), cy + dy * (reach + sp)
+        a = db.Box(min(cx, ex), min(cy, ey), max(cx, ex), max(cy, ey)).enlarged(
+            (hw + sp) * abs(dy), (hw + sp) * abs(dx))
+        if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top for _, o in met1):
+            return True
+    return False
+
+
 def via_clear(met1: list[tuple[str, db.Box]], x: int, y: int, land: int) -> bool:
     """True if the router can reach the li1 pin square of half-size ``land`` centred on (x, y), where both routing
     tracks cross: its via stack (``router_via_pads``: an M1M2 via on the L1M1 via) at the centre keeps the kit's
     met1 spacing to every shape in ``met1`` (the cell's own met1 is an obstruction to the router, whatever its
-    net), so that the router may go straight up to met2.  Issue 16 (docs/decisions.md): two pins whose stack fitted
-    only 20 nm off the centre, with met1 on every side, ended the allcells block with DRT-0073 "No access point";
-    six pins whose stack fitted only off the centre but with a met1 way out were reached in allcells, but made the
-    dense shifter_dom block's detailed route crawl (134 violations left after five iterations).  ``land``: the
+    net), so that the router may go straight up to met2; and a met1 stub (``router_stub``) from the centre in one
+    of the four directions keeps that spacing too, which OpenROAD's pin access asks of the via before it takes
+    the pin.  Issue 16 (docs/decisions.md): two pins whose stack fitted only 20 nm off the centre, with met1 on
+    every side, ended the allcells block with DRT-0073 "No access point"; six pins whose stack fitted only off the
+    centre but with a met1 way out were reached in allcells, but made the dense shifter_dom block's detailed route
+    crawl (134 violations left after five iterations); a pin whose stack fitted at the centre, boxed in by met1
+    on three sides within the stub's reach and 0.535 um away on the fourth, had no access point.  ``land``: the
     mcon must fit on the pin."""
     if land < R.nm("ct.1") // 2:
         return False
-    return _pad_clear(met1, x, y, router_via_pads(), nm(R.minimum("m1.2")))
+    sp = nm(R.minimum("m1.2"))
+    return _pad_clear(met1, x, y, router_via_pads(), sp) and _stub_clear(met1, x, y, sp)
 
 
 def _pin(d: Drawer, net: str, x: int, y: int, land: int) -> None:
