@@ -234,20 +234,27 @@ def test_every_library_pin_is_reachable():
 
 def test_pin_placement_clears_met1():
     """pins.via_clear (the generators' pin placement) agrees with the block's reachability check.  Both take the
-    router's via stack (an M1M2 via on the L1M1 via, pad 0.32 x 0.26 um either way round) at the pin's centre.  Pin
-    1.0-1.21 um, centre 1.105: met1 above must start at 1.105 + 0.13 + 0.14 = 1.375, met1 below end at 0.835, the
-    same across x: each limit just met and just missed.  A pin whose stack fits only off the centre (met1 0.145
-    um below a pin 0.21 um tall, the issue-16 faults es_qmux_d3lci_1 CI2 and es_qmux_d3lin_1 IN2, DRT-0073) is
-    unreachable."""
+    router's via stack (an M1M2 via on the L1M1 via, pad 0.32 x 0.26 um, long in x as OpenROAD puts it) at the
+    pin's centre and a met1 stub 0.14 um wide from the centre 0.49 um out in one direction (OpenROAD's pin access).
+    Pin 1.0-1.21 um, centre 1.105: met1 above must start at 1.105 + 0.13 + 0.14 = 1.375, met1 below end at 0.835,
+    met1 to the right start at 1.105 + 0.16 + 0.14 = 1.405, to the left end at 0.805: each limit just met and just
+    missed.  A pin whose stack fits only off the centre (met1 0.145 um below a pin 0.21 um tall, the issue-16 faults
+    es_qmux_d3lci_1 CI2 and es_qmux_d3lin_1 IN2, DRT-0073) is unreachable.  Boxed in at those limits on three
+    sides, the pin needs the stub's way out on the fourth: met1 below must end at 1.105 - 0.49 - 0.14 = 0.475
+    (es_qmux_dom_1's CI2 in issue 16, DRT-0073 with its stack clear).  A corner of met1 counts by its Euclidean
+    distance to the stack's pad."""
     from etchsizer.cells.pins import via_clear
     from etchsizer.tech.rules import RULES as R
     land = R.nm("ct.1") // 2 + R.nm("ct.4")   # the pin square's half size (1.0 .. 1.21 um below)
+    box3 = [(635, 0, 805, 3000), (1405, 0, 1575, 3000), (0, 1375, 3000, 1545)]   # W, E, N at their limits
     for obs, reachable in (([], True), ([(0, 1050, 3000, 1150)], False), ([(0, 1300, 3000, 1470)], False),
                            ([(0, 1370, 3000, 1540)], False), ([(0, 1375, 3000, 1545)], True),
                            ([(0, 670, 3000, 840)], False), ([(0, 665, 3000, 835)], True),
-                           ([(1370, 0, 1540, 3000)], False), ([(1375, 0, 1545, 3000)], True),
-                           ([(670, 0, 840, 3000)], False), ([(665, 0, 835, 3000)], True),
-                           ([(0, 685, 3000, 855)], False), ([(0, 1600, 3000, 1770)], True)):
+                           ([(1400, 0, 1570, 3000)], False), ([(1405, 0, 1575, 3000)], True),
+                           ([(640, 0, 810, 3000)], False), ([(635, 0, 805, 3000)], True),
+                           ([(0, 685, 3000, 855)], False), ([(0, 1600, 3000, 1770)], True),
+                           (box3, True), (box3 + [(0, 305, 3000, 475)], True), (box3 + [(0, 310, 3000, 480)], False),
+                           ([(1365, 1340, 1600, 1600)], True), ([(1345, 1320, 1600, 1600)], False)):
         assert via_clear([("X", db.Box(*o)) for o in obs], 1105, 1105, land) is reachable
         macro = {"pins": {"A": "INPUT"}, "ports": {"A": [("li1", (1.0, 1.0, 1.21, 1.21))]},
                  "obs": [("met1", tuple(v / 1000 for v in o)) for o in obs]}

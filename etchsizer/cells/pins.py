@@ -121,21 +121,30 @@ def _apart(rt: Router, net: str, b: db.Box) -> bool:
 
 
 def router_via_pads() -> tuple[tuple[int, int], ...]:
-    """Half sizes (x, y; nm) of the met1 a router puts on a li1 pin, either way round: the L1M1 via's pad
-    (mcon, m1.5 / m1.4 at the kit's minimum) with an M1M2 via stacked on it (via.1a, via.5a / via.4a), since
-    a block whose lowest routing layer is met2 goes up at once.  Per axis the larger of the two."""
+    """Half sizes (x, y; nm) of the met1 a router puts on a li1 pin: the L1M1 via's pad (mcon, m1.5 / m1.4 at the
+    kit's minimum) with an M1M2 via stacked on it (via.1a, via.5a / via.4a), since a block whose lowest routing
+    layer is met2 goes up at once.  Per axis the larger of the two.  The M1M2 via is OpenROAD's default one for
+    the platform's horizontal met1, long in x (via.5a across x): issue 16's allcells run left two met1 spacing
+    faults 0.11 um from met1 0.27 um beside a pin's centre, where only the via turned round would have fitted."""
     h, hv = R.nm("ct.1") // 2, R.nm("via.1a") // 2
     wide = max(h + nm(R.minimum("m1.5")), hv + nm(R.minimum("via.5a")))
     narrow = max(h + nm(R.minimum("m1.4")), hv + nm(R.minimum("via.4a")))
-    return ((wide, narrow), (narrow, wide))
+    return ((wide, narrow),)
+
+
+def _apart_by(b: db.Box, met1: list[tuple[str, db.Box]], sp: int) -> bool:
+    """Every shape of ``met1`` at least ``sp`` from box ``b`` (Euclidean at the corners, as the router and the
+    sign-off DRC measure)."""
+    for _, o in met1:
+        dx = max(o.left - b.right, b.left - o.right, 0)
+        dy = max(o.bottom - b.top, b.bottom - o.top, 0)
+        if dx * dx + dy * dy < sp * sp:
+            return False
+    return True
 
 
 def _pad_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, pads, sp: int) -> bool:
-    for ax, ay in pads:
-        a = db.Box(cx - ax - sp, cy - ay - sp, cx + ax + sp, cy + ay + sp)
-        if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top for _, o in met1):
-            return True
-    return False
+    return any(_apart_by(db.Box(cx - ax, cy - ay, cx + ax, cy + ay), met1, sp) for ax, ay in pads)
 
 
 def router_stub() -> tuple[int, int]:
@@ -147,10 +156,9 @@ def router_stub() -> tuple[int, int]:
 def _stub_clear(met1: list[tuple[str, db.Box]], cx: int, cy: int, sp: int) -> bool:
     reach, hw = router_stub()
     for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-        ex, ey = cx + dx * (reach + sp), cy + dy * (reach + sp)
-        a = db.Box(min(cx, ex), min(cy, ey), max(cx, ex), max(cy, ey)).enlarged(
-            (hw + sp) * abs(dy), (hw + sp) * abs(dx))
-        if not any(a.left < o.right and o.left < a.right and a.bottom < o.top and o.bottom < a.top for _, o in met1):
+        ex, ey = cx + dx * reach, cy + dy * reach
+        stub = db.Box(min(cx, ex), min(cy, ey), max(cx, ex), max(cy, ey)).enlarged(hw * abs(dy), hw * abs(dx))
+        if _apart_by(stub, met1, sp):
             return True
     return False
 
