@@ -163,7 +163,7 @@ new family is therefore its cells' three sources and one decorated generator, no
   landings on side contacts, straps and under contacts (`side_pad_m1`, `pad_m1`, `strap_m1`, `li_m1_below`,
   `m1_straps`), `join_across`, `pin_tab`, and the compact N-block tail `fam_misc.nblock_tail`. Issue 16 drew
   the qmux D3L and aog cells with it too (`nblock_tail` options `x_min`, `z_in_band`); every logic cell
-  but es_tie_2 and es_qmux_dom_1 is drawn with it; those two keep the column model.
+  but es_tie_2 is drawn with it (es_qmux_dom_1 since issue 16's leftover); es_tie_2 keeps the column model.
 - A logic cell's nwell reaches `template.nwell_overhang()` (difftap.8 - difftap.3/2 = 60 nm) past its sides,
   so that a compact cell whose P diffusion is 150 nm from its side keeps difftap.8 at an open row end; the
   abutment array also places every cell at open row ends.
@@ -207,13 +207,12 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
 
 ### The qmux and (A+B)G cells on the compact kit (issue 16)
 
-Four of the five cells are drawn with the compact kit's primitives (`cells/fam_qmux.py`, `cells/fam_aog.py`; the
-old column generator `Fit` is gone, `QPlan` remains for es_qmux_dom_1 only). Sites (`python -m etchsizer check -j 8` on the landing's commit;
+The five cells are drawn with the compact kit's primitives (`cells/fam_qmux.py`, `cells/fam_aog.py`; the
+old column generators `Fit` and `QPlan` are gone). Sites (`python -m etchsizer check -j 8` on the landing's commit;
 docs/decisions.md has what sets each width): es_qmux_d3lci_1 18 (was 23, target 12), es_qmux_d3lin_1 19 (26,
-target 13), es_aog_d3l_1 11 (18, target 10), es_aog_dom_1 19 (23, target 12). es_qmux_dom_1 stays on the column
-plan at 33 sites (target 16; `cells/fam_qdom.py`): its compact redraw (19 sites at nf_pd 2, nf_foot 2, every
-sign-off stage passing) is not landed, because OpenROAD found no access point on one of its band pins in the
-allcells block under each pin model tried (docs/decisions.md). Every target is missed and each miss is a row of
+target 13), es_aog_d3l_1 11 (18, target 10), es_aog_dom_1 19 (23, target 12). es_qmux_dom_1 20 (33, target 16;
+nf_pd 2, nf_foot 2), under the pin model OpenROAD's pin access and detailed route were measured to need (a met1
+stub from the pin's centre, the M1M2 via long in x; docs/decisions.md, 2026-12-18). Every target is missed and each miss is a row of
 the unmet list.
 The pin model is stricter now (`pins.via_clear`): the router's via stack (an M1M2 via on the L1M1 via) at the pin's
 centre keeps the met1 spacing to the cell's own met1. A first draw of these cells (d3lci 16, d3lin 19, aog_dom 17

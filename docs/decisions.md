@@ -826,3 +826,41 @@ whose bar ends within the precharge, left of IN2's pin window. At nf_pre 1 the p
 shares with the keeper: that strap joins the core's X li1 and IN2's contact moves right of it. Z's pin then goes to
 the next grid point of the inverter's band li1 (7.92 um). 19 sites at committed sizes (20 with the in2_shift retry,
 which is dropped: no finger combination needs it); all 81 finger-count combinations draw with every pin passing.
+
+## 2026-12-18 — What OpenROAD's pin access needs on a li1 pin: a met1 stub, and the M1M2 via long in x (issue 16)
+
+The compact es_qmux_dom_1 (the generator of 90e0022, restored) ended allcells with DRT-0073 on CI2, whose via stack
+fitted at its centre. A setup outside ORFS (the platform's tech LEF, views/etchsizer.lef, one instance placed,
+the platform's make_tracks, `set_routing_layers -signal met1-met5`, `pin_access -verbose 1`) gave the same
+DRT-0073 on one instance with no neighbours and no power grid, so the cell alone decides. OpenROAD's pin-access
+debug drawing needs its GUI, so the evidence below comes from the tool's verdicts on edited copies of the LEF:
+- Deleting the cell's met1 OBS rectangles one at a time: CI2 gets an access point when any one of three goes
+  (the f column 0.49 um west of its centre, f's band landing 0.57 um east, f's bar over the band pins 0.27 um
+  above); the others change nothing. With the stack clear, the pin was boxed in on three sides plus 0.535 um below.
+- Test macros (one li1 pin square, met1 walls at set distances; `pin_access -verbose 1` counts 9 candidate
+  points, at most one valid, its access UP only): with the other sides at the stack's limit, a wall along met1
+  (east or west) must stand 0.61 um from the centre (0.605 fails), 0.63 um when all three others are at the
+  limit, and a wall north or south 0.63 um (0.625 fails); walls beside that way out must keep 0.21 um from
+  its centre line (0.20 fails). Both north and south at 0.445 um also passed (not modelled).
+So the access via needs a 0.14 um met1 stub from the pin's centre to 0.49 um out in one of the four
+directions (`template.router_stub`, `pins.router_stub`; the stub keeps m1.2 to the cell's met1), on top of the
+stack at the centre. On the committed LEF of main this model flags no pin; on the compact es_qmux_dom_1 only CI2.
+
+With the stub in the model (and qmux_dom's f bar over the band pins raised above the stub where it fits,
+`fam_qmux._f_over`), es_qmux_dom_1 drew at 19 sites and passed pin access, and allcells then routed but its
+detailed route kept two met1 spacing violations in it for all 64 iterations (Magic: 12 met1.2 errors; 5_route_drc.rpt:
+`inst:u_qmux_dom_1 net:clknet_1_1__leaf_ck` and `net:qmux_dom_1_in2`, 0.11 um gaps). Both were the router's
+M1M2_PR via, 0.32 x 0.26 um (long in x, via.5a across x: OpenROAD's default via for horizontal met1), beside
+met1 0.27 um from the pin's centre where only the via turned round fits (CK beside f's column; IN2 beside the X
+landing column, where it moved the via north along the column and still hit it). `pins.router_via_pads` now
+takes only that orientation; its spacing counts a corner by Euclidean distance (es_aog_d3l_1's Z, which routes,
+has such a corner 0.177 um away; by box overlap it would have grown to 13 sites). es_qmux_dom_1 is then 20 sites
+(the tail's X contact right of the inverter: under the keeper's hvtp gap its bar stands 0.27 um beside IN2),
+every other cell's LEF is unchanged, and allcells routes: detailed route 1 violation after iteration 0, 0
+after iteration 1; Magic DRC 0, LVS match (ORFS route 43.9 s on two threads).
+
+shifter_dom (five rows of sixteen es_qmux_dom_1 at 20 sites, `block shifter_dom --threads 2`): detailed route
+violations 177, 129, 132, 34, 9, 5, 5, 0 after iterations 0-7 (the stubborn ones: met1 shorts of signal wires
+run along the band's pin row through f's left band landing, beside CI1, whose way out is east), ORFS route
+266.8 s, whole block 383 s; Magic DRC 0, LVS match, gate-level 4096 vectors with 0 mismatches. The Liberty views
+still hold the 33-site characterization of es_qmux_dom_1 (its area and pin loads): `make char` is due.
