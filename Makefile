@@ -113,13 +113,16 @@ datasheets: venv
 # Sizing loop (issue 4): every dynamic cell against its extracted layout; Pareto sets in reports/pareto.
 # `make size-apply` also writes each cell's chosen point into cells/<cell>/params.yaml.
 .PHONY: size size-apply bench-size
-SIZE_BUDGET ?= 40
+# the committed Pareto sets (reports/pareto/<cell>_ss.json): every dynamic cell at ss, where sign-off's
+# evaluation-delay limit (and qmux_d3lin's five-row wave) bind, 60 candidates, seed 1
+SIZE_BUDGET ?= 60
+SIZE_CORNER ?= ss
 PARETO_DIR ?= reports/pareto
 size: venv tools
-	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) --out $(PARETO_DIR) -j $(NPROC)
+	$(PY) -m etchsizer size --corner $(SIZE_CORNER) --budget $(SIZE_BUDGET) --out $(PARETO_DIR) -j $(NPROC)
 
 size-apply: venv tools
-	$(PY) -m etchsizer size --budget $(SIZE_BUDGET) --apply -j $(NPROC)
+	$(PY) -m etchsizer size --corner $(SIZE_CORNER) --budget $(SIZE_BUDGET) --apply -j $(NPROC)
 
 bench-size: venv tools
 	$(PY) -m etchsizer bench-size --candidates 10 --all-budget 10 -j $(NPROC)

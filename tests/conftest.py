@@ -191,7 +191,14 @@ def _stage_summary(tr) -> None:
     import os
     cores = len(os.sched_getaffinity(0))
     tr.write_line(f"machine: {cores} cores usable (nproc), {os.cpu_count()} on the host; {wall:.0f} s wall")
-    record = {"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1), "nproc": cores}
+    import subprocess
+    head = subprocess.run(["git", "-C", str(Path(__file__).resolve().parent), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True)
+    dirty = subprocess.run(["git", "-C", str(Path(__file__).resolve().parent), "status", "--porcelain", "-uno"],
+                           capture_output=True, text=True)
+    commit = (head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")) if head.returncode == 0 else None
+    record = {"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1), "nproc": cores,
+              "commit": commit}
     record.update(_cost.get("counts", {}))
     for line in _cost.get("lines", []):
         tr.write_line(line, red=line.startswith("cost model: FAILED"))

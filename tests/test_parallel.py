@@ -77,10 +77,12 @@ def test_fresh_pool_gives_each_task_its_own_session(tmp_path):
 
 
 def test_make_size_on_two_processes(tmp_path):
-    """The main job's sizing stage as `make all` runs it, on two processes: seven cells, a fresh process each."""
+    """The main job's sizing stage as `make all` runs it, on two processes: seven cells, a fresh process each;
+    one candidate each, and at tt instead of the Makefile's ss (at ss each cell's calibration extracts and
+    simulates its RC netlist too, which this smoke run of the pool does not need)."""
     cells = library.names(dynamic=True)
     assert len(cells) > 2
-    r = subprocess.run(["make", "-s", "size", "NPROC=2", "SIZE_BUDGET=1", f"PARETO_DIR={tmp_path}"],
+    r = subprocess.run(["make", "-s", "size", "NPROC=2", "SIZE_BUDGET=1", "SIZE_CORNER=tt", f"PARETO_DIR={tmp_path}"],
                        cwd=PROJECT, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     assert f"sized {len(cells)} cells" in r.stdout

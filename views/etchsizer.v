@@ -328,13 +328,13 @@ module es_qmux_d3lci_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI1 => Z) = (0.136:0.136:0.215, 0.233:0.233:0.336);
+    (CI1 => Z) = (0.132:0.132:0.209, 0.399:0.399:0.585);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CI2 => Z) = (0.128:0.128:0.200, 0.213:0.213:0.308);
+    (CI2 => Z) = (0.129:0.129:0.205, 0.385:0.385:0.565);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.127:0.127:0.198, 0.127:0.127:0.198);
+    (IN1 => Z) = (0.124:0.124:0.195, 0.124:0.124:0.195);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.116:0.116:0.179, 0.116:0.116:0.179);
+    (IN2 => Z) = (0.120:0.120:0.188, 0.120:0.120:0.188);
   endspecify
 endmodule
 
@@ -368,13 +368,13 @@ module es_qmux_d3lin_1 (input CI1, input IN1, input CI2, input IN2, output Z);
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.141:0.141:0.220, 0.141:0.141:0.220);
+    (CI1 => Z) = (0.160:0.160:0.256, 0.160:0.160:0.256);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.129:0.129:0.200, 0.129:0.129:0.200);
+    (CI2 => Z) = (0.149:0.149:0.237, 0.149:0.149:0.237);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN1 => Z) = (0.141:0.141:0.220, 0.145:0.145:0.211);
+    (IN1 => Z) = (0.159:0.159:0.254, 0.165:0.165:0.248);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (IN2 => Z) = (0.136:0.136:0.209, 0.129:0.129:0.189);
+    (IN2 => Z) = (0.151:0.151:0.238, 0.147:0.147:0.223);
   endspecify
 endmodule
 
@@ -408,15 +408,15 @@ module es_qmux_dom_1 (input CK, input CI1, input IN1, input CI2, input IN2, outp
   assign Z = ~x;
   specify
     // CI1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI1 => Z) = (0.131:0.131:0.204, 0.131:0.131:0.204);
+    (CI1 => Z) = (0.151:0.151:0.241, 0.151:0.151:0.241);
     // CI2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (CI2 => Z) = (0.131:0.131:0.206, 0.131:0.131:0.206);
+    (CI2 => Z) = (0.153:0.153:0.245, 0.153:0.153:0.245);
     // CK -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF)
-    (CK => Z) = (0.140:0.140:0.224, 0.392:0.392:0.563);
+    (CK => Z) = (0.164:0.164:0.265, 0.345:0.345:0.499);
     // IN1 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN1 => Z) = (0.118:0.118:0.182, 0.118:0.118:0.182);
+    (IN1 => Z) = (0.141:0.141:0.222, 0.141:0.141:0.222);
     // IN2 -> Z positive_unate: tt entry [2][2] (53.1 ps, 3.565 fF), ss entry [2][2] (79.4 ps, 4.679 fF); only cell_rise is an arc (both edges take it)
-    (IN2 => Z) = (0.118:0.118:0.181, 0.118:0.118:0.181);
+    (IN2 => Z) = (0.138:0.138:0.218, 0.138:0.138:0.218);
   endspecify
 endmodule
 

@@ -289,7 +289,8 @@ def markdown(d: dict) -> str:
     ci = d.get("ci")
     L += ["", "## CI stage times", ""]
     if ci:
-        L += [f"From build/reports/ci_stages.json (the last `make test` on this machine): {ci['passed']} passed, "
+        made = f"of commit {ci['commit']}" if ci.get("commit") else "its commit not recorded"
+        L += [f"From build/reports/ci_stages.json (the last `make test` on this machine, {made}): {ci['passed']} passed, "
               f"{ci['failed']} failed, {ci['wall_s']} s wall" + (f" on {ci['nproc']} cores" if ci.get("nproc") else "") + ".", "",
               "Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the "
               "place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds "

@@ -200,10 +200,11 @@ and `es_hsinv_1`. Each has a hand-written schematic, a stateful Verilog model th
   `.tran` 8.2 s instead of 21.7 s (one core, this stop).
 - All seven dynamic-family cells pass every stated limit on their extracted RC netlists at tt, ss, ff and
   ff 100C (`make check`; figures in `reports/dynamic_cells.md`) and are in the library and its views.
-  Their sizes: es_aog_dom_1, es_or2p_d3l_1 from the sizing loop at ss (es_aog_dom_1's knee then raised by hand
-  to the top of its width box, same area, after it missed 250 ps by 3 ps on its RC extraction), es_qmux_d3lin_1
-  and es_qmux_dom_1 set by hand at the drive corner of the box after the loop (60 candidates) found no
-  feasible point; each cell's params.yaml says which.
+  Their sizes are the sizing loop's knees at ss on the compact layouts (`make size-apply`: 60 candidates per
+  cell, seed 1; reports/pareto/<cell>_ss.json). For es_and2_d3l_1, es_aog_d3l_1, es_or2p_d3l_1, es_aog_dom_1
+  and es_qmux_dom_1 the knee is the start point, the size file as it was (the last two had been set by hand);
+  es_qmux_d3lin_1 (nf_pd 1, nf_pre 2, nf_invp 2, keeper 0.75/0.54 um) and es_qmux_d3lci_1 (nf_pre 1) moved, to
+  16 sites each. Every chosen point was then signed off on its RC extraction (`python -m etchsizer check`).
 
 ### The qmux and (A+B)G cells on the compact kit (issue 16)
 
@@ -459,9 +460,9 @@ goes (its transients' settling tails at the 10 ps step cap) and what a coarser c
 - Issue 3 (dynamic cells): done. All ten cells sign off on their extracted RC netlists at tt, ss, ff and
   ff 100C and are in the library (`reports/dynamic_cells.md`); the planted faults of the issue are tests.
 - Issue 4 (sizing loop): runs, calibrated at ss against sign-off's RC benches; not done. Every dynamic cell
-  has a committed Pareto set with feasible points at tt (`make size` in a clean-clone `make all`), and five at
-  ss; three cells keep sizes set by hand (`sized: hand` in params.yaml); the seconds per candidate miss their
-  target (the unmet list has both rows).
+  has a committed Pareto set at ss with feasible points (`make size`: SIZE_CORNER ss, SIZE_BUDGET 60) and its
+  size file is the knee (no cell is sized by hand); the seconds per candidate miss their target and the width
+  box gives each group less than the 1:3 range (the unmet list has both rows).
 - Issue 5 (views): done. LEF, CDL, KLayout LVS, kit XOR, Liberty at tt and ss with every cell (the seven
   dynamic cells too, evaluate and precharge arcs, dont_use), Verilog with specify, datasheets, regeneration
   compare and independent re-simulation in CI, the accuracy report against the kit.

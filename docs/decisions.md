@@ -894,3 +894,22 @@ violations 177, 129, 132, 34, 9, 5, 5, 0 after iterations 0-7 (the stubborn ones
 run along the band's pin row through f's left band landing, beside CI1, whose way out is east), ORFS route
 266.8 s, whole block 383 s; Magic DRC 0, LVS match, gate-level 4096 vectors with 0 mismatches. The Liberty views
 still hold the 33-site characterization of es_qmux_dom_1 (its area and pin loads): `make char` is due.
+
+## 2026-12-17 — Every dynamic cell sized by the loop at ss on the compact layouts (issue 4)
+
+`python -m etchsizer size <cells> --corner ss --budget 60 -j 5` (seed 1; es_qmux_dom_1 on its own after its
+compact redraw), then each knee written to the size file (`size.apply_chosen`). At ss because that is where
+sign-off's limits bind (evaluation delay 250 ps, qmux_d3lin's five-row wave 1500 ps); the loop's limits are those
+scaled by the start layout's lumped/RC ratio (0.84-0.91 here). Of 60 candidates per cell, feasible / on the
+front: d3lin 8 / 6, d3lci 35 / 4, aog_dom 6 / 2, aog_d3l 40 / 4, and2_d3l 51 / 6, or2p_d3l 7 / 1, qmux_dom 4 / 3.
+- es_qmux_d3lin_1 moved to nf_pd 1, nf_pre 2, nf_invp 2, w_pre 0.745, w_invp 0.765, keeper 0.75/0.54 um:
+  lumped ss delay 218.7 ps (limit 220.5), energy 52.63 fJ, 25.57 um2 (16 sites), against the start's 178.6 ps,
+  88.27 fJ and 30.37 um2 (19 sites). The knee rule (the product of the three, normalised) trades 22 % of delay
+  for 40 % of energy and 16 % of area.
+- es_qmux_d3lci_1 moved to nf_pre 1, w_pre 0.795, w_invp 0.82, keeper 0.745/0.71 um: 173.7 ps, 72.49 fJ,
+  25.57 um2 (16 sites) against 179.2 ps, 79.3 fJ, 28.77 um2 (18 sites).
+- For the other five the knee is the start point. es_aog_dom_1 and es_qmux_dom_1 had been set by hand; their
+  files now say nothing of hand sizing, because the loop chose them over 59 other candidates each.
+Both moved cells were then signed off on their RC extraction with `python -m etchsizer check` (every stage,
+tt, ss, ff, ff 100C). The earlier Pareto sets at tt (reports/pareto/*_tt.json, of the layouts before issue 16)
+are removed; `make size` now runs at SIZE_CORNER ss with SIZE_BUDGET 60, as the committed sets were made.
