@@ -583,3 +583,41 @@ def test_lef_planted_unlabelled_and_missing_pin():
     lab.erase(a)
     with pytest.raises(EtchError, match=r"ports \['A'\] have no pin shape"):
         lef.macro("es_inv_1", lef.geometry("es_inv_1", ly, c))
+
+
+# --- the geometry digest per cell (issue 34): views/digest/<cell>.txt -----------------------------------------
+
+def test_geometry_digest_matches_every_committed_cell():
+    """Every cell rebuilt from its sources has the committed digest: a change that moves a shape names the cell
+    and layer here (regenerate with `python -m etchsizer views` when the move is meant)."""
+    from etchsizer.views import digest
+    assert digest.compare() == []
+
+
+def test_geometry_digest_names_the_cell_and_layer_that_moved(tmp_path):
+    """Planted: one met1 shape of es_inv_1 moved by one grid step, a layer added, a file removed and a file
+    garbled; each is named, and the untouched layers are not."""
+    from etchsizer.views import digest
+    ly, c = library.build_cell("es_inv_1")
+    before = {r.split()[0]: r for r in digest.digest_lines(ly, c)}
+    from etchsizer.tech.layers import gds
+    met1 = ly.find_layer(*gds("met1"))
+    shape = next(iter(c.shapes(met1).each()))
+    shape.transform(kdb.Trans(5, 0))
+    after = {r.split()[0]: r for r in digest.digest_lines(ly, c)}
+    moved = sorted(k for k in set(before) | set(after) if before.get(k) != after.get(k))
+    assert moved == ["met1"], moved
+    # the files: a copy of the committed digests with es_inv_1's met1 row from the moved shape
+    d = tmp_path / digest.DIGEST_DIR
+    shutil.copytree(digest.VIEWS_DIR / digest.DIGEST_DIR, d)
+    f = d / "es_inv_1.txt"
+    f.write_text(f.read_text().replace(before["met1"], after["met1"]))
+    (d / "es_inv_2.txt").unlink()
+    out = digest.compare(["es_inv_1", "es_inv_2", "es_nand2_1"], views_dir=tmp_path)
+    assert len(out) == 2 and out[0].startswith("es_inv_1 met1: committed") and out[1].startswith("es_inv_2: no committed digest"), out
+    f.write_text("# es_inv_1\nmet1 68/20 two\n")
+    with pytest.raises(EtchError, match="not a digest row"):
+        digest.compare(["es_inv_1"], views_dir=tmp_path)
+    f.write_text("# es_inv_1\n")
+    with pytest.raises(EtchError, match="no digest rows"):
+        digest.compare(["es_inv_1"], views_dir=tmp_path)
