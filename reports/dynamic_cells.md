@@ -10,9 +10,9 @@ precharge input's 50 % to Z at 10 % (90 % for the P-block). Energy: one cycle (1
 | es_aog_d3l_1 | 17.5824 (11) | 115.9 / 166.4 | 250.5 / 347.6 | 90.59 / 72.5 | pass, pass, pass, pass | none |
 | es_aog_dom_1 | 30.3696 (19) | 144.0 / 217.4 | 254.4 / 357.4 | 116.78 / 93.19 | pass, pass, pass, pass | none |
 | es_or2p_d3l_1 | 17.5824 (11) | 160.7 / 209.8 | 312.8 / 415.8 | 92.78 / 72.24 | pass, pass, pass, pass | none |
-| es_qmux_d3lci_1 | 28.7712 (18) | 135.1 / 198.0 | 289.3 / 403.8 | 98.37 / 78.92 | pass, pass, pass, pass | none |
-| es_qmux_d3lin_1 | 30.3696 (19) | 138.0 / 202.5 | 173.2 / 238.0 | 108.07 / 87.63 | pass, pass, pass, pass | none |
-| es_qmux_dom_1 | 52.7472 (33) | 128.2 / 191.8 | 467.5 / 654.0 | 134.86 / 105.46 | pass, pass, pass, pass | none |
+| es_qmux_d3lci_1 | 25.5744 (16) | 130.7 / 191.8 | 470.0 / 668.0 | 90.93 / 72.24 | pass, pass, pass, pass | none |
+| es_qmux_d3lin_1 | 25.5744 (16) | 159.5 / 238.9 | 210.4 / 298.8 | 65.47 / 52.57 | pass, pass, pass, pass | none |
+| es_qmux_dom_1 | 31.968 (20) | 151.7 / 234.2 | 416.6 / 587.2 | 119.23 / 94.46 | pass, pass, pass, pass | none |
 
 Margin figures at ss (figure / limit): glitch = the node's worst level (lowest for an N-block, highest for the P-block) / the inverter's switching point (V); five-row wave = row 5 precharged after row 1's inputs fall / the stated precharge phase (ps).
 
@@ -20,9 +20,9 @@ Margin figures at ss (figure / limit): glitch = the node's worst level (lowest f
 - es_aog_d3l_1: glitch 1.5268 / 0.8353 V (pass), wave not applicable, charge sharing not applicable
 - es_aog_dom_1: glitch 1.548 / 0.8504 V (pass), wave not applicable, charge sharing pass
 - es_or2p_d3l_1: glitch 0.1163 / 0.7517 V (pass), wave not applicable, charge sharing not applicable
-- es_qmux_d3lci_1: glitch 1.5374 / 0.8349 V (pass), wave not applicable, charge sharing pass
-- es_qmux_d3lin_1: glitch 1.5206 / 0.7808 V (pass), wave 1263.0 / 1500.0 ps (pass), charge sharing pass
-- es_qmux_dom_1: glitch 1.5092 / 0.8627 V (pass), wave not applicable, charge sharing pass
+- es_qmux_d3lci_1: glitch 1.5368 / 0.828 V (pass), wave not applicable, charge sharing pass
+- es_qmux_d3lin_1: glitch 1.5014 / 0.816 V (pass), wave 1418.1 / 1500.0 ps (pass), charge sharing pass
+- es_qmux_dom_1: glitch 1.5451 / 0.8593 V (pass), wave not applicable, charge sharing pass
 
 ## The sizing loop's box (`sizing/size.py: variables`, `spans`)
 
@@ -68,14 +68,14 @@ Per device group: the per-finger width range (rule table and template), the fing
 | es_qmux_dom_1 | pd | 0.7-0.745 | 1-3 | 0.7-0.745, 1.4-1.49, 2.1-2.235 | 0.7-0.745 | 1:1.06 |
 | es_qmux_dom_1 | pre | 0.7-0.985 | 1-3 | 0.7-0.985, 1.4-1.97, 2.1-2.955 | 1.4-2.955 | 1:2.11 |
 
-## Before and after: this run beside commit 3b66183 (its committed dynamic_cells report)
+## Before and after: this run beside commit 8884de3 (its committed dynamic_cells report)
 
 | cell | sites before -> now | delay tt ps before -> now | precharge tt ps before -> now | energy tt fJ before -> now |
 |---|---|---|---|---|
 | es_and2_d3l_1 | 9 -> 9 | 102.5 -> 102.5 | 188.5 -> 188.5 | 72.08 -> 72.08 |
-| es_aog_d3l_1 | 18 -> 11 | 112.1 -> 115.9 | 247.0 -> 250.5 | 88.25 -> 90.59 |
-| es_aog_dom_1 | 23 -> 19 | 131.5 -> 144.0 | 228.4 -> 254.4 | 107.3 -> 116.78 |
+| es_aog_d3l_1 | 11 -> 11 | 115.9 -> 115.9 | 250.5 -> 250.5 | 90.59 -> 90.59 |
+| es_aog_dom_1 | 19 -> 19 | 144.0 -> 144.0 | 254.4 -> 254.4 | 116.78 -> 116.78 |
 | es_or2p_d3l_1 | 11 -> 11 | 160.7 -> 160.7 | 312.8 -> 312.8 | 92.78 -> 92.78 |
-| es_qmux_d3lci_1 | 23 -> 18 | 141.5 -> 135.1 | 296.6 -> 289.3 | 102.59 -> 98.37 |
-| es_qmux_d3lin_1 | 26 -> 19 | 139.1 -> 138.0 | 174.5 -> 173.2 | 108.67 -> 108.07 |
-| es_qmux_dom_1 | 33 -> 33 | 128.2 -> 128.2 | 467.5 -> 467.5 | 134.86 -> 134.86 |
+| es_qmux_d3lci_1 | 18 -> 16 | 135.1 -> 130.7 | 289.3 -> 470.0 | 98.37 -> 90.93 |
+| es_qmux_d3lin_1 | 19 -> 16 | 138.0 -> 159.5 | 173.2 -> 210.4 | 108.07 -> 65.47 |
+| es_qmux_dom_1 | 33 -> 20 | 128.2 -> 151.7 | 467.5 -> 416.6 | 134.86 -> 119.23 |
