@@ -60,7 +60,7 @@ prints the rows and exits non-zero.
 | `bench` | prints the CI cost model of the last `make test` (`python -m etchsizer cost`: CPU seconds per stage, per cell, and the two-core time projected at 100 cells), then the seconds per cell and stage of the sign-off, and the whole library's wall time at nproc and at 2 processes |
 | `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
-| `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL) and the Verilog views |
+| `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL, the geometry digest `views/digest/<cell>.txt`) and the Verilog views |
 | `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). A library cell not in the Liberty yet stops it with a one-line error naming the cell and `make char` |
 | `datasheets` | writes `build/datasheets/<cell>.md`, `<cell>.png` (layout, pins labelled) and `<cell>_delay.png`; uses `build/reports/<cell>.json` for margin tests when present; uncharacterized cells get a sheet marked so |
 | `char` / `bench-char` | characterizes every cell and writes the Liberty files; `bench-char` prints simulations per second |
@@ -91,7 +91,7 @@ The package's folders follow the pipeline, one line each:
 - `etchsizer/sim/`: libngspice sessions (one per process, models loaded once), the static benches and the dynamic cells' protocol benches.
 - `etchsizer/char/`: characterization (NLDM, power, leakage) and the Liberty files, their re-simulation and the accuracy against the kit.
 - `etchsizer/sizing/`: the sizing loop (`size.py`), its canonical netlist (`canonical.py`) and Pareto sets (`pareto.py`).
-- `etchsizer/views/`: LEF, CDL, Verilog and datasheets from the cells' sources and the Liberty.
+- `etchsizer/views/`: LEF, CDL, Verilog and datasheets from the cells' sources and the Liberty; the geometry digest (`digest.py`: per cell and GDS layer the merged shapes' count, area and hash, committed as `views/digest/<cell>.txt`; `tests/test_views.py` rebuilds every cell against it, so a change meant to move no shape shows it by these files staying as they are).
 - `etchsizer/block/`: blocks through ORFS on our platform (allcells, the shifters) and their sign-off.
 - `etchsizer/report/`: the library report (`library.py`), the kit reference (`kitref.py`), the benchmarks and reports/dynamic_cells.md.
 - `etchsizer/qa/`: the damage campaign (`damage.py`) and its damages to copies of data (`faults.py`: a Liberty value halved, a routed net cut), the write audit of parallel runs (`runaudit.py`), the unmet list and release gate (`unmet.py`).
