@@ -230,12 +230,17 @@ group over 1.40-2.955 um (1:2.11), against the issue's 1:3 with no gap over 10 %
 (narrow fingers with side-by-side licons; a shorter middle band) are worked out in docs/decisions.md with
 their numbers; neither is built, and the range is a row of the unmet list.
 
-Not regenerated in this landing: `reports/library.md` (the cells beside the kit and the qmux forms beside a22o_1 on
-the sizing loop's bench) and `reports/shifter.md` (the routed shifters' transistor-level figures and the paper's
-table 2 ratio) still hold the figures of the layouts before issue 16; `make array` routed and signed off both
-shifter blocks and allcells with the new cells (DRC 0, LVS match, gate-level 0 mismatches), but its ngspice runs
-were stopped for time. `reports/dynamic_cells.md` is regenerated (`python -m etchsizer check -j 8`, then
-`report.dynamic.dynamic_md(before_rev="3b66183")`).
+The sizing loop then moved two of these cells (section "The sizing loop"): es_qmux_d3lci_1 and es_qmux_d3lin_1
+are 16 sites each at their knees (18 and 19 at the sizes above). `reports/library.md` (the cells beside the kit,
+the qmux forms beside a22o_1 on the sizing loop's bench), `reports/shifter.md` (the routed shifters, the paper's
+table 2 ratio) and `reports/dynamic_cells.md` are regenerated on the sized cells: `python -m etchsizer check -j 6`,
+`array`, `block allcells`, `block shifter_d3l|shifter_dom --threads 2 --spice tt,ss`, `shifter-report` and
+`report -j 6 --before 8884de3`, run on the cell sources of commit 2b04ffb (the sized cells; no later commit of
+this landing changes a cell, as views/digest shows). At tt on the sizing loop's bench against sky130_fd_sc_hd__a22o_1 (160.5 ps, 48.66 fJ):
+evaluation d3lin 0.99x, d3lci 0.81x, dom 0.95x (target 0.8x); energy per evaluating cycle d3lin 1.35x (meets
+1.5x), d3lci 1.87x, dom 2.45x; idle d3lin 0.16 fJ (target 0.1), d3lci 0.05 fJ. The misses are rows of the unmet
+list. The routed shifters: D3L 122.9 x 122.8 um, evaluation 991 ps and precharge 827 ps at tt (1151 and 678 ps
+before); domino 132.5 x 132.8 um; table 2's domino/D3L area ratio 1.25 (paper 1.09).
 
 ## The sizing loop (issue 4)
 
@@ -343,7 +348,7 @@ the figures of an earlier commit beside this run's (`REPORT_BEFORE=REV`, default
 issue 15: sites, delay and energy, and the sky130_fd_sc_hs sites of each kit cell); and the CI stage times of
 the last `make test` (`build/reports/ci_stages.json`). It also rewrites `reports/dynamic_cells.md` (and its
 JSON), with the same earlier commit's figures beside this run's. The committed report was
-written this stop by one run of `python -m etchsizer report -j 4 --before 9836b23` on this 8-core machine (708.4 s wall, while a `make test` ran beside it; 64 characterization sessions, 1544 simulations, the mux's routed-load bench and 8 measure benches), from this stop's `make check` results and blocks, with the stage times of that `make test` (419 passed, 5 failed: test_newfamily's four and test_registry's import-cycle test, both fixed in the commits after it); run it after `make test` to include that run's stage times.
+written by one run of `python -m etchsizer report -j 6 --before 8884de3` on this 8-core machine (415.3 s wall, beside a helper's runs on two cores), on the cell sources of 2b04ffb (issue 4's sized cells), with the stage times of the clean-clone `make test` of 90e0022 (509 passed, 0 failed; the file records its commit since this landing); run it after `make test` to include that run's stage times.
 
 ## Planted faults
 
@@ -517,6 +522,17 @@ goes (its transients' settling tails at the 10 ps step cap) and what a coarser c
   the logic cells' nwell overhang for open row ends; the RC extraction puts back the couplings Magic dropped
   on split unnamed nodes. LEF, Liberty, Verilog and the reports regenerated, the figures before (9836b23)
   beside the new ones and the kit's.
+- Issue 16 (qmux and (A+B)G on the compact kit): all five cells redrawn (es_qmux_d3lci_1 23 -> 16 sites after
+  sizing, es_qmux_d3lin_1 26 -> 16, es_qmux_dom_1 33 -> 20, es_aog_d3l_1 18 -> 11, es_aog_dom_1 23 -> 19), every
+  site target missed and listed; the pin model measured on OpenROAD's pin access (a met1 stub, the M1M2 via long
+  in x); the sizing loop's box per group in `reports/dynamic_cells.md` (the 1:3 range is not reached: listed, with
+  the two routes worked out in docs/decisions.md); the reports regenerated; the figures against a22o_1 that miss
+  are in the unmet list.
+- Issue 33 (lvt pull-down): not built. The lvtn rules are in the rule table and our relaxed check, the schematics'
+  N model follows `pd_lvt`, LVS tells the two Vt apart, and `cells/variants.lvt_variant` makes an lvt copy of a
+  cell in a run folder; but under the compact template no lvt N finger fits (0.625 um where two licons need 0.70,
+  docs/decisions.md), so `pd_lvt: true` is refused with those figures and the unmet list has the row.
+- The geometry digest of issue 34 (views/digest/, `tests/test_views.py`) is in; the rest of issue 34 is not.
 
 ## Characterization and Liberty (issue 5)
 

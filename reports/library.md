@@ -10,8 +10,8 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | es_and2_1 | 7.992 (5) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 1.28 |
 | es_and2_d3l_1 | 14.3856 (9) | 9 | 0 | 0 | 0 | match | pass | pass | pass | pass | and2_1 | 6.26 | 2.30 |
-| es_aog_d3l_1 | 28.7712 (18) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | o21a_1 | 7.51 | 3.83 |
-| es_aog_dom_1 | 36.7632 (23) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | o211a_1 | 10.01 | 3.67 |
+| es_aog_d3l_1 | 17.5824 (11) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | o21a_1 | 7.51 | 2.34 |
+| es_aog_dom_1 | 30.3696 (19) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | o211a_1 | 10.01 | 3.03 |
 | es_buf_1 | 7.992 (5) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | buf_1 | 3.75 | 2.13 |
 | es_buf_2 | 9.5904 (6) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | buf_2 | 5.00 | 1.92 |
 | es_ctlif_1 | 12.7872 (8) | 10 | 0 | 0 | 0 | match | pass | pass | - | - | and2_1 | 6.26 | 2.04 |
@@ -28,16 +28,16 @@ Sign-off status from `make check` (build/reports/<cell>.json): Magic DRC (drc(fu
 | es_nor2_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | nor2_1 | 3.75 | 1.70 |
 | es_or2_1 | 7.992 (5) | 6 | 0 | 0 | 0 | match | pass | pass | - | - | or2_1 | 6.26 | 1.28 |
 | es_or2p_d3l_1 | 17.5824 (11) | 11 | 0 | 0 | 0 | match | pass | pass | pass | pass | or2_1 | 6.26 | 2.81 |
-| es_qmux_d3lci_1 | 36.7632 (23) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 4.20 |
-| es_qmux_d3lin_1 | 41.5584 (26) | 21 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 4.74 |
-| es_qmux_dom_1 | 52.7472 (33) | 21 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 6.02 |
+| es_qmux_d3lci_1 | 25.5744 (16) | 14 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 2.92 |
+| es_qmux_d3lin_1 | 25.5744 (16) | 12 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 2.92 |
+| es_qmux_dom_1 | 31.968 (20) | 16 | 0 | 0 | 0 | match | pass | pass | pass | pass | a22o_1 | 8.76 | 3.65 |
 | es_tap | 3.1968 (2) | 0 | 0 | 0 | 0 | match | pass | pass | - | - | tapvpwrvgnd_1 | 1.25 | 2.55 |
 | es_tie_1 | 6.3936 (4) | 4 | 0 | 0 | 0 | match | pass | pass | - | - | conb_1 | 3.75 | 1.70 |
 | es_tie_2 | 14.3856 (9) | 8 | 0 | 0 | 0 | match | pass | pass | - | - | conb_1 | 3.75 | 3.83 |
 
 ## Delay and energy beside the kit (same bench)
 
-The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1544 simulations, 424.2 s wall.
+The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (20-80 %), loads 0.0005, 0.005 pF), read at 0.05 ns and 0.005 pF. Ours: each cell's RC extraction; the kit's: its own GDS extracted by the same Magic RC flow. Delay: the worst arc (50 %-50 %; for a dynamic cell its evaluate and precharge arcs both count). Energy: one output cycle: the largest internal energy of a rising and of a falling output edge over all arcs (a dynamic cell: an evaluate and a precharge edge) plus C_load x VDD^2. 64 sessions, 1534 simulations, 160.9 s wall.
 
 ### tt
 
@@ -45,8 +45,8 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 |---|---|---|---|---|---|---|---|---|---|
 | es_and2_1 | A:fall->Y:fall[B=1] | 126.3 | 42.70 | and2_1 | B:fall->X:fall[A=1] | 178.7 | 37.48 | 0.71 | 1.14 |
 | es_and2_d3l_1 | A:fall->Z:fall[B=1] | 142.3 | 74.15 | and2_1 | B:fall->X:fall[A=1] | 178.7 | 37.48 | 0.80 | 1.98 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 197.9 | 90.38 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 212.6 | 46.04 | 0.93 | 1.96 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 182.7 | 110.95 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 253.3 | 51.77 | 0.72 | 2.14 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 200.4 | 92.77 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 212.6 | 46.04 | 0.94 | 2.01 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 204.2 | 120.76 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 253.3 | 51.77 | 0.81 | 2.33 |
 | es_buf_1 | A:fall->Y:fall[] | 97.9 | 38.13 | buf_1 | A:rise->X:rise[] | 119.2 | 33.50 | 0.82 | 1.14 |
 | es_buf_2 | A:fall->Y:fall[] | 101.7 | 49.60 | buf_2 | A:fall->X:fall[] | 144.5 | 44.86 | 0.70 | 1.11 |
 | es_ctlif_1 | CK:fall->Z:fall[A=1] | 151.6 | 70.50 | and2_1 | B:fall->X:fall[A=1] | 178.7 | 37.48 | 0.85 | 1.88 |
@@ -59,9 +59,9 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 | es_nor2_1 | A:fall->Y:rise[B=0] | 126.4 | 27.95 | nor2_1 | A:fall->Y:rise[B=0] | 153.7 | 27.04 | 0.82 | 1.03 |
 | es_or2_1 | A:fall->Y:fall[B=0] | 168.1 | 43.68 | or2_1 | A:fall->X:fall[B=0] | 268.6 | 36.90 | 0.63 | 1.18 |
 | es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 182.1 | 101.90 | or2_1 | A:fall->X:fall[B=0] | 268.6 | 36.90 | 0.68 | 2.76 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 241.2 | 112.89 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 0.90 | 2.18 |
-| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 148.9 | 123.81 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 0.55 | 2.39 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 399.3 | 138.55 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 1.48 | 2.67 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 407.8 | 94.34 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 1.52 | 1.82 |
+| es_qmux_d3lin_1 | IN1:fall->Z:fall[CI1=1,CI2=1,IN2=0] | 171.0 | 75.77 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 0.64 | 1.46 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 352.2 | 121.36 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 268.9 | 51.85 | 1.31 | 2.34 |
 
 ### ss
 
@@ -69,8 +69,8 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 |---|---|---|---|---|---|---|---|---|---|
 | es_and2_1 | A:fall->Y:fall[B=1] | 173.2 | 34.59 | and2_1 | B:fall->X:fall[A=1] | 277.5 | 30.12 | 0.62 | 1.15 |
 | es_and2_d3l_1 | A:fall->Z:fall[B=1] | 194.7 | 59.20 | and2_1 | B:fall->X:fall[A=1] | 277.5 | 30.12 | 0.70 | 1.97 |
-| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 267.1 | 72.31 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 311.6 | 37.05 | 0.86 | 1.95 |
-| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 249.2 | 88.98 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 374.4 | 41.69 | 0.67 | 2.13 |
+| es_aog_d3l_1 | G:fall->Z:fall[A=1,B=1] | 271.3 | 74.36 | o21a_1 | A1:fall->X:fall[A2=0,B1=1] | 311.6 | 37.05 | 0.87 | 2.01 |
+| es_aog_dom_1 | CK:fall->Z:fall[A=1,B=1,G=1] | 278.9 | 96.59 | o211a_1 | A1:fall->X:fall[A2=0,B1=1,C1=1] | 374.4 | 41.69 | 0.74 | 2.32 |
 | es_buf_1 | A:fall->Y:fall[] | 132.5 | 30.90 | buf_1 | A:rise->X:rise[] | 169.0 | 27.08 | 0.78 | 1.14 |
 | es_buf_2 | A:fall->Y:fall[] | 135.4 | 40.00 | buf_2 | A:fall->X:fall[] | 208.5 | 35.92 | 0.65 | 1.11 |
 | es_ctlif_1 | CK:fall->Z:fall[A=1] | 202.3 | 56.61 | and2_1 | B:fall->X:fall[A=1] | 277.5 | 30.12 | 0.73 | 1.88 |
@@ -83,39 +83,39 @@ The characterization engine on a 2 x 2 table (input transitions 0.01, 0.05 ns (2
 | es_nor2_1 | A:fall->Y:rise[B=0] | 163.7 | 22.79 | nor2_1 | A:fall->Y:rise[B=0] | 217.4 | 21.82 | 0.75 | 1.04 |
 | es_or2_1 | A:fall->Y:fall[B=0] | 237.5 | 35.55 | or2_1 | A:fall->X:fall[B=0] | 448.5 | 29.63 | 0.53 | 1.20 |
 | es_or2p_d3l_1 | A:rise->Z:rise[B=0] | 252.4 | 79.70 | or2_1 | A:fall->X:fall[B=0] | 448.5 | 29.63 | 0.56 | 2.69 |
-| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 331.5 | 90.71 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 0.84 | 2.16 |
-| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 212.7 | 99.54 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 0.54 | 2.37 |
-| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 554.6 | 110.50 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 1.40 | 2.63 |
+| es_qmux_d3lci_1 | CI1:fall->Z:fall[CI2=0,IN1=1,IN2=1] | 578.9 | 75.73 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 1.47 | 1.80 |
+| es_qmux_d3lin_1 | CI1:rise->Z:rise[CI2=1,IN1=1,IN2=0] | 247.9 | 60.82 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 0.63 | 1.45 |
+| es_qmux_dom_1 | CK:fall->Z:fall[CI1=1,CI2=1,IN1=1,IN2=1] | 490.7 | 97.49 | a22o_1 | A2:fall->X:fall[A1=1,B1=1,B2=0] | 394.8 | 41.99 | 1.24 | 2.32 |
 
-## Before and after: this run beside commit 9836b23
+## Before and after: this run beside commit 8884de3
 
-Commit 9836b23's figures are its committed reports/library.json (`make report REPORT_BEFORE=9836b23`); this run's are the tables above. Delay and energy at tt on the same bench and point. hs: the sites of the same function and drive in sky130_fd_sc_hs.
+Commit 8884de3's figures are its committed reports/library.json (`make report REPORT_BEFORE=8884de3`); this run's are the tables above. Delay and energy at tt on the same bench and point. hs: the sites of the same function and drive in sky130_fd_sc_hs.
 
 | cell | sites before -> now | hs sites | delay tt ps before -> now | energy tt fJ before -> now | kit cell | kit delay tt ps | kit energy tt fJ |
 |---|---|---|---|---|---|---|---|
-| es_and2_1 | 9 -> 5 | 5 | 127.9 -> 126.3 | 43.56 -> 42.70 | and2_1 | 178.7 | 37.48 |
-| es_and2_d3l_1 | 17 -> 9 | 5 | 141.5 -> 142.3 | 73.05 -> 74.15 | and2_1 | 178.7 | 37.48 |
-| es_aog_d3l_1 | 18 -> 18 | 6 | 197.9 -> 197.9 | 90.38 -> 90.38 | o21a_1 | 212.6 | 46.04 |
-| es_aog_dom_1 | 23 -> 23 | 9 | 182.7 -> 182.7 | 110.94 -> 110.95 | o211a_1 | 253.3 | 51.77 |
+| es_and2_1 | 5 -> 5 | 5 | 126.3 -> 126.3 | 42.70 -> 42.70 | and2_1 | 178.7 | 37.48 |
+| es_and2_d3l_1 | 9 -> 9 | 5 | 142.3 -> 142.3 | 74.15 -> 74.15 | and2_1 | 178.7 | 37.48 |
+| es_aog_d3l_1 | 18 -> 11 | 6 | 197.9 -> 200.4 | 90.38 -> 92.77 | o21a_1 | 212.6 | 46.04 |
+| es_aog_dom_1 | 23 -> 19 | 9 | 182.7 -> 204.2 | 110.95 -> 120.76 | o211a_1 | 253.3 | 51.77 |
 | es_buf_1 | 5 -> 5 | 4 | 97.9 -> 97.9 | 38.13 -> 38.13 | buf_1 | 119.2 | 33.50 |
 | es_buf_2 | 6 -> 6 | 5 | 101.7 -> 101.7 | 49.60 -> 49.60 | buf_2 | 144.5 | 44.86 |
-| es_ctlif_1 | 15 -> 8 | 5 | 131.7 -> 151.6 | 90.56 -> 70.50 | and2_1 | 178.7 | 37.48 |
-| es_ctlif_2 | 21 -> 10 | 5 | 127.4 -> 175.3 | 137.80 -> 90.66 | and2_2 | 210.2 | 47.15 |
+| es_ctlif_1 | 8 -> 8 | 5 | 151.6 -> 151.6 | 70.50 -> 70.50 | and2_1 | 178.7 | 37.48 |
+| es_ctlif_2 | 10 -> 10 | 5 | 175.3 -> 175.3 | 90.66 -> 90.66 | and2_2 | 210.2 | 47.15 |
 | es_fill_1 | 1 -> 1 | 1 | - -> - | - -> - | fill_1 | - | - |
 | es_fill_2 | 2 -> 2 | 2 | - -> - | - -> - | fill_2 | - | - |
 | es_fill_4 | 4 -> 4 | 4 | - -> - | - -> - | fill_4 | - | - |
 | es_fill_8 | 8 -> 8 | 8 | - -> - | - -> - | fill_8 | - | - |
-| es_hsinv_1 | 5 -> 3 | 3 | 46.4 -> 66.4 | 23.97 -> 22.81 | inv_1 | 80.8 | 22.38 |
+| es_hsinv_1 | 3 -> 3 | 3 | 66.4 -> 66.4 | 22.81 -> 22.81 | inv_1 | 80.8 | 22.38 |
 | es_inv_1 | 3 -> 3 | 3 | 66.9 -> 66.9 | 22.92 -> 22.92 | inv_1 | 80.8 | 22.38 |
 | es_inv_2 | 4 -> 4 | 3 | 48.0 -> 48.0 | 25.55 -> 25.55 | inv_2 | 57.8 | 25.04 |
-| es_mux2_1 | 16 -> 10 | 9 | 256.4 -> 233.1 | 75.62 -> 78.08 | mux2_1 | 352.4 | 62.18 |
-| es_nand2_1 | 4 -> 4 | 3 | 78.0 -> 77.9 | 27.01 -> 26.99 | nand2_1 | 94.2 | 26.51 |
-| es_nor2_1 | 4 -> 4 | 3 | 126.5 -> 126.4 | 27.97 -> 27.95 | nor2_1 | 153.7 | 27.04 |
-| es_or2_1 | 9 -> 5 | 5 | 170.2 -> 168.1 | 44.54 -> 43.68 | or2_1 | 268.6 | 36.90 |
-| es_or2p_d3l_1 | 17 -> 11 | 5 | 186.0 -> 182.1 | 104.37 -> 101.90 | or2_1 | 268.6 | 36.90 |
-| es_qmux_d3lci_1 | 23 -> 23 | 7 | 241.2 -> 241.2 | 112.90 -> 112.89 | a22o_1 | 268.9 | 51.85 |
-| es_qmux_d3lin_1 | 26 -> 26 | 7 | 148.9 -> 148.9 | 123.81 -> 123.81 | a22o_1 | 268.9 | 51.85 |
-| es_qmux_dom_1 | 33 -> 33 | 7 | 399.3 -> 399.3 | 138.55 -> 138.55 | a22o_1 | 268.9 | 51.85 |
+| es_mux2_1 | 10 -> 10 | 9 | 233.1 -> 233.1 | 78.08 -> 78.08 | mux2_1 | 352.4 | 62.18 |
+| es_nand2_1 | 4 -> 4 | 3 | 77.9 -> 77.9 | 26.99 -> 26.99 | nand2_1 | 94.2 | 26.51 |
+| es_nor2_1 | 4 -> 4 | 3 | 126.4 -> 126.4 | 27.95 -> 27.95 | nor2_1 | 153.7 | 27.04 |
+| es_or2_1 | 5 -> 5 | 5 | 168.1 -> 168.1 | 43.68 -> 43.68 | or2_1 | 268.6 | 36.90 |
+| es_or2p_d3l_1 | 11 -> 11 | 5 | 182.1 -> 182.1 | 101.90 -> 101.90 | or2_1 | 268.6 | 36.90 |
+| es_qmux_d3lci_1 | 23 -> 16 | 7 | 241.2 -> 407.8 | 112.89 -> 94.34 | a22o_1 | 268.9 | 51.85 |
+| es_qmux_d3lin_1 | 26 -> 16 | 7 | 148.9 -> 171.0 | 123.81 -> 75.77 | a22o_1 | 268.9 | 51.85 |
+| es_qmux_dom_1 | 33 -> 20 | 7 | 399.3 -> 352.2 | 138.55 -> 121.36 | a22o_1 | 268.9 | 51.85 |
 | es_tap | 2 -> 2 | 1 | - -> - | - -> - | tapvpwrvgnd_1 | - | - |
 | es_tie_1 | 4 -> 4 | 3 | - -> - | - -> - | conb_1 | - | - |
 | es_tie_2 | 9 -> 9 | 3 | - -> - | - -> - | conb_1 | - | - |
@@ -123,7 +123,7 @@ Commit 9836b23's figures are its committed reports/library.json (`make report RE
 
 ## es_mux2_1 A -> Y beside sky130_fd_sc_hd__mux2_1 at the routed load (issue 15)
 
-The load: the largest that any es_mux2_1 output drives in the routed shifters, the SPEF's wire capacitance plus the load pins' from our Liberty (OpenSTA's report_net agrees): 9.51 fF (shifter_d3l, net m_6). shifter_d3l: 8 nets, worst m_6 9.51 fF (wire 6.61, pins 2.91); shifter_dom: 8 nets, worst m_6 6.60 fF (wire 3.70, pins 2.91).
+The load: the largest that any es_mux2_1 output drives in the routed shifters, the SPEF's wire capacitance plus the load pins' from our Liberty (OpenSTA's report_net agrees): 10.32 fF (shifter_d3l, net m_7). shifter_d3l: 8 nets, worst m_7 10.32 fF (wire 7.41, pins 2.91); shifter_dom: 8 nets, worst m_7 8.53 fF (wire 5.62, pins 2.91).
 
 The report's bench (input transition 0.05 ns), delay 50 %-50 % per input pin and output edge, worst over the side conditions; pass mark: every ratio <= 1.2.
 
@@ -133,18 +133,18 @@ The report's bench (input transition 0.05 ns), delay 50 %-50 % per input pin and
 | tt | A0 | rise | 5.00 | 152.3 | 159.0 | 0.958 |
 | tt | A1 | fall | 5.00 | 181.4 | 334.2 | 0.543 |
 | tt | A1 | rise | 5.00 | 133.5 | 161.4 | 0.827 |
-| tt | A0 | fall | 9.51 | 256.5 | 352.4 | 0.728 |
-| tt | A0 | rise | 9.51 | 182.9 | 197.1 | 0.928 |
-| tt | A1 | fall | 9.51 | 206.6 | 365.0 | 0.566 |
-| tt | A1 | rise | 9.51 | 163.9 | 199.1 | 0.823 |
+| tt | A0 | fall | 10.32 | 260.2 | 357.2 | 0.728 |
+| tt | A0 | rise | 10.32 | 188.2 | 203.6 | 0.924 |
+| tt | A1 | fall | 10.32 | 210.6 | 369.8 | 0.569 |
+| tt | A1 | rise | 10.32 | 169.2 | 205.6 | 0.823 |
 | ss | A0 | fall | 5.00 | 324.0 | 543.7 | 0.596 |
 | ss | A0 | rise | 5.00 | 223.8 | 253.3 | 0.884 |
-| ss | A1 | fall | 5.00 | 262.8 | 564.4 | 0.466 |
+| ss | A1 | fall | 5.00 | 262.9 | 564.4 | 0.466 |
 | ss | A1 | rise | 5.00 | 192.0 | 258.1 | 0.744 |
-| ss | A0 | fall | 9.51 | 361.4 | 590.5 | 0.612 |
-| ss | A0 | rise | 9.51 | 263.2 | 307.2 | 0.857 |
-| ss | A1 | fall | 9.51 | 299.2 | 611.5 | 0.489 |
-| ss | A1 | rise | 9.51 | 231.3 | 311.9 | 0.742 |
+| ss | A0 | fall | 10.32 | 367.4 | 597.9 | 0.615 |
+| ss | A0 | rise | 10.32 | 269.9 | 316.4 | 0.853 |
+| ss | A1 | fall | 10.32 | 305.0 | 618.9 | 0.493 |
+| ss | A1 | rise | 10.32 | 238.0 | 321.0 | 0.741 |
 
 Worst ratio: tt: 0.958 (A0 rise at 5.00 fF), pass; ss: 0.884 (A0 rise at 5.00 fF), pass
 
@@ -154,13 +154,13 @@ Worst ratio: tt: 0.958 (A0 rise at 5.00 fF), pass; ss: 0.884 (A0 rise at 5.00 fF
 
 | corner | cell | area um2 | precharge ps | evaluation ps | energy fJ/cycle | idle fJ/cycle |
 |---|---|---|---|---|---|---|
-| tt | es_qmux_d3lin_1 | 41.5584 | 174.5 | 139.0 | 109.29 | 0.43 |
-| tt | es_qmux_d3lci_1 | 36.7632 | 296.2 | 141.5 | 102.59 | 0.08 |
-| tt | es_qmux_dom_1 | 52.7472 | 467.5 | 128.2 | 134.86 | 0.04 |
+| tt | es_qmux_d3lin_1 | 25.5744 | 210.4 | 159.5 | 65.47 | 0.16 |
+| tt | es_qmux_d3lci_1 | 25.5744 | 470.1 | 130.7 | 90.93 | 0.05 |
+| tt | es_qmux_dom_1 | 31.968 | 416.8 | 151.7 | 119.23 | 0.04 |
 | tt | sky130_fd_sc_hd__a22o_1 | 8.7584 | 301.9 | 160.5 | 48.66 | 0.05 |
-| ss | es_qmux_d3lin_1 | 41.5584 | 240.7 | 203.8 | 88.12 | 0.32 |
-| ss | es_qmux_d3lci_1 | 36.7632 | 413.7 | 206.1 | 82.35 | 0.07 |
-| ss | es_qmux_dom_1 | 52.7472 | 654.0 | 191.8 | 105.46 | 0.04 |
+| ss | es_qmux_d3lin_1 | 25.5744 | 298.6 | 238.9 | 52.57 | 0.17 |
+| ss | es_qmux_d3lci_1 | 25.5744 | 668.0 | 191.8 | 72.24 | 0.04 |
+| ss | es_qmux_dom_1 | 31.968 | 587.2 | 234.2 | 94.46 | 0.04 |
 | ss | sky130_fd_sc_hd__a22o_1 | 8.7584 | 441.5 | 247.1 | 39.32 | 0.04 |
 
 ## The paper's ratios beside ours (no pass mark)
@@ -169,45 +169,46 @@ The paper's numbers are its own (Data-Driven Dynamic Logic, Tables 1-3; its chip
 
 | ratio (domino / D3L) | paper | ours |
 |---|---|---|
-| qmux area (table 2: 251.64 / 231.14 um2) | 1.09 | 1.27 (vs d3lin), 1.43 (vs d3lci) |
-| power, inputs all 1 (table 1 totals) | 1.08 | ss: 1.28, tt: 1.27 |
-| power, inputs all 0 (table 1 totals) | 1.61 | ss: 1.5, tt: 1.55 |
-| precharge time (table 3) | 0.72 | ss: 1.12, tt: 1.13 |
-| evaluation time (table 3) | 1.29 | ss: 1.16, tt: 1.16 |
+| qmux area (table 2: 251.64 / 231.14 um2) | 1.09 | 1.25 (vs d3lin), 1.25 (vs d3lci) |
+| power, inputs all 1 (table 1 totals) | 1.08 | ss: 1.33, tt: 1.33 |
+| power, inputs all 0 (table 1 totals) | 1.61 | ss: 1.56, tt: 1.57 |
+| precharge time (table 3) | 0.72 | ss: 0.8, tt: 0.8 |
+| evaluation time (table 3) | 1.29 | ss: 1.32, tt: 1.31 |
 
 ## CI stage times
 
-From build/reports/ci_stages.json (the last `make test` on this machine): 419 passed, 5 failed, 2520.1 s wall on 8 cores.
+From build/reports/ci_stages.json (the last `make test` on this machine, of commit 90e0022): 509 passed, 0 failed, 1862.1 s wall on 8 cores.
 
 Seconds: the stage's tests and fixtures on its pytest-xdist worker. `make test` runs two workers, the place-and-route blocks (test_block, test_shifter, with test_runfolders) beside all other stages, so the two groups' seconds overlap and the wall time is about the larger group's sum.
 
 | stage | what | passed | failed | skipped | seconds |
 |---|---|---|---|---|---|
-| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 14 | 0 | 0 | 322.5 |
-| test_newfamily | a new family from a folder of its own: build, check, char, views, allcells | 1 | 4 | 0 | 0.3 |
-| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 254.7 |
-| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 36 | 0 | 0 | 810.8 |
-| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 8 | 0 | 0 | 454.0 |
-| test_char | Liberty characterization, re-simulation, OpenSTA | 5 | 0 | 0 | 1019.9 |
-| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 569.3 |
-| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 60.8 |
-| test_char_energy | internal power: the energy window converges | 6 | 0 | 0 | 136.2 |
-| test_ci_summary | CI summary (planted failure), no skipped test | 5 | 0 | 0 | 2.7 |
-| test_damage | damage campaign | 8 | 0 | 0 | 44.0 |
-| test_datasheet | datasheets | 12 | 0 | 0 | 10.2 |
-| test_dynamic | dynamic benches and margin tests | 89 | 0 | 0 | 50.4 |
-| test_extraction | RC extraction: each capacitance counted once | 3 | 0 | 0 | 10.6 |
-| test_registry | family records, typed parameters, package shape | 40 | 1 | 0 | 2.2 |
-| test_repeat | repeatable runs: one thread, a fixed seed, no wall-clock verdict | 5 | 0 | 0 | 38.6 |
-| test_report | library report and kit reference (pure parts) | 8 | 0 | 0 | 0.5 |
-| test_routed | test_routed | 6 | 0 | 0 | 0.0 |
+| test_cells | cells: DRC, relaxed rules, LVS, extracted sim, abutment array | 41 | 0 | 0 | 914.3 |
+| test_block | blocks: allcells through ORFS, DRC, LVS, STA | 16 | 0 | 0 | 280.0 |
+| test_char_energy | internal power: the energy window converges | 6 | 0 | 0 | 257.8 |
+| test_newfamily | a new family from a folder of its own: build, check, char, views, allcells | 5 | 0 | 0 | 45.1 |
+| test_parallel | parallel drivers: a fresh process per task, make size on two processes | 3 | 0 | 0 | 75.5 |
+| test_runfolders | run folders: one per xdist worker, parallel jobs write apart | 9 | 0 | 0 | 175.7 |
+| test_shifter | shifters (D3L, domino): mapping, gate level, ORFS, DRC, LVS, STA | 14 | 0 | 0 | 376.3 |
+| test_char | Liberty characterization, re-simulation, OpenSTA | 7 | 0 | 0 | 663.4 |
+| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 65 | 0 | 0 | 146.4 |
+| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 52 | 0 | 0 | 208.7 |
+| test_char_dynamic | dynamic-cell Liberty arcs | 14 | 0 | 0 | 24.0 |
+| test_ci_summary | CI summary (planted failure), no skipped test | 9 | 0 | 0 | 7.2 |
+| test_damage | damage campaign | 9 | 0 | 0 | 60.3 |
+| test_datasheet | datasheets | 12 | 0 | 0 | 15.0 |
+| test_dynamic | dynamic benches and margin tests | 92 | 0 | 0 | 34.9 |
+| test_extraction | RC extraction: each capacitance counted once | 3 | 0 | 0 | 16.0 |
+| test_planted | planted bugs: patches applied to copies of the package | 8 | 0 | 0 | 1.2 |
+| test_registry | family records, typed parameters, package shape | 41 | 0 | 0 | 4.2 |
+| test_repeat | repeatable runs: one thread, a fixed seed, no wall-clock verdict | 5 | 0 | 0 | 41.8 |
+| test_report | library report and kit reference (pure parts) | 9 | 0 | 0 | 0.6 |
+| test_routed | the mux beside its kit cell at the routed shifters' worst load (planted files) | 6 | 0 | 0 | 0.0 |
 | test_rules | rule table and PCells | 21 | 0 | 0 | 1.1 |
-| test_signoff | sign-off wrappers (Magic, KLayout, netgen) on planted cases | 17 | 0 | 0 | 19.4 |
-| test_sim | ngspice session and benches | 14 | 0 | 0 | 28.2 |
-| test_size | sizing loop | 8 | 0 | 0 | 55.3 |
+| test_sim | ngspice session and benches | 15 | 0 | 0 | 27.5 |
+| test_size | sizing loop | 11 | 0 | 0 | 32.3 |
 | test_tools | the tools and kit check | 2 | 0 | 0 | 0.1 |
-| test_unmet | the unmet list and the release gate | 20 | 0 | 0 | 7.8 |
-| test_verilog | Verilog models and specify | 14 | 0 | 0 | 6.3 |
-| test_views | views: LEF, CDL, KLayout LVS, kit XOR, regeneration compare | 46 | 0 | 0 | 207.8 |
+| test_unmet | the unmet list and the release gate | 20 | 0 | 0 | 6.4 |
+| test_verilog | Verilog models and specify | 14 | 0 | 0 | 3.9 |
 
-Report run: 708.4 s wall.
+Report run: 415.3 s wall.
