@@ -87,7 +87,9 @@ def cmd_char(args) -> int:
 
 def cmd_views(args) -> int:
     from . import views
+    from .views import digest
     out = views.write_all()
+    out["digest"] = digest.write_all()
     for k, p in out.items():
         print(f"{k}: {p}")
     if not args.check:

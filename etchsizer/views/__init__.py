@@ -12,15 +12,14 @@ VIEWS_DIR = PROJECT / "views"
 
 
 def write_all(out_dir: Path | None = None, names: list[str] | None = None) -> dict[str, Path]:
-    """Write views/etchsizer_site.tlef, views/etchsizer.lef, views/etchsizer.cdl and the geometry digests
-    views/digest/<cell>.txt (digest.py)."""
-    from . import cdl, digest, lef
+    """Write views/etchsizer_site.tlef, views/etchsizer.lef and views/etchsizer.cdl (`python -m etchsizer views`
+    also writes the geometry digests, views/digest/<cell>.txt: digest.py)."""
+    from . import cdl, lef
     out_dir = Path(out_dir or VIEWS_DIR)
     out = {}
     out["tlef"] = _write(out_dir / lef.TLEF_NAME, lef.site_lef())
     out["lef"] = _write(out_dir / lef.LEF_NAME, lef.library_lef(names))
     out["cdl"] = _write(out_dir / cdl.CDL_NAME, cdl.library_cdl(names))
-    out["digest"] = digest.write_all(out_dir, names)
     return out
 
 
