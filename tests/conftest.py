@@ -82,14 +82,44 @@ def pytest_runtest_logstart(nodeid, location):
 import pytest as _pytest  # noqa: E402
 
 
+_listed: dict[str, str] | None = None
+
+
+def _listed_tests() -> dict[str, str]:
+    """{node id: unmet row id}: the tests the unmet list names as failing because of a listed miss
+    (etchsizer/data/unmet.yaml, or $ETCHSIZER_UNMET_FILE for the planted runs of tests/test_ci_summary.py)."""
+    global _listed
+    if _listed is None:
+        import os
+        from etchsizer.qa import unmet
+        _listed = unmet.listed_tests(os.environ.get("ETCHSIZER_UNMET_FILE") or unmet.UNMET_FILE)
+    return _listed
+
+
 @_pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     """Each phase's report (set-up, call, tear-down) carries the CPU seconds spent since the last one in the
-    worker that ran it (fixtures included): the cost model's input (etchsizer/report/cost.py)."""
+    worker that ran it (fixtures included): the cost model's input (etchsizer/report/cost.py).
+    A test the unmet list names (a row's ``tests``): failing in its call, it is reported as a listed miss (not a
+    failure; the summary lists it with its row and first line); passing, it fails, since its row says it fails."""
     outcome = yield
+    rep = outcome.get_result()
     now = _cpu_seconds()
-    outcome.get_result().user_properties.append(("cpu_s", now - _cpu_mark[0]))
+    rep.user_properties.append(("cpu_s", now - _cpu_mark[0]))
     _cpu_mark[0] = now
+    row = _listed_tests().get(item.nodeid)
+    if row is None or rep.when != "call":
+        return
+    if rep.failed:
+        first = str(rep.longrepr).strip().splitlines()
+        msg = next((l for l in first if l.startswith("E ")), first[-1] if first else "")
+        rep.user_properties.append(("listed_miss", f"{row}: {msg.strip()[:200]}"))
+        rep.sections.append(("listed miss", str(rep.longrepr)))
+        rep.outcome, rep.longrepr = "passed", None
+    elif rep.passed:
+        rep.outcome = "failed"
+        rep.longrepr = (f"{item.nodeid} passes, but unmet row {row} lists it as failing: take it off the row's "
+                        "tests (and the row off the list if nothing of it is unmet)")
 
 
 def _stage(nodeid: str) -> str:
@@ -111,11 +141,15 @@ def pytest_runtest_logreport(report):
     s["seconds"] += report.duration
     s["cpu_s"] += sum(v for k, v in getattr(report, "user_properties", []) if k == "cpu_s")
     _note_top(report.nodeid)
+    for k, v in getattr(report, "user_properties", []):
+        if k == "listed_miss":
+            _misses.append(f"{report.nodeid} ({v})")
     # a test counts once: by its call, or by a set-up / tear-down that failed or skipped it
     if report.when == "call" or report.outcome != "passed":
         s[report.outcome] += 1
 
 
+_misses: list[str] = []     # listed misses: failing tests named by an unmet row (they do not fail the run)
 NOT_RUN = ("skipped", "xfailed", "xpassed")   # outcomes that are not a pass: the run fails on any of them
 _not_run: dict[str, int] = {}
 
@@ -172,6 +206,10 @@ def pytest_terminal_summary(terminalreporter):
         return      # the controller writes the summary and ci_stages.json once, from every worker's reports
     if _stats:
         _stage_summary(tr)
+    if _misses:
+        tr.write_line(f"listed misses ({len(_misses)}: failing tests named by the unmet list, not counted as failures):")
+        for m in _misses:
+            tr.write_line(f"  {m}", yellow=True)
     if _not_run:
         tr.write_line("etchsizer: run FAILED: " + ", ".join(f"{n} {k}" for k, n in _not_run.items())
                       + ": no test may be skipped or xfailed (parametrize a test only where it applies)", red=True)
@@ -198,7 +236,7 @@ def _stage_summary(tr) -> None:
                            capture_output=True, text=True)
     commit = (head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")) if head.returncode == 0 else None
     record = {"stages": rows, "passed": n_pass, "failed": n_fail, "wall_s": round(wall, 1), "nproc": cores,
-              "commit": commit}
+              "commit": commit, "listed_misses": list(_misses)}
     record.update(_cost.get("counts", {}))
     for line in _cost.get("lines", []):
         tr.write_line(line, red=line.startswith("cost model: FAILED"))

@@ -143,3 +143,41 @@ def test_a_run_prints_its_cost_model(tmp_path):
     assert ci["cells"] > 0 and ci["stages"][0]["cpu_s"] >= 0
     p = _inner("planted_ci.py", tmp_path / "b2", "-k", "test_passes")
     assert p.returncode == 0 and "cost model: not made" in p.stdout, p.stdout
+
+
+def _listed_env(build: Path) -> dict:
+    return {**_env(build), "ETCHSIZER_UNMET_FILE": str(CASES / "unmet_listed.yaml")}
+
+
+def test_a_listed_miss_does_not_fail_the_run_and_is_printed(tmp_path):
+    """A test an unmet row names as failing: reported as a listed miss with its row and message, the run passes
+    (with and without -n); it still runs and still fails inside."""
+    for extra in ([], ["-n", "2"]):
+        r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                            str(CASES / "planted_listed.py"), "-k", "failing or not_listed", "--rootdir", str(HERE.parent),
+                            "--confcutdir", str(HERE), *extra],
+                           capture_output=True, text=True, cwd=HERE.parent, env=_listed_env(tmp_path / "b"))
+        assert r.returncode == 0, r.stdout
+        lines = r.stdout.splitlines()
+        assert any(l.startswith("listed misses (1:") for l in lines), r.stdout
+        assert any("planted_listed.py::test_listed_and_failing (planted-failing:" in l and "the planted miss" in l
+                   for l in lines), r.stdout
+        ci = json.loads((tmp_path / "b" / "reports" / "ci_stages.json").read_text())
+        assert len(ci["listed_misses"]) == 1 and ci["failed"] == 0
+
+
+def test_a_listed_test_that_passes_fails_the_run(tmp_path):
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        str(CASES / "planted_listed.py"), "-k", "but_passing", "--rootdir", str(HERE.parent),
+                        "--confcutdir", str(HERE)],
+                       capture_output=True, text=True, cwd=HERE.parent, env=_listed_env(tmp_path / "b"))
+    assert r.returncode == 1 and "unmet row planted-passing lists it as failing" in r.stdout, r.stdout
+
+
+def test_every_listed_test_exists():
+    """Each node id the unmet list names is a test function of tests/."""
+    from etchsizer.qa import unmet
+    for node, row in unmet.listed_tests().items():
+        path, name = node.split("::", 1)
+        src = (HERE.parent / path).read_text()
+        assert f"def {name.split('[')[0]}(" in src, (row, node)

@@ -16,6 +16,9 @@ A row (the schema, checked at load):
     probe:    optional: a probe of PROBES with its arguments, ``{kind: ..., ...}``; the probe re-measures the
               row's figure from the committed files, and the tests require its value to equal ``measured``
               (a met probe means the row must go).
+    tests:    optional: the pytest node ids (``tests/test_x.py::test_y``) of tests that fail because of this
+              miss. tests/conftest.py runs them as usual; a listed test that fails is reported as a listed
+              miss and does not fail the run, a listed test that passes fails it (take it off the row).
 
 Some probes are global: they look at the whole library (a cell missing from a Liberty file, a dynamic cell
 without a feasible Pareto set, a cell sized by hand, a cell offered to synthesis that is not for it). When a
@@ -39,7 +42,7 @@ from ..tools import PROJECT
 UNMET_FILE = PROJECT / "etchsizer" / "data" / "unmet.yaml"
 NOT_BUILT = "not built"
 KEYS_REQUIRED = ("id", "issue", "what", "target", "measured")
-KEYS_ALLOWED = set(KEYS_REQUIRED) | {"command", "date", "probe"}
+KEYS_ALLOWED = set(KEYS_REQUIRED) | {"command", "date", "probe", "tests"}
 _ID = re.compile(r"^[a-z0-9][a-z0-9-]*$")
 
 
@@ -53,6 +56,7 @@ class Row:
     command: str = ""
     date: str = ""
     probe: dict = field(default_factory=dict)
+    tests: tuple = ()
 
     @property
     def not_built(self) -> bool:
@@ -112,9 +116,25 @@ def load(path: Path | str = UNMET_FILE) -> list[Row]:
             if set(probe) - {"kind"} != set(need):
                 raise EtchError(f"{where}: probe '{probe['kind']}' takes {', '.join(need) or 'no arguments'}: "
                                 f"fix its arguments")
+        tests = r.get("tests") or []
+        if not isinstance(tests, list) or not all(isinstance(t, str) and re.fullmatch(r"tests/[\w/]*\w+\.py::\S+", t)
+                                                  for t in tests):
+            raise EtchError(f"{where}: 'tests' must be a list of node ids like tests/test_x.py::test_y: fix it")
         rows.append(Row(rid, r["issue"], r["what"].strip(), str(r["target"]).strip(), r["measured"].strip(),
-                        str(r.get("command", "")).strip(), str(r.get("date", "")).strip(), dict(probe)))
+                        str(r.get("command", "")).strip(), str(r.get("date", "")).strip(), dict(probe),
+                        tuple(tests)))
     return rows
+
+
+def listed_tests(path: Path | str = UNMET_FILE) -> dict[str, str]:
+    """{pytest node id: row id} of every test a row of the list names as failing because of its miss."""
+    out: dict[str, str] = {}
+    for r in load(path):
+        for t in r.tests:
+            if t in out:
+                raise EtchError(f"{path}: test {t} is named by rows {out[t]} and {r.id}: name it once")
+            out[t] = r.id
+    return out
 
 
 def table(rows: list[Row]) -> str:
@@ -125,7 +145,8 @@ def table(rows: list[Row]) -> str:
         out.append(f"{'id':{w_id}s}  issue  target -> measured (command, date)")
         for r in rows:
             how = "" if r.not_built else f"  ({r.command}, {r.date})"
-            out.append(f"{r.id:{w_id}s}  {r.issue:5d}  {r.what}: {r.target} -> {r.measured}{how}")
+            out.append(f"{r.id:{w_id}s}  {r.issue:5d}  {r.what}: {r.target} -> {r.measured}{how}"
+                       + (f"; failing tests: {', '.join(r.tests)}" if r.tests else ""))
     out.append(f"unmet: {len(rows)} rows")
     return "\n".join(out)
 

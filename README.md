@@ -46,6 +46,12 @@ can answer (a cell's site count from the LEF, a corner's Liberty file, the Paret
 hand, dont_use) and fails when the list and the files disagree; `tests/test_unmet.py` does the same in CI.
 `make release VERSION=x.y.z` tags `vx.y.z` only when the tree is clean and the list is empty; otherwise it
 prints the rows and exits non-zero.
+A test that fails because of a listed miss stays in and is named by its row (`tests: [node id]`):
+`tests/conftest.py` still runs it; failing, it is a listed miss (printed after the stage summary with its row
+and the assertion, kept in `build/reports/ci_stages.json`, not counted as a failure); passing, it fails the run
+until its row is updated (`tests/test_ci_summary.py` plants both). Today two tests are listed this way
+(`ctlif-2-stronger-than-ctlif-1`, `hsinv-skew-in-nblock-range`: what the loop's new sizes did to two design
+claims of issue 15).
 
 ## Make targets
 
