@@ -122,7 +122,7 @@ size: venv tools
 	$(PY) -m etchsizer size --corner $(SIZE_CORNER) --budget $(SIZE_BUDGET) --out $(PARETO_DIR) -j $(NPROC)
 
 size-apply: venv tools
-	$(PY) -m etchsizer size --corner $(SIZE_CORNER) --budget $(SIZE_BUDGET) --apply -j $(NPROC)
+	$(PY) -m etchsizer size --corner $(SIZE_CORNER) --budget $(SIZE_BUDGET) --out $(PARETO_DIR) --apply -j $(NPROC)
 
 bench-size: venv tools
 	$(PY) -m etchsizer bench-size --candidates 10 --all-budget 10 -j $(NPROC)

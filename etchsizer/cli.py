@@ -111,7 +111,7 @@ def cmd_views(args) -> int:
 
 
 def cmd_size(args) -> int:
-    """Size dynamic cells against their extracted layout; write reports/pareto/<cell>_<corner>.json."""
+    """Size dynamic cells against their extracted layout; write <out>/<cell>_<corner>.json (default build/pareto)."""
     from .cells import library
     from .sizing import size
     names = args.cells or library.names(drafts=True, dynamic=True)
@@ -235,8 +235,31 @@ def cmd_release(args) -> int:
 NO_KIT = {"build", "unmet", "release", "verilog"}
 
 
+class _Parser(argparse.ArgumentParser):
+    """Bad arguments give one line naming the problem (and `-h` for the rest), exit 2."""
+
+    def error(self, message: str):
+        self.exit(2, f"{self.prog}: error: {message} (see `{self.prog} -h`)\n")
+
+
+def count(text: str) -> int:
+    """A count on the command line (candidates, jobs, threads): a whole number >= 1."""
+    try:
+        v = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number: give a count >= 1") from None
+    if v < 1:
+        raise argparse.ArgumentTypeError(f"{v}: give a count >= 1")
+    return v
+
+
+def count_or_none(text: str) -> int:
+    """0 (none) or a count."""
+    return 0 if text.strip() == "0" else count(text)
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="etchsizer", description="sky130A dynamic-gate cell library: build, sign off, size")
+    ap = _Parser(prog="etchsizer", description="sky130A dynamic-gate cell library: build, sign off, size")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, fn, hlp in (("build", cmd_build, "draw every cell's GDS under build/cells"),
                           ("check", cmd_check, "sign off cells: DRC, relaxed check, LVS, extracted simulation"),
@@ -244,7 +267,7 @@ def main(argv: list[str] | None = None) -> int:
                           ("bench", cmd_bench, "print per-stage timing figures")):
         p = sub.add_parser(name, help=hlp)
         p.add_argument("cells", nargs="*", help="cell names (default: all)")
-        p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel cells (default nproc)")
+        p.add_argument("-j", "--jobs", type=count, default=nproc(), help="parallel cells (default nproc)")
         p.add_argument("--no-sim", action="store_true", help="skip the ngspice stages (check only)")
         p.set_defaults(fn=fn)
     p = sub.add_parser("cost", help="print the CI cost model of the last `make test` (seconds per cell, projection)")
@@ -253,30 +276,30 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("size", help="size dynamic cells against their extracted layout (Pareto set)")
     p.add_argument("cells", nargs="*", help="cell names (default: every dynamic cell)")
     p.add_argument("--corner", default="tt", choices=["tt", "ss"], help="corner of the loop (default tt)")
-    p.add_argument("--budget", type=int, default=40, help="candidates per cell (default 40)")
+    p.add_argument("--budget", type=count, default=40, help="candidates per cell (default 40)")
     p.add_argument("--seed", type=int, default=1, help="optimizer seed (default 1)")
     p.add_argument("--apply", action="store_true", help="write the chosen sizes into cells/<cell>/params.yaml")
     p.add_argument("--fixed", nargs="*", default=[], metavar="SIZE",
                    help="sizes kept at the cell's size file (e.g. w_keep l_keep)")
-    p.add_argument("--out", default=None, help="folder of the Pareto files (default reports/pareto)")
-    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="cells in parallel (default nproc)")
+    p.add_argument("--out", default=None, help="folder of the Pareto files (default build/pareto; `make size` publishes to reports/pareto)")
+    p.add_argument("-j", "--jobs", type=count, default=nproc(), help="cells in parallel (default nproc)")
     p.set_defaults(fn=cmd_size)
     p = sub.add_parser("bench-size", help="print the sizing loop's timing figures")
     p.add_argument("cells", nargs="*", help="the cell to time (default es_qmux_d3lin_1)")
-    p.add_argument("--candidates", type=int, default=10)
-    p.add_argument("--all-budget", type=int, default=0, help="also time a full sizing of every dynamic cell")
-    p.add_argument("-j", "--jobs", type=int, default=nproc())
+    p.add_argument("--candidates", type=count, default=10)
+    p.add_argument("--all-budget", type=count_or_none, default=0, help="also time a full sizing of every dynamic cell")
+    p.add_argument("-j", "--jobs", type=count, default=nproc())
     p.set_defaults(fn=cmd_bench_size)
     p = sub.add_parser("char", help="characterize cells (NLDM) and write the Liberty views")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
-    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel (cell, corner) sessions")
+    p.add_argument("-j", "--jobs", type=count, default=nproc(), help="parallel (cell, corner) sessions")
     p.add_argument("--corners", default="tt,ss", help="comma-separated corners (default tt,ss)")
     p.add_argument("--views", default=None, help="output folder (default views/)")
     p.add_argument("--bench", action="store_true", help="print simulations per second and wall time")
     p.set_defaults(fn=cmd_char)
     p = sub.add_parser("views", help="write views/ (cell LEF, SITE tech LEF, CDL); --check: verify them")
     p.add_argument("--check", action="store_true", help="also LEF vs layout, kit KLayout LVS, kit XOR")
-    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel cells (default nproc)")
+    p.add_argument("-j", "--jobs", type=count, default=nproc(), help="parallel cells (default nproc)")
     p.set_defaults(fn=cmd_views)
     p = sub.add_parser("verilog", help="write views/etchsizer.v (specify from the Liberty) and views/etchsizer_stub.v")
     p.add_argument("cells", nargs="*", help="cell names (default: all)")
@@ -289,16 +312,16 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_datasheets)
     p = sub.add_parser("damage", help="the damage campaign: plant each fault on a copy, check it is caught")
     p.add_argument("damages", nargs="*", help="damage ids (default: all), e.g. drc_below keeper:es_aog_d3l_1")
-    p.add_argument("-j", "--jobs", type=int, default=min(3, nproc() or 1), help="parallel jobs (default 3)")
+    p.add_argument("-j", "--jobs", type=count, default=min(3, nproc() or 1), help="parallel jobs (default 3)")
     p.set_defaults(fn=cmd_damage)
     p = sub.add_parser("report", help="write reports/library.md: every cell beside the kit's nearest, the paper, CI times")
-    p.add_argument("-j", "--jobs", type=int, default=nproc(), help="parallel sessions (default nproc)")
+    p.add_argument("-j", "--jobs", type=count, default=nproc(), help="parallel sessions (default nproc)")
     p.add_argument("--before", default=None, metavar="REV",
                    help="a commit whose committed figures go beside this run's (sites, delay, energy)")
     p.set_defaults(fn=cmd_report)
     p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
     p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom"], help="the block")
-    p.add_argument("--threads", type=int, default=2, help="OpenROAD threads (default 2)")
+    p.add_argument("--threads", type=count, default=2, help="OpenROAD threads (default 2)")
     p.add_argument("--spice", default="", metavar="CORNERS",
                    help="shifters: also simulate the routed block with parasitics in ngspice (e.g. tt,ss)")
     p.add_argument("--trial", action="store_true",

@@ -432,7 +432,8 @@ def size_many(cells: list[str], corner: str, budget: int, seed: int, jobs: int |
 
 
 def write_report(res: dict, out_dir: Path | str | None = None) -> Path:
-    """<out_dir>/<cell>_<corner>.json (default reports/pareto): small, the Pareto points in full, the rest
+    """<out_dir>/<cell>_<corner>.json (default build/pareto; the committed sets are published to reports/pareto by
+    `make size`, which names that folder): small, the Pareto points in full, the rest
     summarised; written to a temporary file and renamed, so a failed write leaves the old file."""
     pts = {p["index"]: p for p in res["points"]}
     keep = {k: res.get(k) for k in ("cell", "corner", "seed", "budget", "variables", "rule", "chosen",
@@ -441,7 +442,7 @@ def write_report(res: dict, out_dir: Path | str | None = None) -> Path:
     keep["feasible"] = sum(1 for p in res["points"] if p.get("feasible"))
     keep["start"] = res["start"]
     keep["pareto"] = [pts[i] for i in res["pareto"]]
-    out = Path(out_dir or PROJECT / "reports" / "pareto") / f"{res['cell']}_{res['corner']}.json"
+    out = Path(out_dir or BUILD / "pareto") / f"{res['cell']}_{res['corner']}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(keep, indent=1, default=str) + "\n")

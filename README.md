@@ -58,7 +58,7 @@ prints the rows and exits non-zero.
 | `array` | the abutment array with Magic DRC, KLayout DRC and our check (`build/reports/abut_array.json`), then the blocks `allcells`, `shifter_d3l`, `shifter_dom` through ORFS and sign-off (the shifters also in ngspice at tt and ss), then `reports/shifter.md` |
 | `block` | one block (`BLOCK=allcells`, `shifter_d3l` or `shifter_dom`) through ORFS and its sign-off |
 | `bench` | prints the CI cost model of the last `make test` (`python -m etchsizer cost`: CPU seconds per stage, per cell, and the two-core time projected at 100 cells), then the seconds per cell and stage of the sign-off, and the whole library's wall time at nproc and at 2 processes |
-| `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
+| `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets published to `reports/pareto/`; `size-apply` also writes the chosen sizes; `python -m etchsizer size` alone writes under `build/pareto/`) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
 | `views` | writes `views/` (cell LEF, SITE tech LEF addendum, CDL, the geometry digest `views/digest/<cell>.txt`) and the Verilog views |
 | `verilog` | writes `views/etchsizer.v` (each cell's model plus a specify block: (tt:tt:ss) path delays from the committed Liberty at the entry nearest 50 ps / 5 fF; `iverilog -gspecify -Ttyp` or `-Tmax`) and `views/etchsizer_stub.v` (blackboxes for Yosys `read_verilog -lib`; OpenROAD takes the cells from the LEF and Liberty). A library cell not in the Liberty yet stops it with a one-line error naming the cell and `make char` |
@@ -252,7 +252,8 @@ area and net-to-net capacitance as a `.param`); each candidate is applied with `
 Fingers are BSIM4 `nf` with the total width (ngspice does not re-evaluate an instance's `m` after
 `alterparam`; `nf` reproduces n parallel fingers exactly). scipy's differential_evolution (seeded, with
 integrality) moves the sizes; every point is kept; the Pareto set over (delay, energy, area) of the points
-that pass the glitch and charge-sharing margins goes to `reports/pareto/<cell>_<corner>.json`, and the
+that pass the glitch and charge-sharing margins goes to `build/pareto/<cell>_<corner>.json` (`--out DIR`; `make size`
+publishes to `reports/pareto/`), and the
 knee (smallest normalised energy-delay-area product) is the chosen point (`--apply` or `make size-apply`
 writes it into `cells/<cell>/params.yaml`). `make bench-size` prints the timing figures.
 
