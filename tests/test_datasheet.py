@@ -263,3 +263,38 @@ def test_cli_datasheets(tmp_path):
     for f in ("es_buf_1.md", "es_buf_1.png", "es_buf_1_delay.png", "es_qmux_d3lin_1.md", "es_qmux_d3lin_1.png",
               "es_qmux_d3lin_1_delay.png"):
         assert (tmp_path / f).is_file(), f
+
+
+def _one_edge_rows_ok(md: str, cell_arcs: list[dict]) -> list[str]:
+    """The rows of the kit comparison that show a figure for the edge a one-edge arc does not have."""
+    bad = []
+    for a in cell_arcs:
+        if not a.get("one_edge"):
+            continue
+        try:
+            row = _row(md, f"{a['in']} -> {a['out']}")
+        except AssertionError:
+            continue
+        missing = {"cell_rise": 5, "cell_fall": 6}[a["one_edge"]]
+        if row[missing] != "-":
+            bad.append(f"{a['in']} -> {a['out']}: {row[5]} | {row[6]}")
+    return bad
+
+
+def test_one_edge_arc_shows_one_figure_and_a_dash(tmp_path):
+    """Issue 38: a dynamic cell's arc with one edge (es_and2_d3l_1's inputs only evaluate: Z rises) shows that
+    edge's figure and a dash under the kit comparison, never the rise repeated as fall; planted: a sheet that
+    repeats it must fail the check."""
+    sheet = ds.write("es_and2_d3l_1", tmp_path, reports=tmp_path / "no_reports")
+    md = sheet["md"].read_text()
+    lib = libparse.cell_block(VIEWS_DIR / vg.LIB_TT, "es_and2_d3l_1")
+    one = [a for a in vg.arcs(lib) if a.get("one_edge")]
+    assert one, "es_and2_d3l_1 has no one-edge arc in the tt Liberty"
+    rows = [_row(md, f"{a['in']} -> {a['out']}") for a in one]
+    assert all("-" in (r[5], r[6]) and r[5] != r[6] for r in rows), rows
+    assert _one_edge_rows_ok(md, one) == []
+    planted = md
+    for r in rows:
+        fig = r[5] if r[6] == "-" else r[6]
+        planted = planted.replace("| " + " | ".join(r) + " |", "| " + " | ".join(r[:5] + [fig, fig]) + " |")
+    assert planted != md and len(_one_edge_rows_ok(planted, one)) == len(one)

@@ -367,7 +367,9 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
                 continue
             i, o = back.get(k["in"], "-"), back.get(k["out"], "-")
             a = arcrows.get((i, o), {}).get("tt")
-            ours = (ps(a["cell_rise"]["value"]), ps(a["cell_fall"]["value"])) if a else \
+            # a one-edge arc of a dynamic cell (one_edge: the table it lacks): its figure and a dash
+            ours = tuple(ps(a[f"cell_{e}"]["value"]) if a.get("one_edge") != f"cell_{e}" else "-"
+                         for e in ("rise", "fall")) if a else \
                 (("not characterized",) * 2 if tt is None else ("-", "-"))
             rows.append([f"{i} -> {o}", f"{k['in']} -> {k['out']} {k['sense'] or ''}".rstrip() + (f" when {k['when']}" if k["when"] else ""),
                          point(k["cell_rise"]), ps(k["cell_rise"]["value"]), ps(k["cell_fall"]["value"]), *ours])
