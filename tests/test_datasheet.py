@@ -298,3 +298,15 @@ def test_one_edge_arc_shows_one_figure_and_a_dash(tmp_path):
         fig = r[5] if r[6] == "-" else r[6]
         planted = planted.replace("| " + " | ".join(r) + " |", "| " + " | ".join(r[:5] + [fig, fig]) + " |")
     assert planted != md and len(_one_edge_rows_ok(planted, one)) == len(one)
+
+
+def test_dynamic_sheet_states_protocol_and_dont_use(inv_sheet, tmp_path):
+    """Issue 38: a dynamic cell's sheet states its precharge protocol (from the family record) and dont_use
+    (from the Liberty); a static cell's says it is available to synthesis and has no protocol section."""
+    md = ds.markdown("es_qmux_d3lci_1")
+    pr = library.info("es_qmux_d3lci_1").record.protocol
+    sect = md.split("## Precharge protocol", 1)[1].split("##", 1)[0]
+    assert all(f"{k} = {v}" in sect for k, v in pr.precharge.items()) and "precharged high (Z = 0)" in sect
+    assert "Synthesis: dont_use" in md
+    inv = inv_sheet[1]["md"].read_text()
+    assert "## Precharge protocol" not in inv and "Synthesis: available to synthesis" in inv

@@ -184,6 +184,29 @@ def _table(head: list[str], rows: list[list]) -> list[str]:
 
 # ---------------------------------------------------------------- the sheet
 
+def _protocol_lines(ci, tt) -> list[str]:
+    """A dynamic cell's precharge protocol (its family record) and whether the Liberty marks it dont_use."""
+    pr = ci.record.protocol
+    out = []
+    if pr is not None:
+        node = "high (Z = 0)" if pr.kind == "N" else "low (Z = 1)"
+        pre = ", ".join(f"{k} = {v}" for k, v in pr.precharge.items())
+        rest = ", ".join(f"{k} = {v}" for k, v in pr.rest.items())
+        edge = "rising" if pr.active == 1 else "falling"
+        out += ["## Precharge protocol", "",
+                f"- precharge: the dynamic node {pr.node} is {'precharged' if pr.kind == 'N' else 'discharged'} "
+                f"{node} while {pre};",
+                f"- rest: every precharge returns {rest}; the other inputs take their next value meanwhile;",
+                f"- evaluate: inputs leave their rest value {pr.inactive} on a {edge} edge, and Z "
+                f"{'rises' if pr.kind == 'N' else 'falls'} when the function becomes {'true' if pr.kind == 'N' else 'false'}; "
+                f"Z {'falls' if pr.kind == 'N' else 'rises'} only in the precharge.", ""]
+    if tt is not None:
+        du = str(tt.attr("dont_use") or "").strip('"').lower() == "true"
+        out += [f"Synthesis: {'dont_use (placed by hand or by a generator, not by synthesis)' if du else 'available to synthesis'} "
+                f"in views/{LIB_TT}.", ""]
+    return out
+
+
 def markdown(name: str, views: Path | None = None, png: str | None = None, plot: str | None = None,
              reports: Path | None = None) -> str:
     views = Path(views or VIEWS_DIR)
@@ -211,6 +234,7 @@ def markdown(name: str, views: Path | None = None, png: str | None = None, plot:
         fns = [(p.name, p.attr("function")) for p in tt.find("pin") if p.attr("direction") == "output"]
         L += [f"- {o} = `{f}`" for o, f in fns if f] or ["- no logic outputs (physical cell)"]
         L.append("")
+    L += _protocol_lines(ci, tt)
 
     # pins
     L += ["## Pins", ""]
