@@ -71,3 +71,21 @@ def test_size_writes_under_build_unless_told(tmp_path):
     for target in ("size:", "size-apply:"):
         block = mk.split("\n" + target, 1)[1].split("\n\n", 1)[0]
         assert "--out $(PARETO_DIR)" in block, target
+
+
+def test_a_size_out_of_range_names_cell_file_and_key():
+    """Issue 38: a width below the kit minimum, a pfet too narrow for two licons and zero fingers: one error naming
+    the cell, its params.yaml and the key, raised before KLayout runs the PCell (no PCell trace on stderr)."""
+    code = ("from etchsizer.cells import library\n"
+            "from etchsizer.errors import EtchError\n"
+            "for o in ({'wn': 0.2}, {'wp': 0.5}, {'nf': 0}):\n"
+            "    try:\n"
+            "        library.build_cell('es_inv_1', o)\n"
+            "    except EtchError as e:\n"
+            "        print(e)\n")
+    r = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, cwd=PROJECT)
+    assert r.returncode == 0 and "PCellDeclaration" not in r.stderr and "Traceback" not in r.stderr, r.stderr
+    lines = r.stdout.strip().splitlines()
+    assert len(lines) == 3, r.stdout
+    for line, key in zip(lines, ("wn", "wp", "nf")):
+        assert line.startswith("es_inv_1 (") and "cells/es_inv_1/params.yaml" in line and f"key {key}" in line, line

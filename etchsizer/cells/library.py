@@ -6,6 +6,8 @@ layout; ``write_gds`` writes it byte-for-byte deterministically.
 """
 from __future__ import annotations
 
+import re
+
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -103,8 +105,19 @@ def build_cell(name: str, params: dict | None = None) -> tuple[db.Layout, db.Cel
     ci = info(name)
     p = ci.typed if not params else load_params(ci.record.params, {**ci.params, **params},
                                                  f"{ci.dir / 'params.yaml'} with {sorted(params)}")
-    out = ci.record.draw(name, p)
-    return build(out) if isinstance(out, CellSpec) else out
+    try:
+        out = ci.record.draw(name, p)
+        return build(out) if isinstance(out, CellSpec) else out
+    except EtchError as e:
+        if str(e).startswith(name):
+            raise
+        where = f"{ci.dir / 'params.yaml'}" + (f" with {sorted(params)}" if params else "")
+        vals = {**ci.params, **(params or {})}
+        keys = [k for k, v in vals.items() if isinstance(v, (int, float)) and not isinstance(v, bool)
+                and re.search(rf"\b(w|l|nf)={re.escape(str(v))}(\b|\s)", str(e))]
+        if keys:
+            where += f", key {' or '.join(sorted(keys))}"
+        raise EtchError(f"{name} ({where}): {e}") from None
 
 
 def write_gds(layout: db.Layout, cell: db.Cell, path: Path) -> Path:

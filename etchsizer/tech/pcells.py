@@ -457,5 +457,8 @@ def place(layout: db.Layout, cell: db.Cell, pcell: str, params: dict, x: int = 0
     decl = lib.layout().pcell_declaration(pcell)
     if decl is None:
         raise EtchError(f"PCell '{pcell}' is not in library etchsizer: use mos, keeper, tap, via_stack or poly_contact")
+    if {"model", "w", "l", "nf"} <= set(params):
+        # the device's own checks before KLayout runs the PCell (whose errors come wrapped in its trace)
+        check_device(params["model"], params["w"], params["l"], params["nf"])
     pid = layout.add_pcell_variant(lib, decl.id(), params)
     return cell.insert(db.CellInstArray(pid, db.Trans(x, y)))
