@@ -181,6 +181,11 @@ def cmd_block(args) -> int:
     """Issue 6: a block through ORFS on our platform, then Magic DRC, netgen LVS and OpenSTA."""
     from .block import flow
     corners = [c for c in (args.spice or "").split(",") if c]
+    if args.design == "shifter_static":
+        from .block import twin
+        return 0 if twin.passed(twin.run(args.platform, threads=args.threads, spice_corners=corners)) else 1
+    if args.platform != "ours":
+        raise EtchError(f"--platform {args.platform}: only shifter_static runs on a platform other than ours")
     r = flow.run(args.design, threads=args.threads, trial=args.trial, spice_corners=corners)
     ok = r["drc_count"] == 0 and r["lvs_match"] and (r["gate"] is None or r["gate"]["passed"])
     ok = ok and all(x["passed"] for x in (r["spice"] or {}).values())
@@ -297,7 +302,10 @@ def main(argv: list[str] | None = None) -> int:
                    help="a commit whose committed figures go beside this run's (sites, delay, energy)")
     p.set_defaults(fn=cmd_report)
     p = sub.add_parser("block", help="place and route a block with ORFS on our platform and sign it off")
-    p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom"], help="the block")
+    p.add_argument("design", choices=["allcells", "shifter_d3l", "shifter_dom", "shifter_static"], help="the block")
+    p.add_argument("--platform", choices=["ours", "hs", "hs_menu"], default="ours",
+                   help="shifter_static (the RTL static twin): our platform, sky130hs, or sky130hs restricted to "
+                        "the functions of our static cells (default ours)")
     p.add_argument("--threads", type=int, default=2, help="OpenROAD threads (default 2)")
     p.add_argument("--spice", default="", metavar="CORNERS",
                    help="shifters: also simulate the routed block with parasitics in ngspice (e.g. tt,ss)")

@@ -38,6 +38,7 @@ STAGES = {  # module -> what it signs off (issue 7's CI stages)
     "test_registry": "family records, typed parameters, package shape",
     "test_newfamily": "a new family from a folder of its own: build, check, char, views, allcells",
     "test_routed": "the mux beside its kit cell at the routed shifters' worst load (planted files)",
+    "test_twin": "the shifter's static twin: RTL against golden, hs menu, idle power refuses a negative",
 }
 
 # `make test` runs two pytest-xdist workers (--dist loadgroup): the place-and-route blocks (ORFS, Magic and

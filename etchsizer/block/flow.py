@@ -92,11 +92,12 @@ def _stage_seconds(logdir: Path) -> dict[str, float]:
     return {k: round(v, 1) for k, v in out.items()}
 
 
-def run_orfs(bd: Path, design: str, threads: int, out=sys.stdout) -> dict:
+def run_orfs(bd: Path, design: str, threads: int, out=sys.stdout, plat: str = "etchsizer") -> dict:
     """ORFS from synth to finish in ONE make call (with SYNTH_NETLIST_FILES, ORFS's synth targets are
     never up to date, so a make per stage would redo every earlier stage). Returns {stage: seconds}
     (each stage's tool time from ORFS's step logs) and "orfs_make" (the call's wall time, make's own
-    overhead included); raises with the log's tail on a failure."""
+    overhead included); raises with the log's tail on a failure. ``plat``: the config's PLATFORM (ORFS's
+    folder name under logs/ and results/)."""
     fh = platform.flow_home()
     work = (bd / "orfs").resolve()
     if work.exists():
@@ -113,7 +114,7 @@ def run_orfs(bd: Path, design: str, threads: int, out=sys.stdout) -> dict:
     with open(log, "w") as f:
         p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env)
     wall = round(time.perf_counter() - t0, 1)
-    logdir = work / "logs" / "etchsizer" / design / "base"
+    logdir = work / "logs" / plat / design / "base"
     times = _stage_seconds(logdir)
     for st in ORFS_STAGES:
         _say(out, f"block {design}: orfs {st:<9} {times[st]:7.1f} s")
@@ -127,8 +128,8 @@ def run_orfs(bd: Path, design: str, threads: int, out=sys.stdout) -> dict:
     return times
 
 
-def results_dir(bd: Path, design: str) -> Path:
-    return (bd / "orfs" / "results" / "etchsizer" / design / "base").resolve()
+def results_dir(bd: Path, design: str, plat: str = "etchsizer") -> Path:
+    return (bd / "orfs" / "results" / plat / design / "base").resolve()
 
 
 def powered_netlist(res: Path, design: str, wd: Path) -> Path:

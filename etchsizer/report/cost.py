@@ -29,6 +29,7 @@ SCALE = {
     "test_char_energy": "fixed", "test_repeat": "fixed", "test_tools": "fixed", "test_parallel": "fixed",
     "test_block": "cells", "test_shifter": "fixed", "test_runfolders": "fixed", "test_registry": "cells",
     "test_newfamily": "fixed", "test_planted": "fixed", "test_routed": "fixed",
+    "test_twin": "fixed",
 }
 TARGET_CELLS = 100
 TARGET_CORES = 2

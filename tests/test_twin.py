@@ -1,0 +1,97 @@
+"""Issue 39: the shifter's static twin and the arrays' idle power (fast; the ORFS runs are `make twin`).
+
+* the RTL (etchsizer/block/rtl/shifter_static.v) against shifter.golden on 4,000 seeded vectors (iverilog),
+  and a planted fault in a copy of it is caught;
+* the hs menu: the mapping from Liberty functions (every kept hs cell has one of our static cells' functions);
+  the models written from Liberty functions;
+* the idle power refuses a negative figure (a planted current flowing back into the supply).
+"""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from etchsizer.block import shifter, transient, twin
+from etchsizer.errors import EtchError
+
+
+def test_rtl_matches_golden(tmp_path):
+    vecs = twin.vectors()
+    assert len(vecs) == 4000 and vecs == twin.vectors()          # seeded: the same vectors every run
+    r = twin.simulate([twin.RTL], tmp_path / "rtl", vecs)
+    assert r["passed"] and r["vectors"] == 4000 and r["mismatches"] == 0, r
+
+
+def test_rtl_fault_is_caught(tmp_path):
+    bad = tmp_path / "shifter_static.v"
+    text = twin.RTL.read_text()
+    assert "(16'hFFFF >> amt)" in text
+    bad.write_text(text.replace("(16'hFFFF >> amt)", "(16'hFFFF >> k)"))     # the right shift's mask off
+    r = twin.simulate([bad], tmp_path / "bad")
+    assert not r["passed"] and r["mismatches"] > 0
+
+
+def test_truth_tables():
+    assert twin.truth_table("(A&B)", ["A", "B"]) == 0b1000
+    assert twin.truth_table("!(A|B)", ["A", "B"]) == 0b0001
+    assert twin.truth_table("(A0&!S) | (A1&S)", ["A0", "A1", "S"]) == \
+        sum(1 << r for r in range(8) if ((r >> 1) & 1 if (r >> 2) & 1 else r & 1))
+    assert twin.truth_table("1", ["A"]) == 0b11
+    with pytest.raises(EtchError, match="operator"):
+        twin.verilog_expr("A B")
+
+
+def test_hs_menu():
+    m = twin.hs_menu()
+    hs = twin.liberty_cells(twin.hs_libs()["tt"])
+    ours = twin.liberty_cells(twin.platform.LIBS["tt"])
+    assert set(m["keep"]) | set(m["dont_use"]) == set(hs) and not set(m["keep"]) & set(m["dont_use"])
+    for base in ("nand2_1", "nor2_1", "and2_1", "or2_1", "inv_1", "buf_1", "mux2_1", "conb_1"):
+        assert f"sky130_fd_sc_hs__{base}" in m["keep"]
+    for base in ("nand3_1", "a21oi_1", "xor2_1", "mux2i_1", "nand2b_1", "dfxtp_1", "ebufn_1", "o21ai_1"):
+        assert f"sky130_fd_sc_hs__{base}" in m["dont_use"]
+    for c, ours_c in m["keep"].items():
+        if ours_c != "physical":
+            for o in ours_c.split():
+                assert twin.signatures(hs[c]) & twin.signatures(ours[o]), (c, o)
+    # ours: only the static menu (no dynamic cell, no clocked interface)
+    assert "es_qmux_d3lci_1" in twin.our_dont_use() and "es_ctlif_2" in twin.our_dont_use()
+    assert "es_nand2_1" in twin.our_static_menu() and "es_nand2_1" not in twin.our_dont_use()
+
+
+def test_liberty_models(tmp_path):
+    nl = tmp_path / "n.v"
+    nl.write_text("module top (a, b, y);\n input a, b; output y;\n sky130_fd_sc_hs__nand2_1 u (.A(a), .B(b), .Y(y));\n"
+                  "endmodule\n")
+    text = twin.liberty_models(nl, twin.hs_libs()["tt"], tmp_path / "m.v").read_text()
+    assert "module sky130_fd_sc_hs__nand2_1" in text and "assign Y = " in text
+
+
+def _wave(i_late):
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where(t < 5e-9, -1e-6, i_late)        # ngspice: a drawn supply current is negative
+    return t, i
+
+
+def test_idle_power_positive():
+    t, i = _wave(-0.2e-6)
+    assert transient.idle_power(t, i, 5e-9, 10e-9, 1.8, "x") == pytest.approx(0.36e-6, rel=1e-6)
+
+
+def test_idle_power_refuses_negative():
+    t, i = _wave(+0.3e-6)                        # planted: current flowing back into the supply
+    with pytest.raises(EtchError, match="idle power .* is negative"):
+        transient.idle_power(t, i, 5e-9, 10e-9, 1.8, "shifter_d3l tt zeros_idle")
+
+
+def test_static_deck(tmp_path):
+    """The energy bench's deck: every input port driven, the inputs change only between vectors."""
+    from etchsizer.block import twin_spice
+    ports = [f"d[{i}]" for i in range(16)] + [f"amt[{i}]" for i in range(4)] + ["dir", "rot"] + \
+        [f"y[{i}]" for i in range(16)] + ["VDD", "VSS"]
+    vecs = transient.vector_list()[:3]
+    text, saves = twin_spice.deck(tmp_path / "x.spice", "tt", vecs, ports, tmp_path / "o.data")
+    assert "xtop d_0 " in text and " vdd 0 shifter_static" in text and saves[-1] == "i(vvdd)"
+    with pytest.raises(EtchError, match="no port for"):
+        twin_spice.deck(tmp_path / "x.spice", "tt", vecs, ports[1:], tmp_path / "o.data")
+    assert shifter.golden(0xFFFF, 0, 0, 0) == 0xFFFF
