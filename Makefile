@@ -54,6 +54,17 @@ array: venv tools
 	wait $$p1 && wait $$p2
 	$(PY) -m etchsizer shifter-report
 
+# issue 39: the shifter's static twin (RTL, ORFS's own synthesis) on our platform, on sky130hs and on sky130hs
+# restricted to our static cells' functions, each signed off (DRC, LVS, gate level, STA tt/ss); ours and hs
+# also at transistor level at tt (energy per operation); one after the other (ORFS threads 2; the two
+# transistor-level runs are one ngspice process each). Then reports/shifter.md (needs `make array` first).
+.PHONY: twin
+twin: venv tools
+	$(PY) -m etchsizer block shifter_static --platform ours --threads 2 --spice tt
+	$(PY) -m etchsizer block shifter_static --platform hs --threads 2 --spice tt
+	$(PY) -m etchsizer block shifter_static --platform hs_menu --threads 2
+	$(PY) -m etchsizer shifter-report
+
 # issue 7: reports/library.md (every cell beside the kit's nearest cell on the same bench, the paper's
 # ratios, the CI stage times of the last `make test`: run it after `make test` to include them)
 # REPORT_BEFORE: the commit whose committed figures stand beside this run's (9836b23: before issue 15's redraw)

@@ -95,3 +95,25 @@ def test_static_deck(tmp_path):
     with pytest.raises(EtchError, match="no port for"):
         twin_spice.deck(tmp_path / "x.spice", "tt", vecs, ports[1:], tmp_path / "o.data")
     assert shifter.golden(0xFFFF, 0, 0, 0) == 0xFFFF
+
+
+def test_report_section():
+    """The report's static-twin section from planted figures: each twin with its command, a twin not run says
+    so, the hs twin's missing ss corner is named, and the ratios against the full-hs twin."""
+    from etchsizer.block import report
+    arr = {"d3l": {"design": "shifter_d3l", "command": "python -m etchsizer block shifter_d3l --spice tt,ss",
+                   "cells": 218, "area_um2": 4338.0,
+                   "corners": {"tt": {"evaluation_ns": 1.057, "precharge_ns": 0.7, "cycle_ns": 1.757,
+                                      "energy_op_pj": 9.0, "sta_arrival_ns": 3.0}}}}
+    sta = {"tt": {"worst": 1.82, "amt": 1.82, "d": 1.19, "dir": 1.5, "rot": 1.0, "worst_path": "amt[1] -> y[3]"}}
+    hs = {"run": True, "design": "shifter_static_hs", "command": "python -m etchsizer block shifter_static --platform hs",
+          "cells": 254, "area_um2": 2741.0, "drc": 0, "lvs": "Circuits match uniquely.", "lvs_cells_side": "x",
+          "gate_vectors": 4000, "gate_passed": True, "passed": True, "sta": sta,
+          "sta_note": "tt only: ORFS's sky130hs ships no ss Liberty", "spice": {"tt": {"energy_op_pj": 4.5}}}
+    d = {"arrays": arr, "twins": {"hs": hs, "ours": {"run": False, "command": "python -m etchsizer block "
+                                                     "shifter_static --platform ours"}}}
+    text = "\n".join(report.twin_markdown(d))
+    assert "| static twin, ours | not run |" in text and "--platform ours`" in text
+    assert "| static twin, hs | 254 | 2741.0 | tt | 1.820 | 1.190 | 1.820 |" in text
+    assert "| static twin, hs | 254 | 2741.0 | ss | tt only" in text
+    assert "| shifter_d3l | 0.97 | 1.58 | 2.0 |" in text

@@ -73,7 +73,120 @@ def collect() -> dict:
                           for c, v in r["sta"].items()},
                   "instances": sum(n for m, n in r["instances"].items() if not m.startswith(("es_fill", "es_tap"))),
                   "seconds": r["seconds"]} for k, r in rs.items()}
-    return {"paper": PAPER, "ours": ours, "blocks": blocks}
+    return {"paper": PAPER, "ours": ours, "blocks": blocks, "arrays": arrays(rs, macros), "twins": twins()}
+
+
+ARRAY_COMMAND = "python -m etchsizer block {design} --spice tt,ss"
+
+
+def arrays(rs: dict, macros: dict) -> dict:
+    """The arrays' evaluation, precharge and full cycle (precharge + evaluation, worst of each), their
+    std-cell area (every instance but tap and fill, LEF sizes) and energy per operation (the mean over the
+    seeded random vectors of the energy per cycle, logic and pck tree), per corner."""
+    out = {}
+    for k, r in rs.items():
+        inst = {m: n for m, n in r["instances"].items() if not m.startswith(("es_fill", "es_tap"))}
+        a = {"design": r["design"], "command": ARRAY_COMMAND.format(design=r["design"]),
+             "cells": sum(inst.values()), "area_um2": round(sum(macros[m]["w"] * macros[m]["h"] * n
+                                                               for m, n in inst.items()), 4), "corners": {}}
+        for c, sp in r["spice"].items():
+            rand = [x["energy_pj"]["logic"] + x["energy_pj"]["clock_buffers"] for x in sp["rows"]
+                    if x["tag"].startswith("random")]
+            ev, pre = sp["eval_ps_worst"], sp["precharge_ps_worst"]
+            a["corners"][c] = {"evaluation_ns": ev / 1e3 if ev is not None else None,
+                               "precharge_ns": pre / 1e3 if pre is not None else None,
+                               "cycle_ns": (ev + pre) / 1e3 if ev is not None and pre is not None else None,
+                               "energy_op_pj": sum(rand) / len(rand) if rand else None,
+                               "sta_arrival_ns": r["sta"].get(c, {}).get("arrival_ns")}
+        out[k] = a
+    return out
+
+
+def twins() -> dict:
+    """The static twins' figures from build/block/shifter_static_<platform>/report.json (twin.py); a twin
+    not run is listed with the command that makes it."""
+    from . import twin
+    out = {}
+    for plat in twin.PLATFORMS:
+        p = flow.block_dir(twin.block_name(plat)) / "report.json"
+        if not p.is_file():
+            out[plat] = {"run": False, "command": f"python -m etchsizer block {twin.DESIGN} --platform {plat}"}
+            continue
+        r = json.loads(p.read_text())
+        sta = {c: {g: v[g]["arrival_ns"] for g in twin.STA_GROUPS} | {"worst_path": v["worst"]["path"]}
+               for c, v in r["sta"].items()}
+        sp = {c: {"energy_op_pj": v["energy_op_pj"], "energy_zeros_pj": v["energy_zeros_pj"],
+                  "energy_ones_pj": v["energy_ones_pj"], "settle_ns_worst": (v["settle_ps_worst"] or 0) / 1e3,
+                  "vectors": v["vectors"], "mismatches": v["mismatches"]} for c, v in (r.get("spice") or {}).items()}
+        out[plat] = {"run": True, "design": r["design"], "command": r["command"], "cells": r["cells"],
+                     "area_um2": r["area_um2"], "drc": r["drc_count"], "lvs": r["lvs_verdict"],
+                     "lvs_cells_side": r["lvs_cells_side"], "gate_vectors": r["gate"]["vectors"],
+                     "gate_passed": r["gate"]["passed"], "passed": twin.passed(r), "sta": sta,
+                     "sta_note": r.get("sta_note"), "spice": sp, "instances": r["instances"]}
+    return out
+
+
+def twin_markdown(d: dict) -> list[str]:
+    """The static twins beside the arrays (issue 39)."""
+    A, T = d["arrays"], d["twins"]
+    f = lambda v, n=3: "-" if v is None else f"{v:.{n}f}"
+    L = ["", "## The static twins beside the arrays", "",
+         "The static twin: the shifter's function as RTL (`etchsizer/block/rtl/shifter_static.v`), synthesized by "
+         "ORFS's own Yosys/ABC onto our static cells (ours), onto sky130_fd_sc_hs (hs) and onto sky130_fd_sc_hs "
+         "restricted to the functions of our static cells (hs menu; the mapping: `etchsizer/block/twin.py`); a "
+         "virtual clock of 10 ns, input and output delays 0, 5 fF on every output; STA with the routed SPEF "
+         "(OpenRCX). Worst path: any input to y; data path: d to y. Energy per operation: transistor level "
+         "(Magic extraction with parasitic C, ngspice), the mean over the arrays' 16 seeded random vectors, "
+         "each held one cycle of the arrays' period (6 ns at tt). The arrays: evaluation and precharge as "
+         "in table 3 (worst), the full cycle is their sum; their energy per operation: the mean energy per "
+         "cycle (logic and pck tree) over the same vectors. Std-cell area: every instance but tap and fill "
+         "(and hs decap) at its LEF size.", "",
+         "| form | cells | std-cell area (um2) | corner | worst path (ns) | data path d->y (ns) | amt->y (ns) | "
+         "evaluation (ns) | precharge (ns) | full cycle (ns) | energy/op (pJ) | sign-off | command |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for k, a in A.items():
+        for c, v in a["corners"].items():
+            L.append(f"| {a['design']} array | {a['cells']} | {a['area_um2']:.1f} | {c} | - | - | - | "
+                     f"{f(v['evaluation_ns'])} | {f(v['precharge_ns'])} | {f(v['cycle_ns'])} | "
+                     f"{f(v['energy_op_pj'])} | see the blocks table | `{a['command']}` |")
+    for plat, t in T.items():
+        if not t["run"]:
+            L.append(f"| static twin, {plat} | not run | | | | | | | | | | | `{t['command']}` |")
+            continue
+        so = (f"DRC {t['drc']}, LVS {t['lvs'] or 'no verdict'}, gate {t['gate_vectors']} "
+              f"{'pass' if t['gate_passed'] else 'FAIL'}" + ("" if t["passed"] else " (FAILED)"))
+        corners = sorted(set(t["sta"]) | {"ss"})
+        for c in corners:
+            s = t["sta"].get(c)
+            e = t["spice"].get(c, {}).get("energy_op_pj")
+            if s is None:
+                L.append(f"| static twin, {plat} | {t['cells']} | {t['area_um2']:.1f} | {c} | "
+                         f"{t['sta_note'] or 'not timed'} | | | | | | {f(e)} | {so} | `{t['command']}` |")
+                continue
+            L.append(f"| static twin, {plat} | {t['cells']} | {t['area_um2']:.1f} | {c} | {f(s['worst'])} | "
+                     f"{f(s['d'])} | {f(s['amt'])} | - | - | - | {f(e)} | {so} | `{t['command']}` |")
+    hs = T.get("hs", {})
+    if hs.get("run") and "tt" in hs["sta"]:
+        w = hs["sta"]["tt"]["worst"]
+        L += ["", f"Against the full-hs twin at tt (worst path {w:.3f} ns, {hs['area_um2']:.1f} um2"
+              + (f", {hs['spice']['tt']['energy_op_pj']:.3f} pJ/op" if "tt" in hs["spice"] else "") + "):", "",
+              "| form | full cycle / hs worst path | area / hs area | energy/op / hs energy/op |", "|---|---|---|---|"]
+        eh = hs["spice"].get("tt", {}).get("energy_op_pj")
+        for k, a in A.items():
+            v = a["corners"].get("tt", {})
+            L.append(f"| {a['design']} | {_r(v.get('cycle_ns'), w)} | {_r(a['area_um2'], hs['area_um2'])} | "
+                     f"{_r(v.get('energy_op_pj'), eh)} |")
+        for plat, t in T.items():
+            if t["run"] and plat != "hs" and "tt" in t["sta"]:
+                L.append(f"| static twin, {plat} (worst path) | {_r(t['sta']['tt']['worst'], w)} | "
+                         f"{_r(t['area_um2'], hs['area_um2'])} | {_r(t['spice'].get('tt', {}).get('energy_op_pj'), eh)} |")
+    for plat, t in T.items():
+        if t["run"]:
+            L.append("")
+            L.append(f"- {plat}: LVS cells' side: {t['lvs_cells_side']}; worst path at tt: "
+                     f"{t['sta'].get('tt', {}).get('worst_path', '-')}"
+                     + (f"; {t['sta_note']}" if t["sta_note"] else ""))
+    return L
 
 
 def markdown(d: dict) -> str:
@@ -133,13 +246,20 @@ def markdown(d: dict) -> str:
           "|---|" + "---|" * len(B["d3l"]["seconds"])]
     for k, b in B.items():
         L.append(f"| {b['design']} | " + " | ".join(str(b["seconds"].get(s, "")) for s in sorted(B["d3l"]["seconds"])) + " |")
+    L += twin_markdown(d)
     return "\n".join(L) + "\n"
 
 
+TWINS_JSON = PROJECT / "reports" / "shifter_static.json"
+
+
 def write(out: Path = OUT) -> Path:
+    """reports/shifter.md and .json, and the static twins' figures alone in reports/shifter_static.json."""
     d = collect()
     out.parent.mkdir(parents=True, exist_ok=True)
-    for path, text in ((out, markdown(d)), (out.with_suffix(".json"), json.dumps(d, indent=1) + "\n")):
+    tw = out.parent / TWINS_JSON.name
+    for path, text in ((out, markdown(d)), (out.with_suffix(".json"), json.dumps(d, indent=1) + "\n"),
+                       (tw, json.dumps({"twins": d["twins"], "arrays": d["arrays"]}, indent=1) + "\n")):
         tmp = path.with_suffix(path.suffix + ".tmp")
         tmp.write_text(text)
         os.replace(tmp, path)

@@ -14,7 +14,11 @@ Measured (per vector, then the worst / the steady cycles):
 * evaluation time: pck rising (50 %) to the last output rising through 50 % in that cycle;
 * precharge time: pck falling (50 %) to the last output falling through 50 % (the last row has
   precharged);
-* idle power: the supply current averaged over the last 0.5 ns of the evaluate half, x vdd;
+* idle power: the supply power (VPWR and the pck tree's supply) averaged over the rest of the paper's 100 ns
+  period after the evaluate half, in a run of its own per case (a warm-up cycle, the case twice, the second
+  cycle's evaluate held to the end of the 100 ns period). A negative figure is refused (idle_power). The
+  former measure, the last 0.5 ns of the 3 ns evaluate half, caught the D3L array's all-0 case before it had
+  settled (a current flowing back into VPWR after pck rises) and gave a negative idle power (docs/decisions.md);
 * energy per cycle from VPWR, split into the pck buffer tree (its es_buf_2 cells are given their own
   supply, vclk, found by connectivity from the pck port) and the rest (the logic);
 * power at 10 MHz (the paper's table 1) = energy per cycle x 10 MHz + the idle power for the rest of
@@ -47,6 +51,9 @@ TAIL = (0, 0, 0, 0, "tail")      # the cycle after a run's last vector, whose pr
 # solver settings tried in turn when a run stops with "Timestep too small" (seen at ss, 1 of 21 cycles, in
 # one long run of every vector; the same cycles pass in a short run)
 SOLVERS = (("", TMAX_PS), ("method=gear", TMAX_PS), ("method=gear", 10))
+# the idle runs' maximum step: their figure is an average over the quiet 94 ns hold (their edges are resolved by
+# the truncation-error control; no time is measured in them)
+IDLE_TMAX_PS = 200
 F_PAPER_HZ = 10e6
 
 
@@ -148,18 +155,21 @@ def _pwl(points: list[tuple[float, float]]) -> str:
 
 
 def deck(pex: Path, design: str, corner: str, vecs: list, top_ports: list[str], out_file: Path,
-         options: str = "", tmax_ps: float = TMAX_PS) -> tuple[str, list[str]]:
+         options: str = "", tmax_ps: float = TMAX_PS, hold_s: float = 0.0) -> tuple[str, list[str]]:
+    """``hold_s``: the last cycle's evaluate half is held that much longer (the idle runs)."""
     _, temp, vdd = corner_info(corner)
     half = HALF_NS[corner] * 1e-9
     ramp = RAMP_PS * 1e-12
     period = 2 * half
     n = len(vecs)
-    tstop = n * period
+    tstop = n * period + hold_s
     # pck: 0 in the first half of each cycle
     pck = [(0.0, 0.0)]
     for k in range(n):
         t = k * period + half
         pck += [(t, 0.0), (t + ramp, vdd), (t + half, vdd), (t + half + ramp, 0.0)]
+    if hold_s:
+        pck = pck[:-1]      # the last cycle keeps pck = 1 (PWL holds its last value)
     bits = {}
     for k, (d, a, r, t, _) in enumerate(vecs):
         vals = {f"d{i}": (d >> i) & 1 for i in range(16)}
@@ -228,24 +238,38 @@ def analyse(w: dict, vecs: list, corner: str) -> dict:
         e = {}
         for src, key in (("i(vvdd)", "logic"), ("i(vvclk)", "clock_buffers")):
             e[key] = float(-integral(t, w[src], c0, c0 + period, ends=False) * vdd) * 1e12   # pJ
-        # idle: the supply current averaged over the last 0.5 ns of evaluate (settled)
-        mi = (t >= sample - 0.5e-9) & (t <= sample)
-        idle = -integral(t, w["i(vvdd)"] + w["i(vvclk)"], sample - 0.5e-9, sample, ends=False) / (t[mi][-1] - t[mi][0]) * vdd
         rows.append({"tag": tag, "d": f"{d:04x}", "amount": a, "right": r, "rot": ro, "y": f"{y:04x}",
                      "expected": f"{exp:04x}", "match": y == exp,
                      "eval_ps": (max(ev) - t_rise) * 1e12 if ev and len(ev) == bin(exp).count("1") else None,
-                     "precharge_ps": pre, "energy_pj": e, "idle_w": idle})
+                     "precharge_ps": pre, "energy_pj": e})
     return rows
 
 
-def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[str], wd: Path, name: str):
+def idle_power(t, i_supply, start: float, stop: float, vdd: float, what: str) -> float:
+    """The supply power (W) averaged over [start, stop] (``i_supply``: the supplies' summed ngspice current,
+    negative when drawn). Refuses a negative figure: a circuit at rest draws its leakage from the supply."""
+    tw = t[(t >= start) & (t <= stop)]
+    if len(tw) < 2:
+        raise EtchError(f"{what}: fewer than two time points in the idle window: lengthen the run")
+    p = -integral(t, i_supply, start, stop, ends=False) / (tw[-1] - tw[0]) * vdd
+    if p < 0:
+        raise EtchError(f"{what}: idle power {p:.3g} W is negative (current flows back into the supply): "
+                        "the window is not at rest or the measurement is wrong")
+    return float(p)
+
+
+def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[str], wd: Path, name: str,
+           hold_s: float = 0.0):
     """One ngspice run of ``vecs`` (a warm-up cycle first, a tail cycle last, neither reported). A run that
     stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same circuit
-    and stimulus); the setting used is reported."""
+    and stimulus); the setting used is reported. With ``hold_s`` (an idle run: no tail cycle) the last
+    cycle's evaluate is held that much longer and the run's info carries the idle power over the hold."""
     out = wd / f"{name}.data"
     for k, (opts, tmax) in enumerate(SOLVERS):
         out.unlink(missing_ok=True)
-        d, saves = deck(split, design, corner, vecs, top_ports, out, opts, tmax)
+        if hold_s:
+            tmax = max(tmax, IDLE_TMAX_PS)
+        d, saves = deck(split, design, corner, vecs, top_ports, out, opts, tmax, hold_s)
         (wd / f"{name}.spice").write_text(d)
         t0 = time.perf_counter()
         r = run_batch(wd, f"{name}.spice")
@@ -254,8 +278,13 @@ def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[st
         if out.is_file() and "Timestep too small" not in log:
             w = read_wrdata(out, saves[1:])
             rows = [x for x in analyse(w, vecs, corner) if x["tag"] not in (vecs[0][4], TAIL[4])]
-            return rows, {"run": name, "solver": f"{opts} tmax={tmax}p".strip(), "tries": k + 1,
-                          "seconds": round(time.perf_counter() - t0, 1)}
+            info = {"run": name, "solver": f"{opts} tmax={tmax}p".strip(), "tries": k + 1,
+                    "seconds": round(time.perf_counter() - t0, 1)}
+            if hold_s:
+                end = len(vecs) * 2 * HALF_NS[corner] * 1e-9
+                info["idle_w"] = idle_power(w["t"], w["i(vvdd)"] + w["i(vvclk)"], end, end + hold_s,
+                                            corner_info(corner)[2], f"{design} {corner} {vecs[-1][4]}")
+            return rows, info
         if "Timestep too small" not in log:
             raise ToolError(f"ngspice wrote no {out.name} ({tail(log)}): see {wd}/{name}.log")
     raise ToolError(f"ngspice: timestep too small in {name} with every solver setting ({SOLVERS}): see {wd}/{name}.log")
@@ -282,24 +311,33 @@ def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) 
         r, info = _chunk(split, design, corner, [vecs[0]] + g + [TAIL], top_ports, wd, f"{design}_{corner}_{n}")
         rows += r
         runs.append(info)
+    # idle: the rest of the paper's 100 ns period after each case's steady cycle, in runs of their own
+    hold = 1 / F_PAPER_HZ - 2 * HALF_NS[corner] * 1e-9
+    idle = {}
+    for case in ("zeros", "ones"):
+        v = next(x for x in vecs if x[4] == case)
+        _, info = _chunk(split, design, corner, [vecs[0], v, (*v[:4], f"{case}_idle")], top_ports, wd,
+                         f"{design}_{corner}_idle_{case}", hold_s=hold)
+        idle[case] = info["idle_w"]
+        runs.append(info)
     t_sim = time.perf_counter() - t1
     checked = rows
     steady = {x["tag"]: x for x in rows}
     evals = [x["eval_ps"] for x in checked if x["eval_ps"] is not None]
     pres = [x["precharge_ps"] for x in checked if x["precharge_ps"] is not None]
 
-    def power(row):
+    def power(row, idle_w):
         e = row["energy_pj"]["logic"] + row["energy_pj"]["clock_buffers"]
-        rest = 1 / F_PAPER_HZ - 2 * HALF_NS[corner] * 1e-9
         return {"logic_mw": (row["energy_pj"]["logic"] * 1e-12 * F_PAPER_HZ) * 1e3,
                 "clock_buffers_mw": (row["energy_pj"]["clock_buffers"] * 1e-12 * F_PAPER_HZ) * 1e3,
-                "idle_mw": row["idle_w"] * rest * F_PAPER_HZ * 1e3,
-                "total_mw": (e * 1e-12 * F_PAPER_HZ + row["idle_w"] * rest * F_PAPER_HZ) * 1e3}
+                "idle_mw": idle_w * hold * F_PAPER_HZ * 1e3,
+                "total_mw": (e * 1e-12 * F_PAPER_HZ + idle_w * hold * F_PAPER_HZ) * 1e3}
 
     return {"design": design, "corner": corner, "rows": rows, "clock_tree": tree,
             "vectors": len(checked), "mismatches": sum(not x["match"] for x in checked),
             "eval_ps_worst": max(evals) if evals else None, "precharge_ps_worst": max(pres) if pres else None,
             "energy_zeros_pj": steady["zeros_steady"]["energy_pj"], "energy_ones_pj": steady["ones_steady"]["energy_pj"],
-            "power_10mhz_zeros": power(steady["zeros_steady"]), "power_10mhz_ones": power(steady["ones_steady"]),
+            "power_10mhz_zeros": power(steady["zeros_steady"], idle["zeros"]),
+            "power_10mhz_ones": power(steady["ones_steady"], idle["ones"]), "idle_w": idle,
             "half_period_ns": HALF_NS[corner], "seconds": {"extract": round(t_ext, 1), "simulate": round(t_sim, 1)}, "runs": runs,
             "passed": bool(checked) and all(x["match"] for x in checked)}   # no row checked is no pass
