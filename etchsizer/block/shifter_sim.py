@@ -33,9 +33,32 @@ def vectors(n_words: int = 64, seed: int = 1) -> list[tuple[int, int, int, int]]
     return [(d, k, r, t) for d in words[:n_words] for t in (0, 1) for r in (0, 1) for k in range(shifter.N)]
 
 
+def vector_file(vecs: list) -> str:
+    """The vectors as hex lines: d amt dir rot expected (shifter.golden)."""
+    return "".join(f"{d:04x} {k:x} {r:x} {t:x} {shifter.golden(d, k, r, t):04x}\n" for d, k, r, t in vecs)
+
+
+def vector_loop(apply: str) -> str:
+    """The testbenches' loop over vectors.hex: ``apply`` sets the inputs from vd, vk, vr, vt and waits, then
+    y is compared with the expected word ve (the first ten mismatches printed)."""
+    return f"""    f = $fopen("vectors.hex", "r"); n = 0; bad = 0;
+    while (!$feof(f)) begin
+      code = $fscanf(f, "%h %h %h %h %h\\n", vd, vk, vr, vt, ve);
+      if (code == 5) begin
+        {apply}
+        if (y !== ve) begin
+          bad = bad + 1;
+          if (bad <= 10) $display("MISMATCH d=%h amt=%0d dir=%0d rot=%0d: y=%h expected %h", vd, vk, vr, vt, y, ve);
+        end
+        n = n + 1;
+      end
+    end
+"""
+
+
 def testbench(design: str, vecs: list) -> tuple[str, str]:
     """The testbench and its vector file (hex lines: d amt dir rot expected)."""
-    mem = "\n".join(f"{d:04x} {k:x} {r:x} {t:x} {shifter.golden(d, k, r, t):04x}" for d, k, r, t in vecs)
+    mem = vector_file(vecs).rstrip("\n")
     ports = ", ".join([".pck(pck)"] + [f".d{i}(d[{i}])" for i in range(16)] + [f".amt{i}(amt[{i}])" for i in range(4)]
                       + [".dir(dir)", ".rot(rot)"] + [f".y{i}(y[{i}])" for i in range(16)])
     tb = f"""`timescale 1ns/1ps
@@ -48,21 +71,7 @@ module tb;
   initial begin
     // pck starts at 1 so that the first vector's precharge is an edge of pck
     #1;
-    f = $fopen("vectors.hex", "r"); n = 0; bad = 0;
-    while (!$feof(f)) begin
-      code = $fscanf(f, "%h %h %h %h %h\\n", vd, vk, vr, vt, ve);
-      if (code == 5) begin
-        pck = 0; #{HALF_NS};
-        d = vd; amt = vk; dir = vr[0]; rot = vt[0]; #{HALF_NS};
-        pck = 1; #{HALF_NS};
-        if (y !== ve) begin
-          bad = bad + 1;
-          if (bad <= 10) $display("MISMATCH d=%h amt=%0d dir=%0d rot=%0d: y=%h expected %h", vd, vk, vr, vt, y, ve);
-        end
-        n = n + 1;
-      end
-    end
-    pck = 0; #{HALF_NS};
+{vector_loop(f"pck = 0; #{HALF_NS}; d = vd; amt = vk; dir = vr[0]; rot = vt[0]; #{HALF_NS}; pck = 1; #{HALF_NS};")}    pck = 0; #{HALF_NS};
     $display("VECTORS %0d MISMATCHES %0d", n, bad);
     $finish;
   end

@@ -258,36 +258,42 @@ def idle_power(t, i_supply, start: float, stop: float, vdd: float, what: str) ->
     return float(p)
 
 
-def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[str], wd: Path, name: str,
-           hold_s: float = 0.0):
-    """One ngspice run of ``vecs`` (a warm-up cycle first, a tail cycle last, neither reported). A run that
-    stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same circuit
-    and stimulus); the setting used is reported. With ``hold_s`` (an idle run: no tail cycle) the last
-    cycle's evaluate is held that much longer and the run's info carries the idle power over the hold."""
+def solve(wd: Path, name: str, write_deck, min_tmax_ps: float = 0.0) -> tuple[dict, dict]:
+    """One ngspice run of the deck ``write_deck(options, tmax_ps, out_file)`` returns (text, saved vectors).
+    A run that stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same
+    circuit and stimulus); returns the waves and the run's info (the setting used)."""
     out = wd / f"{name}.data"
     for k, (opts, tmax) in enumerate(SOLVERS):
         out.unlink(missing_ok=True)
-        if hold_s:
-            tmax = max(tmax, IDLE_TMAX_PS)
-        d, saves = deck(split, design, corner, vecs, top_ports, out, opts, tmax, hold_s)
+        tmax = max(tmax, min_tmax_ps)
+        d, saves = write_deck(opts, tmax, out)
         (wd / f"{name}.spice").write_text(d)
         t0 = time.perf_counter()
         r = run_batch(wd, f"{name}.spice")
         log = r.stdout + r.stderr
         (wd / f"{name}.log").write_text(log)
         if out.is_file() and "Timestep too small" not in log:
-            w = read_wrdata(out, saves[1:])
-            rows = [x for x in analyse(w, vecs, corner) if x["tag"] not in (vecs[0][4], TAIL[4])]
-            info = {"run": name, "solver": f"{opts} tmax={tmax}p".strip(), "tries": k + 1,
-                    "seconds": round(time.perf_counter() - t0, 1)}
-            if hold_s:
-                end = len(vecs) * 2 * HALF_NS[corner] * 1e-9
-                info["idle_w"] = idle_power(w["t"], w["i(vvdd)"] + w["i(vvclk)"], end, end + hold_s,
-                                            corner_info(corner)[2], f"{design} {corner} {vecs[-1][4]}")
-            return rows, info
+            return read_wrdata(out, [x for x in saves if x != "time"]), {
+                "run": name, "solver": f"{opts} tmax={tmax}p".strip(), "tries": k + 1,
+                "seconds": round(time.perf_counter() - t0, 1)}
         if "Timestep too small" not in log:
             raise ToolError(f"ngspice wrote no {out.name} ({tail(log)}): see {wd}/{name}.log")
     raise ToolError(f"ngspice: timestep too small in {name} with every solver setting ({SOLVERS}): see {wd}/{name}.log")
+
+
+def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[str], wd: Path, name: str,
+           hold_s: float = 0.0):
+    """One ngspice run of ``vecs`` (a warm-up cycle first, a tail cycle last, neither reported), through
+    solve(). With ``hold_s`` (an idle run: no tail cycle) the last cycle's evaluate is held that much longer
+    and the run's info carries the idle power over the hold."""
+    w, info = solve(wd, name, lambda opts, tmax, out: deck(split, design, corner, vecs, top_ports, out, opts, tmax,
+                                                          hold_s), IDLE_TMAX_PS if hold_s else 0.0)
+    rows = [x for x in analyse(w, vecs, corner) if x["tag"] not in (vecs[0][4], TAIL[4])]
+    if hold_s:
+        end = len(vecs) * 2 * HALF_NS[corner] * 1e-9
+        info["idle_w"] = idle_power(w["t"], w["i(vvdd)"] + w["i(vvclk)"], end, end + hold_s,
+                                    corner_info(corner)[2], f"{design} {corner} {vecs[-1][4]}")
+    return rows, info
 
 
 def run(gds: Path, design: str, corner: str, wd: Path, pex: Path | None = None) -> dict:

@@ -43,7 +43,7 @@ from ..errors import EtchError
 from ..signoff import magic as smagic
 from ..signoff._run import run_stage, tail
 from ..tools import BUILD, which
-from . import allcells, flow, platform, shifter
+from . import allcells, flow, platform, shifter, shifter_sim
 
 DESIGN = "shifter_static"
 RTL = Path(__file__).resolve().parent / "rtl" / f"{DESIGN}.v"
@@ -83,7 +83,7 @@ def vectors(n: int = GATE_VECTORS, seed: int = GATE_SEED) -> list[tuple[int, int
 def testbench(vecs: list) -> tuple[str, str]:
     """A static testbench of module shifter_static (ports d[15:0], amt[3:0], dir, rot, y[15:0]) and its
     vector file (hex lines: d amt dir rot expected): each vector is held 10 ns, then y is compared."""
-    mem = "\n".join(f"{d:04x} {k:x} {r:x} {t:x} {shifter.golden(d, k, r, t):04x}" for d, k, r, t in vecs) + "\n"
+    mem = shifter_sim.vector_file(vecs)
     tb = f"""`timescale 1ns/1ps
 module tb;
   reg [15:0] d = 0; reg [3:0] amt = 0; reg dir = 0, rot = 0;
@@ -92,19 +92,7 @@ module tb;
   integer f, n, bad, code;
   {DESIGN} dut (.d(d), .amt(amt), .dir(dir), .rot(rot), .y(y));
   initial begin
-    f = $fopen("vectors.hex", "r"); n = 0; bad = 0;
-    while (!$feof(f)) begin
-      code = $fscanf(f, "%h %h %h %h %h\\n", vd, vk, vr, vt, ve);
-      if (code == 5) begin
-        d = vd; amt = vk; dir = vr[0]; rot = vt[0]; #10;
-        if (y !== ve) begin
-          bad = bad + 1;
-          if (bad <= 10) $display("MISMATCH d=%h amt=%0d dir=%0d rot=%0d: y=%h expected %h", vd, vk, vr, vt, y, ve);
-        end
-        n = n + 1;
-      end
-    end
-    $display("VECTORS %0d MISMATCHES %0d", n, bad);
+{shifter_sim.vector_loop("d = vd; amt = vk; dir = vr[0]; rot = vt[0]; #10;")}    $display("VECTORS %0d MISMATCHES %0d", n, bad);
     $finish;
   end
 endmodule

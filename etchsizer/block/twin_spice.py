@@ -17,11 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..errors import EtchError, ToolError
+from ..errors import EtchError
 from ..sim.session import corner_info, models
-from ..sim.spiceinit import run_batch
 from ..sim.waves import crossings, integral, window
-from ..signoff._run import tail
 from . import shifter, transient
 from .twin import DESIGN
 
@@ -98,23 +96,9 @@ def analyse(w: dict, vecs: list, corner: str) -> list[dict]:
 
 
 def _chunk(pex: Path, corner: str, vecs: list, top_ports: list[str], wd: Path, name: str):
-    """One ngspice run; "Timestep too small" retries with transient.SOLVERS as the arrays' runs do."""
-    out = wd / f"{name}.data"
-    for k, (opts, tmax) in enumerate(transient.SOLVERS):
-        out.unlink(missing_ok=True)
-        text, saves = deck(pex, corner, vecs, top_ports, out, opts, tmax)
-        (wd / f"{name}.spice").write_text(text)
-        t0 = time.perf_counter()
-        r = run_batch(wd, f"{name}.spice")
-        log = r.stdout + r.stderr
-        (wd / f"{name}.log").write_text(log)
-        if out.is_file() and "Timestep too small" not in log:
-            w = transient.read_wrdata(out, saves)
-            return analyse(w, vecs, corner), {"run": name, "solver": f"{opts} tmax={tmax}p".strip(), "tries": k + 1,
-                                              "seconds": round(time.perf_counter() - t0, 1)}
-        if "Timestep too small" not in log:
-            raise ToolError(f"ngspice wrote no {out.name} ({tail(log)}): see {wd}/{name}.log")
-    raise ToolError(f"ngspice: timestep too small in {name} with every solver setting: see {wd}/{name}.log")
+    """One ngspice run (transient.solve: the arrays' solver retries)."""
+    w, info = transient.solve(wd, name, lambda opts, tmax, out: deck(pex, corner, vecs, top_ports, out, opts, tmax))
+    return analyse(w, vecs, corner), info
 
 
 def run(gds: Path, corner: str, wd: Path, pex: Path | None = None) -> dict:
