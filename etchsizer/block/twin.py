@@ -378,15 +378,24 @@ def sta(res: Path, lib: Path, wd: Path, corner: str) -> dict:
     return out
 
 
-def hs_cells_spice(layout_spice: Path, out: Path) -> Path:
+def hs_cells_spice(layout_spice: Path, pwr_v: Path, out: Path) -> Path:
     """The cells' side of the hs LVS: every subcircuit of the block's extraction except the top, i.e. the kit's
-    hs cells as Magic extracts them from the kit's GDS (no hs schematic is on this machine)."""
+    hs cells as Magic extracts them from the kit's GDS (no hs schematic is on this machine), and an empty
+    subcircuit (its LEF pins) for each cell of the powered netlist that has no device and so no subcircuit in
+    the extraction (tap and fill), as our platform's es_tap and es_fill schematics are empty."""
     text = Path(layout_spice).read_text()
     subs = re.findall(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
     blocks = [m.group(0) for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I)
               if m.group(1) != DESIGN]
     if not blocks or len(blocks) != len(subs) - 1:
         raise EtchError(f"{layout_spice}: expected the top {DESIGN} and its cells as subcircuits")
+    have = set(subs)
+    used = sorted(set(re.findall(r"^\s*(sky130_fd_sc_hs__\w+)\s+\S+\s*\(", Path(pwr_v).read_text(), re.M)) - have)
+    macros = platform.lef_macros(hs_dir() / "lef" / "sky130_fd_sc_hs_merged.lef")
+    for c in used:
+        if c not in macros:
+            raise EtchError(f"{c} (in {pwr_v}) is not in the hs LEF")
+        blocks.append(f".subckt {c} {' '.join(macros[c]['pins'])}\n.ends\n")
     out.write_text("* hs cells as extracted by Magic from the kit's GDS (etchsizer/block/twin.py)\n" + "".join(blocks))
     return out
 
@@ -412,9 +421,9 @@ def signoff(plat: str, res: Path, wd: Path, times: dict, out=sys.stdout) -> dict
         cs = flow.cell_schematics(library.names(), wd / "lvs")
         lvs_note = "our cells' schematics"
     else:
-        cs = hs_cells_spice(ext, wd / "lvs" / "hs_cells.spice")
-        lvs_note = ("the hs cells' own Magic extraction (no sky130_fd_sc_hs SPICE/CDL on this machine): "
-                    "routing and instance connectivity only")
+        cs = hs_cells_spice(ext, pwr, wd / "lvs" / "hs_cells.spice")
+        lvs_note = ("the hs cells' own Magic extraction (no sky130_fd_sc_hs SPICE/CDL on this machine), tap and "
+                    "fill empty: routing and instance connectivity only")
     lv = timed("netgen_lvs", lambda: flow.lvs(ext, cs, pwr, DESIGN, wd / "lvs"))
     lv["cells_side"] = lvs_note
     flow._say(out, f"block {name}: LVS {lv['verdict'] or 'no verdict'} (cells: {lvs_note})"
