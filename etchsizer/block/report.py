@@ -155,7 +155,7 @@ def twin_markdown(d: dict) -> list[str]:
             continue
         so = (f"DRC {t['drc']}, LVS {t['lvs'] or 'no verdict'}, gate {t['gate_vectors']} "
               f"{'pass' if t['gate_passed'] else 'FAIL'}" + ("" if t["passed"] else " (FAILED)"))
-        corners = sorted(set(t["sta"]) | {"ss"})
+        corners = ["tt", "ss"] + sorted(set(t["sta"]) - {"tt", "ss"})
         for c in corners:
             s = t["sta"].get(c)
             e = t["spice"].get(c, {}).get("energy_op_pj")
@@ -259,7 +259,7 @@ def write(out: Path = OUT) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     tw = out.parent / TWINS_JSON.name
     for path, text in ((out, markdown(d)), (out.with_suffix(".json"), json.dumps(d, indent=1) + "\n"),
-                       (tw, json.dumps({"twins": d["twins"], "arrays": d["arrays"]}, indent=1) + "\n")):
+                       (tw, json.dumps({"twins": d["twins"]}, indent=1) + "\n")):
         tmp = path.with_suffix(path.suffix + ".tmp")
         tmp.write_text(text)
         os.replace(tmp, path)

@@ -826,3 +826,43 @@ whose bar ends within the precharge, left of IN2's pin window. At nf_pre 1 the p
 shares with the keeper: that strap joins the core's X li1 and IN2's contact moves right of it. Z's pin then goes to
 the next grid point of the inverter's band li1 (7.92 um). 19 sites at committed sizes (20 with the in2_shift retry,
 which is dropped: no finger combination needs it); all 81 finger-count combinations draw with every pin passing.
+
+## 2026-12-18 — The shifter's static twin, and the D3L array's negative idle power (issue 39)
+
+**The twin.** `etchsizer/block/rtl/shifter_static.v` writes the arrays' function as RTL (a right operation is the
+left rotate by 16 - amt of the word, a shift then masks the bits that wrapped around); 4,000 seeded vectors
+against `shifter.golden` in iverilog (tests/test_twin.py). `block/twin.py` hands it to ORFS's own Yosys/ABC on
+three platforms: ours (our platform, DONT_USE: the dynamic cells and the clocked es_ctlif_*), sky130hs as ORFS
+ships it (its config copied with KLAYOUT_TECH_FILE pointed at sky130hd.lyt, for the merged GDS's routing
+layers), and sky130hs restricted to our static menu. The menu's mapping is decided on the Liberty functions:
+a hs cell stays when the set of its outputs' truth tables equals that of one of our static cells under some
+order of its inputs; sequential, three-state and wider cells, and every other function, go into DONT_USE (57
+hs cells kept: and2, or2, nand2, nor2, mux2, inv/clkinv/delay inverters, buf/clkbuf/delay buffers, conb,
+decap, diode; 320 not). Constraint: a virtual clock of the arrays' 10 ns, input and output delays 0 (an
+arrival is the path's delay), 5 fF per output; so synthesis and repair are not pushed for speed, as the
+arrays are not resized either.
+
+- Floorplan: CORE_UTILIZATION 30 with ORFS's default CORE_MARGIN (1 um) left two met3 spacing violations
+  near the die edge that the detailed router did not clear (16 iterations, about a minute per stubborn-tiles
+  pass); with allcells' margin of 4.8 um the route is clean in one minute.
+- LVS on hs: this machine's kit has no sky130_fd_sc_hs SPICE or CDL. The cells' side is the cells' own
+  extraction (the subcircuits of the block's Magic extraction) plus an empty subcircuit for tap and fill
+  (no devices, so no subcircuit in the extraction; the first run failed pin matching on them). This checks
+  the routing and the instances' connections only, not the cells.
+- Gate level on hs: models written from the hs Liberty functions (combinational cells only).
+- STA on hs: tt only; ORFS's sky130hs has tt_025C and tt_100C Liberty files, no ss.
+- Energy per operation (`block/twin_spice.py`): each of the arrays' vectors (transient.vector_list) held one
+  array cycle (6 ns at tt), the energy from VPWR over it; the mean over the 16 seeded random vectors. For a
+  static block the energy depends on the transition from the vector before, so each ngspice run starts with
+  one period of the vector before its first. The arrays' energy per operation in the report is the mean of
+  their random vectors' energy per cycle (logic and pck tree).
+
+**The negative idle power.** transient.py took the idle power as the supply current averaged over the last
+0.5 ns of the 3 ns evaluate half. In the D3L array's all-0 case a current flows back into VPWR after pck rises
+(36 uA 1 ns after the edge, halving about every 0.25 ns, +0.36 uA still at the end of the half; the same in a
+gear-method run, so not trapezoidal ringing, although the trap runs also ring at +-40 uA from point to point);
+its average over the window was -0.83 uA, i.e. a negative idle power. The window was not at rest. The idle
+power is now the supply power (VPWR and the pck tree) averaged over the rest of the paper's 100 ns period,
+in a run of its own per case (warm-up, the case twice, the second evaluate held to 100 ns), and
+`transient.idle_power` refuses a negative figure. On the D3L extraction of the regen worktree at tt (maximum
+step 20 ps): all 0 0.184 uW, all 1 0.724 uW.
