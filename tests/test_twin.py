@@ -117,3 +117,22 @@ def test_report_section():
     assert "| static twin, hs | 254 | 2741.0 | tt | 1.820 | 1.190 | 1.820 |" in text
     assert "| static twin, hs | 254 | 2741.0 | ss | tt only" in text
     assert "| shifter_d3l | 0.97 | 1.58 | 2.0 |" in text
+
+
+def test_twin_config(tmp_path, monkeypatch):
+    """The hs twin's config: ORFS's own synthesis from our RTL, the fixed routing seed, no DONT_USE on full hs,
+    the KLayout tech file retargeted in the platform copy; the SDC's virtual clock with zero IO delays."""
+    import re
+    from etchsizer.block import flow
+    monkeypatch.setattr(flow, "block_dir", lambda design: tmp_path / design)
+    p = twin.prepare("hs")
+    cfg = (p["dir"] / "design" / "config.mk").read_text()
+    assert f"export VERILOG_FILES = {twin.RTL}" in cfg and "SYNTH_NETLIST_FILES" not in cfg
+    assert re.search(rf"^export OR_SEED = {flow.OR_SEED}$", cfg, re.M)
+    assert re.search(r"^export DONT_USE_CELLS = $", cfg, re.M) and "export PLATFORM = sky130hs" in cfg
+    plat = (p["dir"] / "platform" / "config.mk").read_text()
+    assert "sky130hd/sky130hd.lyt" in plat and "$(PLATFORM_DIR)/$(PLATFORM).lyt" not in plat
+    sdc = (p["dir"] / "design" / "shifter_static.sdc").read_text()
+    assert "create_clock -name vclk -period 10" in sdc and "set_input_delay 0 -clock vclk [all_inputs]" in sdc
+    with pytest.raises(EtchError, match="unknown platform"):
+        twin.block_name("nokit")
