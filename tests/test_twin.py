@@ -136,3 +136,34 @@ def test_twin_config(tmp_path, monkeypatch):
     assert "create_clock -name vclk -period 10" in sdc and "set_input_delay 0 -clock vclk [all_inputs]" in sdc
     with pytest.raises(EtchError, match="unknown platform"):
         twin.block_name("nokit")
+
+
+def test_array_power_takes_the_idle_runs(tmp_path, monkeypatch):
+    """transient.run: the 10 MHz power's idle part comes from the idle runs (one per case, held to 100 ns), and
+    a negative idle power from such a run stops it (planted)."""
+    net = "\n".join([".subckt es_buf_2 VGND VPWR VPB VNB A Y", ".ends", ".subckt top VDD VSS pck y0",
+                     "Xb0 VSS VDD VDD VSS pck n1 es_buf_2", ".ends"])
+    pex = tmp_path / "top.pex.spice"
+    pex.write_text(net + "\n")
+    calls = []
+
+    def fake(split, design, corner, vecs, ports, wd, name, hold_s=0.0, idle=(2e-7, 5e-7)):
+        calls.append((name, hold_s))
+        rows = [{"tag": v[4], "match": True, "eval_ps": 100.0, "precharge_ps": 50.0,
+                 "energy_pj": {"logic": 1.0, "clock_buffers": 0.5}} for v in vecs[1:] if v[4] != "tail"]
+        info = {"run": name}
+        if hold_s:
+            if idle is None:
+                raise EtchError("top tt zeros_idle: idle power -1e-07 W is negative (planted)")
+            info["idle_w"] = idle[0] if "zeros" in name else idle[1]
+        return rows, info
+
+    monkeypatch.setattr(transient, "_chunk", fake)
+    r = transient.run(tmp_path / "x.gds", "top", "tt", tmp_path / "w", pex)
+    hold = 1 / transient.F_PAPER_HZ - 2 * transient.HALF_NS["tt"] * 1e-9
+    assert [h for _, h in calls if h] == [hold, hold] and r["idle_w"] == {"zeros": 2e-7, "ones": 5e-7}
+    assert r["power_10mhz_zeros"]["idle_mw"] == pytest.approx(2e-7 * hold * transient.F_PAPER_HZ * 1e3)
+    assert r["power_10mhz_ones"]["total_mw"] == pytest.approx((1.5e-12 * 1e7 + 5e-7 * hold * 1e7) * 1e3)
+    monkeypatch.setattr(transient, "_chunk", lambda *a, **k: fake(*a, **k, idle=None))
+    with pytest.raises(EtchError, match="negative"):
+        transient.run(tmp_path / "x.gds", "top", "tt", tmp_path / "w2", pex)

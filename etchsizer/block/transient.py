@@ -51,9 +51,6 @@ TAIL = (0, 0, 0, 0, "tail")      # the cycle after a run's last vector, whose pr
 # solver settings tried in turn when a run stops with "Timestep too small" (seen at ss, 1 of 21 cycles, in
 # one long run of every vector; the same cycles pass in a short run)
 SOLVERS = (("", TMAX_PS), ("method=gear", TMAX_PS), ("method=gear", 10))
-# the idle runs' maximum step: their figure is an average over the quiet 94 ns hold (their edges are resolved by
-# the truncation-error control; no time is measured in them)
-IDLE_TMAX_PS = 200
 F_PAPER_HZ = 10e6
 
 
@@ -258,14 +255,13 @@ def idle_power(t, i_supply, start: float, stop: float, vdd: float, what: str) ->
     return float(p)
 
 
-def solve(wd: Path, name: str, write_deck, min_tmax_ps: float = 0.0) -> tuple[dict, dict]:
+def solve(wd: Path, name: str, write_deck) -> tuple[dict, dict]:
     """One ngspice run of the deck ``write_deck(options, tmax_ps, out_file)`` returns (text, saved vectors).
     A run that stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same
     circuit and stimulus); returns the waves and the run's info (the setting used)."""
     out = wd / f"{name}.data"
     for k, (opts, tmax) in enumerate(SOLVERS):
         out.unlink(missing_ok=True)
-        tmax = max(tmax, min_tmax_ps)
         d, saves = write_deck(opts, tmax, out)
         (wd / f"{name}.spice").write_text(d)
         t0 = time.perf_counter()
@@ -287,7 +283,7 @@ def _chunk(split: Path, design: str, corner: str, vecs: list, top_ports: list[st
     solve(). With ``hold_s`` (an idle run: no tail cycle) the last cycle's evaluate is held that much longer
     and the run's info carries the idle power over the hold."""
     w, info = solve(wd, name, lambda opts, tmax, out: deck(split, design, corner, vecs, top_ports, out, opts, tmax,
-                                                          hold_s), IDLE_TMAX_PS if hold_s else 0.0)
+                                                          hold_s))
     rows = [x for x in analyse(w, vecs, corner) if x["tag"] not in (vecs[0][4], TAIL[4])]
     if hold_s:
         end = len(vecs) * 2 * HALF_NS[corner] * 1e-9

@@ -864,5 +864,10 @@ gear-method run, so not trapezoidal ringing, although the trap runs also ring at
 its average over the window was -0.83 uA, i.e. a negative idle power. The window was not at rest. The idle
 power is now the supply power (VPWR and the pck tree) averaged over the rest of the paper's 100 ns period,
 in a run of its own per case (warm-up, the case twice, the second evaluate held to 100 ns), and
-`transient.idle_power` refuses a negative figure. On the D3L extraction of the regen worktree at tt (maximum
-step 20 ps): all 0 0.184 uW, all 1 0.724 uW.
+`transient.idle_power` refuses a negative figure. On the D3L extraction of the regen worktree at tt: all 0
+0.184 uW, all 1 0.724 uW (the vectors' maximum step, 20 ps; 346 and 352 s a run). The all-1 case is far from
+rest for tens of ns: its supply current falls from 3.2 uA in the first ns of the hold to 0.17 uA in the last
+34 ns, so only the whole hold gives the 10 MHz figure. The step matters: at 200 ps the all-1 run gave 0.354 uW
+(its evaluate edge, and so the state the hold starts from, differ), at 50 ps 0.712 uW (125 s). The idle runs
+keep the vectors' 20 ps: two more runs of about 6 minutes per corner in `make array` (the corners run in
+parallel); 50 ps would take about a third of that at 1.7 % on this figure.
