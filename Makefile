@@ -55,14 +55,15 @@ array: venv tools
 	$(PY) -m etchsizer shifter-report
 
 # issue 39: the shifter's static twin (RTL, ORFS's own synthesis) on our platform, on sky130hs and on sky130hs
-# restricted to our static cells' functions, each signed off (DRC, LVS, gate level, STA tt/ss); ours and hs
-# also at transistor level at tt (energy per operation); one after the other (ORFS threads 2; the two
-# transistor-level runs are one ngspice process each). Then reports/shifter.md (needs `make array` first).
+# restricted to our static cells' functions, each signed off (Magic DRC, netgen LVS, gate level, STA at tt and,
+# ours only, ss: ORFS's sky130hs has no ss Liberty) and simulated at transistor level (energy per operation; ours
+# at tt and ss, one ngspice process per corner). One block after the other (ORFS threads 2). Then
+# reports/shifter.md (it needs `make array`'s two arrays).
 .PHONY: twin
 twin: venv tools
-	$(PY) -m etchsizer block shifter_static --platform ours --threads 2 --spice tt
+	$(PY) -m etchsizer block shifter_static --platform ours --threads 2 --spice tt,ss
 	$(PY) -m etchsizer block shifter_static --platform hs --threads 2 --spice tt
-	$(PY) -m etchsizer block shifter_static --platform hs_menu --threads 2
+	$(PY) -m etchsizer block shifter_static --platform hs_menu --threads 2 --spice tt
 	$(PY) -m etchsizer shifter-report
 
 # issue 7: reports/library.md (every cell beside the kit's nearest cell on the same bench, the paper's

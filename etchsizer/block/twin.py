@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import itertools
 import json
-import os
 import random
 import re
 import shutil
@@ -400,6 +399,15 @@ def hs_cells_spice(layout_spice: Path, pwr_v: Path, out: Path) -> Path:
     return out
 
 
+def timed_call(times: dict, key: str, fn, name: str, out):
+    """fn(), its seconds recorded in times[key] and printed."""
+    t0 = time.perf_counter()
+    r = fn()
+    times[key] = round(time.perf_counter() - t0, 1)
+    flow._say(out, f"block {name}: {key:<14} {times[key]:7.1f} s")
+    return r
+
+
 def signoff(plat: str, res: Path, wd: Path, times: dict, out=sys.stdout) -> dict:
     gds = res / "6_final.gds"
     if not gds.is_file():
@@ -407,11 +415,7 @@ def signoff(plat: str, res: Path, wd: Path, times: dict, out=sys.stdout) -> dict
     name = block_name(plat)
 
     def timed(key, fn):
-        t0 = time.perf_counter()
-        r = fn()
-        times[key] = round(time.perf_counter() - t0, 1)
-        flow._say(out, f"block {name}: {key:<14} {times[key]:7.1f} s")
-        return r
+        return timed_call(times, key, fn, name, out)
 
     drc = timed("magic_drc", lambda: smagic.drc(gds, DESIGN, wd / "drc"))
     flow._say(out, f"block {name}: {drc['verdict']}")
@@ -478,13 +482,18 @@ def run(plat: str, threads: int = 2, spice_corners: list[str] | None = None, out
     res = flow.results_dir(bd, name, orfs_platform(plat))
     so = signoff(plat, res, bd / "signoff", times, out)
     sp = {}
-    for c in spice_corners or []:
-        from . import twin_spice
-        t0 = time.perf_counter()
-        sp[c] = twin_spice.run(Path(so["gds"]), c, bd / "signoff" / "spice")
-        times[f"spice_{c}"] = round(time.perf_counter() - t0, 1)
-        flow._say(out, f"block {name}: ngspice {c}: {sp[c]['vectors']} vectors, {sp[c]['mismatches']} mismatches, "
-                  f"energy per operation {sp[c]['energy_op_pj']:.3f} pJ (mean of the seeded random vectors)")
+    if spice_corners:
+        # one extraction, then one ngspice process per corner, in parallel (as flow.spice does for the arrays)
+        from concurrent.futures import ThreadPoolExecutor
+        from . import transient, twin_spice
+        wd = bd / "signoff" / "spice"
+        pex = timed_call(times, "magic_pex", lambda: transient.extract_pex(Path(so["gds"]), DESIGN, wd), name, out)
+        with ThreadPoolExecutor(max_workers=len(spice_corners)) as ex:
+            sp = timed_call(times, "spice", lambda: dict(zip(spice_corners, ex.map(
+                lambda c: twin_spice.run(Path(so["gds"]), c, wd, pex), spice_corners))), name, out)
+        for c, r in sp.items():
+            flow._say(out, f"block {name}: ngspice {c}: {r['vectors']} vectors, {r['mismatches']} mismatches, "
+                      f"energy per operation {r['energy_op_pj']:.3f} pJ (mean of the seeded random vectors)")
     logic, area = cell_area(res, plat)
     times["total"] = round(time.perf_counter() - t_all, 1)
     cmd = f"python -m etchsizer block {DESIGN} --platform {plat}" + (
