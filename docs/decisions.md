@@ -857,6 +857,21 @@ arrays are not resized either.
   one period of the vector before its first. The arrays' energy per operation in the report is the mean of
   their random vectors' energy per cycle (logic and pck tree).
 
+Figures (this branch, 2026-12-18; `make twin`'s three commands; reports/shifter_static.json):
+
+| twin | cells | std-cell area um2 | worst path tt / ss (ns) | d -> y tt / ss (ns) | energy/op tt (ss) pJ |
+|---|---|---|---|---|---|
+| ours | 289 | 2909.1 | 3.555 / 4.878 (amt[1] -> y[15]) | 1.851 / 2.686 | 6.499 (5.142) |
+| hs | 234 | 2312.9 | 2.276 / - (amt[1] -> y[9]) | 1.100 / - | 5.485 |
+| hs menu | 313 | 2602.2 | 2.270 / - (amt[0] -> y[2]) | 1.153 / - | 6.521 |
+
+Each: Magic DRC 0, netgen "Circuits match uniquely." (hs: routing only, above), 4,000 gate-level vectors of
+the routed netlist pass, 20 transistor-level vectors match golden. ORFS make 118-181 s a twin on 2 threads;
+the transistor-level run 450-580 s a corner (one process). These differ from the issue's first try (ours 356
+cells, 2.78 ns; hs 254 cells, 1.82 ns), which had another constraint; here the 10 ns clock leaves repair_timing
+nothing to do. The transistor-level settling time (inputs' 50 % to the last output's 50 %) stays below the
+STA worst path: ours 2.85 ns at tt, hs 2.04 ns.
+
 **The negative idle power.** transient.py took the idle power as the supply current averaged over the last
 0.5 ns of the 3 ns evaluate half. In the D3L array's all-0 case a current flows back into VPWR after pck rises
 (36 uA 1 ns after the edge, halving about every 0.25 ns, +0.36 uA still at the end of the half; the same in a
