@@ -256,8 +256,8 @@ def idle_power(t, i_supply, start: float, stop: float, vdd: float, what: str) ->
 
 
 def solve(wd: Path, name: str, write_deck) -> tuple[dict, dict]:
-    """One ngspice run of the deck ``write_deck(options, tmax_ps, out_file)`` returns (text, saved vectors).
-    A run that stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same
+    """One ngspice run of the deck that ``write_deck(options, tmax_ps, out_file)`` gives (its text and its saved
+    vectors). A run that stops with "Timestep too small" is repeated with the next solver setting of SOLVERS (the same
     circuit and stimulus); returns the waves and the run's info (the setting used)."""
     out = wd / f"{name}.data"
     for k, (opts, tmax) in enumerate(SOLVERS):
