@@ -57,6 +57,7 @@ prints the rows and exits non-zero.
 | `check` | signs off every cell in parallel (up to nproc): builds every cell, runs Magic DRC and the kit's KLayout deck once over all the cells' contexts (`signoff/batch.py`), then each cell's other stages. Writes `build/reports/<cell>.json` and prints the table |
 | `array` | the abutment array with Magic DRC, KLayout DRC and our check (`build/reports/abut_array.json`), then the blocks `allcells`, `shifter_d3l`, `shifter_dom` through ORFS and sign-off (the shifters also in ngspice at tt and ss), then `reports/shifter.md` |
 | `block` | one block (`BLOCK=allcells`, `shifter_d3l` or `shifter_dom`) through ORFS and its sign-off |
+| `twin` | the shifter's static twin (issue 39): its RTL through ORFS's own synthesis on our platform, on sky130hs and on sky130hs restricted to our static cells' functions, each signed off and simulated at transistor level, then `reports/shifter.md` (after `make array`) and `reports/shifter_static.json` |
 | `bench` | prints the CI cost model of the last `make test` (`python -m etchsizer cost`: CPU seconds per stage, per cell, and the two-core time projected at 100 cells), then the seconds per cell and stage of the sign-off, and the whole library's wall time at nproc and at 2 processes |
 | `size` / `size-apply` | the sizing loop on every dynamic cell (Pareto sets in `reports/pareto/`; `size-apply` also writes the chosen sizes) |
 | `bench-size` | prints the sizing loop's seconds per candidate (draw, extract, simulate), candidates per minute, model loads, and a full sizing's wall time |
@@ -313,6 +314,15 @@ planted cut nets (allcells, shifter_d3l) still fail LVS.
     (d = 0000 and FFFF, amount 0, left, shift) and 16 seeded random vectors at tt and ss; the es_buf_2 tree
     on pck gets its own supply so that its energy is split from the logic's. `reports/shifter.md` sets the
     results beside the paper's tables 1-3 (ratios only; no pass mark).
+    The idle power is the supply power over the rest of the paper's 100 ns period, in a run of its own per
+    case; a negative figure stops the run (issue 39, docs/decisions.md).
+- `shifter_static` (`etchsizer/block/twin.py`, `--platform ours|hs|hs_menu`, issue 39): the static twin, the
+  same function as RTL (`etchsizer/block/rtl/shifter_static.v`, 4,000 seeded vectors against the golden model
+  in CI) synthesized by ORFS's Yosys/ABC on our static cells, on sky130hs, or on the hs cells whose Liberty
+  functions are those of our static cells; Magic DRC, netgen LVS (hs: against the cells' own extraction, the
+  kit here has no hs schematics), the routed netlist at gate level, OpenSTA with the routed SPEF (tt and ss;
+  hs tt only), energy per operation at transistor level (`block/twin_spice.py`, the arrays' vectors).
+  `reports/shifter.md` sets the twins beside the arrays.
 
 ## LVS port order and device sizes (issue 31)
 
