@@ -30,6 +30,7 @@ SCALE = {
     "test_block": "cells", "test_shifter": "fixed", "test_runfolders": "fixed", "test_registry": "cells",
     "test_newfamily": "fixed", "test_planted": "fixed", "test_routed": "fixed",
     "test_lvt": "fixed",
+    "test_twin": "fixed",
 }
 TARGET_CELLS = 100
 TARGET_CORES = 2
