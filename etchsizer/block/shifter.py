@@ -44,6 +44,7 @@ from . import allcells
 N = 16
 ROWS = 5
 FORMS = {"shifter_d3l": "es_qmux_d3lci_1", "shifter_dom": "es_qmux_dom_1"}
+STATIC_DESIGN = "shifter_static"   # the static twin of the arrays (twin.py, twin_spice.py; issue 39)
 CLOCK_PORT = "pck"
 CLOCK_PERIOD_NS = 10.0
 MAX_FANOUT = 8

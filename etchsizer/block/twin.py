@@ -44,7 +44,7 @@ from ..signoff._run import run_stage, tail
 from ..tools import BUILD, which
 from . import allcells, flow, platform, shifter, shifter_sim
 
-DESIGN = "shifter_static"
+DESIGN = shifter.STATIC_DESIGN
 RTL = Path(__file__).resolve().parent / "rtl" / f"{DESIGN}.v"
 PLATFORMS = ("ours", "hs", "hs_menu")
 PERIOD_NS = shifter.CLOCK_PERIOD_NS

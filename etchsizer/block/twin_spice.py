@@ -21,7 +21,7 @@ from ..errors import EtchError
 from ..sim.session import corner_info, models
 from ..sim.waves import crossings, integral, window
 from . import shifter, transient
-from .twin import DESIGN
+from .shifter import STATIC_DESIGN as DESIGN
 
 N = shifter.N
 
