@@ -550,6 +550,15 @@ goes (its transients' settling tails at the 10 ps step cap) and what a coarser c
   cell in a run folder; but under the compact template no lvt N finger fits (0.625 um where two licons need 0.70,
   docs/decisions.md), so `pd_lvt: true` is refused with those figures and the unmet list has the row.
 - The geometry digest of issue 34 (views/digest/, `tests/test_views.py`) is in; the rest of issue 34 is not.
+- Issue 39 (the shifter's static twin), in part: the twin as RTL through ORFS on our platform, sky130hs and the hs
+  menu, signed off, timed and simulated at transistor level (`make twin`), and the arrays' idle power measured
+  over the rest of the period (it was negative: docs/decisions.md). `reports/shifter.md`'s twin section: the
+  arrays rerun on the sized cells (`python -m etchsizer block shifter_d3l|shifter_dom --threads 1 --spice tt,ss`,
+  cell sources of 2b04ffb, code of fc93664), the twins from a helper's runs of `block shifter_static --platform
+  ours|hs|hs_menu` on branch i39-twin (287a7ec, views of 8884de3: the static cells they use are the same today,
+  views/digest), then `shifter-report`. Against the full-hs twin at tt the D3L array's full cycle is 0.80x its
+  worst path (target 0.7x), its area 1.49x (1.1x) and its energy per operation 1.43x (1.0x): the unmet list has
+  the three, the hs twins' missing ss STA and schematic LVS, and the loop's cycle objective (not built).
 
 ## Characterization and Liberty (issue 5)
 

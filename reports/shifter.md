@@ -28,12 +28,12 @@ Ours: energy per cycle of the steady second cycle of each case x 10 MHz, plus th
 |---|---|---|---|---|---|
 | all 1 | logic | 3.37 | 2.91 | 0.0838 | 0.1013 |
 | all 1 | clock buffers | 0.0 | 0.74 | 0.0053 | 0.0192 |
-| all 1 | total | 3.37 | 3.65 | 0.0910 | 0.1212 |
-| all 1 | domino/D3L total | 1.08 | | 1.33 | |
+| all 1 | total | 3.37 | 3.65 | 0.0899 | 0.1212 |
+| all 1 | domino/D3L total | 1.08 | | 1.35 | |
 | all 0 | logic | 0.67 | 0.34 | 0.0186 | 0.0185 |
 | all 0 | clock buffers | 0.0 | 0.74 | 0.0054 | 0.0192 |
-| all 0 | total | 0.67 | 1.08 | 0.0248 | 0.0388 |
-| all 0 | domino/D3L total | 1.61 | | 1.56 | |
+| all 0 | total | 0.67 | 1.08 | 0.0248 | 0.0389 |
+| all 0 | domino/D3L total | 1.61 | | 1.57 | |
 
 ### tt
 
@@ -41,12 +41,12 @@ Ours: energy per cycle of the steady second cycle of each case x 10 MHz, plus th
 |---|---|---|---|---|---|
 | all 1 | logic | 3.37 | 2.91 | 0.1049 | 0.1273 |
 | all 1 | clock buffers | 0.0 | 0.74 | 0.0067 | 0.0245 |
-| all 1 | total | 3.37 | 3.65 | 0.1139 | 0.1518 |
-| all 1 | domino/D3L total | 1.08 | | 1.33 | |
+| all 1 | total | 3.37 | 3.65 | 0.1119 | 0.1518 |
+| all 1 | domino/D3L total | 1.08 | | 1.36 | |
 | all 0 | logic | 0.67 | 0.34 | 0.0234 | 0.0234 |
 | all 0 | clock buffers | 0.0 | 0.74 | 0.0068 | 0.0245 |
-| all 0 | total | 0.67 | 1.08 | 0.0304 | 0.0475 |
-| all 0 | domino/D3L total | 1.61 | | 1.57 | |
+| all 0 | total | 0.67 | 1.08 | 0.0304 | 0.0480 |
+| all 0 | domino/D3L total | 1.61 | | 1.58 | |
 
 ## Table 2: qmux cell area (um2)
 
@@ -59,5 +59,37 @@ Ours: energy per cycle of the steady second cycle of each case x 10 MHz, plus th
 
 | form | cts | finish | floorplan | gate_sim | magic_drc | magic_extract | magic_pex | netgen_lvs | orfs_make | place | powered_netlist | prepare | route | spice | sta_ss | sta_tt | synth | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| shifter_d3l | 2.4 | 9.0 | 2.4 | 4.0 | 4.7 | 3.3 | 108.5 | 0.2 | 124.1 | 3.5 | 0.3 | 17.0 | 70.2 | 1144.9 | 0.2 | 0.2 | 1.1 | 1407.8 |
-| shifter_dom | 2.1 | 8.2 | 2.1 | 6.1 | 5.1 | 2.7 | 114.4 | 0.2 | 206.4 | 4.0 | 0.3 | 18.4 | 155.2 | 1282.6 | 0.2 | 0.2 | 1.1 | 1636.8 |
+| shifter_d3l | 3.5 | 7.7 | 2.7 | 4.6 | 5.7 | 3.2 | 118.2 | 0.2 | 150.3 | 4.2 | 0.3 | 16.2 | 95.4 | 1768.0 | 0.2 | 0.2 | 1.0 | 2067.4 |
+| shifter_dom | 3.2 | 10.3 | 2.4 | 8.4 | 6.8 | 4.0 | 124.7 | 0.3 | 247.0 | 4.1 | 0.3 | 13.8 | 186.6 | 1983.1 | 0.3 | 0.3 | 1.0 | 2389.1 |
+
+## The static twins beside the arrays
+
+The static twin: the shifter's function as RTL (`etchsizer/block/rtl/shifter_static.v`), synthesized by ORFS's own Yosys/ABC onto our static cells (ours), onto sky130_fd_sc_hs (hs) and onto sky130_fd_sc_hs restricted to the functions of our static cells (hs menu; the mapping: `etchsizer/block/twin.py`); a virtual clock of 10 ns, input and output delays 0, 5 fF on every output; STA with the routed SPEF (OpenRCX). Worst path: any input to y; data path: d to y. Energy per operation: transistor level (Magic extraction with parasitic C, ngspice), the mean over the arrays' 16 seeded random vectors, each held one cycle of the arrays' period (6 ns at tt). The arrays: evaluation and precharge as in table 3 (worst), the full cycle is their sum; their energy per operation: the mean energy per cycle (logic and pck tree) over the same vectors. Std-cell area: every instance but tap and fill (and hs decap) at its LEF size.
+
+| form | cells | std-cell area (um2) | corner | worst path (ns) | data path d->y (ns) | amt->y (ns) | evaluation (ns) | precharge (ns) | full cycle (ns) | energy/op (pJ) | sign-off | command |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| shifter_d3l array | 218 | 3443.0 | tt | - | - | - | 0.991 | 0.827 | 1.817 | 7.856 | see the blocks table | `python -m etchsizer block shifter_d3l --spice tt,ss` |
+| shifter_d3l array | 218 | 3443.0 | ss | - | - | - | 1.488 | 1.189 | 2.677 | 6.271 | see the blocks table | `python -m etchsizer block shifter_d3l --spice tt,ss` |
+| shifter_dom array | 230 | 4069.5 | tt | - | - | - | 1.303 | 0.660 | 1.963 | 10.338 | see the blocks table | `python -m etchsizer block shifter_dom --spice tt,ss` |
+| shifter_dom array | 230 | 4069.5 | ss | - | - | - | 1.968 | 0.952 | 2.920 | 8.262 | see the blocks table | `python -m etchsizer block shifter_dom --spice tt,ss` |
+| static twin, ours | 289 | 2909.1 | tt | 3.555 | 1.851 | 3.555 | - | - | - | 6.499 | DRC 0, LVS Circuits match uniquely., gate 4000 pass | `python -m etchsizer block shifter_static --platform ours --spice tt,ss` |
+| static twin, ours | 289 | 2909.1 | ss | 4.878 | 2.686 | 4.878 | - | - | - | 5.142 | DRC 0, LVS Circuits match uniquely., gate 4000 pass | `python -m etchsizer block shifter_static --platform ours --spice tt,ss` |
+| static twin, hs | 234 | 2312.9 | tt | 2.276 | 1.100 | 2.276 | - | - | - | 5.485 | DRC 0, LVS Circuits match uniquely., gate 4000 pass | `python -m etchsizer block shifter_static --platform hs --spice tt` |
+| static twin, hs | 234 | 2312.9 | ss | tt only: ORFS's sky130hs ships no ss Liberty | | | | | | - | DRC 0, LVS Circuits match uniquely., gate 4000 pass | `python -m etchsizer block shifter_static --platform hs --spice tt` |
+| static twin, hs_menu | 313 | 2602.2 | tt | 2.270 | 1.153 | 2.270 | - | - | - | 6.521 | DRC 0, LVS Circuits match uniquely., gate 4000 pass | `python -m etchsizer block shifter_static --platform hs_menu --spice tt` |
+| static twin, hs_menu | 313 | 2602.2 | ss | tt only: ORFS's sky130hs ships no ss Liberty | | | | | | - | DRC 0, LVS Circuits match uniquely., gate 4000 pass | `python -m etchsizer block shifter_static --platform hs_menu --spice tt` |
+
+Against the full-hs twin at tt (worst path 2.276 ns, 2312.9 um2, 5.485 pJ/op):
+
+| form | full cycle / hs worst path | area / hs area | energy/op / hs energy/op |
+|---|---|---|---|
+| shifter_d3l | 0.8 | 1.49 | 1.43 |
+| shifter_dom | 0.86 | 1.76 | 1.88 |
+| static twin, ours (worst path) | 1.56 | 1.26 | 1.18 |
+| static twin, hs_menu (worst path) | 1.0 | 1.13 | 1.19 |
+
+- ours: LVS cells' side: our cells' schematics; worst path at tt: amt[1] -> y[15]
+
+- hs: LVS cells' side: the hs cells' own Magic extraction (no sky130_fd_sc_hs SPICE/CDL on this machine), tap and fill empty: routing and instance connectivity only; worst path at tt: amt[1] -> y[9]; tt only: ORFS's sky130hs ships no ss Liberty
+
+- hs_menu: LVS cells' side: the hs cells' own Magic extraction (no sky130_fd_sc_hs SPICE/CDL on this machine), tap and fill empty: routing and instance connectivity only; worst path at tt: amt[0] -> y[2]; tt only: ORFS's sky130hs ships no ss Liberty
