@@ -559,6 +559,9 @@ goes (its transients' settling tails at the 10 ps step cap) and what a coarser c
   views/digest), then `shifter-report`. Against the full-hs twin at tt the D3L array's full cycle is 0.80x its
   worst path (target 0.7x), its area 1.49x (1.1x) and its energy per operation 1.43x (1.0x): the unmet list has
   the three, the hs twins' missing ss STA and schematic LVS, and the loop's cycle objective (not built).
+  `reports/library.md` was not rerun after the idle fix: its two power ratios of the paper's table 1 (domino/D3L,
+  1.33 and 1.56-1.57) are from the shifter figures before it; `reports/shifter.md` now gives 1.35-1.36 and
+  1.57-1.58.
 
 ## Characterization and Liberty (issue 5)
 
